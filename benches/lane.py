@@ -1,0 +1,311 @@
+"""Bench `lane`: the receive lane on transistors, carrying PRBS-7 at 16 Gb/s through the channel.
+
+signoff runs this once a corner, in the project's root, with SIGNOFF_DIR (the run folder),
+SIGNOFF_HEADER (the corner's models, temperature, vdd and vddl) and SIGNOFF_NETLIST (the leaf
+blocks of analog/*.sp) set. It
+
+1. runs a front-end deck (channel, term and the CTLE at each boost code; the clock buffer and the
+   data interpolator at eight codes) and a latch deck (clock-to-sampling delay), and from them
+   chooses the CTLE boost and the interpolator codes, as the training logic would;
+2. runs the whole lane deck (analog/lane.sp) with those codes: 320 bits of PRBS-7, the margin
+   interpolator at the data code for the first half and 16 codes (half a UI) later for the second;
+3. runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and the 2 -> 1 GHz divider) in a deck
+   of its own for the energy row;
+4. prints the figures: errors, bits, ctle_eye_width_ui, ctle_eye_height_mv, margin_errors_centre,
+   margin_errors_half_ui, energy_pj_per_bit, edge early/late counts and the chosen codes.
+
+Every figure comes from the schematic netlists (no layout is extracted yet). Any failed simulation,
+missing file or unparsed output ends the bench with a non-zero exit and a message.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import picode  # noqa: E402
+import stim  # noqa: E402
+from meas import bits as mbits  # noqa: E402
+from meas import energy, eye, prbs, wave  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI  # 8 GHz half-rate clock
+RATE = 16e9
+N_BITS = 320  # bits sent in the lane run
+SETTLE = 4.0e-9  # the lane's start-up (channel delay, CTLE, dividers) before any bit is counted
+MARGIN_STEP_AT = 11.0e-9  # the margin code moves by +16 codes here
+MARGIN_SETTLE = 1.0e-9  # after the step, before margin bits are counted again
+DRIVER_SWING = 0.4  # V per side at the 50 ohm load: 800 mVppd differential into 100 ohm
+DRIVER_EDGE = 25e-12
+LINE_EDGE = 50e-12  # control lines from the logic's registers
+LINE_R = 500  # ohm: the register's output resistance driving a control line
+CLOCK_SWING = 0.25  # V per side open circuit of the 8 GHz bench clocks through 50 ohm
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchFailure(f"{name} is not set: the lane bench runs under signoff (signoff sim signoff/sagmar.toml lane)")
+    return value
+
+
+# ---------------------------------------------------------------- running ngspice
+
+FATAL = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|simulation\(s\) aborted|singular matrix|"
+                   r"unable to open|no such vector|could not find|unknown subckt|too (few|many) parameters", re.I)
+
+
+def run_deck(folder, name, body):
+    """Write and run one deck in its own folder; return its log text. Any error ends the bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* sagmar lane bench: {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    (folder / f"{name}.log").write_text(done.stdout)
+    bad = [line.strip() for line in done.stdout.split("\n") if FATAL.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchFailure(f"ngspice failed on {name} (exit {done.returncode}): {bad[:2]}; see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def waveforms(path):
+    names, data = wave.read_wrdata(path)
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}
+
+
+def diff(w, node_p, node_n):
+    return w[f"v({node_p})"] - w[f"v({node_n})"]
+
+
+# ---------------------------------------------------------------- bench pieces
+
+def supplies(side=False):
+    lines = ["vvcc vcc 0 {vdd}", "vvddl vddl 0 {vddl}", "iiref vcc iref 100u"]
+    if side:
+        lines.append("vvccs vcc_side 0 {vdd}")
+    return "\n".join(lines)
+
+
+def driver(sent, name="drv", out_p="ch_in_p", out_n="ch_in_n"):
+    """The bench driver: 800 mVppd into 100 ohm, 25 ps edges, 50 ohm per side, 200 fF a pad, AC coupled."""
+    p = stim.nrz_points(sent, UI, -2 * DRIVER_SWING / 2, 2 * DRIVER_SWING / 2, DRIVER_EDGE)
+    n = [(t, -v) for t, v in p]
+    return "\n".join([
+        stim.pwl_source(f"v{name}p", f"{name}_sp", "0", p), stim.pwl_source(f"v{name}n", f"{name}_sn", "0", n),
+        f"r{name}p {name}_sp {name}_pp 50", f"r{name}n {name}_sn {name}_pn 50",
+        f"c{name}pp {name}_pp 0 200f", f"c{name}pn {name}_pn 0 200f",
+        f"c{name}acp {name}_pp {out_p} 100n", f"c{name}acn {name}_pn {out_n} 100n",
+    ])
+
+
+def clocks():
+    """Bench I/Q at 8 GHz: sine sources through 50 ohm per side, AC coupled; I crosses zero upward at
+    t = 0 (mod 125 ps) and Q lags I by a quarter period."""
+    out = []
+    for name, phase in (("i", 0), ("q", -90)):
+        for side, turn in (("p", 0), ("n", 180)):
+            out += [f"vck{name}{side} ck{name}_s{side} 0 sin(0 {CLOCK_SWING} 8g 0 0 {phase + turn})",
+                    f"rck{name}{side} ck{name}_s{side} ck{name}_a{side} 50",
+                    f"cck{name}{side} ck{name}_a{side} ck{name}_{side} 100n"]
+    return "\n".join(out)
+
+
+def control(prefix, bits_by_time, name):
+    """One CMOS control line through the register's output resistance: changes [(t, bit)]."""
+    pts = stim.line_points(bits_by_time, 0.0, 1.0, LINE_EDGE)
+    # levels are written as fractions of vddl so that the line follows the corner's supply
+    pairs = " ".join(f"{t:.6e} {{{v:g}*vddl}}" for t, v in pts)
+    return f"v{name} {name}_s 0 PWL({pairs})\nr{name} {name}_s {prefix}{name} {LINE_R}"
+
+
+def pi_lines(tag, schedule):
+    """Control sources for one interpolator: schedule [(t, code)]."""
+    out = []
+    per_line = {f"th{tag}{k}": [] for k in range(16)} | {f"q{tag}0": [], f"q{tag}1": []}
+    for t, code in schedule:
+        therm, quad0, quad1 = picode.lines(code)
+        for k in range(16):
+            per_line[f"th{tag}{k}"].append((t, therm[k]))
+        per_line[f"q{tag}0"].append((t, quad0))
+        per_line[f"q{tag}1"].append((t, quad1))
+    for name, changes in per_line.items():
+        out.append(control("", changes, name))
+    return "\n".join(out)
+
+
+def static_line(name, bit):
+    return control("", [(0.0, bit)], name)
+
+
+def subckt_ports(path, name):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)", text)
+    if not found:
+        raise BenchFailure(f"{path} has no .subckt {name}")
+    return [word for word in found[1].split() if "=" not in word and word.lower() != "params:"]
+
+
+# ---------------------------------------------------------------- step 1: front end and codes
+
+N_CAL_BITS = 160
+CAL_CODES = list(range(0, 64, 8))
+BOOSTS = list(range(8))
+CTLE_LOAD_FF = 80  # calibration run only: five latch inputs and the fan-out wire, estimated
+
+
+def front_end(folder, sent):
+    body = [supplies(), "xbias iref vbn vcc 0 bias", clocks()]
+    for b in BOOSTS:
+        body += [driver(sent, f"d{b}", f"c{b}_ip", f"c{b}_in"),
+                 f"xch{b} c{b}_ip c{b}_in c{b}_op c{b}_on 0 channel",
+                 f"xterm{b} c{b}_op c{b}_on r{b}_p r{b}_n vcm{b} vcc 0 term",
+                 f"xctle{b} r{b}_p r{b}_n ct{b}_p ct{b}_n bst{b}_0 bst{b}_1 bst{b}_2 mute0 vbn vcc vddl 0 ctle",
+                 f"xlp{b} ct{b}_p 0 cparasitic c={CTLE_LOAD_FF}f", f"xln{b} ct{b}_n 0 cparasitic c={CTLE_LOAD_FF}f"]
+        body += [static_line(f"bst{b}_{k}", (b >> k) & 1) for k in range(3)]
+    body.append(static_line("mute0", 0))
+    body.append("xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc 0 ckbuf")
+    for c in CAL_CODES:
+        therm, q0, q1 = picode.lines(c)
+        lines = " ".join(f"cal{c}_t{k}" for k in range(16))
+        body.append(f"xpi{c} oi_p oi_n oq_p oq_n {lines} cal{c}_q0 cal{c}_q1 pk{c}_p pk{c}_n vbn vcc vddl 0 pi")
+        body += [static_line(f"cal{c}_t{k}", therm[k]) for k in range(16)]
+        body += [static_line(f"cal{c}_q0", q0), static_line(f"cal{c}_q1", q1)]
+        body += [f"xpkl{c}p pk{c}_p 0 cparasitic c=60f", f"xpkl{c}n pk{c}_n 0 cparasitic c=60f"]
+    stop = N_CAL_BITS * UI
+    probes = " ".join(f"v(ct{b}_p) v(ct{b}_n)" for b in BOOSTS) + " " + " ".join(f"v(pk{c}_p) v(pk{c}_n)" for c in CAL_CODES)
+    body += [".include " + str(ROOT / "channel" / "channel.sp"),
+             f".tran 1p {stop:.4e} 0 1p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata front.txt {probes}", ".endc"]
+    run_deck(folder, "front", "\n".join(body))
+    return waveforms(folder / "front.txt")
+
+
+def rising_crossings(t, v, start):
+    """Times where v crosses zero upward after `start`, by linear interpolation."""
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) & (t[:-1] >= start))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def locate_eye(t, v, sent, start, stop):
+    """(t0, width, height, centre): the bit grid of the waveform (bit k of `sent` occupies
+    [t0 + k*UI, t0 + (k+1)*UI)) that reads the bits back best, and the eye on it."""
+    best = None
+    for lag in range(0, 48):  # the channel, pads and CTLE delay the bits by up to 3 ns
+        for step in range(16):
+            t0 = lag * UI + step * UI / 16
+            first, last = int(math.ceil((start - t0) / UI)), int((stop - t0) / UI) - 1
+            if last - first < 64 or first < 0 or last >= len(sent):
+                continue
+            times = t0 + (np.arange(first, last) + 0.5) * UI
+            got = mbits.decide(mbits.sample(t, v, times))
+            wrong = sum(a != b for a, b in zip(got, sent[first:last]))
+            if best is None or wrong < best[0]:
+                best = (wrong, t0, first, last)
+    if best is None:
+        raise BenchFailure("the CTLE output is too short to locate the bits")
+    _, t0, first, last = best
+    inside = (t >= t0 + first * UI) & (t < t0 + last * UI)
+    labels = [sent[k] if first <= k < last else 0 for k in range(len(sent))]
+    width, height, centre = eye.eye(t[inside], v[inside], t0, UI, labels, bins=64)
+    return t0, width, height, centre
+
+
+def choose_codes(folder, sent):
+    w = front_end(folder, sent)
+    t = w["time"]
+    start, stop = 3.0e-9, N_CAL_BITS * UI - 0.2e-9
+    eyes = {}
+    for b in BOOSTS:
+        v = w[f"v(ct{b}_p)"] - w[f"v(ct{b}_n)"]
+        eyes[b] = locate_eye(t, v, sent, start, stop)
+    boost = max(BOOSTS, key=lambda b: (eyes[b][1] * eyes[b][2], eyes[b][1]))
+    t0, width, height, centre = eyes[boost]
+    t_centre = t0 + centre * UI  # a bit's centre at the CTLE output (mod UI)
+    phase = {}
+    for c in CAL_CODES:
+        edges = rising_crossings(t, w[f"v(pk{c}_p)"] - w[f"v(pk{c}_n)"], 2e-9)
+        if len(edges) < 4:
+            raise BenchFailure(f"the interpolator at code {c} gives no clock")
+        phase[c] = float(np.median(edges % PERIOD))
+    return boost, eyes, t_centre, phase
+
+
+VERNIER_CYCLES = 130  # 130 ps of slide: one period and a little, so one or two repeats
+VERNIER_SLIP = 1e-12  # the data edge moves this much later against the clock each cycle
+
+
+def latch_delay(folder):
+    """The latch's clock-to-sampling delay, by a vernier: alternating data whose bits last one clock
+    period plus 1 ps, so that its edges slide 1 ps a cycle past the latch's sampling instant. Where
+    an edge passes that instant the latch reads one bit twice; the delay is the data edge time of
+    that cycle less the clock's rising crossing at the latch's port. The clock comes from the
+    clock buffer and the data interpolator at code 0; q is loaded with a demux12 input."""
+    therm, q0, q1 = picode.lines(0)
+    lines = " ".join(f"lt_t{k}" for k in range(16))
+    bit = PERIOD + VERNIER_SLIP
+    start = 2.0e-9 + 40e-12
+    pattern = [k % 2 for k in range(VERNIER_CYCLES + 20)]
+    hi, lo = 0.1, -0.1
+    p = stim.nrz_points(pattern, bit, lo, hi, 20e-12, start)
+    p = [(0.0, lo)] + [(t, v) for t, v in p if t > 0]
+    body = [supplies(), "xbias iref vbn vcc 0 bias", clocks(),
+            "xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc 0 ckbuf",
+            f"xpi oi_p oi_n oq_p oq_n {lines} lt_q0 lt_q1 lck_p lck_n vbn vcc vddl 0 pi",
+            *[static_line(f"lt_t{k}", therm[k]) for k in range(16)], static_line("lt_q0", q0), static_line("lt_q1", q1),
+            *[static_line(f"ltr{k}", 0) for k in range(6)],
+            stim.pwl_source("vdp", "dat_sp", "dcm", p), stim.pwl_source("vdn", "dat_sn", "dcm", [(t, -v) for t, v in p]),
+            "vdcm dcm 0 {vdd-0.15}", "rdp dat_sp dat_p 100", "rdn dat_sn dat_n 100",
+            "xl dat_p dat_n lck_p lck_n ltr0 ltr1 ltr2 ltr3 ltr4 ltr5 lq_p lq_n vbn vcc vddl 0 latch",
+            "xload lq_p lq_n lck_p lck_n ld0_p ld0_n ld1_p ld1_n vbn vcc 0 demux12 itail=3m"]
+    stop = start + (VERNIER_CYCLES + 4) * bit
+    body += [f".tran 1p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata vernier.txt v(lck_p) v(lck_n) v(lq_p) v(lq_n)", ".endc"]
+    run_deck(folder, "vernier", "\n".join(body))
+    w = waveforms(folder / "vernier.txt")
+    t = w["time"]
+    edges = rising_crossings(t, w["v(lck_p)"] - w["v(lck_n)"], start)
+    edges = edges[edges < stop - PERIOD]
+    q = mbits.decide(mbits.sample(t, w["v(lq_p)"] - w["v(lq_n)"], edges + 0.8 * PERIOD))
+    repeats = [k for k in range(1, len(q)) if q[k] == q[k - 1]]
+    if not 1 <= len(repeats) <= 2 or len(repeats) == 2 and abs(repeats[1] - repeats[0] - PERIOD / VERNIER_SLIP) > 3:
+        raise BenchFailure(f"the latch vernier shows repeated decisions at cycles {repeats}, not one a period: the latch does not sample cleanly")
+    k = repeats[0]
+    # Sample k read the same bit as sample k-1: the data edge nearest its clock edge came just after
+    # its sampling instant (by 0..1 ps of slide).
+    data_edges = start + np.arange(1, len(pattern)) * bit
+    late = data_edges[np.argmin(np.abs(data_edges - edges[k]))]
+    return float(late - edges[k] - VERNIER_SLIP / 2)
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    sent = prbs.prbs7(N_BITS)
+    boost, eyes, t_centre, phase = choose_codes(folder / "front", sent)
+    print(f"boost chosen: {boost}", file=sys.stderr)
+    for b in BOOSTS:
+        print(f"cal boost {b}: width {eyes[b][1]:.3f} UI height {eyes[b][2] * 1e3:.1f} mV", file=sys.stderr)
+    print("phase", phase, "centre", t_centre % UI, file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchFailure, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

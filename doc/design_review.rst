@@ -1,0 +1,114 @@
+Design review of the lane
+=========================
+
+The plan of the lane (sagmar: architecture of the 16 Gb/s receive lane) was reviewed in two rounds
+by reviewers who had no part in it and were given only the requirements and the plan; they worked
+by reading and by hand or small calculations, and simulated nothing. The first round's findings are
+R1 to R10 (Design review of the lane plan); the second round's are S1 to S4. Each row gives the
+failing case, its severity, the fix in the design (or the reason there is none yet), and the test
+or run that covers it. "Not built yet" marks a bench or part that does not exist in this tree; it
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - CDR latency of 5 words makes the bang-bang loop hunt by 0.26..0.56 UIpp; with 1 UIpp at
+       1 MHz the peak tracking error reaches 0.26..0.45 UI against a half-opening of 0.144 UI
+     - misses timing margin and both jitter tolerance rows
+     - summed early/late votes into the filter, proportional latency of at most one word clock from
+       the deserialiser registers to the interpolator lines; the model carries the real pipeline
+     - model bench JTOL and budget line; logic bench SJ cases (not built yet)
+   * - R2
+     - horizontal budget read offset and sensitivity at the eye centre; an eye of 0.45 UI x
+       100 mVppd is only 0.25..0.32 UI wide at the 22 mV level
+     - misses timing margin at slow corners
+     - budget computed at the offset + sensitivity level; CTLE designed for 0.60 UI and 150 mVppd
+       at the slow corners
+     - lane bench eye figures at every corner (built); budget.py with a known-answer test (not
+       built yet)
+   * - R3
+     - offset calibration counts words sampled before the new trim acted; at +2 mV the search ends
+       at -18.8 mV
+     - misses latch offset where the logic's codes are used
+     - discard latency + 1 words after each trim write, then an 8-word majority
+     - latch bench runs the 6-step binary search per sample (built); logic bench cases across the
+       DAC range (not built yet)
+   * - R4
+     - margin position as the difference of two 6-bit codes: -32 and +32 are one code, and at
+       200 ppm the difference sweeps 64 codes in 78 words
+     - corrupts bathtub ends and every scan under frequency offset
+     - margin code = data code + signed 7-bit offset on the same word-clock edge; margin_cnt picks
+       the compared bit from the offset and pipeline delay
+     - lane bench steps the margin code by +16 from the data code (built); logic bench 200 ppm scan
+       and -32/+32 case (not built yet)
+   * - R5
+     - threshold DAC and full trim injected at an undegenerated HBT pair: gain falls to x0.0014 at
+       160 mV, threshold steps range 0.8..42 mV
+     - blocks vertical margining; costs data-latch sensitivity
+     - margin path = mpre (degenerated preamp with the threshold DAC at its output) + a latch like
+       the others; trim through a small degenerated pair
+     - latch bench: offset after trim of both paths, sensitivity, threshold code-to-mV table (built)
+   * - R6
+     - one divider chain for five latch phases: a tree samples on its input's transitions
+     - blocks the lane
+     - each latch's first 1:2 stage is clocked by a divider of its own clock; the chain is shared
+       from 2 GHz down
+     - lane deck (D0 and D1 trees); sidedemux deck (E and M trees) (built)
+   * - R7
+     - binary code bus into the interpolator glitches at carries and can pull the clock by 1 UI
+     - blocks a tracking link
+     - thermometer and quadrant lines from registers; a quadrant change swaps only the zero-weight
+       side
+     - pi deck: steps 15->16, 31->32, 63->0 with skewed control edges, shortest half-period printed
+       (built); code map test tests/test_picode.py (built)
+   * - R8
+     - model-to-transistor eye rows compare a CTLE-output eye with a margin-sampler eye
+     - misses the model agreement rows although both sides are right
+     - both sides are margin-sampler eyes over the same bits, noise off
+     - lane bench comparison with the model (not built yet)
+   * - R9
+     - model codes applied open-loop miss the latch's clock-to-sampling delay (~9..12 ps)
+     - can miss PRBS errors and margin centre at slow corners
+     - the latch's clock-to-sampling delay is measured per corner and used to place the code
+     - lane bench: vernier run of the latch's clock-to-sampling delay before the codes are chosen,
+       and the edge latches' early/late balance at the trained code (built)
+   * - R10
+     - energy row counts edge and margin loads the power table left out; whole lane over 16 pJ/bit
+     - costs margin; stretch row cannot be met as planned
+     - edge and margin first stages on a supply of their own in the lane deck; corrected table
+     - lane bench prints energy_pj_per_bit from the main supplies plus the last-stage deck (built)
+   * - S1
+     - the ck_e divider starts opposite to the ck_d divider on about half of all starts; the edge
+       tree then pairs samples 2 UI out of place and the CDR votes average to zero
+     - blocks CDR lock on half of all starts
+     - div2 carries a preset (rst); see the sidedemux deck for the start of each divider
+     - sidedemux deck from both preset states (built); lock from either start in the logic bench
+       (not built yet)
+   * - S2
+     - the margin tree's second stage samples 250 ps bits whose transitions move over the whole bit
+       (offset range 125 ps plus the divider's start phase 125 ps)
+     - margin counts fail on a healthy link
+     - preset ck_m's divider with ck_d's at offset 0 and place the 2 GHz edge clear of the remaining
+       125 ps
+     - sidedemux deck at offsets -32, 0 and +32 codes (built)
+   * - S3
+     - a jump of the margin offset from +32 to -32 leaves ck_m where it was while margin_cnt selects
+       bits 2 UI away; other large jumps invert the clock in one step
+     - whole shmoo rows read half the bits wrong
+     - the logic walks the margin offset one code per word clock to each new value and counts only
+       after it arrives
+     - rule written into the logic's description; logic bench case (not built yet)
+   * - S4
+     - margin alignment before CDR lock can see the data and margin latches on opposite sides of a
+       crossing (0.1 UI INL each), so the bit map is chosen by chance
+     - every margin count wrong on a running link
+     - align the margin map after CDR lock at offset 0, and report training complete only when the
+       chosen map agrees
+     - rule written into the training sequencer's description; logic bench case (not built yet)

@@ -1,0 +1,83 @@
+Block interfaces of the sagmar lane
+===================================
+
+Every leaf block is one ``.subckt`` in ``analog/NAME.sp``, with its ports in exactly the order
+below. The lane top ``analog/lane.sp`` and every bench instantiate the blocks by these orders.
+Buses are written out bit by bit, least significant bit first (``trim0 .. trim5``).
+
+Supplies and levels
+-------------------
+
+``vcc``
+   CML supply, 2.5 V +-5 %, the ``{vdd}`` of every bench.
+``vddl``
+   CMOS supply, 1.2 V +-5 %, the ``{vddl}`` of every bench.
+``gnd``
+   Ground and substrate (every ``bn`` and MOS bulk of an NMOS goes here).
+``vbn``
+   Tail bias line from ``bias``: the gate of a diode-connected
+   ``sg13_lv_nmos w=10u l=0.5u ng=2`` that carries 100 uA. A tail of N x 100 uA is the same device
+   with ``m=N`` (measured: 0.86..0.90 mA for m=10 at Vds = 0.23 V, 1.0 mA at 0.5 V, over the four
+   corners). Tails keep Vds >= 0.23 V at slow_cold.
+
+CML ports (data, clocks between blocks) are at the *top level*: collector loads to ``vcc``,
+common mode from vcc - 0.25 V to vcc - 0.08 V, 300 to 400 mVppd differential. Every CML input
+takes that level and shifts it inside (emitter followers) where its circuit needs a lower one.
+
+CMOS control ports (``therm*``, ``quad*``, ``trim*``, ``thresh*``, ``boost*``, ``mute``, ``rst``)
+swing 0 to ``vddl``; they come from the logic's registers at 125 MHz and are static for at least
+one word clock. No ``sg13_lv`` device sees more than 1.32 V across any two terminals; where
+``vcc`` reaches a gate or drain of a low-voltage device, levels are shifted first or an
+``sg13_hv`` device takes it.
+
+Ports
+-----
+
+===========  ==========================================================================================
+cell         ports, in order
+===========  ==========================================================================================
+bias         ``iref vbn vcc gnd``
+             (iref: the bench's 100 uA sinks from vcc through the block's diode; vbn out)
+term         ``pad_p pad_n out_p out_n vcm vcc gnd``
+             (ESD diodes and pad metal on the pads, 50 ohm rppd per side from pad to vcm,
+             vcm made on die and decoupled by cap_cmim; out_p/out_n = the pads after the series
+             metal, towards the CTLE)
+ctle         ``in_p in_n out_p out_n boost0 boost1 boost2 mute vbn vcc vddl gnd``
+ckbuf        ``i_p i_n q_p q_n oi_p oi_n oq_p oq_n vbn vcc gnd``
+             (100 ohm differential termination on each input; one buffered I/Q pair that feeds the
+             three interpolators over estimated wire loads)
+pi           ``a_p a_n b_p b_n therm0 .. therm15 quad0 quad1 ck_p ck_n vbn vcc vddl gnd``
+latch        ``d_p d_n ck_p ck_n trim0 .. trim5 q_p q_n vbn vcc vddl gnd``
+             (trim5 is the sign, trim0..trim4 the magnitude; samples d on the rising edge of
+             ck_p - ck_n, q holds for one clock period)
+mpre         ``in_p in_n thresh0 .. thresh6 out_p out_n vbn vcc vddl gnd``
+             (thresh6 is the sign, thresh0..thresh5 the magnitude)
+demux12      ``d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n vbn vcc gnd``, parameter ``itail``
+div2         ``ck_p ck_n rst m_p m_n s_p s_n vbn vcc vddl gnd``, parameter ``itail``
+             (rst high presets the divider: m_p - m_n low and s_p - s_n low; it toggles on rising
+             edges of ck_p - ck_n once rst is low)
+cml2cmos     ``in_p in_n out vbn vcc vddl gnd``
+cmosdes8     ``d ck1g wclk q0 q1 q2 q3 q4 q5 q6 q7 vddl gnd``
+div8         ``ck1g rst wclk vddl gnd``
+===========  ==========================================================================================
+
+Interpolator code
+-----------------
+
+An interpolator code c runs 0..63 over one 8 GHz period (2 UI, 1.953 ps a code). With
+q = c div 16 and t = c mod 16 the logic drives:
+
+=====  =================  ==================  ============================
+q      weight on a side   weight on b side    lines
+=====  =================  ==================  ============================
+0      +a: 16 - t         +b: t               n = t,      quad1 = 0, quad0 = 0
+1      -a: t              +b: 16 - t          n = 16 - t, quad1 = 0, quad0 = 1
+2      -a: 16 - t         -b: t               n = t,      quad1 = 1, quad0 = 1
+3      +a: t              -b: 16 - t          n = 16 - t, quad1 = 1, quad0 = 0
+=====  =================  ==================  ============================
+
+``therm0 .. therm(n-1)`` high steer n cells to the b side; the rest stay on the a side.
+``quad0`` high inverts the a side, ``quad1`` high inverts the b side. At every quadrant boundary
+(15 to 16, 31 to 32, 47 to 48, 63 to 0) the side whose sign flips carries zero weight.
+The data slice takes a = I, b = Q; the edge slice is the same cell on a = Q, b = -I, so its code
+equals the data code + 16; the margin slice takes a = I, b = Q.

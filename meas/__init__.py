@@ -1,0 +1,1 @@
+"""sagmar's measurement code: PRBS, waveform files, bit decisions, eyes and energy."""

@@ -1,0 +1,160 @@
+"""Tests of sagmar's measurement code (meas/): known answers, both orders, broken inputs."""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import bits, energy, eye, prbs, wave
+
+
+def test_prbs7_period_and_balance():
+    seq = prbs7 = prbs.prbs7(254)
+    assert seq[:127] == seq[127:]
+    assert sum(prbs7[:127]) == 64  # a maximal-length sequence holds 2^(n-1) ones
+    # no shorter period
+    assert all(seq[:127] != seq[p:p + 127] for p in range(1, 127))
+
+
+def test_prbs7_known_start():
+    # From 0x7f the register feeds b6^b5 = 0 six times, then ones appear.
+    assert prbs.prbs7(8) == [0, 0, 0, 0, 0, 0, 1, 0]
+
+
+def test_prbs7_rejects_zero_seed():
+    with pytest.raises(ValueError):
+        prbs.prbs7(10, state=0)
+
+
+def _write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata_good(tmp_path):
+    f = _write(tmp_path / "w.txt", "time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    names, data = wave.read_wrdata(f)
+    assert names == ["time", "v(a)", "v(b)"]
+    assert list(wave.column(names, data, "V(B)")) == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text", ["", "time v(a)\n", "0 1\n1 2\n2 3\n", "time v(a)\n0 1\n1 2 3\n2 3\n",
+                                  "time v(a)\n0 1\n1 x\n2 3\n", "time v(a)\n0 1\n2 2\n1 3\n", "time v(a)\n0 1\n1 nan\n2 3\n"])
+def test_read_wrdata_garbled(tmp_path, text):
+    with pytest.raises(ValueError):
+        wave.read_wrdata(_write(tmp_path / "w.txt", text))
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(ValueError):
+        wave.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_column_missing():
+    with pytest.raises(ValueError):
+        wave.column(["time", "v(a)"], np.zeros((3, 2)), "v(b)")
+
+
+def test_sample_and_decide():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([-1.0, 1.0, 3.0])
+    assert list(bits.sample(t, v, [0.5, 1.5])) == [0.0, 2.0]
+    assert bits.decide([-0.1, 0.1, 0.0]) == [0, 1, 0]
+    assert bits.decide([0.2, 0.4], threshold=0.3) == [0, 1]
+    with pytest.raises(ValueError):
+        bits.sample(t, v, [2.5])
+
+
+def test_align_finds_lag_and_counts_one_error():
+    sent = prbs.prbs7(200)
+    received = sent[17:150]
+    lag, errors, compared = bits.align(received, sent, range(0, 40))
+    assert (lag, errors, compared) == (17, 0, 133)
+    received[40] ^= 1
+    assert bits.align(received, sent, range(0, 40))[:2] == (17, 1)
+
+
+def test_align_inverted_stream_is_all_errors():
+    sent = prbs.prbs7(200)
+    received = [1 - b for b in sent[5:150]]
+    lag, errors, compared = bits.align(received, sent, [5])
+    assert errors == compared == 145
+
+
+def test_align_needs_overlap_and_bits():
+    with pytest.raises(ValueError):
+        bits.align([], [1, 0], [0])
+    with pytest.raises(ValueError):
+        bits.align([1] * 10, [1] * 10, [8])  # only 2 of 10 compared
+
+
+def _nrz(sent, ui, t0, amp, rise, step):
+    """A differential NRZ waveform with linear edges of `rise` centred on the bit boundaries."""
+    t = np.arange(0.0, t0 + len(sent) * ui, step)
+    levels = np.array([amp if b else -amp for b in sent])
+    k = np.clip(np.floor((t - t0) / ui).astype(int), 0, len(sent) - 1)
+    v = levels[k].copy()
+    for n in range(1, len(sent)):
+        edge = t0 + n * ui
+        near = np.abs(t - edge) < rise / 2
+        v[near] = levels[n - 1] + (levels[n] - levels[n - 1]) * ((t[near] - edge) / rise + 0.5)
+    return t, v
+
+
+def test_eye_known_answer():
+    ui, sent = 62.5e-12, prbs.prbs7(127)
+    t, v = _nrz(sent, ui, 0.0, 0.2, 25e-12, 0.25e-12)
+    width, height, centre = eye.eye(t, v, 0.0, ui, sent, bins=125)
+    # linear edges of 25 ps cross zero at the boundary: the eye is open at 0 V everywhere but the
+    # crossing bins, so the width is nearly 1 UI; the height is the full 0.4 V at mid-bit.
+    assert 0.95 <= width <= 1.0
+    assert height == pytest.approx(0.4, rel=1e-3)
+    assert abs(centre - 0.5) < 0.05
+
+
+def test_eye_width_at_level_and_shifted_grid():
+    ui, sent = 62.5e-12, prbs.prbs7(127)
+    t, v = _nrz(sent, ui, 10e-12, 0.2, 50e-12, 0.25e-12)
+    # at +-0.1 V a 0.4 V swing with 50 ps edges is closed for 25 ps around each boundary: 37.5/62.5
+    width, height, centre = eye.eye(t, v, 10e-12, ui, sent, bins=250, level=0.1)
+    assert width == pytest.approx(0.6, abs=0.02)
+    assert abs(centre - 0.5) < 0.02
+    # a grid moved by half a UI labels the second half of each interval with the wrong bit:
+    # only the first half of the eye (0.3 UI at +-0.1 V) is seen
+    width2, height2, centre2 = eye.eye(t, v, 10e-12 + ui / 2, ui, sent, bins=250, level=0.1)
+    assert width2 == pytest.approx(0.3, abs=0.02)
+    # bits labelled one UI late belong to other intervals: the eye closes
+    width3, height3, _ = eye.eye(t, v, 10e-12 + ui, ui, sent, bins=250)
+    assert height3 == 0.0 and width3 < 0.1
+
+
+def test_eye_swapped_bits_close_it():
+    ui, sent = 62.5e-12, prbs.prbs7(127)
+    t, v = _nrz(sent, ui, 0.0, 0.2, 25e-12, 0.25e-12)
+    width, height, _ = eye.eye(t, -v, 0.0, ui, sent, bins=64)
+    assert width == 0.0 and height == 0.0
+
+
+def test_eye_rejects_empty_bins():
+    with pytest.raises(ValueError):
+        eye.eye(np.array([0.0, 1e-12]), np.array([0.1, 0.1]), 0.0, 62.5e-12, [1, 0], bins=64)
+
+
+def test_energy_average_and_pj():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where(t < 5e-9, 0.010, 0.030)
+    assert energy.average(t, i, 0.0, 10e-9) == pytest.approx(0.020, rel=1e-3)
+    assert energy.average(t, i, 6e-9, 9e-9) == pytest.approx(0.030, rel=1e-6)
+    # 2.5 V x 80 mA + 1.2 V x 10 mA at 16 Gb/s = 212 mW / 16e9 = 13.25 pJ/bit
+    assert energy.pj_per_bit([(2.5, 0.080), (1.2, 0.010)], 16e9) == pytest.approx(13.25)
+    assert energy.pj_per_bit([(1.2, 0.010), (2.5, 0.080)], 16e9) == pytest.approx(13.25)
+
+
+def test_energy_rejects_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        energy.average(t, np.ones(11), 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        energy.pj_per_bit([(2.5, -0.08)], 16e9)
+    with pytest.raises(ValueError):
+        energy.pj_per_bit([(2.5, 0.08)], 0)
