@@ -291,16 +291,175 @@ def latch_delay(folder):
     return float(late - edges[k] - VERNIER_SLIP / 2)
 
 
-# ---------------------------------------------------------------- main
+# ---------------------------------------------------------------- step 2: the lane
+
+LANE_STOP = N_BITS * UI
+DATA_OUTPUTS = [f"o{k}" for k in range(8)]
+LATCHES = ["d0", "d1", "e0", "e1", "m"]
+
+
+def code_for(phase, target):
+    """The interpolator code whose clock's rising crossing falls at `target` (mod one period), from
+    the crossing phases measured at CAL_CODES (linear between them, on the unwrapped circle)."""
+    codes = sorted(phase)
+    unwrapped = [phase[codes[0]]]
+    for c in codes[1:]:
+        step = (phase[c] - unwrapped[-1]) % PERIOD
+        unwrapped.append(unwrapped[-1] + step)
+    span = unwrapped[-1] + ((phase[codes[0]] + PERIOD - unwrapped[-1]) % PERIOD) - unwrapped[0]
+    if not 0.8 * PERIOD < span < 1.2 * PERIOD:
+        raise BenchFailure(f"the interpolator's 64 codes span {span * 1e12:.0f} ps, not one period")
+    xs = codes + [64]
+    ys = unwrapped + [unwrapped[0] + span]
+    fine = np.interp(np.arange(64), xs, ys)
+    miss = (fine - target + PERIOD / 2) % PERIOD - PERIOD / 2
+    return int(np.argmin(np.abs(miss))), float(np.min(np.abs(miss)))
+
+
+def lane_deck(folder, sent, boost, code_d):
+    ports = subckt_ports(ROOT / "analog" / "lane.sp", "lane")
+    nets = {"pad_p": "pad_p", "pad_n": "pad_n", "gnd": "0"}
+    body = [supplies(side=True), clocks(), driver(sent),
+            "xch ch_in_p ch_in_n pad_p pad_n 0 channel", ".include " + str(ROOT / "channel" / "channel.sp"),
+            ".include " + str(ROOT / "analog" / "lane.sp")]
+    code_e = code_d  # the edge slice runs on (Q, -I): the same code sits half a UI later
+    code_m_half = (code_d + 16) % 64
+    body += [pi_lines("d", [(0.0, code_d)]), pi_lines("e", [(0.0, code_e)]),
+             pi_lines("m", [(0.0, code_d), (MARGIN_STEP_AT, code_m_half)])]
+    body += [static_line(f"boost{k}", (boost >> k) & 1) for k in range(3)] + [static_line("mute", 0)]
+    body += [static_line(f"tr{name}_{k}", 0) for name in LATCHES for k in range(6)]
+    body += [static_line(f"th{k}", 0) for k in range(7)]
+    body.append(control("", [(0.0, 1), (0.5e-9, 0)], "rst"))
+    named = {"cki_p": "cki_p", "cki_n": "cki_n", "ckq_p": "ckq_p", "ckq_n": "ckq_n", "iref": "iref",
+             "vcc": "vcc", "vddl": "vddl", "vcc_side": "vcc_side"}
+    line = ["xl"] + [nets.get(port, named.get(port, port)) for port in ports] + ["lane"]
+    body.append(" ".join(line))
+    probes = ["v(xl.ct_p)", "v(xl.ct_n)"]
+    probes += [f"v({o}_p) v({o}_n)" for o in DATA_OUTPUTS]
+    probes += [f"v(xl.{n}_p) v(xl.{n}_n)" for n in LATCHES]
+    probes += ["v(xl.ckd_p) v(xl.ckd_n) v(xl.cke_p) v(xl.cke_n) v(xl.ckm_p) v(xl.ckm_n)",
+               "i(vvcc) i(vvddl) i(vvccs)"]
+    body += [f".tran 1p {LANE_STOP:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata lane.txt " + " ".join(probes), ".endc"]
+    run_deck(folder, "lane", "\n".join(body))
+    return waveforms(folder / "lane.txt")
+
+
+def last_stage(folder):
+    """The last CML 1:2 stage for the energy row: 8 demux12 at the 1 GHz level and the 2 -> 1 GHz
+    divider, from 2 Gb/s PRBS streams and a 2 GHz clock, loaded by their converters (on a supply of
+    their own). Returns the mean current of the stage's own vcc over the last 8 ns."""
+    body = [supplies(side=True), "xbias iref vbn vcc 0 bias"]
+    stop = 12e-9
+    for k in range(8):
+        seq = prbs.prbs7(26, state=(k * 17 + 5) % 127 + 1)
+        p = stim.nrz_points(seq, 500e-12, -0.1, 0.1, 40e-12, 250e-12)  # transitions between the 1 GHz clock edges
+        body += [stim.pwl_source(f"vs{k}p", f"s{k}_sp", "cm", p), stim.pwl_source(f"vs{k}n", f"s{k}_sn", "cm", [(t, -v) for t, v in p]),
+                 f"rs{k}p s{k}_sp s{k}_p 100", f"rs{k}n s{k}_sn s{k}_n 100",
+                 f"xdm{k} s{k}_p s{k}_n c1_p c1_n q{k}a_p q{k}a_n q{k}b_p q{k}b_n vbn vcc 0 demux12 itail=0.75m"]
+        for half in "ab":
+            body.append(f"xcv{k}{half} q{k}{half}_p q{k}{half}_n cv{k}{half} vbn vcc_side vddl 0 cml2cmos")
+    body += ["vcm cm 0 {vdd-0.15}",
+             "vc2p c2_s 0 sin({vdd-0.15} 0.15 2g 0 0 0)", "vc2n c2n_s 0 sin({vdd-0.15} 0.15 2g 0 0 180)",
+             "rc2p c2_s c2_p 50", "rc2n c2n_s c2_n 50",
+             "xdiv c2_p c2_n rst c1_p c1_n c1s_p c1s_n vbn vcc vddl 0 div2 itail=0.75m",
+             control("", [(0.0, 1), (0.5e-9, 0)], "rst"),
+             "xcvck c1_p c1_n cvck vbn vcc_side vddl 0 cml2cmos",
+             f".tran 2p {stop:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata last.txt i(vvcc)", ".endc"]
+    run_deck(folder, "last", "\n".join(body))
+    w = waveforms(folder / "last.txt")
+    return -energy.average(w["time"], w["i(vvcc)"], 4e-9, stop)
+
+
+# ---------------------------------------------------------------- step 3: figures
 
 def main():
     folder = Path(env("SIGNOFF_DIR"))
+    vdd, vddl = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDL"))
     sent = prbs.prbs7(N_BITS)
+    log = open(folder / "lane_steps.txt", "w")
+
     boost, eyes, t_centre, phase = choose_codes(folder / "front", sent)
-    print(f"boost chosen: {boost}", file=sys.stderr)
+    t_cs = latch_delay(folder / "vernier")
+    code_d, miss = code_for(phase, (t_centre - t_cs) % PERIOD)
+    print(f"front end: boost {boost}, bit centre {t_centre % UI * 1e12:.1f} ps mod UI, latch clock-to-sampling "
+          f"{t_cs * 1e12:.1f} ps, data code {code_d} (off by {miss * 1e12:.1f} ps)", file=log)
     for b in BOOSTS:
-        print(f"cal boost {b}: width {eyes[b][1]:.3f} UI height {eyes[b][2] * 1e3:.1f} mV", file=sys.stderr)
-    print("phase", phase, "centre", t_centre % UI, file=sys.stderr)
+        print(f"calibration eye at boost {b}: {eyes[b][1]:.3f} UI, {eyes[b][2] * 1e3:.1f} mVppd", file=log)
+    print(f"interpolator crossing phase by code (ps): { {c: round(v * 1e12, 1) for c, v in phase.items()} }", file=log)
+
+    w = lane_deck(folder / "lane", sent, boost, code_d)
+    t = w["time"]
+
+    # PRBS errors on the eight 2 Gb/s outputs of the data trees
+    matches, total_err, total_bits = [], 0, 0
+    for o in DATA_OUTPUTS:
+        times, got = mbits.read_stream(t, diff(w, f"{o}_p", f"{o}_n"), 8 * UI, SETTLE, LANE_STOP)
+        j, err, n, lat = mbits.match_stream(got, times[0], sent, 8, UI, (0.0, 5e-9))
+        matches.append((o, j, err, n, lat))
+        total_err, total_bits = total_err + err, total_bits + n
+        print(f"output {o}: bits from {j} every 8th, {n} compared, {err} errors, latency {lat * 1e9:.3f} ns", file=log)
+    if len({j % 8 for _, j, *_ in matches}) != 8:
+        print("the eight outputs do not hold eight different bit lanes: bits are lost or doubled", file=log)
+        total_err = total_bits
+
+    # the data latches themselves (8 Gb/s), for the margin and edge comparisons
+    latch_map = {}
+    for name in ("d0", "d1"):
+        times, got = mbits.read_stream(t, diff(w, f"xl.{name}_p", f"xl.{name}_n"), PERIOD, SETTLE, LANE_STOP)
+        latch_map[name] = (times,) + mbits.match_stream(got, times[0], sent, 2, UI, (0.0, 3e-9))
+        print(f"latch {name}: {latch_map[name][2]} errors in {latch_map[name][3]}", file=log)
+
+    # margin latch: at the data code, then half a UI later
+    mt, mbits_c = mbits.read_stream(t, diff(w, "xl.m_p", "xl.m_n"), PERIOD, SETTLE, MARGIN_STEP_AT)
+    d0_j = latch_map["d0"][1]
+    jm, err_c, n_c, lat_c = mbits.match_stream(mbits_c, mt[0], sent, 2, UI, (0.0, 3e-9))
+    if (jm - d0_j) % 2:
+        print("the margin latch at the data code reads the other half of the bits than D0", file=log)
+        err_c = n_c
+    mt2, mbits_h = mbits.read_stream(t, diff(w, "xl.m_p", "xl.m_n"), PERIOD, MARGIN_STEP_AT + MARGIN_SETTLE, LANE_STOP)
+    first = int(round((mt2[0] - mt[0]) / PERIOD))
+    err_h = sum(bit != sent[jm + 2 * (first + i)] for i, bit in enumerate(mbits_h) if jm + 2 * (first + i) < len(sent))
+
+    # edge latches: early/late votes at the data transitions (E0 after D0, E1 after D1)
+    early = late = 0
+    for e, d in (("e0", "d0"), ("e1", "d1")):
+        et, ebits = mbits.read_stream(t, diff(w, f"xl.{e}_p", f"xl.{e}_n"), PERIOD, SETTLE, LANE_STOP)
+        dt, dj = latch_map[d][0], latch_map[d][1]
+        for te, bit in zip(et, ebits):
+            k = int(round((te - UI / 2 - dt[0]) / PERIOD))
+            n = dj + 2 * k
+            if 0 <= n and n + 1 < len(sent) and sent[n] != sent[n + 1]:
+                early += bit == sent[n]
+                late += bit == sent[n + 1]
+
+    # CTLE output eye over the counted bits, on the grid that reads them back best
+    ct = diff(w, "xl.ct_p", "xl.ct_n")
+    _, width, height, _ = locate_eye(t, ct, sent, SETTLE, LANE_STOP - 0.2e-9)
+
+    # energy: the lane's own supplies over the counted window, plus the last CML 1:2 stage
+    i_vcc = -energy.average(t, w["i(vvcc)"], SETTLE, LANE_STOP)
+    i_vddl = -energy.average(t, w["i(vvddl)"], SETTLE, LANE_STOP)
+    i_side = -energy.average(t, w["i(vvccs)"], SETTLE, LANE_STOP)
+    i_last = last_stage(folder / "last")
+    pj = energy.pj_per_bit([(vdd, i_vcc), (vddl, max(i_vddl, 0.0)), (vdd, i_last)], RATE)
+    print(f"supplies: vcc {i_vcc * 1e3:.2f} mA, vddl {i_vddl * 1e3:.3f} mA, edge/margin loads {i_side * 1e3:.2f} mA, "
+          f"last stage {i_last * 1e3:.2f} mA", file=log)
+    log.close()
+
+    figures = {
+        "errors": total_err, "bits": total_bits,
+        "ctle_eye_width_ui": width, "ctle_eye_height_mv": height * 1e3,
+        "margin_errors_centre": err_c, "margin_bits_centre": n_c,
+        "margin_errors_half_ui": err_h, "margin_bits_half_ui": len(mbits_h),
+        "energy_pj_per_bit": pj,
+        "edge_early": early, "edge_late": late,
+        "boost_code": boost, "pi_code_data": code_d, "latch_clk_to_sample_ps": t_cs * 1e12,
+        "ivcc_ma": i_vcc * 1e3, "ivcc_side_ma": i_side * 1e3, "ilast_ma": i_last * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -43,3 +43,50 @@ def align(received, sent, lags):
     if best is None:
         raise ValueError("no lag compares half of the received bits with those sent")
     return best
+
+
+def stream_phase(t, v, period, start, stop):
+    """The mean phase (seconds, in [0, period)) of the zero crossings of v within [start, stop],
+    taken on the circle so that crossings on either side of 0 average correctly."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    window = (t >= start) & (t <= stop)
+    tw, vw = t[window], v[window]
+    k = np.nonzero(np.sign(vw[:-1]) * np.sign(vw[1:]) < 0)[0]
+    if k.size < 2:
+        raise ValueError(f"the stream has {k.size} transitions between {start:.4g} and {stop:.4g} s: no bits to read")
+    cross = tw[k] - vw[k] * (tw[k + 1] - tw[k]) / (vw[k + 1] - vw[k])
+    angle = np.angle(np.mean(np.exp(2j * np.pi * cross / period)))
+    return float((angle / (2 * np.pi) * period) % period)
+
+
+def read_stream(t, v, period, start, stop):
+    """(times, bits) of an NRZ stream of bit time `period`: sampled half a bit after its transitions,
+    over [start, stop]."""
+    phase = stream_phase(t, v, period, start, stop)
+    first = start + ((phase + period / 2 - start) % period)
+    times = np.arange(first, stop - 1e-15, period)
+    if times.size == 0:
+        raise ValueError("no whole bit lies in the window")
+    return times, decide(sample(t, v, times))
+
+
+def match_stream(received, t_first, sent, stride, ui, latency):
+    """Which bits of `sent` a stream holds: received[i] is bit j + stride*i, read at t_first + i*period.
+
+    For each start bit j whose latency t_first - (j + 0.5)*ui lies in latency = (low, high) seconds,
+    count the disagreements; return (j, errors, compared, latency) of the fewest (ties: the shortest
+    latency). Every received bit must have its sent bit: a candidate that runs past the end of `sent`
+    is skipped. ValueError if no candidate is left.
+    """
+    low, high = latency
+    best = None
+    for j in range(len(sent)):
+        lat = t_first - (j + 0.5) * ui
+        if not low <= lat <= high or j + stride * (len(received) - 1) >= len(sent):
+            continue
+        errors = sum(bit != sent[j + stride * i] for i, bit in enumerate(received))
+        if best is None or errors < best[1] or errors == best[1] and lat < best[3]:
+            best = (j, errors, len(received), lat)
+    if best is None:
+        raise ValueError("no start bit gives a latency in range with every received bit sent")
+    return best

@@ -158,3 +158,55 @@ def test_energy_rejects_bad_input():
         energy.pj_per_bit([(2.5, -0.08)], 16e9)
     with pytest.raises(ValueError):
         energy.pj_per_bit([(2.5, 0.08)], 0)
+
+
+def _stream(sent, j, stride, period, t_first, count, edge=20e-12, step=1e-12, amp=0.2):
+    """A waveform holding bits sent[j], sent[j+stride], ... each `period` long, whose i-th bit is
+    centred at t_first + i*period."""
+    chosen = [sent[j + stride * i] for i in range(count)]
+    start = t_first - period / 2
+    t = np.arange(0.0, start + count * period, step)
+    k = np.clip(np.floor((t - start) / period).astype(int), 0, count - 1)
+    v = np.where(np.array(chosen)[k] == 1, amp, -amp).astype(float)
+    return t, v
+
+
+def test_read_and_match_stream_known_answer():
+    ui, sent = 62.5e-12, prbs.prbs7(320)
+    # a 2 Gb/s output stream (every 8th bit) holding bits 21, 29, ... read 1.3 ns after they were sent
+    period = 8 * ui
+    t_first = (21 + 0.5) * ui + 1.3e-9
+    t, v = _stream(sent, 21, 8, period, t_first, 30)
+    times, got = bits.read_stream(t, v, period, 2.4e-9, t[-1])
+    assert abs(((times[0] - t_first) / period) - round((times[0] - t_first) / period)) < 0.02
+    i0 = int(round((times[0] - t_first) / period))
+    j, errors, compared, lat = bits.match_stream(got, times[0], sent, 8, ui, (0.0, 4e-9))
+    assert (j, errors) == (21 + 8 * i0, 0) and compared == len(got)
+    assert lat == pytest.approx(1.3e-9, abs=2e-12)
+    got[3] ^= 1
+    assert bits.match_stream(got, times[0], sent, 8, ui, (0.0, 4e-9))[1] == 1
+
+
+def test_match_stream_picks_latency_window_not_period_alias():
+    ui, sent = 62.5e-12, prbs.prbs7(320)
+    # PRBS-7 repeats every 127 bits, so bits j and j+127 read alike: the latency window decides
+    got = [sent[3 + 2 * i] for i in range(40)]
+    t_first = (3 + 0.5) * ui + 0.5e-9
+    assert bits.match_stream(got, t_first, sent, 2, ui, (0.0, 4e-9))[0] == 3
+    t_late = t_first + 127 * ui
+    assert bits.match_stream(got, t_late, sent, 2, ui, (0.0, 4e-9))[0] == 130
+
+
+def test_match_stream_inverted_and_empty():
+    ui, sent = 62.5e-12, prbs.prbs7(320)
+    got = [1 - sent[5 + 2 * i] for i in range(40)]
+    j, errors, compared, lat = bits.match_stream(got, (5.5) * ui + 0.2e-9, sent, 2, ui, (0.0, 0.3e-9))
+    assert errors > 10
+    with pytest.raises(ValueError):
+        bits.match_stream(got, 0.0, sent, 2, ui, (1.0, 2.0))
+
+
+def test_read_stream_needs_transitions():
+    t = np.linspace(0, 5e-9, 5001)
+    with pytest.raises(ValueError):
+        bits.read_stream(t, np.full_like(t, 0.2), 125e-12, 1e-9, 4e-9)
