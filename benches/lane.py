@@ -64,7 +64,8 @@ def env(name):
 # ---------------------------------------------------------------- running ngspice
 
 FATAL = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|simulation\(s\) aborted|singular matrix|"
-                   r"unable to open|no such vector|could not find|unknown subckt|too (few|many) parameters", re.I)
+                   r"unable to open|no such vector|could not find|unknown subckt|too (few|many) parameters|"
+                   r"ic on non-existent node", re.I)
 
 
 def run_deck(folder, name, body):
@@ -72,7 +73,9 @@ def run_deck(folder, name, body):
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* sagmar lane bench: {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
+    # KLU: the default solver finds no operating point of the whole lane (about a thousand HBTs with
+    # self-heating in bistable latches); with KLU gmin stepping reaches it.
+    deck.write_text(f"* sagmar lane bench: {name}\n.include \"{header}\"\n.include \"{netlist}\"\n.option klu\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     (folder / f"{name}.log").write_text(done.stdout)
@@ -94,6 +97,7 @@ def diff(w, node_p, node_n):
 # ---------------------------------------------------------------- bench pieces
 
 def supplies(side=False):
+    """The corner's supplies and the 100 uA reference (vcc_side: the edge and margin loads' own)."""
     lines = ["vvcc vcc 0 {vdd}", "vvddl vddl 0 {vddl}", "iiref vcc iref 100u"]
     if side:
         lines.append("vvccs vcc_side 0 {vdd}")
@@ -167,31 +171,48 @@ BOOSTS = list(range(8))
 CTLE_LOAD_FF = 80  # calibration run only: five latch inputs and the fan-out wire, estimated
 
 
-def front_end(folder, sent):
-    body = [supplies(), "xbias iref vbn vcc 0 bias", clocks()]
-    for b in BOOSTS:
-        body += [driver(sent, f"d{b}", f"c{b}_ip", f"c{b}_in"),
-                 f"xch{b} c{b}_ip c{b}_in c{b}_op c{b}_on 0 channel",
-                 f"xterm{b} c{b}_op c{b}_on r{b}_p r{b}_n vcm{b} vcc 0 term",
-                 f"xctle{b} r{b}_p r{b}_n ct{b}_p ct{b}_n bst{b}_0 bst{b}_1 bst{b}_2 mute0 vbn vcc vddl 0 ctle",
-                 f"xlp{b} ct{b}_p 0 cparasitic c={CTLE_LOAD_FF}f", f"xln{b} ct{b}_n 0 cparasitic c={CTLE_LOAD_FF}f"]
-        body += [static_line(f"bst{b}_{k}", (b >> k) & 1) for k in range(3)]
-    body.append(static_line("mute0", 0))
-    body.append("xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc 0 ckbuf")
+def ctle_eye(folder, sent, boost):
+    """Driver, channel, term and the CTLE at one boost code, the CTLE loaded by an estimate of its
+    five latch inputs and fan-out wire (this run chooses the code; the lane run loads the real ones).
+    Returns (time, differential CTLE output)."""
+    body = [supplies(), "xbias iref vbn vcc 0 bias", static_line("mute", 0),
+            ".include " + str(ROOT / "channel" / "channel.sp"), driver(sent, "drv", "c_ip", "c_in"),
+            "xch c_ip c_in c_op c_on 0 channel",
+            "xterm c_op c_on r_p r_n vcm vcc 0 term",
+            "xctle r_p r_n ct_p ct_n bst0 bst1 bst2 mute vbn vcc vddl 0 ctle",
+            f"xlp ct_p 0 cparasitic c={CTLE_LOAD_FF}f", f"xln ct_n 0 cparasitic c={CTLE_LOAD_FF}f"]
+    body += [static_line(f"bst{k}", (boost >> k) & 1) for k in range(3)]
+    body += [f".tran 2p {N_CAL_BITS * UI:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata ctle.txt v(ct_p) v(ct_n)", ".endc"]
+    run_deck(folder / f"boost{boost}", "ctle", "\n".join(body))
+    w = waveforms(folder / f"boost{boost}" / "ctle.txt")
+    return w["time"], w["v(ct_p)"] - w["v(ct_n)"]
+
+
+def pi_phases(folder):
+    """The clock buffer and the data interpolator at eight codes: {code: rising crossing phase (s)}."""
+    body = [supplies(), "xbias iref vbn vcc 0 bias", clocks(),
+            "xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc 0 ckbuf"]
     for c in CAL_CODES:
         therm, q0, q1 = picode.lines(c)
         lines = " ".join(f"cal{c}_t{k}" for k in range(16))
         body.append(f"xpi{c} oi_p oi_n oq_p oq_n {lines} cal{c}_q0 cal{c}_q1 pk{c}_p pk{c}_n vbn vcc vddl 0 pi")
         body += [static_line(f"cal{c}_t{k}", therm[k]) for k in range(16)]
         body += [static_line(f"cal{c}_q0", q0), static_line(f"cal{c}_q1", q1)]
-        body += [f"xpkl{c}p pk{c}_p 0 cparasitic c=60f", f"xpkl{c}n pk{c}_n 0 cparasitic c=60f"]
-    stop = N_CAL_BITS * UI
-    probes = " ".join(f"v(ct{b}_p) v(ct{b}_n)" for b in BOOSTS) + " " + " ".join(f"v(pk{c}_p) v(pk{c}_n)" for c in CAL_CODES)
-    body += [".include " + str(ROOT / "channel" / "channel.sp"),
-             f".tran 1p {stop:.4e} 0 1p",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata front.txt {probes}", ".endc"]
-    run_deck(folder, "front", "\n".join(body))
-    return waveforms(folder / "front.txt")
+        # two latch clock inputs and a divider clock input, with the clock spine's wire
+        body += [f"xpkl{c}p pk{c}_p 0 cparasitic c=30f", f"xpkl{c}n pk{c}_n 0 cparasitic c=30f"]
+    probes = " ".join(f"v(pk{c}_p) v(pk{c}_n)" for c in CAL_CODES)
+    body += [".tran 1p 2.5e-9", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata pi.txt {probes}", ".endc"]
+    run_deck(folder, "pi", "\n".join(body))
+    w = waveforms(folder / "pi.txt")
+    phase = {}
+    for c in CAL_CODES:
+        edges = rising_crossings(w["time"], w[f"v(pk{c}_p)"] - w[f"v(pk{c}_n)"], 1.2e-9)
+        if len(edges) < 4:
+            raise BenchFailure(f"the interpolator at code {c} gives no clock")
+        phase[c] = float(np.angle(np.mean(np.exp(2j * np.pi * edges / PERIOD))) / (2 * np.pi) * PERIOD % PERIOD)
+    return phase
 
 
 def rising_crossings(t, v, start):
@@ -218,34 +239,25 @@ def locate_eye(t, v, sent, start, stop):
     if best is None:
         raise BenchFailure("the CTLE output is too short to locate the bits")
     _, t0, first, last = best
-    inside = (t >= t0 + first * UI) & (t < t0 + last * UI)
-    labels = [sent[k] if first <= k < last else 0 for k in range(len(sent))]
-    width, height, centre = eye.eye(t[inside], v[inside], t0, UI, labels, bins=64)
+    # fold a uniform resampling (UI/128), so that every phase bin holds samples of every bit
+    grid = np.arange(t0 + first * UI, t0 + last * UI, UI / 128)
+    width, height, centre = eye.eye(grid, np.interp(grid, t, v), t0, UI, sent, bins=64)
     return t0, width, height, centre
 
 
 def choose_codes(folder, sent):
-    w = front_end(folder, sent)
-    t = w["time"]
     start, stop = 3.0e-9, N_CAL_BITS * UI - 0.2e-9
     eyes = {}
     for b in BOOSTS:
-        v = w[f"v(ct{b}_p)"] - w[f"v(ct{b}_n)"]
-        eyes[b] = locate_eye(t, v, sent, start, stop)
+        eyes[b] = locate_eye(*ctle_eye(folder, sent, b), sent, start, stop)
     boost = max(BOOSTS, key=lambda b: (eyes[b][1] * eyes[b][2], eyes[b][1]))
     t0, width, height, centre = eyes[boost]
     t_centre = t0 + centre * UI  # a bit's centre at the CTLE output (mod UI)
-    phase = {}
-    for c in CAL_CODES:
-        edges = rising_crossings(t, w[f"v(pk{c}_p)"] - w[f"v(pk{c}_n)"], 2e-9)
-        if len(edges) < 4:
-            raise BenchFailure(f"the interpolator at code {c} gives no clock")
-        phase[c] = float(np.median(edges % PERIOD))
-    return boost, eyes, t_centre, phase
+    return boost, eyes, t_centre, pi_phases(folder)
 
 
-VERNIER_CYCLES = 130  # 130 ps of slide: one period and a little, so one or two repeats
-VERNIER_SLIP = 1e-12  # the data edge moves this much later against the clock each cycle
+VERNIER_SLIP = 2e-12  # the data edge moves this much later against the clock each cycle
+VERNIER_CYCLES = 66  # 132 ps of slide: a period and a little, so the edge passes the sampling instant once or twice
 
 
 def latch_delay(folder):
@@ -257,7 +269,7 @@ def latch_delay(folder):
     therm, q0, q1 = picode.lines(0)
     lines = " ".join(f"lt_t{k}" for k in range(16))
     bit = PERIOD + VERNIER_SLIP
-    start = 2.0e-9 + 40e-12
+    start = 1.0e-9 + 40e-12
     pattern = [k % 2 for k in range(VERNIER_CYCLES + 20)]
     hi, lo = 0.1, -0.1
     p = stim.nrz_points(pattern, bit, lo, hi, 20e-12, start)
@@ -272,20 +284,25 @@ def latch_delay(folder):
             "xl dat_p dat_n lck_p lck_n ltr0 ltr1 ltr2 ltr3 ltr4 ltr5 lq_p lq_n vbn vcc vddl 0 latch",
             "xload lq_p lq_n lck_p lck_n ld0_p ld0_n ld1_p ld1_n vbn vcc 0 demux12 itail=3m"]
     stop = start + (VERNIER_CYCLES + 4) * bit
-    body += [f".tran 1p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    body += [f".tran 2p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata vernier.txt v(lck_p) v(lck_n) v(lq_p) v(lq_n)", ".endc"]
     run_deck(folder, "vernier", "\n".join(body))
     w = waveforms(folder / "vernier.txt")
     t = w["time"]
-    edges = rising_crossings(t, w["v(lck_p)"] - w["v(lck_n)"], start)
+    edges = rising_crossings(t, w["v(lck_p)"] - w["v(lck_n)"], start + 0.2e-9)
     edges = edges[edges < stop - PERIOD]
     q = mbits.decide(mbits.sample(t, w["v(lq_p)"] - w["v(lq_n)"], edges + 0.8 * PERIOD))
     repeats = [k for k in range(1, len(q)) if q[k] == q[k - 1]]
-    if not 1 <= len(repeats) <= 2 or len(repeats) == 2 and abs(repeats[1] - repeats[0] - PERIOD / VERNIER_SLIP) > 3:
-        raise BenchFailure(f"the latch vernier shows repeated decisions at cycles {repeats}, not one a period: the latch does not sample cleanly")
-    k = repeats[0]
-    # Sample k read the same bit as sample k-1: the data edge nearest its clock edge came just after
-    # its sampling instant (by 0..1 ps of slide).
+    # Where the data edge sits in the latch's aperture the decision holds for a few cycles: one
+    # cluster of repeats (a second one a period of slide later is the same crossing again).
+    first = [k for k in repeats if k - repeats[0] <= 5]
+    rest = [k for k in repeats if k - repeats[0] > 5]
+    period_cycles = PERIOD / VERNIER_SLIP
+    if not first or any(abs(k - repeats[0] - period_cycles) > 8 for k in rest):
+        raise BenchFailure(f"the latch vernier shows repeated decisions at cycles {repeats}, not one crossing a period: "
+                           "the latch does not sample cleanly")
+    k = int(round(float(np.median(first))))
+    # Around cycle k the data edge nearest the clock edge passes the latch's sampling instant.
     data_edges = start + np.arange(1, len(pattern)) * bit
     late = data_edges[np.argmin(np.abs(data_edges - edges[k]))]
     return float(late - edges[k] - VERNIER_SLIP / 2)
@@ -299,19 +316,18 @@ LATCHES = ["d0", "d1", "e0", "e1", "m"]
 
 
 def code_for(phase, target):
-    """The interpolator code whose clock's rising crossing falls at `target` (mod one period), from
-    the crossing phases measured at CAL_CODES (linear between them, on the unwrapped circle)."""
+    """The interpolator code whose clock's rising crossing falls nearest `target` (mod one period),
+    from the crossing phases measured at CAL_CODES: unwrapped by the smaller step between neighbours
+    (either direction), linear between them. (code, distance in s)."""
     codes = sorted(phase)
     unwrapped = [phase[codes[0]]]
-    for c in codes[1:]:
-        step = (phase[c] - unwrapped[-1]) % PERIOD
+    for c in codes[1:] + [codes[0]]:
+        step = (phase[c] - unwrapped[-1] + PERIOD / 2) % PERIOD - PERIOD / 2
         unwrapped.append(unwrapped[-1] + step)
-    span = unwrapped[-1] + ((phase[codes[0]] + PERIOD - unwrapped[-1]) % PERIOD) - unwrapped[0]
-    if not 0.8 * PERIOD < span < 1.2 * PERIOD:
+    span = unwrapped[-1] - unwrapped[0]
+    if not 0.8 * PERIOD < abs(span) < 1.2 * PERIOD:
         raise BenchFailure(f"the interpolator's 64 codes span {span * 1e12:.0f} ps, not one period")
-    xs = codes + [64]
-    ys = unwrapped + [unwrapped[0] + span]
-    fine = np.interp(np.arange(64), xs, ys)
+    fine = np.interp(np.arange(64), codes + [64], unwrapped)
     miss = (fine - target + PERIOD / 2) % PERIOD - PERIOD / 2
     return int(np.argmin(np.abs(miss))), float(np.min(np.abs(miss)))
 
@@ -339,7 +355,7 @@ def lane_deck(folder, sent, boost, code_d):
     probes += [f"v(xl.{n}_p) v(xl.{n}_n)" for n in LATCHES]
     probes += ["v(xl.ckd_p) v(xl.ckd_n) v(xl.cke_p) v(xl.cke_n) v(xl.ckm_p) v(xl.ckm_n)",
                "i(vvcc) i(vvddl) i(vvccs)"]
-    body += [f".tran 1p {LANE_STOP:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    body += [f".tran 2p {LANE_STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata lane.txt " + " ".join(probes), ".endc"]
     run_deck(folder, "lane", "\n".join(body))
     return waveforms(folder / "lane.txt")
@@ -374,22 +390,10 @@ def last_stage(folder):
 
 # ---------------------------------------------------------------- step 3: figures
 
-def main():
-    folder = Path(env("SIGNOFF_DIR"))
-    vdd, vddl = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDL"))
-    sent = prbs.prbs7(N_BITS)
-    log = open(folder / "lane_steps.txt", "w")
-
-    boost, eyes, t_centre, phase = choose_codes(folder / "front", sent)
-    t_cs = latch_delay(folder / "vernier")
-    code_d, miss = code_for(phase, (t_centre - t_cs) % PERIOD)
-    print(f"front end: boost {boost}, bit centre {t_centre % UI * 1e12:.1f} ps mod UI, latch clock-to-sampling "
-          f"{t_cs * 1e12:.1f} ps, data code {code_d} (off by {miss * 1e12:.1f} ps)", file=log)
-    for b in BOOSTS:
-        print(f"calibration eye at boost {b}: {eyes[b][1]:.3f} UI, {eyes[b][2] * 1e3:.1f} mVppd", file=log)
-    print(f"interpolator crossing phase by code (ps): { {c: round(v * 1e12, 1) for c, v in phase.items()} }", file=log)
-
-    w = lane_deck(folder / "lane", sent, boost, code_d)
+def lane_figures(w, sent, log):
+    """The lane run's figures from its waveforms: PRBS errors and bits on the eight 2 Gb/s outputs,
+    the margin latch at the data code and half a UI later, the edge latches' early/late votes, and
+    the CTLE output eye."""
     t = w["time"]
 
     # PRBS errors on the eight 2 Gb/s outputs of the data trees
@@ -438,6 +442,33 @@ def main():
     ct = diff(w, "xl.ct_p", "xl.ct_n")
     _, width, height, _ = locate_eye(t, ct, sent, SETTLE, LANE_STOP - 0.2e-9)
 
+    return {
+        "errors": total_err, "bits": total_bits,
+        "ctle_eye_width_ui": width, "ctle_eye_height_mv": height * 1e3,
+        "margin_errors_centre": err_c, "margin_bits_centre": n_c,
+        "margin_errors_half_ui": err_h, "margin_bits_half_ui": len(mbits_h),
+        "edge_early": early, "edge_late": late,
+    }
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd, vddl = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDL"))
+    sent = prbs.prbs7(N_BITS)
+    log = open(folder / "lane_steps.txt", "w")
+
+    boost, eyes, t_centre, phase = choose_codes(folder / "front", sent)
+    t_cs = latch_delay(folder / "vernier")
+    code_d, miss = code_for(phase, (t_centre - t_cs) % PERIOD)
+    print(f"front end: boost {boost}, bit centre {t_centre % UI * 1e12:.1f} ps mod UI, latch clock-to-sampling "
+          f"{t_cs * 1e12:.1f} ps, data code {code_d} (off by {miss * 1e12:.1f} ps)", file=log)
+    for b in BOOSTS:
+        print(f"calibration eye at boost {b}: {eyes[b][1]:.3f} UI, {eyes[b][2] * 1e3:.1f} mVppd", file=log)
+    print(f"interpolator crossing phase by code (ps): { {c: round(v * 1e12, 1) for c, v in phase.items()} }", file=log)
+
+    w = lane_deck(folder / "lane", sent, boost, code_d)
+    figures = lane_figures(w, sent, log)
+    t = w["time"]
     # energy: the lane's own supplies over the counted window, plus the last CML 1:2 stage
     i_vcc = -energy.average(t, w["i(vvcc)"], SETTLE, LANE_STOP)
     i_vddl = -energy.average(t, w["i(vvddl)"], SETTLE, LANE_STOP)
@@ -448,13 +479,8 @@ def main():
           f"last stage {i_last * 1e3:.2f} mA", file=log)
     log.close()
 
-    figures = {
-        "errors": total_err, "bits": total_bits,
-        "ctle_eye_width_ui": width, "ctle_eye_height_mv": height * 1e3,
-        "margin_errors_centre": err_c, "margin_bits_centre": n_c,
-        "margin_errors_half_ui": err_h, "margin_bits_half_ui": len(mbits_h),
+    figures |= {
         "energy_pj_per_bit": pj,
-        "edge_early": early, "edge_late": late,
         "boost_code": boost, "pi_code_data": code_d, "latch_clk_to_sample_ps": t_cs * 1e12,
         "ivcc_ma": i_vcc * 1e3, "ivcc_side_ma": i_side * 1e3, "ilast_ma": i_last * 1e3,
     }

@@ -1,0 +1,239 @@
+* pi: the clock buffer and the three interpolators (data, edge, margin), code sweep 0..63 and steps
+* The bench's I/Q generator drives the clock buffer; the buffer feeds three interpolators, each
+* loaded by the clock inputs of its next stages (the real latch and div2 cells). One transient:
+* first the code sweep, 250 ps (two clock periods) a code and twice that for the first code of a
+* quadrant, all three interpolators on the same code; then the quadrant steps 15->16, 31->32 and 63->0, each once with the quadrant line 100 ps
+* before the thermometer line and once 100 ps after it. The deck writes the waveforms;
+* benches/pi_post.py measures crossings and prints the figures (inl_ui, dnl_ui, ps_per_code,
+* runt_ps, step_ps, swings, duty errors, currents and the voltage budget).
+.include pi_reg.sp
+
+* ---- Timing of the run (the times are also written to pi_times.txt for the measurement).
+* dwell: time a code is held in the sweep; t0: the sweep's start; seg: a segment of the step run;
+* skew: quadrant line before or after the thermometer line; tr: control line edges.
+.param dwell=250p t0=0.5n seg=0.5n skew=100p tr=30p
+* The first code of each quadrant (0, 16, 32, 48), reached by a quadrant change, is held for
+* 1 + qx dwells: those settle slower than a one-cell move. Code c thus starts at
+* t0 + (c + qx * ceil(c/16)) * dwell.
+.param qx=1
+* Step run, from tsw: tj* jumps to the code before a step, tb* one code back between the two steps
+* of a pair (each followed by two segments to settle), ts* the steps (the thermometer line's edge),
+* each followed by one segment.
+.param tsw={t0+(64+4*qx)*dwell}
+.param tj1={tsw} ts1={tsw+2*seg} tb1={tsw+3*seg} ts2={tsw+5*seg}
+.param tj2={tsw+6*seg} ts3={tsw+8*seg} tb2={tsw+9*seg} ts4={tsw+11*seg}
+.param tj3={tsw+12*seg} ts5={tsw+14*seg} tb3={tsw+15*seg} ts6={tsw+17*seg}
+.param tstop={tsw+18*seg}
+.csparam dwell={dwell}
+.csparam qx={qx}
+.csparam t0={t0}
+.csparam seg={seg}
+.csparam skew={skew}
+.csparam tsw={tsw}
+.csparam ts1={ts1}
+.csparam ts2={ts2}
+.csparam ts3={ts3}
+.csparam ts4={ts4}
+.csparam ts5={ts5}
+.csparam ts6={ts6}
+.csparam tstop={tstop}
+
+* ---- Supplies, with 0 V ammeters into each block's vcc.
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+vmck vcc vcc_ck 0
+vmpd vcc vcc_pd 0
+vmpe vcc vcc_pe 0
+vmpm vcc vcc_pm 0
+* The bench's 100 uA reference current, sunk from vcc through the bias block's diode.
+iref vcc iref dc 100u
+xbias iref vbn vcc 0 bias
+
+* ---- The bench's I/Q generator: 8 GHz sine, 0.4 Vpp a side open circuit (0.8 Vppd), 50 ohm a side,
+* coupled by 2 pF off-chip capacitors; Q lags I by a quarter period. The instrument's resistors and
+* the coupling capacitors are off the die.
+vgip gip 0 sin(0 0.2 8g 0)
+vgin gin 0 sin(0 -0.2 8g 0)
+vgqp gqp 0 sin(0 0.2 8g 31.25p)
+vgqn gqn 0 sin(0 -0.2 8g 31.25p)
+rgip gip hip 50
+rgin gin hin 50
+rgqp gqp hqp 50
+rgqn gqn hqn 50
+cgip hip ip 2p
+cgin hin in 2p
+cgqp hqp qp 2p
+cgqn hqn qn 2p
+
+* ---- Clock buffer.
+xck ip in qp qn oip oin oqp oqn vbn vcc_ck 0 ckbuf
+
+* ---- Control lines. Sweep: thermometer line k is high for codes k+1 .. 31-k of every 32 (the code
+* map of the block interfaces, "Interpolator code"), quad0 for codes 16..47, quad1 for 32..63, with
+* each edge centred on the code boundary; with the longer first code of each quadrant a line's
+* pattern repeats every 32 + 2 qx dwells. Step run, added in series from tsw on:
+* tj1: 63 -> 15 | ts1: 15->16, quad0 early | tb1: back to 15 | ts2: 15->16, quad0 late
+* tj2: 16 -> 31 | ts3: 31->32, quad1 early | tb2: back to 31 | ts4: 31->32, quad1 late
+* tj3: 32 -> 63 | ts5: 63->0, quad1 early  | tb3: back to 63 | ts6: 63->0, quad1 late.
+vw0 w0 0 pulse(0 {vddl} {t0+(1+qx)*dwell-tr/2} {tr} {tr} {(31+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw1 w1 0 pulse(0 {vddl} {t0+(2+qx)*dwell-tr/2} {tr} {tr} {(29+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw2 w2 0 pulse(0 {vddl} {t0+(3+qx)*dwell-tr/2} {tr} {tr} {(27+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw3 w3 0 pulse(0 {vddl} {t0+(4+qx)*dwell-tr/2} {tr} {tr} {(25+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw4 w4 0 pulse(0 {vddl} {t0+(5+qx)*dwell-tr/2} {tr} {tr} {(23+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw5 w5 0 pulse(0 {vddl} {t0+(6+qx)*dwell-tr/2} {tr} {tr} {(21+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw6 w6 0 pulse(0 {vddl} {t0+(7+qx)*dwell-tr/2} {tr} {tr} {(19+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw7 w7 0 pulse(0 {vddl} {t0+(8+qx)*dwell-tr/2} {tr} {tr} {(17+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw8 w8 0 pulse(0 {vddl} {t0+(9+qx)*dwell-tr/2} {tr} {tr} {(15+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw9 w9 0 pulse(0 {vddl} {t0+(10+qx)*dwell-tr/2} {tr} {tr} {(13+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw10 w10 0 pulse(0 {vddl} {t0+(11+qx)*dwell-tr/2} {tr} {tr} {(11+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw11 w11 0 pulse(0 {vddl} {t0+(12+qx)*dwell-tr/2} {tr} {tr} {(9+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw12 w12 0 pulse(0 {vddl} {t0+(13+qx)*dwell-tr/2} {tr} {tr} {(7+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw13 w13 0 pulse(0 {vddl} {t0+(14+qx)*dwell-tr/2} {tr} {tr} {(5+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw14 w14 0 pulse(0 {vddl} {t0+(15+qx)*dwell-tr/2} {tr} {tr} {(3+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw15 w15 0 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(1+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vwq0 wq0 0 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
+vwq1 wq1 0 pulse(0 {vddl} {t0+(32+2*qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
+* Step run. therm1..therm14: high from tj1 (code 15) to tj2 (code 31).
+vs0 s0 w0 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {ts3-tr/2} {vddl} {ts3+tr/2} 0
++ {tb2-tr/2} 0 {tb2+tr/2} {vddl} {ts4-tr/2} {vddl} {ts4+tr/2} 0
++ {tj3-tr/2} 0 {tj3+tr/2} {vddl} {ts5-tr/2} {vddl} {ts5+tr/2} 0
++ {tb3-tr/2} 0 {tb3+tr/2} {vddl} {ts6-tr/2} {vddl} {ts6+tr/2} 0)
+vs1 s1 w1 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs2 s2 w2 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs3 s3 w3 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs4 s4 w4 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs5 s5 w5 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs6 s6 w6 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs7 s7 w7 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs8 s8 w8 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs9 s9 w9 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs10 s10 w10 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs11 s11 w11 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs12 s12 w12 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs13 s13 w13 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+vs14 s14 w14 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+* therm15: high at the two steps 15->16, low again at tb1 and from tj2 on.
+vs15 s15 w15 pwl(0 0 {ts1-tr/2} 0 {ts1+tr/2} {vddl} {tb1-tr/2} {vddl} {tb1+tr/2} 0
++ {ts2-tr/2} 0 {ts2+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
+* quad0: skew before ts1, low at tb1, skew after ts2, high through 31 and 32, low from tj3 (63).
+vsq0 sq0 wq0 pwl(0 0 {ts1-skew-tr/2} 0 {ts1-skew+tr/2} {vddl} {tb1-tr/2} {vddl} {tb1+tr/2} 0
++ {ts2+skew-tr/2} 0 {ts2+skew+tr/2} {vddl} {tj3-tr/2} {vddl} {tj3+tr/2} 0)
+* quad1: skew before ts3, low at tb2, skew after ts4 and high through 63; skew before ts5, high
+* again at tb3, skew after ts6.
+vsq1 sq1 wq1 pwl(0 0 {ts3-skew-tr/2} 0 {ts3-skew+tr/2} {vddl} {tb2-tr/2} {vddl} {tb2+tr/2} 0
++ {ts4+skew-tr/2} 0 {ts4+skew+tr/2} {vddl} {ts5-skew-tr/2} {vddl} {ts5-skew+tr/2} 0
++ {tb3-tr/2} 0 {tb3+tr/2} {vddl} {ts6+skew-tr/2} {vddl} {ts6+skew+tr/2} 0)
+
+* ---- Each interpolator's own register outputs.
+xrd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 dq0 dq1 pi_reg
+xre s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
++ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 eq0 eq1 pi_reg
+xrm s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
++ m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 mq0 mq1 pi_reg
+
+* ---- The three interpolators: data on (I, Q), edge on (Q, -I), margin on (I, Q).
+xpd oip oin oqp oqn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 dq0 dq1
++ ckd_p ckd_n vbn vcc_pd vddl 0 pi
+xpe oqp oqn oin oip e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 eq0 eq1
++ cke_p cke_n vbn vcc_pe vddl 0 pi
+xpm oip oin oqp oqn m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 mq0 mq1
++ ckm_p ckm_n vbn vcc_pm vddl 0 pi
+
+* ---- Next stages, the real cells. Data: latch D0 on the clock, latch D1 on the inverted clock,
+* and the 8->4 GHz divider. Edge: latches E0 and E1 the same way. Margin: latch M and its divider.
+* The latches see a static top-level CML "1" (d_p 0.2 V over d_n, from 100 ohm), trim code 0; the
+* dividers start from their preset (rst high for the first 0.3 ns, from the logic's register).
+vdp dps 0 {vdd-0.1}
+vdn dns 0 {vdd-0.3}
+rdp dps dp 100
+rdn dns dn 100
+vrst rsts 0 pwl(0 {vddl} {0.3n-tr/2} {vddl} {0.3n+tr/2} 0)
+rrst rsts rst 1k
+xld0 dp dn ckd_p ckd_n 0 0 0 0 0 0 qd0_p qd0_n vbn vcc vddl 0 latch
+xld1 dp dn ckd_n ckd_p 0 0 0 0 0 0 qd1_p qd1_n vbn vcc vddl 0 latch
+xdvd ckd_p ckd_n rst dvdm_p dvdm_n dvds_p dvds_n vbn vcc vddl 0 div2 itail=3m
+xle0 dp dn cke_p cke_n 0 0 0 0 0 0 qe0_p qe0_n vbn vcc vddl 0 latch
+xle1 dp dn cke_n cke_p 0 0 0 0 0 0 qe1_p qe1_n vbn vcc vddl 0 latch
+xlm dp dn ckm_p ckm_n 0 0 0 0 0 0 qm_p qm_n vbn vcc vddl 0 latch
+xdvm ckm_p ckm_n rst dvmm_p dvmm_n dvms_p dvms_n vbn vcc vddl 0 div2 itail=3m
+* A starting guess for the operating point: the latches hold their static "1". The clock inputs are
+* AC coupled, so every clock is balanced at the operating point and each latch's cross-coupled
+* pairs give the solver two solutions (slow_cold failed to converge without this guess).
+.nodeset v(qd0_p)=2.45 v(qd0_n)=2.3 v(qd1_p)=2.45 v(qd1_n)=2.3 v(qe0_p)=2.45 v(qe0_n)=2.3
+.nodeset v(qe1_p)=2.45 v(qe1_n)=2.3 v(qm_p)=2.45 v(qm_n)=2.3
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 4p $&tstop
+echo "dwell $&dwell t0 $&t0 qx $&qx seg $&seg skew $&skew tsw $&tsw tstop $&tstop" > pi_times.txt
+echo "ts1 $&ts1 ts2 $&ts2 ts3 $&ts3 ts4 $&ts4 ts5 $&ts5 ts6 $&ts6" >> pi_times.txt
+* Outputs of the three interpolators and of the clock buffer, differential.
+let out_d = v(ckd_p)-v(ckd_n)
+let out_e = v(cke_p)-v(cke_n)
+let out_m = v(ckm_p)-v(ckm_n)
+let ck_i = v(oip)-v(oin)
+let ck_q = v(oqp)-v(oqn)
+* Supply currents into each block.
+let i_ck = i(vmck)
+let i_pd = i(vmpd)
+let i_pe = i(vmpe)
+let i_pm = i(vmpm)
+wrdata pi_wave.txt out_d out_e out_m ck_i ck_q i_ck i_pd i_pe i_pm
+* Voltage budget of every npn13G2 of the clock buffer's I channel and of the data interpolator
+* (collector-base and collector-emitter), the drains of its sg13_lv tails (tail_: between 0.23 V and
+* 1.32 V) and the other sg13_lv drains that are not held under vddl by their circuit (lv_).
+let vcb_q1p = v(xck.xi.n1n)-v(ip)
+let vce_q1p = v(xck.xi.n1n)-v(xck.xi.e1)
+let vcb_q1n = v(xck.xi.n1p)-v(in)
+let vce_q1n = v(xck.xi.n1p)-v(xck.xi.e1)
+let vcb_q2p = v(oin)-v(xck.xi.n1p)
+let vce_q2p = v(oin)-v(xck.xi.e2p)
+let vcb_q2n = v(oip)-v(xck.xi.n1n)
+let vce_q2n = v(oip)-v(xck.xi.e2n)
+let vcb_qap1 = v(xpd.cn)-v(oip)
+let vce_qap1 = v(xpd.cn)-v(xpd.eap1)
+let vcb_qap2 = v(xpd.cp)-v(oin)
+let vce_qap2 = v(xpd.cp)-v(xpd.eap2)
+let vcb_qan1 = v(xpd.cp)-v(oip)
+let vce_qan1 = v(xpd.cp)-v(xpd.ean1)
+let vcb_qan2 = v(xpd.cn)-v(oin)
+let vce_qan2 = v(xpd.cn)-v(xpd.ean2)
+let vcb_qbp1 = v(xpd.cn)-v(oqp)
+let vce_qbp1 = v(xpd.cn)-v(xpd.ebp1)
+let vcb_qbp2 = v(xpd.cp)-v(oqn)
+let vce_qbp2 = v(xpd.cp)-v(xpd.ebp2)
+let vcb_qbn1 = v(xpd.cp)-v(oqp)
+let vce_qbn1 = v(xpd.cp)-v(xpd.ebn1)
+let vcb_qbn2 = v(xpd.cn)-v(oqn)
+let vce_qbn2 = v(xpd.cn)-v(xpd.ebn2)
+let vcb_qcap = v(xpd.eap)-v(xpd.vcas)
+let vce_qcap = v(xpd.eap)-v(xpd.cap)
+let vcb_qcan = v(xpd.ean)-v(xpd.vcas)
+let vce_qcan = v(xpd.ean)-v(xpd.can)
+let vcb_qcbp = v(xpd.ebp)-v(xpd.vcas)
+let vce_qcbp = v(xpd.ebp)-v(xpd.cbp)
+let vcb_qcbn = v(xpd.ebn)-v(xpd.vcas)
+let vce_qcbn = v(xpd.ebn)-v(xpd.cbn)
+let vcb_qo1 = v(ckd_n)-v(xpd.cp)
+let vce_qo1 = v(ckd_n)-v(xpd.eo1)
+let vcb_qo2 = v(ckd_p)-v(xpd.cn)
+let vce_qo2 = v(ckd_p)-v(xpd.eo1)
+let tail_m1t = v(xck.xi.t1)
+let tail_m2t = v(xck.xi.t2)
+let tail_mot = v(xpd.eo2)
+let lv_cap = v(xpd.cap)
+let lv_can = v(xpd.can)
+let lv_cbp = v(xpd.cbp)
+let lv_cbn = v(xpd.cbn)
+let tail_u0 = v(xpd.xc0.u)
+let tail_u15 = v(xpd.xc15.u)
+wrdata pi_budget.txt vcb_q1p vce_q1p vcb_q1n vce_q1n vcb_q2p vce_q2p vcb_q2n vce_q2n
++ vcb_qap1 vce_qap1 vcb_qap2 vce_qap2 vcb_qan1 vce_qan1 vcb_qan2 vce_qan2
++ vcb_qbp1 vce_qbp1 vcb_qbp2 vce_qbp2 vcb_qbn1 vce_qbn1 vcb_qbn2 vce_qbn2
++ vcb_qcap vce_qcap vcb_qcan vce_qcan vcb_qcbp vce_qcbp vcb_qcbn vce_qcbn
++ vcb_qo1 vce_qo1 vcb_qo2 vce_qo2 tail_m1t tail_m2t tail_mot tail_u0 tail_u15
++ lv_cap lv_can lv_cbp lv_cbn
+.endc
+.end

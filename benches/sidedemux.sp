@@ -1,0 +1,222 @@
+* sidedemux: the edge and margin demultiplexers from 8 Gb/s latch outputs to 1 Gb/s
+*
+* What runs: the dividers on ck_d and ck_m (div2, one rst), the shared 4->2->1 GHz chain from
+* the ck_d divider, the two edge-clock retimers (demux12 on ck_e sampling the ck_d divider), the
+* E0, E1 and M trees (three demux12 levels each, 4 -> 2 -> 1 GHz) with their outputs loaded as by
+* a converter, and the first data stage of D0 and D1 as the reference the edge bits must pair with.
+* A second ck_d divider and a second ck_m divider are first released half a clock period later, so
+* they run in the opposite phase; the common rst pulse must bring them into step. The margin
+* offset walks 0 -> -32 -> +32 codes.
+* benches/sidedemux_post.py reads sidedemux.txt and prints errors and bits.
+*
+* Bench sources (benches/sidedemux_stim.inc, made by benches/gen_sidedemux_stim.py): 8 GHz CML
+* clocks behind 50 ohm, latch-output streams of 160 mV single-ended behind 160 ohm (the latch's
+* slave load), 25 ps edges; rst from a CMOS-level source behind 300 ohm with 50 ps edges; the
+* 100 uA reference from vcc.
+* Currents: 0 V sources in the vcc feed of one cell of each kind (the D0 first stage, the margin
+* tree's second and third levels, the three dividers of the chain) are the bench's ammeters; the
+* post script prints their mean over the run after the presets as idemux_*_ma and idiv_*_ma.
+* The 1 Gb/s outputs carry an estimate of a cml2cmos input (two Nx=1 follower bases) and wire,
+* not the cell: 24 converters would add ~360 devices and double the run.
+
+.param vdd=2.5 vddl=1.2
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+iref vcc iref 100u
+xbias iref vbn vcc 0 bias
+
+.include sidedemux_stim.inc
+
+* ---- clocks through 50 ohm, data through 160 ohm, rst through 300 ohm
+rckd_p sckd_p ckd_p 50
+rckd_n sckd_n ckd_n 50
+rcke_p scke_p cke_p 50
+rcke_n scke_n cke_n 50
+rckm_p sckm_p ckm_p 50
+rckm_n sckm_n ckm_n 50
+rd0_p sd0_p d0_p 160
+rd0_n sd0_n d0_n 160
+rd1_p sd1_p d1_p 160
+rd1_n sd1_n d1_n 160
+re0_p se0_p e0_p 160
+re0_n se0_n e0_n 160
+re1_p se1_p e1_p 160
+re1_n se1_n e1_n 160
+rm_p sm_p m_p 160
+rm_n sm_n m_n 160
+rrst srst rst 300
+rrst2 srst2 rst2 300
+* wire of the rst line to the dividers (~300 um)
+xcwrst rst 0 cparasitic c=30f
+xcwrst2 rst2 0 cparasitic c=10f
+
+* ---- dividers on the latches' own clocks, preset together by rst
+* ammeters of the 8 -> 4 GHz divider on ck_d, the chain's dividers and the D0 first stage
+vmv8 vcc vcc_v8 0
+vmv4 vcc vcc_v4 0
+vmv2 vcc vcc_v2 0
+vmd4 vcc vcc_d4 0
+xdd ckd_p ckd_n rst cd4m_p cd4m_n cd4s_p cd4s_n vbn vcc_v8 vddl 0 div2 itail=3m
+xdm ckm_p ckm_n rst cm4m_p cm4m_n cm4s_p cm4s_n vbn vcc vddl 0 div2 itail=3m
+* the same two, started in the opposite phase by their own first release (rst2), then preset by
+* the common pulse with the others; each loaded with an estimate of the load of the one it copies
+xdd2 ckd_p ckd_n rst2 cd4m2_p cd4m2_n cd4s2_p cd4s2_n vbn vcc vddl 0 div2 itail=3m
+xdm2 ckm_p ckm_n rst2 cm4m2_p cm4m2_n cm4s2_p cm4s2_n vbn vcc vddl 0 div2 itail=3m
+xl1 cd4m2_p 0 cparasitic c=40f
+xl2 cd4m2_n 0 cparasitic c=40f
+xl3 cd4s2_p 0 cparasitic c=30f
+xl4 cd4s2_n 0 cparasitic c=30f
+xl5 cm4m2_p 0 cparasitic c=20f
+xl6 cm4m2_n 0 cparasitic c=20f
+xl7 cm4s2_p 0 cparasitic c=10f
+xl8 cm4s2_n 0 cparasitic c=10f
+* 4 GHz spines from the ck_d divider to the D0/D1 trees, the chain and the retimers (~100 um)
+xw1 cd4m_p 0 cparasitic c=10f
+xw2 cd4m_n 0 cparasitic c=10f
+xw3 cd4s_p 0 cparasitic c=10f
+xw4 cd4s_n 0 cparasitic c=10f
+xw5 cm4m_p 0 cparasitic c=5f
+xw6 cm4m_n 0 cparasitic c=5f
+xw7 cm4s_p 0 cparasitic c=5f
+xw8 cm4s_n 0 cparasitic c=5f
+
+* ---- the shared chain: 4 -> 2 GHz and 2 -> 1 GHz, each clocked by the inverted master output so
+* that its first rising clock edge after rst comes a whole input period after the release
+xd42 cd4m_n cd4m_p rst c2m_p c2m_n c2s_p c2s_n vbn vcc_v4 vddl 0 div2 itail=1.5m
+xd21 c2m_n c2m_p rst c1m_p c1m_n c1s_p c1s_n vbn vcc_v2 vddl 0 div2 itail=0.75m
+* 2 GHz line: the D0 and D1 trees' four second-level clock inputs (~5 fF each) and ~200 um of spine
+xw9 c2s_p 0 cparasitic c=40f
+xw10 c2s_n 0 cparasitic c=40f
+xw9m c2m_p 0 cparasitic c=5f
+xw10m c2m_n 0 cparasitic c=5f
+* 1 GHz line: the D0 and D1 trees' eight third-level clock inputs and ~300 um of spine
+xw11 c1s_p 0 cparasitic c=70f
+xw12 c1s_n 0 cparasitic c=70f
+xw11m c1m_p 0 cparasitic c=5f
+xw12m c1m_n 0 cparasitic c=5f
+
+* ---- edge clocks: the ck_d divider retimed on ck_e. E0's tree clock is the master output sampled
+* at ck_e rising and put out after ck_e falling (inverted, so it follows the master output by
+* half a UI); E1's is the slave output sampled at ck_e falling, put out after ck_e rising.
+xre0 cd4m_p cd4m_n cke_n cke_p re0q0_p re0q0_n re0q1_p re0q1_n vbn vcc 0 demux12 itail=3m
+xre1 cd4s_p cd4s_n cke_p cke_n re1q0_p re1q0_n re1q1_p re1q1_n vbn vcc 0 demux12 itail=3m
+
+* ---- data reference: the first stage of the D0 and D1 trees, as in the lane, each loaded by its
+* two second-level inputs (estimated, 30 fF a side with wire)
+xd0r d0_p d0_n cd4m_p cd4m_n d0a_p d0a_n d0b_p d0b_n vbn vcc_d4 0 demux12 itail=3m
+xd1r d1_p d1_n cd4s_p cd4s_n d1a_p d1a_n d1b_p d1b_n vbn vcc 0 demux12 itail=3m
+xl9 d0a_p 0 cparasitic c=30f
+xl10 d0a_n 0 cparasitic c=30f
+xl11 d0b_p 0 cparasitic c=30f
+xl12 d0b_n 0 cparasitic c=30f
+xl13 d1a_p 0 cparasitic c=30f
+xl14 d1a_n 0 cparasitic c=30f
+xl15 d1b_p 0 cparasitic c=30f
+xl16 d1b_n 0 cparasitic c=30f
+
+* ---- the three trees: level 1 at 4 GHz (3 mA), level 2 at 2 GHz (1.5 mA), level 3 at 1 GHz (0.75 mA)
+.subckt sidedemux_tree d_p d_n c4_p c4_n c2_p c2_n c1_p c1_n a_p a_n b_p b_n
++ q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n q4_p q4_n q5_p q5_n q6_p q6_n q7_p q7_n vbn vcc vcc2 vcc3 gnd
+x1 d_p d_n c4_p c4_n a_p a_n b_p b_n vbn vcc gnd demux12 itail=3m
+x2a a_p a_n c2_p c2_n aa_p aa_n ab_p ab_n vbn vcc2 gnd demux12 itail=1.5m
+x2b b_p b_n c2_p c2_n ba_p ba_n bb_p bb_n vbn vcc2 gnd demux12 itail=1.5m
+x3aa aa_p aa_n c1_p c1_n q0_p q0_n q1_p q1_n vbn vcc3 gnd demux12 itail=0.75m
+x3ab ab_p ab_n c1_p c1_n q2_p q2_n q3_p q3_n vbn vcc3 gnd demux12 itail=0.75m
+x3ba ba_p ba_n c1_p c1_n q4_p q4_n q5_p q5_n vbn vcc3 gnd demux12 itail=0.75m
+x3bb bb_p bb_n c1_p c1_n q6_p q6_n q7_p q7_n vbn vcc3 gnd demux12 itail=0.75m
+* each 1 Gb/s output: a cml2cmos input (~5 fF a side, estimated) ~100 um away (~10 fF)
+xw0p q0_p gnd cparasitic c=15f
+xw0n q0_n gnd cparasitic c=15f
+xw1p q1_p gnd cparasitic c=15f
+xw1n q1_n gnd cparasitic c=15f
+xw2p q2_p gnd cparasitic c=15f
+xw2n q2_n gnd cparasitic c=15f
+xw3p q3_p gnd cparasitic c=15f
+xw3n q3_n gnd cparasitic c=15f
+xw4p q4_p gnd cparasitic c=15f
+xw4n q4_n gnd cparasitic c=15f
+xw5p q5_p gnd cparasitic c=15f
+xw5n q5_n gnd cparasitic c=15f
+xw6p q6_p gnd cparasitic c=15f
+xw6n q6_n gnd cparasitic c=15f
+xw7p q7_p gnd cparasitic c=15f
+xw7n q7_n gnd cparasitic c=15f
+.ends sidedemux_tree
+
+xte0 e0_p e0_n re0q0_n re0q0_p c2s_p c2s_n c1s_p c1s_n e0a_p e0a_n e0b_p e0b_n
++ te00_p te00_n te01_p te01_n te02_p te02_n te03_p te03_n te04_p te04_n te05_p te05_n te06_p te06_n te07_p te07_n vbn vcc vcc vcc 0 sidedemux_tree
+xte1 e1_p e1_n re1q0_n re1q0_p c2s_p c2s_n c1s_p c1s_n e1a_p e1a_n e1b_p e1b_n
++ te10_p te10_n te11_p te11_n te12_p te12_n te13_p te13_n te14_p te14_n te15_p te15_n te16_p te16_n te17_p te17_n vbn vcc vcc vcc 0 sidedemux_tree
+* ammeters of the margin tree's second level (two demux12) and third level (four)
+vmt2 vcc vcc_t2 0
+vmt3 vcc vcc_t3 0
+xtm m_p m_n cm4m_p cm4m_n c2s_p c2s_n c1s_p c1s_n ma_p ma_n mb_p mb_n
++ tm0_p tm0_n tm1_p tm1_n tm2_p tm2_n tm3_p tm3_n tm4_p tm4_n tm5_p tm5_n tm6_p tm6_n tm7_p tm7_n vbn vcc vcc_t2 vcc_t3 0 sidedemux_tree
+
+.control
+* Operating point by a 400 ns pseudo-transient of the static circuit (sources at their t=0
+* values): ~1,000 npn13G2 in ~140 latches defeat gmin and source stepping, and the default
+* pseudo-transient (100 ns steps over 10 us) takes over ten minutes; 1 ns steps over 400 ns also
+* let the bias line (~1.1 kohm into ~30 pF of tail gates) settle.
+optran 0 0 0 0.5n 300n 0
+set wr_singlescale
+set wr_vecnames
+tran 4p 12.3n
+let c1 = v(c1s_p) - v(c1s_n)
+let c2 = v(c2s_p) - v(c2s_n)
+let dm = v(cd4m_p) - v(cd4m_n)
+let ds = v(cd4s_p) - v(cd4s_n)
+let dm2 = v(cd4m2_p) - v(cd4m2_n)
+let ds2 = v(cd4s2_p) - v(cd4s2_n)
+let mm = v(cm4m_p) - v(cm4m_n)
+let ms = v(cm4s_p) - v(cm4s_n)
+let mm2 = v(cm4m2_p) - v(cm4m2_n)
+let ms2 = v(cm4s2_p) - v(cm4s2_n)
+let ce0 = v(re0q0_n) - v(re0q0_p)
+let ce1 = v(re1q0_n) - v(re1q0_p)
+let d0a = v(d0a_p) - v(d0a_n)
+let d0b = v(d0b_p) - v(d0b_n)
+let d1a = v(d1a_p) - v(d1a_n)
+let d1b = v(d1b_p) - v(d1b_n)
+let e0a = v(e0a_p) - v(e0a_n)
+let e0b = v(e0b_p) - v(e0b_n)
+let e1a = v(e1a_p) - v(e1a_n)
+let e1b = v(e1b_p) - v(e1b_n)
+let ma = v(ma_p) - v(ma_n)
+let mb = v(mb_p) - v(mb_n)
+let te0o0 = v(te00_p) - v(te00_n)
+let te0o1 = v(te01_p) - v(te01_n)
+let te0o2 = v(te02_p) - v(te02_n)
+let te0o3 = v(te03_p) - v(te03_n)
+let te0o4 = v(te04_p) - v(te04_n)
+let te0o5 = v(te05_p) - v(te05_n)
+let te0o6 = v(te06_p) - v(te06_n)
+let te0o7 = v(te07_p) - v(te07_n)
+let te1o0 = v(te10_p) - v(te10_n)
+let te1o1 = v(te11_p) - v(te11_n)
+let te1o2 = v(te12_p) - v(te12_n)
+let te1o3 = v(te13_p) - v(te13_n)
+let te1o4 = v(te14_p) - v(te14_n)
+let te1o5 = v(te15_p) - v(te15_n)
+let te1o6 = v(te16_p) - v(te16_n)
+let te1o7 = v(te17_p) - v(te17_n)
+let tmo0 = v(tm0_p) - v(tm0_n)
+let tmo1 = v(tm1_p) - v(tm1_n)
+let tmo2 = v(tm2_p) - v(tm2_n)
+let tmo3 = v(tm3_p) - v(tm3_n)
+let tmo4 = v(tm4_p) - v(tm4_n)
+let tmo5 = v(tm5_p) - v(tm5_n)
+let tmo6 = v(tm6_p) - v(tm6_n)
+let tmo7 = v(tm7_p) - v(tm7_n)
+let i_v8 = i(vmv8)
+let i_v4 = i(vmv4)
+let i_v2 = i(vmv2)
+let i_d4 = i(vmd4)
+let i_t2 = i(vmt2)
+let i_t3 = i(vmt3)
+wrdata sidedemux.txt c1 c2 dm ds dm2 ds2 mm ms mm2 ms2 ce0 ce1 d0a d0b d1a d1b e0a e0b e1a e1b ma mb
++ te0o0 te0o1 te0o2 te0o3 te0o4 te0o5 te0o6 te0o7
++ te1o0 te1o1 te1o2 te1o3 te1o4 te1o5 te1o6 te1o7
++ tmo0 tmo1 tmo2 tmo3 tmo4 tmo5 tmo6 tmo7 v(vddl) i_v8 i_v4 i_v2 i_d4 i_t2 i_t3
+.endc
+.end

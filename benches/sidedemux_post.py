@@ -1,0 +1,219 @@
+"""Post script of the sidedemux bench: bit errors through the edge and margin demultiplexers.
+
+Reads $SIGNOFF_DIR/sidedemux.txt (ngspice wrdata) and the bench's stimulus
+(benches/gen_sidedemux_stim.py) and prints:
+
+  errors = N   bits compared wrongly, plus every bit of an edge tree whose bits do not pair with
+               the data samples, plus every divider sample that disagrees after rst (see below)
+  bits = N     bits compared at the 1 Gb/s outputs after settling
+
+and, for the record, the same split by tree and margin offset, the pairing and preset checks.
+
+How it reads the run:
+- 1 Gb/s outputs (differential CML) are sampled once a bit, SAMPLE_DELAY after each falling
+  crossing of the 1 GHz clock (the third level changes after its rising crossing, so this is the
+  middle of the bit), decided at 0, put back into one stream in the order of the tree's wiring
+  (output j carries index base + REVERSED[j]), and aligned with the stream that the tree was
+  given over the bases a latency of LATENCY_1G allows. One base holds for the whole run and all
+  eight outputs, so a bit map that moves with the margin offset counts as errors.
+- Pairing: the first-level outputs of the E0 and E1 trees and of the D0 and D1 reference stages
+  are sampled where the second level samples them (every crossing of the 2 GHz clock) and
+  aligned the same way. The edge sample with clock index k must sit where the data sample with
+  index k sits; if not, all of that edge tree's bits count as errors.
+- Preset: each twin divider was first released half a clock period after the one it copies, so
+  before the common rst pulse the two must run in opposite phases (else the run shows only one
+  start and exits 1); after it, each must run in the phase of the one it copies, and at offset 0
+  the margin divider in the phase of the data divider. Each 8 GHz sample where they disagree
+  then counts as an error.
+Any missing or unreadable input, or a run too short to compare the bits named here, exits 1.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, ".."))
+
+import gen_sidedemux_stim as stim  # noqa: E402
+from meas.bits import align, decide, sample  # noqa: E402
+from meas.wave import column, read_wrdata  # noqa: E402
+
+NS, PS = 1e-9, 1e-12
+SAMPLE_DELAY = 20 * PS         # after a falling crossing of the 1 GHz clock: mid-bit of the outputs
+T_COMPARE = 3.5 * NS           # 1 Gb/s outputs are compared from here (rst falls at 1.4 ns)
+LATENCY_1G = (0.5 * NS, 2.5 * NS)   # clock edge of the stream bit on output 0 to its sampling instant
+REVERSED = [0, 4, 2, 6, 1, 5, 3, 7]  # output j of a tree carries stream index base + REVERSED[j] (tree wiring)
+LATENCY_4G = (0.1 * NS, 1.0 * NS)   # stream bit's clock edge to its first-level sampling instant
+T_PRESET_CHECK = (stim.RST_FALL + 0.6 * NS, 3.8 * NS)  # after the common rst, offset still 0
+T_POWERUP_CHECK = (stim.RST_START + stim.RST_TWIN_SHIFT + 0.3 * NS, stim.RST_RISE)  # before it
+TWIN_PHASE = 45 * PS           # after a ck_d rising edge: between the slave's and the master's transitions
+MIN_MARGIN_BITS = 6            # bits needed at each held margin offset (-32, 0, +32)
+
+TREES = {"te0": "e0", "te1": "e1", "tm": "m"}
+PAIRS = [("e0a", "e0", "d0a", "d0"), ("e0b", "e0", "d0b", "d0"),
+         ("e1a", "e1", "d1a", "d1"), ("e1b", "e1", "d1b", "d1")]
+TWINS = [("dm", "dm2"), ("ds", "ds2"), ("mm", "mm2"), ("ms", "ms2"), ("mm", "dm")]
+
+
+class BadRun(Exception):
+    """The run cannot be judged."""
+
+
+def crossings(t, v, rising):
+    """Times where v crosses 0 upwards (rising=True) or downwards, by linear interpolation."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    above = v > 0
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[idx], v[idx + 1]
+    return t[idx] + (t[idx + 1] - t[idx]) * (0 - v0) / (v1 - v0)
+
+
+def align_stream(received, times, bits, edges, stride, latency):
+    """Align `received` (read at `times`, one every `stride` stream bits) with a stream.
+
+    bits[k] is the stream bit of clock edge edges[k]. Candidates are the indices k0 of the first
+    received bit for which times[0] - edges[k0] lies inside `latency`. Returns (k0, errors,
+    compared); raises BadRun when no candidate compares half of the received bits.
+    """
+    best = None
+    for phase in range(stride):
+        sent = bits[phase::stride]
+        lags = [lag for lag in range(len(sent))
+                if 0 <= phase + stride * lag < len(edges)
+                and latency[0] <= times[0] - edges[phase + stride * lag] <= latency[1]]
+        if not lags:
+            continue
+        try:
+            lag, errors, compared = align(received, sent, lags)
+        except ValueError:
+            continue
+        k0 = phase + stride * lag
+        if best is None or errors < best[1] or (errors == best[1] and k0 < best[0]):
+            best = (k0, errors, compared)
+    if best is None:
+        raise BadRun("no stream index within the allowed latency compares half of the received bits")
+    return best
+
+
+def window(times, lo, hi):
+    times = np.asarray(times)
+    return times[(times >= lo) & (times <= hi)]
+
+
+def judge(path):
+    """All figures of one run, as an ordered dict of name -> int. Raises BadRun or ValueError."""
+    names, data = read_wrdata(path)
+    t = data[:, 0]
+    col = lambda name: column(names, data, name)  # noqa: E731
+    vddl = float(np.mean(col("v(vddl)")))
+    if not 1.0 < vddl < 1.4:
+        raise BadRun(f"vddl reads {vddl:.3f} V: not a run of this bench")
+    if t[-1] < stim.T_END - 0.1 * NS:
+        raise BadRun(f"the run ends at {t[-1] / NS:.2f} ns, before {stim.T_END / NS:.2f} ns")
+    streams = stim.streams()
+    figures = {}
+
+    # ---- 1 Gb/s outputs
+    c1 = col("c1")
+    reads = window(crossings(t, c1, rising=False) + SAMPLE_DELAY, T_COMPARE, t[-1] - 0.1 * NS)
+    if len(reads) < 6:
+        raise BadRun(f"only {len(reads)} 1 GHz clock periods to compare after {T_COMPARE / NS:.1f} ns")
+    total_errors = total_bits = 0
+    tree_bits = {}
+    margin = {name: [0, 0] for name in ("m32", "0", "p32", "ramp")}
+    for tree, stream in TREES.items():
+        bits, edges = streams[stream]
+        outputs = [decide(sample(t, col(f"{tree}o{j}"), reads)) for j in range(8)]
+        # one stream at 8 Gb/s again, in the order the tree's wiring puts the bits on its outputs
+        received = [0] * (8 * len(reads))
+        for j, got in enumerate(outputs):
+            for n, bit in enumerate(got):
+                received[8 * n + REVERSED[j]] = bit
+        base, errors_tree, bits_tree = align_stream(received, reads, bits, edges, 1, LATENCY_1G)
+        if stream == "m":
+            for i, bit in enumerate(received):
+                k = base + i
+                if k < len(bits):
+                    cls = stim.offset_class(edges[k] - stim.T_CQ)
+                    margin[cls][0] += int(bit != bits[k])
+                    margin[cls][1] += 1
+        figures[f"errors_{tree}"] = errors_tree
+        figures[f"bits_{tree}"] = bits_tree
+        tree_bits[tree] = bits_tree
+        total_errors += errors_tree
+        total_bits += bits_tree
+    for cls in ("m32", "0", "p32"):
+        if margin[cls][1] < MIN_MARGIN_BITS:
+            raise BadRun(f"only {margin[cls][1]} margin bits at offset {cls}: fewer than {MIN_MARGIN_BITS}")
+        figures[f"errors_margin_{cls}"] = margin[cls][0]
+        figures[f"bits_margin_{cls}"] = margin[cls][1]
+
+    # ---- pairing of edge samples with data samples at the first level
+    c2 = col("c2")
+    reads2 = window(np.sort(np.concatenate([crossings(t, c2, True), crossings(t, c2, False)])),
+                    stim.RST_FALL + 1.0 * NS, t[-1] - 0.1 * NS)
+    if len(reads2) < 16:
+        raise BadRun(f"only {len(reads2)} 2 GHz clock crossings after rst")
+    mismatches, mispaired = 0, set()
+    for edge_col, edge_stream, data_col, data_stream in PAIRS:
+        found = []
+        for name, stream in ((edge_col, edge_stream), (data_col, data_stream)):
+            bits, edges = streams[stream]
+            got = decide(sample(t, col(name), reads2))
+            found.append(align_stream(got, reads2, bits, edges, 2, LATENCY_4G))
+        (k_edge, err_edge, _), (k_data, err_data, _) = found
+        if k_edge != k_data or err_edge or err_data:
+            mismatches += 1
+            mispaired.add("te0" if edge_stream == "e0" else "te1")
+    total_errors += sum(tree_bits[tree] for tree in mispaired)
+    figures["edge_pairing_mismatches"] = mismatches
+
+    # ---- preset: twins and the margin divider against the data divider
+    def disagreements(pairs, span):
+        reads8 = window(np.array(stim.ck_d_rising()) + TWIN_PHASE, *span)
+        if len(reads8) < 4:
+            raise BadRun(f"only {len(reads8)} clock periods in {span[0] / NS:.2f}..{span[1] / NS:.2f} ns")
+        counts = []
+        for a, b in pairs:
+            sa = np.sign(sample(t, col(a), reads8))
+            sb = np.sign(sample(t, col(b), reads8))
+            counts.append(int(np.sum(sa != sb)))
+        return counts, len(reads8)
+
+    before, n_before = disagreements(TWINS[:4], T_POWERUP_CHECK)
+    if min(before) < n_before // 2:
+        raise BadRun(f"before the common rst the twin dividers disagree on {before} of {n_before} samples: "
+                     "they did not start in opposite phases, so the run shows one power-up state only")
+    figures["powerup_twin_disagreements"] = sum(before)
+    after, _ = disagreements(TWINS, T_PRESET_CHECK)
+    figures["preset_mismatches"] = sum(after)
+    total_errors += sum(after)
+
+    return {"errors": total_errors, "bits": total_bits, **figures}
+
+
+def main(argv=None):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if argv:
+        folder = argv[0]
+    if not folder:
+        print("sidedemux_post: SIGNOFF_DIR is not set (or give the run folder)", file=sys.stderr)
+        return 1
+    try:
+        figures = judge(os.path.join(folder, "sidedemux.txt"))
+    except (BadRun, ValueError) as error:
+        print(f"sidedemux_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,176 @@
+"""Tests of benches/backend_post.py on synthetic word-register waveforms (cases in tests/cases/)."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import backend_post as post  # noqa: E402
+import gen_backend_stim as stim  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "backend_post_cases.txt")
+VDDL = 1.2
+T_WORD = 8e-9
+T_FIRST = 6e-9           # first rising edge of wclk
+RAMP = 50e-12
+IVCC_EACH = 0.14e-3      # A per converter written into i(vccc)
+
+
+def read_cases():
+    cases = []
+    with open(CASES) as stream:
+        for line in stream:
+            if not line.strip() or line.startswith("#"):
+                continue
+            name, lag, flips, order, invert, duty, errors = line.split()
+            cases.append(dict(name=name, lag=int(lag), flips=[] if flips == "-" else [int(x) for x in flips.split(",")],
+                              order=order, invert=invert == "yes", duty=float(duty), errors=errors))
+    return cases
+
+
+def square(times, levels):
+    """(t, v) of a signal stepping to levels[k] at times[k] with linear ramps of RAMP."""
+    t, v = [0.0], [levels[0]]
+    for when, level in zip(times[1:], levels[1:]):
+        t += [when, when + RAMP]
+        v += [v[-1], level]
+    return t, v
+
+
+def write_waves(path, lag=0, flips=(), order="ab", invert=False, duty=50.0, words=None, columns=None):
+    """A backend.txt whose counted words carry sent[lag:] with the given faults."""
+    words = stim.SKIP_WORDS + stim.COUNT_WORDS + 1 if words is None else words
+    sent = stim.sent_bits()
+    stream = list(sent[lag:lag + stim.COUNT_WORDS * 16])
+    for k in flips:
+        stream[k] ^= 1
+    if invert:
+        stream = [1 - b for b in stream]
+    t_end = T_FIRST + words * T_WORD + 1e-9
+    edges = [T_FIRST + n * T_WORD for n in range(words)]
+    signals = {}
+    # wclk: high for the first half of each word
+    times, levels = [0.0], [0.0]
+    for e in edges:
+        times += [e, e + T_WORD / 2]
+        levels += [VDDL, 0.0]
+    signals["v(wclk)"] = square(times, levels)
+    # ck1g: 1 GHz with the given high share
+    times, levels = [0.0], [0.0]
+    for k in range(int(t_end / 1e-9)):
+        times += [0.3e-9 + k * 1e-9, 0.3e-9 + k * 1e-9 + duty / 100 * 1e-9]
+        levels += [VDDL, 0.0]
+    signals["v(ck1g)"] = square(times, levels)
+    # word registers: after edge n (n >= SKIP) they hold counted word n - SKIP
+    first, second = ("a", "b") if order == "ab" else ("b", "a")
+    for k in range(8):
+        for slice_, offset in ((first, 0), (second, 1)):
+            levels = [0.0]
+            for n in range(words):
+                w = n - stim.SKIP_WORDS
+                bit = stream[16 * w + 2 * k + offset] if 0 <= w < stim.COUNT_WORDS else 0
+                levels.append(VDDL * bit)
+            signals[f"v(q{slice_}{k})"] = square([0.0] + edges, levels)
+    grid = sorted({0.0, t_end, *(x for tt, _ in signals.values() for x in tt if x <= t_end)})
+    table = {"v(vddl)": np.full(len(grid), VDDL), "i(vccc)": np.full(len(grid), -post.N_CONVERTERS * IVCC_EACH)}
+    for name, (tt, vv) in signals.items():
+        table[name] = np.interp(grid, tt, vv)
+    names = ["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [f"v(q{s}{k})" for s in "ab" for k in range(8)]
+    if columns is not None:
+        names = columns
+    with open(path, "w") as out:
+        out.write(" ".join(["time"] + names) + "\n")
+        for row, time in enumerate(grid):
+            out.write(" ".join([f"{time:.9e}"] + [f"{table[n][row]:.6e}" for n in names]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("case", read_cases(), ids=lambda case: case["name"])
+def test_cases(tmp_path, case):
+    path = write_waves(tmp_path / "backend.txt", case["lag"], case["flips"], case["order"], case["invert"], case["duty"])
+    errors, bits, duty, ivcc = post.measure(str(path))
+    assert bits == stim.COUNT_WORDS * 16
+    if case["errors"] == "many":
+        assert errors >= bits // 5
+    else:
+        assert errors == int(case["errors"])
+    assert duty == pytest.approx(case["duty"], abs=0.5)
+    assert ivcc == pytest.approx(IVCC_EACH * 1e3, rel=1e-3)
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_waves(tmp_path / "backend.txt", lag=3, flips=[7])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert "errors = 1" in lines
+    assert f"bits = {stim.COUNT_WORDS * 16}" in lines
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() != 0
+
+
+def test_no_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main() != 0
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    path = write_waves(tmp_path / "backend.txt")
+    lines = path.read_text().split("\n")
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() != 0
+
+
+def test_missing_column_fails(tmp_path):
+    names = ["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [f"v(qa{k})" for k in range(8)]
+    path = write_waves(tmp_path / "backend.txt", columns=names)
+    with pytest.raises(ValueError):
+        post.measure(str(path))
+
+
+def test_too_few_word_clock_edges_fails(tmp_path):
+    path = write_waves(tmp_path / "backend.txt", words=stim.SKIP_WORDS + stim.COUNT_WORDS - 1)
+    with pytest.raises(ValueError):
+        post.measure(str(path))
+
+
+def test_edges_rising_and_falling_known_times():
+    t = [0, 1, 2, 3, 4, 5, 6]
+    v = [0, 0, 1, 1, 0, 0, 1]
+    assert post.edges(t, v, 0.3, 0.7, True) == pytest.approx([1.5, 5.5])
+    assert post.edges(t, v, 0.3, 0.7, False) == pytest.approx([3.5])
+
+
+def test_edges_ignore_wander_about_the_middle():
+    # rises to 0.55, falls back to 0.45, then goes high: one rising edge, at the last middle crossing
+    t = [0, 1, 2, 3, 4, 5]
+    v = [0.0, 0.0, 0.55, 0.45, 1.0, 1.0]
+    assert post.edges(t, v, 0.3, 0.7, True) == pytest.approx([3 + 0.05 / 0.55])
+
+
+def test_duty_known_answers_both_ways():
+    for share in (30.0, 70.0):
+        times, levels = [0.0], [0.0]
+        for k in range(12):
+            times += [k * 1.0 + 0.1, k * 1.0 + 0.1 + share / 100]
+            levels += [1.0, 0.0]
+        t, v = square([x * 1e-9 for x in times], levels)
+        assert post.duty_pct(t, v, 0.3, 0.7, 0.5e-9, 11.5e-9) == pytest.approx(share, abs=0.2)
+
+
+def test_mean_over_known_ramp():
+    t = [0.0, 1.0, 2.0]
+    v = [0.0, 2.0, 4.0]
+    assert post.mean_over(t, v, 0.5, 1.5) == pytest.approx(2.0)
+    assert post.mean_over(t, v, 0.0, 1.0) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        post.mean_over(t, v, 1.0, 3.0)
