@@ -12,9 +12,10 @@
 * the stream's changes (which follow the rising edges), so demux12 samples mid-bit.
 *
 * Bench sources: the stream from benches/backend_stim.inc (made by benches/gen_backend_stim.py)
-* behind 117 ohm a side (the load of a 1.5 mA demux12 latch), 50 ps ramps; the clock behind 50 ohm
-* with 30 ps edges; rst (div2 and div8) a CMOS level behind 300 ohm with a 50 ps falling edge; the
-* 100 uA reference from vcc into bias. The converters have supply sources of their own for their current.
+* behind 770 ohm a side (the load of a 2 GHz-level demux12 latch: ~0.17 V at ~0.22 mA, as demux12
+* describes itself), 50 ps ramps; the clock behind 50 ohm with 30 ps edges; rst (div2 and div8) a
+* CMOS level behind 300 ohm with a 50 ps falling edge; the 100 uA reference from vcc into bias.
+* The converters have supply sources of their own, for their current.
 
 * Power-up: supplies and the reference ramp from 0 in 2 ns and the transient starts from all nodes
 * at 0 (uic), with no DC operating point (the whole deck's operating point does not converge at
@@ -31,8 +32,8 @@ xbias iref vbn vcc 0 bias
 
 * ---- bench sources
 .include backend_stim.inc
-rd_p sd_p d_p 117
-rd_n sd_n d_n 117
+rd_p sd_p d_p 770
+rd_n sd_n d_n 770
 * 2 GHz clock, CML levels relative to vcc: high vcc, low vcc - 0.175 V a side
 vck_p sck_p vcc PULSE(-0.175 0 100p 30p 30p 220p 500p)
 vck_n sck_n vcc PULSE(0 -0.175 100p 30p 30p 220p 500p)
@@ -93,7 +94,9 @@ xcqb6 qb6 0 cparasitic c=7f
 xcqb7 qb7 0 cparasitic c=7f
 
 * 166 ns: 18 word-clock edges after rst and the sample delay (see the stimulus generator's word
-* counts); steps <= 20 ps (longer steps stop the CML dividers' transient, see the design notes)
+* counts); steps <= 20 ps and Gear integration (with longer steps, or the trapezoidal rule, the
+* transient stopped in the CML divider at some corners, see the design notes)
+.option method=gear
 .tran 20p 166n 0 20p uic
 
 .control

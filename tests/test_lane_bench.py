@@ -36,3 +36,11 @@ def test_code_for_is_not_fooled_by_direction():
 def test_code_for_rejects_a_stuck_interpolator():
     with pytest.raises(lane.BenchFailure):
         lane.code_for({c: 5e-12 for c in lane.CAL_CODES}, 40e-12)
+
+
+def test_without_self_heating():
+    text = "xq1 c b e 0 npn13G2 Nx=2\nxq2 c b\n+ e 0 npn13G2\nxm1 d g s b sg13_lv_nmos w=1u\nxr a b 0 rppd w=1u\nxq3 c b e 0 npn13G2 selft=0"
+    out = lane.without_self_heating(text).split("\n")
+    assert out[0].endswith("selft=0") and out[1].endswith("selft=0")
+    assert "selft" not in out[2] and "selft" not in out[3]
+    assert out[4].count("selft") == 1
