@@ -8,7 +8,8 @@
 * tail current times its loads, which holds the 8 GHz amplitude inside 0.31..0.40 Vppd over the
 * corners; how round the edges are still moves with R x C, and the interpolator's degeneration is
 * set to balance that (see its core pairs).
-* Current: 2 x (1.0 + 1.2) mA + 0.13 mA input common mode = ~4.5 mA nominal from vcc.
+* Current: 2 x (1.0 + 1.2) mA + 0.13 mA input common mode = ~4.5 mA nominal from vcc; the tails
+* sit at ~0.7..1 V drains, above the bias line's 0.5 V, and the pi bench measures 4.8..5.6 mA.
 * MOS junction areas: the kit's ng-based defaults (as = 0: z1 = 0.34 um outer, z2 = 0.38 um shared).
 
 * One clock channel: termination, limiting stage, spine driver.

@@ -7,7 +7,7 @@
 * than vddl. A limiting CML stage restores the top-level swing for the latch and divider clock inputs.
 * Inputs: the clock buffer's rounded I and Q at top level (~0.35 Vppd); see the core pairs below.
 * Current: 16 x 100 uA core + 4 x 100 uA keep-alive + 1.5 mA output stage + ~0.1 mA cascode
-* reference = ~3.6 mA nominal from vcc.
+* reference = ~3.6 mA nominal from vcc; the pi bench measures 3.5..4.0 mA (3.78 mA at tt).
 * MOS junction areas: the kit's ng-based defaults (as = 0: z1 = 0.34 um outer, z2 = 0.38 um shared).
 
 * One unit cell: a 100 uA tail and a pair of switches to the a-side or b-side sum node.
@@ -78,7 +78,7 @@ XMq1tn q1t q1s gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1
 * emitter), gated by the opposite line: when a quadrant flips, the switch that turns on pulls ~20 fC
 * of channel and overlap charge through its cascode's emitter, which the keep-alive would take
 * ~0.3 ns to return (a -3 ps phase error meanwhile, tt); the dummy on the same node turns off at the
-* same moment and hands that charge back, which leaves < 0.2 ps.
+* same moment and hands that charge back, which left < 0.2 ps (scratch, one interpolator, tt).
 XMdap cap q0t cap gnd sg13_lv_nmos w=16u l=0.13u ng=4
 XMdan can q0b can gnd sg13_lv_nmos w=16u l=0.13u ng=4
 XMdbp cbp q1t cbp gnd sg13_lv_nmos w=16u l=0.13u ng=4
@@ -141,7 +141,7 @@ XQbn1 cp b_p ebn1 gnd npn13G2 Nx=1
 XQbn2 cn b_n ebn2 gnd npn13G2 Nx=1
 XRbn1 ebn1 ebn gnd rppd w=2.3u l=0.5u
 XRbn2 ebn2 ebn gnd rppd w=2.3u l=0.5u
-* Core loads rppd 2u x 0.9u (~151 ohm): ~0.28 Vppd differential of sine-like clock at the output
+* Core loads rppd 2u x 0.9u (~151 ohm): ~0.28 Vppd differential of rounded clock at the output
 * stage's input, at a common mode ~0.13 V under vcc; no larger, so the core pairs' Vcb (base at the
 * buffer's peak, collector at its own trough) stays above -0.2 V.
 XRcp vcc cp gnd rppd w=2u l=0.9u
@@ -158,10 +158,10 @@ XQo1 ck_n cp eo1 gnd npn13G2 Nx=2
 XQo2 ck_p cn eo1 gnd npn13G2 Nx=2
 XRot eo1 eo2 gnd rppd w=1u l=1.45u
 XMot eo2 vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=15
-* Output loads rppd 3u x 1.02u (~111 ohm): ~1.65 mA (the tail at ~0.7 V Vds) x 111 ohm ~ 0.37 Vppd
+* Output loads rppd 3u x 1.04u (~112 ohm): ~1.65 mA (the tail at ~0.7 V Vds) x 112 ohm ~ 0.37 Vppd
 * differential at top level.
-XRop vcc ck_p gnd rppd w=3u l=1.02u
-XRon vcc ck_n gnd rppd w=3u l=1.02u
+XRop vcc ck_p gnd rppd w=3u l=1.04u
+XRon vcc ck_n gnd rppd w=3u l=1.04u
 * Estimated output wire to the latch and divider clock inputs: ~200 um of Metal3 at ~0.2 fF/um.
 XCwop ck_p gnd cparasitic c=40f
 XCwon ck_n gnd cparasitic c=40f

@@ -93,11 +93,13 @@ vw14 w14 0 pulse(0 {vddl} {t0+(15+qx)*dwell-tr/2} {tr} {tr} {(3+qx)*dwell-tr} {(
 vw15 w15 0 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(1+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
 vwq0 wq0 0 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
 vwq1 wq1 0 pulse(0 {vddl} {t0+(32+2*qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
-* Step run. therm1..therm14: high from tj1 (code 15) to tj2 (code 31).
+* Step run. therm0: high from tj1 (codes 15, 16 and 31 have it), low at each step into 32 or 0,
+* high again at each step back and at tj3 (63).
 vs0 s0 w0 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {ts3-tr/2} {vddl} {ts3+tr/2} 0
 + {tb2-tr/2} 0 {tb2+tr/2} {vddl} {ts4-tr/2} {vddl} {ts4+tr/2} 0
 + {tj3-tr/2} 0 {tj3+tr/2} {vddl} {ts5-tr/2} {vddl} {ts5+tr/2} 0
 + {tb3-tr/2} 0 {tb3+tr/2} {vddl} {ts6-tr/2} {vddl} {ts6+tr/2} 0)
+* therm1..therm14: high from tj1 (code 15) to tj2 (code 31).
 vs1 s1 w1 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
 vs2 s2 w2 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
 vs3 s3 w3 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)

@@ -341,3 +341,27 @@ def test_an_output_that_never_switches_fails(tmp_path):
                comments="", fmt="%.9e")
     with pytest.raises(post.Unmeasurable):
         post.measure(tmp_path)
+
+
+# ---- the plot's reader of the phase table
+
+
+def test_plot_reads_the_phase_table_and_refuses_a_garbled_one(tmp_path):
+    import pi_plot
+
+    table = linear_table()
+    table[7] += 1e-12
+    rows = ["code,data_ps,edge_ps,margin_ps"] + [f"{code},{phase * 1e12:.4f},0,0" for code, phase in enumerate(table)]
+    path = tmp_path / "pi_phase.csv"
+    path.write_text("\n".join(rows) + "\n")
+    phases = pi_plot.read_phases(path)
+    assert phases[7] == pytest.approx(table[7], abs=1e-16)
+    assert pi_plot.main(["pi_plot", str(tmp_path / "out.png"), f"tt={path}"]) == 0
+    assert (tmp_path / "out.png").stat().st_size > 1000
+    path.write_text("\n".join(rows[:-1]) + "\n")  # code 63 missing
+    with pytest.raises(post.Unmeasurable):
+        pi_plot.read_phases(path)
+    path.write_text("\n".join(rows).replace("data_ps", "d_ps") + "\n")
+    with pytest.raises(post.Unmeasurable):
+        pi_plot.read_phases(path)
+    assert pi_plot.main(["pi_plot", str(tmp_path / "out.png"), f"tt={tmp_path / 'none.csv'}"]) == 1
