@@ -66,20 +66,27 @@ XM s_n s_p ckl_n ckl_p m_p m_n x cb vbn vcc gnd div2_lat nl={nl}
 * Slave: transparent with ck high, data = the master's output.
 XS m_p m_n ckl_p ckl_n s_p s_n x cb vbn vcc gnd div2_lat nl={nl}
 
-* Preset level. rst_b and rst_d: two minimum lv inverters at vddl (rst_b drives the y switch's
-* gate, rst_d the kick capacitor below).
-XMip rst_b rst vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMin rst_b rst gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMdp rst_d rst_b vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMdn rst_d rst_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Preset level. rst_b and rst_d: two lv inverters at vddl. rst_b drives the y switch's gate
+* (~10 fF) and the second inverter; rst_d drives the two kick capacitors (~35 fF), so it is sized
+* 3u/6u for a ~15 ps edge at slow_hot (a minimum inverter there made the release ~60 ps later than
+* at fast_cold). Junction areas written out (w x 0.29u).
+XMip rst_b rst vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMin rst_b rst gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdp rst_d rst_b vddl vddl sg13_lv_pmos w=6u l=0.13u ng=2 as=0.87p ad=1.74p ps=7.16u pd=12.58u
+XMdn rst_d rst_b gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 * y: rppd ~18.7 kohm from vcc (0.5u x 36u); ~24 uA pulled through it while rst is low gives the
 * 0.45 V step (0.40..0.50 V over the res corners). It carries only Qx's base current otherwise.
 XRy vcc y gnd rppd w=0.5u l=36u
-* Kick capacitor: y's ~19 kohm and ~25 fF alone would move y with a ~0.45 ns time constant, and
-* the divider left its preset over several clock periods with runt pulses at m (scratch run).
-* cap_cmim 3.2u x 3.2u (~15 fF) from rst_d steps y by ~vddl x 15/(15+25) = 0.45 V at the rst
-* edge itself, the step the resistor settles to, so the release takes one inverter edge.
+* Kick capacitors: y's ~19 kohm and ~25 fF alone would move y with a ~0.45 ns time constant, and
+* x, left to its 24 uA sink once Qx turns off, would take ~0.15 ns to fall the 0.1 V that hands
+* the tail back to the clock pair: the divider left its preset over several clock periods with
+* runt pulses at m, and where that release crossed a clock edge the first toggle came a period
+* early or late (scratch runs and the sidedemux bench, see the design notes). cap_cmim from rst_d
+* steps y (3.2u x 3.2u, ~15 fF against ~25 fF) and x (3.65u x 3.65u, ~20 fF against ~40 fF and
+* the preset pair's stored charge) down by about the 0.45 V that y then settles to, at the rst
+* edge itself: the preset lets go within ~20 ps of rst_d's edge.
 XCk rst_d y cap_cmim w=3.2u l=3.2u
+XCkx rst_d x cap_cmim w=3.65u l=3.65u
 * The y switch: an sg13_hv_nmos (its drain meets y, up to vcc) with rst_b on its gate; in run it
 * also cascodes the lv sink below; w=4u keeps that sink's drain 0.22..0.45 V above gnd over the
 * corners at 25 uA (w=1u left it 0.04 V at slow_hot).

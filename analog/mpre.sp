@@ -1,7 +1,7 @@
 * mpre: margin preamp of the sagmar lane, in front of the margin latch.
 * Ports: in_p in_n thresh0 .. thresh6 out_p out_n vbn vcc vddl gnd.
 *
-* One emitter-degenerated npn13G2 pair, gain ~0.63, linear to +-250 mV at the input, with a
+* One emitter-degenerated npn13G2 pair, gain ~0.9, linear to +-250 mV at the input, with a
 * sign-magnitude threshold DAC at its output: thresh5..thresh0 = magnitude (0..63), thresh6 = sign
 * (1 moves the threshold negative). The DAC sinks its current from one output through a small
 * npn13G2 steering pair (the unused units' current goes to vcc), so the margin latch behind it
@@ -10,10 +10,10 @@
 * I_lsb x (Re + 2VT/I): set by rppd and the bias line, not by the load, so the table moves only
 * with the resistor corner (the latch bench measures it per corner).
 * Input and output are top-level CML: the input from the CTLE's output, the output into a latch.
-* Output common mode vcc - 0.15 V at code 0, down to vcc - 0.2 V at full code (the latch takes
+* Output common mode vcc - 0.18 V at code 0, down to vcc - 0.25 V at full code (the latch takes
 * down to vcc - 0.28 V).
-* Current from vcc (tt): pair ~0.53 mA + references ~0.05 mA + DAC ~0.17 mA at every code:
-* ~0.75 mA (budget 1 mA; the latch bench prints it at code 0 and +63).
+* Current from vcc (tt): pair ~0.53 mA + references ~0.05 mA + DAC ~0.21 mA at every code:
+* ~0.8 mA (budget 1 mA; the latch bench prints it at code 0 and +63).
 *
 * MOS junction areas: the kit's ng-based defaults (as = ad = 0 in the call, the model computes
 * them from w and ng). Wire loads: estimated cparasitic until the cell is drawn.
@@ -25,21 +25,22 @@
 * Nx=1 at 0.25 mA a side: the input pair adds ~10 fF to the CTLE's fan-out.
 XQ1 out_n in_p e1 gnd npn13G2 Nx=1
 XQ2 out_p in_n e2 gnd npn13G2 Nx=1
-* Degeneration rppd 1u x 3u (~845 ohm a side): Re x I = 0.42 V, so at +-250 mV in the pair still
-* keeps ~20% of its tail on the weak side (compression ~2%); the large Re also makes one
-* threshold step cost only ~2.7 uA (step = I_lsb x (Re + 2VT/I)).
-XRe1 e1 et gnd rppd w=1u l=3u
-XRe2 e2 et gnd rppd w=1u l=3u
+* Degeneration rppd 1u x 2.25u (~650 ohm a side): Re x I = 0.33 V, so at +-250 mV in the pair
+* still keeps ~15% of its tail on the weak side (compression a few %); a threshold step costs
+* ~3.3 uA (step = I_lsb x (Re + 2VT/I)).
+XRe1 e1 et gnd rppd w=1u l=2.25u
+XRe2 e2 et gnd rppd w=1u l=2.25u
 * Tail 0.5 mA (m=5) under a drop of rppd 1u x 2.9u (~820 ohm, 0.41 V): the tail node sits at the
 * input CM less Vbe and Re x I/2 (up to ~1.5 V at fast_cold); the drop keeps the sink's Vds under
 * 1.32 V there and above 0.5 V at slow_cold.
 XRt et etd gnd rppd w=1u l=2.9u
 XMt etd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=5
-* Loads rppd 1u x 2.0u (~586 ohm): gain 586 / (Re + 2VT/I) ~0.62 (0.60..0.65 over temperature,
-* rppd ratio fixed); output pole ~586 ohm x ~25 fF (latch input + wire) ~ 11 GHz; the margin
-* latch's ~1 mV sensitivity stays small at the input.
-XRl1 vcc out_p gnd rppd w=1u l=2.0u
-XRl2 vcc out_n gnd rppd w=1u l=2.0u
+* Loads rppd 1u x 2.36u (~680 ohm): gain 680 / (Re + 2VT/I) ~0.9 (0.87..0.93 over temperature,
+* rppd ratio fixed): the margin latch's offset (sigma ~10 mV) and trim range (+-44 mV) count
+* 1/0.9 at the input, so its trim covers the path (+-49 mV, ~3.5 sigma); output pole
+* ~680 ohm x ~25 fF (latch input + wire) ~ 9 GHz.
+XRl1 vcc out_p gnd rppd w=1u l=2.36u
+XRl2 vcc out_n gnd rppd w=1u l=2.36u
 * Estimated wire of the output to the margin latch (~40 um) and of the input from the CTLE spine tap.
 XCwo1 out_p gnd cparasitic c=4f
 XCwo2 out_n gnd cparasitic c=4f
@@ -52,16 +53,16 @@ XCwi2 in_n gnd cparasitic c=2f
 * or to ud (the dump cascode, into vcc). No unit leaves saturation, so a threshold change during a
 * margin scan neither kicks the shared vbn line (an on/off DAC moved it by ~30 mV for ns) nor
 * recharges an off unit's drain.
-* Magnitude units: lv NMOS mirrors of vbn, w=1u l=2.6u (~2.7 uA, one step of ~2.5 mV at the input),
+* Magnitude units: lv NMOS mirrors of vbn, w=1u l=2.1u (~3.3 uA, one step of ~2.5 mV at the input),
 * m = 1 2 4 8 16 32, and one more always on the dump side. The long channel sets the small current
 * at a usable overdrive and halves the mismatch of a short one (sigma ~3% of a unit).
-XMu0 u0 vbn gnd gnd sg13_lv_nmos w=1u l=2.6u m=1
-XMu1 u1 vbn gnd gnd sg13_lv_nmos w=1u l=2.6u m=2
-XMu2 u2 vbn gnd gnd sg13_lv_nmos w=1u l=2.6u m=4
-XMu3 u3 vbn gnd gnd sg13_lv_nmos w=1u l=2.6u m=8
-XMu4 u4 vbn gnd gnd sg13_lv_nmos w=1u l=2.6u m=16
-XMu5 u5 vbn gnd gnd sg13_lv_nmos w=1u l=2.6u m=32
-XMux ud vbn gnd gnd sg13_lv_nmos w=1u l=2.6u m=1
+XMu0 u0 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=1
+XMu1 u1 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=2
+XMu2 u2 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=4
+XMu3 u3 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=8
+XMu4 u4 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=16
+XMu5 u5 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=32
+XMux ud vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=1
 * Steering switches at the units' drains, 0.5u x 0.13u per unit (a few mV): the bit to ut, its
 * inverse to ud. Both sit ~0.4 V up, under their cascodes, never near vcc.
 XMw0 ut thresh0 u0 gnd sg13_lv_nmos w=0.5u l=0.13u m=1

@@ -2,21 +2,9 @@
 
 Run `python3 benches/gen_sidedemux_stim.py` to write benches/sidedemux_stim.inc. The post script
 imports this module for the same edge times and bits, so the two can never disagree.
-
-The file also carries the starting point of the bench's pseudo-transient operating point: an .ic
-for every net of the deck, the cells' inner nets included (found by walking the deck's instances
-through the subcircuits of analog/bias.sp, analog/demux12.sp and analog/div2.sp). Every net starts
-0.1 V under vcc, where no junction is forward biased and every tail only has to pull its nodes
-down; the bias line starts at the diode's voltage (its ~1.1 kohm into ~30 pF of tail gates would
-take ~0.2 us to charge), the CMOS nets of the preset at their levels with rst high. Nets that a
-voltage source sets are left out.
-
-Every source is a bench source: CML ones are written relative to the vcc node and stand behind a
-real source impedance in the deck; rst is a CMOS level from 0 to the deck's vddl.
 """
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -33,31 +21,29 @@ T_CQ = 20 * PS               # latch clock-to-q: each stream changes this long a
 T_EDGE = 25 * PS             # 0-100 % ramp of every clock and data edge
 SWING = 0.175                # single-ended swing of the bench clocks below vcc (350 mVppd)
 DATA_SWING = 0.160           # single-ended swing of a latch output (the latch's 1 mA in ~160 ohm)
-T_END = 12.3 * NS            # transient length
+T_END = 9.4 * NS             # transient length: six 1 GHz periods compared (144 bits) after the presets
 N_CK = int(T_END / T_CK) + 2 # clock periods generated
 
 # rst (high presets the dividers): held from power-up, released at RST_START; the twin dividers
 # have their own rst, released one clock period later, so that they start in the opposite phase;
-# then one common pulse presets all of them, released at RST_FALL.
-RST_START = 0.25 * NS
+# then one common pulse presets all of them, released at RST_FALL. A divider's first toggle after
+# the release is undecided only when its preset lets go just before a rising edge of its clock;
+# in scratch runs of div2 (rst behind 300 ohm, 50 ps edges, this clock) that happens for rst edges
+# 43 (slow_hot), 51 (slow_cold), 74 (tt) or 98 ps (fast_cold) after a whole clock period. The
+# releases sit at whole clock periods, ~25..45 ps clear of those points at every corner.
+RST_START = 0.125 * NS
 RST_TWIN_SHIFT = 125 * PS    # a whole clock period: always the other phase
-RST_RISE = 1.25 * NS
-RST_FALL = 1.65 * NS
+RST_RISE = 1.20 * NS
+RST_FALL = 1.50 * NS
 RST_EDGE = 50 * PS
 
 # Margin offset in codes against time: offset 0 while the dividers are preset and released, then
-# -32 codes, then +32 codes (walked as a ramp, standing for the logic stepping the code).
-OFFSET_SCHEDULE = [(0.0, 0), (3.8 * NS, 0), (4.2 * NS, -32), (6.2 * NS, -32), (7.2 * NS, 32), (T_END + 1 * NS, 32)]
+# -32 codes, then +32 codes (walked as a ramp, standing for the logic stepping the code; the ramp
+# moves ck_m by up to 20 ps a period, far faster than the logic's one code a word clock).
+OFFSET_WALK = 2.9 * NS       # offset 0 until here
+OFFSET_SCHEDULE = [(0.0, 0), (OFFSET_WALK, 0), (3.3 * NS, -32), (4.7 * NS, -32), (5.5 * NS, 32), (T_END + 1 * NS, 32)]
 
 SEED_DATA, SEED_EDGE, SEED_MARGIN = 0x7F, 0x35, 0x5A
-
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.join(HERE, "..")
-DECK = os.path.join(HERE, "sidedemux.sp")
-CELL_FILES = [os.path.join(ROOT, "analog", name + ".sp") for name in ("bias", "demux12", "div2")]
-VBN_START = 0.44                 # the bias diode's gate at 100 uA (0.44 V at tt)
-IC_BY_NAME = {"vbn": "0.44", "iref": "0.44", "rst": "{vddl}", "rst2": "{vddl}",
-              "rst_b": "0", "rst_d": "{vddl}"}   # by the net's last name; every other net {vdd-0.1}
 
 
 def offset_codes(t):
@@ -152,108 +138,6 @@ def rst_pwl(start):
     return " ".join(f"{t / PS:.3f}p {v}" for t, v in points)
 
 
-def _logical_lines(path):
-    """The deck's lines with continuations joined and comments, .control blocks and blank lines dropped."""
-    lines, control = [], False
-    with open(path) as stream:
-        for raw in stream:
-            line = raw.split(";")[0].rstrip()
-            low = line.strip().lower()
-            if low.startswith(".control"):
-                control = True
-            if control:
-                if low.startswith(".endc"):
-                    control = False
-                continue
-            if not low or low.startswith("*"):
-                continue
-            if low.startswith("+") and lines:
-                lines[-1] += " " + line.strip()[1:]
-            else:
-                lines.append(line.strip())
-    return lines
-
-
-def _parse(paths):
-    """(subckts, top): subckts maps a name to (ports, element lines); top holds the lines outside them."""
-    subckts, top, current = {}, [], None
-    for path in paths:
-        for line in _logical_lines(path):
-            words = line.split()
-            key = words[0].lower()
-            if key == ".subckt":
-                ports = [w.lower() for w in words[2:] if "=" not in w]
-                current = (words[1].lower(), ports, [])
-            elif key == ".ends":
-                if current is None:
-                    raise ValueError(f"{path}: .ends without .subckt")
-                subckts[current[0]] = (current[1], current[2])
-                current = None
-            elif current is not None:
-                current[2].append(line)
-            else:
-                top.append(line)
-    return subckts, top
-
-
-def _element_nets(line, subckts):
-    """(nets, subckt name or None) of one element line; a device of the kit is a leaf."""
-    words = re.sub(r"\{[^}]*\}", "{}", line).split()   # a brace expression is one word
-    kind = words[0][0].lower()
-    if kind == "x":
-        plain = [w for w in words[1:] if "=" not in w]
-        return [w.lower() for w in plain[:-1]], plain[-1].lower()
-    if kind in "rcvilb":
-        return [w.lower() for w in words[1:3]], None
-    return [], None
-
-
-def deck_nets(sources):
-    """Every net of the deck with those that a voltage source sets: (nets, source nets). `sources`
-    are the stimulus lines that the deck includes."""
-    subckts, top = _parse(CELL_FILES + [DECK])
-    top = top + list(sources)
-    nets, sourced = [], set()
-
-    def walk(lines, mapping, prefix):
-        for line in lines:
-            if line.startswith("."):
-                continue
-            found, sub = _element_nets(line, subckts)
-            actual = [mapping.get(n, prefix + n) for n in found]
-            if line[0].lower() == "v":
-                sourced.update(actual)
-            nets.extend(actual)
-            if sub in subckts:
-                ports, body = subckts[sub]
-                if len(ports) != len(actual):
-                    raise ValueError(f"{line.split()[0]}: {len(actual)} nets for the {len(ports)} ports of {sub}")
-                name = prefix + line.split()[0].lower() + "."
-                walk(body, {**dict(zip(ports, actual)), "gnd": "0"}, name)
-
-    walk(top, {"0": "0", "gnd": "0"}, "")
-    seen, ordered = set(), []
-    for net in nets:
-        if net not in seen:
-            seen.add(net)
-            ordered.append(net)
-    return ordered, sourced
-
-
-def ic_lines(sources):
-    """.ic lines: the pseudo-transient's starting point (see the module's text)."""
-    nets, sourced = deck_nets(sources)
-    lines = []
-    for net in nets:
-        if net == "0" or net in sourced:
-            continue
-        value = IC_BY_NAME.get(net.split(".")[-1], "{vdd-0.1}")
-        lines.append(f".ic v({net})={value}")
-    if not any("xdd.xm.pp" in line for line in lines) or not any("v(vbn)" in line for line in lines):
-        raise ValueError("the deck's nets were not found: is benches/sidedemux.sp the bench?")
-    return lines
-
-
 def text():
     lines = ["* GENERATED by benches/gen_sidedemux_stim.py: do not edit; run that script to remake it.",
              "* Bench sources of the sidedemux bench (CML relative to vcc; rst from 0 to vddl)."]
@@ -265,9 +149,6 @@ def text():
         lines += [f"v{name}_p s{name}_p vcc pwl({p})", f"v{name}_n s{name}_n vcc pwl({n})"]
     lines.append(f"vrst srst 0 pwl({rst_pwl(RST_START)})")
     lines.append(f"vrst2 srst2 0 pwl({rst_pwl(RST_START + RST_TWIN_SHIFT)})")
-    sources = lines[2:]
-    lines.append("* Starting point of the pseudo-transient operating point (see the generator's text).")
-    lines += ic_lines(sources)
     return "\n".join(lines) + "\n"
 
 

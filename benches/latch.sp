@@ -13,10 +13,11 @@
 *   The data latch and mpre each have a vcc source of their own, so their currents are read alone.
 *
 * Measurements (control block). One transient: the clock runs throughout, and the stimulus and
-* the codes change between segments of one clock period, as the logic changes them between words.
-* A search step is one segment, decided at its sampling edge E by the sign of the master's output
-* 50 ps after E (regenerated; the slave then passes it to q). Each figure is printed once as
-* "name = value" (offset_trimmed_mv twice: data path, then margin path).
+* the codes change between segments of one clock period (longer after a code change, so the DACs
+* settle), as the logic changes them between words. A search step is one segment, decided at its
+* sampling edge E by the sign of the master's output 50 ps after E (regenerated; the slave then
+* passes it to q). Each figure is printed once as "name = value" (offset_trimmed_mv twice: data
+* path, then margin path).
 *   data_trim_code, margin_trim_code: the calibration as the logic runs it, first, with the input
 *        at 0: the sign (a decision of 1 at code 0 means a negative trip point, so trim5 stays 0,
 *        whose current raises it), then trim4 .. trim0, each kept while the decision keeps its
@@ -54,8 +55,9 @@
 *        operating budget of every npn13G2 of the data latch and mpre, and the Vds of the data
 *        latch's tail and follower sinks, over the last segment.
 * A search that does not move both ends of its range or never gives a full decision
-* (|mp - mn| >= 50 mV), a clock or step crossing that is not found, or a q that does not follow d in
-* the last segment stops the deck with a message and exit status 1 before any figure is printed.
+* (|mp - mn| >= 50 mV), a sensitivity search that never passes, a clock or step crossing that is not
+* found, or a q that does not follow d in the last segment stops the deck with a message and exit
+* status 1 before any figure is printed.
 
 * ---------------- Supplies and bias ----------------
 VVCC vcc 0 {vdd}
@@ -157,7 +159,8 @@ let dcm = @vdp[dc]
 * a search must move both ends of its range (else its answer lies outside it) and give at least
 * one full decision, |mp - mn| >= qbig (near the trip point a decision may still be regenerating
 * 50 ps after its edge, and an exactly balanced one may not regenerate at all); a sensitivity
-* sample needs qfull
+* sample needs qfull, and the sensitivity search needs one passing amplitude (a latch that passes
+* every one has a sensitivity under the search's resolution, 0.125 mV)
 let qbig = 50m
 let qfull = 70m
 
@@ -537,8 +540,12 @@ while (dtask lt 10) or (mtask lt 8)
   end
   let dstep = dstep + 1
   if dstep ge dsteps[dtask]
-    if (dtask ne 0) and (dtask ne 6) and (dtask ne 8) and ((dseen0 eq 0) or (dseen1 eq 0) or (dclear eq 0))
+    if (dtask ne 0) and (dtask ne 4) and (dtask ne 6) and (dtask ne 8) and ((dseen0 eq 0) or (dseen1 eq 0) or (dclear eq 0))
       echo latch bench: data path search $&dtask did not bracket its answer with full decisions
+      quit 1
+    end
+    if (dtask eq 4) and (dseen1 eq 0)
+      echo latch bench: the data latch failed the sensitivity test at every amplitude up to 16 mV
       quit 1
     end
     let dmid = (dlo + dhi)/2

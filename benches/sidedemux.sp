@@ -26,6 +26,8 @@ iref vcc iref 100u
 xbias iref vbn vcc 0 bias
 
 .include sidedemux_stim.inc
+* operating-point guesses (made by benches/gen_sidedemux_nodeset.py from the typical corner's solution)
+.include sidedemux_nodeset.inc
 
 * ---- clocks through 50 ohm, data through 160 ohm, rst through 300 ohm
 rckd_p sckd_p ckd_p 50
@@ -154,14 +156,9 @@ xtm m_p m_n cm4m_p cm4m_n c2s_p c2s_n c1s_p c1s_n ma_p ma_n mb_p mb_n
 + tm0_p tm0_n tm1_p tm1_n tm2_p tm2_n tm3_p tm3_n tm4_p tm4_n tm5_p tm5_n tm6_p tm6_n tm7_p tm7_n vbn vcc vcc_t2 vcc_t3 0 sidedemux_tree
 
 .control
-* Operating point by a 400 ns pseudo-transient of the static circuit (sources at their t=0
-* values): ~1,000 npn13G2 in ~140 latches defeat gmin and source stepping, and the default
-* pseudo-transient (100 ns steps over 10 us) takes over ten minutes; 1 ns steps over 400 ns also
-* let the bias line (~1.1 kohm into ~30 pF of tail gates) settle.
-optran 0 0 0 0.5n 300n 0
 set wr_singlescale
 set wr_vecnames
-tran 4p 12.3n
+tran 4p 9.4n
 let c1 = v(c1s_p) - v(c1s_n)
 let c2 = v(c2s_p) - v(c2s_n)
 let dm = v(cd4m_p) - v(cd4m_n)

@@ -7,7 +7,11 @@ Reads $SIGNOFF_DIR/sidedemux.txt (ngspice wrdata) and the bench's stimulus
                the data samples, plus every divider sample that disagrees after rst (see below)
   bits = N     bits compared at the 1 Gb/s outputs after settling
 
-and, for the record, the same split by tree and margin offset, the pairing and preset checks.
+and, for the record, the same split by tree and margin offset, the pairing and preset checks, and
+the current each cell draws from vcc (idemux_4g_ma, idemux_2g_ma, idemux_1g_ma for demux12 at
+itail 3, 1.5, 0.75 mA; idiv_8g_ma, idiv_4g_ma, idiv_2g_ma for div2 at 3, 1.5, 0.75 mA), the
+time-weighted mean of the bench's ammeter currents over CURRENT_SPAN, divided by the number of
+cells behind each ammeter.
 
 How it reads the run:
 - 1 Gb/s outputs (differential CML) are sampled once a bit, SAMPLE_DELAY after each falling
@@ -43,14 +47,18 @@ from meas.wave import column, read_wrdata  # noqa: E402
 
 NS, PS = 1e-9, 1e-12
 SAMPLE_DELAY = 20 * PS         # after a falling crossing of the 1 GHz clock: mid-bit of the outputs
-T_COMPARE = 3.5 * NS           # 1 Gb/s outputs are compared from here (rst falls at 1.4 ns)
+T_COMPARE = stim.RST_FALL + 1.85 * NS   # 1 Gb/s outputs are compared from here: the trees refilled after rst
 LATENCY_1G = (0.5 * NS, 2.5 * NS)   # clock edge of the stream bit on output 0 to its sampling instant
 REVERSED = [0, 4, 2, 6, 1, 5, 3, 7]  # output j of a tree carries stream index base + REVERSED[j] (tree wiring)
 LATENCY_4G = (0.1 * NS, 1.0 * NS)   # stream bit's clock edge to its first-level sampling instant
-T_PRESET_CHECK = (stim.RST_FALL + 0.6 * NS, 3.8 * NS)  # after the common rst, offset still 0
+T_PRESET_CHECK = (stim.RST_FALL + 0.6 * NS, stim.OFFSET_WALK)  # after the common rst, offset still 0
 T_POWERUP_CHECK = (stim.RST_START + stim.RST_TWIN_SHIFT + 0.3 * NS, stim.RST_RISE)  # before it
 TWIN_PHASE = 45 * PS           # after a ck_d rising edge: between the slave's and the master's transitions
 MIN_MARGIN_BITS = 6            # bits needed at each held margin offset (-32, 0, +32)
+
+CURRENT_SPAN = (stim.RST_FALL + 0.6 * NS, stim.T_END - 0.1 * NS)   # after the common rst: run mode
+CURRENTS = [("idemux_4g_ma", "i_d4", 1), ("idemux_2g_ma", "i_t2", 2), ("idemux_1g_ma", "i_t3", 4),
+            ("idiv_8g_ma", "i_v8", 1), ("idiv_4g_ma", "i_v4", 1), ("idiv_2g_ma", "i_v2", 1)]
 
 TREES = {"te0": "e0", "te1": "e1", "tm": "m"}
 PAIRS = [("e0a", "e0", "d0a", "d0"), ("e0b", "e0", "d0b", "d0"),
@@ -101,13 +109,27 @@ def align_stream(received, times, bits, edges, stride, latency):
     return best
 
 
+def mean_current_ma(t, i, span):
+    """Time-weighted mean of the current i(t) (A) over span = (lo, hi) seconds, in mA (trapezoids on
+    the simulator's own time points, the ends interpolated). A span outside the waveform raises BadRun."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    lo, hi = span
+    if not t[0] <= lo < hi <= t[-1]:
+        raise BadRun(f"the current span {lo / NS:.2f}..{hi / NS:.2f} ns lies outside the run {t[0] / NS:.2f}..{t[-1] / NS:.2f} ns")
+    inside = (t > lo) & (t < hi)
+    tt = np.concatenate([[lo], t[inside], [hi]])
+    ii = np.concatenate([[np.interp(lo, t, i)], i[inside], [np.interp(hi, t, i)]])
+    return float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2 / (hi - lo) * 1e3)
+
+
 def window(times, lo, hi):
     times = np.asarray(times)
     return times[(times >= lo) & (times <= hi)]
 
 
 def judge(path):
-    """All figures of one run, as an ordered dict of name -> int. Raises BadRun or ValueError."""
+    """All figures of one run, as an ordered dict of name -> number (counts are ints, currents mA).
+    Raises BadRun or ValueError."""
     names, data = read_wrdata(path)
     t = data[:, 0]
     col = lambda name: column(names, data, name)  # noqa: E731
@@ -194,6 +216,10 @@ def judge(path):
     after, _ = disagreements(TWINS, T_PRESET_CHECK)
     figures["preset_mismatches"] = sum(after)
     total_errors += sum(after)
+
+    # ---- currents from vcc, one cell of each kind
+    for name, vector, cells in CURRENTS:
+        figures[name] = round(mean_current_ma(t, col(vector), CURRENT_SPAN) / cells, 4)
 
     return {"errors": total_errors, "bits": total_bits, **figures}
 

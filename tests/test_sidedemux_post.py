@@ -1,9 +1,10 @@
-"""Tests of benches/sidedemux_post.py on small waveform files that the tests write in tests/cases/.
+"""Tests of benches/sidedemux_post.py on synthetic waveform files.
 
-The synthetic run below is what a correct bench gives, written from the bench's own stimulus
-module: ideal 1 GHz and 2 GHz clocks, every 1 Gb/s output carrying its stream's bits at a fixed
-latency, first-level outputs paired edge with data, and divider twins in opposite phases before
-the common rst and in step after it.
+The cases are listed in tests/cases/sidedemux_post_cases.txt; each is written into pytest's
+temporary folder, so a run leaves no file behind. The synthetic run is what a correct bench gives,
+built from the bench's own stimulus module: ideal 1 GHz and 2 GHz clocks, every 1 Gb/s output
+carrying its stream's bits at a fixed latency, first-level outputs paired edge with data, divider
+twins in opposite phases before the common rst and in step after it, and known ammeter currents.
 """
 
 import os
@@ -19,14 +20,29 @@ sys.path.insert(0, ROOT)
 import gen_sidedemux_stim as stim  # noqa: E402
 import sidedemux_post as post  # noqa: E402
 
-CASES = os.path.join(ROOT, "tests", "cases", "sidedemux_post")
+CASES = os.path.join(ROOT, "tests", "cases", "sidedemux_post_cases.txt")
 NS, PS = 1e-9, 1e-12
 STEP = 5 * PS
 T1 = 1.0 * NS             # 1 GHz clock period; its falling crossings at T1_FALL0 + n * T1
-T1_FALL0 = 0.3 * NS
+T1_FALL0 = 0.5 * NS
 T2_CROSS0 = 0.05 * NS     # 2 GHz clock crossings every 250 ps from here
 LAT_1G = 1.5 * NS         # output latency used by the synthetic run
 LAT_4G = 0.4 * NS
+# ammeter currents (A) of the synthetic run and the figures (mA a cell) they must give
+CURRENTS = {"i_d4": 3.0e-3, "i_t2": 2.9e-3, "i_t3": 3.08e-3, "i_v8": 3.02e-3, "i_v4": 1.49e-3, "i_v2": 0.72e-3}
+FIGURES_MA = {"idemux_4g_ma": 3.0, "idemux_2g_ma": 1.45, "idemux_1g_ma": 0.77,
+              "idiv_8g_ma": 3.02, "idiv_4g_ma": 1.49, "idiv_2g_ma": 0.72}
+
+
+def read_cases():
+    cases = []
+    with open(CASES) as stream:
+        for line in stream:
+            if line.startswith("#") or not line.strip():
+                continue
+            name, fault, code, expect = line.split(None, 3)
+            cases.append(dict(name=name, fault=fault, exit=int(code), expect=expect.strip()))
+    return cases
 
 
 def _index_at(edges, read, latency):
@@ -79,27 +95,84 @@ def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True):
     for name in ("ce0", "ce1", "ma", "mb"):
         cols[name] = 0.2 * np.sin(2 * np.pi * 4e9 * t)
     cols["v(vddl)"] = np.full_like(t, 1.2)
+    for name, amps in CURRENTS.items():
+        # the presets draw more before the span that the post script averages over
+        cols[name] = np.where(t < post.CURRENT_SPAN[0] - 0.1 * NS, 3 * amps, amps)
     return cols
 
 
-def write_case(name, **faults):
-    os.makedirs(CASES, exist_ok=True)
+def write_run(folder, **faults):
     t = np.arange(0, stim.T_END + STEP / 2, STEP)
     cols = synth(t, **faults)
-    names = ["time", *cols]
-    folder = os.path.join(CASES, name)
-    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "sidedemux.txt"), "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        table = np.column_stack([t, *cols.values()])
-        np.savetxt(stream, table, fmt="%.6e")
-    return folder
+        stream.write(" ".join(["time", *cols]) + "\n")
+        np.savetxt(stream, np.column_stack([t, *cols.values()]), fmt="%.6e")
 
 
-def figures_of(folder, capsys):
-    assert post.main([folder]) == 0
+def build_case(folder, fault):
+    """Write the waveform file of one case's fault into folder."""
+    kind, _, arg = fault.partition("=")
+    path = os.path.join(folder, "sidedemux.txt")
+    if kind == "-":
+        write_run(folder)
+    elif kind == "flip":
+        tree, j, n = arg.split(":")
+        write_run(folder, flip=(tree, int(j), int(n)))
+    elif kind == "invert":
+        tree, j = arg.split(":")
+        write_run(folder, invert=(tree, int(j)))
+    elif kind == "shift":
+        write_run(folder, shift_pair=int(arg))
+    elif kind == "twins":
+        write_run(folder, twins_opposite=(arg != "same"))
+    elif kind == "missing":
+        pass
+    elif kind == "garble":
+        write_run(folder)
+        lines = open(path).read().split("\n")
+        lines[int(arg)] = lines[int(arg)].replace("e", "x", 1)
+        open(path, "w").write("\n".join(lines))
+    elif kind == "rename":
+        old, new = arg.split(":")
+        write_run(folder)
+        lines = open(path).read().split("\n")
+        names = lines[0].split()
+        lines[0] = " ".join(new if name == old else name for name in names)
+        open(path, "w").write("\n".join(lines))
+    else:
+        raise ValueError(f"unknown fault {fault}")
+
+
+def figures_of(capsys):
     out = capsys.readouterr().out
-    return {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in out.splitlines()}
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+@pytest.mark.parametrize("case", read_cases(), ids=lambda case: case["name"])
+def test_cases(tmp_path, capsys, case):
+    build_case(str(tmp_path), case["fault"])
+    assert post.main([str(tmp_path)]) == case["exit"]
+    expect = case["expect"]
+    if case["exit"] != 0:
+        assert expect in capsys.readouterr().err
+        return
+    fig = figures_of(capsys)
+    assert fig["bits"] >= 128
+    assert fig["bits"] == fig["bits_te0"] + fig["bits_te1"] + fig["bits_tm"]
+    for name, value in FIGURES_MA.items():
+        assert fig[name] == pytest.approx(value, abs=1e-4), name
+    if expect == "errors=bits_te0+bits_te1":
+        assert fig["edge_pairing_mismatches"] == 4
+        assert fig["errors"] == fig["bits_te0"] + fig["bits_te1"]
+    elif expect.startswith("errors>="):
+        least, tree = expect[len("errors>="):].split(":")
+        assert fig[f"errors_{tree}"] >= int(least) and fig["errors"] == fig[f"errors_{tree}"]
+    else:
+        assert expect.startswith("errors=")
+        assert fig["errors"] == int(expect[len("errors="):])
+        if fig["errors"] == 0:
+            assert fig["edge_pairing_mismatches"] == 0 and fig["preset_mismatches"] == 0
+            assert min(fig["bits_margin_m32"], fig["bits_margin_0"], fig["bits_margin_p32"]) >= post.MIN_MARGIN_BITS
 
 
 def test_crossings_known_times_and_edges():
@@ -116,7 +189,7 @@ def test_crossings_known_times_and_edges():
 def test_align_stream_finds_index_in_either_order(phase):
     bits = stim.streams()["e0"][0]
     edges = [k * 125e-12 for k in range(len(bits))]
-    k0 = 16 + phase
+    k0 = 8 + phase
     got = [bits[k0 + 8 * i] for i in range(8)]
     read0 = edges[k0] + 1e-9
     assert post.align_stream(got, [read0], bits, edges, 8, (0.5e-9, 1.5e-9)) == (k0, 0, 8)
@@ -131,56 +204,11 @@ def test_align_stream_outside_latency_fails():
         post.align_stream(bits[:10], [0.0], bits, edges, 8, (0.5e-9, 1.5e-9))
 
 
-def test_clean_run_gives_no_errors(capsys):
-    fig = figures_of(write_case("clean"), capsys)
-    assert fig["errors"] == 0
-    assert fig["bits"] >= 128
-    assert fig["bits"] == fig["bits_te0"] + fig["bits_te1"] + fig["bits_tm"]
-    assert fig["edge_pairing_mismatches"] == 0 and fig["preset_mismatches"] == 0
-    assert min(fig["bits_margin_m32"], fig["bits_margin_0"], fig["bits_margin_p32"]) >= post.MIN_MARGIN_BITS
-
-
-def test_one_flipped_bit_gives_exactly_one(capsys):
-    fig = figures_of(write_case("flip", flip=("tm", 3, 5)), capsys)
-    assert fig["errors"] == 1 and fig["errors_tm"] == 1 and fig["errors_te0"] == 0
-
-
-def test_inverted_output_gives_errors(capsys):
-    fig = figures_of(write_case("invert", invert=("te1", 2)), capsys)
-    assert fig["errors_te1"] >= 4 and fig["errors"] == fig["errors_te1"]
-
-
-def test_edge_bits_one_sample_out_of_place_fail_the_tree(capsys):
-    fig = figures_of(write_case("pairing", shift_pair=1), capsys)
-    assert fig["edge_pairing_mismatches"] == 4
-    assert fig["errors"] == fig["bits_te0"] + fig["bits_te1"]
-
-
-def test_twins_in_step_before_rst_fail(capsys):
-    assert post.main([write_case("twins", twins_opposite=False)]) == 1
-    assert "opposite phases" in capsys.readouterr().err
-
-
-def test_missing_file_fails(capsys):
-    assert post.main([os.path.join(CASES, "no_such_run")]) == 1
-    assert "cannot read" in capsys.readouterr().err
-
-
-def test_garbled_file_fails(capsys):
-    folder = write_case("garbled")
-    path = os.path.join(folder, "sidedemux.txt")
-    lines = open(path).read().split("\n")
-    lines[50] = lines[50].replace("e", "x", 1)
-    open(path, "w").write("\n".join(lines))
-    assert post.main([folder]) == 1
-    assert "not a number" in capsys.readouterr().err
-
-
-def test_missing_column_fails(capsys):
-    folder = write_case("nocolumn")
-    path = os.path.join(folder, "sidedemux.txt")
-    lines = open(path).read().split("\n")
-    lines[0] = lines[0].replace("c2 ", "cx ")
-    open(path, "w").write("\n".join(lines))
-    assert post.main([folder]) == 1
-    assert "no vector c2" in capsys.readouterr().err
+def test_mean_current_known_answer_and_window():
+    t = np.array([0.0, 1e-9, 1e-9 + 1e-15, 3e-9, 4e-9])
+    i = np.array([10e-3, 10e-3, 2e-3, 4e-3, 4e-3])     # 10 mA, then a ramp 2 -> 4 mA, then 4 mA
+    assert post.mean_current_ma(t, i, (2e-9, 4e-9)) == pytest.approx(3.75, abs=1e-6)   # (3.5 + 4)/2
+    assert post.mean_current_ma(t, i, (0.0, 1e-9)) == pytest.approx(10.0, abs=1e-6)
+    assert post.mean_current_ma(t, -i, (3e-9, 4e-9)) == pytest.approx(-4.0, abs=1e-6)  # sign kept
+    with pytest.raises(post.BadRun):
+        post.mean_current_ma(t, i, (3e-9, 5e-9))
