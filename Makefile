@@ -2,22 +2,28 @@
 PYTHON ?= python3
 CONFIG := signoff/sagmar.toml
 
-.PHONY: all build test lane corners signoff channel plots clean
+.PHONY: all setup build test lane bench signoff clean
 
 all: build
 
-# Everything generated from source: the channel netlist and the bench stimulus.
-build: channel/channel.sp
+# The Python packages the project imports (numpy, matplotlib, pytest).
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-channel/channel.sp: channel/gen_channel.py
+# Everything generated from source, remade on every build: the channel netlist and the benches'
+# stimulus files (the tests then check that the committed copies equal what was made).
+build: setup
 	$(PYTHON) channel/gen_channel.py
+	$(PYTHON) benches/gen_backend_stim.py
+	$(PYTHON) benches/gen_sidedemux_stim.py
+	$(PYTHON) benches/gen_sidedemux_nodeset.py
 
 # The tests that CI runs: measurement code, stimulus, interpolator code map, channel, post scripts.
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# The lane at the typical corner, printing its figures (about 10 CPU-minutes).
-lane: build
+# The lane at the typical corner, printing its figures (about 25 CPU-minutes).
+lane: setup
 	signoff sim $(CONFIG) lane --corner tt
 
 # One block bench at tt: make bench BENCH=pi

@@ -31,9 +31,547 @@ Dead Q clock and a data offset from the coupling capacitors
    Fix: every AC-coupled bench source starts from 0 V: Q is I delayed by a quarter period, and the
    driver rises into its first bit over one edge.
 
+Margin latch half a UI away reads clean (open)
+   Symptom: in the lane at tt the margin latch, stepped 16 codes (31.2 ps) from the data code,
+   read 64 bits with no disagreement, and the edge latches voted 96 early against 32 late; the
+   CTLE-output eye read 0.50 UI.
+   Cause: the bench's eye location (benches/lane.py, locate_eye) takes the first bit grid that
+   reads the bits back without error, not the one centred on the eye; a grid off by part of a UI
+   labels part of each interval with the neighbouring bit, so the eye reads narrower than it is
+   and its centre, from which the data code is chosen, lands away from the real one. The margin
+   step then ends short of the crossing.
+   Fix (not made yet): among the error-free grids, take the one whose folded eye is widest, and
+   choose the codes from it; until then margin_half_ui stands in the open items and the eye
+   figures are low estimates.
+
 Latch aperture in the vernier
    Symptom: the vernier run of the latch's clock-to-sampling delay showed three repeated decisions
    in a row, not one.
    Cause: while the data edge passes through the latch's aperture (~3 ps at 1 ps a cycle) the
    decision follows the latch's previous state.
    Fix: the vernier slides 2 ps a cycle and takes the middle of the cluster of repeats.
+
+Channel and termination
+-----------------------
+
+The notes as kept while designing the block, symptom, cause and fix each::
+
+    Each note: symptom, cause, fix. Figures are from ngspice runs of the model (channel) or of the
+    schematic (term) named in each note.
+
+    Skin and dielectric staircase fitted by least squares
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    - Symptom: fitting the branch weights of the skin (R ~ sqrt(f)) and dielectric (G ~ f) networks
+      by least squares on the real part gave negative weights and 13 to 41 % error against the target
+      shapes between 0.2 and 25 GHz.
+    - Cause: with corners beyond the fitted band the problem is ill-conditioned, and the lowest
+      branch lacked the part of the curve below its own corner, which the solver then spread over
+      the others.
+    - Fix: closed-form weights. With corners f_k = 0.2 GHz x 4^k, branch k carries
+      (f_k/8 GHz)^p (1 - 4^-p) and the first branch the whole value at its corner, so the sum
+      telescopes onto the target at every corner. Ripple about 1 % (skin) and 7 % (dielectric), all
+      weights positive, loss monotonic by construction (channel/gen_channel.py, function staircase).
+
+    Reflections of the compressed ladder
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    - Symptom: a first split with most of the 8 GHz loss in the skin term gave an SDD11 of -13.5 dB
+      at 0.5..1 GHz (numpy model of the ladder plus T line).
+    - Cause: with the bulk delay moved into the T line the ladder keeps little inductance, so at low
+      frequency its series resistance is comparable to wL and its impedance leaves 50 ohm; the
+      low-frequency loss then acts as a lumped series resistor.
+    - Fix: a board-class split with the dielectric term a little above the conductor term (0.15 dB
+      DC, 6.0 dB skin, 7.85 dB dielectric before scaling) and 80 ps left in a 12-section ladder
+      (Bragg cut-off ~48 GHz). ngspice AC: SDD21 -14.00 dB at 8 GHz, worst SDD11 -19.5 dB at
+      1.3 GHz, loss rising at every 10 MHz step to 20 GHz.
+
+    A garbled value that ngspice runs with a warning only
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    - Symptom: a channel netlist with "3.3x3e-10" as an inductor value ran to the end and gave a
+      loss of 20.0 dB at 8 GHz; the measurement first looked only for lines naming an error.
+    - Cause: ngspice takes a token that it cannot read as a number for a model name, prints
+      "warning, can't find model", leaves the inductance undefined and runs on.
+    - Fix: the measurement fails on any ngspice line naming a warning as on an error (the channel's
+      decks print none). tests/test_channel.py keeps the case among the garbled netlists, and also a
+      clean slip (one inductor 10 times too large, 17.6 dB) that only the loss check can catch.
+
+    Band limit in the pulse known answer
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    - Symptom: the known-answer test of the inverse-FFT pulse (a pure 100 ps delay, S21 up to
+      400 GHz) missed a 1 % tolerance: worst error 1.26 % of the pulse height.
+    - Cause: the 400 GHz band limit rounds the trapezoid's four corners (Gibbs ripple), so the
+      reference pulse is not the ideal trapezoid at the corners.
+    - Fix: tolerance 2 % of the height for the shape, with the 50 % crossings checked separately to
+      0.5 ps (delay) and the bit width to 0.75 ps; a factor of 2 or a swapped sign still fails by far.
+
+    The kit's interconnect resistor is not simulated by the sign-off
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    - Symptom: `signoff sim` on a scratch configuration refused term: "the schematic of term has no
+      .subckt Rparasitic, which term uses".
+    - Cause: the series metal from the pad to the CTLE input was written as the kit's Rparasitic
+      (0.45 ohm), which is not among the devices that the sign-off's netlist header supplies.
+    - Fix: the series path is a drawn rsil strap, 10 x 1 um (1.6 ohm), plus the metal's capacitance
+      as cparasitic (5 fF at each end); the metal's own 0.45 ohm is not a separate element. With
+      ~50 fF of CTLE input behind 2 ohm the pole is above 1 THz. The term then ran through the
+      sign-off's header at all four corners.
+
+Clock buffer and interpolator
+-----------------------------
+
+The notes as kept while designing the block, symptom, cause and fix each::
+
+    Notes kept while designing analog/ckbuf.sp and analog/pi.sp with the bench benches/pi.sp. Each is
+    symptom, cause, fix. Figures are from schematic runs (ngspice, the kit's models). "Scratch" runs
+    used the same cells in a smaller deck (one interpolator behind the clock buffer, or one quadrant of
+    codes); "bench" runs are benches/pi.sp through `signoff sim ... pi --corner C` with
+    benches/pi_post.py run by hand on the run folder.
+
+
+    Design failures (symptom, cause, fix)
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+    1. Square clocks make a bent code-to-phase line.
+       Symptom: first scratch run (one interpolator, undegenerated pairs, clock buffer output ~0.5 Vppd
+       with ~20 ps edges): INL 0.067 UI, codes 0..2 gave almost the same phase, then a 4 ps jump.
+       Cause: a current-steering interpolator adds its two inputs' waveforms; with fast edges the
+       stronger side decides the crossing alone (a python model of tanh pairs gives 0.13 UI for a
+       0.4 Vppd sine into undegenerated pairs, 0.023 UI for a small sine).
+       Fix: a ~20 ps pole after each of the clock buffer's two pairs rounds the clock's edges; the
+       interpolator's pairs got emitter degeneration (now rppd ~86 ohm + the device's own ~28 ohm) so
+       that a weakly weighted pair clips while the strong one stays linear, which cancels the pull of
+       the clock's flat tops towards the strong side. Scratch: quadrant INL 0.012 UI at tt.
+
+    2. The first unit steered to an empty side does nothing for ~0.3 ns.
+       Symptom: codes 1 and 2 measured no phase change, code 3 jumped 7.8 ps (scratch, tt, 250 ps a code).
+       Cause: a side with no weight had its cascodes off and its nodes floating; the first 100 uA
+       first charged ~0.1 pF of switch and cascode capacitance.
+       Fix: a keep-alive current into each of the four cascodes (now 100 uA, the unit device); +a/-a and
+       +b/-b keep-alives are equal on crossed pairs, so they cancel at the output.
+
+    3. A quadrant flip disturbs the phase for ~0.5 ns.
+       Symptom: flipping quad1 while the b side carried no weight moved the output by -3.3 ps, decaying
+       over ~0.5 ns (scratch, tt); at slow_cold the edge output's code 32 read 2.4 ps off (bench).
+       Cause: the quadrant switch that turns on takes its channel and overlap charge (~15..20 fC) through
+       its cascode's emitter, turning the cascode off until the keep-alive has returned it; the local
+       inverters at slow_cold were also slow (~100 ps edges), and the two polarities ~80 ps apart.
+       Fix: half-width dummy switches on each cascode emitter, gated by the opposite polarity (the
+       disturbance fell to < 0.2 ps in the same scratch run); each gate line driven by its own 4u/8u
+       inverter, the true polarity behind one small inverter only (~25 ps apart); keep-alive 50 -> 100 uA.
+
+    4. The output stage gave too little swing.
+       Symptom: 266 mVppd at the interpolator output (scratch, tt), below the 300 mVppd CML floor.
+       Cause: npn13G2 Nx=1 carries ~28 ohm of emitter resistance (re = 7.13 ohm x 4/Nx in the kit's
+       model), so the limiting pair's gain was ~1.7, not ~4.
+       Fix: Nx=2 for the output pair, larger loads; now 366..381 mVppd at tt, 303..396 mVppd over the
+       four corners (bench).
+
+    5. lv tails under HBT pairs whose emitters sit at 1.3..1.6 V.
+       Symptom: by hand, a top-level-input pair's emitter is ~vcc - 0.15 - Vbe = 1.6 V at fast_cold,
+       over the 1.32 V an sg13_lv tail may see.
+       Cause: the block interfaces put every CML input at top level; a pair fed from there has no room
+       for a bare lv tail.
+       Fix: an rppd between each such pair's emitter node and its lv tail (0.4..0.8 V drop); in the
+       interpolator the steering happens under npn13G2 cascodes, whose emitters sit at 0.4..0.55 V.
+
+    6. Tail drains collapse when a therm line falls.
+       Symptom: the cell tail's drain dipped to ~0.03 V during code changes (bench, tt).
+       Cause: when therm falls, the b-side switch opens at once but the a-side switch closes only when
+       the cell's inverter output has risen: for that gap the tail has no path. Moving the inverter's
+       NMOS source onto the tail node (tried) did not close the gap and slowed the inverter at
+       slow_cold; reverted.
+       Fix: stronger inverter (PMOS 2u): the gap is ~35 ps at slow_cold; the charge the tail takes
+       back is a ~2 fC kick. The runt figure covers it (60.0 ps at slow_cold, one code step is 1.95 ps).
+
+    7. Tail headroom at slow_cold.
+       Symptom: the unit tails' drains were 0.204 V at slow_cold (scratch), then 0.229 V (bench),
+       under the 0.23 V of the bias rule.
+       Cause: cascode emitter (vcas - Vbe at 1.6 mA) less a 16u quadrant switch (~0.1 V) and a 2u cell
+       switch.
+       Fix: vcas raised (Vbe + 0.62 V), quadrant switches 32u (with the dummies their charge no longer
+       matters), cell switches 4u, cascodes Nx=2: 0.273 V at slow_cold (bench); the cascodes' Vcb is
+       then -0.19 V there.
+
+    8. Clock buffer Vcb.
+       Symptom: the spine driver's Vcb reached -0.247 V (bench, tt).
+       Cause: its bases (limiting stage output, common mode vcc - 0.1 V) peaked above its own collectors'
+       troughs.
+       Fix: a shared rppd above the limiting stage's loads (common mode vcc - 0.2 V) and the input
+       common mode moved to 0.9 vcc; -0.16..-0.17 V at fast_cold now (bench).
+
+    9. Bench: settling, not the design, in the sweep's figures.
+       Symptom: codes right after a quadrant change (16, 32, 48, 0) read 0.5..1.6 ps off at tt, and
+       step_ps after "back" moves read up to 3.4 ps for a 1.95 ps step.
+       Cause: a change of the quadrant line together with a thermometer line settles in ~0.3..0.4 ns;
+       those codes were measured 125..250 ps after the change.
+       Fix: the first code of each quadrant is held two dwells in the sweep; the step run gives each
+       jump and each step back two 0.5 ns segments before the next step.
+
+    10. The clock buffer's swing moved with the corners.
+       Symptom: with a linear second stage the buffered clock measured 0.26 Vppd at slow_hot and
+       0.43 Vppd at fast_cold (bench and scratch), outside the 0.3..0.4 Vppd of the CML level rule,
+       and the interpolator's INL went from 0.020 UI (tt) to 0.033 UI (slow_hot) and 0.038 UI (fast_cold).
+       Cause: a linear stage's gain is a ratio of rppd values, but the pole after it moves with R x C
+       (+-10 % each, plus the HBT junctions), so the 8 GHz amplitude follows the pole.
+       Fix: the second stage limits (degeneration 10 ohm, 1.2 mA into 150 ohm): its swing is I x R,
+       0.31..0.40 Vppd over the four corners (bench). The edges are then squarer at fast corners and
+       rounder at slow ones; the interpolator's degeneration (86 ohm) balances the two ends
+       (scratch, one quadrant: 63 ohm gave 0.020 UI at slow_hot, 0.048 UI at fast_cold; 71 ohm 0.024 and
+       0.043; 86 ohm 0.031 and 0.035).
+
+    11. Bench operating point at slow_cold.
+       Symptom: "Transient op failed, timestep too small" at slow_cold once the latch cell of the lane
+       was updated (the same deck had converged before; scratch: it converged with the latches or the
+       dividers left out, or with a degenerated second clock stage).
+       Cause: the clock inputs are AC coupled, so at the operating point every clock is balanced and
+       each latch's cross-coupled pairs give the solver two solutions.
+       Fix: a .nodeset on the latches' outputs (their static "1") in the bench. The lane deck, which
+       also drives AC-coupled clocks into latches, may need the same.
+
+
+    Code-to-phase table (shape)
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+    benches/pi_post.py writes pi_phase.csv (code, data_ps, edge_ps, margin_ps) into the run folder; the
+    edge output's table is the data output's 16 codes on. benches/pi_plot.py draws the deviation.
+    Shape (bench runs, data output, final design): a straight line of 1.936 (slow_hot) .. 1.961
+    (fast_cold) ps a code (1.946 at tt; 2 UI/64 = 1.953), and in every quadrant the same deviation:
+    - tt, slow_hot, slow_cold: an S, late in the first half of the quadrant, early in the second:
+      +1.6 ps at quadrant code 6, -1.4 ps at code 14 at tt; +2.4 ps at code 4, -2.1 ps at code 13 at
+      slow_hot; +2.2 ps at code 5, -2.0 ps at code 13 at slow_cold;
+    - fast_cold: the opposite S: -1.8 ps at quadrant code 2, +1.8 ps at code 8.
+    The first code after a quadrant change (0, 16, 32, 48) can sit up to ~0.5 ps off the S after its
+    0.5 ns of dwell at the slow corners (settling, see note 9).
+
+
+    Figures (bench runs of the final design)
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+    `signoff sim signoff/sagmar.toml pi --corner C`, then `python3 benches/pi_post.py` in the run
+    folder. Schematic (kit models, estimated wire loads, real latch and div2 cells as loads). Each run
+    holds 64 codes (68 dwells of 250 ps) and 6 quadrant steps; no bits, no mismatch, no noise.
+
+    | figure | tt | slow_hot | slow_cold | fast_cold |
+    |---|---|---|---|---|
+    | inl_ui data / edge / margin | 0.026 / 0.025 / 0.026 | 0.038 / 0.036 / 0.038 | 0.036 / 0.034 / 0.036 | 0.029 / 0.029 / 0.030 |
+    | dnl_ui (largest of the three) | 0.012 | 0.027 | 0.022 | 0.018 |
+    | ps_per_code | 1.946..1.947 | 1.936..1.937 | 1.939..1.940 | 1.961 |
+    | runt_ps (shortest of the three) | 59.87 | 59.71 | 59.75 | 60.74 |
+    | step_ps (18 values) | 1.82..2.44 | 2.55..4.07 | 2.37..3.64 | 1.25..1.55 |
+    | interpolator output swing, mVppd | 366..381 | 303..326 | 365..377 | 387..396 |
+    | clock buffer swing, mVppd | 359 | 305 | 337 | 396 |
+    | clock buffer duty error, ps | 0.018 / 0.036 | 0.018 / 0.015 | 0.004 / 0.042 | 0.021 / 0.061 |
+    | interpolator output duty error, ps | <= 0.010 | <= 0.018 | <= 0.029 | <= 0.016 |
+    | pi_ma (each) | 3.78 | 3.57 | 3.48 | 4.01 |
+    | ckbuf_ma | 5.22 | 4.92 | 4.81 | 5.56 |
+    | hbt_vcb_min_v sweep / step run | -0.172 / -0.173 | -0.158 / -0.158 | -0.194 / -0.224 | -0.205 / -0.208 |
+    | hbt_vce_max_v | 1.044 | 1.002 | 1.081 | 1.096 |
+    | lv_drain_max_v | 0.892 | 0.786 | 0.709 | 0.995 |
+    | lv_tail_vds_min_v | 0.355 | 0.279 | 0.271 | 0.422 |
+    | run time (shared machine) | 5.3 min | 4.9 min | 6.8 min | 6.5 min |
+
+    Open points: step_ps at the slow corners reads up to 4.1 ps for a 1.95 ps step (the phase 0.5 ns
+    after a quadrant change has not settled to 0.1 ps there); the Vcb budget is held at slow_cold
+    over the sweep (-0.194 V) but the step run's jumps of 15..31 codes at once reach -0.224 V there,
+    and fast_cold reaches -0.205 V (the budget names slow_cold); the interpolator draws 4.01 mA at
+    fast_cold (3.78 mA at tt, budget 4 mA).
+
+Latch and margin preamp
+-----------------------
+
+The notes as kept while designing the block, symptom, cause and fix each::
+
+    Each note: symptom, cause, fix. Figures are from schematic simulation (ngspice 45, IHP SG13G2
+    models) at tt unless a corner is named; the runs were scratch decks and the bench itself.
+
+    1. Clock buffer tail over the lv limit.
+       Symptom: the buffer's lv NMOS tail sat at 1.6 V Vds at tt (limit 1.32 V).
+       Cause: the buffer pair's bases take the top-level clock, so its emitters sit one Vbe under vcc.
+       Fix: rppd drop (~715 ohm) between the emitters and the tail device; the same drop under the
+       clock followers' sinks and under mpre's tail.
+
+    2. Hold pairs past the Vcb budget.
+       Symptom: slave hold pair Vcb -0.205 V at tt, master hold pair -0.24 V at full trim code.
+       Cause: a cross-coupled pair has Vcb = -swing; the sinks run ~10% over m x 100 uA at their
+       larger Vds, and the early trim DAC added up to 0.35 mA to one master output.
+       Fix: master load 170 ohm (0.14 V), slave load 158 ohm (0.165 V), trim full scale 0.11 mA:
+       worst Vcb -0.19 V over the corner checks.
+
+    3. Trim DAC cascode and steering pair at the budget edges (slow_cold).
+       Symptom: cascode Vcb -0.27 V, steering pair Vce 1.39 V.
+       Cause: cascode base set for a 0.5 V trim node; steering bases 0.35 V under vcc.
+       Fix: trim node 0.4 V, steering bases 0.2 V under vcc.
+
+    4. Bench too slow with an operating point per decision.
+       Symptom: 4 to 7 s per decision run, most of it in the operating point (gmin stepping failed,
+       ~2000 iterations) once the circuit had been solved before; a DC sweep's first point the same.
+       Cause: the bistable latches and demux latches make the operating point hard from a
+       previous solution.
+       Fix: one transient with stop/resume; each search step is one clock period of it. No DC
+       analysis remains in the bench.
+
+    5. Trim step twice the static estimate.
+       Symptom: trip shift per code ~2x I x R / G.
+       Cause: the trim current flows in both clock phases and biases the regeneration as well.
+       Fix: units sized on the dynamic step (~3.5 uA for ~1.4 mV); the bench measures the dynamic
+       trip points at +-31.
+
+    6. Slow sign change of the trim and threshold DACs.
+       Symptom: the steering bases took ~1 ns to settle after a sign change.
+       Cause: 15 uA level shifter into ~20 kohm rhigh and ~10 fF bases.
+       Fix: 35 uA and ~5..6.6 kohm: settled in ~0.3 ns.
+
+    7. Latch hysteresis of ~3 mV and 3.8 mV sensitivity.
+       Symptom: with a constant input within +-3 mV of the trip point the latch kept its previous
+       decision; the decision of the master followed the previous q.
+       Cause: when the slave opens, its outputs slew through its data pair's Cbc into the master's
+       regenerating outputs, towards the previous decision.
+       Fix: two npn13G2 dummies (emitter tied to base) from each master output to the opposite q
+       output cancel that charge. Sensitivity ~1 mV; no electrical hysteresis left at +-0.5 mV.
+
+    8. Clocked trim injection tried and dropped.
+       Symptom A (clock pair under the sign pair, on the shifted clock lines): code 1 moved the trip
+       point ~2.5 mV and large codes too little. Cause: the sign pair's common emitter floated while
+       the master held and recharged through the sign pair into the master at each edge.
+       Symptom B (clock pair above the sign pair, on the buffer's top-level outputs): code 31 moved the
+       trip point < 10 mV. Cause: the buffer's outputs lead the master's shifted clock by ~10..15 ps,
+       so the injection stopped before the master sampled.
+       Fix: continuous injection kept (linear, 1.25..1.35 mV a step); its cost is a slower
+       regeneration for one polarity at full code (note 9).
+
+    9. Regeneration at full trim code.
+       Symptom: at code +-31 one polarity reaches the 70 mV decision level later; the sensitivity by
+       that criterion was 4..5 mV at +-31 against ~1 mV at the trimmed code (scratch runs).
+       Cause: the continuous trim current opposes the regeneration of one polarity.
+       Status: not fixed. The track gain at the trip point changes < 12% over the range (the
+       design-review limit is 20%); real offsets need a few codes, where the effect is small.
+
+    10. Thermal start-up drift in the bench.
+        Symptom: with a fixed code and input, decisions changed over the first ns of the transient;
+        trip points drifted by several mV.
+        Cause: npn13G2 self-heating (thermal time constant ~5 ns for Nx=1): the operating point was
+        taken with the clock stopped low, so the master's data pair started hot and its hold pair cold.
+        Fix: the clock sources start at their common mode; at the operating point every tail splits
+        half and half, near the running clock's temperatures.
+
+    11. Calibration off by 4..8 mV.
+        Symptom: the logic-style trim search ended several codes away from the trip point; the first
+        decision after a code change disagreed with the following ones.
+        Cause: the DAC had not settled (note 15), and a first search run before it, with inputs up to
+        32 mV, left the data pair unevenly heated.
+        Fix: steering DACs (note 15); the bench waits three clock periods after any code change and
+        ten when a DAC leaves code 0 (the logic waits at least the pipeline's latency + 1 words); the
+        calibration runs first, from the even start.
+
+    12. Threshold table under a DC input.
+        Symptom: +63 and -63 came out 6 mV apart in magnitude (no mismatch).
+        Cause: a DC input at the threshold heats one side of mpre's input pair for ~1 ns.
+        Tried: a sample at the opposite level before each candidate (even heating): mpre's settling
+        residue then moved the thresholds by ~20 mV. Kept the DC search; the effect (a few mV at
+        +-63) is stated in the bench.
+
+    13. Bench vector index past the end.
+        Symptom: ngspice warnings "upper limit N should be N-1", which signoff counts as failures.
+        Cause: search windows and the last q read reached past the last time point.
+        Fix: windows clamped to the last index; the last segment runs 500 ps after its edge.
+
+    14. Symmetric latch metastable at the first probe.
+        Symptom: without mismatch the first bisection probe (0 V) left the master at 0.2 mV and the
+        search was called unbracketed.
+        Cause: an exactly balanced latch does not regenerate.
+        Fix: a search must move both ends of its range and give at least one full decision; the
+        sign of a small decision still steers the bisection.
+
+    15. DAC code changes kicked the shared bias line.
+        Symptom: a threshold step from code 0 to 63 moved vbn by ~30 mV for several ns and the mpre
+        output by ~200 mV for ~0.5 ns; trim code changes gave a smaller kick of the same kind.
+        Cause: on/off switches at the units' drains: an off unit falls into triode (its drain at
+        0 V), and turning it on moves its channel charge through the gate onto vbn, which every tail
+        of the lane shares; the drain also shares charge with the DAC node.
+        Fix: current steering: every unit always conducts, to the signal cascode or to a dump cascode
+        whose current goes into vcc through a top device (base at the level shifter's vtt, so every
+        HBT keeps Vce < 1.25 V); one extra unit keeps the dump path biased at full code. vbn now moves
+        by < 3 mV for < 0.3 ns. Left: from code 0 the signal cascode and steering pair carry no
+        current and take ~1 ns to come down to their operating points.
+
+    16. Split pair as the dump path, tried and dropped.
+        Symptom: thresholds at +32 and -32 sat ~12 mV off the line through 0 and +-63, both shifted
+        the same way; the search for -32 fell outside its window in 5 of 8 seeds.
+        Cause: the dump current went half to each output through two npn13G2 with tied bases; their
+        10% area mismatch splits it unevenly, an offset that scales with the dump current, so with
+        |code|.
+        Fix: the dump current goes into vcc (note 15).
+
+    17. Operating point failed for one seed.
+        Symptom: "Transient op failed" at tt, seed 5, with every clock source starting at its common
+        mode.
+        Cause: with the 4 GHz clock of the demux12 loads also at its common mode, gmin and source
+        stepping both failed.
+        Fix: only the 8 GHz clock starts at its common mode; the 4 GHz one starts low.
+
+Bias, demux12, div2 and the side demultiplexers
+-----------------------------------------------
+
+The notes as kept while designing the block, symptom, cause and fix each::
+
+    div2 divided irregularly once the preset transistors were added
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: with the preset devices in, the 8->4 GHz divider's master output had a slow,
+      two-step falling edge on m_p, and the 4->2 GHz divider clocked by it toggled at irregular
+      times (scratch transient at tt, 1 ps and 4 ps steps alike). The same dividers with the preset
+      transistors taken out divided cleanly.
+    - Cause: in run mode the preset transistor's base x sat only ~60 mV below the clock pair's
+      crossing level (y stepped by 0.35 V). At every clock crossing both clock bases pass through
+      mid-swing, so the preset transistor took ~10% of the tail for a few ps and, through its
+      cascode, pulled m_p down: an asymmetric kick at every clock edge.
+    - Fix: the run-mode step on y raised to 0.45 V (rppd 2.25 kohm at 200 uA), which puts x ~0.2 V
+      below the clock crossing at every corner while the x follower's Vce stays ~1.25 V at
+      fast_cold. Clean division at 8->4, 4->2 and 2->1 GHz in the same scratch run.
+
+
+    demux12 failed as an 8 GHz retimer: clock followers slew-limited
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: in the first bench run (tt), the demux12 that retimes the ck_d divider on ck_e gave a
+      constant output with 14 ps dips (E0 clock) or a 30 % duty cycle (E1 clock) instead of a 4 GHz
+      square wave.
+    - Cause: the clock followers ran at itail/3 into ten clock-pair bases (~170 fF with the
+      conducting transistors' diffusion charge): the falling edge of the shifted clock was
+      slew-limited to ~50 ps, close to the 62.5 ps half period of an 8 GHz clock.
+    - Fix: follower sinks at itail (m = itail/100 uA): ~10..15 ps edges. A demux12 now draws
+      7 x itail instead of 5.67 x itail.
+
+
+    sidedemux bench: no operating point, and a power-up start that never settled
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: ngspice could not find the bench's operating point (dynamic and true gmin stepping,
+      source stepping and the transient fallback all failed after ~15 min at tt); the same deck with
+      one tree instead of three converged. A second try started from 0 V with the supplies ramped
+      over 100 ps: every latch output stayed at ~0 V differential for the whole 11 ns.
+    - Cause: ~1,000 self-heating HBTs in ~140 bistable latches, started from 0 V. In the ramped
+      start, vbn charged the gates of ~2,500 tail units (~100 pF) from the single 100 uA diode
+      through its 1.1 kohm filter: it was still at 0.24 V after 1.4 ns (time constant ~100 ns), and
+      the tails carried almost nothing.
+    - Fix: supplies at their values again, and initial guesses (.nodeset, generated with the
+      stimulus) for every CML node at mid-swing and every follower and tail node one and two Vbe
+      down; with them the operating point converges by true gmin stepping. The divider twins get
+      their opposite phase from a release half a clock period later (rst2) instead of from .ic.
+
+Converters, CMOS deserialiser and word clock
+--------------------------------------------
+
+The notes as kept while designing the block, symptom, cause and fix each::
+
+    All runs below are scratch transients of the schematics (plain ngspice, kit models, one thread) unless
+    a note says otherwise.
+
+
+    cml2cmos duty moved with the corner (first version)
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: a 1 GHz CML clock (350 mVppd, vcc - 0.17 V common mode) gave 47 % duty at slow_cold and
+      59 % at fast_cold at the converter's output.
+    - Cause: the first CMOS stage was a 5-transistor amplifier (NMOS pair, PMOS mirror) into an
+      inverter. Its output rests at vddl - Vsg(PMOS), 0.47..0.70 V over the corners, while the inverter's
+      threshold stays near vddl/2, so each corner switched at a different point of the input edge.
+    - Fix: NMOS pair with PMOS diode loads, then a PMOS pair into an NMOS mirror: both PMOS share the
+      same Vsg at balance, so the output crosses at the differential zero at every corner. (A two-stage
+      amplifier with a current-source load, tried in between, was balanced but slow: 440 ps delay and
+      41..48 % duty.)
+
+
+    cml2cmos duty skewed by the mirror (second version)
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: 51..57 % duty over the corners with the mirror stage.
+    - Cause: the mirror output rises through one PMOS but falls through PMOS, mirror diode and mirror
+      NMOS, so its falling edge is later.
+    - Fix: the first inverter after the mirror is ratioed high (NMOS 0.7u against PMOS 2u): it sees the
+      falling edge earlier and the rising edge later. 47..53 % over the four corners, input common mode
+      at vcc - 0.25 V and vcc - 0.08 V, 300 mVppd.
+
+
+    Shift register skipped bits with transmission-gate jam latches
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: with transmission-gate flip-flops of jam latches (always-on weak keepers) the shift
+      register's stages also changed ~60 ps after the falling edge of ck1g, and the words no longer
+      matched the PRBS.
+    - Cause: the ck/ckb pair comes from a two-inverter buffer driving 8 flip-flops each; at the falling
+      edge ckb rises before ck falls, so for tens of ps the master's and the slave's gates both conduct
+      and a stage's new input races through to its output (hold race in the clock overlap).
+    - Fix: clocked-inverter (C2MOS) latches, which pass nothing in either overlap (0-0 or 1-1): a dynamic
+      8-device stage for the shift register, a static 18-device flip-flop with weak keepers for the word
+      register. Words matched the PRBS again.
+
+
+    Word register sampled close to the next shift (div8 on the falling edge)
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: with div8 on the falling edge of ck1g, the word register's clock arrived 0.43 ns after
+      that edge, i.e. only ~0.2 ns before the shift register's next change (tt), less at slow corners.
+    - Cause: the word clock passes the counter, its driver and the slices' clock buffer, ~0.3 ns more
+      than the shift register's own clock-to-output.
+    - Fix: div8 counts on the rising edge, the same edge as the shift register: the word register now
+      samples ~0.35..0.41 ns after a shift-register change and ~0.6 ns before the next (tt, scratch run of
+      one slice with div8).
+
+
+    Bench: transient stopped ("timestep too small") in the CML dividers
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: transients of the bench stopped at the div2 clock follower ("trouble with
+      xdiv2.xqfp"), at instants that moved with every small change of step, option or circuit: at 7.4 ns
+      with 50 ps steps, at 55.6 ns with 20 ps steps (signoff sim, tt). demux12 alone with a sine clock
+      stopped the same way at its clock follower, and so did a bare CML latch of eight npn13G2 with
+      ideal resistors and current sources, even with 10 ps steps. Other integration methods,
+      tolerances and solvers did not help.
+    - Cause: the kit's npn13G2 self-heating network. With it on, ngspice reports "The temperature
+      limiting function received NaN" during the run; with selft=0 on every npn13G2 instance the
+      message is gone and the bare latch runs 100 ns with 50 ps steps.
+    - Fix: selft=0 on the two followers of cml2cmos (each dissipates ~70 uW, < 1 K of self-heating);
+      demux12 and div2 now carry selft=0 on their npn13G2 as well.
+
+
+    Bench: transient stopped at div2's preset cascode node (tt)
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: with selft=0 everywhere, the tt run still stopped at 30..46 ns, "trouble with node
+      xdiv2.xm.pp" (the node between the preset cascode and the preset transistor, which carry only
+      ~10..40 nA while the divider runs); slow_hot, slow_cold and fast_cold ran to the end. A 1 Mohm or
+      100 kohm bleed from that node to ground (scratch copies) and rshunt did not help.
+    - Cause: not found; the two transistors at that node report base conductances of ~0.5 mS at
+      nA currents in the model, so Newton works there with a badly scaled node.
+    - Fix: Gear integration (.option method=gear) with steps <= 20 ps: tt ran to the end with
+      0 errors in 256 bits (scratch run, 439 s).
+
+
+    Bench: no DC operating point at the slow corners
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: with supplies at their DC values from the start, the bench's operating point failed at
+      slow_cold (gmin and source stepping failed, every node NaN), and at slow_hot the transient stopped
+      at 1.6 ns, just after rst released the dividers. Options that rescued one corner (rshunt, gmin)
+      broke the other's operating point; the analog part alone and the CMOS part alone each solved.
+    - Cause: the whole deck holds some 40 bistable circuits (CML latches, flip-flops) and a model that
+      returns NaN somewhere in the Newton path of the operating point; replacing every rppd by an ideal
+      resistor did not help, so the NaN comes from a transistor model. Not found further.
+    - Fix: the bench powers up instead: supplies and the reference ramp from 0 in 2 ns, the transient
+      starts from all nodes at 0 (uic), rst holds div2 and div8 until 5 ns. Short runs then passed at
+      slow_hot and slow_cold (14 ns, with selft=0 copies of demux12 and div2).
+
+
+    Bench: the word clock started 8 ns late at slow_hot
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: at slow_hot the first word-clock edge came at 16.5 ns instead of ~10 ns after a 5 ns
+      reset, and the 18th edge's sample fell outside the 150 ns run.
+    - Cause: from power-up the 100 uA reference charges the bias line's decoupling (1.35 pF): vbn was
+      0.24 V when rst fell at 5 ns and 0.43 V at 14 ns, so the CML divider's tails had no current yet
+      and the 1 GHz clock stood still until ~14 ns.
+    - Fix: rst holds both dividers until 20 ns; the run is 166 ns. slow_hot then gave 0 errors in 256
+      bits (scratch run).
+

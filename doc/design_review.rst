@@ -88,15 +88,21 @@ stands in signoff/pending.
      - the ck_e divider starts opposite to the ck_d divider on about half of all starts; the edge
        tree then pairs samples 2 UI out of place and the CDR votes average to zero
      - blocks CDR lock on half of all starts
-     - div2 carries a preset (rst); see the sidedemux deck for the start of each divider
-     - sidedemux deck from both preset states (built); lock from either start in the logic bench
-       (not built yet)
+     - there is no divider on ck_e: each edge tree's 4 GHz clock is the ck_d divider's output
+       retimed by a demux12 on ck_e (master output at ck_e rising for E0, slave output at ck_e
+       falling for E1), so the edge trees have no start phase of their own; div2 carries a preset
+       (rst) for the data and margin dividers
+     - sidedemux deck: pairing of the edge bits against the D0/D1 first stages, from both power-up
+       states (built); lock from either start in the logic bench (not built yet)
    * - S2
      - the margin tree's second stage samples 250 ps bits whose transitions move over the whole bit
        (offset range 125 ps plus the divider's start phase 125 ps)
      - margin counts fail on a healthy link
-     - preset ck_m's divider with ck_d's at offset 0 and place the 2 GHz edge clear of the remaining
-       125 ps
+     - ck_m's divider is preset by the same rst as ck_d's, released at offset 0; the 2 GHz clock is
+       the 4 -> 2 GHz divider's slave output, clocked by the inverted ck_d master output, which
+       places its edges clear of the +-62.5 ps the offset moves the margin bits. Left open: a release
+       that lands within the ck_d/ck_m skew of an edge can still start the margin divider in the
+       other phase
      - sidedemux deck at offsets -32, 0 and +32 codes (built)
    * - S3
      - a jump of the margin offset from +32 to -32 leaves ck_m where it was while margin_cnt selects

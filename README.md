@@ -25,15 +25,46 @@ benches in `benches/`, the measurement code in `meas/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run of `signoff run signoff/sagmar.toml` (2026-12-20), on the
+schematic netlists of `analog/` with the kit's models (no layout is drawn or extracted yet), at the
+four corners of the specification (tt; slow_hot and slow_cold: ss, 2.375 V, 85 / -40 C, wcs
+passives; fast_cold: ff, 2.625 V, -40 C, bcs). A short run proves no low error rate: the lane
+counts 256 bits after settling (PRBS-7, 320 bits sent); ngspice's devices are silent in transient.
+The lane's decks run the npn13G2 with their self-heating network off (see doc/design_notes.rst).
+
+| row (limit) | figure | where | status |
+|---|---|---|---|
+| PRBS-7 errors through the channel, tt (0) | 0 errors in 256 bits | lane, tt | met |
+| PRBS-7 errors, every corner (0) | no figure at slow_hot: the lane's operating point is not found | lane | open |
+| margin latch at the trained phase (0) | 0 disagreements in 56 bits at tt; no figure at slow_hot | lane | open |
+| margin latch +16 codes (>= 1) | 0 disagreements in 64 bits at tt | lane | open (eye location fault) |
+| CTLE eye, slow corners (>= 0.45 UI, >= 100 mVppd) | tt 0.50 UI, 203 mVppd (read low); no figure at slow_hot | lane | open |
+| energy, pad to 16-bit word, tt (<= 16 pJ/bit) | 10.95 pJ/bit (vcc 62.7 mA + last 1:2 stage 7.4 mA) | lane + last-stage deck, tt | met |
+| interpolator INL (<= 0.1 UI) | 0.026 (tt) .. 0.038 UI (slow_hot), all three outputs | pi | met |
+| latch offset after trim, 8 seeds (<= 12 mV) | worst 7.97 mV (margin path, slow_hot, sample 1) | latch | met |
+| back end errors / bits (0 / >= 256) | BACKEND | backend | BACKEND_STATUS |
+| side demultiplexers errors / bits (0 / >= 128) | SIDEDEMUX | sidedemux | SIDEDEMUX_STATUS |
+| model, logic, flow rows | not built yet | | open |
+
+Codes chosen at tt by the lane bench's own block runs (until the logic and model exist): CTLE boost 6
+(calibration eyes at the CTLE output, one per boost code), data interpolator code 10 (eye centre
+less the latch's clock-to-sampling delay of 8.5 ps, measured by a vernier), edge code = data code on
+(Q, -I), margin code = data code then +16, trims zero (no mismatch in the lane run). Edge latches at
+the trained code: 96 early, 32 late votes. Edge and margin loads (their first demux stage and
+dividers, own supply): 18.7 mA.
+
+![CTLE-output eye at tt](doc/eye_tt.png) ![channel loss](doc/channel_loss.png)
+
 
 ## Set-up and use
 
 On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff` on PATH):
 
-    make lane     # installs nothing; runs the lane bench at tt and prints its figures (~15 CPU-minutes)
-    make test     # builds the channel netlist from its generator and runs the tests (pytest)
+    make lane     # runs the lane bench at tt and prints its figures (~25 CPU-minutes)
+    make test     # remakes the generated files (channel netlist, bench stimuli) and runs the tests (pytest)
+
+Each first installs the Python packages the project imports (`make setup`: numpy, matplotlib, pytest).
 
 `bash .ci/run` does all of the set-up (apt and pip packages), then `make test`, then
 `signoff run signoff/sagmar.toml` whole, and prints the open items.
