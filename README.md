@@ -42,8 +42,8 @@ The lane's decks run the npn13G2 with their self-heating network off (see doc/de
 | energy, pad to 16-bit word, tt (<= 16 pJ/bit) | 10.95 pJ/bit (vcc 62.7 mA + last 1:2 stage 7.4 mA) | lane + last-stage deck, tt | met |
 | interpolator INL (<= 0.1 UI) | 0.026 (tt) .. 0.038 UI (slow_hot), all three outputs | pi | met |
 | latch offset after trim, 8 seeds (<= 12 mV) | worst 7.97 mV (margin path, slow_hot, sample 1) | latch | met |
-| back end errors / bits (0 / >= 256) | BACKEND | backend | BACKEND_STATUS |
-| side demultiplexers errors / bits (0 / >= 128) | SIDEDEMUX | sidedemux | SIDEDEMUX_STATUS |
+| back end errors / bits (0 / >= 256) | 0 errors in 256 bits at each corner | backend | met |
+| side demultiplexers errors / bits (0 / >= 128) | 0 errors in 144 bits at tt, slow_hot, slow_cold; 48 in 144 at fast_cold | sidedemux | errors open, bits met |
 | model, logic, flow rows | not built yet | | open |
 
 Codes chosen at tt by the lane bench's own block runs (until the logic and model exist): CTLE boost 6
