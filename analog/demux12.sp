@@ -10,14 +10,19 @@
 * itail: the cell's whole current from vcc (A): 3 mA, 1.5 mA, 0.75 mA at the 4, 2, 1 GHz levels
 * (the architecture's power table, Budgets). Every current is a whole number of 5 um fingers of
 * the bias line's device (one finger of the vbn diode, 50 uA at the diode's Vds, ~55 uA at the
-* 0.7..1.1 V the tails and sinks here sit at, tt). With nu = itail / 55 uA (rounded), each of the
+* 0.8..1.0 V the tails and sinks here sit at, tt). With nu = itail / 55 uA (rounded), each of the
 * five latches takes nl = floor(nu/6) fingers and each of the two clock followers
 * nf = floor((nu - 5 nl)/2), so the cell draws (~55 uA a finger, tt)
 *   itail 3 mA:    5 x 9 + 2 x 5 = 55 fingers, ~3.0 mA (latch 0.50 mA, follower 0.28 mA)
 *   itail 1.5 mA:  5 x 4 + 2 x 3 = 26 fingers, ~1.43 mA (latch 0.22 mA, follower 0.17 mA)
 *   itail 0.75 mA: 5 x 2 + 2 x 2 = 14 fingers, ~0.77 mA (latch 0.11 mA, follower 0.11 mA)
 * (the sidedemux bench prints the current it measures). Loads scale as 1/(latch current) for
-* ~170 mV single-ended (340 mVppd) at every level.
+* ~160 mV single-ended (320 mVppd) at every level.
+* Voltage budget (scratch transients of the sidedemux bench's circuit at slow_cold and fast_cold):
+* at the operating point every npn13G2 here has Vce <= 1.06 V and Vcb >= -0.17 V; the lv tails
+* and sinks stay under 1.23 V. Switching at 8 GHz as a retimer with q1 unloaded (as the bench and
+* the lane use it), q1 undershoots to ~0.23 V under vcc at its edges, and the B2 latch's data and
+* hold pairs reach Vcb = -0.21 V (slow_cold) and -0.22 V (fast_cold) for a few ps.
 * npn13G2: Nx=1 everywhere (the smallest device; 0.5 mA in one emitter is near 250 GHz fT: the
 * 4 GHz level's 8 Gb/s data and its use as an 8 GHz retimer need no more). selft=0 on every
 * npn13G2: the kit's self-heating network stops ngspice transients of CML latches ("temperature
@@ -30,7 +35,7 @@
 .param nf={max(1, floor((nu - 5*nl)/2))}
 * Clock followers: one pair serves all five latches. The falling edge of the shifted clock is the
 * follower's sink current into the ten clock-pair bases and the spine (~40 fF a side at the 3 mA
-* level): 0.28 mA gives ~25 ps for the 170 mV edge, inside the 62.5 ps half period of an 8 GHz
+* level): 0.28 mA gives ~25 ps for a 160..175 mV edge, inside the 62.5 ps half period of an 8 GHz
 * clock when the cell retimes a divider output. Nx=1, at about the latches' density, so the clock
 * pair's Vcb stays near 0 V.
 XQfp vcc ck_p ckl_p gnd npn13G2 Nx=1 selft=0
@@ -63,12 +68,14 @@ XB2 b1_p b1_n ckl_p ckl_n q1_p q1_n vbn vcc gnd demux12_lat nl={nl}
 * (bases at top-level CML), the clock pair below (bases one Vbe down), an lv NMOS tail of nl
 * fingers (~nl x 55 uA).
 .subckt demux12_lat d_p d_n c_p c_n q_p q_n vbn vcc gnd nl=10
-* Loads: rppd for 170 mV at nl x 55 uA (340 ohm at 0.50 mA, 770 ohm at 0.22 mA, 1.5 kohm at
-* 0.11 mA). Width 1 um at 0.5 mA and 0.5 um (the narrowest used) below; the length takes out the
+* Loads: rppd for 160 mV (320 mVppd) at nl x 55 uA (323 ohm at 0.50 mA, 727 ohm at 0.22 mA,
+* 1.45 kohm at 0.11 mA): the hold and data pairs' Vcb (-swing) stays at -0.17 V at slow_cold's
+* operating point (170 mV gave -0.18 V there, and -0.22 V in 8 GHz switching), the swing at
+* 300 mVppd or more at every corner. Width 1 um at 0.5 mA and 0.5 um (the narrowest used) below; the length takes out the
 * two heads (~35 ohm um each).
 .param ilat={nl*55u}
 .param wr={max(0.5u, min(1u, ilat*2e-3))}
-.param lr={(0.17/ilat - 70e-6/wr)*wr/260}
+.param lr={(0.16/ilat - 70e-6/wr)*wr/260}
 XRp vcc q_p gnd rppd w={wr} l={lr}
 XRn vcc q_n gnd rppd w={wr} l={lr}
 * Data pair, hold pair (cross-coupled, same size: regeneration as fast as tracking) and clock pair

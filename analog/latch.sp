@@ -10,10 +10,10 @@
 * sit one level below the data and hold pairs (two-level latches, lv NMOS tails from vbn).
 *
 * Offset trim: trim4..trim0 = magnitude (0..31), trim5 = sign (1 moves the trip point negative).
-* A binary lv NMOS current-steering DAC (one step ~3.5 uA) sinks through an npn13G2 cascode from a
+* A binary lv NMOS current-steering DAC (one step ~3.8 uA) sinks through an npn13G2 cascode from a
 * small npn13G2 steering pair whose collectors load the master's outputs: current into mp moves the
-* trip point up, into mn down, ~1.4 mV a step, ~+-44 mV at full scale (schematic, tt); the unused
-* units' current goes to vcc. The current flows
+* trip point up, into mn down, ~1.5 mV a step at tt (~+-47 mV at full scale; ~1.3 mV and +-40 mV at
+* fast_cold, schematic); the unused units' current goes to vcc. The current flows
 * in both clock phases: it offsets the track phase by I x R and biases the regeneration the same
 * way, about twice I x R / G in all.
 * The master's data pair is emitter degenerated (Re x I ~ 45 mV ~ 2VT at -40 C), so its gain at
@@ -28,7 +28,7 @@
 * every lv device < 1.32 V across any two terminals.
 * Current from vcc (tt): master 0.8 + slave 1.0 + clock buffer 0.8 + followers 2 x 0.45 mA (the
 * sinks run above their m x 100 uA at their larger Vds) + trim references ~0.05 mA + trim DAC
-* 0.11 mA at every code: ~4.0 mA (budget 4.5 mA).
+* 0.12 mA at every code: ~4.0 mA (budget 4.5 mA; 3.9..4.1 mA measured at tt over 8 seeds).
 *
 * MOS junction areas: the kit's ng-based defaults (as = ad = 0 in the call, the model computes
 * them from w and ng). Wire loads: estimated cparasitic on every net longer than a device pitch,
@@ -134,16 +134,17 @@ XCws2 q_n gnd cparasitic c=2f
 * picking the side) or to ud (the dump cascode, into vcc). No unit leaves saturation, so a code
 * change neither kicks the shared vbn line nor recharges an off unit's drain. The current flows in
 * both clock phases: it offsets the track phase by I x R and biases the regeneration the same way,
-* about twice I x R / G in all (~1.4 mV a step).
-* Magnitude units: lv NMOS mirrors of vbn, w=1.1u l=1.7u (~3.5 uA), m = 1 2 4 8 16, and one more
-* always on the dump side (0.11 mA in all). The long channel sets the small current at a usable
-* overdrive and keeps a unit's mismatch near 3% (0.1 LSB at the MSB).
-XMu0 u0 vbn gnd gnd sg13_lv_nmos w=1.1u l=1.7u m=1
-XMu1 u1 vbn gnd gnd sg13_lv_nmos w=1.1u l=1.7u m=2
-XMu2 u2 vbn gnd gnd sg13_lv_nmos w=1.1u l=1.7u m=4
-XMu3 u3 vbn gnd gnd sg13_lv_nmos w=1.1u l=1.7u m=8
-XMu4 u4 vbn gnd gnd sg13_lv_nmos w=1.1u l=1.7u m=16
-XMux ud vbn gnd gnd sg13_lv_nmos w=1.1u l=1.7u m=1
+* about twice I x R / G in all.
+* Magnitude units: lv NMOS mirrors of vbn, w=1.2u l=1.7u (~3.8 uA), m = 1 2 4 8 16, and one more
+* always on the dump side (0.12 mA in all): ~1.5 mV a step at tt, ~1.3 mV at fast_cold, where
+* the regeneration is strongest. The long channel sets the small current at a usable overdrive and
+* keeps a unit's mismatch near 3% (0.1 LSB at the MSB).
+XMu0 u0 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=1
+XMu1 u1 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=2
+XMu2 u2 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=4
+XMu3 u3 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=8
+XMu4 u4 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=16
+XMux ud vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=1
 * Steering switches at the units' drains, 0.5u x 0.13u per unit (a few mV): the bit to ut, its
 * inverse to ud. Both sit ~0.4 V up, under their cascodes, never near vcc.
 XMw0 ut trim0 u0 gnd sg13_lv_nmos w=0.5u l=0.13u m=1

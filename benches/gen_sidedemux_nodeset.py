@@ -11,8 +11,9 @@ guess follows the corner's supply), the rest in volts. Nets that a voltage sourc
 out.
 
 Run `python3 benches/gen_sidedemux_nodeset.py` after changing demux12, div2, bias or the bench's
-circuit (add --fresh to start ngspice without the present guesses). A failed run writes nothing
-and exits non-zero.
+circuit. It starts ngspice from the present guesses and, if that run fails (a net renamed or
+gone), once more without them (--fresh: only without them). A failed run writes nothing and
+exits non-zero.
 """
 
 import os
@@ -112,7 +113,14 @@ def nodeset_lines(volts, sourced):
 def main(argv):
     fresh = "--fresh" in argv
     try:
-        volts = run_op(deck_text(fresh))
+        try:
+            volts = run_op(deck_text(fresh))
+        except RuntimeError as error:
+            if fresh or not os.path.exists(TARGET):
+                raise
+            print(f"gen_sidedemux_nodeset: with the present guesses: {str(error).splitlines()[0]}; "
+                  "once more without them", file=sys.stderr)
+            volts = run_op(deck_text(True))
         sourced = source_nets([open(DECK).read(), open(STIM).read()])
         lines = nodeset_lines(volts, sourced)
     except (OSError, RuntimeError, ValueError) as error:

@@ -29,12 +29,13 @@ N_CK = int(T_END / T_CK) + 2 # clock periods generated
 # then one common pulse presets all of them, released at RST_FALL. A divider's first toggle after
 # the release is undecided only when its preset lets go just before a rising edge of its clock;
 # in scratch runs of div2 (rst behind 300 ohm, 50 ps edges, this clock) that happens for rst edges
-# 43 (slow_hot), 51 (slow_cold), 74 (tt) or 98 ps (fast_cold) after a whole clock period. The
-# releases sit at whole clock periods, ~25..45 ps clear of those points at every corner.
-RST_START = 0.125 * NS
+# centred 43 (slow_hot), 51 (slow_cold), 82 (tt) or 105 ps (fast_cold) after a whole clock period.
+# The releases sit 10 ps after whole clock periods (the bench's heavier rst line adds ~7 ps), 25 ps
+# (slow_hot) to 38 ps (fast_cold) clear of those points.
+RST_START = 0.135 * NS
 RST_TWIN_SHIFT = 125 * PS    # a whole clock period: always the other phase
 RST_RISE = 1.20 * NS
-RST_FALL = 1.50 * NS
+RST_FALL = 1.51 * NS
 RST_EDGE = 50 * PS
 
 # Margin offset in codes against time: offset 0 while the dividers are preset and released, then

@@ -222,8 +222,9 @@ let ee = te[1] + 2*tper
 *   unevenly (self-heating, thermal time constant ~5 ns), which moves a trip at +-63 by a few mV
 *   in the direction of the previous searches; under data the pair heats evenly.
 * A segment in which a code changes starts three clock periods earlier, and ten when a DAC's
-* magnitude leaves 0 (its signal cascode and steering pair carried no current and must come down
-* to their operating points): the DACs settle, as the logic waits after a write (far longer).
+* magnitude leaves or reaches 0 (its signal cascode and steering pair start or stop carrying
+* current and must move to or from their operating points): the DACs settle, as the logic waits
+* after a write (far longer).
 let dsteps = vector(11)
 let dsteps[0] = 6
 let dsteps[1] = 11
@@ -354,7 +355,7 @@ while (dtask lt 10) or (mtask lt 8)
   end
   let bv = (tcode lt 0)*vl
   alter vth6 dc = $&bv
-  let wake = ((dprev eq 0) and (dtry ne 0)) or ((mprev eq 0) and (mtry ne 0)) or ((tprev eq 0) and (tcode ne 0))
+  let wake = ((dprev eq 0) ne (dtry eq 0)) or ((mprev eq 0) ne (mtry eq 0)) or ((tprev eq 0) ne (tcode eq 0))
   if wake
     let ee = ee + 1250p
   else
@@ -685,7 +686,7 @@ alter vmt5 dc = $&bv
 foreach k 0 1 2 3 4 5 6
   alter vth$k dc = 0
 end
-let wake = ((dprev eq 0) and (dcode ne 0)) or ((mprev eq 0) and (mcode ne 0))
+let wake = ((dprev eq 0) ne (dcode eq 0)) or ((mprev eq 0) ne (mcode eq 0)) or (tprev ne 0)
 if wake
   let ee = ee + 1250p
 else

@@ -4,10 +4,13 @@
 * the ck_d divider, the two edge-clock retimers (demux12 on ck_e sampling the ck_d divider), the
 * E0, E1 and M trees (three demux12 levels each, 4 -> 2 -> 1 GHz) with their outputs loaded as by
 * a converter, and the first data stage of D0 and D1 as the reference the edge bits must pair with.
-* A second ck_d divider and a second ck_m divider are first released half a clock period later, so
-* they run in the opposite phase; the common rst pulse must bring them into step. The margin
-* offset walks 0 -> -32 -> +32 codes.
+* A second ck_d divider and a second ck_m divider are first released one clock period later, so
+* they run in the opposite phase (the other power-up state); the common rst pulse must bring them
+* into step. The margin offset walks 0 -> -32 -> +32 codes. 9.4 ns: after the presets and the
+* trees' latency, six 1 GHz periods (144 bits) are compared.
 * benches/sidedemux_post.py reads sidedemux.txt and prints errors and bits.
+* Operating point: ngspice's own start fails by chance at one corner or another (~140 latches,
+* many holding a bit); sidedemux_nodeset.inc gives it the typical corner's solution as guesses.
 *
 * Bench sources (benches/sidedemux_stim.inc, made by benches/gen_sidedemux_stim.py): 8 GHz CML
 * clocks behind 50 ohm, latch-output streams of 160 mV single-ended behind 160 ohm (the latch's

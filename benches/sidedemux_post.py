@@ -24,7 +24,7 @@ How it reads the run:
   are sampled where the second level samples them (every crossing of the 2 GHz clock) and
   aligned the same way. The edge sample with clock index k must sit where the data sample with
   index k sits; if not, all of that edge tree's bits count as errors.
-- Preset: each twin divider was first released half a clock period after the one it copies, so
+- Preset: each twin divider was first released one clock period after the one it copies, so
   before the common rst pulse the two must run in opposite phases (else the run shows only one
   start and exits 1); after it, each must run in the phase of the one it copies, and at offset 0
   the margin divider in the phase of the data divider. Each 8 GHz sample where they disagree
@@ -50,7 +50,8 @@ SAMPLE_DELAY = 20 * PS         # after a falling crossing of the 1 GHz clock: mi
 T_COMPARE = stim.RST_FALL + 1.85 * NS   # 1 Gb/s outputs are compared from here: the trees refilled after rst
 LATENCY_1G = (0.5 * NS, 2.5 * NS)   # clock edge of the stream bit on output 0 to its sampling instant
 REVERSED = [0, 4, 2, 6, 1, 5, 3, 7]  # output j of a tree carries stream index base + REVERSED[j] (tree wiring)
-LATENCY_4G = (0.1 * NS, 1.0 * NS)   # stream bit's clock edge to its first-level sampling instant
+LATENCY_4G = (0.0, 1.0 * NS)   # stream bit's clock edge to its first-level sampling instant: a bit
+                                # is read 0.1..0.35 ns after its edge (0.099 ns at fast_cold), the next one 250 ps earlier
 T_PRESET_CHECK = (stim.RST_FALL + 0.6 * NS, stim.OFFSET_WALK)  # after the common rst, offset still 0
 T_POWERUP_CHECK = (stim.RST_START + stim.RST_TWIN_SHIFT + 0.3 * NS, stim.RST_RISE)  # before it
 TWIN_PHASE = 45 * PS           # after a ck_d rising edge: between the slave's and the master's transitions

@@ -50,7 +50,7 @@ def _index_at(edges, read, latency):
     return int(np.searchsorted(edges, read - latency, side="right")) - 1
 
 
-def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True):
+def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True, lat4g=LAT_4G):
     """Columns of a correct run on time grid t, with optional faults."""
     cols = {}
     streams = stim.streams()
@@ -73,7 +73,7 @@ def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True):
             cols[f"{tree}o{j}"] = wave
     reads2 = T2_CROSS0 + np.arange(0, 50) * 0.25 * NS
     for edge_col, edge_stream, data_col, data_stream in post.PAIRS:
-        start = _index_at(np.array(streams[data_stream][1]), reads2[8], LAT_4G) - 16
+        start = _index_at(np.array(streams[data_stream][1]), reads2[8], lat4g) - 16
         for col, name, extra in ((data_col, data_stream, 0), (edge_col, edge_stream, shift_pair)):
             bits = streams[name][0]
             wave = np.zeros_like(t)
@@ -123,6 +123,8 @@ def build_case(folder, fault):
         write_run(folder, invert=(tree, int(j)))
     elif kind == "shift":
         write_run(folder, shift_pair=int(arg))
+    elif kind == "lat4g":
+        write_run(folder, lat4g=float(arg) * PS)
     elif kind == "twins":
         write_run(folder, twins_opposite=(arg != "same"))
     elif kind == "missing":
