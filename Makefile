@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sagmar.toml
 
-.PHONY: all setup build test lane bench signoff clean
+.PHONY: all setup build check-generated test lane bench signoff clean
 
 all: build
 
@@ -18,8 +18,15 @@ build: setup
 	$(PYTHON) benches/gen_sidedemux_stim.py
 	$(PYTHON) benches/gen_sidedemux_nodeset.py
 
-# The tests that CI runs: measurement code, stimulus, interpolator code map, channel, post scripts.
-test: build
+# The generated files as committed must equal what their generators just made (a hand edit of a
+# generated file fails here).
+GENERATED := channel/channel.sp benches/backend_stim.inc benches/sidedemux_stim.inc benches/sidedemux_nodeset.inc
+check-generated: build
+	git diff --exit-code --stat -- $(GENERATED) || { echo "generated files differ from their generators' output"; exit 1; }
+
+# The tests that CI runs: generated files, measurement code, stimulus, interpolator code map,
+# channel, post scripts.
+test: build check-generated
 	$(PYTHON) -m pytest -q tests
 
 # The lane at the typical corner, printing its figures (about 25 CPU-minutes).

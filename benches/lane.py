@@ -18,7 +18,6 @@ Every figure comes from the schematic netlists (no layout is extracted yet). Any
 missing file or unparsed output ends the bench with a non-zero exit and a message.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -130,27 +129,39 @@ def diff(w, node_p, node_n):
 
 # ---------------------------------------------------------------- bench pieces
 
-def supplies(side=False):
+RAMP = 1e-9  # power-up: supplies, reference and common modes rise from 0 V over this time
+
+
+def ramped(value, ramp):
+    """A source's value: constant, or (power-up) rising from 0 over `ramp` seconds."""
+    return value if ramp is None else f"PWL(0 0 {ramp:.4e} {value})"
+
+
+def supplies(side=False, ramp=None):
     """The corner's supplies and the 100 uA reference (vcc_side: the edge and margin loads' own)."""
-    lines = ["vvcc vcc 0 {vdd}", "vvddl vddl 0 {vddl}", "iiref vcc iref 100u"]
+    lines = [f"vvcc vcc 0 {ramped('{vdd}', ramp)}", f"vvddl vddl 0 {ramped('{vddl}', ramp)}",
+             f"iiref vcc iref {ramped('100u', ramp)}"]
     if side:
-        lines.append("vvccs vcc_side 0 {vdd}")
+        lines.append(f"vvccs vcc_side 0 {ramped('{vdd}', ramp)}")
     return "\n".join(lines)
 
 
 TERM_CM = 0.7  # of vdd: the termination's on-die common mode (its rppd divider, 3 units over 7)
 
 
-def driver(sent, name="drv", out_p="ch_in_p", out_n="ch_in_n"):
+def driver(sent, name="drv", out_p="ch_in_p", out_n="ch_in_n", ramp=None):
     """The bench driver: 800 mVppd into 100 ohm, 25 ps edges, 50 ohm per side, 200 fF a pad, DC
     coupled at the termination's common mode, so it draws no DC current from it: over a run of
     20 ns that is the same as coupling through 100 nF (a 10 us time constant), and the operating
-    point starts from the first bit rather than from a balanced input."""
+    point starts from the first bit rather than from a balanced input. Power-up (ramp): the common
+    mode and the first bit's level rise from 0 V, and the bit holds."""
     p = stim.nrz_points(sent, UI, -DRIVER_SWING, DRIVER_SWING, DRIVER_EDGE)
+    if ramp is not None:
+        p = [(0.0, 0.0), (ramp, p[0][1])]
     n = [(t, -v) for t, v in p]
     return "\n".join([
         stim.pwl_source(f"v{name}p", f"{name}_sp", f"{name}_cm", p), stim.pwl_source(f"v{name}n", f"{name}_sn", f"{name}_cm", n),
-        f"v{name}cm {name}_cm 0 {{{TERM_CM}*vdd}}",
+        f"v{name}cm {name}_cm 0 {ramped('{' + str(TERM_CM) + '*vdd}', ramp)}",
         f"r{name}p {name}_sp {name}_pp 50", f"r{name}n {name}_sn {name}_pn 50",
         f"c{name}pp {name}_pp 0 200f", f"c{name}pn {name}_pn 0 200f",
         f"r{name}cp {name}_pp {out_p} 1m", f"r{name}cn {name}_pn {out_n} 1m",
@@ -158,36 +169,44 @@ def driver(sent, name="drv", out_p="ch_in_p", out_n="ch_in_n"):
 
 
 CLOCK_CM = 0.9  # of vdd: the clock buffer's on-die input common mode (its rppd divider)
+HOLD = 1.0  # s: a clock held still for the whole of a power-up run
 
 
-def clocks(start_code=None):
+def clocks(start_code=None, ramp=None):
     """Bench I/Q at 8 GHz: sine sources through 50 ohm per side, DC coupled at the clock buffer's
     input common mode; I crosses zero upward at t = 0 (mod 125 ps) and Q lags I by a quarter period.
 
     With start_code, the sources hold still until the first instant at which their phase is that of
-    the data interpolator's code plus 45 degrees, and run on as above from there: the operating point
-    then sees the data and margin clocks clearly high and the edge clocks clearly low, not every
-    clock at its crossing (a balanced clock leaves every latch and divider at its metastable point,
-    where ngspice's operating point search fails)."""
+    the data interpolator's code plus 45 degrees, and run on as above from there: the lane then
+    starts with the data and margin clocks clearly high and the edge clocks clearly low, not every
+    clock at its crossing (a balanced clock leaves every latch and divider at its metastable point).
+    Power-up (ramp): the common modes rise from 0 V and the clocks hold that start phase throughout."""
     out = []
     start = 0.0 if start_code is None else ((start_code * 360 / 64 + 45) % 360) / 360 * PERIOD
+    delay = start if ramp is None else HOLD
     for name, lag in (("i", 0.0), ("q", PERIOD / 4)):
         phase = (start - lag) / PERIOD * 360  # the sine's phase at t = start
         for side, sign in (("p", 1), ("n", -1)):
-            out += [f"vck{name}{side} ck{name}_{side}s 0 sin({{{CLOCK_CM}*vdd}} {sign * CLOCK_SWING} 8g {start:.6e} 0 {phase:.4f})",
-                    f"rck{name}{side} ck{name}_{side}s ck{name}_{side} 50"]
+            node = f"ck{name}_{side}"
+            out += [f"vck{name}{side} {node}s {node}c sin(0 {sign * CLOCK_SWING} 8g {delay:.6e} 0 {phase:.4f})",
+                    f"vck{name}{side}c {node}c 0 {ramped('{' + str(CLOCK_CM) + '*vdd}', ramp)}",
+                    f"rck{name}{side} {node}s {node} 50"]
     return "\n".join(out)
 
 
-def control(prefix, bits_by_time, name):
-    """One CMOS control line through the register's output resistance: changes [(t, bit)]."""
-    pts = stim.line_points(bits_by_time, 0.0, 1.0, LINE_EDGE)
+def control(prefix, bits_by_time, name, ramp=None):
+    """One CMOS control line through the register's output resistance: changes [(t, bit)].
+    Power-up (ramp): the line rises with the supply to its level at t = 0 and holds it."""
+    if ramp is None:
+        pts = stim.line_points(bits_by_time, 0.0, 1.0, LINE_EDGE)
+    else:
+        pts = [(0.0, 0.0), (ramp, 1.0 if bits_by_time[0][1] else 0.0)]
     # levels are written as fractions of vddl so that the line follows the corner's supply
     pairs = " ".join(f"{t:.6e} {{{v:g}*vddl}}" for t, v in pts)
     return f"v{name} {name}_s 0 PWL({pairs})\nr{name} {name}_s {prefix}{name} {LINE_R}"
 
 
-def pi_lines(tag, schedule):
+def pi_lines(tag, schedule, ramp=None):
     """Control sources for one interpolator: schedule [(t, code)]."""
     out = []
     per_line = {f"th{tag}{k}": [] for k in range(16)} | {f"q{tag}0": [], f"q{tag}1": []}
@@ -198,12 +217,12 @@ def pi_lines(tag, schedule):
         per_line[f"q{tag}0"].append((t, quad0))
         per_line[f"q{tag}1"].append((t, quad1))
     for name, changes in per_line.items():
-        out.append(control("", changes, name))
+        out.append(control("", changes, name, ramp))
     return "\n".join(out)
 
 
-def static_line(name, bit):
-    return control("", [(0.0, bit)], name)
+def static_line(name, bit, ramp=None):
+    return control("", [(0.0, bit)], name, ramp)
 
 
 def subckt_ports(path, name):
@@ -274,26 +293,11 @@ def rising_crossings(t, v, start):
 
 def locate_eye(t, v, sent, start, stop):
     """(t0, width, height, centre): the bit grid of the waveform (bit k of `sent` occupies
-    [t0 + k*UI, t0 + (k+1)*UI)) that reads the bits back best, and the eye on it."""
-    best = None
-    for lag in range(0, 48):  # the channel, pads and CTLE delay the bits by up to 3 ns
-        for step in range(16):
-            t0 = lag * UI + step * UI / 16
-            first, last = int(math.ceil((start - t0) / UI)), int((stop - t0) / UI) - 1
-            if last - first < 64 or first < 0 or last >= len(sent):
-                continue
-            times = t0 + (np.arange(first, last) + 0.5) * UI
-            got = mbits.decide(mbits.sample(t, v, times))
-            wrong = sum(a != b for a, b in zip(got, sent[first:last]))
-            if best is None or wrong < best[0]:
-                best = (wrong, t0, first, last)
-    if best is None:
-        raise BenchFailure("the CTLE output is too short to locate the bits")
-    _, t0, first, last = best
-    # fold a uniform resampling (UI/128), so that every phase bin holds samples of every bit
-    grid = np.arange(t0 + first * UI, t0 + last * UI, UI / 128)
-    width, height, centre = eye.eye(grid, np.interp(grid, t, v), t0, UI, sent, bins=64)
-    return t0, width, height, centre
+    [t0 + k*UI, t0 + (k+1)*UI)) centred on its eye, and the eye on it (meas.eye.locate)."""
+    try:
+        return eye.locate(t, v, sent, UI, start, stop)
+    except ValueError as error:
+        raise BenchFailure(f"the CTLE output's eye: {error}") from None
 
 
 def choose_codes(folder, sent):
@@ -301,7 +305,8 @@ def choose_codes(folder, sent):
     eyes = {}
     for b in BOOSTS:
         eyes[b] = locate_eye(*ctle_eye(folder, sent, b), sent, start, stop)
-    boost = max(BOOSTS, key=lambda b: (eyes[b][1] * eyes[b][2], eyes[b][1]))
+    # the widest eye wins, as the firmware's boost choice (the margin latch's phase scan at each code)
+    boost = eye.widest({b: (eyes[b][1], eyes[b][2]) for b in BOOSTS})
     t0, width, height, centre = eyes[boost]
     t_centre = t0 + centre * UI  # a bit's centre at the CTLE output (mod UI)
     return boost, eyes, t_centre, pi_phases(folder)
@@ -311,12 +316,15 @@ VERNIER_SLIP = 2e-12  # the data edge moves this much later against the clock ea
 VERNIER_CYCLES = 66  # 132 ps of slide: a period and a little, so the edge passes the sampling instant once or twice
 
 
-def latch_delay(folder):
+def latch_delay(folder, margin=False):
     """The latch's clock-to-sampling delay, by a vernier: alternating data whose bits last one clock
-    period plus 1 ps, so that its edges slide 1 ps a cycle past the latch's sampling instant. Where
+    period plus 2 ps, so that its edges slide 2 ps a cycle past the latch's sampling instant. Where
     an edge passes that instant the latch reads one bit twice; the delay is the data edge time of
     that cycle less the clock's rising crossing at the latch's port. The clock comes from the
-    clock buffer and the data interpolator at code 0; q is loaded with a demux12 input."""
+    clock buffer and the data interpolator at code 0; q is loaded with a demux12 input.
+
+    margin: the margin path instead, mpre (threshold code 0) in front of the latch, so that the
+    delay includes mpre's own; the margin code is placed by it."""
     therm, q0, q1 = picode.lines(0)
     lines = " ".join(f"lt_t{k}" for k in range(16))
     bit = PERIOD + VERNIER_SLIP
@@ -331,8 +339,12 @@ def latch_delay(folder):
             *[static_line(f"lt_t{k}", therm[k]) for k in range(16)], static_line("lt_q0", q0), static_line("lt_q1", q1),
             *[static_line(f"ltr{k}", 0) for k in range(6)],
             stim.pwl_source("vdp", "dat_sp", "dcm", p), stim.pwl_source("vdn", "dat_sn", "dcm", [(t, -v) for t, v in p]),
-            "vdcm dcm 0 {vdd-0.15}", "rdp dat_sp dat_p 100", "rdn dat_sn dat_n 100",
-            "xl dat_p dat_n lck_p lck_n ltr0 ltr1 ltr2 ltr3 ltr4 ltr5 lq_p lq_n vbn vcc vddl 0 latch",
+            "vdcm dcm 0 {vdd-0.15}", "rdp dat_sp dat_p 100", "rdn dat_sn dat_n 100"]
+    if margin:
+        body += ["xmp dat_p dat_n " + " ".join(f"mth{k}" for k in range(7)) + " lin_p lin_n vbn vcc vddl 0 mpre",
+                 *[static_line(f"mth{k}", 0) for k in range(7)]]
+    latch_in = "lin_p lin_n" if margin else "dat_p dat_n"
+    body += [f"xl {latch_in} lck_p lck_n ltr0 ltr1 ltr2 ltr3 ltr4 ltr5 lq_p lq_n vbn vcc vddl 0 latch",
             "xload lq_p lq_n lck_p lck_n ld0_p ld0_n ld1_p ld1_n vbn vcc 0 demux12 itail=3m"]
     stop = start + (VERNIER_CYCLES + 4) * bit
     body += [f".tran 2p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -363,6 +375,7 @@ def latch_delay(folder):
 
 LANE_STOP = N_BITS * UI
 DATA_OUTPUTS = [f"o{k}" for k in range(8)]
+WORD_ORDER = [0, 4, 2, 6, 1, 5, 3, 7]  # output o_k carries bit WORD_ORDER[k] of each 8-bit word
 LATCHES = ["d0", "d1", "e0", "e1", "m"]
 
 
@@ -397,28 +410,72 @@ def bias_level(folder):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def lane_deck(folder, sent, boost, code_d):
-    vbn = bias_level(folder / "bias")
+def lane_circuit(sent, boost, code_d, code_m, ramp=None):
+    """The lane deck's circuit and sources. Power-up (ramp): every supply, the reference and the
+    bench's common modes rise from 0 V over `ramp`, the clocks hold their start phase, the data its
+    first bit, every control line its level at t = 0, and rst holds the dividers preset."""
     ports = subckt_ports(ROOT / "analog" / "lane.sp", "lane")
     nets = {"pad_p": "pad_p", "pad_n": "pad_n", "gnd": "0"}
-    # The bias line carries the gates of every tail (~100 pF) behind the bias block's 1.1 kohm
-    # filter: it settles in ~0.5 us, so the operating point holds it at its level (.ic, released at
-    # t = 0), which also keeps the operating point search from moving every tail at once.
-    body = [supplies(side=True), clocks(start_code=code_d), driver(sent), f".ic v(xl.vbn)={vbn:.6g} v(iref)={vbn:.6g}",
+    body = [supplies(side=True, ramp=ramp), clocks(start_code=code_d, ramp=ramp), driver(sent, ramp=ramp),
             "xch ch_in_p ch_in_n pad_p pad_n 0 channel", ".include " + str(ROOT / "channel" / "channel.sp"),
             ".include " + str(ROOT / "analog" / "lane.sp")]
     code_e = code_d  # the edge slice runs on (Q, -I): the same code sits half a UI later
-    code_m_half = (code_d + 16) % 64
-    body += [pi_lines("d", [(0.0, code_d)]), pi_lines("e", [(0.0, code_e)]),
-             pi_lines("m", [(0.0, code_d), (MARGIN_STEP_AT, code_m_half)])]
-    body += [static_line(f"boost{k}", (boost >> k) & 1) for k in range(3)] + [static_line("mute", 0)]
-    body += [static_line(f"tr{name}_{k}", 0) for name in LATCHES for k in range(6)]
-    body += [static_line(f"th{k}", 0) for k in range(7)]
-    body.append(control("", [(0.0, 1), (0.5e-9, 0)], "rst"))
+    # the margin code at offset 0 samples where the data latches do (its path's own skew taken out),
+    # then the offset steps +16 codes, half a UI
+    code_m_half = (code_m + 16) % 64
+    body += [pi_lines("d", [(0.0, code_d)], ramp), pi_lines("e", [(0.0, code_e)], ramp),
+             pi_lines("m", [(0.0, code_m), (MARGIN_STEP_AT, code_m_half)], ramp)]
+    body += [static_line(f"boost{k}", (boost >> k) & 1, ramp) for k in range(3)] + [static_line("mute", 0, ramp)]
+    body += [static_line(f"tr{name}_{k}", 0, ramp) for name in LATCHES for k in range(6)]
+    body += [static_line(f"th{k}", 0, ramp) for k in range(7)]
+    body.append(control("", [(0.0, 1), (RST_RELEASE, 0)], "rst", ramp))
     named = {"cki_p": "cki_p", "cki_n": "cki_n", "ckq_p": "ckq_p", "ckq_n": "ckq_n", "iref": "iref",
              "vcc": "vcc", "vddl": "vddl", "vcc_side": "vcc_side"}
     line = ["xl"] + [nets.get(port, named.get(port, port)) for port in ports] + ["lane"]
     body.append(" ".join(line))
+    return body
+
+
+RST_RELEASE = 0.5e-9  # the dividers' preset lets go here, with the clocks running
+POWERUP_STOP = 1.0e-6  # the bias line's ~110 ns time constant, nine times over
+POWERUP_KEEP = 0.1e-6  # the last stretch of the power-up is kept, to show that it has settled
+POWERUP_TMAX = 10e-9  # nothing moves but the bias line's charge: long steps
+
+
+def powerup(folder, sent, boost, code_d, code_m):
+    """The lane powered up with its clocks stopped at the start phase: its supplies, reference and
+    bench common modes rise from 0 V over 1 ns and the deck runs on to 1 us, so that the bias line
+    (~110 ns) and every latch have settled. Returns the .nodeset lines of its last state (every
+    named net), which the lane run starts from, and the bias line's level then and 0.1 us before."""
+    body = lane_circuit(sent, boost, code_d, code_m, ramp=RAMP)
+    body += [f".tran 1n {POWERUP_STOP:.4e} {POWERUP_STOP - POWERUP_KEEP:.4e} {POWERUP_TMAX:.4e}", ".control",
+             "set filetype=ascii", "run", "write powerup.raw", ".endc"]
+    run_deck(folder, "powerup", "\n".join(body))
+    names, data = wave.read_raw(folder / "powerup.raw")
+    last = data[-1]
+    nodeset = [f".nodeset {name}={value:.10g}" for name, value in zip(names, last)
+               if name.startswith("v(") and "#" not in name]
+    vbn = wave.column(names, data, "v(xl.vbn)")
+    return nodeset, float(vbn[0]), float(vbn[-1])
+
+
+POWERUP_SETTLED = 0.2e-3  # V: the bias line moves less than this over the last 0.1 us
+BIAS_AGREES = 2e-3  # V: and sits this close to the bias block's own level
+
+
+def lane_deck(folder, sent, boost, code_d, code_m, log):
+    """The lane run: from the powered-up state (its nets as .nodeset guesses, so that the operating
+    point is the settled one), clocks, data and rst then run as in use."""
+    vbn_alone = bias_level(folder / "bias")
+    nodeset, vbn_before, vbn_end = powerup(folder / "powerup", sent, boost, code_d, code_m)
+    print(f"power-up: bias line {vbn_before * 1e3:.3f} mV at 0.9 us, {vbn_end * 1e3:.3f} mV at 1 us; "
+          f"the bias block alone {vbn_alone * 1e3:.3f} mV; {len(nodeset)} nets carried to the run", file=log)
+    if abs(vbn_end - vbn_before) > POWERUP_SETTLED or abs(vbn_end - vbn_alone) > BIAS_AGREES:
+        raise BenchFailure(f"the lane's power-up has not settled: bias line {vbn_before:.5f} V at 0.9 us, "
+                           f"{vbn_end:.5f} V at 1 us, the bias block alone {vbn_alone:.5f} V")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "powerup_nodeset.inc").write_text("\n".join(nodeset) + "\n")
+    body = lane_circuit(sent, boost, code_d, code_m) + [".include powerup_nodeset.inc"]
     probes = ["v(xl.ct_p)", "v(xl.ct_n)"]
     probes += [f"v({o}_p) v({o}_n)" for o in DATA_OUTPUTS]
     probes += [f"v(xl.{n}_p) v(xl.{n}_n)" for n in LATCHES]
@@ -465,17 +522,16 @@ def lane_figures(w, sent, log):
     the CTLE output eye."""
     t = w["time"]
 
-    # PRBS errors on the eight 2 Gb/s outputs of the data trees
-    matches, total_err, total_bits = [], 0, 0
+    # PRBS errors on the eight 2 Gb/s outputs of the data trees, each bit counted in its designed
+    # place in the word (Block interfaces, Bit order): a swapped or slipped output counts as errors
+    streams = []
     for o in DATA_OUTPUTS:
         times, got = mbits.read_stream(t, diff(w, f"{o}_p", f"{o}_n"), 8 * UI, SETTLE, LANE_STOP)
+        streams.append((times[0], got))
         j, err, n, lat = mbits.match_stream(got, times[0], sent, 8, UI, (0.0, 5e-9))
-        matches.append((o, j, err, n, lat))
-        total_err, total_bits = total_err + err, total_bits + n
-        print(f"output {o}: bits from {j} every 8th, {n} compared, {err} errors, latency {lat * 1e9:.3f} ns", file=log)
-    if len({j % 8 for _, j, *_ in matches}) != 8:
-        print("the eight outputs do not hold eight different bit lanes: bits are lost or doubled", file=log)
-        total_err = total_bits
+        print(f"output {o} alone: best match bits from {j} every 8th, {err} errors in {n}, latency {lat * 1e9:.3f} ns", file=log)
+    word, total_err, total_bits, by_output = mbits.match_word(streams, sent, WORD_ORDER, UI, (0.0, 5e-9))
+    print(f"word of eight from bit {word}: errors by output {by_output}, {total_err} in {total_bits}", file=log)
 
     # the data latches themselves (8 Gb/s), for the margin and edge comparisons
     latch_map = {}
@@ -528,14 +584,17 @@ def main():
 
     boost, eyes, t_centre, phase = choose_codes(folder / "front", sent)
     t_cs = latch_delay(folder / "vernier")
+    t_cs_m = latch_delay(folder / "vernier_m", margin=True)
     code_d, miss = code_for(phase, (t_centre - t_cs) % PERIOD)
+    code_m, miss_m = code_for(phase, (t_centre - t_cs_m) % PERIOD)
     print(f"front end: boost {boost}, bit centre {t_centre % UI * 1e12:.1f} ps mod UI, latch clock-to-sampling "
-          f"{t_cs * 1e12:.1f} ps, data code {code_d} (off by {miss * 1e12:.1f} ps)", file=log)
+          f"{t_cs * 1e12:.1f} ps, data code {code_d} (off by {miss * 1e12:.1f} ps); margin path (mpre + latch) "
+          f"clock-to-sampling {t_cs_m * 1e12:.1f} ps, margin code {code_m} (off by {miss_m * 1e12:.1f} ps)", file=log)
     for b in BOOSTS:
         print(f"calibration eye at boost {b}: {eyes[b][1]:.3f} UI, {eyes[b][2] * 1e3:.1f} mVppd", file=log)
     print(f"interpolator crossing phase by code (ps): { {c: round(v * 1e12, 1) for c, v in phase.items()} }", file=log)
 
-    w = lane_deck(folder / "lane", sent, boost, code_d)
+    w = lane_deck(folder / "lane", sent, boost, code_d, code_m, log)
     figures = lane_figures(w, sent, log)
     t = w["time"]
     # energy: the lane's own supplies over the counted window, plus the last CML 1:2 stage
@@ -543,14 +602,15 @@ def main():
     i_vddl = -energy.average(t, w["i(vvddl)"], SETTLE, LANE_STOP)
     i_side = -energy.average(t, w["i(vvccs)"], SETTLE, LANE_STOP)
     i_last = last_stage(folder / "last")
-    pj = energy.pj_per_bit([(vdd, i_vcc), (vddl, max(i_vddl, 0.0)), (vdd, i_last)], RATE)
+    pj = energy.pj_per_bit([(vdd, i_vcc), (vddl, i_vddl), (vdd, i_last)], RATE)
     print(f"supplies: vcc {i_vcc * 1e3:.2f} mA, vddl {i_vddl * 1e3:.3f} mA, edge/margin loads {i_side * 1e3:.2f} mA, "
           f"last stage {i_last * 1e3:.2f} mA", file=log)
     log.close()
 
     figures |= {
         "energy_pj_per_bit": pj,
-        "boost_code": boost, "pi_code_data": code_d, "latch_clk_to_sample_ps": t_cs * 1e12,
+        "boost_code": boost, "pi_code_data": code_d, "pi_code_margin": code_m,
+        "latch_clk_to_sample_ps": t_cs * 1e12, "margin_clk_to_sample_ps": t_cs_m * 1e12,
         "ivcc_ma": i_vcc * 1e3, "ivcc_side_ma": i_side * 1e3, "ilast_ma": i_last * 1e3,
     }
     for name, value in figures.items():

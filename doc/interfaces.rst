@@ -81,3 +81,19 @@ q      weight on a side   weight on b side    lines
 (15 to 16, 31 to 32, 47 to 48, 63 to 0) the side whose sign flips carries zero weight.
 The data slice takes a = I, b = Q; the edge slice is the same cell on a = Q, b = -I, so its code
 equals the data code + 16; the margin slice takes a = I, b = Q.
+
+Bit order of the lane's outputs
+-------------------------------
+
+A demux12 passes the earlier of each two input bits to ``q0`` (sampled at the falling edge of its
+clock) and the later to ``q1`` (sampled at the rising edge); both change together after the rising
+edge. D0 takes the even bits of the lane, D1 the odd ones, and each tree splits its latch's stream
+twice, so the eight 2 Gb/s outputs of the lane deck carry, of each word of eight bits in the order
+sent (word boundaries set by the dividers' common preset):
+
+=======  ====  ====  ====  ====  ====  ====  ====  ====
+output   o0    o1    o2    o3    o4    o5    o6    o7
+bit      0     4     2     6     1     5     3     7
+=======  ====  ====  ====  ====  ====  ====  ====  ====
+
+The lane bench counts every bit against this place (a swapped or slipped output is an error).

@@ -90,3 +90,41 @@ def match_stream(received, t_first, sent, stride, ui, latency):
     if best is None:
         raise ValueError("no start bit gives a latency in range with every received bit sent")
     return best
+
+
+def match_word(streams, sent, order, ui, latency):
+    """Errors of parallel outputs that together carry words of len(order) bits in a designed order.
+
+    streams[k] = (t_first, bits) of output k, read every len(order) UI from t_first; output k
+    carries bit order[k] of each word. A word starts at bit w of `sent`; output k's first sample
+    belongs to the word m_k = round((t_first_k - t_first_0) / period) words after output 0's. For
+    each w whose latency t_first_0 - (w + order[0] + 0.5) x UI lies in latency = (low, high), every
+    bit is counted against sent[w + order[k] + stride x (m_k + i)], so a bit out of its designed
+    place (two outputs swapped, one output a word late) counts as an error. Returns (w, errors,
+    compared, errors by output) of the fewest errors (ties: the shortest latency); ValueError if no
+    word start keeps every bit within `sent` and the latency in range.
+    """
+    stride = len(order)
+    if stride == 0 or len(streams) != stride or sorted(order) != list(range(stride)):
+        raise ValueError("the outputs and their word positions do not match one to one")
+    if any(not bits for _, bits in streams):
+        raise ValueError("an output holds no bits")
+    period = stride * ui
+    t0 = streams[0][0]
+    words = [int(round((t - t0) / period)) for t, _ in streams]
+    low, high = latency
+    best = None
+    for w in range(-min(0, min(words)) * stride, len(sent)):
+        lat = t0 - (w + order[0] + 0.5) * ui
+        if not low <= lat <= high:
+            continue
+        if any(w + order[k] + stride * (words[k] + len(bits) - 1) >= len(sent) or w + order[k] + stride * words[k] < 0
+               for k, (_, bits) in enumerate(streams)):
+            continue
+        by_output = [sum(bit != sent[w + order[k] + stride * (words[k] + i)] for i, bit in enumerate(bits))
+                     for k, (_, bits) in enumerate(streams)]
+        if best is None or sum(by_output) < best[1]:
+            best = (w, sum(by_output), sum(len(bits) for _, bits in streams), by_output)
+    if best is None:
+        raise ValueError("no word start gives a latency in range with every received bit sent")
+    return best

@@ -1,4 +1,5 @@
-"""Eye width and height of a differential waveform, from the samples of a known bit grid.
+"""Eye width and height of a differential waveform, from the samples of a known bit grid, and the
+grid itself (locate).
 
 The eye is folded on the unit interval: each sample's phase is (t - t0) mod UI. A bit's value is the
 sign the waveform should have in the bit (from the bits sent, already aligned to the waveform by
@@ -60,3 +61,48 @@ def eye(t, v, t0, ui, bits, bins=64, level=0.0):
             best, best_end = run, k
     centre = ((best_end - (best - 1) / 2.0) % bins + 0.5) / bins if best else float(phases[int(np.argmax(opening))])
     return best / bins, height, float(centre)
+
+
+def locate(t, v, sent, ui, start, stop, lags=range(48), steps=32, least_bits=64):
+    """(t0, width, height, centre) of a waveform carrying `sent`: its bit grid and the eye on it.
+
+    Every grid t0 = (lag + s/steps) x UI is tried: the bits in [start, stop] are read at the middle
+    of their intervals and counted against those sent. Among the grids with the fewest errors the
+    one whose folded eye is widest (then tallest) is kept, which is the grid whose interval edges
+    lie on the crossings: a grid off the centre labels the part of each interval past its edge with
+    the neighbouring bit and reads the eye narrower than it is.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    found = []
+    for lag in lags:
+        for step in range(steps):
+            t0 = (lag + step / steps) * ui
+            first, last = int(np.ceil((start - t0) / ui)), int(np.floor((stop - t0) / ui)) - 1
+            if last - first < least_bits or first < 0 or last >= len(sent):
+                continue
+            middles = t0 + (np.arange(first, last) + 0.5) * ui
+            if middles[0] < t[0] or middles[-1] > t[-1]:
+                continue
+            got = np.interp(middles, t, v) > 0.0
+            found.append((int(np.sum(got != np.asarray(sent[first:last], bool))), t0, first, last))
+    if not found:
+        raise ValueError("the waveform is too short for a bit grid of the bits sent")
+    fewest = min(f[0] for f in found)
+    best = None
+    for wrong, t0, first, last in found:
+        if wrong != fewest:
+            continue
+        # fold a uniform resampling (UI/128), so that every phase bin holds samples of every bit
+        grid = np.arange(t0 + first * ui, t0 + last * ui, ui / 128)
+        width, height, centre = eye(grid, np.interp(grid, t, v), t0, ui, sent, bins=64)
+        if best is None or (width, height) > (best[1], best[2]):
+            best = (t0, width, height, centre)
+    return best
+
+
+def widest(eyes):
+    """The key of the widest eye in {key: (width, height, ...)}, the taller one where widths tie
+    (and the smaller key where both do)."""
+    if not eyes:
+        raise ValueError("no eyes to choose from")
+    return max(sorted(eyes), key=lambda k: (eyes[k][0], eyes[k][1]))

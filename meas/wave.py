@@ -42,3 +42,54 @@ def column(names, data, wanted):
     if wanted.lower() not in lowered:
         raise ValueError(f"no vector {wanted} in the waveform file; it has {', '.join(names)}")
     return data[:, lowered.index(wanted.lower())]
+
+
+def read_raw(path):
+    """(names, data) of an ngspice raw file written as text (`set filetype=ascii`, `write`): the
+    names of its variables and a float array with one row a point and one column a variable.
+
+    A missing file, a binary or complex one, a header that does not give the count of variables and
+    points, or values that do not fill them raise ValueError.
+    """
+    try:
+        with open(path) as stream:
+            lines = stream.read().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read the raw file {path}: {error}") from None
+    header = {}
+    for k, line in enumerate(lines):
+        if line.startswith("Variables:") or line.startswith("Values:") or line.startswith("Binary:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip().lower()] = value.strip()
+    else:
+        raise ValueError(f"{path} has no Variables section: not an ngspice raw file")
+    if header.get("flags", "").lower() != "real":
+        raise ValueError(f"{path}: only real data is read (flags '{header.get('flags')}')")
+    try:
+        count, points = int(header["no. variables"]), int(header["no. points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: the header gives no count of variables and points") from None
+    if not lines[k].startswith("Variables:") or count < 1 or points < 1:
+        raise ValueError(f"{path}: no variables or no points")
+    names = []
+    for line in lines[k + 1:k + 1 + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise ValueError(f"{path}: a garbled variable line: {line!r}")
+        names.append(words[1])
+    if len(names) != count or lines[k + 1 + count].strip() != "Values:":
+        raise ValueError(f"{path}: {len(names)} variables where the header gives {count}")
+    words = " ".join(lines[k + 2 + count:]).split()
+    if len(words) != points * (count + 1):
+        raise ValueError(f"{path}: {len(words)} values where {points} points of {count} variables need {points * (count + 1)}")
+    table = np.array(words, dtype=object).reshape(points, count + 1)
+    if any(table[i, 0] != str(i) for i in range(points)):
+        raise ValueError(f"{path}: the points are not numbered 0, 1, 2, ...")
+    try:
+        data = table[:, 1:].astype(float)
+    except ValueError:
+        raise ValueError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    return names, data

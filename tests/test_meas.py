@@ -210,3 +210,160 @@ def test_read_stream_needs_transitions():
     t = np.linspace(0, 5e-9, 5001)
     with pytest.raises(ValueError):
         bits.read_stream(t, np.full_like(t, 0.2), 125e-12, 1e-9, 4e-9)
+
+
+def _jittered(sent, ui, delay, amp, jitter, step=0.25e-12, rise=1e-12):
+    """NRZ whose n-th boundary sits at delay + n*UI + jitter[n % len(jitter)], with fast linear edges."""
+    t = np.arange(0.0, delay + (len(sent) + 1) * ui, step)
+    v = np.full(t.shape, amp if sent[0] else -amp)
+    for n in range(1, len(sent)):
+        if sent[n] == sent[n - 1]:
+            continue
+        edge = delay + n * ui + jitter[n % len(jitter)]
+        sign = 1.0 if sent[n] else -1.0
+        ramp = np.clip((t - edge) / rise + 0.5, 0.0, 1.0)
+        after = t >= edge - rise / 2
+        v[after] = -sign * amp + 2 * sign * amp * ramp[after]
+    return t, v
+
+
+def test_locate_open_eye_is_whole():
+    # 1 ps edges: the eye is open but for the crossings; a grid taken off centre (the first
+    # error-free one) would read it near half a UI
+    ui, sent = 62.5e-12, prbs.prbs7(200)
+    t, v = _jittered(sent, ui, 0.83e-9, 0.2, [0.0])
+    t0, width, height, centre = eye.locate(t, v, sent, ui, 1.0e-9, 11e-9)
+    assert width >= 0.95
+    assert height == pytest.approx(0.4, rel=0.02)
+    # the grid's bit 0 starts at the first boundary, 0.83 ns (mod UI) after the waveform's start
+    assert abs(((t0 - 0.83e-9) / ui + 0.5) % 1.0 - 0.5) < 0.05
+
+
+def test_locate_partial_eye_known_width_and_centre():
+    # boundaries moved by -0.15, 0, +0.15 UI in turn: at 0 V the eye is 1 - 0.30 = 0.70 UI wide,
+    # centred half a UI after the mean boundary
+    ui, sent = 62.5e-12, prbs.prbs7(200)
+    delay = 0.41e-9
+    t, v = _jittered(sent, ui, delay, 0.2, [-0.15 * ui, 0.0, 0.15 * ui])
+    t0, width, height, centre = eye.locate(t, v, sent, ui, 1.0e-9, 11e-9)
+    assert width == pytest.approx(0.70, abs=0.02)
+    mid = t0 + centre * ui  # a bit's centre
+    assert abs(((mid - delay) / ui - 0.5 + 0.5) % 1.0 - 0.5) < 0.02
+    # the same eye with its sign turned reads no bits back: no eye
+    _, width_inv, height_inv, _ = eye.locate(t, -v, sent, ui, 1.0e-9, 11e-9)
+    assert width_inv == 0.0 and height_inv == 0.0
+
+
+def test_locate_rejects_a_short_waveform():
+    ui, sent = 62.5e-12, prbs.prbs7(200)
+    t, v = _jittered(sent[:20], ui, 0.2e-9, 0.2, [0.0])
+    with pytest.raises(ValueError):
+        eye.locate(t, v, sent, ui, 0.3e-9, t[-1])
+
+
+def test_widest_both_orders_and_ties():
+    a, b = (0.62, 0.150), (0.55, 0.300)
+    assert eye.widest({3: a, 6: b}) == 3
+    assert eye.widest({3: b, 6: a}) == 6
+    # equal widths: the taller
+    assert eye.widest({2: (0.6, 0.1), 5: (0.6, 0.2)}) == 5
+    assert eye.widest({2: (0.6, 0.2), 5: (0.6, 0.1)}) == 2
+    with pytest.raises(ValueError):
+        eye.widest({})
+
+
+ORDER8 = [0, 4, 2, 6, 1, 5, 3, 7]
+
+
+def _word_streams(sent, w, order, ui, t_first, count, late=None, swap=None):
+    """Output k's bits sent[w + order[k] + 8i]; `late` = an output one word behind, `swap` = two
+    outputs exchanged."""
+    streams = [(t_first, [sent[w + order[k] + 8 * i] for i in range(count)]) for k in range(8)]
+    if late is not None:
+        streams[late] = (t_first, [sent[w + order[late] + 8 * (i - 1)] for i in range(count)])
+    if swap is not None:
+        a, b = swap
+        streams[a], streams[b] = streams[b], streams[a]
+    return streams
+
+
+def test_match_word_known_answer():
+    ui, sent = 62.5e-12, prbs.prbs7(320)
+    w = 24
+    t_first = (w + 0.5) * ui + 1.6e-9
+    streams = _word_streams(sent, w, ORDER8, ui, t_first, 30)
+    got_w, errors, compared, by_output = bits.match_word(streams, sent, ORDER8, ui, (0.0, 5e-9))
+    assert (got_w, errors, compared) == (w, 0, 240) and by_output == [0] * 8
+    # an output whose first sample is a word later holds bits a word later: still in place
+    shifted = list(streams)
+    shifted[5] = (t_first + 8 * ui, [sent[w + 5 + 8 * (i + 1)] for i in range(30)])
+    assert bits.match_word(shifted, sent, ORDER8, ui, (0.0, 5e-9))[1] == 0
+
+
+def test_match_word_counts_swapped_and_slipped_outputs():
+    ui, sent = 62.5e-12, prbs.prbs7(320)
+    w, t_first = 24, (24 + 0.5) * ui + 1.6e-9
+    # o2 and o3 swapped: every matched stream alone reads clean, the word does not
+    _, errors, _, by_output = bits.match_word(_word_streams(sent, w, ORDER8, ui, t_first, 30, swap=(2, 3)),
+                                              sent, ORDER8, ui, (0.0, 5e-9))
+    assert errors >= 20 and by_output[2] > 0 and by_output[3] > 0
+    # o5 a word late
+    _, errors, _, by_output = bits.match_word(_word_streams(sent, w, ORDER8, ui, t_first, 30, late=5),
+                                              sent, ORDER8, ui, (0.0, 5e-9))
+    assert errors >= 10 and by_output[5] == errors
+
+
+def test_match_word_rejects_bad_input():
+    ui, sent = 62.5e-12, prbs.prbs7(320)
+    streams = _word_streams(sent, 24, ORDER8, ui, (24.5) * ui + 1.6e-9, 30)
+    with pytest.raises(ValueError):
+        bits.match_word(streams[:7], sent, ORDER8, ui, (0.0, 5e-9))
+    with pytest.raises(ValueError):
+        bits.match_word(streams, sent, [0, 1, 2, 3, 4, 5, 6, 6], ui, (0.0, 5e-9))
+    with pytest.raises(ValueError):
+        bits.match_word(streams, sent, ORDER8, ui, (8e-9, 9e-9))
+    empty = list(streams)
+    empty[3] = (streams[3][0], [])
+    with pytest.raises(ValueError):
+        bits.match_word(empty, sent, ORDER8, ui, (0.0, 5e-9))
+
+
+RAW = """Title: * test
+Date: Sun Dec 20 05:01:10  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+\t2\ti(vx)\tcurrent
+Values:
+ 0\t1.0e-09
+\t4.5e-01
+\t-2.0e-03
+ 1\t2.0e-09
+\t4.6e-01
+\t-1.5e-03
+"""
+
+
+def test_read_raw_known_answer(tmp_path):
+    names, data = wave.read_raw(_write(tmp_path / "r.raw", RAW))
+    assert names == ["time", "v(a)", "i(vx)"]
+    assert data.shape == (2, 3)
+    assert list(data[:, 1]) == [0.45, 0.46] and list(data[1]) == [2e-9, 0.46, -1.5e-3]
+    assert list(wave.column(names, data, "V(A)")) == [0.45, 0.46]
+
+
+@pytest.mark.parametrize("change", [("No. Points: 2", "No. Points: 3"), ("Flags: real", "Flags: complex"),
+                                    ("\t4.6e-01", "\tnan"), ("\t4.6e-01", "\tx"), (" 1\t2.0e-09", " 2\t2.0e-09"),
+                                    ("\t1\tv(a)\tvoltage", "\tv(a)"), ("Values:", "Binary:"), ("No. Variables: 3", "")])
+def test_read_raw_garbled(tmp_path, change):
+    with pytest.raises(ValueError):
+        wave.read_raw(_write(tmp_path / "r.raw", RAW.replace(*change)))
+
+
+def test_read_raw_missing(tmp_path):
+    with pytest.raises(ValueError):
+        wave.read_raw(tmp_path / "absent.raw")
