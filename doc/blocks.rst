@@ -1,0 +1,1188 @@
+Blocks of the lane
+==================
+
+These are the design notes behind each netlist of ``analog/``: what each block does, how its levels,
+currents and sizes were chosen, and where its figures come from. The netlists themselves carry only
+short labels over each group of devices and a few words beside a size; the reasons are here. Ports
+and supply levels are in Block interfaces of the sagmar lane; the failures met while building each
+block, with their causes and fixes, are in Design notes.
+
+Where a figure came from a run (a bench, a scratch run, a corner), the run is named as the
+netlist's comments named it. A figure that names no run is given here as the comments gave it,
+without a run. Every figure concerns the schematic netlists: no layout is drawn yet, and every wire
+load is an estimate (the kit's ``cparasitic``, which follows the corner) until it is.
+
+Corners: tt; slow_hot and slow_cold: ss, 2.375 V, 85 / -40 C, wcs passives; fast_cold: ff,
+2.625 V, -40 C, bcs.
+"Top-level CML" is the level of Block interfaces of the sagmar lane, section "Supplies and levels":
+collector loads to ``vcc``, common mode vcc - 0.25 V to vcc - 0.08 V, 300 to 400 mVppd.
+
+
+bias
+----
+
+The tail bias line of the lane. The bench's 100 uA reference current sinks into ``iref`` from
+``vcc``; a diode-connected ``sg13_lv_nmos`` turns it into ``vbn``, the gate voltage that every CML
+tail mirrors (a tail of N x 100 uA is the same device with ``m=N``; Block interfaces of the sagmar
+lane, section "Supplies and levels"). ``vbn`` is carried to the blocks through a small RC that
+keeps the tails' switching kick off the diode, and is decoupled on die.
+
+Current
+   100 uA (the reference itself) of the 2 mA budget; the block draws nothing from ``vcc``. ``vcc``
+   is a port for the bias spine's shield and the interface; no device connects to it.
+
+Reference diode
+   The exact tail device (``w=10u l=0.5u ng=2``, ``m=1``), so every tail mirrors it at ``m=N``
+   with equal layout; ``l=0.5u`` for output resistance and matching. Its Vgs, ~0.44 V at tt, stays
+   far inside the 1.32 V rule. Junction areas: the kit's ng-based defaults (``as=0``), the same as
+   the tails'.
+
+Series filter
+   rppd 1u x 4u, ~1.1 kohm at ~260 ohm/sq, from the diode into the line. No DC current flows
+   through it (``vbn`` drives gates only), so the line keeps the diode's voltage exactly.
+   The line carries the gates of every tail of the lane, ~100 pF by the lane deck's estimate, plus
+   the 1.35 pF of the decoupling cap_cmim below. With the ~1.1 kohm filter that puts the pole at
+   ~1.4 MHz, and the line settles with a time constant of ~110 ns (from the review of the first
+   lane). The pole is far under the 1..8 GHz switching that the tails couple back through their
+   Cgd. A start of the side demultiplexers' bench from 0 V that this slow line held back is in
+   Design notes, section "Bias, demux12, div2 and the side demultiplexers".
+
+Decoupling
+   cap_cmim 30u x 30u, ~1.35 pF at ~1.5 fF/um^2: an order above the ~0.1..0.3 pF of tail gates
+   that one block hangs on the line, so one block's kick moves ``vbn`` by well under 1 mV.
+
+Estimated wires
+   The ``vbn`` spine across the lane before it is drawn: ~1 mm of Metal2 at ~0.1 fF/um (100 fF).
+   The diode node's own wire, from the reference pin to the diode: ~50 um (5 fF).
+
+
+term
+----
+
+Receive pad, ESD and 100 ohm differential termination to an on-die common mode. Per side: pad
+metal and ESD diodes on the pad, 50 ohm of rppd from the pad to ``vcm``, and a short rsil strap and
+series metal from the pad to the CTLE input (``out_p``/``out_n``). ``vcm`` is made on die by an
+rppd divider from ``vcc`` and decoupled to ``gnd`` by cap_cmim; the signal path upstream is AC
+coupled, so the pads sit at ``vcm``. Ports: Block interfaces of the sagmar lane, section Ports.
+
+Common-mode level
+   ``vcm`` = 0.70 x ``vcc``: 1.75 V at 2.5 V (1.66 V at 2.375 V, 1.84 V at 2.625 V). The CTLE's
+   first pair takes its npn13G2 bases at ``vcm``. With Vbe 0.85..1.0 V its emitters sit at 0.66 V
+   or more at slow_cold (tail Vds >= 0.23 V with 0.2 V of signal per side to spare), and a
+   first-stage collector drop between about 0.32 V (Vce <= 1.4 V at fast_cold) and 0.71 V
+   (Vcb >= -0.2 V at slow_cold) fits both limits. The divider tracks ``vcc``, so the CTLE's
+   collector-to-base headroom does too. The CTLE's base current (a few uA) flows through the
+   divider's 2.8 kohm Thevenin resistance: ``vcm`` drops ~3 mV per uA.
+
+Capacitance budget per side
+   Pad + ESD + metal <= 200 fF. At tt:
+
+   ===============================  =======
+   part                             fF
+   ===============================  =======
+   pad                              48
+   ESD straps                       2
+   diodevdd_2kv (at a 1.75 V pad)   24
+   diodevss_2kv (at a 1.75 V pad)   22
+   rppd body                        2
+   series strap and metal           10
+   total                            ~108
+   ===============================  =======
+
+   Wire and pad loads are estimates (``cparasitic``, the kit's, follows the corner) until drawn.
+
+Resistance corners
+   rppd 234..286 ohm/sq with fixed contact heads keeps the 100 ohm within about +-9 % (limit
+   +-12 %).
+
+Pad
+   80 x 80 um of TopMetal2 over TopMetal1, with no lower metal under it: TopMetal1 to substrate,
+   5.65 aF/um^2 x 6400 um^2 + 37.4 aF/um x 320 um = 48 fF, plus 2 fF of strap to the ESD diodes
+   (50 fF in all).
+
+ESD
+   The kit's 2 kV diodes to ``vcc`` and to ``gnd``; reverse biased at ``vcm`` (1.75 V), so they
+   carry no DC current.
+
+Termination
+   Two 6 x 2.04 um rppd in parallel (``m=2``), each 260 ohm/sq x 0.34 sq + 2 x 5.8 ohm heads:
+   50.0 ohm at typ. The 12 um of width keeps the +-2 mA peak signal current far below rppd's
+   current density limit; the body adds ~2 fF at the pad end.
+
+Series path to the CTLE input
+   A drawn rsil strap, 10 x 1 um (7 ohm/sq x 0.1 sq + 2 x 0.45 ohm heads = 1.6 ohm), then ~100 um
+   of 4 um TopMetal1: 25 sq x 18 mohm/sq = 0.45 ohm, not a separate element, and
+   5.65 aF/um^2 x 400 um^2 + 37.4 aF/um x 208 um = 10 fF, half at each end. The strap keeps the
+   termination node and the CTLE input apart as drawn nodes; with ~50 fF of CTLE input behind
+   2 ohm the pole is above 1 THz. 10 um of width gives a low, well-defined head resistance.
+
+Side n
+   The mirror of side p.
+
+Common-mode divider
+   Ten equal rppd units of 2 x 10 um (260 ohm/sq x 5 sq + 2 x 17.5 ohm heads = 1.34 kohm), three
+   from ``vcc`` and seven to ``gnd``: the ratio, 0.70, is set by the unit count, so it holds over
+   the resistor corners. 13.4 kohm in all draws 187 uA at 2.5 V; the Thevenin resistance is
+   2.1 x 1.34 kohm = 2.8 kohm.
+
+Common-mode decoupling
+   Four 36 x 36 um cap_cmim, 1.94 pF each (7.8 pF): 20 ohm at 1 GHz, so above ~1 GHz the common
+   mode sees the two 50 ohm halves in parallel (25 ohm) to ground. With the 2.8 kohm divider it
+   filters ``vcc`` above ~7 MHz.
+
+Estimated wires
+   ``vcm`` to both terminations and the decoupling: ~150 um of 2 um Metal5 (4 fF).
+
+
+ctle
+----
+
+Continuous-time linear equaliser of the receive lane: term -> ctle -> the five latch inputs.
+Ports: Block interfaces of the sagmar lane, section Ports.
+
+Two emitter-degenerated npn13G2 differential pairs in cascade, non-inverting overall. Each pair has
+one lv NMOS tail at the middle of its degeneration (rsil Rs/2 from each emitter to the tail node),
+so the tail's drain junction sits on the common-mode node and adds no differential peaking;
+cap_cmim banks between the two emitters set the zero. ``boost[2:0]`` (0/vddl, from the register)
+closes lv NMOS switches that join the two halves of each bank capacitor at a node held at 0 V, far
+below the emitters: no switch sees more than vddl across any two terminals.
+
+=======  ========  ========  ==============================================================
+stage    Rs        tail      boost capacitors
+=======  ========  ========  ==============================================================
+1        350 ohm   3.1 mA    55 fF (boost0), 135 fF (boost1), 30 fF (boost2),
+                             150 fF (code 7 only, decoded)
+2        150 ohm   5.5 mA    45 fF (boost0), 875 fF (boost2)
+=======  ========  ========  ==============================================================
+
+Boost codes
+   The weights come from a fit of the two stages' measured peaking to about 2 dB a code at the
+   typical corner. The binary bits saturate toward the top (the sum of all their capacitance gives
+   only ~1 dB over code 6); the decoded code-7 unit adds ~2.5 dB to code 7 alone, without touching
+   the lower codes' steps. In the table below code 7 reaches over 16 dB at tt and slow_hot and
+   stays under 16 dB at the cold corners (14.9..15.3 dB): binary bits on two saturating stages did
+   not give both even steps and more top boost. The eye's best code is 2..4 at every corner, so
+   the top codes only hold reserve.
+
+Peaking at 8 GHz over DC
+   Schematic, ngspice AC at the CTLE pins, input from the lane's term, load: the lane's fan-out
+   wire, four latches and mpre with its latch (scratch runs, not a project bench; the lane bench
+   runs its own CTLE-output eye at each code). dB:
+
+   ==========  =====  =====  =====  =====  =====  =====  =====  =====  ========
+   corner      0      1      2      3      4      5      6      7      DC gain
+   ==========  =====  =====  =====  =====  =====  =====  =====  =====  ========
+   tt          -0.3   4.3    6.4    9.0    10.6   13.6   16.1   17.3   -5.1
+   slow_hot    -0.6   5.9    7.4    10.4   10.9   14.3   16.7   17.6   -4.9
+   slow_cold   -0.4   4.0    5.7    8.1    9.4    12.1   14.4   15.3   -6.1
+   fast_cold   -0.1   2.5    4.6    6.6    9.2    11.3   13.6   14.9   -5.5
+   ==========  =====  =====  =====  =====  =====  =====  =====  =====  ========
+
+   The rows differ by corner because Rs is rsil (about +3100 ppm/K and +-14 % over the resistor
+   corners), which moves the zero; the lane picks the code per corner. With a DC gain of
+   -4.9..-6.1 dB, the ~0.7 Vppd long runs of the channel give ~0.35 Vppd at the output. The loads
+   are rsil too, so each stage's gain RL/(re + Rs/2) holds over temperature and the resistor
+   corners (re = VT/I and rsil rise together).
+
+Mute
+   For the latch offset calibration: mute high turns the first pair's tail off and a second tail
+   on, under a pair whose bases sit at the input's own common mode (a 10 kohm tap from each input)
+   and whose collectors share the first stage's loads. The first stage's collectors keep their
+   level, the differential signal is gone, and the second stage and the output common mode run
+   unchanged.
+
+Levels
+   ``vcm`` from term is 0.70 x ``vcc``, less ~3 mV per uA of base current; Vbe 0.86..0.97 V.
+
+   - First-stage collectors ~0.65 V under ``vcc``: Vce(Q1) 1.17 V at fast_cold, Vcb(Q1) +0.12 V at
+     slow_cold.
+   - Second-stage collectors a further I x 115 ohm under the output (Rx2), so Vce(Q2) is 1.06 V at
+     fast_cold while the output sits at the top CML level, vcc - 0.14..0.22 V.
+   - The off tail (mute or signal) has its drain pulled up to ~1.18 V at fast_cold (< 1.32 V).
+   - Tails: stage 1 Vds >= 0.40 V, stage 2 >= 0.52 V at the slow corners; <= 1.0 V at fast_cold.
+
+Current
+   From ``vcc``: 8.7 mA (tt), 9.5 mA (fast_cold, from the tails' output conductance at higher
+   Vds), 9.7 mA muted at fast_cold; budget 10 mA. ``vddl`` carries only the mute inverter's
+   leakage.
+
+Self-heating
+   npn13G2 with ``selft=0`` (the kit's self-heating network off), as the lane bench runs every HBT:
+   with it on, a PRBS transient of this cell stopped at slow_cold ("timestep too small"; Design
+   notes). Left out: ~1.6 mW (Q1) and ~2.9 mW (Q2) a device; with it on, the operating point moves
+   by < 20 mV (Vbe ~14 mV lower) and the peaking by < 0.3 dB (scratch runs, tt).
+
+Models and estimates
+   MOS junction areas: the kit's ng-based defaults (``as = ad = 0`` in the call; the model computes
+   them from w and ng). cap_cmim's model holds no bottom-plate capacitance: an estimate of
+   9 aF/um^2 (Metal5 to substrate) is added on each bottom plate. Wire loads: estimated
+   ``cparasitic`` on the nets longer than a device pitch, and on the outputs the fan-out to the five
+   latch inputs (~200 um of paired Metal3, 40 fF a side), until the cell is drawn. The rsil current
+   limit (the kit's 2 mA/um of width) is kept with >= 1.45x margin on every rsil.
+
+Stage 1, input pair
+   Nx=1 at 1.55 mA (44 % of ICMAX, fT ~330 GHz, near its peak); one emitter keeps the input
+   capacitance on the pads small.
+
+Stage 1, degeneration
+   Rs1 = 2 x 175 ohm rsil (2u x 49u, 0.78 mA/um). (Rs1 + 2re) ~ 385 ohm keeps the pair linear to
+   0.8 Vppd in (0.4 V peak drives 1.04 of the 1.55 mA a side through Rs1) and gives a ratio
+   (re + Rs1/2)/re ~ 11 for the zero/pole spread.
+
+Stage 1, tail
+   3.1 mA: the bias-line device at ``m=30`` (3.0 mA at its rule, ~3.1 mA at Vds ~0.55 V). Its gate
+   ``g1`` is ``vbn``, or ``gnd`` when muted.
+
+Stage 1, loads
+   RL1 = 200 ohm rsil (2u x 56u) a side under a common rppd Rcm1 = 110 ohm (4u x 1.43u, 3.1 mA).
+   RL1 sets the gain (0.31 V drop); Rcm1 only lowers the collectors' common mode by 0.34 V more,
+   to ~vcc - 0.65 V, where Vce(Q1) and Vce(Q2) share the fast_cold limit evenly and Vcb(Q1) keeps
+   >= 0.3 V of margin at slow_cold. Pole: 200 ohm x ~30 fF ~ 26 GHz.
+
+Boost bank cell
+   Each bit: two cap_cmim halves of 2C from the emitters to a switch node, the switch between the
+   two nodes, and rhigh 0.5u x 7.5u (~22 kohm) from each node to ``gnd``, which holds the nodes at
+   0 V (switch Vgs = vddl when on). Switch width 10 um per 100 fF of C: Ron ~65 ohm x 100 fF /
+   10 um, so the series RC stays near 6.5 ps, well above 8 GHz. Bottom plates: estimated at
+   9 aF/um^2.
+
+   ======  ======  ======  ===============  ==================  ============
+   stage   bit     C       halves           switch              bottom plate
+   ======  ======  ======  ===============  ==================  ============
+   1       boost0  55 fF   110 fF, 8.5u     5.5u                0.7 fF
+   1       boost1  135 fF  270 fF, 13.4u    13.5u               1.6 fF
+   1       boost2  30 fF   60 fF, 6.3u      3u                  0.4 fF
+   1       code 7  150 fF  300 fF, 14.1u    15u                 1.8 fF
+   2       boost0  45 fF   90 fF, 7.7u      4.5u                0.5 fF
+   2       boost2  875 fF  1.75 pF, 34.1u   87.5u, 16 fingers   10.5 fF
+   ======  ======  ======  ===============  ==================  ============
+
+   (halves are square cap_cmim of the side given.)
+
+Code-7 decode
+   The code-7 switch is closed by b7 = boost0 AND boost1 AND boost2: a NAND3 and an inverter at
+   vddl, minimum devices (they drive one switch gate, static for a word clock). No lv device sees
+   more than vddl.
+
+Mute pair
+   Nx=1 like Q1, bases at ``vmb`` (the input common mode), collectors on the stage-1 loads, one
+   common tail of the same ``m=30``, so the loads carry the same current muted or not.
+
+Common-mode tap
+   ``vmb``: 10 kohm rppd (0.5u x 19.2u) from each input, so the difference cancels at the tap;
+   20 kohm across the 100 ohm termination moves it by 0.5 %. Decoupled by cap_cmim 10u x 10u
+   (150 fF), so the common mode that reaches the muted pair is filtered above ~200 MHz.
+
+Tail gate selection
+   Static CMOS at vddl: ``g1`` = ``vbn`` and ``g2`` = ``gnd`` when mute is low, the reverse when it
+   is high. The pass devices carry no DC current (gates only); 2u x 0.13u passes ``vbn`` (~0.45 V)
+   with Vgs >= 0.64 V at the slow corners; the tails' own gate capacitance (~1 pF each) decouples
+   ``g1`` and ``g2``.
+
+Stage 2, output pair
+   Nx=2 at 2.75 mA (39 % of ICMAX for two emitters, fT near its peak).
+
+Stage 2, degeneration
+   Rs2 = 2 x 75 ohm rsil (2u x 20.2u, 1.38 mA/um): gain ~0.8 at DC; the stage sees the first
+   stage's output, at most ~0.35 Vppd at DC.
+
+Stage 2, tail
+   5.5 mA: the bias-line device at ``m=50`` (~1.1 mA per m=10 at Vds ~0.68 V), always on.
+
+Stage 2, loads
+   RL2 = 65 ohm rsil (3u x 26.7u, 0.92 mA/um): output common mode vcc - 0.18 V (tt),
+   vcc - 0.14 V at fast_cold, vcc - 0.22 V at slow_hot, inside the top CML level
+   (vcc - 0.25..vcc - 0.08 V). Output pole ~65 ohm x (40 fF wire + five inputs + own) ~ 16 GHz.
+
+Stage 2, collector series resistors
+   Rx2 = 115 ohm rppd (4u x 1.5u, 0.69 mA/um) drops the collectors 0.32 V under the output, so
+   Vce(Q2) stays ~0.35 V inside 1.4 V at fast_cold. It is in series with the collector's current
+   source, so the output pole stays RL2 x C (the collector node's own ~20 fF behind 115 ohm sits
+   near 70 GHz).
+
+Estimated wires
+   Outputs: the fan-out to D0, D1, E0, E1 and mpre, ~200 um of paired Metal3 at ~0.2 fF/um
+   (40 fF a side). Stage 1 to stage 2, ~20 um (4 fF); inputs from the term's strap to the bases,
+   ~30 um (6 fF); emitters to their boost banks, ~40 um across the bank (4 fF).
+
+
+ckbuf
+-----
+
+Clock buffer for the bench's 8 GHz I and Q clocks, feeding the three interpolators. Ports: Block
+interfaces of the sagmar lane, section Ports.
+
+Each clock input is terminated by 2 x 50 ohm rppd to an on-die common mode (the bench couples the
+clocks in AC); then a limiting npn13G2 pair squares it to a fixed swing, and a second limiting pair
+drives the clock spine. A ~20 ps pole after each pair rounds the edges on purpose: a
+current-steering interpolator is linear only if its inputs' edges last about as long as the phase
+spacing it interpolates (31.25 ps). The second pair limits so that the spine's swing is its tail
+current times its loads, which holds the 8 GHz amplitude inside 0.31..0.40 Vppd over the corners;
+how round the edges are still moves with R x C, and the interpolator's degeneration is set to
+balance that (see pi, core pairs).
+
+Current
+   2 x (1.0 + 1.2) mA + 0.13 mA for the input common mode = ~4.5 mA nominal from ``vcc``. The
+   tails sit at ~0.7..1 V drains, above the bias line's 0.5 V, and the pi bench measures
+   4.8..5.6 mA.
+
+Junction areas
+   The kit's ng-based defaults (``as = 0``: z1 = 0.34 um outer, z2 = 0.38 um shared).
+
+The cell ``ckbuf_ch`` is one clock channel (termination, limiting stage, spine driver); ``ckbuf``
+holds two of them, I and Q, and their shared input common mode.
+
+Termination
+   rppd 4u x 0.5u (~50 ohm) per side to the common-mode node: 100 ohm differential. The
+   pad-to-buffer wire and the first pair's pad metal are estimated at ~20 fF a side.
+
+Limiting stage
+   1.0 mA (``m=10``) into rppd 2u x 1.3u (~203 ohm): 0.4 Vppd differential once limited, whatever
+   the bench's amplitude. A shared rppd 2u x 0.5u (~99 ohm) above the loads lowers the common mode
+   to ~0.2 V under ``vcc``, so the next pair's Vcb stays above -0.2 V at its peaks. The tail's rppd
+   1u x 1.87u (~550 ohm) drops 0.55 V, so the lv tail's drain stays inside 0.23..1.32 V at every
+   corner, also while the input's peaks lift the emitters by ~0.1 V.
+
+First pole
+   cap_cmim 5u x 5u (~38 fF) across the pair's outputs (~75 fF a side in the differential mode)
+   plus ~20 fF of the pairs' own, with 203 ohm: ~19 ps. It slows the second pair's input, so that
+   pair switches over ~10 ps rather than a few.
+
+Spine driver
+   A pair that limits, with the second pole after it. Degeneration rppd 20u x 0.5u (~10 ohm) per
+   emitter plus the Nx=1 device's own ~28 ohm; tail 1.2 mA (``m=12``) into loads rppd 2u x 0.895u
+   (~150 ohm). The first stage's ~0.19 V differential peak drives it several times into its tail
+   current, so its swing is I x R and the 8 GHz amplitude stays within 0.31..0.40 Vppd over the
+   corners (scratch runs: a linear stage there gave 0.30..0.43, a half-degenerated one 0.26..0.39;
+   their gain is a ratio of resistors while the pole after them moves with R x C). A shared rppd
+   4u x 0.5u (~50 ohm) above the loads puts the common mode ~0.15 V under ``vcc``, where the
+   interpolators' pairs and cascodes share the headroom. The tail's rppd 1u x 1.29u (~400 ohm)
+   drops 0.48 V, which keeps the lv tail's drain under 1.32 V at fast_cold.
+
+Second pole
+   150 ohm with the spine, the six interpolator pairs' bases and cap_cmim 3u x 3u (~14 fF) across
+   the outputs: ~130 fF a side, ~20 ps.
+
+Estimated spine
+   To the three interpolators: ~300 um of Metal3/4 at ~0.2 fF/um a side (60 fF).
+
+Input common mode
+   An rppd divider of 2.0 kohm / 17.9 kohm from ``vcc`` puts ``vcm`` ~0.25 V under ``vcc``
+   (0.9 x ``vcc``), low enough that the limiting pair's Vcb stays above -0.2 V at the input's
+   peaks, for 0.13 mA. Decoupled by cap_cmim 20u x 20u (~0.6 pF).
+
+
+pi
+--
+
+CML current-steering phase interpolator: 64 codes over one 8 GHz period (2 UI, 1.953 ps a code).
+Ports and the code's lines: Block interfaces of the sagmar lane, sections Ports and "Interpolator
+code".
+
+Four emitter-degenerated npn13G2 pairs (+a, -a, +b, -b) share one pair of collector loads. Sixteen
+unit cells of 100 uA each steer their current to the a side or the b side (``therm`` lines); the a
+side's sum then goes to the +a or -a pair (``quad0``), the b side's to +b or -b (``quad1``). All
+steering is done by sg13_lv switches at nodes that npn13G2 cascodes hold near 0.3..0.5 V, so no lv
+device sees more than vddl. A limiting CML stage restores the top-level swing for the latch and
+divider clock inputs. The inputs are the clock buffer's rounded I and Q at top level (~0.35 Vppd;
+see the core pairs below).
+
+Current
+   16 x 100 uA core + 4 x 100 uA keep-alive + 1.5 mA output stage + ~0.1 mA cascode reference =
+   ~3.6 mA nominal from ``vcc``; the pi bench measures 3.5..4.0 mA (3.78 mA at tt).
+
+Junction areas
+   The kit's ng-based defaults (``as = 0``: z1 = 0.34 um outer, z2 = 0.38 um shared).
+
+Unit cell (``pi_cell``)
+   A 100 uA tail and a pair of switches to the a-side or b-side sum node.
+
+   - Unit tail: the bias line's device (``w=10u l=0.5u ng=2``, ``m=1``), 100 uA, the weight of one
+     code step.
+   - Steering switches: gate at vddl, source near 0.3 V (Vgs ~0.85 V); 4u/0.13u drops ~25 mV at
+     100 uA (body effect included), so the tail keeps its Vds.
+   - The cell's own inverter makes the a-side gate from the ``therm`` line. PMOS 2u, NMOS 1u: the
+     a-side gate (~10 fF with the inverter's drains) rises in ~35 ps at slow_cold. A 1u PMOS took
+     ~70 ps, and while ``therm`` falls both switches are off until it has risen: ``u`` dips towards
+     ground and takes its charge back from the output, a phase kick that lasts as long.
+
+Unit cells
+   Sixteen; ``therm`` high steers a cell's 100 uA to the b side. Sum-node wire: sixteen cells in a
+   row, ~60 um of Metal1/2 each side (8 fF).
+
+Quadrant switches
+   ``quad0`` sends the a-side sum to the -a pair, ``quad1`` the b-side sum to -b. Up to 16 units
+   (1.6 mA) flow here: 32u/0.13u in 8 fingers drops ~55 mV at Vgs ~0.8 V. The channel and overlap
+   charge a switch moves through its cascode's emitter when a quadrant flips (~20 fC) grows with
+   the width; its dummy cancels it.
+
+Quadrant drivers
+   Each gate line (a switch and the other side's dummy, ~70 fF) has its own 4u/8u inverter: the
+   inverted one from the line, the true one behind a small 1u/2u inverter, so the two polarities
+   move ~25 ps apart (one stage in a chain took ~80 ps at slow_cold, and the dummies only cancel
+   what arrives together). The register sees ~20 fF.
+
+Charge-cancelling dummies
+   Half a quadrant switch (16u, source and drain both on the cascode's emitter), gated by the
+   opposite line. When a quadrant flips, the switch that turns on pulls ~20 fC of channel and
+   overlap charge through its cascode's emitter, which the keep-alive would take ~0.3 ns to return
+   (a -3 ps phase error meanwhile, tt); the dummy on the same node turns off at the same moment and
+   hands that charge back, which left < 0.2 ps (scratch, one interpolator, tt).
+
+Cascodes
+   They hold the switch nodes at vcas - Vbe (0.4..0.55 V) and take the pairs' emitter level
+   (1.2..1.6 V) off the lv devices. Nx=2: at 1.7 mA their Vbe is ~40 mV under one emitter's (half
+   the emitter resistance, half the density), headroom the tails need at slow_cold.
+
+Keep-alive
+   100 uA (the unit device) into each cascode, so a side that carries no weight keeps its cascodes
+   on and its nodes at their level. The first unit steered to that side then moves the phase at
+   once instead of charging ~0.1 pF first, and what charge a quadrant flip leaves on a cascode's
+   emitter (the dummies cancel most of it) drains within ~0.3 ns (with 50 uA a quadrant step still
+   read 0.8 ps off 0.4 ns later, bench at tt). The +a and -a keep-alives (and +b, -b) are equal and
+   their pairs' outputs are crossed, so they cancel at the output and add no weight.
+
+Cascode base
+   vcas = Vbe(95 uA) + 95 uA x 6.5 kohm ~ Vbe + 0.62 V, so a cascode's emitter sits at ~0.62 V less
+   its extra Vbe at 1.7 mA (~0.06 V): room for the quadrant switch (~55 mV), the cell switch
+   (~25 mV) and the tail's 0.23 V at slow_cold, while the cascodes' Vcb stays above -0.2 V at
+   slow_cold (their collectors are the pairs' emitters, ~1.24 V). Both resistors are rppd, so the
+   ratio holds over the corners; the ~0.1 mA comes from ``vcc`` through 11.8 kohm. Decoupling:
+   cap_cmim 10u x 10u (~150 fF), well above the four bases' Cbc.
+
+Core pairs
+   Degeneration rppd 2.3u x 0.5u (~86 ohm) per emitter, plus the Nx=1 device's own ~28 ohm. With
+   the clock buffer's ~0.31..0.40 Vppd clock (a limited square through a ~20 ps pole) the fully
+   weighted pair (1.6 mA) stays near linear, while a lightly weighted pair clips; the clipping of
+   the weak side cancels the pull of the clock's flat tops towards the strong side, which keeps
+   the code-to-phase line straight. The buffer's swing and this degeneration are both an rppd
+   times a tail of the bias line, so their ratio holds over the corners; the clock's edge speed
+   does not (squarer at fast_cold, rounder at slow_hot), and 86 ohm balances the two (scratch, one
+   quadrant):
+
+   ============  ========  =========
+   degeneration  slow_hot  fast_cold
+   ============  ========  =========
+   63 ohm        0.020 UI  0.048 UI
+   86 ohm        0.031 UI  0.035 UI
+   ============  ========  =========
+
+   The -a and -b pairs have their collectors crossed.
+
+Core loads
+   rppd 2u x 0.9u (~151 ohm): ~0.28 Vppd differential of rounded clock at the output stage's
+   input, at a common mode ~0.13 V under ``vcc``; no larger, so the core pairs' Vcb (base at the
+   buffer's peak, collector at its own trough) stays above -0.2 V. Core output wire to the output
+   stage: ~30 um (3 fF).
+
+Output stage
+   A limiting pair, 1.5 mA tail (``m=15``) through rppd 1u x 1.45u (~443 ohm) that drops ~0.7 V,
+   so the lv tail's drain stays under 1.32 V at fast_cold and above 0.23 V at slow_cold. 1.5 mA
+   puts the output's swing inside 0.3..0.4 Vppd from slow_hot to fast_cold. Nx=2 halves the
+   emitter's own resistance (~14 ohm), for a gain near 2.7 before limiting. Output loads rppd
+   3u x 1.04u (~112 ohm): ~1.65 mA (the tail at ~0.7 V Vds) x 112 ohm ~ 0.37 Vppd differential at
+   top level.
+
+Estimated wires
+   Output to the latch and divider clock inputs: ~200 um of Metal3 at ~0.2 fF/um (40 fF).
+
+
+latch
+-----
+
+npn13G2 CML master-slave sampler with a local clock buffer and a sign-magnitude offset trim: the
+data latches D0 and D1, the edge latches E0 and E1 and the margin latch M of the lane. Ports: Block
+interfaces of the sagmar lane, section Ports.
+
+Operation
+   ``d`` is sampled on the rising edge of ``ck_p - ck_n``: the master is transparent while the clock
+   is low and holds while it is high; the slave passes the held bit while the clock is high, so
+   ``q`` changes just after each rising edge and holds for a whole clock period (2 UI = 125 ps at
+   8 GHz). ``d``, ``ck`` and ``q`` are top-level CML. The clock is buffered inside by one CML pair
+   and shifted down by one emitter follower and a small resistor drop to the clock pairs, which sit
+   one level below the data and hold pairs (two-level latches, lv NMOS tails from ``vbn``).
+
+Offset trim
+   ``trim4..trim0`` = magnitude (0..31), ``trim5`` = sign (1 moves the trip point negative). A
+   binary lv NMOS current-steering DAC (one step ~3.8 uA) sinks through an npn13G2 cascode from a
+   small npn13G2 steering pair whose collectors load the master's outputs: current into ``mp``
+   moves the trip point up, into ``mn`` down, ~1.5 mV a step at tt (~+-47 mV at full scale;
+   ~1.3 mV and +-40 mV at fast_cold, schematic); the unused units' current goes to ``vcc``. The
+   current flows in both clock phases: it offsets the track phase by I x R and biases the
+   regeneration the same way, about twice I x R / G in all.
+
+Degenerated master
+   The master's data pair is emitter degenerated (Re x I ~ 45 mV ~ 2VT at -40 C), so its gain at
+   the trip point changes little when full trim holds it off balance (an undegenerated pair held
+   40 mV off balance: 2.4x at -40 C).
+
+Kickback
+   Two npn13G2 dummies cancel the charge that the slave's data pair couples back into the master
+   through Cbc when the slave opens, which otherwise gives a ~3 mV hysteresis.
+
+Levels
+   - slow_cold, 2.375 V, Vbe ~0.9 V: data common mode vcc - 0.25 V, so the data pair's emitters sit
+     at ~1.20 V; the clock-pair bases are high at vcc - 0.1 - Vbe (Vcb > -0.2 V down to a data
+     common mode of vcc - 0.28 V); the clock-pair emitters >= 0.4 V (tail Vds >= 0.23 V).
+   - fast_cold, 2.625 V: every npn13G2 Vce < 1.25 V, every lv device < 1.32 V across any two
+     terminals.
+
+Current from vcc (tt)
+   ========================  ==========
+   part                      mA
+   ========================  ==========
+   master                    0.8
+   slave                     1.0
+   clock buffer              0.8
+   followers                 2 x 0.45
+   trim references           ~0.05
+   trim DAC (every code)     0.12
+   total                     ~4.0
+   ========================  ==========
+
+   The sinks run above their m x 100 uA at their larger Vds. Budget 4.5 mA; 3.9..4.1 mA measured
+   at tt over 8 seeds.
+
+Models and estimates
+   MOS junction areas: the kit's ng-based defaults (``as = ad = 0`` in the call; the model computes
+   them from w and ng). Wire loads: estimated ``cparasitic`` on every net longer than a device
+   pitch, until the cell is drawn.
+
+Clock buffer, input pair
+   Bases on the top-level clock (the interpolator's ~0.4 Vppd at vcc - 0.1 V common mode). Nx=1 at
+   0.8 mA (under a quarter of ICMAX, near the fT peak for one emitter).
+
+Clock buffer, loads
+   rppd 1u x 0.5u (~200 ohm): 0.8 mA gives 0.16 V single ended; small enough that the input pair's
+   Vcb stays above -0.2 V at the clock's peaks, large enough to switch the clock pairs fully
+   (> 6 VT).
+
+Clock buffer, tail
+   ~0.8 mA: the bias-line device at ``m=7`` (its sink sits at ~0.9 V Vds, ~15 % over the m=N rule),
+   under rppd 1u x 2.5u (~715 ohm, 0.57 V). The pair's emitters sit at the top-level clock less one
+   Vbe (up to ~1.8 V at fast_cold), which the drop brings under 1.32 V at the sink; at slow_cold,
+   with the clock common mode at vcc - 0.25 V, the sink keeps ~0.6 V.
+
+Emitter followers
+   ~0.45 mA each (``m=4`` at the sink's ~0.8 V Vds): they drive four clock-pair bases (~40 fF with
+   wire) within a few ps.
+
+Level shift
+   rppd 1u x 0.5u (~200 ohm): 0.09 V at 0.45 mA puts the clock-pair bases Vbe + 0.09 V under
+   ``vcc``, so the clock pair's Vcb stays above -0.2 V down to a data common mode of vcc - 0.28 V;
+   small, so the RC with the bases (~8 ps) costs little edge.
+
+Follower sinks
+   A drop of rppd 1u x 2.8u (~790 ohm, 0.4 V) between the clock line and the follower sink keeps
+   the sink's Vds under 1.32 V at fast_cold (line at ~1.65 V) and above 0.5 V at slow_cold.
+
+Clock wires (estimated)
+   The shifted clock lines to the master and slave clock pairs, ~40 um of Metal2 (5 fF); the input
+   clock from the port to the buffer, ~20 um (2 fF).
+
+Master
+   Transparent while ``ck`` is low.
+
+   - Data pair: Nx=1 at 0.8 mA; the collector of the ``d_p`` device is on ``mn``, so ``mp`` follows
+     ``d_p``.
+   - Emitter degeneration: rsil 1u x 7u (~57 ohm each), Re x I = 45 mV ~ 2VT at -40 C. The gain at
+     the trip point, with the pair held off balance by full trim, falls < 10 % instead of up to
+     2.4x; it costs ~22 mV of headroom, kept inside the clock pair's Vcb budget.
+   - Hold pair: cross-coupled, undegenerated for the fastest regeneration.
+   - Clock pair: ``kn`` (ck low) steers the tail to the data pair, ``kp`` (ck high) to the hold
+     pair.
+   - Tail 0.8 mA (``m=8``): the master only drives the slave's data pair.
+   - Loads: rppd 2u x 1.05u (~170 ohm): 0.8 mA gives 0.14 V single ended (0.28 Vppd), which
+     switches the slave fully (> 10 VT differential) and keeps the hold pair's Vcb = -swing at
+     -0.14 V (-0.16 V with the full trim current on one side).
+   - Estimated wires: master to slave and the hold pair's cross, ~30 um (3 fF); ``d`` from the port
+     to the data pair, ~20 um (2 fF).
+
+Slave
+   Transparent while ``ck`` is high.
+
+   - Data, hold and clock pairs: Nx=1 at 1 mA, as the master's. The slave needs no degeneration
+     (its input is the master's full swing) and drives the demux with the top-level swing.
+   - Neutralization: npn13G2 dummies, emitter tied to base (they never conduct), collector on the
+     opposite output. When the slave opens, its outputs slew through the data pair's Cbc into
+     ``mp``/``mn`` and would push the regenerating master towards the previous decision (a ~3 mV
+     hysteresis); each dummy's equal Cbc to the other output cancels that charge.
+   - Tail 1.0 mA (``m=10``): it drives the first demux stage's two data pairs and its wire.
+   - Loads: rppd 2u x 0.95u (~158 ohm): ~1.05 mA (the sink at ~0.6 V Vds) gives 0.165 V single
+     ended (0.33 Vppd, inside the top-level 0.3..0.4 Vppd); the hold pair's Vcb = -swing stays
+     above -0.2 V at the slow corners, where rppd runs high.
+   - Estimated wire: the slave's own hold cross, ~15 um (2 fF); the output wire is the next stage's
+     load.
+
+Trim DAC
+   A binary lv NMOS current-steering DAC: every unit always conducts, and ``trim4..trim0`` send it
+   to ``ut`` (the signal cascode, then the small npn13G2 steering pair on the master's outputs,
+   ``trim5`` picking the side) or to ``ud`` (the dump cascode, into ``vcc``). No unit leaves
+   saturation, so a code change neither kicks the shared ``vbn`` line nor recharges an off unit's
+   drain.
+
+   - Magnitude units: lv NMOS mirrors of ``vbn``, ``w=1.2u l=1.7u`` (~3.8 uA), m = 1 2 4 8 16, and
+     one more always on the dump side (0.12 mA in all): ~1.5 mV a step at tt, ~1.3 mV at
+     fast_cold, where the regeneration is strongest. The long channel sets the small current at a
+     usable overdrive and keeps a unit's mismatch near 3 % (0.1 LSB at the MSB).
+   - Steering switches at the units' drains, 0.5u x 0.13u per unit (a few mV): the bit to ``ut``,
+     its inverse to ``ud``. Both sit ~0.4 V up, under their cascodes, never near ``vcc``.
+   - Bit inverters: vddl, minimum sizes (each drives one switch gate).
+   - Cascodes, npn13G2: the signal one holds ``ut`` at vtc - Vbe ~ 0.4 V; the dump one holds ``ud``
+     there and passes the dump current to a top device (base ``vtt``) into ``vcc``, so the dump
+     current never reaches the outputs and every HBT keeps Vce < 1.25 V; the extra unit keeps the
+     dump path biased at full code. No lv device sees more than ~0.8 V.
+   - Cascode base: vtc = Vbe + I x rhigh 0.5u x 7u (~23 kohm), I ~17 uA from ``vcc`` through
+     rhigh 0.5u x 24u (~79 kohm). The diode's Vbe cancels the cascode's, so ``ut`` ~0.4 V at every
+     corner, and the cascode's Vcb stays > -0.2 V.
+   - Steering pair: Nx=1, collectors on the master's outputs (~3 fF each), common emitter ``st``.
+     Current into ``mp`` lowers ``mp``: the trip point moves up.
+   - Sign level shifter: ~35 uA (lv NMOS ``w=4u l=0.5u`` from ``vbn``) through rhigh 0.5u x 1.5u
+     (~5 kohm) puts ``vtt`` and the on side's base ~0.2 V under ``vcc`` (steering pair
+     Vcb > +0.05 V, Vce ~0.2 V + Vbe < 1.2 V); the sign pulls the base of the side to turn off a
+     further 0.25 V down through rhigh 0.5u x 2u (~6.6 kohm). The 35 uA slews the ~10 fF bases in
+     < 100 ps; a new sign has settled in ~0.3 ns.
+   - Sign switches: sg13_hv_nmos take the vcc-level drains; gates at 0..vddl (``trim5`` and its
+     inverse). ``trim5`` = 1 pulls ``vtp`` down: the current goes to ``mn``, and the trip point
+     moves negative.
+   - Sign inverter: vddl, minimum sizes (it drives one hv gate).
+   - Estimated wire of the trim node ``st``: ~20 um (2 fF).
+
+
+mpre
+----
+
+Margin preamp, in front of the margin latch. Ports: Block interfaces of the sagmar lane, section
+Ports.
+
+One emitter-degenerated npn13G2 pair, gain ~0.9, linear to +-250 mV at the input, with a
+sign-magnitude threshold DAC at its output: ``thresh5..thresh0`` = magnitude (0..63), ``thresh6`` =
+sign (1 moves the threshold negative). The DAC sinks its current from one output through a small
+npn13G2 steering pair (the unused units' current goes to ``vcc``), so the margin latch behind it
+trips when the input equals (-1)^thresh6 x code x ~2.5 mV (+-160 mV at full scale). Input-referred,
+one step is I_lsb x (Re + 2VT/I): set by rppd and the bias line, not by the load, so the table
+moves only with the resistor corner (the latch bench measures it per corner).
+
+Levels
+   Input and output are top-level CML: the input from the CTLE's output, the output into a latch.
+   Output common mode vcc - 0.18 V at code 0, down to vcc - 0.25 V at full code (the latch takes
+   down to vcc - 0.28 V).
+
+Current from vcc (tt)
+   Pair ~0.53 mA + references ~0.05 mA + DAC ~0.21 mA at every code: ~0.8 mA (budget 1 mA; the
+   latch bench prints it at code 0 and +63).
+
+Models and estimates
+   MOS junction areas: the kit's ng-based defaults (``as = ad = 0`` in the call; the model computes
+   them from w and ng). Wire loads: estimated ``cparasitic`` until the cell is drawn.
+
+Degenerated pair
+   - Nx=1 at 0.25 mA a side: the input pair adds ~10 fF to the CTLE's fan-out.
+   - Degeneration rppd 1u x 2.25u (~650 ohm a side): Re x I = 0.33 V, so at +-250 mV in the pair
+     still keeps ~15 % of its tail on the weak side (compression a few %); a threshold step costs
+     ~3.3 uA (step = I_lsb x (Re + 2VT/I)).
+   - Tail 0.5 mA (``m=5``) under a drop of rppd 1u x 2.9u (~820 ohm, 0.41 V): the tail node sits at
+     the input common mode less Vbe and Re x I/2 (up to ~1.5 V at fast_cold); the drop keeps the
+     sink's Vds under 1.32 V there and above 0.5 V at slow_cold.
+   - Loads rppd 1u x 2.36u (~680 ohm): gain 680 / (Re + 2VT/I) ~ 0.9 (0.87..0.93 over temperature,
+     rppd ratio fixed). The margin latch's offset (sigma ~10 mV) and trim range (+-44 mV) count
+     1/0.9 at the input, so its trim covers the path (+-49 mV, ~3.5 sigma). Output pole
+     ~680 ohm x ~25 fF (latch input + wire) ~ 9 GHz.
+   - Estimated wires: the output to the margin latch, ~40 um (4 fF); the input from the CTLE spine
+     tap (2 fF).
+
+Threshold DAC
+   A binary lv NMOS current-steering DAC: every unit always conducts, and ``thresh5..thresh0`` send
+   it to ``ut`` (the signal cascode, then a small steering pair on the outputs, ``thresh6`` picking
+   the side) or to ``ud`` (the dump cascode, into ``vcc``). No unit leaves saturation, so a
+   threshold change during a margin scan neither kicks the shared ``vbn`` line (an on/off DAC moved
+   it by ~30 mV for ns) nor recharges an off unit's drain.
+
+   - Magnitude units: lv NMOS mirrors of ``vbn``, ``w=1u l=2.1u`` (~3.3 uA, one step of ~2.5 mV at
+     the input), m = 1 2 4 8 16 32, and one more always on the dump side. The long channel sets the
+     small current at a usable overdrive and halves the mismatch of a short one (sigma ~3 % of a
+     unit).
+   - Steering switches at the units' drains, 0.5u x 0.13u per unit (a few mV): the bit to ``ut``,
+     its inverse to ``ud``. Both sit ~0.4 V up, under their cascodes, never near ``vcc``.
+   - Bit inverters: vddl, minimum sizes (each drives one switch gate).
+   - Cascodes, npn13G2: the signal one holds ``ut`` at vtc - Vbe ~ 0.4 V; the dump one holds ``ud``
+     there and passes the dump current to a top device (base ``vtt``) into ``vcc``, so the dump
+     current never reaches the outputs and every HBT keeps Vce < 1.25 V; the extra unit keeps the
+     dump path biased at full code. No lv device sees more than ~0.8 V.
+   - Cascode base: a diode + rhigh 0.5u x 7u (~23 kohm) under rhigh 0.5u x 24u (~79 kohm) from
+     ``vcc``, ~17 uA: vtc = Vbe + ~0.4 V, so ``ut`` ~0.4 V at every corner.
+   - Steering pair: collectors on the outputs (~3 fF each); current into ``out_p`` moves the
+     threshold up.
+   - Sign level shifter: ~35 uA (lv NMOS ``w=4u l=0.5u`` from ``vbn``) through rhigh 0.5u x 1.5u
+     (~5 kohm) puts ``vtt`` and the on side's base ~0.2 V under ``vcc``; the sign pulls the off
+     side's base 0.25 V further down through rhigh 0.5u x 2u (~6.6 kohm); 35 uA slews the bases in
+     < 100 ps.
+   - Sign switches: sg13_hv_nmos take the vcc-level drains; gates 0..vddl. ``thresh6`` = 1 pulls
+     ``vtp`` down: the current goes to ``out_n`` and the threshold moves negative.
+   - Sign inverter: vddl, minimum sizes.
+
+
+demux12
+-------
+
+CML 1:2 demultiplexer of npn13G2 latches, for the demux trees of the lane. Ports and the parameter
+``itail``: Block interfaces of the sagmar lane, section Ports; the bit order it gives: the same,
+section "Bit order of the lane's outputs".
+
+Operation
+   ``q0`` takes the bit present at the falling edge of ``ck`` (latches A1, A2, A3:
+   master-slave-master), ``q1`` the bit present at the rising edge (latches B1, B2: master-slave).
+   A3 and B2 are both transparent while ``ck`` is high, so ``q0`` and ``q1`` change together after
+   each rising edge of ``ck`` and each holds for a whole clock period (two input bits). A1,
+   transparent with ``ck`` high, captures the bit present at the falling edge; A2 (transparent with
+   ``ck`` low) holds it through the next high half; A3 passes it to ``q0`` after the rising edge,
+   together with ``q1``. B1 is transparent with ``ck`` low (it captures at the rising edge), B2 with
+   ``ck`` high. Inputs and outputs are top-level CML; the clock alone is shifted down by one
+   emitter follower pair, so the two-level latches keep their lv NMOS tail above 0.23 V at
+   slow_cold.
+
+Current and fingers
+   ``itail`` is the cell's whole current from ``vcc`` (A): 3 mA, 1.5 mA, 0.75 mA at the 4, 2 and
+   1 GHz levels (the architecture's power table, section Budgets). Every current is a whole number
+   of 5 um fingers of the bias line's device (one finger of the ``vbn`` diode: 50 uA at the diode's
+   Vds, ~55 uA at the 0.8..1.0 V the tails and sinks here sit at, tt). With nu = itail / 55 uA
+   (rounded), each of the five latches takes nl = floor(nu/6) fingers and each of the two clock
+   followers nf = floor((nu - 5 nl)/2), so the cell draws (~55 uA a finger, tt):
+
+   ========  ==========================  ========  ========  =========
+   itail     fingers                     current   latch     follower
+   ========  ==========================  ========  ========  =========
+   3 mA      5 x 9 + 2 x 5 = 55          ~3.0 mA   0.50 mA   0.28 mA
+   1.5 mA    5 x 4 + 2 x 3 = 26          ~1.43 mA  0.22 mA   0.17 mA
+   0.75 mA   5 x 2 + 2 x 2 = 14          ~0.77 mA  0.11 mA   0.11 mA
+   ========  ==========================  ========  ========  =========
+
+   The sidedemux bench prints the current it measures. The loads scale as 1/(latch current) for
+   ~160 mV single ended (320 mVppd) at every level.
+
+Voltage budget
+   From scratch transients of the sidedemux bench's circuit at slow_cold and fast_cold. At the
+   operating point every npn13G2 here has Vce <= 1.06 V and Vcb >= -0.17 V; the lv tails and sinks
+   stay under 1.23 V. Switching at 8 GHz as a retimer with ``q1`` unloaded (as the bench and the
+   lane use it), ``q1`` undershoots to ~0.23 V under ``vcc`` at its edges, and the B2 latch's data
+   and hold pairs reach Vcb = -0.21 V (slow_cold) and -0.22 V (fast_cold) for a few ps.
+
+npn13G2
+   Nx=1 everywhere: the smallest device; 0.5 mA in one emitter is near 250 GHz fT, and the 4 GHz
+   level's 8 Gb/s data and the cell's use as an 8 GHz retimer need no more. ``selft=0`` on every
+   npn13G2: the kit's self-heating network stops ngspice transients of CML latches ("temperature
+   limiting function received NaN"); the warmest device here (0.5 mA at Vce ~1 V, Rth ~11 K/mW for
+   Nx=1) would run ~5 K above the corner's temperature.
+
+Clock followers
+   One pair serves all five latches. The falling edge of the shifted clock is the follower's sink
+   current into the ten clock-pair bases and the spine (~40 fF a side at the 3 mA level): 0.28 mA
+   gives ~25 ps for a 160..175 mV edge, inside the 62.5 ps half period of an 8 GHz clock when the
+   cell retimes a divider output. Nx=1, at about the latches' density, so the clock pair's Vcb stays
+   near 0 V.
+
+Follower sinks
+   nf fingers of the bias line's device behind an rppd that drops ~0.7 V, so the lv sink's drain
+   sits at ckl - 0.7 V = 0.65..1.15 V over the corners (``ckl`` itself, one Vbe under ``vcc``,
+   reaches 1.75 V at fast_cold: over the 1.32 V rule). ``w=0.5u``; the length takes out the heads.
+   MOS junction areas: the kit's ng-based defaults (``as=0``), the same as the bias diode's.
+   Estimated wire of the shifted clock spine across five latches: ~60 um of Metal2 (6 fF).
+
+Latch (``demux12_lat``)
+   One CML latch, transparent while ``c_p - c_n`` is high. Two levels: the data and hold pairs on
+   top (bases at top-level CML), the clock pair below (bases one Vbe down), an lv NMOS tail of nl
+   fingers (~nl x 55 uA).
+
+   - Loads: rppd for 160 mV (320 mVppd) at nl x 55 uA: 323 ohm at 0.50 mA, 727 ohm at 0.22 mA,
+     1.45 kohm at 0.11 mA. The hold and data pairs' Vcb (-swing) stays at -0.17 V at slow_cold's
+     operating point (170 mV gave -0.18 V there, and -0.22 V in 8 GHz switching), and the swing at
+     300 mVppd or more at every corner. Width 1 um at 0.5 mA and 0.5 um (the narrowest used)
+     below; the length takes out the two heads (~35 ohm um each).
+   - Data pair, hold pair (cross-coupled, the same size: regeneration as fast as tracking) and
+     clock pair (it steers the whole tail to the data or the hold pair): Nx=1, see npn13G2 above.
+   - Tail: nl fingers of the bias line's device at ``et`` ~0.75 V (0.5..0.85 V over the corners);
+     the kit's ng-based junction areas, as the bias diode's.
+   - Estimated wires: each output runs ~30 um to the next latch and its own hold pair (4 fF).
+
+
+div2
+----
+
+CML divide-by-2 of npn13G2 latches with a CMOS preset, for the clock dividers of the lane. Ports
+and the parameter ``itail``: Block interfaces of the sagmar lane, section Ports.
+
+Operation
+   A master (transparent while ``ck`` is low; its data is the slave's output inverted) and a slave
+   (transparent while ``ck`` is high; its data is the master's output) in a loop with one
+   inversion: ``s`` toggles after each rising edge of ``ck``, ``m`` after each falling edge, so
+   ``m`` and ``s`` are in quadrature at half the input frequency. The clock input and the outputs
+   are top-level CML; the clock is shifted down by one emitter follower pair for the clock pairs.
+
+Preset
+   ``rst`` high (CMOS, 0/vddl) makes ``m_p - m_n`` and ``s_p - s_n`` low. Under each latch a preset
+   transistor Qpre (base ``x``) sits beside the clock pair and, when ``x`` is above the clock pair's
+   high base, takes the whole tail and sends it through a cascode Qcas (base at ``vcc`` through a
+   base stopper) into the load of ``m_p`` (``s_p``): ``q_p - q_n`` is then low in either clock
+   phase, at the latch's own swing. ``x`` is the emitter of a small follower Qx whose base ``y`` is
+   ``vcc`` while ``rst`` is high and vcc - 0.45 V while ``rst`` is low (a switched ~24 uA in an
+   rppd from ``vcc``):
+
+   - preset: ``x`` sits ~0.09..0.10 V above the clock pair's high base (Qx runs at a lower current
+     density than the clock followers), so Qpre takes ~97 % of the tail;
+   - run: ``x`` sits ~0.2 V below the clock pair's crossing level, so Qpre carries well under
+     0.1 % of the tail even while both clock bases pass mid-swing (a preset transistor only 60 mV
+     below that level kicked ``m_p`` at every clock edge and the divider divided irregularly;
+     Design notes, section "Bias, demux12, div2 and the side demultiplexers").
+
+   The ``x`` figures are from scratch transients of the sidedemux bench's circuit at slow_cold and
+   fast_cold. Qcas keeps every HBT inside the 1.4 V Vce rule: without it Qpre would span ``q_p``
+   to the tail node (~1.9 V at fast_cold). Only sg13_hv_nmos devices meet the 1.3..2.6 V nodes
+   ``y`` and ``x``; the lv devices stay at vddl or near the bias line's levels (<= 1.32 V across any
+   two terminals).
+
+Release
+   After ``rst`` falls, the divider runs from the preset state: ``m`` first goes high (at once if
+   ``ck`` is low, else after the next falling edge), then ``s`` follows at the next rising edge.
+   The preset lets go 60..120 ps after the ``rst`` edge over the corners (``rst`` behind 300 ohm
+   with 50 ps edges; scratch runs with the ``rst`` edge stepped across a clock period). A release
+   within ~15 ps before a rising clock edge leaves the first toggle undecided, so ``rst`` must
+   reach the divider clear of that point (the sidedemux bench places it 25..38 ps clear at every
+   corner). The release is not retimed on the clock.
+
+Voltage budget
+   From scratch transients of the sidedemux bench's circuit, 2.5 ns with both ``rst`` edges. At
+   the operating point every npn13G2 has Vce <= 1.06 V (fast_cold) and Vcb >= -0.17 V
+   (slow_cold), every lv device <= 1.26 V. In the ~0.1 ns after ``rst`` falls the kick takes ``x``
+   below its level: Qx's Vce reaches 1.38 V (fast_cold). In the ~0.2 ns after ``rst`` rises it
+   lifts ``x`` ~0.2 V above its preset level: Qpre's Vcb reaches -0.38 V (slow_cold) and -0.44 V
+   (fast_cold). ``rst_d``'s own edge overshoot reaches 1.32 V at fast_cold.
+
+Current and fingers
+   ``itail`` is the cell's whole current from ``vcc`` (A): 3 mA, 1.5 mA, 0.75 mA for 8->4, 4->2
+   and 2->1 GHz (the architecture's power table, section Budgets). Every current is a whole number
+   of 5 um fingers of the bias line's device (one finger of the ``vbn`` diode: 50 uA at the diode's
+   Vds, ~55 uA at the 0.8..1.0 V the tails and sinks here sit at, tt). With nu = itail / 55 uA
+   (rounded), the preset level takes one finger's worth (two half fingers, ~24 uA each, for ``y``
+   and ``x``), each clock follower nf = max(2, round(nu/10)) and each latch
+   nl = floor((nu - 1 - 2 nf)/2), so the cell draws (``rst`` low; ~55 uA a finger, tt):
+
+   ========  ==========================  ========  ========  =========
+   itail     fingers                     current   latch     follower
+   ========  ==========================  ========  ========  =========
+   3 mA      2 x 21 + 2 x 6 + 1 = 55     ~3.0 mA   1.16 mA   0.33 mA
+   1.5 mA    2 x 10 + 2 x 3 + 1 = 27     ~1.49 mA  0.55 mA   0.17 mA
+   0.75 mA   2 x 4 + 2 x 2 + 1 = 13      ~0.72 mA  0.22 mA   0.11 mA
+   ========  ==========================  ========  ========  =========
+
+   The sidedemux bench prints the current it measures. While ``rst`` is high the ``y`` switch is
+   off and the cell draws ~24 uA less.
+
+npn13G2
+   Nx=1 in the latches and followers (1.15 mA in one emitter is near 310 GHz fT). ``selft=0`` on
+   every npn13G2: the kit's self-heating network stops ngspice transients of CML latches
+   ("temperature limiting function received NaN"); the warmest device here (1.15 mA at Vce ~1 V,
+   Rth ~11 K/mW for Nx=1) would run ~13 K above the corner's temperature, the rest a few K.
+
+Clock followers
+   Nx=1 at nf fingers (0.33 mA at 8 GHz: ~15 ps falling edges into the two clock pairs, the preset
+   transistors' bases and the spine, ~25 fF a side).
+
+Follower sinks
+   nf fingers behind an rppd that drops ~0.7 V, so the lv sink's drain sits at 0.65..1.15 V over
+   the corners (``ckl``, one Vbe under ``vcc``, reaches 1.75 V at fast_cold). MOS junction areas of
+   the tail-type devices: the kit's ng-based defaults (``as=0``), as the bias diode's; the
+   inverters' and hv devices' are written out (``w x 0.29u``). Estimated wire of the shifted clock
+   to the two latches: ~30 um (3 fF).
+
+Preset level
+   - Two lv inverters at vddl. ``rst_b`` drives the second and, through a gate resistor, the ``y``
+     switch; ``rst_d`` drives the two kick capacitors (~35 fF). The second is sized 3u/6u: with a
+     minimum second inverter the release came ~80 ps later at slow_hot than at fast_cold, now
+     ~62 ps (the ``rst`` edge at which the first toggle moves by a clock period, scratch runs).
+   - ``y``: rppd ~18.7 kohm from ``vcc`` (0.5u x 36u); the ~24 uA pulled through it while ``rst``
+     is low gives the 0.45 V step (0.40..0.50 V over the resistor corners). Otherwise it carries
+     only Qx's base current.
+   - Kick capacitors: ``y``'s ~19 kohm and ~25 fF alone would move ``y`` with a ~0.45 ns time
+     constant, and ``x``, left to its 24 uA sink once Qx turns off, would take ~0.15 ns to fall the
+     0.1 V that hands the tail back to the clock pair: the divider left its preset over several
+     clock periods with runt pulses at ``m``, and where that release crossed a clock edge the first
+     toggle came a period early or late (scratch runs and the sidedemux bench; Design notes).
+     cap_cmim from ``rst_d`` steps ``y`` (3.2u x 3.2u, ~15 fF against ~25 fF) and ``x``
+     (3.65u x 3.65u, ~20 fF against ~40 fF and the preset pair's stored charge) down by about the
+     0.45 V that ``y`` then settles to, at the ``rst`` edge itself.
+   - The ``y`` switch: an sg13_hv_nmos (its drain meets ``y``, up to ``vcc``) with ``rst_b`` on its
+     gate; in run it also cascodes the lv sink below. ``w=4u`` keeps that sink's drain
+     0.22..0.45 V above ``gnd`` over the corners at 25 uA (``w=1u`` left it 0.04 V at slow_hot).
+   - Gate resistor: rppd ~5.3 kohm (0.5u x 10u). The switch's gate follows ``rst_b`` within
+     ~50 ps, and its gate-drain charge reaches ``y`` spread over that time rather than as a step
+     just before the kick (a step lifted ``y`` and, through the kick capacitor, ``rst_d`` to 1.32 V
+     at fast_cold).
+   - The step's current: half a finger of the bias line's device (2.5u, ~24 uA).
+   - ``x`` follower: Nx chosen so that Qx at ~24 uA runs ~50 times below the clock followers'
+     density (Nx=4 at 0.33 mA, 8 at 0.17 mA, 10 at 0.11 mA): ``x`` is ~0.07..0.1 V above the clock
+     pair's high base in preset. Vce = 0.45 V + Vbe: ~1.15..1.18 V in run at slow_cold and
+     fast_cold, one Vbe in preset.
+   - ``x``'s sink: ~24 uA (half a finger) under an sg13_hv_nmos cascode with its gate at vddl,
+     which takes ``x``'s 1.3..1.8 V and leaves the lv device 0.22..0.45 V (``w=4u``, as the ``y``
+     switch).
+   - Base stopper of the two cascodes: rppd ~1 kohm from ``vcc`` (0.5u x 1.7u). Their base current
+     (~2 uA each while ``rst`` is high) drops ~4 mV. Tied to ``vcc`` directly, the cascodes stopped
+     a simulation started from 0 V with the supply on at its first time point (2.6 V across both
+     junctions); the resistor also keeps the supply's ringing off their bases.
+   - Estimated wires: ``y`` and ``x`` run to both latches, ~40 um each (4 fF).
+
+Latch with preset (``div2_lat``)
+   Transparent while ``c_p - c_n`` is high; Qpre (base ``x``) takes the tail and Qcas sends it into
+   ``q_p``'s load, which forces ``q_p - q_n`` low in either clock phase.
+
+   - Loads: rppd for 160 mV (320 mVppd) at nl x 55 uA: 139 ohm at 1.16 mA, 291 ohm at 0.55 mA,
+     727 ohm at 0.22 mA; width 2 um per mA (0.5 um at least), the length takes out the two heads.
+     160 mV keeps the hold and data pairs' Vcb (-swing) at -0.17 V at slow_cold's operating point
+     (170 mV gave -0.18 V, and -0.22 V in 8 GHz switching), and 300 mVppd at the lowest corner.
+   - Data, hold and clock pairs: Nx=1 (see npn13G2 above).
+   - Preset pair: Nx=1 (it carries the whole tail only while ``rst`` is high). Qcas's base ``cb``
+     sits at ``vcc`` through the base stopper: its Vcb is -I x R at worst, and in run it holds
+     Qpre's collector near vcc - 0.6 V (Qpre's Vce ~1.2 V).
+   - Tail: nl fingers of the bias line's device.
+   - Estimated wires: each output runs ~30 um to the other latch and its own hold pair (4 fF).
+
+
+cml2cmos
+--------
+
+CML (2.5 V domain) to 1.2 V CMOS converter for the 1 Gb/s outputs and the 1 GHz clock. ``in_p``/
+``in_n``: top-level CML (common mode vcc - 0.25 .. vcc - 0.08 V, 300..400 mVppd). ``out``: CMOS
+0..vddl, high when ``in_p`` > ``in_n``.
+
+Signal path
+   1. npn13G2 emitter followers from ``vcc``, each loaded by a resistive divider to ``gnd`` (ratio
+      0.62) that is also its bias: the level handed to the CMOS stage is 0.62 x (Vin - Vbe),
+      0.73..1.11 V over the corners and input common modes, always inside 0..vddl; no sg13_lv
+      device touches a 2.5 V node.
+   2. An NMOS pair with PMOS diode loads (low gain, low impedance: fast, small swing at
+      ``a``/``d1``).
+   3. A PMOS pair from ``a``/``d1`` into an NMOS mirror: differential to single ended with high
+      gain. At balance both PMOS have the same Vsg, so the switching point is the differential zero
+      crossing at every corner and common mode (the duty does not rest on an inverter threshold
+      matching a level).
+   4. Two inverters restore the edges and drive the next stage.
+
+Current
+   ~0.14 mA from ``vcc`` (the two dividers, tt; 0.11..0.18 mA over the corners), ~0.2 mA static
+   from ``vddl``.
+
+Scratch runs
+   1 GHz clock in, 300..400 mVppd, common mode vcc - 0.25 .. vcc - 0.08 V, four corners: duty
+   47..53 %, delay 0.29..0.40 ns, follower Vce <= 1.2 V.
+
+Devices
+   MOS junction areas written out (``as=ad=w x 0.29u``, ``ps=pd=2 x (w + 0.29u)``); estimated wire
+   loads as the kit's ``cparasitic`` until drawn: ~10 um of Metal1/2 per net at ~0.1 fF/um,
+   resistor leads ~20 um.
+
+Followers
+   Nx=1 at ~70 uA is far under ICMAX (3.5 mA); Vce = vcc - Vemitter <= 1.2 V at fast_cold (BVCEO
+   1.4 V), Vcb = vcc - Vin >= +0.08 V. Their base current (< 1 uA) barely loads the CML stage.
+   ``selft=0``: the model's self-heating is off; at ~70 uW a device warms by < 1 K, and the kit's
+   thermal network stops ngspice's transient in CML circuits (Design notes, section "Converters,
+   CMOS deserialiser and word clock").
+
+Divider
+   rppd 1u wide (matching; ~1.5 % sheet sigma), 32u over 52u = ratio 0.62 and ~22 kohm in all,
+   which sets ~70 uA per follower (0.14 mA from ``vcc``, within the 0.15 mA of the power plan).
+   Ratio 0.62 keeps the pair's tail at >= 0.18 V (slow_cold, input common mode vcc - 0.25 V) and
+   its gates at <= 1.11 V (fast_cold, vcc - 0.08 V, 400 mVppd), below vddl and the 1.32 V rule.
+
+Speed-up capacitors
+   cap_cmim 4u x 4u (~25 fF) across the upper resistors balances the pair gate, resistor body and
+   wire at ``s_p``/``s_n``, so the divider is near flat and its ~5 kohm Thevenin resistance adds no
+   slow edge (scratch run, tt: 48 ps 10-90 % at ``s_p - s_n`` for 48 ps at the input; 3u x 3u gave
+   164 ps, 5u x 5u overshoots by 14 %).
+
+Input pair (stage 2)
+   4u/0.13u, low Vgs at 30 uA each, so the tail keeps headroom at slow_cold. ``in_p`` high pulls
+   ``a`` low (M2), which turns M6 on below: ``out`` follows ``in_p``. Diode loads 2u/0.13u: ``a``/
+   ``d1`` swing ~0.13 Vpp around vddl - Vsg, fast (1/gm ~ 3 kohm). Tail: the bias line's device at
+   6u/0.5u, ~60 uA (100 uA per 10u of the ``vbn`` diode).
+
+Stage 3
+   PMOS 4u (2x the diode loads: ~60 uA each at balance), NMOS mirror 2u/0.13u.
+
+Inverters
+   The first: NMOS 0.7u against PMOS 2u puts its threshold high, which offsets the mirror's slower
+   pull-down of ``b`` (rise via M6 directly, fall via M6x-M7x-M7): duty 47..53 % over the corners.
+   The output inverter, 2u/4u, drives one CMOS input and ~20 fF of wire with ~30 ps edges.
+
+
+cmosdes8
+--------
+
+CMOS 1:8 deserialiser slice, sg13_lv on vddl. ``d``: 1 Gb/s CMOS data from a cml2cmos. ``ck1g``:
+the 1 GHz CMOS clock (from the clock's cml2cmos). ``wclk``: the 125 MHz word clock from div8.
+``q0..q7``: one 8-bit word; ``q0`` is the earliest bit of the word.
+
+Operation
+   An 8-stage shift register on the rising edge of ``ck1g`` (``s0`` holds the latest bit, ``s7``
+   the earliest), then a parallel register on the rising edge of ``wclk`` (q_k = s_(7-k)); the
+   parallel register is the logic's input register. div8 moves ``wclk`` on the same rising edge of
+   ``ck1g``; ``wclk`` arrives here ~0.35..0.41 ns after the shift register has changed and ~0.6 ns
+   before its next change (tt), so the parallel register samples between two changes (see div8).
+
+Clocked inverters
+   Both registers are built of clocked inverters (C2MOS): a latch of clocked inverters passes
+   nothing while ``ck`` and ``ckb`` overlap either way, so the long clock lines' skew and slow edges
+   open no race path. The shift register is dynamic (each node is refreshed every 1 ns clock
+   period; it carries data only while ``ck1g`` runs); the parallel register is static, with weak
+   keepers, because the logic reads it for a whole word.
+
+Devices
+   MOS junction areas written out (``as=ad=w x 0.29u``, ``ps=pd=2 x (w + 0.29u)``); estimated wire
+   loads as the kit's ``cparasitic`` until drawn.
+
+Shift-register stage (``cmosdes8_sr``)
+   Rising edge of ``ck`` (``ckb`` its complement), ``q`` = ``d`` after the edge. A master clocked
+   inverter (open while ``ck`` is low) into ``x``, a slave clocked inverter (open while ``ck`` is
+   high) into ``q``; ``x`` holds for half a period, ``q`` for the other half, on their gate
+   capacitance.
+
+   - Master: 1u NMOS and 2u PMOS in series pairs, the drive of a 0.5u/1u inverter; ``d`` sees
+     ~4 fF.
+   - Slave: the same sizes; it drives the next stage, one parallel-register input and ~2 fF of
+     wire.
+   - Estimated wire of the master node: ~5 um (0.5 fF).
+
+Parallel-register flip-flop (``cmosdes8_wr``)
+   Rising edge of ``ck`` (``ckb`` its complement), static. A master clocked inverter into ``x``,
+   held by a weak keeper (a forward inverter to ``xb``, a weak inverter back); a slave clocked
+   inverter into ``y``, held the same way; ``q`` is ``y`` buffered (``q`` = ``d`` after the edge).
+
+   - Master clocked inverter: 0.6u/1.2u series pairs, ~2 fF on the shift-register node it reads.
+   - Keepers: forward inverter 0.3u/0.6u, weak inverter 0.3u/0.5u back (W/L 0.6 against the
+     clocked inverter's 2.3 for two series devices: the clocked inverter wins ~4:1). The slave's
+     keeper is the same as the master's.
+   - Slave clocked inverter: the same sizes as the master's.
+   - Output inverter 0.7u/1.4u: drives the logic's input and ~5 fF of wire.
+   - Estimated wire loads of the cell's internal nets: ~5 um each (0.5 fF).
+
+Slice
+   - Shift-register clock buffer: two inverters 2u/4u. Each line carries 8 x 3u of
+     clocked-inverter gates (~25 fF) and its wire; ``ck1g`` sees ~8 fF.
+   - Word-register clock buffer: 1u/2u then 1.5u/3u; each line carries 8 x 1.8u of gates (~15 fF).
+   - Shift register: ``s0`` takes ``d``; each ``ck1g`` edge moves every bit one stage on.
+   - Parallel register: ``q0`` = ``s7``, the earliest of the eight bits.
+   - Estimated wire loads: the clock lines, ~80 um along the 16 flip-flops (~8 fF); stage-to-stage
+     and stage-to-word nets, ~20 um (2 fF).
+
+
+div8
+----
+
+CMOS divide-by-8 making the 125 MHz word clock from the 1 GHz clock, sg13_lv on vddl. ``ck1g``: the
+1 GHz CMOS clock. ``rst``: CMOS 0..vddl; high holds every stage at 0 and so ``wclk`` low. ``wclk``:
+125 MHz, 50 % duty.
+
+Operation
+   A 4-stage Johnson counter (twisted ring) on the rising edge of ``ck1g``: from reset its states
+   run 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, and ``wclk``, taken from the last stage,
+   rises on the 4th rising edge of ``ck1g`` after ``rst`` falls, then every 8th. A Johnson counter
+   has no decoding, so ``wclk`` has no glitch, and each stage drives one gate.
+
+Timing against the slices
+   The cmosdes8 shift registers change on the same edge, 0.12..0.18 ns after it; ``wclk`` reaches
+   their parallel registers ~0.53 ns after it, through this counter, its driver and the slices'
+   clock buffers. So the parallel registers sample ~0.35..0.41 ns after one shift-register change
+   and ~0.6 ns before the next (tt, scratch run of one slice with this cell), and both delays are
+   CMOS delays that move together over the corners.
+
+Devices
+   MOS junction areas written out (``as=ad=w x 0.29u``, ``ps=pd=2 x (w + 0.29u)``); estimated wire
+   loads as the kit's ``cparasitic`` until drawn.
+
+Flip-flop with reset (``div8_dffr``)
+   A static master-slave flip-flop with transmission gates and gated feedback, rising edge of
+   ``ck`` (``ckb`` its complement), with an asynchronous reset: ``rsb`` low forces the master's
+   output ``x2`` high (NAND), ``rs`` high forces the slave's ``y2`` low (NOR), so ``q`` = ``y2`` = 0
+   in either clock phase.
+
+   - Master input gate, open while ``ck`` is low.
+   - Master NAND(``x1``, ``rsb``) -> ``x2``: series NMOS at 1u (twice an inverter's 0.5u), parallel
+     PMOS at 1u.
+   - Master keeper, minimum size, and its gate, closed while ``ck`` is low.
+   - Slave input gate, open while ``ck`` is high.
+   - Slave NOR(``y1``, ``rs``) -> ``y2``: parallel NMOS at 0.5u, series PMOS at 2u (twice an
+     inverter's 1u).
+   - Slave keeper and its gate, closed while ``ck`` is low.
+   - Output inverter pair, 0.7u/1.4u from ``y2``: ``q`` follows ``y2`` without loading the slave
+     loop.
+   - Estimated wire loads of the cell's internal nets: ~5 um each (0.5 fF).
+
+Counter
+   - Clock buffer: ``ckb`` = ``ck1g`` inverted, ``ck`` = ``ck1g`` again (the flip-flops act on
+     ``ck1g``'s rising edge). 1u/2u then 1.5u/3u: ``ck1g`` sees ~4 fF, each line drives 4
+     flip-flops (~10 fF) and its wire.
+   - Reset buffer: ``rsb`` = not ``rst`` (0.5u/1u), ``rs`` = ``rst`` again (1u/2u); ``rst`` sees one
+     small inverter.
+   - Twist: the first stage takes the last stage inverted (0.5u/1u).
+   - Word clock driver: 1u/2u then 4u/8u, for the word registers of the slices and the logic's
+     clock input, on ~100 fF of wire and gates with ~40 ps edges.
+   - Estimated wire loads: clock and reset lines ~40 um (4 fF), stage-to-stage nets ~10 um (1 fF).
+
+
+lane
+----
+
+The receive lane from the pads to eight 2 Gb/s data streams, as the lane deck simulates it. It only
+instantiates the leaf blocks (one a file) and the estimated wires between them; it is not a listed
+cell.
+
+Data path
+   term -> ctle -> latches D0 (``ck_d``) and D1 (``ck_d`` inverted) -> each its first demux12 at
+   4 GHz, clocked by the master and slave outputs of the div2 on ``ck_d`` -> two demux12 at 2 GHz,
+   clocked by the shared 4 -> 2 GHz divider's slave output -> ``o0..o7``. That divider is clocked
+   by the inverted master output of the ``ck_d`` divider. The bit each output carries: Block
+   interfaces of the sagmar lane, section "Bit order of the lane's outputs".
+
+Clocks
+   One clock buffer and three interpolators: data on (I, Q), edge on (Q, -I), margin on (I, Q).
+
+Edge and margin loads
+   The edge latches E0 (``ck_e``) and E1 (``ck_e`` inverted) and the margin path, mpre -> latch M
+   (``ck_m``), are loaded with their first demux stage and its clock: the edge trees' 4 GHz clocks
+   are the ``ck_d`` divider's outputs retimed on ``ck_e`` (a demux12 each), the margin tree's is a
+   div2 on ``ck_m``. Those loads run from ``vcc_side``, a supply of their own, so the energy of the
+   lane's own supply can be read apart from them.
+
+Left to the block benches
+   The last CML 1:2 stage (1 GHz), the converters and the CMOS 1:8 are judged in their block
+   benches. ``rst`` presets every divider at once (CMOS level).
+
+Estimated wires
+   Wire loads are estimates (the kit's ``cparasitic``, ~0.1 fF/um) until the lane is drawn. Blocks
+   carry their own internal wires and their output spines (pi: 40 fF, ckbuf: 60 fF a side); the
+   lane adds the wires between blocks:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 75 25
+
+      * - wire
+        - estimate, a side
+      * - CTLE fan-out to the five latch inputs and mpre: ~200 um of paired Metal3
+        - 20 fF
+      * - latch outputs to their first demux stage: ~50 um each
+        - 5 fF
+      * - 4 GHz spines from the ``ck_d`` divider to the D0/D1 trees, the chain and the edge
+          retimers: ~100 um
+        - 10 fF
+      * - 2 GHz spine to the four second-level clock inputs: ~200 um
+        - 20 fF
+      * - first-to-second level wires: ~50 um
+        - 5 fF
+      * - 2 Gb/s outputs: the next stage (a 1 GHz-level demux12 input, ~5 fF) and ~100 um of wire
+        - 15 fF
+      * - edge and margin first-stage outputs: the second-level input (~5 fF) and ~50 um of wire
+          each
+        - 10 fF
+      * - unused retimer outputs and the margin divider's slave output: ~20 um stubs (the group
+          also holds the 4 -> 2 GHz divider's master output)
+        - 2 fF

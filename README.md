@@ -82,5 +82,5 @@ means that everything that failed is on the list of open items, `signoff/pending
 | `benches/` | `lane.py` (bench `lane`), decks `pi.sp`, `latch.sp`, `backend.sp`, `sidedemux.sp` and their post scripts |
 | `meas/` | measurement code: PRBS, waveform files, bit decisions and matching, eyes, energy |
 | `signoff/` | `sagmar.toml` (cells and benches), `sagmar.limits.toml` (the specification's rows, locked), `pending` |
-| `doc/` | interfaces, design review, design notes, the logic's rules, plots |
+| `doc/` | interfaces, design review, design notes, block notes (blocks.rst), the logic's rules, plots |
 | `tests/` | pytest tests; `cases/` inputs they write, `faults/` planted faults |
