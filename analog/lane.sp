@@ -1,19 +1,4 @@
-* lane: the sagmar receive lane, pads to eight 2 Gb/s data streams, as the lane deck simulates it.
-*
-* It only instantiates the leaf blocks of analog/ (one a file) and the estimated wires between
-* them; it is not a listed cell. The data path: term -> ctle -> latches D0 (ck_d), D1 (ck_d
-* inverted) -> each its first demux12 at 4 GHz (clocked by the master and slave outputs of the div2
-* on ck_d) -> two demux12 at 2 GHz (the shared 4 -> 2 GHz divider's slave output) -> o0..o7.
-* The edge latches E0 (ck_e), E1 (ck_e inverted) and the margin path mpre -> latch M (ck_m) are
-* loaded with their first demux stage and its clock: the edge trees' 4 GHz clocks are the ck_d
-* divider's outputs retimed on ck_e (a demux12 each), the margin tree's is a div2 on ck_m. Those loads
-* run from vcc_side, a supply of their own, so the energy of the lane's own supply can be read apart
-* from them. The last CML 1:2 stage (1 GHz), the converters and the CMOS 1:8 are judged in their
-* block benches. rst presets every divider at once (CMOS level).
-*
-* Wire loads are estimates (the kit's cparasitic, ~0.1 fF/um) until the lane is drawn. Blocks carry
-* their own internal wires and their output spines (pi: 40 fF, ckbuf: 60 fF a side); this file adds
-* the wires between blocks.
+* lane: the receive lane, pads to eight 2 Gb/s streams, as the lane deck runs it
 .subckt lane pad_p pad_n cki_p cki_n ckq_p ckq_n iref rst
 + boost0 boost1 boost2 mute
 + thd0 thd1 thd2 thd3 thd4 thd5 thd6 thd7 thd8 thd9 thd10 thd11 thd12 thd13 thd14 thd15 qd0 qd1
@@ -25,15 +10,15 @@
 + o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n o4_p o4_n o5_p o5_n o6_p o6_n o7_p o7_n
 + vcc vddl vcc_side gnd
 
-* ---- bias, front end
+* bias, front end
 xbias iref vbn vcc gnd bias
 xterm pad_p pad_n rx_p rx_n vcm vcc gnd term
 xctle rx_p rx_n ct_p ct_n boost0 boost1 boost2 mute vbn vcc vddl gnd ctle
-* CTLE fan-out to the five latch inputs and mpre: ~200 um of paired Metal3 a side
+* estimated wires
 xwct_p ct_p gnd cparasitic c=20f
 xwct_n ct_n gnd cparasitic c=20f
 
-* ---- clocks: buffer and the three interpolators (data on I,Q; edge on Q,-I; margin on I,Q)
+* clocks
 xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc gnd ckbuf
 xpid oi_p oi_n oq_p oq_n thd0 thd1 thd2 thd3 thd4 thd5 thd6 thd7 thd8 thd9 thd10 thd11 thd12 thd13 thd14 thd15
 + qd0 qd1 ckd_p ckd_n vbn vcc vddl gnd pi
@@ -42,14 +27,15 @@ xpie oq_p oq_n oi_n oi_p the0 the1 the2 the3 the4 the5 the6 the7 the8 the9 the10
 xpim oi_p oi_n oq_p oq_n thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8 thm9 thm10 thm11 thm12 thm13 thm14 thm15
 + qm0 qm1 ckm_p ckm_n vbn vcc vddl gnd pi
 
-* ---- the five latches; D1 and E1 take their slice's clock inverted
+* latches
+* d1 and e1 on their slice's inverted clock
 xd0 ct_p ct_n ckd_p ckd_n trd0_0 trd0_1 trd0_2 trd0_3 trd0_4 trd0_5 d0_p d0_n vbn vcc vddl gnd latch
 xd1 ct_p ct_n ckd_n ckd_p trd1_0 trd1_1 trd1_2 trd1_3 trd1_4 trd1_5 d1_p d1_n vbn vcc vddl gnd latch
 xe0 ct_p ct_n cke_p cke_n tre0_0 tre0_1 tre0_2 tre0_3 tre0_4 tre0_5 e0_p e0_n vbn vcc vddl gnd latch
 xe1 ct_p ct_n cke_n cke_p tre1_0 tre1_1 tre1_2 tre1_3 tre1_4 tre1_5 e1_p e1_n vbn vcc vddl gnd latch
 xmpre ct_p ct_n th0 th1 th2 th3 th4 th5 th6 mp_p mp_n vbn vcc vddl gnd mpre
 xm mp_p mp_n ckm_p ckm_n trm_0 trm_1 trm_2 trm_3 trm_4 trm_5 m_p m_n vbn vcc vddl gnd latch
-* latch outputs to their first demux stage: ~50 um each
+* estimated wires
 xwd0p d0_p gnd cparasitic c=5f
 xwd0n d0_n gnd cparasitic c=5f
 xwd1p d1_p gnd cparasitic c=5f
@@ -61,25 +47,24 @@ xwe1n e1_n gnd cparasitic c=5f
 xwmp m_p gnd cparasitic c=5f
 xwmn m_n gnd cparasitic c=5f
 
-* ---- data trees to 2 Gb/s: div2 on ck_d (master -> D0, slave -> D1), 4 -> 2 GHz divider clocked by
-* the inverted master output, second level on its slave output
+* data dividers
 xdvd ckd_p ckd_n rst cd4m_p cd4m_n cd4s_p cd4s_n vbn vcc vddl gnd div2 itail=3m
 xd42 cd4m_n cd4m_p rst c2m_p c2m_n c2s_p c2s_n vbn vcc vddl gnd div2 itail=1.5m
-* 4 GHz spines from the ck_d divider to the D0/D1 trees, the chain and the edge retimers (~100 um)
+* estimated wires
 xw4mp cd4m_p gnd cparasitic c=10f
 xw4mn cd4m_n gnd cparasitic c=10f
 xw4sp cd4s_p gnd cparasitic c=10f
 xw4sn cd4s_n gnd cparasitic c=10f
-* 2 GHz spine to the four second-level clock inputs (~200 um)
 xw2sp c2s_p gnd cparasitic c=20f
 xw2sn c2s_n gnd cparasitic c=20f
+* data trees
 xd0a d0_p d0_n cd4m_p cd4m_n d0a_p d0a_n d0b_p d0b_n vbn vcc gnd demux12 itail=3m
 xd1a d1_p d1_n cd4s_p cd4s_n d1a_p d1a_n d1b_p d1b_n vbn vcc gnd demux12 itail=3m
 xd0aa d0a_p d0a_n c2s_p c2s_n o0_p o0_n o1_p o1_n vbn vcc gnd demux12 itail=1.5m
 xd0ab d0b_p d0b_n c2s_p c2s_n o2_p o2_n o3_p o3_n vbn vcc gnd demux12 itail=1.5m
 xd1aa d1a_p d1a_n c2s_p c2s_n o4_p o4_n o5_p o5_n vbn vcc gnd demux12 itail=1.5m
 xd1ab d1b_p d1b_n c2s_p c2s_n o6_p o6_n o7_p o7_n vbn vcc gnd demux12 itail=1.5m
-* first-to-second level wires (~50 um)
+* estimated wires
 xwd0ap d0a_p gnd cparasitic c=5f
 xwd0an d0a_n gnd cparasitic c=5f
 xwd0bp d0b_p gnd cparasitic c=5f
@@ -88,7 +73,6 @@ xwd1ap d1a_p gnd cparasitic c=5f
 xwd1an d1a_n gnd cparasitic c=5f
 xwd1bp d1b_p gnd cparasitic c=5f
 xwd1bn d1b_n gnd cparasitic c=5f
-* the 2 Gb/s outputs: the next stage (a 1 GHz-level demux12 input, ~5 fF) and ~100 um of wire
 xwo0p o0_p gnd cparasitic c=15f
 xwo0n o0_n gnd cparasitic c=15f
 xwo1p o1_p gnd cparasitic c=15f
@@ -106,15 +90,14 @@ xwo6n o6_n gnd cparasitic c=15f
 xwo7p o7_p gnd cparasitic c=15f
 xwo7n o7_n gnd cparasitic c=15f
 
-* ---- edge and margin loads on vcc_side: the edge retimers (the ck_d divider's outputs sampled on
-* ck_e), the E0/E1 first stages, the margin divider on ck_m and the M first stage
+* edge and margin loads, on vcc_side
 xre0 cd4m_p cd4m_n cke_n cke_p re0q0_p re0q0_n re0q1_p re0q1_n vbn vcc_side gnd demux12 itail=3m
 xre1 cd4s_p cd4s_n cke_p cke_n re1q0_p re1q0_n re1q1_p re1q1_n vbn vcc_side gnd demux12 itail=3m
 xe0a e0_p e0_n re0q0_n re0q0_p e0a_p e0a_n e0b_p e0b_n vbn vcc_side gnd demux12 itail=3m
 xe1a e1_p e1_n re1q0_n re1q0_p e1a_p e1a_n e1b_p e1b_n vbn vcc_side gnd demux12 itail=3m
 xdvm ckm_p ckm_n rst cm4m_p cm4m_n cm4s_p cm4s_n vbn vcc_side vddl gnd div2 itail=3m
 xma m_p m_n cm4m_p cm4m_n ma_p ma_n mb_p mb_n vbn vcc_side gnd demux12 itail=3m
-* their outputs: the second-level input (~5 fF) and ~50 um of wire each
+* estimated wires
 xwe0ap e0a_p gnd cparasitic c=10f
 xwe0an e0a_n gnd cparasitic c=10f
 xwe0bp e0b_p gnd cparasitic c=10f
@@ -127,7 +110,6 @@ xwmap ma_p gnd cparasitic c=10f
 xwman ma_n gnd cparasitic c=10f
 xwmbp mb_p gnd cparasitic c=10f
 xwmbn mb_n gnd cparasitic c=10f
-* the unused retimer outputs and the margin divider's slave output: ~20 um stubs
 xwr0p re0q1_p gnd cparasitic c=2f
 xwr0n re0q1_n gnd cparasitic c=2f
 xwr1p re1q1_p gnd cparasitic c=2f
