@@ -147,13 +147,13 @@ cap_cmim banks between the two emitters set the zero. ``boost[2:0]`` (0/vddl, fr
 closes lv NMOS switches that join the two halves of each bank capacitor at a node held at 0 V, far
 below the emitters: no switch sees more than vddl across any two terminals.
 
-=======  ========  ========  ==============================================================
-stage    Rs        tail      boost capacitors
-=======  ========  ========  ==============================================================
-1        350 ohm   3.1 mA    55 fF (boost0), 135 fF (boost1), 30 fF (boost2),
-                             150 fF (code 7 only, decoded)
-2        150 ohm   5.5 mA    45 fF (boost0), 875 fF (boost2)
-=======  ========  ========  ==============================================================
+=========  ========  ========  ==============================================================
+stage      Rs        tail      boost capacitors
+=========  ========  ========  ==============================================================
+1          350 ohm   3.1 mA    55 fF (boost0), 135 fF (boost1), 30 fF (boost2),
+                               150 fF (code 7 only, decoded)
+2          150 ohm   5.5 mA    45 fF (boost0), 875 fF (boost2)
+=========  ========  ========  ==============================================================
 
 Boost codes
    The weights come from a fit of the two stages' measured peaking to about 2 dB a code at the
