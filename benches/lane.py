@@ -236,7 +236,8 @@ def subckt_ports(path, name):
 # ---------------------------------------------------------------- step 1: front end and codes
 
 N_CAL_BITS = 160
-CAL_CODES = list(range(0, 64, 8))
+CAL_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 4]  # three runs of three: the lane's load on the clock buffer
+PI_PER_BUFFER = 3
 BOOSTS = list(range(8))
 CTLE_LOAD_FF = 80  # calibration run only: five latch inputs and the fan-out wire, estimated
 
@@ -260,28 +261,35 @@ def ctle_eye(folder, sent, boost):
 
 
 def pi_phases(folder):
-    """The clock buffer and the data interpolator at eight codes: {code: rising crossing phase (s)}."""
-    body = [supplies(), "xbias iref vbn vcc 0 bias", clocks(),
-            "xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc 0 ckbuf"]
-    for c in CAL_CODES:
-        therm, q0, q1 = picode.lines(c)
-        lines = " ".join(f"cal{c}_t{k}" for k in range(16))
-        body.append(f"xpi{c} oi_p oi_n oq_p oq_n {lines} cal{c}_q0 cal{c}_q1 pk{c}_p pk{c}_n vbn vcc vddl 0 pi")
-        body += [static_line(f"cal{c}_t{k}", therm[k]) for k in range(16)]
-        body += [static_line(f"cal{c}_q0", q0), static_line(f"cal{c}_q1", q1)]
-        # two latch clock inputs and a divider clock input, with the clock spine's wire
-        body += [f"xpkl{c}p pk{c}_p 0 cparasitic c=30f", f"xpkl{c}n pk{c}_n 0 cparasitic c=30f"]
-    probes = " ".join(f"v(pk{c}_p) v(pk{c}_n)" for c in CAL_CODES)
-    body += [".tran 1p 2.5e-9", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             f"wrdata pi.txt {probes}", ".endc"]
-    run_deck(folder, "pi", "\n".join(body))
-    w = waveforms(folder / "pi.txt")
+    """The clock buffer and the interpolators at CAL_CODES: {code: rising crossing phase (s)}.
+
+    Each run holds one clock buffer driving three interpolators, as in the lane (data, edge and
+    margin slices): the buffer's load sets its edges and so every interpolator's phase (the eight
+    codes on one buffer read ~4 ps later than the lane's own clock at tt)."""
     phase = {}
-    for c in CAL_CODES:
-        edges = rising_crossings(w["time"], w[f"v(pk{c}_p)"] - w[f"v(pk{c}_n)"], 1.2e-9)
-        if len(edges) < 4:
-            raise BenchFailure(f"the interpolator at code {c} gives no clock")
-        phase[c] = float(np.angle(np.mean(np.exp(2j * np.pi * edges / PERIOD))) / (2 * np.pi) * PERIOD % PERIOD)
+    for group in range(0, len(CAL_CODES), PI_PER_BUFFER):
+        codes = CAL_CODES[group:group + PI_PER_BUFFER]
+        sub = folder / f"pi{group // PI_PER_BUFFER}"
+        body = [supplies(), "xbias iref vbn vcc 0 bias", clocks(),
+                "xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc 0 ckbuf"]
+        for c in codes:
+            therm, q0, q1 = picode.lines(c)
+            lines = " ".join(f"cal{c}_t{k}" for k in range(16))
+            body.append(f"xpi{c} oi_p oi_n oq_p oq_n {lines} cal{c}_q0 cal{c}_q1 pk{c}_p pk{c}_n vbn vcc vddl 0 pi")
+            body += [static_line(f"cal{c}_t{k}", therm[k]) for k in range(16)]
+            body += [static_line(f"cal{c}_q0", q0), static_line(f"cal{c}_q1", q1)]
+            # two latch clock inputs and a divider clock input, with the clock spine's wire
+            body += [f"xpkl{c}p pk{c}_p 0 cparasitic c=30f", f"xpkl{c}n pk{c}_n 0 cparasitic c=30f"]
+        probes = " ".join(f"v(pk{c}_p) v(pk{c}_n)" for c in codes)
+        body += [".tran 1p 2.5e-9", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                 f"wrdata pi.txt {probes}", ".endc"]
+        run_deck(sub, "pi", "\n".join(body))
+        w = waveforms(sub / "pi.txt")
+        for c in codes:
+            edges = rising_crossings(w["time"], w[f"v(pk{c}_p)"] - w[f"v(pk{c}_n)"], 1.2e-9)
+            if len(edges) < 4:
+                raise BenchFailure(f"the interpolator at code {c} gives no clock")
+            phase[c] = float(np.angle(np.mean(np.exp(2j * np.pi * edges / PERIOD))) / (2 * np.pi) * PERIOD % PERIOD)
     return phase
 
 
