@@ -29,7 +29,7 @@ check-generated: build
 test: build check-generated
 	$(PYTHON) -m pytest -q tests
 
-# The lane at the typical corner, printing its figures (about 25 CPU-minutes).
+# The lane at the typical corner, printing its figures (about 20 CPU-minutes).
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
 

@@ -4,18 +4,27 @@ signoff runs this once a corner, in the project's root, with SIGNOFF_DIR (the ru
 SIGNOFF_HEADER (the corner's models, temperature, vdd and vddl) and SIGNOFF_NETLIST (the leaf
 blocks of analog/*.sp) set. It
 
-1. runs a front-end deck (channel, term and the CTLE at each boost code; the clock buffer and the
-   data interpolator at eight codes) and a latch deck (clock-to-sampling delay), and from them
-   chooses the CTLE boost and the interpolator codes, as the training logic would;
-2. runs the whole lane deck (analog/lane.sp) with those codes: 320 bits of PRBS-7, the margin
-   interpolator at the data code for the first half and 16 codes (half a UI) later for the second;
-3. runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and the 2 -> 1 GHz divider) in a deck
+1. runs block decks that choose the codes, as the training logic will: channel, term and the CTLE
+   at each boost code (the widest CTLE-output eye wins, on the grid centred on its opening); the
+   clock buffer with three interpolators at a time (their phase at nine codes); the latch's
+   clock-to-sampling delay and that of the margin path (mpre + latch), each by a vernier. The data
+   code puts the data latches' sampling instant on the eye's centre; the margin code puts the
+   margin latch's there too, its path's extra delay taken out;
+2. powers the lane up with its clocks stopped at the start phase (supplies, reference and common
+   modes rise from 0 V over 1 ns; 1 us lets the bias line and every latch settle) and carries that
+   state into the lane run as .nodeset guesses, so that the run starts from the settled operating
+   point at every corner;
+3. runs the lane deck (analog/lane.sp) with those codes: 320 bits of PRBS-7, the margin latch at
+   its code for the first part and 16 codes (half a UI) later for the rest;
+4. runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and the 2 -> 1 GHz divider) in a deck
    of its own for the energy row;
-4. prints the figures: errors, bits, ctle_eye_width_ui, ctle_eye_height_mv, margin_errors_centre,
-   margin_errors_half_ui, energy_pj_per_bit, edge early/late counts and the chosen codes.
+5. prints the figures: errors and bits (every bit of the eight 2 Gb/s outputs in its designed place
+   in the word), ctle_eye_width_ui, ctle_eye_height_mv, margin_errors_centre,
+   margin_errors_half_ui, energy_pj_per_bit, the edge latches' early/late votes and the codes.
 
-Every figure comes from the schematic netlists (no layout is extracted yet). Any failed simulation,
-missing file or unparsed output ends the bench with a non-zero exit and a message.
+Every figure comes from the schematic netlists (no layout is extracted yet), with the npn13G2
+self-heating network off. Any failed simulation, missing file or unparsed output ends the bench
+with a non-zero exit and a message.
 """
 
 import os

@@ -31,18 +31,50 @@ Dead Q clock and a data offset from the coupling capacitors
    Fix: every AC-coupled bench source starts from 0 V: Q is I delayed by a quarter period, and the
    driver rises into its first bit over one edge.
 
-Margin latch half a UI away reads clean (open)
+Margin latch half a UI away reads clean
    Symptom: in the lane at tt the margin latch, stepped 16 codes (31.2 ps) from the data code,
    read 64 bits with no disagreement, and the edge latches voted 96 early against 32 late; the
    CTLE-output eye read 0.50 UI.
-   Cause: the bench's eye location (benches/lane.py, locate_eye) takes the first bit grid that
-   reads the bits back without error, not the one centred on the eye; a grid off by part of a UI
-   labels part of each interval with the neighbouring bit, so the eye reads narrower than it is
-   and its centre, from which the data code is chosen, lands away from the real one. The margin
-   step then ends short of the crossing.
-   Fix (not made yet): among the error-free grids, take the one whose folded eye is widest, and
-   choose the codes from it; until then margin_half_ui stands in the open items and the eye
-   figures are low estimates.
+   Cause, three slips of the bench's code choice: (1) its eye location took the first bit grid
+   that read the bits back without error, not the one centred on the eye, so the eye read about
+   half a UI whatever it was and its centre landed off the real one; (2) the margin latch sat
+   behind mpre, whose delay (~12 ps at tt) the margin code did not take out, so the margin latch
+   sampled ~6 codes earlier than the data latches; (3) the interpolators' code-to-phase run held
+   eight interpolators on one clock buffer, whose heavier load made every code cross ~4 ps later
+   than the lane's own clock (tt, 74.0 ps against 70.9 ps for code 14 with three interpolators on
+   the buffer, 70.4 ps in the lane run).
+   Fix: the eye is measured on the grid, among those that read the bits back best, whose folded
+   eye is widest (meas.eye.locate, with known-answer tests: an open eye reads >= 0.95 UI, a
+   jittered one 0.70 UI to +-0.02); the margin path's own clock-to-sampling delay (mpre + latch)
+   is measured by a second vernier and the margin code placed by it; the interpolator phases are
+   measured three to a clock buffer, as in the lane. With (1) and (2) alone (signoff sim lane at
+   the four corners) the data latches sampled ~4 ps before the eye's centre at tt, the edge
+   latches voted 128 early against 0 late at tt, slow_hot and slow_cold, and the margin latch half
+   a UI away disagreed on 0 (tt), 8 (slow_hot), 4 (slow_cold) and 1 (fast_cold) of 64 bits: the
+   CTLE-output eye at boost 3 is 0.91 UI wide, so half a UI from a point 4 ps early still lies
+   inside it, and only a step that lands on the crossings disagrees.
+
+No operating point with the second CTLE, and a bias line that takes 0.1 us
+   Symptom: with the second cut of the CTLE (and demux12, div2 at 320 mVppd) the lane deck at tt
+   found no operating point with either solver (the transient fallback stopped, "timestep too
+   small" at the CTLE's input pair); the same deck's `op` alone converged by true gmin stepping,
+   the transient's operating point did not (scratch runs). A power-up run (supplies, reference
+   and common modes ramped from 0 V over 1 ns) started at once but the bias line was at 0.27 V of
+   its 0.44 V after 4 ns (tt, scratch).
+   Cause: a thousand npn13G2 in bistable latches give the solver many solutions, found or missed
+   by chance; and the bias line carries the gates of every tail (~100 pF by the lane deck's
+   estimate) from a 100 uA diode behind 1.1 kohm, a time constant of ~110 ns, so a power-up
+   within the bench's 20 ns never settles.
+   Fix: the bench powers the lane up first with its clocks stopped at the start phase (data at its
+   first bit, dividers preset, every control line at its level) and runs that deck to 1 us with
+   long steps (nothing moves but the bias line's charge): the bias line then agrees with the bias
+   block's own operating point to ~10 uV at every corner. The named nets of that state go into
+   the lane run as .nodeset guesses, so its operating point is the settled power-up state (from the
+   guesses Newton converged at once at slow_cold and fast_cold, by true gmin stepping at tt and
+   slow_hot, with the default solver). The bench fails if the bias line moved more than
+   0.2 mV over the power-up's last 0.1 us or sits more than 2 mV from the bias block alone. The
+   .ic that held the bias line before is gone. The lane ran at all four corners this way, slow_hot
+   included (signoff sim lane at each corner).
 
 Latch aperture in the vernier
    Symptom: the vernier run of the latch's clock-to-sampling delay showed three repeated decisions

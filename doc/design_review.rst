@@ -118,3 +118,109 @@ stands in signoff/pending.
      - align the margin map after CDR lock at offset 0, and report training complete only when the
        chosen map agrees
      - rule written into the training sequencer's description; logic bench case (not built yet)
+
+Review of the first transistor lane
+-----------------------------------
+
+Held when the first lane landed: three reviewers read the netlists, benches and measurement code;
+each finding was shown by a small run on a copy of the blocks or by the bench's own functions on
+synthetic or CI waveforms (schematic, self-heating off). "Open" marks a finding not fixed in this
+tree; it stands in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - mpre's input pair and DAC steering pair reach Vcb -0.436 V and -0.235 V at slow_cold with
+       +-250 mV in and threshold code +-63
+     - device over its rating in normal use
+     - open (review_L1): a lower level plan for mpre's pairs
+     - latch bench figure of mpre's worst Vcb at full code and swing (not built yet)
+   * - L2
+     - the lane matched each 2 Gb/s output on its own: swapped or slipped outputs passed
+     - a wrong bit order passes the PRBS rows
+     - the designed bit order of o0..o7 is in the block interfaces (Bit order of the lane's
+       outputs); the lane bench counts every bit against its place in the word
+     - tests/test_meas.py: swapped and slipped outputs count errors; lane runs at the four corners
+       (signoff sim) read the designed order, 0 errors in 256
+   * - L3
+     - the eye measurement capped at about half a UI (first error-free grid), and the boost was
+       chosen on it
+     - eye rows read low; boost chosen by height
+     - the eye is taken on the grid centred on the opening (meas.eye.locate); the widest eye
+       chooses the boost
+     - tests/test_meas.py: an open eye >= 0.95 UI, a known partial eye to +-0.02 UI, both orders of
+       two eyes; lane runs read 0.88..0.91 UI at the four corners
+   * - L4
+     - mpre's delay (10..15 ps) was not in the margin code
+     - margin_half_ui open; every scan shifted
+     - the lane bench measures the margin path's clock-to-sampling delay (mpre + latch) by a vernier
+       and places the margin code by it; the training logic's own phase scan is not built yet
+     - lane margin rows at every corner; logic bench case with a skewed margin path (not built yet)
+   * - L5
+     - the committed channel netlist was compared with itself
+     - a hand edit of a generated file passed CI
+     - `make check-generated` (run by `make test`) fails when a generated file differs from what its
+       generator just made
+     - CI step after the build
+   * - L6
+     - vddl current clamped at zero; whole-lane energy never printed
+     - a supply could hide; stretch row silent
+     - the clamp is gone (a negative current fails the energy function); the whole-lane figure is
+       open (review_L6)
+     - tests/test_meas.py energy case with a negative current; energy_whole_pj_per_bit (not built
+       yet)
+   * - L7
+     - sidedemux post script searched the first level 0.1..1 ns; E1 at fast_cold reads 98 ps
+     - sidedemux_errors open for a measurement slip
+     - the window starts at 0 ps (the next bit is 250 ps earlier, outside it); printing each tree's
+       thinnest retiming margin is open (review_L7)
+     - tests/cases/sidedemux_post_cases.txt case first_level_98; sidedemux at fast_cold 0 errors in
+       144 (signoff sim)
+   * - L8
+     - cml2cmos tail at 0.171 V at slow_cold
+     - converter slows at slow_cold
+     - open (review_L8)
+     - backend bench operating-point figure at slow_cold (not built yet)
+   * - L9
+     - CTLE devices at full input swing over the budget (Vce 1.408 V, Vcb -0.238 V)
+     - over the voltage budget at the extremes
+     - the second CTLE moves the collector levels (block notes, ctle); the sweep at full swing is
+       open (review_L9)
+     - CTLE operating-point sweep at full swing, both cold corners (not built yet)
+   * - L10
+     - self-heating left out and called a few K
+     - an assumption not stated
+     - the README and the lane bench state it beside the figures; bounding it at slow_hot is open
+       (review_L10)
+     - block runs with self-heating on at slow_hot (not built yet)
+   * - L11
+     - interpolator cascode Vcb -0.224 V at slow_cold on jumps of 15..31 codes
+     - marginal device voltage
+     - open (review_L11): the logic never jumps more than 4 codes (not built yet)
+     - pi bench figure on 4-code steps at slow_cold (not built yet)
+   * - L12
+     - the lane costs ~5 CPU s a bit
+     - CI time
+     - the lane stays at 320 bits; .ci/run prints its wall and CPU time
+     - .ci/run's last lines
+   * - L13
+     - margin latch misread 9 of 56 at slow_cold
+     - margin_centre missed at a corner
+     - cause: mpre's delay not taken out (L4); the margin code now carries it
+     - lane runs at the four corners (signoff sim): 0 of 56 at the trained code at each
+   * - L14
+     - the bias line's filter pole is ~1.4 MHz (time constant ~110 ns), not 100 MHz
+     - start-up and supply steps settle in ~0.1 us; a power-up cannot settle in a bench run
+     - the comment is corrected (block notes, bias); the lane bench powers up over 1 us with the
+       clocks stopped and starts the run from that state; the filter itself is unchanged, so a
+       supply step still takes ~0.1 us (review_L14)
+     - the lane bench fails when the bias line moved more than 0.2 mV over the power-up's last
+       0.1 us; a power-up run of the bias line with its tail load, settling time printed (not
+       built yet)

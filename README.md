@@ -25,35 +25,56 @@ benches in `benches/`, the measurement code in `meas/`.
 
 ## Results
 
-All figures below are from one run of `signoff run signoff/sagmar.toml` (2026-12-20), on the
-schematic netlists of `analog/` with the kit's models (no layout is drawn or extracted yet), at the
-four corners of the specification (tt; slow_hot and slow_cold: ss, 2.375 V, 85 / -40 C, wcs
-passives; fast_cold: ff, 2.625 V, -40 C, bcs). A short run proves no low error rate: the lane
-counts 256 bits after settling (PRBS-7, 320 bits sent); ngspice's devices are silent in transient.
-The lane's decks run the npn13G2 with their self-heating network off (see doc/design_notes.rst).
+The lane's figures below are from `signoff sim signoff/sagmar.toml lane --corner C` at each of the
+four corners of the specification (2026-12-20, this tree), and the block benches' from the
+sign-off run of CI (`signoff run signoff/sagmar.toml`, 2026-12-20, this tree), which reruns the
+lane at every corner too. Everything is on the schematic netlists of `analog/` with the kit's
+models: no layout is drawn or extracted yet. Corners: tt; slow_hot and slow_cold (ss, 2.375 V,
+85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C, bcs). A short run proves no low error
+rate: the lane counts 256 bits after settling (PRBS-7, 320 bits sent); ngspice's devices are
+silent in transient. Every lane figure is taken with the npn13G2 self-heating network off (ngspice's
+VBIC network stops the lane's decks; see doc/design_notes.rst); its effect is not bounded yet.
 
-| row (limit) | figure | where | status |
-|---|---|---|---|
-| PRBS-7 errors through the channel, tt (0) | 0 errors in 256 bits | lane, tt | met |
-| PRBS-7 errors, every corner (0) | no figure at slow_hot: the lane's operating point is not found | lane | open |
-| margin latch at the trained phase (0) | 0 disagreements in 56 bits at tt; no figure at slow_hot | lane | open |
-| margin latch +16 codes (>= 1) | 0 disagreements in 64 bits at tt | lane | open (eye location fault) |
-| CTLE eye, slow corners (>= 0.45 UI, >= 100 mVppd) | tt 0.50 UI, 203 mVppd (read low); no figure at slow_hot | lane | open |
-| energy, pad to 16-bit word, tt (<= 16 pJ/bit) | 10.95 pJ/bit (vcc 62.7 mA + last 1:2 stage 7.4 mA) | lane + last-stage deck, tt | met |
-| interpolator INL (<= 0.1 UI) | 0.026 (tt) .. 0.038 UI (slow_hot), all three outputs | pi | met |
-| latch offset after trim, 8 seeds (<= 12 mV) | worst 7.97 mV (margin path, slow_hot, sample 1) | latch | met |
-| back end errors / bits (0 / >= 256) | 0 errors in 256 bits at each corner | backend | met |
-| side demultiplexers errors / bits (0 / >= 128) | 0 errors in 144 bits at tt, slow_hot, slow_cold; 48 in 144 at fast_cold | sidedemux | errors open, bits met |
-| model, logic, flow rows | not built yet | | open |
+| row (limit) | tt | slow_hot | slow_cold | fast_cold | status |
+|---|---|---|---|---|---|
+| PRBS-7 errors through the channel (0), bits (>= 127) | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | met |
+| margin latch at the trained phase (0) | 0 of 56 | 0 of 56 | 0 of 56 | 0 of 56 | met |
+| margin latch +16 codes, half a UI (>= 1) | 22 of 64 | 19 of 64 | 11 of 64 | 13 of 64 | met |
+| CTLE-output eye width (>= 0.45 UI; slow corners bind) | 0.91 UI | 0.91 UI | 0.88 UI | 0.89 UI | met on the schematic; the extracted latches are not drawn yet |
+| CTLE-output eye height (>= 100 mVppd; slow corners bind) | 249 | 221 | 251 | 285 | met on the schematic; as above |
+| energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 10.94 pJ/bit | | | | met |
+| interpolator INL (<= 0.1 UI) | PI_TT | PI_SH | PI_SC | PI_FC | met |
+| latch offset after trim, 8 seeds (<= 12 mV) | LA_TT | LA_SH | LA_SC | LA_FC | met |
+| back end errors / bits (0 / >= 256) | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | met |
+| side demultiplexers errors / bits (0 / >= 128) | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 | met |
+| model, logic and flow rows | | | | | not built yet (signoff/pending) |
 
-Codes chosen at tt by the lane bench's own block runs (until the logic and model exist): CTLE boost 6
-(calibration eyes at the CTLE output, one per boost code), data interpolator code 10 (eye centre
-less the latch's clock-to-sampling delay of 8.5 ps, measured by a vernier), edge code = data code on
-(Q, -I), margin code = data code then +16, trims zero (no mismatch in the lane run). Edge latches at
-the trained code: 96 early, 32 late votes. Edge and margin loads (their first demux stage and
-dividers, own supply): 18.7 mA.
+The CTLE's design target at the slow corners (0.60 UI and 150 mVppd at its output) holds on the
+schematic: 0.91 UI x 221 mVppd at slow_hot, 0.88 UI x 251 mVppd at slow_cold.
 
-![CTLE-output eye at tt](doc/eye_tt.png) ![channel loss](doc/channel_loss.png)
+Until the logic and the model exist, the lane bench chooses its codes from block runs of its own at
+each corner, as training will: the CTLE boost whose calibration eye (channel, term and CTLE, one
+run a code) is widest; the data interpolator code that puts the data latches' sampling instant
+(clock crossing plus the latch's clock-to-sampling delay, measured by a vernier) on that eye's
+centre; the edge code equal to it on (Q, -I), half a UI later; the margin code that puts the margin
+path's sampling instant (mpre + latch, its own vernier) on the same point, then +16 codes; trims
+zero (no mismatch in the lane run). Then it powers the lane up with its clocks stopped (1 us, the
+bias line's ~110 ns time constant nine times over) and starts the run from that state.
+
+| code or delay | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| CTLE boost (widest calibration eye) | 3 (0.89 UI) | 2 (0.89 UI) | 4 (0.88 UI) | 5 (0.89 UI) |
+| latch clock-to-sampling delay | 8.5 ps | 12.9 ps | 8.9 ps | 4.8 ps |
+| margin path (mpre + latch) clock-to-sampling delay | -4.5 ps | -1.0 ps | -6.1 ps | -5.2 ps |
+| data code, margin code at offset 0 | 16, 22 | 14, 21 | 16, 23 | 19, 23 |
+| edge latches at the trained code: early, late votes | 37, 92 | 54, 75 | 56, 73 | 52, 76 |
+| vcc, edge and margin loads (own supply), last 1:2 stage | 62.7, 18.6, 7.4 mA | 59.3, 17.8, 7.1 mA | 57.3, 16.8, 6.7 mA | 66.4, 19.5, 7.7 mA |
+
+(A negative clock-to-sampling delay: mpre delays the margin latch's view of the data by more than
+the latch's own delay, so the margin path samples its input before its clock's crossing.)
+
+![CTLE-output eye at tt](doc/eye_tt.png) ![CTLE-output eye at slow_hot](doc/eye_slow_hot.png)
+![channel loss](doc/channel_loss.png)
 
 
 ## Set-up and use
@@ -61,13 +82,14 @@ dividers, own supply): 18.7 mA.
 On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff` on PATH):
 
-    make lane     # runs the lane bench at tt and prints its figures (~25 CPU-minutes)
-    make test     # remakes the generated files (channel netlist, bench stimuli) and runs the tests (pytest)
+    make lane     # runs the lane bench at tt and prints its figures (~20 CPU-minutes)
+    make test     # remakes the generated files (channel netlist, bench stimuli, nodesets), fails if
+                  # they differ from the committed ones, and runs the tests (pytest)
 
 Each first installs the Python packages the project imports (`make setup`: numpy, matplotlib, pytest).
 
 `bash .ci/run` does all of the set-up (apt and pip packages), then `make test`, then
-`signoff run signoff/sagmar.toml` whole, and prints the open items.
+`signoff run signoff/sagmar.toml` whole, and prints the open items and its wall and CPU time.
 
 The project needs `signoff`, its sign-off tool: `signoff run signoff/sagmar.toml` judges every row of
 the specification at every corner. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
