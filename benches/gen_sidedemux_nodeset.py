@@ -12,11 +12,13 @@ out.
 
 Run `python3 benches/gen_sidedemux_nodeset.py` after changing demux12, div2, bias or the bench's
 circuit. It starts ngspice from the present guesses and, if that run fails (a net renamed or
-gone), once more without them (--fresh: only without them). A failed run writes nothing and
+gone), once more without them (--fresh: only without them). A present guess within 5 mV of the new
+solution is kept as written, so a second run changes nothing. A failed run writes nothing and
 exits non-zero.
 """
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -96,12 +98,37 @@ def run_op(text):
     return volts
 
 
-def nodeset_lines(volts, sourced):
+KEEP = 5e-3  # V: a present guess this close to the new solution stays as it is
+
+
+def present_guesses(text):
+    """{net: (volts at the typical corner, line)} of the guesses in an include's text. A .nodeset
+    line in another form raises ValueError."""
+    guesses = {}
+    for line in text.splitlines():
+        if not line.startswith(".nodeset"):
+            continue
+        found = re.fullmatch(r"\.nodeset v\(([^)]+)\)=(?:\{vdd-([0-9.]+)\}|\{vddl\*([0-9.]+)\}|(-?[0-9.]+))", line.strip())
+        if not found:
+            raise ValueError(f"a guess in a form this script does not write: {line!r}")
+        below, share, plain = found.group(2, 3, 4)
+        volts = VDD - float(below) if below else VDDL * float(share) if share else float(plain)
+        guesses[found.group(1)] = (volts, line.strip())
+    return guesses
+
+
+def nodeset_lines(volts, sourced, present=None):
+    """One .nodeset line a net; a present guess within KEEP of the new value is kept as it is, so
+    that the file is a fixed point of this script (ngspice's own tolerance moves a solution by a
+    few tenths of a mV from one start to another)."""
+    present = present or {}
     lines = []
     for net, value in sorted(volts.items()):
         if net in sourced:
             continue
-        if net.split(".")[-1] in CMOS_NETS:
+        if net in present and abs(present[net][0] - value) <= KEEP:
+            lines.append(present[net][1])
+        elif net.split(".")[-1] in CMOS_NETS:
             lines.append(f".nodeset v({net})={{vddl*{value / VDDL:.4f}}}")
         elif value > 0.9:
             lines.append(f".nodeset v({net})={{vdd-{VDD - value:.4f}}}")
@@ -122,7 +149,8 @@ def main(argv):
                   "once more without them", file=sys.stderr)
             volts = run_op(deck_text(True))
         sourced = source_nets([open(DECK).read(), open(STIM).read()])
-        lines = nodeset_lines(volts, sourced)
+        present = {} if fresh or not os.path.exists(TARGET) else present_guesses(open(TARGET).read())
+        lines = nodeset_lines(volts, sourced, present)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"gen_sidedemux_nodeset: {error}", file=sys.stderr)
         return 1
