@@ -492,6 +492,18 @@ The notes as kept while designing the block, symptom, cause and fix each::
       down; with them the operating point converges by true gmin stepping. The divider twins get
       their opposite phase from a release half a clock period later (rst2) instead of from .ic.
 
+    The guesses' generator was not a fixed point
+    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    - Symptom: the first CI run that compared generated files with their generators' output
+      (make check-generated) failed on benches/sidedemux_nodeset.inc: one guess moved from
+      vdd-0.5434 to vdd-0.5427 when the script ran from the committed guesses.
+    - Cause: ngspice stops Newton within its tolerances, so the operating point found from one
+      start differs by tenths of a mV from the one found from another; the script wrote every
+      value anew.
+    - Fix: a present guess within 5 mV of the new solution is kept as written (a test covers the
+      rule); two runs in a row now leave the file unchanged.
+
 Converters, CMOS deserialiser and word clock
 --------------------------------------------
 

@@ -25,15 +25,15 @@ benches in `benches/`, the measurement code in `meas/`.
 
 ## Results
 
-The lane's figures below are from `signoff sim signoff/sagmar.toml lane --corner C` at each of the
-four corners of the specification (2026-12-20, this tree), and the block benches' from the
-sign-off run of CI (`signoff run signoff/sagmar.toml`, 2026-12-20, this tree), which reruns the
-lane at every corner too. Everything is on the schematic netlists of `analog/` with the kit's
-models: no layout is drawn or extracted yet. Corners: tt; slow_hot and slow_cold (ss, 2.375 V,
-85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C, bcs). A short run proves no low error
-rate: the lane counts 256 bits after settling (PRBS-7, 320 bits sent); ngspice's devices are
-silent in transient. Every lane figure is taken with the npn13G2 self-heating network off (ngspice's
-VBIC network stops the lane's decks; see doc/design_notes.rst); its effect is not bounded yet.
+All figures below are from one run of `bash .ci/run` on a clean clone of this tree (2026-12-20),
+that is from `signoff run signoff/sagmar.toml` whole (26.6 minutes wall, 180 CPU-minutes on 8
+cores); `signoff sim signoff/sagmar.toml lane --corner C` at each corner gave the same lane
+figures. Everything is on the schematic netlists of `analog/` with the kit's models: no layout is
+drawn or extracted yet. Corners: tt; slow_hot and slow_cold (ss, 2.375 V, 85 / -40 C, wcs
+passives); fast_cold (ff, 2.625 V, -40 C, bcs). A short run proves no low error rate: the lane
+counts 256 bits after settling (PRBS-7, 320 bits sent); ngspice's devices are silent in transient.
+Every lane figure is taken with the npn13G2 self-heating network off (ngspice's VBIC network stops
+the lane's decks; see doc/design_notes.rst); its effect is not bounded yet.
 
 | row (limit) | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|
@@ -43,8 +43,8 @@ VBIC network stops the lane's decks; see doc/design_notes.rst); its effect is no
 | CTLE-output eye width (>= 0.45 UI; slow corners bind) | 0.91 UI | 0.91 UI | 0.88 UI | 0.89 UI | met on the schematic; the extracted latches are not drawn yet |
 | CTLE-output eye height (>= 100 mVppd; slow corners bind) | 249 | 221 | 251 | 285 | met on the schematic; as above |
 | energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 10.94 pJ/bit | | | | met |
-| interpolator INL (<= 0.1 UI) | PI_TT | PI_SH | PI_SC | PI_FC | met |
-| latch offset after trim, 8 seeds (<= 12 mV) | LA_TT | LA_SH | LA_SC | LA_FC | met |
+| interpolator INL (<= 0.1 UI) | 0.026 UI | 0.038 UI | 0.036 UI | 0.030 UI | met (worst of the three outputs) |
+| latch offset after trim, 8 seeds (<= 12 mV) | 2.03 mV | 2.28 mV | 1.97 mV | 1.97 mV | met (worst of 8 seeds, data and margin paths) |
 | back end errors / bits (0 / >= 256) | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | met |
 | side demultiplexers errors / bits (0 / >= 128) | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 | met |
 | model, logic and flow rows | | | | | not built yet (signoff/pending) |
