@@ -108,7 +108,7 @@ def present_guesses(text):
     for line in text.splitlines():
         if not line.startswith(".nodeset"):
             continue
-        found = re.fullmatch(r"\.nodeset v\(([^)]+)\)=(?:\{vdd-([0-9.]+)\}|\{vddl\*([0-9.]+)\}|(-?[0-9.]+))", line.strip())
+        found = re.fullmatch(r"\.nodeset v\(([^)]+)\)=(?:\{vdd-(-?[0-9.]+)\}|\{vddl\*(-?[0-9.]+)\}|(-?[0-9.]+))", line.strip())
         if not found:
             raise ValueError(f"a guess in a form this script does not write: {line!r}")
         below, share, plain = found.group(2, 3, 4)

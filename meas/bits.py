@@ -123,7 +123,8 @@ def match_word(streams, sent, order, ui, latency):
             continue
         by_output = [sum(bit != sent[w + order[k] + stride * (words[k] + i)] for i, bit in enumerate(bits))
                      for k, (_, bits) in enumerate(streams)]
-        if best is None or sum(by_output) < best[1]:
+        # w rises as the latency falls: on a tie the later start, the shorter latency, wins
+        if best is None or sum(by_output) <= best[1]:
             best = (w, sum(by_output), sum(len(bits) for _, bits in streams), by_output)
     if best is None:
         raise ValueError("no word start gives a latency in range with every received bit sent")

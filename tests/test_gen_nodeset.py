@@ -37,6 +37,13 @@ def test_nodeset_keeps_close_guesses_and_rewrites_far_ones():
     assert gen.nodeset_lines({"xd.t": 0.4121, "vcc": 2.5}, {"vcc"}, {}) == [".nodeset v(xd.t)=0.4121"]
 
 
+def test_present_guesses_reads_a_net_above_the_supply():
+    # a net above vdd is written as {vdd--X}: it must read back, else the next build fails
+    line = gen.nodeset_lines({"xd.a": 2.5012}, set(), {})[0]
+    assert line == ".nodeset v(xd.a)={vdd--0.0012}"
+    assert gen.present_guesses(line)["xd.a"][0] == pytest.approx(2.5012)
+
+
 def test_present_guesses_rejects_other_forms():
     with pytest.raises(ValueError):
         gen.present_guesses(".nodeset v(xd.a)={vdd+0.5}\n")

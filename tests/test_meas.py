@@ -313,6 +313,16 @@ def test_match_word_counts_swapped_and_slipped_outputs():
     assert errors >= 10 and by_output[5] == errors
 
 
+def test_match_word_tie_takes_the_shorter_latency():
+    # PRBS-7 repeats every 127 bits: starts 127 apart read alike, the shorter latency wins
+    ui, sent = 62.5e-12, prbs.prbs7(400)
+    w = 24
+    t_first = (w + 127 + 0.5) * ui + 1.0e-9
+    streams = _word_streams(sent, w, ORDER8, ui, t_first, 20)
+    got_w, errors, _, _ = bits.match_word(streams, sent, ORDER8, ui, (0.0, 10e-9))
+    assert (got_w, errors) == (w + 127, 0)
+
+
 def test_match_word_rejects_bad_input():
     ui, sent = 62.5e-12, prbs.prbs7(320)
     streams = _word_streams(sent, 24, ORDER8, ui, (24.5) * ui + 1.6e-9, 30)
