@@ -26,7 +26,7 @@ benches in `benches/`, the measurement code in `meas/`.
 ## Results
 
 All figures below are from one run of `bash .ci/run` on a clean clone of this tree (2026-12-20),
-that is from `signoff run signoff/sagmar.toml` whole (26.6 minutes wall, 180 CPU-minutes on 8
+that is from `signoff run signoff/sagmar.toml` whole (22.6 minutes wall, 155 CPU-minutes on 8
 cores); `signoff sim signoff/sagmar.toml lane --corner C` at each corner gave the same lane
 figures. Everything is on the schematic netlists of `analog/` with the kit's models: no layout is
 drawn or extracted yet. Corners: tt; slow_hot and slow_cold (ss, 2.375 V, 85 / -40 C, wcs
