@@ -3,37 +3,55 @@
 .subckt mpre in_p in_n thresh0 thresh1 thresh2 thresh3 thresh4 thresh5 thresh6 out_p out_n vbn vcc
 + vddl gnd
 
+* input followers
+* nx=1 at 80 uA: the pair's bases a vbe down
+XQf1 vcc in_p f_p gnd npn13G2 Nx=1
+XQf2 vcc in_n f_n gnd npn13G2 Nx=1
+* level shift
+* ~690 ohm: 55 mV more, for the pair's vcb
+XRx1 f_p b_p gnd rppd w=1u l=2.4u
+XRx2 f_n b_n gnd rppd w=1u l=2.4u
+* follower sinks
+* 80 uA; the ~5.2 kohm drop keeps the sink under 1.32 V
+XRf1 b_p fd_p gnd rppd w=0.5u l=10u
+XRf2 b_n fd_n gnd rppd w=0.5u l=10u
+XMf1 fd_p vbn gnd gnd sg13_lv_nmos w=8u l=0.5u ng=2
+XMf2 fd_n vbn gnd gnd sg13_lv_nmos w=8u l=0.5u ng=2
 * degenerated pair
-* nx=1 at 0.25 mA a side: small load on the ctle
-XQ1 out_n in_p e1 gnd npn13G2 Nx=1
-XQ2 out_p in_n e2 gnd npn13G2 Nx=1
+XQ1 c1 b_p e1 gnd npn13G2 Nx=1
+XQ2 c2 b_n e2 gnd npn13G2 Nx=1
 * degeneration
-* ~650 ohm: linear to +-250 mV
-XRe1 e1 et gnd rppd w=1u l=2.25u
-XRe2 e2 et gnd rppd w=1u l=2.25u
-* tail
-* 0.5 mA, m=5; the drop keeps the sink under 1.32 V
-XRt et etd gnd rppd w=1u l=2.9u
-XMt etd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=5
+* ~1.5 kohm between the emitters: linear to +-250 mV
+XRe e1 e2 gnd rppd w=1u l=5.7u
+* split tails
+* 0.2 mA each, m=2; no drop under the emitters
+XMt1 e1 vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=2
+XMt2 e2 vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=2
+* cascodes
+* nx=2 on vtt: share the pair's vcb, keep its vce low
+XQc1 out_n vtt c1 gnd npn13G2 Nx=2
+XQc2 out_p vtt c2 gnd npn13G2 Nx=2
 * loads
-* ~680 ohm: gain ~0.9
-XRl1 vcc out_p gnd rppd w=1u l=2.36u
-XRl2 vcc out_n gnd rppd w=1u l=2.36u
+* ~530 ohm: gain ~0.6; 2u wide for the threshold's symmetry
+XRl1 vcc out_p gnd rppd w=2u l=3.85u
+XRl2 vcc out_n gnd rppd w=2u l=3.85u
 * estimated wires
 XCwo1 out_p gnd cparasitic c=4f
 XCwo2 out_n gnd cparasitic c=4f
 XCwi1 in_p gnd cparasitic c=2f
 XCwi2 in_n gnd cparasitic c=2f
+XCwb1 b_p gnd cparasitic c=2f
+XCwb2 b_n gnd cparasitic c=2f
 
 * threshold dac, units
-* ~3.3 uA a unit; long channel for matching
-XMu0 u0 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=1
-XMu1 u1 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=2
-XMu2 u2 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=4
-XMu3 u3 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=8
-XMu4 u4 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=16
-XMu5 u5 vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=32
-XMux ud vbn gnd gnd sg13_lv_nmos w=1u l=2.1u m=1
+* ~3 uA a unit; long channel for matching
+XMu0 u0 vbn gnd gnd sg13_lv_nmos w=1u l=2.5u m=1
+XMu1 u1 vbn gnd gnd sg13_lv_nmos w=1u l=2.5u m=2
+XMu2 u2 vbn gnd gnd sg13_lv_nmos w=1u l=2.5u m=4
+XMu3 u3 vbn gnd gnd sg13_lv_nmos w=1u l=2.5u m=8
+XMu4 u4 vbn gnd gnd sg13_lv_nmos w=1u l=2.5u m=16
+XMu5 u5 vbn gnd gnd sg13_lv_nmos w=1u l=2.5u m=32
+XMux ud vbn gnd gnd sg13_lv_nmos w=1u l=2.5u m=1
 * steering switches
 XMw0 ut thresh0 u0 gnd sg13_lv_nmos w=0.5u l=0.13u m=1
 XMw1 ut thresh1 u1 gnd sg13_lv_nmos w=0.5u l=0.13u m=2
@@ -71,8 +89,9 @@ XRtc2 vtd gnd gnd rhigh w=0.5u l=7u
 * steering pair
 XQtp out_p vtp st gnd npn13G2 Nx=1
 XQtn out_n vtn st gnd npn13G2 Nx=1
-* sign level shifter
-XRt0 vcc vtt gnd rhigh w=0.5u l=1.5u
+* sign level shifter and cascode base
+* rppd ~5.2 kohm: vtt ~0.19 V down, tracks the loads
+XRt0 vcc vtt gnd rppd w=0.5u l=10u
 XRtp vtt vtp gnd rhigh w=0.5u l=2u
 XRtn vtt vtn gnd rhigh w=0.5u l=2u
 * sign switches

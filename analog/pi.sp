@@ -77,9 +77,9 @@ XMkb cbp vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 XMkbn cbn vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 
 * cascode base
-* vcas ~ vbe + 0.62 V
+* vcas ~ vbe + 0.60 V: cascode vcb over -0.2 V on 4-code steps at slow_cold
 XRv1 vcc vcas gnd rppd w=0.5u l=23u
-XRv2 vcas vd gnd rppd w=0.5u l=12.4u
+XRv2 vcas vd gnd rppd w=0.5u l=11.8u
 XQvd vd vd gnd gnd npn13G2 Nx=1
 * decoupling
 XCv vcas gnd cap_cmim w=10u l=10u

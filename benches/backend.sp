@@ -17,12 +17,15 @@
 * CMOS level behind 300 ohm with a 50 ps falling edge; the 100 uA reference from vcc into bias.
 * The converters have supply sources of their own, for their current.
 
+* The converters' tail operating point: a fourth converter takes the lowest common mode of
+* top-level CML (vcc - 0.25 V, 300 mVppd, a 1 GHz square from the bench behind 770 ohm a side);
+* the post script prints the lowest tail drain of each converter over the counted words.
+*
 * Power-up: supplies and the reference ramp from 0 in 2 ns and the transient starts from all nodes
 * at 0 (uic), with no DC operating point (the whole deck's operating point does not converge at
 * every corner, see the design notes); rst holds both dividers until 20 ns, while the 100 uA
 * reference charges the bias line's decoupling (vbn is within ~10 % of its value after ~14 ns at
-* slow_hot).
-.param vdd=2.5 vddl=1.2
+* slow_hot). The supplies are the corner's: vdd and vddl come from the run's parameters.
 vcc vcc 0 PWL(0 0 2n {vdd})
 vccc vccc 0 PWL(0 0 2n {vdd})
 vddl vddl 0 PWL(0 0 2n {vddl})
@@ -64,6 +67,13 @@ xcw8 q1_n 0 cparasitic c=5f
 xcva q0_p q0_n da vbn vccc vddlc 0 cml2cmos
 xcvb q1_p q1_n db vbn vccc vddlc 0 cml2cmos
 xcvc c1m_n c1m_p ck1g vbn vccc vddlc 0 cml2cmos
+* converter at the lowest input common mode, on the main supplies: a 1 GHz square, 150 mV a side
+vl_p sl_p vcc PULSE(-0.325 -0.175 1n 50p 50p 450p 1n)
+vl_n sl_n vcc PULSE(-0.175 -0.325 1n 50p 50p 450p 1n)
+rl_p sl_p l_p 770
+rl_n sl_n l_n 770
+xcvl l_p l_n dl vbn vcc vddl 0 cml2cmos
+xcwl dl 0 cparasitic c=14f
 * converter outputs to the slices (~100 um); ck1g runs to both slices and div8 (~200 um)
 xcw9 da 0 cparasitic c=10f
 xcw10 db 0 cparasitic c=10f
@@ -103,5 +113,5 @@ xcqb7 qb7 0 cparasitic c=7f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata backend.txt v(wclk) v(ck1g) v(vddl) i(vccc) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
+wrdata backend.txt v(wclk) v(ck1g) v(vddl) i(vccc) v(xcva.tl) v(xcvb.tl) v(xcvc.tl) v(xcvl.tl) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
 .endc

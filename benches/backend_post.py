@@ -7,6 +7,9 @@ Reads backend.txt (ngspice wrdata, wr_singlescale and wr_vecnames), and prints
     bits = N              bits compared (COUNT_WORDS x 16)
     duty_ck1g_pct = X     high share of the 1 GHz clock converter's output over the counted words
     ivcc_cml2cmos_ma = X  mean vcc current of one cml2cmos (three share the vccc source)
+    tail_min_v = X        lowest tail drain of the four converters over the counted words
+    tail_min_v_NAME = X   the same for each converter: q0, q1 (the streams), ck (the 1 GHz clock),
+                          lowcm (the converter at the lowest input common mode, vcc - 0.25 V)
 
 Each word register output of the two slices is read SAMPLE_DELAY after a rising edge of wclk. The
 first SKIP_WORDS edges are settling; the next COUNT_WORDS words are compared. Slice a holds the
@@ -34,6 +37,8 @@ WAVES = "backend.txt"
 SAMPLE_DELAY = 2e-9      # after the rising edge of wclk: the word register changes ~0.3 ns after it
 N_CONVERTERS = 3         # cml2cmos instances on the vccc source
 SLICES = ("a", "b")      # slice a: q0 stream (earlier bit), slice b: q1 stream
+# The converters' tail drains (cml2cmos node tl), with the name each is printed under.
+TAILS = (("q0", "v(xcva.tl)"), ("q1", "v(xcvb.tl)"), ("ck", "v(xcvc.tl)"), ("lowcm", "v(xcvl.tl)"))
 
 
 def edges(t, v, low, high, rising=True):
@@ -99,8 +104,32 @@ def mean_over(t, v, start, stop):
     return float(np.sum((vv[1:] + vv[:-1]) / 2 * np.diff(tt)) / (stop - start))
 
 
+def tail_minima(t, tails, start, stop):
+    """{name: lowest value of each tail drain over [start, stop]} (the simulator's own points and
+    both ends, interpolated)."""
+    t = np.asarray(t, float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("the tail window lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    found = {}
+    for name, v in tails.items():
+        v = np.asarray(v, float)
+        ends = np.interp([start, stop], t, v)
+        found[name] = float(min(v[inside].min(initial=np.inf), ends.min()))
+    return found
+
+
+def worst_tail(minima):
+    """(name, value) of the lowest tail drain."""
+    if not minima:
+        raise ValueError("no converter tail to judge")
+    name = min(minima, key=minima.get)
+    return name, minima[name]
+
+
 def measure(path):
-    """(errors, bits, duty_ck1g_pct, ivcc_cml2cmos_ma) from one wrdata file."""
+    """(errors, bits, duty_ck1g_pct, ivcc_cml2cmos_ma, {converter: lowest tail drain in V}) from one
+    wrdata file."""
     names, data = read_wrdata(path)
     t = data[:, 0]
     vddl = float(np.median(column(names, data, "v(vddl)")))
@@ -122,7 +151,8 @@ def measure(path):
     start, stop = counted[0], counted[-1] + SAMPLE_DELAY
     duty = duty_pct(t, column(names, data, "v(ck1g)"), low, high, start, stop)
     ivcc = -mean_over(t, column(names, data, "i(vccc)"), start, stop) / N_CONVERTERS * 1e3
-    return errors, compared, duty, ivcc
+    tails = tail_minima(t, {name: column(names, data, net) for name, net in TAILS}, start, stop)
+    return errors, compared, duty, ivcc, tails
 
 
 def main():
@@ -131,7 +161,7 @@ def main():
         print("backend_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        errors, compared, duty, ivcc = measure(os.path.join(folder, WAVES))
+        errors, compared, duty, ivcc, tails = measure(os.path.join(folder, WAVES))
     except ValueError as error:
         print(f"backend_post: {error}", file=sys.stderr)
         return 1
@@ -139,6 +169,10 @@ def main():
     print(f"bits = {compared}")
     print(f"duty_ck1g_pct = {duty:.2f}")
     print(f"ivcc_cml2cmos_ma = {ivcc:.4f}")
+    name, low = worst_tail(tails)
+    print(f"tail_min_v = {low:.4f}   (lowest cml2cmos tail drain, converter {name})")
+    for name, _ in TAILS:
+        print(f"tail_min_v_{name} = {tails[name]:.4f}")
     return 0
 
 

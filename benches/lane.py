@@ -1,30 +1,46 @@
-"""Bench `lane`: the receive lane on transistors, carrying PRBS-7 at 16 Gb/s through the channel.
+"""Benches `lane` and `model`: one script. The block runs of the corner give the model its
+parameters; `model` runs the model with the firmware on them; `lane` goes on to the receive lane on
+transistors, carrying PRBS-7 at 16 Gb/s through the channel on the codes that the logic found on
+the model, and compares the model's margin-sampler eye with the transistor one.
 
 signoff runs this once a corner, in the project's root, with SIGNOFF_DIR (the run folder),
 SIGNOFF_HEADER (the corner's models, temperature, vdd and vddl) and SIGNOFF_NETLIST (the leaf
-blocks of analog/*.sp) set. It
+blocks of analog/*.sp) set. Both benches
 
-1. runs block decks that choose the codes, as the training logic will: channel, term and the CTLE
-   at each boost code (the widest CTLE-output eye wins, on the grid centred on its opening); the
-   clock buffer with three interpolators at a time (their phase at nine codes); the latch's
-   clock-to-sampling delay and that of the margin path (mpre + latch), each by a vernier. The data
-   code puts the data latches' sampling instant on the eye's centre; the margin code puts the
-   margin latch's there too, its path's extra delay taken out;
-2. powers the lane up with its clocks stopped at the start phase (supplies, reference and common
+1. run the block decks of the corner: channel, term and the CTLE at each boost code (a PRBS-7 run
+   each); the clock buffer with three interpolators at a time (their rising and falling crossings
+   at nine codes); the latch's clock-to-sampling delay and that of the margin path (mpre + latch),
+   each by a vernier; the latch bench deck (benches/latch.sp) for the latch's sensitivity, trim
+   step, untrimmed trip points and the threshold DAC's table;
+2. write the model's parameter file from them (benches/modelpar.py).
+
+`model` (--model) then runs build/model/sagmar_model +job=bench (training, bathtub and jitter
+tolerance) and prints training_us, timing_margin_ui, jtol_1mhz_uipp and jtol_20mhz_uipp, with the
+model's assumptions in model_steps.txt.
+
+`lane` (no option) runs +job=train and then
+
+3. powers the lane up with its clocks stopped at the start phase (supplies, reference and common
    modes rise from 0 V over 1 ns; 1 us lets the bias line and every latch settle) and carries that
    state into the lane run as .nodeset guesses, so that the run starts from the settled operating
    point at every corner;
-3. runs the lane deck (analog/lane.sp) with those codes: 320 bits of PRBS-7, the margin latch at
-   its code for the first part and 16 codes (half a UI) later for the rest;
-4. runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and the 2 -> 1 GHz divider) in a deck
+4. runs the lane deck (analog/lane.sp) on the trained codes (boost, data code, margin code at
+   offset 0, the five trims): 288 bits of PRBS-7, the margin latch at its trained code for the first
+   part and 16 codes (half a UI) later for the rest; the codes that the bench would choose from the
+   block runs itself are printed beside them, and not used;
+5. runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and the 2 -> 1 GHz divider) in a deck
    of its own for the energy row;
-5. prints the figures: errors and bits (every bit of the eight 2 Gb/s outputs in its designed place
+6. compares the model with the transistors (both margin-sampler eyes over the same bits, noise
+   off): the lane run's CTLE-output eye less the latch's sensitivity (vertical) and aperture
+   (horizontal), against the model's +job=eye over the lane's bits on the trained codes;
+7. prints the figures: errors and bits (every bit of the eight 2 Gb/s outputs in its designed place
    in the word), ctle_eye_width_ui, ctle_eye_height_mv, margin_errors_centre,
-   margin_errors_half_ui, energy_pj_per_bit, the edge latches' early/late votes and the codes.
+   margin_errors_half_ui, energy_pj_per_bit, model_eye_width_error_pct,
+   model_eye_height_error_pct, the edge latches' early/late votes and the codes.
 
-Every figure comes from the schematic netlists (no layout is extracted yet), with the npn13G2
-self-heating network off. Any failed simulation, missing file or unparsed output ends the bench
-with a non-zero exit and a message.
+Every transistor figure comes from the schematic netlists (no layout is extracted yet), with the
+npn13G2 self-heating network off. Any failed simulation, missing file, failed model run or unparsed
+output ends the bench with a non-zero exit and a message.
 """
 
 import os
@@ -39,6 +55,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import modelpar  # noqa: E402
 import picode  # noqa: E402
 import stim  # noqa: E402
 from meas import bits as mbits  # noqa: E402
@@ -47,7 +64,7 @@ from meas import energy, eye, prbs, wave  # noqa: E402
 UI = 62.5e-12
 PERIOD = 2 * UI  # 8 GHz half-rate clock
 RATE = 16e9
-N_BITS = 320  # bits sent in the lane run
+N_BITS = 288  # bits sent in the lane run: 224 counted after settling (CI cost, ~5 CPU s a bit)
 SETTLE = 4.0e-9  # the lane's start-up (channel delay, CTLE, dividers) before any bit is counted
 MARGIN_STEP_AT = 11.0e-9  # the margin code moves by +16 codes here
 MARGIN_SETTLE = 1.0e-9  # after the step, before margin bits are counted again
@@ -244,9 +261,10 @@ def subckt_ports(path, name):
 
 # ---------------------------------------------------------------- step 1: front end and codes
 
-N_CAL_BITS = 160
+N_CAL_BITS = 128  # a pulse fit of 48 UI reads the same to 0.15 mV as from 160 bits (tt)
 CAL_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 4]  # three runs of three: the lane's load on the clock buffer
 PI_PER_BUFFER = 3
+PI_STEP, PI_STOP, PI_FROM = 2e-12, 2.0e-9, 1.2e-9  # the interpolator runs: time step, length, crossings read from
 BOOSTS = list(range(8))
 CTLE_LOAD_FF = 80  # calibration run only: five latch inputs and the fan-out wire, estimated
 
@@ -270,12 +288,13 @@ def ctle_eye(folder, sent, boost):
 
 
 def pi_phases(folder):
-    """The clock buffer and the interpolators at CAL_CODES: {code: rising crossing phase (s)}.
+    """The clock buffer and the interpolators at CAL_CODES: ({code: rising crossing phase (s)},
+    {code: falling crossing phase (s)}), mod one period, at the latch clock port.
 
     Each run holds one clock buffer driving three interpolators, as in the lane (data, edge and
     margin slices): the buffer's load sets its edges and so every interpolator's phase (the eight
     codes on one buffer read ~4 ps later than the lane's own clock at tt)."""
-    phase = {}
+    phase, fall = {}, {}
     for group in range(0, len(CAL_CODES), PI_PER_BUFFER):
         codes = CAL_CODES[group:group + PI_PER_BUFFER]
         sub = folder / f"pi{group // PI_PER_BUFFER}"
@@ -290,16 +309,25 @@ def pi_phases(folder):
             # two latch clock inputs and a divider clock input, with the clock spine's wire
             body += [f"xpkl{c}p pk{c}_p 0 cparasitic c=30f", f"xpkl{c}n pk{c}_n 0 cparasitic c=30f"]
         probes = " ".join(f"v(pk{c}_p) v(pk{c}_n)" for c in codes)
-        body += [".tran 1p 2.5e-9", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        body += [f".tran {PI_STEP:.3e} {PI_STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
                  f"wrdata pi.txt {probes}", ".endc"]
         run_deck(sub, "pi", "\n".join(body))
         w = waveforms(sub / "pi.txt")
         for c in codes:
-            edges = rising_crossings(w["time"], w[f"v(pk{c}_p)"] - w[f"v(pk{c}_n)"], 1.2e-9)
+            edges = rising_crossings(w["time"], w[f"v(pk{c}_p)"] - w[f"v(pk{c}_n)"], PI_FROM)
             if len(edges) < 4:
                 raise BenchFailure(f"the interpolator at code {c} gives no clock")
-            phase[c] = float(np.angle(np.mean(np.exp(2j * np.pi * edges / PERIOD))) / (2 * np.pi) * PERIOD % PERIOD)
-    return phase
+            phase[c] = circular_mean(edges)
+            falls = rising_crossings(w["time"], w[f"v(pk{c}_n)"] - w[f"v(pk{c}_p)"], PI_FROM)
+            if len(falls) < 4:
+                raise BenchFailure(f"the interpolator at code {c} gives no falling crossings")
+            fall[c] = circular_mean(falls)
+    return phase, fall
+
+
+def circular_mean(times):
+    """The mean phase of crossing times on the circle of one clock period, in [0, PERIOD)."""
+    return float(np.angle(np.mean(np.exp(2j * np.pi * np.asarray(times) / PERIOD))) / (2 * np.pi) * PERIOD % PERIOD)
 
 
 def rising_crossings(t, v, start):
@@ -317,16 +345,153 @@ def locate_eye(t, v, sent, start, stop):
         raise BenchFailure(f"the CTLE output's eye: {error}") from None
 
 
-def choose_codes(folder, sent):
+def front_end(folder, log):
+    """The block runs of the corner that the model's parameters come from: the CTLE-output
+    waveform at each boost code, the interpolators' crossings at CAL_CODES, the two verniers and
+    the latch bench deck. Returns a dict of them."""
+    sent = prbs.prbs7(N_CAL_BITS)
+    ctle = {b: ctle_eye(folder / "front", sent, b) for b in BOOSTS}
+    rise, fall = pi_phases(folder / "front")
+    t_cs = latch_delay(folder / "vernier")
+    t_cs_m = latch_delay(folder / "vernier_m", margin=True)
+    latch = latch_figures(folder / "latch")
+    print(f"interpolator rising crossing by code (ps): { {c: round(v * 1e12, 2) for c, v in sorted(rise.items())} }", file=log)
+    print(f"interpolator falling crossing by code (ps): { {c: round(v * 1e12, 2) for c, v in sorted(fall.items())} }", file=log)
+    print(f"latch clock-to-sampling {t_cs * 1e12:.2f} ps, margin path (mpre + latch) {t_cs_m * 1e12:.2f} ps (verniers)", file=log)
+    warned = latch.pop("solver_warnings")
+    print("latch bench deck: " + ", ".join(f"{k} {v[0]:.4g}" for k, v in latch.items()), file=log)
+    if warned:
+        print(f"latch bench deck: ngspice warned {warned} (operating point; the deck ran to its end)", file=log)
+    return {"sent": sent, "ctle": ctle, "rise": rise, "fall": fall, "t_cs": t_cs, "t_cs_m": t_cs_m, "latch": latch}
+
+
+def own_choice(front, log):
+    """The codes that the bench chooses from the block runs alone, as it did before the logic
+    existed (printed beside the trained ones, not used): the CTLE boost whose calibration eye is
+    widest; the data code that puts the data latches' sampling instant on that eye's centre; the
+    margin code that puts the margin path's there."""
+    sent = front["sent"]
     start, stop = 3.0e-9, N_CAL_BITS * UI - 0.2e-9
-    eyes = {}
-    for b in BOOSTS:
-        eyes[b] = locate_eye(*ctle_eye(folder, sent, b), sent, start, stop)
-    # the widest eye wins, as the firmware's boost choice (the margin latch's phase scan at each code)
+    eyes = {b: locate_eye(*front["ctle"][b], sent, start, stop) for b in BOOSTS}
     boost = eye.widest({b: (eyes[b][1], eyes[b][2]) for b in BOOSTS})
     t0, width, height, centre = eyes[boost]
     t_centre = t0 + centre * UI  # a bit's centre at the CTLE output (mod UI)
-    return boost, eyes, t_centre, pi_phases(folder)
+    code_d, miss = code_for(front["rise"], (t_centre - front["t_cs"]) % PERIOD)
+    code_m, miss_m = code_for(front["rise"], (t_centre - front["t_cs_m"]) % PERIOD)
+    for b in BOOSTS:
+        print(f"calibration eye at boost {b}: {eyes[b][1]:.3f} UI, {eyes[b][2] * 1e3:.1f} mVppd", file=log)
+    print(f"the bench's own choice (not used): boost {boost}, bit centre {t_centre % UI * 1e12:.1f} ps mod UI, "
+          f"data code {code_d} (off by {miss * 1e12:.1f} ps), margin code {code_m} (off by {miss_m * 1e12:.1f} ps)", file=log)
+    return boost, code_d, code_m
+
+
+# ---------------------------------------------------------------- the model's parameters
+
+PULSE_SPAN_UI = 48  # the fitted pulse: 3 ns from its bit's launch (rms residual ~0.5 mV at tt)
+PULSE_FIT_START = 0.3e-9
+PULSE_FIT_WORST = 0.25  # rms residual over the pulse's peak above which the run is not a pulse response
+# (the top boost codes overshoot into the CTLE's compression: ~3 % at tt for code 6, printed in the log)
+LATENCY_WORDS = 1  # the last bit of a word reaches the cmosdes8 word register before the next word clock
+RJ_PS = 0.5  # random jitter on every sampling instant, rms (the specification's)
+
+
+def model_parameters(front, corner, log):
+    """The model's terms (modelpar.params_text) from the block runs of the corner."""
+    sent = front["sent"]
+    pulses, levels, residuals = {}, {}, {}
+    for b in BOOSTS:
+        t, v = front["ctle"][b]
+        table, level, rms = modelpar.fit_pulse(t, v * 1e3, sent, UI, PULSE_FIT_START, N_CAL_BITS * UI - 0.1e-9, PULSE_SPAN_UI)
+        peak = float(np.max(table))
+        print(f"pulse at boost {b}: peak {peak:.1f} mV at {np.argmax(table) * modelpar.DT_PS:.1f} ps after launch, "
+              f"sum over a UI {table.sum() / modelpar.STEPS_PER_UI:.1f} mV, level {level:.2f} mV, "
+              f"rms residual {rms:.2f} mV", file=log)
+        if not peak > 0 or rms > PULSE_FIT_WORST * peak:
+            raise BenchFailure(f"the pulse fit at boost {b} leaves {rms:.2f} mV rms against a peak of {peak:.1f} mV")
+        pulses[b], levels[b], residuals[b] = table, level, rms
+    first, pulses = modelpar.trim_tables(pulses)
+    rise = {c: x * 1e12 for c, x in front["rise"].items()}
+    fall = {c: x * 1e12 for c, x in front["fall"].items()}
+    try:
+        pi_data = modelpar.unwrap_codes(rise)
+    except ValueError as error:
+        raise BenchFailure(f"the interpolator's code-to-phase table: {error}") from None
+    lt = front["latch"]
+    one = {k: v[0] for k, v in lt.items()}
+    trip0 = one["margin_trip_trimmed_mv"]
+    return {
+        "corner": corner, "drv_t0_ps": 0.0, "pulse_t0_ps": first * modelpar.DT_PS, "pulses": pulses, "levels": levels,
+        "pi_data": pi_data, "pi_edge": modelpar.shifted(pi_data, 16), "pi_margin": pi_data.copy(),
+        "tcs_data_ps": front["t_cs"] * 1e12, "tcs_margin_ps": front["t_cs_m"] * 1e12,
+        "dcd_ps": modelpar.duty_error(rise, fall), "sens_mv": 2 * one["sensitivity_mv"], "trim_lsb_mv": one["trim_lsb_mv"],
+        "offset_mv": {"d0": one["data_offset_untrimmed_mv"], "d1": one["data_offset_untrimmed_mv"],
+                      "e0": one["data_offset_untrimmed_mv"], "e1": one["data_offset_untrimmed_mv"],
+                      "m": one["margin_offset_untrimmed_mv"]},
+        "thresh_mv": modelpar.thresh_table(one["thresh_mv_p63"], one["thresh_mv_p32"], one["thresh_mv_m32"],
+                                           one["thresh_mv_m63"], trip0),
+        "latency_words": LATENCY_WORDS, "rj_ps": RJ_PS,
+        "comments": [
+            "schematic netlists of analog/, npn13G2 self-heating off, no mismatch (the lane run's conditions)",
+            f"pulse: least squares of a {N_CAL_BITS}-bit PRBS-7 run of driver, channel, term and CTLE (loaded by "
+            f"{CTLE_LOAD_FF} fF a side) per boost code, {PULSE_SPAN_UI} UI fitted, leading {first} samples dropped; "
+            "rms residual of the fit by boost (mV): " + " ".join(f"{residuals[b]:.2f}" for b in BOOSTS),
+            f"pi_*: rising crossings at codes {sorted(CAL_CODES)} (three interpolators on one clock buffer), linear "
+            "between them; pi_edge is pi_data 16 codes on; pi_margin is pi_data",
+            "tcs_*: verniers; dcd: interpolator output falling less rising crossing less 62.5 ps, mean of the codes",
+            "sens, trim_lsb, offsets (d0 d1 e0 e1 from the one data latch), thresh: the latch bench deck "
+            "(benches/latch.sp) at this corner; sens is twice its sensitivity_mv (the least input beyond the "
+            "trip, either side, that the latch decides right); thresh is the shift from the trimmed trip at code 0",
+            f"latency_words {LATENCY_WORDS} and rj_ps {RJ_PS} are design values, not measured here",
+        ],
+    }
+
+
+LATCH_DECK = ROOT / "benches" / "latch.sp"
+LATCH_EXTRA = """let v = 1000*mvt
+echo margin_trip_trimmed_mv = $&v
+"""
+
+
+def latch_deck_text(deck, header, netlist):
+    """The latch bench deck's text as this bench runs it: its own title line dropped, the corner's
+    header and the netlist included, and one more figure printed before its final 'quit 0': the
+    margin path's trimmed trip point with its sign (margin_trip_trimmed_mv)."""
+    body = "\n".join(deck.split("\n")[1:])
+    end = body.rfind("\nquit 0\n")
+    if end < 0 or ".endc" not in body[end:] or "mvt" not in body:
+        raise BenchFailure("the latch bench deck has no final 'quit 0' in its control block, or no mvt")
+    body = body[:end + 1] + LATCH_EXTRA + body[end + 1:]
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    return f"* sagmar lane bench: the latch bench deck\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
+
+
+def latch_figures(folder):
+    """The latch bench deck (benches/latch.sp) at this corner through the corner's header and the
+    lane's netlist (self-heating off, no mismatch), as the latch bench runs it, with one more
+    printed figure (latch_deck_text). {name: [values]}."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "latch.sp"
+    deck.write_text(latch_deck_text(LATCH_DECK.read_text(), env("SIGNOFF_HEADER"), lane_netlist()))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    (folder / "latch.log").write_text(done.stdout)
+    bad = [line.strip() for line in done.stdout.split("\n")
+           if FATAL.search(line) or WARNING.search(line) and not SOLVER_WARNING.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchFailure(f"ngspice failed on the latch deck (exit {done.returncode}): {bad[:2]}; see {folder / 'latch.log'}")
+    try:
+        figures = modelpar.read_figures(done.stdout, modelpar.LATCH_NEEDS)
+    except ValueError as error:
+        raise BenchFailure(f"the latch deck: {error}; see {folder / 'latch.log'}") from None
+    figures["solver_warnings"] = [line.strip() for line in done.stdout.split("\n") if SOLVER_WARNING.search(line)]
+    return figures
+
+
+# Any warning fails the latch deck (a garbled value reads as a model name with a warning only), but
+# the solver's singular matrix while it seeks the operating point (slow_hot: "check node xmp.et"),
+# after which the deck runs to its end and its own checks pass; those are written to the log.
+WARNING = re.compile(r"^\s*warning", re.I)
+SOLVER_WARNING = re.compile(r"^\s*warning: singular matrix", re.I)
 
 
 VERNIER_SLIP = 2e-12  # the data edge moves this much later against the clock each cycle
@@ -427,10 +592,20 @@ def bias_level(folder):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def lane_circuit(sent, boost, code_d, code_m, ramp=None):
-    """The lane deck's circuit and sources. Power-up (ramp): every supply, the reference and the
-    bench's common modes rise from 0 V over `ramp`, the clocks hold their start phase, the data its
-    first bit, every control line its level at t = 0, and rst holds the dividers preset."""
+def trim_lines(code):
+    """The six trim lines of a signed trim code: trim0..trim4 the magnitude, trim5 the sign (1 for a
+    negative code, which moves the trip point negative)."""
+    if not -31 <= code <= 31 or int(code) != code:
+        raise BenchFailure(f"a trim code lies in -31..31, not {code}")
+    magnitude = abs(int(code))
+    return [(magnitude >> k) & 1 for k in range(5)] + [int(code < 0)]
+
+
+def lane_circuit(sent, boost, code_d, code_m, trims, ramp=None):
+    """The lane deck's circuit and sources on the codes given (trims {latch: signed code}). Power-up
+    (ramp): every supply, the reference and the bench's common modes rise from 0 V over `ramp`, the
+    clocks hold their start phase, the data its first bit, every control line its level at t = 0,
+    and rst holds the dividers preset."""
     ports = subckt_ports(ROOT / "analog" / "lane.sp", "lane")
     nets = {"pad_p": "pad_p", "pad_n": "pad_n", "gnd": "0"}
     body = [supplies(side=True, ramp=ramp), clocks(start_code=code_d, ramp=ramp), driver(sent, ramp=ramp),
@@ -443,7 +618,7 @@ def lane_circuit(sent, boost, code_d, code_m, ramp=None):
     body += [pi_lines("d", [(0.0, code_d)], ramp), pi_lines("e", [(0.0, code_e)], ramp),
              pi_lines("m", [(0.0, code_m), (MARGIN_STEP_AT, code_m_half)], ramp)]
     body += [static_line(f"boost{k}", (boost >> k) & 1, ramp) for k in range(3)] + [static_line("mute", 0, ramp)]
-    body += [static_line(f"tr{name}_{k}", 0, ramp) for name in LATCHES for k in range(6)]
+    body += [static_line(f"tr{name}_{k}", bit, ramp) for name in LATCHES for k, bit in enumerate(trim_lines(trims[name]))]
     body += [static_line(f"th{k}", 0, ramp) for k in range(7)]
     body.append(control("", [(0.0, 1), (RST_RELEASE, 0)], "rst", ramp))
     named = {"cki_p": "cki_p", "cki_n": "cki_n", "ckq_p": "ckq_p", "ckq_n": "ckq_n", "iref": "iref",
@@ -459,12 +634,12 @@ POWERUP_KEEP = 0.1e-6  # the last stretch of the power-up is kept, to show that 
 POWERUP_TMAX = 10e-9  # nothing moves but the bias line's charge: long steps
 
 
-def powerup(folder, sent, boost, code_d, code_m):
+def powerup(folder, sent, boost, code_d, code_m, trims):
     """The lane powered up with its clocks stopped at the start phase: its supplies, reference and
     bench common modes rise from 0 V over 1 ns and the deck runs on to 1 us, so that the bias line
     (~110 ns) and every latch have settled. Returns the .nodeset lines of its last state (every
     named net), which the lane run starts from, and the bias line's level then and 0.1 us before."""
-    body = lane_circuit(sent, boost, code_d, code_m, ramp=RAMP)
+    body = lane_circuit(sent, boost, code_d, code_m, trims, ramp=RAMP)
     body += [f".tran 1n {POWERUP_STOP:.4e} {POWERUP_STOP - POWERUP_KEEP:.4e} {POWERUP_TMAX:.4e}", ".control",
              "set filetype=ascii", "run", "write powerup.raw", ".endc"]
     run_deck(folder, "powerup", "\n".join(body))
@@ -480,11 +655,11 @@ POWERUP_SETTLED = 0.2e-3  # V: the bias line moves less than this over the last 
 BIAS_AGREES = 2e-3  # V: and sits this close to the bias block's own level
 
 
-def lane_deck(folder, sent, boost, code_d, code_m, log):
+def lane_deck(folder, sent, boost, code_d, code_m, trims, log):
     """The lane run: from the powered-up state (its nets as .nodeset guesses, so that the operating
     point is the settled one), clocks, data and rst then run as in use."""
     vbn_alone = bias_level(folder / "bias")
-    nodeset, vbn_before, vbn_end = powerup(folder / "powerup", sent, boost, code_d, code_m)
+    nodeset, vbn_before, vbn_end = powerup(folder / "powerup", sent, boost, code_d, code_m, trims)
     print(f"power-up: bias line {vbn_before * 1e3:.3f} mV at 0.9 us, {vbn_end * 1e3:.3f} mV at 1 us; "
           f"the bias block alone {vbn_alone * 1e3:.3f} mV; {len(nodeset)} nets carried to the run", file=log)
     if abs(vbn_end - vbn_before) > POWERUP_SETTLED or abs(vbn_end - vbn_alone) > BIAS_AGREES:
@@ -492,7 +667,7 @@ def lane_deck(folder, sent, boost, code_d, code_m, log):
                            f"{vbn_end:.5f} V at 1 us, the bias block alone {vbn_alone:.5f} V")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "powerup_nodeset.inc").write_text("\n".join(nodeset) + "\n")
-    body = lane_circuit(sent, boost, code_d, code_m) + [".include powerup_nodeset.inc"]
+    body = lane_circuit(sent, boost, code_d, code_m, trims) + [".include powerup_nodeset.inc"]
     probes = ["v(xl.ct_p)", "v(xl.ct_n)"]
     probes += [f"v({o}_p) v({o}_n)" for o in DATA_OUTPUTS]
     probes += [f"v(xl.{n}_p) v(xl.{n}_n)" for n in LATCHES]
@@ -506,9 +681,11 @@ def lane_deck(folder, sent, boost, code_d, code_m, log):
 
 def last_stage(folder):
     """The last CML 1:2 stage for the energy row: 8 demux12 at the 1 GHz level and the 2 -> 1 GHz
-    divider, from 2 Gb/s PRBS streams and a 2 GHz clock, loaded by their converters (on a supply of
-    their own). Returns the mean current of the stage's own vcc over the last 8 ns."""
-    body = [supplies(side=True), "xbias iref vbn vcc 0 bias"]
+    divider, from 2 Gb/s PRBS streams and a 2 GHz clock, loaded by their 16 converters and the
+    1 GHz clock's converter (on supplies of their own). Mean currents over the last 8 ns: {"stage":
+    the stage's vcc (demux12s, divider, the bias block's reference), "demux": the eight demux12 and
+    the reference alone, "conv_vcc", "conv_vddl": the 17 converters'}."""
+    body = [supplies(side=True), "vvccd vcc_div 0 {vdd}", "xbias iref vbn vcc 0 bias"]
     stop = 12e-9
     for k in range(8):
         seq = prbs.prbs7(26, state=(k * 17 + 5) % 127 + 1)
@@ -521,14 +698,78 @@ def last_stage(folder):
     body += ["vcm cm 0 {vdd-0.15}",
              "vc2p c2_s 0 sin({vdd-0.15} 0.15 2g 0 0 0)", "vc2n c2n_s 0 sin({vdd-0.15} 0.15 2g 0 0 180)",
              "rc2p c2_s c2_p 50", "rc2n c2n_s c2_n 50",
-             "xdiv c2_p c2_n rst c1_p c1_n c1s_p c1s_n vbn vcc vddl 0 div2 itail=0.75m",
+             "xdiv c2_p c2_n rst c1_p c1_n c1s_p c1s_n vbn vcc_div vddl 0 div2 itail=0.75m",
              control("", [(0.0, 1), (0.5e-9, 0)], "rst"),
              "xcvck c1_p c1_n cvck vbn vcc_side vddl 0 cml2cmos",
              f".tran 2p {stop:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata last.txt i(vvcc)", ".endc"]
+             "wrdata last.txt i(vvcc) i(vvccd) i(vvccs) i(vvddl)", ".endc"]
     run_deck(folder, "last", "\n".join(body))
     w = waveforms(folder / "last.txt")
-    return -energy.average(w["time"], w["i(vvcc)"], 4e-9, stop)
+    mean = {name: -energy.average(w["time"], w[f"i({name})"], 4e-9, stop) for name in ("vvcc", "vvccd", "vvccs", "vvddl")}
+    return {"stage": mean["vvcc"] + mean["vvccd"], "demux": mean["vvcc"], "conv_vcc": mean["vvccs"],
+            "conv_vddl": mean["vvddl"]}
+
+
+REST_STOP = 27e-9  # the word clock starts after rst falls at 3 ns; two words from 11 ns are averaged
+REST_FROM = 11e-9
+
+
+def rest_of_lane(folder):
+    """The blocks of the whole lane that no other run of this bench holds, one of each, for the
+    whole-lane energy: a demux12 at the 2 GHz level (1.5 mA) from a 4 Gb/s PRBS stream and a 2 GHz
+    clock; a cmosdes8 slice from a 1 Gb/s CMOS PRBS stream and a CMOS 1 GHz clock (as a converter
+    gives them), with div8 making its word clock. Each on a supply of its own. Mean currents over
+    two words: {"demux2g", "slice", "div8"}."""
+    seq = prbs.prbs7(120, state=0x35)
+    p = stim.nrz_points(seq, 250e-12, -0.1, 0.1, 40e-12, 125e-12)  # changes between the 2 GHz clock's edges
+    cmos = prbs.prbs7(int(REST_STOP / 1e-9) + 1, state=0x5a)
+    body = [supplies(), "vvccm vcc_dm 0 {vdd}", "vvdds vddl_s 0 {vddl}", "vvddw vddl_w 0 {vddl}",
+            "xbias iref vbn vcc 0 bias", "vcm cm 0 {vdd-0.15}",
+            stim.pwl_source("vsp", "s_sp", "cm", p), stim.pwl_source("vsn", "s_sn", "cm", [(t, -v) for t, v in p]),
+            "rsp s_sp s_p 100", "rsn s_sn s_n 100",
+            "vc2p c2_s 0 sin({vdd-0.15} 0.15 2g 0 0 0)", "vc2n c2n_s 0 sin({vdd-0.15} 0.15 2g 0 0 180)",
+            "rc2p c2_s c2_p 50", "rc2n c2n_s c2_n 50",
+            "xdm s_p s_n c2_p c2_n qa_p qa_n qb_p qb_n vbn vcc_dm 0 demux12 itail=1.5m",
+            *[f"xw{n} {n} 0 cparasitic c=5f" for n in ("qa_p", "qa_n", "qb_p", "qb_n")],
+            # the CMOS slice: data changes on the 1 GHz clock's falling edges, the clock rises mid-bit
+            control("", [(k * 1e-9, b) for k, b in enumerate(cmos)], "dcm"),
+            "vck1 ck1_s 0 pulse(0 {vddl} 0.5n 40p 40p 460p 1n)", "rck1 ck1_s ck1g 100",
+            "xcwck ck1g 0 cparasitic c=20f", control("", [(0.0, 1), (3e-9, 0)], "rst8"),
+            "xdiv8 ck1g rst8 wclk vddl_w 0 div8", "xcww wclk 0 cparasitic c=60f",
+            "xsl dcm ck1g wclk q0 q1 q2 q3 q4 q5 q6 q7 vddl_s 0 cmosdes8",
+            *[f"xcq{k} q{k} 0 cparasitic c=7f" for k in range(8)],
+            f".tran 5p {REST_STOP:.4e} 0 5p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            "wrdata rest.txt i(vvccm) i(vvdds) i(vvddw) v(wclk)", ".endc"]
+    run_deck(folder, "rest", "\n".join(body))
+    w = waveforms(folder / "rest.txt")
+    edges = rising_crossings(w["time"], w["v(wclk)"] - float(env("SIGNOFF_VDDL")) / 2, REST_FROM - 8e-9)
+    if len(edges) < 2:
+        raise BenchFailure("the word clock of the energy run does not run: div8 gave "
+                           f"{len(edges)} rising edges after {REST_FROM - 8e-9:.3g} s")
+    return {key: -energy.average(w["time"], w[f"i({name})"], REST_FROM, REST_STOP)
+            for key, name in (("demux2g", "vvccm"), ("slice", "vvdds"), ("div8", "vvddw"))}
+
+
+# the whole lane's blocks beyond the lane run and the last stage's deck (the architecture's power table)
+REFERENCE = 100e-6  # the bias block's reference current, drawn from vcc in every deck
+SIDE_DEMUX_2G = 6  # edge trees E0, E1 and the margin tree: two demux12 each at the 2 GHz level
+SIDE_DEMUX_1G = 12  # and four each at the 1 GHz level
+CONVERTERS = 41  # 16 data, 16 edge and 8 margin bits at 1 Gb/s, and the 1 GHz clock
+SLICES = 40  # cmosdes8: 128 data, 128 edge and 64 margin bits a word
+
+
+def whole_lane_pj(vdd, vddl, lane_i, last, rest):
+    """The whole lane's energy per bit (pJ) to 128-bit words: the lane run's vcc, vddl and edge and
+    margin loads (lane_i: vcc, vddl, side), the last data stage (8 demux12 at 1 GHz and its divider),
+    the side trees' further demux12 scaled from one at each level, every converter scaled from the
+    17 of the last stage's deck, every cmosdes8 slice from one, and div8."""
+    per_1g = (last["demux"] - REFERENCE) / 8
+    per_conv = (last["conv_vcc"], last["conv_vddl"])
+    supplies = [(vdd, lane_i["vcc"]), (vddl, lane_i["vddl"]), (vdd, lane_i["side"]), (vdd, last["stage"]),
+                (vdd, SIDE_DEMUX_2G * rest["demux2g"]), (vdd, SIDE_DEMUX_1G * per_1g),
+                (vdd, CONVERTERS * per_conv[0] / 17), (vddl, CONVERTERS * per_conv[1] / 17),
+                (vddl, SLICES * rest["slice"]), (vddl, rest["div8"])]
+    return energy.pj_per_bit(supplies, RATE)
 
 
 # ---------------------------------------------------------------- step 3: figures
@@ -582,52 +823,231 @@ def lane_figures(w, sent, log):
 
     # CTLE output eye over the counted bits, on the grid that reads them back best
     ct = diff(w, "xl.ct_p", "xl.ct_n")
-    _, width, height, _ = locate_eye(t, ct, sent, SETTLE, LANE_STOP - 0.2e-9)
+    grid_t0, width, height, _ = locate_eye(t, ct, sent, SETTLE, LANE_STOP - 0.2e-9)
 
     return {
         "errors": total_err, "bits": total_bits,
         "ctle_eye_width_ui": width, "ctle_eye_height_mv": height * 1e3,
         "margin_errors_centre": err_c, "margin_bits_centre": n_c,
         "margin_errors_half_ui": err_h, "margin_bits_half_ui": len(mbits_h),
-        "edge_early": early, "edge_late": late,
+        "edge_early": early, "edge_late": late, "grid_t0": grid_t0,
     }
 
 
-def main():
+# ---------------------------------------------------------------- the model
+
+MODEL = ROOT / "build" / "model" / "sagmar_model"
+MODEL_SEED = 1
+MODEL_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
+BENCH_FIGURES = ["training_us", "timing_margin_ui", "jtol_1mhz_uipp", "jtol_20mhz_uipp"]
+CODE_KEYS = ["boost", "code_data", "code_margin", "skew_codes"] + [f"trim_{name}" for name in LATCHES]
+
+
+def read_model_output(text):
+    """({name: value as printed}, [comment lines]) of the model program's output: `name = value`
+    lines and lines starting with '#'; other lines (the simulator's own) are left. ValueError when a
+    name is printed twice."""
+    figures, notes = {}, []
+    for line in text.split("\n"):
+        line = line.strip()
+        if line.startswith("#"):
+            notes.append(line.lstrip("#").strip())
+            continue
+        hit = MODEL_FIGURE.match(line)
+        if hit:
+            if hit[1] in figures:
+                raise ValueError(f"the model printed {hit[1]} twice")
+            figures[hit[1]] = hit[2]
+    return figures, notes
+
+
+def number(figures, name, integer=False):
+    """The figure `name` of a model run as a number; ValueError when it is missing, not a finite
+    number, or (integer) not a whole one."""
+    if name not in figures:
+        raise ValueError(f"the model printed no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise ValueError(f"the model's {name} reads {figures[name]!r}, not a number") from None
+    if not np.isfinite(value) or integer and value != int(value):
+        raise ValueError(f"the model's {name} reads {figures[name]!r}")
+    return int(value) if integer else value
+
+
+def read_codes(text, printed):
+    """{key: int} of a codes file (`key value` lines, '#' comments), every key of CODE_KEYS present
+    and whole, each equal to the figure of the same name the model printed (where it printed one).
+    ValueError otherwise."""
+    codes = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2:
+            raise ValueError(f"a garbled line in the codes file: {line!r}")
+        codes[words[0]] = words[1]
+    out = {key: number(codes, key, integer=True) for key in CODE_KEYS}
+    for key, value in out.items():
+        if key in printed and number(printed, key, integer=True) != value:
+            raise ValueError(f"the codes file gives {key} {value}, the model printed {printed[key]}")
+    if not 0 <= out["boost"] <= 7 or not 0 <= out["code_data"] <= 63 or not 0 <= out["code_margin"] <= 63:
+        raise ValueError(f"codes out of range: {out}")
+    return out
+
+
+def model_program():
+    if not MODEL.is_file() or not os.access(MODEL, os.X_OK):
+        raise BenchFailure(f"the model program {MODEL} is missing (make model builds it)")
+    return MODEL
+
+
+def run_model(job, params, out, log, extra=()):
+    """One run of the model program; returns ({name: value}, [assumptions]). A non-zero exit fails."""
+    out.mkdir(parents=True, exist_ok=True)
+    cmd = [str(model_program()), f"+params={params}", f"+job={job}", f"+seed={MODEL_SEED}", f"+out={out}", *extra]
+    done = subprocess.run(cmd, cwd=out, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, errors="replace")
+    (out / "model.log").write_text(done.stdout)
+    print(f"model: {' '.join(cmd)} (exit {done.returncode})", file=log)
+    if done.returncode != 0:
+        tail = " | ".join(done.stdout.strip().split("\n")[-3:])
+        raise BenchFailure(f"the model's +job={job} exited {done.returncode}: {tail}; see {out / 'model.log'}")
+    try:
+        figures, notes = read_model_output(done.stdout)
+    except ValueError as error:
+        raise BenchFailure(f"the model's +job={job}: {error}") from None
+    for note in notes:
+        print(f"model +job={job} assumes: {note}", file=log)
+    for name, value in figures.items():
+        print(f"model +job={job}: {name} = {value}", file=log)
+    return figures, notes
+
+
+# ---------------------------------------------------------------- model against transistors
+
+WHOLE_ENERGY_CORNERS = ("tt",)  # the whole-lane energy row reads the typical corner
+EYE_BITS = 127  # one period of the lane's PRBS-7: the model repeats it, as the lane's bits repeat
+
+
+def transistor_eye(w, sent, grid_t0, sens_mv, aperture_ps, log):
+    """The margin sampler's eye on transistors over the lane run's counted bits, noise off: the
+    CTLE-output eye on its grid, its width taken where every 1 lies above +sens/2 and every 0 below
+    -sens/2 (the latch decides for sure; sens_mv is the model's band, twice the latch bench's
+    sensitivity) less the latch's aperture (the spread of its sampling instant between rising and
+    falling data edges), its height less the band. (width UI, height mV)."""
+    t, ct = w["time"], diff(w, "xl.ct_p", "xl.ct_n")
+    first = int(np.ceil((SETTLE - grid_t0) / UI))
+    last = int(np.floor((LANE_STOP - 0.2e-9 - grid_t0) / UI)) - 1
+    grid = np.arange(grid_t0 + first * UI, grid_t0 + last * UI, UI / 128)
+    at0 = eye.eye(grid, np.interp(grid, t, ct), grid_t0, UI, sent, bins=64)
+    at_s = eye.eye(grid, np.interp(grid, t, ct), grid_t0, UI, sent, bins=64, level=sens_mv / 2e3)
+    width = at_s[0] - aperture_ps / (UI * 1e12)
+    height = at0[1] * 1e3 - sens_mv
+    print(f"transistor margin-sampler eye over bits {first}..{last - 1}: CTLE-output eye {at0[0]:.4f} UI x "
+          f"{at0[1] * 1e3:.1f} mV; width at +-sens/2 ({sens_mv / 2:.2f} mV) {at_s[0]:.4f} UI less the aperture "
+          f"{aperture_ps:.2f} ps = {width:.4f} UI; height less the sensitivity {sens_mv:.2f} mV = {height:.1f} mV", file=log)
+    return width, height
+
+
+def error_pct(model, transistor):
+    if not transistor > 0:
+        raise BenchFailure(f"the transistor eye reads {transistor}: no eye to compare with")
+    return abs(model - transistor) / transistor * 100
+
+
+# ---------------------------------------------------------------- the benches
+
+def main(argv):
+    if argv not in ([], ["--model"]):
+        raise BenchFailure(f"usage: lane.py [--model], not {' '.join(argv)}")
+    model_only = argv == ["--model"]
     folder = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
     vdd, vddl = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDL"))
+    model_program()
+    log = open(folder / ("model_steps.txt" if model_only else "lane_steps.txt"), "w", buffering=1)
+
+    front = front_end(folder, log)
+    params = folder / "model_params.txt"
+    params.write_text(modelpar.params_text(model_parameters(front, corner, log)))
+    print(f"parameter file {params}", file=log)
+
+    if model_only:
+        printed, _ = run_model("bench", params, folder / "model_bench", log)
+        if "fail" in printed.get("status", "").lower():
+            raise BenchFailure(f"the model's training reports status {printed['status']}")
+        try:
+            figures = {name: number(printed, name) for name in BENCH_FIGURES}
+        except ValueError as error:
+            raise BenchFailure(str(error)) from None
+        log.close()
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
+    printed, _ = run_model("train", params, folder / "model_train", log)
+    if "fail" in printed.get("status", "").lower():
+        raise BenchFailure(f"the model's training reports status {printed['status']}")
+    codes_file = folder / "model_train" / "codes.txt"
+    try:
+        codes = read_codes(codes_file.read_text(), printed)
+    except (OSError, ValueError) as error:
+        raise BenchFailure(f"the trained codes: {error}") from None
+    boost, code_d, code_m = codes["boost"], codes["code_data"], codes["code_margin"]
+    trims = {name: codes[f"trim_{name}"] for name in LATCHES}
+    own = own_choice(front, log)
+    print(f"trained on the model: boost {boost}, data code {code_d}, margin code {code_m} (skew "
+          f"{codes['skew_codes']}), trims {trims}; the bench's own choice: boost {own[0]}, data code {own[1]}, "
+          f"margin code {own[2]}", file=log)
+
     sent = prbs.prbs7(N_BITS)
-    log = open(folder / "lane_steps.txt", "w")
-
-    boost, eyes, t_centre, phase = choose_codes(folder / "front", sent)
-    t_cs = latch_delay(folder / "vernier")
-    t_cs_m = latch_delay(folder / "vernier_m", margin=True)
-    code_d, miss = code_for(phase, (t_centre - t_cs) % PERIOD)
-    code_m, miss_m = code_for(phase, (t_centre - t_cs_m) % PERIOD)
-    print(f"front end: boost {boost}, bit centre {t_centre % UI * 1e12:.1f} ps mod UI, latch clock-to-sampling "
-          f"{t_cs * 1e12:.1f} ps, data code {code_d} (off by {miss * 1e12:.1f} ps); margin path (mpre + latch) "
-          f"clock-to-sampling {t_cs_m * 1e12:.1f} ps, margin code {code_m} (off by {miss_m * 1e12:.1f} ps)", file=log)
-    for b in BOOSTS:
-        print(f"calibration eye at boost {b}: {eyes[b][1]:.3f} UI, {eyes[b][2] * 1e3:.1f} mVppd", file=log)
-    print(f"interpolator crossing phase by code (ps): { {c: round(v * 1e12, 1) for c, v in phase.items()} }", file=log)
-
-    w = lane_deck(folder / "lane", sent, boost, code_d, code_m, log)
+    w = lane_deck(folder / "lane", sent, boost, code_d, code_m, trims, log)
     figures = lane_figures(w, sent, log)
     t = w["time"]
     # energy: the lane's own supplies over the counted window, plus the last CML 1:2 stage
     i_vcc = -energy.average(t, w["i(vvcc)"], SETTLE, LANE_STOP)
     i_vddl = -energy.average(t, w["i(vvddl)"], SETTLE, LANE_STOP)
     i_side = -energy.average(t, w["i(vvccs)"], SETTLE, LANE_STOP)
-    i_last = last_stage(folder / "last")
+    last = last_stage(folder / "last")
+    i_last = last["stage"]
     pj = energy.pj_per_bit([(vdd, i_vcc), (vddl, i_vddl), (vdd, i_last)], RATE)
     print(f"supplies: vcc {i_vcc * 1e3:.2f} mA, vddl {i_vddl * 1e3:.3f} mA, edge/margin loads {i_side * 1e3:.2f} mA, "
-          f"last stage {i_last * 1e3:.2f} mA", file=log)
+          f"last stage {i_last * 1e3:.2f} mA (its 8 demux12 and the reference {last['demux'] * 1e3:.2f} mA; 17 converters "
+          f"{last['conv_vcc'] * 1e3:.3f} mA at vcc, {last['conv_vddl'] * 1e3:.3f} mA at vddl)", file=log)
+    whole = {}
+    if corner in WHOLE_ENERGY_CORNERS:
+        rest = rest_of_lane(folder / "rest")
+        whole["energy_whole_pj_per_bit"] = whole_lane_pj(vdd, vddl, {"vcc": i_vcc, "vddl": i_vddl, "side": i_side}, last, rest)
+        print(f"whole lane: one demux12 at 2 GHz {rest['demux2g'] * 1e3:.3f} mA (x{SIDE_DEMUX_2G}), at 1 GHz "
+              f"{last['demux'] / 8 * 1e3:.3f} mA (x{SIDE_DEMUX_1G}), converters x{CONVERTERS}, one cmosdes8 slice "
+              f"{rest['slice'] * 1e3:.3f} mA (x{SLICES}), div8 {rest['div8'] * 1e3:.3f} mA: "
+              f"{whole['energy_whole_pj_per_bit']:.2f} pJ/bit", file=log)
+
+    # model against transistors: margin-sampler eyes over the same bits, noise off
+    lt = {k: v[0] for k, v in front["latch"].items()}
+    aperture = abs(lt["clk_to_sample_rise_ps"] - lt["clk_to_sample_fall_ps"])
+    t_width, t_height = transistor_eye(w, sent, figures.pop("grid_t0"), 2 * lt["sensitivity_mv"], aperture, log)
+    bits_file = folder / "eye_bits.txt"
+    bits_file.write_text("".join(str(b) for b in sent[:EYE_BITS]) + "\n")
+    eye_printed, _ = run_model("eye", params, folder / "model_eye", log, (f"+bits={bits_file}", f"+codes={codes_file}"))
+    try:
+        m_width, m_height = number(eye_printed, "model_eye_width_ui"), number(eye_printed, "model_eye_height_mv")
+    except ValueError as error:
+        raise BenchFailure(str(error)) from None
+    print(f"model margin-sampler eye (+job=eye, RJ and noise off, trained codes, the lane's {EYE_BITS} bits repeated): "
+          f"{m_width:.4f} UI x {m_height:.1f} mV; transistors {t_width:.4f} UI x {t_height:.1f} mV", file=log)
     log.close()
 
-    figures |= {
+    figures |= whole | {
         "energy_pj_per_bit": pj,
+        "model_eye_width_error_pct": error_pct(m_width, t_width),
+        "model_eye_height_error_pct": error_pct(m_height, t_height),
+        "model_eye_width_ui": m_width, "model_eye_height_mv": m_height,
+        "transistor_sampler_eye_width_ui": t_width, "transistor_sampler_eye_height_mv": t_height,
         "boost_code": boost, "pi_code_data": code_d, "pi_code_margin": code_m,
-        "latch_clk_to_sample_ps": t_cs * 1e12, "margin_clk_to_sample_ps": t_cs_m * 1e12,
+        "own_boost_code": own[0], "own_pi_code_data": own[1], "own_pi_code_margin": own[2],
+        "latch_clk_to_sample_ps": front["t_cs"] * 1e12, "margin_clk_to_sample_ps": front["t_cs_m"] * 1e12,
         "ivcc_ma": i_vcc * 1e3, "ivcc_side_ma": i_side * 1e3, "ilast_ma": i_last * 1e3,
     }
     for name, value in figures.items():
@@ -636,7 +1056,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchFailure, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,65 +1,6 @@
-* sagmar latch bench: data latch and margin path (mpre + latch): offset, trim, sensitivity, clock-to-sampling delay, threshold table
-*
-* signoff supplies the kit's models, the temperature, .param vdd and vddl, the mismatch of a sample
-* and the cells (latch, mpre, bias, demux12 from analog/). This deck loads no model and sets no seed.
-*
-* Circuit
-*   Data path:   CTLE-like driver (rppd ~250 ohm a side, 25 ps edges, CM vcc-0.15) -> latch XLD
-*                -> the first demux12 stage (3 mA), clocked at 4 GHz.
-*   Margin path: the same driver -> mpre XMP -> latch XLM -> demux12 (3 mA).
-*   Clock:       8 GHz, 0.2 V a side (0.4 Vppd) at vcc-0.1, 25 ps edges, through rppd ~50 ohm and
-*                40 fF of interpolator output wire to each latch.
-*   Bias:        the bias cell from the bench's 100 uA reference.
-*   The data latch and mpre each have a vcc source of their own, so their currents are read alone.
-*
-* Measurements (control block). One transient: the clock runs throughout, and the stimulus and
-* the codes change between segments of one clock period (longer after a code change, so the DACs
-* settle), as the logic changes them between words. A search step is one segment, decided at its
-* sampling edge E by the sign of the master's output 50 ps after E (regenerated; the slave then
-* passes it to q). Each figure is printed once as "name = value" (offset_trimmed_mv twice: data
-* path, then margin path).
-*   data_trim_code, margin_trim_code: the calibration as the logic runs it, first, with the input
-*        at 0: the sign (a decision of 1 at code 0 means a negative trip point, so trim5 stays 0,
-*        whose current raises it), then trim4 .. trim0, each kept while the decision keeps its
-*        value from code 0 (6 segments). Printed signed, negative when trim5 = 1.
-*   offset_trimmed_mv: |trip point| at that code, in mV at the path's input (d for the data latch,
-*        in for the margin path): bisection on a DC input over +-64 mV, 11 segments (0.06 mV).
-*   clk_to_sample_rise_ps, clk_to_sample_fall_ps, clk_to_sample_ps: data latch, trimmed. A step of
-*        d from trip - 50 mV to trip + 50 mV (and back, for fall; 25 ps edges) is moved across a
-*        sampling edge until the decision flips (8 segments each, 0.4 ps); the figure is the time from
-*        the clock's rising zero crossing at the latch port to the step's crossing of the trip level
-*        at the d port; clk_to_sample_ps is the mean of the two.
-*   sensitivity_mv: data latch, trimmed: least A (0..16 mV, 7 segments, 0.125 mV) for which
-*        d = trip + A at one sample and trip - A at the next (changed midway, 25 ps edge) gives both
-*        decisions right with |mp - mn| >= 70 mV (half the master's swing) 50 ps after each edge.
-*   trim_gain_0, trim_gain_p31, trim_gain_m31, trim_gain_change_pct: the master's gain at its trip
-*        point, d to mp - mn 5 ps after the edge, from the +-8 mV pair of samples around the trip
-*        point at the trimmed code, at +31 and at -31; the change is the larger |g31 / g0 - 1|.
-*   data_offset_untrimmed_mv, margin_offset_untrimmed_mv: trip point at code 0 (signed), 10
-*        segments over +-64 mV (data) and 11 over +-128 mV (margin), 0.125 mV, measured last.
-*   trim_trip_p31_mv, trim_trip_m31_mv, trim_lsb_mv: data latch trip points at codes +31 and -31
-*        (8 segments over 0..+-128 mV, 0.5 mV), and their difference over 62.
-*   thresh_mv_p63, thresh_mv_p32, thresh_mv_m32, thresh_mv_m63: margin path, trimmed: trip point
-*        (mV at the mpre input) at threshold codes +63 (11 segments over 60..320 mV), +32, -32, -63
-*        (8 segments, +-12 mV around the line through the trimmed trip and +63); thresh6 = 1 is
-*        negative. The trip at code 0 is the margin path's trimmed offset.
-*   mpre_gain, mpre_compression_pct: mpre's output at DC inputs of -250 -50 0 +50 +250 mV (one
-*        segment each, read 120 ps after the level is set): slope over +-50 mV, and the shortfall at
-*        +-250 mV against that slope (the worse sign).
-*   mpre_delay_ps: +-100 mV steps at mpre's input (threshold 0, last segment): input zero crossing
-*        to the output's crossing of the middle of its settled levels, mean of rise and fall.
-*   latch_icc_ma, mpre_icc_ma: mean vcc current of the data latch (trimmed, d alternating +-50 mV)
-*        and of mpre (threshold 0) over two clock periods of the last segment; mpre_icc_p63_ma:
-*        mpre at threshold code +63 (its largest), over one period of a threshold search segment.
-*   latch_vcb_min_v, latch_vce_max_v, latch_tail_vds_min_v, mpre_vcb_min_v, mpre_vce_max_v:
-*        operating budget of every npn13G2 of the data latch and mpre, and the Vds of the data
-*        latch's tail and follower sinks, over the last segment.
-* A search that does not move both ends of its range or never gives a full decision
-* (|mp - mn| >= 50 mV), a sensitivity search that never passes, a clock or step crossing that is not
-* found, or a q that does not follow d in the last segment stops the deck with a message and exit
-* status 1 before any figure is printed.
+* latch bench: data latch and margin path (mpre + latch)
 
-* ---------------- Supplies and bias ----------------
+* supplies and bias
 VVCC vcc 0 {vdd}
 VVCCD vccd 0 {vdd}
 VVCCP vccp 0 {vdd}
@@ -68,14 +9,11 @@ VVDDL vddl 0 {vddl}
 IREF vcc iref 100u
 XBIAS iref vbn vcc 0 bias
 
-* ---------------- Clocks ----------------
-* 8 GHz: 0.4 Vppd differential at vcc-0.1, 25 ps edges (trapezoids, repeated), rising zero crossings
-* at 62.5 ps + k x 125 ps. Each source starts at the common mode: at the operating point every CML
-* tail splits half and half between its pairs, so the HBTs start near the temperatures of the
-* running clock (self-heating, thermal time constant ~5 ns) instead of those of a stopped one.
+* clocks
+* 8 GHz, 0.4 Vppd at vcc-0.1, started at the common mode
 VCKP sckp vcc pwl(0 -0.1 12.5p -0.2 50p -0.2 75p 0 112.5p 0 125p -0.1 r=0)
 VCKN sckn vcc pwl(0 -0.1 12.5p 0 50p 0 75p -0.2 112.5p -0.2 125p -0.1 r=0)
-* Interpolator output impedance ~50 ohm (rppd 4u x 0.5u) and its ~200 um of output wire, a latch each.
+* interpolator output, ~50 ohm and ~200 um of wire
 XRCKD1 sckp ckd_p 0 rppd w=4u l=0.5u
 XRCKD2 sckn ckd_n 0 rppd w=4u l=0.5u
 XCCKD1 ckd_p 0 cparasitic c=40f
@@ -84,9 +22,7 @@ XRCKM1 sckp ckm_p 0 rppd w=4u l=0.5u
 XRCKM2 sckn ckm_n 0 rppd w=4u l=0.5u
 XCCKM1 ckm_p 0 cparasitic c=40f
 XCCKM2 ckm_n 0 cparasitic c=40f
-* 4 GHz for the demux12 loads (in the lane: a divider of the latch's clock), crossings 62.5 ps
-* after the 8 GHz ones, so the demux samples q in the middle of its bit. It starts low (started at
-* its common mode with the 8 GHz clock, the operating point does not converge for some seeds).
+* 4 GHz for the demux loads, started low
 VC4P sc4p vcc pwl(0 -0.2 112.5p -0.2 137.5p 0 237.5p 0 262.5p -0.2 362.5p -0.2 r=112.5p)
 VC4N sc4n vcc pwl(0 0 112.5p 0 137.5p -0.2 237.5p -0.2 262.5p 0 362.5p 0 r=112.5p)
 XRC41 sc4p c4_p 0 rppd w=4u l=0.5u
@@ -94,16 +30,15 @@ XRC42 sc4n c4_n 0 rppd w=4u l=0.5u
 XCC41 c4_p 0 cparasitic c=40f
 XCC42 c4_n 0 cparasitic c=40f
 
-* ---------------- Data path ----------------
-* CTLE-like driver: sources at vcc + level, rppd 1u x 0.7u (~250 ohm, the CTLE's load) a side, and
-* the CTLE's fan-out wire (~20 fF a latch). The control block sets the levels and steps.
+* data path
+* ctle-like driver, ~250 ohm and 20 ff a side
 VDP sdp vcc dc -0.15 pulse(-0.15 -0.15 0 25p 25p 100p 250p)
 VDN sdn vcc dc -0.15 pulse(-0.15 -0.15 0 25p 25p 100p 250p)
 XRDP sdp d_p 0 rppd w=1u l=0.7u
 XRDN sdn d_n 0 rppd w=1u l=0.7u
 XCDP d_p 0 cparasitic c=20f
 XCDN d_n 0 cparasitic c=20f
-* Trim lines: the logic's register outputs, static (0 or vddl).
+* trim lines
 VDT0 dt0 0 0
 VDT1 dt1 0 0
 VDT2 dt2 0 0
@@ -111,8 +46,7 @@ VDT3 dt3 0 0
 VDT4 dt4 0 0
 VDT5 dt5 0 0
 XLD d_p d_n ckd_p ckd_n dt0 dt1 dt2 dt3 dt4 dt5 dq_p dq_n vbn vccd vddl 0 latch
-* Next stage: the first demux12 (4 GHz level, 3 mA) over ~40 um of wire; its outputs carry the
-* estimated input of the next 1:2 stage.
+* next stage: the first demux12
 XCDQ1 dq_p 0 cparasitic c=5f
 XCDQ2 dq_n 0 cparasitic c=5f
 XDMD dq_p dq_n c4_p c4_n dd0_p dd0_n dd1_p dd1_n vbn vcc 0 demux12 itail=3m
@@ -121,7 +55,7 @@ XCDD2 dd0_n 0 cparasitic c=10f
 XCDD3 dd1_p 0 cparasitic c=10f
 XCDD4 dd1_n 0 cparasitic c=10f
 
-* ---------------- Margin path ----------------
+* margin path
 VMP smp vcc dc -0.15 pulse(-0.15 -0.15 0 25p 25p 100p 250p)
 VMN smn vcc dc -0.15 pulse(-0.15 -0.15 0 25p 25p 100p 250p)
 XRMP smp m_p 0 rppd w=1u l=0.7u
@@ -152,29 +86,19 @@ XCMD3 md1_p 0 cparasitic c=10f
 XCMD4 md1_n 0 cparasitic c=10f
 
 .control
-* ================= constants =================
-* vl: the register high level; dcm: the input common mode (relative to vcc) set on the sources
+* constants
+* vl register high, dcm input common mode against vcc
 let vl = @vvddl[dc]
 let dcm = @vdp[dc]
-* a search must move both ends of its range (else its answer lies outside it) and give at least
-* one full decision, |mp - mn| >= qbig (near the trip point a decision may still be regenerating
-* 50 ps after its edge, and an exactly balanced one may not regenerate at all); a sensitivity
-* sample needs qfull, and the sensitivity search needs one passing amplitude (a latch that passes
-* every one has a sensitivity under the search's resolution, 0.125 mV)
+* a full decision in a search, and in a sensitivity sample
 let qbig = 50m
 let qfull = 70m
 
-* ================= one transient =================
-* The clock runs throughout; the stimulus and the codes change between segments, as the logic
-* changes them between words. A search step is one segment: its levels and codes are set when it
-* starts, 55 ps after a rising clock crossing E' at the latch port (the masters hold), and it is
-* decided at the next edge E = E' + 125 ps: the decision is the sign of the master's output 50 ps
-* after E (regenerated; the slave passes it to q), and the segment ends 55 ps after E.
-* Sensitivity segments hold two samples, E (+A) and E + 125 ps (-A), and end 180 ps after E.
-save time v(xld.mp) v(xld.mn) v(xlm.mp) v(xlm.mn) v(dq_p) v(dq_n) v(mq_p) v(mq_n) v(d_p) v(d_n) v(m_p) v(m_n) v(mo_p) v(mo_n) v(ckd_p) v(ckd_n) vvccd#branch vvccp#branch v(vccd) v(xld.cbn) v(xld.cbp) v(xld.tb) v(xld.fp) v(xld.fn) v(xld.em1) v(xld.em2) v(xld.ym) v(xld.xm) v(xld.tm) v(xld.kn) v(xld.kp) v(xld.xs) v(xld.ys) v(xld.ts) v(xld.st) v(xld.ut) v(xld.xd) v(xld.ud) v(xld.vtt) v(xld.vtc) v(xld.vtd) v(xld.vtp) v(xld.vtn) v(xld.tbd) v(xld.kpd) v(xld.knd) v(xmp.e1) v(xmp.e2) v(xmp.st) v(xmp.ut) v(xmp.xd) v(xmp.ud) v(xmp.vtt) v(xmp.vtc) v(xmp.vtp) v(xmp.vtn) v(vccp)
+* one transient
+save time v(xld.mp) v(xld.mn) v(xlm.mp) v(xlm.mn) v(dq_p) v(dq_n) v(mq_p) v(mq_n) v(d_p) v(d_n) v(m_p) v(m_n) v(mo_p) v(mo_n) v(ckd_p) v(ckd_n) vvccd#branch vvccp#branch v(vccd) v(xld.cbn) v(xld.cbp) v(xld.tb) v(xld.fp) v(xld.fn) v(xld.em1) v(xld.em2) v(xld.ym) v(xld.xm) v(xld.tm) v(xld.kn) v(xld.kp) v(xld.xs) v(xld.ys) v(xld.ts) v(xld.st) v(xld.ut) v(xld.xd) v(xld.ud) v(xld.vtt) v(xld.vtc) v(xld.vtd) v(xld.vtp) v(xld.vtn) v(xld.tbd) v(xld.kpd) v(xld.knd) v(xmp.f_p) v(xmp.f_n) v(xmp.b_p) v(xmp.b_n) v(xmp.c1) v(xmp.c2) v(xmp.e1) v(xmp.e2) v(xmp.vtd) v(xmp.st) v(xmp.ut) v(xmp.xd) v(xmp.ud) v(xmp.vtt) v(xmp.vtc) v(xmp.vtp) v(xmp.vtn) v(vccp)
 stop when time > 300p
 tran 1p 60n 0 3p
-* ---- the clock's first two rising crossings at the latch port (near 62.5 ps and 187.5 ps)
+* the clock's first two rising crossings at the latch port (near 62.5 ps and 187.5 ps)
 let xx = v(ckd_p) - v(ckd_n)
 let nt = length(time)
 let te = vector(2)
@@ -200,31 +124,11 @@ if abs(tper - 125p) gt 1p
 end
 let ee = te[1] + 2*tper
 
-* ================= searches: data path and margin path side by side =================
-* The calibration runs first, from the thermally even start, as the logic runs it with the CTLE
-* muted; then the trimmed latch is characterised, then the untrimmed and full-scale codes.
-* data tasks (steps, search range):
-*   0 trim as the logic (6)             1 trip trimmed (11, +-64 mV)
-*   2 clock-to-sample, rising step (8)  3 the same, falling step (8): the step's start is searched
-*     in E - 60 ps .. E + 40 ps (0.4 ps), times are kept relative to E
-*   4 sensitivity trimmed (7, 0..16 mV) 5 trip at code +31 (8, 0..128 mV)   6 gain at +31 (1)
-*   7 trip at code -31 (8, -128..0 mV)  8 gain at -31 (1)   9 trip at code 0 (10, +-64 mV)
-*   10 idle at the trimmed code
-*   The gain at a code is the master's output 5 ps after E over the input, from a sensitivity
-*   segment with A = 8 mV around that code's trip point (the first step of task 4 for the
-*   trimmed code).
-* margin tasks:
-*   0 trim (6)  1 trip trimmed (11)  thresholds at 2 +63 (11, 60..320 mV), 3 +32 (8), 4 -32 (8),
-*   5 -63 (8) (+-12 mV around the line through the trimmed trip and +63)  6 trip at code 0 (11,
-*   +-128 mV)
-*   7 mpre output at inputs -250 -50 0 +50 +250 mV (5)  8 idle at the trimmed code
-*   A threshold search holds mpre's input near the threshold for ~1 ns: its input pair heats
-*   unevenly (self-heating, thermal time constant ~5 ns), which moves a trip at +-63 by a few mV
-*   in the direction of the previous searches; under data the pair heats evenly.
-* A segment in which a code changes starts three clock periods earlier, and ten when a DAC's
-* magnitude leaves or reaches 0 (its signal cascode and steering pair start or stop carrying
-* current and must move to or from their operating points): the DACs settle, as the logic waits
-* after a write (far longer).
+* searches: data path and margin path side by side
+* data tasks: 0 trim, 1 trip trimmed, 2 3 clock-to-sample rise and fall, 4 sensitivity,
+* 5 6 trip and gain at +31, 7 8 the same at -31, 9 trip at code 0, 10 idle
+* margin tasks: 0 trim, 1 trip trimmed, 2..5 thresholds +63 +32 -32 -63, 6 trip at code 0,
+* 7 output levels, 8 full code and full swing, 9 idle
 let dsteps = vector(11)
 let dsteps[0] = 6
 let dsteps[1] = 11
@@ -237,16 +141,17 @@ let dsteps[7] = 8
 let dsteps[8] = 1
 let dsteps[9] = 10
 let dsteps[10] = 1e9
-let msteps = vector(9)
+let msteps = vector(10)
 let msteps[0] = 6
 let msteps[1] = 11
 let msteps[2] = 11
 let msteps[3] = 8
 let msteps[4] = 8
-let msteps[5] = 8
+let msteps[5] = 9
 let msteps[6] = 11
 let msteps[7] = 5
-let msteps[8] = 1e9
+let msteps[8] = 4
+let msteps[9] = 1e9
 let thrcode = vector(4)
 let thrcode[0] = 63
 let thrcode[1] = 32
@@ -260,6 +165,18 @@ let pv[2] = 0
 let pv[3] = 50m
 let pv[4] = 250m
 let pout = vector(5)
+let fcode = vector(4)
+let fcode[0] = 63
+let fcode[1] = 63
+let fcode[2] = -63
+let fcode[3] = -63
+let fin = vector(4)
+let fin[0] = 250m
+let fin[1] = -250m
+let fin[2] = -250m
+let fin[3] = 250m
+let wa = vector(5)
+let wb = vector(5)
 let mpre_icc63 = 0
 let dtask = 0
 let dstep = 0
@@ -302,8 +219,8 @@ let dprev = 0
 let mprev = 0
 let tprev = 0
 let it = 0
-while (dtask lt 10) or (mtask lt 8)
-  * ---- codes: data trim, margin trim, threshold
+while (dtask lt 10) or (mtask lt 9)
+  * codes: data trim, margin trim, threshold
   let dtry = dcode
   if dtask eq 0
     let dtry = 0
@@ -348,6 +265,9 @@ while (dtask lt 10) or (mtask lt 8)
   if (mtask ge 2) and (mtask le 5)
     let tcode = thrcode[mtask - 2]
   end
+  if mtask eq 8
+    let tcode = fcode[mstep]
+  end
   let c = abs(tcode)
   foreach k 0 1 2 3 4 5
     let bv = (floor(c/2^$k) - 2*floor(c/2^($k+1)))*vl
@@ -366,7 +286,7 @@ while (dtask lt 10) or (mtask lt 8)
   let dprev = dtry
   let mprev = mtry
   let tprev = tcode
-  * ---- data path stimulus
+  * data path stimulus
   let sens = (dtask eq 4) or (dtask eq 6) or (dtask eq 8)
   let dx = (dlo + dhi)/2
   let la = dx
@@ -409,27 +329,30 @@ while (dtask lt 10) or (mtask lt 8)
   let nb = dcm - lb/2
   alter @vdp[pulse] = [ $&pa $&pb $&td 25p 25p $&pw $&per ]
   alter @vdn[pulse] = [ $&na $&nb $&td 25p 25p $&pw $&per ]
-  * ---- margin path stimulus: a DC level
+  * margin path stimulus: a DC level
   let mthr = 0
   let mx = (mlo + mhi)/2
-  if (mtask eq 0) or (mtask eq 8)
+  if (mtask eq 0) or (mtask eq 9)
     let mx = 0
   end
   if mtask eq 7
     let mx = pv[mstep]
   end
+  if mtask eq 8
+    let mx = fin[mstep]
+  end
   let pa = dcm + mx/2
   let na = dcm - mx/2
   alter @vmp[pulse] = [ $&pa $&pa 0 25p 25p 1n 2n ]
   alter @vmn[pulse] = [ $&na $&na 0 25p 25p 1n 2n ]
-  * ---- segment length: one sample, or two for the sensitivity and gain segments
+  * segment length: one sample, or two for the sensitivity and gain segments
   let tend = ee + 55p
   let enext = ee + 125p
   if sens
     let tend = ee + 180p
     let enext = ee + 250p
   end
-  * ---- run the segment
+  * run the segment
   delete all
   stop when time > $&tend
   resume
@@ -511,7 +434,7 @@ while (dtask lt 10) or (mtask lt 8)
     let telast = time[k-1] + (0 - x0)/(x1 - x0)*(time[k] - time[k-1]) - ee
   end
   let ee = enext
-  * ---- data path: update
+  * data path: update
   if dtask eq 0
     if dstep eq 0
       let dq0 = dres
@@ -598,7 +521,7 @@ while (dtask lt 10) or (mtask lt 8)
       let dhi = 0
     end
   end
-  * ---- margin path: update
+  * margin path: update
   if mtask eq 0
     if mstep eq 0
       let mq0 = mres
@@ -612,7 +535,11 @@ while (dtask lt 10) or (mtask lt 8)
   if mtask eq 7
     let pout[mstep] = mpo
   end
-  if (mtask ne 0) and (mtask ne 7) and (mtask ne 8)
+  if mtask eq 8
+    let wa[mstep] = tend - 125p
+    let wb[mstep] = tend
+  end
+  if (mtask ne 0) and (mtask ne 7) and (mtask ne 8) and (mtask ne 9)
     let mclear = mclear + (abs(mqd) ge qbig)
     if mres
       let mhi = mx
@@ -624,7 +551,7 @@ while (dtask lt 10) or (mtask lt 8)
   end
   let mstep = mstep + 1
   if mstep ge msteps[mtask]
-    if (mtask ne 0) and (mtask ne 7) and ((mseen0 eq 0) or (mseen1 eq 0) or (mclear eq 0))
+    if (mtask ne 0) and (mtask ne 7) and (mtask ne 8) and ((mseen0 eq 0) or (mseen1 eq 0) or (mclear eq 0))
       echo latch bench: margin path search $&mtask did not bracket its answer with full decisions
       quit 1
     end
@@ -657,18 +584,17 @@ while (dtask lt 10) or (mtask lt 8)
       let mhi = 128m
     end
     if (mtask ge 3) and (mtask le 5)
+      * the line through the trimmed trip and +63 misses by mismatch, compression and heating: +-40 mV
       let mc = mvt + (thr[0] - mvt)*thrcode[mtask - 2]/63
-      let mlo = mc - 12m
-      let mhi = mc + 12m
+      let mlo = mc - 40m
+      let mhi = mc + 40m
     end
   end
   let it = it + 1
 end
 
-* ================= last segment: currents, operating budget, mpre delay =================
-* Four samples. The data latch at its trimmed code sees d = trip +- 50 mV, a new sign every
-* sample; mpre (threshold 0) gets a +100 mV step 80 ps into the segment and the step back 100 ps
-* later, from -100 mV held since the segment's start.
+* last segment: currents, operating budget, mpre delay
+* four samples: d = trip +- 50 mV; mpre steps -100 -> +100 -> -100 mV
 let c = abs(dcode)
 foreach k 0 1 2 3 4
   let bv = (floor(c/2^$k) - 2*floor(c/2^($k+1)))*vl
@@ -714,7 +640,7 @@ resume
 let nt = length(time)
 let i0 = mean(time lt ss)*nt
 let i1 = nt - 1
-* ---- q follows d: + - + - at the four samples, read 65 ps after each edge
+* q follows d: + - + - at the four samples, read 65 ps after each edge
 let xq = v(dq_p) - v(dq_n)
 let qi = 0
 while qi lt 4
@@ -727,7 +653,7 @@ while qi lt 4
   end
   let qi = qi + 1
 end
-* ---- operating budget of every npn13G2 of the data latch and of mpre, and the latch's tails
+* operating budget: every npn13G2 of the data latch and of mpre, and their tails
 let vce = vector(24)
 let vcb = vector(24)
 let e = v(xld.cbn) - v(xld.tb)
@@ -837,46 +763,101 @@ let vds[3] = vecmin(e[i0,i1])
 let e = v(xld.knd)
 let vds[4] = vecmin(e[i0,i1])
 let latch_vds_min = vecmin(vds)
-let pce = vector(7)
-let pcb = vector(7)
-let e = v(mo_n) - v(xmp.e1)
-let pce[0] = vecmax(e[i0,i1])
-let e = v(mo_n) - v(m_p)
-let pcb[0] = vecmin(e[i0,i1])
-let e = v(mo_p) - v(xmp.e2)
-let pce[1] = vecmax(e[i0,i1])
-let e = v(mo_p) - v(m_n)
-let pcb[1] = vecmin(e[i0,i1])
-let e = v(xmp.st) - v(xmp.ut)
-let pce[2] = vecmax(e[i0,i1])
-let e = v(xmp.st) - v(xmp.vtc)
-let pcb[2] = vecmin(e[i0,i1])
-let e = v(mo_p) - v(xmp.st)
-let pce[3] = vecmax(e[i0,i1])
-let e = v(mo_p) - v(xmp.vtp)
-let pcb[3] = vecmin(e[i0,i1])
-let e = v(mo_n) - v(xmp.st)
-let pce[4] = vecmax(e[i0,i1])
-let e = v(mo_n) - v(xmp.vtn)
-let pcb[4] = vecmin(e[i0,i1])
-let e = v(xmp.xd) - v(xmp.ud)
-let pce[5] = vecmax(e[i0,i1])
-let e = v(xmp.xd) - v(xmp.vtc)
-let pcb[5] = vecmin(e[i0,i1])
-let e = v(vccp) - v(xmp.xd)
-let pce[6] = vecmax(e[i0,i1])
-let e = v(vccp) - v(xmp.vtt)
-let pcb[6] = vecmin(e[i0,i1])
-let mpre_vce_max = vecmax(pce)
-let mpre_vcb_min = vecmin(pcb)
-* ---- mean supply currents over two clock periods from E (time-weighted)
+* mpre: windows 0..3 the four full-code segments, 4 the last segment
+let wa[4] = ss
+let wb[4] = time[nt-1]
+let pcb = vector(5)
+let pce = vector(5)
+let pocl = vector(4)
+let poch = vector(4)
+let ptv = vector(5)
+let wi = 0
+while wi lt 5
+  let j0 = mean(time lt wa[wi])*nt
+  let j1 = min(mean(time lt wb[wi])*nt, nt - 1)
+  let cb = 10
+  let ce = -10
+  * input followers
+  let e = v(vccp) - v(m_p)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(vccp) - v(xmp.f_p)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  let e = v(vccp) - v(m_n)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(vccp) - v(xmp.f_n)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  * degenerated pair
+  let e = v(xmp.c1) - v(xmp.b_p)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(xmp.c1) - v(xmp.e1)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  let e = v(xmp.c2) - v(xmp.b_n)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(xmp.c2) - v(xmp.e2)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  * cascodes
+  let e = v(mo_n) - v(xmp.vtt)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(mo_n) - v(xmp.c1)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  let e = v(mo_p) - v(xmp.vtt)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(mo_p) - v(xmp.c2)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  * dac cascodes and dump top
+  let e = v(xmp.st) - v(xmp.vtc)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(xmp.st) - v(xmp.ut)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  let e = v(xmp.xd) - v(xmp.vtc)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(xmp.xd) - v(xmp.ud)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  let e = v(vccp) - v(xmp.vtt)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(vccp) - v(xmp.xd)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  * cascode base diode
+  let e = v(xmp.vtc) - v(xmp.vtd)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  * steering pair
+  let e = v(mo_p) - v(xmp.vtp)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(mo_p) - v(xmp.st)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  let e = v(mo_n) - v(xmp.vtn)
+  let cb = min(cb, vecmin(e[j0,j1]))
+  let e = v(mo_n) - v(xmp.st)
+  let ce = max(ce, vecmax(e[j0,j1]))
+  let pcb[wi] = cb
+  let pce[wi] = ce
+  * tails
+  let e = v(xmp.e1)
+  let f = v(xmp.e2)
+  let ptv[wi] = min(vecmin(e[j0,j1]), vecmin(f[j0,j1]))
+  if wi lt 4
+    * output common mode against vcc
+    let e = (v(mo_p) + v(mo_n))/2 - v(vccp)
+    let pocl[wi] = vecmin(e[j0,j1])
+    let poch[wi] = vecmax(e[j0,j1])
+  end
+  let wi = wi + 1
+end
+let mpre_vcb_min = pcb[4]
+let mpre_vce_max = pce[4]
+let mpre_full_vcb_min = vecmin(pcb[0,3])
+let mpre_full_vce_max = vecmax(pce[0,3])
+let mpre_full_ocm_min = vecmin(pocl)
+let mpre_full_ocm_max = vecmax(poch)
+let mpre_tail_vds_min = vecmin(ptv)
+* mean supply currents over two clock periods from E (time-weighted)
 let ja = mean(time lt ee)*nt
 let jb = mean(time lt ee + 250p)*nt
 let q = integ(-vvccd#branch)
 let latch_icc = (q[jb] - q[ja])/(time[jb] - time[ja])
 let q = integ(-vvccp#branch)
 let mpre_icc = (q[jb] - q[ja])/(time[jb] - time[ja])
-* ---- mpre delay: input zero crossing to output crossing of the middle of its settled levels
+* mpre delay: input zero crossing to output crossing of the middle of its settled levels
 let xi = v(m_p) - v(m_n)
 let xo = v(mo_p) - v(mo_n)
 let k = mean(time lt ss + 78p)*nt
@@ -917,15 +898,15 @@ while wi lt 4
   let wi = wi + 1
 end
 let mpre_delay = ((tx[1] - tx[0]) + (tx[3] - tx[2]))/2
-* ---- mpre gain (slope over +-50 mV) and compression at +-250 mV (the worse sign)
+* mpre gain (slope over +-50 mV) and compression at +-250 mV (the worse sign)
 let mpre_gain = (pout[3] - pout[1])/100m
 let cpos = 1 - (pout[4] - pout[2])/(mpre_gain*250m)
 let cneg = 1 - (pout[2] - pout[0])/(mpre_gain*250m)
 let mpre_compression = 100*max(cpos, cneg)
-* ---- R5: the data latch's gain at full trim against its trimmed code
+* the data latch's gain at full trim against its trimmed code
 let trim_gain_change = 100*max(abs(gainp/gain0 - 1), abs(gainm/gain0 - 1))
 
-* ================= figures =================
+* figures
 let v = 1000*dos_u
 echo data_offset_untrimmed_mv = $&v
 let v = 1000*mos_u
@@ -979,6 +960,11 @@ echo latch_vce_max_v = $&latch_vce_max
 echo latch_tail_vds_min_v = $&latch_vds_min
 echo mpre_vcb_min_v = $&mpre_vcb_min
 echo mpre_vce_max_v = $&mpre_vce_max
+echo mpre_full_vcb_min_v = $&mpre_full_vcb_min
+echo mpre_full_vce_max_v = $&mpre_full_vce_max
+echo mpre_full_out_cm_min_v = $&mpre_full_ocm_min
+echo mpre_full_out_cm_max_v = $&mpre_full_ocm_max
+echo mpre_tail_vds_min_v = $&mpre_tail_vds_min
 quit 0
 .endc
 .end

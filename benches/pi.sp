@@ -2,10 +2,12 @@
 * The bench's I/Q generator drives the clock buffer; the buffer feeds three interpolators, each
 * loaded by the clock inputs of its next stages (the real latch and div2 cells). One transient:
 * first the code sweep, 250 ps (two clock periods) a code and twice that for the first code of a
-* quadrant, all three interpolators on the same code; then the quadrant steps 15->16, 31->32 and 63->0, each once with the quadrant line 100 ps
-* before the thermometer line and once 100 ps after it. The deck writes the waveforms;
-* benches/pi_post.py measures crossings and prints the figures (inl_ui, dnl_ui, ps_per_code,
-* runt_ps, step_ps, swings, duty errors, currents and the voltage budget).
+* quadrant, all three interpolators on the same code; then the quadrant steps 15->16, 31->32 and
+* 63->0, each once with the quadrant line 100 ps before the thermometer line and once 100 ps after
+* it; then a walk once round in steps of 4 codes (the logic's largest move), every line of a step
+* switching at once. The deck writes the waveforms; benches/pi_post.py measures crossings and
+* prints the figures (inl_ui, dnl_ui, ps_per_code, runt_ps, step_ps, swings, duty errors, currents
+* and the voltage budget, with the walk's Vcb apart).
 .include pi_reg.sp
 
 * ---- Timing of the run (the times are also written to pi_times.txt for the measurement).
@@ -18,12 +20,14 @@
 .param qx=1
 * Step run, from tsw: tj* jumps to the code before a step, tb* one code back between the two steps
 * of a pair (each followed by two segments to settle), ts* the steps (the thermometer line's edge),
-* each followed by one segment.
+* each followed by one segment. Walk, from tw (code 0): step j (1..16) to code 4j mod 64 at
+* tw + j dwell.
 .param tsw={t0+(64+4*qx)*dwell}
 .param tj1={tsw} ts1={tsw+2*seg} tb1={tsw+3*seg} ts2={tsw+5*seg}
 .param tj2={tsw+6*seg} ts3={tsw+8*seg} tb2={tsw+9*seg} ts4={tsw+11*seg}
 .param tj3={tsw+12*seg} ts5={tsw+14*seg} tb3={tsw+15*seg} ts6={tsw+17*seg}
-.param tstop={tsw+18*seg}
+.param tw={tsw+18*seg}
+.param tstop={tw+17*dwell}
 .csparam dwell={dwell}
 .csparam qx={qx}
 .csparam t0={t0}
@@ -36,6 +40,7 @@
 .csparam ts4={ts4}
 .csparam ts5={ts5}
 .csparam ts6={ts6}
+.csparam tw={tw}
 .csparam tstop={tstop}
 
 * ---- Supplies, with 0 V ammeters into each block's vcc.
@@ -75,24 +80,24 @@ xck ip in qp qn oip oin oqp oqn vbn vcc_ck 0 ckbuf
 * tj1: 63 -> 15 | ts1: 15->16, quad0 early | tb1: back to 15 | ts2: 15->16, quad0 late
 * tj2: 16 -> 31 | ts3: 31->32, quad1 early | tb2: back to 31 | ts4: 31->32, quad1 late
 * tj3: 32 -> 63 | ts5: 63->0, quad1 early  | tb3: back to 63 | ts6: 63->0, quad1 late.
-vw0 w0 0 pulse(0 {vddl} {t0+(1+qx)*dwell-tr/2} {tr} {tr} {(31+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw1 w1 0 pulse(0 {vddl} {t0+(2+qx)*dwell-tr/2} {tr} {tr} {(29+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw2 w2 0 pulse(0 {vddl} {t0+(3+qx)*dwell-tr/2} {tr} {tr} {(27+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw3 w3 0 pulse(0 {vddl} {t0+(4+qx)*dwell-tr/2} {tr} {tr} {(25+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw4 w4 0 pulse(0 {vddl} {t0+(5+qx)*dwell-tr/2} {tr} {tr} {(23+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw5 w5 0 pulse(0 {vddl} {t0+(6+qx)*dwell-tr/2} {tr} {tr} {(21+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw6 w6 0 pulse(0 {vddl} {t0+(7+qx)*dwell-tr/2} {tr} {tr} {(19+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw7 w7 0 pulse(0 {vddl} {t0+(8+qx)*dwell-tr/2} {tr} {tr} {(17+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw8 w8 0 pulse(0 {vddl} {t0+(9+qx)*dwell-tr/2} {tr} {tr} {(15+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw9 w9 0 pulse(0 {vddl} {t0+(10+qx)*dwell-tr/2} {tr} {tr} {(13+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw10 w10 0 pulse(0 {vddl} {t0+(11+qx)*dwell-tr/2} {tr} {tr} {(11+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw11 w11 0 pulse(0 {vddl} {t0+(12+qx)*dwell-tr/2} {tr} {tr} {(9+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw12 w12 0 pulse(0 {vddl} {t0+(13+qx)*dwell-tr/2} {tr} {tr} {(7+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw13 w13 0 pulse(0 {vddl} {t0+(14+qx)*dwell-tr/2} {tr} {tr} {(5+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw14 w14 0 pulse(0 {vddl} {t0+(15+qx)*dwell-tr/2} {tr} {tr} {(3+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vw15 w15 0 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(1+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
-vwq0 wq0 0 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
-vwq1 wq1 0 pulse(0 {vddl} {t0+(32+2*qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
+vw0 w0 f0 pulse(0 {vddl} {t0+(1+qx)*dwell-tr/2} {tr} {tr} {(31+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw1 w1 f0 pulse(0 {vddl} {t0+(2+qx)*dwell-tr/2} {tr} {tr} {(29+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw2 w2 f0 pulse(0 {vddl} {t0+(3+qx)*dwell-tr/2} {tr} {tr} {(27+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw3 w3 f0 pulse(0 {vddl} {t0+(4+qx)*dwell-tr/2} {tr} {tr} {(25+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw4 w4 f1 pulse(0 {vddl} {t0+(5+qx)*dwell-tr/2} {tr} {tr} {(23+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw5 w5 f1 pulse(0 {vddl} {t0+(6+qx)*dwell-tr/2} {tr} {tr} {(21+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw6 w6 f1 pulse(0 {vddl} {t0+(7+qx)*dwell-tr/2} {tr} {tr} {(19+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw7 w7 f1 pulse(0 {vddl} {t0+(8+qx)*dwell-tr/2} {tr} {tr} {(17+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw8 w8 f2 pulse(0 {vddl} {t0+(9+qx)*dwell-tr/2} {tr} {tr} {(15+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw9 w9 f2 pulse(0 {vddl} {t0+(10+qx)*dwell-tr/2} {tr} {tr} {(13+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw10 w10 f2 pulse(0 {vddl} {t0+(11+qx)*dwell-tr/2} {tr} {tr} {(11+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw11 w11 f2 pulse(0 {vddl} {t0+(12+qx)*dwell-tr/2} {tr} {tr} {(9+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw12 w12 f3 pulse(0 {vddl} {t0+(13+qx)*dwell-tr/2} {tr} {tr} {(7+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw13 w13 f3 pulse(0 {vddl} {t0+(14+qx)*dwell-tr/2} {tr} {tr} {(5+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw14 w14 f3 pulse(0 {vddl} {t0+(15+qx)*dwell-tr/2} {tr} {tr} {(3+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vw15 w15 f3 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(1+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
+vwq0 wq0 fq0 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
+vwq1 wq1 fq1 pulse(0 {vddl} {t0+(32+2*qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
 * Step run. therm0: high from tj1 (codes 15, 16 and 31 have it), low at each step into 32 or 0,
 * high again at each step back and at tj3 (63).
 vs0 s0 w0 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {ts3-tr/2} {vddl} {ts3+tr/2} 0
@@ -125,6 +130,21 @@ vsq0 sq0 wq0 pwl(0 0 {ts1-skew-tr/2} 0 {ts1-skew+tr/2} {vddl} {tb1-tr/2} {vddl} 
 vsq1 sq1 wq1 pwl(0 0 {ts3-skew-tr/2} 0 {ts3-skew+tr/2} {vddl} {tb2-tr/2} {vddl} {tb2+tr/2} 0
 + {ts4+skew-tr/2} 0 {ts4+skew+tr/2} {vddl} {ts5-skew-tr/2} {vddl} {ts5-skew+tr/2} 0
 + {tb3-tr/2} 0 {tb3+tr/2} {vddl} {ts6+skew-tr/2} {vddl} {ts6+skew+tr/2} 0)
+
+* Walk in steps of 4 codes, in series under the sweep's sources (every line is low at tw, code 0):
+* lines 0..3 (f0) rise at step 1, fall at 8, rise at 9, fall at 16; lines 4..7 (f1) at 2, 7, 10,
+* 15; lines 8..11 (f2) at 3, 6, 11, 14; lines 12..15 (f3) at 4, 5, 12, 13; quad0 rises at step 4
+* (16) and falls at 12 (48); quad1 rises at 8 (32) and falls at 16 (64 = 0).
+vf0 f0 0 pwl(0 0 {tw+1*dwell-tr/2} 0 {tw+1*dwell+tr/2} {vddl} {tw+8*dwell-tr/2} {vddl} {tw+8*dwell+tr/2} 0
++ {tw+9*dwell-tr/2} 0 {tw+9*dwell+tr/2} {vddl} {tw+16*dwell-tr/2} {vddl} {tw+16*dwell+tr/2} 0)
+vf1 f1 0 pwl(0 0 {tw+2*dwell-tr/2} 0 {tw+2*dwell+tr/2} {vddl} {tw+7*dwell-tr/2} {vddl} {tw+7*dwell+tr/2} 0
++ {tw+10*dwell-tr/2} 0 {tw+10*dwell+tr/2} {vddl} {tw+15*dwell-tr/2} {vddl} {tw+15*dwell+tr/2} 0)
+vf2 f2 0 pwl(0 0 {tw+3*dwell-tr/2} 0 {tw+3*dwell+tr/2} {vddl} {tw+6*dwell-tr/2} {vddl} {tw+6*dwell+tr/2} 0
++ {tw+11*dwell-tr/2} 0 {tw+11*dwell+tr/2} {vddl} {tw+14*dwell-tr/2} {vddl} {tw+14*dwell+tr/2} 0)
+vf3 f3 0 pwl(0 0 {tw+4*dwell-tr/2} 0 {tw+4*dwell+tr/2} {vddl} {tw+5*dwell-tr/2} {vddl} {tw+5*dwell+tr/2} 0
++ {tw+12*dwell-tr/2} 0 {tw+12*dwell+tr/2} {vddl} {tw+13*dwell-tr/2} {vddl} {tw+13*dwell+tr/2} 0)
+vfq0 fq0 0 pwl(0 0 {tw+4*dwell-tr/2} 0 {tw+4*dwell+tr/2} {vddl} {tw+12*dwell-tr/2} {vddl} {tw+12*dwell+tr/2} 0)
+vfq1 fq1 0 pwl(0 0 {tw+8*dwell-tr/2} 0 {tw+8*dwell+tr/2} {vddl} {tw+16*dwell-tr/2} {vddl} {tw+16*dwell+tr/2} 0)
 
 * ---- Each interpolator's own register outputs.
 xrd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
@@ -169,7 +189,7 @@ xdvm ckm_p ckm_n rst dvmm_p dvmm_n dvms_p dvms_n vbn vcc vddl 0 div2 itail=3m
 set wr_singlescale
 set wr_vecnames
 tran 4p $&tstop
-echo "dwell $&dwell t0 $&t0 qx $&qx seg $&seg skew $&skew tsw $&tsw tstop $&tstop" > pi_times.txt
+echo "dwell $&dwell t0 $&t0 qx $&qx seg $&seg skew $&skew tsw $&tsw tw $&tw tstop $&tstop" > pi_times.txt
 echo "ts1 $&ts1 ts2 $&ts2 ts3 $&ts3 ts4 $&ts4 ts5 $&ts5 ts6 $&ts6" >> pi_times.txt
 * Outputs of the three interpolators and of the clock buffer, differential.
 let out_d = v(ckd_p)-v(ckd_n)

@@ -1,7 +1,7 @@
 """Measurement of the interpolator bench (benches/pi.sp).
 
 Reads what the deck wrote in its run folder ($SIGNOFF_DIR, else the current folder):
-  pi_times.txt   the run's timing (dwell, t0, seg, skew, tsw, tstop), in seconds;
+  pi_times.txt   the run's timing (dwell, t0, seg, skew, tsw, tw, tstop), in seconds;
   pi_wave.txt    time, the three interpolator outputs and the two buffered clocks (differential),
                  and the supply current of each block;
   pi_budget.txt  time, collector-base (vcb_*) and collector-emitter (vce_*) voltages of the HBTs,
@@ -17,7 +17,9 @@ half a period). Each quadrant step of the step run:
 step_ps is the settled phase after it less the settled phase before it; runt_ps is the shortest
 high or low half-period seen around it (from two periods before the first control edge to two
 periods after the last). Duty errors are magnitudes: half the difference of the mean high and the
-mean low half-period over the sweep. Currents: time averages over the sweep, in mA.
+mean low half-period over the sweep. Currents: time averages over the sweep, in mA. The walk (from
+tw, 16 steps of 4 codes, one a dwell) is read for the voltage budget alone: the lowest Vcb of every
+HBT and of the four cascodes (columns vcb_qc*) apart.
 """
 import math
 import os
@@ -34,7 +36,9 @@ OUTPUTS = (("out_d", "data"), ("out_e", "edge"), ("out_m", "margin"))
 CLOCKS = (("ck_i", "I"), ("ck_q", "Q"))
 CURRENTS = (("i_ck", "ckbuf_ma"), ("i_pd", "pi_ma"), ("i_pe", "pi_ma"), ("i_pm", "pi_ma"))
 EDGE_GUARD = 30e-12  # a control edge (30 ps) starts half its length before the code boundary
-TIME_KEYS = ("dwell", "t0", "qx", "seg", "skew", "tsw", "tstop", "ts1", "ts2", "ts3", "ts4", "ts5", "ts6")
+TIME_KEYS = ("dwell", "t0", "qx", "seg", "skew", "tsw", "tw", "tstop", "ts1", "ts2", "ts3", "ts4", "ts5", "ts6")
+WALK_STEPS = 16  # the walk: codes 4, 8, ..., 60, 0 from tw, one a dwell
+CASCODE = "vcb_qc"  # budget columns of the cascodes' collector-base voltage
 # The step run (benches/pi.sp): step j+1 at ts1..ts6; its quadrant line leads (-1) or lags (+1).
 STEPS = (("15->16", -1), ("15->16", +1), ("31->32", -1), ("31->32", +1), ("63->0", -1), ("63->0", +1))
 
@@ -66,7 +70,9 @@ def read_times(path):
     steps = [found[f"ts{j}"] for j in range(1, 7)]
     if (abs(found["tsw"] - code_ends(found)[-1]) > 1e-3 * found["dwell"] or steps[0] < found["tsw"] + 2 * PERIOD
             or any(b - a < found["seg"] * (1 - 1e-9) for a, b in zip(steps, steps[1:]))
-            or found["tstop"] < steps[-1] + found["seg"] * (1 - 1e-9) or found["seg"] < found["skew"] + 2 * PERIOD):
+            or found["tw"] < steps[-1] + found["seg"] * (1 - 1e-9)
+            or found["tstop"] < found["tw"] + (WALK_STEPS + 1) * found["dwell"] * (1 - 1e-9)
+            or found["seg"] < found["skew"] + 2 * PERIOD):
         raise Unmeasurable(f"{path}: the sweep and the steps do not fit in the run: {found}")
     return found
 
@@ -208,10 +214,11 @@ def mean_current(t, i, start, end):
 
 def budget(columns, times):
     """(lowest Vcb over the sweep, lowest Vcb over the step run, highest Vce, highest lv drain,
-    lowest lv tail drain), in V.
+    lowest lv tail drain, lowest Vcb over the walk, lowest cascode Vcb over the walk), in V.
 
     Vcb over the sweep (every code and the clock's whole swing) and, apart, over the step run, whose
-    jumps of up to 31 codes at once are not a move the logic makes; Vce and the lv drains over the
+    jumps of up to 31 codes at once are not a move the logic makes, and over the walk in steps of 4
+    codes, the logic's largest move (every HBT, and the cascodes alone); Vce and the lv drains over the
     whole run from t0 on; a tail's drain, which the bias budget holds only at a settled operating
     point, over the last period of each code of the sweep, less the last EDGE_GUARD before the next
     code's control edges (centred on the code boundary) begin.
@@ -219,7 +226,8 @@ def budget(columns, times):
     t = columns["time"]
     window = t >= times["t0"]
     sweep = window & (t <= times["tsw"])
-    steps = t > times["tsw"]
+    steps = (t > times["tsw"]) & (t <= times["tw"])
+    walk = t > times["tw"]
     ends = code_ends(times)
     settled = np.zeros_like(window)
     for end in ends:
@@ -228,14 +236,18 @@ def budget(columns, times):
     empty = [prefix for prefix, names in groups.items() if not names]
     if empty:
         raise Unmeasurable(f"the budget file has no columns {empty}")
-    if not settled.any() or not steps.any():
-        raise Unmeasurable("the budget file does not cover the sweep and the step run")
+    cascodes = [name for name in groups["vcb_"] if name.startswith(CASCODE)]
+    if not cascodes:
+        raise Unmeasurable(f"the budget file has no cascode columns {CASCODE}*")
+    if not settled.any() or not steps.any() or not walk.any():
+        raise Unmeasurable("the budget file does not cover the sweep, the step run and the walk")
 
     def extreme(names, pick, where):
         return pick([pick(columns[name][where]) for name in names])
 
     return (extreme(groups["vcb_"], min, sweep), extreme(groups["vcb_"], min, steps), extreme(groups["vce_"], max, window),
-            extreme(groups["tail_"] + groups["lv_"], max, window), extreme(groups["tail_"], min, settled))
+            extreme(groups["tail_"] + groups["lv_"], max, window), extreme(groups["tail_"], min, settled),
+            extreme(groups["vcb_"], min, walk), extreme(cascodes, min, walk))
 
 
 def measure(folder):
@@ -270,9 +282,12 @@ def measure(folder):
     for column, name in CURRENTS:
         figures.append((name, mean_current(t, wave[column], times["t0"], times["tsw"]), column))
     _, columns = read_table(folder / "pi_budget.txt")
-    vcb, vcb_steps, vce, lv_high, tail_low = budget(columns, times)
+    vcb, vcb_steps, vce, lv_high, tail_low, vcb_walk, cascode_walk = budget(columns, times)
     figures += [("hbt_vcb_min_v", vcb, "clock buffer I and data interpolator, sweep"),
-                ("hbt_vcb_min_steps_v", vcb_steps, "same, step run"), ("hbt_vce_max_v", vce, "same, whole run"),
+                ("hbt_vcb_min_steps_v", vcb_steps, "same, step run"),
+                ("hbt_vcb_min_steps4_v", vcb_walk, "same, walk in steps of 4 codes"),
+                ("cascode_vcb_min_steps4_v", cascode_walk, "data interpolator's cascodes, walk in steps of 4 codes"),
+                ("hbt_vce_max_v", vce, "clock buffer I and data interpolator, whole run"),
                 ("lv_drain_max_v", lv_high, "same"), ("lv_tail_vds_min_v", tail_low, "same")]
     return figures, table
 

@@ -22,7 +22,6 @@
 * The 1 Gb/s outputs carry an estimate of a cml2cmos input (two Nx=1 follower bases) and wire,
 * not the cell: 24 converters would add ~360 devices and double the run.
 
-.param vdd=2.5 vddl=1.2
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 iref vcc iref 100u

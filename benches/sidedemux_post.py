@@ -7,7 +7,8 @@ Reads $SIGNOFF_DIR/sidedemux.txt (ngspice wrdata) and the bench's stimulus
                the data samples, plus every divider sample that disagrees after rst (see below)
   bits = N     bits compared at the 1 Gb/s outputs after settling
 
-and, for the record, the same split by tree and margin offset, the pairing and preset checks, and
+and, for the record, the same split by tree and margin offset, the pairing and preset checks, each
+tree's thinnest retiming margins (below), and
 the current each cell draws from vcc (idemux_4g_ma, idemux_2g_ma, idemux_1g_ma for demux12 at
 itail 3, 1.5, 0.75 mA; idiv_8g_ma, idiv_4g_ma, idiv_2g_ma for div2 at 3, 1.5, 0.75 mA), the
 time-weighted mean of the bench's ammeter currents over CURRENT_SPAN, divided by the number of
@@ -29,6 +30,13 @@ How it reads the run:
   start and exits 1); after it, each must run in the phase of the one it copies, and at offset 0
   the margin divider in the phase of the data divider. Each 8 GHz sample where they disagree
   then counts as an error.
+- Retiming margins, each tree (te0, te1, tm) over the window of the pairing check: at its first
+  level, the time from each change of the tree's 8 Gb/s input (the stimulus's edge times) to the
+  nearest crossing of its 4 GHz clock (ce0, ce1, mm); at its second level, from each change of its
+  two first-level outputs (their zero crossings) to the nearest crossing of the 2 GHz clock (c2).
+  Both are read at the ports, so they leave out the latches' own clock delay. Printed as
+  retime_l1_ps_TREE, retime_l2_ps_TREE and their smaller, retime_margin_ps_TREE; a level with fewer
+  than MIN_CHANGES changes in the window exits 1.
 Any missing or unreadable input, or a run too short to compare the bits named here, exits 1.
 """
 
@@ -65,6 +73,9 @@ TREES = {"te0": "e0", "te1": "e1", "tm": "m"}
 PAIRS = [("e0a", "e0", "d0a", "d0"), ("e0b", "e0", "d0b", "d0"),
          ("e1a", "e1", "d1a", "d1"), ("e1b", "e1", "d1b", "d1")]
 TWINS = [("dm", "dm2"), ("ds", "ds2"), ("mm", "mm2"), ("ms", "ms2"), ("mm", "dm")]
+# Retiming: each tree's input stream and first-level clock, and its first-level outputs (read by c2).
+RETIME = {"te0": ("e0", "ce0", ("e0a", "e0b")), "te1": ("e1", "ce1", ("e1a", "e1b")), "tm": ("m", "mm", ("ma", "mb"))}
+MIN_CHANGES = 8                # changes of a level's input needed in the window to read its margin
 
 
 class BadRun(Exception):
@@ -121,6 +132,21 @@ def mean_current_ma(t, i, span):
     tt = np.concatenate([[lo], t[inside], [hi]])
     ii = np.concatenate([[np.interp(lo, t, i)], i[inside], [np.interp(hi, t, i)]])
     return float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2 / (hi - lo) * 1e3)
+
+
+def thinnest_margin(changes, clock, lo, hi):
+    """Smallest time (s) from a change in [lo, hi] to the nearest clock crossing (crossings taken
+    from the whole run, so that a change near the window's ends still sees both neighbours)."""
+    changes = window(changes, lo, hi)
+    clock = np.sort(np.asarray(clock, float))
+    if len(changes) < MIN_CHANGES:
+        raise BadRun(f"only {len(changes)} input changes in {lo / NS:.2f}..{hi / NS:.2f} ns to read a retiming margin")
+    if len(clock) < 2:
+        raise BadRun("fewer than two clock crossings to read a retiming margin")
+    at = np.searchsorted(clock, changes)
+    before = clock[np.clip(at - 1, 0, len(clock) - 1)]
+    after = clock[np.clip(at, 0, len(clock) - 1)]
+    return float(np.min(np.minimum(np.abs(changes - before), np.abs(after - changes))))
 
 
 def window(times, lo, hi):
@@ -196,6 +222,17 @@ def judge(path):
             mispaired.add("te0" if edge_stream == "e0" else "te1")
     total_errors += sum(tree_bits[tree] for tree in mispaired)
     figures["edge_pairing_mismatches"] = mismatches
+
+    # ---- retiming margins of each tree's first and second level
+    both = lambda v: np.concatenate([crossings(t, v, True), crossings(t, v, False)])  # noqa: E731
+    lo, hi = stim.RST_FALL + 1.0 * NS, t[-1] - 0.1 * NS
+    c2_cross = both(c2)
+    for tree, (stream, clock, outs) in RETIME.items():
+        first = thinnest_margin(streams[stream][1], both(col(clock)), lo, hi)
+        second = thinnest_margin(np.concatenate([both(col(name)) for name in outs]), c2_cross, lo, hi)
+        figures[f"retime_l1_ps_{tree}"] = round(first / PS, 2)
+        figures[f"retime_l2_ps_{tree}"] = round(second / PS, 2)
+        figures[f"retime_margin_ps_{tree}"] = round(min(first, second) / PS, 2)
 
     # ---- preset: twins and the margin divider against the data divider
     def disagreements(pairs, span):

@@ -55,6 +55,17 @@ Estimated wires
    The ``vbn`` spine across the lane before it is drawn: ~1 mm of Metal2 at ~0.1 fF/um (100 fF).
    The diode node's own wire, from the reference pin to the diode: ~50 um (5 fF).
 
+Start-up under the lane's load
+   Bench biasup (1,200 tail units on the line, ~100 pF, each with an rppd load; supplies and
+   reference ramped over 1 ns; 3 us) gives the time the line needs: within 2 mV of its level at
+   3 us after 1009 ns (slow_hot), 910 ns (tt), 967 ns (slow_cold), 808 ns (fast_cold), within
+   0.2 mV after 1.35..1.57 us, and still 0.9..2.1 mV off at 1 us (schematic). An npn13G2
+   follower on the line (Nx=5 at 0.5 mA, its base one Vbe over the diode through a matched npn13G2
+   diode, five tail units as its sink) settled the same bench within 2 mV in 33 ns at slow_hot,
+   but stopped the lane bench's own decks (its power-up at slow_cold, its operating point at
+   slow_hot; Design notes), and cost the tails 0.2..1.5 % of their current through its base
+   current; it is not in the block.
+
 
 term
 ----
@@ -198,7 +209,20 @@ Levels
      slow_cold.
    - Second-stage collectors a further I x 115 ohm under the output (Rx2), so Vce(Q2) is 1.06 V at
      fast_cold while the output sits at the top CML level, vcc - 0.14..0.22 V.
-   - The off tail (mute or signal) has its drain pulled up to ~1.18 V at fast_cold (< 1.32 V).
+   - The off tail (mute or signal) has its drain pulled up to ~1.18 V at fast_cold (< 1.32 V)
+     with the input balanced; at full input swing the muted first tail reaches 1.36 V (see
+     Muted tail at full input swing).
+   - These levels hold with the input balanced. At full swing (800 mVppd held at low frequency)
+     the pairs go over the budget: bench ctle_op reads the worst Vcb at -0.346 V (slow_cold),
+     -0.370 V (fast_cold), -0.416 V (slow_hot), -0.312 V (tt), and the worst Vce at 1.52 V
+     (slow_cold), 1.49 V (fast_cold, slow_hot, tt); the second stage's on side (Vcb) and off side
+     (Vce) are the worst, the first stage's reach -0.275 V and 1.46 V. A pair's window at full
+     swing is its collectors' differential swing plus Vbe plus its emitters' signal share (b_on -
+     e_off): 0.34 + 1.33 V for the first stage and 0.62 + 1.25 V for the second at slow_cold,
+     against the 1.6 V between Vce 1.4 V and Vcb -0.2 V, so no choice of common-mode drops alone
+     repairs it: the first stage's collector swing at full input must come down to ~0.2 V (RL1
+     ~130 ohm) and Rx2 must go (its 115 ohm adds 0.43 V of collector swing), with the gain and
+     the output level rebuilt in the second stage. That is open (design review, L9).
    - Tails: stage 1 Vds >= 0.40 V, stage 2 >= 0.52 V at the slow corners; <= 1.0 V at fast_cold.
 
 Current
@@ -272,6 +296,15 @@ Common-mode tap
    ``vmb``: 10 kohm rppd (0.5u x 19.2u) from each input, so the difference cancels at the tap;
    20 kohm across the 100 ohm termination moves it by 0.5 %. Decoupled by cap_cmim 10u x 10u
    (150 fF), so the common mode that reaches the muted pair is filtered above ~200 MHz.
+
+Muted tail at full input swing (open)
+   Muted, the first pair carries no current, so its emitters and the tail's drain ``t1`` follow
+   the higher input less a Vbe at leakage current: 1.36 V at fast_cold with a full 800 mVppd at
+   the input (design review), over the 1.32 V rule. An NMOS 0.15u x 10u from ``t1`` to ``gnd``,
+   gated by ``mute``, drawing ~1 uA while muted, put ~0.15 V more Vbe between the input and
+   ``t1`` (1.25 V at fast_cold, bench ctle_op), but with it in the CTLE the lane bench's power-up
+   at tt stopped at 41 ns ("timestep too small" in the first pair) while the same deck without it
+   ran; it is not in the block (design notes, CTLE).
 
 Tail gate selection
    Static CMOS at vddl: ``g1`` = ``vbn`` and ``g2`` = ``gnd`` when mute is low, the reverse when it
@@ -443,12 +476,20 @@ Keep-alive
    their pairs' outputs are crossed, so they cancel at the output and add no weight.
 
 Cascode base
-   vcas = Vbe(95 uA) + 95 uA x 6.5 kohm ~ Vbe + 0.62 V, so a cascode's emitter sits at ~0.62 V less
+   vcas = Vbe(95 uA) + 95 uA x 6.3 kohm ~ Vbe + 0.60 V, so a cascode's emitter sits at ~0.60 V less
    its extra Vbe at 1.7 mA (~0.06 V): room for the quadrant switch (~55 mV), the cell switch
    (~25 mV) and the tail's 0.23 V at slow_cold, while the cascodes' Vcb stays above -0.2 V at
    slow_cold (their collectors are the pairs' emitters, ~1.24 V). Both resistors are rppd, so the
    ratio holds over the corners; the ~0.1 mA comes from ``vcc`` through 11.8 kohm. Decoupling:
    cap_cmim 10u x 10u (~150 fF), well above the four bases' Cbc.
+
+   The first cut had 6.5 kohm (Vbe + 0.62 V). The pi bench at slow_cold then read a cascode Vcb
+   of -0.192 V over the code sweep, -0.193 V on the logic's largest move (a walk once round in
+   steps of 4 codes) and -0.223 V on the bench's jumps of 15..48 codes, which the logic never
+   makes (a run with a trial bias block whose tails carried 0.6 % less current). At 6.3 kohm
+   (rppd 0.5u x 11.8u instead of 12.4u, ~20 mV lower) the bench reads -0.178 V (sweep),
+   -0.178 V (steps of 4 codes) and -0.209 V (jumps), the lowest tail drain 0.267 V and INL
+   0.036 UI (signoff sim pi, slow_cold, schematic).
 
 Core pairs
    Degeneration rppd 2.3u x 0.5u (~86 ohm) per emitter, plus the Nx=1 device's own ~28 ohm. With
@@ -655,41 +696,142 @@ mpre
 Margin preamp, in front of the margin latch. Ports: Block interfaces of the sagmar lane, section
 Ports.
 
-One emitter-degenerated npn13G2 pair, gain ~0.9, linear to +-250 mV at the input, with a
-sign-magnitude threshold DAC at its output: ``thresh5..thresh0`` = magnitude (0..63), ``thresh6`` =
-sign (1 moves the threshold negative). The DAC sinks its current from one output through a small
-npn13G2 steering pair (the unused units' current goes to ``vcc``), so the margin latch behind it
-trips when the input equals (-1)^thresh6 x code x ~2.5 mV (+-160 mV at full scale). Input-referred,
-one step is I_lsb x (Re + 2VT/I): set by rppd and the bias line, not by the load, so the table
-moves only with the resistor corner (the latch bench measures it per corner).
+npn13G2 emitter followers with a small rppd level shift drive an emitter-degenerated npn13G2 pair
+with split tails; npn13G2 cascodes (two emitters, bases on ``vtt``) pass the pair's collector
+currents to rppd loads. Gain ~0.6, linear to +-250 mV at the input. A sign-magnitude threshold DAC
+sits at the output: ``thresh5..thresh0`` = magnitude (0..63), ``thresh6`` = sign (1 moves the
+threshold negative). The DAC sinks its current from one output through a small npn13G2 steering
+pair (the unused units' current goes to ``vcc``), so the margin latch behind it trips when the
+input equals (-1)^thresh6 x code x ~2.7 mV (~+-170 mV at full scale, tt). Input-referred, one step
+is I_lsb x (Re + 2VT/I) / 2, with Re the resistor between the emitters and I one tail: set by rppd
+and the bias line, not by the load, so the table moves with the resistor corner (the latch bench
+measures it per corner).
 
 Levels
    Input and output are top-level CML: the input from the CTLE's output, the output into a latch.
-   Output common mode vcc - 0.18 V at code 0, down to vcc - 0.25 V at full code (the latch takes
-   down to vcc - 0.28 V).
+   Output common mode ~vcc - 0.11 V at code 0 and ~vcc - 0.16..0.17 V at full code (scratch
+   operating point below); the latch takes down to vcc - 0.28 V.
 
 Current from vcc (tt)
-   Pair ~0.53 mA + references ~0.05 mA + DAC ~0.21 mA at every code: ~0.8 mA (budget 1 mA; the
-   latch bench prints it at code 0 and +63).
+   Tails 2 x 0.2 mA + followers 2 x 0.08 mA + DAC ~0.2 mA at every code + references ~0.05 mA:
+   ~0.8 mA by the m x 100 uA rule, 0.85..0.89 mA measured (the sinks run above it at their Vds;
+   Latch bench figures below). Budget 1 mA; the latch bench prints it at code 0 and +63.
 
 Models and estimates
    MOS junction areas: the kit's ng-based defaults (``as = ad = 0`` in the call; the model computes
    them from w and ng). Wire loads: estimated ``cparasitic`` until the cell is drawn.
 
+Collector-base span
+   The previous circuit took the input on the pair's bases and put its collectors on the loads.
+   At +-250 mV in and threshold code +-63 the device whose base takes the high input carries the
+   larger current, and with the DAC's current on the same output its collector falls well below
+   its base: the same stimulus (the latch bench's full-code segments, slow_cold, schematic) gave a
+   worst Vcb of -0.452 V on that circuit, with one output at vcc - 0.477 V; the design review
+   (finding L1) had -0.436 V for the input pair and -0.235 V for the steering pair. The budget is
+   Vcb >= -0.2 V and Vce <= 1.4 V for every npn13G2.
+
+   - Followers alone (the pair's bases a Vbe and the level shift down, its collectors still on the
+     loads) repair Vcb but not Vce: at fast_cold the emitters sit at ~0.70 V at balance (scratch
+     operating point below) against outputs at vcc - 0.11 V, a Vce of 1.82 V, and ~2.0 V on the
+     lightly loaded side at +-250 mV, against the 1.4 V rule.
+   - Cascodes alone (the pair's bases still on the input) cannot help: the pair's collector would
+     have to stay within 0.2 V of the input's peak, near ``vcc``, with the cascode's base a Vbe
+     above it.
+   - Both: the followers move the pair's bases down by Vbe_f + V_Rx; the cascodes, their bases on
+     ``vtt`` just under ``vcc``, hold the pair's collectors at vtt - Vbe_c. The span from an output
+     to the pair's emitters (~1.8 V at fast_cold) is shared: ~0.9 V across the pair, ~0.9 V across
+     the cascode. The pair's Vcb is then V_Rx - (vcc - vtt) + (vcc - in) + (Vbe_f - Vbe_c), and
+     the cascode's (and the steering pair's) is (vcc - vtt) - I_out x RL. ``vtt`` sits between
+     the two: a lower ``vtt`` helps the cascodes and costs the pair, and the reverse.
+
+Scratch operating point
+   mpre with the bias cell and DC inputs, no mismatch, input common mode vcc - 0.15 V (the latch
+   bench's): an ngspice operating point on the kit's corner models at slow_cold and fast_cold,
+   schematic, a scratch run.
+
+   =============================================  ===============  ===============
+   level                                          slow_cold        fast_cold
+   =============================================  ===============  ===============
+   follower Vbe (~85 / ~98 uA), Rx drop           0.857, 0.064 V   0.847, 0.061 V
+   pair bases, balanced                           vcc - 1.070 V    vcc - 1.058 V
+   pair emitters (tail Vds), balanced             0.427 V          0.699 V
+   ``vtt``                                        vcc - 0.184 V    vcc - 0.180 V
+   cascode Vbe (Nx=2, ~0.2 mA)                    0.859 V          0.851 V
+   pair collectors, balanced                      1.331 V          1.594 V
+   outputs, code 0                                vcc - 0.111 V    vcc - 0.109 V
+   pair Vcb / Vce, balanced                       +0.026 / 0.90 V  +0.028 / 0.89 V
+   cascode Vcb / Vce, balanced                    +0.073 / 0.93 V  +0.071 / 0.92 V
+   code +63, -250 mV: worst pair Vcb              -0.109 V         -0.108 V
+   code +63, -250 mV: cascode, steering Vcb       -0.122 V         -0.106 V
+   code +63, -250 mV: largest pair Vce            1.02 V           1.02 V
+   code +63, -250 mV: output common mode          vcc - 0.172 V    vcc - 0.160 V
+   code +63, +-250 mV: tail Vds range             0.333..0.533 V   0.604..0.807 V
+   code +63, +-250 mV: follower sink drains       0.72..0.93 V     1.00..1.22 V
+   =============================================  ===============  ===============
+
+   At the specification's extremes of the input (top-level CML, 400 mVppd, code +63): common
+   mode vcc - 0.25 V at slow_cold leaves the lower tail 0.256 V (rule: 0.23 V); common mode
+   vcc - 0.08 V at fast_cold (a base at vcc + 0.02 V) takes the pair's Vcb to -0.150 V and the
+   upper follower sink's drain to 1.26 V (rule: 1.32 V).
+
+Input followers
+   Nx=1 at 80 uA: a small load on the CTLE's fan-out (one base each), and the pair's bases a Vbe
+   (0.85..0.86 V at -40 C) under the input.
+
+Level shift
+   rppd 1u x 2.4u (~690 ohm): 80 uA gives 55 mV (0.06 V at the sinks' real ~85..98 uA). It adds
+   its drop to the pair's Vcb and takes it from the tails' Vds, whose least is at slow_cold with
+   the lowest input: 0.256 V there against the 0.23 V rule, so it stays small. Estimated wire
+   from the follower to the pair's base: 2 fF.
+
+Follower sinks
+   The bias-line device at w=8u (80 uA) under rppd 0.5u x 10u (~5.3 kohm, ~0.42 V): the sink's
+   drain sits at the pair's base less that drop, at most 1.22 V at fast_cold with +-250 mV in and
+   1.26 V with the highest top-level input (under 1.32 V), at least 0.65 V at slow_cold.
+
 Degenerated pair
-   - Nx=1 at 0.25 mA a side: the input pair adds ~10 fF to the CTLE's fan-out.
-   - Degeneration rppd 1u x 2.25u (~650 ohm a side): Re x I = 0.33 V, so at +-250 mV in the pair
-     still keeps ~15 % of its tail on the weak side (compression a few %); a threshold step costs
-     ~3.3 uA (step = I_lsb x (Re + 2VT/I)).
-   - Tail 0.5 mA (``m=5``) under a drop of rppd 1u x 2.9u (~820 ohm, 0.41 V): the tail node sits at
-     the input common mode less Vbe and Re x I/2 (up to ~1.5 V at fast_cold); the drop keeps the
-     sink's Vds under 1.32 V there and above 0.5 V at slow_cold.
-   - Loads rppd 1u x 2.36u (~680 ohm): gain 680 / (Re + 2VT/I) ~ 0.9 (0.87..0.93 over temperature,
-     rppd ratio fixed). The margin latch's offset (sigma ~10 mV) and trim range (+-44 mV) count
-     1/0.9 at the input, so its trim covers the path (+-49 mV, ~3.5 sigma). Output pole
-     ~680 ohm x ~25 fF (latch input + wire) ~ 9 GHz.
-   - Estimated wires: the output to the margin latch, ~40 um (4 fF); the input from the CTLE spine
-     tap (2 fF).
+   Nx=1 at 0.2 mA a side; the ``in_p`` device's collector goes (through its cascode) to
+   ``out_n``, so ``out_p`` follows ``in_p``.
+
+Degeneration
+   rppd 1u x 5.7u (~1.54 kohm) between the two emitters: it carries only the signal current, so
+   it costs no headroom. At +-250 mV in the current through it is
+   250 mV / (Re + 2VT/I) ~ 0.13..0.16 mA of each ~0.2 mA tail (slow_cold..fast_cold, rppd
+   corner), so the weak side keeps a quarter to a third and the pair stays near linear
+   (compression a few %). A threshold step:
+   I_lsb x (Re + 2VT/I) / 2 ~ 3 uA x (1.54 + 0.26) kohm / 2 ~ 2.7 mV at tt.
+
+Split tails
+   0.2 mA each (the bias-line device at ``m=2``), one under each emitter: with no common tail node
+   there is no drop resistor under the emitters, and the tails' Vds is the emitters' level:
+   0.33 V at least at slow_cold with +-250 mV in (0.26 V at the lowest top-level input), 0.81 V
+   at most at fast_cold (0.85 V with the highest). A mismatch between the two tails offsets the
+   pair by dI x Re / 2 (~0.8 mV per uA); the margin latch's trim takes it out with the rest.
+
+Cascodes
+   npn13G2 Nx=2, bases on ``vtt``. At ~0.2 mA their two emitters run at about the followers'
+   current density, so Vbe_c ~ Vbe_f (0.859 against 0.857 V at slow_cold) and the pair's Vcb is
+   set by ``vtt``'s drop and the level shift alone (see Collector-base span). They take half of
+   the span from the outputs to the pair's emitters (~0.9 V each).
+
+Loads
+   rppd 2u x 3.85u (~534 ohm). The gain is 2 RL / (Re + 2VT/I) = 1.07 / 1.80 ~ 0.59 at tt and
+   ~0.61 at -40 C (the resistor ratio holds over the corners). RL is capped by the cascodes' and
+   the steering pair's Vcb, (vcc - vtt) - I_out x RL: the most loaded output carries the tail's
+   0.2 mA, ~0.14 mA of signal and the DAC's ~0.2 mA, ~0.54 mA x ~0.58 kohm ~ 0.31 V at slow_cold
+   against ``vtt``'s 0.18 V: ~-0.13 V (-0.122 V in the scratch operating point). The same sum
+   keeps the full-code output common mode near vcc - 0.17 V, inside the latch's range.
+
+   2u wide for matching: at code +63 the DAC's current drops across one load, at -63 across the
+   other, so a load mismatch dR/R moves the two full-scale thresholds apart by that fraction of
+   full scale (1 % ~ 1.7 mV); the pair's own share of it is an offset that the trim takes out.
+
+   The margin latch's trim (~+-47 mV in ~1.5 mV steps at its input, tt; section latch) counts
+   1/0.6 at the path's input: ~+-78 mV in ~2.5 mV steps.
+
+Estimated wires
+   The output to the margin latch, ~40 um (4 fF); the input from the CTLE spine tap (2 fF); the
+   follower to the pair's base (2 fF).
 
 Threshold DAC
    A binary lv NMOS current-steering DAC: every unit always conducts, and ``thresh5..thresh0`` send
@@ -698,10 +840,12 @@ Threshold DAC
    threshold change during a margin scan neither kicks the shared ``vbn`` line (an on/off DAC moved
    it by ~30 mV for ns) nor recharges an off unit's drain.
 
-   - Magnitude units: lv NMOS mirrors of ``vbn``, ``w=1u l=2.1u`` (~3.3 uA, one step of ~2.5 mV at
-     the input), m = 1 2 4 8 16 32, and one more always on the dump side. The long channel sets the
-     small current at a usable overdrive and halves the mismatch of a short one (sigma ~3 % of a
-     unit).
+   - Magnitude units: lv NMOS mirrors of ``vbn``, ``w=1u l=2.5u`` (~3 uA, one step of ~2.7 mV at
+     the input), m = 1 2 4 8 16 32, and one more always on the dump side (~0.2 mA in all). The
+     2.5u length (2.1u before, ~3.3 uA) keeps the step near the old ~2.5 mV against the new
+     pair's larger (Re + 2VT/I) / 2 (~0.9 kohm; ~0.75 kohm before), and keeps the DAC's current
+     on the output small for the cascodes' Vcb. The long channel sets the small current at a
+     usable overdrive and keeps a unit's mismatch near 3 %.
    - Steering switches at the units' drains, 0.5u x 0.13u per unit (a few mV): the bit to ``ut``,
      its inverse to ``ud``. Both sit ~0.4 V up, under their cascodes, never near ``vcc``.
    - Bit inverters: vddl, minimum sizes (each drives one switch gate).
@@ -712,14 +856,47 @@ Threshold DAC
    - Cascode base: a diode + rhigh 0.5u x 7u (~23 kohm) under rhigh 0.5u x 24u (~79 kohm) from
      ``vcc``, ~17 uA: vtc = Vbe + ~0.4 V, so ``ut`` ~0.4 V at every corner.
    - Steering pair: collectors on the outputs (~3 fF each); current into ``out_p`` moves the
-     threshold up.
-   - Sign level shifter: ~35 uA (lv NMOS ``w=4u l=0.5u`` from ``vbn``) through rhigh 0.5u x 1.5u
-     (~5 kohm) puts ``vtt`` and the on side's base ~0.2 V under ``vcc``; the sign pulls the off
-     side's base 0.25 V further down through rhigh 0.5u x 2u (~6.6 kohm); 35 uA slews the bases in
-     < 100 ps.
+     threshold up. The on side's base is at ``vtt``, as the cascodes', so its Vcb is theirs.
+   - Sign level shifter and cascode base: ~35 uA (lv NMOS ``w=4u l=0.5u`` from ``vbn``) through
+     rppd 0.5u x 10u (~5.3 kohm) puts ``vtt`` 0.18..0.19 V under ``vcc`` (scratch operating
+     point), the base of the pair's cascodes, of the steering pair's on side and of the dump's top
+     device. rppd, as the loads and the level shift, so ``vtt``'s drop moves with both sides of
+     the span (the cascodes' and the pair's Vcb) over the resistor corners and temperature; the
+     rhigh it replaces (0.5u x 1.5u, ~5 kohm) runs ~45 % high at slow_cold (wcs sheet and
+     -2300 ppm/K; rppd ~9 %), which by hand would take ~0.07 V more from the pair's Vcb there.
+     The sign pulls the off side's base 0.23..0.31 V further down through rhigh 0.5u x 2u
+     (~6.6 kohm); 35 uA slews the bases in < 100 ps.
    - Sign switches: sg13_hv_nmos take the vcc-level drains; gates 0..vddl. ``thresh6`` = 1 pulls
      ``vtp`` down: the current goes to ``out_n`` and the threshold moves negative.
    - Sign inverter: vddl, minimum sizes.
+
+Latch bench figures
+   signoff sim latch at slow_cold, tt and fast_cold, 8 samples each, schematic; each range runs
+   over the eight samples. The full-code figures come from the bench's four segments at
+   (code, input) = (+63, +250), (+63, -250), (-63, -250), (-63, +250) mV. slow_hot was not run for
+   these figures.
+
+   =======================================  ===============  ===============  ===============
+   figure                                   slow_cold        tt               fast_cold
+   =======================================  ===============  ===============  ===============
+   worst npn13G2 Vcb, full code (V)         -0.136..-0.124   -0.142..-0.125   -0.131..-0.114
+   largest npn13G2 Vce, full code (V)       1.128..1.137     1.158..1.189     1.207..1.239
+   output common mode - vcc, full code (V)  -0.197..-0.158   -0.190..-0.156   -0.184..-0.146
+   least tail Vds (V)                       0.322..0.339     0.576..0.595     0.593..0.610
+   trip at threshold code +63 (mV)          196..210         169..180         164..178
+   gain                                     0.59..0.61       0.58..0.59       0.61..0.62
+   compression at +-250 mV (%)              0.9..5.4         0.3..4.8         2.5..3.7
+   delay (ps)                               12.4..13.6       11.6..12.7       8.6..9.4
+   current from vcc at code 0 (mA)          0.79..0.84       0.85..0.89       0.90..0.95
+   margin path offset after trim (mV)       <= 1.97          <= 3.03          <= 1.03
+   =======================================  ===============  ===============  ===============
+
+   The trip at code -63 is the mirror of +63. The figures are ``mpre_full_vcb_min_v``,
+   ``mpre_full_vce_max_v``, ``mpre_full_out_cm_min_v`` and ``mpre_full_out_cm_max_v``,
+   ``mpre_tail_vds_min_v``, ``thresh_mv_p63``, ``mpre_gain``, ``mpre_compression_pct``,
+   ``mpre_delay_ps``, ``mpre_icc_ma`` and the margin path's ``offset_trimmed_mv`` (section latch
+   bench). Every Vcb is inside -0.2 V and every Vce inside 1.25 V; the least tail Vds is 0.32 V at
+   slow_cold (rule 0.23 V).
 
 
 demux12
@@ -956,8 +1133,8 @@ CML (2.5 V domain) to 1.2 V CMOS converter for the 1 Gb/s outputs and the 1 GHz 
 
 Signal path
    1. npn13G2 emitter followers from ``vcc``, each loaded by a resistive divider to ``gnd`` (ratio
-      0.62) that is also its bias: the level handed to the CMOS stage is 0.62 x (Vin - Vbe),
-      0.73..1.11 V over the corners and input common modes, always inside 0..vddl; no sg13_lv
+      0.655) that is also its bias: the level handed to the CMOS stage is 0.655 x (Vin - Vbe),
+      0.84..1.18 V over the corners and input common modes, always inside 0..vddl; no sg13_lv
       device touches a 2.5 V node.
    2. An NMOS pair with PMOS diode loads (low gain, low impedance: fast, small swing at
       ``a``/``d1``).
@@ -968,12 +1145,32 @@ Signal path
    4. Two inverters restore the edges and drive the next stage.
 
 Current
-   ~0.14 mA from ``vcc`` (the two dividers, tt; 0.11..0.18 mA over the corners), ~0.2 mA static
-   from ``vddl``.
+   0.15 mA from ``vcc`` (the two followers and dividers, tt; 0.12..0.18 mA over the corners,
+   backend bench), ~0.2 mA static from ``vddl``.
 
-Scratch runs
-   1 GHz clock in, 300..400 mVppd, common mode vcc - 0.25 .. vcc - 0.08 V, four corners: duty
-   47..53 %, delay 0.29..0.40 ns, follower Vce <= 1.2 V.
+Tail headroom
+   The pair's tail is lowest at the input's balance (both gates at the divided common mode) with
+   the input at the lowest common mode, vcc - 0.25 V, at slow_cold (Vbe ~1.0 V). The first cut
+   (ratio 0.62, 4u pair) put its drain at 0.171 V there (rule: 0.23 V), 52 uA instead of 60
+   (scratch operating point; the design review's figure). Two changes raise it: the divider
+   ratio 0.62 -> 0.655 lifts the gates by ~45 mV, and the pair at 8u instead of 4u needs ~45 mV
+   less Vgs at 30 uA (moderate inversion at -40 C). The drain now sits at 0.258 V at that point
+   (scratch operating point, 55 uA), and the backend bench's converter at the lowest common mode
+   reads 0.267 V at its lowest in the run (signoff sim backend, slow_cold, schematic; 0.390 V at
+   slow_hot, 0.449 V at tt and 0.504 V at fast_cold in runs with a trial bias block whose tails
+   carried 0.2..1.5 % less current).
+   Either change alone gave 0.216 V (8u) or 0.221 V (0.655); a 12u pair at 0.62 gave 0.240 V.
+
+Duty at slow_hot
+   The higher gates and the wider pair take drain headroom from the pair at slow_hot (Vbe ~0.75 V
+   lifts the gates; the diode loads' drains sit at vddl - Vsg): with the first cut's 2u loads the
+   pair went into triode and the duty read 68 % at slow_hot (scratch, 1 GHz clock at
+   vcc - 0.08 V). The loads at 4u (drains ~35 mV higher), the stage-3 PMOS at 8u (the same 2:1
+   ratio to the loads) and the first inverter's NMOS at 0.55u bring it back: duty 47.1..53.1 %
+   over the four corners and both input common modes (scratch), against 47.5..53.4 % for the
+   first cut; the backend bench's clock converter reads 52.3 % at slow_cold (48.0 % at tt,
+   52.4 % at slow_hot and 46.2 % at fast_cold with the trial bias block). The delay grew to 0.35..0.48 ns (0.31..0.42 ns before);
+   the data and clock converters keep the same delay, so the slices' timing does not move.
 
 Devices
    MOS junction areas written out (``as=ad=w x 0.29u``, ``ps=pd=2 x (w + 0.29u)``); estimated wire
@@ -988,30 +1185,32 @@ Followers
    CMOS deserialiser and word clock").
 
 Divider
-   rppd 1u wide (matching; ~1.5 % sheet sigma), 32u over 52u = ratio 0.62 and ~22 kohm in all,
-   which sets ~70 uA per follower (0.14 mA from ``vcc``, within the 0.15 mA of the power plan).
-   Ratio 0.62 keeps the pair's tail at >= 0.18 V (slow_cold, input common mode vcc - 0.25 V) and
-   its gates at <= 1.11 V (fast_cold, vcc - 0.08 V, 400 mVppd), below vddl and the 1.32 V rule.
+   rppd 1u wide (matching; ~1.5 % sheet sigma), 29u over 55u = ratio 0.655 and ~22 kohm in all,
+   which sets ~70 uA per follower (0.15 mA from ``vcc`` at tt, the 0.15 mA of the power plan).
+   Ratio 0.655 keeps the pair's tail at >= 0.25 V (slow_cold, input common mode vcc - 0.25 V, at
+   balance) and its gates at <= 1.18 V (fast_cold, vcc - 0.08 V, 400 mVppd), below vddl (1.26 V
+   there) and the 1.32 V rule.
 
 Speed-up capacitors
-   cap_cmim 4u x 4u (~25 fF) across the upper resistors balances the pair gate, resistor body and
-   wire at ``s_p``/``s_n``, so the divider is near flat and its ~5 kohm Thevenin resistance adds no
-   slow edge (scratch run, tt: 48 ps 10-90 % at ``s_p - s_n`` for 48 ps at the input; 3u x 3u gave
-   164 ps, 5u x 5u overshoots by 14 %).
+   cap_cmim 5.5u x 5.5u (~45 fF) across the upper resistors balances the 8u pair's gate, resistor
+   body and wire at ``s_p``/``s_n`` against the new ratio (R2/R1 1.9 instead of 1.6), so the
+   divider is near flat (scratch, 40 ps input edge: 35 ps 10-90 % at ``s_p - s_n`` at fast_cold,
+   40 ps at slow_hot with 2.7 % overshoot; with the pair at 8u, 4u x 4u gave 290 ps and 5u x 5u
+   46 ps at tt).
 
 Input pair (stage 2)
-   4u/0.13u, low Vgs at 30 uA each, so the tail keeps headroom at slow_cold. ``in_p`` high pulls
-   ``a`` low (M2), which turns M6 on below: ``out`` follows ``in_p``. Diode loads 2u/0.13u: ``a``/
-   ``d1`` swing ~0.13 Vpp around vddl - Vsg, fast (1/gm ~ 3 kohm). Tail: the bias line's device at
-   6u/0.5u, ~60 uA (100 uA per 10u of the ``vbn`` diode).
+   8u/0.13u, low Vgs at 30 uA each, so the tail keeps headroom at slow_cold. ``in_p`` high pulls
+   ``a`` low (M2), which turns M6 on below: ``out`` follows ``in_p``. Diode loads 4u/0.13u: ``a``/
+   ``d1`` swing ~0.15 Vpp around vddl - Vsg, fast (1/gm ~ 3 kohm). Tail: the bias line's device
+   at 6u/0.5u, ~60 uA (100 uA per 10u of the ``vbn`` diode).
 
 Stage 3
-   PMOS 4u (2x the diode loads: ~60 uA each at balance), NMOS mirror 2u/0.13u.
+   PMOS 8u (2x the diode loads: ~60 uA each at balance), NMOS mirror 2u/0.13u.
 
 Inverters
-   The first: NMOS 0.7u against PMOS 2u puts its threshold high, which offsets the mirror's slower
-   pull-down of ``b`` (rise via M6 directly, fall via M6x-M7x-M7): duty 47..53 % over the corners.
-   The output inverter, 2u/4u, drives one CMOS input and ~20 fF of wire with ~30 ps edges.
+   The first: NMOS 0.55u against PMOS 2u puts its threshold high, which offsets the mirror's
+   slower pull-down of ``b`` (rise via M6 directly, fall via M6x-M7x-M7). The output inverter,
+   2u/4u, drives one CMOS input and ~20 fF of wire with ~30 ps edges.
 
 
 cmosdes8
@@ -1186,3 +1385,158 @@ Estimated wires
       * - unused retimer outputs and the margin divider's slave output: ~20 um stubs (the group
           also holds the 4 -> 2 GHz divider's master output)
         - 2 fF
+
+
+latch bench
+-----------
+
+The bench of the data latch and of the margin path (mpre + latch): offset, trim, sensitivity,
+clock-to-sampling delay, the threshold table, mpre's gain, delay and currents, and the operating
+budget of both blocks. signoff supplies the kit's models, the temperature, ``.param vdd`` and
+``vddl``, the mismatch of a sample and the cells (latch, mpre, bias, demux12); the deck loads no
+model and sets no seed. A run is named here as ``signoff sim latch`` with its corner.
+
+Circuit
+   - Data path: a CTLE-like driver (sources at vcc + level, rppd 1u x 0.7u ~250 ohm and 20 fF a
+     side, 25 ps edges, common mode vcc - 0.15 V) -> latch ``XLD`` -> ~5 fF of wire -> the first
+     demux12 stage (``itail=3m``) clocked at 4 GHz, its outputs loaded with 10 fF each.
+   - Margin path: the same driver -> mpre ``XMP`` -> latch ``XLM`` -> ~5 fF -> demux12 (3 mA),
+     10 fF on each output.
+   - Clock: 8 GHz, 0.2 V a side (0.4 Vppd) at vcc - 0.1 V, 25 ps edges, through rppd 4u x 0.5u
+     (~50 ohm) and 40 fF of interpolator output wire to each latch; each source starts at the
+     common mode. Rising zero crossings at 62.5 ps + k x 125 ps.
+   - 4 GHz for the demux loads: 0.2 V a side, crossings 62.5 ps after the 8 GHz ones, started low,
+     through the same ~50 ohm and 40 fF.
+   - Bias: the bias cell from the bench's 100 uA reference.
+   - Supplies: the data latch (``vccd``), mpre (``vccp``) and the margin latch (``vccm``) each
+     have a vcc source of their own, so their currents are read alone; ``vddl`` for the trim and
+     threshold lines, which are static sources at 0 or ``vddl``.
+
+Segments
+   One transient (``tran 1p 60n 0 3p``), stopped and resumed: the clock runs throughout, and the
+   stimulus and the codes change between segments, as the logic changes them between words. The
+   deck first finds the data clock's first two rising crossings at the latch port (near 62.5 and
+   187.5 ps) and their period; the first sampling edge E is two periods after the second. A
+   segment is one clock period (two for the sensitivity and gain segments), decided at its edge E
+   by the sign of the master's output (``mp - mn``) 50 ps after E. A code change lengthens the
+   segment by three clock periods (375 ps), a DAC leaving or returning to code 0 by ten (1250 ps),
+   so the DACs settle. The data path and the margin path run their searches side by side, one
+   segment each at a time.
+
+Data path searches, in order
+   - 0: trim: the sign at code 0 with the input at 0, then trim4 .. trim0 (6 segments).
+   - 1: trip point at the trimmed code: bisection on a DC input over +-64 mV (11 segments).
+   - 2, 3: clock-to-sampling delay, rise and fall (8 segments each).
+   - 4: sensitivity (7 segments); its first segment also gives the gain at the trimmed code.
+   - 5, 6: trip point at code +31 (8 segments over 0..+128 mV), then the gain there (1 segment).
+   - 7, 8: trip point at code -31 (8 segments over -128..0 mV), then the gain there (1 segment).
+   - 9: trip point at code 0 (10 segments over +-64 mV).
+   - 10: idle until the margin path is done.
+
+Margin path searches, in order
+   - 0: trim of the margin latch, as for the data path (6 segments), threshold code 0.
+   - 1: trip point at the trimmed code (11 segments over +-64 mV).
+   - 2: threshold code +63, 11 segments over +60..+320 mV.
+   - 3, 4, 5: threshold codes +32, -32 and -63, each searched over +-40 mV around the line
+     through the trimmed trip point and the +63 trip point (the line misses by mismatch,
+     compression and heating: -32 lay outside +-12 mV at slow_hot, -63 outside +-12 mV at
+     fast_cold, and +32 left two of eight slow_hot samples without a bracket at +-24 mV).
+   - 6: trip point at threshold code 0 and trim code 0 (11 segments over +-128 mV).
+   - 7: mpre's output at DC inputs of -250, -50, 0, +50, +250 mV (one segment each; threshold and
+     trim code 0).
+   - 8: full code and full swing: (code, input) = (+63, +250), (+63, -250), (-63, -250),
+     (-63, +250) mV, one segment each, trim at the trimmed code.
+   - 9: idle until the data path is done.
+
+Last segment
+   Both trims at their trimmed codes, threshold code 0. ``d`` = trip + 50 mV, then trip - 50 mV
+   50 ps after E and alternating every 125 ps (25 ps edges), so the four samples from E are
+   + - + -. mpre's input steps from -100 mV to +100 mV 10 ps after E, holds 75 ps and steps back
+   (25 ps edges). The segment runs until 500 ps after E.
+
+Figures
+   Each printed once as ``name = value``, ``offset_trimmed_mv`` twice (data path, then margin
+   path), all after every search has passed.
+
+   ``data_trim_code``, ``margin_trim_code``
+      The calibration as the logic runs it, with the input at 0: the sign first (a decision of 1
+      at code 0 means a negative trip point, so trim5 stays 0, whose current raises it), then
+      trim4 .. trim0, each kept while the decision keeps its value from code 0. Printed signed,
+      negative when trim5 = 1.
+   ``offset_trimmed_mv``
+      The trip point's magnitude at the trimmed code, in mV at the path's input (``d`` for the
+      data latch, mpre's input for the margin path): bisection on a DC input over +-64 mV,
+      11 segments (0.06 mV).
+   ``clk_to_sample_rise_ps``, ``clk_to_sample_fall_ps``, ``clk_to_sample_ps``
+      Data latch, trimmed. A step of ``d`` from trip - 50 mV to trip + 50 mV (and back, for fall;
+      25 ps edges) starts between 60 ps before and 40 ps after E and is moved until the decision
+      flips (8 segments each, 0.4 ps); the figure is the time from the clock's rising zero
+      crossing at the latch port, next to E, to the step's crossing of the trip level at the ``d``
+      port; ``clk_to_sample_ps`` is the mean of the two.
+   ``sensitivity_mv``
+      Data latch, trimmed: the least A (0..16 mV, 7 segments, 0.125 mV) for which ``d`` =
+      trip + A at one sample and trip - A at the next (changed 50 ps after the first edge, 25 ps
+      edge) gives both decisions right with ``|mp - mn|`` >= 70 mV (half the master's swing) 50 ps
+      after each edge.
+   ``trim_gain_0``, ``trim_gain_p31``, ``trim_gain_m31``, ``trim_gain_change_pct``
+      The master's gain at its trip point, ``d`` to ``mp - mn`` 5 ps after each edge, from a pair
+      of samples at +-8 mV around the trip point at the trimmed code, at +31 and at -31; the change
+      is the larger ``|g31 / g0 - 1|``, in %.
+   ``trim_trip_p31_mv``, ``trim_trip_m31_mv``, ``trim_lsb_mv``
+      Data latch trip points at trim codes +31 and -31 (8 segments over 0..+-128 mV, 0.5 mV), and
+      their difference over 62.
+   ``data_offset_untrimmed_mv``, ``margin_offset_untrimmed_mv``
+      Trip point at trim code 0, signed: 10 segments over +-64 mV (data, the last data search)
+      and 11 over +-128 mV (margin, threshold code 0, after the threshold table), 0.125 mV.
+   ``thresh_mv_p63``, ``thresh_mv_p32``, ``thresh_mv_m32``, ``thresh_mv_m63``
+      Margin path, trimmed: trip point in mV at mpre's input at threshold codes +63, +32, -32 and
+      -63 (searches 2 to 5 above; thresh6 = 1 is negative). The trip at code 0 is the margin
+      path's ``offset_trimmed_mv``.
+   ``mpre_gain``, ``mpre_compression_pct``
+      From search 7, mpre's output ``out_p - out_n`` read 50 ps after E, at least 120 ps after the
+      level is set: the slope over -50..+50 mV, and the shortfall at -250 and +250 mV against that
+      slope from 0 (the worse sign), in %.
+   ``mpre_delay_ps``
+      The last segment's +-100 mV steps at mpre's input (threshold code 0): the input's zero
+      crossing to the output's crossing of the middle of its settled levels (read just before
+      each step), mean of rise and fall.
+   ``latch_icc_ma``, ``mpre_icc_ma``
+      Mean ``vccd`` and ``vccp`` current over the two clock periods from E of the last segment:
+      the data latch trimmed with ``d`` alternating +-50 mV around its trip point; mpre at
+      threshold code 0 under its steps.
+   ``mpre_icc_p63_ma``
+      mpre's mean current at threshold code +63 (its largest), over the last clock period of the
+      last segment of search 2.
+   ``latch_vcb_min_v``, ``latch_vce_max_v``, ``latch_tail_vds_min_v``
+      Over the last segment (from 70 ps before E to its end): the least Vcb and largest Vce of
+      every npn13G2 of the data latch, and the least Vds of its master and slave tails, its clock
+      buffer's tail (under its drop) and its clock follower sinks.
+   ``mpre_vcb_min_v``, ``mpre_vce_max_v``
+      The same for every npn13G2 of mpre over the last segment (threshold code 0, +-100 mV steps):
+      input followers, degenerated pair, cascodes, the DAC's signal and dump cascodes and the
+      dump's top device, the cascode-base diode (Vce only) and the steering pair.
+   ``mpre_full_vcb_min_v``, ``mpre_full_vce_max_v``
+      The same devices over the last clock period of each of the four full-code segments
+      (search 8): the least Vcb and largest Vce of the four.
+   ``mpre_full_out_cm_min_v``, ``mpre_full_out_cm_max_v``
+      mpre's output common mode against its ``vcc``, ``(out_p + out_n) / 2 - vcc``, lowest and
+      highest over the same four windows.
+   ``mpre_tail_vds_min_v``
+      The least Vds of mpre's two split tails (its emitter nodes) over the four full-code windows
+      and the last segment.
+
+Failure rules
+   The deck stops with a message and exit status 1, before any figure is printed, when:
+
+   - the data clock's first two rising crossings at the latch port are not found, or their period
+     is more than 1 ps off 125 ps;
+   - a search (every one but the trims, the sensitivity and gain segments and the margin path's
+     output, full-code and idle segments) does not move both ends of its range or never gives a
+     full decision (``|mp - mn|`` >= 50 mV 50 ps after E);
+   - the sensitivity search fails at every amplitude up to 16 mV;
+   - a data step's crossing of the trip level (within 60 ps of its start), or the clock's rising
+     crossing at the latch port within 30 ps of E, is not found in a clock-to-sampling segment;
+   - in the last segment, ``q`` does not follow ``d``: ``q_p - q_n`` read 65 ps after each of the
+     four edges is not at least 0.1 V with the sign + - + -;
+   - mpre's output does not follow its step (its settled levels differ by less than 0.1 V), or
+     one of its four crossings is not found.

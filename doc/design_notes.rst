@@ -83,6 +83,24 @@ Latch aperture in the vernier
    decision follows the latch's previous state.
    Fix: the vernier slides 2 ps a cycle and takes the middle of the cluster of repeats.
 
+Self-heating left out of every lane figure, bounded at slow_hot
+   Symptom: every lane figure is taken with the npn13G2 thermal network off (selft=0), because
+   with it on the lane's decks stop; its effect was not bounded.
+   Cause: ngspice's VBIC thermal network stops the lane's operating point and transient (design
+   note "No operating point for the whole lane"); the CTLE alone and the latch alone converge.
+   Fix (a bound, not a change): `make selfheat` (benches/selfheat.py) runs the CTLE's AC response
+   and the latch's clock-to-sampling delay at slow_hot with the network off and on (schematic).
+   With the network on, the CTLE's gain at 1 MHz is 0.18 dB lower at every boost code
+   (-5.03 dB against -4.85 dB) and its peaking at 8 GHz over 1 MHz moves by +0.10 dB (code 0)
+   to -0.03 dB (code 7), at most 0.10 dB (driver, term and CTLE, outputs loaded by 80 fF a side).
+   The latch's clock-to-sampling delay moves from 13.63 ps to 14.14 ps, +0.51 ps (a vernier of
+   0.5 ps a cycle, resolution 0.25 ps; the latch clocked by an 8 GHz sine at its port, 0.3 Vppd
+   behind 100 ohm a side, so the figure is not the lane's 12.9 ps through the interpolator). The
+   lane's figures at slow_hot therefore stand for self-heating on within ~0.2 dB of CTLE gain,
+   ~0.1 dB of peaking and ~0.5 ps of sampling instant (0.26 codes); the lane itself still runs
+   with it off. make selfheat: 1.3 CPU-minutes.
+
+
 Channel and termination
 -----------------------
 
@@ -309,6 +327,20 @@ The notes as kept while designing the block, symptom, cause and fix each::
     and fast_cold reaches -0.205 V (the budget names slow_cold); the interpolator draws 4.01 mA at
     fast_cold (3.78 mA at tt, budget 4 mA).
 
+Cascode Vcb on code steps
+   Symptom: the data interpolator's cascodes reached Vcb -0.223 V at slow_cold on the pi bench's
+   jumps of 15..48 codes, -0.192 V over the code sweep and -0.193 V on steps of 4 codes (pi bench,
+   slow_cold; the last from the new walk).
+   Cause: the cascode's collector is the core pair's emitter, which dips with the clock's trough
+   and, on a large jump, while the newly steered current charges it; the base sat at Vbe + 0.62 V.
+   Fix: the cascode base ~20 mV lower (6.3 kohm, Vbe + 0.60 V): -0.178 V on steps of 4 codes (the
+   logic's largest move), -0.178 V over the sweep, -0.209 V on the jumps the logic never makes;
+   lowest tail drain 0.267 V; INL 0.036 UI (signoff sim pi, slow_cold). INL at the other corners,
+   from runs with a trial bias block (tails 0.2..1.5 % lower): 0.026 UI (tt), 0.038 UI
+   (slow_hot), 0.030 UI (fast_cold). The first cut's figures above are from a run with that
+   trial bias block too.
+
+
 Latch and margin preamp
 -----------------------
 
@@ -442,6 +474,76 @@ The notes as kept while designing the block, symptom, cause and fix each::
         stepping both failed.
         Fix: only the 8 GHz clock starts at its common mode; the 4 GHz one starts low.
 
+Notes of design failures met while moving mpre's level plan (the design review's L1). Figures are
+schematic ngspice runs with the kit's models at the corner named: "scratch op" is a DC operating
+point of mpre with the bias cell alone (input common mode vcc - 0.15 V as in the latch bench, +-250 mV
+differential, threshold codes +-63); "latch bench" is ``signoff sim signoff/sagmar.toml latch
+--corner C`` (``--samples 0``: one run without mismatch).
+
+Input and steering pairs under the Vcb budget at full code and full swing
+   Symptom: at slow_cold with +-250 mV in and threshold code +-63 (the sign that pulls the output
+   the input pulls down), the input pair's Vcb was -0.452 V, the steering pair's -0.235 V, and one
+   output sat at vcc - 0.477 V; the output common mode was vcc - 0.282 V at code +-63 (scratch op;
+   the design review's run gave -0.436 V). The latch bench printed mpre's Vcb only at code 0 and
+   +-100 mV, where it read -0.15 V.
+   Cause: the pair's bases sat on the input (up to vcc - 0.025 V) and its collectors were the
+   output, which at gain ~0.9 carries the quiescent drop, the signal and the full DAC current on
+   one side: Vcb = out_min - in_max.
+   Fix: emitter followers with a 55 mV resistor drop move the bases down, npn13G2 cascodes (Nx=2,
+   bases on the sign shifter's ``vtt``) share the remaining collector-base span with the pair, the
+   gain drops to ~0.6, and split tails keep the emitters' headroom. Latch bench, 8 samples
+   (final netlist): worst Vcb of mpre at codes +-63 and +-250 mV -0.136 V at slow_cold, -0.131 V
+   at fast_cold; output common mode there vcc - 0.197 .. vcc - 0.146 V.
+
+Followers alone over the Vce budget
+   Symptom: with followers in front of the pair and no cascode, the off device's Vce came to ~1.9 V
+   at fast_cold (hand estimate, checked against the scratch op's node voltages).
+   Cause: the pair's emitters sit two Vbe under the input (~0.7 V at fast_cold) while an off
+   device's collector is near ``vcc``.
+   Fix: cascodes on the pair's collectors; the pair's Vce is now ~0.9 V, every npn13G2 of mpre
+   <= 1.22 V at fast_cold.
+
+Followers and cascodes cancel each other's level shift
+   Symptom: first follower + cascode netlist (gain ~0.63, cascode base from its own divider):
+   cascode Vcb -0.27 V while the pair sat at -0.04 V (slow_cold, scratch op); moving the cascode
+   base balanced them only at about -0.16 V each.
+   Cause: Vcb(pair) + Vcb(cascode) = out_min - in_max + (Vbe_f - Vbe_c): the cascode's Vbe gives
+   back the follower's, so the pair only gains what the output swing is reduced by.
+   Fix: 55 mV more shift after each follower (rppd ~690 ohm at 80 uA), cascodes of two emitters
+   (~14 mV less Vbe at -40 C), and the split set by ``vtt``: -0.108 V (pair) and -0.122 V
+   (cascode) at slow_cold, scratch op.
+
+Cascode base that did not track the loads
+   Symptom: a cascode base made by rppd from ``vcc`` over a 20 uA lv NMOS sink (``w=2u``) sat
+   0.145 V under ``vcc`` at slow_cold but 0.166 V at tt, and the cascode's Vcb fell to -0.178 V at
+   slow_cold (scratch op).
+   Cause: the narrow single-finger sink's current does not follow the tails' (mirrors of the
+   ``w=10u ng=2`` unit) over the corners, so its drop did not follow the loads' drop.
+   Fix: the cascodes' base is ``vtt``, the sign level shifter's node, made from rppd (like the
+   loads) at its ~35 uA; 20 uA saved.
+
+Compression after the tail was cut for the followers' current
+   Symptom: with the tails cut from 0.25 to 0.2 mA a side and the first plan's degeneration
+   (~1.3 kohm between the emitters), the compression at +-250 mV was 6.5 % at tt (latch bench,
+   no mismatch); the first plan gave 0.3..2.9 % at slow_cold over 8 samples.
+   Cause: at 250 mV in, 250 mV / (Re + 2/gm) took ~0.17 mA of the 0.2 mA tail: the weak side ran
+   at ~16 % of its tail.
+   Fix: degeneration ~1.53 kohm (the weak side keeps ~30 %) and DAC units ``l=2.5u`` (from 2.1u), so
+   one threshold step stays ~2.7 mV at tt; compression 4.8 % at tt (no mismatch), 1.8..5.8 % at
+   slow_cold over 8 samples. A larger tail would cost the current budget.
+
+Threshold search at -63 that did not bracket its answer
+   Symptom: latch bench at fast_cold, 8 samples, first full netlist: sample 1 stopped with "margin
+   path search 5 did not bracket its answer with full decisions"; in the other samples
+   trip(+63) + trip(-63) reached +8.9 mV (fast_cold) and +11.6 mV (slow_cold).
+   Cause: the -63 search looks +-12 mV around the mirror of the +63 trip. The loads' width
+   mismatch (the kit's 0.01 um, 1 % at 1u wide) moves the two trips apart by 2 x mismatch x
+   ~170..200 mV (3.3 mV rms for mpre alone, scratch op, fast_cold, 12 seeds), and the pair's uneven
+   heating during the earlier searches adds a few mV.
+   Fix: loads rppd 2u x 3.85u (same ~530 ohm; 1.5 mV rms in the same scratch op), and the -63
+   search looks +-16 mV around the mirror in 9 segments (one more; its step 0.06 mV).
+
+
 Bias, demux12, div2 and the side demultiplexers
 -----------------------------------------------
 
@@ -503,6 +605,41 @@ The notes as kept while designing the block, symptom, cause and fix each::
       value anew.
     - Fix: a present guess within 5 mV of the new solution is kept as written (a test covers the
       rule); two runs in a row now leave the file unchanged.
+
+The bias line takes ~1 us to settle under its real load (open)
+   Symptom: a power-up of the bias line with 1,200 tail units on it (~100 pF, the lane deck's
+   estimate), supplies and reference ramped over 1 ns, comes within 2 mV of its level after
+   1009 ns (slow_hot), 910 ns (tt), 967 ns (slow_cold), 808 ns (fast_cold), within 0.2 mV after
+   1.35..1.57 us, and is still 0.9..2.1 mV off at 1 us, the end of the lane bench's power-up
+   (bench biasup, 3 us; schematic).
+   Cause: the 100 uA reference charges the line's ~100 pF itself (0.47 V in no less than
+   ~0.5 us); after that the 1.1 kohm filter and the diode's ~0.7 kohm give a time constant of
+   ~0.1 us (a pole near 1.4 MHz, as the block's comment now says).
+   Tried: an npn13G2 follower driving the line (Nx=5 at 0.5 mA, its base one Vbe over the
+   reference diode through a matched npn13G2 diode, five tail units as its sink, the filter
+   resistor gone). Bench biasup settled within 2 mV after 30 ns and 0.2 mV after 44 ns at
+   slow_hot, and the lane ran at slow_cold with it (0 errors in 256; power-up: the line at
+   505.555 mV at 0.9 us, 505.554 mV at 1 us, 505.556 mV for the block alone). But the lane at
+   slow_hot stopped in its power-up deck at 0.76 ns ("timestep too small" in the level-shift HBT,
+   the follower in deep saturation while the supply ramps: collector 0.33 V, base 0.90 V); with
+   ~150 fF on the follower's base the power-up ran through (473.086 mV at 1 us, the block's own
+   level), but the lane run found no operating point from that state (the default solver failed,
+   the KLU retry reported "out of memory"), and the lane at slow_cold then stopped in its power-up
+   at 6.6 ns in the same HBT. Its base current also took 0.2..1.5 % from every tail.
+   Fix: none yet; the block is as it was. Next: a follower that cannot saturate (its collector
+   from a node held up during the ramp, or an NMOS follower with its drain-source voltage matched
+   to the level shifter's: an NMOS follower ran the slow_hot power-up through but sat 3..6 mV off
+   the diode over the corners).
+
+The backend and sidedemux benches ran at nominal supplies at every corner
+   Symptom: the backend bench's slow_cold run and a scratch operating point of the same converter
+   at the corner's own 2.375 V gave different tail levels.
+   Cause: both decks set ``.param vdd=2.5 vddl=1.2`` after the corner's own parameters, and
+   ngspice keeps the last value of a parameter: every corner ran at 2.5 V and 1.2 V.
+   Fix: the backend bench takes vdd and vddl from the run (line removed); its figures at the four
+   corners are from the corner's supplies. The sidedemux deck (benches/sidedemux.sp) still carries
+   the same line, so its figures are at 2.5 V and 1.2 V at every corner: open.
+
 
 Converters, CMOS deserialiser and word clock
 --------------------------------------------
@@ -619,3 +756,242 @@ The notes as kept while designing the block, symptom, cause and fix each::
     - Fix: rst holds both dividers until 20 ns; the run is 166 ns. slow_hot then gave 0 errors in 256
       bits (scratch run).
 
+Converter tail under its headroom at slow_cold
+   Symptom: the cml2cmos pair's tail drain sat at 0.171 V (52 uA instead of 60) at slow_cold with
+   the input at the lowest top-level common mode, vcc - 0.25 V (rule 0.23 V; scratch operating
+   point at the input's balance).
+   Cause: the divider handed the pair 0.62 x (Vin - Vbe) = 0.79 V at that point, and the 4u pair
+   needed 0.62 V of Vgs at 30 uA at -40 C.
+   Fix: divider ratio 0.655 (29u over 55u) and the pair at 8u: 0.258 V at that point (scratch),
+   0.267 V the lowest in the backend bench's run (its converter at vcc - 0.25 V, slow_cold).
+
+Converter duty at slow_hot after the headroom fix
+   Symptom: with the higher gates and the 8u pair the converter's duty read 68 % at slow_hot
+   (scratch, 1 GHz clock at vcc - 0.08 V; 53 % before).
+   Cause: at slow_hot the followers' Vbe is ~0.25 V lower, the gates sit ~1.0 V, and the pair's
+   drains (vddl less the 2u diode loads' Vsg) left it in triode: stage 2 lost its gain, and the
+   mirror's slower pull-down set the duty.
+   Fix: diode loads 4u (drains ~35 mV higher), stage-3 PMOS 8u (the same 2:1 mirror ratio), first
+   inverter NMOS 0.55u: duty 47.1..53.1 % over the four corners at both input common modes
+   (scratch); the backend bench's clock converter reads 52.31 % at slow_cold, 0 errors in 256
+   (48.03 % tt, 52.43 % slow_hot, 46.16 % fast_cold, 0 errors in 256 each, with the trial bias
+   block).
+
+CTLE
+----
+
+Muted first-stage tail over 1.32 V with signal present
+   Symptom: muted, with 800 mVppd held at the input, the first stage's tail drain ``t1`` reached
+   1.36 V at fast_cold (design review; bench ctle_op with the first cut: 1.358 V).
+   Cause: with its tail off, the first pair's emitters follow the higher input less a Vbe at
+   leakage current.
+   Fix tried and dropped (open): a ~1 uA NMOS bleed (0.15u x 10u, gate on mute) from ``t1`` to
+   ``gnd`` gave 1.25 V at fast_cold, 1.26 V at slow_hot (bench ctle_op), the muted output moving
+   by 0.63 mVpp over the full input sweep (0.003 mVpp without it). With it, the lane bench's
+   power-up at tt on the trained codes (data code 48) stopped at 41 ns, "timestep too small" in the
+   first pair (xq1a), with the default solver, with KLU and with reltol 5e-4 alike; the same deck
+   with the bleed's line deleted ran to 1 us. The block is back without it.
+
+CTLE pairs over the voltage budget at full input swing (open)
+   Symptom: with 800 mVppd held at low frequency, bench ctle_op reads the worst Vcb at -0.346 V
+   (slow_cold), -0.370 V (fast_cold), -0.416 V (slow_hot) and the worst Vce at 1.52 V (slow_cold),
+   1.49 V (fast_cold); the second stage's on side (Vcb) and off side (Vce) are the worst, the
+   first stage's reach -0.275 V and 1.46 V.
+   Cause: a pair's Vce on its off side less Vcb on its on side is its collectors' differential
+   swing plus b_on - e_off (Vbe plus the emitters' share of the input): 0.34 + 1.33 V for the first
+   stage and 0.62 + 1.25 V for the second at slow_cold, against the 1.6 V between the two limits.
+   No setting of the common-mode drops can fit both; the second stage's 115 ohm collector
+   resistors add 0.43 V of collector swing that the output does not carry.
+   Fix: not made. It needs the first stage's collector swing at full input down to ~0.2 V (RL1
+   ~130 ohm), Rx2 removed and the gain and output level rebuilt in the second stage, then the
+   boost codes refitted and the lane's eye rerun at the slow corners.
+
+The logic, the model and the firmware
+-------------------------------------
+
+Figures below come from scratch runs outside the benches: Icarus around a behavioural lane (ideal
+latches, a transition band of +-3 codes, latency 2, no RJ; not the model), and a scratch synthesis
+(Yosys, ABC on the kit's slow library at 1.08 V and 125 C, OpenROAD resizing with no wires, 0.35 ns
+input delay; not the flow).
+
+Proportional path twice the word clock
+   Symptom: the first cdr_filter timed 16.1 ns from ``data_in`` to the line registers at the slow
+   library, against 8 ns (the whole logic: 22 ns before buffering).
+   Cause: the vote count, the gain multiplier, the frequency add, the clamp, the phase add, the
+   margin add and the thermometer decode all sat in series in the one cycle that R1 allows; and
+   Yosys's ``alumacc`` merged the balanced count tree into one long chain of adders (7.5 ns for
+   the count alone, 5.2 ns with ``synth -noalumacc``).
+   Fix: the gain became a shift with the vote saturated so that each filter term stays within 2
+   codes a word (the 4-code limit then holds by construction); the lines of the nine possible
+   next codes are decoded from registers in parallel, and the count only picks one by comparing
+   itself with eight thresholds taken from registers; the phase register adds the last word's
+   delta one word later; the walk's next values come from registers and the step only enables
+   them. Scratch figure after the fix: 7.50 ns worst path in the whole logic with
+   ``synth -noalumacc`` (the flow needs the same, or its slack moves by ~2 ns). Random runs in
+   Icarus (votes, gains, modes and walk targets drawn each word) matched a plain model of the
+   filter's equations on every code, line and walked value: 40,000 words with the final cdr_filter,
+   200,000 with the one before its last change (the walk's enables).
+
+CDR hunting at the first gains
+   Symptom: at lock the data code swung between 48 and 58 with a period of about 20 words
+   (scratch lane, latency 2).
+   Cause: a proportional gain of 2/64 code a vote gives ~2 codes a word at full votes, and a
+   bang-bang loop with 3 words around it hunts by about step x (2 x latency + 1).
+   Fix: reset gains of 1/64 code a vote and 1/4096 code a word a vote; the code then stayed
+   within 50..55 over 64 words at 0 ppm with no hunting, and tracked 200 ppm (integral about
+   3400/4096 code a word). The model's tuning replaces these figures.
+
+Margin map off by 127 bits
+   Symptom: training completed with MAP = 1 where the lane's map was 128.
+   Cause: PRBS-7 repeats every 127 bits, so maps 127 apart read alike, and the search kept the
+   first minimum from b = 1 upwards.
+   Fix: the search runs from 128 outwards and keeps the first of equals, the nearest to 128; the
+   data history gained one bit so that b = 0 (a margin path a whole word behind) is reachable.
+
+Reset test blind to an unreset output register
+   Symptom: with the reset of the ``boost`` output register removed (a copy of the logic), the
+   reset test still printed 0.
+   Cause: the test clocked four word clocks in reset before counting, and the unreset register
+   loaded its known input at the first edge.
+   Fix: the test also counts every output bit after the asynchronous assert, before any clock
+   edge. Checked on copies of the final logic: no reset on ``boost`` gives 3, none on
+   ``bus_rdata`` 32, none on the edge slice's lines 18; a watchdog shorter than the run stops it
+   with $fatal and make fails.
+
+Codes that wrap in a lane model
+   Symptom: the scratch bathtub read 50 % errors from offset +20 to +32 where the next bit's eye
+   lies.
+   Cause: the behavioural lane placed each sample at code mod 64, so a margin code passing 63 -> 0
+   jumped the sample back a whole 2 UI; the dividers count clock edges, so a code that walks on
+   moves the sample on.
+   Fix (scratch lane): the lane unwraps each code by its signed step every word. A lane model must
+   do the same for S3's walks to mean anything.
+
+Open: the dividers' preset stops the word clock
+   ``div_rst`` is high from reset until training releases it (the block interfaces, S1, S2), and it
+   presets the ck_d divider, whose 4 -> 2 -> 1 GHz chain feeds div8, which makes ``clk``; the
+   backend bench presets div8 with the same rst. In silicon the logic then has no clock to release
+   the preset with. The logic keeps the port; the word clock needs a source the preset does not
+   stop, or the preset a self-timed release.
+
+Dividers' start phase of one UI
+   Symptom: the logic bench's training from the second divider start phase failed calibration with
+   d0, d1, e0 and e1 all beyond the trim range. Cause: the model shifted the word boundary by one UI
+   for the other start phase, which put D1's samples on the even places of data_in; the logic reads
+   D0 from the even places (block interfaces, Bit order: the trees' wiring fixes it), so it trimmed
+   D0 while watching D1. Fix: the start phase moves the words by one ck_d period (2 UI) and the
+   margin word by one margin sample (the common preset); both start phases then train.
+
+CDR hunting with the pipeline's latency
+   Symptom: at lock the data code walks a triangle of 12 codes peak to peak with KP = 2 and 7 codes
+   with KP = 1, period about 16 words (synthetic lane, latency_words 2); the architecture's budget
+   allows +-1 code of dither. Cause: each word's votes all agree in sign off the crossing and
+   saturate, so the proportional step is about KP codes a word, and the loop's delay (latency + 1
+   word in the logic + 1 ns) is about 4 words: a bang-bang loop hunts by step x delay. Fix: the
+   logic's gain became a power of two with a reset value of 1/64 code a vote and the vote saturated
+   at 63; the code then spans 1 code at tt at boost 5, but still 5 codes at boost 3 (open: the
+   architecture's budget allows +-1 code; the timing margin and jitter tolerance rows are met with
+   it, since the model's scans run with the loop closed).
+
+Boost choice read the dither, not the eye
+   Symptom: the scan's opening at each boost code did not follow the eyes (a boost with a 57.5 ps
+   eye read 32 codes, 62.5 ps; the widest eye lost, and a different code won at each seed). Cause:
+   with 2 words a point the CDR's hunting phase during the window decides whether an edge point
+   passes. Fix: 16 words a point (a whole hunting period), each edge searched from the previous
+   boost's edge so the training stays near 35 us. The ranking can still differ from the
+   deterministic eyes, because the CDR's hunting depends on the edges' slope: at tt the data code
+   spans 5 codes at lock at boost 3 (sharp edges: every vote of a word agrees) and 1
+   code at boost 5, so boost 5 (51.5 ps eye) gives the wider bathtub, 0.731 UI of timing margin
+   against 0.691 at boost 3 (56.2 ps eye), and the scan chooses it.
+
+Calibration residual with a random band
+   Symptom: a residual of -3.0 mV (2.3 trim steps) at d1 with the latch's 4 mV band. Cause: a
+   binary search cannot recover from a decision taken inside the band (at -1.7 mV the majority came
+   out 0), so its residual reaches one step plus half the band. Fix: the logic bench's residual case
+   uses an ideal comparator so that it judges the search (R3); the band's effect stays in the other
+   cases and in the trims the model program prints.
+
+Interpolator lines across a quadrant boundary
+   Symptom: 400..1000 assertion failures of the model a run: quad1 changes while the b side carries
+   one cell (data code 63 -> 1 and 1 -> 63; margin code 33 -> 31). Cause: the CDR filter stepped
+   2..4 codes with no regard to the boundaries; the block interfaces and R7 ask that a quadrant
+   change flips only the side of zero weight. Fix (cdr_filter): a step that changes the quadrant of
+   the data code or of the margin code is cut where it lands on, or starts from, the boundary code,
+   for both codes together, so that the margin code stays data code + skew + offset on every edge
+   (R4); what was cut is owed to the next word (the phase register keeps the whole step), so the
+   loop loses nothing. Logic bench: 13 of 13 cases, interpolator_lines_r7_l11 among them.
+
+Margin code cut on its own bent the margin counts
+   Symptom: cutting the data code alone and letting the margin code catch up a word later failed
+   the logic bench's 200 ppm cases (training did not complete) and the walk case (the margin code
+   moved up to 4 codes a word against the data code). Cutting both codes with the remainder dropped
+   failed margin_skew_found instead (13 codes found against 10.2 asked): where the margin code sat
+   near a boundary, its cuts bent the data loop during the skew scan. Cause: a lag of the margin
+   code restarts the margin counter's settling (the position moved), and a dropped remainder is a
+   phase step the loop has to win back. Fix: both codes cut together, the remainder owed (above).
+
+Each note: symptom, cause, fix. Runs named are scratch runs of the bench's own functions through
+the corner's signoff header and netlist (self-heating off, as the lane), or ``signoff sim`` runs in
+a copy of the tree.
+
+Pulse fit too slow as one problem
+   Symptom: the least-squares pulse fit of one CTLE run took 7 s for a 12 UI pulse (one matrix of
+   ~5000 rows x 385 columns, numpy with one thread), far more for the 48 UI the channel's tail needs.
+   Cause: the samples of one phase of the UI/32 grid only see the table entries of that phase; the
+   one problem is 32 independent ones coupled by the level alone.
+   Fix: each phase solved on its own with a level of its own, then every phase again with their
+   mean as the common level: 40 ms for 48 UI, exact on the known-answer waveform (tests).
+
+The top boost codes are not linear
+   Symptom: the first parameter file stopped the bench: the fit at boost 6 left 8.4 mV rms against
+   a 268 mV peak (tt), 31 mV against 313 mV at boost 7, where codes 0..4 leave 0.5..0.8 mV.
+   Cause: at the top codes the CTLE output overshoots into its compression (the design review,
+   L3: +-340 mV after each transition at boost 6); a pulse table is a linear model.
+   Fix: the bench fails only above 25 % of the peak (a waveform that is no pulse response) and
+   writes every code's residual into the parameter file's header and the log; the model's codes 6
+   and 7 are approximate, which the firmware's boost choice does not use at any corner run so far.
+
+Leading samples kept by fit noise
+   Symptom: the parameter file kept all 1536 samples of each table (pulse_t0_ps 0), although the
+   pulse arrives ~380 ps after its launch.
+   Cause: before the pulse arrives, boost 7's fit noise (its compression) reached 3.5 mV, over the
+   1 % of its peak that marked the start.
+   Fix: the start is 2 UI before the first sample above 5 % of a table's peak.
+
+Interpolator runs at 1 ps
+   Symptom: the three interpolator runs cost 75 CPU-s of the ~4 CPU-minutes of block runs (tt).
+   Fix: 2 ps steps and 2.0 ns instead of 1 ps and 2.5 ns: 35 CPU-s; the crossings read 0.08..0.15 ps
+   later than with 1 ps steps at tt (0.05 code), the same at every code.
+
+One vernier run for both paths, tried and dropped
+   Symptom: the data latch's clock-to-sampling delay read 7.35 ps instead of 8.46 ps (tt), the margin
+   path's -3.65 instead of -4.54 ps, and the run cost the same (78 CPU-s against 76 for the two).
+   Cause: the interpolator then clocked two latches and two demux12 inputs, a slower clock edge at
+   the latch port; the cost is the latches' and demultiplexers', not the clock path's.
+   Fix: the two verniers of the lane bench kept as they were.
+
+Duty error taken for a garbled run
+   Symptom: with a planted interpolator fault (a core load 2.1 times its size) the duty-error reader
+   stopped the bench: 28.6 ps against its limit of 15.6 ps.
+   Cause: the reader's sanity bound was an eighth of a period; a real fault gives more.
+   Fix: the bound is 0.4 of a period (the clock high or low for less than a tenth of it); a large
+   duty error is a figure the model then judges (known-answer test at 28 ps).
+
+CTLE runs longer than the fit needs
+   Symptom: the eight CTLE runs carried 160 bits each (56 CPU-s at tt), sized for the eye of the
+   bench's own code choice.
+   Cause: a 48 UI pulse has 49 unknowns a phase of the grid; 128 bits give 122 equations a phase.
+   Fix: 128 bits: the tables read the same to 0.13 mV (boost 0), 0.10 mV (3) and 0.67 mV (5) as
+   from 160 bits (tt, the same runs cut short); the fit needs twice as many equations as unknowns.
+
+The lane's codes a sample of the CDR's dither
+   Symptom: on the codes trained on the model the transistor lane's edge latches voted one way
+   (tt: 0 early, 129 late; fast_cold: 92 early, 36 late), and at fast_cold the margin latch half a
+   UI from its trained code read 0 of 64 wrong (row: at least 1); the trained data codes sat 2..3
+   codes from the bench's own choice from block runs (tt 51 against 48, fast_cold 50 against 52)
+   (``signoff sim ... lane``, schematic).
+   Cause: the firmware read the data code once at the end of training, and at lock the CDR dithers
+   over up to 5 codes (tt, boost 3): one read is a sample of the dither, not its centre.
+   Fix: the firmware reads the code once a word over 64 words and takes the mean on the code
+   circle; the trained codes are then 48 at tt, 51 at fast_cold and 14 at slow_hot, within a code
+   of the bench's own choice.

@@ -24,30 +24,30 @@ stands in signoff/pending.
      - misses timing margin and both jitter tolerance rows
      - summed early/late votes into the filter, proportional latency of at most one word clock from
        the deserialiser registers to the interpolator lines; the model carries the real pipeline
-     - model bench JTOL and budget line; logic bench SJ cases (not built yet)
+     - model bench JTOL at 200 ppm; logic bench case sj_1uipp_1mhz_200ppm
    * - R2
      - horizontal budget read offset and sensitivity at the eye centre; an eye of 0.45 UI x
        100 mVppd is only 0.25..0.32 UI wide at the 22 mV level
      - misses timing margin at slow corners
      - budget computed at the offset + sensitivity level; CTLE designed for 0.60 UI and 150 mVppd
        at the slow corners
-     - lane bench eye figures at every corner (built); budget.py with a known-answer test (not
-       built yet)
+     - lane bench eye figures at every corner; model/budget.py with a known-answer test
+       (tests/test_budget.py)
    * - R3
      - offset calibration counts words sampled before the new trim acted; at +2 mV the search ends
        at -18.8 mV
      - misses latch offset where the logic's codes are used
      - discard latency + 1 words after each trim write, then an 8-word majority
-     - latch bench runs the 6-step binary search per sample (built); logic bench cases across the
-       DAC range (not built yet)
+     - latch bench runs the 6-step binary search per sample; logic bench case
+       calibration_residual_1lsb (offsets across the DAC range, small ones included)
    * - R4
      - margin position as the difference of two 6-bit codes: -32 and +32 are one code, and at
        200 ppm the difference sweeps 64 codes in 78 words
      - corrupts bathtub ends and every scan under frequency offset
      - margin code = data code + signed 7-bit offset on the same word-clock edge; margin_cnt picks
        the compared bit from the offset and pipeline delay
-     - lane bench steps the margin code by +16 from the data code (built); logic bench 200 ppm scan
-       and -32/+32 case (not built yet)
+     - lane bench steps the margin code by +16 from the data code; logic bench cases
+       bathtub_200ppm_as_0ppm and margin_jump_walked
    * - R5
      - threshold DAC and full trim injected at an undegenerated HBT pair: gain falls to x0.0014 at
        160 mV, threshold steps range 0.8..42 mV
@@ -93,7 +93,7 @@ stands in signoff/pending.
        falling for E1), so the edge trees have no start phase of their own; div2 carries a preset
        (rst) for the data and margin dividers
      - sidedemux deck: pairing of the edge bits against the D0/D1 first stages, from both power-up
-       states (built); lock from either start in the logic bench (not built yet)
+       states; logic bench cases train_div_phase_0 and train_div_phase_1 (lock from either start)
    * - S2
      - the margin tree's second stage samples 250 ps bits whose transitions move over the whole bit
        (offset range 125 ps plus the divider's start phase 125 ps)
@@ -110,14 +110,15 @@ stands in signoff/pending.
      - whole shmoo rows read half the bits wrong
      - the logic walks the margin offset one code per word clock to each new value and counts only
        after it arrives
-     - rule written into the logic's description; logic bench case (not built yet)
+     - logic bench case margin_jump_walked (counts right at -32 after the walk from +32)
    * - S4
      - margin alignment before CDR lock can see the data and margin latches on opposite sides of a
        crossing (0.1 UI INL each), so the bit map is chosen by chance
      - every margin count wrong on a running link
      - align the margin map after CDR lock at offset 0, and report training complete only when the
        chosen map agrees
-     - rule written into the training sequencer's description; logic bench case (not built yet)
+     - logic bench case margin_map_after_lock (data and margin latches on opposite sides of a
+       crossing)
 
 Review of the first transistor lane
 -----------------------------------
@@ -140,8 +141,12 @@ tree; it stands in signoff/pending under the key given.
      - mpre's input pair and DAC steering pair reach Vcb -0.436 V and -0.235 V at slow_cold with
        +-250 mV in and threshold code +-63
      - device over its rating in normal use
-     - open (review_L1): a lower level plan for mpre's pairs
-     - latch bench figure of mpre's worst Vcb at full code and swing (not built yet)
+     - emitter followers (one Vbe and ~55 mV down) in front of the degenerated pair, npn13G2
+       cascodes sharing the collector-base span, split tails, gain ~0.6 (block notes, mpre)
+     - latch bench (8 samples): worst mpre Vcb at codes +-63 with +-250 mV in -0.136 V at slow_cold,
+       -0.142 V at tt, -0.131 V at fast_cold; Vce <= 1.24 V; output common mode vcc - 0.197 ..
+       vcc - 0.146 V; lane at slow_cold with it: margin latch 0 of 56 at the trained code, 12 of 64
+       at +16 codes (signoff sim, schematic)
    * - L2
      - the lane matched each 2 Gb/s output on its own: swapped or slipped outputs passed
      - a wrong bit order passes the PRBS rows
@@ -160,9 +165,10 @@ tree; it stands in signoff/pending under the key given.
    * - L4
      - mpre's delay (10..15 ps) was not in the margin code
      - margin_half_ui open; every scan shifted
-     - the lane bench measures the margin path's clock-to-sampling delay (mpre + latch) by a vernier
-       and places the margin code by it; the training logic's own phase scan is not built yet
-     - lane margin rows at every corner; logic bench case with a skewed margin path (not built yet)
+     - training finds the margin path's skew by the margin latch's own phase scan at threshold 0
+       and adds it to every margin code (doc/logic.rst, Training); the lane runs on that code
+     - logic bench case margin_skew_found (a margin path 20 ps slower: skew within 2 codes); lane
+       margin rows at every corner on the logic's codes
    * - L5
      - the committed channel netlist was compared with itself
      - a hand edit of a generated file passed CI
@@ -179,32 +185,42 @@ tree; it stands in signoff/pending under the key given.
    * - L7
      - sidedemux post script searched the first level 0.1..1 ns; E1 at fast_cold reads 98 ps
      - sidedemux_errors open for a measurement slip
-     - the window starts at 0 ps (the next bit is 250 ps earlier, outside it); printing each tree's
-       thinnest retiming margin is open (review_L7)
-     - tests/cases/sidedemux_post_cases.txt case first_level_98; sidedemux at fast_cold 0 errors in
-       144 (signoff sim)
+     - the window starts at 0 ps (the next bit is 250 ps earlier, outside it); the post script
+       prints each tree's thinnest retiming margin at both levels and fails a level with fewer than
+       8 input changes; the deck's own line that set 2.5 V and 1.2 V at every corner is gone
+     - tests/cases/sidedemux_post_cases.txt cases first_level_98 and no_edge_clock; thinnest margin
+       at fast_cold E0 52.3 ps, E1 33.5 ps, M 38.8 ps (signoff sim); sidedemux at every corner in CI
    * - L8
      - cml2cmos tail at 0.171 V at slow_cold
      - converter slows at slow_cold
-     - open (review_L8)
-     - backend bench operating-point figure at slow_cold (not built yet)
+     - divider ratio 0.655 and an 8u pair, then 4u diode loads, an 8u stage-3 PMOS and a 0.55u
+       inverter NMOS to hold the duty (block notes, cml2cmos); the backend deck no longer sets
+       2.5 V and 1.2 V at every corner, and carries a converter at vcc - 0.25 V
+     - backend bench prints each converter's lowest tail drain: 0.267 V at slow_cold, 0 errors in
+       256 (signoff sim); tests/test_backend_post.py
    * - L9
      - CTLE devices at full input swing over the budget (Vce 1.408 V, Vcb -0.238 V)
      - over the voltage budget at the extremes
-     - the second CTLE moves the collector levels (block notes, ctle); the sweep at full swing is
-       open (review_L9)
-     - CTLE operating-point sweep at full swing, both cold corners (not built yet)
+     - open (review_L9): the stages' swing plus Vbe plus input share does not fit in 1.6 V at the
+       present gain split; a ~1 uA bleed gated by mute held the muted tail at 1.25 V but stopped
+       the lane's power-up at tt, and is not in the block
+     - bench ctle_op at full swing: worst Vcb -0.346 V (slow_cold), -0.370 V (fast_cold), -0.416 V
+       (slow_hot); worst Vce 1.52 V (slow_cold), 1.49 V (fast_cold)
    * - L10
      - self-heating left out and called a few K
      - an assumption not stated
-     - the README and the lane bench state it beside the figures; bounding it at slow_hot is open
-       (review_L10)
-     - block runs with self-heating on at slow_hot (not built yet)
+     - the README and the lane bench state it beside the figures; bounded at slow_hot by block runs
+       with the network on and off (no change to the design)
+     - `make selfheat` (not in CI): CTLE gain at 1 MHz 0.18 dB lower, peaking moved <= 0.10 dB;
+       latch clock-to-sampling delay +0.51 ps (13.63 to 14.14 ps); tests/test_selfheat.py
    * - L11
      - interpolator cascode Vcb -0.224 V at slow_cold on jumps of 15..31 codes
      - marginal device voltage
-     - open (review_L11): the logic never jumps more than 4 codes (not built yet)
-     - pi bench figure on 4-code steps at slow_cold (not built yet)
+     - the logic never steps an interpolator more than 4 codes a word, and a step across a quadrant
+       boundary stops on the boundary code (cdr_filter); the cascode base is ~20 mV lower (6.3 kohm)
+     - pi bench walk in steps of 4 codes at slow_cold: cascode Vcb -0.178 V (-0.209 V on jumps of
+       15..48 codes, which the logic no longer makes); logic bench case interpolator_lines_r7_l11
+       (the model's assertions on every line)
    * - L12
      - the lane costs ~5 CPU s a bit
      - CI time
@@ -219,8 +235,9 @@ tree; it stands in signoff/pending under the key given.
      - the bias line's filter pole is ~1.4 MHz (time constant ~110 ns), not 100 MHz
      - start-up and supply steps settle in ~0.1 us; a power-up cannot settle in a bench run
      - the comment is corrected (block notes, bias); the lane bench powers up over 1 us with the
-       clocks stopped and starts the run from that state; the filter itself is unchanged, so a
-       supply step still takes ~0.1 us (review_L14)
-     - the lane bench fails when the bias line moved more than 0.2 mV over the power-up's last
-       0.1 us; a power-up run of the bias line with its tail load, settling time printed (not
-       built yet)
+       clocks stopped and starts the run from that state; the filter itself is unchanged (an
+       npn13G2 follower on the line settled in 33 ns but stopped the lane's decks, design notes),
+       so a supply step still takes ~1 us (review_L14)
+     - bench biasup (1,200 tail units, ~100 pF): within 2 mV after 1009 ns at slow_hot (808..967 ns
+       at the others), 0.9..2.1 mV off at 1 us; the lane bench fails when the bias line moved more
+       than 0.2 mV over the power-up's last 0.1 us

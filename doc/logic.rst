@@ -1,36 +1,459 @@
-The lane's logic (not built yet)
-================================
+The lane's logic
+================
 
-The logic is synthesisable SystemVerilog in rtl/, one module a file, on one clock (the 125 MHz word
-clock) with a synchronous register bus: regs, prbs7 (generator and checker on 128 bits),
-margin_cnt, cdr_filter, train_seq and the top sagmar_ctrl. None of it is written yet; these are the
-rules it is to keep, from the plan and from its reviews (doc/design_review.rst).
+Synthesisable SystemVerilog in ``rtl/``, one module a file, on one clock: ``clk``, the 125 MHz word
+clock (div8's ``wclk``), with a synchronous register bus. Every flip-flop has an asynchronous reset
+from ``rst_n``, released through a two-flop synchroniser in the top; every output port is a
+flip-flop and is known from the reset on.
 
-Interpolator lines (R7)
-   cdr_filter drives registered thermometer and quadrant lines of all three interpolators, by the
-   code map of the block interfaces (Interpolator code); no binary code reaches the analog path.
+=============  =============================================================================
+module         job
+=============  =============================================================================
+sagmar_ctrl    the top: reset synchroniser, output registers of ``thresh``, ``boost``, ``mute``
+regs           the register block and its read mux
+prbs7          PRBS-7 generator and self-synchronising checker on 128 bits a word
+margin_cnt     margin-latch disagreements against the aligned data bit, per word and over a window
+cdr_filter     early/late votes, proportional-plus-integral filter, code walks, lock detect,
+               registered thermometer and quadrant lines of the three interpolators
+train_seq      the training sequence, its timeouts and status; the dividers' preset
+sagmar_pkg     (a package) balanced population counts and the interpolator code map
+=============  =============================================================================
 
-CDR (R1)
-   Each word's 128 data and 128 edge bits give a signed, saturated sum of early/late votes into a
-   proportional-plus-integral filter; the data code moves by at most 4 codes a word clock; the
-   proportional path's latency is at most one word clock from a complete word in the cmosdes8
-   registers to new interpolator lines. The edge code is the data code + 16.
+``make rtl-lint`` runs ``verilator --lint-only -Wall`` and Yosys (``read_slang``, ``synth``,
+``check -assert``, no latch), failing on any warning; ``make reset-test`` runs the reset test in
+Icarus (benches/logic/reset_tb.sv): every input held known, reset asserted with the clock stopped
+and the output bits counted before the first edge, then again after four clocks in reset, the
+release and four more, and bus_rdata after a read of each of the 256 addresses; it prints
+``reset_unknown_outputs = N``. The planted fault tests/faults/logic_unreset_boost.patch (an output
+register left out of the reset) makes it print 3.
 
-Margin position (R4, S3)
-   Margin code = data code + a signed 7-bit offset (-32..+32), applied on the same word-clock edge.
-   A new offset is never applied in one jump: the logic walks the offset one code a word clock
-   through every code between, and margin_cnt counts only after the offset has arrived and the
-   pipeline's latency + 1 words have passed. margin_cnt picks the data bit to compare from the offset
-   and the pipeline delay.
+Ports
+-----
 
-Dividers (S1, S2)
-   The logic releases the dividers' preset (div2 rst) once, at offset 0, with every interpolator at
-   its start code, so that the edge and margin trees start in a known phase against the data tree.
+.. code-block:: systemverilog
 
-Training (R3, S4)
-   Offset calibration of all five latches with the CTLE muted: binary search of 6 steps, and after
-   each trim write the pipeline's latency + 1 words are discarded before an 8-word majority. An
-   offset beyond the DAC's range reports failure, naming the latch. Then CDR lock from any phase.
-   Then the margin bit map is aligned, after lock and at offset 0; training is reported complete only
-   when the chosen map agrees (a window of words with no disagreement), else it times out with
-   failure.
+   module sagmar_ctrl (
+     input  logic         clk,          // 125 MHz word clock (div8's wclk)
+     input  logic         rst_n,        // active low; asynchronous assert, released through a 2-flop synchroniser inside
+     input  logic  [7:0]  bus_addr,     // register bus, synchronous to clk
+     input  logic         bus_wr,       // write bus_wdata to bus_addr at this edge
+     input  logic         bus_rd,       // read: bus_rdata holds the register from the next edge on
+     input  logic [15:0]  bus_wdata,
+     output logic [15:0]  bus_rdata,
+     input  logic [127:0] data_in,      // data bits of one word, in time order: bit 0 first
+     input  logic [127:0] edge_in,      // edge_in[k]: edge sample between data bits k and k+1 (k = 127: and bit 0 of the next word)
+     input  logic [63:0]  margin_in,    // margin latch samples, one every 2 UI, in time order
+     output logic [15:0]  d_therm,  output logic [1:0] d_quad,   // data slice
+     output logic [15:0]  e_therm,  output logic [1:0] e_quad,   // edge slice: the data code (its +16 is in the wiring)
+     output logic [15:0]  m_therm,  output logic [1:0] m_quad,   // margin slice
+     output logic  [5:0]  trim_d0, trim_d1, trim_e0, trim_e1, trim_m,  // [5] sign (1 moves the trip point negative), [4:0] magnitude
+     output logic  [6:0]  thresh,       // margin threshold DAC: [6] sign (1 negative), [5:0] magnitude
+     output logic  [2:0]  boost,
+     output logic         mute,         // CTLE mute (calibration)
+     output logic         div_rst       // dividers' preset, high after reset until training releases it (S1, S2)
+   );
+
+``quad[0]`` is ``quad0`` and ``quad[1]`` is ``quad1`` of the block interfaces (Interpolator code).
+
+Bit places. The data trees put D0's samples on the even places of a word and D1's on the odd ones
+(block interfaces, Bit order of the lane's outputs): ``data_in[2k]`` comes from D0,
+``data_in[2k+1]`` from D1, ``edge_in[2k]`` from E0 and ``edge_in[2k+1]`` from E1. Offset
+calibration reads each latch from its own places.
+
+Codes and signs. An interpolator code runs 0..63 over 2 UI; a higher code is a later clock.
+For each k with ``data[k] != data[k+1]``: ``edge[k] == data[k]`` is an early vote (the code moves
+up), ``edge[k] == data[k+1]`` a late vote (the code moves down). Margin code = data code + skew +
+offset (mod 64). A trim code is sign-magnitude: s = -magnitude when bit 5 is set, and the trip
+point moves by s trim steps.
+
+Register map
+------------
+
+Addresses are 8 bits, registers 16 bits; unlisted bits and addresses read 0. RW registers read
+back what was written (after the clamp named); "T" marks a register that training also writes:
+bus writes to it are ignored while training runs. W1 bits start an action when written 1 and read
+0. A 32-bit figure is two registers: reading the low half takes a copy of the high half, which the
+next read of the high half returns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 8 6 9 59
+
+   * - addr
+     - name
+     - bits
+     - access
+     - reset
+     - meaning
+   * - 0x00
+     - VERSION
+     - [15:0]
+     - RO
+     - 0x0001
+     - version of this register map
+   * - 0x01
+     - CTRL
+     - [4:0]
+     - RW, W1
+     - 0
+     - [0] start training (W1); [1] skip calibration (keep the trims); [2] mute the CTLE;
+       [3] freeze the CDR codes; [4] start a margin count window (W1)
+   * - 0x02
+     - STATUS
+     - [13:0]
+     - RO
+     - 0
+     - [2:0] stage (0 idle, 1 divider release, 2 calibration, 3 lock, 4 skew, 5 map, 6 done);
+       [3] busy; [4] done; [5] fail; [7:6] cause (0 none, 1 offset beyond the trim range,
+       2 timeout, 3 no margin eye found); [10:8] failing latch (0 none, 1 d0, 2 d1, 3 e0, 4 e1,
+       5 m); [11] CDR locked; [12] dividers released; [13] margin position settled.
+       On a failure the stage field keeps the failing stage.
+   * - 0x03
+     - FAILMASK
+     - [4:0]
+     - RO
+     - 0
+     - latches whose offset lay beyond the trim range at the last calibration: [0] d0, [1] d1,
+       [2] e0, [3] e1, [4] m
+   * - 0x04
+     - BOOST
+     - [2:0]
+     - RW
+     - 3
+     - CTLE boost
+   * - 0x05
+     - MOFFSET
+     - [6:0]
+     - RW
+     - 0
+     - margin offset target, two's complement, codes; a write beyond -32..+32 is clamped. The
+       logic walks to it one code a word clock (S3)
+   * - 0x06
+     - THRESH
+     - [6:0]
+     - RW
+     - 0
+     - margin threshold code, [6] sign (1 negative), [5:0] magnitude (held at 0 while training
+       runs)
+   * - 0x07
+     - LATENCY
+     - [3:0]
+     - RW
+     - 2
+     - words from a word's last bit to ``data_in``; sets calibration's discard and margin_cnt's
+       wait
+   * - 0x08
+     - CODE_START
+     - [5:0]
+     - RW
+     - 0
+     - data interpolator start code: the codes are walked to it (4 codes a word) before the
+       dividers' preset is released
+   * - 0x09
+     - KP
+     - [2:0]
+     - RW
+     - 0
+     - proportional gain, a shift: a vote moves the phase by 2^KP/64 code (the word's vote sum is
+       saturated at min(63, 128 >> KP), so the proportional term stays within 2 codes a word)
+   * - 0x0A
+     - KI
+     - [4:0]
+     - RW
+     - 1
+     - integral gain: a vote adds KI/4096 code a word to the frequency term (which is held within
+       2 codes a word, 488 ppm)
+   * - 0x0B
+     - LOCK_WIN
+     - [7:0]
+     - RW
+     - 64
+     - lock detect window, words (a write of 0 is taken as 1)
+   * - 0x0C
+     - LOCK_TOL
+     - [2:0]
+     - RW
+     - 2
+     - a window is balanced when abs(early - late) <= (early + late) >> LOCK_TOL
+   * - 0x0D
+     - TO_LOCK
+     - [15:0]
+     - RW
+     - 2048
+     - lock timeout, words
+   * - 0x0E
+     - TO_MAP
+     - [15:0]
+     - RW
+     - 2048
+     - margin map timeout, words
+   * - 0x0F
+     - MAP_WIN
+     - [7:0]
+     - RW
+     - 64
+     - words with no disagreement that confirm the margin map (a write of 0 is taken as 1)
+   * - 0x10..0x14
+     - TRIM_D0, TRIM_D1, TRIM_E0, TRIM_E1, TRIM_M
+     - [5:0]
+     - RW, T
+     - 0
+     - latch trims, [5] sign (1 moves the trip point negative), [4:0] magnitude; driven on the
+       ``trim_*`` ports
+   * - 0x15
+     - SKEW
+     - [6:0]
+     - RW, T
+     - 0
+     - margin path skew, two's complement codes, clamped to -32..+32; walked like the offset
+   * - 0x16
+     - MAP
+     - [7:0]
+     - RW, T
+     - 128
+     - margin bit map b (0..255): margin sample j of a word is compared with data bit
+       b - 128 + 2j + p, counted from bit 0 of the data word that reached ``data_in`` at the same
+       edge (negative: the words before), where p = +1 for an offset above +16, -1 below -16,
+       else 0
+   * - 0x17
+     - SCAN_WORDS
+     - [3:0]
+     - RW
+     - 4
+     - words a point of the skew scan (a write of 0 is taken as 1)
+   * - 0x18
+     - CODE_D
+     - [5:0]
+     - RO
+     - 0
+     - data code (the edge lines carry it too)
+   * - 0x19
+     - CODE_M
+     - [5:0]
+     - RO
+     - 0
+     - margin code
+   * - 0x1A
+     - MPOS
+     - [14:0]
+     - RO
+     - 0
+     - [6:0] walked offset, [14:8] walked skew (two's complement)
+   * - 0x1B
+     - FREQ
+     - [15:0]
+     - RO
+     - 0
+     - integral term, two's complement, 1/4096 code a word
+   * - 0x1C
+     - TRAIN_WORDS
+     - [15:0]
+     - RO
+     - 0
+     - words the last training took, from start to done or fail (saturates)
+   * - 0x20
+     - CNT_WORDS
+     - [15:0]
+     - RW
+     - 256
+     - margin count window N, words (a write of 0 is taken as 1)
+   * - 0x21
+     - MSTAT
+     - [1:0]
+     - RO
+     - 0
+     - [0] window running; [1] window done
+   * - 0x22, 0x23
+     - CNT_ERR_LO, CNT_ERR_HI
+     - [15:0]
+     - RO
+     - 0
+     - margin disagreements counted in the window (32 bits)
+   * - 0x24, 0x25
+     - CNT_BITS_LO, CNT_BITS_HI
+     - [15:0]
+     - RO
+     - 0
+     - margin bits counted in the window, 64 a word (32 bits)
+   * - 0x28
+     - PRBS_CTRL
+     - [3:0]
+     - RW, W1
+     - 0
+     - [0] checker on; [1] source (0 ``data_in``, 1 the generator); [2] clear the counts (W1);
+       [3] invert one bit of the next generated word (W1)
+   * - 0x29
+     - PRBS_STAT
+     - [0]
+     - RO
+     - 0
+     - [0] the last word checked had no error
+   * - 0x2A, 0x2B
+     - PRBS_ERR_LO, PRBS_ERR_HI
+     - [15:0]
+     - RO
+     - 0
+     - PRBS-7 errors counted (32 bits, saturating; one wrong bit counts three times)
+   * - 0x2C, 0x2D
+     - PRBS_WORDS_LO, PRBS_WORDS_HI
+     - [15:0]
+     - RO
+     - 0
+     - words checked, 128 bits each (32 bits, saturating)
+
+CDR filter
+----------
+
+Votes: for each k with ``data[k] != data[k+1]`` (k = 127 pairs the word's last bit with the next
+word's bit 0, one word later), an edge sample equal to ``data[k]`` is early and moves the code up,
+one equal to ``data[k+1]`` is late and moves it down. The word's net vote n = early - late is
+saturated at L = min(63, 128 >> KP). The phase accumulator holds the data code and 6 fractional
+bits:
+
+::
+
+   phase += (clamp(n, -L, L) << KP) + f,  f = clamp(integral >> 6, -128, 128),
+   integral += KI x (the last word's saturated vote), within +-8192 (1/4096 code a word)
+
+all in 1/64 code. Each term stays within 2 codes a word, so the data code steps at most 4 codes a
+word by construction (L11), 977 ppm of slew, of which 488 ppm can be held by the integral. The
+edge slice gets the data code's lines (its +16 codes are in the wiring).
+
+Lock: over LOCK_WIN words, the window is balanced when abs(early - late) <= (early + late) >>
+LOCK_TOL; two balanced windows in a row set ``locked``, which stays live (STATUS[11]) while the loop
+runs.
+
+Margin position: the walked offset and skew move one code a word (the offset first), towards the
+targets MOFFSET and SKEW (offset 0 while training runs; both 0 while the dividers are held). A walk
+step that would make the margin code step 5 codes (data step of 4 in the same direction) waits a
+word. Margin code = data code + skew + offset, registered on the same edge as the data code.
+
+Timing of the proportional path (R1): the lines are one register after ``data_in``. In that cycle
+only the vote count is long: the lines of the nine data codes code + s (s = -4..+4) and of the
+matching margin codes are decoded from registers, the count is compared with eight thresholds
+(step >= s when frac + f + prop >= 64 s) that also come from registers, and picks one. The phase
+register holds the phase before the last word's delta, which it adds one word later; the lines and
+codes are never late.
+
+A scratch synthesis of the whole logic (Yosys ``synth -noalumacc``, ABC on the kit's slow library
+at 1.08 V and 125 C, OpenROAD resizing with no wires, 0.35 ns input delay) timed the worst path,
+``data_in`` to a line register through the count, at 7.50 ns against 8 ns. With Yosys's default
+``alumacc`` the balanced count tree is merged into one chain of adders: the count alone took
+7.5 ns so, against 5.2 ns with ``-noalumacc``. These are scratch figures, not the flow's.
+
+Rules and where they are kept
+-----------------------------
+
+R1 (CDR latency and slew)
+   cdr_filter: one register from ``data_in``/``edge_in`` to the lines, votes summed and
+   saturated, proportional-plus-integral filter, at most 4 codes a word.
+
+R3 (calibration discard)
+   train_seq, state ``S_CAL_WAIT``: after each trim write the words that left the latches under
+   the old trim are discarded (LATENCY + 1 words from the trim register's edge, one more for
+   margin), then an 8-word majority.
+
+R4 (margin position)
+   cdr_filter: margin code = data code + skew + offset on the same edge (signed offset -32..+32).
+   margin_cnt: the compared bit is picked from the offset (one UI later above +16 codes, one UI
+   earlier below -16) and the bit map b.
+
+R7 (interpolator lines)
+   cdr_filter: registered thermometer and quadrant lines of all three interpolators by the block
+   interfaces' code map (sagmar_pkg ``pi_lines``); no binary code leaves the logic.
+
+S1, S2 (dividers' preset)
+   train_seq: ``div_rst`` is high from reset; the first training walks the codes to CODE_START (4
+   codes a word) with offset and skew at 0 and then releases it, once; later trainings leave it.
+
+S3 (offset walk)
+   cdr_filter walks offset and skew one code a word; margin_cnt counts a word only once the walked
+   position has arrived and LATENCY + 1 words have passed since the position or the threshold last
+   changed, and drops the words in flight when either changes.
+
+S4 (map after lock)
+   train_seq chooses the final bit map after lock, at offset 0 with the skew in place, and reports
+   done only when it agrees over MAP_WIN words; else it searches again until TO_MAP.
+
+L4 (margin path skew)
+   train_seq: the margin latch's own phase scan at threshold 0 (skew -32..+32) finds its eye
+   centre, which becomes SKEW, added to every margin code.
+
+L11 (no interpolator jump over 4 codes)
+   cdr_filter: every code (data, edge, margin) steps at most 4 codes a word, in every mode.
+
+Margin counter
+--------------
+
+Each word margin_cnt compares the 64 margin samples with the data bits the map and the offset pick
+(MAP in the register map) and counts the disagreements. A window (CTRL[4], CNT_WORDS words) adds
+the counts of the clean words only (S3) and stops with MSTAT done; CNT_ERR and CNT_BITS (64 a word)
+are read over the bus. The data history spans the word before, the same word and the word after,
+so b = 0..255 covers a margin path up to a word behind or half a word ahead of the data path.
+
+PRBS-7
+------
+
+prbs7 checks ``data_in`` (or its own generator, PRBS_CTRL[1]) against x^7 + x^6 + 1 by predicting
+each bit from the seven before it: it needs no seed and finds its place in one word. One wrong bit
+counts three times. PRBS_CTRL[3] inverts one bit of the generator's next word, a check of the
+checker.
+
+Training
+--------
+
+CTRL[0] starts it; STATUS gives the stage, busy, done or fail, the cause and the latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 58 24
+
+   * - #
+     - stage
+     - what it does
+     - ends
+   * - 1
+     - divider release
+     - first training only: codes walked to CODE_START, offset and skew to 0, then ``div_rst``
+       released (S1, S2)
+     - LATENCY + 8 words later
+   * - 2
+     - calibration
+     - mute; binary search of 6 steps on all five trims at once: u = s + 32 from 32, each step
+       sets the next bit, discards LATENCY + 2 words (R3) and keeps the bit where the latch reads
+       mostly 1 over 8 words (512 samples a latch); skipped with CTRL[1]
+     - fail, cause 1, with the latch: offset beyond the trim range
+   * - 3
+     - lock
+     - mute off, LATENCY + 8 words, then the loop runs until ``locked``
+     - TO_LOCK words: fail, cause 2
+   * - 4
+     - skew (L4)
+     - map search at skew 0, then the skew scan -32..+32, SCAN_WORDS clean words a point; skew =
+       the centre of the widest run of points with no disagreement
+     - no error-free point: fail, cause 3
+   * - 5
+     - map (S4)
+     - map search at offset 0 with the skew in place, then MAP_WIN clean words with no
+       disagreement
+     - TO_MAP words: fail, cause 2
+   * - 6
+     - done
+     - the loop keeps tracking; offset and threshold follow the registers again
+     -
+
+Offset calibration reads each latch from its own places with the CTLE muted: d0 from the even bits
+of ``data_in``, d1 from the odd, e0 and e1 from ``edge_in``, m from ``margin_in`` (threshold 0). A
+latch decides 1 when its input lies above its trip point, so a majority of 1 at input 0 means the
+trip point lies below 0 and the signed trim s is raised. The search ends with the trip point within
+one trim step below 0. An end at u = 0 or u = 63 means the offset lies beyond the trim range: the
+training fails with cause 1, STATUS names the first such latch (d0, d1, e0, e1, m) and FAILMASK
+all of them.
+
+The map search tries every b once, one word each, from 128 outwards (128, 127, 129, ...), and keeps
+the fewest disagreements, the one nearest 128 among equals: under a PRBS-7 pattern maps 127 apart
+read alike (the pattern repeats every 127 bits).
+
+Training time, from a scratch run of the logic in Icarus around a behavioural lane (not the model:
+ideal latches, a transition band of +-3 codes, latency 2, no RJ): 1769 words (14.2 us) at 0 ppm and
+1832 words (14.7 us) at 200 ppm. A word is 8 ns.

@@ -18,6 +18,10 @@ T_WORD = 8e-9
 T_FIRST = 6e-9           # first rising edge of wclk
 RAMP = 50e-12
 IVCC_EACH = 0.14e-3      # A per converter written into i(vccc)
+# Tail drains written into the four v(xcv?.tl) columns: a level, and one dip to `low` inside the
+# counted words for each converter (q0, q1, ck, lowcm).
+TAIL_LEVEL = 0.40
+TAIL_DIPS = {"q0": 0.31, "q1": 0.29, "ck": 0.35, "lowcm": 0.262}
 
 
 def read_cases():
@@ -41,7 +45,7 @@ def square(times, levels):
     return t, v
 
 
-def write_waves(path, lag=0, flips=(), order="ab", invert=False, duty=50.0, words=None, columns=None):
+def write_waves(path, lag=0, flips=(), order="ab", invert=False, duty=50.0, words=None, columns=None, dips=None):
     """A backend.txt whose counted words carry sent[lag:] with the given faults."""
     words = stim.SKIP_WORDS + stim.COUNT_WORDS + 1 if words is None else words
     sent = stim.sent_bits()
@@ -75,11 +79,20 @@ def write_waves(path, lag=0, flips=(), order="ab", invert=False, duty=50.0, word
                 bit = stream[16 * w + 2 * k + offset] if 0 <= w < stim.COUNT_WORDS else 0
                 levels.append(VDDL * bit)
             signals[f"v(q{slice_}{k})"] = square([0.0] + edges, levels)
+    # tail drains: each dips once, 1 ns long, in the middle of its own counted word; before the counted
+    # words every tail sits 0.2 V low (a start-up that the measurement must leave out)
+    dips = TAIL_DIPS if dips is None else dips
+    for k, (name, net) in enumerate(post.TAILS):
+        dip_at = edges[stim.SKIP_WORDS + 1 + 2 * k] + 3e-9
+        signals[net] = ([0.0, edges[stim.SKIP_WORDS] - 1e-9, edges[stim.SKIP_WORDS] - 0.5e-9, dip_at, dip_at + 0.5e-9,
+                         dip_at + 1e-9, dip_at + 1.5e-9],
+                        [TAIL_LEVEL - 0.2, TAIL_LEVEL - 0.2, TAIL_LEVEL, TAIL_LEVEL, dips[name], dips[name], TAIL_LEVEL])
     grid = sorted({0.0, t_end, *(x for tt, _ in signals.values() for x in tt if x <= t_end)})
     table = {"v(vddl)": np.full(len(grid), VDDL), "i(vccc)": np.full(len(grid), -post.N_CONVERTERS * IVCC_EACH)}
     for name, (tt, vv) in signals.items():
         table[name] = np.interp(grid, tt, vv)
-    names = ["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [f"v(q{s}{k})" for s in "ab" for k in range(8)]
+    names = (["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [net for _, net in post.TAILS]
+             + [f"v(q{s}{k})" for s in "ab" for k in range(8)])
     if columns is not None:
         names = columns
     with open(path, "w") as out:
@@ -92,7 +105,8 @@ def write_waves(path, lag=0, flips=(), order="ab", invert=False, duty=50.0, word
 @pytest.mark.parametrize("case", read_cases(), ids=lambda case: case["name"])
 def test_cases(tmp_path, case):
     path = write_waves(tmp_path / "backend.txt", case["lag"], case["flips"], case["order"], case["invert"], case["duty"])
-    errors, bits, duty, ivcc = post.measure(str(path))
+    errors, bits, duty, ivcc, tails = post.measure(str(path))
+    assert tails == pytest.approx(TAIL_DIPS, abs=1e-6)
     assert bits == stim.COUNT_WORDS * 16
     if case["errors"] == "many":
         assert errors >= bits // 5
@@ -109,6 +123,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.split("\n")
     assert "errors = 1" in lines
     assert f"bits = {stim.COUNT_WORDS * 16}" in lines
+    assert "tail_min_v = 0.2620   (lowest cml2cmos tail drain, converter lowcm)" in lines
+    assert "tail_min_v_q1 = 0.2900" in lines
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
@@ -131,10 +147,43 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 
 
 def test_missing_column_fails(tmp_path):
-    names = ["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [f"v(qa{k})" for k in range(8)]
+    names = ["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [net for _, net in post.TAILS] + [f"v(qa{k})" for k in range(8)]
     path = write_waves(tmp_path / "backend.txt", columns=names)
     with pytest.raises(ValueError):
         post.measure(str(path))
+
+
+def test_missing_tail_column_fails(tmp_path):
+    names = (["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [net for _, net in post.TAILS[:3]]
+             + [f"v(q{s}{k})" for s in "ab" for k in range(8)])
+    path = write_waves(tmp_path / "backend.txt", columns=names)
+    with pytest.raises(ValueError):
+        post.measure(str(path))
+
+
+def test_worst_tail_both_orders(tmp_path, monkeypatch, capsys):
+    # the lowest tail is named whichever converter holds it
+    for dips, lowest in (({"q0": 0.21, "q1": 0.33, "ck": 0.35, "lowcm": 0.30}, "q0"),
+                         ({"q0": 0.33, "q1": 0.35, "ck": 0.30, "lowcm": 0.21}, "lowcm")):
+        write_waves(tmp_path / "backend.txt", dips=dips)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert post.main() == 0
+        lines = capsys.readouterr().out.split("\n")
+        assert f"tail_min_v = 0.2100   (lowest cml2cmos tail drain, converter {lowest})" in lines
+
+
+def test_tail_minima_known_answer():
+    # a triangle from 0.5 V down to 0.2 V at t = 2 and back: the window [1, 3] sees 0.2, the window
+    # [3, 4] its end values only (0.35 at 3, 0.5 at 4), the window [0.5, 1.5] 0.275 at its end
+    t = [0.0, 2.0, 4.0]
+    v = [0.5, 0.2, 0.5]
+    assert post.tail_minima(t, {"x": v}, 1.0, 3.0) == pytest.approx({"x": 0.2})
+    assert post.tail_minima(t, {"x": v}, 3.0, 4.0) == pytest.approx({"x": 0.35})
+    assert post.tail_minima(t, {"x": v}, 0.5, 1.5) == pytest.approx({"x": 0.275})
+    with pytest.raises(ValueError):
+        post.tail_minima(t, {"x": v}, 3.0, 5.0)
+    with pytest.raises(ValueError):
+        post.worst_tail({})
 
 
 def test_too_few_word_clock_edges_fails(tmp_path):

@@ -44,3 +44,133 @@ def test_without_self_heating():
     assert out[0].endswith("selft=0") and out[1].endswith("selft=0")
     assert "selft" not in out[2] and "selft" not in out[3]
     assert out[4].count("selft") == 1
+
+
+def test_trim_lines_sign_and_magnitude():
+    assert lane.trim_lines(0) == [0, 0, 0, 0, 0, 0]
+    assert lane.trim_lines(5) == [1, 0, 1, 0, 0, 0]
+    assert lane.trim_lines(-5) == [1, 0, 1, 0, 0, 1]
+    assert lane.trim_lines(-31) == [1, 1, 1, 1, 1, 1]
+    for bad in (32, -32, 2.5):
+        with pytest.raises(lane.BenchFailure):
+            lane.trim_lines(bad)
+
+
+MODEL_TRAIN = """- model/sagmar_model.sv:10: Verilog $finish
+# RJ 0.5 ps rms, seed 1
+training_us = 21.5
+boost = 3
+code_data = 17
+code_margin = 23
+skew_codes = 6
+trim_d0 = -2
+trim_d1 = 0
+trim_e0 = 1
+trim_e1 = 0
+trim_m = 3
+status = ok
+"""
+CODES = "boost 3\ncode_data 17\ncode_margin 23\nskew_codes 6\ntrim_d0 -2\ntrim_d1 0\ntrim_e0 1\ntrim_e1 0\ntrim_m 3\n"
+
+
+def test_read_model_output_and_codes():
+    figures, notes = lane.read_model_output(MODEL_TRAIN)
+    assert notes == ["RJ 0.5 ps rms, seed 1"] and figures["status"] == "ok"
+    assert lane.number(figures, "training_us") == 21.5
+    codes = lane.read_codes(CODES, figures)
+    assert codes["code_data"] == 17 and codes["trim_d0"] == -2 and codes["trim_m"] == 3 and codes["skew_codes"] == 6
+
+
+def test_model_output_missing_or_garbled_fails():
+    figures, _ = lane.read_model_output(MODEL_TRAIN)
+    with pytest.raises(ValueError):
+        lane.number(figures, "timing_margin_ui")
+    with pytest.raises(ValueError):
+        lane.number({"jtol_1mhz_uipp": "1.2x"}, "jtol_1mhz_uipp")
+    with pytest.raises(ValueError):
+        lane.number({"jtol_1mhz_uipp": "nan"}, "jtol_1mhz_uipp")
+    with pytest.raises(ValueError):
+        lane.read_model_output("boost = 3\nboost = 4\n")
+    # the codes file must hold every code, whole, in range, and agree with what was printed
+    with pytest.raises(ValueError):
+        lane.read_codes(CODES.replace("trim_m 3\n", ""), figures)
+    with pytest.raises(ValueError):
+        lane.read_codes(CODES.replace("code_data 17", "code_data 17.5"), {})
+    with pytest.raises(ValueError):
+        lane.read_codes(CODES.replace("code_data 17", "code_data 18"), figures)
+    with pytest.raises(ValueError):
+        lane.read_codes(CODES.replace("boost 3", "boost 9"), {})
+    with pytest.raises(ValueError):
+        lane.read_codes(CODES + "garbled line here\n", {})
+
+
+def test_error_pct_both_orders():
+    assert lane.error_pct(0.8, 1.0) == pytest.approx(20.0)
+    assert lane.error_pct(1.2, 1.0) == pytest.approx(20.0)
+    assert lane.error_pct(1.0, 0.8) == pytest.approx(25.0)
+    with pytest.raises(lane.BenchFailure):
+        lane.error_pct(0.5, 0.0)
+
+
+def test_transistor_eye_known_answer(tmp_path):
+    """A CTLE output that is the bits sent, +-100 mV, with 40 ps linear edges: the sampler's eye is
+    the grid's eye less the band vertically, and narrower horizontally by the time the edges take
+    through the band and by the aperture."""
+    from meas import prbs
+    ui, edge = lane.UI, 40e-12
+    sent = prbs.prbs7(lane.N_BITS)
+    t = np.arange(0.0, lane.LANE_STOP, 0.5e-12)
+    t0 = 40e-12
+    levels = np.array([0.1 if b else -0.1 for b in sent])
+    k = np.clip(np.floor((t - t0) / ui).astype(int), 0, len(sent) - 1)
+    phase = (t - t0) % ui
+    prev = levels[np.clip(k - 1, 0, len(sent) - 1)]
+    nxt = levels[np.clip(k + 1, 0, len(sent) - 1)]
+    v = levels[k].copy()
+    early, late = phase < edge / 2, phase > ui - edge / 2
+    v[early] = (prev + (levels[k] - prev) * (phase + edge / 2) / edge)[early]
+    v[late] = (levels[k] + (nxt - levels[k]) * (phase - ui + edge / 2) / edge)[late]
+    w = {"time": t, "v(xl.ct_p)": v / 2, "v(xl.ct_n)": -v / 2}
+    log = open(tmp_path / "log.txt", "w")
+    width, height = lane.transistor_eye(w, sent, t0, 20.0, 1.0, log)
+    # +-10 mV of a 200 mV edge of 40 ps: 2 ps each side of the crossing; bins of UI/64
+    assert width == pytest.approx((ui - 4e-12) / ui - 1.0 / 62.5, abs=1.5 / 64)
+    assert height == pytest.approx(200.0 - 20.0, abs=1.0)
+    wider, _ = lane.transistor_eye(w, sent, t0, 20.0, 0.0, log)
+    assert wider - width == pytest.approx(1.0 / 62.5, abs=1e-9)
+    # twice the band costs twice the edge time
+    narrower, lower = lane.transistor_eye(w, sent, t0, 40.0, 1.0, log)
+    assert width - narrower == pytest.approx(4e-12 / ui, abs=1.5 / 64) and height - lower == pytest.approx(20.0, abs=0.5)
+
+
+def test_whole_lane_energy_known_answer():
+    """Every block counted once at its supply: 10 mA at 2.5 V and 1 mA at 1.2 V alone give
+    (25 + 1.2) mW / 16 Gb/s; each scaled block adds its count times its current."""
+    zero_last = {"stage": 0.0, "demux": lane.REFERENCE, "conv_vcc": 0.0, "conv_vddl": 0.0}
+    zero_rest = {"demux2g": 0.0, "slice": 0.0, "div8": 0.0}
+    base = lane.whole_lane_pj(2.5, 1.2, {"vcc": 10e-3, "vddl": 1e-3, "side": 0.0}, zero_last, zero_rest)
+    assert base == pytest.approx((25e-3 + 1.2e-3) / 16e9 * 1e12)
+    one = lane.whole_lane_pj(2.5, 1.2, {"vcc": 0.0, "vddl": 0.0, "side": 0.0}, zero_last, zero_rest | {"slice": 1e-3})
+    assert one == pytest.approx(lane.SLICES * 1.2e-3 / 16e9 * 1e12)
+    conv = lane.whole_lane_pj(2.5, 1.2, {"vcc": 0.0, "vddl": 0.0, "side": 0.0}, zero_last | {"conv_vcc": 17e-3}, zero_rest)
+    assert conv == pytest.approx(lane.CONVERTERS * 2.5e-3 / 16e9 * 1e12)
+    # the last stage's eight demux12 stand for the side trees' 1 GHz level, less the reference
+    dm = lane.whole_lane_pj(2.5, 1.2, {"vcc": 0.0, "vddl": 0.0, "side": 0.0},
+                            zero_last | {"demux": 8e-3 + lane.REFERENCE}, zero_rest)
+    assert dm == pytest.approx(lane.SIDE_DEMUX_1G * 1e-3 * 2.5 / 16e9 * 1e12)
+    # a supply current with its sign not turned fails
+    with pytest.raises(ValueError):
+        lane.whole_lane_pj(2.5, 1.2, {"vcc": 10e-3, "vddl": -1e-3, "side": 0.0}, zero_last, zero_rest)
+
+
+def test_latch_deck_text_adds_one_figure():
+    deck = (lane.ROOT / "benches" / "latch.sp").read_text()
+    text = lane.latch_deck_text(deck, "/h/header.spice", "/n/cells.spice")
+    lines = text.split("\n")
+    assert lines[1] == '.include "/h/header.spice"' and lines[2] == '.include "/n/cells.spice"'
+    assert text.count("echo margin_trip_trimmed_mv = $&v") == 1
+    assert text.index("echo margin_trip_trimmed_mv") < text.rindex("\nquit 0\n") < text.rindex(".endc")
+    assert [line for line in lines if line.strip().lower() == ".end"] == [".end"] and lines[-2] == ".end"
+    assert deck.split("\n")[0] not in text
+    with pytest.raises(lane.BenchFailure):
+        lane.latch_deck_text(deck.replace("\nquit 0\n", "\nquit 1\n"), "h", "n")

@@ -14,7 +14,8 @@ import pi_post as post  # noqa: E402
 T, STEP, UI = post.PERIOD, post.STEP, post.UI
 TIMES = {"dwell": 250e-12, "t0": 0.5e-9, "qx": 1, "seg": 0.5e-9, "skew": 100e-12}
 TIMES["tsw"] = TIMES["t0"] + (64 + 4 * TIMES["qx"]) * TIMES["dwell"]
-TIMES["tstop"] = TIMES["tsw"] + 18 * TIMES["seg"]
+TIMES["tw"] = TIMES["tsw"] + 18 * TIMES["seg"]
+TIMES["tstop"] = TIMES["tw"] + 17 * TIMES["dwell"]
 for _j, _k in enumerate((2, 5, 8, 11, 14, 17), 1):
     TIMES[f"ts{_j}"] = TIMES["tsw"] + _k * TIMES["seg"]
 # Codes of the step run, one a segment from tsw on (as benches/pi.sp drives them): a jump to the code
@@ -59,8 +60,8 @@ def write_run(folder, tables, duty_shift=0.0, currents=(7.2e-3, 3.7e-3, 3.7e-3, 
     names = ["time"] + [name for name, _ in post.OUTPUTS + post.CLOCKS + post.CURRENTS]
     data = np.column_stack([t] + [columns[name] for name in names[1:]])
     np.savetxt(folder / "pi_wave.txt", data, header=" ".join(names), comments="", fmt="%.9e")
-    budget = budget or {"vcb_a": (-0.10, 0.2), "vcb_b": (-0.15, 0.1), "vce_a": (0.8, 1.1), "vce_b": (0.7, 1.2),
-                        "tail_a": (0.30, 0.6), "tail_b": (0.45, 0.9), "lv_a": (0.35, 0.7)}
+    budget = budget or {"vcb_a": (-0.10, 0.2), "vcb_b": (-0.15, 0.1), "vcb_qc_a": (-0.05, 0.3), "vce_a": (0.8, 1.1),
+                        "vce_b": (0.7, 1.2), "tail_a": (0.30, 0.6), "tail_b": (0.45, 0.9), "lv_a": (0.35, 0.7)}
     bnames = ["time"] + list(budget)
     tb = np.linspace(0, TIMES["tstop"], 4001)
     wobble = np.sin(2 * np.pi * tb / T)
@@ -239,8 +240,8 @@ def test_mean_current_is_weighted_by_time():
 
 @pytest.mark.parametrize("order", [("vcb_a", "vcb_b"), ("vcb_b", "vcb_a")])
 def test_budget_picks_the_worst_column_in_either_order(tmp_path, order):
-    budget = {order[0]: (-0.05, 0.1), order[1]: (-0.25, 0.1), "vce_x": (0.5, 1.0), "vce_y": (0.5, 1.45),
-              "tail_x": (0.2, 0.5), "tail_y": (0.4, 1.25), "lv_z": (0.1, 1.3)}
+    budget = {order[0]: (-0.05, 0.1), order[1]: (-0.25, 0.1), "vcb_qc_a": (0.0, 0.2), "vce_x": (0.5, 1.0),
+              "vce_y": (0.5, 1.45), "tail_x": (0.2, 0.5), "tail_y": (0.4, 1.25), "lv_z": (0.1, 1.3)}
     write_run(tmp_path, [linear_table()] * 3, budget=budget)
     found, _ = figures_of(tmp_path)
     assert found["hbt_vcb_min_v"] == pytest.approx([-0.25], abs=1e-3)
@@ -253,7 +254,7 @@ def test_budget_picks_the_worst_column_in_either_order(tmp_path, order):
 
 
 def test_vcb_of_the_step_run_is_kept_apart(tmp_path):
-    budget = {"vcb_a": (-0.1, 0.1), "vce_a": (0.5, 1.0), "lv_a": (0.3, 0.5), "tail_a": (0.3, 0.3)}
+    budget = {"vcb_a": (-0.1, 0.1), "vcb_qc_a": (-0.1, 0.1), "vce_a": (0.5, 1.0), "lv_a": (0.3, 0.5), "tail_a": (0.3, 0.3)}
     write_run(tmp_path, [linear_table()] * 3, budget=budget)
     names, columns = post.read_table(tmp_path / "pi_budget.txt")
     t = columns["time"]
@@ -265,12 +266,44 @@ def test_vcb_of_the_step_run_is_kept_apart(tmp_path):
     found, _ = figures_of(tmp_path)
     assert found["hbt_vcb_min_v"] == pytest.approx([-0.18], abs=1e-6)
     assert found["hbt_vcb_min_steps_v"] == pytest.approx([-0.3], abs=1e-6)
+    assert found["hbt_vcb_min_steps4_v"] == pytest.approx([-0.1], abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("vcb_qcap", "vcb_qcbn"), ("vcb_qcbn", "vcb_qcap")])
+def test_vcb_of_the_walk_is_kept_apart_and_its_cascodes_alone(tmp_path, order):
+    # the walk (from tw): a cascode dips to -0.21 V, the other to -0.17 V, and a core pair to -0.24 V;
+    # the step run's -0.3 V and the sweep's -0.18 V stay out of both walk figures
+    budget = {"vcb_core": (-0.1, 0.1), order[0]: (-0.1, 0.1), order[1]: (-0.1, 0.1), "vce_a": (0.5, 1.0),
+              "lv_a": (0.3, 0.5), "tail_a": (0.3, 0.3)}
+    write_run(tmp_path, [linear_table()] * 3, budget=budget)
+    names, columns = post.read_table(tmp_path / "pi_budget.txt")
+    t = columns["time"]
+    step4 = TIMES["tw"] + 5 * TIMES["dwell"]
+    columns[order[0]] = np.where(np.abs(t - step4) < 20e-12, -0.21, columns[order[0]])
+    columns[order[1]] = np.where(np.abs(t - step4 - 2 * TIMES["dwell"]) < 20e-12, -0.17, columns[order[1]])
+    columns["vcb_core"] = np.where(np.abs(t - step4 - 4 * TIMES["dwell"]) < 20e-12, -0.24, columns["vcb_core"])
+    columns[order[1]] = np.where(np.abs(t - TIMES["ts3"]) < 20e-12, -0.3, columns[order[1]])
+    columns[order[0]] = np.where(np.abs(t - 5e-9) < 20e-12, -0.18, columns[order[0]])
+    np.savetxt(tmp_path / "pi_budget.txt", np.column_stack([columns[name] for name in names]), header=" ".join(names),
+               comments="", fmt="%.9e")
+    found, _ = figures_of(tmp_path)
+    assert found["cascode_vcb_min_steps4_v"] == pytest.approx([-0.21], abs=1e-6)
+    assert found["hbt_vcb_min_steps4_v"] == pytest.approx([-0.24], abs=1e-6)
+    assert found["hbt_vcb_min_steps_v"] == pytest.approx([-0.3], abs=1e-6)
+    assert found["hbt_vcb_min_v"] == pytest.approx([-0.18], abs=1e-6)
+
+
+def test_a_budget_without_cascode_columns_fails(tmp_path):
+    write_run(tmp_path, [linear_table()] * 3, budget={"vcb_a": (-0.1, 0.1), "vce_a": (0.5, 1.0), "lv_a": (0.3, 0.5),
+                                                       "tail_a": (0.3, 0.3)})
+    with pytest.raises(post.Unmeasurable):
+        post.measure(tmp_path)
 
 
 def test_tail_drain_is_read_where_the_code_has_settled(tmp_path):
     # a tail that dips to 0.05 V in the last 20 ps of every code (the next code's edges) and to
     # 0.1 V just after each code change, else sits at 0.3 V: the settled reading is 0.3 V
-    budget = {"vcb_a": (-0.1, 0.1), "vce_a": (0.5, 1.0), "lv_a": (0.3, 0.5), "tail_a": (0.3, 0.3)}
+    budget = {"vcb_a": (-0.1, 0.1), "vcb_qc_a": (-0.1, 0.1), "vce_a": (0.5, 1.0), "lv_a": (0.3, 0.5), "tail_a": (0.3, 0.3)}
     write_run(tmp_path, [linear_table()] * 3, budget=budget)
     names, columns = post.read_table(tmp_path / "pi_budget.txt")
     t = columns["time"]
@@ -302,7 +335,8 @@ def test_main_exits_nonzero_without_a_run(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("text", ["dwell 2.5E-10 t0 5E-10", GOOD_TIMES.replace("dwell 2.5", "dwell x2.5"), GOOD_TIMES + " tstop",
-                                  GOOD_TIMES.replace("ts3 ", "tsx "), GOOD_TIMES.replace("tstop 2.65", "tstop 1.25"),
+                                  GOOD_TIMES.replace("ts3 ", "tsx "), GOOD_TIMES.replace("tstop 3.075", "tstop 2.75"),
+                                  GOOD_TIMES.replace("tw 2.65", "tw 2.55"), GOOD_TIMES.replace("tw ", "tx "),
                                   GOOD_TIMES.replace("qx 1.0", "qx 0.5"), GOOD_TIMES.replace("qx 1.0", "qx 2.0"), ""])
 def test_garbled_times_fail(tmp_path, text):
     write_run(tmp_path, [linear_table()] * 3)

@@ -50,8 +50,9 @@ def _index_at(edges, read, latency):
     return int(np.searchsorted(edges, read - latency, side="right")) - 1
 
 
-def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True, lat4g=LAT_4G):
-    """Columns of a correct run on time grid t, with optional faults."""
+def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True, lat4g=LAT_4G, l2_shift=0.0):
+    """Columns of a correct run on time grid t, with optional faults. l2_shift (s) moves the E0
+    tree's first-level outputs later against the 2 GHz clock."""
     cols = {}
     streams = stim.streams()
     cols["c1"] = np.where(((t - T1_FALL0) % T1) < T1 / 2, -0.2, 0.2)     # falls at T1_FALL0 + n*T1
@@ -77,7 +78,8 @@ def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True, lat4g=LA
         for col, name, extra in ((data_col, data_stream, 0), (edge_col, edge_stream, shift_pair)):
             bits = streams[name][0]
             wave = np.zeros_like(t)
-            for n, r in enumerate(reads2):
+            moved = l2_shift if edge_stream == "e0" and col == edge_col else 0.0
+            for n, r in enumerate(reads2 + moved):
                 k = start + extra + 2 * n
                 value = bits[k] if 0 <= k < len(bits) else 0
                 wave[(t >= r - 0.125 * NS) & (t < r + 0.125 * NS)] = 0.2 if value else -0.2
@@ -214,3 +216,49 @@ def test_mean_current_known_answer_and_window():
     assert post.mean_current_ma(t, -i, (3e-9, 4e-9)) == pytest.approx(-4.0, abs=1e-6)  # sign kept
     with pytest.raises(post.BadRun):
         post.mean_current_ma(t, i, (3e-9, 5e-9))
+
+
+# ---- retiming margins
+
+
+def test_thinnest_margin_known_answer_either_side_and_order():
+    clock = np.arange(0, 20) * 100 * PS
+    lo, hi = 0.0, 1.9 * NS
+    changes = [k * 100 * PS + 40 * PS for k in range(10)]
+    assert post.thinnest_margin(changes, clock, lo, hi) == pytest.approx(40 * PS)
+    # one change 7 ps before a crossing, then 6 ps after one: the thinnest is found wherever it sits
+    for late, early in ((593 * PS, 706 * PS), (706 * PS, 593 * PS)):
+        moved = sorted(changes[:5] + [late] + changes[6:] + [early])
+        assert post.thinnest_margin(moved, clock, lo, hi) == pytest.approx(6 * PS)
+    # a change outside the window does not count
+    assert post.thinnest_margin(changes + [2.5 * NS + 1 * PS], clock, lo, hi) == pytest.approx(40 * PS)
+
+
+def test_thinnest_margin_needs_changes_and_a_clock():
+    clock = np.arange(0, 20) * 100 * PS
+    with pytest.raises(post.BadRun):
+        post.thinnest_margin([k * 100 * PS + 40 * PS for k in range(post.MIN_CHANGES - 1)], clock, 0.0, 1.9 * NS)
+    with pytest.raises(post.BadRun):
+        post.thinnest_margin([k * 100 * PS + 40 * PS for k in range(10)], [50 * PS], 0.0, 1.9 * NS)
+
+
+@pytest.mark.parametrize("shift_ps, margin_e0", [(0.0, 33.75), (100.0, 25.0)])
+def test_retiming_margins_of_the_synthetic_run(tmp_path, capsys, shift_ps, margin_e0):
+    # E0: its stream changes 91.25 ps after each 125 ps period starts (ck_d 40 ps + half a UI +
+    # 20 ps clock-to-q) and ce0 crosses at every 125 ps: 33.75 ps at the first level; E1's stream
+    # half a period later: 28.75 ps. The first-level outputs change midway between the 2 GHz
+    # crossings (125 ps); the margin tree's ma, mb (4 GHz sines crossing at every 125 ps) against
+    # c2 crossing 50 ps after every 250 ps: 50 ps. Moving E0's first-level outputs 100 ps later
+    # leaves them 25 ps before the next crossing, and the tree's margin is then its second level's.
+    # The square waves of the synthetic run switch on its 5 ps grid: second-level figures to +-6 ps.
+    write_run(str(tmp_path), l2_shift=shift_ps * PS)
+    assert post.main([str(tmp_path)]) == 0
+    fig = figures_of(capsys)
+    assert fig["retime_l1_ps_te0"] == pytest.approx(33.75, abs=0.5)
+    assert fig["retime_l1_ps_te1"] == pytest.approx(28.75, abs=0.5)
+    assert fig["retime_l2_ps_te0"] == pytest.approx(125.0 - shift_ps, abs=6)
+    assert fig["retime_l2_ps_te1"] == pytest.approx(125.0, abs=6)
+    assert fig["retime_l2_ps_tm"] == pytest.approx(50.0, abs=6)
+    assert fig["retime_margin_ps_te0"] == pytest.approx(margin_e0, abs=6)
+    assert fig["retime_margin_ps_te1"] == pytest.approx(28.75, abs=0.5)
+    assert fig["retime_margin_ps_tm"] == pytest.approx(min(fig["retime_l1_ps_tm"], fig["retime_l2_ps_tm"]))

@@ -1,0 +1,277 @@
+The lane model and the firmware
+===============================
+
+The model is real-number SystemVerilog in ``model/`` (one module a file) around the real logic of
+``rtl/``; the firmware is C in ``firmware/``, called by the bench over DPI-C in Verilator. ``make
+model`` builds the model program ``build/model/sagmar_model`` and the logic bench
+``build/model/logic_bench``; ``make logic-bench`` runs the reset test and then the logic bench.
+
+The model
+---------
+
+It runs word by word: at each word clock (8 ns, 128 UI) it computes every sample of the word just
+ended from the tables of the parameter file, with no finer time steps.
+
+Transmitter (``sm_tx``)
+   PRBS-7 (x^7 + x^6 + 1, seed 0x7f, as ``meas/prbs.py``) or the bits of a file, repeated. Bit k
+   launches at t_k = t_ref + (k - k_ref) ui_tx + sj(t), ui_tx = ui / (1 + ppm 1e-6),
+   sj(t) = a/2 ui sin(2 pi f (t - t_sj)) with a in UIpp. A new frequency offset takes effect from the
+   next bit launched; a new SJ amplitude starts at the next zero of the running sine, so the jitter
+   never jumps.
+
+Channel, termination and CTLE (``sm_frontend``)
+   v(t) = level_b + sum_k a_k p_b(t - t_k), a_k = +-1, p_b the pulse table of the boost code b that
+   the logic drives, linear between its samples and 0 outside. Muted, the latches see 0 mV.
+
+Interpolators (``sm_pi``)
+   The code is recovered from the logic's lines: with n thermometer lines high, quad 00: c = n,
+   01: c = 32 - n, 11: c = 32 + n, 10: c = 64 - n (mod 64). The clock crosses at
+   pi_X(c) + 125 ps x (periods wrapped): a code that steps across 63 -> 0 moves the clock on by a
+   code, not back by a period. Assertions at every word clock on each of the three sets of lines:
+   thermometer form, the code map's own form (block interfaces, Interpolator code), at most 4 codes
+   of change, and a quadrant line changes only when the side it inverts carries zero weight before
+   or after the change.
+
+Latches (``sm_latch``) and the margin preamp (``sm_mpre``)
+   With p the ck_d period, D0 samples UI 2p at 125 p + phi_d + tcs_data, D1 UI 2p + 1 at
+   + 62.5 ps + dcd; E0 and E1 the same on phi_e; M samples at 125 p + phi_m + tcs_margin; each
+   instant plus RJ (rj_ps rms, seeded). A latch decides 1 above trip + sens/2, 0 below
+   trip - sens/2 and at random (seeded) between; trip = offset + trim_lsb x s, s the signed trim.
+   The margin path compares v - thresh_mv(t) with its trip, t the signed threshold code.
+
+Words and pipeline (``sm_lane``)
+   Word w holds UIs 128 w + 2 d .. + 127 in time order (D0 on the even places) and margin periods
+   64 w + d .. + 63, d = 0 or 1 the dividers' start phase (one ck_d period; the margin tree shares
+   the preset). A word reaches data_in, edge_in and margin_in latency_words word clocks after its
+   last bit. Lines and controls registered at word clock n act from the first sample 1 ns (16 UI)
+   after that edge. While div_rst is high the words are 0; at its release the edge clock is taken in
+   the period after the data clock's and the margin clock in the period within half a period of it.
+
+Deterministic eye (``sm_eye``)
+   Over every bit of the pattern at the nominal UI, a sample tau after the bit's launch is surely
+   right when level + sum_j a_j p(tau + (k - j) ui) lies beyond trip +- sens/2 on the bit's side;
+   the eye is the widest run of such tau (0.25 ps steps). JTOL and the eye job use it.
+
+The parameter file is read by ``sagmar_par``: every key once, numbers only (a trailing ``#`` starts a
+comment), 64 rising phases spanning 100..125 ps per interpolator, 127 threshold values, a pulse table
+and a level for each boost code given; anything else stops the program with a message. The model
+carries no supply or temperature drift, no noise on the amplitude, no metastability beyond the
+random band, no interpolator glitches (the assertions stand for them), and no crosstalk.
+
+The firmware
+------------
+
+``firmware/sagmar_fw.c`` is straight-line firmware on a stack of its own: each register access
+(``firmware/sagmar_regs.h``, from the lane's logic, Register map) gives the word clock back to the
+bench, which calls ``fw_step`` once a word clock and drives the bus at the next edge. Jobs:
+
+``train``
+   Writes LATENCY (the lane's words from a word's last bit to data_in), starts the logic's training
+   (calibration, lock, margin skew, margin map) and polls STATUS; a failure is printed with its
+   stage, cause and the latches that FAILMASK names. Then the boost choice: at each boost code, 48
+   words for the CDR to follow, then the margin latch's phase scan at threshold 0, each edge of the
+   error-free run around offset 0 searched code by code from the previous code's edge, 16 words
+   (1024 margin bits, about one period of the CDR's hunting seen at lock) a point; the widest
+   opening wins, ties to the lower code; the margin skew is then moved to the middle of the winner's
+   opening. The scan measures the opening with the CDR running, which can rank the codes otherwise
+   than the deterministic eye (the program prints both).
+``bathtub``, ``shmoo``
+   Errors of the margin latch by offset (and threshold) written as CSV
+   (offset_codes, threshold_code, errors, bits). A scan whose range, or a point whose offset lies
+   beyond -32..+32 or threshold beyond -63..+63, is refused with a message before any register
+   access, and the job fails.
+``point``, ``read``, ``write``
+   One margin count; one register access (for benches).
+
+The model program
+-----------------
+
+``build/model/sagmar_model +params=FILE +job=JOB +seed=N +out=DIR [+bits=FILE] [+codes=FILE]``
+prints ``name = value`` lines and ``#`` lines saying what each figure assumes, and exits non-zero
+on a bad or missing parameter, an assertion failure on the interpolator lines, a boost code without
+a pulse table, a failed training or a firmware fault.
+
+``train``
+   (``+boost=B`` keeps boost B and skips the choice.)
+   training_us (the train job's word clocks x 8 ns, the boost choice included), boost, code_data,
+   code_margin (data code + skew), skew_codes, trim_d0 .. trim_m (signed), status; codes.txt.
+``bench``
+   Training; the data code's spread at lock over 256 words; timing_margin_ui: the margin latch's
+   bathtub at threshold 0 with RJ off and the CDR running (offsets -32..+32, 512 bits a point), the
+   error-free run around offset 0 with its edges half a code beyond, converted to ps by the margin
+   table at the trained margin code, less 14.07 x rj_ps (dual-Dirac, estimated 1e-12), over ui;
+   jtol_1mhz_uipp and jtol_20mhz_uipp: at +200 ppm, SJ raised in steps of 0.5 then 0.1 UIpp
+   (1 MHz; 250 words to settle and 250 watched a step) and 0.1 then 0.02 UIpp (20 MHz; 50 and
+   250), RJ on; a step holds while both data latches' sampling instants (without their RJ) stay
+   within half their estimated 1e-12 opening, (deterministic eye - 14.07 x rj_ps) / 2, of the eye
+   centre of the bit they sample; the figure is the last step that held. bathtub.csv, jtol.csv.
+``shmoo``
+   Training, then offsets x thresholds (``+ostep``, ``+tstep``, ``+words``), RJ on; shmoo.csv.
+``eye``
+   No logic: RJ off, the sensitivity band counted as an error, the bits of ``+bits`` repeated, the
+   boost, margin code and margin trim of ``+codes``; the margin path's phase scan at threshold 0 and
+   its threshold scan at the centre; model_eye_width_ui (edges half a code beyond the error-free
+   run, by the margin table) and model_eye_height_mv (edges half a step beyond, by the threshold
+   table), with the sensitivity, the trip and the table steps printed.
+
+A rate from the model is an estimate: RJ enters as 14.07 x 0.5 ps on the deterministic edges, and
+a bathtub point counts 512 bits.
+
+The logic bench
+---------------
+
+``model/logic_bench.sv`` runs sagmar_ctrl with the firmware on the lane model, every loop closed
+through the model, on ``tests/cases/model_params_logic.txt`` (made by ``model/gen_logic_params.py``:
+a synthetic lane with a Gaussian-edged pulse whose post-cursor and edge grow away from boost 3,
+linear interpolator tables, a margin path 13 ps ahead of the data path, typed latch offsets inside
+the trim range, a linear threshold DAC, latency 2 words). Each case starts from reset.
+
+==================================  ==================================================================
+case                                passes when
+==================================  ==================================================================
+train_div_phase_0, _1               training completes from either divider start phase; the margin
+                                    latch at offset 0 reads 0 errors in 512 bits and the logic's
+                                    PRBS checker 0 errors in 64 words
+cal_beyond_trim_range_e1            e1's offset at 60 mV: training fails, cause 1, latch 4 (e1),
+                                    FAILMASK 0x08
+lock_plus200ppm, lock_minus200ppm   as above at +-200 ppm, and the integral term within 25% of the
+                                    offset's 0.82 codes a word with its sign
+sj_1uipp_1mhz_200ppm                1 UIpp at 1 MHz with +200 ppm for 250 words: no PRBS error and the
+                                    data instants within half the estimated 1e-12 opening
+margin_jump_walked                  offset +32 then -32: 0 errors at each, counted from arrival; the
+                                    margin-to-data code never steps more than one code a word (S3)
+margin_map_after_lock               training from a start code that puts the data and margin latches
+                                    on opposite sides of a crossing: healthy afterwards (S4)
+margin_skew_found                   a margin path 20 ps slower: SKEW within 2 codes of 10.24 (L4)
+calibration_residual_1lsb           two sets of offsets from -38.5 to +39.2 mV, small ones included,
+                                    ideal comparator: every residual within one trim step (R3)
+bathtub_200ppm_as_0ppm              on one trained link, RJ off: the bathtub at +200 ppm has the edges
+                                    of the one at 0 ppm within 2 codes, 0 errors at -32 and +32 (R4)
+scan_point_out_of_range_refused     offset 40 and threshold -70 refused, MOFFSET unchanged
+interpolator_lines_r7_l11           no assertion failure on the lines over all cases above (R7, L11)
+==================================  ==================================================================
+
+A case that fails stays in and is counted in ``failures``. The bench's exit status is 0 when it ran
+to its end. ``tests/faults/margin_bit_side.patch`` is a deliberate logic fault (margin_cnt takes
+the data bit on the wrong side beyond half a UI); with it margin_jump_walked and
+bathtub_200ppm_as_0ppm fail.
+
+Runs
+----
+
+All from the model (the logic of ``rtl/`` as of 20 Dec 2026, on parameter files, no transistors).
+
+- ``make model``: both binaries in 110 CPU-seconds (Verilator 5.046, ``-j 2``; the model program
+  compiled at -O1, the logic bench at -O0).
+- ``make -s logic-bench``: reset_unknown_outputs = 0; 12 of 13 cases pass; interpolator_lines_r7_l11
+  fails (about 460 assertion failures: the data and margin codes step two codes across a quadrant
+  boundary, e.g. 33 -> 31, with the flipping side carrying a cell); 27 CPU-seconds with the reset
+  test. With ``tests/faults/margin_bit_side.patch`` applied to a copy, margin_jump_walked (259 and
+  258 errors of 512 at +32 and -32) and bathtub_200ppm_as_0ppm (518 and 517 errors at the ends)
+  fail.
+- ``+job=bench`` on the tt parameter file that benches/modelpar.py wrote from the schematic block
+  runs (latency 1 word, sens 1.1 mV): training_us 35.8 with boost 5 (scan openings 24, 24, 25, 24
+  codes at boosts 3..6; deterministic eyes at the margin latch 56.2, 53.8, 51.5, 48.0 ps),
+  timing_margin_ui 0.703, jtol_1mhz_uipp 1.40, jtol_20mhz_uipp 0.58, the data code spanning 1 code at
+  lock; 14081 words, 27 CPU-seconds; the program then exits 1 on the assertion failures above. With
+  ``+boost=3`` the data code spans 5 codes at lock and timing_margin_ui reads 0.691, with
+  ``+boost=5`` 0.731 (1 code of spread).
+- ``python3 -m pytest tests/test_model.py``: the eye job's known answers (57.29 ps eye read within
+  a code, thresholds -19..19 and the offset's sign) and garbled inputs, 9 tests.
+
+Parameters from block runs
+--------------------------
+
+``benches/lane.py`` (benches ``model`` and ``lane``, one script) makes the block runs of the corner
+itself, through the corner's models (``$SIGNOFF_HEADER``) and the blocks of ``analog/``
+(``$SIGNOFF_NETLIST``), with the npn13G2 self-heating network off and no mismatch, as the lane run;
+``benches/modelpar.py`` turns them into the parameter file (``model_params.txt`` in the run folder).
+No result of another bench is read.
+
+==================  ==============================================================================
+key                 from
+==================  ==============================================================================
+pulse B, level B    driver (800 mVppd, 25 ps edges), channel, term and CTLE at boost B, the CTLE
+                    loaded by 80 fF a side (its five latch inputs and fan-out wire, estimated): 128
+                    bits of PRBS-7, 2 ps steps. Least squares of the CTLE output on the grid
+                    launch + j x UI/32 against the symbols sent (+-1; the driver holds the first bit
+                    before it and the last after it), 48 UI of pulse and one level; solved phase by
+                    phase of the grid, the level shared. The leading samples that every table holds
+                    under 5 % of its peak are dropped, less 2 UI (pulse_t0_ps). The rms residual of
+                    each code is written into the file's header.
+pi_data             the clock buffer with three interpolators on it (as in the lane), codes 0, 4, 8,
+                    16, 24, 32, 40, 48, 56 in three runs of 2 ns (2 ps steps), each output loaded by
+                    30 fF a side (two latch clock inputs, a divider's and the wire, estimated); the
+                    mean phase of its rising crossings over the last 0.8 ns; unwrapped in code order,
+                    linear between the codes measured
+pi_edge             pi_data 16 codes on (the same cell on (Q, -I)), one period later past code 63
+pi_margin           pi_data (the same cell on the same lines)
+tcs_data_ps         vernier: alternating data of one period + 2 ps a bit slides past the data latch's
+                    sampling instant (clocked from the buffer and an interpolator at code 0, q
+                    loaded by a demux12); the slide where one bit is read twice
+tcs_margin_ps       the same vernier through mpre (threshold 0) and a latch
+dcd_ps              the interpolator runs: falling crossing less rising crossing less 62.5 ps, mean
+                    over the codes (D1 and E1 sample on the inverted clock)
+sens_mv             2 x sensitivity_mv of the latch bench deck (``benches/latch.sp``, run by the
+                    script at the corner): the least input either side of the trip that the latch
+                    decides right, so the model's random band is +-sensitivity_mv
+trim_lsb_mv         the latch deck's trim_lsb_mv (trip at +31 less trip at -31, over 62)
+offset_mv           the latch deck's untrimmed trip points: data_offset_untrimmed_mv for d0, d1, e0,
+                    e1 (one latch design; no mismatch in the lane run), margin_offset_untrimmed_mv for m
+thresh_mv           the latch deck's margin-path trips at threshold codes -63, -32, +32, +63 less its
+                    trimmed trip at code 0 (printed signed by one extra line the script adds to the
+                    deck), linear between them, 0 at code 0
+latency_words       1, a design value: the last bit of a word reaches the cmosdes8 word register
+                    before the next word clock (not measured by these runs)
+rj_ps               0.5, the specification's
+==================  ==============================================================================
+
+Cost: ``signoff sim signoff/sagmar.toml model`` took 4.3 CPU-minutes at tt (20 Dec 2026), the model's
+bench job ~25 s of it; by pieces in scratch runs at tt: CTLE runs ~6 s each, interpolator runs 35 s,
+verniers 76 s, latch deck 67 s. The same bench took 4.1 (slow_hot), 5.2 (slow_cold) and 5.3
+(fast_cold) CPU-minutes in earlier runs of the day.
+
+Model against transistors
+-------------------------
+
+The lane bench compares two margin-sampler eyes over the same bits, noise off (the design review,
+R8):
+
+- transistors: the lane run's CTLE-output eye over its 250 counted bits (on the bit grid that reads
+  them back best, 64 phase bins a UI), its width taken where every 1 lies above +sens/2 and every
+  0 below -sens/2 (sens as in the parameter file, twice the latch deck's sensitivity) less the
+  latch's aperture (the magnitude of clk_to_sample_rise_ps - clk_to_sample_fall_ps of the latch deck: the spread
+  of its sampling instant between rising and falling data edges), its height less sens;
+- model: ``+job=eye`` on the same corner's parameter file, with the codes that training found on
+  the model (boost, margin code, margin trim) and one period of the lane's PRBS-7 (127 bits,
+  repeated: the lane's 320 bits are the same sequence).
+
+Each side's terms go to ``lane_steps.txt``; the bench prints model_eye_width_error_pct and
+model_eye_height_error_pct (abs(model - transistor) / transistor x 100). The transistor side is the
+schematic lane (no layout extracted yet), self-heating off; the model side carries no aperture.
+
+Runs, ``signoff sim signoff/sagmar.toml lane --corner C`` (20 Dec 2026, schematic netlists of
+``analog/`` as of 13:00 UTC, self-heating off, no mismatch; the transistor lane counts 256 bits;
+the model side on the same run's parameter file and trained codes):
+
+=========  ===========  ==============  ============  ==============  ==========  ===========
+corner     transistor   transistor      model width   model height    width       height
+           width (UI)   height (mV)     (UI)          (mV)            error       error
+=========  ===========  ==============  ============  ==============  ==========  ===========
+tt         0.890        247.3           0.909         242.4           2.2 %       2.0 %
+slow_cold  0.875        200.4           0.893         199.3           2.1 %       0.5 %
+fast_cold  0.890        284.8           0.909         276.6           2.1 %       2.9 %
+=========  ===========  ==============  ============  ==============  ==========  ===========
+
+The transistor widths are the CTLE-output eye at +-sens/2 (0.891, 0.875, 0.891 UI) less the
+aperture (0.05 ps or less); the heights the CTLE-output eye (248.4, 201.5, 284.9 mV) less sens
+(1.1, 1.1 and 0.1 mV). At slow_hot the bench stopped in the latch deck (its margin-path search at threshold code
+-32 did not bracket its answer), so no comparison was made there.
+
+The eye comparison compares the eyes' size, not their place. At tt the edge latches voted 0 early
+and 129 late at the trained data code 51 (the bench's own choice from the block runs would have
+been 16: 3 codes, ~6 ps, earlier once the 32 codes of one UI, which swap the roles of D0 and D1,
+are taken out); at slow_cold 2 early and 127 late; at fast_cold 92 early and 36 late, and the margin latch 16 codes from its trained
+code disagreed with none of 64 bits (margin_half_ui missed). The codes trained on the model sit a
+few ps off the transistor lane's eye centre, in either direction; the lane's early/late figures
+show it.
