@@ -145,9 +145,9 @@ let msteps = vector(10)
 let msteps[0] = 6
 let msteps[1] = 11
 let msteps[2] = 11
-let msteps[3] = 8
-let msteps[4] = 8
-let msteps[5] = 9
+let msteps[3] = 10
+let msteps[4] = 10
+let msteps[5] = 10
 let msteps[6] = 11
 let msteps[7] = 5
 let msteps[8] = 4
@@ -584,10 +584,11 @@ while (dtask lt 10) or (mtask lt 9)
       let mhi = 128m
     end
     if (mtask ge 3) and (mtask le 5)
-      * the line through the trimmed trip and +63 misses by mismatch, compression and heating: +-40 mV
+      * the line through the trimmed trip and +63 misses by mismatch, compression and heating;
+      * +-80 mV so that the second step, 40 mV off, regenerates fully at slow_hot
       let mc = mvt + (thr[0] - mvt)*thrcode[mtask - 2]/63
-      let mlo = mc - 40m
-      let mhi = mc + 40m
+      let mlo = mc - 80m
+      let mhi = mc + 80m
     end
   end
   let it = it + 1

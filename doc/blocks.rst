@@ -1437,10 +1437,12 @@ Margin path searches, in order
    - 0: trim of the margin latch, as for the data path (6 segments), threshold code 0.
    - 1: trip point at the trimmed code (11 segments over +-64 mV).
    - 2: threshold code +63, 11 segments over +60..+320 mV.
-   - 3, 4, 5: threshold codes +32, -32 and -63, each searched over +-40 mV around the line
-     through the trimmed trip point and the +63 trip point (the line misses by mismatch,
-     compression and heating: -32 lay outside +-12 mV at slow_hot, -63 outside +-12 mV at
-     fast_cold, and +32 left two of eight slow_hot samples without a bracket at +-24 mV).
+   - 3, 4, 5: threshold codes +32, -32 and -63, 10 segments each over +-80 mV around the line
+     through the trimmed trip point and the +63 trip point (0.16 mV). The line misses by mismatch,
+     compression and heating (-32 lay outside +-12 mV at slow_hot, -63 outside +-12 mV at
+     fast_cold), and at slow_hot the margin latch behind mpre's gain of ~0.6 regenerates to only
+     45 mV in 50 ps at 20 mV from the trip, short of a full decision: the second step, 40 mV off,
+     gives one.
    - 6: trip point at threshold code 0 and trim code 0 (11 segments over +-128 mV).
    - 7: mpre's output at DC inputs of -250, -50, 0, +50, +250 mV (one segment each; threshold and
      trim code 0).

@@ -544,6 +544,19 @@ Threshold search at -63 that did not bracket its answer
    search looks +-16 mV around the mirror in 9 segments (one more; its step 0.06 mV).
 
 
+Threshold searches short of a full decision at slow_hot
+   Symptom: the latch bench at slow_hot stopped in two of eight samples: "margin path search 3 did
+   not bracket its answer with full decisions" (and search 4 in the lane bench's own run of the
+   deck), after the new mpre; the search had bracketed the trip (decisions 0 and 1 seen), but no
+   decision reached 50 mV at the master 50 ps after the edge: 45 mV at 20 mV from the trip, 33 mV
+   at 9 mV (sample 2, a copy of its deck with each decision printed).
+   Cause: the line through the trimmed trip and the +63 trip misses the +-32 and -63 trips by up to
+   ~15 mV, and the searches looked +-12 mV around it; with mpre's gain now ~0.6 the margin latch
+   sees 0.6 of the overdrive, and at slow_hot 20 mV at mpre's input no longer regenerates fully in
+   50 ps.
+   Fix: the three searches look +-80 mV around the line in 10 segments (0.16 mV), so the second
+   step, 40 mV off, gives a full decision (113 mV in the same sample).
+
 Bias, demux12, div2 and the side demultiplexers
 -----------------------------------------------
 
