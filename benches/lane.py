@@ -25,7 +25,7 @@ model's assumptions in model_steps.txt.
    state into the lane run as .nodeset guesses, so that the run starts from the settled operating
    point at every corner;
 4. runs the lane deck (analog/lane.sp) on the trained codes (boost, data code, margin code at
-   offset 0, the five trims): 288 bits of PRBS-7, the margin latch at its trained code for the first
+   offset 0, the five trims): 320 bits of PRBS-7, the margin latch at its trained code for the first
    part and 16 codes (half a UI) later for the rest; the codes that the bench would choose from the
    block runs itself are printed beside them, and not used;
 5. runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and the 2 -> 1 GHz divider) in a deck
@@ -64,7 +64,7 @@ from meas import energy, eye, prbs, wave  # noqa: E402
 UI = 62.5e-12
 PERIOD = 2 * UI  # 8 GHz half-rate clock
 RATE = 16e9
-N_BITS = 288  # bits sent in the lane run: 224 counted after settling (CI cost, ~5 CPU s a bit)
+N_BITS = 320  # bits sent in the lane run: 256 counted after settling
 SETTLE = 4.0e-9  # the lane's start-up (channel delay, CTLE, dividers) before any bit is counted
 MARGIN_STEP_AT = 11.0e-9  # the margin code moves by +16 codes here
 MARGIN_SETTLE = 1.0e-9  # after the step, before margin bits are counted again

@@ -856,3 +856,40 @@ printing the instant of mpre's least Vcb) took 15 CPU-minutes. A whole ``make cr
 benches at eight crossings, 40 runs) comes to about 155 CPU-minutes on one core at these
 figures (per crossing: CTLE 0.8, latch 1.3, pi 4.6, back end 5.8, side demultiplexers 6.7).
 
+
+Rerun after the repairs
+-----------------------
+
+The runs above were made on the tree before mpre's new level plan, the converter's headroom repair
+and the interpolator's lower cascode base. Two benches were run again at the crossings on the tree
+that carries them (``benches/crossed/run.sh -- latch`` and ``-- backend`` in copies of the tree,
+2026-12-20; schematic; the latch without mismatch). The pi, side demultiplexer and CTLE runs were
+not repeated; the back end at x_tt_pbcs was not reached (the run was stopped for CPU).
+
+Latch and margin path, new mpre (every npn13G2 of mpre at threshold codes +-63 with +-250 mV in;
+the latch's own worst Vcb):
+
+==================  ===================  ===================  ===================  ===============
+crossing            mpre worst Vcb (V)   mpre worst Vce (V)   out CM - vcc, min    latch Vcb (V)
+==================  ===================  ===================  ===================  ===============
+x_slow_cold_hv      -0.126               1.212                -0.204               -0.203
+x_fast_hot_lv       -0.127               1.132                -0.166               -0.164
+x_ffmos_slowcml     -0.168               1.274                -0.207               -0.201
+x_ssmos_fastcml     -0.111               1.152                -0.162               -0.157
+x_sf_cold_lv        -0.115               1.125                -0.176               -0.176
+x_fs_hot_lv         -0.139               1.121                -0.180               -0.173
+x_tt_pwcs           -0.140               1.160                -0.200               -0.202
+x_tt_pbcs           -0.116               1.183                -0.167               -0.167
+==================  ===================  ===================  ===================  ===============
+
+mpre now keeps Vcb above -0.2 V at every crossing (the first runs read down to -0.298 V at
+x_ffmos_slowcml, with +250 mV in at threshold 0). The latch's slave pairs still reach -0.203 V at
+x_slow_cold_hv and -0.202 V at x_tt_pwcs (open, signoff/pending crossed_latch_vcb).
+
+Back end with the new converter: 0 errors in 256 bits at x_slow_cold_hv, x_fast_hot_lv,
+x_ffmos_slowcml, x_sf_cold_lv, x_fs_hot_lv and x_tt_pwcs; the converters' lowest tail drain
+0.295 V (x_sf_cold_lv) to 0.629 V, above the 0.23 V rule at every one; the 1 GHz clock's duty
+49.99, 44.32, 43.37, 49.61, 48.78 and 48.03 % in that order (the fast-MOS crossings lower than the
+first runs' 44.3 and 45.1 %: open, signoff/pending crossed_cml2cmos_duty). At x_ssmos_fastcml the
+deck stopped again at 20.14 ns, "timestep too small" in the 2 -> 1 GHz divider at the preset's
+release (open, crossed_backend).

@@ -360,7 +360,14 @@ R4 (margin position)
 
 R7 (interpolator lines)
    cdr_filter: registered thermometer and quadrant lines of all three interpolators by the block
-   interfaces' code map (sagmar_pkg ``pi_lines``); no binary code leaves the logic.
+   interfaces' code map (sagmar_pkg ``pi_lines``); no binary code leaves the logic. A step that
+   changes the quadrant of the data code or of the margin code must end on the upper quadrant's
+   base code (going up) or start on it (going down), so that only the side of zero weight flips
+   its sign: a longer step is cut there, for both codes together (the margin code stays data code
+   + skew + offset), and what was cut is owed to the next word: the phase register keeps the whole
+   step, and the next word's candidates are the data code + owed + (-4..+4), within 4 codes. The
+   nine candidates' lines and the interval of allowed ones come from registers, so the cut adds two
+   gates after the vote count.
 
 S1, S2 (dividers' preset)
    train_seq: ``div_rst`` is high from reset; the first training walks the codes to CODE_START (4

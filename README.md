@@ -82,11 +82,20 @@ the latch's own delay, so the margin path samples its input before its clock's c
 On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff` on PATH):
 
-    make lane     # runs the lane bench at tt and prints its figures (~20 CPU-minutes)
-    make test     # remakes the generated files (channel netlist, bench stimuli, nodesets), fails if
-                  # they differ from the committed ones, and runs the tests (pytest)
+    make lane         # the lane bench at tt: block runs, training on the model, the transistor lane
+                      # on the trained codes, the model-to-transistor eye (~22 CPU-minutes)
+    make bench BENCH=model   # the model bench at tt: block runs, then the model with the firmware
+    make test         # remakes the generated files (channel netlist, bench stimuli, nodesets, the
+                      # logic bench's synthetic lane), fails if they differ from the committed ones,
+                      # lints and synthesises the logic, builds the model program and the logic bench
+                      # (Verilator), and runs the tests (pytest)
+    make logic-bench  # the logic's reset test (Icarus) and its self-checking bench (Verilator)
+    make crossed      # each block's shortest bench at the crossed corners (~155 CPU-minutes, not in CI)
+    make selfheat     # CTLE and latch at slow_hot with the npn13G2 self-heating on and off (not in CI)
 
 Each first installs the Python packages the project imports (`make setup`: numpy, matplotlib, pytest).
+The logic and the model need Verilator (5.046 here), Icarus Verilog and Yosys (with read_slang) on
+PATH.
 
 `bash .ci/run` does all of the set-up (apt and pip packages), then `make test`, then
 `signoff run signoff/sagmar.toml` whole, and prints the open items and its wall and CPU time.
@@ -101,8 +110,11 @@ means that everything that failed is on the list of open items, `signoff/pending
 |---|---|
 | `analog/` | one block a file (`bias term ctle ckbuf pi latch mpre demux12 div2 cml2cmos cmosdes8 div8`) and the lane top `lane.sp` |
 | `channel/` | `gen_channel.py` (generator, checker, plot) and the generated `channel.sp` |
-| `benches/` | `lane.py` (bench `lane`), decks `pi.sp`, `latch.sp`, `backend.sp`, `sidedemux.sp` and their post scripts |
+| `benches/` | `lane.py` (benches `lane` and `model`), `modelpar.py` (block runs to the model's parameter file), decks `pi.sp`, `latch.sp`, `backend.sp`, `sidedemux.sp`, `biasup.sp`, `ctle_op.sp` and their post scripts, `logic/reset_tb.sv`, `crossed/` (the crossed corners) |
+| `rtl/` | the lane's logic, synthesisable SystemVerilog: `regs`, `prbs7`, `margin_cnt`, `cdr_filter`, `train_seq`, `sagmar_ctrl` (doc/logic.rst) |
+| `model/` | the real-number SystemVerilog model of the lane around the logic, the model program, the logic bench, `budget.py` (doc/model.rst) |
+| `firmware/` | C firmware over DPI-C: training, boost choice, bathtub and shmoo scans |
 | `meas/` | measurement code: PRBS, waveform files, bit decisions and matching, eyes, energy |
 | `signoff/` | `sagmar.toml` (cells and benches), `sagmar.limits.toml` (the specification's rows, locked), `pending` |
-| `doc/` | interfaces, design review, design notes, block notes (blocks.rst), the logic's rules, plots |
+| `doc/` | interfaces, design review, design notes, block notes (blocks.rst), the logic (logic.rst), the model and firmware (model.rst), crossed corners, plots |
 | `tests/` | pytest tests; `cases/` inputs they write, `faults/` planted faults |
