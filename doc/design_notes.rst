@@ -1008,3 +1008,11 @@ The lane's codes a sample of the CDR's dither
    Fix: the firmware reads the code once a word over 64 words and takes the mean on the code
    circle; the trained codes are then 48 at tt, 51 at fast_cold and 14 at slow_hot, within a code
    of the bench's own choice.
+
+Lane run cut to 288 bits for CPU stopped every corner
+   Symptom: with the lane run shortened from 320 to 288 bits (18 ns) to save CPU, every corner of a
+   clean-clone CI run stopped after the whole transistor run: "the window 4e-09..1.8e-08 s is not
+   inside the run 0..1.8e-08 s".
+   Cause (not traced further): the counted window ends at the run's stop time, N_BITS x UI, and
+   the check that a window lies inside the written run refused it at 18 ns; at 20 ns it passes.
+   Fix: back to 320 bits; a shorter run needs its windows to end a step inside the run.

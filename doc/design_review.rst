@@ -71,8 +71,12 @@ stands in signoff/pending.
    * - R8
      - model-to-transistor eye rows compare a CTLE-output eye with a margin-sampler eye
      - misses the model agreement rows although both sides are right
-     - both sides are margin-sampler eyes over the same bits, noise off
-     - lane bench comparison with the model (not built yet)
+     - both sides are margin-sampler eyes over the same bits, noise off: the lane run's CTLE-output
+       eye less the latch's sensitivity and aperture, against the model's margin-latch scans on the
+       trained codes (doc/model.rst, Model against transistors)
+     - lane bench figures model_eye_width_error_pct and model_eye_height_error_pct at every corner
+       (2.1..2.2 % and 0.5..2.9 % at tt, slow_cold and fast_cold in runs on an earlier state of
+       this tree; the CI run's in the README)
    * - R9
      - model codes applied open-loop miss the latch's clock-to-sampling delay (~9..12 ps)
      - can miss PRBS errors and margin centre at slow corners

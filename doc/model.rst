@@ -159,23 +159,30 @@ bathtub_200ppm_as_0ppm fail.
 Runs
 ----
 
-All from the model (the logic of ``rtl/`` as of 20 Dec 2026, on parameter files, no transistors).
+All from the model (the logic of ``rtl/`` and the firmware of this tree, on parameter files, no
+transistors), 20 Dec 2026.
 
-- ``make model``: both binaries in 110 CPU-seconds (Verilator 5.046, ``-j 2``; the model program
-  compiled at -O1, the logic bench at -O0).
-- ``make -s logic-bench``: reset_unknown_outputs = 0; 12 of 13 cases pass; interpolator_lines_r7_l11
-  fails (about 460 assertion failures: the data and margin codes step two codes across a quadrant
-  boundary, e.g. 33 -> 31, with the flipping side carrying a cell); 27 CPU-seconds with the reset
-  test. With ``tests/faults/margin_bit_side.patch`` applied to a copy, margin_jump_walked (259 and
-  258 errors of 512 at +32 and -32) and bathtub_200ppm_as_0ppm (518 and 517 errors at the ends)
-  fail.
-- ``+job=bench`` on the tt parameter file that benches/modelpar.py wrote from the schematic block
-  runs (latency 1 word, sens 1.1 mV): training_us 35.8 with boost 5 (scan openings 24, 24, 25, 24
-  codes at boosts 3..6; deterministic eyes at the margin latch 56.2, 53.8, 51.5, 48.0 ps),
-  timing_margin_ui 0.703, jtol_1mhz_uipp 1.40, jtol_20mhz_uipp 0.58, the data code spanning 1 code at
-  lock; 14081 words, 27 CPU-seconds; the program then exits 1 on the assertion failures above. With
-  ``+boost=3`` the data code spans 5 codes at lock and timing_margin_ui reads 0.691, with
-  ``+boost=5`` 0.731 (1 code of spread).
+- ``make -s logic-bench``: reset_unknown_outputs = 0; 13 of 13 cases pass (failures = 0,
+  cases = 13), interpolator_lines_r7_l11 among them; about 30 CPU-seconds with the reset test,
+  after ``make model`` (both binaries, about 110 CPU-seconds). With
+  ``tests/faults/margin_bit_side.patch`` applied to a copy of an earlier logic, margin_jump_walked
+  (259 and 258 errors of 512 at +32 and -32) and bathtub_200ppm_as_0ppm failed.
+- ``signoff sim signoff/sagmar.toml model --corner C`` (block runs of the corner, schematic, then
+  ``+job=bench``), each in a copy of this tree:
+
+  =========  ===========  ==================  =================  ==================
+  corner     training_us  timing_margin_ui    jtol_1mhz_uipp     jtol_20mhz_uipp
+  =========  ===========  ==================  =================  ==================
+  slow_hot   30.9         0.660               1.5                0.62
+  slow_cold  37.1         0.651               1.5                0.62
+  fast_cold  32.5         0.684               1.5                0.62
+  =========  ===========  ==================  =================  ==================
+
+  Each is an estimate at 1e-12 from the model: RJ 0.5 ps rms (14.07 x RJ taken off the
+  deterministic edges), DJ from the block runs' pulse tables, interpolator tables, duty error and
+  latch figures; the CDR runs closed-loop through every scan. At tt the same bench, on the firmware
+  before its code averaging, read 36.0 us, 0.773 UI, 1.5 and 0.66 UIpp. The clean-clone CI run's
+  figures at all four corners are in the README.
 - ``python3 -m pytest tests/test_model.py``: the eye job's known answers (57.29 ps eye read within
   a code, thresholds -19..19 and the offset's sign) and garbled inputs, 9 tests.
 
@@ -250,9 +257,11 @@ Each side's terms go to ``lane_steps.txt``; the bench prints model_eye_width_err
 model_eye_height_error_pct (abs(model - transistor) / transistor x 100). The transistor side is the
 schematic lane (no layout extracted yet), self-heating off; the model side carries no aperture.
 
-Runs, ``signoff sim signoff/sagmar.toml lane --corner C`` (20 Dec 2026, schematic netlists of
-``analog/`` as of 13:00 UTC, self-heating off, no mismatch; the transistor lane counts 256 bits;
-the model side on the same run's parameter file and trained codes):
+Runs of ``signoff sim signoff/sagmar.toml lane --corner C`` on an earlier state of this tree
+(20 Dec 2026; schematic netlists, self-heating off, no mismatch; the transistor lane counts 256
+bits; the model side on the same run's parameter file and trained codes; the firmware then read
+the trained data code once instead of averaging it, and the latch deck's threshold searches were
+narrower):
 
 =========  ===========  ==============  ============  ==============  ==========  ===========
 corner     transistor   transistor      model width   model height    width       height
@@ -265,13 +274,15 @@ fast_cold  0.890        284.8           0.909         276.6           2.1 %     
 
 The transistor widths are the CTLE-output eye at +-sens/2 (0.891, 0.875, 0.891 UI) less the
 aperture (0.05 ps or less); the heights the CTLE-output eye (248.4, 201.5, 284.9 mV) less sens
-(1.1, 1.1 and 0.1 mV). At slow_hot the bench stopped in the latch deck (its margin-path search at threshold code
--32 did not bracket its answer), so no comparison was made there.
+(1.1, 1.1 and 0.1 mV). At slow_hot the bench then stopped in the latch deck (its margin-path
+search at threshold code -32 did not bracket its answer; the searches are wider now), so no
+comparison was made there.
 
-The eye comparison compares the eyes' size, not their place. At tt the edge latches voted 0 early
-and 129 late at the trained data code 51 (the bench's own choice from the block runs would have
-been 16: 3 codes, ~6 ps, earlier once the 32 codes of one UI, which swap the roles of D0 and D1,
-are taken out); at slow_cold 2 early and 127 late; at fast_cold 92 early and 36 late, and the margin latch 16 codes from its trained
-code disagreed with none of 64 bits (margin_half_ui missed). The codes trained on the model sit a
-few ps off the transistor lane's eye centre, in either direction; the lane's early/late figures
-show it.
+The eye comparison compares the eyes' size, not their place. In those runs the edge latches
+voted one way at the trained data code (tt: 0 early, 129 late at code 51; fast_cold: 92 early, 36
+late at code 50, where the margin latch 16 codes from its trained code disagreed with none of 64
+bits). The firmware had read the CDR's code once, at a point of its dither (up to 5 codes at lock);
+it now averages 64 reads on the code circle, and the trained codes (tt 48, slow_hot 14, slow_cold
+14, fast_cold 51) lie within a code of the bench's own choice from the block runs (design notes,
+The logic, the model and the firmware). The clean-clone CI run's lane figures on those codes are
+in the README.
