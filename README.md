@@ -25,56 +25,45 @@ benches in `benches/`, the measurement code in `meas/`.
 
 ## Results
 
-All figures below are from one run of `bash .ci/run` on a clean clone of this tree (2026-12-20),
-that is from `signoff run signoff/sagmar.toml` whole (22.6 minutes wall, 155 CPU-minutes on 8
-cores); `signoff sim signoff/sagmar.toml lane --corner C` at each corner gave the same lane
-figures. Everything is on the schematic netlists of `analog/` with the kit's models: no layout is
-drawn or extracted yet. Corners: tt; slow_hot and slow_cold (ss, 2.375 V, 85 / -40 C, wcs
-passives); fast_cold (ff, 2.625 V, -40 C, bcs). A short run proves no low error rate: the lane
-counts 256 bits after settling (PRBS-7, 320 bits sent); ngspice's devices are silent in transient.
-Every lane figure is taken with the npn13G2 self-heating network off (ngspice's VBIC network stops
-the lane's decks; see doc/design_notes.rst); its effect is not bounded yet.
+The lane figures below are from the lane bench in a clean-clone run of `bash .ci/run` on commit
+1c86b3b (2026-12-20). That run had not finished its other benches (model, logic, faults) when they
+were written here, so its verdict and run time are not given. Everything is on the schematic
+netlists of `analog/` with the kit's models; the npn13G2 self-heating network is off in every lane
+figure (bounded at slow_hot by `make selfheat`: CTLE 0.18 dB, latch +0.51 ps). Corners: tt;
+slow_hot and slow_cold (ss, 2.375 V, 85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C,
+bcs). A short run proves no low error rate: the lane counts 256 bits after settling (PRBS-7, 320
+sent); ngspice's devices are silent in transient.
 
-| row (limit) | tt | slow_hot | slow_cold | fast_cold | status |
-|---|---|---|---|---|---|
-| PRBS-7 errors through the channel (0), bits (>= 127) | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | met |
-| margin latch at the trained phase (0) | 0 of 56 | 0 of 56 | 0 of 56 | 0 of 56 | met |
-| margin latch +16 codes, half a UI (>= 1) | 22 of 64 | 19 of 64 | 11 of 64 | 13 of 64 | met |
-| CTLE-output eye width (>= 0.45 UI; slow corners bind) | 0.91 UI | 0.91 UI | 0.88 UI | 0.89 UI | met on the schematic; the extracted latches are not drawn yet |
-| CTLE-output eye height (>= 100 mVppd; slow corners bind) | 249 | 221 | 251 | 285 | met on the schematic; as above |
-| energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 10.94 pJ/bit | | | | met |
-| interpolator INL (<= 0.1 UI) | 0.026 UI | 0.038 UI | 0.036 UI | 0.030 UI | met (worst of the three outputs) |
-| latch offset after trim, 8 seeds (<= 12 mV) | 2.03 mV | 2.28 mV | 1.97 mV | 1.97 mV | met (worst of 8 seeds, data and margin paths) |
-| back end errors / bits (0 / >= 256) | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | met |
-| side demultiplexers errors / bits (0 / >= 128) | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 | met |
-| model, logic and flow rows | | | | | not built yet (signoff/pending) |
+The lane runs on the codes that the logic found on the model at the same corner: block runs give
+the model's parameters (benches/modelpar.py), the firmware trains the model (offset calibration,
+CDR lock, margin skew, margin map, boost choice), and the transistor lane takes its boost, data
+and margin codes and trims.
 
-The CTLE's design target at the slow corners (0.60 UI and 150 mVppd at its output) holds on the
-schematic: 0.91 UI x 221 mVppd at slow_hot, 0.88 UI x 251 mVppd at slow_cold.
-
-Until the logic and the model exist, the lane bench chooses its codes from block runs of its own at
-each corner, as training will: the CTLE boost whose calibration eye (channel, term and CTLE, one
-run a code) is widest; the data interpolator code that puts the data latches' sampling instant
-(clock crossing plus the latch's clock-to-sampling delay, measured by a vernier) on that eye's
-centre; the edge code equal to it on (Q, -I), half a UI later; the margin code that puts the margin
-path's sampling instant (mpre + latch, its own vernier) on the same point, then +16 codes; trims
-zero (no mismatch in the lane run). Then it powers the lane up with its clocks stopped (1 us, the
-bias line's ~110 ns time constant nine times over) and starts the run from that state.
-
-| code or delay | tt | slow_hot | slow_cold | fast_cold |
+| row (limit) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| CTLE boost (widest calibration eye) | 3 (0.89 UI) | 2 (0.89 UI) | 4 (0.88 UI) | 5 (0.89 UI) |
-| latch clock-to-sampling delay | 8.5 ps | 12.9 ps | 8.9 ps | 4.8 ps |
-| margin path (mpre + latch) clock-to-sampling delay | -4.5 ps | -1.0 ps | -6.1 ps | -5.2 ps |
-| data code, margin code at offset 0 | 16, 22 | 14, 21 | 16, 23 | 19, 23 |
-| edge latches at the trained code: early, late votes | 37, 92 | 54, 75 | 56, 73 | 52, 76 |
-| vcc, edge and margin loads (own supply), last 1:2 stage | 62.7, 18.6, 7.4 mA | 59.3, 17.8, 7.1 mA | 57.3, 16.8, 6.7 mA | 66.4, 19.5, 7.7 mA |
+| trained boost, data code, margin code | 3, 48, 53 | 2, 14, 22 | 3, 14, 21 | 5, 51, 54 |
+| PRBS-7 errors (0) in bits (>= 127) | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 |
+| margin latch at the trained code (0) | 0 | 0 | 0 | 0 |
+| margin latch +16 codes, half a UI (>= 1) | 1 | 14 | 18 | 3 |
+| CTLE-output eye (>= 0.45 UI, >= 100 mVppd; slow corners bind, extracted latches pending) | 0.891 UI, 250 mV | 0.906 UI, 223 mV | 0.891 UI, 203 mV | 0.891 UI, 285 mV |
+| model eye against transistors, width / height error (<= 20 %) | 2.2 / 1.5 % | 0.1 / 3.7 % | 2.1 / 0.9 % | 2.1 / 2.7 % |
+| edge latches, early / late votes | 37 / 92 | 59 / 70 | 102 / 27 | 54 / 74 |
+| energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 10.94 pJ/bit | | | |
 
-(A negative clock-to-sampling delay: mpre delays the margin latch's view of the data by more than
-the latch's own delay, so the margin path samples its input before its clock's crossing.)
+Model bench (the model with the firmware on each corner's block runs; estimates at 1e-12 with RJ
+0.5 ps rms, dual-Dirac alpha 14.07, DJ from the block runs), from `signoff sim ... model` runs in
+copies of the tree before the CI run: timing margin 0.660 / 0.651 / 0.684 UI (>= 0.2), jitter
+tolerance 1.5 UIpp at 1 MHz (>= 1) and 0.62 UIpp at 20 MHz (>= 0.1), training 31 / 37 / 33 us
+at slow_hot / slow_cold / fast_cold. Logic bench: 13 cases, 0 failures; reset test: 0 outputs
+unknown. The whole-lane energy (stretch row) reads 19.07 pJ/bit at tt, over its 16.
+
+Open items, with their figures, are in `signoff/pending`; the crossed corners in
+doc/crossed_corners.rst; the logic in doc/logic.rst; the model and firmware in doc/model.rst.
 
 ![CTLE-output eye at tt](doc/eye_tt.png) ![CTLE-output eye at slow_hot](doc/eye_slow_hot.png)
 ![channel loss](doc/channel_loss.png)
+
+(The eye plots are from the first lane's runs, before this lane's repairs.)
 
 
 ## Set-up and use
