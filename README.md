@@ -51,11 +51,13 @@ and margin codes and trims.
 | energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 10.94 pJ/bit | | | |
 
 Model bench (the model with the firmware on each corner's block runs; estimates at 1e-12 with RJ
-0.5 ps rms, dual-Dirac alpha 14.07, DJ from the block runs), from `signoff sim ... model` runs in
-copies of the tree before the CI run: timing margin 0.660 / 0.651 / 0.684 UI (>= 0.2), jitter
-tolerance 1.5 UIpp at 1 MHz (>= 1) and 0.62 UIpp at 20 MHz (>= 0.1), training 31 / 37 / 33 us
-at slow_hot / slow_cold / fast_cold. Logic bench: 13 cases, 0 failures; reset test: 0 outputs
-unknown. The whole-lane energy (stretch row) reads 19.07 pJ/bit at tt, over its 16.
+0.5 ps rms, dual-Dirac alpha 14.07, DJ from the block runs), from the same clean-clone run: timing
+margin 0.691 / 0.660 / 0.651 UI (>= 0.2), jitter tolerance 1.6 / 1.5 / 1.5 UIpp at 1 MHz (>= 1)
+and 0.66 / 0.62 / 0.62 UIpp at 20 MHz (>= 0.1), training 36.5 / 30.9 / 37.1 us at tt / slow_hot /
+slow_cold (fast_cold, from a `signoff sim` run in a copy of the tree before it: 0.684 UI, 1.5 and
+0.62 UIpp, 32.5 us). Logic bench in the same run: 13 cases, 0 failures; reset test: 0 outputs
+unknown. The whole-lane energy (stretch row) reads 19.07 pJ/bit at tt, over its 16 (a lane bench
+run in a copy of the tree).
 
 Open items, with their figures, are in `signoff/pending`; the crossed corners in
 doc/crossed_corners.rst; the logic in doc/logic.rst; the model and firmware in doc/model.rst.
