@@ -26,8 +26,8 @@ benches in `benches/`, the measurement code in `meas/`.
 ## Results
 
 The lane figures below are from the lane bench in a clean-clone run of `bash .ci/run` on commit
-1c86b3b (2026-12-20). That run had not finished its other benches (model, logic, faults) when they
-were written here, so its verdict and run time are not given. Everything is on the schematic
+1c86b3b (2026-12-20): SIGNOFF OPEN (only pending items fail), both faults caught, 2528 s wall and
+277 CPU-minutes on 8 cores (over the 200 CPU-minutes aimed at). Everything is on the schematic
 netlists of `analog/` with the kit's models; the npn13G2 self-heating network is off in every lane
 figure (bounded at slow_hot by `make selfheat`: CTLE 0.18 dB, latch +0.51 ps). Corners: tt;
 slow_hot and slow_cold (ss, 2.375 V, 85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C,
