@@ -1,10 +1,4 @@
-* biasup: power-up of the bias line with the lane's tail load, settling time of vbn
-* The supplies and the 100 uA reference rise from 0 V over 1 ns (as the lane bench's power-up) and
-* the run goes on to 3 us. The line carries the lane's tail gates, ~100 pF by the lane deck's
-* estimate: 1,200 tail units (the bias line's device, ~84 fF of gate each), each with an rppd load
-* from vcc that puts its drain near 0.6 V at 100 uA. Prints the bias line's level at 3 us, how far
-* it moved over the last 0.1 us, the last time it was 2 mV and 0.2 mV away from that level, and
-* how far from it the line still was at 1 us (the end of the lane bench's power-up).
+* bias line power-up
 
 * supplies, reference
 vcc vcc 0 PWL(0 0 1n {vdd})
@@ -13,6 +7,7 @@ iref vcc iref PWL(0 0 1n 100u)
 xbias iref vbn vcc_b 0 bias
 
 * tail load
+* 1,200 tail units, ~100 pF of gates, each drain near 0.6 v
 XMl dl vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1200
 XRl vcc dl 0 rppd w=0.5u l=36.5u m=1200
 * the vbn spine to the blocks, ~2 mm of Metal2 beyond the block's own estimate

@@ -1,11 +1,4 @@
-* ctle_op: the CTLE's operating points at full input swing, running and muted
-* The bench driver (50 ohm a side, DC coupled at the termination's common mode, as the lane bench
-* drives it) holds the pads at -400..+400 mV differential (800 mVppd, a long run of ones or zeros
-* at low frequency) through the term block; the CTLE's outputs carry an estimate of the five latch
-* inputs and the fan-out wire (80 fF a side). A DC sweep of the input, at boost 0 and at boost 7,
-* then muted. Prints the worst Vcb and Vce of the six npn13G2, the highest and lowest drain of the
-* three lv tails (stage 1, mute, stage 2), the highest stage-1 tail drain while muted, and the
-* largest change of the muted output's difference over the input sweep (what mute lets through).
+* ctle operating points
 
 * supplies, reference
 vcc vcc 0 {vdd}

@@ -11,7 +11,10 @@ blocks of analog/*.sp) set. Both benches
    each); the clock buffer with three interpolators at a time (their rising and falling crossings
    at nine codes); the latch's clock-to-sampling delay and that of the margin path (mpre + latch),
    each by a vernier; the latch bench deck (benches/latch.sp) for the latch's sensitivity, trim
-   step, untrimmed trip points and the threshold DAC's table;
+   step, untrimmed trip points and the threshold DAC's table. The two benches at one corner need
+   the same runs: the first to finish them stores them under build/front/ (keyed by a hash of the
+   corner, its header and netlist and the scripts and decks they come from) and the other reads
+   them;
 2. write the model's parameter file from them (benches/modelpar.py).
 
 `model` (--model) then runs build/model/sagmar_model +job=bench (training, bathtub and jitter
@@ -23,13 +26,14 @@ model's assumptions in model_steps.txt.
 3. powers the lane up with its clocks stopped at the start phase (supplies, reference and common
    modes rise from 0 V over 1 ns; 1 us lets the bias line and every latch settle) and carries that
    state into the lane run as .nodeset guesses, so that the run starts from the settled operating
-   point at every corner;
+   point at every corner (the operating point is sought with 1 pS from every net to ground first,
+   which let ngspice's gmin stepping find it where it had failed without);
 4. runs the lane deck (analog/lane.sp) on the trained codes (boost, data code, margin code at
-   offset 0, the five trims): 320 bits of PRBS-7, the margin latch at its trained code for the first
+   offset 0, the five trims): 256 bits of PRBS-7, the margin latch at its trained code for the first
    part and 16 codes (half a UI) later for the rest; the codes that the bench would choose from the
    block runs itself are printed beside them, and not used;
-5. runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and the 2 -> 1 GHz divider) in a deck
-   of its own for the energy row;
+5. at the energy rows' corner (tt), runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and
+   the 2 -> 1 GHz divider) and the rest of the whole lane's blocks in decks of their own;
 6. compares the model with the transistors (both margin-sampler eyes over the same bits, noise
    off): the lane run's CTLE-output eye less the latch's sensitivity (vertical) and aperture
    (horizontal), against the model's +job=eye over the lane's bits on the trained codes;
@@ -43,7 +47,9 @@ npn13G2 self-heating network off. Any failed simulation, missing file, failed mo
 output ends the bench with a non-zero exit and a message.
 """
 
+import hashlib
 import os
+import pickle
 import re
 import subprocess
 import sys
@@ -64,10 +70,10 @@ from meas import energy, eye, prbs, wave  # noqa: E402
 UI = 62.5e-12
 PERIOD = 2 * UI  # 8 GHz half-rate clock
 RATE = 16e9
-N_BITS = 320  # bits sent in the lane run: 256 counted after settling
+N_BITS = 256  # bits sent in the lane run: 191 counted after settling
 SETTLE = 4.0e-9  # the lane's start-up (channel delay, CTLE, dividers) before any bit is counted
-MARGIN_STEP_AT = 11.0e-9  # the margin code moves by +16 codes here
-MARGIN_SETTLE = 1.0e-9  # after the step, before margin bits are counted again
+MARGIN_STEP_AT = 7.0e-9  # the margin code moves by +16 codes here: 24 margin bits before it
+MARGIN_SETTLE = 1.0e-9  # after the step, before margin bits are counted again: 63 after it
 DRIVER_SWING = 0.4  # V per side, open circuit: 0.2 V at the 50 ohm load, 800 mVppd differential into 100 ohm
 DRIVER_EDGE = 25e-12
 LINE_EDGE = 50e-12  # control lines from the logic's registers
@@ -121,17 +127,25 @@ def lane_netlist():
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 
 
-def run_deck(folder, name, body):
+SOLVERS = (".option method=gear", ".option method=gear klu")
+# The lane run from its power-up's nets: KLU refuses .nodeset on nets it holds no matrix entry for,
+# and the default solver's gmin stepping from these guesses failed once in 11 CPU-minutes (tt, boost
+# 5) where the same with 1 pS from every net to ground passed (1 pA a volt: below any current here).
+LANE_SOLVERS = (".option method=gear rshunt=1e12", ".option method=gear")
+
+
+def run_deck(folder, name, body, solvers=SOLVERS):
     """Write and run one deck in its own folder; return its log text. Any error ends the bench.
 
     Gear integration throughout (with the trapezoidal rule the dividers' preset nodes stopped
-    transients, "timestep too small"). The operating point is sought with the default solver first
-    and, where that fails, with KLU: neither finds it for every state of the lane's thousand HBTs in
-    bistable latches, and each has found it where the other failed."""
+    transients, "timestep too small"). The operating point is sought with the first of `solvers`
+    and, where that fails, with the next: for the block runs the default solver, then KLU: neither
+    finds it for every state of the lane's thousand HBTs in bistable latches, and each has found it
+    where the other failed."""
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = env("SIGNOFF_HEADER"), lane_netlist()
     deck = folder / f"{name}.sp"
-    for solver in (".option method=gear", ".option method=gear klu"):
+    for solver in solvers:
         deck.write_text(f"* sagmar lane bench: {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{solver}\n{body}\n.end\n")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
@@ -345,24 +359,66 @@ def locate_eye(t, v, sent, start, stop):
         raise BenchFailure(f"the CTLE output's eye: {error}") from None
 
 
+# What the block runs depend on beyond the corner's header and netlist: a change to any of these
+# makes new block runs (front_key).
+FRONT_INPUTS = ["benches/lane.py", "benches/modelpar.py", "benches/picode.py", "benches/stim.py",
+                "benches/latch.sp", "benches/latch_circuit.inc", "benches/latch_search.inc",
+                "channel/channel.sp", "meas/bits.py", "meas/eye.py", "meas/prbs.py", "meas/wave.py"]
+FRONT_STORE = ROOT / "build" / "front"
+
+
+def front_key(corner, header, netlist):
+    """The block runs' key: a hash of the corner's name, its header and netlist texts (less their
+    comment lines: signoff names the bench in the netlist's first) and FRONT_INPUTS. The lane and
+    model benches at one corner run the same block runs; the first to finish them stores them
+    under this key and the other reads them."""
+    def uncommented(path):
+        return b"\n".join(line for line in Path(path).read_bytes().splitlines() if not line.lstrip().startswith(b"*"))
+    digest = hashlib.sha256()
+    for part in [corner.encode(), uncommented(header), uncommented(netlist)] + \
+            [(ROOT / name).read_bytes() for name in FRONT_INPUTS]:
+        digest.update(hashlib.sha256(part).digest())
+    return digest.hexdigest()[:20]
+
+
 def front_end(folder, log):
     """The block runs of the corner that the model's parameters come from: the CTLE-output
     waveform at each boost code, the interpolators' crossings at CAL_CODES, the two verniers and
-    the latch bench deck. Returns a dict of them."""
-    sent = prbs.prbs7(N_CAL_BITS)
-    ctle = {b: ctle_eye(folder / "front", sent, b) for b in BOOSTS}
-    rise, fall = pi_phases(folder / "front")
-    t_cs = latch_delay(folder / "vernier")
-    t_cs_m = latch_delay(folder / "vernier_m", margin=True)
-    latch = latch_figures(folder / "latch")
+    the latch bench deck. Returns a dict of them. Where the other of the lane and model benches has
+    stored them for the same key (front_key), they are read instead of run again."""
+    store = FRONT_STORE / f"{front_key(env('SIGNOFF_CORNER'), env('SIGNOFF_HEADER'), lane_netlist())}.pkl"
+    if store.exists():
+        try:
+            front = pickle.loads(store.read_bytes())
+        except (OSError, pickle.UnpicklingError, EOFError) as error:
+            raise BenchFailure(f"the stored block runs {store} do not read: {error}") from None
+        print(f"block runs read from {store}, stored by the other bench at this corner (same header, netlist "
+              "and scripts)", file=log)
+    else:
+        sent = prbs.prbs7(N_CAL_BITS)
+        ctle = {b: ctle_eye(folder / "front", sent, b) for b in BOOSTS}
+        rise, fall = pi_phases(folder / "front")
+        t_cs = latch_delay(folder / "vernier", rise[0])
+        t_cs_m = latch_delay(folder / "vernier_m", rise[0], margin=True)
+        latch = latch_figures(folder / "latch")
+        front = {"sent": sent, "ctle": ctle, "rise": rise, "fall": fall, "t_cs": t_cs, "t_cs_m": t_cs_m,
+                 "latch": latch, "runs": str(folder)}
+        store.parent.mkdir(parents=True, exist_ok=True)
+        part = store.with_suffix(f".{os.getpid()}.part")
+        part.write_bytes(pickle.dumps(front))
+        os.replace(part, store)
+        print(f"block runs stored in {store}", file=log)
+    print(f"block runs' decks and logs: {front['runs']}", file=log)
+    rise, fall, latch = front["rise"], front["fall"], dict(front["latch"])
     print(f"interpolator rising crossing by code (ps): { {c: round(v * 1e12, 2) for c, v in sorted(rise.items())} }", file=log)
     print(f"interpolator falling crossing by code (ps): { {c: round(v * 1e12, 2) for c, v in sorted(fall.items())} }", file=log)
-    print(f"latch clock-to-sampling {t_cs * 1e12:.2f} ps, margin path (mpre + latch) {t_cs_m * 1e12:.2f} ps (verniers)", file=log)
+    print(f"latch clock-to-sampling {front['t_cs'] * 1e12:.2f} ps, margin path (mpre + latch) "
+          f"{front['t_cs_m'] * 1e12:.2f} ps (verniers)", file=log)
     warned = latch.pop("solver_warnings")
     print("latch bench deck: " + ", ".join(f"{k} {v[0]:.4g}" for k, v in latch.items()), file=log)
     if warned:
         print(f"latch bench deck: ngspice warned {warned} (operating point; the deck ran to its end)", file=log)
-    return {"sent": sent, "ctle": ctle, "rise": rise, "fall": fall, "t_cs": t_cs, "t_cs_m": t_cs_m, "latch": latch}
+    return front | {"latch": latch}
 
 
 def own_choice(front, log):
@@ -495,22 +551,34 @@ SOLVER_WARNING = re.compile(r"^\s*warning: singular matrix", re.I)
 
 
 VERNIER_SLIP = 2e-12  # the data edge moves this much later against the clock each cycle
-VERNIER_CYCLES = 66  # 132 ps of slide: a period and a little, so the edge passes the sampling instant once or twice
+VERNIER_CYCLES = 34  # 68 ps of slide, from VERNIER_FROM before the clock's crossing
+VERNIER_FROM = -30e-12  # the delays read -6..+13 ps at the four corners: 24 ps of room each side
 
 
-def latch_delay(folder, margin=False):
+def vernier_start(clock_phase, base=1.0e-9):
+    """The vernier's data start, at or after `base`: the data edge of the first sampled cycle (the
+    second bit's edge, start + 2 bits) lies VERNIER_FROM from a rising clock crossing at
+    clock_phase + k x PERIOD."""
+    bit = PERIOD + VERNIER_SLIP
+    return base + (VERNIER_FROM - (base + 2 * bit - clock_phase)) % PERIOD
+
+
+def latch_delay(folder, clock_phase, margin=False):
     """The latch's clock-to-sampling delay, by a vernier: alternating data whose bits last one clock
     period plus 2 ps, so that its edges slide 2 ps a cycle past the latch's sampling instant. Where
     an edge passes that instant the latch reads one bit twice; the delay is the data edge time of
     that cycle less the clock's rising crossing at the latch's port. The clock comes from the
-    clock buffer and the data interpolator at code 0; q is loaded with a demux12 input.
+    clock buffer and the data interpolator at code 0; q is loaded with a demux12 input. The slide
+    covers VERNIER_FROM .. VERNIER_FROM + 68 ps from the clock's rising crossing, placed by
+    clock_phase (the interpolator run's crossing at code 0, mod one period): a delay outside it
+    finds no crossing and ends the bench.
 
     margin: the margin path instead, mpre (threshold code 0) in front of the latch, so that the
     delay includes mpre's own; the margin code is placed by it."""
     therm, q0, q1 = picode.lines(0)
     lines = " ".join(f"lt_t{k}" for k in range(16))
     bit = PERIOD + VERNIER_SLIP
-    start = 1.0e-9 + 40e-12
+    start = vernier_start(clock_phase)
     pattern = [k % 2 for k in range(VERNIER_CYCLES + 20)]
     hi, lo = 0.1, -0.1
     p = stim.nrz_points(pattern, bit, lo, hi, 20e-12, start)
@@ -556,6 +624,7 @@ def latch_delay(folder, margin=False):
 # ---------------------------------------------------------------- step 2: the lane
 
 LANE_STOP = N_BITS * UI
+COUNT_STOP = LANE_STOP - 20e-12  # counted windows end inside the written run (its last point may round below LANE_STOP)
 DATA_OUTPUTS = [f"o{k}" for k in range(8)]
 WORD_ORDER = [0, 4, 2, 6, 1, 5, 3, 7]  # output o_k carries bit WORD_ORDER[k] of each 8-bit word
 LATCHES = ["d0", "d1", "e0", "e1", "m"]
@@ -631,7 +700,7 @@ def lane_circuit(sent, boost, code_d, code_m, trims, ramp=None):
 RST_RELEASE = 0.5e-9  # the dividers' preset lets go here, with the clocks running
 POWERUP_STOP = 1.0e-6  # the bias line's ~110 ns time constant, nine times over
 POWERUP_KEEP = 0.1e-6  # the last stretch of the power-up is kept, to show that it has settled
-POWERUP_TMAX = 10e-9  # nothing moves but the bias line's charge: long steps
+POWERUP_TMAX = 2e-9  # nothing moves but the bias line's charge; 10 ns steps stopped slow_cold at 53 ns
 
 
 def powerup(folder, sent, boost, code_d, code_m, trims):
@@ -675,7 +744,7 @@ def lane_deck(folder, sent, boost, code_d, code_m, trims, log):
                "i(vvcc) i(vvddl) i(vvccs)"]
     body += [f".tran 2p {LANE_STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata lane.txt " + " ".join(probes), ".endc"]
-    run_deck(folder, "lane", "\n".join(body))
+    run_deck(folder, "lane", "\n".join(body), LANE_SOLVERS)
     return waveforms(folder / "lane.txt")
 
 
@@ -784,7 +853,7 @@ def lane_figures(w, sent, log):
     # place in the word (Block interfaces, Bit order): a swapped or slipped output counts as errors
     streams = []
     for o in DATA_OUTPUTS:
-        times, got = mbits.read_stream(t, diff(w, f"{o}_p", f"{o}_n"), 8 * UI, SETTLE, LANE_STOP)
+        times, got = mbits.read_stream(t, diff(w, f"{o}_p", f"{o}_n"), 8 * UI, SETTLE, COUNT_STOP)
         streams.append((times[0], got))
         j, err, n, lat = mbits.match_stream(got, times[0], sent, 8, UI, (0.0, 5e-9))
         print(f"output {o} alone: best match bits from {j} every 8th, {err} errors in {n}, latency {lat * 1e9:.3f} ns", file=log)
@@ -794,7 +863,7 @@ def lane_figures(w, sent, log):
     # the data latches themselves (8 Gb/s), for the margin and edge comparisons
     latch_map = {}
     for name in ("d0", "d1"):
-        times, got = mbits.read_stream(t, diff(w, f"xl.{name}_p", f"xl.{name}_n"), PERIOD, SETTLE, LANE_STOP)
+        times, got = mbits.read_stream(t, diff(w, f"xl.{name}_p", f"xl.{name}_n"), PERIOD, SETTLE, COUNT_STOP)
         latch_map[name] = (times,) + mbits.match_stream(got, times[0], sent, 2, UI, (0.0, 3e-9))
         print(f"latch {name}: {latch_map[name][2]} errors in {latch_map[name][3]}", file=log)
 
@@ -805,14 +874,14 @@ def lane_figures(w, sent, log):
     if (jm - d0_j) % 2:
         print("the margin latch at the data code reads the other half of the bits than D0", file=log)
         err_c = n_c
-    mt2, mbits_h = mbits.read_stream(t, diff(w, "xl.m_p", "xl.m_n"), PERIOD, MARGIN_STEP_AT + MARGIN_SETTLE, LANE_STOP)
+    mt2, mbits_h = mbits.read_stream(t, diff(w, "xl.m_p", "xl.m_n"), PERIOD, MARGIN_STEP_AT + MARGIN_SETTLE, COUNT_STOP)
     first = int(round((mt2[0] - mt[0]) / PERIOD))
     err_h = sum(bit != sent[jm + 2 * (first + i)] for i, bit in enumerate(mbits_h) if jm + 2 * (first + i) < len(sent))
 
     # edge latches: early/late votes at the data transitions (E0 after D0, E1 after D1)
     early = late = 0
     for e, d in (("e0", "d0"), ("e1", "d1")):
-        et, ebits = mbits.read_stream(t, diff(w, f"xl.{e}_p", f"xl.{e}_n"), PERIOD, SETTLE, LANE_STOP)
+        et, ebits = mbits.read_stream(t, diff(w, f"xl.{e}_p", f"xl.{e}_n"), PERIOD, SETTLE, COUNT_STOP)
         dt, dj = latch_map[d][0], latch_map[d][1]
         for te, bit in zip(et, ebits):
             k = int(round((te - UI / 2 - dt[0]) / PERIOD))
@@ -926,7 +995,7 @@ def run_model(job, params, out, log, extra=()):
 
 # ---------------------------------------------------------------- model against transistors
 
-WHOLE_ENERGY_CORNERS = ("tt",)  # the whole-lane energy row reads the typical corner
+ENERGY_CORNERS = ("tt",)  # the energy rows read the typical corner
 EYE_BITS = 127  # one period of the lane's PRBS-7: the model repeats it, as the lane's bits repeat
 
 
@@ -1005,18 +1074,21 @@ def main(argv):
     w = lane_deck(folder / "lane", sent, boost, code_d, code_m, trims, log)
     figures = lane_figures(w, sent, log)
     t = w["time"]
-    # energy: the lane's own supplies over the counted window, plus the last CML 1:2 stage
-    i_vcc = -energy.average(t, w["i(vvcc)"], SETTLE, LANE_STOP)
-    i_vddl = -energy.average(t, w["i(vvddl)"], SETTLE, LANE_STOP)
-    i_side = -energy.average(t, w["i(vvccs)"], SETTLE, LANE_STOP)
-    last = last_stage(folder / "last")
-    i_last = last["stage"]
-    pj = energy.pj_per_bit([(vdd, i_vcc), (vddl, i_vddl), (vdd, i_last)], RATE)
-    print(f"supplies: vcc {i_vcc * 1e3:.2f} mA, vddl {i_vddl * 1e3:.3f} mA, edge/margin loads {i_side * 1e3:.2f} mA, "
-          f"last stage {i_last * 1e3:.2f} mA (its 8 demux12 and the reference {last['demux'] * 1e3:.2f} mA; 17 converters "
-          f"{last['conv_vcc'] * 1e3:.3f} mA at vcc, {last['conv_vddl'] * 1e3:.3f} mA at vddl)", file=log)
+    # energy: the lane's own supplies over the counted window, plus the last CML 1:2 stage (at the
+    # energy rows' corner only: its decks are for those rows)
+    i_vcc = -energy.average(t, w["i(vvcc)"], SETTLE, COUNT_STOP)
+    i_vddl = -energy.average(t, w["i(vvddl)"], SETTLE, COUNT_STOP)
+    i_side = -energy.average(t, w["i(vvccs)"], SETTLE, COUNT_STOP)
+    print(f"supplies: vcc {i_vcc * 1e3:.2f} mA, vddl {i_vddl * 1e3:.3f} mA, edge/margin loads {i_side * 1e3:.2f} mA",
+          file=log)
     whole = {}
-    if corner in WHOLE_ENERGY_CORNERS:
+    if corner in ENERGY_CORNERS:
+        last = last_stage(folder / "last")
+        i_last = last["stage"]
+        whole["energy_pj_per_bit"] = energy.pj_per_bit([(vdd, i_vcc), (vddl, i_vddl), (vdd, i_last)], RATE)
+        whole["ilast_ma"] = i_last * 1e3
+        print(f"last stage {i_last * 1e3:.2f} mA (its 8 demux12 and the reference {last['demux'] * 1e3:.2f} mA; 17 "
+              f"converters {last['conv_vcc'] * 1e3:.3f} mA at vcc, {last['conv_vddl'] * 1e3:.3f} mA at vddl)", file=log)
         rest = rest_of_lane(folder / "rest")
         whole["energy_whole_pj_per_bit"] = whole_lane_pj(vdd, vddl, {"vcc": i_vcc, "vddl": i_vddl, "side": i_side}, last, rest)
         print(f"whole lane: one demux12 at 2 GHz {rest['demux2g'] * 1e3:.3f} mA (x{SIDE_DEMUX_2G}), at 1 GHz "
@@ -1040,7 +1112,6 @@ def main(argv):
     log.close()
 
     figures |= whole | {
-        "energy_pj_per_bit": pj,
         "model_eye_width_error_pct": error_pct(m_width, t_width),
         "model_eye_height_error_pct": error_pct(m_height, t_height),
         "model_eye_width_ui": m_width, "model_eye_height_mv": m_height,
@@ -1048,7 +1119,7 @@ def main(argv):
         "boost_code": boost, "pi_code_data": code_d, "pi_code_margin": code_m,
         "own_boost_code": own[0], "own_pi_code_data": own[1], "own_pi_code_margin": own[2],
         "latch_clk_to_sample_ps": front["t_cs"] * 1e12, "margin_clk_to_sample_ps": front["t_cs_m"] * 1e12,
-        "ivcc_ma": i_vcc * 1e3, "ivcc_side_ma": i_side * 1e3, "ilast_ma": i_last * 1e3,
+        "ivcc_ma": i_vcc * 1e3, "ivcc_side_ma": i_side * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,27 +1,12 @@
-* pi: the clock buffer and the three interpolators (data, edge, margin), code sweep 0..63 and steps
-* The bench's I/Q generator drives the clock buffer; the buffer feeds three interpolators, each
-* loaded by the clock inputs of its next stages (the real latch and div2 cells). One transient:
-* first the code sweep, 250 ps (two clock periods) a code and twice that for the first code of a
-* quadrant, all three interpolators on the same code; then the quadrant steps 15->16, 31->32 and
-* 63->0, each once with the quadrant line 100 ps before the thermometer line and once 100 ps after
-* it; then a walk once round in steps of 4 codes (the logic's largest move), every line of a step
-* switching at once. The deck writes the waveforms; benches/pi_post.py measures crossings and
-* prints the figures (inl_ui, dnl_ui, ps_per_code, runt_ps, step_ps, swings, duty errors, currents
-* and the voltage budget, with the walk's Vcb apart).
+* interpolator bench
+
 .include pi_reg.sp
 
-* ---- Timing of the run (the times are also written to pi_times.txt for the measurement).
-* dwell: time a code is held in the sweep; t0: the sweep's start; seg: a segment of the step run;
-* skew: quadrant line before or after the thermometer line; tr: control line edges.
+* timing
 .param dwell=250p t0=0.5n seg=0.5n skew=100p tr=30p
-* The first code of each quadrant (0, 16, 32, 48), reached by a quadrant change, is held for
-* 1 + qx dwells: those settle slower than a one-cell move. Code c thus starts at
-* t0 + (c + qx * ceil(c/16)) * dwell.
+* a quadrant's first code is held 1 + qx dwells
 .param qx=1
-* Step run, from tsw: tj* jumps to the code before a step, tb* one code back between the two steps
-* of a pair (each followed by two segments to settle), ts* the steps (the thermometer line's edge),
-* each followed by one segment. Walk, from tw (code 0): step j (1..16) to code 4j mod 64 at
-* tw + j dwell.
+* step run from tsw, walk from tw
 .param tsw={t0+(64+4*qx)*dwell}
 .param tj1={tsw} ts1={tsw+2*seg} tb1={tsw+3*seg} ts2={tsw+5*seg}
 .param tj2={tsw+6*seg} ts3={tsw+8*seg} tb2={tsw+9*seg} ts4={tsw+11*seg}
@@ -43,20 +28,19 @@
 .csparam tw={tw}
 .csparam tstop={tstop}
 
-* ---- Supplies, with 0 V ammeters into each block's vcc.
+* supplies, ammeters
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 vmck vcc vcc_ck 0
 vmpd vcc vcc_pd 0
 vmpe vcc vcc_pe 0
 vmpm vcc vcc_pm 0
-* The bench's 100 uA reference current, sunk from vcc through the bias block's diode.
+* reference
 iref vcc iref dc 100u
 xbias iref vbn vcc 0 bias
 
-* ---- The bench's I/Q generator: 8 GHz sine, 0.4 Vpp a side open circuit (0.8 Vppd), 50 ohm a side,
-* coupled by 2 pF off-chip capacitors; Q lags I by a quarter period. The instrument's resistors and
-* the coupling capacitors are off the die.
+* i/q generator
+* off the die: 50 ohm a side, 2 pf coupling
 vgip gip 0 sin(0 0.2 8g 0)
 vgin gin 0 sin(0 -0.2 8g 0)
 vgqp gqp 0 sin(0 0.2 8g 31.25p)
@@ -70,16 +54,11 @@ cgin hin in 2p
 cgqp hqp qp 2p
 cgqn hqn qn 2p
 
-* ---- Clock buffer.
+* clock buffer
 xck ip in qp qn oip oin oqp oqn vbn vcc_ck 0 ckbuf
 
-* ---- Control lines. Sweep: thermometer line k is high for codes k+1 .. 31-k of every 32 (the code
-* map of the block interfaces, "Interpolator code"), quad0 for codes 16..47, quad1 for 32..63, with
-* each edge centred on the code boundary; with the longer first code of each quadrant a line's
-* pattern repeats every 32 + 2 qx dwells. Step run, added in series from tsw on:
-* tj1: 63 -> 15 | ts1: 15->16, quad0 early | tb1: back to 15 | ts2: 15->16, quad0 late
-* tj2: 16 -> 31 | ts3: 31->32, quad1 early | tb2: back to 31 | ts4: 31->32, quad1 late
-* tj3: 32 -> 63 | ts5: 63->0, quad1 early  | tb3: back to 63 | ts6: 63->0, quad1 late.
+* control lines
+* sweep
 vw0 w0 f0 pulse(0 {vddl} {t0+(1+qx)*dwell-tr/2} {tr} {tr} {(31+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
 vw1 w1 f0 pulse(0 {vddl} {t0+(2+qx)*dwell-tr/2} {tr} {tr} {(29+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
 vw2 w2 f0 pulse(0 {vddl} {t0+(3+qx)*dwell-tr/2} {tr} {tr} {(27+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
@@ -98,13 +77,11 @@ vw14 w14 f3 pulse(0 {vddl} {t0+(15+qx)*dwell-tr/2} {tr} {tr} {(3+qx)*dwell-tr} {
 vw15 w15 f3 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(1+qx)*dwell-tr} {(32+2*qx)*dwell} 2)
 vwq0 wq0 fq0 pulse(0 {vddl} {t0+(16+qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
 vwq1 wq1 fq1 pulse(0 {vddl} {t0+(32+2*qx)*dwell-tr/2} {tr} {tr} {(32+2*qx)*dwell-tr} {(64+4*qx)*dwell} 1)
-* Step run. therm0: high from tj1 (codes 15, 16 and 31 have it), low at each step into 32 or 0,
-* high again at each step back and at tj3 (63).
+* step run
 vs0 s0 w0 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {ts3-tr/2} {vddl} {ts3+tr/2} 0
 + {tb2-tr/2} 0 {tb2+tr/2} {vddl} {ts4-tr/2} {vddl} {ts4+tr/2} 0
 + {tj3-tr/2} 0 {tj3+tr/2} {vddl} {ts5-tr/2} {vddl} {ts5+tr/2} 0
 + {tb3-tr/2} 0 {tb3+tr/2} {vddl} {ts6-tr/2} {vddl} {ts6+tr/2} 0)
-* therm1..therm14: high from tj1 (code 15) to tj2 (code 31).
 vs1 s1 w1 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
 vs2 s2 w2 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
 vs3 s3 w3 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
@@ -119,22 +96,15 @@ vs11 s11 w11 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2}
 vs12 s12 w12 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
 vs13 s13 w13 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
 vs14 s14 w14 pwl(0 0 {tj1-tr/2} 0 {tj1+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
-* therm15: high at the two steps 15->16, low again at tb1 and from tj2 on.
 vs15 s15 w15 pwl(0 0 {ts1-tr/2} 0 {ts1+tr/2} {vddl} {tb1-tr/2} {vddl} {tb1+tr/2} 0
 + {ts2-tr/2} 0 {ts2+tr/2} {vddl} {tj2-tr/2} {vddl} {tj2+tr/2} 0)
-* quad0: skew before ts1, low at tb1, skew after ts2, high through 31 and 32, low from tj3 (63).
 vsq0 sq0 wq0 pwl(0 0 {ts1-skew-tr/2} 0 {ts1-skew+tr/2} {vddl} {tb1-tr/2} {vddl} {tb1+tr/2} 0
 + {ts2+skew-tr/2} 0 {ts2+skew+tr/2} {vddl} {tj3-tr/2} {vddl} {tj3+tr/2} 0)
-* quad1: skew before ts3, low at tb2, skew after ts4 and high through 63; skew before ts5, high
-* again at tb3, skew after ts6.
 vsq1 sq1 wq1 pwl(0 0 {ts3-skew-tr/2} 0 {ts3-skew+tr/2} {vddl} {tb2-tr/2} {vddl} {tb2+tr/2} 0
 + {ts4+skew-tr/2} 0 {ts4+skew+tr/2} {vddl} {ts5-skew-tr/2} {vddl} {ts5-skew+tr/2} 0
 + {tb3-tr/2} 0 {tb3+tr/2} {vddl} {ts6+skew-tr/2} {vddl} {ts6+skew+tr/2} 0)
 
-* Walk in steps of 4 codes, in series under the sweep's sources (every line is low at tw, code 0):
-* lines 0..3 (f0) rise at step 1, fall at 8, rise at 9, fall at 16; lines 4..7 (f1) at 2, 7, 10,
-* 15; lines 8..11 (f2) at 3, 6, 11, 14; lines 12..15 (f3) at 4, 5, 12, 13; quad0 rises at step 4
-* (16) and falls at 12 (48); quad1 rises at 8 (32) and falls at 16 (64 = 0).
+* walk
 vf0 f0 0 pwl(0 0 {tw+1*dwell-tr/2} 0 {tw+1*dwell+tr/2} {vddl} {tw+8*dwell-tr/2} {vddl} {tw+8*dwell+tr/2} 0
 + {tw+9*dwell-tr/2} 0 {tw+9*dwell+tr/2} {vddl} {tw+16*dwell-tr/2} {vddl} {tw+16*dwell+tr/2} 0)
 vf1 f1 0 pwl(0 0 {tw+2*dwell-tr/2} 0 {tw+2*dwell+tr/2} {vddl} {tw+7*dwell-tr/2} {vddl} {tw+7*dwell+tr/2} 0
@@ -146,7 +116,7 @@ vf3 f3 0 pwl(0 0 {tw+4*dwell-tr/2} 0 {tw+4*dwell+tr/2} {vddl} {tw+5*dwell-tr/2} 
 vfq0 fq0 0 pwl(0 0 {tw+4*dwell-tr/2} 0 {tw+4*dwell+tr/2} {vddl} {tw+12*dwell-tr/2} {vddl} {tw+12*dwell+tr/2} 0)
 vfq1 fq1 0 pwl(0 0 {tw+8*dwell-tr/2} 0 {tw+8*dwell+tr/2} {vddl} {tw+16*dwell-tr/2} {vddl} {tw+16*dwell+tr/2} 0)
 
-* ---- Each interpolator's own register outputs.
+* register outputs
 xrd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 dq0 dq1 pi_reg
 xre s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
@@ -154,7 +124,8 @@ xre s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
 xrm s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 mq0 mq1 pi_reg
 
-* ---- The three interpolators: data on (I, Q), edge on (Q, -I), margin on (I, Q).
+* interpolators
+* edge on (q, -i)
 xpd oip oin oqp oqn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 dq0 dq1
 + ckd_p ckd_n vbn vcc_pd vddl 0 pi
 xpe oqp oqn oin oip e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 eq0 eq1
@@ -162,10 +133,8 @@ xpe oqp oqn oin oip e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 eq0 eq
 xpm oip oin oqp oqn m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 mq0 mq1
 + ckm_p ckm_n vbn vcc_pm vddl 0 pi
 
-* ---- Next stages, the real cells. Data: latch D0 on the clock, latch D1 on the inverted clock,
-* and the 8->4 GHz divider. Edge: latches E0 and E1 the same way. Margin: latch M and its divider.
-* The latches see a static top-level CML "1" (d_p 0.2 V over d_n, from 100 ohm), trim code 0; the
-* dividers start from their preset (rst high for the first 0.3 ns, from the logic's register).
+* next stages
+* latches on a static 1, trim 0; dividers from their preset
 vdp dps 0 {vdd-0.1}
 vdn dns 0 {vdd-0.3}
 rdp dps dp 100
@@ -179,9 +148,7 @@ xle0 dp dn cke_p cke_n 0 0 0 0 0 0 qe0_p qe0_n vbn vcc vddl 0 latch
 xle1 dp dn cke_n cke_p 0 0 0 0 0 0 qe1_p qe1_n vbn vcc vddl 0 latch
 xlm dp dn ckm_p ckm_n 0 0 0 0 0 0 qm_p qm_n vbn vcc vddl 0 latch
 xdvm ckm_p ckm_n rst dvmm_p dvmm_n dvms_p dvms_n vbn vcc vddl 0 div2 itail=3m
-* A starting guess for the operating point: the latches hold their static "1". The clock inputs are
-* AC coupled, so every clock is balanced at the operating point and each latch's cross-coupled
-* pairs give the solver two solutions (slow_cold failed to converge without this guess).
+* operating-point guess
 .nodeset v(qd0_p)=2.45 v(qd0_n)=2.3 v(qd1_p)=2.45 v(qd1_n)=2.3 v(qe0_p)=2.45 v(qe0_n)=2.3
 .nodeset v(qe1_p)=2.45 v(qe1_n)=2.3 v(qm_p)=2.45 v(qm_n)=2.3
 
@@ -191,21 +158,19 @@ set wr_vecnames
 tran 4p $&tstop
 echo "dwell $&dwell t0 $&t0 qx $&qx seg $&seg skew $&skew tsw $&tsw tw $&tw tstop $&tstop" > pi_times.txt
 echo "ts1 $&ts1 ts2 $&ts2 ts3 $&ts3 ts4 $&ts4 ts5 $&ts5 ts6 $&ts6" >> pi_times.txt
-* Outputs of the three interpolators and of the clock buffer, differential.
+* outputs
 let out_d = v(ckd_p)-v(ckd_n)
 let out_e = v(cke_p)-v(cke_n)
 let out_m = v(ckm_p)-v(ckm_n)
 let ck_i = v(oip)-v(oin)
 let ck_q = v(oqp)-v(oqn)
-* Supply currents into each block.
+* currents
 let i_ck = i(vmck)
 let i_pd = i(vmpd)
 let i_pe = i(vmpe)
 let i_pm = i(vmpm)
 wrdata pi_wave.txt out_d out_e out_m ck_i ck_q i_ck i_pd i_pe i_pm
-* Voltage budget of every npn13G2 of the clock buffer's I channel and of the data interpolator
-* (collector-base and collector-emitter), the drains of its sg13_lv tails (tail_: between 0.23 V and
-* 1.32 V) and the other sg13_lv drains that are not held under vddl by their circuit (lv_).
+* voltage budget
 let vcb_q1p = v(xck.xi.n1n)-v(ip)
 let vce_q1p = v(xck.xi.n1n)-v(xck.xi.e1)
 let vcb_q1n = v(xck.xi.n1p)-v(in)

@@ -1,6 +1,4 @@
-* pi_reg: the logic's register outputs that drive one interpolator's eighteen control lines in the
-* interpolator bench. Each output is the bench's line source behind 1 kohm, the on-resistance of a
-* small CMOS register output stage; the line sources give 30 ps edges from 0 to vddl.
+* register outputs, 1 kohm each
 .subckt pi_reg s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sq0 sq1
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 q0 q1
 r0 s0 th0 1k

@@ -1,37 +1,16 @@
-* sidedemux: the edge and margin demultiplexers from 8 Gb/s latch outputs to 1 Gb/s
-*
-* What runs: the dividers on ck_d and ck_m (div2, one rst), the shared 4->2->1 GHz chain from
-* the ck_d divider, the two edge-clock retimers (demux12 on ck_e sampling the ck_d divider), the
-* E0, E1 and M trees (three demux12 levels each, 4 -> 2 -> 1 GHz) with their outputs loaded as by
-* a converter, and the first data stage of D0 and D1 as the reference the edge bits must pair with.
-* A second ck_d divider and a second ck_m divider are first released one clock period later, so
-* they run in the opposite phase (the other power-up state); the common rst pulse must bring them
-* into step. The margin offset walks 0 -> -32 -> +32 codes. 9.4 ns: after the presets and the
-* trees' latency, six 1 GHz periods (144 bits) are compared.
-* benches/sidedemux_post.py reads sidedemux.txt and prints errors and bits.
-* Operating point: ngspice's own start fails by chance at one corner or another (~140 latches,
-* many holding a bit); sidedemux_nodeset.inc gives it the typical corner's solution as guesses.
-*
-* Bench sources (benches/sidedemux_stim.inc, made by benches/gen_sidedemux_stim.py): 8 GHz CML
-* clocks behind 50 ohm, latch-output streams of 160 mV single-ended behind 160 ohm (the latch's
-* slave load), 25 ps edges; rst from a CMOS-level source behind 300 ohm with 50 ps edges; the
-* 100 uA reference from vcc.
-* Currents: 0 V sources in the vcc feed of one cell of each kind (the D0 first stage, the margin
-* tree's second and third levels, the three dividers of the chain) are the bench's ammeters; the
-* post script prints their mean over the run after the presets as idemux_*_ma and idiv_*_ma.
-* The 1 Gb/s outputs carry an estimate of a cml2cmos input (two Nx=1 follower bases) and wire,
-* not the cell: 24 converters would add ~360 devices and double the run.
+* side-demux bench
 
+* supplies, reference
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 iref vcc iref 100u
 xbias iref vbn vcc 0 bias
 
 .include sidedemux_stim.inc
-* operating-point guesses (made by benches/gen_sidedemux_nodeset.py from the typical corner's solution)
+* operating-point guesses
 .include sidedemux_nodeset.inc
 
-* ---- clocks through 50 ohm, data through 160 ohm, rst through 300 ohm
+* source impedances
 rckd_p sckd_p ckd_p 50
 rckd_n sckd_n ckd_n 50
 rcke_p scke_p cke_p 50
@@ -50,20 +29,20 @@ rm_p sm_p m_p 160
 rm_n sm_n m_n 160
 rrst srst rst 300
 rrst2 srst2 rst2 300
-* wire of the rst line to the dividers (~300 um)
+* rst wire, ~300 um
 xcwrst rst 0 cparasitic c=30f
 xcwrst2 rst2 0 cparasitic c=10f
 
-* ---- dividers on the latches' own clocks, preset together by rst
-* ammeters of the 8 -> 4 GHz divider on ck_d, the chain's dividers and the D0 first stage
+* dividers
+* ammeters
 vmv8 vcc vcc_v8 0
 vmv4 vcc vcc_v4 0
 vmv2 vcc vcc_v2 0
 vmd4 vcc vcc_d4 0
 xdd ckd_p ckd_n rst cd4m_p cd4m_n cd4s_p cd4s_n vbn vcc_v8 vddl 0 div2 itail=3m
 xdm ckm_p ckm_n rst cm4m_p cm4m_n cm4s_p cm4s_n vbn vcc vddl 0 div2 itail=3m
-* the same two, started in the opposite phase by their own first release (rst2), then preset by
-* the common pulse with the others; each loaded with an estimate of the load of the one it copies
+* opposite-phase copies
+* released first by rst2, then preset by rst with the others; each loaded as the one it copies
 xdd2 ckd_p ckd_n rst2 cd4m2_p cd4m2_n cd4s2_p cd4s2_n vbn vcc vddl 0 div2 itail=3m
 xdm2 ckm_p ckm_n rst2 cm4m2_p cm4m2_n cm4s2_p cm4s2_n vbn vcc vddl 0 div2 itail=3m
 xl1 cd4m2_p 0 cparasitic c=40f
@@ -74,7 +53,7 @@ xl5 cm4m2_p 0 cparasitic c=20f
 xl6 cm4m2_n 0 cparasitic c=20f
 xl7 cm4s2_p 0 cparasitic c=10f
 xl8 cm4s2_n 0 cparasitic c=10f
-* 4 GHz spines from the ck_d divider to the D0/D1 trees, the chain and the retimers (~100 um)
+* 4 ghz spines, ~100 um
 xw1 cd4m_p 0 cparasitic c=10f
 xw2 cd4m_n 0 cparasitic c=10f
 xw3 cd4s_p 0 cparasitic c=10f
@@ -84,29 +63,28 @@ xw6 cm4m_n 0 cparasitic c=5f
 xw7 cm4s_p 0 cparasitic c=5f
 xw8 cm4s_n 0 cparasitic c=5f
 
-* ---- the shared chain: 4 -> 2 GHz and 2 -> 1 GHz, each clocked by the inverted master output so
-* that its first rising clock edge after rst comes a whole input period after the release
+* shared chain
+* clocked by the inverted master output: the first edge after rst is a whole period after release
 xd42 cd4m_n cd4m_p rst c2m_p c2m_n c2s_p c2s_n vbn vcc_v4 vddl 0 div2 itail=1.5m
 xd21 c2m_n c2m_p rst c1m_p c1m_n c1s_p c1s_n vbn vcc_v2 vddl 0 div2 itail=0.75m
-* 2 GHz line: the D0 and D1 trees' four second-level clock inputs (~5 fF each) and ~200 um of spine
+* 2 ghz line: four clock inputs, ~200 um
 xw9 c2s_p 0 cparasitic c=40f
 xw10 c2s_n 0 cparasitic c=40f
 xw9m c2m_p 0 cparasitic c=5f
 xw10m c2m_n 0 cparasitic c=5f
-* 1 GHz line: the D0 and D1 trees' eight third-level clock inputs and ~300 um of spine
+* 1 ghz line: eight clock inputs, ~300 um
 xw11 c1s_p 0 cparasitic c=70f
 xw12 c1s_n 0 cparasitic c=70f
 xw11m c1m_p 0 cparasitic c=5f
 xw12m c1m_n 0 cparasitic c=5f
 
-* ---- edge clocks: the ck_d divider retimed on ck_e. E0's tree clock is the master output sampled
-* at ck_e rising and put out after ck_e falling (inverted, so it follows the master output by
-* half a UI); E1's is the slave output sampled at ck_e falling, put out after ck_e rising.
+* edge clocks
+* e0: master output retimed on ck_e, inverted; e1: slave output retimed on ck_e
 xre0 cd4m_p cd4m_n cke_n cke_p re0q0_p re0q0_n re0q1_p re0q1_n vbn vcc 0 demux12 itail=3m
 xre1 cd4s_p cd4s_n cke_p cke_n re1q0_p re1q0_n re1q1_p re1q1_n vbn vcc 0 demux12 itail=3m
 
-* ---- data reference: the first stage of the D0 and D1 trees, as in the lane, each loaded by its
-* two second-level inputs (estimated, 30 fF a side with wire)
+* data reference
+* d0, d1 first stages, 30 ff a side for two second-level inputs and wire
 xd0r d0_p d0_n cd4m_p cd4m_n d0a_p d0a_n d0b_p d0b_n vbn vcc_d4 0 demux12 itail=3m
 xd1r d1_p d1_n cd4s_p cd4s_n d1a_p d1a_n d1b_p d1b_n vbn vcc 0 demux12 itail=3m
 xl9 d0a_p 0 cparasitic c=30f
@@ -118,7 +96,8 @@ xl14 d1a_n 0 cparasitic c=30f
 xl15 d1b_p 0 cparasitic c=30f
 xl16 d1b_n 0 cparasitic c=30f
 
-* ---- the three trees: level 1 at 4 GHz (3 mA), level 2 at 2 GHz (1.5 mA), level 3 at 1 GHz (0.75 mA)
+* three trees
+* 3 ma at 4 ghz, 1.5 ma at 2 ghz, 0.75 ma at 1 ghz
 .subckt sidedemux_tree d_p d_n c4_p c4_n c2_p c2_n c1_p c1_n a_p a_n b_p b_n
 + q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n q4_p q4_n q5_p q5_n q6_p q6_n q7_p q7_n vbn vcc vcc2 vcc3 gnd
 x1 d_p d_n c4_p c4_n a_p a_n b_p b_n vbn vcc gnd demux12 itail=3m
@@ -128,7 +107,7 @@ x3aa aa_p aa_n c1_p c1_n q0_p q0_n q1_p q1_n vbn vcc3 gnd demux12 itail=0.75m
 x3ab ab_p ab_n c1_p c1_n q2_p q2_n q3_p q3_n vbn vcc3 gnd demux12 itail=0.75m
 x3ba ba_p ba_n c1_p c1_n q4_p q4_n q5_p q5_n vbn vcc3 gnd demux12 itail=0.75m
 x3bb bb_p bb_n c1_p c1_n q6_p q6_n q7_p q7_n vbn vcc3 gnd demux12 itail=0.75m
-* each 1 Gb/s output: a cml2cmos input (~5 fF a side, estimated) ~100 um away (~10 fF)
+* 1 gb/s outputs: a cml2cmos input and ~100 um
 xw0p q0_p gnd cparasitic c=15f
 xw0n q0_n gnd cparasitic c=15f
 xw1p q1_p gnd cparasitic c=15f
@@ -151,7 +130,7 @@ xte0 e0_p e0_n re0q0_n re0q0_p c2s_p c2s_n c1s_p c1s_n e0a_p e0a_n e0b_p e0b_n
 + te00_p te00_n te01_p te01_n te02_p te02_n te03_p te03_n te04_p te04_n te05_p te05_n te06_p te06_n te07_p te07_n vbn vcc vcc vcc 0 sidedemux_tree
 xte1 e1_p e1_n re1q0_n re1q0_p c2s_p c2s_n c1s_p c1s_n e1a_p e1a_n e1b_p e1b_n
 + te10_p te10_n te11_p te11_n te12_p te12_n te13_p te13_n te14_p te14_n te15_p te15_n te16_p te16_n te17_p te17_n vbn vcc vcc vcc 0 sidedemux_tree
-* ammeters of the margin tree's second level (two demux12) and third level (four)
+* margin tree ammeters
 vmt2 vcc vcc_t2 0
 vmt3 vcc vcc_t3 0
 xtm m_p m_n cm4m_p cm4m_n c2s_p c2s_n c1s_p c1s_n ma_p ma_n mb_p mb_n

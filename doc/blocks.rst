@@ -57,7 +57,11 @@ Estimated wires
 
 Start-up under the lane's load
    Bench biasup (1,200 tail units on the line, ~100 pF, each with an rppd load; supplies and
-   reference ramped over 1 ns; 3 us) gives the time the line needs: within 2 mV of its level at
+   reference ramped over 1 ns, as in the lane bench's power-up; 3 us; each tail unit is the bias
+   line's own device, ~84 fF of gate, with an rppd load from vcc that puts its drain near 0.6 V at
+   100 uA; the bench prints the line's level at 3 us, how far it moved over the last 0.1 us, the
+   last time it was 2 mV and 0.2 mV from that level, and how far it still was at 1 us, the end of
+   the lane bench's power-up) gives the time the line needs: within 2 mV of its level at
    3 us after 1009 ns (slow_hot), 910 ns (tt), 967 ns (slow_cold), 808 ns (fast_cold), within
    0.2 mV after 1.35..1.57 us, and still 0.9..2.1 mV off at 1 us (schematic). An npn13G2
    follower on the line (Nx=5 at 0.5 mA, its base one Vbe over the diode through a matched npn13G2
@@ -223,6 +227,14 @@ Levels
      repairs it: the first stage's collector swing at full input must come down to ~0.2 V (RL1
      ~130 ohm) and Rx2 must go (its 115 ohm adds 0.43 V of collector swing), with the gain and
      the output level rebuilt in the second stage. That is open (design review, L9).
+
+   Bench ctle_op: the bench driver (50 ohm a side, DC coupled at the termination's common mode, as
+   the lane bench drives it) holds the pads at -400..+400 mV differential through term (800 mVppd,
+   a long run of ones or zeros at low frequency); the CTLE's outputs carry an estimate of the five
+   latch inputs and the fan-out wire (80 fF a side). A DC sweep of the input at boost 0 and 7, each
+   running and muted, prints the worst Vcb and Vce of the six npn13G2, the highest and lowest drain
+   of the three lv tails (stage 1, mute, stage 2), the highest stage-1 tail drain while muted, and
+   the largest change of the muted output's difference over the sweep (what mute lets through).
    - Tails: stage 1 Vds >= 0.40 V, stage 2 >= 0.52 V at the slow corners; <= 1.0 V at fast_cold.
 
 Current
@@ -582,7 +594,7 @@ Current from vcc (tt)
    ========================  ==========
 
    The sinks run above their m x 100 uA at their larger Vds. Budget 4.5 mA; 3.9..4.1 mA measured
-   at tt over 8 seeds.
+   at tt over 8 seeds (the whole latch characterisation, now bench latchchar, ``--samples 8``).
 
 Models and estimates
    MOS junction areas: the kit's ng-based defaults (``as = ad = 0`` in the call; the model computes
@@ -704,7 +716,7 @@ threshold negative). The DAC sinks its current from one output through a small n
 pair (the unused units' current goes to ``vcc``), so the margin latch behind it trips when the
 input equals (-1)^thresh6 x code x ~2.7 mV (~+-170 mV at full scale, tt). Input-referred, one step
 is I_lsb x (Re + 2VT/I) / 2, with Re the resistor between the emitters and I one tail: set by rppd
-and the bias line, not by the load, so the table moves with the resistor corner (the latch bench
+and the bias line, not by the load, so the table moves with the resistor corner (bench latchchar
 measures it per corner).
 
 Levels
@@ -715,7 +727,7 @@ Levels
 Current from vcc (tt)
    Tails 2 x 0.2 mA + followers 2 x 0.08 mA + DAC ~0.2 mA at every code + references ~0.05 mA:
    ~0.8 mA by the m x 100 uA rule, 0.85..0.89 mA measured (the sinks run above it at their Vds;
-   Latch bench figures below). Budget 1 mA; the latch bench prints it at code 0 and +63.
+   Latch bench figures below). Budget 1 mA; bench latchchar prints it at code 0 and +63.
 
 Models and estimates
    MOS junction areas: the kit's ng-based defaults (``as = ad = 0`` in the call; the model computes
@@ -725,10 +737,10 @@ Collector-base span
    The previous circuit took the input on the pair's bases and put its collectors on the loads.
    At +-250 mV in and threshold code +-63 the device whose base takes the high input carries the
    larger current, and with the DAC's current on the same output its collector falls well below
-   its base: the same stimulus (the latch bench's full-code segments, slow_cold, schematic) gave a
-   worst Vcb of -0.452 V on that circuit, with one output at vcc - 0.477 V; the design review
-   (finding L1) had -0.436 V for the input pair and -0.235 V for the steering pair. The budget is
-   Vcb >= -0.2 V and Vce <= 1.4 V for every npn13G2.
+   its base: the same stimulus (the full-code segments of bench latchchar, slow_cold,
+   schematic) gave a worst Vcb of -0.452 V on that circuit, with one output at vcc - 0.477 V; the
+   design review (finding L1) had -0.436 V for the input pair and -0.235 V for the steering pair.
+   The budget is Vcb >= -0.2 V and Vce <= 1.4 V for every npn13G2.
 
    - Followers alone (the pair's bases a Vbe and the level shift down, its collectors still on the
      loads) repair Vcb but not Vce: at fast_cold the emitters sit at ~0.70 V at balance (scratch
@@ -871,8 +883,9 @@ Threshold DAC
    - Sign inverter: vddl, minimum sizes.
 
 Latch bench figures
-   signoff sim latch at slow_cold, tt and fast_cold, 8 samples each, schematic; each range runs
-   over the eight samples. The full-code figures come from the bench's four segments at
+   The whole latch characterisation (bench latchchar, then named latch) at slow_cold, tt and
+   fast_cold, 8 samples each (``--samples 8``), schematic; each range runs over the eight
+   samples. The full-code figures come from the bench's four segments at
    (code, input) = (+63, +250), (+63, -250), (-63, -250), (-63, +250) mV. slow_hot was not run for
    these figures.
 
@@ -1390,11 +1403,49 @@ Estimated wires
 latch bench
 -----------
 
-The bench of the data latch and of the margin path (mpre + latch): offset, trim, sensitivity,
+The benches of the data latch and of the margin path (mpre + latch): offset, trim, sensitivity,
 clock-to-sampling delay, the threshold table, mpre's gain, delay and currents, and the operating
 budget of both blocks. signoff supplies the kit's models, the temperature, ``.param vdd`` and
-``vddl``, the mismatch of a sample and the cells (latch, mpre, bias, demux12); the deck loads no
-model and sets no seed. A run is named here as ``signoff sim latch`` with its corner.
+``vddl``, the mismatch of a sample and the cells (latch, mpre, bias, demux12); the decks load no
+model and set no seed. A run is named here by its bench and corner
+(``signoff sim signoff/sagmar.toml BENCH --corner C``).
+
+Two benches, one circuit and one search loop
+   - Bench ``latch`` (deck ``benches/latch_offset.sp``): the offset row, at the four corners with
+     eight mismatch samples each. It runs the trims and the trimmed trip points of both paths
+     (data and margin searches 0 and 1 below): 17 segments, ~7 ns of transient, and prints
+     ``data_trim_code``, ``margin_trim_code`` and ``offset_trimmed_mv`` twice (data path, then
+     margin path). The untrimmed trip points (``untrim = 1``, another ~2.5 ns of transient and
+     ~10 CPU-s a run) are left to latchchar: under mismatch the trim codes give their spread.
+   - Bench ``latchchar`` (deck ``benches/latch.sp``): the whole characterisation below, every
+     search and the last segment (~80 segments, ~24 ns), once a corner without mismatch; no row
+     reads it, so ``signoff run`` leaves it out, and it is run by hand (``--samples 8`` gives the
+     eight samples of the offset row). The lane and model benches run the same deck at each corner
+     through their script.
+   - Both decks read the circuit (``benches/latch_circuit.inc``) and the searches with the figures
+     of the trims and offsets (``benches/latch_search.inc``) by ``.include``; signoff writes them
+     into the deck it runs. The paths are from the project's root, which signoff's ngspice start-up
+     puts on its search path; by hand, run ngspice from the root.
+   - The searches a deck runs are chosen by the ``let`` lines at the top of its control block:
+     ``dlast`` (data searches 0..dlast), ``mlast`` (margin searches 0..mlast), each at most 8 and
+     less the trips at trim code 0, which ``untrim = 1`` adds; ``latch.sp`` also has
+     ``budget = 1``, the last segment, which needs ``dlast`` >= 1 and ``mlast`` = 8. Bench latch
+     has 1, 1, 0; latchchar 8, 8, 1, 1. A search left out is left out of the sequence, so the
+     searches after it come earlier than in the whole run; a figure is printed only when the
+     searches it rests on ran.
+   - The first 17 segments (both trims, both trimmed trip searches) are the same in both decks:
+     same stimulus, codes, waits and order in the same transient, so bench latch's trim codes and
+     ``offset_trimmed_mv`` equal latchchar's at the same corner and sample (all 16 values of the
+     eight samples at tt equal those of the whole deck's tt samples in the clean-clone CI run on
+     commit 1c86b3b, then bench latch with ``untrim = 1``; at slow_hot the same, against that
+     run's slow_hot samples). With ``untrim = 1`` its trips at trim code 0 follow the trimmed
+     searches at once, where latchchar runs them after the other data searches (and after the
+     threshold table); with other searches before them they read 0.4..1.5 mV (data) and
+     0..2.1 mV (margin) away from the whole deck's over the eight samples at tt (the npn13G2s'
+     self-heating, which keeps a few ns of history, is the likely cause; not isolated).
+   - CPU a run, tt sample 1, the three runs at the same time on the shared machine: 106 s for the
+     whole deck, 44 s for bench latch, 34 s for bench latch with ``untrim = 0``; bench latch at tt,
+     eight samples one after another under ``signoff sim``: 329 s in all.
 
 Circuit
    - Data path: a CTLE-like driver (sources at vcc + level, rppd 1u x 0.7u ~250 ohm and 20 fF a
@@ -1413,8 +1464,9 @@ Circuit
      threshold lines, which are static sources at 0 or ``vddl``.
 
 Segments
-   One transient (``tran 1p 60n 0 3p``), stopped and resumed: the clock runs throughout, and the
-   stimulus and the codes change between segments, as the logic changes them between words. The
+   One transient (``tran 1p 60n 0 3p``, of which latchchar runs ~24 ns), stopped and resumed: the
+   clock runs throughout, and the stimulus and the codes change between segments, as the logic
+   changes them between words. The
    deck first finds the data clock's first two rising crossings at the latch port (near 62.5 and
    187.5 ps) and their period; the first sampling edge E is two periods after the second. A
    segment is one clock period (two for the sensitivity and gain segments), decided at its edge E
@@ -1458,7 +1510,8 @@ Last segment
 
 Figures
    Each printed once as ``name = value``, ``offset_trimmed_mv`` twice (data path, then margin
-   path), all after every search has passed.
+   path). The trims' and offsets' (the first six) are printed after every search has passed, the
+   others after the last segment; a figure whose search did not run is not printed.
 
    ``data_trim_code``, ``margin_trim_code``
       The calibration as the logic runs it, with the input at 0: the sign first (a decision of 1
@@ -1528,8 +1581,12 @@ Figures
       and the last segment.
 
 Failure rules
-   The deck stops with a message and exit status 1, before any figure is printed, when:
+   The deck stops with a message and exit status 1 (before any figure is printed, but for the
+   last segment's rules, which come after the first six figures; an exit status of 1 voids the
+   run) when:
 
+   - ``dlast`` or ``mlast`` lies outside 0..8 or ``untrim`` is neither 0 nor 1, or the last segment
+     is asked for without the trims, the data latch's trimmed trip and every margin search;
    - the data clock's first two rising crossings at the latch port are not found, or their period
      is more than 1 ps off 125 ps;
    - a search (every one but the trims, the sensitivity and gain segments and the margin path's

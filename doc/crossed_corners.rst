@@ -26,8 +26,10 @@ reads the crossings as it reads the sign-off corners (the corner's MOS, HBT, res
 libraries, temperature, ``vdd`` and ``vddl``) and judges every row of the specification whose
 corners it covers: pi_inl, backend_errors, backend_bits, sidedemux_errors and sidedemux_bits hold
 at every corner, so they are judged at each crossing. The latch offset row names the four sign-off
-corners and eight mismatch samples; at a crossing the latch bench runs without mismatch
-(``--samples 0``: ``signoff sim`` takes 0 samples, or 2 or more), so its offset figure is the
+corners and eight mismatch samples; at a crossing the latch bench (there the whole
+characterisation deck ``benches/latch.sp``, which the sign-off configuration runs as bench
+latchchar) runs without mismatch (``--samples 0``: ``signoff sim`` takes 0 samples, or 2 or
+more), so its offset figure is the
 systematic part only and is set beside the row's limit, not judged. The eye rows name the lane
 with extracted latches at the slow corners; the CTLE runs here are the lane bench's calibration
 runs (driver, channel, term and CTLE, the CTLE loaded by an estimate of its five latch inputs and

@@ -477,8 +477,9 @@ The notes as kept while designing the block, symptom, cause and fix each::
 Notes of design failures met while moving mpre's level plan (the design review's L1). Figures are
 schematic ngspice runs with the kit's models at the corner named: "scratch op" is a DC operating
 point of mpre with the bias cell alone (input common mode vcc - 0.15 V as in the latch bench, +-250 mV
-differential, threshold codes +-63); "latch bench" is ``signoff sim signoff/sagmar.toml latch
---corner C`` (``--samples 0``: one run without mismatch).
+differential, threshold codes +-63); "latch bench" is the whole latch characterisation, run then
+as bench latch and now as bench latchchar: ``signoff sim signoff/sagmar.toml latchchar --corner C``
+(one run without mismatch; ``--samples 8`` for eight samples).
 
 Input and steering pairs under the Vcb budget at full code and full swing
    Symptom: at slow_cold with +-250 mV in and threshold code +-63 (the sign that pulls the output
@@ -556,6 +557,26 @@ Threshold searches short of a full decision at slow_hot
    50 ps.
    Fix: the three searches look +-80 mV around the line in 10 segments (0.16 mV), so the second
    step, 40 mV off, gives a full decision (113 mV in the same sample).
+
+Latch bench over CI's CPU time
+   Symptom: CI took 277 CPU-minutes (clean-clone run on commit 1c86b3b) against the 200 aimed at;
+   the latch bench, 4 corners x 8 mismatch samples of ~110 CPU-s each, was about 59 of them.
+   Cause: each run was the whole characterisation, ~80 segments in ~24 ns of transient, a third of
+   it the DACs' settling waits, while the offset row, the only one that needs the samples, reads
+   only the trims and the trimmed trip points (the first 17 segments).
+   Fix: bench latch runs the trims and the trimmed trip points (17 segments, ~7 ns; the trips at
+   trim code 0 were in it at first, 28 segments, and were dropped for ~10 CPU-s a run); the whole
+   characterisation is bench latchchar, run by hand once a corner
+   without mismatch; both decks read one circuit and one search loop, and ``let`` lines at the top
+   of each control block pick the searches (Blocks of the lane, section latch bench). tt sample 1,
+   the three runs at the same time on the shared machine: 106 CPU-s for the old deck, 44 for bench
+   latch, 34 for bench latch without the trips at trim code 0; bench latch's eight tt samples under
+   ``signoff sim``: 329 CPU-s in all. For the 32 runs in CI that is an estimated 22..25
+   CPU-minutes (from tt alone: 41 s a sample, or 0.42 of the old deck; CI was not run). Trim codes
+   and ``offset_trimmed_mv`` equal the old deck's at all eight tt samples; latchchar's 37 figures
+   equal the old deck's at tt and slow_cold (no mismatch, both decks run here); the lane bench's
+   script, unchanged, on the tt header and lane netlist of CI's model bench, read from latchchar's
+   deck the same 38 figures that CI's model bench read from the old one.
 
 Bias, demux12, div2 and the side demultiplexers
 -----------------------------------------------
@@ -1016,3 +1037,50 @@ Lane run cut to 288 bits for CPU stopped every corner
    Cause (not traced further): the counted window ends at the run's stop time, N_BITS x UI, and
    the check that a window lies inside the written run refused it at 18 ns; at 20 ns it passes.
    Fix: back to 320 bits; a shorter run needs its windows to end a step inside the run.
+
+Vernier crossing in the first cycles of its run
+   Symptom: the data latch's clock-to-sampling delay read 4.85 ps at tt in a clean-clone CI run
+   and 8.46 ps in an earlier run of the same deck (One vernier run for both paths, above); the lane
+   then ran on a model whose data sampling instant was 3.5 ps early.
+   Cause: the slide of a whole period started at a fixed time, so the crossing fell wherever the
+   interpolator's phase put it; after the L11 repair it fell ~0.6 ns after the data started to
+   toggle, before the latch input and its load had settled.
+   Fix: the slide is placed by the interpolator run's crossing at code 0: 68 ps from 30 ps before
+   the clock's crossing, the crossing 1..2.5 ns after the data start. Three scratch runs of the
+   bench's vernier at tt with the slide's start moved by -20, 0 and +40 ps (the last over 108 ps)
+   read 8.49 ps each; the run is 34 cycles instead of 66 (25 CPU-s instead of ~35).
+
+Lane's operating point lost at tt on the new codes
+   Symptom: with the verniers' new delays the model trained boost 5 at tt (boost 3 before), and
+   the lane run's operating point from its power-up's nets failed after 11 CPU-minutes of gmin
+   and source stepping (``signoff sim ... lane``, tt); the retry with KLU stopped at once: KLU
+   holds no matrix entry for some of the .nodeset nets ("out of memory").
+   Cause: not traced. The direct Newton solve from the power-up's nets fails at tt and slow_hot
+   even with 400 iterations, and with every net held by .ic; slow_cold and fast_cold converge at
+   once. Starting the transient from the nets with uic instead stopped at 22 fs (the devices'
+   internal nodes start at 0 V).
+   Fix: the lane run seeks its operating point first with 1 pS from every net to ground (ngspice's
+   rshunt, 1 pA a volt): the same deck then passed gmin stepping in ~4.6 CPU-minutes; the plain
+   solver stays as the second try.
+
+Power-up stopped at slow_cold with 10 ns steps
+   Symptom: on the new codes (boost 3, data code 14, margin code 20) the power-up run stopped at
+   53 ns, "timestep too small" in the CTLE's input pair (``signoff sim ... lane``, slow_cold).
+   Cause: steps of up to 10 ns while the bias line is still rising; KLU and rshunt stopped the same.
+   Fix: steps of up to 2 ns (37 CPU-s for the microsecond instead of ~20).
+
+CI over 200 CPU-minutes
+   Symptom: the clean-clone CI run of commit 1c86b3b took 277 CPU-minutes (2528 s wall on 8
+   cores) against the 200 aimed at, so that it would not land within 120 minutes on 2 cores.
+   Cause, from that run's folders (wall time of each run, every core busy): lane ~95 minutes (of
+   which ~17 a corner in the transistor run, ~4 of them its operating point at tt and slow_hot, and
+   ~4.5 in block runs), latch 59 (32 runs of the whole characterisation), backend 28.5, pi 24.6,
+   sidedemux 23.3, model 20.7 (block runs again), the interpolator fault 20 (the model bench at
+   four corners), the rest ~6.
+   Fix: bench latch runs the trims alone (Latch bench over CI's CPU time); the lane run is 256 bits
+   (16 ns; 192 counted, the margin latch 24 bits at its code and 64 half a UI later) with every
+   counted window ending 20 ps inside the written run; the last stage's and the rest of the lane's
+   energy decks run at tt only, the energy rows' corner; the verniers slide 68 ps instead of a
+   period; the lane and model benches at one corner share their block runs (the first to finish
+   them stores them, build/front/). ``signoff sim ... lane`` on the new tree: 17.8 CPU-minutes at
+   tt (with the energy decks), 14.4 at slow_hot, 15.0 at fast_cold.

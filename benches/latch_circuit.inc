@@ -1,0 +1,86 @@
+* latch bench circuit: data latch and margin path (mpre + latch), driven and loaded as in the lane
+
+* supplies and bias
+VVCC vcc 0 {vdd}
+VVCCD vccd 0 {vdd}
+VVCCP vccp 0 {vdd}
+VVCCM vccm 0 {vdd}
+VVDDL vddl 0 {vddl}
+IREF vcc iref 100u
+XBIAS iref vbn vcc 0 bias
+
+* clocks
+* 8 GHz, 0.4 Vppd at vcc-0.1, started at the common mode
+VCKP sckp vcc pwl(0 -0.1 12.5p -0.2 50p -0.2 75p 0 112.5p 0 125p -0.1 r=0)
+VCKN sckn vcc pwl(0 -0.1 12.5p 0 50p 0 75p -0.2 112.5p -0.2 125p -0.1 r=0)
+* interpolator output, ~50 ohm and ~200 um of wire
+XRCKD1 sckp ckd_p 0 rppd w=4u l=0.5u
+XRCKD2 sckn ckd_n 0 rppd w=4u l=0.5u
+XCCKD1 ckd_p 0 cparasitic c=40f
+XCCKD2 ckd_n 0 cparasitic c=40f
+XRCKM1 sckp ckm_p 0 rppd w=4u l=0.5u
+XRCKM2 sckn ckm_n 0 rppd w=4u l=0.5u
+XCCKM1 ckm_p 0 cparasitic c=40f
+XCCKM2 ckm_n 0 cparasitic c=40f
+* 4 GHz for the demux loads, started low
+VC4P sc4p vcc pwl(0 -0.2 112.5p -0.2 137.5p 0 237.5p 0 262.5p -0.2 362.5p -0.2 r=112.5p)
+VC4N sc4n vcc pwl(0 0 112.5p 0 137.5p -0.2 237.5p -0.2 262.5p 0 362.5p 0 r=112.5p)
+XRC41 sc4p c4_p 0 rppd w=4u l=0.5u
+XRC42 sc4n c4_n 0 rppd w=4u l=0.5u
+XCC41 c4_p 0 cparasitic c=40f
+XCC42 c4_n 0 cparasitic c=40f
+
+* data path
+* ctle-like driver, ~250 ohm and 20 ff a side
+VDP sdp vcc dc -0.15 pulse(-0.15 -0.15 0 25p 25p 100p 250p)
+VDN sdn vcc dc -0.15 pulse(-0.15 -0.15 0 25p 25p 100p 250p)
+XRDP sdp d_p 0 rppd w=1u l=0.7u
+XRDN sdn d_n 0 rppd w=1u l=0.7u
+XCDP d_p 0 cparasitic c=20f
+XCDN d_n 0 cparasitic c=20f
+* trim lines
+VDT0 dt0 0 0
+VDT1 dt1 0 0
+VDT2 dt2 0 0
+VDT3 dt3 0 0
+VDT4 dt4 0 0
+VDT5 dt5 0 0
+XLD d_p d_n ckd_p ckd_n dt0 dt1 dt2 dt3 dt4 dt5 dq_p dq_n vbn vccd vddl 0 latch
+* next stage: the first demux12
+XCDQ1 dq_p 0 cparasitic c=5f
+XCDQ2 dq_n 0 cparasitic c=5f
+XDMD dq_p dq_n c4_p c4_n dd0_p dd0_n dd1_p dd1_n vbn vcc 0 demux12 itail=3m
+XCDD1 dd0_p 0 cparasitic c=10f
+XCDD2 dd0_n 0 cparasitic c=10f
+XCDD3 dd1_p 0 cparasitic c=10f
+XCDD4 dd1_n 0 cparasitic c=10f
+
+* margin path
+VMP smp vcc dc -0.15 pulse(-0.15 -0.15 0 25p 25p 100p 250p)
+VMN smn vcc dc -0.15 pulse(-0.15 -0.15 0 25p 25p 100p 250p)
+XRMP smp m_p 0 rppd w=1u l=0.7u
+XRMN smn m_n 0 rppd w=1u l=0.7u
+XCMP m_p 0 cparasitic c=20f
+XCMN m_n 0 cparasitic c=20f
+VTH0 th0 0 0
+VTH1 th1 0 0
+VTH2 th2 0 0
+VTH3 th3 0 0
+VTH4 th4 0 0
+VTH5 th5 0 0
+VTH6 th6 0 0
+XMP m_p m_n th0 th1 th2 th3 th4 th5 th6 mo_p mo_n vbn vccp vddl 0 mpre
+VMT0 mt0 0 0
+VMT1 mt1 0 0
+VMT2 mt2 0 0
+VMT3 mt3 0 0
+VMT4 mt4 0 0
+VMT5 mt5 0 0
+XLM mo_p mo_n ckm_p ckm_n mt0 mt1 mt2 mt3 mt4 mt5 mq_p mq_n vbn vccm vddl 0 latch
+XCMQ1 mq_p 0 cparasitic c=5f
+XCMQ2 mq_n 0 cparasitic c=5f
+XDMM mq_p mq_n c4_p c4_n md0_p md0_n md1_p md1_n vbn vcc 0 demux12 itail=3m
+XCMD1 md0_p 0 cparasitic c=10f
+XCMD2 md0_n 0 cparasitic c=10f
+XCMD3 md1_p 0 cparasitic c=10f
+XCMD4 md1_n 0 cparasitic c=10f

@@ -1,0 +1,175 @@
+Benches of the lane
+===================
+
+What the block benches of ``benches/`` run and why, beyond the short labels in the decks. The
+latch bench is described in Blocks of the lane (latch bench); the lane and model benches in the
+lane bench's script and in the model's notes.
+
+interpolator bench
+------------------
+
+``benches/pi.sp``: the clock buffer and the three interpolators (data, edge, margin), each loaded by
+the clock inputs of its next stages (the real latch and div2 cells). One transient; the deck writes
+the waveforms and ``benches/pi_post.py`` measures the crossings and prints the figures (``inl_ui``,
+``dnl_ui``, ``ps_per_code``, ``runt_ps``, ``step_ps``, swings, duty errors, currents and the voltage
+budget, with the walk's Vcb apart).
+
+Timing of the run
+   The times are also written to ``pi_times.txt`` for the measurement. ``dwell`` is the time a code
+   is held in the sweep (250 ps, two clock periods), ``t0`` the sweep's start, ``seg`` a segment of
+   the step run, ``skew`` the quadrant line before or after the thermometer line (100 ps), ``tr``
+   the control lines' edges (30 ps).
+
+   - Code sweep 0..63, all three interpolators on the same code. The first code of each quadrant
+     (0, 16, 32, 48), reached by a quadrant change, is held for 1 + ``qx`` dwells: those settle
+     slower than a one-cell move. Code c thus starts at t0 + (c + qx x ceil(c/16)) x dwell.
+   - Step run, from ``tsw``: ``tj*`` jumps to the code before a step, ``tb*`` one code back between
+     the two steps of a pair (each followed by two segments to settle), ``ts*`` the steps (the
+     thermometer line's edge), each followed by one segment. The quadrant steps 15->16, 31->32 and
+     63->0 are each made once with the quadrant line 100 ps before the thermometer line and once
+     100 ps after it:
+
+     =====  ==========  ===================  ===========  ===================
+     jump   codes       first step           back         second step
+     =====  ==========  ===================  ===========  ===================
+     tj1    63 -> 15    ts1 15->16, early    tb1 to 15    ts2 15->16, late
+     tj2    16 -> 31    ts3 31->32, early    tb2 to 31    ts4 31->32, late
+     tj3    32 -> 63    ts5 63->0, early     tb3 to 63    ts6 63->0, late
+     =====  ==========  ===================  ===========  ===================
+
+   - Walk, from ``tw`` (code 0): step j (1..16) to code 4j mod 64 at tw + j x dwell, every line of a
+     step switching at once (the logic's largest move is 4 codes).
+
+Control lines
+   Sweep: thermometer line k is high for codes k+1 .. 31-k of every 32 (the code map of Block
+   interfaces, Interpolator code), quad0 for codes 16..47, quad1 for 32..63, each edge centred on the
+   code boundary; with the longer first code of each quadrant a line's pattern repeats every
+   32 + 2 qx dwells. The step run's sources are added in series from ``tsw`` on:
+
+   - therm0: high from tj1 (codes 15, 16 and 31 have it), low at each step into 32 or 0, high again
+     at each step back and at tj3 (63);
+   - therm1..therm14: high from tj1 (code 15) to tj2 (code 31);
+   - therm15: high at the two steps 15->16, low again at tb1 and from tj2 on;
+   - quad0: skew before ts1, low at tb1, skew after ts2, high through 31 and 32, low from tj3 (63);
+   - quad1: skew before ts3, low at tb2, skew after ts4 and high through 63; skew before ts5, high
+     again at tb3, skew after ts6.
+
+   The walk's sources are in series under the sweep's (every line is low at tw, code 0): lines 0..3
+   (f0) rise at step 1, fall at 8, rise at 9, fall at 16; lines 4..7 (f1) at 2, 7, 10, 15; lines
+   8..11 (f2) at 3, 6, 11, 14; lines 12..15 (f3) at 4, 5, 12, 13; quad0 rises at step 4 (16) and
+   falls at 12 (48); quad1 rises at 8 (32) and falls at 16 (64 = 0).
+
+   Each interpolator has its own register outputs (``benches/pi_reg.sp``): the bench's line source
+   behind 1 kohm, the on-resistance of a small CMOS register output stage; the line sources give
+   30 ps edges from 0 to ``vddl``.
+
+Circuit
+   - Supplies with 0 V ammeters into each block's ``vcc``; the bench's 100 uA reference sunk from
+     ``vcc`` through the bias block's diode.
+   - The bench's I/Q generator: 8 GHz sine, 0.4 Vpp a side open circuit (0.8 Vppd), 50 ohm a side,
+     coupled by 2 pF off-chip capacitors; Q lags I by a quarter period. The instrument's resistors
+     and the coupling capacitors are off the die.
+   - The three interpolators: data on (I, Q), edge on (Q, -I), margin on (I, Q).
+   - Next stages, the real cells. Data: latch D0 on the clock, latch D1 on the inverted clock, and
+     the 8->4 GHz divider. Edge: latches E0 and E1 the same way. Margin: latch M and its divider.
+     The latches see a static top-level CML "1" (d_p 0.2 V over d_n, from 100 ohm), trim code 0; the
+     dividers start from their preset (rst high for the first 0.3 ns, from the logic's register).
+   - Operating point: the latches' outputs have a starting guess, their static "1". The clock inputs
+     are AC coupled, so every clock is balanced at the operating point and each latch's
+     cross-coupled pairs give the solver two solutions (slow_cold failed to converge without it).
+
+Figures
+   Outputs of the three interpolators and of the clock buffer, differential; the supply current
+   into each block; the voltage budget of every npn13G2 of the clock buffer's I channel and of the
+   data interpolator (collector-base and collector-emitter), the drains of its sg13_lv tails
+   (``tail_``: between 0.23 V and 1.32 V) and the other sg13_lv drains that are not held under
+   ``vddl`` by their circuit (``lv_``).
+
+back-end bench
+--------------
+
+``benches/backend.sp``: the last CML 1:2 stage, the CML-to-CMOS converters, the CMOS 1:8 and the word
+clock, from a 2 Gb/s stream to 16-bit words.
+
+What runs
+   A 2 Gb/s PRBS-7 CML stream (standing for a 2 GHz-level demux12 output) and a 2 GHz CML clock;
+   div2 (itail 0.75 mA) makes 1 GHz from the clock; demux12 (itail 0.75 mA) on the divider's master
+   output splits the stream into two 1 Gb/s streams (q0 the earlier bit); three cml2cmos convert
+   both streams and the 1 GHz clock (taken inverted, so ``ck1g`` rises half a bit after the streams
+   change); div8 makes the 125 MHz word clock from ``ck1g``; two cmosdes8 slices give 8 bits each,
+   16 bits a word. ``benches/backend_post.py`` reads ``backend.txt``, samples the word registers
+   after each ``wclk`` edge, rebuilds the stream and prints errors and bits.
+
+   The divider's master output toggles after the clock's falling edges, half a 2 Gb/s bit away from
+   the stream's changes (which follow the rising edges), so demux12 samples mid-bit.
+
+Sources
+   The stream from ``benches/backend_stim.inc`` (made by ``benches/gen_backend_stim.py``) behind
+   770 ohm a side (the load of a 2 GHz-level demux12 latch: ~0.17 V at ~0.22 mA, as demux12
+   describes itself), 50 ps ramps; the clock behind 50 ohm with 30 ps edges; rst (div2 and div8) a
+   CMOS level behind 300 ohm with a 50 ps falling edge; the 100 uA reference from ``vcc`` into bias.
+   The converters have supply sources of their own, for their current.
+
+Converter tail
+   A fourth converter takes the lowest common mode of top-level CML (``vcc`` - 0.25 V, 300 mVppd, a
+   1 GHz square from the bench behind 770 ohm a side); the post script prints the lowest tail drain
+   of each converter over the counted words.
+
+Power-up
+   Supplies and the reference ramp from 0 in 2 ns and the transient starts from all nodes at 0
+   (uic), with no DC operating point (the whole deck's operating point does not converge at every
+   corner, see the design notes); rst holds both dividers until 20 ns, while the 100 uA reference
+   charges the bias line's decoupling (``vbn`` is within ~10 % of its value after ~14 ns at
+   slow_hot). The supplies are the corner's: ``vdd`` and ``vddl`` come from the run's parameters.
+
+Run
+   166 ns: 18 word-clock edges after rst and the sample delay (see the stimulus generator's word
+   counts); steps <= 20 ps and Gear integration (with longer steps, or the trapezoidal rule, the
+   transient stopped in the CML divider at some corners, see the design notes).
+
+side-demux bench
+----------------
+
+``benches/sidedemux.sp``: the edge and margin demultiplexers from 8 Gb/s latch outputs to 1 Gb/s.
+
+What runs
+   The dividers on ``ck_d`` and ``ck_m`` (div2, one rst), the shared 4->2->1 GHz chain from the
+   ``ck_d`` divider, the two edge-clock retimers (demux12 on ``ck_e`` sampling the ``ck_d``
+   divider), the E0, E1 and M trees (three demux12 levels each, 4 -> 2 -> 1 GHz: 3, 1.5 and
+   0.75 mA) with their outputs loaded as by a converter, and the first data stage of D0 and D1 as
+   the reference the edge bits must pair with (each loaded by its two second-level inputs,
+   estimated at 30 fF a side with wire). A second ``ck_d`` divider and a second ``ck_m`` divider
+   are first released one clock period later (by their own rst2), so they run in the opposite
+   phase (the other power-up state); the common rst pulse must bring them into step. Each copy is
+   loaded with an estimate of the load of the one it copies. The margin offset walks
+   0 -> -32 -> +32 codes. 9.4 ns: after the presets and the trees' latency, six 1 GHz periods
+   (144 bits) are compared. ``benches/sidedemux_post.py`` reads ``sidedemux.txt`` and prints
+   errors and bits.
+
+   The shared chain's dividers (4 -> 2 GHz and 2 -> 1 GHz) are each clocked by the inverted master
+   output, so that the first rising clock edge after rst comes a whole input period after the
+   release. E0's tree clock is the ``ck_d`` divider's master output sampled at ``ck_e`` rising and
+   put out after ``ck_e`` falling (inverted, so it follows the master output by half a UI); E1's is
+   the slave output sampled at ``ck_e`` falling, put out after ``ck_e`` rising.
+
+Operating point
+   ngspice's own start fails by chance at one corner or another (~140 latches, many holding a
+   bit); ``benches/sidedemux_nodeset.inc`` (made by ``benches/gen_sidedemux_nodeset.py``) gives it
+   the typical corner's solution as guesses.
+
+Sources
+   ``benches/sidedemux_stim.inc``, made by ``benches/gen_sidedemux_stim.py``: 8 GHz CML clocks
+   behind 50 ohm, latch-output streams of 160 mV single-ended behind 160 ohm (the latch's slave
+   load), 25 ps edges; rst from a CMOS-level source behind 300 ohm with 50 ps edges; the 100 uA
+   reference from ``vcc``.
+
+Currents and loads
+   0 V sources in the ``vcc`` feed of one cell of each kind (the D0 first stage, the margin tree's
+   second and third levels, the three dividers of the chain) are the bench's ammeters; the post
+   script prints their mean over the run after the presets as ``idemux_*_ma`` and ``idiv_*_ma``.
+   The 1 Gb/s outputs carry an estimate of a cml2cmos input (two Nx=1 follower bases, ~5 fF a side)
+   and ~100 um of wire (~10 fF), not the cell: 24 converters would add ~360 devices and double the
+   run. Estimated wires: rst ~300 um to the dividers; the 4 GHz spines from the ``ck_d`` divider to
+   the D0/D1 trees, the chain and the retimers ~100 um; the 2 GHz line the D0 and D1 trees' four
+   second-level clock inputs (~5 fF each) and ~200 um of spine; the 1 GHz line their eight
+   third-level clock inputs and ~300 um of spine.

@@ -101,7 +101,7 @@ means that everything that failed is on the list of open items, `signoff/pending
 |---|---|
 | `analog/` | one block a file (`bias term ctle ckbuf pi latch mpre demux12 div2 cml2cmos cmosdes8 div8`) and the lane top `lane.sp` |
 | `channel/` | `gen_channel.py` (generator, checker, plot) and the generated `channel.sp` |
-| `benches/` | `lane.py` (benches `lane` and `model`), `modelpar.py` (block runs to the model's parameter file), decks `pi.sp`, `latch.sp`, `backend.sp`, `sidedemux.sp`, `biasup.sp`, `ctle_op.sp` and their post scripts, `logic/reset_tb.sv`, `crossed/` (the crossed corners) |
+| `benches/` | `lane.py` (benches `lane` and `model`), `modelpar.py` (block runs to the model's parameter file), decks `pi.sp`, `latch.sp` (bench `latchchar`) and `latch_offset.sp` (bench `latch`) with their shared `latch_circuit.inc` and `latch_search.inc`, `backend.sp`, `sidedemux.sp`, `biasup.sp`, `ctle_op.sp` and their post scripts, `logic/reset_tb.sv`, `crossed/` (the crossed corners) |
 | `rtl/` | the lane's logic, synthesisable SystemVerilog: `regs`, `prbs7`, `margin_cnt`, `cdr_filter`, `train_seq`, `sagmar_ctrl` (doc/logic.rst) |
 | `model/` | the real-number SystemVerilog model of the lane around the logic, the model program, the logic bench, `budget.py` (doc/model.rst) |
 | `firmware/` | C firmware over DPI-C: training, boost choice, bathtub and shmoo scans |
