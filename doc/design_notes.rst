@@ -983,7 +983,9 @@ The top boost codes are not linear
    L3: +-340 mV after each transition at boost 6); a pulse table is a linear model.
    Fix: the bench fails only above 25 % of the peak (a waveform that is no pulse response) and
    writes every code's residual into the parameter file's header and the log; the model's codes 6
-   and 7 are approximate, which the firmware's boost choice does not use at any corner run so far.
+   and 7 are approximate. The firmware's boost choice took code 6 at fast_cold in the clean-clone
+   CI run of commit 6988866; the transistor lane met every row on it there (0 errors in 184 bits,
+   model eye within 0.7 % in width and 4.4 % in height).
 
 Leading samples kept by fit noise
    Symptom: the parameter file kept all 1536 samples of each table (pulse_t0_ps 0), although the
@@ -1036,7 +1038,9 @@ Lane run cut to 288 bits for CPU stopped every corner
    inside the run 0..1.8e-08 s".
    Cause (not traced further): the counted window ends at the run's stop time, N_BITS x UI, and
    the check that a window lies inside the written run refused it at 18 ns; at 20 ns it passes.
-   Fix: back to 320 bits; a shorter run needs its windows to end a step inside the run.
+   Fix: back to 320 bits; a shorter run needs its windows to end a step inside the run. Later the
+   counted windows were made to end 20 ps inside the written run, and the run is 256 bits (CI over
+   200 CPU-minutes, below).
 
 Vernier crossing in the first cycles of its run
    Symptom: the data latch's clock-to-sampling delay read 4.85 ps at tt in a clean-clone CI run
@@ -1083,4 +1087,7 @@ CI over 200 CPU-minutes
    energy decks run at tt only, the energy rows' corner; the verniers slide 68 ps instead of a
    period; the lane and model benches at one corner share their block runs (the first to finish
    them stores them, build/front/). ``signoff sim ... lane`` on the new tree: 17.8 CPU-minutes at
-   tt (with the energy decks), 14.4 at slow_hot, 15.0 at fast_cold.
+   tt (with the energy decks), 14.4 at slow_hot, 15.0 at fast_cold. The clean-clone CI run of
+   commit 6988866 then took 155 CPU-minutes (154.2 user, 1.3 system) and 1570 s wall: the latch
+   bench's 32 runs 16..37 s each, the model bench 19..26 s a corner on the lane's stored block
+   runs, the interpolator fault's four model runs with block runs of their own 194 s wall.

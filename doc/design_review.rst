@@ -82,7 +82,9 @@ stands in signoff/pending.
      - can miss PRBS errors and margin centre at slow corners
      - the latch's clock-to-sampling delay is measured per corner and used to place the code
      - lane bench: vernier run of the latch's clock-to-sampling delay before the codes are chosen,
-       and the edge latches' early/late balance at the trained code (built)
+       and the edge latches' early/late balance at the trained code (built); the vernier's slide is
+       placed by the interpolator run since a run whose crossing fell in its first cycles read the
+       delay 3.5 ps early (design notes, Vernier crossing in the first cycles of its run)
    * - R10
      - energy row counts edge and margin loads the power table left out; whole lane over 16 pJ/bit
      - costs margin; stretch row cannot be met as planned
@@ -147,7 +149,8 @@ tree; it stands in signoff/pending under the key given.
      - device over its rating in normal use
      - emitter followers (one Vbe and ~55 mV down) in front of the degenerated pair, npn13G2
        cascodes sharing the collector-base span, split tails, gain ~0.6 (block notes, mpre)
-     - latch bench (8 samples): worst mpre Vcb at codes +-63 with +-250 mV in -0.136 V at slow_cold,
+     - latch bench, the whole deck (now bench latchchar) with 8 samples: worst mpre Vcb at codes
+       +-63 with +-250 mV in -0.136 V at slow_cold,
        -0.142 V at tt, -0.131 V at fast_cold; Vce <= 1.24 V; output common mode vcc - 0.197 ..
        vcc - 0.146 V; lane at slow_cold with it: margin latch 0 of 56 at the trained code, 12 of 64
        at +16 codes (signoff sim, schematic)
@@ -228,7 +231,9 @@ tree; it stands in signoff/pending under the key given.
    * - L12
      - the lane costs ~5 CPU s a bit
      - CI time
-     - the lane stays at 320 bits; .ci/run prints its wall and CPU time
+     - the lane run is 256 bits (16 ns), the latch bench's samples run the trims alone, the lane
+       and model benches share their block runs; .ci/run prints its wall and CPU time: 155
+       CPU-minutes, 1570 s wall (clean-clone run of commit 6988866)
      - .ci/run's last lines
    * - L13
      - margin latch misread 9 of 56 at slow_cold

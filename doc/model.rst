@@ -167,22 +167,23 @@ transistors), 20 Dec 2026.
   after ``make model`` (both binaries, about 110 CPU-seconds). With
   ``tests/faults/margin_bit_side.patch`` applied to a copy of an earlier logic, margin_jump_walked
   (259 and 258 errors of 512 at +32 and -32) and bathtub_200ppm_as_0ppm failed.
-- ``signoff sim signoff/sagmar.toml model --corner C`` (block runs of the corner, schematic, then
-  ``+job=bench``), each in a copy of this tree:
+- The model bench in the clean-clone CI run of commit 6988866 (block runs of the corner,
+  schematic, stored by the lane bench and read by the model bench, then ``+job=bench``):
 
   =========  ===========  ==================  =================  ==================
   corner     training_us  timing_margin_ui    jtol_1mhz_uipp     jtol_20mhz_uipp
   =========  ===========  ==================  =================  ==================
-  slow_hot   30.9         0.660               1.5                0.62
-  slow_cold  37.1         0.651               1.5                0.62
-  fast_cold  32.5         0.684               1.5                0.62
+  tt         36.1         0.691               1.4                0.58
+  slow_hot   31.1         0.723               1.5                0.62
+  slow_cold  37.4         0.651               1.6                0.62
+  fast_cold  32.5         0.752               1.5                0.60
   =========  ===========  ==================  =================  ==================
 
   Each is an estimate at 1e-12 from the model: RJ 0.5 ps rms (14.07 x RJ taken off the
   deterministic edges), DJ from the block runs' pulse tables, interpolator tables, duty error and
-  latch figures; the CDR runs closed-loop through every scan. At tt the same bench, on the firmware
-  before its code averaging, read 36.0 us, 0.773 UI, 1.5 and 0.66 UIpp. The clean-clone CI run's
-  figures at all four corners are in the README.
+  latch figures; the CDR runs closed-loop through every scan. In the same run the planted
+  interpolator fault (a core load of 1.9 um instead of 0.9 um) read -0.113 UI at tt, -0.079 UI at
+  slow_hot, 0.704 UI at slow_cold and 0.770 UI at fast_cold.
 - ``python3 -m pytest tests/test_model.py``: the eye job's known answers (57.29 ps eye read within
   a code, thresholds -19..19 and the offset's sign) and garbled inputs, 9 tests.
 
@@ -244,45 +245,39 @@ Model against transistors
 The lane bench compares two margin-sampler eyes over the same bits, noise off (the design review,
 R8):
 
-- transistors: the lane run's CTLE-output eye over its 250 counted bits (on the bit grid that reads
+- transistors: the lane run's CTLE-output eye over its counted bits (~185 of the 256 sent, on the bit grid that reads
   them back best, 64 phase bins a UI), its width taken where every 1 lies above +sens/2 and every
   0 below -sens/2 (sens as in the parameter file, twice the latch deck's sensitivity) less the
   latch's aperture (the magnitude of clk_to_sample_rise_ps - clk_to_sample_fall_ps of the latch deck: the spread
   of its sampling instant between rising and falling data edges), its height less sens;
 - model: ``+job=eye`` on the same corner's parameter file, with the codes that training found on
   the model (boost, margin code, margin trim) and one period of the lane's PRBS-7 (127 bits,
-  repeated: the lane's 320 bits are the same sequence).
+  repeated: the lane's 256 bits are the same sequence).
 
 Each side's terms go to ``lane_steps.txt``; the bench prints model_eye_width_error_pct and
 model_eye_height_error_pct (abs(model - transistor) / transistor x 100). The transistor side is the
 schematic lane (no layout extracted yet), self-heating off; the model side carries no aperture.
 
-Runs of ``signoff sim signoff/sagmar.toml lane --corner C`` on an earlier state of this tree
-(20 Dec 2026; schematic netlists, self-heating off, no mismatch; the transistor lane counts 256
-bits; the model side on the same run's parameter file and trained codes; the firmware then read
-the trained data code once instead of averaging it, and the latch deck's threshold searches were
-narrower):
+The lane bench in the clean-clone CI run of commit 6988866 (20 Dec 2026; schematic netlists,
+self-heating off, no mismatch; the transistor lane sends 256 bits; the model side on the same run's
+parameter file and trained codes):
 
 =========  ===========  ==============  ============  ==============  ==========  ===========
 corner     transistor   transistor      model width   model height    width       height
            width (UI)   height (mV)     (UI)          (mV)            error       error
 =========  ===========  ==============  ============  ==============  ==========  ===========
-tt         0.890        247.3           0.909         242.4           2.2 %       2.0 %
-slow_cold  0.875        200.4           0.893         199.3           2.1 %       0.5 %
-fast_cold  0.890        284.8           0.909         276.6           2.1 %       2.9 %
+tt         0.812        349.8           0.803         336.0           1.0 %       3.9 %
+slow_hot   0.838        318.8           0.862         304.3           2.9 %       4.5 %
+slow_cold  0.875        202.3           0.884         200.2           1.1 %       1.0 %
+fast_cold  0.859        283.8           0.865         271.2           0.7 %       4.4 %
 =========  ===========  ==============  ============  ==============  ==========  ===========
 
-The transistor widths are the CTLE-output eye at +-sens/2 (0.891, 0.875, 0.891 UI) less the
-aperture (0.05 ps or less); the heights the CTLE-output eye (248.4, 201.5, 284.9 mV) less sens
-(1.1, 1.1 and 0.1 mV). At slow_hot the bench then stopped in the latch deck (its margin-path
-search at threshold code -32 did not bracket its answer; the searches are wider now), so no
-comparison was made there.
-
-The eye comparison compares the eyes' size, not their place. In those runs the edge latches
-voted one way at the trained data code (tt: 0 early, 129 late at code 51; fast_cold: 92 early, 36
-late at code 50, where the margin latch 16 codes from its trained code disagreed with none of 64
-bits). The firmware had read the CDR's code once, at a point of its dither (up to 5 codes at lock);
-it now averages 64 reads on the code circle, and the trained codes (tt 48, slow_hot 14, slow_cold
-14, fast_cold 51) lie within a code of the bench's own choice from the block runs (design notes,
-The logic, the model and the firmware). The clean-clone CI run's lane figures on those codes are
-in the README.
+The eye comparison compares the eyes' size, not their place; the edge latches' votes at the
+trained data code tell the place: 40 early / 62 late at tt, 46 / 56 at slow_hot, 82 / 20 at
+slow_cold, 51 / 50 at fast_cold. Two earlier states of the tree voted one way: the firmware read
+the CDR's code once, at a point of its dither (tt: 0 early, 129 late), and after it averaged 64
+reads the verniers still read the latch's clock-to-sampling delay 3.5 ps early at tt (37 / 92; the
+clean-clone CI run of commit 1c86b3b). The firmware now averages 64 reads on the code circle, and
+the verniers' slide is placed by the interpolator run (design notes, Vernier crossing in the
+first cycles of its run). slow_cold still votes early; not traced. The README carries the run's
+other lane figures.

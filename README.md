@@ -26,13 +26,13 @@ benches in `benches/`, the measurement code in `meas/`.
 ## Results
 
 The lane figures below are from the lane bench in a clean-clone run of `bash .ci/run` on commit
-1c86b3b (2026-12-20): SIGNOFF OPEN (only pending items fail), both faults caught, 2528 s wall and
-277 CPU-minutes on 8 cores (over the 200 CPU-minutes aimed at). Everything is on the schematic
-netlists of `analog/` with the kit's models; the npn13G2 self-heating network is off in every lane
-figure (bounded at slow_hot by `make selfheat`: CTLE 0.18 dB, latch +0.51 ps). Corners: tt;
-slow_hot and slow_cold (ss, 2.375 V, 85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C,
-bcs). A short run proves no low error rate: the lane counts 256 bits after settling (PRBS-7, 320
-sent); ngspice's devices are silent in transient.
+6988866 (2026-12-20): SIGNOFF OPEN (only pending items fail), both faults caught, 1570 s wall and
+155 CPU-minutes (154.2 user, 1.3 system) on 8 cores. Everything is on the schematic netlists of
+`analog/` with the kit's models; the npn13G2 self-heating network is off in every lane figure
+(bounded at slow_hot by `make selfheat`: CTLE 0.18 dB, latch +0.51 ps). Corners: tt; slow_hot and
+slow_cold (ss, 2.375 V, 85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C, bcs). A short run
+proves no low error rate: the lane counts 184..192 bits after settling (PRBS-7, 256 sent); ngspice's
+devices are silent in transient.
 
 The lane runs on the codes that the logic found on the model at the same corner: block runs give
 the model's parameters (benches/modelpar.py), the firmware trains the model (offset calibration,
@@ -41,23 +41,27 @@ and margin codes and trims.
 
 | row (limit) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| trained boost, data code, margin code | 3, 48, 53 | 2, 14, 22 | 3, 14, 21 | 5, 51, 54 |
-| PRBS-7 errors (0) in bits (>= 127) | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 |
-| margin latch at the trained code (0) | 0 | 0 | 0 | 0 |
-| margin latch +16 codes, half a UI (>= 1) | 1 | 14 | 18 | 3 |
-| CTLE-output eye (>= 0.45 UI, >= 100 mVppd; slow corners bind, extracted latches pending) | 0.891 UI, 250 mV | 0.906 UI, 223 mV | 0.891 UI, 203 mV | 0.891 UI, 285 mV |
-| model eye against transistors, width / height error (<= 20 %) | 2.2 / 1.5 % | 0.1 / 3.7 % | 2.1 / 0.9 % | 2.1 / 2.7 % |
-| edge latches, early / late votes | 37 / 92 | 59 / 70 | 102 / 27 | 54 / 74 |
+| trained boost, data code, margin code | 5, 49, 53 | 3, 13, 22 | 3, 14, 20 | 6, 50, 54 |
+| PRBS-7 errors (0) in bits (>= 127) | 0 in 192 | 0 in 192 | 0 in 192 | 0 in 184 |
+| margin latch at the trained code (0), of 24 | 0 | 0 | 0 | 0 |
+| margin latch +16 codes, half a UI (>= 1), of 64 (63 at fast_cold) | 8 | 32 | 3 | 9 |
+| CTLE-output eye (>= 0.45 UI, >= 100 mVppd; slow corners bind, extracted latches pending) | 0.813 UI, 351 mV | 0.875 UI, 330 mV | 0.891 UI, 203 mV | 0.859 UI, 284 mV |
+| model eye against transistors, width / height error (<= 20 %) | 1.0 / 3.9 % | 2.9 / 4.5 % | 1.1 / 1.0 % | 0.7 / 4.4 % |
+| edge latches, early / late votes | 40 / 62 | 46 / 56 | 82 / 20 | 51 / 50 |
 | energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 10.94 pJ/bit | | | |
 
 Model bench (the model with the firmware on each corner's block runs; estimates at 1e-12 with RJ
-0.5 ps rms, dual-Dirac alpha 14.07, DJ from the block runs), from the same clean-clone run: timing
-margin 0.691 / 0.660 / 0.651 UI (>= 0.2), jitter tolerance 1.6 / 1.5 / 1.5 UIpp at 1 MHz (>= 1)
-and 0.66 / 0.62 / 0.62 UIpp at 20 MHz (>= 0.1), training 36.5 / 30.9 / 37.1 us at tt / slow_hot /
-slow_cold, and 0.684 UI, 1.5 and 0.62 UIpp, 32.5 us at fast_cold. The run's spec check read OPEN:
-23 of 26 items passed, the three failing being the flow's rows (pending). Logic bench in the same run: 13 cases, 0 failures; reset test: 0 outputs
-unknown. The whole-lane energy (stretch row) reads 19.07 pJ/bit at tt, over its 16 (a lane bench
-run in a copy of the tree).
+0.5 ps rms, dual-Dirac alpha 14.07, DJ from the block runs), from the same clean-clone run, at tt /
+slow_hot / slow_cold / fast_cold: timing margin 0.691 / 0.723 / 0.651 / 0.752 UI (>= 0.2), jitter
+tolerance 1.4 / 1.5 / 1.6 / 1.5 UIpp at 1 MHz (>= 1) and 0.58 / 0.62 / 0.62 / 0.60 UIpp at 20 MHz
+(>= 0.1), training 36.1 / 31.1 / 37.4 / 32.5 us (<= 50). The model bench read the block runs that
+the lane bench had stored at each corner. The run's spec check read OPEN: 23 of 26 items passed,
+the three failing being the flow's rows (pending). Latch offset after trim: at most 3.03 mV over the
+32 samples (<= 12). Logic bench in the same run: 13 cases, 0 failures; reset test: 0 outputs
+unknown. The planted interpolator fault (tests/faults/pi_core_load.patch) read timing margin
+-0.113 UI at tt and -0.079 UI at slow_hot (0.704 and 0.770 UI at slow_cold and fast_cold); the
+logic fault failed 2 logic cases. The whole-lane energy (stretch row) reads 19.05 pJ/bit at tt,
+over its 16.
 
 Open items, with their figures, are in `signoff/pending`; the crossed corners in
 doc/crossed_corners.rst; the logic in doc/logic.rst; the model and firmware in doc/model.rst.
@@ -74,8 +78,9 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit unde
 `signoff` on PATH):
 
     make lane         # the lane bench at tt: block runs, training on the model, the transistor lane
-                      # on the trained codes, the model-to-transistor eye (~22 CPU-minutes)
-    make bench BENCH=model   # the model bench at tt: block runs, then the model with the firmware
+                      # on the trained codes, the model-to-transistor eye (~18 CPU-minutes)
+    make bench BENCH=model   # the model bench at tt: block runs (or those the lane bench stored in
+                             # build/front/ for the same netlist), then the model with the firmware
     make test         # remakes the generated files (channel netlist, bench stimuli, nodesets, the
                       # logic bench's synthetic lane), fails if they differ from the committed ones,
                       # lints and synthesises the logic, builds the model program and the logic bench
@@ -107,5 +112,5 @@ means that everything that failed is on the list of open items, `signoff/pending
 | `firmware/` | C firmware over DPI-C: training, boost choice, bathtub and shmoo scans |
 | `meas/` | measurement code: PRBS, waveform files, bit decisions and matching, eyes, energy |
 | `signoff/` | `sagmar.toml` (cells and benches), `sagmar.limits.toml` (the specification's rows, locked), `pending` |
-| `doc/` | interfaces, design review, design notes, block notes (blocks.rst), the logic (logic.rst), the model and firmware (model.rst), crossed corners, plots |
+| `doc/` | interfaces, design review, design notes, block notes (blocks.rst), bench notes (benches.rst), the logic (logic.rst), the model and firmware (model.rst), crossed corners, plots |
 | `tests/` | pytest tests; `cases/` inputs they write, `faults/` planted faults |
