@@ -63,7 +63,8 @@ unknown. The planted interpolator fault (tests/faults/pi_core_load.patch) read t
 logic fault failed 2 logic cases. The whole-lane energy (stretch row) reads 19.05 pJ/bit at tt,
 over its 16.
 
-Open items, with their figures, are in `signoff/pending`; the crossed corners in
+The datasheet, doc/datasheet.rst, gathers these figures with the pins, registers, operating
+conditions, power and known limits. Open items, with their figures, are in `signoff/pending`; the crossed corners in
 doc/crossed_corners.rst; the logic in doc/logic.rst; the model and firmware in doc/model.rst.
 
 ![CTLE-output eye at tt](doc/eye_tt.png) ![CTLE-output eye at slow_hot](doc/eye_slow_hot.png)
@@ -112,5 +113,5 @@ means that everything that failed is on the list of open items, `signoff/pending
 | `firmware/` | C firmware over DPI-C: training, boost choice, bathtub and shmoo scans |
 | `meas/` | measurement code: PRBS, waveform files, bit decisions and matching, eyes, energy |
 | `signoff/` | `sagmar.toml` (cells and benches), `sagmar.limits.toml` (the specification's rows, locked), `pending` |
-| `doc/` | interfaces, design review, design notes, block notes (blocks.rst), bench notes (benches.rst), the logic (logic.rst), the model and firmware (model.rst), crossed corners, plots |
+| `doc/` | the datasheet (datasheet.rst), interfaces, design review, design notes, block notes (blocks.rst), bench notes (benches.rst), the logic (logic.rst), the model and firmware (model.rst), crossed corners, plots |
 | `tests/` | pytest tests; `cases/` inputs they write, `faults/` planted faults |
