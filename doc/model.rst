@@ -86,8 +86,8 @@ bench, which calls ``fw_step`` once a word clock and drives the bus at the next 
 The model program
 -----------------
 
-``build/model/sagmar_model +params=FILE +job=JOB +seed=N +out=DIR [+bits=FILE] [+codes=FILE]``
-prints ``name = value`` lines and ``#`` lines saying what each figure assumes, and exits non-zero
+``build/model/sagmar_model +params=FILE +job=JOB +seed=N +out=DIR [+bits=FILE] [+codes=FILE]
+[+trace=FILE]`` prints ``name = value`` lines and ``#`` lines saying what each figure assumes, and exits non-zero
 on a bad or missing parameter, an assertion failure on the interpolator lines, a boost code without
 a pulse table, a failed training or a firmware fault.
 
@@ -95,6 +95,10 @@ a pulse table, a failed training or a firmware fault.
    (``+boost=B`` keeps boost B and skips the choice.)
    training_us (the train job's word clocks x 8 ns, the boost choice included), boost, code_data,
    code_margin (data code + skew), skew_codes, trim_d0 .. trim_m (signed), status; codes.txt.
+   ``+trace=FILE`` (any job that trains) writes the training trace, a CSV of time_us, trim_d0 ..
+   trim_m (signed), code_data, code_margin (the interpolator codes in force, as decoded from the
+   logic's lines), boost: a row at each word clock's rising edge from the train job's start (row n
+   at n x 8 ns), so as many rows as the job's words (``tests/test_trace.py``).
 ``bench``
    Training; the data code's spread at lock over 256 words; timing_margin_ui: the margin latch's
    bathtub at threshold 0 with RJ off and the CDR running (offsets -32..+32, 512 bits a point), the
@@ -281,3 +285,59 @@ clean-clone CI run of commit 1c86b3b). The firmware now averages 64 reads on the
 the verniers' slide is placed by the interpolator run (design notes, Vernier crossing in the
 first cycles of its run). slow_cold still votes early; not traced. The README carries the run's
 other lane figures.
+
+Plots
+-----
+
+``make plots`` (not in CI) draws ``doc/bathtub.png``, ``doc/shmoo.png`` and ``doc/training.png``, a
+panel for tt and one for slow_hot. For each corner it runs the model bench (``signoff sim
+signoff/sagmar.toml model --corner C``: the corner's block runs on the schematic netlists of
+``analog/``, self-heating off, no mismatch, and the parameter file written from them; about 4
+CPU-minutes a corner, remade only when a block, the channel or the parameter scripts change) and
+keeps its ``model_params.txt`` in ``build/plots/C/``; then, on it, the model program with seed 1:
+``+job=bench``, ``+job=train +trace=...`` and ``+job=shmoo +ostep=1 +tstep=2 +words=8``; then
+``model/plots.py``. Every figure is from the model (the logic and the firmware on the lane model),
+on block runs of the schematic: no transistor lane, no extracted layout. A rate from the model is
+an estimate; 512 bits a point proves no low error rate.
+
+Bathtub
+   The bench job's scan: the margin latch at threshold 0, offsets -32..+32 codes, 512 bits a point,
+   RJ off in the count and the CDR running. A counted point is errors over bits; a point with no
+   error is drawn at 3 / bits (its 95 % upper bound) as an open triangle. The dual-Dirac curve,
+   Q((x - left) / RJ) + Q((right - x) / RJ), starts from the deterministic edges (half a code beyond
+   the error-free run around offset 0, by the margin table at the trained margin code) with RJ
+   0.5 ps rms assumed (the parameter file's rj_ps, the specification's) and the transition density
+   taken as 1; its opening at 1e-12 is right - left - 14.07 x RJ. ``meas/bathtub.py`` computes it as
+   the bench job computes timing_margin_ui (``tests/test_bathtub.py``), and ``model/plots.py`` stops
+   without a figure when the two differ by more than the printed rounding (0.00005 UI). Beyond half
+   a UI the logic compares the margin latch with the neighbouring data bit, so the scan opens again
+   on the next eye.
+Shmoo
+   The shmoo job after training: offsets -32..+32 step 1 by thresholds -63..+63 step 2 (4160
+   points), 8 words (512 margin bits) a point, RJ 0.5 ps rms on (seeded); offsets drawn by the
+   margin table, thresholds by the parameter file's threshold table; green where a point counted no
+   error in its 512 bits, else log10 of errors over bits.
+Training
+   The train job's trace: the five trims over the first 1.35 us (the offset calibration), the data
+   and margin interpolator codes and the boost over the whole job, a row a word clock. The dashed
+   line is the end of the logic's own training (calibration, lock, margin skew, margin map:
+   TRAIN_WORDS); after it the firmware's boost choice scans the margin code at each boost code.
+
+The ``make plots`` run of 20 Dec 2026 on a copy of the tree of commit 3b76168 with the plot code
+and the model's trace output (then uncommitted): 15.0 CPU-minutes with the model program built and
+no block runs or parameter files stored; the model bench 3.6 CPU-minutes a corner, the model's
+jobs about 3.2 CPU-minutes a corner (the shmoo 2.8 of them). Its parameter files equal, byte for
+byte, those of the clean-clone CI run of commit 6988866. The figures are from a second ``make
+plots`` in the same copy after a change to ``model/plots.py`` alone, which reused the parameter
+files and ran the model's jobs again (6.3 CPU-minutes; the same figures printed):
+
+=========  =====================  ===================  ============  ======================  ==========================
+corner     bathtub error-free     edges (ps)           opening at    shmoo points            training: trims settled,
+           offsets                                     1e-12         error-free              logic's end, whole (us)
+=========  =====================  ===================  ============  ======================  ==========================
+tt         -12..13                -23.8 / +26.4        0.691 UI      2043 of 4160            0.90, 13.47, 36.13
+slow_hot   -13..13                -26.2 / +26.0        0.722 UI      1776 of 4160            0.90, 13.43, 31.12
+=========  =====================  ===================  ============  ======================  ==========================
+
+The bench job printed timing_margin_ui 0.6906 (tt) and 0.7225 (slow_hot), as the fit. Trained codes:
+boost 5, data 49, margin 53 at tt; boost 3, data 13, margin 22 at slow_hot.

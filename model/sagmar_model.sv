@@ -1,6 +1,7 @@
 // The model program: the lane's logic and the firmware on the lane model.
 //   +params=FILE +job=train|bench|shmoo|eye +seed=N +out=DIR [+bits=FILE] [+codes=FILE]
 //   [+div_phase=0|1] [+boost=B: no boost choice] [+ostep=N +tstep=N +words=N for the shmoo]
+//   [+trace=FILE: the training trace, a row a word clock, in any job that trains]
 // prints name = value lines ('#' lines say what each figure assumes), writes its CSVs into DIR and
 // ends with a non-zero status on any failure (parameters, assertions, training, firmware).
 module sagmar_model;
@@ -16,6 +17,9 @@ module sagmar_model;
   int    seed = 1;
   int    failures = 0;
   real   training_us = 0.0;
+  string tracefile = "";
+  int    trace_fd = 0;
+  int    trace_words = 0;
 
   function automatic void fail(string msg);
     $display("model: %s", msg);
@@ -35,14 +39,40 @@ module sagmar_model;
     return (o < 0) ? $sformatf("%s-%0d", what, -o) : $sformatf("%s+%0d", what, o);
   endfunction
 
+  // ---- training trace: the trims, the interpolator codes and the boost in force at each word clock
+  // of the train job, time from the job's start
+
+  always @(posedge u_sys.clk) begin
+    if (trace_fd != 0) begin
+      $fdisplay(trace_fd, "%.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d", 0.008 * real'(trace_words),
+                u_sys.sm_lane.u_d0.signed_trim(u_sys.trim_d0), u_sys.sm_lane.u_d1.signed_trim(u_sys.trim_d1),
+                u_sys.sm_lane.u_e0.signed_trim(u_sys.trim_e0), u_sys.sm_lane.u_e1.signed_trim(u_sys.trim_e1),
+                u_sys.sm_lane.u_m.signed_trim(u_sys.trim_m), u_sys.sm_lane.u_pi_d.code, u_sys.sm_lane.u_pi_m.code,
+                int'(u_sys.boost));
+      trace_words++;
+    end
+  end
+
   // ---- train
 
   task automatic train(output bit ok);
     int fd;
     string keys[] = '{"boost", "code_data", "code_margin", "skew_codes",
                       "trim_d0", "trim_d1", "trim_e0", "trim_e1", "trim_m"};
-    int fixed;
+    int fixed, tfd = 0;
+    if (tracefile != "") begin
+      tfd = $fopen(tracefile, "w");
+      if (tfd == 0) begin fail({"cannot write ", tracefile}); ok = 0; return; end
+      $fdisplay(tfd, "time_us,trim_d0,trim_d1,trim_e0,trim_e1,trim_m,code_data,code_margin,boost");
+      trace_words = 0;
+      trace_fd = tfd;
+    end
     u_sys.job("train", fw_args($value$plusargs("boost=%d", fixed) ? $sformatf("boost=%0d", fixed) : ""), ok);
+    if (tfd != 0) begin
+      trace_fd = 0;
+      $fclose(tfd);
+      $display("# training trace: %0d word clocks (trims signed, the codes in force, the boost) written to %s", trace_words, tracefile);
+    end
     training_us = res("us");
     $display("training_us = %.3f", training_us);
     if (!ok) begin
@@ -248,6 +278,7 @@ module sagmar_model;
     bit ok;
     void'($value$plusargs("out=%s", outdir));
     void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("trace=%s", tracefile));
     if (!$value$plusargs("params=%s", pfile)) fail("+params=FILE missing");
     if (!$value$plusargs("job=%s", job)) fail("+job=train|bench|shmoo|eye missing");
     if (failures == 0 && sagmar_par::load(pfile) != 0) fail("bad parameter file");

@@ -72,6 +72,15 @@ doc/crossed_corners.rst; the logic in doc/logic.rst; the model and firmware in d
 
 (The eye plots are from the first lane's runs, before this lane's repairs.)
 
+![bathtub at tt and slow_hot](doc/bathtub.png)
+Bathtub: the model with the firmware on block runs of the schematic, `make plots` of 20 Dec 2026 on commit 3b76168 with the plot code and the model's trace output (then uncommitted): 512 bits a point, dual-Dirac with RJ 0.5 ps rms assumed, 0.691 UI (tt) and 0.722 UI (slow_hot) open at an estimated 1e-12, as the model bench's timing margin.
+
+![shmoo at tt and slow_hot](doc/shmoo.png)
+Shmoo: the margin latch's phase offset by threshold after training, RJ 0.5 ps rms on, 512 bits a point; the model on block runs of the schematic, the same `make plots` run.
+
+![training trace at tt and slow_hot](doc/training.png)
+Training: the five trims, the data and margin interpolator codes and the boost against time; the model's train job with its trace on block runs of the schematic, the same `make plots` run.
+
 
 ## Set-up and use
 
@@ -89,6 +98,8 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit unde
     make logic-bench  # the logic's reset test (Icarus) and its self-checking bench (Verilator)
     make crossed      # each block's shortest bench at the crossed corners (~155 CPU-minutes, not in CI)
     make selfheat     # CTLE and latch at slow_hot with the npn13G2 self-heating on and off (not in CI)
+    make plots        # doc/bathtub.png, shmoo.png, training.png: the model bench's parameter files at tt and
+                      # slow_hot, then the model's bench, train and shmoo jobs (~15 CPU-minutes, not in CI)
 
 Each first installs the Python packages the project imports (`make setup`: numpy, matplotlib, pytest).
 The logic and the model need Verilator (5.046 here), Icarus Verilog and Yosys (with read_slang) on
