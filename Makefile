@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sagmar.toml
 
-.PHONY: all setup build check-generated test lane bench selfheat crossed signoff clean
+.PHONY: all setup build check-generated test lane bench selfheat crossed plots flow signoff clean
 
 all: build
 
@@ -51,6 +51,39 @@ selfheat: setup
 # one ngspice at a time (doc/crossed_corners.rst; about 155 CPU-minutes).
 crossed: build
 	bash benches/crossed/run.sh
+
+# doc/bathtub.png, doc/shmoo.png and doc/training.png: the model with the firmware at tt and slow_hot,
+# on the parameter files the model bench writes from each corner's block runs (about 4 CPU-minutes a
+# corner; remade when a block, the channel or the parameter scripts change), then the model program's
+# bench, train (with its trace) and shmoo jobs on them, seed 1, and model/plots.py. Not in CI.
+PLOT_CORNERS := tt slow_hot
+PLOT_RUNS    := build/plots
+PLOT_SEED    := 1
+PLOT_SHMOO   := +ostep=1 +tstep=2 +words=8
+PLOT_PARDEP  := $(wildcard analog/*.sp) channel/channel.sp benches/lane.py benches/modelpar.py benches/latch.sp
+
+$(PLOT_RUNS)/%/model_params.txt: $(PLOT_PARDEP) | build/model/sagmar_model
+	signoff sim $(CONFIG) model --corner $*
+	@mkdir -p $(@D)
+	cp build/signoff/sagmar.sim.model/spec/model/$*/model_params.txt $@
+
+plots: setup build/model/sagmar_model $(foreach c,$(PLOT_CORNERS),$(PLOT_RUNS)/$(c)/model_params.txt)
+	@set -e; for c in $(PLOT_CORNERS); do \
+	  d=$(PLOT_RUNS)/$$c; rm -rf $$d/bench $$d/train $$d/shmoo; mkdir -p $$d/bench $$d/train $$d/shmoo; \
+	  echo "model at $$c: bench, train (trace), shmoo"; \
+	  build/model/sagmar_model +params=$$d/model_params.txt +job=bench +seed=$(PLOT_SEED) +out=$$d/bench > $$d/bench/model.log; \
+	  build/model/sagmar_model +params=$$d/model_params.txt +job=train +seed=$(PLOT_SEED) +out=$$d/train \
+	    +trace=$$d/train/train_trace.csv > $$d/train/model.log; \
+	  build/model/sagmar_model +params=$$d/model_params.txt +job=shmoo +seed=$(PLOT_SEED) +out=$$d/shmoo \
+	    $(PLOT_SHMOO) > $$d/shmoo/model.log; \
+	done
+	$(PYTHON) model/plots.py $(PLOT_RUNS) doc $(PLOT_CORNERS)
+
+# The logic through the kit's stock OpenROAD flow in build/flow (flow/run_flow.py; bench flow), then
+# the routed block's picture into doc/.
+flow:
+	$(PYTHON) flow/run_flow.py
+	cp build/flow/logic_layout.png doc/logic_layout.png
 
 # The whole sign-off, as CI runs it.
 signoff: build

@@ -964,6 +964,32 @@ Margin code cut on its own bent the margin counts
    code restarts the margin counter's settling (the position moved), and a dropped remainder is a
    phase step the loop has to win back. Fix: both codes cut together, the remainder owed (above).
 
+The logic through the flow: the vote path and the block's size (open)
+   Symptom: in the kit's stock flow (flow/run_flow.py as bench ``flow`` under ``signoff sim`` in a
+   copy of the tree, 2026-12-20) the worst setup slack over the slow and the fast corner, with the
+   5 % derate, as the flow's repair prints it, stayed at -1.80 ns after the flow's repair at the
+   clock tree and read -2.47 ns after its repair at global routing, 115 to 167 endpoints failing; hold closed (0.101 ns after the flow's hold repair). The
+   detailed router left 8873 markers after its first pass and 4227 after its second, after 78
+   CPU-minutes of detailed routing on top of 24 CPU-minutes up to global routing; the bench's
+   60-minute time-out stopped it in the router's third pass. A second run of flow/run_flow.py in a copy with 55 %
+   utilisation and density 0.70 read -2.50 ns after global routing and 9271 markers after the
+   router's first pass (stopped there).
+   Cause: the scratch synthesis timed 7.50 ns with no wires; the block is 21,738 cells after
+   synthesis (283,500 um2, a 792 um square core at 45 %). Every ``data_in`` bit fans out to the
+   PRBS checker, the margin history, calibration and the votes across the block. A scratch clock
+   tree on the placed block (before any repair, estimated wires) timed ``data_in[6]`` to
+   ``u_cdr.phi[11]`` at 11.02 ns against 8.99 ns required: 0.35 ns input delay, 0.62 ns of input
+   buffers, ~6.0 ns for the votes, the two counts and their difference, ~4.0 ns for the threshold
+   compare, the pick and the preset's branch into ``phi``; paths of the same kind end in ``code_d``, the
+   lines, the walked offset and skew, and through ``mpos_step`` in margin_cnt's ``wait_cnt``.
+   Fix: none yet; the flow's own repair does not close it. R1 allows no register between
+   ``data_in`` and the lines, so the cycle itself must shrink: the preset's code pick can leave the
+   vote path (``phi`` takes it from the preset's own thresholds), the difference of the two counts
+   can merge with each threshold compare (one carry chain: n_early + ~n_late against the threshold),
+   and the walk's step to margin_cnt can come from registers. The block's size sets the routing's
+   CPU time; its wide parts (margin_cnt's 385-bit history shift, the 128-bit PRBS checker, the
+   two vote counts) have not been sized one by one yet.
+
 Each note: symptom, cause, fix. Runs named are scratch runs of the bench's own functions through
 the corner's signoff header and netlist (self-heating off, as the lane), or ``signoff sim`` runs in
 a copy of the tree.

@@ -464,3 +464,54 @@ read alike (the pattern repeats every 127 bits).
 Training time, from a scratch run of the logic in Icarus around a behavioural lane (not the model:
 ideal latches, a transition band of +-3 codes, latency 2, no RJ): 1769 words (14.2 us) at 0 ppm and
 1832 words (14.7 us) at 200 ppm. A word is 8 ns.
+
+The logic through the flow
+--------------------------
+
+``flow/run_flow.py`` (``make flow``; not yet a bench in CI, see below) runs the kit's stock OpenROAD-flow-scripts
+(``$FLOW_HOME``) on ``flow/config.mk`` in ``build/flow``, from synthesis to the routed and filled
+block, then times the routed block at each corner in an openroad session of its own
+(``flow/figures.tcl``) and prints ``setup_slack_ns``, ``hold_slack_ns`` (the worst over the slow
+and the fast corner) and ``violations`` (the detailed router's last DRC count, the nets that break
+the antenna rule and the signal nets left without a wire). The readers are in
+``flow/flow_figures.py`` (tests/test_flow_figures.py); a failed step, a missing log or an unread
+line stops the script with exit status 1. ``make flow`` also copies the picture of the routed block
+to doc/logic_layout.png.
+
+Synthesis
+   The flow's Yosys reads the SystemVerilog through read_slang (``SYNTH_HDL_FRONTEND = slang``),
+   with ``synth -noalumacc`` (see above), and maps on the slow Liberty.
+
+Constraints (``flow/sagmar_ctrl.sdc``)
+   ``wclk`` on ``clk``, 8 ns. ``set_timing_derate -late 1.05 -early 0.95`` on every cell and wire,
+   clock paths too. Inputs 0.35 ns after the clock edge (``data_in``, ``edge_in`` and
+   ``margin_in`` leave cmosdes8's parallel registers on ``wclk``; the bus comes from registers on
+   the same clock), driven by ``sg13g2_buf_2``; outputs 0.5 ns before the next edge, 10 fF each.
+
+Corners
+   ``CORNERS = slow fast``: the kit's ``sg13g2_stdcell_slow_1p08V_125C`` and
+   ``sg13g2_stdcell_fast_1p32V_m40C`` from ``$PDK_ROOT``; the flow repairs at both. The figures
+   read the flow's extracted wires (``6_final.spef``, the platform's one RC model) with one corner
+   loaded a session.
+
+Floorplan and routing
+   45 % core utilisation, placement density 0.60; clock tree leaves of 8 sinks at most (Liberty's
+   fanout limit) and root buffers every 100 um; routing tracks on the cells' grid (0.48 um in x,
+   0.42 um in y, Metal1 to Metal5), global routing with 30 % of each layer held back; fillers
+   without decap cells; setup repair on the worst 5 % of the failing endpoints without the last
+   gasp, hold repair to 0.1 ns.
+
+Figures of the last run
+   ``signoff sim signoff/sagmar.toml flow`` in a copy of the tree, 2026-12-20, with the bench
+   entry ``command = "python3 flow/run_flow.py"`` and ``minutes = 60``: the time-out stopped it in
+   the detailed router's third pass, so the script printed no figure and signoff read none; these
+   are the flow's own logs. Synthesis: 21,738 cells,
+   283,538 um2 (26 % of it flip-flops); core 626,833 um2 (a 792 um square at 45 %). Worst setup
+   slack over the two corners with the derate, as the flow's repair prints it: -1.80 ns after the repair at the clock tree, -2.47 ns after the
+   repair at global routing (estimated wires; 167 endpoints failing); hold: 0.101 ns after the
+   hold repair (326 buffers), none failing after global routing. Detailed router: 8873 markers
+   after its first pass, 4227 after its second. CPU: 24 minutes up to global routing, 78 more in
+   the detailed router when it was stopped. The routed block's slack, markers, antenna count and
+   picture (doc/logic_layout.png) are not made yet. The bench is not in signoff/sagmar.toml: one
+   run costs more than CI's margin under its 200 CPU-minutes (design notes, The logic through the
+   flow).

@@ -1,0 +1,49 @@
+# The logic (sagmar_ctrl) through the kit's stock OpenROAD flow on ihp-sg13g2; run by flow/run_flow.py.
+SAGMAR_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME     = sagmar_ctrl
+export DESIGN_NICKNAME = sagmar_ctrl
+export PLATFORM        = ihp-sg13g2
+
+# Yosys reads the SystemVerilog through read_slang, as rtl/rules.mk does; -noalumacc keeps the
+# balanced vote count a tree (alumacc merges it into one chain of adders, ~2 ns longer)
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(SAGMAR_ROOT)/rtl/,sagmar_pkg.sv regs.sv prbs7.sv margin_cnt.sv \
+                         cdr_filter.sv train_seq.sv sagmar_ctrl.sv)
+export SYNTH_ARGS = -noalumacc
+export SDC_FILE = $(SAGMAR_ROOT)/flow/sagmar_ctrl.sdc
+
+# The kit's Liberty at both ends; synthesis maps on the slow one
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export LIB_FILES      = $(SLOW_LIB_FILES)
+
+# floorplan and placement
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
+
+# Liberty's fanout limit of 8 binds the tree: leaves of 8 at most, root buffers every 100 um
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# repair to a little past zero; the final timing is judged by flow/figures.tcl. Setup repair works
+# on the worst 5 % of the failing endpoints and skips the last gasp, which bounds its CPU time
+# while the logic misses the period (doc/design_notes.rst, The logic through the flow)
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.10
+export TNS_END_PERCENT    = 5
+export SKIP_LAST_GASP     = 1
+
+# the flow's own metric reports are not read (flow/figures.tcl times the final block)
+export SKIP_REPORT_METRICS = 1
+
+# tracks on the cells' grid (0.48 um x, 0.42 um y) and a routing layer adjustment of 0.3
+export MAKE_TRACKS   = $(SAGMAR_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(SAGMAR_ROOT)/flow/fastroute.tcl
+
+# fillers only: no decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export NUM_CORES = 2
