@@ -27,7 +27,10 @@ benches in `benches/`, the measurement code in `meas/`.
 
 The lane figures below are from the lane bench in a clean-clone run of `bash .ci/run` on commit
 6988866 (2026-12-20): SIGNOFF OPEN (only pending items fail), both faults caught, 1570 s wall and
-155 CPU-minutes (154.2 user, 1.3 system) on 8 cores. Everything is on the schematic netlists of
+155 CPU-minutes (154.2 user, 1.3 system) on 8 cores. A second clean-clone run on commit 06a77f1
+(the datasheet, the plots and the flow script added, none of them in the sign-off's benches) read
+the same figures, SIGNOFF OPEN with both faults caught, in 1462 s wall and 150 CPU-minutes (148.3
+user, 1.2 system). Everything is on the schematic netlists of
 `analog/` with the kit's models; the npn13G2 self-heating network is off in every lane figure
 (bounded at slow_hot by `make selfheat`: CTLE 0.18 dB, latch +0.51 ps). Corners: tt; slow_hot and
 slow_cold (ss, 2.375 V, 85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C, bcs). A short run
@@ -60,7 +63,10 @@ the three failing being the flow's rows (pending). Latch offset after trim: at m
 32 samples (<= 12). Logic bench in the same run: 13 cases, 0 failures; reset test: 0 outputs
 unknown. The planted interpolator fault (tests/faults/pi_core_load.patch) read timing margin
 -0.113 UI at tt and -0.079 UI at slow_hot (0.704 and 0.770 UI at slow_cold and fast_cold); the
-logic fault failed 2 logic cases. The whole-lane energy (stretch row) reads 19.05 pJ/bit at tt,
+logic fault failed 2 logic cases. A third planted fault, trim DAC units at a quarter width
+(tests/faults/trim_unit_width.patch), read 22.2 mV at slow_hot against the offset row's 12 mV, but
+in CI one of its 32 runs stopped at the operating point, which is no catch: it is a listed miss
+(signoff/pending, fault_circuit_a) and not in the configuration. The whole-lane energy (stretch row) reads 19.05 pJ/bit at tt,
 over its 16.
 
 The datasheet, doc/datasheet.rst, gathers these figures with the pins, registers, operating
