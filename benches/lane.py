@@ -62,6 +62,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import modelpar  # noqa: E402
+from modelpar import number, read_model_output  # noqa: E402
 import picode  # noqa: E402
 import stim  # noqa: E402
 from meas import bits as mbits  # noqa: E402
@@ -907,41 +908,8 @@ def lane_figures(w, sent, log):
 
 MODEL = ROOT / "build" / "model" / "sagmar_model"
 MODEL_SEED = 1
-MODEL_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 BENCH_FIGURES = ["training_us", "timing_margin_ui", "jtol_1mhz_uipp", "jtol_20mhz_uipp"]
 CODE_KEYS = ["boost", "code_data", "code_margin", "skew_codes"] + [f"trim_{name}" for name in LATCHES]
-
-
-def read_model_output(text):
-    """({name: value as printed}, [comment lines]) of the model program's output: `name = value`
-    lines and lines starting with '#'; other lines (the simulator's own) are left. ValueError when a
-    name is printed twice."""
-    figures, notes = {}, []
-    for line in text.split("\n"):
-        line = line.strip()
-        if line.startswith("#"):
-            notes.append(line.lstrip("#").strip())
-            continue
-        hit = MODEL_FIGURE.match(line)
-        if hit:
-            if hit[1] in figures:
-                raise ValueError(f"the model printed {hit[1]} twice")
-            figures[hit[1]] = hit[2]
-    return figures, notes
-
-
-def number(figures, name, integer=False):
-    """The figure `name` of a model run as a number; ValueError when it is missing, not a finite
-    number, or (integer) not a whole one."""
-    if name not in figures:
-        raise ValueError(f"the model printed no {name}")
-    try:
-        value = float(figures[name])
-    except ValueError:
-        raise ValueError(f"the model's {name} reads {figures[name]!r}, not a number") from None
-    if not np.isfinite(value) or integer and value != int(value):
-        raise ValueError(f"the model's {name} reads {figures[name]!r}")
-    return int(value) if integer else value
 
 
 def read_codes(text, printed):

@@ -285,3 +285,40 @@ def read_params(text):
             raise ValueError(f"the key {key} is given twice")
         out[key] = words[1:]
     return out
+
+
+# ---- the model program's printed figures (benches/lane.py, model/plots.py)
+
+MODEL_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
+
+
+def read_model_output(text):
+    """({name: value as printed}, [comment lines]) of the model program's output: `name = value`
+    lines and lines starting with '#'; other lines (the simulator's own) are left. ValueError when a
+    name is printed twice."""
+    figures, notes = {}, []
+    for line in text.split("\n"):
+        line = line.strip()
+        if line.startswith("#"):
+            notes.append(line.lstrip("#").strip())
+            continue
+        hit = MODEL_FIGURE.match(line)
+        if hit:
+            if hit[1] in figures:
+                raise ValueError(f"the model printed {hit[1]} twice")
+            figures[hit[1]] = hit[2]
+    return figures, notes
+
+
+def number(figures, name, integer=False):
+    """The figure `name` of a model run as a number; ValueError when it is missing, not a finite
+    number, or (integer) not a whole one."""
+    if name not in figures:
+        raise ValueError(f"the model printed no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise ValueError(f"the model's {name} reads {figures[name]!r}, not a number") from None
+    if not np.isfinite(value) or integer and value != int(value):
+        raise ValueError(f"the model's {name} reads {figures[name]!r}")
+    return int(value) if integer else value

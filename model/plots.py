@@ -32,7 +32,6 @@ import modelpar  # noqa: E402
 from meas import bathtub  # noqa: E402
 
 TRACE_HEADER = ["time_us", "trim_d0", "trim_d1", "trim_e0", "trim_e1", "trim_m", "code_data", "code_margin", "boost"]
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
 AGREE_UI = 0.5e-4  # timing_margin_ui is printed to 4 decimals
 FLOOR = 1e-16  # the bathtub's lowest decade drawn
 STAMP = "model on block runs of the schematic (make plots)"
@@ -54,18 +53,19 @@ def save(fig, path):
 
 
 def printed(path):
-    """{name: value} of a model program log (`name = value` lines)."""
+    """({name: value as printed}, text) of a model program log (modelpar.read_model_output)."""
     text = Path(path).read_text()
-    return dict(FIGURE.findall(text)), text
+    try:
+        return modelpar.read_model_output(text)[0], text
+    except ValueError as error:
+        raise PlotFailure(f"{path}: {error}") from None
 
 
 def number(figures, name, path):
-    if name not in figures:
-        raise PlotFailure(f"{path} prints no {name}")
     try:
-        return float(figures[name])
-    except ValueError:
-        raise PlotFailure(f"{path}: {name} reads {figures[name]!r}") from None
+        return modelpar.number(figures, name)
+    except ValueError as error:
+        raise PlotFailure(f"{path}: {error}") from None
 
 
 def params(path, corner):
