@@ -1099,6 +1099,23 @@ Power-up stopped at slow_cold with 10 ns steps
    Cause: steps of up to 10 ns while the bias line is still rising; KLU and rshunt stopped the same.
    Fix: steps of up to 2 ns (37 CPU-s for the microsecond instead of ~20).
 
+Shared block runs not found by the model bench
+   Symptom: the model bench at slow_cold ran its own block runs although the lane bench had stored
+   them for the same corner (scratch ``signoff sim`` runs in copies of the tree).
+   Cause: the key hashed the netlist's text, and signoff's first line of it names the bench ("The
+   cells of bench lane" against "... model").
+   Fix: comment lines are left out of the header and netlist before hashing (test:
+   test_front_key_follows_its_inputs); the model bench then read the stored runs in 26 CPU-s.
+
+Planted trim fault counted as no catch
+   Symptom: tests/faults/trim_unit_width.patch (trim DAC units a quarter wide) read 22.2 mV at
+   slow_hot (``signoff sim ... latch``, 8 samples; limit 12 mV), but in the clean-clone CI run of
+   commit ab3aa44 its slow_cold sample 3 stopped at the operating point, "timestep too small", and
+   signoff counts a run that gives no value as no catch (faults 2 of 3).
+   Cause: not traced; the same sample runs without the patch.
+   Fix: none yet; the patch is kept as a listed miss (signoff/pending, fault_circuit_a) and is not in
+   the configuration.
+
 CI over 200 CPU-minutes
    Symptom: the clean-clone CI run of commit 1c86b3b took 277 CPU-minutes (2528 s wall on 8
    cores) against the 200 aimed at, so that it would not land within 120 minutes on 2 cores.
