@@ -11,10 +11,8 @@ blocks of analog/*.sp) set. Both benches
    each); the clock buffer with three interpolators at a time (their rising and falling crossings
    at nine codes); the latch's clock-to-sampling delay and that of the margin path (mpre + latch),
    each by a vernier; the latch bench deck (benches/latch.sp) for the latch's sensitivity, trim
-   step, untrimmed trip points and the threshold DAC's table. The two benches at one corner need
-   the same runs: the first to finish them stores them under build/front/ (keyed by a hash of the
-   corner, its header and netlist and the scripts and decks they come from) and the other reads
-   them;
+   step, untrimmed trip points and the threshold DAC's table. Each bench makes its own block runs
+   in its own run folder: no bench reads another's results;
 2. write the model's parameter file from them (benches/modelpar.py).
 
 `model` (--model) then runs build/model/sagmar_model +job=bench (training, bathtub and jitter
@@ -47,9 +45,7 @@ npn13G2 self-heating network off. Any failed simulation, missing file, failed mo
 output ends the bench with a non-zero exit and a message.
 """
 
-import hashlib
 import os
-import pickle
 import re
 import subprocess
 import sys
@@ -360,55 +356,18 @@ def locate_eye(t, v, sent, start, stop):
         raise BenchFailure(f"the CTLE output's eye: {error}") from None
 
 
-# What the block runs depend on beyond the corner's header and netlist: a change to any of these
-# makes new block runs (front_key).
-FRONT_INPUTS = ["benches/lane.py", "benches/modelpar.py", "benches/picode.py", "benches/stim.py",
-                "benches/latch.sp", "benches/latch_circuit.inc", "benches/latch_search.inc",
-                "channel/channel.sp", "meas/bits.py", "meas/eye.py", "meas/prbs.py", "meas/wave.py"]
-FRONT_STORE = ROOT / "build" / "front"
-
-
-def front_key(corner, header, netlist):
-    """The block runs' key: a hash of the corner's name, its header and netlist texts (less their
-    comment lines: signoff names the bench in the netlist's first) and FRONT_INPUTS. The lane and
-    model benches at one corner run the same block runs; the first to finish them stores them
-    under this key and the other reads them."""
-    def uncommented(path):
-        return b"\n".join(line for line in Path(path).read_bytes().splitlines() if not line.lstrip().startswith(b"*"))
-    digest = hashlib.sha256()
-    for part in [corner.encode(), uncommented(header), uncommented(netlist)] + \
-            [(ROOT / name).read_bytes() for name in FRONT_INPUTS]:
-        digest.update(hashlib.sha256(part).digest())
-    return digest.hexdigest()[:20]
-
-
 def front_end(folder, log):
-    """The block runs of the corner that the model's parameters come from: the CTLE-output
-    waveform at each boost code, the interpolators' crossings at CAL_CODES, the two verniers and
-    the latch bench deck. Returns a dict of them. Where the other of the lane and model benches has
-    stored them for the same key (front_key), they are read instead of run again."""
-    store = FRONT_STORE / f"{front_key(env('SIGNOFF_CORNER'), env('SIGNOFF_HEADER'), lane_netlist())}.pkl"
-    if store.exists():
-        try:
-            front = pickle.loads(store.read_bytes())
-        except (OSError, pickle.UnpicklingError, EOFError) as error:
-            raise BenchFailure(f"the stored block runs {store} do not read: {error}") from None
-        print(f"block runs read from {store}, stored by the other bench at this corner (same header, netlist "
-              "and scripts)", file=log)
-    else:
-        sent = prbs.prbs7(N_CAL_BITS)
-        ctle = {b: ctle_eye(folder / "front", sent, b) for b in BOOSTS}
-        rise, fall = pi_phases(folder / "front")
-        t_cs = latch_delay(folder / "vernier", rise[0])
-        t_cs_m = latch_delay(folder / "vernier_m", rise[0], margin=True)
-        latch = latch_figures(folder / "latch")
-        front = {"sent": sent, "ctle": ctle, "rise": rise, "fall": fall, "t_cs": t_cs, "t_cs_m": t_cs_m,
-                 "latch": latch, "runs": str(folder)}
-        store.parent.mkdir(parents=True, exist_ok=True)
-        part = store.with_suffix(f".{os.getpid()}.part")
-        part.write_bytes(pickle.dumps(front))
-        os.replace(part, store)
-        print(f"block runs stored in {store}", file=log)
+    """The block runs of the corner that the model's parameters come from, made here in this
+    bench's run folder: the CTLE-output waveform at each boost code, the interpolators' crossings at
+    CAL_CODES, the two verniers and the latch bench deck. Returns a dict of them."""
+    sent = prbs.prbs7(N_CAL_BITS)
+    ctle = {b: ctle_eye(folder / "front", sent, b) for b in BOOSTS}
+    rise, fall = pi_phases(folder / "front")
+    t_cs = latch_delay(folder / "vernier", rise[0])
+    t_cs_m = latch_delay(folder / "vernier_m", rise[0], margin=True)
+    latch = latch_figures(folder / "latch")
+    front = {"sent": sent, "ctle": ctle, "rise": rise, "fall": fall, "t_cs": t_cs, "t_cs_m": t_cs_m,
+             "latch": latch, "runs": str(folder)}
     print(f"block runs' decks and logs: {front['runs']}", file=log)
     rise, fall, latch = front["rise"], front["fall"], dict(front["latch"])
     print(f"interpolator rising crossing by code (ps): { {c: round(v * 1e12, 2) for c, v in sorted(rise.items())} }", file=log)

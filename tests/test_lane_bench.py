@@ -186,20 +186,3 @@ def test_vernier_start_places_the_slide():
         assert abs(off - (PERIOD + lane.VERNIER_FROM)) < 1e-15
     # a later clock moves the start later by the same amount
     assert abs((lane.vernier_start(46e-12) - lane.vernier_start(36e-12)) - 10e-12) < 1e-15
-
-
-def test_front_key_follows_its_inputs(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(".temp 25\n")
-    netlist.write_text(".subckt latch a b\n.ends\n")
-    key = lane.front_key("tt", header, netlist)
-    assert key == lane.front_key("tt", header, netlist)
-    # the bench's name in a comment line does not change the key
-    netlist.write_text("* The cells of bench model\n.subckt latch a b\n.ends\n")
-    assert key == lane.front_key("tt", header, netlist)
-    assert key != lane.front_key("slow_hot", header, netlist)
-    netlist.write_text(".subckt latch a b\nr1 a b 1k\n.ends\n")
-    assert key != lane.front_key("tt", header, netlist)
-    header.write_text(".temp 85\n")
-    with pytest.raises(FileNotFoundError):
-        lane.front_key("tt", header, tmp_path / "missing.spice")

@@ -95,8 +95,8 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit unde
 
     make lane         # the lane bench at tt: block runs, training on the model, the transistor lane
                       # on the trained codes, the model-to-transistor eye (~18 CPU-minutes)
-    make bench BENCH=model   # the model bench at tt: block runs (or those the lane bench stored in
-                             # build/front/ for the same netlist), then the model with the firmware
+    make bench BENCH=model   # the model bench at tt: its own block runs, then the model with the
+                             # firmware
     make test         # remakes the generated files (channel netlist, bench stimuli, nodesets, the
                       # logic bench's synthetic lane), fails if they differ from the committed ones,
                       # lints and synthesises the logic, builds the model program and the logic bench
