@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sagmar.toml
 
-.PHONY: all setup build check-generated test lane bench selfheat crossed plots flow signoff clean
+.PHONY: all setup build check-generated test lane bench selfheat crossed plots eyes flow signoff clean
 
 all: build
 
@@ -78,6 +78,17 @@ plots: setup build/model/sagmar_model $(foreach c,$(PLOT_CORNERS),$(PLOT_RUNS)/$
 	    $(PLOT_SHMOO) > $$d/shmoo/model.log; \
 	done
 	$(PYTHON) model/plots.py $(PLOT_RUNS) doc $(PLOT_CORNERS)
+
+# doc/eye_tt.png and doc/eye_slow_hot.png: the CTLE-output eye of the lane bench's run at each
+# corner, drawn by benches/plot_eye.py from the run folder that `signoff sim ... lane` leaves (the
+# bench is run first where no such folder exists: ~15 CPU-minutes a corner). Not in CI.
+EYE_CORNERS := tt slow_hot
+EYE_RUNS    := build/signoff/sagmar.sim.lane/spec/lane
+eyes: build
+	@set -e; for c in $(EYE_CORNERS); do \
+	  [ -f $(EYE_RUNS)/$$c/lane/lane.txt ] || signoff sim $(CONFIG) lane --corner $$c; \
+	  $(PYTHON) benches/plot_eye.py $(EYE_RUNS)/$$c doc/eye_$$c.png "sagmar lane at $$c, CTLE output (lane bench, schematic netlists with the latch as extracted)"; \
+	done
 
 # The logic through the kit's stock OpenROAD flow in build/flow (flow/run_flow.py; bench flow), then
 # the routed block's picture into doc/.

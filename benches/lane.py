@@ -584,6 +584,7 @@ def latch_delay(folder, clock_phase, margin=False):
 # ---------------------------------------------------------------- step 2: the lane
 
 LANE_STOP = N_BITS * UI
+LANE_TMAX = 3e-12  # the lane run's step bound: the 2 ps run's figures at tt and slow_cold (design notes, lane run's step)
 COUNT_STOP = LANE_STOP - 20e-12  # counted windows end inside the written run (its last point may round below LANE_STOP)
 DATA_OUTPUTS = [f"o{k}" for k in range(8)]
 WORD_ORDER = [0, 4, 2, 6, 1, 5, 3, 7]  # output o_k carries bit WORD_ORDER[k] of each 8-bit word
@@ -702,7 +703,7 @@ def lane_deck(folder, sent, boost, code_d, code_m, trims, log):
     probes += [f"v(xl.{n}_p) v(xl.{n}_n)" for n in LATCHES]
     probes += ["v(xl.ckd_p) v(xl.ckd_n) v(xl.cke_p) v(xl.cke_n) v(xl.ckm_p) v(xl.ckm_n)",
                "i(vvcc) i(vvddl) i(vvccs)"]
-    body += [f".tran 2p {LANE_STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    body += [f".tran 2p {LANE_STOP:.4e} 0 {LANE_TMAX:.0e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata lane.txt " + " ".join(probes), ".endc"]
     run_deck(folder, "lane", "\n".join(body), LANE_SOLVERS)
     return waveforms(folder / "lane.txt")

@@ -1134,3 +1134,19 @@ CI over 200 CPU-minutes
    commit 6988866 then took 155 CPU-minutes (154.2 user, 1.3 system) and 1570 s wall: the latch
    bench's 32 runs 16..37 s each, the model bench 19..26 s a corner on the lane's stored block
    runs, the interpolator fault's four model runs with block runs of their own 194 s wall.
+
+Lane run's step
+   Symptom: with the block-run store gone (benches share no results), the model bench makes its own
+   block runs again (~3 CPU-minutes a corner), and CI's CPU, 155 minutes at commit 6988866, had to
+   make room for them and for the drawn latch's configuration.
+   Cause: the lane run's ``.tran 2p`` capped every step at 2 ps (ngspice takes TMAX = TSTEP when
+   none is given), also where nothing moves.
+   Fix: ``.tran 2p STOP 0 3p`` (lane.py, LANE_TMAX), checked once against the 2 ps run on the same
+   netlists and codes (lane bench, schematic, commit 38069e2 with only the step changed, against the
+   clean-clone CI run of commit 6988866 at 2 ps): tt 0 errors in 192, eye 0.8125 UI x 347.8 mVppd
+   (2 ps: 0.813 x 351), margin latch 0 of 24 and 8 of 64 (2 ps: 0 and 8), edge votes 45 / 57
+   (40 / 62), energy 10.943 pJ/bit (10.94); slow_cold 0 in 192, 0.891 UI x 202.6 mVppd (0.891 x
+   203), 0 of 24 and 3 of 64 (0 and 3). The bench took 15.0 CPU-minutes at tt (17.8 at 2 ps) and
+   10.7 at slow_cold. A 4 ps bound was tried first: 0.797 UI x 344.7 mVppd and 7 of 64 at tt, but
+   at slow_cold 0.875 UI and 1 of 64 half a UI away (3 at 2 ps), on a row whose limit is 1, for
+   only 4 % less CPU than 3 ps; it was not taken.
