@@ -137,6 +137,7 @@ static int run_training(unsigned extra)
     } while (!(s & (STATUS_DONE | STATUS_FAIL)));
     put("status_reg", s);
     put("train_words", rd(SAGMAR_TRAIN_WORDS));
+    put("mdiv_presets", rd(SAGMAR_MDIV_PRESETS));
     if (s & STATUS_FAIL) {
         unsigned latch = STATUS_LATCH(s), mask = rd(SAGMAR_FAILMASK);
         put("fail_cause", STATUS_CAUSE(s));
@@ -150,6 +151,9 @@ static int run_training(unsigned extra)
             for (int l = 0; l < 5; l++) if (mask & (1u << l)) printf(" %s", latch_name[l]);
             printf(")");
         }
+        if (s & STATUS_MDIV_FAIL)
+            printf(" (the margin divider's phase: errors at offset -32, -8, +8 or +32 codes after %u presets of it)",
+                   (unsigned)fw_result("mdiv_presets"));
         printf("\n");
         return 0;
     }

@@ -27,6 +27,7 @@
 #define SAGMAR_MPOS          0x1Au   /* RO [6:0] walked offset, [14:8] walked skew */
 #define SAGMAR_FREQ          0x1Bu   /* RO [15:0] two's complement, 1/4096 code a word */
 #define SAGMAR_TRAIN_WORDS   0x1Cu   /* RO [15:0] */
+#define SAGMAR_MDIV_PRESETS  0x1Du   /* RO [1:0] presets of the margin divider in the last training */
 #define SAGMAR_CNT_WORDS     0x20u   /* RW [15:0] */
 #define SAGMAR_MSTAT         0x21u   /* RO [0] window running, [1] window done */
 #define SAGMAR_CNT_ERR_LO    0x22u
@@ -48,15 +49,16 @@
 #define CTRL_CNT_START  (1u << 4)
 
 /* STATUS */
-#define STATUS_STAGE(s)   ((s) & 7u)      /* 0 idle 1 divider release 2 calibration 3 lock 4 skew 5 map 6 done */
+#define STATUS_STAGE(s)   ((s) & 7u)      /* 0 idle 1 start 2 calibration 3 lock 4 skew 5 map 6 done 7 margin divider */
 #define STATUS_BUSY       (1u << 3)
 #define STATUS_DONE       (1u << 4)
 #define STATUS_FAIL       (1u << 5)
-#define STATUS_CAUSE(s)   (((s) >> 6) & 3u)   /* 1 offset beyond the trim range, 2 timeout, 3 no margin eye */
+#define STATUS_CAUSE(s)   (((s) >> 6) & 3u)   /* 1 offset beyond the trim range, 2 timeout, 3 no margin eye (stage 4 or 7) */
 #define STATUS_LATCH(s)   (((s) >> 8) & 7u)   /* 1 d0 2 d1 3 e0 4 e1 5 m */
 #define STATUS_LOCKED     (1u << 11)
-#define STATUS_RELEASED   (1u << 12)
+#define STATUS_MDIV_RST   (1u << 12)      /* the margin divider's preset is held */
 #define STATUS_SETTLED    (1u << 13)
+#define STATUS_MDIV_FAIL  (1u << 14)      /* the margin divider's phase check failed after its last preset */
 
 /* MSTAT */
 #define MSTAT_RUNNING   (1u << 0)

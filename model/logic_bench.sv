@@ -15,6 +15,8 @@ module logic_bench;
   int    n_cases = 0, n_fail = 0;
   string names[$];
   int    faults_before = 0;
+  int    n_trainings = 0;        // trainings from a normal start (the margin divider in phase)
+  int    n_extra_starts = 0;     // of those, ones that started the margin divider again
 
   // ---- helpers
 
@@ -27,8 +29,9 @@ module logic_bench;
     end
   endfunction
 
-  // A fresh lane: parameters from the file, PRBS-7, no offset or jitter, the logic from reset.
-  task automatic fresh(int div_phase, real ppm = 0.0);
+  // A fresh lane: parameters from the file, PRBS-7, no offset or jitter, the logic from reset;
+  // mdiv_late margin divider starts from the chip's on come a period late.
+  task automatic fresh(int div_phase, real ppm = 0.0, int mdiv_late = 0);
     if (sagmar_par::load(pfile) != 0) begin
       $display("logic bench: the parameter file %s cannot be read", pfile);
       $fatal(0, "the logic bench cannot run");
@@ -38,6 +41,7 @@ module logic_bench;
     if (ppm != 0.0) u_sys.sm_lane.u_tx.set_ppm(ppm, -1.0e6);
     u_sys.sm_lane.seed(7);
     u_sys.sm_lane.div_phase = div_phase;
+    u_sys.sm_lane.mdiv_late_starts = mdiv_late;
     u_sys.sm_lane.rj_on = 1;
     u_sys.reset();
   endtask
@@ -48,6 +52,10 @@ module logic_bench;
 
   task automatic train(string more, output bit ok);
     u_sys.job("train", {lat(), " boost=3 ", more}, ok);
+    if (u_sys.sm_lane.mdiv_late_starts == 0) begin
+      n_trainings++;
+      if (u_sys.sm_lane.m_starts != 1) n_extra_starts++;
+    end
   endtask
 
   task automatic reg_wr(int addr, int data);
@@ -301,6 +309,51 @@ module logic_bench;
                       lo0, hi0, lo2, hi2, e0, e2));
   endtask
 
+  // The architecture, Reset and start-up, and the design review, A1: the margin divider starts a
+  // period late at the chip's start. The phase check after the map must catch it, preset the
+  // margin divider alone (with the margin clock on the data clock) and map again; the margin counts
+  // are then right: no error at offsets -32, -8, 0, +8, +32 (RJ on; one UI away is the next
+  // bit's centre) and none from the PRBS checker. edge_ps places the late tree's cut: at 0 the
+  // first map (at margin code = data code) takes the bit before, at 1 ps the bit after.
+  task automatic case_mdiv_late(real edge_ps, string name);
+    bit ok, okp, pass;
+    int offs[5] = '{-32, -8, 0, 8, 32};
+    int e, pe, pw, np, bad = 0;
+    string pts = "";
+    fresh(0, 0.0, 1);
+    u_sys.sm_lane.mdiv_edge_ps = edge_ps;
+    train("", ok);
+    u_sys.sm_lane.mdiv_edge_ps = 0.0;
+    if (!ok) begin verdict(name, 0, "training did not complete"); return; end
+    np = int'(u_sys.fw_result("mdiv_presets"));
+    for (int i = 0; i < 5; i++) begin
+      point(offs[i], 0, 8, e, okp);
+      if (!okp || e != 0) bad++;
+      pts = {pts, $sformatf(" %0d: %0d;", offs[i], e)};
+    end
+    prbs(64, pe, pw);
+    pass = np == 1 && u_sys.sm_lane.m_starts == 2 && !u_sys.sm_lane.m_late &&
+           u_sys.sm_lane.m_release_off == 0 && bad == 0 && pe == 0 && pw >= 60;
+    verdict(name, pass,
+            $sformatf("margin divider presets %0d (1 asked), margin divider starts %0d, late now %0d, released off the data code %0d; margin errors of 512 at offsets%s PRBS %0d errors in %0d words",
+                      np, u_sys.sm_lane.m_starts, u_sys.sm_lane.m_late, u_sys.sm_lane.m_release_off, pts, pe, pw));
+  endtask
+
+  // A margin divider that starts late at every preset: training ends in a failure that names it
+  // (stage 7, cause 3, STATUS[14]) after 3 presets.
+  task automatic case_mdiv_never();
+    bit ok;
+    int st, np;
+    fresh(0, 0.0, 1000);
+    train("", ok);
+    st = int'(u_sys.fw_result("status_reg"));
+    np = int'(u_sys.fw_result("mdiv_presets"));
+    verdict("margin_divider_late_always_fails",
+            !ok && (st & 7) == 7 && ((st >> 5) & 1) == 1 && ((st >> 6) & 3) == 3 && ((st >> 14) & 1) == 1 && np == 3,
+            $sformatf("training %s, STATUS 0x%04x (stage %0d, cause %0d, margin divider flag %0d), presets %0d; wanted a failure at stage 7, cause 3, flag 1, 3 presets",
+                      pick(ok, "completed", "failed"), st, st & 7, (st >> 6) & 3, (st >> 14) & 1, np));
+  endtask
+
   // The firmware refuses a scan point out of range, before any register access.
   task automatic case_refused();
     bit ok1, ok2;
@@ -332,9 +385,15 @@ module logic_bench;
     case_residual();
     case_scan_ppm();
     case_refused();
+    case_mdiv_late(0.0, "margin_divider_late_recovered");
+    case_mdiv_late(1.0, "margin_divider_late_other_side_recovered");
+    case_mdiv_never();
     verdict("interpolator_lines_r7_l11", u_sys.sm_lane.faults() == 0,
             $sformatf("%0d assertion failures on the interpolator lines over the cases above (thermometer form, code map, at most 4 codes a word clock, quadrant change on the zero-weight side)",
                       u_sys.sm_lane.faults()));
+    verdict("start_clock_stopped_in_reset", u_sys.clk_in_reset == 0 && n_trainings > 0 && n_extra_starts == 0,
+            $sformatf("word clock edges while the chip reset was held: %0d; trainings from a normal start that preset the margin divider: %0d of %0d",
+                      u_sys.clk_in_reset, n_extra_starts, n_trainings));
     $display("failures = %0d", n_fail);
     $display("cases = %0d", n_cases);
     $finish;

@@ -84,7 +84,8 @@ module sagmar_model;
     $display("status = done");
     $display("# training: calibration, lock, margin skew and map by the logic, then the boost choice by the firmware (margin phase scan at threshold 0 at each boost, %0d codes open at the chosen one); %0d words",
              int'(res("boost_open_codes")), int'(res("words")));
-    $display("# training: the logic's own training took %0d words (TRAIN_WORDS)", int'(res("train_words")));
+    $display("# training: the logic's own training took %0d words (TRAIN_WORDS), the margin divider's phase check included; presets of the margin divider: %0d (the model starts it in phase)",
+             int'(res("train_words")), int'(res("mdiv_presets")));
     for (int b = 0; b < 8; b++) begin
       real w = res($sformatf("open_boost%0d", b)), we, ce;
       if (w == w) begin

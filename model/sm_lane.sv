@@ -9,8 +9,18 @@
 // tree's word with the data trees'); it reaches
 // data_in / edge_in / margin_in latency_words word clocks after its last bit. Lines and controls
 // registered at word clock n act from the first sample after that edge + 1 ns (16 UI, 8 periods).
-// While div_rst is high the trees are held and the words are 0; at its release the margin clock is
-// taken as the period within half a period of the data clock's (the common preset).
+//
+// Start (the architecture, Reset and start-up): while the chip reset is held the dividers are
+// preset and the word clock is stopped (sm_system gives no edge then); the first word clock edge
+// after a restart is the dividers' start, with the lines at their reset codes (ck_m = ck_d): the
+// trees run from it, and the margin clock is taken as the period within half a period of the data
+// clock's. The margin divider a period late (mdiv_late_starts): the margin tree's 4 GHz bits move by
+// one margin period and its second stage, clocked from the ck_d chain, samples them on their
+// transitions, which move with the margin clock: margin sample j of a word is then the margin
+// latch's sample of period p + s, s = -1 (the bit before) while the margin clock lies at or after
+// the data clock (ph_m - ph_d >= mdiv_edge_ps) and +1 (the bit after) while it lies before.
+// While mdiv_rst (the margin divider's own preset) is high the margin tree is held and its words
+// are 0; its release starts it again, a period late while late starts remain.
 module sm_lane (
   input  logic         clk,
   input  logic [15:0]  d_therm, e_therm, m_therm,
@@ -19,7 +29,7 @@ module sm_lane (
   input  logic  [6:0]  thresh,
   input  logic  [2:0]  boost,
   input  logic         mute,
-  input  logic         div_rst,
+  input  logic         mdiv_rst,
   output logic [127:0] data_in,
   output logic [127:0] edge_in,
   output logic  [63:0] margin_in
@@ -42,6 +52,8 @@ module sm_lane (
 
   // bench settings
   int  div_phase = 0;           // 0 or 1: the dividers' start phase (a ck_d period)
+  int  mdiv_late_starts = 0;    // how many margin divider starts, from the chip's, come a period late
+  real mdiv_edge_ps = 0.0;      // ph_m - ph_d where a late margin tree's second stage changes side
   bit  rj_on = 1;
   longint unsigned rng_rj = 1;
   bit  boost_ok = 1;            // cleared when the logic drives a boost without a pulse table
@@ -50,7 +62,11 @@ module sm_lane (
   longint word = 0;             // word clock edges seen
   longint w_release = -1;       // first word after the dividers' release
   bit     running = 0;
-  bit     held = 0;              // div_rst seen high: the dividers are preset
+  bit     m_held = 0;            // mdiv_rst seen high: the margin divider is preset
+  bit     m_late = 0;            // the margin divider runs a period late
+  int     m_starts = 0;          // margin divider starts since the restart
+  longint m_first = 0;           // first word of margin samples after its start
+  int     m_release_off = 0;     // margin divider releases with the margin code off the data code
   bit     missing_boost_said = 0;
   // controls in force before this edge's change (the change acts 1 ns after the edge)
   real    ph_d_old, ph_e_old, ph_m_old;
@@ -76,7 +92,7 @@ module sm_lane (
 
   // A new run: the dividers held again, the trees empty, the monitors cleared.
   function automatic void restart();
-    running = 0; held = 0; w_release = -1; boost_ok = 1; missing_boost_said = 0;
+    running = 0; m_held = 0; m_late = 0; m_starts = 0; m_first = 0; m_release_off = 0; w_release = -1; boost_ok = 1; missing_boost_said = 0;
     for (int s = 0; s < 9; s++) begin fifo_d[s] = '0; fifo_e[s] = '0; fifo_m[s] = '0; end
     u_pi_d.seen = 0; u_pi_e.seen = 0; u_pi_m.seen = 0;
     track_on = 0; track_peak = '{0.0, 0.0}; track_samples = 0;
@@ -130,6 +146,12 @@ module sm_lane (
     track_samples++;
   endfunction
 
+  // A late margin divider's second stage: the bit before while the margin clock lies at or after
+  // the data clock, the bit after while it lies before.
+  function automatic int mdiv_side(real dm);
+    return (dm >= mdiv_edge_ps) ? -1 : 1;
+  endfunction
+
   // Samples of the word whose window ends at this edge.
   task automatic window(longint w, output logic [127:0] dw, output logic [127:0] ew, output logic [63:0] mw);
     longint i0 = 128 * w + 2 * div_phase;
@@ -155,7 +177,7 @@ module sm_lane (
     samples_d += 128;
     for (int j = 0; j < 64; j++) begin
       bit  now = (j >= 8);
-      longint p = 64 * w + div_phase + j;
+      longint p = 64 * w + div_phase + j + (m_late ? mdiv_side(now ? ph_m_new - ph_d_new : ph_m_old - ph_d_old) : 0);
       int  b = boost_table(now ? boost : bo_old);
       bit  mu = now ? mute : mu_old;
       real tm = u_m.t_sample(125.0 * real'(p) + (now ? ph_m_new : ph_m_old)) + jitter();
@@ -163,17 +185,25 @@ module sm_lane (
       if (tm > t_last) t_last = tm;
       mw[j] = u_m.decide(v, trim_of(4, now));
     end
+    if (m_held || w < m_first) mw = '0;
   endtask
+
+  // A start of the margin divider: late while late starts remain; its samples from the next word.
+  function automatic void margin_start();
+    m_late = m_starts < mdiv_late_starts;
+    m_starts++;
+    m_first = word;
+  endfunction
 
   always @(posedge clk) begin
     logic [127:0] dw, ew;
     logic [63:0] mw;
     // lines now present were registered at the previous edge
-    if (div_rst) held = 1;
-    if (!running && held && !div_rst) begin
-      // the dividers' release: the trees start with the next word
+    if (!running) begin
+      // the chip's start: the dividers run from the reset's release, the trees from this word
       running = 1;
       w_release = word;
+      margin_start();
       u_pi_d.restart(d_therm, d_quad);
       u_pi_e.restart(e_therm, e_quad);
       u_pi_m.restart(m_therm, m_quad);
@@ -184,10 +214,18 @@ module sm_lane (
       while (u_pi_m.phase() + tcs_margin_ps < u_pi_d.phase() + tcs_data_ps - 62.5) u_pi_m.turns += 1.0;
       while (u_pi_m.phase() + tcs_margin_ps >= u_pi_d.phase() + tcs_data_ps + 62.5) u_pi_m.turns -= 1.0;
       ph_d_old = u_pi_d.phase(); ph_e_old = u_pi_e.phase(); ph_m_old = u_pi_m.phase();
-    end else if (running) begin
+    end else begin
       u_pi_d.update(word, d_therm, d_quad);
       u_pi_e.update(word, e_therm, e_quad);
       u_pi_m.update(word, m_therm, m_quad);
+      // the margin divider's own preset; its release is retimed to ck_m on the analog side, and
+      // the logic is to release it with the margin clock on the data clock, as at the chip's start
+      if (mdiv_rst) m_held = 1;
+      else if (m_held) begin
+        m_held = 0;
+        if (u_pi_m.code != u_pi_d.code) m_release_off++;
+        margin_start();
+      end
     end
     if (running && word > w_release) begin
       window(word - 1, dw, ew, mw);

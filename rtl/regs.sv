@@ -25,6 +25,7 @@ module regs (
   input  logic [14:0] st_mpos,
   input  logic [15:0] st_freq,
   input  logic [15:0] st_train_words,
+  input  logic  [1:0] st_mdiv_presets,
   input  logic  [1:0] st_mstat,
   input  logic [31:0] st_cnt_err,
   input  logic [31:0] st_cnt_bits,
@@ -65,7 +66,7 @@ module regs (
     A_KP = 8'h09, A_KI = 8'h0A, A_LOCK_WIN = 8'h0B, A_LOCK_TOL = 8'h0C, A_TO_LOCK = 8'h0D,
     A_TO_MAP = 8'h0E, A_MAP_WIN = 8'h0F, A_TRIM0 = 8'h10, A_SKEW = 8'h15, A_MAP = 8'h16,
     A_SCAN_WORDS = 8'h17, A_CODE_D = 8'h18, A_CODE_M = 8'h19, A_MPOS = 8'h1A, A_FREQ = 8'h1B,
-    A_TRAIN_WORDS = 8'h1C, A_CNT_WORDS = 8'h20, A_MSTAT = 8'h21, A_CNT_ERR_LO = 8'h22,
+    A_TRAIN_WORDS = 8'h1C, A_MDIV_PRESETS = 8'h1D, A_CNT_WORDS = 8'h20, A_MSTAT = 8'h21, A_CNT_ERR_LO = 8'h22,
     A_CNT_ERR_HI = 8'h23, A_CNT_BITS_LO = 8'h24, A_CNT_BITS_HI = 8'h25, A_PRBS_CTRL = 8'h28,
     A_PRBS_STAT = 8'h29, A_PRBS_ERR_LO = 8'h2A, A_PRBS_ERR_HI = 8'h2B, A_PRBS_WORDS_LO = 8'h2C,
     A_PRBS_WORDS_HI = 8'h2D;
@@ -183,6 +184,7 @@ module regs (
       A_MPOS:          rd = {1'b0, st_mpos};
       A_FREQ:          rd = st_freq;
       A_TRAIN_WORDS:   rd = st_train_words;
+      A_MDIV_PRESETS:  rd = {14'd0, st_mdiv_presets};
       A_CNT_WORDS:     rd = cnt_words;
       A_MSTAT:         rd = {14'd0, st_mstat};
       A_CNT_ERR_LO:    rd = st_cnt_err[15:0];

@@ -14,8 +14,10 @@ rtl-lint:
 	@! grep -n '^Warning' build/logic/yosys.log
 	@echo "rtl-lint: verilator and yosys clean"
 
-# Every output bit unknown after reset (x or z), bus_rdata included on a read of each address.
-# The line reset_unknown_outputs = N must be printed, else the target fails. Icarus's compile
+# Every output bit unknown after reset (x or z), bus_rdata included on a read of each address, and
+# every output and register that differs from its reset value, with the word clock stopped while
+# the reset is held (benches/logic/reset_tb.sv). The lines reset_unknown_outputs = N and
+# reset_wrong_values = M must be printed, else the target fails. Icarus's compile
 # messages go to build/logic/reset_tb_compile.log (printed when the compile fails): they are its
 # notices that an always_comb with constant bit selects is sensitive to the whole vector.
 reset-test:
@@ -23,4 +25,5 @@ reset-test:
 	@iverilog -g2012 -o build/logic/reset_tb.vvp -s reset_tb $(RTL_SRC) benches/logic/reset_tb.sv \
 	  > build/logic/reset_tb_compile.log 2>&1 || { cat build/logic/reset_tb_compile.log; exit 1; }
 	@vvp -n build/logic/reset_tb.vvp > build/logic/reset_tb.log; rc=$$?; cat build/logic/reset_tb.log; \
-	  test $$rc -eq 0 && grep -Eq '^reset_unknown_outputs = [0-9]+$$' build/logic/reset_tb.log
+	  test $$rc -eq 0 && grep -Eq '^reset_unknown_outputs = [0-9]+$$' build/logic/reset_tb.log \
+	  && grep -Eq '^reset_wrong_values = [0-9]+$$' build/logic/reset_tb.log

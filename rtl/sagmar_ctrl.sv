@@ -1,5 +1,13 @@
 // The lane's control logic: registers, PRBS-7, margin counter, CDR filter and training, on the
 // 125 MHz word clock. Every output port is a flip-flop, reset by rst_n.
+//
+// Reset and start-up (the architecture, Reset and start-up): the chip's reset rst_n holds every
+// register here, and on the analog side the dividers' preset, so the word clock is stopped while it
+// is held. Its release lets the dividers run; the logic leaves reset through the two-flop
+// synchroniser below, on the word clock, its only way out of reset. The lines sit at their reset
+// codes meanwhile (data code CODE_START's reset value 0, margin offset and skew 0: ck_m = ck_d).
+// Nothing driven from here stops the word clock: the one preset output, mdiv_rst, presets the
+// margin divider alone.
 module sagmar_ctrl (
   input  logic         clk,          // 125 MHz word clock (div8's wclk)
   input  logic         rst_n,        // active low; asynchronous assert, released through a 2-flop synchroniser inside
@@ -22,7 +30,7 @@ module sagmar_ctrl (
   output logic  [6:0]  thresh,       // margin threshold DAC: [6] sign (1 negative), [5:0] magnitude
   output logic  [2:0]  boost,
   output logic         mute,         // CTLE mute (calibration)
-  output logic         div_rst       // dividers' preset (div2 rst), high after reset until train_seq releases it (S1, S2)
+  output logic         mdiv_rst      // the margin divider's preset alone (high = preset), a few words in training's phase check; 0 from reset
 );
 
   // ---- reset: asynchronous assert, synchronous release
@@ -46,7 +54,9 @@ module sagmar_ctrl (
   logic        prbs_en, prbs_src, prbs_clear_p, prbs_inject_p;
 
   // training
-  logic        t_preset, t_mute, t_cdr_en, t_busy, t_done, t_fail;
+  logic        t_preset, t_mute, t_cdr_en, t_busy, t_done, t_fail, t_mdiv_fail;
+  logic  [1:0] t_mdiv_presets;
+  logic  [6:0] t_off;
   logic  [4:0] t_trim_we, t_failmask;
   logic  [4:0][5:0] t_trim;
   logic        t_skew_we, t_map_we;
@@ -73,7 +83,7 @@ module sagmar_ctrl (
   logic [31:0] prbs_err, prbs_words;
 
   logic [15:0] status;
-  assign status = {2'b00, settled, ~div_rst, locked, t_latch, t_cause, t_fail, t_done, t_busy, t_stage};
+  assign status = {1'b0, t_mdiv_fail, settled, mdiv_rst, locked, t_latch, t_cause, t_fail, t_done, t_busy, t_stage};
 
   regs u_regs (
     .clk, .rst_ni,
@@ -84,7 +94,8 @@ module sagmar_ctrl (
     .hw_map_we  (t_map_we),  .hw_map  (t_map),
     .st_status (status), .st_failmask (t_failmask),
     .st_code_d (code_d), .st_code_m (code_m), .st_mpos ({skew_w, 1'b0, off_w}),
-    .st_freq (freq), .st_train_words (t_words), .st_mstat ({cnt_done, cnt_busy}),
+    .st_freq (freq), .st_train_words (t_words), .st_mdiv_presets (t_mdiv_presets),
+    .st_mstat ({cnt_done, cnt_busy}),
     .st_cnt_err (cnt_err), .st_cnt_bits (cnt_bits),
     .st_prbs_ok (prbs_ok), .st_prbs_err (prbs_err), .st_prbs_words (prbs_words),
     .start_p, .skip_cal, .mute_force, .cdr_freeze, .cnt_start_p,
@@ -101,7 +112,8 @@ module sagmar_ctrl (
     .clk, .rst_ni, .data_in, .edge_in, .margin_in,
     .start_p, .skip_cal, .latency, .to_lock, .to_map, .map_win, .scan_words, .map (r_map),
     .at_start, .locked, .settled, .res_valid, .res_err, .res_tag,
-    .div_rst, .preset (t_preset), .mute (t_mute), .cdr_en (t_cdr_en), .busy (t_busy),
+    .mdiv_rst, .off_val (t_off), .mdiv_fail (t_mdiv_fail), .mdiv_presets (t_mdiv_presets),
+    .preset (t_preset), .mute (t_mute), .cdr_en (t_cdr_en), .busy (t_busy),
     .trim_we (t_trim_we), .trim_val (t_trim), .skew_we (t_skew_we), .skew_val (t_skew),
     .map_we (t_map_we), .map_val (t_map),
     .stage (t_stage), .done (t_done), .fail (t_fail), .cause (t_cause), .fail_latch (t_latch),
@@ -111,7 +123,7 @@ module sagmar_ctrl (
   cdr_filter u_cdr (
     .clk, .rst_ni, .data_in, .edge_in,
     .run (t_cdr_en & ~cdr_freeze), .preset (t_preset), .code_start, .kp, .ki, .lock_win, .lock_tol,
-    .off_target (t_busy ? 7'd0 : r_moffset),      // R4, S4: training works at offset 0
+    .off_target (t_busy ? t_off : r_moffset),     // R4, S4: training works at offset 0 (+-8 in its phase check)
     .skew_target (r_skew),
     .d_therm, .d_quad, .e_therm, .e_quad, .m_therm, .m_quad,
     .code_d, .code_m, .off_w, .skew_w, .arrived, .mpos_step, .at_start, .locked, .freq

@@ -1,5 +1,7 @@
-// Training sequencer: dividers' release, offset calibration of the five latches, CDR lock, the
-// margin path's skew, the margin bit map; its timeouts and status (doc/logic.rst, Training).
+// Training sequencer: the walk to the start code, offset calibration of the five latches, CDR
+// lock, the margin path's skew, the margin bit map and the margin divider's phase check, with the
+// margin divider's own preset; its timeouts and status (doc/logic.rst, Training). Nothing here
+// presets a divider of the ck_d chain: the word clock runs from the chip reset's release on.
 module train_seq (
   input  logic         clk,
   input  logic         rst_ni,
@@ -20,8 +22,11 @@ module train_seq (
   input  logic         res_valid,
   input  logic [6:0]   res_err,
   input  logic [7:0]   res_tag,
-  output logic         div_rst,      // dividers' preset: high from reset, released once (S1, S2)
-  output logic         preset,       // walk the codes to the start code while the dividers are held
+  output logic         mdiv_rst,     // the margin divider's preset alone: high for MDIV_WORDS words
+  output logic [6:0]   off_val,      // the margin offset training asks for (0 but in the phase check)
+  output logic         mdiv_fail,    // the margin divider's phase check failed after MDIV_TRIES presets
+  output logic [1:0]   mdiv_presets, // presets of the margin divider in this training
+  output logic         preset,       // walk the codes to the start code (first training)
   output logic         mute,
   output logic         cdr_en,
   output logic         busy,
@@ -31,23 +36,39 @@ module train_seq (
   output logic [6:0]   skew_val,
   output logic         map_we,
   output logic [7:0]   map_val,
-  output logic [2:0]   stage,        // 0 idle, 1 divider release, 2 calibration, 3 lock, 4 skew, 5 map, 6 done
+  output logic [2:0]   stage,        // 0 idle, 1 start, 2 calibration, 3 lock, 4 skew, 5 map, 6 done, 7 margin divider
   output logic         done,
   output logic         fail,
-  output logic [1:0]   cause,        // 1 offset beyond the trim range, 2 timeout, 3 no margin eye
+  output logic [1:0]   cause,        // 1 offset beyond the trim range, 2 timeout, 3 no margin eye (stage 4 or 7)
   output logic [2:0]   fail_latch,   // 1 d0, 2 d1, 3 e0, 4 e1, 5 m
   output logic [4:0]   failmask,
   output logic [15:0]  train_words
 );
   import sagmar_pkg::*;
 
-  localparam logic [2:0] ST_IDLE = 3'd0, ST_DIV = 3'd1, ST_CAL = 3'd2, ST_LOCK = 3'd3,
-                         ST_SKEW = 3'd4, ST_MAP = 3'd5, ST_DONE = 3'd6;
+  localparam logic [2:0] ST_IDLE = 3'd0, ST_START = 3'd1, ST_CAL = 3'd2, ST_LOCK = 3'd3,
+                         ST_SKEW = 3'd4, ST_MAP = 3'd5, ST_DONE = 3'd6, ST_MDIV = 3'd7;
   localparam logic [1:0] C_RANGE = 2'd1, C_TIMEOUT = 2'd2, C_NOEYE = 2'd3;
+  // The margin divider's phase check (the architecture, Reset and start-up): after the map, the
+  // margin latch at offsets -8 and +8 codes must read no error, and at -32 and +32 (one UI away,
+  // the neighbouring bits' centres: one of them lies across margin code = data code, where a late
+  // margin divider's cut is, whatever the skew); else the margin divider alone is preset
+  // (MDIV_WORDS words, with the margin clock back on the data clock) and the skew and map found
+  // again, at most MDIV_TRIES times.
+  function automatic logic [6:0] chk_off(input logic [1:0] i);
+    case (i)
+      2'd0:    return 7'h60;     // -32
+      2'd1:    return 7'h78;     // -8
+      2'd2:    return 7'd8;      // +8
+      default: return 7'd32;     // +32
+    endcase
+  endfunction
+  localparam logic [1:0] MDIV_TRIES = 2'd3;
+  localparam logic [15:0] MDIV_WORDS = 16'd4;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     S_IDLE, S_DIV_WALK, S_DIV_WAIT, S_CAL_WAIT, S_CAL_ACC, S_CAL_DEC, S_UNMUTE, S_LOCK,
-    S_M_WAIT, S_M_SRCH, S_M_CONF, S_SKW_PT, S_SKW_END
+    S_M_WAIT, S_M_SRCH, S_M_CONF, S_SKW_PT, S_SKW_END, S_CHK, S_MD_ZERO, S_MD_HOLD, S_MD_FILL
   } state_t;
   state_t st;
 
@@ -87,6 +108,9 @@ module train_seq (
   logic [6:0]  run_len, best_len;
   logic [10:0] acc;
   logic [3:0]  nscan;
+  logic        started;        // the first training has walked the codes to the start code
+  logic [1:0]  chk_i;          // the check's point
+  logic        chk_bad;        // an error seen at an earlier point
 
   // decision of the SAR step at bitpos, and the next codes
   logic [4:0][5:0] u_dec;
@@ -122,7 +146,8 @@ module train_seq (
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
       st <= S_IDLE;
-      div_rst <= 1'b1; preset <= 1'b0; mute <= 1'b0; cdr_en <= 1'b0; busy <= 1'b0;
+      mdiv_rst <= 1'b0; off_val <= '0; mdiv_fail <= 1'b0; mdiv_presets <= '0;
+      started <= 1'b0; chk_i <= '0; chk_bad <= 1'b0; preset <= 1'b0; mute <= 1'b0; cdr_en <= 1'b0; busy <= 1'b0;
       trim_we <= '0; trim_val <= '0; skew_we <= 1'b0; skew_val <= '0; map_we <= 1'b0; map_val <= '0;
       stage <= ST_IDLE; done <= 1'b0; fail <= 1'b0; cause <= '0; fail_latch <= '0; failmask <= '0;
       train_words <= '0;
@@ -140,10 +165,10 @@ module train_seq (
       case (st)
         S_IDLE: if (start_p) begin
           busy <= 1'b1; done <= 1'b0; fail <= 1'b0; cause <= '0; fail_latch <= '0;
-          train_words <= '0;
-          if (div_rst) begin
-            // S1, S2: the dividers start once, at offset 0 with every interpolator at its start code
-            st <= S_DIV_WALK; stage <= ST_DIV; preset <= 1'b1;
+          train_words <= '0; mdiv_fail <= 1'b0; mdiv_presets <= '0; off_val <= '0;
+          if (!started) begin
+            // the first training walks the codes to the start code, offset and skew at 0
+            st <= S_DIV_WALK; stage <= ST_START; preset <= 1'b1; started <= 1'b1;
           end else if (!skip_cal) begin
             st <= S_CAL_WAIT; stage <= ST_CAL; cdr_en <= 1'b0; mute <= 1'b1;
             for (int l = 0; l < 5; l++) begin u[l] <= 6'd32; trim_val[l] <= sm(6'd32); end
@@ -156,8 +181,8 @@ module train_seq (
         end
 
         S_DIV_WALK: if (at_start) begin
-          div_rst <= 1'b0; preset <= 1'b0;
-          st <= S_DIV_WAIT; wcnt <= {12'd0, latency} + 16'd8;   // the trees fill
+          preset <= 1'b0;
+          st <= S_DIV_WAIT; wcnt <= {12'd0, latency} + 16'd8;   // words of the start code fill the pipeline
         end
 
         S_DIV_WAIT:
@@ -303,9 +328,63 @@ module train_seq (
               if (res_err != 7'd0) begin
                 st <= S_M_WAIT; hold <= 2'd3;
               end else if (conf + 8'd1 >= map_win) begin
-                st <= S_IDLE; busy <= 1'b0; done <= 1'b1; stage <= ST_DONE;
+                // the map holds: the margin divider's phase check, from offset -32 up
+                st <= S_CHK; stage <= ST_MDIV; tmo <= '0; off_val <= chk_off(2'd0); hold <= 2'd3;
+                chk_i <= 2'd0; chk_bad <= 1'b0; acc <= '0; nscan <= '0;
               end else conf <= conf + 8'd1;
             end
+          end
+
+        // the margin divider's phase: SCAN_WORDS clean words at offsets -32, -8, +8, +32, no error.
+        // A margin divider a period late hands the margin tree's second stage bits on their
+        // transitions, which move with the margin clock: on one side of margin code = data code
+        // the map reads the bits 2 UI away.
+        S_CHK:
+          if (tmo >= to_map) begin
+            st <= S_IDLE; busy <= 1'b0; fail <= 1'b1; cause <= C_TIMEOUT; off_val <= '0;
+          end else begin
+            tmo <= tmo + 16'd1;
+            if (take) begin
+              if (nscan + 4'd1 >= scan_words) begin
+                acc <= '0; nscan <= '0;
+                if (chk_i != 2'd3) begin
+                  chk_i <= chk_i + 2'd1; chk_bad <= chk_bad | (acc_n != 11'd0);
+                  off_val <= chk_off(chk_i + 2'd1); hold <= 2'd3;
+                end else begin
+                  off_val <= '0;
+                  if (!chk_bad && acc_n == 11'd0) begin
+                    st <= S_IDLE; busy <= 1'b0; done <= 1'b1; stage <= ST_DONE;
+                  end else if (mdiv_presets == MDIV_TRIES) begin
+                    st <= S_IDLE; busy <= 1'b0; fail <= 1'b1; cause <= C_NOEYE; mdiv_fail <= 1'b1;
+                  end else begin
+                    // the margin clock back on the data clock (offset and skew 0), as at the
+                    // chip's start, then the margin divider's preset alone
+                    st <= S_MD_ZERO; mdiv_presets <= mdiv_presets + 2'd1;
+                    skew_we <= 1'b1; skew_val <= 7'd0; hold <= 2'd3;
+                  end
+                end
+              end else begin
+                acc <= acc_n; nscan <= nscan + 4'd1;
+              end
+            end
+          end
+
+        S_MD_ZERO: if (hold == 2'd0 && settled) begin
+          st <= S_MD_HOLD; mdiv_rst <= 1'b1; wcnt <= MDIV_WORDS - 16'd1;
+        end
+
+        S_MD_HOLD:
+          if (wcnt != 16'd0) wcnt <= wcnt - 16'd1;
+          else begin
+            mdiv_rst <= 1'b0;
+            st <= S_MD_FILL; wcnt <= {12'd0, latency} + 16'd8;   // the margin tree fills
+          end
+
+        // then the skew and the map again, as after lock
+        S_MD_FILL:
+          if (wcnt != 16'd0) wcnt <= wcnt - 16'd1;
+          else begin
+            st <= S_M_WAIT; stage <= ST_SKEW; final_map <= 1'b0; hold <= 2'd3;
           end
 
         default: st <= S_IDLE;
