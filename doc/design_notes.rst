@@ -1134,3 +1134,43 @@ CI over 200 CPU-minutes
    commit 6988866 then took 155 CPU-minutes (154.2 user, 1.3 system) and 1570 s wall: the latch
    bench's 32 runs 16..37 s each, the model bench 19..26 s a corner on the lane's stored block
    runs, the interpolator fault's four model runs with block runs of their own 194 s wall.
+
+Reset and start-up of the logic
+-------------------------------
+
+The word clock ran through the dividers' preset in the model
+   Symptom: the logic's ``div_rst`` preset every CML divider, the ck_d chain that makes the word
+   clock included, and only the logic released it, at its first training (the design review,
+   Review of the trained lane, T1); the logic bench trained every time, and the reset test passed.
+   Cause: the model's word clock was a free-running bench clock that ran through the preset, and
+   the reset test ran its clock through the reset, so neither could see that the logic had no
+   clock to release the preset with.
+   Fix: the logic drives no preset of the ck_d chain, the 1 GHz divider or div8 (``div_rst`` is
+   gone): the chip reset ``rst_n`` holds the dividers' preset and every register, and the logic
+   leaves reset through its two-flop synchroniser once the word clock runs. Its one preset output,
+   ``mdiv_rst``, presets the margin divider alone (the lane's logic, Reset and start-up). The
+   model's word clock stops while ``rst_n`` is held and starts 4 ns after the release, which starts
+   the trees; the reset test holds the reset with the clock stopped and checks the values; the
+   logic bench's case start_clock_stopped_in_reset counts any word clock edge in reset (0 over all
+   cases, ``make -s logic-bench``, 20 Dec 2026).
+
+The margin divider's phase check at -8 and +8 alone
+   Symptom: logic bench, the margin divider started a period late at the chip's start (the model's
+   cut at margin code = data code, the first map taking the bit before): with the phase check at
+   offsets -8 and +8 alone, training completed with no preset of the margin divider, and the margin
+   latch then read 258 errors of 512 at offset -32 and 0 at -8, 0, +8 and +32 (RJ on; the case
+   margin_divider_late_recovered, which failed; scratch state of the logic, 20 Dec 2026).
+   Cause: the late divider cuts the margin latch's eye at margin code = data code, one side
+   compared 2 UI away. The first map, at skew 0, sits on the cut and aligns to one side; the skew
+   scan then finds only that half of the eye and centres the skew in it, so far from the cut that
+   -8 and +8 both fall on the aligned side.
+   Fix: the check also takes offsets -32 and +32 (one UI away, the neighbouring bits' centres, which
+   read no error in phase); one of them lies across the cut whatever the skew. The logic bench's
+   late cases (cut at 0 and at 1 ps) then preset the margin divider once and count right.
+
+STATUS's reset value
+   Symptom: the reset test's new check of every address against the register map read STATUS
+   0x2000 where the map's reset column said 0.
+   Cause: [13] (margin position settled) is set from reset on: offset and skew sit at their targets
+   of 0, and margin_cnt has no wait pending. The logic was right; the map was not.
+   Fix: the register map gives 0x2000.

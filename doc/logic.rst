@@ -15,17 +15,25 @@ prbs7          PRBS-7 generator and self-synchronising checker on 128 bits a wor
 margin_cnt     margin-latch disagreements against the aligned data bit, per word and over a window
 cdr_filter     early/late votes, proportional-plus-integral filter, code walks, lock detect,
                registered thermometer and quadrant lines of the three interpolators
-train_seq      the training sequence, its timeouts and status; the dividers' preset
+train_seq      the training sequence, its timeouts and status; the margin divider's phase check
+               and its preset (``mdiv_rst``)
 sagmar_pkg     (a package) balanced population counts and the interpolator code map
 =============  =============================================================================
 
 ``make rtl-lint`` runs ``verilator --lint-only -Wall`` and Yosys (``read_slang``, ``synth``,
 ``check -assert``, no latch), failing on any warning; ``make reset-test`` runs the reset test in
-Icarus (benches/logic/reset_tb.sv): every input held known, reset asserted with the clock stopped
-and the output bits counted before the first edge, then again after four clocks in reset, the
-release and four more, and bus_rdata after a read of each of the 256 addresses; it prints
-``reset_unknown_outputs = N``. The planted fault tests/faults/logic_unreset_boost.patch (an output
-register left out of the reset) makes it print 3.
+Icarus (benches/logic/reset_tb.sv) with the reset and the word clock as on the chip (Reset and
+start-up, below): every input held known; the reset asserted with the word clock stopped, held
+20 ns and released with the clock still stopped; the clock starts 4 ns later. It counts the output
+bits that are x or z, and the output ports whose value differs from its reset value (the lines at
+code 0, trims and threshold 0, boost 3, mute and ``mdiv_rst`` 0, bus_rdata 0), at the assert, 20 ns
+later, at the release, after each edge until the logic leaves reset and four edges after that;
+then bus_rdata after a read of each of the 256 addresses, against the reset column of the
+register map below; and it counts a synchroniser that does not take exactly two word-clock edges
+to let the logic out of reset as a wrong value. It prints ``reset_unknown_outputs = N`` and
+``reset_wrong_values = M``. Mutations tried on scratch copies of the logic (20 Dec 2026): no reset
+on the ``boost`` output register gives 12 unknown bits and 4 wrong values; LATENCY's reset at 3
+gives 1 wrong value (address 0x07); a one-flop synchroniser gives 1 wrong value.
 
 Ports
 -----
@@ -50,10 +58,29 @@ Ports
      output logic  [6:0]  thresh,       // margin threshold DAC: [6] sign (1 negative), [5:0] magnitude
      output logic  [2:0]  boost,
      output logic         mute,         // CTLE mute (calibration)
-     output logic         div_rst       // dividers' preset, high after reset until training releases it (S1, S2)
+     output logic         mdiv_rst      // the margin divider's preset alone (high = preset), a few words in training's phase check; 0 from reset
    );
 
 ``quad[0]`` is ``quad0`` and ``quad[1]`` is ``quad1`` of the block interfaces (Interpolator code).
+
+Reset and start-up
+------------------
+
+By the architecture, Reset and start-up. The chip's reset input ``rst_n`` (asynchronous, active
+low) holds every register of the logic, and on the analog side the dividers' preset, so the word
+clock ``clk`` is stopped while it is held. While it is held the outputs sit at their reset values:
+the three interpolators' lines at code 0, the reset value of CODE_START, with margin offset and skew
+0, so ck_m equals ck_d; trims and threshold 0, boost 3, mute 0, ``mdiv_rst`` 0. Its release lets the
+dividers run and the word clock start; the logic leaves reset through the two-flop synchroniser
+in sagmar_ctrl, on the word clock, two edges after the clock starts. That synchroniser is the only
+flip-flop on ``rst_n``; every other flip-flop is reset by its output.
+
+Nothing the logic drives stops the clock it runs on: the logic has no preset of the ck_d divider
+chain, the 1 GHz divider or div8. Its one preset output, ``mdiv_rst`` (a flip-flop in train_seq,
+high = preset), presets the margin divider alone: high for 4 words in training's margin divider
+stage (below), with the margin offset and skew walked to 0 first (margin code = data code, ck_m on
+ck_d, as at the chip's start), then released; the analog side retimes its release to ck_m. It is
+0 from reset and in normal training; the chip's start needs no preset from the logic.
 
 Bit places. The data trees put D0's samples on the even places of a word and D1's on the odd ones
 (block interfaces, Bit order of the lane's outputs): ``data_in[2k]`` comes from D0,
@@ -100,14 +127,17 @@ next read of the high half returns.
        [3] freeze the CDR codes; [4] start a margin count window (W1)
    * - 0x02
      - STATUS
-     - [13:0]
+     - [14:0]
      - RO
-     - 0
-     - [2:0] stage (0 idle, 1 divider release, 2 calibration, 3 lock, 4 skew, 5 map, 6 done);
-       [3] busy; [4] done; [5] fail; [7:6] cause (0 none, 1 offset beyond the trim range,
-       2 timeout, 3 no margin eye found); [10:8] failing latch (0 none, 1 d0, 2 d1, 3 e0, 4 e1,
-       5 m); [11] CDR locked; [12] dividers released; [13] margin position settled.
-       On a failure the stage field keeps the failing stage.
+     - 0x2000
+     - [2:0] stage (0 idle, 1 start, 2 calibration, 3 lock, 4 skew, 5 map, 6 done, 7 margin
+       divider); [3] busy; [4] done; [5] fail; [7:6] cause (0 none, 1 offset beyond the trim
+       range, 2 timeout, 3 no margin eye found: in the skew scan at stage 4, in the margin
+       divider's phase check at stage 7); [10:8] failing latch (0 none, 1 d0, 2 d1, 3 e0, 4 e1,
+       5 m); [11] CDR locked; [12] the margin divider's preset held (``mdiv_rst``); [13] margin
+       position settled; [14] the margin divider's phase check failed after its last preset.
+       On a failure the stage field keeps the failing stage. Reset value 0x2000: the margin
+       position is settled at offset and skew 0 from the reset on
    * - 0x03
      - FAILMASK
      - [4:0]
@@ -147,8 +177,8 @@ next read of the high half returns.
      - [5:0]
      - RW
      - 0
-     - data interpolator start code: the codes are walked to it (4 codes a word) before the
-       dividers' preset is released
+     - data interpolator start code: the first training after reset walks the data code to it
+       (4 codes a word), with offset and skew at 0, before calibration
    * - 0x09
      - KP
      - [2:0]
@@ -251,6 +281,12 @@ next read of the high half returns.
      - RO
      - 0
      - words the last training took, from start to done or fail (saturates)
+   * - 0x1D
+     - MDIV_PRESETS
+     - [1:0]
+     - RO
+     - 0
+     - presets of the margin divider in the last training (0..3)
    * - 0x20
      - CNT_WORDS
      - [15:0]
@@ -324,7 +360,8 @@ LOCK_TOL; two balanced windows in a row set ``locked``, which stays live (STATUS
 runs.
 
 Margin position: the walked offset and skew move one code a word (the offset first), towards the
-targets MOFFSET and SKEW (offset 0 while training runs; both 0 while the dividers are held). A walk
+targets MOFFSET and SKEW (offset 0 while training runs, but -32, -8, +8 and +32 in its margin
+divider stage; both 0 while the first training walks the data code to CODE_START). A walk
 step that would make the margin code step 5 codes (data step of 4 in the same direction) waits a
 word. Margin code = data code + skew + offset, registered on the same edge as the data code.
 
@@ -369,9 +406,15 @@ R7 (interpolator lines)
    nine candidates' lines and the interval of allowed ones come from registers, so the cut adds two
    gates after the vote count.
 
-S1, S2 (dividers' preset)
-   train_seq: ``div_rst`` is high from reset; the first training walks the codes to CODE_START (4
-   codes a word) with offset and skew at 0 and then releases it, once; later trainings leave it.
+S1, S2 (dividers' start)
+   The chip reset presets every divider and holds every register of the logic; the logic leaves
+   reset through its synchroniser after the dividers run, with ck_m on ck_d (Reset and start-up).
+   The first training walks the codes to CODE_START (4 codes a word) with offset and skew at 0.
+
+A1 (the margin divider's phase)
+   train_seq, states ``S_CHK`` to ``S_MD_FILL``: after the map, the margin latch at offsets -32,
+   -8, +8 and +32 must read no error, else the margin divider alone is preset (``mdiv_rst``) and the
+   skew and the map are found again, at most 3 times.
 
 S3 (offset walk)
    cdr_filter walks offset and skew one code a word; margin_cnt counts a word only once the walked
@@ -420,9 +463,9 @@ CTRL[0] starts it; STATUS gives the stage, busy, done or fail, the cause and the
      - what it does
      - ends
    * - 1
-     - divider release
-     - first training only: codes walked to CODE_START, offset and skew to 0, then ``div_rst``
-       released (S1, S2)
+     - start
+     - first training after reset only: the data code walked to CODE_START, offset and skew
+       to 0
      - LATENCY + 8 words later
    * - 2
      - calibration
@@ -444,6 +487,13 @@ CTRL[0] starts it; STATUS gives the stage, busy, done or fail, the cause and the
      - map search at offset 0 with the skew in place, then MAP_WIN clean words with no
        disagreement
      - TO_MAP words: fail, cause 2
+   * - 7
+     - margin divider (A1)
+     - the margin latch at offsets -32, -8, +8, +32 (walked in that order), SCAN_WORDS clean
+       words each: any disagreement, and the margin offset and skew are walked to 0, ``mdiv_rst``
+       is high for 4 words, LATENCY + 8 words let the margin tree fill, and stages 4 and 5 run again
+     - no disagreement: done; after the third preset: fail, cause 3, STATUS[14]; TO_MAP words
+       at one visit: fail, cause 2
    * - 6
      - done
      - the loop keeps tracking; offset and threshold follow the registers again
@@ -461,9 +511,22 @@ The map search tries every b once, one word each, from 128 outwards (128, 127, 1
 the fewest disagreements, the one nearest 128 among equals: under a PRBS-7 pattern maps 127 apart
 read alike (the pattern repeats every 127 bits).
 
+The margin divider's phase check (the design review, Review of the plan's revision, A1). A margin
+divider that starts a period late moves the margin tree's 4 GHz bits by 125 ps, and its second
+stage, clocked from the ck_d chain, samples them on their transitions; those move with the margin
+clock, so on one side of margin code = data code the map reads the margin samples 2 UI away from
+the data bits it was aligned to, and on the other side it reads them right. The skew scan then sees
+only the right half of the margin latch's eye and centres the skew in it, several codes from the
+cut: on the logic bench's lane the points -8 and +8 alone both fell on the right side and the late
+divider went through (design notes, The margin divider's phase check at -8 and +8 alone). The
+points -32 and +32 lie one UI away, at the neighbouring bits' centres, where margin_cnt compares
+the neighbouring data bit (R4): they read no error on a margin divider in phase, and one of them
+lies across the cut whatever the skew. So the check takes all four points.
+
 Training time, from a scratch run of the logic in Icarus around a behavioural lane (not the model:
-ideal latches, a transition band of +-3 codes, latency 2, no RJ): 1769 words (14.2 us) at 0 ppm and
-1832 words (14.7 us) at 200 ppm. A word is 8 ns.
+ideal latches, a transition band of +-3 codes, latency 2, no RJ, and before the margin divider
+stage): 1769 words (14.2 us) at 0 ppm and 1832 words (14.7 us) at 200 ppm. A word is 8 ns. The
+model bench's training_us (doc/model.rst, Runs) includes the margin divider stage.
 
 The logic through the flow
 --------------------------

@@ -42,10 +42,27 @@ Latches (``sm_latch``) and the margin preamp (``sm_mpre``)
 Words and pipeline (``sm_lane``)
    Word w holds UIs 128 w + 2 d .. + 127 in time order (D0 on the even places) and margin periods
    64 w + d .. + 63, d = 0 or 1 the dividers' start phase (one ck_d period; the margin tree shares
-   the preset). A word reaches data_in, edge_in and margin_in latency_words word clocks after its
-   last bit. Lines and controls registered at word clock n act from the first sample 1 ns (16 UI)
-   after that edge. While div_rst is high the words are 0; at its release the edge clock is taken in
-   the period after the data clock's and the margin clock in the period within half a period of it.
+   the chip reset's preset). A word reaches data_in, edge_in and margin_in latency_words word
+   clocks after its last bit. Lines and controls registered at word clock n act from the first
+   sample 1 ns (16 UI) after that edge.
+
+Start (``sm_system``, ``sm_lane``)
+   As the architecture's Reset and start-up: while the chip reset ``rst_n`` is held the dividers
+   are preset and the word clock is stopped (no edge; the bench counts any edge in reset); its first
+   rising edge comes 4 ns after the release. That edge starts the trees with the lines at their
+   reset codes (ck_m = ck_d): the edge clock is taken in the period after the data clock's and the
+   margin clock in the period within half a period of it. The logic leaves reset two edges later,
+   through its synchroniser.
+
+   The margin divider a period late (bench setting ``mdiv_late_starts``: how many margin divider
+   starts, the chip's first, come late; 0 in the model program): its 4 GHz bits move by one margin
+   period and the second stage, clocked from the ck_d chain, samples them on their transitions, so
+   margin sample j of a word is the margin latch's sample of period p + s, s = -1 (the bit before)
+   while ph_m - ph_d >= ``mdiv_edge_ps`` (0 ps unless a case sets it) and +1 (the bit after) below
+   it, ph_m and ph_d the margin and data interpolators' phases. While the logic's ``mdiv_rst`` is
+   high the margin words are 0; its release starts the margin divider again (late while late starts
+   remain), its samples from the next word, and counts a release made with the margin code off the
+   data code.
 
 Deterministic eye (``sm_eye``)
    Over every bit of the pattern at the nominal UI, a sample tau after the bit's launch is surely
@@ -152,13 +169,25 @@ calibration_residual_1lsb           two sets of offsets from -38.5 to +39.2 mV, 
 bathtub_200ppm_as_0ppm              on one trained link, RJ off: the bathtub at +200 ppm has the edges
                                     of the one at 0 ppm within 2 codes, 0 errors at -32 and +32 (R4)
 scan_point_out_of_range_refused     offset 40 and threshold -70 refused, MOFFSET unchanged
+margin_divider_late_recovered       the margin divider a period late at the chip's start (A1), the
+                                    first map taking the bit before: training completes with one
+                                    preset of the margin divider, released with the margin code on
+                                    the data code; then 0 margin errors in 512 bits at offsets -32,
+                                    -8, 0, +8, +32 (RJ on) and 0 PRBS errors in 64 words
+margin_divider_late_other_side_...  the same with the cut at 1 ps (the first map taking the bit
+                                    after); the case's name ends _recovered
+margin_divider_late_always_fails    a margin divider late at every start: training fails at stage 7,
+                                    cause 3, STATUS[14] set, after 3 presets
 interpolator_lines_r7_l11           no assertion failure on the lines over all cases above (R7, L11)
+start_clock_stopped_in_reset        no word clock edge while the chip reset was held, over all cases;
+                                    no training from a normal start preset the margin divider
 ==================================  ==================================================================
 
 A case that fails stays in and is counted in ``failures``. The bench's exit status is 0 when it ran
 to its end. ``tests/faults/margin_bit_side.patch`` is a deliberate logic fault (margin_cnt takes
 the data bit on the wrong side beyond half a UI); with it margin_jump_walked and
-bathtub_200ppm_as_0ppm fail.
+bathtub_200ppm_as_0ppm fail, and since the margin divider's phase check reads offsets -32 and +32,
+every training that reaches it fails there too.
 
 Runs
 ----
@@ -166,11 +195,22 @@ Runs
 All from the model (the logic of ``rtl/`` and the firmware of this tree, on parameter files, no
 transistors), 20 Dec 2026.
 
-- ``make -s logic-bench``: reset_unknown_outputs = 0; 13 of 13 cases pass (failures = 0,
-  cases = 13), interpolator_lines_r7_l11 among them; about 30 CPU-seconds with the reset test,
-  after ``make model`` (both binaries, about 110 CPU-seconds). With
-  ``tests/faults/margin_bit_side.patch`` applied to a copy of an earlier logic, margin_jump_walked
-  (259 and 258 errors of 512 at +32 and -32) and bathtub_200ppm_as_0ppm failed.
+- ``make -s logic-bench``: reset_unknown_outputs = 0, reset_wrong_values = 0; 17 of 17 cases
+  pass (failures = 0, cases = 17), the three margin divider cases and start_clock_stopped_in_reset
+  among them; about 40 CPU-seconds with the reset test, after ``make model`` (both binaries, about
+  110 CPU-seconds). With ``tests/faults/margin_bit_side.patch`` applied to a clone of commit
+  32037be (the logic and model of this page): failures = 13 of 17: every case that trains,
+  margin_jump_walked and bathtub_200ppm_as_0ppm among them, failed at training's margin divider
+  stage after 3 presets; cal_beyond_trim_range_e1, scan_point_out_of_range_refused,
+  margin_divider_late_always_fails and interpolator_lines_r7_l11 passed. Before the margin divider
+  stage, on a copy of an earlier logic, margin_jump_walked read 259 and 258 errors of 512 at +32
+  and -32 with it.
+- ``signoff sim signoff/sagmar.toml model --corner tt`` on a clone of commit 32037be (20 Dec 2026;
+  block runs of the corner on the schematic netlists, self-heating off, then the model program,
+  seed 1): training_us 37.656 (TRAIN_WORDS 1820, the margin divider stage included, no preset of
+  the margin divider), timing_margin_ui 0.6906, jtol_1mhz_uipp 1.4, jtol_20mhz_uipp 0.6; boost 5
+  chosen; about 4 minutes of wall time on one core. The table below is from before the margin
+  divider stage.
 - The model bench in the clean-clone CI run of commit 6988866 (block runs of the corner,
   schematic, stored by the lane bench and read by the model bench, then ``+job=bench``):
 
