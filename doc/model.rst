@@ -147,41 +147,41 @@ a synthetic lane with a Gaussian-edged pulse whose post-cursor and edge grow awa
 linear interpolator tables, a margin path 13 ps ahead of the data path, typed latch offsets inside
 the trim range, a linear threshold DAC, latency 2 words). Each case starts from reset.
 
-==================================  ==================================================================
-case                                passes when
-==================================  ==================================================================
-train_div_phase_0, _1               training completes from either divider start phase; the margin
-                                    latch at offset 0 reads 0 errors in 512 bits and the logic's
-                                    PRBS checker 0 errors in 64 words
-cal_beyond_trim_range_e1            e1's offset at 60 mV: training fails, cause 1, latch 4 (e1),
-                                    FAILMASK 0x08
-lock_plus200ppm, lock_minus200ppm   as above at +-200 ppm, and the integral term within 25% of the
-                                    offset's 0.82 codes a word with its sign
-sj_1uipp_1mhz_200ppm                1 UIpp at 1 MHz with +200 ppm for 250 words: no PRBS error and the
-                                    data instants within half the estimated 1e-12 opening
-margin_jump_walked                  offset +32 then -32: 0 errors at each, counted from arrival; the
-                                    margin-to-data code never steps more than one code a word (S3)
-margin_map_after_lock               training from a start code that puts the data and margin latches
-                                    on opposite sides of a crossing: healthy afterwards (S4)
-margin_skew_found                   a margin path 20 ps slower: SKEW within 2 codes of 10.24 (L4)
-calibration_residual_1lsb           two sets of offsets from -38.5 to +39.2 mV, small ones included,
-                                    ideal comparator: every residual within one trim step (R3)
-bathtub_200ppm_as_0ppm              on one trained link, RJ off: the bathtub at +200 ppm has the edges
-                                    of the one at 0 ppm within 2 codes, 0 errors at -32 and +32 (R4)
-scan_point_out_of_range_refused     offset 40 and threshold -70 refused, MOFFSET unchanged
-margin_divider_late_recovered       the margin divider a period late at the chip's start (A1), the
-                                    first map taking the bit before: training completes with one
-                                    preset of the margin divider, released with the margin code on
-                                    the data code; then 0 margin errors in 512 bits at offsets -32,
-                                    -8, 0, +8, +32 (RJ on) and 0 PRBS errors in 64 words
-margin_divider_late_other_side_...  the same with the cut at 1 ps (the first map taking the bit
-                                    after); the case's name ends _recovered
-margin_divider_late_always_fails    a margin divider late at every start: training fails at stage 7,
-                                    cause 3, STATUS[14] set, after 3 presets
-interpolator_lines_r7_l11           no assertion failure on the lines over all cases above (R7, L11)
-start_clock_stopped_in_reset        no word clock edge while the chip reset was held, over all cases;
-                                    no training from a normal start preset the margin divider
-==================================  ==================================================================
+==========================================  ==================================================================
+case                                        passes when
+==========================================  ==================================================================
+train_div_phase_0, _1                       training completes from either divider start phase; the margin
+                                            latch at offset 0 reads 0 errors in 512 bits and the logic's
+                                            PRBS checker 0 errors in 64 words
+cal_beyond_trim_range_e1                    e1's offset at 60 mV: training fails, cause 1, latch 4 (e1),
+                                            FAILMASK 0x08
+lock_plus200ppm, lock_minus200ppm           as above at +-200 ppm, and the integral term within 25% of the
+                                            offset's 0.82 codes a word with its sign
+sj_1uipp_1mhz_200ppm                        1 UIpp at 1 MHz with +200 ppm for 250 words: no PRBS error and the
+                                            data instants within half the estimated 1e-12 opening
+margin_jump_walked                          offset +32 then -32: 0 errors at each, counted from arrival; the
+                                            margin-to-data code never steps more than one code a word (S3)
+margin_map_after_lock                       training from a start code that puts the data and margin latches
+                                            on opposite sides of a crossing: healthy afterwards (S4)
+margin_skew_found                           a margin path 20 ps slower: SKEW within 2 codes of 10.24 (L4)
+calibration_residual_1lsb                   two sets of offsets from -38.5 to +39.2 mV, small ones included,
+                                            ideal comparator: every residual within one trim step (R3)
+bathtub_200ppm_as_0ppm                      on one trained link, RJ off: the bathtub at +200 ppm has the edges
+                                            of the one at 0 ppm within 2 codes, 0 errors at -32 and +32 (R4)
+scan_point_out_of_range_refused             offset 40 and threshold -70 refused, MOFFSET unchanged
+margin_divider_late_recovered               the margin divider a period late at the chip's start (A1), the
+                                            first map taking the bit before: training completes with one
+                                            preset of the margin divider, released with the margin code on
+                                            the data code; then 0 margin errors in 512 bits at offsets -32,
+                                            -8, 0, +8, +32 (RJ on) and 0 PRBS errors in 64 words
+margin_divider_late_other_side_recovered    the same with the cut at 1 ps (the first map taking the bit
+                                            after)
+margin_divider_late_always_fails            a margin divider late at every start: training fails at stage 7,
+                                            cause 3, STATUS[14] set, after 3 presets
+interpolator_lines_r7_l11                   no assertion failure on the lines over all cases above (R7, L11)
+start_clock_stopped_in_reset                no word clock edge while the chip reset was held, over all cases;
+                                            no training from a normal start preset the margin divider
+==========================================  ==================================================================
 
 A case that fails stays in and is counted in ``failures``. The bench's exit status is 0 when it ran
 to its end. ``tests/faults/margin_bit_side.patch`` is a deliberate logic fault (margin_cnt takes
@@ -209,8 +209,11 @@ transistors), 20 Dec 2026.
   block runs of the corner on the schematic netlists, self-heating off, then the model program,
   seed 1): training_us 37.656 (TRAIN_WORDS 1820, the margin divider stage included, no preset of
   the margin divider), timing_margin_ui 0.6906, jtol_1mhz_uipp 1.4, jtol_20mhz_uipp 0.6; boost 5
-  chosen; about 4 minutes of wall time on one core. The table below is from before the margin
-  divider stage.
+  chosen; about 4 minutes of wall time on one core. The same on a clone of commit a95847a (the
+  same logic and model), one corner after the other: slow_cold 32.368 us, 0.7122 UI, 1.5 and
+  0.58 UIpp (boost 5); slow_hot 32.68 us, 0.7492 UI, 1.5 and 0.6 UIpp (boost 3); fast_cold
+  33.432 us, 0.7524 UI, 1.5 and 0.6 UIpp (boost 6); TRAIN_WORDS 1815..1820 and no preset of the
+  margin divider at any of them. The table below is from before the margin divider stage.
 - The model bench in the clean-clone CI run of commit 6988866 (block runs of the corner,
   schematic, stored by the lane bench and read by the model bench, then ``+job=bench``):
 

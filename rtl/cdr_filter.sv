@@ -18,7 +18,7 @@ module cdr_filter (
   input  logic [127:0] data_in,
   input  logic [127:0] edge_in,
   input  logic         run,          // loop closed
-  input  logic         preset,       // dividers held: walk the codes to the start code, offset and skew to 0
+  input  logic         preset,       // the first training's start: walk the codes to the start code, offset and skew to 0
   input  logic [5:0]   code_start,
   input  logic [2:0]   kp,           // a vote moves the phase by 2^kp / 64 code
   input  logic [4:0]   ki,           // a vote adds ki / 4096 code a word to the frequency term
@@ -78,7 +78,7 @@ module cdr_filter (
                    (net < -$signed({2'b00, lsat})) ? -$signed({2'b00, lsat}) : net;
   assign prop    = net_sat <<< kp;
 
-  // ---- walks (S3): offset first, then skew, one code a word; targets 0 while the dividers are held
+  // ---- walks (S3): offset first, then skew, one code a word; targets 0 during the start walk
   logic signed [6:0] off_t, skew_t;
   logic              off_up, off_dn, skew_up, skew_dn, w_up, w_dn;
   assign off_t   = preset ? 7'sd0 : $signed(off_target);

@@ -67,7 +67,7 @@ module train_seq (
   localparam logic [15:0] MDIV_WORDS = 16'd4;
 
   typedef enum logic [4:0] {
-    S_IDLE, S_DIV_WALK, S_DIV_WAIT, S_CAL_WAIT, S_CAL_ACC, S_CAL_DEC, S_UNMUTE, S_LOCK,
+    S_IDLE, S_START_WALK, S_START_WAIT, S_CAL_WAIT, S_CAL_ACC, S_CAL_DEC, S_UNMUTE, S_LOCK,
     S_M_WAIT, S_M_SRCH, S_M_CONF, S_SKW_PT, S_SKW_END, S_CHK, S_MD_ZERO, S_MD_HOLD, S_MD_FILL
   } state_t;
   state_t st;
@@ -168,7 +168,7 @@ module train_seq (
           train_words <= '0; mdiv_fail <= 1'b0; mdiv_presets <= '0; off_val <= '0;
           if (!started) begin
             // the first training walks the codes to the start code, offset and skew at 0
-            st <= S_DIV_WALK; stage <= ST_START; preset <= 1'b1; started <= 1'b1;
+            st <= S_START_WALK; stage <= ST_START; preset <= 1'b1; started <= 1'b1;
           end else if (!skip_cal) begin
             st <= S_CAL_WAIT; stage <= ST_CAL; cdr_en <= 1'b0; mute <= 1'b1;
             for (int l = 0; l < 5; l++) begin u[l] <= 6'd32; trim_val[l] <= sm(6'd32); end
@@ -180,12 +180,12 @@ module train_seq (
           end
         end
 
-        S_DIV_WALK: if (at_start) begin
+        S_START_WALK: if (at_start) begin
           preset <= 1'b0;
-          st <= S_DIV_WAIT; wcnt <= {12'd0, latency} + 16'd8;   // words of the start code fill the pipeline
+          st <= S_START_WAIT; wcnt <= {12'd0, latency} + 16'd8;   // words of the start code fill the pipeline
         end
 
-        S_DIV_WAIT:
+        S_START_WAIT:
           if (wcnt != 16'd0) wcnt <= wcnt - 16'd1;
           else if (!skip_cal) begin
             st <= S_CAL_WAIT; stage <= ST_CAL; cdr_en <= 1'b0; mute <= 1'b1;
