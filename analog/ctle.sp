@@ -2,20 +2,23 @@
 .subckt ctle in_p in_n out_p out_n boost0 boost1 boost2 mute vbn vcc vddl gnd
 
 * stage 1, input pair
-* nx=1: small input capacitance on the pads
-XQ1a x1n in_p e1a gnd npn13G2 Nx=1 selft=0
-XQ1b x1p in_n e1b gnd npn13G2 Nx=1 selft=0
+* nx=2: 14 mV less vbe on the off side at full swing keeps vce under 1.4 v at fast_cold
+XQ1a x1n in_p e1a gnd npn13G2 Nx=2 selft=0
+XQ1b x1p in_n e1b gnd npn13G2 Nx=2 selft=0
 * degeneration, rs1 = 350 ohm
 XRs1a e1a t1 gnd rsil w=2u l=49u
 XRs1b e1b t1 gnd rsil w=2u l=49u
 * tail
 * 3.1 mA, m=30 of the bias unit; gate g1 is gnd when muted
 XMt1 t1 g1 gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=30
+* muted bleed, gate g2: ~1 uA through the off pair holds t1 a vbe under the input
+XMbl t1 g2 gnd gnd sg13_lv_nmos w=1u l=2u
 * loads
-* rcm1 sets the collectors' level, rl1 the gain
-XRcm1 vcc top1 gnd rppd w=4u l=1.43u
-XRl1a top1 x1n gnd rsil w=2u l=56u
-XRl1b top1 x1p gnd rsil w=2u l=56u
+* rcm1 144 ohm: collectors ~0.55 v under vcc, between vcb -0.2 v and vce 1.4 v at every corner
+XRcm1 vcc top1 gnd rppd w=4u l=1.95u
+* rl1 70 ohm: 0.13 vppd at the collectors at full input, the most that window takes
+XRl1a top1 x1n gnd rsil w=2u l=18.9u
+XRl1b top1 x1p gnd rsil w=2u l=18.9u
 
 * boost bank, stage 1
 * boost0: 55 fF
@@ -30,10 +33,10 @@ XC11b e1b y11 cap_cmim w=13.4u l=13.4u
 XM11 x11 boost1 y11 gnd sg13_lv_nmos w=13.5u l=0.13u ng=4
 XR11a x11 gnd gnd rhigh w=0.5u l=7.5u
 XR11b y11 gnd gnd rhigh w=0.5u l=7.5u
-* boost2: 30 fF
-XC12a e1a x12 cap_cmim w=6.3u l=6.3u
-XC12b e1b y12 cap_cmim w=6.3u l=6.3u
-XM12 x12 boost2 y12 gnd sg13_lv_nmos w=3u l=0.13u ng=1
+* boost2: 300 fF
+XC12a e1a x12 cap_cmim w=19.9u l=19.9u
+XC12b e1b y12 cap_cmim w=19.9u l=19.9u
+XM12 x12 boost2 y12 gnd sg13_lv_nmos w=30u l=0.13u ng=6
 XR12a x12 gnd gnd rhigh w=0.5u l=7.5u
 XR12b y12 gnd gnd rhigh w=0.5u l=7.5u
 * code 7 only: 150 fF
@@ -56,8 +59,8 @@ XCb10a x10 gnd cparasitic c=0.7f
 XCb10b y10 gnd cparasitic c=0.7f
 XCb11a x11 gnd cparasitic c=1.6f
 XCb11b y11 gnd cparasitic c=1.6f
-XCb12a x12 gnd cparasitic c=0.4f
-XCb12b y12 gnd cparasitic c=0.4f
+XCb12a x12 gnd cparasitic c=3.6f
+XCb12b y12 gnd cparasitic c=3.6f
 XCb13a x13 gnd cparasitic c=1.8f
 XCb13b y13 gnd cparasitic c=1.8f
 
@@ -81,39 +84,55 @@ XMd2 g2 muteb gnd gnd sg13_lv_nmos w=1u l=0.13u
 * stage 2, output pair
 XQ2a c2a x1p e2a gnd npn13G2 Nx=2 selft=0
 XQ2b c2b x1n e2b gnd npn13G2 Nx=2 selft=0
-* degeneration, rs2 = 150 ohm
-XRs2a e2a t2 gnd rsil w=2u l=20.2u
-XRs2b e2b t2 gnd rsil w=2u l=20.2u
+* degeneration, rs2 = 64 ohm: the gain stage 1 gave up
+XRs2a e2a t2 gnd rsil w=2u l=8u
+XRs2b e2b t2 gnd rsil w=2u l=8u
 * tail
-* 5.5 mA, m=50, always on
-XMt2 t2 vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=50
+* 3.4 mA, m=31, always on
+XMt2 t2 vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=31
 * loads
-* 65 ohm: output at the top cml level
-XRl2a vcc out_n gnd rsil w=3u l=26.7u
-XRl2b vcc out_p gnd rsil w=3u l=26.7u
+* 100 ohm: output at the top cml level
+XRl2a vcc out_n gnd rsil w=3u l=41.7u
+XRl2b vcc out_p gnd rsil w=3u l=41.7u
 * collector series
-* 115 ohm keeps vce(q2) inside 1.4 V at fast_cold
+* 115 ohm: q2 collectors under the output, vce(q2) inside 1.4 v at the cold corners
 XRx2a out_n c2a gnd rppd w=4u l=1.5u
 XRx2b out_p c2b gnd rppd w=4u l=1.5u
 
 * boost bank, stage 2
-* boost0: 45 fF
-XC20a e2a x20 cap_cmim w=7.7u l=7.7u
-XC20b e2b y20 cap_cmim w=7.7u l=7.7u
-XM20 x20 boost0 y20 gnd sg13_lv_nmos w=4.5u l=0.13u ng=1
+* boost0: 200 fF
+XC20a e2a x20 cap_cmim w=16.2u l=16.2u
+XC20b e2b y20 cap_cmim w=16.2u l=16.2u
+XM20 x20 boost0 y20 gnd sg13_lv_nmos w=20u l=0.13u ng=4
 XR20a x20 gnd gnd rhigh w=0.5u l=7.5u
 XR20b y20 gnd gnd rhigh w=0.5u l=7.5u
-* boost2: 875 fF
-XC22a e2a x22 cap_cmim w=34.1u l=34.1u
-XC22b e2b y22 cap_cmim w=34.1u l=34.1u
-XM22 x22 boost2 y22 gnd sg13_lv_nmos w=87.5u l=0.13u ng=16
+* boost1: 200 fF
+XC21a e2a x21 cap_cmim w=16.2u l=16.2u
+XC21b e2b y21 cap_cmim w=16.2u l=16.2u
+XM21 x21 boost1 y21 gnd sg13_lv_nmos w=20u l=0.13u ng=4
+XR21a x21 gnd gnd rhigh w=0.5u l=7.5u
+XR21b y21 gnd gnd rhigh w=0.5u l=7.5u
+* boost2: 300 fF
+XC22a e2a x22 cap_cmim w=19.9u l=19.9u
+XC22b e2b y22 cap_cmim w=19.9u l=19.9u
+XM22 x22 boost2 y22 gnd sg13_lv_nmos w=30u l=0.13u ng=6
 XR22a x22 gnd gnd rhigh w=0.5u l=7.5u
 XR22b y22 gnd gnd rhigh w=0.5u l=7.5u
+* code 7 only: 500 fF
+XC23a e2a x23 cap_cmim w=25.6u l=25.6u
+XC23b e2b y23 cap_cmim w=25.6u l=25.6u
+XM23 x23 b7 y23 gnd sg13_lv_nmos w=50u l=0.13u ng=10
+XR23a x23 gnd gnd rhigh w=0.5u l=7.5u
+XR23b y23 gnd gnd rhigh w=0.5u l=7.5u
 * bottom plates, estimated
-XCb20a x20 gnd cparasitic c=0.5f
-XCb20b y20 gnd cparasitic c=0.5f
-XCb22a x22 gnd cparasitic c=10.5f
-XCb22b y22 gnd cparasitic c=10.5f
+XCb20a x20 gnd cparasitic c=2.4f
+XCb20b y20 gnd cparasitic c=2.4f
+XCb21a x21 gnd cparasitic c=2.4f
+XCb21b y21 gnd cparasitic c=2.4f
+XCb22a x22 gnd cparasitic c=3.6f
+XCb22b y22 gnd cparasitic c=3.6f
+XCb23a x23 gnd cparasitic c=5.9f
+XCb23b y23 gnd cparasitic c=5.9f
 
 * estimated wires
 XCwo1 out_p gnd cparasitic c=40f
