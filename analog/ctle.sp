@@ -33,16 +33,16 @@ XC11b e1b y11 cap_cmim w=13.4u l=13.4u
 XM11 x11 boost1 y11 gnd sg13_lv_nmos w=13.5u l=0.13u ng=4
 XR11a x11 gnd gnd rhigh w=0.5u l=7.5u
 XR11b y11 gnd gnd rhigh w=0.5u l=7.5u
-* boost2: 300 fF
-XC12a e1a x12 cap_cmim w=19.9u l=19.9u
-XC12b e1b y12 cap_cmim w=19.9u l=19.9u
-XM12 x12 boost2 y12 gnd sg13_lv_nmos w=30u l=0.13u ng=6
+* boost2: 320 fF
+XC12a e1a x12 cap_cmim w=20.5u l=20.5u
+XC12b e1b y12 cap_cmim w=20.5u l=20.5u
+XM12 x12 boost2 y12 gnd sg13_lv_nmos w=32u l=0.13u ng=8
 XR12a x12 gnd gnd rhigh w=0.5u l=7.5u
 XR12b y12 gnd gnd rhigh w=0.5u l=7.5u
-* code 7 only: 150 fF
-XC13a e1a x13 cap_cmim w=14.1u l=14.1u
-XC13b e1b y13 cap_cmim w=14.1u l=14.1u
-XM13 x13 b7 y13 gnd sg13_lv_nmos w=15u l=0.13u ng=4
+* code 7 only: 400 fF
+XC13a e1a x13 cap_cmim w=22.9u l=22.9u
+XC13b e1b y13 cap_cmim w=22.9u l=22.9u
+XM13 x13 b7 y13 gnd sg13_lv_nmos w=40u l=0.13u ng=8
 XR13a x13 gnd gnd rhigh w=0.5u l=7.5u
 XR13b y13 gnd gnd rhigh w=0.5u l=7.5u
 * code 7 decode
@@ -59,10 +59,10 @@ XCb10a x10 gnd cparasitic c=0.7f
 XCb10b y10 gnd cparasitic c=0.7f
 XCb11a x11 gnd cparasitic c=1.6f
 XCb11b y11 gnd cparasitic c=1.6f
-XCb12a x12 gnd cparasitic c=3.6f
-XCb12b y12 gnd cparasitic c=3.6f
-XCb13a x13 gnd cparasitic c=1.8f
-XCb13b y13 gnd cparasitic c=1.8f
+XCb12a x12 gnd cparasitic c=3.8f
+XCb12b y12 gnd cparasitic c=3.8f
+XCb13a x13 gnd cparasitic c=4.7f
+XCb13b y13 gnd cparasitic c=4.7f
 
 * mute
 * mute pair, on the stage 1 loads
@@ -100,10 +100,10 @@ XRx2a out_n c2a gnd rppd w=4u l=1.5u
 XRx2b out_p c2b gnd rppd w=4u l=1.5u
 
 * boost bank, stage 2
-* boost0: 200 fF
-XC20a e2a x20 cap_cmim w=16.2u l=16.2u
-XC20b e2b y20 cap_cmim w=16.2u l=16.2u
-XM20 x20 boost0 y20 gnd sg13_lv_nmos w=20u l=0.13u ng=4
+* boost0: 150 fF
+XC20a e2a x20 cap_cmim w=14u l=14u
+XC20b e2b y20 cap_cmim w=14u l=14u
+XM20 x20 boost0 y20 gnd sg13_lv_nmos w=15u l=0.13u ng=4
 XR20a x20 gnd gnd rhigh w=0.5u l=7.5u
 XR20b y20 gnd gnd rhigh w=0.5u l=7.5u
 * boost1: 200 fF
@@ -112,27 +112,27 @@ XC21b e2b y21 cap_cmim w=16.2u l=16.2u
 XM21 x21 boost1 y21 gnd sg13_lv_nmos w=20u l=0.13u ng=4
 XR21a x21 gnd gnd rhigh w=0.5u l=7.5u
 XR21b y21 gnd gnd rhigh w=0.5u l=7.5u
-* boost2: 300 fF
-XC22a e2a x22 cap_cmim w=19.9u l=19.9u
-XC22b e2b y22 cap_cmim w=19.9u l=19.9u
-XM22 x22 boost2 y22 gnd sg13_lv_nmos w=30u l=0.13u ng=6
+* boost2: 450 fF
+XC22a e2a x22 cap_cmim w=24.3u l=24.3u
+XC22b e2b y22 cap_cmim w=24.3u l=24.3u
+XM22 x22 boost2 y22 gnd sg13_lv_nmos w=45u l=0.13u ng=8
 XR22a x22 gnd gnd rhigh w=0.5u l=7.5u
 XR22b y22 gnd gnd rhigh w=0.5u l=7.5u
-* code 7 only: 500 fF
-XC23a e2a x23 cap_cmim w=25.6u l=25.6u
-XC23b e2b y23 cap_cmim w=25.6u l=25.6u
-XM23 x23 b7 y23 gnd sg13_lv_nmos w=50u l=0.13u ng=10
+* code 7 only: 900 fF
+XC23a e2a x23 cap_cmim w=34.4u l=34.4u
+XC23b e2b y23 cap_cmim w=34.4u l=34.4u
+XM23 x23 b7 y23 gnd sg13_lv_nmos w=90u l=0.13u ng=16
 XR23a x23 gnd gnd rhigh w=0.5u l=7.5u
 XR23b y23 gnd gnd rhigh w=0.5u l=7.5u
 * bottom plates, estimated
-XCb20a x20 gnd cparasitic c=2.4f
-XCb20b y20 gnd cparasitic c=2.4f
+XCb20a x20 gnd cparasitic c=1.8f
+XCb20b y20 gnd cparasitic c=1.8f
 XCb21a x21 gnd cparasitic c=2.4f
 XCb21b y21 gnd cparasitic c=2.4f
-XCb22a x22 gnd cparasitic c=3.6f
-XCb22b y22 gnd cparasitic c=3.6f
-XCb23a x23 gnd cparasitic c=5.9f
-XCb23b y23 gnd cparasitic c=5.9f
+XCb22a x22 gnd cparasitic c=5.3f
+XCb22b y22 gnd cparasitic c=5.3f
+XCb23a x23 gnd cparasitic c=10.7f
+XCb23b y23 gnd cparasitic c=10.7f
 
 * estimated wires
 XCwo1 out_p gnd cparasitic c=40f

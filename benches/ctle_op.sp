@@ -1,4 +1,4 @@
-* ctle operating points
+* ctle operating points at full input swing, running and muted
 
 * supplies, reference
 vcc vcc 0 {vdd}
@@ -26,12 +26,23 @@ xlp out_p 0 cparasitic c=80f
 xln out_n 0 cparasitic c=80f
 
 .control
-let vcb_min = 10
-let vce_max = -10
-let tail_max = -10
+* the largest difference between any two terminals of an lv device over the sweep
+define lvd(vd, vg, vs, vb) max(max(max(vecmax(abs(vd-vg)), vecmax(abs(vd-vs))), max(vecmax(abs(vd-vb)), vecmax(abs(vg-vs)))), max(vecmax(abs(vg-vb)), vecmax(abs(vs-vb))))
+set hbts = ( q1a q1b qma qmb q2a q2b )
+set lvs = ( mt1 mbl mtm mt2 m10 m11 m12 m13 m20 m21 m22 m23 ma7n1 ma7n2 ma7n3 ma7p1 ma7p2 ma7p3 ma7i1 ma7i2 minvp minvn mp1 md1 mp2 md2 )
+foreach d $hbts
+  let vce_$d = -10
+  let vcb_$d = 10
+end
+foreach d $lvs
+  let lv_$d = -10
+end
 let tail_min = 10
 let muted_max = -10
 let leak = 0
+let icc_max = 0
+let ocm_run = 0
+let ocm_shift = 0
 foreach code 0 7
   foreach m 0 1
     if $code = 7
@@ -42,43 +53,106 @@ foreach code 0 7
     if $m = 1
       alter vmute dc = $&vddl
     end
+    * 800 mVppd at the pads: vin -0.8..0.8 V open circuit
     dc vin -0.8 0.8 0.05
-    let vcb = vecmin(v(xctle.x1n)-v(in_p))
-    let vcb = min(vcb, vecmin(v(xctle.x1p)-v(in_n)))
-    let vcb = min(vcb, vecmin(v(xctle.x1n)-v(xctle.vmb)))
-    let vcb = min(vcb, vecmin(v(xctle.x1p)-v(xctle.vmb)))
-    let vcb = min(vcb, vecmin(v(xctle.c2a)-v(xctle.x1p)))
-    let vcb = min(vcb, vecmin(v(xctle.c2b)-v(xctle.x1n)))
-    let vce = vecmax(v(xctle.x1n)-v(xctle.e1a))
-    let vce = max(vce, vecmax(v(xctle.x1p)-v(xctle.e1b)))
-    let vce = max(vce, vecmax(v(xctle.x1n)-v(xctle.em)))
-    let vce = max(vce, vecmax(v(xctle.x1p)-v(xctle.em)))
-    let vce = max(vce, vecmax(v(xctle.c2a)-v(xctle.e2a)))
-    let vce = max(vce, vecmax(v(xctle.c2b)-v(xctle.e2b)))
-    let thi = max(max(vecmax(v(xctle.t1)), vecmax(v(xctle.em))), vecmax(v(xctle.t2)))
-    echo "boost $code mute $m: vcb min $&vcb vce max $&vce tail max $&thi"
-    let vcb_min = min(vcb_min, vcb)
-    let vce_max = max(vce_max, vce)
-    let tail_max = max(tail_max, thi)
+    let z = 0*v(vcc)
+    * npn13G2: c b e
+    let vce_q1a = max(vce_q1a, vecmax(v(xctle.x1n)-v(xctle.e1a)))
+    let vcb_q1a = min(vcb_q1a, vecmin(v(xctle.x1n)-v(in_p)))
+    let vce_q1b = max(vce_q1b, vecmax(v(xctle.x1p)-v(xctle.e1b)))
+    let vcb_q1b = min(vcb_q1b, vecmin(v(xctle.x1p)-v(in_n)))
+    let vce_qma = max(vce_qma, vecmax(v(xctle.x1n)-v(xctle.em)))
+    let vcb_qma = min(vcb_qma, vecmin(v(xctle.x1n)-v(xctle.vmb)))
+    let vce_qmb = max(vce_qmb, vecmax(v(xctle.x1p)-v(xctle.em)))
+    let vcb_qmb = min(vcb_qmb, vecmin(v(xctle.x1p)-v(xctle.vmb)))
+    let vce_q2a = max(vce_q2a, vecmax(v(xctle.c2a)-v(xctle.e2a)))
+    let vcb_q2a = min(vcb_q2a, vecmin(v(xctle.c2a)-v(xctle.x1p)))
+    let vce_q2b = max(vce_q2b, vecmax(v(xctle.c2b)-v(xctle.e2b)))
+    let vcb_q2b = min(vcb_q2b, vecmin(v(xctle.c2b)-v(xctle.x1n)))
+    * sg13_lv: d g s b
+    let lv_mt1 = max(lv_mt1, lvd(v(xctle.t1), v(xctle.g1), z, z))
+    let lv_mbl = max(lv_mbl, lvd(v(xctle.t1), v(xctle.g2), z, z))
+    let lv_mtm = max(lv_mtm, lvd(v(xctle.em), v(xctle.g2), z, z))
+    let lv_mt2 = max(lv_mt2, lvd(v(xctle.t2), v(vbn), z, z))
+    let lv_m10 = max(lv_m10, lvd(v(xctle.x10), v(b0), v(xctle.y10), z))
+    let lv_m11 = max(lv_m11, lvd(v(xctle.x11), v(b1), v(xctle.y11), z))
+    let lv_m12 = max(lv_m12, lvd(v(xctle.x12), v(b2), v(xctle.y12), z))
+    let lv_m13 = max(lv_m13, lvd(v(xctle.x13), v(xctle.b7), v(xctle.y13), z))
+    let lv_m20 = max(lv_m20, lvd(v(xctle.x20), v(b0), v(xctle.y20), z))
+    let lv_m21 = max(lv_m21, lvd(v(xctle.x21), v(b1), v(xctle.y21), z))
+    let lv_m22 = max(lv_m22, lvd(v(xctle.x22), v(b2), v(xctle.y22), z))
+    let lv_m23 = max(lv_m23, lvd(v(xctle.x23), v(xctle.b7), v(xctle.y23), z))
+    let lv_ma7n1 = max(lv_ma7n1, lvd(v(xctle.n7a), v(b0), z, z))
+    let lv_ma7n2 = max(lv_ma7n2, lvd(v(xctle.n7b), v(b1), v(xctle.n7a), z))
+    let lv_ma7n3 = max(lv_ma7n3, lvd(v(xctle.b7n), v(b2), v(xctle.n7b), z))
+    let lv_ma7p1 = max(lv_ma7p1, lvd(v(xctle.b7n), v(b0), v(vddl), v(vddl)))
+    let lv_ma7p2 = max(lv_ma7p2, lvd(v(xctle.b7n), v(b1), v(vddl), v(vddl)))
+    let lv_ma7p3 = max(lv_ma7p3, lvd(v(xctle.b7n), v(b2), v(vddl), v(vddl)))
+    let lv_ma7i1 = max(lv_ma7i1, lvd(v(xctle.b7), v(xctle.b7n), z, z))
+    let lv_ma7i2 = max(lv_ma7i2, lvd(v(xctle.b7), v(xctle.b7n), v(vddl), v(vddl)))
+    let lv_minvp = max(lv_minvp, lvd(v(xctle.muteb), v(mute), v(vddl), v(vddl)))
+    let lv_minvn = max(lv_minvn, lvd(v(xctle.muteb), v(mute), z, z))
+    let lv_mp1 = max(lv_mp1, lvd(v(vbn), v(xctle.muteb), v(xctle.g1), z))
+    let lv_md1 = max(lv_md1, lvd(v(xctle.g1), v(mute), z, z))
+    let lv_mp2 = max(lv_mp2, lvd(v(vbn), v(mute), v(xctle.g2), z))
+    let lv_md2 = max(lv_md2, lvd(v(xctle.g2), v(xctle.muteb), z, z))
+    let icc_max = max(icc_max, -vecmin(i(vcc)))
+    let ocm = mean(v(out_p)+v(out_n))/2
     if $m = 0
-      let tlo = min(min(vecmin(v(xctle.t1)), vecmin(v(xctle.t2))), 10)
-      let tail_min = min(tail_min, tlo)
+      let tail_min = min(tail_min, min(vecmin(v(xctle.t1)), vecmin(v(xctle.t2))))
+      let ocm_run = ocm
     else
-      let tlo = vecmin(v(xctle.em))
-      let tail_min = min(tail_min, tlo)
+      let tail_min = min(tail_min, vecmin(v(xctle.em)))
       let muted_max = max(muted_max, vecmax(v(xctle.t1)))
       let od = v(out_p)-v(out_n)
       let leak = max(leak, vecmax(od)-vecmin(od))
+      let ocm_shift = max(ocm_shift, abs(ocm-ocm_run))
     end
+    let t1hi = vecmax(v(xctle.t1))
+    echo "boost $code mute $m: t1 up to $&t1hi V, output common mode $&ocm V"
     alter vmute dc = 0
   end
 end
-echo "hbt_vcb_min_v = $&vcb_min"
-echo "hbt_vce_max_v = $&vce_max"
-echo "lv_tail_max_v = $&tail_max"
+echo "npn13G2, worst over boost 0 and 7, running and muted, 800 mVppd at the pads:"
+let vce_max = -10
+let vcb_min = 10
+set vce_dev = none
+set vcb_dev = none
+foreach d $hbts
+  let x = vce_$d
+  let y = vcb_$d
+  echo "  $d: vce max $&x V, vcb min $&y V"
+  if x > vce_max
+    let vce_max = x
+    set vce_dev = $d
+  end
+  if y < vcb_min
+    let vcb_min = y
+    set vcb_dev = $d
+  end
+end
+echo "sg13_lv, largest terminal difference:"
+let lv_max = -10
+set lv_dev = none
+foreach d $lvs
+  let x = lv_$d
+  echo "  $d: $&x V"
+  if x > lv_max
+    let lv_max = x
+    set lv_dev = $d
+  end
+end
+echo "worst vce: $vce_dev; worst vcb: $vcb_dev; worst lv device: $lv_dev"
+echo "ctle_vce_max_v = $&vce_max"
+echo "ctle_vcb_min_v = $&vcb_min"
+echo "ctle_lv_max_v = $&lv_max"
 echo "lv_tail_min_v = $&tail_min"
 echo "muted_tail_max_v = $&muted_max"
 let leak_mv = leak*1e3
 echo "muted_leak_mvpp = $&leak_mv"
+let ocm_mv = ocm_shift*1e3
+echo "muted_ocm_shift_mv = $&ocm_mv"
+let icc_ma = icc_max*1e3
+echo "icc_max_ma = $&icc_ma"
 .endc
 .end
