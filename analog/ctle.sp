@@ -11,8 +11,8 @@ XRs1b e1b t1 gnd rsil w=2u l=49u
 * tail
 * 3.1 mA, m=30 of the bias unit; gate g1 is gnd when muted
 XMt1 t1 g1 gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=30
-* muted bleed, gate g2: ~1 uA through the off pair holds t1 a vbe under the input
-XMbl t1 g2 gnd gnd sg13_lv_nmos w=1u l=2u
+* bleed, 500 kohm: ~2.5 uA through the off pair while muted holds t1 a vbe under the input
+XRbl t1 gnd gnd rhigh w=0.5u l=184u
 * loads
 * rcm1 144 ohm: collectors ~0.55 v under vcc, between vcb -0.2 v and vce 1.4 v at every corner
 XRcm1 vcc top1 gnd rppd w=4u l=1.95u

@@ -29,7 +29,7 @@ xln out_n 0 cparasitic c=80f
 * the largest difference between any two terminals of an lv device over the sweep
 define lvd(vd, vg, vs, vb) max(max(max(vecmax(abs(vd-vg)), vecmax(abs(vd-vs))), max(vecmax(abs(vd-vb)), vecmax(abs(vg-vs)))), max(vecmax(abs(vg-vb)), vecmax(abs(vs-vb))))
 set hbts = ( q1a q1b qma qmb q2a q2b )
-set lvs = ( mt1 mbl mtm mt2 m10 m11 m12 m13 m20 m21 m22 m23 ma7n1 ma7n2 ma7n3 ma7p1 ma7p2 ma7p3 ma7i1 ma7i2 minvp minvn mp1 md1 mp2 md2 )
+set lvs = ( mt1 mtm mt2 m10 m11 m12 m13 m20 m21 m22 m23 ma7n1 ma7n2 ma7n3 ma7p1 ma7p2 ma7p3 ma7i1 ma7i2 minvp minvn mp1 md1 mp2 md2 )
 foreach d $hbts
   let vce_$d = -10
   let vcb_$d = 10
@@ -71,7 +71,6 @@ foreach code 0 7
     let vcb_q2b = min(vcb_q2b, vecmin(v(xctle.c2b)-v(xctle.x1n)))
     * sg13_lv: d g s b
     let lv_mt1 = max(lv_mt1, lvd(v(xctle.t1), v(xctle.g1), z, z))
-    let lv_mbl = max(lv_mbl, lvd(v(xctle.t1), v(xctle.g2), z, z))
     let lv_mtm = max(lv_mtm, lvd(v(xctle.em), v(xctle.g2), z, z))
     let lv_mt2 = max(lv_mt2, lvd(v(xctle.t2), v(vbn), z, z))
     let lv_m10 = max(lv_m10, lvd(v(xctle.x10), v(b0), v(xctle.y10), z))
