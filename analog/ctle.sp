@@ -16,7 +16,7 @@ XRbl t1 gnd gnd rhigh w=0.5u l=184u
 * loads
 * rcm1 144 ohm: collectors ~0.55 v under vcc, between vcb -0.2 v and vce 1.4 v at every corner
 XRcm1 vcc top1 gnd rppd w=4u l=1.95u
-* rl1 70 ohm: 0.13 vppd at the collectors at full input, the most that window takes
+* rl1 70 ohm: 0.13 v between the collectors at full input, the most that window takes
 XRl1a top1 x1n gnd rsil w=2u l=18.9u
 XRl1b top1 x1p gnd rsil w=2u l=18.9u
 
