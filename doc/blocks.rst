@@ -162,91 +162,128 @@ cap_cmim banks between the two emitters set the zero. ``boost[2:0]`` (0/vddl, fr
 closes lv NMOS switches that join the two halves of each bank capacitor at a node held at 0 V, far
 below the emitters: no switch sees more than vddl across any two terminals.
 
-=========  ========  ========  ==============================================================
-stage      Rs        tail      boost capacitors
-=========  ========  ========  ==============================================================
-1          350 ohm   3.1 mA    55 fF (boost0), 135 fF (boost1), 30 fF (boost2),
-                               150 fF (code 7 only, decoded)
-2          150 ohm   5.5 mA    45 fF (boost0), 875 fF (boost2)
-=========  ========  ========  ==============================================================
+The first stage is a wide, low-gain stage that carries most of the peaking; the second carries the
+gain. That split comes from the voltage budget at full input swing (Levels, below).
+
+=========  ========  ========  ========  ========  ===============================================
+stage      Rs        RL        tail      pair      boost capacitors
+=========  ========  ========  ========  ========  ===============================================
+1          350 ohm   70 ohm    3.1 mA    Nx=2      55 fF (boost0), 135 fF (boost1), 320 fF
+                                                   (boost2), 400 fF (code 7 only, decoded)
+2          64 ohm    100 ohm   3.4 mA    Nx=2      150 fF (boost0), 200 fF (boost1), 450 fF
+                                                   (boost2), 900 fF (code 7 only, decoded)
+=========  ========  ========  ========  ========  ===============================================
 
 Boost codes
-   The weights come from a fit of the two stages' measured peaking to about 2 dB a code at the
-   typical corner. The binary bits saturate toward the top (the sum of all their capacitance gives
-   only ~1 dB over code 6); the decoded code-7 unit adds ~2.5 dB to code 7 alone, without touching
-   the lower codes' steps. In the table below code 7 reaches over 16 dB at tt and slow_hot and
-   stays under 16 dB at the cold corners (14.9..15.3 dB): binary bits on two saturating stages did
-   not give both even steps and more top boost. The eye's best code is 2..4 at every corner, so
-   the top codes only hold reserve.
+   Stage 1 ((re + Rs/2)/re ~ 11) holds most of the peaking; stage 2 ((re + Rs/2)/re ~ 3, behind
+   the 100 ohm output pole) adds little at 8 GHz alone (scratch runs with all of boost2 on stage 2
+   gave 2.9..3.9 dB at code 4), so each bit has a part on each stage, the larger share on stage 1. The binary bits saturate toward the top (codes 4, 5 and 6 lie within ~2 dB);
+   the decoded code-7 units on both stages lift code 7 alone by 1.9..3.7 dB over code 6 without touching the
+   lower codes. The lane picks the code per corner from its own CTLE-output runs at every code.
 
 Peaking at 8 GHz over DC
-   Schematic, ngspice AC at the CTLE pins, input from the lane's term, load: the lane's fan-out
-   wire, four latches and mpre with its latch (scratch runs, not a project bench; the lane bench
-   runs its own CTLE-output eye at each code). dB:
+   Schematic, ngspice AC at the CTLE pins (gain at 8 GHz less gain at 100 MHz): the bench driver
+   (50 ohm a side, AC coupled) into term, the CTLE loaded by 80 fF a side (the lane bench's
+   calibration load for its CTLE runs); scratch runs of commit 330fa58, not a project bench.
+   doc/ctle_ac.png (benches/plot_ctle.py, commit 330fa58) shows the typical corner with the latches
+   as load: -0.3, 5.1, 8.7, 11.0, 13.4, 14.5, 15.2, 17.8 dB for codes 0..7, DC gain -5.6 dB. dB:
 
    ==========  =====  =====  =====  =====  =====  =====  =====  =====  ========
    corner      0      1      2      3      4      5      6      7      DC gain
    ==========  =====  =====  =====  =====  =====  =====  =====  =====  ========
-   tt          -0.3   4.3    6.4    9.0    10.6   13.6   16.1   17.3   -5.1
-   slow_hot    -0.6   5.9    7.4    10.4   10.9   14.3   16.7   17.6   -4.9
-   slow_cold   -0.4   4.0    5.7    8.1    9.4    12.1   14.4   15.3   -6.1
-   fast_cold   -0.1   2.5    4.6    6.6    9.2    11.3   13.6   14.9   -5.5
+   tt          -0.1   4.8    8.4    10.7   13.1   14.2   14.9   17.5   -5.6
+   slow_hot    -0.3   5.8    9.5    11.7   13.6   14.5   15.0   16.9   -5.1
+   slow_cold   -0.3   4.4    7.8    9.9    12.0   13.0   13.6   15.8   -6.7
+   fast_cold   0.1    3.1    6.2    8.3    10.9   12.1   13.1   16.8   -6.2
    ==========  =====  =====  =====  =====  =====  =====  =====  =====  ========
 
-   The rows differ by corner because Rs is rsil (about +3100 ppm/K and +-14 % over the resistor
-   corners), which moves the zero; the lane picks the code per corner. With a DC gain of
-   -4.9..-6.1 dB, the ~0.7 Vppd long runs of the channel give ~0.35 Vppd at the output. The loads
-   are rsil too, so each stage's gain RL/(re + Rs/2) holds over temperature and the resistor
-   corners (re = VT/I and rsil rise together).
+   The same deck on the CTLE before the level plan below (commit 38069e2): code 7 at 18.6, 18.5,
+   16.5, 16.8 dB and DC gain -5.0, -4.6, -6.0, -5.4 dB (tt, slow_hot, slow_cold, fast_cold). The
+   new CTLE reaches 16 dB at 8 GHz at tt, slow_hot and fast_cold and 15.8 dB at slow_cold, and its
+   DC gain is 0.5..0.8 dB lower. The rows differ by corner because Rs is rsil (about +3100 ppm/K
+   and +-14 % over the resistor corners), which moves the zero. The loads are rsil too, so each
+   stage's gain RL/(re + Rs/2) holds over temperature and the resistor corners.
 
 Mute
    For the latch offset calibration: mute high turns the first pair's tail off and a second tail
    on, under a pair whose bases sit at the input's own common mode (a 10 kohm tap from each input)
    and whose collectors share the first stage's loads. The first stage's collectors keep their
    level, the differential signal is gone, and the second stage and the output common mode run
-   unchanged.
+   unchanged. A bleed (rhigh, 500 kohm) from the first tail node ``t1`` to ``gnd`` draws ~2.5 uA
+   through the off pair while muted, so it keeps a Vbe between the higher input and ``t1``;
+   running, it takes ~1 uA of the 3.1 mA tail.
 
 Levels
-   ``vcm`` from term is 0.70 x ``vcc``, less ~3 mV per uA of base current; Vbe 0.86..0.97 V.
+   ``vcm`` from term is 0.70 x ``vcc``, less ~3 mV per uA of base current. At 800 mVppd held at the
+   pads each input moves +-0.2 V, and the budget (every npn13G2 Vce <= 1.4 V and Vcb >= -0.2 V,
+   every sg13_lv terminal difference <= 1.32 V, at every corner) sets the plan:
 
-   - First-stage collectors ~0.65 V under ``vcc``: Vce(Q1) 1.17 V at fast_cold, Vcb(Q1) +0.12 V at
-     slow_cold.
-   - Second-stage collectors a further I x 115 ohm under the output (Rx2), so Vce(Q2) is 1.06 V at
-     fast_cold while the output sits at the top CML level, vcc - 0.14..0.22 V.
-   - The off tail (mute or signal) has its drain pulled up to ~1.18 V at fast_cold (< 1.32 V)
-     with the input balanced; at full input swing the muted first tail reaches 1.36 V (see
-     Muted tail at full input swing).
-   - These levels hold with the input balanced. At full swing (800 mVppd held at low frequency)
-     the pairs go over the budget: bench ctle_op reads the worst Vcb at -0.346 V (slow_cold),
-     -0.370 V (fast_cold), -0.416 V (slow_hot), -0.312 V (tt), and the worst Vce at 1.52 V
-     (slow_cold), 1.49 V (fast_cold, slow_hot, tt); the second stage's on side (Vcb) and off side
-     (Vce) are the worst, the first stage's reach -0.275 V and 1.46 V. A pair's window at full
-     swing is its collectors' differential swing plus Vbe plus its emitters' signal share (b_on -
-     e_off): 0.34 + 1.33 V for the first stage and 0.62 + 1.25 V for the second at slow_cold,
-     against the 1.6 V between Vce 1.4 V and Vcb -0.2 V, so no choice of common-mode drops alone
-     repairs it: the first stage's collector swing at full input must come down to ~0.2 V (RL1
-     ~130 ohm) and Rx2 must go (its 115 ohm adds 0.43 V of collector swing), with the gain and
-     the output level rebuilt in the second stage. That is open (design review, L9).
+   - Stage 1: its collectors must stay at or above the higher input less 0.2 V (``vcm`` at full
+     swing) and at or below the lower input's emitter plus 1.4 V (``vcm`` + 1.2 V - Vbe of the off
+     side, ~0.82..0.90 V): a window of ~0.3..0.38 V. The difference between its collectors at full input is
+     0.12..0.14 V (RL1 70 ohm) and Rcm1 (144 ohm rppd, the stage's 3.1 mA) puts the collectors ~0.55 V under
+     ``vcc``, inside that window at every corner.
+   - Stage 2: Q2's bases are the stage-1 collectors. The two stages' off-side Vce add up to the
+     output's high side less the first stage's low emitter, plus stage 1's swing and Q2's Vbe, less
+     Rx2's drop: 2.8 V holds only with stage 1's swing near 0.13 V. Rx2 (115 ohm rppd) keeps Q2's
+     collectors under the output; RL2 100 ohm at 3.4 mA keeps the output at the top CML level.
+   - A cascode on stage 1 does not fit: Q1's collectors must stay at ``vcm`` or above, so a
+     cascode's base would sit ~0.95 V higher, at ~2.6 V at slow_cold, above ``vcc`` (2.375 V).
+   - The muted first tail: with the first pair off, ``t1`` follows the higher input less a Vbe at
+     the bleed's current, under 1.32 V at every corner.
 
-   Bench ctle_op: the bench driver (50 ohm a side, DC coupled at the termination's common mode, as
-   the lane bench drives it) holds the pads at -400..+400 mV differential through term (800 mVppd,
-   a long run of ones or zeros at low frequency); the CTLE's outputs carry an estimate of the five
-   latch inputs and the fan-out wire (80 fF a side). A DC sweep of the input at boost 0 and 7, each
-   running and muted, prints the worst Vcb and Vce of the six npn13G2, the highest and lowest drain
-   of the three lv tails (stage 1, mute, stage 2), the highest stage-1 tail drain while muted, and
-   the largest change of the muted output's difference over the sweep (what mute lets through).
-   - Tails: stage 1 Vds >= 0.40 V, stage 2 >= 0.52 V at the slow corners; <= 1.0 V at fast_cold.
+   Bench ctle_op, schematic, commit 330fa58 (``signoff sim signoff/sagmar.toml ctle_op --corner X``;
+   npn13G2 with ``selft=0``): the bench driver (50 ohm a side, DC coupled at the termination's
+   common mode, as the lane bench drives it) holds the pads at -400..+400 mV differential through
+   term (a long run of ones or zeros at low frequency); the outputs carry an estimate of the five
+   latch inputs and the fan-out wire (80 fF a side). A DC sweep at boost 0 and 7, each running and
+   muted, prints every npn13G2's worst Vce and Vcb and every sg13_lv device's largest difference
+   between two terminals, and names the worst; rows ctle_vce_max, ctle_vcb_min and ctle_lv_max of
+   the project's configuration hold them.
+
+   ==========  ==================  ===================  =================  ========  ==========
+   corner      Vce max (device)    Vcb min (device)     lv max (device)    muted t1  vcc current
+   ==========  ==================  ===================  =================  ========  ==========
+   tt          1.298 V (Q2b)       -0.104 V (Q2a)       1.278 V (Mt1)      1.278 V   7.39 mA
+   slow_hot    1.252 V (Q2b)       -0.178 V (Q1a)       1.273 V (Mt1)      1.273 V   6.93 mA
+   slow_cold   1.371 V (Q2b)       -0.123 V (Q1a)       1.140 V (vddl)     1.116 V   6.90 mA
+   fast_cold   1.375 V (Q1b)       -0.093 V (Q2a)       1.271 V (Mt1)      1.271 V   7.87 mA
+   ==========  ==================  ===================  =================  ========  ==========
+
+   (Mt1: the stage-1 tail while muted; vddl: a boost switch or the mute and decode logic, which
+   see the lv supply itself.) The
+   CTLE before this plan read, on the bench's first version: Vce 1.489, 1.503, 1.525, 1.486 V and
+   Vcb -0.312, -0.426, -0.345, -0.370 V, muted ``t1`` 1.336, 1.309, 1.272, 1.358 V (tt, slow_hot,
+   slow_cold, fast_cold). Muted, the output's difference moves by 0.23..0.70 mVpp over the whole
+   input sweep (the bleed's current split by the input; 0.003 mVpp without it) and its common mode
+   by 1.0..2.9 mV from running. The lowest tail drain over the sweep: 0.475 V (slow_hot, stage 1).
+   Output common mode, running, at zero input: 2.316 V (tt, vcc - 0.18 V), 2.142 V (slow_hot,
+   vcc - 0.23 V), 2.218 V (slow_cold), 2.489 V (fast_cold), within 14 mV of the CTLE before.
+   Margins are 22..25 mV at the closest corners (Vce at fast_cold and slow_cold, Vcb at slow_hot);
+   self-heating (off here) lowers Vbe and so Vce, and leaves Vcb nearly where it is.
+
+In the lane
+   ``signoff sim signoff/sagmar.toml lane --corner slow_hot`` (commit 7f37001, schematic, npn13G2
+   with ``selft=0``): the power-up's bias line 474.815 mV at 1 us against 474.806 mV at 0.9 us
+   and 474.825 mV for the bias block alone; trained boost 2 (the bench's own choice 2), data code
+   13, margin code 21; 0 PRBS-7 errors in 192 bits; CTLE-output eye 0.875 UI and 291.7 mVppd (rows
+   0.45 UI and 100 mVppd; the CTLE before this plan read 0.875 UI and 330 mV there, on boost 3);
+   margin latch 0 of 24 at its code and 30 of 64 half a UI away; model eye against transistors
+   2.9 % in width and 5.8 % in height. The lane's calibration eyes by boost code at slow_hot:
+   0.000 UI / 10 mVppd (code 0), 0.766 / 152, 0.875 / 292, 0.797 / 329, 0.703 / 353, 0.656 / 355,
+   0.609 / 362, 0.391 UI / 280 mVppd (code 7). Not run on this CTLE: the lane at tt, slow_cold
+   and fast_cold, and so the energy row (tt only). Its power-up deck, with the corner's model
+   lines swapped in (scratch, on the slow_hot codes), ran to 1 us at tt, slow_cold and fast_cold.
 
 Current
-   From ``vcc``: 8.7 mA (tt), 9.5 mA (fast_cold, from the tails' output conductance at higher
-   Vds), 9.7 mA muted at fast_cold; budget 10 mA. ``vddl`` carries only the mute inverter's
-   leakage.
+   From ``vcc``: 7.4 mA (tt), 7.9 mA at fast_cold (bench ctle_op, the largest over the sweep,
+   with term's divider and the bias reference in the figure); budget 10 mA. ``vddl`` carries only
+   the mute and decode logic's leakage.
 
 Self-heating
    npn13G2 with ``selft=0`` (the kit's self-heating network off), as the lane bench runs every HBT:
    with it on, a PRBS transient of this cell stopped at slow_cold ("timestep too small"; Design
-   notes). Left out: ~1.6 mW (Q1) and ~2.9 mW (Q2) a device; with it on, the operating point moves
-   by < 20 mV (Vbe ~14 mV lower) and the peaking by < 0.3 dB (scratch runs, tt).
+   notes). Left out: ~1.6 mW (Q1) and ~1.8 mW (Q2) a device at tt.
 
 Models and estimates
    MOS junction areas: the kit's ng-based defaults (``as = ad = 0`` in the call; the model computes
@@ -254,11 +291,11 @@ Models and estimates
    9 aF/um^2 (Metal5 to substrate) is added on each bottom plate. Wire loads: estimated
    ``cparasitic`` on the nets longer than a device pitch, and on the outputs the fan-out to the five
    latch inputs (~200 um of paired Metal3, 40 fF a side), until the cell is drawn. The rsil current
-   limit (the kit's 2 mA/um of width) is kept with >= 1.45x margin on every rsil.
+   limit (the kit's 2 mA/um of width) is kept with >= 1.4x margin at full swing on every rsil.
 
 Stage 1, input pair
-   Nx=1 at 1.55 mA (44 % of ICMAX, fT ~330 GHz, near its peak); one emitter keeps the input
-   capacitance on the pads small.
+   Nx=2 at 1.55 mA (22 % of ICMAX): the off side's Vbe at full swing is ~14 mV lower than with one
+   emitter, which the Vce window at fast_cold needs; the base capacitance on the pads doubles.
 
 Stage 1, degeneration
    Rs1 = 2 x 175 ohm rsil (2u x 49u, 0.78 mA/um). (Rs1 + 2re) ~ 385 ohm keeps the pair linear to
@@ -266,20 +303,22 @@ Stage 1, degeneration
    (re + Rs1/2)/re ~ 11 for the zero/pole spread.
 
 Stage 1, tail
-   3.1 mA: the bias-line device at ``m=30`` (3.0 mA at its rule, ~3.1 mA at Vds ~0.55 V). Its gate
-   ``g1`` is ``vbn``, or ``gnd`` when muted.
+   3.1 mA: the bias-line device at ``m=30``. Its gate ``g1`` is ``vbn``, or ``gnd`` when muted.
 
 Stage 1, loads
-   RL1 = 200 ohm rsil (2u x 56u) a side under a common rppd Rcm1 = 110 ohm (4u x 1.43u, 3.1 mA).
-   RL1 sets the gain (0.31 V drop); Rcm1 only lowers the collectors' common mode by 0.34 V more,
-   to ~vcc - 0.65 V, where Vce(Q1) and Vce(Q2) share the fast_cold limit evenly and Vcb(Q1) keeps
-   >= 0.3 V of margin at slow_cold. Pole: 200 ohm x ~30 fF ~ 26 GHz.
+   RL1 = 70 ohm rsil (2u x 18.9u) a side under a common rppd Rcm1 = 144 ohm (4u x 1.95u, 3.1 mA).
+   RL1 sets the gain (~0.33 at DC) and so the 0.13 V between the collectors at full input; Rcm1 (rppd,
+   +-10 % over the corners, 170 ppm/K) sets the collectors' level ~0.55 V under ``vcc``.
+
+Muted-tail bleed
+   rhigh 0.5u x 184u (368 squares of 1.36 kohm, ~500 kohm) from ``t1`` to ``gnd``: ~2.5 uA at the
+   muted ``t1`` of ~1.27 V. A passive part with no gate: an lv NMOS bleed gated by ``g2`` stopped
+   the lane's power-up (Design notes, CTLE at full input swing).
 
 Boost bank cell
    Each bit: two cap_cmim halves of 2C from the emitters to a switch node, the switch between the
    two nodes, and rhigh 0.5u x 7.5u (~22 kohm) from each node to ``gnd``, which holds the nodes at
-   0 V (switch Vgs = vddl when on). Switch width 10 um per 100 fF of C: Ron ~65 ohm x 100 fF /
-   10 um, so the series RC stays near 6.5 ps, well above 8 GHz. Bottom plates: estimated at
+   0 V (switch Vgs = vddl when on). Switch width 10 um per 100 fF of C. Bottom plates: estimated at
    9 aF/um^2.
 
    ======  ======  ======  ===============  ==================  ============
@@ -287,36 +326,29 @@ Boost bank cell
    ======  ======  ======  ===============  ==================  ============
    1       boost0  55 fF   110 fF, 8.5u     5.5u                0.7 fF
    1       boost1  135 fF  270 fF, 13.4u    13.5u               1.6 fF
-   1       boost2  30 fF   60 fF, 6.3u      3u                  0.4 fF
-   1       code 7  150 fF  300 fF, 14.1u    15u                 1.8 fF
-   2       boost0  45 fF   90 fF, 7.7u      4.5u                0.5 fF
-   2       boost2  875 fF  1.75 pF, 34.1u   87.5u, 16 fingers   10.5 fF
+   1       boost2  320 fF  640 fF, 20.5u    32u, 8 fingers      3.8 fF
+   1       code 7  400 fF  800 fF, 22.9u    40u, 8 fingers      4.7 fF
+   2       boost0  150 fF  300 fF, 14u      15u                 1.8 fF
+   2       boost1  200 fF  400 fF, 16.2u    20u                 2.4 fF
+   2       boost2  450 fF  900 fF, 24.3u    45u, 8 fingers      5.3 fF
+   2       code 7  900 fF  1.8 pF, 34.4u    90u, 16 fingers     10.7 fF
    ======  ======  ======  ===============  ==================  ============
 
    (halves are square cap_cmim of the side given.)
 
 Code-7 decode
-   The code-7 switch is closed by b7 = boost0 AND boost1 AND boost2: a NAND3 and an inverter at
-   vddl, minimum devices (they drive one switch gate, static for a word clock). No lv device sees
+   The code-7 switches are closed by b7 = boost0 AND boost1 AND boost2: a NAND3 and an inverter at
+   vddl, minimum devices (they drive two switch gates, static for a word clock). No lv device sees
    more than vddl.
 
 Mute pair
-   Nx=1 like Q1, bases at ``vmb`` (the input common mode), collectors on the stage-1 loads, one
-   common tail of the same ``m=30``, so the loads carry the same current muted or not.
+   Nx=1, bases at ``vmb`` (the input common mode), collectors on the stage-1 loads, one common tail
+   of the same ``m=30``, so the loads carry the same current muted or not.
 
 Common-mode tap
    ``vmb``: 10 kohm rppd (0.5u x 19.2u) from each input, so the difference cancels at the tap;
    20 kohm across the 100 ohm termination moves it by 0.5 %. Decoupled by cap_cmim 10u x 10u
    (150 fF), so the common mode that reaches the muted pair is filtered above ~200 MHz.
-
-Muted tail at full input swing (open)
-   Muted, the first pair carries no current, so its emitters and the tail's drain ``t1`` follow
-   the higher input less a Vbe at leakage current: 1.36 V at fast_cold with a full 800 mVppd at
-   the input (design review), over the 1.32 V rule. An NMOS 0.15u x 10u from ``t1`` to ``gnd``,
-   gated by ``mute``, drawing ~1 uA while muted, put ~0.15 V more Vbe between the input and
-   ``t1`` (1.25 V at fast_cold, bench ctle_op), but with it in the CTLE the lane bench's power-up
-   at tt stopped at 41 ns ("timestep too small" in the first pair) while the same deck without it
-   ran; it is not in the block (design notes, CTLE).
 
 Tail gate selection
    Static CMOS at vddl: ``g1`` = ``vbn`` and ``g2`` = ``gnd`` when mute is low, the reverse when it
@@ -325,25 +357,25 @@ Tail gate selection
    ``g1`` and ``g2``.
 
 Stage 2, output pair
-   Nx=2 at 2.75 mA (39 % of ICMAX for two emitters, fT near its peak).
+   Nx=2 at 1.7 mA a side (24 % of ICMAX for two emitters).
 
 Stage 2, degeneration
-   Rs2 = 2 x 75 ohm rsil (2u x 20.2u, 1.38 mA/um): gain ~0.8 at DC; the stage sees the first
-   stage's output, at most ~0.35 Vppd at DC.
+   Rs2 = 2 x 32 ohm rsil (2u x 8u, 0.85 mA/um): gain ~1.5 at DC, the gain stage 1 gave up; the
+   stage sees stage 1's output, at most ~0.27 Vppd at DC.
 
 Stage 2, tail
-   5.5 mA: the bias-line device at ``m=50`` (~1.1 mA per m=10 at Vds ~0.68 V), always on.
+   3.4 mA: the bias-line device at ``m=31``, always on.
 
 Stage 2, loads
-   RL2 = 65 ohm rsil (3u x 26.7u, 0.92 mA/um): output common mode vcc - 0.18 V (tt),
-   vcc - 0.14 V at fast_cold, vcc - 0.22 V at slow_hot, inside the top CML level
-   (vcc - 0.25..vcc - 0.08 V). Output pole ~65 ohm x (40 fF wire + five inputs + own) ~ 16 GHz.
+   RL2 = 100 ohm rsil (3u x 41.7u, 0.57 mA/um): output common mode vcc - 0.18 V (tt),
+   vcc - 0.14 V at fast_cold, vcc - 0.23 V at slow_hot, inside the top CML level
+   (vcc - 0.25..vcc - 0.08 V). Output pole ~100 ohm x (40 fF wire + five inputs + own), ~10 GHz;
+   the boost banks make up for it at 8 GHz.
 
 Stage 2, collector series resistors
-   Rx2 = 115 ohm rppd (4u x 1.5u, 0.69 mA/um) drops the collectors 0.32 V under the output, so
-   Vce(Q2) stays ~0.35 V inside 1.4 V at fast_cold. It is in series with the collector's current
-   source, so the output pole stays RL2 x C (the collector node's own ~20 fF behind 115 ohm sits
-   near 70 GHz).
+   Rx2 = 115 ohm rppd (4u x 1.5u) drops the collectors under the output, so Q2's Vce stays inside
+   1.4 V at the cold corners. It is in series with the collector's current source, so the output
+   pole stays RL2 x C.
 
 Estimated wires
    Outputs: the fan-out to D0, D1, E0, E1 and mpre, ~200 um of paired Metal3 at ~0.2 fF/um

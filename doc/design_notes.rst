@@ -1134,3 +1134,76 @@ CI over 200 CPU-minutes
    commit 6988866 then took 155 CPU-minutes (154.2 user, 1.3 system) and 1570 s wall: the latch
    bench's 32 runs 16..37 s each, the model bench 19..26 s a corner on the lane's stored block
    runs, the interpolator fault's four model runs with block runs of their own 194 s wall.
+
+CTLE at full input swing
+------------------------
+
+CTLE pairs over the voltage budget at full input swing (fixed)
+   Symptom: with 800 mVppd held at the pads, bench ctle_op (commit 38069e2, schematic) read the
+   worst Vce at 1.489, 1.503, 1.525, 1.486 V and the worst Vcb at -0.312, -0.426, -0.345, -0.370 V
+   (tt, slow_hot, slow_cold, fast_cold), against 1.4 V and -0.2 V (note CTLE pairs over the
+   voltage budget at full input swing, above).
+   Cause: stage 1's collectors stood 0.32..0.37 V apart at full input, against a window of
+   1.2 V less the off side's Vbe (~0.3 V) between Vcb -0.2 V on the on side and Vce 1.4 V on the
+   off side; and the two stages' off-side Vce add up to the output's high side less stage 1's low
+   emitter (1.83 V at fast_cold), plus stage 1's swing and Q2's Vbe, less Rx2's drop, which must
+   stay under 2.8 V. A cascode on stage 1 does not fit: Q1's collectors must stay at the input's
+   common mode or above, so its base would sit at ~2.6 V at slow_cold, above vcc.
+   Fix: stage 1 became a low-gain, wide stage (RL1 200 -> 70 ohm, gain ~0.33, its collectors
+   0.13 V apart at full input; Rcm1 110 -> 144 ohm, collectors ~0.55 V under vcc; Q1 Nx=2 for ~14 mV less Vbe on
+   the off side) and stage 2 took the gain (Rs2 150 -> 64 ohm, RL2 65 -> 100 ohm, tail 5.5 ->
+   3.4 mA, output common mode within 14 mV of before). Bench ctle_op (commit 7f37001): worst Vce
+   1.298, 1.252, 1.371, 1.375 V, worst Vcb -0.104, -0.178, -0.123, -0.093 V, lv terminal
+   differences at most 1.278 V, vcc current at most 7.9 mA; rows ctle_vce_max, ctle_vcb_min and
+   ctle_lv_max hold them in CI. DC gain 0.5..0.8 dB lower than before.
+
+Boost lost when stage 2 took the gain
+   Symptom: with the new resistors and the old banks, code 4 (boost2 alone) gave 5.5 dB at 8 GHz
+   over DC at tt (10.7 dB before) and code 7 15.1 dB (scratch AC runs, the latch-loaded deck of
+   benches/plot_ctle.py). A second try that kept Rs2 at 150 ohm and took the gain from RL2 130 ohm
+   at 2.75 mA kept the peaking (code 7 18.2 dB) but lost 3 dB of DC gain (-8.0 dB at tt).
+   Cause: stage 2's (re + Rs/2)/re fell from ~9 to ~3, so its 875 fF of boost2, which made most
+   of code 4's peaking, could add little; with all of boost2 on stage 2 code 4 read 2.9..3.9 dB.
+   Fix: banks refitted with the larger share of each bit on stage 1 (boost2 320 fF) and a part on
+   stage 2 (150, 200, 450 fF), and decoded code-7 units on both stages (400 fF and 900 fF): code 7
+   at 17.5, 16.9, 15.8, 16.8 dB (tt, slow_hot, slow_cold, fast_cold; 80 fF load a side), against
+   18.6, 18.5, 16.5, 16.8 dB for the CTLE before on the same deck. Codes 4 to 6 lie within ~2 dB.
+
+Muted first-stage tail (fixed)
+   Symptom: muted, with 800 mVppd held at the input, ``t1`` reached 1.336 V (tt) and 1.358 V
+   (fast_cold) in bench ctle_op (commit 38069e2), over 1.32 V; with Q1 at Nx=2 it rose further
+   (1.330 V at tt with a 0.15u x 10u NMOS bleed gated by ``g2``, scratch).
+   Cause: with its tail off, the first pair's emitters follow the higher input less a Vbe at
+   leakage current; two emitters lower that Vbe.
+   Fix: a 500 kohm rhigh (0.5u x 184u) from ``t1`` to ``gnd``, always in: ~2.5 uA through the off
+   pair while muted, ~1 uA of the 3.1 mA tail while running. Bench ctle_op (commit 7f37001): muted
+   ``t1`` at most 1.278, 1.273, 1.116, 1.271 V (tt, slow_hot, slow_cold, fast_cold); the muted
+   output's difference moves by 0.23..0.70 mVpp over the whole input sweep.
+
+Gated bleed stopped the lane's power-up again
+   Symptom: with the bleed as an lv NMOS 1u x 2u from ``t1`` to ``gnd``, its gate on ``g2`` (a
+   mirror of the bias line while muted, off while running), the lane bench at slow_hot (commit
+   7fae2c0, trained boost 2) stopped in its power-up at 0.755 ns, "timestep too small" in the
+   first pair (xq1a), as the mute-gated bleed had at tt (note Muted first-stage tail over 1.32 V
+   with signal present, above). An earlier run of the same level plan (commit 20947ae, stopped by
+   hand in its lane run) had passed its power-up.
+   Cause: not traced further than the device: the same power-up deck with the bleed's line
+   deleted ran to 1 us (18 CPU-s); the bleed's gate node ``g2`` is held only through the mute
+   logic while vddl ramps.
+   Fix: the bleed became a passive rhigh with no gate. The lane bench's own power-up deck of that
+   run, with the new CTLE in its netlist, ran to 1 us at slow_hot and, with the corner's model
+   lines swapped in (scratch, on the slow_hot codes), at tt, slow_cold and fast_cold. The lane
+   bench at slow_hot on that CTLE (commit 7f37001) then powered up (bias line 474.815 mV at 1 us,
+   474.825 mV for the bias block alone) and ran with 0 errors in 192 bits, CTLE-output eye
+   0.875 UI and 291.7 mVppd.
+
+Corner AC runs with the latches as load
+   Symptom: the latch-loaded AC deck of benches/plot_ctle.py, moved to fast_cold for a scratch
+   table, found no operating point (gmin and source stepping failed, "timestep too small" in the
+   transient operating point); a script that read the code files on regardless showed the last
+   corner's curves.
+   Cause: the four latches and the margin latch with their clocks held are bistable, and the
+   operating point search does not settle them at fast_cold.
+   Fix: the corner table in the block notes uses the lane bench's own calibration load (80 fF a
+   side) instead of the latches, and the scratch script deletes the previous curves before each
+   run and stops on any ngspice error.
