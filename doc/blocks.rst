@@ -177,9 +177,10 @@ stage      Rs        RL        tail      pair      boost capacitors
 Boost codes
    Stage 1 ((re + Rs/2)/re ~ 11) holds most of the peaking; stage 2 ((re + Rs/2)/re ~ 3, behind
    the 100 ohm output pole) adds little at 8 GHz alone (scratch runs with all of boost2 on stage 2
-   gave 2.9..3.9 dB at code 4), so each bit has a part on each stage, the larger share on stage 1. The binary bits saturate toward the top (codes 4, 5 and 6 lie within ~2 dB);
-   the decoded code-7 units on both stages lift code 7 alone by 1.9..3.7 dB over code 6 without touching the
-   lower codes. The lane picks the code per corner from its own CTLE-output runs at every code.
+   gave 2.9..3.9 dB at code 4), so each bit has a part on each stage, the larger share on stage 1.
+   The binary bits saturate toward the top (codes 4, 5 and 6 lie within ~2 dB); the decoded code-7
+   units on both stages lift code 7 alone by 1.9..3.7 dB over code 6 without touching the lower
+   codes. The lane picks the code per corner from its own CTLE-output runs at every code.
 
 Peaking at 8 GHz over DC
    Schematic, ngspice AC at the CTLE pins (gain at 8 GHz less gain at 100 MHz): the bench driver
@@ -220,9 +221,9 @@ Levels
 
    - Stage 1: its collectors must stay at or above the higher input less 0.2 V (``vcm`` at full
      swing) and at or below the lower input's emitter plus 1.4 V (``vcm`` + 1.2 V - Vbe of the off
-     side, ~0.82..0.90 V): a window of ~0.3..0.38 V. The difference between its collectors at full input is
-     0.12..0.14 V (RL1 70 ohm) and Rcm1 (144 ohm rppd, the stage's 3.1 mA) puts the collectors ~0.55 V under
-     ``vcc``, inside that window at every corner.
+     side, ~0.82..0.90 V): a window of ~0.3..0.38 V. The difference between its collectors at
+     full input is 0.12..0.14 V (RL1 70 ohm), and Rcm1 (144 ohm rppd, the stage's 3.1 mA) puts the
+     collectors ~0.55 V under ``vcc``, inside that window at every corner.
    - Stage 2: Q2's bases are the stage-1 collectors. The two stages' off-side Vce add up to the
      output's high side less the first stage's low emitter, plus stage 1's swing and Q2's Vbe, less
      Rx2's drop: 2.8 V holds only with stage 1's swing near 0.13 V. Rx2 (115 ohm rppd) keeps Q2's
@@ -250,17 +251,18 @@ Levels
    fast_cold   1.375 V (Q1b)       -0.093 V (Q2a)       1.271 V (Mt1)      1.271 V   7.87 mA
    ==========  ==================  ===================  =================  ========  ==========
 
-   (Mt1: the stage-1 tail while muted; vddl: a boost switch or the mute and decode logic, which
-   see the lv supply itself.) The
-   CTLE before this plan read, on the bench's first version: Vce 1.489, 1.503, 1.525, 1.486 V and
-   Vcb -0.312, -0.426, -0.345, -0.370 V, muted ``t1`` 1.336, 1.309, 1.272, 1.358 V (tt, slow_hot,
-   slow_cold, fast_cold). Muted, the output's difference moves by 0.23..0.70 mVpp over the whole
-   input sweep (the bleed's current split by the input; 0.003 mVpp without it) and its common mode
-   by 1.0..2.9 mV from running. The lowest tail drain over the sweep: 0.475 V (slow_hot, stage 1).
-   Output common mode, running, at zero input: 2.316 V (tt, vcc - 0.18 V), 2.142 V (slow_hot,
-   vcc - 0.23 V), 2.218 V (slow_cold), 2.489 V (fast_cold), within 14 mV of the CTLE before.
-   Margins are 22..25 mV at the closest corners (Vce at fast_cold and slow_cold, Vcb at slow_hot);
-   self-heating (off here) lowers Vbe and so Vce, and leaves Vcb nearly where it is.
+   (Mt1: the stage-1 tail while muted; vddl: a boost switch or the mute and decode logic, which see
+   the lv supply itself.) The CTLE before this plan read, on the bench's first version: Vce 1.489,
+   1.503, 1.525, 1.486 V and Vcb -0.312, -0.426, -0.345, -0.370 V, muted ``t1`` 1.336, 1.309, 1.272,
+   1.358 V (tt, slow_hot, slow_cold, fast_cold). Muted, the output's difference moves by 0.23..0.70
+   mVpp over the whole input sweep (the bleed's current split by the input; 0.0001..0.13 mVpp for
+   the CTLE before, with no bleed) and its common mode by 1.0..2.9 mV from running. The lowest tail
+   drain over the sweep: 0.475 V (slow_hot, stage 1). Output common mode, running, mean over the
+   sweep (scratch DC runs of the same deck): 2.316 V (tt, vcc - 0.18 V), 2.142 V (slow_hot, vcc -
+   0.23 V), 2.218 V (slow_cold), 2.489 V (fast_cold), within 14 mV of the CTLE before. Margins are
+   22..25 mV at the closest corners (Vce at fast_cold and slow_cold, Vcb at slow_hot); self-heating
+   (off here, not simulated) lowers Vbe and so Vce, and leaves the collectors' levels and so Vcb
+   nearly where they are.
 
 In the lane
    ``signoff sim signoff/sagmar.toml lane --corner slow_hot`` (commit 7f37001, schematic, npn13G2
@@ -307,8 +309,8 @@ Stage 1, tail
 
 Stage 1, loads
    RL1 = 70 ohm rsil (2u x 18.9u) a side under a common rppd Rcm1 = 144 ohm (4u x 1.95u, 3.1 mA).
-   RL1 sets the gain (~0.33 at DC) and so the 0.13 V between the collectors at full input; Rcm1 (rppd,
-   +-10 % over the corners, 170 ppm/K) sets the collectors' level ~0.55 V under ``vcc``.
+   RL1 sets the gain (~0.33 at DC) and so the 0.13 V between the collectors at full input; Rcm1
+   (rppd, +-10 % over the corners, 170 ppm/K) sets the collectors' level ~0.55 V under ``vcc``.
 
 Muted-tail bleed
    rhigh 0.5u x 184u (368 squares of 1.36 kohm, ~500 kohm) from ``t1`` to ``gnd``: ~2.5 uA at the

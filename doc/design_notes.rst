@@ -1163,7 +1163,8 @@ Boost lost when stage 2 took the gain
    benches/plot_ctle.py). A second try that kept Rs2 at 150 ohm and took the gain from RL2 130 ohm
    at 2.75 mA kept the peaking (code 7 18.2 dB) but lost 3 dB of DC gain (-8.0 dB at tt).
    Cause: stage 2's (re + Rs/2)/re fell from ~9 to ~3, so its 875 fF of boost2, which made most
-   of code 4's peaking, could add little; with all of boost2 on stage 2 code 4 read 2.9..3.9 dB.
+   of code 4's peaking, could add little; with all of boost2 on stage 2 code 4 read 2.9..3.9 dB
+   (scratch, 80 fF load a side, the four corners).
    Fix: banks refitted with the larger share of each bit on stage 1 (boost2 320 fF) and a part on
    stage 2 (150, 200, 450 fF), and decoded code-7 units on both stages (400 fF and 900 fF): code 7
    at 17.5, 16.9, 15.8, 16.8 dB (tt, slow_hot, slow_cold, fast_cold; 80 fF load a side), against
