@@ -264,6 +264,12 @@ Levels
    (off here, not simulated) lowers Vbe and so Vce, and leaves the collectors' levels and so Vcb
    nearly where they are.
 
+Linearity
+   At 800 mVppd held, the output difference reaches 0.197, 0.219, 0.182, 0.172 V (tt, slow_hot,
+   slow_cold, fast_cold; scratch DC runs of the ctle_op deck), 6.3, 1.4, 1.8 and 11.9 % under the
+   small-signal DC gain of the peaking table times 0.4 V; the CTLE before read 4.6, 0.3, 0.3 and
+   9.8 % the same way. Stage 2 compresses most at fast_cold, where its rsil Rs2 is lowest.
+
 In the lane
    ``signoff sim signoff/sagmar.toml lane --corner slow_hot`` (commit 7f37001, schematic, npn13G2
    with ``selft=0``): the power-up's bias line 474.815 mV at 1 us against 474.806 mV at 0.9 us
