@@ -10,16 +10,17 @@ IREF vcc iref 100u
 XBIAS iref vbn vcc 0 bias
 
 * clocks
-* 8 GHz, 0.4 Vppd at vcc-0.1, started at the common mode
-VCKP sckp vcc pwl(0 -0.1 12.5p -0.2 50p -0.2 75p 0 112.5p 0 125p -0.1 r=0)
-VCKN sckn vcc pwl(0 -0.1 12.5p 0 50p 0 75p -0.2 112.5p -0.2 125p -0.1 r=0)
-* interpolator output, ~50 ohm and ~200 um of wire
-XRCKD1 sckp ckd_p 0 rppd w=4u l=0.5u
-XRCKD2 sckn ckd_n 0 rppd w=4u l=0.5u
+* the interpolator's output as a bench source: its own loads (rppd 3u x 1.04u, ~113 ohm) and its
+* estimated output wire (40 ff); 0.34 vppd, 35 ps ramps: 20-80 % edges of 22.0..22.3 ps at the port,
+* the interpolator's slowest and smallest (slow_hot), at every corner
+VCKP sckp vcc pwl(0 -0.085 17.5p -0.17 45p -0.17 80p 0 107.5p 0 125p -0.085 r=0)
+VCKN sckn vcc pwl(0 -0.085 17.5p 0 45p 0 80p -0.17 107.5p -0.17 125p -0.085 r=0)
+XRCKD1 sckp ckd_p 0 rppd w=3u l=1.04u
+XRCKD2 sckn ckd_n 0 rppd w=3u l=1.04u
 XCCKD1 ckd_p 0 cparasitic c=40f
 XCCKD2 ckd_n 0 cparasitic c=40f
-XRCKM1 sckp ckm_p 0 rppd w=4u l=0.5u
-XRCKM2 sckn ckm_n 0 rppd w=4u l=0.5u
+XRCKM1 sckp ckm_p 0 rppd w=3u l=1.04u
+XRCKM2 sckn ckm_n 0 rppd w=3u l=1.04u
 XCCKM1 ckm_p 0 cparasitic c=40f
 XCCKM2 ckm_n 0 cparasitic c=40f
 * 4 GHz for the demux loads, started low
