@@ -11,7 +11,7 @@ XBIAS iref vbn vcc 0 bias
 
 * clocks
 * the interpolator's output as a bench source: its own loads (rppd 3u x 1.04u, ~113 ohm) and its
-* estimated output wire (40 ff); 0.34 vppd, 35 ps ramps: 20-80 % edges of 22.0..22.3 ps at the port,
+* estimated output wire (40 ff); 0.34 vppd, 35 ps ramps: 20-80 % edges of 21.7..22.3 ps at the port,
 * the interpolator's slowest and smallest (slow_hot), at every corner
 VCKP sckp vcc pwl(0 -0.085 17.5p -0.17 45p -0.17 80p 0 107.5p 0 125p -0.085 r=0)
 VCKN sckn vcc pwl(0 -0.085 17.5p 0 45p 0 80p -0.17 107.5p -0.17 125p -0.085 r=0)

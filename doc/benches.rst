@@ -2,8 +2,8 @@ Benches of the lane
 ===================
 
 What the block benches of ``benches/`` run and why, beyond the short labels in the decks. The
-latch bench is described in Blocks of the lane (latch bench); the lane and model benches in the
-lane bench's script and in the model's notes.
+latch bench is described in Blocks of the lane (latch bench), its clock below; the lane and model
+benches in the lane bench's script and in the model's notes.
 
 interpolator bench
 ------------------
@@ -84,6 +84,100 @@ Figures
    data interpolator (collector-base and collector-emitter), the drains of its sg13_lv tails
    (``tail_``: between 0.23 V and 1.32 V) and the other sg13_lv drains that are not held under
    ``vddl`` by their circuit (``lv_``).
+
+latch bench clocks
+------------------
+
+The two latch decks (bench latch, ``benches/latch_offset.sp``, the offset row; bench latchchar,
+``benches/latch.sp``, the whole characterisation) share their circuit, ``benches/latch_circuit.inc``
+(Blocks of the lane, latch bench). Their 8 GHz clock stands for the interpolator's output, which
+clocks each latch in the lane (the design review of the trained lane, T12).
+
+Source
+   Per side a piecewise-linear source between ``vcc`` and ``vcc - 0.17 V`` (0.34 Vppd), 35 ps
+   ramps, rising differential zero crossings at 62.5 ps + k x 125 ps, started at the common mode;
+   from it to each latch's clock port the interpolator's own output load device (rppd 3u x 1.04u,
+   ~113 ohm, as ``XRop``/``XRon`` in ``analog/pi.sp``) and its estimated output wire (40 fF, as
+   ``XCwop``/``XCwon``). The data latch and the margin latch each get their own resistor and wire
+   from the one source, as each has its own interpolator in the lane. An open CML output is its
+   load resistor to ``vcc`` with a switched current below it: the source's two levels are the
+   output's two levels, and the resistor its output impedance.
+
+Swing and edge
+   Chosen from bench latchclock (``benches/latch_clock.sp``, no row; ``signoff sim
+   signoff/sagmar.toml latchclock --corner C``). It runs, beside the latch bench's circuit, the
+   clock buffer and a data interpolator at code 8 (half-way between I and Q, where its edge is
+   slowest) from bench I/Q sources (8 GHz sine, 0.25 V a side open circuit through 50 ohm, DC at the
+   buffer's input common mode), the code on static lines through 500 ohm, the interpolator loaded by
+   the lane's two data latches (one on the inverted clock), each into a demux12. Over 1..2 ns it
+   reads, at the latch ports of both, the differential swing and the 20-80 % rise and fall times.
+   The source takes the interpolator's smallest swing and slowest edge of the four corners
+   (slow_hot) at every corner: there it matches the interpolator to 0.2 ps and 1 mV, and at the
+   other corners its swing is smaller and its edges slower than the interpolator's.
+
+   Bench latchclock, schematic, 20 Dec 2026, at the latch port, over 1..2 ns:
+
+   ==========  ==========================  ==========================
+   corner      interpolator, code 8        bench source
+               Vppd; 20-80 % rise, fall    Vppd; 20-80 % rise, fall
+   ==========  ==========================  ==========================
+   tt          0.382; 20.3, 20.2 ps        0.339; 22.0, 22.0 ps
+   slow_hot    0.337; 22.4, 22.2 ps        0.337; 22.2, 22.2 ps
+   slow_cold   0.376; 19.0, 18.8 ps        0.338; 22.3, 22.2 ps
+   fast_cold   0.396; 19.4, 19.3 ps        0.340; 21.7, 21.7 ps
+   ==========  ==========================  ==========================
+
+   Left out of bench latchclock's interpolator load: the lane's div2 on the same output (with it,
+   in a trial of the latch decks with the interpolator in them, no operating point was found at tt;
+   the design notes, Latch bench clocked by the interpolator's cells) and the buffer's two other
+   interpolators (the buffer drives one here, three in the lane). The earlier bench clock (0.4 Vppd,
+   25 ps ramps through rppd 4u x 0.5u, ~50 ohm, and 40 fF) read 0.400 Vppd and 15.3 ps (rise and
+   fall) at tt at the same port, in a 2 ns run of that circuit alone (a scratch deck, not a bench of
+   the project; schematic, 20 Dec 2026).
+
+Why not the interpolator itself in the latch decks
+   The clock buffer and interpolator in the latch decks (as in bench latchclock) cost 149 CPU-s for
+   latchchar at tt with one interpolator and 340 with the lane's three, against 65 with a bench
+   source, on one core; the offset row runs 32 times in CI and the lane and model benches run
+   latchchar once a corner. With the bench source the offset row's eight samples took 182..208
+   CPU-s a corner (the four corners; 171 at tt with the earlier clock).
+
+Figures, before and after
+   Bench latch (the offset row), 8 samples a corner, worst trimmed offset of the sixteen (data and
+   margin path), schematic, 20 Dec 2026; before: the earlier clock (commit 38069e2), after: this
+   source.
+
+   ==========  ==================  ==================
+   corner      before (mV)         after (mV)
+   ==========  ==================  ==================
+   tt          3.03 (sample 6)     1.34 (sample 6)
+   slow_hot    1.97 (sample 5)     2.66 (sample 4)
+   slow_cold   1.97 (sample 5)     1.97 (sample 5)
+   fast_cold   1.34 (sample 6)     1.16 (sample 6)
+   ==========  ==================  ==================
+
+   The row's limit is 12 mV; the worst of the four corners went from 3.03 to 2.66 mV. The trimmed
+   offsets lie within about one trim step (1.4..1.8 mV), and which sample is worst moves with the
+   clock.
+
+   Bench latchchar at tt and slow_hot, no mismatch, schematic, 20 Dec 2026, the same two clocks:
+
+   ===============================  =========  =========  =========  =========
+   figure                           tt before  tt after   slow_hot   slow_hot
+                                                          before     after
+   ===============================  =========  =========  =========  =========
+   clock to sampling, rise (ps)     7.40       8.15       10.18      10.55
+   clock to sampling, fall (ps)     7.44       7.78       10.59      10.95
+   sensitivity (mV)                 1.31       1.19       5.69       5.44
+   trim step (mV)                   1.51       1.38       1.80       1.67
+   trimmed offset, worse path (mV)  2.22       1.97       1.53       1.28
+   latch current (mA)               4.00       4.00       3.81       3.81
+   worst npn13G2 Vcb (V)            -0.185     -0.185     -0.177     -0.177
+   ===============================  =========  =========  =========  =========
+
+   The slower, smaller clock moves the sampling instant 0.3..0.8 ps later. Sensitivity reads
+   0.12..0.25 mV smaller (one or two steps of its 0.125 mV bisection) and the trim step 7..9 %
+   smaller; neither was traced further.
 
 back-end bench
 --------------

@@ -1134,3 +1134,26 @@ CI over 200 CPU-minutes
    commit 6988866 then took 155 CPU-minutes (154.2 user, 1.3 system) and 1570 s wall: the latch
    bench's 32 runs 16..37 s each, the model bench 19..26 s a corner on the lane's stored block
    runs, the interpolator fault's four model runs with block runs of their own 194 s wall.
+
+Latch bench clocked by the interpolator's cells: no operating point, then too slow for CI
+   Symptom: the latch bench's clock was stronger than the chip's (design review of the trained
+   lane, T12): 0.4 Vppd with 15.3 ps 20-80 % edges at the latch port at tt, against 0.34..0.40 Vppd
+   and 19..22 ps from the interpolator at code 8 (short runs of the clock buffer and interpolator
+   loaded by two latches, schematic, 20 Dec 2026). The clock buffer and interpolator themselves
+   were put in the latch decks (bench I/Q sources through 50 ohm, code 8 on static lines). With
+   the lane's div2 on the interpolator output the operating point was not found at tt (gmin
+   stepping, source stepping and the transient start all failed, with the preset held at the
+   start and, after 6 CPU-minutes, with no preset); without the div2 but with I and Q held at a phase at t = 0 it was
+   found at one phase (-48.6 degrees) and not at another (+7.4). With I and Q each held at the
+   common mode until it starts it was found at once, but latchchar at tt took 340 CPU-s with the
+   lane's three interpolators and a second data latch, and 149 with one interpolator clocking both
+   latches, against 65 before (one core).
+   Cause: the div2's preset and the cross-coupled latches give the solver several states; the
+   interpolator's 16 unit cells and drivers (~105 sg13_lv devices) more than double the decks'
+   devices. The offset row runs 32 times in CI and the lane and model benches run latchchar once a
+   corner: about 20 more CPU-minutes in a CI run that took 150 of its 200.
+   Fix: the decks keep a bench source, now the interpolator's output as one: its own loads (rppd
+   3u x 1.04u) and estimated wire (40 fF), 0.34 Vppd and 35 ps ramps, its smallest swing and
+   slowest edge (slow_hot) at every corner; bench latchclock runs both side by side (Benches of the
+   lane, latch bench clocks). The offset row's worst trimmed offset then read 2.66 mV (slow_hot),
+   was 3.03 (tt); the offset row's runs cost what they did.
