@@ -11,10 +11,10 @@ XBIAS iref vbn vcc 0 bias
 
 * clocks
 * the interpolator's output as a bench source: its own loads (rppd 3u x 1.04u, ~113 ohm) and its
-* estimated output wire (40 ff); 0.34 vppd, 35 ps ramps: 20-80 % edges of 21.7..22.3 ps at the port,
-* the interpolator's slowest and smallest (slow_hot), at every corner
-VCKP sckp vcc pwl(0 -0.085 17.5p -0.17 45p -0.17 80p 0 107.5p 0 125p -0.085 r=0)
-VCKN sckn vcc pwl(0 -0.085 17.5p 0 45p 0 80p -0.17 107.5p -0.17 125p -0.085 r=0)
+* estimated output wire (40 ff); 0.34 vppd, 42 ps ramps: the interpolator's smallest swing and
+* slowest 20-80 % edge (slow_hot, code 3, ~26 ps at the port), at every corner
+VCKP sckp vcc pwl(0 -0.085 21p -0.17 41.5p -0.17 83.5p 0 104p 0 125p -0.085 r=0)
+VCKN sckn vcc pwl(0 -0.085 21p 0 41.5p 0 83.5p -0.17 104p -0.17 125p -0.085 r=0)
 XRCKD1 sckp ckd_p 0 rppd w=3u l=1.04u
 XRCKD2 sckn ckd_n 0 rppd w=3u l=1.04u
 XCCKD1 ckd_p 0 cparasitic c=40f

@@ -16,18 +16,18 @@ RKQN kqs_n kq_n 50
 XKB ki_p ki_n kq_p kq_n koi_p koi_n koq_p koq_n vbn vcc 0 ckbuf
 
 * interpolator
-* code 8, half-way from i to q, where its edge is slowest
+* code 3, where its edge was slowest of codes 0..8 at slow_hot
 XKPI koi_p koi_n koq_p koq_n kt0 kt1 kt2 kt3 kt4 kt5 kt6 kt7 kt8 kt9 kt10 kt11 kt12 kt13 kt14 kt15
 + kq0 kq1 pck_p pck_n vbn vcc vddl 0 pi
 * code lines: static register outputs, ~500 ohm
 RKT0 vddl kt0 500
 RKT1 vddl kt1 500
 RKT2 vddl kt2 500
-RKT3 vddl kt3 500
-RKT4 vddl kt4 500
-RKT5 vddl kt5 500
-RKT6 vddl kt6 500
-RKT7 vddl kt7 500
+RKT3 kt3 0 500
+RKT4 kt4 0 500
+RKT5 kt5 0 500
+RKT6 kt6 0 500
+RKT7 kt7 0 500
 RKT8 kt8 0 500
 RKT9 kt9 0 500
 RKT10 kt10 0 500

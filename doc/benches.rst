@@ -94,7 +94,7 @@ The two latch decks (bench latch, ``benches/latch_offset.sp``, the offset row; b
 clocks each latch in the lane (the design review of the trained lane, T12).
 
 Source
-   Per side a piecewise-linear source between ``vcc`` and ``vcc - 0.17 V`` (0.34 Vppd), 35 ps
+   Per side a piecewise-linear source between ``vcc`` and ``vcc - 0.17 V`` (0.34 Vppd), 42 ps
    ramps, rising differential zero crossings at 62.5 ps + k x 125 ps, started at the common mode;
    from it to each latch's clock port the interpolator's own output load device (rppd 3u x 1.04u,
    ~113 ohm, as ``XRop``/``XRon`` in ``analog/pi.sp``) and its estimated output wire (40 fF, as
@@ -106,26 +106,45 @@ Source
 Swing and edge
    Chosen from bench latchclock (``benches/latch_clock.sp``, no row; ``signoff sim
    signoff/sagmar.toml latchclock --corner C``). It runs, beside the latch bench's circuit, the
-   clock buffer and a data interpolator at code 8 (half-way between I and Q, where its edge is
-   slowest) from bench I/Q sources (8 GHz sine, 0.25 V a side open circuit through 50 ohm, DC at the
-   buffer's input common mode), the code on static lines through 500 ohm, the interpolator loaded by
-   the lane's two data latches (one on the inverted clock), each into a demux12. Over 1..2 ns it
-   reads, at the latch ports of both, the differential swing and the 20-80 % rise and fall times.
-   The source takes the interpolator's smallest swing and slowest edge of the four corners
-   (slow_hot) at every corner: there it matches the interpolator to 0.2 ps and 1 mV, and at the
-   other corners its swing is smaller and its edges slower than the interpolator's.
+   clock buffer and a data interpolator at a fixed code from bench I/Q sources (8 GHz sine, 0.25 V
+   a side open circuit through 50 ohm, DC at the buffer's input common mode), the code on static
+   lines through 500 ohm, the interpolator loaded by the lane's two data latches (one on the
+   inverted clock), each into a demux12. Over 1..2 ns it reads, at the latch ports of both, the
+   differential swing and the 20-80 % rise and fall times. The source takes the interpolator's
+   smallest swing and slowest edge found (slow_hot, code 3) at every corner.
 
-   Bench latchclock, schematic, 20 Dec 2026, at the latch port, over 1..2 ns:
+   The interpolator's edge moves with its code. Bench latchclock at slow_hot, codes 0..8 (the deck
+   edited to each code in a scratch copy; schematic, 20 Dec 2026), 20-80 % rise / fall in ps, swing
+   0.336..0.338 Vppd at every code:
+
+   ======  ===========  ======  ===========
+   code    rise / fall  code    rise / fall
+   ======  ===========  ======  ===========
+   0       24.2 / 24.1  4       25.5 / 25.4
+   1       25.2 / 25.2  6       23.9 / 23.7
+   2       25.8 / 25.8  8       22.4 / 22.2
+   3       26.0 / 25.8
+   ======  ===========  ======  ===========
+
+   Codes 9..63 were not run; the four quadrants are the same circuit with the quadrant switches
+   turned, and code 16 - k of a quadrant weights the pairs as code k does with I and Q swapped.
+   A first source matched code 8 (0.34 Vppd, 35 ps ramps: 22.0..22.3 ps at the port) and was
+   replaced (design notes, Latch bench clock matched to a fast code).
+
+   Bench latchclock at code 3, schematic, 20 Dec 2026, at the latch port, over 1..2 ns:
 
    ==========  ==========================  ==========================
-   corner      interpolator, code 8        bench source
+   corner      interpolator, code 3        bench source
                Vppd; 20-80 % rise, fall    Vppd; 20-80 % rise, fall
    ==========  ==========================  ==========================
-   tt          0.382; 20.3, 20.2 ps        0.339; 22.0, 22.0 ps
-   slow_hot    0.337; 22.4, 22.2 ps        0.337; 22.2, 22.2 ps
-   slow_cold   0.376; 19.0, 18.8 ps        0.338; 22.3, 22.2 ps
-   fast_cold   0.396; 19.4, 19.3 ps        0.340; 21.7, 21.7 ps
+   tt          0.384; 22.7, 22.6 ps        0.338; 25.9, 25.9 ps
+   slow_hot    0.338; 25.9, 25.8 ps        0.335; 26.0, 26.0 ps
+   slow_cold   0.378; 22.7, 22.6 ps        0.335; 26.1, 26.1 ps
+   fast_cold   0.395; 16.8, 16.7 ps        0.339; 25.8, 25.7 ps
    ==========  ==========================  ==========================
+
+   At slow_hot the source matches the interpolator to 0.2 ps and 3 mV, weaker; at the other
+   corners its swing is smaller and its edges slower than the interpolator's.
 
    Left out of bench latchclock's interpolator load: the lane's div2 on the same output (with it,
    in a trial of the latch decks with the interpolator in them, no operating point was found at tt;
@@ -139,45 +158,45 @@ Why not the interpolator itself in the latch decks
    The clock buffer and interpolator in the latch decks (as in bench latchclock) cost 149 CPU-s for
    latchchar at tt with one interpolator and 340 with the lane's three, against 65 with a bench
    source, on one core; the offset row runs 32 times in CI and the lane and model benches run
-   latchchar once a corner. With the bench source the offset row's eight samples took 182..208
-   CPU-s a corner (the four corners; 171 at tt with the earlier clock).
+   latchchar once a corner.
 
 Figures, before and after
    Bench latch (the offset row), 8 samples a corner, worst trimmed offset of the sixteen (data and
-   margin path), schematic, 20 Dec 2026; before: the earlier clock (commit 38069e2), after: this
-   source.
+   margin path), schematic, 20 Dec 2026; before: the earlier clock (commit 38069e2); code 8: the
+   first source (commit ae41858); after: this source.
 
-   ==========  ==================  ==================
-   corner      before (mV)         after (mV)
-   ==========  ==================  ==================
-   tt          3.03 (sample 6)     1.34 (sample 6)
-   slow_hot    1.97 (sample 5)     2.66 (sample 4)
-   slow_cold   1.97 (sample 5)     1.97 (sample 5)
-   fast_cold   1.34 (sample 6)     1.16 (sample 6)
-   ==========  ==================  ==================
+   ==========  ===============  ===============  ===============
+   corner      before (mV)      code 8 (mV)      after (mV)
+   ==========  ===============  ===============  ===============
+   tt          3.03 (sample 6)  1.34 (sample 6)  1.09 (sample 7)
+   slow_hot    1.97 (sample 5)  2.66 (sample 4)  1.28 (sample 5)
+   slow_cold   1.97 (sample 5)  1.97 (sample 5)  1.97 (sample 5)
+   fast_cold   1.34 (sample 6)  1.16 (sample 6)  1.53 (sample 6)
+   ==========  ===============  ===============  ===============
 
-   The row's limit is 12 mV; the worst of the four corners went from 3.03 to 2.66 mV. The trimmed
-   offsets lie within about one trim step (1.4..1.8 mV), and which sample is worst moves with the
-   clock.
+   The row's limit is 12 mV; the worst of the four corners went from 3.03 mV to 1.97 mV. The
+   trimmed offsets lie within about one trim step (1.4..1.8 mV), and which sample is worst moves
+   with the clock. The eight samples took 203..235 CPU-s a corner with this source (182..208 with
+   the code-8 source, 171 at tt with the earlier clock; one core, the machine shared).
 
-   Bench latchchar at tt and slow_hot, no mismatch, schematic, 20 Dec 2026, the same two clocks:
+   Bench latchchar at tt and slow_hot, no mismatch, schematic, 20 Dec 2026, the same three clocks:
 
-   ===============================  =========  =========  =========  =========
-   figure                           tt before  tt after   slow_hot   slow_hot
-                                                          before     after
-   ===============================  =========  =========  =========  =========
-   clock to sampling, rise (ps)     7.40       8.15       10.18      10.55
-   clock to sampling, fall (ps)     7.44       7.78       10.59      10.95
-   sensitivity (mV)                 1.31       1.19       5.69       5.44
-   trim step (mV)                   1.51       1.38       1.80       1.67
-   trimmed offset, worse path (mV)  2.22       1.97       1.53       1.28
-   latch current (mA)               4.00       4.00       3.81       3.81
-   worst npn13G2 Vcb (V)            -0.185     -0.185     -0.177     -0.177
-   ===============================  =========  =========  =========  =========
+   ===============================  ======  ======  ======  ========  ========  ========
+   figure                           tt      tt      tt      slow_hot  slow_hot  slow_hot
+                                    before  code 8  after   before    code 8    after
+   ===============================  ======  ======  ======  ========  ========  ========
+   clock to sampling, rise (ps)     7.40    8.15    8.14    10.18     10.55     10.90
+   clock to sampling, fall (ps)     7.44    7.78    8.18    10.59     10.95     11.31
+   sensitivity (mV)                 1.31    1.19    1.19    5.69      5.44      5.44
+   trim step (mV)                   1.51    1.38    1.34    1.80      1.67      1.65
+   trimmed offset, worse path (mV)  2.22    1.97    1.97    1.53      1.28      1.22
+   latch current (mA)               4.00    4.00    3.99    3.81      3.81      3.81
+   worst npn13G2 Vcb (V)            -0.185  -0.185  -0.186  -0.177    -0.177    -0.177
+   ===============================  ======  ======  ======  ========  ========  ========
 
-   The slower, smaller clock moves the sampling instant 0.3..0.8 ps later. Sensitivity reads
-   0.12..0.25 mV smaller (one or two steps of its 0.125 mV bisection) and the trim step 7..9 %
-   smaller; neither was traced further.
+   The slower, smaller clock moves the sampling instant 0.72..0.74 ps later (rise and fall, tt and
+   slow_hot). Sensitivity reads 0.12..0.25 mV smaller (one or two steps of its 0.125 mV bisection)
+   and the trim step 8..11 % smaller; neither was traced further.
 
 back-end bench
 --------------

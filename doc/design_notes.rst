@@ -1157,3 +1157,26 @@ Latch bench clocked by the interpolator's cells: no operating point, then too sl
    slowest edge (slow_hot) at every corner; bench latchclock runs both side by side (Benches of the
    lane, latch bench clocks). The offset row's worst trimmed offset then read 2.66 mV (slow_hot),
    was 3.03 (tt); the offset row's runs cost what they did.
+
+Latch bench clock matched to a fast code
+   Symptom: the first bench source (commit ae41858) matched the interpolator at code 8, taken to be
+   its slowest edge (half-way between I and Q); bench latchclock at slow_hot then read 22.4 ps
+   (20-80 %, rise) at code 8 but 24.2 at code 0 and 26.0 at code 3 (schematic, 20 Dec 2026), so
+   the source clocked the latch faster than the interpolator does at most codes.
+   Cause: the guess was not measured; why codes 2..4 are the slowest was not traced.
+   Fix: the source's ramps lengthened from 35 to 42 ps (26.0 ps at the port at slow_hot, as code
+   3); bench latchclock runs at code 3. Codes 9..63 were not run. The offset row then read at most
+   1.97 mV (slow_cold; 8 samples at each corner), latchchar's clock-to-sampling delay 8.16 ps (tt)
+   and 11.11 ps (slow_hot), 0.7 ps later than with the earlier 0.4 Vppd clock.
+
+Planted trim fault under the interpolator-like clock
+   Symptom: tests/faults/trim_unit_width.patch was taken out of the configuration after its
+   slow_cold sample 3 stopped at the operating point in CI (Planted trim fault counted as no
+   catch).
+   Tried: with the code-8 bench source (commit ae41858), ``signoff sim ... latch --corner
+   slow_cold --samples 8`` in a patched copy of the tree: all eight samples ran to their end, the
+   worst trimmed offset 14.03 mV (sample 2; 12.03 at sample 8; limit 12), 20 Dec 2026. tt,
+   slow_hot and fast_cold were not run with the patch and either source.
+   Fix: none; the patch stays a listed miss. It patches analog/latch.sp, which no bench simulates
+   once the latch runs from its drawn layout, and the second circuit fault is now
+   tests/faults/pi_b_pair_straight.patch (the interpolator's INL row).
