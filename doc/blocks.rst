@@ -1454,9 +1454,9 @@ Circuit
    - Margin path: the same driver -> mpre ``XMP`` -> latch ``XLM`` -> ~5 fF -> demux12 (3 mA),
      10 fF on each output.
    - Clock: the interpolator's output as a bench source, 8 GHz between vcc and vcc - 0.17 V a side
-     (0.34 Vppd), 35 ps ramps, through the interpolator's own load device (rppd 3u x 1.04u,
+     (0.34 Vppd), 42 ps ramps, through the interpolator's own load device (rppd 3u x 1.04u,
      ~113 ohm) and its 40 fF of estimated output wire to each latch; the source starts at the
-     common mode. Rising zero crossings at 62.5 ps + k x 125 ps at the source, ~6 ps later at the
+     common mode. Rising zero crossings at 62.5 ps + k x 125 ps at the source, 5..7 ps later at the
      latch port. Why these figures: Benches of the lane, latch bench clocks.
    - 4 GHz for the demux loads: 0.2 V a side, crossings 62.5 ps after the 8 GHz ones, started low,
      through the same ~50 ohm and 40 fF.
