@@ -1262,3 +1262,51 @@ Corner AC runs with the latches as load
    Fix: the corner table in the block notes uses the lane bench's own calibration load (80 fF a
    side) instead of the latches, and the scratch script deletes the previous curves before each
    run and stops on any ngspice error.
+Latch bench clocked by the interpolator's cells: no operating point, then too slow for CI
+   Symptom: the latch bench's clock was stronger than the chip's (design review of the trained
+   lane, T12): 0.4 Vppd with 15.3 ps 20-80 % edges at the latch port at tt, against 0.34..0.40 Vppd
+   and 19..22 ps from the interpolator at code 8 (short runs of the clock buffer and interpolator
+   loaded by two latches, schematic, 20 Dec 2026). The clock buffer and interpolator themselves
+   were put in the latch decks (bench I/Q sources through 50 ohm, code 8 on static lines). With
+   the lane's div2 on the interpolator output the operating point was not found at tt (gmin
+   stepping, source stepping and the transient start all failed, with the preset held at the
+   start and, after 6 CPU-minutes, with no preset); without the div2 but with I and Q held at a phase at t = 0 it was
+   found at one phase (-48.6 degrees) and not at another (+7.4). With I and Q each held at the
+   common mode until it starts it was found at once, but latchchar at tt took 340 CPU-s with the
+   lane's three interpolators and a second data latch, and 149 with one interpolator clocking both
+   latches, against 65 before (one core).
+   Cause: the div2's preset and the cross-coupled latches give the solver several states; the
+   interpolator's 16 unit cells and drivers (~105 sg13_lv devices) more than double the decks'
+   devices. The offset row runs 32 times in CI and the lane and model benches run latchchar once a
+   corner: about 20 more CPU-minutes in a CI run that took 150 of its 200.
+   Fix: the decks keep a bench source, now the interpolator's output as one: its own loads (rppd
+   3u x 1.04u) and estimated wire (40 fF), 0.34 Vppd and 35 ps ramps, its smallest swing and
+   slowest edge (slow_hot) at every corner; bench latchclock runs both side by side (Benches of the
+   lane, latch bench clocks). The offset row's worst trimmed offset then read 2.66 mV (slow_hot),
+   was 3.03 (tt); the offset row's runs cost what they did.
+
+Latch bench clock matched to a fast code
+   Symptom: the first bench source (commit ae41858) matched the interpolator at code 8, taken to be
+   its slowest edge (half-way between I and Q); bench latchclock at slow_hot then read 22.4 ps
+   (20-80 %, rise) at code 8 but 24.2 at code 0 and 26.0 at code 3 (schematic, 20 Dec 2026), so
+   the source clocked the latch faster than the interpolator does at most codes.
+   Cause: the guess was not measured; why codes 2..4 are the slowest was not traced.
+   Fix: the source's ramps lengthened from 35 to 42 ps (26.0 ps at the port at slow_hot, as code
+   3); bench latchclock runs at code 3. Codes 9..63 were not run. The offset row then read at most
+   1.97 mV (slow_cold; 8 samples at each corner), latchchar's clock-to-sampling delay 8.16 ps (tt)
+   and 11.11 ps (slow_hot), 0.7 ps later than with the earlier 0.4 Vppd clock.
+
+Planted trim fault under the interpolator-like clock
+   Symptom: tests/faults/trim_unit_width.patch was taken out of the configuration after its
+   slow_cold sample 3 stopped at the operating point in CI (Planted trim fault counted as no
+   catch).
+   Tried: with the code-8 bench source (commit ae41858), ``signoff sim ... latch --corner
+   slow_cold --samples 8`` in a patched copy of the tree: all eight samples ran to their end, the
+   worst trimmed offset 14.03 mV (sample 2; 12.03 at sample 8; limit 12), 20 Dec 2026. tt,
+   slow_hot and fast_cold were not run with the patch and either source.
+   Fix: none; the patch stays a listed miss. It patches analog/latch.sp, which no bench simulates
+   once the latch runs from its drawn layout. The second circuit fault in the configuration is
+   tests/faults/ctle_rcm_layer.patch (row ctle_vce_max). A slip in the interpolator, its -b pair's
+   collectors straight instead of crossed, was caught by the pi bench's INL row at every corner
+   (0.970..0.975 UI against 0.1 in a patched copy), but its four runs cost 18.4 CPU-minutes of CI's
+   200, against about one for the CTLE's operating-point runs; it was not kept.
