@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sagmar.toml
 
-.PHONY: all setup build check-generated test lane bench selfheat crossed plots flow signoff clean
+.PHONY: all setup build check-generated test lane bench selfheat crossed plots flow signoff clean layout
 
 all: build
 
@@ -84,6 +84,14 @@ plots: setup build/model/sagmar_model $(foreach c,$(PLOT_CORNERS),$(PLOT_RUNS)/$
 flow:
 	$(PYTHON) flow/run_flow.py
 	cp build/flow/logic_layout.png doc/logic_layout.png
+
+# The drawn latch (layout/latch.py, IHP PCells and the npn13G2 of sg13g2_pr.gds): build/gds/latch.gds
+# and doc/latch_layout.png.
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/latch.gds
+
+build/gds/latch.gds: layout/latch.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/latch.py
 
 # The whole sign-off, as CI runs it.
 signoff: build

@@ -1,0 +1,206 @@
+# The CML latch `latch` (analog/latch.sp) drawn with klayout.db: the kit's PCells and the npn13G2 cell of
+# sg13g2_pr.gds placed in rows, each row's terminals taken straight up on Metal2 to a Metal3 track of
+# their net in the channel above the row, and the tracks of one net in several channels joined by a
+# Metal4 spine at the right. Run by `make layout`:
+#   klayout -zz -r layout/latch.py   (KLAYOUT_PATH = the kit's klayout folder)
+# Writes build/gds/latch.gds and doc/latch_layout.png.
+import os
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("latch")
+L = {n: ly.layer(*ln) for n, ln in dict(
+    act=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0), v3=(49, 0),
+    m4=(50, 0), nwell=(31, 0), psd=(14, 0), m3t=(30, 25), m4t=(50, 25), m3p=(30, 2), m4p=(50, 2)).items()}
+lib = pya.Layout()
+lib.read(PDK + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+npn = ly.create_cell("npn13G2")
+npn.copy_tree(lib.cell("npn13G2"))
+
+
+def um(v):
+    return int(round(v * 1000))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(L[layer]).insert(pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+
+def sq(cell, layer, x, y, w, h=None):
+    h = w if h is None else h
+    box(cell, layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+
+def pcell(name, **p):
+    return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in p.items()})
+
+
+# A device: a wrapper cell with the PCell and its local contacts; terminals (x, y, net) in the wrapper,
+# each a Via1 whose Metal2 goes up to the net's track.
+class Dev:
+    def __init__(self, name, cell, terms):
+        self.name, self.cell, self.terms = name, cell, terms
+        b = cell.bbox()
+        self.x0, self.y0, self.x1, self.y1 = b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000
+
+
+def shapes_of(cell, layer):
+    return [s.bbox() for s in cell.begin_shapes_rec(ly.layer(*layer)) if not s.shape().is_text()] if False else \
+        [it.shape().bbox().transformed(it.trans()) for it in cell.begin_shapes_rec(ly.layer(*layer)) if not it.shape().is_text()]
+
+
+def mos(name, kind, w, l, ng, m, d, g, s, body=None):
+    """A MOS of m x ng fingers (one PCell, w the total); strips alternate s d s ..., the gate on a poly bar below."""
+    ww, nf = w * m, ng * m
+    p = pcell(kind, w=f"{ww:.4g}u", l=f"{l:.4g}u", ng=nf)
+    c = ly.create_cell("D_" + name)
+    c.insert(pya.CellInstArray(p.cell_index(), pya.Trans()))
+    wf = ww / nf
+    strips = sorted({(b.left, b.right) for b in shapes_of(p, (8, 0)) if abs(b.height() / 1000 - wf) < 1e-3 and b.bottom == 0})
+    gates = sorted({(b.left, b.right) for b in shapes_of(p, (5, 0))})
+    terms = []
+    for i, (a, b) in enumerate(strips):
+        x = (a + b) / 2000
+        yv = wf - 0.145
+        sq(c, "m1", x, yv, 0.21, 0.29)
+        terms.append((x, yv, s if i % 2 == 0 else d))
+    xg = strips[0][0] / 1000 + 0.08 - 0.65
+    gx1 = gates[-1][1] / 1000
+    box(c, "poly", xg - 0.15, -0.52, gx1, -0.18)
+    for a, b in gates:
+        box(c, "poly", a / 1000, -0.3, b / 1000, -0.1)
+    sq(c, "cont", xg, -0.35, 0.16)
+    box(c, "m1", xg - 0.145, -0.52 + 0.005, xg + 0.145, -0.18)
+    terms.append((xg, -0.35, g))
+    if kind == "pmos":
+        box(c, "psd", xg - 0.4, -0.7, gx1 + 0.3, 0)
+    return Dev(name, c, terms)
+
+
+def res(name, kind, w, l, a, b):
+    """A resistor laid on its side: end a at the left, end b at the right."""
+    p = pcell(kind, w=f"{w:.4g}u", l=f"{l:.4g}u")
+    c = ly.create_cell("D_" + name)
+    c.insert(pya.CellInstArray(p.cell_index(), pya.Trans(pya.Trans.R90)))
+    pins = sorted([b_.transformed(pya.Trans(pya.Trans.R90)) for b_ in shapes_of(p, (8, 2))], key=lambda q: q.left)
+    terms = []
+    for pin, net in zip(pins, (a, b)):
+        x, y = pin.center().x / 1000, pin.center().y / 1000
+        sq(c, "m1", x, y, 0.29, 0.29)
+        terms.append((x, y, net))
+    return Dev(name, c, terms)
+
+
+def hbt(name, c_, b_, e_, flip=False):
+    """An npn13G2 from sg13g2_pr.gds; its base bar is carried out sideways to leave room for the emitter's Metal2."""
+    c = ly.create_cell("D_" + name)
+    f = -1 if flip else 1
+    c.insert(pya.CellInstArray(npn.cell_index(), pya.Trans(pya.Trans.M90 if flip else pya.Trans.R0)))
+    box(c, "m1", f * 0.9, -1.26, f * 1.645, -1.02)
+    sq(c, "m1", f * 1.5, -1.14, 0.29, 0.29)
+    sq(c, "m1", f * -0.6, 1.13, 0.29, 0.24)
+    return Dev(name, c, [(f * -0.6, 1.13, c_), (f * 1.5, -1.14, b_), (0.0, 0.0, e_, "m2")])
+
+
+def tap(name, kind, net):
+    p = pcell(kind, w="1u", l="1u")
+    c = ly.create_cell("D_" + name)
+    c.insert(pya.CellInstArray(p.cell_index(), pya.Trans()))
+    return Dev(name, c, [(0.5, 0.5, net)])
+
+
+CLOCK = ["ck_p", "ck_n", "cbp", "cbn", "fp", "fn", "kp", "kn"]
+DATA = ["d_p", "d_n", "em1", "em2", "mp", "mn", "q_p", "q_n"]
+GAP = 1.0
+
+
+def build(rows):
+    """rows: lists of Dev from the bottom up. Returns {net: [(channel, y)]} of the tracks drawn."""
+    y = 0.0
+    tracks, stubs = {}, []
+    for k, row in enumerate(rows):
+        x = 0.0
+        base = y - min(d.y0 for d in row)
+        top_y = base + max(d.y1 for d in row)
+        for d in row:
+            if d is None:
+                continue
+            ox = x - d.x0
+            top.insert(pya.CellInstArray(d.cell.cell_index(), pya.Trans(pya.Vector(um(ox), um(base)))))
+            for tx, ty, net, *on in d.terms:
+                stubs.append((k, ox + tx, base + ty, net, bool(on)))
+            x = ox + d.x1 + GAP
+        nets = sorted({s[3] for s in stubs if s[0] == k})
+        order = [n for n in CLOCK if n in nets] + ["gnd"] + [n for n in DATA if n in nets] + \
+                [n for n in nets if n not in CLOCK + DATA + ["gnd"]]
+        ty = top_y + 0.8
+        for n in order:
+            tracks.setdefault(n, []).append([k, ty, None, None])
+            ty += 0.7
+        y = ty + 0.5
+    return tracks, stubs
+
+
+def wire(tracks, stubs, spine_x0):
+    xs = {}
+    for k, x, y, net, on_m2 in stubs:
+        t = next(t for t in tracks[net] if t[0] == k)
+        if not on_m2:
+            sq(top, "v1", x, y, 0.19)
+            sq(top, "m2", x, y, 0.29)
+        box(top, "m2", x - 0.145, y, x + 0.145, t[1] + 0.145)
+        sq(top, "v2", x, t[1], 0.19)
+        t[2] = x if t[2] is None else min(t[2], x)
+        t[3] = x if t[3] is None else max(t[3], x)
+    spines = [n for n in CLOCK if n in tracks] + ["gnd"] + [n for n in DATA if n in tracks] + \
+             sorted(n for n in tracks if n not in CLOCK + DATA + ["gnd"])
+    sx = spine_x0
+    for n in spines:
+        ts = tracks[n]
+        joined = len(ts) > 1
+        for t in ts:
+            x0 = t[2] if t[2] is not None else sx
+            x1 = sx if joined else (t[3] if t[3] is not None else sx)
+            box(top, "m3", x0 - 0.15, t[1] - 0.15, max(x1, x0 + 0.5) + 0.15, t[1] + 0.15)
+            if joined:
+                sq(top, "v3", sx, t[1], 0.19)
+        if joined:
+            box(top, "m4", sx - 0.15, min(t[1] for t in ts) - 0.15, sx + 0.15, max(t[1] for t in ts) + 0.15)
+            xs[n] = sx
+            sx += 0.7
+    return xs
+
+
+def label(tracks, xs, ports):
+    for n in ports:
+        ts = tracks[n]
+        if n in xs:
+            x, y = xs[n], (min(t[1] for t in ts) + max(t[1] for t in ts)) / 2
+            top.shapes(L["m4t"]).insert(pya.Text(n, pya.Trans(pya.Vector(um(x), um(y)))))
+        else:
+            t = ts[0]
+            x, y = (t[2] + t[3]) / 2 if t[2] is not None else t[2], t[1]
+            top.shapes(L["m3t"]).insert(pya.Text(n, pya.Trans(pya.Vector(um(x), um(y)))))
+
+
+def test_cell():
+    rows = [[tap("T1", "ptap1", "gnd"), mos("M1", "nmos", 2, 0.5, 2, 1, "d", "g", "gnd"),
+             res("R1", "rppd", 1, 0.5, "vcc", "c"), hbt("Q1", "c", "d", "e")]]
+    tracks, stubs = build(rows)
+    xs = wire(tracks, stubs, max(s[1] for s in stubs) + 1.5)
+    label(tracks, xs, ["d", "g", "vcc", "c", "e", "gnd"])
+
+
+if os.environ.get("LATCH_TEST"):
+    top.name = "tcell"
+    test_cell()
+    out = os.path.join(ROOT, "build/gds/tcell.gds")
+else:
+    out = os.path.join(ROOT, "build/gds/latch.gds")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+ly.write(out)
+print("wrote", out, top.bbox())
