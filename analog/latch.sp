@@ -25,11 +25,6 @@ XRd1 kp kpd gnd rppd w=1u l=2.8u
 XRd2 kn knd gnd rppd w=1u l=2.8u
 XMf1 kpd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=4
 XMf2 knd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=4
-* estimated wires
-XCwk1 kp gnd cparasitic c=5f
-XCwk2 kn gnd cparasitic c=5f
-XCwc1 ck_p gnd cparasitic c=2f
-XCwc2 ck_n gnd cparasitic c=2f
 
 * master, data pair
 XQm1 mn d_p em1 gnd npn13G2 Nx=1
@@ -50,11 +45,6 @@ XMm tm vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=8
 * master loads
 XRm1 vcc mp gnd rppd w=2u l=1.05u
 XRm2 vcc mn gnd rppd w=2u l=1.05u
-* estimated wires
-XCwm1 mp gnd cparasitic c=3f
-XCwm2 mn gnd cparasitic c=3f
-XCwd1 d_p gnd cparasitic c=2f
-XCwd2 d_n gnd cparasitic c=2f
 
 * slave, data, hold and clock pairs
 XQs1 q_n mp xs gnd npn13G2 Nx=1
@@ -73,9 +63,6 @@ XMs ts vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=10
 * slave loads
 XRs3 vcc q_p gnd rppd w=2u l=0.95u
 XRs4 vcc q_n gnd rppd w=2u l=0.95u
-* estimated wires
-XCws1 q_p gnd cparasitic c=2f
-XCws2 q_n gnd cparasitic c=2f
 
 * trim dac, units
 * ~3.8 uA a unit; long channel for matching
@@ -130,6 +117,4 @@ XMls tls vbn gnd gnd sg13_lv_nmos w=4u l=0.5u
 * sign inverter
 XMip trim5b trim5 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 XMin trim5b trim5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-* estimated wires
-XCwt1 st gnd cparasitic c=2f
 .ends latch
