@@ -66,7 +66,7 @@ def mos(name, kind, w, l, ng, m, d, g, s, body=None):
     for i, (a, b) in enumerate(strips):
         x = (a + b) / 2000
         yv = wf - 0.145
-        sq(c, "m1", x, yv, 0.21, 0.29)
+        box(c, "m1", x - 0.105, wf - 0.29, x + 0.105, wf + (0.19 if wf < 1 else 0))
         terms.append((x, yv, s if i % 2 == 0 else d))
     xg = strips[0][0] / 1000 + 0.08 - 0.65
     gx1 = gates[-1][1] / 1000
@@ -121,14 +121,23 @@ GAP = 1.0
 def build(rows):
     """rows: lists of Dev from the bottom up. Returns {net: [(channel, y)]} of the tracks drawn."""
     y = 0.0
-    tracks, stubs = {}, []
+    tracks, stubs, taps = {}, [], {}
     for k, row in enumerate(rows):
         x, wells = 0.0, []
         base = y - min(d.y0 for d in row)
         top_y = base + max(d.y1 for d in row)
+        last = 0.0
         for d in row:
-            if d is None:
-                continue
+            if d.name.startswith("T"):
+                last = x + d.x1 - d.x0
+            elif x + d.x1 - d.x0 - last > 16 and not getattr(d, "well", False):
+                tp = taps.setdefault(k, [])
+                t = tap(f"Ta{k}_{len(tp)}", "ptap1", "gnd")
+                tp.append(t)
+                top.insert(pya.CellInstArray(t.cell.cell_index(), pya.Trans(pya.Vector(um(x - t.x0), um(base)))))
+                stubs.append((k, x - t.x0 + 0.5, base + 0.5, "gnd", False))
+                x += t.x1 - t.x0 + GAP
+                last = x - GAP
             ox = x - d.x0
             top.insert(pya.CellInstArray(d.cell.cell_index(), pya.Trans(pya.Vector(um(ox), um(base)))))
             for tx, ty, net, *on in d.terms:
