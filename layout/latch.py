@@ -116,44 +116,61 @@ def tap(name, kind, net):
 CLOCK = ["ck_p", "ck_n", "cbp", "cbn", "fp", "fn", "kp", "kn"]
 DATA = ["d_p", "d_n", "em1", "em2", "mp", "mn", "q_p", "q_n"]
 GAP = 1.0
+PITCH = 0.8
 
 
-def build(rows):
-    """rows: lists of Dev from the bottom up. Returns {net: [(channel, y)]} of the tracks drawn."""
-    y = 0.0
-    tracks, stubs, taps = {}, [], {}
-    for k, row in enumerate(rows):
-        x, wells = 0.0, []
-        base = y - min(d.y0 for d in row)
-        top_y = base + max(d.y1 for d in row)
-        last = 0.0
-        for d in row:
+def place(rows, first):
+    """x of each device: a row entry "@NAME" or "@NAME+dx" moves on to the left edge of a device placed in an
+    earlier row (rows are placed in the order first, then the rest), so the rows line up with each other."""
+    pos, placed = {}, {}
+    for k in first + [k for k in range(len(rows)) if k not in first]:
+        x, last, out = 0.0, 0.0, []
+        for d in rows[k]:
+            if isinstance(d, str):
+                name, _, dx = d[1:].partition("+")
+                x = max(x, pos[name] + float(dx or 0))
+                continue
             if d.name.startswith("T"):
                 last = x + d.x1 - d.x0
             elif x + d.x1 - d.x0 - last > 16 and not getattr(d, "well", False):
-                tp = taps.setdefault(k, [])
-                t = tap(f"Ta{k}_{len(tp)}", "ptap1", "gnd")
-                tp.append(t)
-                top.insert(pya.CellInstArray(t.cell.cell_index(), pya.Trans(pya.Vector(um(x - t.x0), um(base)))))
-                stubs.append((k, x - t.x0 + 0.5, base + 0.5, "gnd", False))
+                t = tap(f"Ta{k}_{len(out)}", "ptap1", "gnd")
+                out.append((t, x - t.x0))
                 x += t.x1 - t.x0 + GAP
                 last = x - GAP
-            ox = x - d.x0
+            out.append((d, x - d.x0))
+            pos[d.name] = x
+            x += d.x1 - d.x0 + GAP
+        placed[k] = out
+    return [placed[k] for k in range(len(rows))]
+
+
+def build(rows, first=(4,)):
+    """rows: lists of Dev from the bottom up. Returns the tracks {net: [[channel, y, x0, x1]]} and the stubs."""
+    y = 0.0
+    tracks, stubs = {}, []
+    for k, row in enumerate(place(rows, list(first))):
+        wells = []
+        base = y - min(d.y0 for d, _ in row)
+        top_y = base + max(d.y1 for d, _ in row)
+        for d, ox in row:
             top.insert(pya.CellInstArray(d.cell.cell_index(), pya.Trans(pya.Vector(um(ox), um(base)))))
             for tx, ty, net, *on in d.terms:
                 stubs.append((k, ox + tx, base + ty, net, bool(on)))
-            x = ox + d.x1 + GAP
             if getattr(d, "well", False):
                 wells.append((ox + d.x0, ox + d.x1))
         if wells:
             box(top, "nwell", min(a for a, _ in wells), base - 0.31, max(b for _, b in wells), base + 1.24)
         nets = sorted({s[3] for s in stubs if s[0] == k})
-        order = [n for n in CLOCK if n in nets] + ["gnd"] + [n for n in DATA if n in nets] + \
-                [n for n in nets if n not in CLOCK + DATA + ["gnd"]]
+        quiet = [n for n in nets if n not in CLOCK + DATA + ["gnd"]]
+        order = [n for n in CLOCK if n in nets] + ["gnd"]
+        for n in [n for n in DATA if n in nets]:  # each data line between quiet ones, not beside its partner
+            order += [n] + quiet[:1]
+            quiet = quiet[1:]
+        order += quiet
         ty = top_y + 0.8
         for n in order:
             tracks.setdefault(n, []).append([k, ty, None, None])
-            ty += 0.7
+            ty += PITCH
         y = ty + 0.5
     return tracks, stubs
 
@@ -169,22 +186,28 @@ def wire(tracks, stubs, spine_x0):
         sq(top, "v2", x, t[1], 0.19)
         t[2] = x if t[2] is None else min(t[2], x)
         t[3] = x if t[3] is None else max(t[3], x)
-    spines = [n for n in CLOCK if n in tracks] + ["gnd"] + [n for n in DATA if n in tracks] + \
+    spines = [n for n in CLOCK if n in tracks] + [n for n in DATA if n in tracks] + ["gnd"] + \
              sorted(n for n in tracks if n not in CLOCK + DATA + ["gnd"])
-    sx = spine_x0
+    used = []
     for n in spines:
         ts = tracks[n]
-        joined = len(ts) > 1
-        for t in ts:
-            x0 = t[2] if t[2] is not None else sx
-            x1 = sx if joined else (t[3] if t[3] is not None else sx)
-            box(top, "m3", x0 - 0.15, t[1] - 0.15, max(x1, x0 + 0.5) + 0.15, t[1] + 0.15)
-            if joined:
-                sq(top, "v3", sx, t[1], 0.19)
-        if joined:
-            box(top, "m4", sx - 0.15, min(t[1] for t in ts) - 0.15, sx + 0.15, max(t[1] for t in ts) + 0.15)
+        if len(ts) > 1:
+            lo, hi = min(t[1] for t in ts), max(t[1] for t in ts)
+            want = sorted(s[1] for s in stubs if s[3] == n)[len([s for s in stubs if s[3] == n]) // 2]
+            for j in range(400):
+                sx = round(want + (j + 1) // 2 * PITCH * (1 if j % 2 else -1), 3)
+                if sx > 0 and all(abs(ux - sx) >= PITCH * (3 if ((n in CLOCK and m in DATA) or (n in DATA and m in CLOCK) or (n in DATA and m in DATA)) else 1)
+                                  for ux, ulo, uhi, m in used if ulo < hi + 0.5 and lo < uhi + 0.5):
+                    break
+            used.append((sx, lo, hi, n))
             xs[n] = sx
-            sx += 0.7
+            box(top, "m4", sx - 0.15, lo - 0.15, sx + 0.15, hi + 0.15)
+        for t in ts:
+            a_ = min(t[2], xs.get(n, t[2]))
+            b_ = max(t[3], xs.get(n, t[3]), a_ + 0.5)
+            box(top, "m3", a_ - 0.15, t[1] - 0.15, b_ + 0.15, t[1] + 0.15)
+            if n in xs:
+                sq(top, "v3", xs[n], t[1], 0.19)
     return xs
 
 
@@ -223,12 +246,12 @@ def latch_cell():
     for d in well:
         d.well = True
     row1 += well
-    row2 = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
-            mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
-            mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
-    row3 = [res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rd1", "rppd", 1, 2.8, "kp", "kpd"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"),
+    row2 = [tap("Tp3", "ptap1", "gnd"), "@Qb1", mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
+            mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm3", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
+            "@Qs3", mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
+    row3 = ["@Qb1", res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rd1", "rppd", 1, 2.8, "kp", "kpd"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"),
             res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rs2", "rppd", 1, 0.5, "fn", "kn"),
-            res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2"),
+            "@Qm1", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2"),
             res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"), res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"),
             res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn")]
     row4 = [tap("Tp5", "ptap1", "gnd"),
@@ -239,12 +262,11 @@ def latch_cell():
             hbt("Qs5", "xs", "kp", "ts"), hbt("Qs3", "q_n", "q_p", "ys"), hbt("Qs1", "q_n", "mp", "xs"), hbt("Qs7", "q_p", "mp", "mp"),
             hbt("Qs8", "q_n", "mn", "mn", True), hbt("Qs2", "q_p", "mn", "xs", True), hbt("Qs4", "q_p", "q_n", "ys", True),
             hbt("Qs6", "ys", "kn", "ts", True), tap("Tp6", "ptap1", "gnd")]
-    row5 = [tap("Tp7", "ptap1", "gnd"), hbt("Qtc", "st", "vtc", "ut"), hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc3", "vcc", "vtt", "xd"),
-            hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtp", "mp", "vtp", "st"), hbt("Qtn", "mn", "vtn", "st", True), tap("Tp8", "ptap1", "gnd")]
-    row6 = [res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "vcc", "cbp"),
-            res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), res("Rm2", "rppd", 2, 1.05, "mn", "vcc"),
-            res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc"),
-            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc")]
+    row5 = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
+            hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), "@Qm1", hbt("Qtp", "mp", "vtp", "st"), hbt("Qtn", "mn", "vtn", "st", True), tap("Tp8", "ptap1", "gnd")]
+    row6 = ["@Qb1", res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "vcc", "cbp"),
+            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), "@Qm1", res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), res("Rm2", "rppd", 2, 1.05, "mn", "vcc"),
+            "@Qs7", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
     tracks, stubs = build([row0, row1, row2, row3, row4, row5, row6])
     xs = wire(tracks, stubs, max(s[1] for s in stubs) + 2.0)
     label(tracks, xs, "d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n vbn vcc vddl gnd".split())
