@@ -85,13 +85,14 @@ flow:
 	$(PYTHON) flow/run_flow.py
 	cp build/flow/logic_layout.png doc/logic_layout.png
 
-# The drawn latch (layout/latch.py, IHP PCells and the npn13G2 of sg13g2_pr.gds): build/gds/latch.gds
-# and doc/latch_layout.png.
-KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: build/gds/latch.gds
+# The drawn latch (layout/latch.py: the kit's PCells and the npn13G2 of sg13g2_pr.gds, wired by explicit
+# shapes): build/gds/latch.gds and doc/latch_layout.png, remade on every call.
+PDK_ROOT ?= /opt/pdk
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/latch.py
 
 build/gds/latch.gds: layout/latch.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/latch.py
+	$(MAKE) -s layout
 
 # The whole sign-off, as CI runs it.
 signoff: build
