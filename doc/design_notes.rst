@@ -1134,3 +1134,47 @@ CI over 200 CPU-minutes
    commit 6988866 then took 155 CPU-minutes (154.2 user, 1.3 system) and 1570 s wall: the latch
    bench's 32 runs 16..37 s each, the model bench 19..26 s a corner on the lane's stored block
    runs, the interpolator fault's four model runs with block runs of their own 194 s wall.
+
+Layout of the latch: Via1 on the npn13G2's emitter, short tracks
+   Symptom: the first test cell (one npn13G2 of sg13g2_pr.gds, one nmos and one rppd PCell, a
+   ptap) failed the kit's DRC with V1.b (Via1 space 0.22 um, 8 markers at the emitter) and M3.d
+   (Metal3 area 0.144 um2, 3 markers) while LVS matched (``signoff run`` on a scratch
+   configuration, 20 Dec 2026).
+   Cause: the npn13G2 cell already carries its emitter on Metal2 over its own Via1 array, and a
+   Via1 of mine at its centre came 0.2 um from them; a net with one terminal in a channel got a
+   Metal3 track of one via's size.
+   Fix: layout/latch.py takes the emitter's own Metal2 straight up (no Via1 there) and draws every
+   track at least 0.8 um long.
+
+Layout of the latch: a resistor drawn twice
+   Symptom: LVS: "XRtc1 is rhigh W=0.5 L=24 in the schematic and W=1 L=24 in the layout".
+   Cause: an edit of the row list left Rtc1 in it twice (two rhigh 0.5u x 24u in parallel, which
+   the comparison merges into one of twice the width).
+   Fix: the second entry removed; a width off by a whole multiple in LVS points at a device placed
+   twice before a drawing fault.
+
+Layout of the latch: latch-up ties and a tie inside the well
+   Symptom: DRC M1.d (Metal1 area, 12 markers at the inverters' 0.3 um drains) and LU.b (N+ Activ
+   more than 20 um from a substrate tie, 15 markers); after ties were added every 16 um, NW.c and
+   pSD.c at one pMOS.
+   Cause: a 0.3 um wide drain strip with its Via1 pad stays under 0.09 um2; one ptap per row end
+   leaves the middle of a 150 um row without a tie; the automatic tie went between the inverters'
+   pMOS, inside their common NWell.
+   Fix: the drain pads of narrow devices reach 0.19 um above the strip; a ptap before any device
+   that would end more than 16 um from the last tie, except inside the pMOS well.
+
+Layout of the latch: 107 fF on the master's outputs
+   Symptom: the first wired and LVS-clean cell gave ``mp`` 107 fF and ``mn`` 99 fF of extracted
+   wiring (schematic estimate 3 fF), ``kp``/``kn`` 62/69 fF (estimate 5 fF), 1807 fF in all
+   (``signoff extract``, capacitance only).
+   Cause: every net's Metal3 tracks ran to a column of Metal4 spines at the cell's right edge,
+   over 100 um from the master; mp and mn lay on neighbouring tracks (8.9 fF between them).
+   Fix: the rows are lined up under the npn13G2 row, each spine sits near the middle of its net's
+   terminals, and each data line lies between quiet tracks, not beside its partner: mp 33 fF, mn
+   34 fF (mp to mn 3.1 fF), kp/kn 17/27 fF, 943 fF in all. A free track beside each clock and data
+   line made it worse (mp 36 fF): the taller channels lengthen every Metal2 stub and spine.
+
+Layout of the latch: eight ngspice runs at once
+   Symptom: ``signoff sim signoff/latch.toml latch`` started all eight samples side by side.
+   Cause: signoff's -j defaults to every core of the machine.
+   Fix: ``signoff sim -j 1`` (and ``signoff run -j 1``) where the machine is shared.

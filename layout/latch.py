@@ -115,6 +115,8 @@ def tap(name, kind, net):
 
 CLOCK = ["ck_p", "ck_n", "cbp", "cbn", "fp", "fn", "kp", "kn"]
 DATA = ["d_p", "d_n", "em1", "em2", "mp", "mn", "q_p", "q_n"]
+# The trim's cascode nodes carry a few uA after a code change: their tracks lie next to the row.
+QUIET_NEAR = ["ut", "ud", "st"]
 GAP = 1.0
 PITCH = 0.8
 
@@ -161,8 +163,8 @@ def build(rows, first=(4,)):
         if wells:
             box(top, "nwell", min(a for a, _ in wells), base - 0.31, max(b for _, b in wells), base + 1.24)
         nets = sorted({s[3] for s in stubs if s[0] == k})
-        quiet = [n for n in nets if n not in CLOCK + DATA + ["gnd"]]
-        order = [n for n in CLOCK if n in nets] + ["gnd"]
+        quiet = [n for n in nets if n not in CLOCK + DATA + QUIET_NEAR + ["gnd"]]
+        order = [n for n in QUIET_NEAR if n in nets] + [n for n in CLOCK if n in nets] + ["gnd"]
         for n in [n for n in DATA if n in nets]:  # each data line between quiet ones, not beside its partner
             order += [n] + quiet[:1]
             quiet = quiet[1:]
@@ -232,29 +234,17 @@ def test_cell():
 
 
 def latch_cell():
+    """Rows from the bottom: tails, small resistors, the npn13G2 row (clock buffer and followers at the
+    clock end, the master's halves mirrored about the data axis, the slave beside it), loads, the trim's
+    npn13G2 and rhigh, its switches and inverters, and its units (the always-on XMux in the middle)."""
     N, P, H = "nmos", "pmos", "nmosHV"
-    units = [("Mu4", "u4", 16), ("Mu2", "u2", 4), ("Mu0", "u0", 1), ("Mux", "ud", 1), ("Mu1", "u1", 2), ("Mu3", "u3", 8)]
-    row0 = [tap("Tp0", "ptap1", "gnd")] + [mos(n, N, 1.2, 1.7, 1, m, d, "vbn", "gnd") for n, d, m in units] + [tap("Tp1", "ptap1", "gnd")]
-    row1 = [tap("Tp2", "ptap1", "gnd")]
-    row1 += [mos(f"Mw{i}", N, 0.5, 0.13, 1, 2 ** i, "ut", f"trim{i}", f"u{i}") for i in (4, 3, 2, 1, 0)]
-    row1 += [mos(f"Md{i}", N, 0.5, 0.13, 1, 2 ** i, "ud", f"tb{i}", f"u{i}") for i in (0, 1, 2, 3, 4)]
-    row1 += [mos(f"Mi{i}n", N, 0.3, 0.13, 1, 1, f"tb{i}", f"trim{i}", "gnd") for i in range(5)]
-    row1 += [mos("Min", N, 0.3, 0.13, 1, 1, "trim5b", "trim5", "gnd"), mos("Mls", N, 4, 0.5, 1, 1, "tls", "vbn", "gnd"),
-             mos("Mhp", H, 4, 0.45, 1, 1, "vtp", "trim5", "tls"), mos("Mhn", H, 4, 0.45, 1, 1, "vtn", "trim5b", "tls")]
-    well = [mos(f"Mi{i}p", P, 0.6, 0.13, 1, 1, f"tb{i}", f"trim{i}", "vddl") for i in range(5)]
-    well += [mos("Mip", P, 0.6, 0.13, 1, 1, "trim5b", "trim5", "vddl"), tap("Tn0", "ntap1", "vddl")]
-    for d in well:
-        d.well = True
-    row1 += well
-    row2 = [tap("Tp3", "ptap1", "gnd"), "@Qb1", mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
-            mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm3", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
-            "@Qs3", mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
-    row3 = ["@Qb1", res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rd1", "rppd", 1, 2.8, "kp", "kpd"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"),
-            res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rs2", "rppd", 1, 0.5, "fn", "kn"),
-            "@Qm1", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2"),
-            res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"), res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"),
-            res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn")]
-    row4 = [tap("Tp5", "ptap1", "gnd"),
+    tails = [tap("Tp3", "ptap1", "gnd"), "@Qb1", mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
+             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm3", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
+             "@Qs3", mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
+    small = ["@Qb1", res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rd1", "rppd", 1, 2.8, "kp", "kpd"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"),
+             res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rs2", "rppd", 1, 0.5, "fn", "kn"),
+             "@Qm1", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2")]
+    hbts = [tap("Tp5", "ptap1", "gnd"),
             hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
             hbt("Qf1", "vcc", "cbp", "fp"), hbt("Qf2", "vcc", "cbn", "fn", True),
             hbt("Qm5", "xm", "kn", "tm"), hbt("Qm3", "mn", "mp", "ym"), hbt("Qm1", "mn", "d_p", "em1"),
@@ -262,12 +252,28 @@ def latch_cell():
             hbt("Qs5", "xs", "kp", "ts"), hbt("Qs3", "q_n", "q_p", "ys"), hbt("Qs1", "q_n", "mp", "xs"), hbt("Qs7", "q_p", "mp", "mp"),
             hbt("Qs8", "q_n", "mn", "mn", True), hbt("Qs2", "q_p", "mn", "xs", True), hbt("Qs4", "q_p", "q_n", "ys", True),
             hbt("Qs6", "ys", "kn", "ts", True), tap("Tp6", "ptap1", "gnd")]
-    row5 = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
-            hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), "@Qm1", hbt("Qtp", "mp", "vtp", "st"), hbt("Qtn", "mn", "vtn", "st", True), tap("Tp8", "ptap1", "gnd")]
-    row6 = ["@Qb1", res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "vcc", "cbp"),
-            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), "@Qm1", res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), res("Rm2", "rppd", 2, 1.05, "mn", "vcc"),
-            "@Qs7", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
-    tracks, stubs = build([row0, row1, row2, row3, row4, row5, row6])
+    loads = ["@Qb1", res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "vcc", "cbp"),
+             "@Qm1", res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), res("Rm2", "rppd", 2, 1.05, "mn", "vcc"),
+             "@Qs7", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
+    trim = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
+            hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), "@Qm1", hbt("Qtp", "mp", "vtp", "st"),
+            hbt("Qtn", "mn", "vtn", "st", True), res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"),
+            res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
+            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), tap("Tp8", "ptap1", "gnd")]
+    switches = [tap("Tp2", "ptap1", "gnd")]
+    switches += [mos(f"Mw{i}", N, 0.5, 0.13, 1, 2 ** i, "ut", f"trim{i}", f"u{i}") for i in (4, 3, 2, 1, 0)]
+    switches += [mos(f"Md{i}", N, 0.5, 0.13, 1, 2 ** i, "ud", f"tb{i}", f"u{i}") for i in (0, 1, 2, 3, 4)]
+    switches += [mos(f"Mi{i}n", N, 0.3, 0.13, 1, 1, f"tb{i}", f"trim{i}", "gnd") for i in range(5)]
+    switches += [mos("Min", N, 0.3, 0.13, 1, 1, "trim5b", "trim5", "gnd"), mos("Mls", N, 4, 0.5, 1, 1, "tls", "vbn", "gnd"),
+                 mos("Mhp", H, 4, 0.45, 1, 1, "vtp", "trim5", "tls"), mos("Mhn", H, 4, 0.45, 1, 1, "vtn", "trim5b", "tls")]
+    well = [mos(f"Mi{i}p", P, 0.6, 0.13, 1, 1, f"tb{i}", f"trim{i}", "vddl") for i in range(5)]
+    well += [mos("Mip", P, 0.6, 0.13, 1, 1, "trim5b", "trim5", "vddl"), tap("Tn0", "ntap1", "vddl")]
+    for d in well:
+        d.well = True
+    switches += well
+    units = [("Mu4", "u4", 16), ("Mu2", "u2", 4), ("Mu0", "u0", 1), ("Mux", "ud", 1), ("Mu1", "u1", 2), ("Mu3", "u3", 8)]
+    units = [tap("Tp0", "ptap1", "gnd")] + [mos(n, N, 1.2, 1.7, 1, m, d, "vbn", "gnd") for n, d, m in units] + [tap("Tp1", "ptap1", "gnd")]
+    tracks, stubs = build([tails, small, hbts, loads, trim, switches, units], first=(2,))
     xs = wire(tracks, stubs, max(s[1] for s in stubs) + 2.0)
     label(tracks, xs, "d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n vbn vcc vddl gnd".split())
 
