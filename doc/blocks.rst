@@ -701,6 +701,69 @@ Trim DAC
    - Sign inverter: vddl, minimum sizes (it drives one hv gate).
    - Estimated wire of the trim node ``st``: ~20 um (2 fF).
 
+Layout
+   Drawn by layout/latch.py (klayout.db; ``make layout`` writes build/gds/latch.gds and
+   doc/latch_layout.png): the kit's PCells (sg13_lv_nmos/pmos, sg13_hv_nmos, rppd, rsil, rhigh,
+   ptap1, ntap1) and the npn13G2 cell of sg13g2_pr.gds, in seven rows from the bottom: the tails
+   (``m`` x ``ng`` drawn as one PCell of ``m x ng`` fingers and ``m x w``), the clock and
+   degeneration resistors, the npn13G2 row (clock buffer and followers at the clock end, the
+   master's halves mirrored about the data axis, the slave beside it, its halves mirrored too), the
+   loads, the trim's npn13G2 and rhigh, the trim's switches and inverters (the pMOS in one NWell),
+   and the DAC's units in one row with the always-on unit XMux in the middle. Every terminal goes
+   straight up on Metal2 to a Metal3 track of its net in the channel above its row; a net in
+   several channels is joined by one Metal4 spine near the middle of its terminals. In each channel
+   the clock lines (``ck``, ``cb``, ``f``, ``k``) lie on one side of a ground track and the data
+   lines (``d``, ``em``, ``mp``/``mn``, ``q``) on the other, each data line between quiet tracks, not
+   beside its partner; the clock and data spines keep three track pitches apart. The trim's cascode
+   nodes ``ut``, ``ud`` and ``st`` take the track next to their rows. Ports are labelled on their
+   Metal3 track or Metal4 spine in the top cell. The schematic is unchanged but for its estimated
+   wire loads (taken out); LVS needed no device written differently.
+
+   Sign-off (``signoff run -j 1 signoff/latch.toml`` on commit 3c234ea's tree, 21 Dec 2026,
+   36 CPU-minutes): lock, DRC (0 errors), LVS (78 devices and 16 ports match), pex and the fault
+   layout_master_side (caught by lvs) pass; latch.area_um2 = 18539 (158.2 x 117.2 um),
+   latch.wiring_fF = 757 (every net, the supplies included). The row latch_offset_drawn is not met
+   yet: 30 of its 32 runs read 0.03..4.53 mV (limit 12 mV; tt 0.03..4.53, slow_hot 0.16..2.34,
+   slow_cold 0.47..2.72 in six, fast_cold 0.03..4.53), but slow_cold samples 1 and 2 stopped at
+   the operating point ("timestep too small", initial timepoint, at the steering device
+   ``xld.xqtp``), which counts as a failed run. With ``.option rshunt=1e12`` in the deck the two
+   that had failed before it (slow_cold 4, fast_cold 2) ran (2.66 and 1.34 mV), and these two
+   failed instead: the extracted latch's operating point at trim code 0 (no current in the
+   steering pair) is fragile, and a .nodeset of ``xld.st`` or a small always-on current in the
+   steering pair is still to be tried.
+
+   ==========================  ================  ================  =====================================
+   figure (tt)                 schematic         drawn             run
+   ==========================  ================  ================  =====================================
+   data latch offset after     0.03..2.03 mV     0.03..4.53 mV     schematic: signoff sim -j 1
+   trim, 8 seeds                                                   signoff/sagmar.toml latch --corner tt
+                                                                   on commit 38069e2 (estimated wire
+                                                                   loads); drawn: the sign-off run above
+   both paths (data, margin)   0.03..3.03 mV     0.78..5.34 mV     signoff sim -j 1 signoff/sagmar.toml
+                                                                   latch --corner tt (drawn: the rows
+                                                                   before the trim DAC moved up,
+                                                                   commit 321f1e2)
+   vcc current of the latch    4.012 mA          4.012 mA          signoff sim signoff/latch.toml
+                                                                   latch_op --corner tt (and
+                                                                   --schematic)
+   wiring on ``mp``/``mn``     3 fF estimated    34/34 fF          signoff extract signoff/latch.toml
+   wiring on ``q_p``/``q_n``   2 fF estimated    22/24 fF
+   wiring on ``kp``/``kn``     5 fF estimated    14/26 fF
+   wiring on ``d_p``/``d_n``   2 fF estimated    1.8/2.0 fF
+   wiring on ``st``            2 fF estimated    11 fF
+   trim nodes ``ut``/``ud``    none              46/60 fF
+   CPU a sample, offset deck   16 s              ~62 s             the same runs
+   ==========================  ================  ================  =====================================
+
+   The current is the same: only capacitance is extracted. The trimmed offsets are other samples
+   (the extracted netlist's devices are split into fingers and renumbered, so the seeds draw other
+   mismatch), and the drawn latch's residual after trim reaches several steps of ~1.5 mV where the
+   schematic's stayed within 2.03 mV; a slower trim settling is part of it (one tt sample with 3 ns
+   instead of 0.375 ns between the search's code changes chose code 4 instead of 8 and read
+   4.53 mV instead of 5.34 mV), the rest is not traced. The extracted deck costs about four times the
+   schematic's CPU (167 MOS fingers instead of ~50 devices, 596 wiring capacitors; without the
+   capacitors one sample took 39 s).
+
 
 mpre
 ----

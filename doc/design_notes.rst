@@ -1178,3 +1178,23 @@ Layout of the latch: eight ngspice runs at once
    Symptom: ``signoff sim signoff/latch.toml latch`` started all eight samples side by side.
    Cause: signoff's -j defaults to every core of the machine.
    Fix: ``signoff sim -j 1`` (and ``signoff run -j 1``) where the machine is shared.
+
+Layout of the latch: the row not measured
+   Symptom: ``signoff run signoff/latch.toml`` failed the row latch_offset_drawn with "bias,
+   demux12, mpre has no layout yet; not measured", although all 32 runs had used the extracted
+   latch.
+   Cause: the bench's other blocks were listed as cells of the configuration with ``layout = ""``.
+   Fix: only latch is a cell there; bias, mpre and demux12 come from their schematics through
+   ``[spice] include``.
+
+Layout of the latch: operating points at trim code 0
+   Symptom: on the extracted latch 2 of the row's 32 runs stopped at the operating point,
+   "timestep too small" at the initial timepoint, at the trim's steering device ``xld.xqtp``:
+   slow_cold sample 4 and fast_cold sample 2 (``signoff run -j 1 signoff/latch.toml``, 21 Dec
+   2026). The schematic's runs all pass.
+   Cause: at trim code 0 the steering pair and its cascode carry no current, so ``st`` and ``ut``
+   are held by nothing but junction leakage; the extracted netlist (fingers, coupling capacitors)
+   lands the solver elsewhere. Not traced further.
+   Fix, partial: ``.option rshunt=1e12`` in benches/latch_drawn.sp ran those two (2.66 and
+   1.34 mV), but the next whole run stopped at slow_cold samples 1 and 2 in the same way. Still to
+   try: a .nodeset of ``xld.st`` and ``xld.ut``, or a small always-on current in the steering pair.
