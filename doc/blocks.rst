@@ -726,11 +726,12 @@ Layout
    yet: 30 of its 32 runs read 0.03..4.53 mV (limit 12 mV; tt 0.03..4.53, slow_hot 0.16..2.34,
    slow_cold 0.47..2.72 in six, fast_cold 0.03..4.53), but slow_cold samples 1 and 2 stopped at
    the operating point ("timestep too small", initial timepoint, at the steering device
-   ``xld.xqtp``), which counts as a failed run. With ``.option rshunt=1e12`` in the deck the two
-   that had failed before it (slow_cold 4, fast_cold 2) ran (2.66 and 1.34 mV), and these two
-   failed instead: the extracted latch's operating point at trim code 0 (no current in the
-   steering pair) is fragile, and a .nodeset of ``xld.st`` or a small always-on current in the
-   steering pair is still to be tried.
+   ``xld.xqtp``), which counts as a failed run. With ``.option rshunt=1e12`` alone in the deck the
+   two that had failed before (slow_cold 4, fast_cold 2) ran and these two failed instead: at trim
+   code 0 the steering pair and its cascode carry no current. benches/latch_drawn.sp now also
+   starts ``xld.st`` at 1.6 V and ``xld.ut`` at 0.6 V (.nodeset): ``signoff sim -j 1
+   signoff/latch.toml latch --corner slow_cold`` then read all 8 (0.47..5.34 mV, limit 12); the
+   whole run was not repeated after that change.
 
    ==========================  ================  ================  =====================================
    figure (tt)                 schematic         drawn             run

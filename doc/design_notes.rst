@@ -1195,6 +1195,8 @@ Layout of the latch: operating points at trim code 0
    Cause: at trim code 0 the steering pair and its cascode carry no current, so ``st`` and ``ut``
    are held by nothing but junction leakage; the extracted netlist (fingers, coupling capacitors)
    lands the solver elsewhere. Not traced further.
-   Fix, partial: ``.option rshunt=1e12`` in benches/latch_drawn.sp ran those two (2.66 and
-   1.34 mV), but the next whole run stopped at slow_cold samples 1 and 2 in the same way. Still to
-   try: a .nodeset of ``xld.st`` and ``xld.ut``, or a small always-on current in the steering pair.
+   Fix: ``.option rshunt=1e12`` in benches/latch_drawn.sp ran those two (2.66 and 1.34 mV), but
+   the next whole run stopped at slow_cold samples 1 and 2 in the same way; with ``.nodeset
+   v(xld.st)=1.6 v(xld.ut)=0.6`` beside it ``signoff sim -j 1 signoff/latch.toml latch --corner
+   slow_cold`` read all 8 samples (0.47..5.34 mV). The lane's own latch bench
+   (benches/latch_offset.sp, now on the extracted latch through sagmar.toml) has neither line.
