@@ -4,7 +4,7 @@
 * On the extracted latch, with the trim at code 0 the steering pair and its cascode carry no current
 * and their nodes st and ut float: two of 32 operating points failed (slow_cold sample 4, fast_cold
 * sample 2: timestep too small at xld.xqtp), and with 1 pS from every net to ground (1 pA a volt)
-* alone two others (slow_cold 1 and 2); a start for st and ut (.nodeset) ran slow_cold 1, 2 and 4
+* alone two others (slow_cold 1 and 2); a start for st and ut (.nodeset) ran all 8 at slow_cold and at fast_cold
 .option rshunt=1e12
 .nodeset v(xld.st)=1.6 v(xld.ut)=0.6
 .include benches/latch_circuit.inc

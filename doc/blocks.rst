@@ -730,8 +730,9 @@ Layout
    two that had failed before (slow_cold 4, fast_cold 2) ran and these two failed instead: at trim
    code 0 the steering pair and its cascode carry no current. benches/latch_drawn.sp now also
    starts ``xld.st`` at 1.6 V and ``xld.ut`` at 0.6 V (.nodeset): ``signoff sim -j 1
-   signoff/latch.toml latch --corner slow_cold`` then read all 8 (0.47..5.34 mV, limit 12); the
-   whole run was not repeated after that change.
+   signoff/latch.toml latch --corner slow_cold`` then read all 8 (0.47..5.34 mV, limit 12) and
+   ``--corner fast_cold`` all 8 (0.03..4.53 mV); tt and slow_hot and the whole run were not
+   repeated after that change.
 
    ==========================  ================  ================  =====================================
    figure (tt)                 schematic         drawn             run
