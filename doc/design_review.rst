@@ -208,11 +208,11 @@ tree; it stands in signoff/pending under the key given.
    * - L9
      - CTLE devices at full input swing over the budget (Vce 1.408 V, Vcb -0.238 V)
      - over the voltage budget at the extremes
-     - open (review_L9): the stages' swing plus Vbe plus input share does not fit in 1.6 V at the
-       present gain split; a ~1 uA bleed gated by mute held the muted tail at 1.25 V but stopped
-       the lane's power-up at tt, and is not in the block
-     - bench ctle_op at full swing: worst Vcb -0.346 V (slow_cold), -0.370 V (fast_cold), -0.416 V
-       (slow_hot); worst Vce 1.52 V (slow_cold), 1.49 V (fast_cold)
+     - a new level plan (T2 below): stage 1 a wide stage of 0.13 V collector swing with its
+       collectors ~0.55 V under vcc, the gain on stage 2, the boost banks refitted on both; the
+       muted tail held by a 500 kohm rhigh bleed that the power-up does not see
+     - bench ctle_op, rows ctle_vce_max, ctle_vcb_min and ctle_lv_max at every corner (figures at
+       T2)
    * - L10
      - self-heating left out and called a few K
      - an assumption not stated
