@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sagmar.toml
 
-.PHONY: all setup build check-generated test lane bench selfheat crossed plots flow signoff clean
+.PHONY: all setup build check-generated test lane bench selfheat crossed plots flow signoff clean reset-sweep
 
 all: build
 
@@ -17,6 +17,7 @@ setup:
 build: setup
 	$(PYTHON) channel/gen_channel.py
 	$(PYTHON) benches/gen_backend_stim.py
+	$(PYTHON) benches/gen_backend_stress.py
 	$(PYTHON) benches/gen_sidedemux_stim.py
 	$(PYTHON) benches/gen_sidedemux_nodeset.py
 	$(PYTHON) model/gen_logic_params.py
@@ -24,7 +25,7 @@ build: setup
 
 # The generated files as committed must equal what their generators just made (a hand edit of a
 # generated file fails here).
-GENERATED := channel/channel.sp benches/backend_stim.inc benches/sidedemux_stim.inc benches/sidedemux_nodeset.inc \
+GENERATED := channel/channel.sp benches/backend_stim.inc benches/backend_control.inc benches/sidedemux_stim.inc benches/sidedemux_nodeset.inc \
              tests/cases/model_params_logic.txt
 check-generated: build
 	git diff --exit-code --stat -- $(GENERATED) || { echo "generated files differ from their generators' output"; exit 1; }
@@ -37,6 +38,13 @@ test: build check-generated
 # The lane at the typical corner, printing its figures (about 20 CPU-minutes).
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
+
+# The reset sweep: the sidedemux deck with the chip reset pin's release at eight positions across one
+# ck_d period, at slow_hot, slow_cold and fast_cold (one corner after another, two runs at once;
+# about 30 CPU-minutes a corner); not in CI. Its figures are recorded in doc/benches.rst, Reset sweep.
+SWEEP_CORNERS := slow_hot slow_cold fast_cold
+reset-sweep: build
+	for corner in $(SWEEP_CORNERS); do SWEEP_JOBS=2 signoff sim $(CONFIG) reset_sweep --corner $$corner || exit 1; done
 
 # One block bench at tt: make bench BENCH=pi
 bench: build

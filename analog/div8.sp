@@ -39,17 +39,18 @@ XCwy1 y1 gnd cparasitic c=0.5f
 XCwy2 y2 gnd cparasitic c=0.5f
 .ends div8_dffr
 
-.subckt div8 ck1g rst wclk vddl gnd
+.subckt div8 ck1g rst_n wclk vddl gnd
 * clock buffer
 XMc1n ckb ck1g gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMc1p ckb ck1g vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMc2n ck ckb gnd gnd sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XMc2p ck ckb vddl vddl sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 * reset buffer
-XMr1n rsb rst gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMr1p rsb rst vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMr2n rs rsb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMr2p rs rsb vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* the chip reset, low holds the counter; its clock is stopped then
+XMr1n rs rst_n gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMr1p rs rst_n vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMr2n rsb rs gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMr2p rsb rs vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * twist
 XMtwn j3b j3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMtwp j3b j3 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -1,5 +1,5 @@
 * lane: the receive lane, pads to eight 2 Gb/s streams, as the lane deck runs it
-.subckt lane pad_p pad_n cki_p cki_n ckq_p ckq_n iref rst
+.subckt lane pad_p pad_n cki_p cki_n ckq_p ckq_n iref rst_n mrst_n pre_d
 + boost0 boost1 boost2 mute
 + thd0 thd1 thd2 thd3 thd4 thd5 thd6 thd7 thd8 thd9 thd10 thd11 thd12 thd13 thd14 thd15 qd0 qd1
 + the0 the1 the2 the3 the4 the5 the6 the7 the8 the9 the10 the11 the12 the13 the14 the15 qe0 qe1
@@ -47,9 +47,26 @@ xwe1n e1_n gnd cparasitic c=5f
 xwmp m_p gnd cparasitic c=5f
 xwmn m_n gnd cparasitic c=5f
 
+* reset retimers
+* rst_n from the chip's pin; its release reaches every divider two ck_d periods later
+xrsd ckd_p ckd_n vcc vddl rst_n vddl rsq_p rsq_n pre_d vbn vcc vddl gnd rstsync nd=20
+* the margin divider alone: the logic's mrst_n, retimed on ck_m after the data chain's release
+xrsm ckm_p ckm_n rsq_p rsq_n rst_n mrst_n rsm_p rsm_n pre_m vbn vcc_side vddl gnd rstsync nd=7
+* matched preset wires
+* ~200 um to each divider, the same for all four; pre_d's third runs to the back end's 1 ghz divider
+xwpd1 pre_d gnd cparasitic c=20f
+xwpd2 pre_d gnd cparasitic c=20f
+xwpd3 pre_d gnd cparasitic c=20f
+xwpm pre_m gnd cparasitic c=20f
+* retimer outputs, ~100 um
+xwrs1 rsq_p gnd cparasitic c=10f
+xwrs2 rsq_n gnd cparasitic c=10f
+xwrs3 rsm_p gnd cparasitic c=2f
+xwrs4 rsm_n gnd cparasitic c=2f
+
 * data dividers
-xdvd ckd_p ckd_n rst cd4m_p cd4m_n cd4s_p cd4s_n vbn vcc vddl gnd div2 itail=3m
-xd42 cd4m_n cd4m_p rst c2m_p c2m_n c2s_p c2s_n vbn vcc vddl gnd div2 itail=1.5m
+xdvd ckd_p ckd_n pre_d cd4m_p cd4m_n cd4s_p cd4s_n vbn vcc vddl gnd div2 itail=3m
+xd42 cd4m_n cd4m_p pre_d c2m_p c2m_n c2s_p c2s_n vbn vcc vddl gnd div2 itail=1.5m
 * estimated wires
 xw4mp cd4m_p gnd cparasitic c=10f
 xw4mn cd4m_n gnd cparasitic c=10f
@@ -95,7 +112,7 @@ xre0 cd4m_p cd4m_n cke_n cke_p re0q0_p re0q0_n re0q1_p re0q1_n vbn vcc_side gnd 
 xre1 cd4s_p cd4s_n cke_p cke_n re1q0_p re1q0_n re1q1_p re1q1_n vbn vcc_side gnd demux12 itail=3m
 xe0a e0_p e0_n re0q0_n re0q0_p e0a_p e0a_n e0b_p e0b_n vbn vcc_side gnd demux12 itail=3m
 xe1a e1_p e1_n re1q0_n re1q0_p e1a_p e1a_n e1b_p e1b_n vbn vcc_side gnd demux12 itail=3m
-xdvm ckm_p ckm_n rst cm4m_p cm4m_n cm4s_p cm4s_n vbn vcc_side vddl gnd div2 itail=3m
+xdvm ckm_p ckm_n pre_m cm4m_p cm4m_n cm4s_p cm4s_n vbn vcc_side vddl gnd div2 itail=3m
 xma m_p m_n cm4m_p cm4m_n ma_p ma_n mb_p mb_n vbn vcc_side gnd demux12 itail=3m
 * estimated wires
 xwe0ap e0a_p gnd cparasitic c=10f

@@ -12,19 +12,39 @@ xbias iref vbn vcc 0 bias
 .include backend_stim.inc
 rd_p sd_p d_p 770
 rd_n sd_n d_n 770
-* 2 ghz clock, vcc and vcc - 0.175 v a side
-vck_p sck_p vcc PULSE(-0.175 0 100p 30p 30p 220p 500p)
-vck_n sck_n vcc PULSE(0 -0.175 100p 30p 30p 220p 500p)
-rck_p sck_p ck_p 50
-rck_n sck_n ck_n 50
-* rst high until 20 ns
-vrst srst 0 PWL(0 0 2n {vddl} 20n {vddl} 20.05n 0)
-rrst srst rst 300
-* ~200 um to both dividers
-xcwrst rst 0 cparasitic c=20f
+* 8 ghz clock as the data interpolator gives it: ~25 ps edges, vcc and vcc - 0.175 v a side, ~113 ohm
+* rising crossings at 40 ps + k x 125 ps
+vck_p sck_p vcc SIN(-0.0875 0.0875 8g 0 0 -115.2)
+vck_n sck_n vcc SIN(-0.0875 0.0875 8g 0 0 64.8)
+rck_p sck_p ck_p 113
+rck_n sck_n ck_n 113
+* the chip's reset pin: low from power-up, released at 20 ns through the pad's ~300 ohm
+vrst srst_n 0 PWL(0 0 20n 0 20.1n {vddl})
+rrst srst_n rst_n 300
+* ~300 um to the retimer and div8
+xcwrst rst_n 0 cparasitic c=30f
+
+* divider chain
+xsync ck_p ck_n vcc vddl rst_n vddl rq_p rq_n pre vbn vcc vddl 0 rstsync nd=20
+xcwq1 rq_p 0 cparasitic c=10f
+xcwq2 rq_n 0 cparasitic c=10f
+* matched preset wires, ~200 um each
+xcwp1 pre 0 cparasitic c=20f
+xcwp2 pre 0 cparasitic c=20f
+xcwp3 pre 0 cparasitic c=20f
+xdvd ck_p ck_n pre c4m_p c4m_n c4s_p c4s_n vbn vcc vddl 0 div2 itail=3m
+xd42 c4m_n c4m_p pre c2m_p c2m_n c2s_p c2s_n vbn vcc vddl 0 div2 itail=1.5m
+* 4 ghz lines with the first demux level's clock inputs
+xcw4a c4m_p 0 cparasitic c=40f
+xcw4b c4m_n 0 cparasitic c=40f
+xcw4c c4s_p 0 cparasitic c=40f
+xcw4d c4s_n 0 cparasitic c=40f
+* 2 ghz line: four clock inputs, ~200 um
+xcw2a c2s_p 0 cparasitic c=40f
+xcw2b c2s_n 0 cparasitic c=40f
 
 * last cml stage
-xdiv2 ck_p ck_n rst c1m_p c1m_n c1s_p c1s_n vbn vcc vddl 0 div2 itail=0.75m
+xdiv2 c2m_n c2m_p pre c1m_p c1m_n c1s_p c1s_n vbn vcc vddl 0 div2 itail=0.75m
 xdmx d_p d_n c1m_p c1m_n q0_p q0_n q1_p q1_n vbn vcc 0 demux12 itail=0.75m
 * 1 ghz master line, ~100 um
 xcw1 c1m_p 0 cparasitic c=10f
@@ -56,7 +76,7 @@ xcw10 db 0 cparasitic c=10f
 xcw11 ck1g 0 cparasitic c=20f
 
 * word clock, slices
-xdiv8 ck1g rst wclk vddl 0 div8
+xdiv8 ck1g rst_n wclk vddl 0 div8
 xsla da ck1g wclk qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vddl 0 cmosdes8
 xslb db ck1g wclk qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vddl 0 cmosdes8
 * wclk spine and the logic's clock input
@@ -80,13 +100,9 @@ xcqb6 qb6 0 cparasitic c=7f
 xcqb7 qb7 0 cparasitic c=7f
 
 * run
-* 18 word clocks after rst; gear and 20 ps steps keep the divider running at every corner
+* 18 word clocks after the release; gear and 10 ps steps keep the dividers running at every corner
 .option method=gear
-.tran 20p 166n 0 20p uic
+.tran 10p 174n 0 10p uic
 
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata backend.txt v(wclk) v(ck1g) v(vddl) i(vccc) v(xcva.tl) v(xcvb.tl) v(xcvc.tl) v(xcvl.tl) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
-.endc
+* the run, the stress envelopes of div2 and rstsync, the waves
+.include backend_control.inc

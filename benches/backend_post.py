@@ -10,6 +10,13 @@ Reads backend.txt (ngspice wrdata, wr_singlescale and wr_vecnames), and prints
     tail_min_v = X        lowest tail drain of the four converters over the counted words
     tail_min_v_NAME = X   the same for each converter: q0, q1 (the streams), ck (the 1 GHz clock),
                           lowcm (the converter at the lowest input common mode, vcc - 0.25 V)
+    div2_vce_max = X      the highest Vce of any npn13G2 of the three div2 (8->4, 4->2, 2->1 GHz)
+    div2_vcb_min = X      their lowest Vcb
+    div2_lv_max = X       the largest difference between two terminals of any of their lv MOS
+    rstsync_vce_max, rstsync_vcb_min, rstsync_lv_max   the same for the reset retimer
+                          (each the worst over the preset and the run, from STRESS_FROM to the
+                          end; the same split into _preset, from STRESS_FROM to the pin's release
+                          plus RELEASE_SPAN, and _run, from the release to the end)
 
 Each word register output of the two slices is read SAMPLE_DELAY after a rising edge of wclk. The
 first SKIP_WORDS edges are settling; the next COUNT_WORDS words are compared. Slice a holds the
@@ -38,6 +45,12 @@ SAMPLE_DELAY = 2e-9      # after the rising edge of wclk: the word register chan
 N_CONVERTERS = 3         # cml2cmos instances on the vccc source
 SLICES = ("a", "b")      # slice a: q0 stream (earlier bit), slice b: q1 stream
 # The converters' tail drains (cml2cmos node tl), with the name each is printed under.
+# Stress envelopes the deck writes (benches/gen_backend_stress.py), with the name each is printed under
+# and whether its worst is its highest or its lowest value.
+STRESS = (("div2_vce_max", "div2_vce", max), ("div2_vcb_min", "div2_vcb", min), ("div2_lv_max", "div2_lv", max),
+          ("rstsync_vce_max", "sync_vce", max), ("rstsync_vcb_min", "sync_vcb", min), ("rstsync_lv_max", "sync_lv", max))
+STRESS_FROM = 3e-9       # the supplies have ramped (2 ns) and the preset holds
+RELEASE_SPAN = 1e-9      # the preset window runs on this long past the pin's release: the retimer's edge
 TAILS = (("q0", "v(xcva.tl)"), ("q1", "v(xcvb.tl)"), ("ck", "v(xcvc.tl)"), ("lowcm", "v(xcvl.tl)"))
 
 
@@ -127,6 +140,35 @@ def worst_tail(minima):
     return name, minima[name]
 
 
+def worst_in(t, v, start, stop, pick):
+    """The highest (pick=max) or lowest (pick=min) value of v over [start, stop], on the
+    simulator's own points and both ends, interpolated."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if pick not in (max, min):
+        raise ValueError("a worst is a max or a min")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("the stress window lies outside the waveform")
+    inside = v[(t > start) & (t < stop)]
+    values = list(np.interp([start, stop], t, v)) + list(inside)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a stress envelope holds a value that is not a number")
+    return float(pick(values))
+
+
+def stress(t, envelopes, release):
+    """{printed name: worst} over the whole window and its _preset and _run parts (see the module's
+    docstring); envelopes maps each STRESS column to its values."""
+    end = float(t[-1])
+    if not STRESS_FROM < release < end:
+        raise ValueError("the pin's release lies outside the run")
+    found = {}
+    for name, net, pick in STRESS:
+        found[name] = worst_in(t, envelopes[net], STRESS_FROM, end, pick)
+        found[name + "_preset"] = worst_in(t, envelopes[net], STRESS_FROM, min(release + RELEASE_SPAN, end), pick)
+        found[name + "_run"] = worst_in(t, envelopes[net], release, end, pick)
+    return found
+
+
 def measure(path):
     """(errors, bits, duty_ck1g_pct, ivcc_cml2cmos_ma, {converter: lowest tail drain in V}) from one
     wrdata file."""
@@ -152,7 +194,8 @@ def measure(path):
     duty = duty_pct(t, column(names, data, "v(ck1g)"), low, high, start, stop)
     ivcc = -mean_over(t, column(names, data, "i(vccc)"), start, stop) / N_CONVERTERS * 1e3
     tails = tail_minima(t, {name: column(names, data, net) for name, net in TAILS}, start, stop)
-    return errors, compared, duty, ivcc, tails
+    stresses = stress(t, {net: column(names, data, net) for _, net, _ in STRESS}, stim.RST_RELEASE)
+    return errors, compared, duty, ivcc, tails, stresses
 
 
 def main():
@@ -161,7 +204,7 @@ def main():
         print("backend_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        errors, compared, duty, ivcc, tails = measure(os.path.join(folder, WAVES))
+        errors, compared, duty, ivcc, tails, stresses = measure(os.path.join(folder, WAVES))
     except ValueError as error:
         print(f"backend_post: {error}", file=sys.stderr)
         return 1
@@ -173,6 +216,9 @@ def main():
     print(f"tail_min_v = {low:.4f}   (lowest cml2cmos tail drain, converter {name})")
     for name, _ in TAILS:
         print(f"tail_min_v_{name} = {tails[name]:.4f}")
+    for name, _, _ in STRESS:
+        for part in ("", "_preset", "_run"):
+            print(f"{name}{part} = {stresses[name + part]:.4f}")
     return 0
 
 

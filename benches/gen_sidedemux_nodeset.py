@@ -10,7 +10,7 @@ nets of the CMOS preset level as a share of vddl, nets above 0.9 V as an offset 
 guess follows the corner's supply), the rest in volts. Nets that a voltage source sets are left
 out.
 
-Run `python3 benches/gen_sidedemux_nodeset.py` after changing demux12, div2, bias or the bench's
+Run `python3 benches/gen_sidedemux_nodeset.py` after changing demux12, div2, rstsync, bias or the bench's
 circuit. It starts ngspice from the present guesses and, if that run fails (a net renamed or
 gone), once more without them (--fresh: only without them). A present guess within 5 mV of the new
 solution is kept as written, so a second run changes nothing. A failed run writes nothing and
@@ -28,12 +28,12 @@ ROOT = os.path.join(HERE, "..")
 DECK = os.path.join(HERE, "sidedemux.sp")
 STIM = os.path.join(HERE, "sidedemux_stim.inc")
 TARGET = os.path.join(HERE, "sidedemux_nodeset.inc")
-CELLS = [os.path.join(ROOT, "analog", name + ".sp") for name in ("bias", "demux12", "div2")]
+CELLS = [os.path.join(ROOT, "analog", name + ".sp") for name in ("bias", "demux12", "div2", "rstsync")]
 TT = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
       ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 VDD, VDDL = 2.5, 1.2
-CMOS_NETS = ("rst", "rst2", "rst_b", "rst_d")     # last names of the nets on the vddl level
+CMOS_NETS = ("rst_n", "mrst_n", "rb1", "rd1", "rb2", "rd2")     # last names of the nets on the vddl level
 
 
 def source_nets(texts):

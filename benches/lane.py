@@ -675,7 +675,11 @@ def lane_circuit(sent, boost, code_d, code_m, trims, ramp=None):
     """The lane deck's circuit and sources on the codes given (trims {latch: signed code}). Power-up
     (ramp): every supply, the reference and the bench's common modes rise from 0 V over `ramp`, the
     clocks hold their start phase, the data its first bit, every control line its level at t = 0,
-    and rst holds the dividers preset."""
+    and the chip reset pin rst_n holds the dividers preset. In the run the pin is released at
+    RST_RELEASE (a 100 ps edge through the pad's 300 ohm) with the clocks running; the lane's
+    retimers let the dividers go on ck_d (ck_m) some periods later. The logic's margin preset line
+    mrst_n stays inactive (high); the data chain's preset line pre_d, which the lane hands to the
+    back end's 1 GHz divider, carries that divider's input and wire (10 fF)."""
     ports = subckt_ports(ROOT / "analog" / "lane.sp", "lane")
     nets = {"pad_p": "pad_p", "pad_n": "pad_n", "gnd": "0"}
     body = [supplies(side=True, ramp=ramp), clocks(start_code=code_d, ramp=ramp), driver(sent, ramp=ramp),
@@ -690,7 +694,12 @@ def lane_circuit(sent, boost, code_d, code_m, trims, ramp=None):
     body += [static_line(f"boost{k}", (boost >> k) & 1, ramp) for k in range(3)] + [static_line("mute", 0, ramp)]
     body += [static_line(f"tr{name}_{k}", bit, ramp) for name in LATCHES for k, bit in enumerate(trim_lines(trims[name]))]
     body += [static_line(f"th{k}", 0, ramp) for k in range(7)]
-    body.append(control("", [(0.0, 1), (RST_RELEASE, 0)], "rst", ramp))
+    if ramp is None:
+        edge = RST_PIN_EDGE / 2
+        body.append(f"vrst_n rst_n_s 0 PWL(0 0 {RST_RELEASE - edge:.6e} 0 {RST_RELEASE + edge:.6e} {{vddl}})")
+    else:
+        body.append("vrst_n rst_n_s 0 0")
+    body += [f"rrst_n rst_n_s rst_n {RST_PIN_R}", static_line("mrst_n", 1, ramp), "xcwpre1g pre_d 0 cparasitic c=10f"]
     named = {"cki_p": "cki_p", "cki_n": "cki_n", "ckq_p": "ckq_p", "ckq_n": "ckq_n", "iref": "iref",
              "vcc": "vcc", "vddl": "vddl", "vcc_side": "vcc_side"}
     line = ["xl"] + [nets.get(port, named.get(port, port)) for port in ports] + ["lane"]
@@ -698,7 +707,9 @@ def lane_circuit(sent, boost, code_d, code_m, trims, ramp=None):
     return body
 
 
-RST_RELEASE = 0.5e-9  # the dividers' preset lets go here, with the clocks running
+RST_RELEASE = 0.3e-9  # the chip reset pin's release, with the clocks running; the dividers follow ~1 ns later
+RST_PIN_EDGE = 100e-12  # the pin's edge and the pad's resistance
+RST_PIN_R = 300
 POWERUP_STOP = 1.0e-6  # the bias line's ~110 ns time constant, nine times over
 POWERUP_KEEP = 0.1e-6  # the last stretch of the power-up is kept, to show that it has settled
 POWERUP_TMAX = 2e-9  # nothing moves but the bias line's charge; 10 ns steps stopped slow_cold at 53 ns
@@ -752,7 +763,10 @@ def lane_deck(folder, sent, boost, code_d, code_m, trims, log):
 def last_stage(folder):
     """The last CML 1:2 stage for the energy row: 8 demux12 at the 1 GHz level and the 2 -> 1 GHz
     divider, from 2 Gb/s PRBS streams and a 2 GHz clock, loaded by their 16 converters and the
-    1 GHz clock's converter (on supplies of their own). Mean currents over the last 8 ns: {"stage":
+    1 GHz clock's converter (on supplies of their own). The divider's preset line stands for the
+    retimer's (0.4 V down behind ~360 ohm) and lets go at LAST_RELEASE; the 2 GHz clock, which on
+    the chip a divider preset by the same line makes, holds one phase until LAST_CLOCK_START and
+    runs from there. Mean currents over the last 8 ns: {"stage":
     the stage's vcc (demux12s, divider, the bias block's reference), "demux": the eight demux12 and
     the reference alone, "conv_vcc", "conv_vddl": the 17 converters'}."""
     body = [supplies(side=True), "vvccd vcc_div 0 {vdd}", "xbias iref vbn vcc 0 bias"]
@@ -766,10 +780,12 @@ def last_stage(folder):
         for half in "ab":
             body.append(f"xcv{k}{half} q{k}{half}_p q{k}{half}_n cv{k}{half} vbn vcc_side vddl 0 cml2cmos")
     body += ["vcm cm 0 {vdd-0.15}",
-             "vc2p c2_s 0 sin({vdd-0.15} 0.15 2g 0 0 0)", "vc2n c2n_s 0 sin({vdd-0.15} 0.15 2g 0 0 180)",
+             f"vc2p c2_s 0 sin({{vdd-0.15}} 0.15 2g {LAST_CLOCK_START:.4e} 0 90)",
+             f"vc2n c2n_s 0 sin({{vdd-0.15}} 0.15 2g {LAST_CLOCK_START:.4e} 0 270)",
              "rc2p c2_s c2_p 50", "rc2n c2n_s c2_n 50",
-             "xdiv c2_p c2_n rst c1_p c1_n c1s_p c1s_n vbn vcc_div vddl 0 div2 itail=0.75m",
-             control("", [(0.0, 1), (0.5e-9, 0)], "rst"),
+             "xdiv c2_p c2_n pre c1_p c1_n c1s_p c1s_n vbn vcc_div vddl 0 div2 itail=0.75m",
+             f"vpre pre_s 0 PWL(0 {{vdd}} {LAST_RELEASE - 25e-12:.4e} {{vdd}} {LAST_RELEASE + 25e-12:.4e} {{vdd-0.4}})",
+             "rpre pre_s pre 360", "xcwpre pre 0 cparasitic c=20f",
              "xcvck c1_p c1_n cvck vbn vcc_side vddl 0 cml2cmos",
              f".tran 2p {stop:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata last.txt i(vvcc) i(vvccd) i(vvccs) i(vvddl)", ".endc"]
@@ -780,16 +796,22 @@ def last_stage(folder):
             "conv_vddl": mean["vvddl"]}
 
 
-REST_STOP = 27e-9  # the word clock starts after rst falls at 3 ns; two words from 11 ns are averaged
+LAST_RELEASE = 0.5e-9  # the last stage's preset lets go here
+LAST_CLOCK_START = 0.6e-9  # and its 2 GHz clock starts here
+REST_STOP = 27e-9  # the word clock starts after the reset pin's release at 3 ns; two words from 11 ns are averaged
 REST_FROM = 11e-9
+REST_RELEASE = 3e-9
+REST_CLOCK_START = 3.5e-9  # the 1 and 2 GHz clocks, stopped by the preset dividers until then
 
 
 def rest_of_lane(folder):
     """The blocks of the whole lane that no other run of this bench holds, one of each, for the
     whole-lane energy: a demux12 at the 2 GHz level (1.5 mA) from a 4 Gb/s PRBS stream and a 2 GHz
     clock; a cmosdes8 slice from a 1 Gb/s CMOS PRBS stream and a CMOS 1 GHz clock (as a converter
-    gives them), with div8 making its word clock. Each on a supply of its own. Mean currents over
-    two words: {"demux2g", "slice", "div8"}."""
+    gives them), with div8 making its word clock. Each on a supply of its own. div8 is held by the
+    chip reset pin until REST_RELEASE; the clocks, which the chip's dividers make and their preset
+    stops, hold one phase until REST_CLOCK_START. Mean currents over two words: {"demux2g",
+    "slice", "div8"}."""
     seq = prbs.prbs7(120, state=0x35)
     p = stim.nrz_points(seq, 250e-12, -0.1, 0.1, 40e-12, 125e-12)  # changes between the 2 GHz clock's edges
     cmos = prbs.prbs7(int(REST_STOP / 1e-9) + 1, state=0x5a)
@@ -797,15 +819,16 @@ def rest_of_lane(folder):
             "xbias iref vbn vcc 0 bias", "vcm cm 0 {vdd-0.15}",
             stim.pwl_source("vsp", "s_sp", "cm", p), stim.pwl_source("vsn", "s_sn", "cm", [(t, -v) for t, v in p]),
             "rsp s_sp s_p 100", "rsn s_sn s_n 100",
-            "vc2p c2_s 0 sin({vdd-0.15} 0.15 2g 0 0 0)", "vc2n c2n_s 0 sin({vdd-0.15} 0.15 2g 0 0 180)",
+            f"vc2p c2_s 0 sin({{vdd-0.15}} 0.15 2g {REST_CLOCK_START:.4e} 0 90)",
+            f"vc2n c2n_s 0 sin({{vdd-0.15}} 0.15 2g {REST_CLOCK_START:.4e} 0 270)",
             "rc2p c2_s c2_p 50", "rc2n c2n_s c2_n 50",
             "xdm s_p s_n c2_p c2_n qa_p qa_n qb_p qb_n vbn vcc_dm 0 demux12 itail=1.5m",
             *[f"xw{n} {n} 0 cparasitic c=5f" for n in ("qa_p", "qa_n", "qb_p", "qb_n")],
             # the CMOS slice: data changes on the 1 GHz clock's falling edges, the clock rises mid-bit
             control("", [(k * 1e-9, b) for k, b in enumerate(cmos)], "dcm"),
-            "vck1 ck1_s 0 pulse(0 {vddl} 0.5n 40p 40p 460p 1n)", "rck1 ck1_s ck1g 100",
-            "xcwck ck1g 0 cparasitic c=20f", control("", [(0.0, 1), (3e-9, 0)], "rst8"),
-            "xdiv8 ck1g rst8 wclk vddl_w 0 div8", "xcww wclk 0 cparasitic c=60f",
+            f"vck1 ck1_s 0 pulse(0 {{vddl}} {REST_CLOCK_START:.4e} 40p 40p 460p 1n)", "rck1 ck1_s ck1g 100",
+            "xcwck ck1g 0 cparasitic c=20f", control("", [(0.0, 0), (REST_RELEASE, 1)], "rst8n"),
+            "xdiv8 ck1g rst8n wclk vddl_w 0 div8", "xcww wclk 0 cparasitic c=60f",
             "xsl dcm ck1g wclk q0 q1 q2 q3 q4 q5 q6 q7 vddl_s 0 cmosdes8",
             *[f"xcq{k} q{k} 0 cparasitic c=7f" for k in range(8)],
             f".tran 5p {REST_STOP:.4e} 0 5p", ".control", "set wr_singlescale", "set wr_vecnames", "run",

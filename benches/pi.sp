@@ -139,15 +139,16 @@ vdp dps 0 {vdd-0.1}
 vdn dns 0 {vdd-0.3}
 rdp dps dp 100
 rdn dns dn 100
-vrst rsts 0 pwl(0 {vddl} {0.3n-tr/2} {vddl} {0.3n+tr/2} 0)
-rrst rsts rst 1k
+* the dividers' preset line as the reset retimer drives it: 0.4 v down behind ~360 ohm
+vpre pres 0 pwl(0 {vdd} {0.3n-tr/2} {vdd} {0.3n+tr/2} {vdd-0.4})
+rpre pres pre 360
 xld0 dp dn ckd_p ckd_n 0 0 0 0 0 0 qd0_p qd0_n vbn vcc vddl 0 latch
 xld1 dp dn ckd_n ckd_p 0 0 0 0 0 0 qd1_p qd1_n vbn vcc vddl 0 latch
-xdvd ckd_p ckd_n rst dvdm_p dvdm_n dvds_p dvds_n vbn vcc vddl 0 div2 itail=3m
+xdvd ckd_p ckd_n pre dvdm_p dvdm_n dvds_p dvds_n vbn vcc vddl 0 div2 itail=3m
 xle0 dp dn cke_p cke_n 0 0 0 0 0 0 qe0_p qe0_n vbn vcc vddl 0 latch
 xle1 dp dn cke_n cke_p 0 0 0 0 0 0 qe1_p qe1_n vbn vcc vddl 0 latch
 xlm dp dn ckm_p ckm_n 0 0 0 0 0 0 qm_p qm_n vbn vcc vddl 0 latch
-xdvm ckm_p ckm_n rst dvmm_p dvmm_n dvms_p dvms_n vbn vcc vddl 0 div2 itail=3m
+xdvm ckm_p ckm_n pre dvmm_p dvmm_n dvms_p dvms_n vbn vcc vddl 0 div2 itail=3m
 * operating-point guess
 .nodeset v(qd0_p)=2.45 v(qd0_n)=2.3 v(qd1_p)=2.45 v(qd1_n)=2.3 v(qe0_p)=2.45 v(qe0_n)=2.3
 .nodeset v(qe1_p)=2.45 v(qe1_n)=2.3 v(qm_p)=2.45 v(qm_n)=2.3

@@ -27,11 +27,33 @@ re1_p se1_p e1_p 160
 re1_n se1_n e1_n 160
 rm_p sm_p m_p 160
 rm_n sm_n m_n 160
-rrst srst rst 300
-rrst2 srst2 rst2 300
-* rst wire, ~300 um
-xcwrst rst 0 cparasitic c=30f
-xcwrst2 rst2 0 cparasitic c=10f
+
+* the chip reset pin
+* released at a phase of each corner's own; the reset sweep steps pin_step over one ck_d period
+.param pin_step=0
+.param tpin={0.3n + 210p*(vdd-2.5) + pin_step*125p/8}
+vrst srst_n 0 PWL(0 0 {tpin-50p} 0 {tpin+50p} {vddl})
+rrst srst_n rst_n 300
+* ~300 um to the retimers
+xcwrst rst_n 0 cparasitic c=30f
+* the logic's margin preset line, held inactive
+vmrst smrst_n 0 {vddl}
+rmrst smrst_n mrst_n 300
+xcwmrst mrst_n 0 cparasitic c=20f
+
+* reset retimers
+xrsd ckd_p ckd_n vcc vddl rst_n vddl rsq_p rsq_n pre_d vbn vcc vddl 0 rstsync nd=20
+xrsm ckm_p ckm_n rsq_p rsq_n rst_n mrst_n rsm_p rsm_n pre_m vbn vcc vddl 0 rstsync nd=7
+* matched preset wires, ~200 um to each divider
+xwpd1 pre_d 0 cparasitic c=20f
+xwpd2 pre_d 0 cparasitic c=20f
+xwpd3 pre_d 0 cparasitic c=20f
+xwpm pre_m 0 cparasitic c=20f
+* retimer outputs, ~100 um
+xwrs1 rsq_p 0 cparasitic c=10f
+xwrs2 rsq_n 0 cparasitic c=10f
+xwrs3 rsm_p 0 cparasitic c=2f
+xwrs4 rsm_n 0 cparasitic c=2f
 
 * dividers
 * ammeters
@@ -39,20 +61,8 @@ vmv8 vcc vcc_v8 0
 vmv4 vcc vcc_v4 0
 vmv2 vcc vcc_v2 0
 vmd4 vcc vcc_d4 0
-xdd ckd_p ckd_n rst cd4m_p cd4m_n cd4s_p cd4s_n vbn vcc_v8 vddl 0 div2 itail=3m
-xdm ckm_p ckm_n rst cm4m_p cm4m_n cm4s_p cm4s_n vbn vcc vddl 0 div2 itail=3m
-* opposite-phase copies
-* released first by rst2, then preset by rst with the others; each loaded as the one it copies
-xdd2 ckd_p ckd_n rst2 cd4m2_p cd4m2_n cd4s2_p cd4s2_n vbn vcc vddl 0 div2 itail=3m
-xdm2 ckm_p ckm_n rst2 cm4m2_p cm4m2_n cm4s2_p cm4s2_n vbn vcc vddl 0 div2 itail=3m
-xl1 cd4m2_p 0 cparasitic c=40f
-xl2 cd4m2_n 0 cparasitic c=40f
-xl3 cd4s2_p 0 cparasitic c=30f
-xl4 cd4s2_n 0 cparasitic c=30f
-xl5 cm4m2_p 0 cparasitic c=20f
-xl6 cm4m2_n 0 cparasitic c=20f
-xl7 cm4s2_p 0 cparasitic c=10f
-xl8 cm4s2_n 0 cparasitic c=10f
+xdd ckd_p ckd_n pre_d cd4m_p cd4m_n cd4s_p cd4s_n vbn vcc_v8 vddl 0 div2 itail=3m
+xdm ckm_p ckm_n pre_m cm4m_p cm4m_n cm4s_p cm4s_n vbn vcc vddl 0 div2 itail=3m
 * 4 ghz spines, ~100 um
 xw1 cd4m_p 0 cparasitic c=10f
 xw2 cd4m_n 0 cparasitic c=10f
@@ -64,9 +74,9 @@ xw7 cm4s_p 0 cparasitic c=5f
 xw8 cm4s_n 0 cparasitic c=5f
 
 * shared chain
-* clocked by the inverted master output: the first edge after rst is a whole period after release
-xd42 cd4m_n cd4m_p rst c2m_p c2m_n c2s_p c2s_n vbn vcc_v4 vddl 0 div2 itail=1.5m
-xd21 c2m_n c2m_p rst c1m_p c1m_n c1s_p c1s_n vbn vcc_v2 vddl 0 div2 itail=0.75m
+* clocked by the inverted master output: the first edge after the release is a whole period later
+xd42 cd4m_n cd4m_p pre_d c2m_p c2m_n c2s_p c2s_n vbn vcc_v4 vddl 0 div2 itail=1.5m
+xd21 c2m_n c2m_p pre_d c1m_p c1m_n c1s_p c1s_n vbn vcc_v2 vddl 0 div2 itail=0.75m
 * 2 ghz line: four clock inputs, ~200 um
 xw9 c2s_p 0 cparasitic c=40f
 xw10 c2s_n 0 cparasitic c=40f
@@ -144,12 +154,8 @@ let c1 = v(c1s_p) - v(c1s_n)
 let c2 = v(c2s_p) - v(c2s_n)
 let dm = v(cd4m_p) - v(cd4m_n)
 let ds = v(cd4s_p) - v(cd4s_n)
-let dm2 = v(cd4m2_p) - v(cd4m2_n)
-let ds2 = v(cd4s2_p) - v(cd4s2_n)
 let mm = v(cm4m_p) - v(cm4m_n)
 let ms = v(cm4s_p) - v(cm4s_n)
-let mm2 = v(cm4m2_p) - v(cm4m2_n)
-let ms2 = v(cm4s2_p) - v(cm4s2_n)
 let ce0 = v(re0q0_n) - v(re0q0_p)
 let ce1 = v(re1q0_n) - v(re1q0_p)
 let d0a = v(d0a_p) - v(d0a_n)
@@ -192,9 +198,9 @@ let i_v2 = i(vmv2)
 let i_d4 = i(vmd4)
 let i_t2 = i(vmt2)
 let i_t3 = i(vmt3)
-wrdata sidedemux.txt c1 c2 dm ds dm2 ds2 mm ms mm2 ms2 ce0 ce1 d0a d0b d1a d1b e0a e0b e1a e1b ma mb
+wrdata sidedemux.txt c1 c2 dm ds mm ms ce0 ce1 d0a d0b d1a d1b e0a e0b e1a e1b ma mb
 + te0o0 te0o1 te0o2 te0o3 te0o4 te0o5 te0o6 te0o7
 + te1o0 te1o1 te1o2 te1o3 te1o4 te1o5 te1o6 te1o7
-+ tmo0 tmo1 tmo2 tmo3 tmo4 tmo5 tmo6 tmo7 v(vddl) i_v8 i_v4 i_v2 i_d4 i_t2 i_t3
++ tmo0 tmo1 tmo2 tmo3 tmo4 tmo5 tmo6 tmo7 v(vddl) v(rst_n) v(pre_d) i_v8 i_v4 i_v2 i_d4 i_t2 i_t3
 .endc
 .end

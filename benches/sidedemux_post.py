@@ -25,11 +25,13 @@ How it reads the run:
   are sampled where the second level samples them (every crossing of the 2 GHz clock) and
   aligned the same way. The edge sample with clock index k must sit where the data sample with
   index k sits; if not, all of that edge tree's bits count as errors.
-- Preset: each twin divider was first released one clock period after the one it copies, so
-  before the common rst pulse the two must run in opposite phases (else the run shows only one
-  start and exits 1); after it, each must run in the phase of the one it copies, and at offset 0
-  the margin divider in the phase of the data divider. Each 8 GHz sample where they disagree
-  then counts as an error.
+- Preset: the chip reset pin rst_n holds every divider until the deck releases it; the retimers
+  let the data dividers go on ck_d and the margin divider two ck_m periods later. From
+  T_PRESET_CHECK on, at offset 0, the margin divider must run in the phase of the data divider
+  (both outputs); each 8 GHz sample where they disagree counts as an error. Printed for the
+  record: pin_phase_ps, the pin's release (v(rst_n) at half vddl) after the last rising edge of
+  the ck_d source before it, and release_phase_ps, the data chain's preset line (v(pre_d), half
+  way between its levels before and after) after the last rising edge of ck_d before it.
 - Retiming margins, each tree (te0, te1, tm) over the window of the pairing check: at its first
   level, the time from each change of the tree's 8 Gb/s input (the stimulus's edge times) to the
   nearest crossing of its 4 GHz clock (ce0, ce1, mm); at its second level, from each change of its
@@ -55,24 +57,23 @@ from meas.wave import column, read_wrdata  # noqa: E402
 
 NS, PS = 1e-9, 1e-12
 SAMPLE_DELAY = 20 * PS         # after a falling crossing of the 1 GHz clock: mid-bit of the outputs
-T_COMPARE = stim.RST_FALL + 1.85 * NS   # 1 Gb/s outputs are compared from here: the trees refilled after rst
+T_COMPARE = stim.T_RUNNING + 1.85 * NS   # 1 Gb/s outputs are compared from here: the trees refilled after rst
 LATENCY_1G = (0.5 * NS, 2.5 * NS)   # clock edge of the stream bit on output 0 to its sampling instant
 REVERSED = [0, 4, 2, 6, 1, 5, 3, 7]  # output j of a tree carries stream index base + REVERSED[j] (tree wiring)
 LATENCY_4G = (0.0, 1.0 * NS)   # stream bit's clock edge to its first-level sampling instant: a bit
                                 # is read 0.1..0.35 ns after its edge (0.099 ns at fast_cold), the next one 250 ps earlier
-T_PRESET_CHECK = (stim.RST_FALL + 0.6 * NS, stim.OFFSET_WALK)  # after the common rst, offset still 0
-T_POWERUP_CHECK = (stim.RST_START + stim.RST_TWIN_SHIFT + 0.3 * NS, stim.RST_RISE)  # before it
+T_PRESET_CHECK = (stim.T_RUNNING + 0.6 * NS, stim.OFFSET_WALK)  # every divider runs, offset still 0
 TWIN_PHASE = 45 * PS           # after a ck_d rising edge: between the slave's and the master's transitions
 MIN_MARGIN_BITS = 6            # bits needed at each held margin offset (-32, 0, +32)
 
-CURRENT_SPAN = (stim.RST_FALL + 0.6 * NS, stim.T_END - 0.1 * NS)   # after the common rst: run mode
+CURRENT_SPAN = (stim.T_RUNNING + 0.6 * NS, stim.T_END - 0.1 * NS)   # every divider runs
 CURRENTS = [("idemux_4g_ma", "i_d4", 1), ("idemux_2g_ma", "i_t2", 2), ("idemux_1g_ma", "i_t3", 4),
             ("idiv_8g_ma", "i_v8", 1), ("idiv_4g_ma", "i_v4", 1), ("idiv_2g_ma", "i_v2", 1)]
 
 TREES = {"te0": "e0", "te1": "e1", "tm": "m"}
 PAIRS = [("e0a", "e0", "d0a", "d0"), ("e0b", "e0", "d0b", "d0"),
          ("e1a", "e1", "d1a", "d1"), ("e1b", "e1", "d1b", "d1")]
-TWINS = [("dm", "dm2"), ("ds", "ds2"), ("mm", "mm2"), ("ms", "ms2"), ("mm", "dm")]
+PRESET_PAIRS = [("mm", "dm"), ("ms", "ds")]   # margin divider against data divider
 # Retiming: each tree's input stream and first-level clock, and its first-level outputs (read by c2).
 RETIME = {"te0": ("e0", "ce0", ("e0a", "e0b")), "te1": ("e1", "ce1", ("e1a", "e1b")), "tm": ("m", "mm", ("ma", "mb"))}
 MIN_CHANGES = 8                # changes of a level's input needed in the window to read its margin
@@ -154,6 +155,33 @@ def window(times, lo, hi):
     return times[(times >= lo) & (times <= hi)]
 
 
+def release_times(t, pin, line, vddl):
+    """(the pin's release, the preset line's fall): the first rising crossing of the pin at half
+    vddl, and the first falling crossing of the line after it, half way between the line's level
+    before the pin's release and its level at the end of the run. BadRun if either is missing or
+    the line does not fall by 0.2 V."""
+    t, pin, line = np.asarray(t, float), np.asarray(pin, float), np.asarray(line, float)
+    up = crossings(t, pin - vddl / 2, rising=True)
+    if not len(up):
+        raise BadRun("the reset pin is never released")
+    high = float(np.interp(up[0], t, line))
+    low = float(line[-1])
+    if high - low < 0.2:
+        raise BadRun(f"the preset line moves {high - low:.3f} V after the pin's release: no release")
+    down = [x for x in crossings(t, line - (high + low) / 2, rising=False) if x > up[0]]
+    if not down:
+        raise BadRun("the preset line does not fall after the pin's release")
+    return float(up[0]), float(down[0])
+
+
+def phase_after(instant, rising):
+    """Time from the last of the rising edges at or before `instant` to it; BadRun if none."""
+    before = [r for r in rising if r <= instant]
+    if not before:
+        raise BadRun("no clock edge before the instant")
+    return instant - before[-1]
+
+
 def judge(path):
     """All figures of one run, as an ordered dict of name -> number (counts are ints, currents mA).
     Raises BadRun or ValueError."""
@@ -206,9 +234,9 @@ def judge(path):
     # ---- pairing of edge samples with data samples at the first level
     c2 = col("c2")
     reads2 = window(np.sort(np.concatenate([crossings(t, c2, True), crossings(t, c2, False)])),
-                    stim.RST_FALL + 1.0 * NS, t[-1] - 0.1 * NS)
+                    stim.T_RUNNING + 1.0 * NS, t[-1] - 0.1 * NS)
     if len(reads2) < 16:
-        raise BadRun(f"only {len(reads2)} 2 GHz clock crossings after rst")
+        raise BadRun(f"only {len(reads2)} 2 GHz clock crossings after the release")
     mismatches, mispaired = 0, set()
     for edge_col, edge_stream, data_col, data_stream in PAIRS:
         found = []
@@ -225,7 +253,7 @@ def judge(path):
 
     # ---- retiming margins of each tree's first and second level
     both = lambda v: np.concatenate([crossings(t, v, True), crossings(t, v, False)])  # noqa: E731
-    lo, hi = stim.RST_FALL + 1.0 * NS, t[-1] - 0.1 * NS
+    lo, hi = stim.T_RUNNING + 1.0 * NS, t[-1] - 0.1 * NS
     c2_cross = both(c2)
     for tree, (stream, clock, outs) in RETIME.items():
         first = thinnest_margin(streams[stream][1], both(col(clock)), lo, hi)
@@ -234,7 +262,7 @@ def judge(path):
         figures[f"retime_l2_ps_{tree}"] = round(second / PS, 2)
         figures[f"retime_margin_ps_{tree}"] = round(min(first, second) / PS, 2)
 
-    # ---- preset: twins and the margin divider against the data divider
+    # ---- preset: the margin divider against the data divider
     def disagreements(pairs, span):
         reads8 = window(np.array(stim.ck_d_rising()) + TWIN_PHASE, *span)
         if len(reads8) < 4:
@@ -246,14 +274,12 @@ def judge(path):
             counts.append(int(np.sum(sa != sb)))
         return counts, len(reads8)
 
-    before, n_before = disagreements(TWINS[:4], T_POWERUP_CHECK)
-    if min(before) < n_before // 2:
-        raise BadRun(f"before the common rst the twin dividers disagree on {before} of {n_before} samples: "
-                     "they did not start in opposite phases, so the run shows one power-up state only")
-    figures["powerup_twin_disagreements"] = sum(before)
-    after, _ = disagreements(TWINS, T_PRESET_CHECK)
+    after, _ = disagreements(PRESET_PAIRS, T_PRESET_CHECK)
     figures["preset_mismatches"] = sum(after)
     total_errors += sum(after)
+    pin, release = release_times(t, col("v(rst_n)"), col("v(pre_d)"), vddl)
+    figures["pin_phase_ps"] = round(phase_after(pin, stim.ck_d_rising()) / PS, 2)
+    figures["release_phase_ps"] = round(phase_after(release, stim.ck_d_rising()) / PS, 2)
 
     # ---- currents from vcc, one cell of each kind
     for name, vector, cells in CURRENTS:

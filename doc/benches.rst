@@ -88,69 +88,100 @@ Figures
 back-end bench
 --------------
 
-``benches/backend.sp``: the last CML 1:2 stage, the CML-to-CMOS converters, the CMOS 1:8 and the word
-clock, from a 2 Gb/s stream to 16-bit words.
+``benches/backend.sp``: the data divider chain from the 8 GHz clock under the chip's reset, the last
+CML 1:2 stage, the CML-to-CMOS converters, the CMOS 1:8 and the word clock, from a 2 Gb/s stream to
+16-bit words.
 
 What runs
-   A 2 Gb/s PRBS-7 CML stream (standing for a 2 GHz-level demux12 output) and a 2 GHz CML clock;
-   div2 (itail 0.75 mA) makes 1 GHz from the clock; demux12 (itail 0.75 mA) on the divider's master
-   output splits the stream into two 1 Gb/s streams (q0 the earlier bit); three cml2cmos convert
-   both streams and the 1 GHz clock (taken inverted, so ``ck1g`` rises half a bit after the streams
-   change); div8 makes the 125 MHz word clock from ``ck1g``; two cmosdes8 slices give 8 bits each,
-   16 bits a word. ``benches/backend_post.py`` reads ``backend.txt``, samples the word registers
-   after each ``wclk`` edge, rebuilds the stream and prints errors and bits.
+   An 8 GHz CML clock as the data interpolator gives it; the reset retimer (rstsync, ``nd=20``) on
+   it, from the chip reset pin, drives one preset line over three equal wires to the 8 -> 4, 4 -> 2
+   and 2 -> 1 GHz div2 (3, 1.5 and 0.75 mA), chained as on the chip (each clocked by the inverted
+   master output of the one above; the 4 GHz lines carry the first demux level's clock inputs, the
+   2 GHz line four). A 2 Gb/s PRBS-7 CML stream (standing for a 2 GHz-level demux12 output) and the
+   1 GHz divider's master output go into demux12 (0.75 mA), which splits the stream into two 1 Gb/s
+   streams (q0 the earlier bit); three cml2cmos convert both streams and the 1 GHz clock (taken
+   inverted); div8 makes the 125 MHz word clock from ``ck1g``; two cmosdes8 slices give 8 bits
+   each, 16 bits a word. ``benches/backend_post.py`` reads ``backend.txt``, samples the word
+   registers after each ``wclk`` edge, rebuilds the stream and prints errors and bits.
 
-   The divider's master output toggles after the clock's falling edges, half a 2 Gb/s bit away from
-   the stream's changes (which follow the rising edges), so demux12 samples mid-bit.
+   The 2 GHz and 1 GHz clocks exist only once the pin is released: no bench clock runs past a
+   stopped divider, and the word clock starts after the release (with the first deck's ideal
+   2 GHz clock running through the preset, the preset's stopping of the word clock went unseen;
+   the design review, Review of the trained lane, T1 and T12). The dividers start in a phase that
+   the retimer and the chain choose, a whole number of 8 GHz periods; the stream changes half an
+   8 GHz period away from every 1 GHz sampling instant that any such start gives (the stimulus
+   generator says how), and the post script aligns the words with the bits sent.
 
 Sources
    The stream from ``benches/backend_stim.inc`` (made by ``benches/gen_backend_stim.py``) behind
    770 ohm a side (the load of a 2 GHz-level demux12 latch: ~0.17 V at ~0.22 mA, as demux12
-   describes itself), 50 ps ramps; the clock behind 50 ohm with 30 ps edges; rst (div2 and div8) a
-   CMOS level behind 300 ohm with a 50 ps falling edge; the 100 uA reference from ``vcc`` into bias.
-   The converters have supply sources of their own, for their current.
+   describes itself), 50 ps ramps; the 8 GHz clock a sine of 175 mV a side (~25 ps 20-80 %) behind
+   113 ohm, the interpolator's output (the design review, T12); the chip reset pin ``rst_n`` (the
+   retimer and div8) a CMOS level behind the pad's 300 ohm with a 100 ps rising edge, low from
+   power-up; the 100 uA reference from ``vcc`` into bias. The converters have supply sources of
+   their own, for their current.
 
 Converter tail
    A fourth converter takes the lowest common mode of top-level CML (``vcc`` - 0.25 V, 300 mVppd, a
    1 GHz square from the bench behind 770 ohm a side); the post script prints the lowest tail drain
    of each converter over the counted words.
 
+Device stress
+   ``benches/backend_control.inc`` (made by ``benches/gen_backend_stress.py`` from the deck and the
+   cells) builds, point by point over the run, the highest Vce and lowest Vcb of every npn13G2 and
+   the largest difference between two terminals of every lv MOS, for the three div2 together and
+   for the retimer; the post script prints their worst from 3 ns (the supplies are up) to the end,
+   and the same over the preset (to 1 ns past the pin's release) and over the run (from the
+   release): ``div2_vce_max``, ``div2_vcb_min``, ``div2_lv_max``, ``rstsync_*``, with ``_preset``
+   and ``_run``. The power-up holds the preset while the bias line charges (~110 ns), which is when
+   the follower sinks' drains stand highest. hv devices are left out (their ratings are the hv
+   device's).
+
 Power-up
    Supplies and the reference ramp from 0 in 2 ns and the transient starts from all nodes at 0
    (uic), with no DC operating point (the whole deck's operating point does not converge at every
-   corner, see the design notes); rst holds both dividers until 20 ns, while the 100 uA reference
-   charges the bias line's decoupling (``vbn`` is within ~10 % of its value after ~14 ns at
-   slow_hot). The supplies are the corner's: ``vdd`` and ``vddl`` come from the run's parameters.
+   corner, see the design notes); the pin holds the preset until 20.05 ns, while the 100 uA
+   reference charges the bias line's decoupling (``vbn`` is within ~10 % of its value after ~14 ns
+   at slow_hot). The supplies are the corner's: ``vdd`` and ``vddl`` come from the run's parameters.
 
 Run
-   166 ns: 18 word-clock edges after rst and the sample delay (see the stimulus generator's word
-   counts); steps <= 20 ps and Gear integration (with longer steps, or the trapezoidal rule, the
-   transient stopped in the CML divider at some corners, see the design notes).
+   174 ns: 18 word-clock edges after the release and the sample delay (see the stimulus
+   generator's word counts; at slow_cold the 1 GHz clock's converter starts toggling ~5 ns after
+   the divider, with the bias line still charging, and the 18th edge comes at ~169 ns); steps <= 10 ps and Gear integration (the 8 GHz divider; with longer
+   steps, or the trapezoidal rule, the transient stopped in the CML divider at some corners, see
+   the design notes). About 9 CPU-minutes a corner.
 
 side-demux bench
 ----------------
 
-``benches/sidedemux.sp``: the edge and margin demultiplexers from 8 Gb/s latch outputs to 1 Gb/s.
+``benches/sidedemux.sp``: the edge and margin demultiplexers from 8 Gb/s latch outputs to 1 Gb/s,
+started by the chip reset as the lane is.
 
 What runs
-   The dividers on ``ck_d`` and ``ck_m`` (div2, one rst), the shared 4->2->1 GHz chain from the
-   ``ck_d`` divider, the two edge-clock retimers (demux12 on ``ck_e`` sampling the ``ck_d``
+   The two reset retimers as in the lane (rstsync on ``ck_d``, ``nd=20``, its line over three
+   equal wires to the ``ck_d`` divider and the shared 4 -> 2 -> 1 GHz chain; rstsync on ``ck_m``,
+   ``nd=7``, fed by the first one's output and the logic's ``mrst_n``, here held high, its line to
+   the ``ck_m`` divider), the two edge-clock retimers (demux12 on ``ck_e`` sampling the ``ck_d``
    divider), the E0, E1 and M trees (three demux12 levels each, 4 -> 2 -> 1 GHz: 3, 1.5 and
    0.75 mA) with their outputs loaded as by a converter, and the first data stage of D0 and D1 as
    the reference the edge bits must pair with (each loaded by its two second-level inputs,
-   estimated at 30 fF a side with wire). A second ``ck_d`` divider and a second ``ck_m`` divider
-   are first released one clock period later (by their own rst2), so they run in the opposite
-   phase (the other power-up state); the common rst pulse must bring them into step. Each copy is
-   loaded with an estimate of the load of the one it copies. The margin offset walks
-   0 -> -32 -> +32 codes. 9.4 ns: after the presets and the trees' latency, six 1 GHz periods
+   estimated at 30 fF a side with wire). The chip reset pin holds every divider from the operating
+   point and is released at 0.3 ns plus an offset taken from the supply (tt 0 ps, the slow corners
+   -26 ps, fast_cold +26 ps: a pin phase of each corner's own, asynchronous to ``ck_d``); the
+   retimers then release the dividers on their clocks. The margin offset walks
+   0 -> -32 -> +32 codes. 9.4 ns: after the release and the trees' latency, six 1 GHz periods
    (144 bits) are compared. ``benches/sidedemux_post.py`` reads ``sidedemux.txt`` and prints
-   errors and bits.
+   errors and bits; every 8 GHz sample at offset 0 where the margin divider runs apart from the
+   data divider counts as an error, and it prints the pin's phase and the preset line's fall
+   against ``ck_d`` (``pin_phase_ps``, ``release_phase_ps``).
 
    The shared chain's dividers (4 -> 2 GHz and 2 -> 1 GHz) are each clocked by the inverted master
-   output, so that the first rising clock edge after rst comes a whole input period after the
-   release. E0's tree clock is the ``ck_d`` divider's master output sampled at ``ck_e`` rising and
+   output, so that the first rising clock edge after the release comes a whole input period after
+   it. E0's tree clock is the ``ck_d`` divider's master output sampled at ``ck_e`` rising and
    put out after ``ck_e`` falling (inverted, so it follows the master output by half a UI); E1's is
-   the slave output sampled at ``ck_e`` falling, put out after ``ck_e`` rising.
+   the slave output sampled at ``ck_e`` falling, put out after ``ck_e`` rising. The first deck's
+   twin dividers (released a period apart to show the other power-up phase) are gone: the chip has
+   one release, and the reset sweep below steps it.
 
 Operating point
    ngspice's own start fails by chance at one corner or another (~140 latches, many holding a
@@ -160,8 +191,8 @@ Operating point
 Sources
    ``benches/sidedemux_stim.inc``, made by ``benches/gen_sidedemux_stim.py``: 8 GHz CML clocks
    behind 50 ohm, latch-output streams of 160 mV single-ended behind 160 ohm (the latch's slave
-   load), 25 ps edges; rst from a CMOS-level source behind 300 ohm with 50 ps edges; the 100 uA
-   reference from ``vcc``.
+   load), 25 ps edges; the reset pin written in the deck (a CMOS level behind the pad's 300 ohm,
+   100 ps edge), ``mrst_n`` a CMOS level behind 300 ohm; the 100 uA reference from ``vcc``.
 
 Currents and loads
    0 V sources in the ``vcc`` feed of one cell of each kind (the D0 first stage, the margin tree's
@@ -169,7 +200,7 @@ Currents and loads
    script prints their mean over the run after the presets as ``idemux_*_ma`` and ``idiv_*_ma``.
    The 1 Gb/s outputs carry an estimate of a cml2cmos input (two Nx=1 follower bases, ~5 fF a side)
    and ~100 um of wire (~10 fF), not the cell: 24 converters would add ~360 devices and double the
-   run. Estimated wires: rst ~300 um to the dividers; the 4 GHz spines from the ``ck_d`` divider to
+   run. Estimated wires: the pin ~300 um to the retimers, each preset line ~200 um to each divider; the 4 GHz spines from the ``ck_d`` divider to
    the D0/D1 trees, the chain and the retimers ~100 um; the 2 GHz line the D0 and D1 trees' four
    second-level clock inputs (~5 fF each) and ~200 um of spine; the 1 GHz line their eight
    third-level clock inputs and ~300 um of spine.

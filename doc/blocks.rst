@@ -998,6 +998,130 @@ Latch (``demux12_lat``)
 div2
 ----
 
+CML divide-by-2 of npn13G2 latches with a CML preset, for the clock dividers of the lane. Ports
+and the parameter ``itail``: Block interfaces of the sagmar lane, section Ports.
+
+Operation
+   A master (transparent while ``ck`` is low; its data is the slave's output inverted) and a slave
+   (transparent while ``ck`` is high; its data is the master's output) in a loop with one
+   inversion: ``s`` toggles after each rising edge of ``ck``, ``m`` after each falling edge, so
+   ``m`` and ``s`` are in quadrature at half the input frequency. The clock input and the outputs
+   are top-level CML; the clock is shifted down by one emitter follower pair for the clock pairs.
+
+Preset
+   ``pre`` is a single-ended CML line from the reset retimer (rstsync): ``vcc`` presets the
+   divider, vcc - 0.4 V lets it run. Under each latch a preset transistor Qpre (base ``x``) sits
+   beside the clock pair and, when ``x`` is above the clock pair's high base, takes the tail and
+   sends it through a cascode Qcas (base at ``vcc`` through a base stopper) into the load of
+   ``m_p`` (``s_p``): ``q_p - q_n`` is then low in either clock phase, at the latch's own swing.
+   ``x`` is the emitter of a follower Qx on ``pre`` that runs at the clock followers' current in
+   8 emitters (their density / 8), and Qpre has 2 emitters against a clock transistor's one:
+
+   - preset (``pre`` at ``vcc``): ``x`` sits kT/q ln 8 (~54 mV at 25 C, ~42 mV at -40 C) above
+     the clock pair's high base, and Qpre takes 16 / 17 (~94 %) of the tail against the high
+     clock transistor at every temperature (area 2 x density ratio 8); more while the clock
+     crosses. Scratch runs of the retimer with the three dividers (tt, operating point): ``x`` 59 mV
+     above ``ckl``'s high level in the 8 -> 4 GHz divider;
+   - run (``pre`` at vcc - 0.4 V): ``x`` sits ~0.35 V below the clock pair's high base, ~0.26 V
+     below its crossing level, so Qpre carries ~2 e^-10 of the tail at a crossing (the first
+     lane's preset transistor 60 mV below that level kicked ``m_p`` at every clock edge; Design
+     notes, section "Bias, demux12, div2 and the side demultiplexers").
+
+   The preset holds with the clock stopped (as at power-up, when the pin holds it): it depends on
+   no clock edge. Qcas keeps every HBT inside the 1.4 V Vce rule: without it Qpre would span
+   ``q_p`` to the tail node. The cell holds no CMOS device and no kick capacitor any more: the
+   first cell's CMOS preset level (two lv inverters, an hv switch and ~35 fF of kick capacitors
+   from ``rst_d``) lifted ``x`` ~0.2 V above its preset level for ~0.2 ns after each assert
+   (Qpre's Vcb -0.44 V at fast_cold) and pushed ``rst_d`` to 1.32 V (the design review, Review of
+   the trained lane, T3); now ``x`` follows ``pre`` through Qx both ways, and nothing steps it
+   beyond the follower's level.
+
+Release
+   After ``pre`` falls, the divider runs from the preset state: ``m`` first goes high (at once if
+   ``ck`` is low, else after the next falling edge), then ``s`` follows at the next rising edge. A
+   release within ~15 ps before a rising clock edge leaves the first toggle undecided. The line is
+   driven by the retimer's second flip-flop on the divider's own clock (``ck_d``), so the let-go
+   sits at a fixed phase of the clock at each corner: ``x`` passes the clock pair's high base
+   36..64 ps and its crossing level 48..91 ps after the rising edge of ``ck_d`` that releases the
+   retimer (scratch runs of the retimer with the 8 -> 4, 4 -> 2 and 2 -> 1 GHz dividers: 48 ps
+   fast_cold, 83 ps tt, 89 ps slow_cold, 91 ps slow_hot, retimer nd=20), 34..77 ps before the next
+   rising edge. The 4 -> 2 and 2 -> 1 GHz dividers let go while their clocks are still stopped
+   (their first clock edge comes a period of the divider above later). The reset sweep steps the
+   pin across one ``ck_d`` period at three corners (Benches, Reset sweep).
+
+Voltage budget
+   The back-end deck prints the worst Vce and Vcb of every npn13G2 and the largest difference
+   between two terminals of every lv device of its three div2, over the preset from power-up, the
+   release and the run, at every corner (rows backend_div2_vce_max, backend_div2_vcb_min,
+   backend_div2_lv_max; figures in Benches, backend).
+
+Current and fingers
+   ``itail`` is the cell's whole current from ``vcc`` (A): 3 mA, 1.5 mA, 0.75 mA at the 4, 2 and
+   1 GHz levels (the architecture's power table, section Budgets). Every current is a whole number
+   of 5 um fingers of the bias line's device (one finger of the ``vbn`` diode: 50 uA at the diode's
+   Vds, ~55 uA at the 0.8..1.0 V the tails and sinks here sit at, tt). With nu = itail / 55 uA
+   (rounded), each of the five latches takes nl = floor(nu/6) fingers and each of the two clock
+   followers nf = floor((nu - 5 nl)/2), so the cell draws (~55 uA a finger, tt):
+
+   ========  ==========================  ========  ========  =========
+   itail     fingers                     current   latch     follower
+   ========  ==========================  ========  ========  =========
+   3 mA      5 x 9 + 2 x 5 = 55          ~3.0 mA   0.50 mA   0.28 mA
+   1.5 mA    5 x 4 + 2 x 3 = 26          ~1.43 mA  0.22 mA   0.17 mA
+   0.75 mA   5 x 2 + 2 x 2 = 14          ~0.77 mA  0.11 mA   0.11 mA
+   ========  ==========================  ========  ========  =========
+
+   The sidedemux bench prints the current it measures. The loads scale as 1/(latch current) for
+   ~160 mV single ended (320 mVppd) at every level.
+
+Voltage budget
+   From scratch transients of the sidedemux bench's circuit at slow_cold and fast_cold. At the
+   operating point every npn13G2 here has Vce <= 1.06 V and Vcb >= -0.17 V; the lv tails and sinks
+   stay under 1.23 V. Switching at 8 GHz as a retimer with ``q1`` unloaded (as the bench and the
+   lane use it), ``q1`` undershoots to ~0.23 V under ``vcc`` at its edges, and the B2 latch's data
+   and hold pairs reach Vcb = -0.21 V (slow_cold) and -0.22 V (fast_cold) for a few ps.
+
+npn13G2
+   Nx=1 everywhere: the smallest device; 0.5 mA in one emitter is near 250 GHz fT, and the 4 GHz
+   level's 8 Gb/s data and the cell's use as an 8 GHz retimer need no more. ``selft=0`` on every
+   npn13G2: the kit's self-heating network stops ngspice transients of CML latches ("temperature
+   limiting function received NaN"); the warmest device here (0.5 mA at Vce ~1 V, Rth ~11 K/mW for
+   Nx=1) would run ~5 K above the corner's temperature.
+
+Clock followers
+   One pair serves all five latches. The falling edge of the shifted clock is the follower's sink
+   current into the ten clock-pair bases and the spine (~40 fF a side at the 3 mA level): 0.28 mA
+   gives ~25 ps for a 160..175 mV edge, inside the 62.5 ps half period of an 8 GHz clock when the
+   cell retimes a divider output. Nx=1, at about the latches' density, so the clock pair's Vcb stays
+   near 0 V.
+
+Follower sinks
+   nf fingers of the bias line's device behind an rppd that drops ~0.7 V, so the lv sink's drain
+   sits at ckl - 0.7 V = 0.65..1.15 V over the corners (``ckl`` itself, one Vbe under ``vcc``,
+   reaches 1.75 V at fast_cold: over the 1.32 V rule). ``w=0.5u``; the length takes out the heads.
+   MOS junction areas: the kit's ng-based defaults (``as=0``), the same as the bias diode's.
+   Estimated wire of the shifted clock spine across five latches: ~60 um of Metal2 (6 fF).
+
+Latch (``demux12_lat``)
+   One CML latch, transparent while ``c_p - c_n`` is high. Two levels: the data and hold pairs on
+   top (bases at top-level CML), the clock pair below (bases one Vbe down), an lv NMOS tail of nl
+   fingers (~nl x 55 uA).
+
+   - Loads: rppd for 160 mV (320 mVppd) at nl x 55 uA: 323 ohm at 0.50 mA, 727 ohm at 0.22 mA,
+     1.45 kohm at 0.11 mA. The hold and data pairs' Vcb (-swing) stays at -0.17 V at slow_cold's
+     operating point (170 mV gave -0.18 V there, and -0.22 V in 8 GHz switching), and the swing at
+     300 mVppd or more at every corner. Width 1 um at 0.5 mA and 0.5 um (the narrowest used)
+     below; the length takes out the two heads (~35 ohm um each).
+   - Data pair, hold pair (cross-coupled, the same size: regeneration as fast as tracking) and
+     clock pair (it steers the whole tail to the data or the hold pair): Nx=1, see npn13G2 above.
+   - Tail: nl fingers of the bias line's device at ``et`` ~0.75 V (0.5..0.85 V over the corners);
+     the kit's ng-based junction areas, as the bias diode's.
+   - Estimated wires: each output runs ~30 um to the next latch and its own hold pair (4 fF).
+
+
+div2
+----
+
 CML divide-by-2 of npn13G2 latches with a CMOS preset, for the clock dividers of the lane. Ports
 and the parameter ``itail``: Block interfaces of the sagmar lane, section Ports.
 
@@ -1052,20 +1176,21 @@ Current and fingers
    and 2->1 GHz (the architecture's power table, section Budgets). Every current is a whole number
    of 5 um fingers of the bias line's device (one finger of the ``vbn`` diode: 50 uA at the diode's
    Vds, ~55 uA at the 0.8..1.0 V the tails and sinks here sit at, tt). With nu = itail / 55 uA
-   (rounded), the preset level takes one finger's worth (two half fingers, ~24 uA each, for ``y``
-   and ``x``), each clock follower nf = max(2, round(nu/10)) and each latch
-   nl = floor((nu - 1 - 2 nf)/2), so the cell draws (``rst`` low; ~55 uA a finger, tt):
+   (rounded), each clock follower nf = max(2, round(nu/10)) and each latch
+   nl = floor((nu - 1 - 2 nf)/2) (the 1 was the first cell's preset level), and the preset
+   follower Qx nf more; so the cell draws (~55 uA a finger, tt):
 
    ========  ==========================  ========  ========  =========
    itail     fingers                     current   latch     follower
    ========  ==========================  ========  ========  =========
-   3 mA      2 x 21 + 2 x 6 + 1 = 55     ~3.0 mA   1.16 mA   0.33 mA
-   1.5 mA    2 x 10 + 2 x 3 + 1 = 27     ~1.49 mA  0.55 mA   0.17 mA
-   0.75 mA   2 x 4 + 2 x 2 + 1 = 13      ~0.72 mA  0.22 mA   0.11 mA
+   3 mA      2 x 21 + 3 x 6 = 60         ~3.3 mA   1.16 mA   0.33 mA
+   1.5 mA    2 x 10 + 3 x 3 = 29         ~1.6 mA   0.55 mA   0.17 mA
+   0.75 mA   2 x 4 + 3 x 2 = 14          ~0.77 mA  0.22 mA   0.11 mA
    ========  ==========================  ========  ========  =========
 
-   The sidedemux bench prints the current it measures. While ``rst`` is high the ``y`` switch is
-   off and the cell draws ~24 uA less.
+   The sidedemux bench prints the current it measures. The preset follower costs ~10 % over the
+   architecture's table (0.33, 0.17 and 0.11 mA); it keeps the let-go's timing bipolar and the
+   same at every corner, which the first cell's 24 uA follower with CMOS kicks did not.
 
 npn13G2
    Nx=1 in the latches and followers (1.15 mA in one emitter is near 310 GHz fT). ``selft=0`` on
@@ -1078,48 +1203,25 @@ Clock followers
    transistors' bases and the spine, ~25 fF a side).
 
 Follower sinks
-   nf fingers behind an rppd that drops ~0.7 V, so the lv sink's drain sits at 0.65..1.15 V over
-   the corners (``ckl``, one Vbe under ``vcc``, reaches 1.75 V at fast_cold). MOS junction areas of
+   nf fingers under an sg13_hv_nmos cascode (gate at vddl, 4 um a finger) and ~0.3 V of rppd: the
+   lv sink's drain stays under vddl whatever the sink's current (``ckl``, one Vbe under ``vcc``,
+   reaches 1.75 V at fast_cold). The first cell hung the sink from a 0.7 V rppd alone; while the
+   bias line charges at power-up (~110 ns) the sink's drain then stood at ~1.8 V (back-end deck,
+   tt; Design notes). MOS junction areas of
    the tail-type devices: the kit's ng-based defaults (``as=0``), as the bias diode's; the
    inverters' and hv devices' are written out (``w x 0.29u``). Estimated wire of the shifted clock
    to the two latches: ~30 um (3 fF).
 
-Preset level
-   - Two lv inverters at vddl. ``rst_b`` drives the second and, through a gate resistor, the ``y``
-     switch; ``rst_d`` drives the two kick capacitors (~35 fF). The second is sized 3u/6u: with a
-     minimum second inverter the release came ~80 ps later at slow_hot than at fast_cold, now
-     ~62 ps (the ``rst`` edge at which the first toggle moves by a clock period, scratch runs).
-   - ``y``: rppd ~18.7 kohm from ``vcc`` (0.5u x 36u); the ~24 uA pulled through it while ``rst``
-     is low gives the 0.45 V step (0.40..0.50 V over the resistor corners). Otherwise it carries
-     only Qx's base current.
-   - Kick capacitors: ``y``'s ~19 kohm and ~25 fF alone would move ``y`` with a ~0.45 ns time
-     constant, and ``x``, left to its 24 uA sink once Qx turns off, would take ~0.15 ns to fall the
-     0.1 V that hands the tail back to the clock pair: the divider left its preset over several
-     clock periods with runt pulses at ``m``, and where that release crossed a clock edge the first
-     toggle came a period early or late (scratch runs and the sidedemux bench; Design notes).
-     cap_cmim from ``rst_d`` steps ``y`` (3.2u x 3.2u, ~15 fF against ~25 fF) and ``x``
-     (3.65u x 3.65u, ~20 fF against ~40 fF and the preset pair's stored charge) down by about the
-     0.45 V that ``y`` then settles to, at the ``rst`` edge itself.
-   - The ``y`` switch: an sg13_hv_nmos (its drain meets ``y``, up to ``vcc``) with ``rst_b`` on its
-     gate; in run it also cascodes the lv sink below. ``w=4u`` keeps that sink's drain
-     0.22..0.45 V above ``gnd`` over the corners at 25 uA (``w=1u`` left it 0.04 V at slow_hot).
-   - Gate resistor: rppd ~5.3 kohm (0.5u x 10u). The switch's gate follows ``rst_b`` within
-     ~50 ps, and its gate-drain charge reaches ``y`` spread over that time rather than as a step
-     just before the kick (a step lifted ``y`` and, through the kick capacitor, ``rst_d`` to 1.32 V
-     at fast_cold).
-   - The step's current: half a finger of the bias line's device (2.5u, ~24 uA).
-   - ``x`` follower: Nx chosen so that Qx at ~24 uA runs ~50 times below the clock followers'
-     density (Nx=4 at 0.33 mA, 8 at 0.17 mA, 10 at 0.11 mA): ``x`` is ~0.07..0.1 V above the clock
-     pair's high base in preset. Vce = 0.45 V + Vbe: ~1.15..1.18 V in run at slow_cold and
-     fast_cold, one Vbe in preset.
-   - ``x``'s sink: ~24 uA (half a finger) under an sg13_hv_nmos cascode with its gate at vddl,
-     which takes ``x``'s 1.3..1.8 V and leaves the lv device 0.22..0.45 V (``w=4u``, as the ``y``
-     switch).
-   - Base stopper of the two cascodes: rppd ~1 kohm from ``vcc`` (0.5u x 1.7u). Their base current
-     (~2 uA each while ``rst`` is high) drops ~4 mV. Tied to ``vcc`` directly, the cascodes stopped
-     a simulation started from 0 V with the supply on at its first time point (2.6 V across both
+Preset follower
+   - Qx: Nx=8 at the clock followers' current (nf fingers under the same cascoded sink), so its
+     Vbe is kT/q ln 8 below theirs at any temperature and corner; with Qpre's 2 emitters the
+     preset share is set by areas alone (16 : 1). In run its Vce is 0.4 V + Vbe.
+   - Base stopper of the two cascodes: rppd ~1 kohm from ``vcc`` (0.5u x 1.7u). Their base
+     current (~2 uA each in preset) drops ~4 mV. Tied to ``vcc`` directly, the cascodes stopped a
+     simulation started from 0 V with the supply on at its first time point (2.6 V across both
      junctions); the resistor also keeps the supply's ringing off their bases.
-   - Estimated wires: ``y`` and ``x`` run to both latches, ~40 um each (4 fF).
+   - Estimated wires: ``x`` runs to both latches, ~40 um (4 fF); the ``pre`` line's wire is the
+     lane's (~200 um from the retimer, 20 fF, the same to every divider).
 
 Latch with preset (``div2_lat``)
    Transparent while ``c_p - c_n`` is high; Qpre (base ``x``) takes the tail and Qcas sends it into
@@ -1130,11 +1232,74 @@ Latch with preset (``div2_lat``)
      160 mV keeps the hold and data pairs' Vcb (-swing) at -0.17 V at slow_cold's operating point
      (170 mV gave -0.18 V, and -0.22 V in 8 GHz switching), and 300 mVppd at the lowest corner.
    - Data, hold and clock pairs: Nx=1 (see npn13G2 above).
-   - Preset pair: Nx=1 (it carries the whole tail only while ``rst`` is high). Qcas's base ``cb``
-     sits at ``vcc`` through the base stopper: its Vcb is -I x R at worst, and in run it holds
-     Qpre's collector near vcc - 0.6 V (Qpre's Vce ~1.2 V).
+   - Preset pair: Qcas Nx=1, Qpre Nx=2 (see Preset). Qcas's base ``cb`` sits at ``vcc`` through
+     the base stopper: its Vcb is -I x R at worst, and in run it holds Qpre's collector near
+     vcc - 0.6 V (Qpre's Vce ~1.2 V). In preset Qpre's Vcb is its Vbe less Qcas's (~-0.1 V).
    - Tail: nl fingers of the bias line's device.
    - Estimated wires: each output runs ~30 um to the other latch and its own hold pair (4 fF).
+
+
+rstsync
+-------
+
+Reset retimer: the chip reset pin's release retimed by two CML flip-flops on a divider clock, and
+the line that presets the dividers. Ports: Block interfaces of the sagmar lane, section Ports. The
+lane has two (the architecture, Reset and start-up): one on ``ck_d`` whose line presets the 8 -> 4
+and 4 -> 2 GHz data dividers and the back end's 2 -> 1 GHz divider (``nd=20``), and one on
+``ck_m`` for the margin divider alone (``nd=7``), whose data input is the first one's output and
+whose second hold input is the logic's ``mrst_n``.
+
+Operation
+   Four latches of the div2 kind (master and slave of two rising-edge flip-flops), each with a
+   hold pair (Qcas and Qpre, as in div2) that forces its output low while ``x`` is high. ``x``
+   comes from ``y``, which sits at ``vcc`` while either CMOS input ``rn1``, ``rn2`` is low and
+   0.45 V lower while both are high (two hv switches in series sink ~24 uA from an rppd). So:
+
+   - hold (assert) is asynchronous: ``rn1`` or ``rn2`` low forces all four latches, with or
+     without a clock, and the line goes to ``vcc`` within the driver's time constant; at power-up
+     with the clocks stopped the dividers are preset as soon as the supplies are up;
+   - release is synchronous: when both inputs are high the hold fades (``y``'s ~0.45 ns time
+     constant; its timing does not matter), the first flip-flop takes ``d`` (its own metastable
+     decision when the fade meets a clock edge), and the second passes it on one period later,
+     so the output rises a clock-to-q after a rising edge of ``ck``, two or three periods after
+     the hold has gone;
+   - the line driver: the second flip-flop's output, shifted down by followers (one Vbe and
+     0.12 V), steers a tail of ``nd`` fingers through a cascode into the line's rppd load: ``q``
+     high pulls ``pre`` 0.4 V below ``vcc``.
+
+   The data-chain retimer takes ``d_p = vcc`` and ``d_n = vddl`` (a constant one: Qd2's
+   base-emitter is reversed by ~0.4 V, within BVEBO 1.0 V); the margin one takes the data
+   retimer's ``q``, so at the chip's release the margin divider lets go exactly two ``ck_m``
+   periods after the data dividers (``ck_m`` equals ``ck_d`` while the interpolator lines sit at
+   their reset codes): an even number of 8 GHz periods, so it starts in the data divider's phase.
+   After the margin map the logic may pull ``mrst_n`` low for at least one word clock and let it
+   go: the margin divider alone is preset and lets go two or three ``ck_m`` periods after
+   ``mrst_n`` rises, in either phase; the data chain runs on.
+
+Sizes
+   - Clock followers: Nx=1 at two fingers (~110 uA), the sink under ~0.3 V of rppd and an
+     sg13_hv_nmos cascode at vddl, as div2's; they add a follower's base (~5 fF) to the
+     interpolator's output.
+   - Latches: five fingers (~0.28 mA), rppd loads for 160 mV (0.55u x 0.96u, as div2's formula):
+     the data and hold pairs' Vcb stays at -0.16 V. Speed is not needed past a clock-to-q of
+     ~20 ps (scratch run, tt: 21 ps from the rising crossing of ``ck`` to ``q``).
+   - Hold level: the first div2's preset level without its kicks: rppd 18.7 kohm from ``vcc``
+     (0.5u x 36u) with ~24 uA switched (two sg13_hv_nmos ``w=4u`` in series, each gate behind two
+     minimum lv inverters at vddl from its pin), Qx Nx=10 at ~24 uA (~45 times below the clock
+     followers' density: ``x`` ~0.1 V above their high base), its sink cascoded by an hv device.
+   - Line followers: Nx=1, two fingers; 0.15 V (0.5u x 2.35u) and then ~0.3 V of rppd and an hv
+     cascode above the lv sink. The 0.15 V keeps the driver's Vcb above -0.2 V against its
+     cascode's emitter (with 0.12 V and one-emitter cascodes it read -0.201 V at tt; Design notes).
+   - Driver: an Nx=1 pair on ``nd`` fingers, each side under an Nx=2 cascode (its Vbe at 1.1 mA
+     close to the followers' at 0.11 mA) whose base rail ``cb2`` sits 0.22 V under ``vcc`` (rppd
+     0.5u x 17.3u with ~24 uA, hv-cascoded sink, 8u x 8u cap_cmim to ``vcc``): the cascode's Vcb
+     at the line's low level is about -0.17 V, and the driver's Vce stays ~0.7 V. ``nd=20`` (1.1 mA, rppd for 0.4 V: ~360 ohm) for the data chain's three
+     dividers and ~60 fF of wire; the line then falls with a ~45 ps time constant. With
+     ``nd=11`` the let-go at slow_hot came 20 ps later and ended 14 ps before the next rising
+     edge (scratch runs); ``nd=7`` for the margin line's one divider and 20 fF keeps the same
+     time constant.
+   - Current: 4 x 5 + 2 x 2 + 2 x 2 + ~1.5 + nd fingers: ~2.7 mA (``nd=20``) and ~2.0 mA
+     (``nd=7``) from ``vcc``, ~11 mW for the two; the lane's power table does not hold them yet.
 
 
 cml2cmos

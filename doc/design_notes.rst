@@ -1134,3 +1134,62 @@ CI over 200 CPU-minutes
    commit 6988866 then took 155 CPU-minutes (154.2 user, 1.3 system) and 1570 s wall: the latch
    bench's 32 runs 16..37 s each, the model bench 19..26 s a corner on the lane's stored block
    runs, the interpolator fault's four model runs with block runs of their own 194 s wall.
+
+Reset and start-up: the chip's pin, retimed
+   Symptom: the lane's ``rst`` (the logic's div_rst) preset every divider, the ck_d chain and div8
+   included, so the word clock the logic runs on stopped while the preset was held and the logic
+   could never release it (the design review, Review of the trained lane, T1); div2's CMOS kick
+   lifted ``x`` ~0.2 V over its preset level after each assert (Qpre's Vcb -0.44 V at fast_cold,
+   T3); an asynchronous release could land in div2's undecided window (A1).
+   Cause: a preset under the logic's control on the logic's own clock; a CMOS preset level whose
+   kicks step ``x`` beyond its follower's level; a release not retimed.
+   Fix: the chip's pin ``rst_n`` holds the preset through a new leaf, rstsync: four CML latches
+   held low at once by the pin (clock or none), two flip-flops on ``ck_d`` retiming the release,
+   and a CML line driver; div2's preset input is that line (``vcc`` presets, 0.4 V down runs) on a
+   follower at the clock followers' density / 8 against a two-emitter Qpre, with no CMOS and no
+   kick; a second rstsync on ``ck_m`` takes the first one's output and the logic's ``mrst_n`` and
+   presets the margin divider alone; div8's counter takes the pin. Blocks of the lane, div2 and
+   rstsync, give the sizes and the figures.
+
+Reset retimer's CMOS output too slow and too spread
+   Symptom: the first rstsync converted its second flip-flop to a CMOS ``rst`` for the old div2
+   with a copy of cml2cmos (~120 uA tail): from the ``ck_d`` edge to ``rst`` at the dividers took
+   309 ps (fast_cold), 401 ps (tt), 609 ps (slow_hot), scratch runs.
+   Cause: a 0.1 V differential at the converter pair's gates slews a ratioed node; every CMOS stage
+   adds delay that doubles from fast_cold to slow_hot, on top of div2's own 60..120 ps of CMOS
+   preset level.
+   Fix: no CMOS in the release path: the CML line driver and div2's follower. The let-go then came
+   at 36..64 ps (``x`` at the clock pair's high base) after the releasing ``ck_d`` edge over the
+   four corners.
+
+Reset line too slow at slow_hot
+   Symptom: with the line driver at 11 fingers (0.6 mA, ~670 ohm), ``x`` of the 8 -> 4 GHz divider
+   passed the clock pair's crossing level 111 ps after the releasing ``ck_d`` edge at slow_hot,
+   14 ps before the next rising edge, where the first toggle is undecided (scratch run).
+   Cause: three dividers' followers and ~60 fF of wire on ~670 ohm, and the follower's fall held
+   by its own sink.
+   Fix: 20 fingers (1.1 mA, ~360 ohm): 91 ps at slow_hot, 48 ps at fast_cold.
+
+Follower sinks over 1.32 V at power-up
+   Symptom: the back-end deck's first stress figures (tt) read 1.82 V across an lv device of div2
+   and 1.77 V in rstsync during the preset, 1.24 and 1.25 V in the run.
+   Cause: the bias line charges for ~110 ns after the supplies; while its sinks carry little
+   current the followers' rppd drops little, and the lv sink's drain sits near ``ckl``
+   (~1.8 V). The same holds for every block whose follower sinks hang from an rppd alone.
+   Fix: an sg13_hv_nmos cascode (gate at vddl) over each follower sink of div2 and rstsync, the
+   rppd cut to ~0.3 V: 1.20 V (div2) and 1.25 V (rstsync) at tt over the whole run.
+
+Line driver's Vcb at -0.2 V
+   Symptom: rstsync's worst Vcb read -0.201 V (tt, back-end deck, run), then -0.207 V with the
+   cascode rail 0.22 V under ``vcc``.
+   Cause: the driver pair's base is one follower Vbe (at 0.11 mA) and 0.12 V under ``vcc``, its
+   collector one cascode Vbe (at 1.1 mA in one emitter, ~0.1 V more) under the rail.
+   Fix: two-emitter cascodes and 0.15 V under the followers.
+
+Back-end deck one word clock short at slow_cold
+   Symptom: the first back-end run with the chip's reset at slow_cold ended with 17 word-clock
+   edges inside the 166 ns run, 18 needed.
+   Cause: the 1 GHz divider ran from 21.6 ns, but the 1 GHz clock's converter toggled first at
+   26.9 ns (its tail on a bias line still charging, ~110 ns), so div8's first word came at 32.5 ns
+   rather than ~24.5 ns.
+   Fix: the run is 174 ns.

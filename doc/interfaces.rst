@@ -24,9 +24,10 @@ CML ports (data, clocks between blocks) are at the *top level*: collector loads 
 common mode from vcc - 0.25 V to vcc - 0.08 V, 300 to 400 mVppd differential. Every CML input
 takes that level and shifts it inside (emitter followers) where its circuit needs a lower one.
 
-CMOS control ports (``therm*``, ``quad*``, ``trim*``, ``thresh*``, ``boost*``, ``mute``, ``rst``)
-swing 0 to ``vddl``; they come from the logic's registers at 125 MHz and are static for at least
-one word clock. No ``sg13_lv`` device sees more than 1.32 V across any two terminals; where
+CMOS control ports (``therm*``, ``quad*``, ``trim*``, ``thresh*``, ``boost*``, ``mute``,
+``mrst_n``) swing 0 to ``vddl``; they come from the logic's registers at 125 MHz and are static for
+at least one word clock. ``rst_n`` (0 to ``vddl``) is the chip's reset pin, asynchronous, through
+the pad's input buffer (edges of ~0.1 ns). No ``sg13_lv`` device sees more than 1.32 V across any two terminals; where
 ``vcc`` reaches a gate or drain of a low-voltage device, levels are shifted first or an
 ``sg13_hv`` device takes it.
 
@@ -53,13 +54,40 @@ latch        ``d_p d_n ck_p ck_n trim0 .. trim5 q_p q_n vbn vcc vddl gnd``
 mpre         ``in_p in_n thresh0 .. thresh6 out_p out_n vbn vcc vddl gnd``
              (thresh6 is the sign, thresh0..thresh5 the magnitude)
 demux12      ``d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n vbn vcc gnd``, parameter ``itail``
-div2         ``ck_p ck_n rst m_p m_n s_p s_n vbn vcc vddl gnd``, parameter ``itail``
-             (rst high presets the divider: m_p - m_n low and s_p - s_n low; it toggles on rising
-             edges of ck_p - ck_n once rst is low)
+div2         ``ck_p ck_n pre m_p m_n s_p s_n vbn vcc vddl gnd``, parameter ``itail``
+             (pre: single-ended CML preset line from rstsync; pre at vcc presets the divider,
+             m_p - m_n low and s_p - s_n low, with or without a clock; at vcc - 0.4 V it toggles on
+             rising edges of ck_p - ck_n)
+rstsync      ``ck_p ck_n d_p d_n rn1 rn2 q_p q_n pre vbn vcc vddl gnd``, parameter ``nd``
+             (rn1 or rn2 low, CMOS: q_p - q_n low and pre at vcc at once, clock or none; both
+             high: q takes d on rising edges of ck_p - ck_n through two flip-flops, and q high pulls
+             pre to vcc - 0.4 V; d is CML (d_p = vcc, d_n = vddl is a constant one); nd fingers of
+             ~55 uA drive pre, 20 for three dividers and ~60 fF of wire)
 cml2cmos     ``in_p in_n out vbn vcc vddl gnd``
 cmosdes8     ``d ck1g wclk q0 q1 q2 q3 q4 q5 q6 q7 vddl gnd``
-div8         ``ck1g rst wclk vddl gnd``
+div8         ``ck1g rst_n wclk vddl gnd``
+             (rst_n low holds the counter, wclk low; its clock is stopped then by the preset
+             dividers, so the pin's release reaches it before its first clock edge)
 ===========  ==========================================================================================
+
+Reset ports of the lane
+-----------------------
+
+``rst_n``
+   The chip's reset pin (CMOS, active low, asynchronous). Low holds every CML divider's preset at
+   once through the two retimers (with or without clocks) and div8's counter; the logic's
+   registers take the same pin. Its release reaches the data dividers two or three ``ck_d``
+   periods later (the first retimer's flip-flops) and the margin divider exactly two ``ck_m``
+   periods after that; div8's counter is let go at once and waits for the 1 GHz clock.
+``mrst_n``
+   The logic's margin divider preset (CMOS, active low, from a register on the word clock). Low for
+   at least one word clock presets the margin divider alone (``xdvm``); its release is retimed on
+   ``ck_m`` (two or three periods) and the margin divider then starts in either phase, which the
+   logic's margin map finds again. The ck_d chain, the 1 GHz divider and div8 never see it. The
+   logic holds it high (inactive) out of its reset and at all other times.
+``pre_d``
+   The data chain's preset line (CML, ``vcc`` presets), from the lane to the back end's
+   2 -> 1 GHz divider, over a wire equal to each divider's in the lane (~200 um).
 
 Interpolator code
 -----------------

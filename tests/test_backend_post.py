@@ -22,6 +22,13 @@ IVCC_EACH = 0.14e-3      # A per converter written into i(vccc)
 # counted words for each converter (q0, q1, ck, lowcm).
 TAIL_LEVEL = 0.40
 TAIL_DIPS = {"q0": 0.31, "q1": 0.29, "ck": 0.35, "lowcm": 0.262}
+# Stress envelopes: (level, peak at 1 ns before STRESS_FROM that must be left out, peak in the preset
+# at 10 ns, peak in the run at 60 ns); the worst of the run is the larger for some, the preset's for others.
+STRESS_WAVES = {"div2_vce": (1.0, 2.0, 1.31, 1.22), "div2_vcb": (-0.1, -0.9, -0.15, -0.18), "div2_lv": (1.0, 2.0, 1.1, 1.25),
+                "sync_vce": (0.9, 2.0, 1.05, 1.12), "sync_vcb": (-0.05, -0.9, -0.16, -0.12), "sync_lv": (1.1, 2.0, 1.2, 1.15)}
+STRESS_WANT = {"div2_vce_max": (1.31, 1.31, 1.22), "div2_vcb_min": (-0.18, -0.15, -0.18), "div2_lv_max": (1.25, 1.1, 1.25),
+               "rstsync_vce_max": (1.12, 1.05, 1.12), "rstsync_vcb_min": (-0.16, -0.16, -0.12),
+               "rstsync_lv_max": (1.2, 1.2, 1.15)}
 
 
 def read_cases():
@@ -87,12 +94,15 @@ def write_waves(path, lag=0, flips=(), order="ab", invert=False, duty=50.0, word
         signals[net] = ([0.0, edges[stim.SKIP_WORDS] - 1e-9, edges[stim.SKIP_WORDS] - 0.5e-9, dip_at, dip_at + 0.5e-9,
                          dip_at + 1e-9, dip_at + 1.5e-9],
                         [TAIL_LEVEL - 0.2, TAIL_LEVEL - 0.2, TAIL_LEVEL, TAIL_LEVEL, dips[name], dips[name], TAIL_LEVEL])
+    for net, (level, early, preset, run) in STRESS_WAVES.items():
+        signals[net] = ([0.0, 0.9e-9, 1e-9, 1.1e-9, 9.9e-9, 10e-9, 10.1e-9, 59.9e-9, 60e-9, 60.1e-9],
+                        [level, level, early, level, level, preset, level, level, run, level])
     grid = sorted({0.0, t_end, *(x for tt, _ in signals.values() for x in tt if x <= t_end)})
     table = {"v(vddl)": np.full(len(grid), VDDL), "i(vccc)": np.full(len(grid), -post.N_CONVERTERS * IVCC_EACH)}
     for name, (tt, vv) in signals.items():
         table[name] = np.interp(grid, tt, vv)
     names = (["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [net for _, net in post.TAILS]
-             + [f"v(q{s}{k})" for s in "ab" for k in range(8)])
+             + [f"v(q{s}{k})" for s in "ab" for k in range(8)] + list(STRESS_WAVES))
     if columns is not None:
         names = columns
     with open(path, "w") as out:
@@ -105,8 +115,12 @@ def write_waves(path, lag=0, flips=(), order="ab", invert=False, duty=50.0, word
 @pytest.mark.parametrize("case", read_cases(), ids=lambda case: case["name"])
 def test_cases(tmp_path, case):
     path = write_waves(tmp_path / "backend.txt", case["lag"], case["flips"], case["order"], case["invert"], case["duty"])
-    errors, bits, duty, ivcc, tails = post.measure(str(path))
+    errors, bits, duty, ivcc, tails, stresses = post.measure(str(path))
     assert tails == pytest.approx(TAIL_DIPS, abs=1e-6)
+    for name, (whole, preset, run) in STRESS_WANT.items():
+        assert stresses[name] == pytest.approx(whole, abs=1e-9), name
+        assert stresses[name + "_preset"] == pytest.approx(preset, abs=1e-9), name
+        assert stresses[name + "_run"] == pytest.approx(run, abs=1e-9), name
     assert bits == stim.COUNT_WORDS * 16
     if case["errors"] == "many":
         assert errors >= bits // 5
@@ -125,6 +139,10 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert f"bits = {stim.COUNT_WORDS * 16}" in lines
     assert "tail_min_v = 0.2620   (lowest cml2cmos tail drain, converter lowcm)" in lines
     assert "tail_min_v_q1 = 0.2900" in lines
+    assert "div2_vce_max = 1.3100" in lines
+    assert "div2_vcb_min = -0.1800" in lines
+    assert "div2_vcb_min_preset = -0.1500" in lines
+    assert "rstsync_lv_max_run = 1.1500" in lines
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
@@ -147,7 +165,8 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 
 
 def test_missing_column_fails(tmp_path):
-    names = ["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [net for _, net in post.TAILS] + [f"v(qa{k})" for k in range(8)]
+    names = (["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [net for _, net in post.TAILS] + [f"v(qa{k})" for k in range(8)]
+             + list(STRESS_WAVES))
     path = write_waves(tmp_path / "backend.txt", columns=names)
     with pytest.raises(ValueError):
         post.measure(str(path))
@@ -155,7 +174,7 @@ def test_missing_column_fails(tmp_path):
 
 def test_missing_tail_column_fails(tmp_path):
     names = (["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [net for _, net in post.TAILS[:3]]
-             + [f"v(q{s}{k})" for s in "ab" for k in range(8)])
+             + [f"v(q{s}{k})" for s in "ab" for k in range(8)] + list(STRESS_WAVES))
     path = write_waves(tmp_path / "backend.txt", columns=names)
     with pytest.raises(ValueError):
         post.measure(str(path))
@@ -223,3 +242,43 @@ def test_mean_over_known_ramp():
     assert post.mean_over(t, v, 0.0, 1.0) == pytest.approx(1.0)
     with pytest.raises(ValueError):
         post.mean_over(t, v, 1.0, 3.0)
+
+
+def test_missing_stress_column_fails(tmp_path):
+    names = (["v(wclk)", "v(ck1g)", "v(vddl)", "i(vccc)"] + [net for _, net in post.TAILS]
+             + [f"v(q{s}{k})" for s in "ab" for k in range(8)] + list(STRESS_WAVES)[:-1])
+    path = write_waves(tmp_path / "backend.txt", columns=names)
+    with pytest.raises(ValueError):
+        post.measure(str(path))
+
+
+def test_worst_in_known_answer_both_orders():
+    # a peak of 1.3 at t = 2 and a dip of -0.4 at t = 6 on a level of 0.5; the window [1, 3] holds the
+    # peak, [3, 7] the dip, [4, 4.5] only the level; max and min pick the right one in either window
+    t = [0.0, 1.9, 2.0, 2.1, 5.9, 6.0, 6.1, 8.0]
+    v = [0.5, 0.5, 1.3, 0.5, 0.5, -0.4, 0.5, 0.5]
+    assert post.worst_in(t, v, 1.0, 3.0, max) == pytest.approx(1.3)
+    assert post.worst_in(t, v, 1.0, 3.0, min) == pytest.approx(0.5)
+    assert post.worst_in(t, v, 3.0, 7.0, min) == pytest.approx(-0.4)
+    assert post.worst_in(t, v, 3.0, 7.0, max) == pytest.approx(0.5)
+    assert post.worst_in(t, v, 1.95, 4.5, max) == pytest.approx(1.3)
+    assert post.worst_in(t, v, 4.0, 4.5, max) == pytest.approx(0.5)
+    # an envelope edge inside the window: its interpolated end value counts
+    assert post.worst_in(t, v, 2.05, 4.0, max) == pytest.approx(0.9)
+
+
+def test_worst_in_bad_input_fails():
+    t = [0.0, 1.0, 2.0]
+    with pytest.raises(ValueError):
+        post.worst_in(t, [0.0, float("nan"), 0.0], 0.0, 2.0, max)
+    with pytest.raises(ValueError):
+        post.worst_in(t, [0.0, 1.0, 0.0], 0.0, 3.0, max)
+    with pytest.raises(ValueError):
+        post.worst_in(t, [0.0, 1.0, 0.0], 0.0, 2.0, sum)
+
+
+def test_stress_release_outside_run_fails():
+    t = np.linspace(0, 10e-9, 11)
+    envelopes = {net: np.zeros(11) for _, net, _ in post.STRESS}
+    with pytest.raises(ValueError):
+        post.stress(t, envelopes, 20e-9)

@@ -3,8 +3,9 @@
 The cases are listed in tests/cases/sidedemux_post_cases.txt; each is written into pytest's
 temporary folder, so a run leaves no file behind. The synthetic run is what a correct bench gives,
 built from the bench's own stimulus module: ideal 1 GHz and 2 GHz clocks, every 1 Gb/s output
-carrying its stream's bits at a fixed latency, first-level outputs paired edge with data, divider
-twins in opposite phases before the common rst and in step after it, and known ammeter currents.
+carrying its stream's bits at a fixed latency, first-level outputs paired edge with data, the margin
+divider in the data divider's phase, the reset pin released at the stimulus's RST_PIN and the
+data chain's preset line falling PRESET_FALL later, and known ammeter currents.
 """
 
 import os
@@ -28,6 +29,7 @@ T1_FALL0 = 0.5 * NS
 T2_CROSS0 = 0.05 * NS     # 2 GHz clock crossings every 250 ps from here
 LAT_1G = 1.5 * NS         # output latency used by the synthetic run
 LAT_4G = 0.4 * NS
+PRESET_FALL = 390 * PS    # the preset line's fall after the pin's release in the synthetic run
 # ammeter currents (A) of the synthetic run and the figures (mA a cell) they must give
 CURRENTS = {"i_d4": 3.0e-3, "i_t2": 2.9e-3, "i_t3": 3.08e-3, "i_v8": 3.02e-3, "i_v4": 1.49e-3, "i_v2": 0.72e-3}
 FIGURES_MA = {"idemux_4g_ma": 3.0, "idemux_2g_ma": 1.45, "idemux_1g_ma": 0.77,
@@ -50,7 +52,7 @@ def _index_at(edges, read, latency):
     return int(np.searchsorted(edges, read - latency, side="right")) - 1
 
 
-def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True, lat4g=LAT_4G, l2_shift=0.0):
+def synth(t, flip=None, invert=None, shift_pair=0, margin_apart=False, lat4g=LAT_4G, l2_shift=0.0):
     """Columns of a correct run on time grid t, with optional faults. l2_shift (s) moves the E0
     tree's first-level outputs later against the 2 GHz clock."""
     cols = {}
@@ -89,11 +91,10 @@ def synth(t, flip=None, invert=None, shift_pair=0, twins_opposite=True, lat4g=LA
     rise_phase = ((t - rising[0] - 13 * PS) % (2 * stim.T_CK)) < stim.T_CK
     dm = np.where(fall_phase, 0.2, -0.2)
     ds = np.where(rise_phase, 0.2, -0.2)
-    early = t < stim.RST_RISE
-    sign = -1 if twins_opposite else 1
-    cols.update(dm=dm, ds=ds, mm=dm.copy(), ms=ds.copy(),
-                dm2=np.where(early, sign * dm, dm), ds2=np.where(early, sign * ds, ds),
-                mm2=np.where(early, sign * dm, dm), ms2=np.where(early, sign * ds, ds))
+    sign = -1 if margin_apart else 1
+    cols.update(dm=dm, ds=ds, mm=sign * dm, ms=sign * ds)
+    cols["v(rst_n)"] = np.where(t < stim.RST_PIN, 0.0, 1.2)
+    cols["v(pre_d)"] = np.where(t < stim.RST_PIN + PRESET_FALL, 2.5, 2.1)
     for name in ("ce0", "ce1", "ma", "mb"):
         cols[name] = 0.2 * np.sin(2 * np.pi * 4e9 * t)
     cols["v(vddl)"] = np.full_like(t, 1.2)
@@ -127,8 +128,8 @@ def build_case(folder, fault):
         write_run(folder, shift_pair=int(arg))
     elif kind == "lat4g":
         write_run(folder, lat4g=float(arg) * PS)
-    elif kind == "twins":
-        write_run(folder, twins_opposite=(arg != "same"))
+    elif kind == "margin":
+        write_run(folder, margin_apart=(arg == "apart"))
     elif kind == "missing":
         pass
     elif kind == "garble":
@@ -168,6 +169,9 @@ def test_cases(tmp_path, capsys, case):
     if expect == "errors=bits_te0+bits_te1":
         assert fig["edge_pairing_mismatches"] == 4
         assert fig["errors"] == fig["bits_te0"] + fig["bits_te1"]
+    elif expect.startswith("preset>="):
+        assert fig["preset_mismatches"] >= int(expect[len("preset>="):])
+        assert fig["errors"] == fig["preset_mismatches"]
     elif expect.startswith("errors>="):
         least, tree = expect[len("errors>="):].split(":")
         assert fig[f"errors_{tree}"] >= int(least) and fig["errors"] == fig[f"errors_{tree}"]
@@ -262,3 +266,26 @@ def test_retiming_margins_of_the_synthetic_run(tmp_path, capsys, shift_ps, margi
     assert fig["retime_margin_ps_te0"] == pytest.approx(margin_e0, abs=6)
     assert fig["retime_margin_ps_te1"] == pytest.approx(28.75, abs=0.5)
     assert fig["retime_margin_ps_tm"] == pytest.approx(min(fig["retime_l1_ps_tm"], fig["retime_l2_ps_tm"]))
+
+
+def test_release_phases_known_answer():
+    """The pin at RST_PIN (0.30 ns) lies 10 ps after the ck_d edge at 0.29 ns; the line's fall 390 ps
+    later (0.69 ns) lies 25 ps after the edge at 0.665 ns."""
+    t = np.arange(0, 2e-9, 1e-12)
+    pin = np.where(t < stim.RST_PIN, 0.0, 1.2)
+    line = np.where(t < stim.RST_PIN + PRESET_FALL, 2.5, 2.1)
+    up, down = post.release_times(t, pin, line, 1.2)
+    assert up == pytest.approx(stim.RST_PIN, abs=1.5e-12)
+    assert down == pytest.approx(stim.RST_PIN + PRESET_FALL, abs=1.5e-12)
+    assert post.phase_after(up, stim.ck_d_rising()) == pytest.approx(10e-12, abs=1.5e-12)
+    assert post.phase_after(down, stim.ck_d_rising()) == pytest.approx(25e-12, abs=1.5e-12)
+
+
+def test_release_missing_fails():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(post.BadRun):
+        post.release_times(t, np.zeros_like(t), np.full_like(t, 2.5), 1.2)     # pin never released
+    with pytest.raises(post.BadRun):
+        post.release_times(t, np.where(t < 0.3e-9, 0.0, 1.2), np.full_like(t, 2.5), 1.2)   # line stays
+    with pytest.raises(post.BadRun):
+        post.phase_after(1e-12, stim.ck_d_rising())
