@@ -102,7 +102,7 @@ xcqb7 qb7 0 cparasitic c=7f
 * run
 * 18 word clocks after the release; gear and 10 ps steps keep the dividers running at every corner
 .option method=gear
-.tran 10p 174n 0 10p uic
+.tran 10p 190n 0 10p uic
 
 * the run, the stress envelopes of div2 and rstsync, the waves
 .include backend_control.inc

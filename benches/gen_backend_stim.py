@@ -40,9 +40,10 @@ SEED = 0x7F                  # PRBS-7 seed of meas.prbs.prbs7
 BITS_PER_WORD = 16           # two cmosdes8 slices of 8 bits
 SKIP_WORDS = 2
 COUNT_WORDS = 16             # 16 x 16 = 256 bits compared
-T_STOP = 174 * NS            # deck's .tran stop: the 18th word-clock edge comes ~160..169 ns after the
-                             # release at 20 ns (169 at slow_cold, where the 1 GHz converter starts
-                             # toggling ~5 ns after the divider), then the post script's 2 ns sample delay
+T_STOP = 190 * NS            # deck's .tran stop: the 18th word-clock edge comes ~160 ns (tt) after the
+                             # release at 20 ns, ~169 ns at slow_cold and later at slow_hot (the 1 GHz
+                             # clock's converter starts toggling ns after the divider while the bias
+                             # line still charges), then the post script's 2 ns sample delay
 N_BITS = int(T_STOP / T_BIT) + 4
 
 OUT = os.path.join(HERE, "backend_stim.inc")

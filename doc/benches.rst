@@ -145,9 +145,10 @@ Power-up
    at slow_hot). The supplies are the corner's: ``vdd`` and ``vddl`` come from the run's parameters.
 
 Run
-   174 ns: 18 word-clock edges after the release and the sample delay (see the stimulus
+   190 ns: 18 word-clock edges after the release and the sample delay (see the stimulus
    generator's word counts; at slow_cold the 1 GHz clock's converter starts toggling ~5 ns after
-   the divider, with the bias line still charging, and the 18th edge comes at ~169 ns); steps <= 10 ps and Gear integration (the 8 GHz divider; with longer
+   the divider, with the bias line still charging, and the 18th edge comes at ~169 ns; at
+   slow_hot later still, past 174 ns); steps <= 10 ps and Gear integration (the 8 GHz divider; with longer
    steps, or the trapezoidal rule, the transient stopped in the CML divider at some corners, see
    the design notes). About 9 CPU-minutes a corner.
 
@@ -204,3 +205,19 @@ Currents and loads
    the D0/D1 trees, the chain and the retimers ~100 um; the 2 GHz line the D0 and D1 trees' four
    second-level clock inputs (~5 fF each) and ~200 um of spine; the 1 GHz line their eight
    third-level clock inputs and ~300 um of spine.
+
+Reset sweep
+-----------
+
+``benches/reset_sweep.py`` (bench ``reset_sweep``, not in CI: ``make reset-sweep``): the side-demux
+deck with the chip reset pin's release stepped across one ``ck_d`` period, eight steps of
+15.625 ps (``pin_step`` 0..7 on top of the corner's own pin phase), at slow_hot, slow_cold and
+fast_cold. The operating point is found once a corner (the pin is low at t = 0 in every step) and
+given to the eight runs as .ic lines; each run is judged by the side-demux post script, so a step
+counts its 1 Gb/s bit errors, the edge trees' pairing and every 8 GHz sample at offset 0 where the
+margin divider runs apart from the data divider. The retimers should make the pin's phase not
+matter: the preset line falls at the same phase of ``ck_d`` at every step, a period earlier or
+later.
+
+RESULTS
+

@@ -1192,4 +1192,4 @@ Back-end deck one word clock short at slow_cold
    Cause: the 1 GHz divider ran from 21.6 ns, but the 1 GHz clock's converter toggled first at
    26.9 ns (its tail on a bias line still charging, ~110 ns), so div8's first word came at 32.5 ns
    rather than ~24.5 ns.
-   Fix: the run is 174 ns.
+   Fix: the run is 174 ns; slow_hot then also ended with 17 edges inside it, and the run is 190 ns.
