@@ -1188,9 +1188,10 @@ Current and fingers
    0.75 mA   2 x 4 + 3 x 2 = 14          ~0.77 mA  0.22 mA   0.11 mA
    ========  ==========================  ========  ========  =========
 
-   The sidedemux bench prints the current it measures. The preset follower costs ~10 % over the
-   architecture's table (0.33, 0.17 and 0.11 mA); it keeps the let-go's timing bipolar and the
-   same at every corner, which the first cell's 24 uA follower with CMOS kicks did not.
+   The sidedemux bench prints the current it measures: 3.13, 1.53 and 0.73 mA at tt (sidedemux
+   bench, 2026-12-20, schematic). The preset follower costs nf fingers over the architecture's table;
+   it keeps the let-go's timing bipolar and the same at every corner, which the first cell's 24 uA
+   follower with CMOS kicks did not.
 
 npn13G2
    Nx=1 in the latches and followers (1.15 mA in one emitter is near 310 GHz fT). ``selft=0`` on

@@ -1193,3 +1193,10 @@ Back-end deck one word clock short at slow_cold
    26.9 ns (its tail on a bias line still charging, ~110 ns), so div8's first word came at 32.5 ns
    rather than ~24.5 ns.
    Fix: the run is 174 ns; slow_hot then also ended with 17 edges inside it, and the run is 190 ns.
+
+Back-end deck stopped at fast_cold
+   Symptom: the back-end deck with the chip's reset stopped at 136 ns at fast_cold, "timestep too
+   small", ngspice naming the retimer's clock follower (tt and slow_cold ran to the end).
+   Cause: not traced; the run held nothing new at that time (every divider running for 116 ns).
+   Fix: ``.option rshunt=1e9`` (1 nS from every net to ground, ~2 nA at the CML levels) beside
+   Gear and the 10 ps steps.
