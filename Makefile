@@ -39,10 +39,11 @@ test: build check-generated
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
 
-# The reset sweep: the sidedemux deck with the chip reset pin's release at eight positions across one
-# ck_d period, at slow_hot, slow_cold and fast_cold (one corner after another, two runs at once;
-# about 30 CPU-minutes a corner); not in CI. Its figures are recorded in doc/benches.rst, Reset sweep.
-SWEEP_CORNERS := slow_hot slow_cold fast_cold
+# The reset sweep: the side-demux bench's retimers and dividers with the chip reset pin's release at
+# eight positions across one ck_d period, at tt, slow_hot, slow_cold and fast_cold (one corner after
+# another, two runs at once; about 2 CPU-minutes a corner); not in CI. Its figures are recorded in
+# doc/benches.rst, Reset sweep.
+SWEEP_CORNERS := tt slow_hot slow_cold fast_cold
 reset-sweep: build
 	for corner in $(SWEEP_CORNERS); do SWEEP_JOBS=2 signoff sim $(CONFIG) reset_sweep --corner $$corner || exit 1; done
 

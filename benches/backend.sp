@@ -101,7 +101,7 @@ xcqb7 qb7 0 cparasitic c=7f
 
 * run
 * 18 word clocks after the release; gear and 10 ps steps keep the dividers running at every corner
-* 1 ns from every net to ground: fast_cold stopped at 136 ns without it, "timestep too small"
+* 1 nS from every net to ground: fast_cold stopped at 136 ns without it, "timestep too small"
 .option method=gear rshunt=1e9
 .tran 10p 190n 0 10p uic
 

@@ -209,15 +209,21 @@ Currents and loads
 Reset sweep
 -----------
 
-``benches/reset_sweep.py`` (bench ``reset_sweep``, not in CI: ``make reset-sweep``): the side-demux
-deck with the chip reset pin's release stepped across one ``ck_d`` period, eight steps of
-15.625 ps (``pin_step`` 0..7 on top of the corner's own pin phase), at slow_hot, slow_cold and
-fast_cold. The operating point is found once a corner (the pin is low at t = 0 in every step) and
-given to the eight runs as .ic lines; each run is judged by the side-demux post script, so a step
-counts its 1 Gb/s bit errors, the edge trees' pairing and every 8 GHz sample at offset 0 where the
-margin divider runs apart from the data divider. The retimers should make the pin's phase not
-matter: the preset line falls at the same phase of ``ck_d`` at every step, a period earlier or
-later.
+``benches/reset_sweep.sp`` run by ``benches/reset_sweep.py`` (bench ``reset_sweep``, not in CI:
+``make reset-sweep``): the side-demux bench's reset part, with the chip reset pin's release stepped
+across one ``ck_d`` period, eight steps of 15.625 ps (``pin_step`` 0..7 on top of the corner's own
+pin phase), at slow_hot, slow_cold and fast_cold (tt as well). The deck holds the side-demux
+bench's clocks, pin and ``mrst_n``, the two retimers and the four dividers over their wires; the
+demultiplexers are left out and their inputs stand as estimated loads (the whole side-demux deck
+took 9..10 CPU-minutes a run, most of it ngspice's gmin stepping to its operating point, which
+eight steps at three corners could not afford; this deck takes ~15 CPU-seconds a step). Each step
+is judged from 1.4 ns after the pin until the margin offset leaves 0 (2.9 ns; ``ck_m`` equals
+``ck_d`` until then), at every rising edge of ``ck_d`` + 45 ps: every sample where the margin
+divider's master or slave output differs in sign from the data divider's, and every sample where
+the data divider's master output fails to toggle, is an error; the 1 GHz clock must run. It prints
+the pin's phase and the preset line's fall against ``ck_d`` and the period the data divider started
+in. The retimers should make the pin's phase not matter: the line falls at the same phase of
+``ck_d`` at every step, a period earlier or later.
 
 RESULTS
 
