@@ -225,5 +225,29 @@ the pin's phase and the preset line's fall against ``ck_d`` and the period the d
 in. The retimers should make the pin's phase not matter: the line falls at the same phase of
 ``ck_d`` at every step, a period earlier or later.
 
-RESULTS
+Results (bench reset_sweep, schematic, 2026-12-20; ``signoff sim signoff/sagmar.toml reset_sweep --corner X``).
+Per step 0..7: the pin's phase and the preset line's fall (its midpoint) after the last rising edge
+of ``ck_d``, the ``ck_d`` period parity the data divider started in, and the errors (16 samples a
+step: the margin divider's two outputs against the data divider's over 8 periods, and the
+data divider's toggles):
+
+==========  ==========================================  ===============  ==========  ========
+corner      pin phase, steps 0..7 (ps)                  line falls (ps)  start       wrong
+==========  ==========================================  ===============  ==========  ========
+tt          20 36 52 67 83 98 114 5                     86.7..88.8       11000000    0 of 8
+slow_hot    120 10 26 42 57 73 89 104                   113.7..121.1     11111000    0 of 8
+slow_cold   120 10 26 42 57 73 89 104                   99.1..101.6      00000001    0 of 8
+fast_cold   46 61 77 93 108 124 15 30                   64.7..65.0       01111111    0 of 8
+==========  ==========================================  ===============  ==========  ========
+
+``wrong`` counts the steps with any error (none had one). The line falls at the same phase of
+``ck_d`` whatever the pin's phase (within 2.1 ps at tt, 0.3 ps at fast_cold, 2.5 ps at slow_cold);
+at slow_hot it moves by 7.5 ps, latest (121.1 ps) where the pin meets the first flip-flop's
+decision (step 4): the first flip-flop's slow resolution reaches the second at the hottest, slowest
+corner. The start moves by a period where the pin crosses that point, as it should. Over the
+corners the line's midpoint falls 65 (fast_cold) to 121 ps (slow_hot) after the edge, the
+let-go (``x`` through the clock pair's high base, a quarter of the way down) earlier; at
+slow_hot that leaves an estimated ~20 ps to the undecided window before the next rising edge (scratch runs of
+the first cut: ``x`` at the crossing level 91 ps after the edge, 48 ps at fast_cold): met at
+every step, with a thin margin at slow_hot (Design notes).
 

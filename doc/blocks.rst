@@ -1041,13 +1041,16 @@ Release
    ``ck`` is low, else after the next falling edge), then ``s`` follows at the next rising edge. A
    release within ~15 ps before a rising clock edge leaves the first toggle undecided. The line is
    driven by the retimer's second flip-flop on the divider's own clock (``ck_d``), so the let-go
-   sits at a fixed phase of the clock at each corner: ``x`` passes the clock pair's high base
-   36..64 ps and its crossing level 48..91 ps after the rising edge of ``ck_d`` that releases the
-   retimer (scratch runs of the retimer with the 8 -> 4, 4 -> 2 and 2 -> 1 GHz dividers: 48 ps
-   fast_cold, 83 ps tt, 89 ps slow_cold, 91 ps slow_hot, retimer nd=20), 34..77 ps before the next
+   sits at a fixed phase of the clock at each corner, whatever the pin's phase: the line's midpoint
+   falls 64.7..65.0 ps (fast_cold), 86.7..88.8 (tt), 99.1..101.6 (slow_cold) and 113.7..121.1 ps
+   (slow_hot) after the releasing rising edge of ``ck_d`` (bench reset_sweep, eight pin phases a
+   corner, schematic, 2026-12-20), and ``x`` leaves the preset level a quarter of the way down (in
+   scratch runs of the first cut, with the line at nd=20, ``x`` passed the clock pair's crossing
+   level 48 ps (fast_cold) and 91 ps (slow_hot) after that edge). At slow_hot that leaves an
+   estimated ~20 ps before the undecided window of the next
    rising edge. The 4 -> 2 and 2 -> 1 GHz dividers let go while their clocks are still stopped
    (their first clock edge comes a period of the divider above later). The reset sweep steps the
-   pin across one ``ck_d`` period at three corners (Benches, Reset sweep).
+   pin across one ``ck_d`` period at four corners (Benches, Reset sweep).
 
 Voltage budget
    The back-end deck prints the worst Vce and Vcb of every npn13G2 and the largest difference

@@ -1200,3 +1200,26 @@ Back-end deck stopped at fast_cold
    Cause: not traced; the run held nothing new at that time (every divider running for 116 ns).
    Fix: ``.option rshunt=1e9`` (1 nS from every net to ground, ~2 nA at the CML levels) beside
    Gear and the 10 ps steps.
+
+Reset sweep on the whole side-demux deck too slow
+   Symptom: the first reset sweep ran the whole side-demux deck at each step; one step at slow_hot
+   had used 8 CPU-minutes and not finished, and the operating point alone took ~4..7 minutes.
+   Cause: with the retimers and the new div2 ngspice no longer finds the deck's operating point
+   directly from its guesses and falls back to gmin stepping (so does bench sidedemux: 8.7
+   CPU-minutes at tt against 3.4 with the first div2); the transient itself is ~3 minutes.
+   Fix: the sweep runs the deck's reset part alone (retimers, dividers, their loads as estimates),
+   ~15 CPU-seconds a step; the side-demux bench itself still carries the whole deck at one pin
+   phase a corner. Not fixed: the side-demux deck's operating point.
+
+Reset release close to the undecided window at slow_hot
+   Symptom: bench reset_sweep reads no error at any of eight pin phases at four corners, but the
+   preset line's midpoint falls 113.7..121.1 ps after the releasing ``ck_d`` edge at slow_hot
+   (64.7..65.0 at fast_cold): the let-go, a quarter of the way down the line, comes an estimated
+   ~20 ps before the next rising edge's undecided window; at step 4 the first flip-flop's slow
+   resolution moved it 7.5 ps later.
+   Cause: the line's time constant (~360 ohm on three followers and ~70 fF) and the flip-flops'
+   delay grow ~1.8 times from fast_cold to slow_hot, 56 ps of spread in a 125 ps period.
+   Fix: not done yet. A faster line (more driver current or a follower a divider) or a third
+   flip-flop in the first retimer (a metastable first decision then never reaches the line) would
+   widen it; the rows that would guard it (a release phase against the window, per corner) are
+   not written.
