@@ -37,6 +37,10 @@ XMib2 rb2 rn2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58
 XMin2 rb2 rn2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMid2 rd2 rb2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMie2 rd2 rb2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* switch gate caps
+* hold the gates against the switches' own charge: rd2 rose to 1.33 v at fast_cold without them
+XCr1 rd1 gnd cap_cmim w=4u l=4u
+XCr2 rd2 gnd cap_cmim w=4u l=4u
 * ~24 uA gives the 0.45 v step, as in div2
 XRy vcc y gnd rppd w=0.5u l=36u
 * two switches in series

@@ -1291,6 +1291,9 @@ Sizes
      (0.5u x 36u) with ~24 uA switched (two sg13_hv_nmos ``w=4u`` in series, each gate behind two
      minimum lv inverters at vddl from its pin), Qx Nx=10 at ~24 uA (~45 times below the clock
      followers' density: ``x`` ~0.1 V above their high base), its sink cascoded by an hv device.
+     A cap_cmim of 4u x 4u (~25 fF) on each switch's gate: the second switch's charge lifted its
+     gate, held at vddl by a minimum pmos, to 1.33 V at fast_cold at the release (back-end deck,
+     1.333 V across that pmos; scratch run with the caps: 1.29 V).
    - Line followers: Nx=1, two fingers; 0.15 V (0.5u x 2.35u) and then ~0.3 V of rppd and an hv
      cascode above the lv sink. The 0.15 V keeps the driver's Vcb above -0.2 V against its
      cascode's emitter (with 0.12 V and one-emitter cascodes it read -0.201 V at tt; Design notes).

@@ -1223,3 +1223,10 @@ Reset release close to the undecided window at slow_hot
    flip-flop in the first retimer (a metastable first decision then never reaches the line) would
    widen it; the rows that would guard it (a release phase against the window, per corner) are
    not written.
+
+Retimer's switch gate over vddl at fast_cold
+   Symptom: the back-end deck at fast_cold read 1.333 V across an lv device of the retimer
+   (row limit 1.32 V), at the pin's release.
+   Cause: the second hv switch's gate ``rd2``, held at vddl by a minimum inverter, was lifted to
+   1.33 V by the switch's own gate charge when its source and drain moved (scratch run).
+   Fix: a 4u x 4u cap_cmim on each switch gate: 1.29 V in the same scratch run.
