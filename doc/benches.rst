@@ -150,7 +150,28 @@ Run
    the divider, with the bias line still charging, and the 18th edge comes at ~169 ns; at
    slow_hot later still, past 174 ns); steps <= 10 ps and Gear integration (the 8 GHz divider; with longer
    steps, or the trapezoidal rule, the transient stopped in the CML divider at some corners, see
-   the design notes). About 9 CPU-minutes a corner.
+   the design notes). 9..16 CPU-minutes a corner.
+
+Figures
+   ``signoff sim signoff/sagmar.toml backend --corner X``, schematic, 2026-12-20 (the worst over
+   preset and run; the ratings: Vce <= 1.4 V, Vcb >= -0.2 V, lv <= 1.32 V):
+
+   ==========  ======  =====  ======  =======  ======  =======  =======  =======
+   corner      errors  bits   div2    div2     div2    rstsync  rstsync  rstsync
+                              Vce     Vcb      lv      Vce      Vcb      lv
+   ==========  ======  =====  ======  =======  ======  =======  =======  =======
+   tt          0       256    1.159   -0.186   1.204   1.076    -0.197   1.242
+   slow_hot    0       256    1.114   -0.182   1.239   1.007    -0.197   1.198
+   slow_cold   0       256    1.218   -0.188   0.984   1.131    -0.195   1.215
+   fast_cold   0       256    1.204   -0.185   1.157   1.133    -0.194   1.294
+   ==========  ======  =====  ======  =======  ======  =======  =======  =======
+
+   slow_hot ran before the 1 nS shunt and the retimer's gate caps, slow_cold before the gate caps
+   (neither touches div2; the caps move the retimer's switch gates only). The envelopes do not name
+   the device that sets each worst; every worst of the run and of the preset is printed apart. The
+   first div2 (CMOS kick) read Qpre's Vcb -0.44 V at fast_cold (its block notes, scratch runs, not
+   this bench). The retimer's Vcb sits 3..6 mV inside its rating at every corner (its line
+   driver, Design notes): met, with no margin to spare.
 
 side-demux bench
 ----------------
