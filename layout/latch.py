@@ -234,30 +234,32 @@ def test_cell():
 
 
 def latch_cell():
-    """Rows from the bottom: tails, small resistors, the npn13G2 row (clock buffer and followers at the
-    clock end, the master's halves mirrored about the data axis, the slave beside it), loads, the trim's
-    npn13G2 and rhigh, its switches and inverters, and its units (the always-on XMux in the middle)."""
+    """Rows from the bottom: tails, the clock buffer and followers at the clock end, then the CML cluster in
+    short rows over its tails (clock pairs, degeneration, data pairs, hold pairs, loads with the trim's
+    steering pair and the kickback dummies), each mirrored about the data axis (mn's side left, mp's
+    right); above it the trim's npn13G2 and rhigh, its switches and inverters, and its units (the
+    always-on XMux in the middle), joined to the cluster by slow nets only."""
     N, P, H = "nmos", "pmos", "nmosHV"
-    tails = [tap("Tp3", "ptap1", "gnd"), "@Qb1", mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
-             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm3", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
-             "@Qs3", mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
-    small = ["@Qb1", res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rd1", "rppd", 1, 2.8, "kp", "kpd"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"),
-             res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rs2", "rppd", 1, 0.5, "fn", "kn"),
-             "@Qm1", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2")]
-    hbts = [tap("Tp5", "ptap1", "gnd"),
-            hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
+    tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
+             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qs5", mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"),
+             mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
+    cbuf = [tap("Tp5", "ptap1", "gnd"), hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
+            res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "cbp", "vcc"),
             hbt("Qf1", "vcc", "cbp", "fp"), hbt("Qf2", "vcc", "cbn", "fn", True),
-            hbt("Qm5", "xm", "kn", "tm"), hbt("Qm3", "mn", "mp", "ym"), hbt("Qm1", "mn", "d_p", "em1"),
-            hbt("Qm2", "mp", "d_n", "em2", True), hbt("Qm4", "mp", "mn", "ym", True), hbt("Qm6", "ym", "kp", "tm", True),
-            hbt("Qs5", "xs", "kp", "ts"), hbt("Qs3", "q_n", "q_p", "ys"), hbt("Qs1", "q_n", "mp", "xs"), hbt("Qs7", "q_p", "mp", "mp"),
-            hbt("Qs8", "q_n", "mn", "mn", True), hbt("Qs2", "q_p", "mn", "xs", True), hbt("Qs4", "q_p", "q_n", "ys", True),
-            hbt("Qs6", "ys", "kn", "ts", True), tap("Tp6", "ptap1", "gnd")]
-    loads = ["@Qb1", res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "vcc", "cbp"),
-             "@Qm1", res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), res("Rm2", "rppd", 2, 1.05, "mn", "vcc"),
-             "@Qs7", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
+            res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rs2", "rppd", 1, 0.5, "kn", "fn"),
+            res("Rd1", "rppd", 1, 2.8, "kpd", "kp"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"), tap("Tp6", "ptap1", "gnd")]
+    clk = ["@Tp6+4", tap("Tc0", "ptap1", "gnd"), hbt("Qs5", "xs", "kp", "ts"), hbt("Qm5", "xm", "kn", "tm"),
+           hbt("Qm6", "ym", "kp", "tm", True), hbt("Qs6", "ys", "kn", "ts", True), tap("Tc1", "ptap1", "gnd")]
+    deg = ["@Qm5", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2")]
+    data = ["@Tc0", tap("Td0", "ptap1", "gnd"), hbt("Qs2", "q_p", "mn", "xs"), hbt("Qm1", "mn", "d_p", "em1"),
+            hbt("Qm2", "mp", "d_n", "em2", True), hbt("Qs1", "q_n", "mp", "xs", True), tap("Td1", "ptap1", "gnd")]
+    hold = ["@Tc0", tap("Th0", "ptap1", "gnd"), hbt("Qs4", "q_p", "q_n", "ys"), hbt("Qm3", "mn", "mp", "ym"),
+            hbt("Qm4", "mp", "mn", "ym", True), hbt("Qs3", "q_n", "q_p", "ys", True), tap("Th1", "ptap1", "gnd")]
+    loads = ["@Qs2+-6", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), hbt("Qtn", "mn", "vtn", "st"), hbt("Qs8", "q_n", "mn", "mn"),
+             res("Rm2", "rppd", 2, 1.05, "mn", "vcc"), res("Rm1", "rppd", 2, 1.05, "vcc", "mp"),
+             hbt("Qs7", "q_p", "mp", "mp", True), hbt("Qtp", "mp", "vtp", "st", True), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
     trim = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
-            hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), "@Qm1", hbt("Qtp", "mp", "vtp", "st"),
-            hbt("Qtn", "mn", "vtn", "st", True), res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"),
+            hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"),
             res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
             res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), tap("Tp8", "ptap1", "gnd")]
     switches = [tap("Tp2", "ptap1", "gnd")]
@@ -273,8 +275,8 @@ def latch_cell():
     switches += well
     units = [("Mu4", "u4", 16), ("Mu2", "u2", 4), ("Mu0", "u0", 1), ("Mux", "ud", 1), ("Mu1", "u1", 2), ("Mu3", "u3", 8)]
     units = [tap("Tp0", "ptap1", "gnd")] + [mos(n, N, 1.2, 1.7, 1, m, d, "vbn", "gnd") for n, d, m in units] + [tap("Tp1", "ptap1", "gnd")]
-    tracks, stubs = build([tails, small, hbts, loads, trim, switches, units], first=(2,))
-    xs = wire(tracks, stubs, max(s[1] for s in stubs) + 2.0)
+    tracks, stubs = build([tails, cbuf, clk, deg, data, hold, loads, trim, switches, units], first=(1, 2))
+    xs = wire(tracks, stubs, 0)
     label(tracks, xs, "d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n vbn vcc vddl gnd".split())
 
 
