@@ -96,14 +96,16 @@ def res(name, kind, w, l, a, b):
 
 
 def hbt(name, c_, b_, e_, flip=False):
-    """An npn13G2 from sg13g2_pr.gds; its base bar is carried out sideways to leave room for the emitter's Metal2."""
+    """An npn13G2 from sg13g2_pr.gds; its base and collector bars are carried out sideways, so that their Metal2
+    runs 1.2 um from the emitter's, not beside it."""
     c = ly.create_cell("D_" + name)
     f = -1 if flip else 1
     c.insert(pya.CellInstArray(npn.cell_index(), pya.Trans(pya.Trans.M90 if flip else pya.Trans.R0)))
     box(c, "m1", f * 0.9, -1.26, f * 1.645, -1.02)
     sq(c, "m1", f * 1.5, -1.14, 0.29, 0.29)
-    sq(c, "m1", f * -0.6, 1.13, 0.29, 0.24)
-    return Dev(name, c, [(f * -0.6, 1.13, c_), (f * 1.5, -1.14, b_), (0.0, 0.0, e_, "m2")])
+    box(c, "m1", f * -0.9, 1.01, f * -1.645, 1.25)
+    sq(c, "m1", f * -1.5, 1.13, 0.29, 0.29)
+    return Dev(name, c, [(f * -1.5, 1.13, c_), (f * 1.5, -1.14, b_), (0.0, 0.0, e_, "m2")])
 
 
 def tap(name, kind, net):
