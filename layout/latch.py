@@ -116,9 +116,10 @@ def tap(name, kind, net):
 
 
 CLOCK = ["ck_p", "ck_n", "cbp", "cbn", "fp", "fn", "kp", "kn"]
-DATA = ["d_p", "d_n", "em1", "em2", "mp", "mn", "q_p", "q_n"]
+DATA = ["mp", "mn", "q_p", "q_n", "em1", "em2", "d_p", "d_n"]
 # The trim's cascode nodes carry a few uA after a code change: their tracks lie next to the row.
 QUIET_NEAR = ["ut", "ud", "st"]
+FAST = DATA + ["tm", "ts", "xm", "ym", "xs", "ys"]
 GAP = 1.0
 PITCH = 0.8
 
@@ -148,11 +149,37 @@ def place(rows, first):
     return [placed[k] for k in range(len(rows))]
 
 
-def build(rows, first=(4,)):
-    """rows: lists of Dev from the bottom up. Returns the tracks {net: [[channel, y, x0, x1]]} and the stubs."""
+def spines(placed):
+    """x of the Metal4 spine of each net with terminals in several rows: near the middle of its terminals,
+    3 pitches from the other fast lines' spines, one from the rest."""
+    term = [(k, ox + t[0], t[2]) for k, row in enumerate(placed) for d, ox in row for t in d.terms]
+    nets = {n for _, _, n in term}
+    xs, used = {}, []
+    for n in [n for n in CLOCK + DATA if n in nets] + ["gnd"] + sorted(nets - set(CLOCK + DATA + ["gnd"])):
+        ks = {k for k, _, m in term if m == n}
+        if len(ks) < 2:
+            continue
+        lo, hi = min(ks), max(ks)
+        xt = sorted(x for _, x, m in term if m == n)
+        for j in range(400):
+            sx = round(xt[len(xt) // 2] + (j + 1) // 2 * PITCH * (1 if j % 2 else -1), 3)
+            if sx > 0 and all(abs(ux - sx) >= PITCH * (3 if (n in CLOCK and m in FAST) or (n in FAST and m in CLOCK) or
+                                                       (n in DATA and m in DATA) else 1)
+                              for ux, ulo, uhi, m in used if ulo <= hi and lo <= uhi):
+                break
+        used.append((sx, lo, hi, n))
+        xs[n] = sx
+    return xs
+
+
+def build(rows, first):
+    """rows: lists of Dev from the bottom up. Returns the tracks {net: [[channel, y, x0, x1]]}, the stubs and
+    the spines. Tracks of one channel share a level where they do not overlap."""
+    placed = place(rows, list(first))
+    xs = spines(placed)
     y = 0.0
     tracks, stubs = {}, []
-    for k, row in enumerate(place(rows, list(first))):
+    for k, row in enumerate(placed):
         wells = []
         base = y - min(d.y0 for d, _ in row)
         top_y = base + max(d.y1 for d, _ in row)
@@ -166,21 +193,30 @@ def build(rows, first=(4,)):
             box(top, "nwell", min(a for a, _ in wells), base - 0.31, max(b for _, b in wells), base + 1.24)
         nets = sorted({s[3] for s in stubs if s[0] == k})
         quiet = [n for n in nets if n not in CLOCK + DATA + QUIET_NEAR + ["gnd"]]
-        order = [n for n in QUIET_NEAR if n in nets] + [n for n in CLOCK if n in nets] + ["gnd"]
-        for n in [n for n in DATA if n in nets]:  # each data line between quiet ones, not beside its partner
+        # the fast lines nearest their row; ground between clock and data lines, else on top
+        clock = [n for n in CLOCK if n in nets]
+        order = [n for n in QUIET_NEAR if n in nets] + clock + (["gnd"] if clock else [])
+        for n in [n for n in DATA if n in nets]:  # each data line between quiet ones where there are any
             order += [n] + quiet[:1]
             quiet = quiet[1:]
-        order += quiet
-        ty = top_y + 0.8
+        order += quiet + ([] if clock else ["gnd"])
+        levels = []
         for n in order:
-            tracks.setdefault(n, []).append([k, ty, None, None])
-            ty += PITCH
-        y = ty + 0.5
-    return tracks, stubs
+            xt = [s[1] for s in stubs if s[0] == k and s[3] == n] + ([xs[n]] if n in xs else [])
+            a, b = min(xt), max(max(xt), min(xt) + 0.5)
+            for i, lev in enumerate(levels):
+                if all(b + 0.8 < c or d + 0.8 < a for c, d in lev):
+                    break
+            else:
+                levels.append([])
+                i = len(levels) - 1
+            levels[i].append((a, b))
+            tracks.setdefault(n, []).append([k, top_y + 0.8 + i * PITCH, a, b])
+        y = top_y + 0.8 + len(levels) * PITCH + 0.5
+    return tracks, stubs, xs
 
 
-def wire(tracks, stubs, spine_x0):
-    xs = {}
+def wire(tracks, stubs, xs):
     for k, x, y, net, on_m2 in stubs:
         t = next(t for t in tracks[net] if t[0] == k)
         if not on_m2:
@@ -188,31 +224,14 @@ def wire(tracks, stubs, spine_x0):
             sq(top, "m2", x, y, 0.29)
         box(top, "m2", x - 0.145, y, x + 0.145, t[1] + 0.145)
         sq(top, "v2", x, t[1], 0.19)
-        t[2] = x if t[2] is None else min(t[2], x)
-        t[3] = x if t[3] is None else max(t[3], x)
-    spines = [n for n in CLOCK if n in tracks] + [n for n in DATA if n in tracks] + ["gnd"] + \
-             sorted(n for n in tracks if n not in CLOCK + DATA + ["gnd"])
-    used = []
-    for n in spines:
-        ts = tracks[n]
-        if len(ts) > 1:
+    for n, ts in tracks.items():
+        if n in xs:
             lo, hi = min(t[1] for t in ts), max(t[1] for t in ts)
-            want = sorted(s[1] for s in stubs if s[3] == n)[len([s for s in stubs if s[3] == n]) // 2]
-            for j in range(400):
-                sx = round(want + (j + 1) // 2 * PITCH * (1 if j % 2 else -1), 3)
-                if sx > 0 and all(abs(ux - sx) >= PITCH * (3 if ((n in CLOCK and m in DATA) or (n in DATA and m in CLOCK) or (n in DATA and m in DATA)) else 1)
-                                  for ux, ulo, uhi, m in used if ulo < hi + 0.5 and lo < uhi + 0.5):
-                    break
-            used.append((sx, lo, hi, n))
-            xs[n] = sx
-            box(top, "m4", sx - 0.15, lo - 0.15, sx + 0.15, hi + 0.15)
+            box(top, "m4", xs[n] - 0.15, lo - 0.15, xs[n] + 0.15, hi + 0.15)
         for t in ts:
-            a_ = min(t[2], xs.get(n, t[2]))
-            b_ = max(t[3], xs.get(n, t[3]), a_ + 0.5)
-            box(top, "m3", a_ - 0.15, t[1] - 0.15, b_ + 0.15, t[1] + 0.15)
+            box(top, "m3", t[2] - 0.15, t[1] - 0.15, t[3] + 0.15, t[1] + 0.15)
             if n in xs:
                 sq(top, "v3", xs[n], t[1], 0.19)
-    return xs
 
 
 def label(tracks, xs, ports):
@@ -227,14 +246,6 @@ def label(tracks, xs, ports):
             top.shapes(L["m3t"]).insert(pya.Text(n, pya.Trans(pya.Vector(um(x), um(y)))))
 
 
-def test_cell():
-    rows = [[tap("T1", "ptap1", "gnd"), mos("M1", "nmos", 2, 0.5, 2, 1, "d", "g", "gnd"),
-             res("R1", "rppd", 1, 0.5, "vcc", "c"), hbt("Q1", "c", "d", "e")]]
-    tracks, stubs = build(rows)
-    xs = wire(tracks, stubs, max(s[1] for s in stubs) + 1.5)
-    label(tracks, xs, ["d", "g", "vcc", "c", "e", "gnd"])
-
-
 def latch_cell():
     """Rows from the bottom: tails, the clock buffer and followers at the clock end, then the CML cluster in
     short rows over its tails (clock pairs, degeneration, data pairs, hold pairs, loads with the trim's
@@ -245,21 +256,21 @@ def latch_cell():
     tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
              mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qs5", mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"),
              mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
-    cbuf = [tap("Tp5", "ptap1", "gnd"), hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
+    clk = [tap("Tp5", "ptap1", "gnd"), hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
             res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "cbp", "vcc"),
             hbt("Qf1", "vcc", "cbp", "fp"), hbt("Qf2", "vcc", "cbn", "fn", True),
-            res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rs2", "rppd", 1, 0.5, "kn", "fn"),
-            res("Rd1", "rppd", 1, 2.8, "kpd", "kp"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"), tap("Tp6", "ptap1", "gnd")]
-    clk = ["@Tp6+4", tap("Tc0", "ptap1", "gnd"), hbt("Qs5", "xs", "kp", "ts"), hbt("Qm5", "xm", "kn", "tm"),
-           hbt("Qm6", "ym", "kp", "tm", True), hbt("Qs6", "ys", "kn", "ts", True), tap("Tc1", "ptap1", "gnd")]
+            res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rd1", "rppd", 1, 2.8, "kpd", "kp"),
+            res("Rs2", "rppd", 1, 0.5, "kn", "fn"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"),
+            tap("Tc0", "ptap1", "gnd"), hbt("Qs5", "xs", "kp", "ts"), hbt("Qm5", "xm", "kn", "tm"),
+            hbt("Qm6", "ym", "kp", "tm", True), hbt("Qs6", "ys", "kn", "ts", True), tap("Tc1", "ptap1", "gnd")]
     deg = ["@Qm5", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2")]
     data = ["@Tc0", tap("Td0", "ptap1", "gnd"), hbt("Qs2", "q_p", "mn", "xs"), hbt("Qm1", "mn", "d_p", "em1"),
             hbt("Qm2", "mp", "d_n", "em2", True), hbt("Qs1", "q_n", "mp", "xs", True), tap("Td1", "ptap1", "gnd")]
     hold = ["@Tc0", tap("Th0", "ptap1", "gnd"), hbt("Qs4", "q_p", "q_n", "ys"), hbt("Qm3", "mn", "mp", "ym"),
             hbt("Qm4", "mp", "mn", "ym", True), hbt("Qs3", "q_n", "q_p", "ys", True), tap("Th1", "ptap1", "gnd")]
-    loads = ["@Qs2+-6", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), hbt("Qtn", "mn", "vtn", "st"), hbt("Qs8", "q_n", "mn", "mn"),
+    loads = ["@Qs2+-6", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), hbt("Qs8", "q_n", "mn", "mn"), hbt("Qtn", "mn", "vtn", "st", True),
              res("Rm2", "rppd", 2, 1.05, "mn", "vcc"), res("Rm1", "rppd", 2, 1.05, "vcc", "mp"),
-             hbt("Qs7", "q_p", "mp", "mp", True), hbt("Qtp", "mp", "vtp", "st", True), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
+             hbt("Qtp", "mp", "vtp", "st"), hbt("Qs7", "q_p", "mp", "mp", True), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
     trim = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
             hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"),
             res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
@@ -277,8 +288,8 @@ def latch_cell():
     switches += well
     units = [("Mu4", "u4", 16), ("Mu2", "u2", 4), ("Mu0", "u0", 1), ("Mux", "ud", 1), ("Mu1", "u1", 2), ("Mu3", "u3", 8)]
     units = [tap("Tp0", "ptap1", "gnd")] + [mos(n, N, 1.2, 1.7, 1, m, d, "vbn", "gnd") for n, d, m in units] + [tap("Tp1", "ptap1", "gnd")]
-    tracks, stubs = build([tails, cbuf, clk, deg, data, hold, loads, trim, switches, units], first=(1, 2))
-    xs = wire(tracks, stubs, 0)
+    tracks, stubs, xs = build([tails, clk, deg, data, hold, loads, trim, switches, units], first=(1,))
+    wire(tracks, stubs, xs)
     label(tracks, xs, "d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n vbn vcc vddl gnd".split())
 
 
@@ -291,16 +302,10 @@ def picture(path, png):
     view.save_image(png, 900, 700)
 
 
-if os.environ.get("LATCH_TEST"):
-    top.name = "tcell"
-    test_cell()
-    out = os.path.join(ROOT, "build/gds/tcell.gds")
-else:
-    latch_cell()
-    out = os.path.join(ROOT, "build/gds/latch.gds")
+latch_cell()
+out = os.path.join(ROOT, "build/gds/latch.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 ly.write(out)
 print("wrote", out, top.bbox())
-if not os.environ.get("LATCH_TEST"):
-    picture(out, os.path.join(ROOT, "doc/latch_layout.png"))
-    print("wrote doc/latch_layout.png")
+picture(out, os.path.join(ROOT, "doc/latch_layout.png"))
+print("wrote doc/latch_layout.png")
