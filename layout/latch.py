@@ -115,7 +115,7 @@ def tap(name, kind, net):
     return Dev(name, c, [(0.5, 0.5, net)])
 
 
-CLOCK = ["ck_p", "ck_n", "cbp", "cbn", "fp", "fn", "kp", "kn"]
+CLOCK = ["kp", "kn", "ck_p", "ck_n", "cbp", "cbn", "fp", "fn"]
 DATA = ["mp", "mn", "q_p", "q_n", "em1", "em2", "d_p", "d_n"]
 # The trim's cascode nodes carry a few uA after a code change: their tracks lie next to the row.
 QUIET_NEAR = ["ut", "ud", "st"]
@@ -196,21 +196,20 @@ def build(rows, first):
         # the fast lines nearest their row; ground between clock and data lines, else on top
         clock = [n for n in CLOCK if n in nets]
         order = [n for n in QUIET_NEAR if n in nets] + clock + (["gnd"] if clock else [])
-        for n in [n for n in DATA if n in nets]:  # each data line between quiet ones where there are any
-            order += [n] + quiet[:1]
-            quiet = quiet[1:]
-        order += quiet + ([] if clock else ["gnd"])
-        levels = []
+        order += [n for n in DATA if n in nets] + quiet + ([] if clock else ["gnd"])
+        levels, floor = [], 0
         for n in order:
             xt = [s[1] for s in stubs if s[0] == k and s[3] == n] + ([xs[n]] if n in xs else [])
             a, b = min(xt), max(max(xt), min(xt) + 0.5)
             for i, lev in enumerate(levels):
-                if all(b + 0.8 < c or d + 0.8 < a for c, d in lev):
+                if i >= floor and all(b + 0.8 < c or d + 0.8 < a for c, d in lev):
                     break
             else:
                 levels.append([])
                 i = len(levels) - 1
             levels[i].append((a, b))
+            if n == "gnd":  # nothing shares a level below the shield with the clock lines
+                floor = i + 1
             tracks.setdefault(n, []).append([k, top_y + 0.8 + i * PITCH, a, b])
         y = top_y + 0.8 + len(levels) * PITCH + 0.5
     return tracks, stubs, xs
@@ -260,17 +259,17 @@ def latch_cell():
             res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "cbp", "vcc"),
             hbt("Qf1", "vcc", "cbp", "fp"), hbt("Qf2", "vcc", "cbn", "fn", True),
             res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rd1", "rppd", 1, 2.8, "kpd", "kp"),
-            res("Rs2", "rppd", 1, 0.5, "kn", "fn"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"),
+            res("Rs2", "rppd", 1, 0.5, "fn", "kn"), res("Rd2", "rppd", 1, 2.8, "knd", "kn"),
             tap("Tc0", "ptap1", "gnd"), hbt("Qs5", "xs", "kp", "ts"), hbt("Qm5", "xm", "kn", "tm"),
             hbt("Qm6", "ym", "kp", "tm", True), hbt("Qs6", "ys", "kn", "ts", True), tap("Tc1", "ptap1", "gnd")]
-    deg = ["@Qm5", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2")]
+    deg = ["@Qm5", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "em2", "xm")]
     data = ["@Tc0", tap("Td0", "ptap1", "gnd"), hbt("Qs2", "q_p", "mn", "xs"), hbt("Qm1", "mn", "d_p", "em1"),
             hbt("Qm2", "mp", "d_n", "em2", True), hbt("Qs1", "q_n", "mp", "xs", True), tap("Td1", "ptap1", "gnd")]
     hold = ["@Tc0", tap("Th0", "ptap1", "gnd"), hbt("Qs4", "q_p", "q_n", "ys"), hbt("Qm3", "mn", "mp", "ym"),
             hbt("Qm4", "mp", "mn", "ym", True), hbt("Qs3", "q_n", "q_p", "ys", True), tap("Th1", "ptap1", "gnd")]
-    loads = ["@Qs2+-6", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), hbt("Qs8", "q_n", "mn", "mn"), hbt("Qtn", "mn", "vtn", "st", True),
-             res("Rm2", "rppd", 2, 1.05, "mn", "vcc"), res("Rm1", "rppd", 2, 1.05, "vcc", "mp"),
-             hbt("Qtp", "mp", "vtp", "st"), hbt("Qs7", "q_p", "mp", "mp", True), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
+    loads = ["@Qs2+-6", hbt("Qtn", "mn", "vtn", "st", True), hbt("Qs8", "q_n", "mn", "mn", True),
+             res("Rm2", "rppd", 2, 1.05, "vcc", "mn"), res("Rs4", "rppd", 2, 0.95, "vcc", "q_n"), res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"),
+             res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), hbt("Qs7", "q_p", "mp", "mp"), hbt("Qtp", "mp", "vtp", "st")]
     trim = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
             hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"),
             res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
