@@ -118,7 +118,7 @@ def tap(name, kind, net):
 CLOCK = ["kp", "kn", "ck_p", "ck_n", "cbp", "cbn", "fp", "fn"]
 DATA = ["mp", "mn", "q_p", "q_n", "em1", "em2", "d_p", "d_n"]
 # The trim's cascode nodes carry a few uA after a code change: their tracks lie next to the row.
-QUIET_NEAR = ["ut", "ud", "st"]
+QUIET_NEAR = ["ut", "ud"]
 FAST = DATA + ["tm", "ts", "xm", "ym", "xs", "ys"]
 GAP = 1.0
 PITCH = 0.8
@@ -150,24 +150,24 @@ def place(rows, first):
 
 
 def spines(placed):
-    """x of the Metal4 spine of each net with terminals in several rows: near the middle of its terminals,
-    3 pitches from the other fast lines' spines, one from the rest."""
+    """x of the Metal4 spine of each net with terminals in several rows: where its tracks come out
+    shortest, 3 pitches from the other fast lines' spines, one from the rest."""
     term = [(k, ox + t[0], t[2]) for k, row in enumerate(placed) for d, ox in row for t in d.terms]
     nets = {n for _, _, n in term}
     xs, used = {}, []
-    for n in [n for n in CLOCK + DATA if n in nets] + ["gnd"] + sorted(nets - set(CLOCK + DATA + ["gnd"])):
-        ks = {k for k, _, m in term if m == n}
+    for n in [n for n in CLOCK + FAST if n in nets] + sorted(nets - set(CLOCK + FAST + ["gnd"])) + ["gnd"]:
+        ks = sorted({k for k, _, m in term if m == n})
         if len(ks) < 2:
             continue
-        lo, hi = min(ks), max(ks)
-        xt = sorted(x for _, x, m in term if m == n)
-        for j in range(400):
-            sx = round(xt[len(xt) // 2] + (j + 1) // 2 * PITCH * (1 if j % 2 else -1), 3)
+        span = [(min(x for k, x, m in term if m == n and k == j), max(x for k, x, m in term if m == n and k == j)) for j in ks]
+        cands = sorted({round(x + j * PITCH, 3) for _, x, m in term if m == n for j in range(-8, 9)},
+                       key=lambda c: (sum(max(c, hi) - min(c, lo) for lo, hi in span), c))
+        for sx in cands:
             if sx > 0 and all(abs(ux - sx) >= PITCH * (3 if (n in CLOCK and m in FAST) or (n in FAST and m in CLOCK) or
                                                        (n in DATA and m in DATA) else 1)
-                              for ux, ulo, uhi, m in used if ulo <= hi and lo <= uhi):
+                              for ux, ulo, uhi, m in used if ulo <= ks[-1] and ks[0] <= uhi):
                 break
-        used.append((sx, lo, hi, n))
+        used.append((sx, ks[0], ks[-1], n))
         xs[n] = sx
     return xs
 
@@ -216,19 +216,20 @@ def build(rows, first):
 
 
 def wire(tracks, stubs, xs):
+    """Stubs, tracks and spines 0.2 um wide, the metals' least width: less area over the substrate."""
     for k, x, y, net, on_m2 in stubs:
         t = next(t for t in tracks[net] if t[0] == k)
         if not on_m2:
             sq(top, "v1", x, y, 0.19)
             sq(top, "m2", x, y, 0.29)
-        box(top, "m2", x - 0.145, y, x + 0.145, t[1] + 0.145)
+        box(top, "m2", x - 0.1, y, x + 0.1, t[1] + 0.145)
         sq(top, "v2", x, t[1], 0.19)
     for n, ts in tracks.items():
         if n in xs:
             lo, hi = min(t[1] for t in ts), max(t[1] for t in ts)
-            box(top, "m4", xs[n] - 0.15, lo - 0.15, xs[n] + 0.15, hi + 0.15)
+            box(top, "m4", xs[n] - 0.1, lo - 0.15, xs[n] + 0.1, hi + 0.15)
         for t in ts:
-            box(top, "m3", t[2] - 0.15, t[1] - 0.15, t[3] + 0.15, t[1] + 0.15)
+            box(top, "m3", t[2] - 0.15, t[1] - 0.1, t[3] + 0.15, t[1] + 0.1)
             if n in xs:
                 sq(top, "v3", xs[n], t[1], 0.19)
 
@@ -267,13 +268,13 @@ def latch_cell():
             hbt("Qm2", "mp", "d_n", "em2", True), hbt("Qs1", "q_n", "mp", "xs", True), tap("Td1", "ptap1", "gnd")]
     hold = ["@Tc0", tap("Th0", "ptap1", "gnd"), hbt("Qs4", "q_p", "q_n", "ys"), hbt("Qm3", "mn", "mp", "ym"),
             hbt("Qm4", "mp", "mn", "ym", True), hbt("Qs3", "q_n", "q_p", "ys", True), tap("Th1", "ptap1", "gnd")]
-    loads = ["@Qs2+-6", hbt("Qtn", "mn", "vtn", "st", True), hbt("Qs8", "q_n", "mn", "mn", True),
+    loads = ["@Qs2+-6", hbt("Qs8", "q_n", "mn", "mn", True), hbt("Qtn", "mn", "vtn", "st", True),
              res("Rm2", "rppd", 2, 1.05, "vcc", "mn"), res("Rs4", "rppd", 2, 0.95, "vcc", "q_n"), res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"),
-             res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), hbt("Qs7", "q_p", "mp", "mp"), hbt("Qtp", "mp", "vtp", "st")]
+             res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), hbt("Qtp", "mp", "vtp", "st"), hbt("Qs7", "q_p", "mp", "mp")]
     trim = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
-            hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"),
-            res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
-            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), tap("Tp8", "ptap1", "gnd")]
+            hbt("Qtc2", "xd", "vtc", "ud"), res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
+            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), "@Rm2", res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"), hbt("Qtc", "st", "vtc", "ut"),
+            res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), tap("Tp8", "ptap1", "gnd")]
     switches = [tap("Tp2", "ptap1", "gnd")]
     switches += [mos(f"Mw{i}", N, 0.5, 0.13, 1, 2 ** i, "ut", f"trim{i}", f"u{i}") for i in (4, 3, 2, 1, 0)]
     switches += [mos(f"Md{i}", N, 0.5, 0.13, 1, 2 ** i, "ud", f"tb{i}", f"u{i}") for i in (0, 1, 2, 3, 4)]
