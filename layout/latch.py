@@ -120,6 +120,7 @@ DATA = ["mp", "mn", "q_p", "q_n", "em1", "em2", "d_p", "d_n"]
 # The trim's cascode nodes carry a few uA after a code change: their tracks lie next to the row.
 QUIET_NEAR = ["ut", "ud"]
 FAST = DATA + ["tm", "ts", "xm", "ym", "xs", "ys"]
+PAIR = {"mp": "mn", "mn": "mp", "q_p": "q_n", "q_n": "q_p"}
 GAP = 1.0
 PITCH = 0.8
 
@@ -192,22 +193,32 @@ def build(rows, first):
         if wells:
             box(top, "nwell", min(a for a, _ in wells), base - 0.31, max(b for _, b in wells), base + 1.24)
         nets = sorted({s[3] for s in stubs if s[0] == k})
+
+        def span(n):
+            xt = [s[1] for s in stubs if s[0] == k and s[3] == n] + ([xs[n]] if n in xs else [])
+            return max(xt) - min(xt)
         quiet = [n for n in nets if n not in CLOCK + DATA + QUIET_NEAR + ["gnd"]]
         # the fast lines nearest their row; ground between clock and data lines, else on top
         clock = [n for n in CLOCK if n in nets]
         order = [n for n in QUIET_NEAR if n in nets] + clock + (["gnd"] if clock else [])
-        order += [n for n in DATA if n in nets] + quiet + ([] if clock else ["gnd"])
+        data = [n for n in DATA if n in nets]
+        for n in ("mp", "q_p"):  # of a pair, the side with the shorter track here takes the lower one
+            if n in data and PAIR[n] in data and span(PAIR[n]) < span(n):
+                i, j = data.index(n), data.index(PAIR[n])
+                data[i], data[j] = data[j], data[i]
+        order += data + quiet + ([] if clock else ["gnd"])
         levels, floor = [], 0
         for n in order:
             xt = [s[1] for s in stubs if s[0] == k and s[3] == n] + ([xs[n]] if n in xs else [])
             a, b = min(xt), max(max(xt), min(xt) + 0.5)
-            for i, lev in enumerate(levels):
-                if i >= floor and all(b + 0.8 < c or d + 0.8 < a for c, d in lev):
-                    break
-            else:
+            def free(i):  # no overlap on the level, and the partner of a pair not on the next one over it
+                near = [(c, d) for j in (i - 1, i + 1) if 0 <= j < len(levels) for c, d, m in levels[j] if m == PAIR.get(n)]
+                return all(b + 0.8 < c or d + 0.8 < a for c, d, _ in (levels[i] if i < len(levels) else [])) and \
+                    all(b < c or d < a for c, d in near)
+            i = next(i for i in range(floor, len(levels) + 2) if free(i))
+            while len(levels) <= i:
                 levels.append([])
-                i = len(levels) - 1
-            levels[i].append((a, b))
+            levels[i].append((a, b, n))
             if n == "gnd":  # nothing shares a level below the shield with the clock lines
                 floor = i + 1
             tracks.setdefault(n, []).append([k, top_y + 0.8 + i * PITCH, a, b])
@@ -254,26 +265,26 @@ def latch_cell():
     always-on XMux in the middle), joined to the cluster by slow nets only."""
     N, P, H = "nmos", "pmos", "nmosHV"
     tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
-             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qs5", mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"),
-             mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
+             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm5", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
+             mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
     clk = [tap("Tp5", "ptap1", "gnd"), hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
             res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "cbp", "vcc"),
             hbt("Qf1", "vcc", "cbp", "fp"), hbt("Qf2", "vcc", "cbn", "fn", True),
             res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rd1", "rppd", 1, 2.8, "kpd", "kp"),
             res("Rs2", "rppd", 1, 0.5, "fn", "kn"), res("Rd2", "rppd", 1, 2.8, "knd", "kn"),
-            tap("Tc0", "ptap1", "gnd"), hbt("Qs5", "xs", "kp", "ts"), hbt("Qm5", "xm", "kn", "tm"),
-            hbt("Qm6", "ym", "kp", "tm", True), hbt("Qs6", "ys", "kn", "ts", True), tap("Tc1", "ptap1", "gnd")]
+            tap("Tc0", "ptap1", "gnd"), hbt("Qm5", "xm", "kn", "tm"), hbt("Qm6", "ym", "kp", "tm", True),
+            hbt("Qs5", "xs", "kp", "ts"), hbt("Qs6", "ys", "kn", "ts", True), tap("Tc1", "ptap1", "gnd")]
     deg = ["@Qm5", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "em2", "xm")]
-    data = ["@Tc0", tap("Td0", "ptap1", "gnd"), hbt("Qs2", "q_p", "mn", "xs"), hbt("Qm1", "mn", "d_p", "em1"),
-            hbt("Qm2", "mp", "d_n", "em2", True), hbt("Qs1", "q_n", "mp", "xs", True), tap("Td1", "ptap1", "gnd")]
-    hold = ["@Tc0", tap("Th0", "ptap1", "gnd"), hbt("Qs4", "q_p", "q_n", "ys"), hbt("Qm3", "mn", "mp", "ym"),
-            hbt("Qm4", "mp", "mn", "ym", True), hbt("Qs3", "q_n", "q_p", "ys", True), tap("Th1", "ptap1", "gnd")]
-    loads = ["@Qs2+-6", hbt("Qs8", "q_n", "mn", "mn", True), hbt("Qtn", "mn", "vtn", "st", True),
-             res("Rm2", "rppd", 2, 1.05, "vcc", "mn"), res("Rs4", "rppd", 2, 0.95, "vcc", "q_n"), res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"),
-             res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), hbt("Qtp", "mp", "vtp", "st"), hbt("Qs7", "q_p", "mp", "mp")]
+    data = ["@Tc0", tap("Td0", "ptap1", "gnd"), hbt("Qm1", "mn", "d_p", "em1"), hbt("Qm2", "mp", "d_n", "em2", True),
+            hbt("Qs2", "q_p", "mn", "xs", True), hbt("Qs1", "q_n", "mp", "xs"), tap("Td1", "ptap1", "gnd")]
+    hold = ["@Tc0", tap("Th0", "ptap1", "gnd"), hbt("Qm3", "mn", "mp", "ym"), hbt("Qm4", "mp", "mn", "ym", True),
+            hbt("Qs4", "q_p", "q_n", "ys", True), hbt("Qs3", "q_n", "q_p", "ys"), tap("Th1", "ptap1", "gnd")]
+    loads = ["@Qm3+-8", hbt("Qtn", "mn", "vtn", "st", True), res("Rm2", "rppd", 2, 1.05, "vcc", "mn"),
+             res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), hbt("Qtp", "mp", "vtp", "st"), hbt("Qs8", "q_n", "mn", "mn", True),
+             hbt("Qs7", "q_p", "mp", "mp"), res("Rs4", "rppd", 2, 0.95, "vcc", "q_n"), res("Rs3", "rppd", 2, 0.95, "vcc", "q_p")]
     trim = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
             hbt("Qtc2", "xd", "vtc", "ud"), res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
-            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), "@Rm2", res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"), hbt("Qtc", "st", "vtc", "ut"),
+            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), "@Rm2+-3", res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"), hbt("Qtc", "st", "vtc", "ut"),
             res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), tap("Tp8", "ptap1", "gnd")]
     switches = [tap("Tp2", "ptap1", "gnd")]
     switches += [mos(f"Mw{i}", N, 0.5, 0.13, 1, 2 ** i, "ut", f"trim{i}", f"u{i}") for i in (4, 3, 2, 1, 0)]
