@@ -1,7 +1,7 @@
 # The CML latch `latch` (analog/latch.sp) drawn with klayout.db: the kit's PCells and the npn13G2 cell of
 # sg13g2_pr.gds placed in rows, each row's terminals taken straight up on Metal2 to a Metal3 track of
-# their net in the channel above the row, and the tracks of one net in several channels joined by a
-# Metal4 spine at the right. Run by `make layout`:
+# their net in the channel above the row (tracks that do not overlap share a level), and the tracks of
+# one net in several channels joined by a Metal4 spine where they come out shortest. Run by `make layout`:
 #   klayout -zz -r layout/latch.py   (KLAYOUT_PATH = the kit's klayout folder)
 # Writes build/gds/latch.gds and doc/latch_layout.png.
 import os
@@ -121,6 +121,7 @@ DATA = ["mp", "mn", "q_p", "q_n", "em1", "em2", "d_p", "d_n"]
 QUIET_NEAR = ["ut", "ud"]
 FAST = DATA + ["tm", "ts", "xm", "ym", "xs", "ys"]
 PAIR = {"mp": "mn", "mn": "mp", "q_p": "q_n", "q_n": "q_p"}
+RAILS = ["vcc", "gnd", "vbn"]
 GAP = 1.0
 PITCH = 0.8
 
@@ -197,7 +198,7 @@ def build(rows, first):
         def span(n):
             xt = [s[1] for s in stubs if s[0] == k and s[3] == n] + ([xs[n]] if n in xs else [])
             return max(xt) - min(xt)
-        quiet = [n for n in nets if n not in CLOCK + DATA + QUIET_NEAR + ["gnd"]]
+        quiet = sorted((n for n in nets if n not in CLOCK + DATA + QUIET_NEAR + ["gnd"]), key=lambda n: n in RAILS)
         # the fast lines nearest their row; ground between clock and data lines, else on top
         clock = [n for n in CLOCK if n in nets]
         order = [n for n in QUIET_NEAR if n in nets] + clock + (["gnd"] if clock else [])
@@ -211,8 +212,9 @@ def build(rows, first):
         for n in order:
             xt = [s[1] for s in stubs if s[0] == k and s[3] == n] + ([xs[n]] if n in xs else [])
             a, b = min(xt), max(max(xt), min(xt) + 0.5)
-            def free(i):  # no overlap on the level, and the partner of a pair not on the next one over it
-                near = [(c, d) for j in (i - 1, i + 1) if 0 <= j < len(levels) for c, d, m in levels[j] if m == PAIR.get(n)]
+            def free(i):  # no overlap on the level; a pair's partner, or a rail, not on the next level over a data line
+                near = [(c, d) for j in (i - 1, i + 1) if 0 <= j < len(levels) for c, d, m in levels[j]
+                        if m == PAIR.get(n) or (n in RAILS and m in DATA)]
                 return all(b + 0.8 < c or d + 0.8 < a for c, d, _ in (levels[i] if i < len(levels) else [])) and \
                     all(b < c or d < a for c, d in near)
             i = next(i for i in range(floor, len(levels) + 2) if free(i))
@@ -227,20 +229,25 @@ def build(rows, first):
 
 
 def wire(tracks, stubs, xs):
-    """Stubs, tracks and spines 0.2 um wide, the metals' least width: less area over the substrate."""
+    """Signal stubs, tracks and spines 0.2 um wide, the metals' least width (less area over the
+    substrate); the rails' spines and the tracks that carry the supply current (vcc's, and gnd's under
+    the tails) 0.6 um, their stubs 0.29 um."""
     for k, x, y, net, on_m2 in stubs:
         t = next(t for t in tracks[net] if t[0] == k)
+        h = 0.145 if net in RAILS else 0.1
         if not on_m2:
             sq(top, "v1", x, y, 0.19)
             sq(top, "m2", x, y, 0.29)
-        box(top, "m2", x - 0.1, y, x + 0.1, t[1] + 0.145)
+        box(top, "m2", x - h, y, x + h, t[1] + 0.145)
         sq(top, "v2", x, t[1], 0.19)
     for n, ts in tracks.items():
+        h = 0.3 if n in RAILS else 0.1
         if n in xs:
             lo, hi = min(t[1] for t in ts), max(t[1] for t in ts)
-            box(top, "m4", xs[n] - 0.1, lo - 0.15, xs[n] + 0.1, hi + 0.15)
+            box(top, "m4", xs[n] - h, lo - max(h, 0.15), xs[n] + h, hi + max(h, 0.15))
         for t in ts:
-            box(top, "m3", t[2] - 0.15, t[1] - 0.1, t[3] + 0.15, t[1] + 0.1)
+            h = 0.3 if n == "vcc" or (n == "gnd" and t[0] == 0) else 0.1
+            box(top, "m3", t[2] - max(h, 0.15), t[1] - h, t[3] + max(h, 0.15), t[1] + h)
             if n in xs:
                 sq(top, "v3", xs[n], t[1], 0.19)
 
@@ -258,10 +265,11 @@ def label(tracks, xs, ports):
 
 
 def latch_cell():
-    """Rows from the bottom: tails, the clock buffer and followers at the clock end, then the CML cluster in
-    short rows over its tails (clock pairs, degeneration, data pairs, hold pairs, loads with the trim's
-    steering pair and the kickback dummies), each mirrored about the data axis (mn's side left, mp's
-    right); above it the trim's npn13G2 and rhigh, its switches and inverters, and its units (the
+    """Rows from the bottom: tails; the clock buffer and followers at the clock end of the clock pairs'
+    row, so kp and kn stay in one channel; then the CML cluster in short rows over its tails: degeneration,
+    data pairs, hold pairs, loads with the trim's steering pair and the kickback dummies, the master in
+    two columns (mn's side left, mp's right) and the slave in two beside it; above it the trim's npn13G2
+    and rhigh (its cascode over the master's loads), its switches and inverters, and its units (the
     always-on XMux in the middle), joined to the cluster by slow nets only."""
     N, P, H = "nmos", "pmos", "nmosHV"
     tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
