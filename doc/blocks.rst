@@ -9,8 +9,9 @@ block, with their causes and fixes, are in Design notes.
 
 Where a figure came from a run (a bench, a scratch run, a corner), the run is named as the
 netlist's comments named it. A figure that names no run is given here as the comments gave it,
-without a run. Every figure concerns the schematic netlists: no layout is drawn yet, and every wire
-load is an estimate (the kit's ``cparasitic``, which follows the corner) until it is.
+without a run. Every figure concerns the schematic netlists, except those of the latch's Layout entry
+(its drawn and extracted cell); every wire load of a schematic is an estimate (the kit's
+``cparasitic``, which follows the corner).
 
 Corners: tt; slow_hot and slow_cold: ss, 2.375 V, 85 / -40 C, wcs passives; fast_cold: ff,
 2.625 V, -40 C, bcs.
@@ -700,6 +701,58 @@ Trim DAC
      moves negative.
    - Sign inverter: vddl, minimum sizes (it drives one hv gate).
    - Estimated wire of the trim node ``st``: ~20 um (2 fF).
+
+Layout
+   Drawn by ``make layout`` (layout/latch.py, klayout.db: the kit's PCells and the npn13G2 cell of
+   sg13g2_pr.gds); picture doc/latch_layout.png. Rows from the bottom: the tails, each under its
+   pair; the clock buffer and followers at the clock end of the clock pairs' row, so ``kp`` and
+   ``kn`` stay in one channel, the same length each, under a ground track that shields them from
+   the tail and emitter lines above; the degeneration; the data pairs; the hold pairs; the loads
+   with the steering pair Qtp/Qtn and the kickback dummies. The master takes two columns (``mn``'s
+   side left, ``mp``'s right), the slave two beside it; the trim DAC's npn13G2, rhigh, switches,
+   inverters and units lie above, tied in by ``st``, ``vtp``, ``vtn``, ``vtc`` and the trims only.
+   Each terminal goes up on Metal2 to a Metal3 track of its net in the channel over its row (tracks
+   that do not overlap share a level; the two sides of a pair never on neighbouring levels where
+   they overlap, nor a rail next to a data line); a net in several rows joins on a Metal4 spine.
+   Signal wires 0.2 um wide; vcc's tracks, gnd's under the tails and the rails' spines 0.6 um.
+
+   108 x 108 um, latch.area_um2 11667 (was 18539); DRC zero and LVS matched (``signoff run
+   signoff/latch.toml --only drc,lvs``, 21 Dec 2026). Extracted capacitance per net, every
+   capacitor of the net in ``signoff extract signoff/latch.toml latch`` (parasitics "c"), before
+   this floorplan (the one-row cell of 20 Dec 2026) and now:
+
+   ===========  ============  ============  ==================
+   net          was, fF       now, fF       schematic estimate
+   ===========  ============  ============  ==================
+   mp / mn      33.8 / 34.3   13.6 / 13.5   3
+   q_p / q_n    22.2 / 23.9   8.7 / 7.7     2
+   kp / kn      14.3 / 26.0   7.6 / 7.5     5
+   tm / ts      23.9 / 25.7   13.2 / 15.0
+   xm / ym      10.9 / 16.0   4.5 / 6.6
+   xs / ys      20.6 / 20.3   5.9 / 6.5
+   ut / ud      46 / 60       38 / 40
+   u3 / u4      43 / 73       30 / 49
+   all wiring   757           542
+   ===========  ============  ============  ==================
+
+   ``mp``/``mn`` stay above the 10 fF aimed at and ``q_p`` above 8 fF (each master output joins six
+   devices and a load in three rows); how much of it is the npn13G2 cells' own metal was not
+   measured. On the extracted latch (bench latchchar, 21 Dec 2026, bias, mpre and demux12
+   from their schematics; the tt run on the cell before its rails were widened to 0.6 um, which
+   moved mp/mn by 0.1..0.2 fF):
+
+   ===========  =================  ================  ============
+   corner       sensitivity_mv     clk_to_sample_ps  latch_icc_ma
+   ===========  =================  ================  ============
+   tt           2.44               9.90              4.00
+   slow_hot     9.81               12.82             3.81
+   ===========  =================  ================  ============
+
+   The one-row cell before this floorplan failed the slow_hot sensitivity test at every amplitude
+   up to 16 mV (a run made before the redraw). Offset after trim on the extracted latch (bench
+   latch of signoff/sagmar.toml, slow_hot, 8 samples, 21 Dec 2026): 0.66..2.66 mV over the 16
+   values of both paths (row latch_offset: at most 12 mV), trim codes -16..9 (data) and -9..17
+   (margin).
 
 
 mpre

@@ -1178,3 +1178,41 @@ Layout of the latch: eight ngspice runs at once
    Symptom: ``signoff sim signoff/latch.toml latch`` started all eight samples side by side.
    Cause: signoff's -j defaults to every core of the machine.
    Fix: ``signoff sim -j 1`` (and ``signoff run -j 1``) where the machine is shared.
+
+Layout of the latch: the sensitivity test failed at slow_hot
+   Symptom: ``signoff sim signoff/sagmar.toml latchchar --corner slow_hot`` on the extracted latch:
+   "the data latch failed the sensitivity test at every amplitude up to 16 mV" (a run made before
+   the redraw, not repeated here); ``signoff extract`` gave mp/mn 33.8/34.3 fF, q_p/q_n 22.2/23.9 fF,
+   kp/kn 14.3/26.0 fF (20 Dec 2026).
+   Cause: the eighteen npn13G2 of the clock buffer, master, slave and dummies lay in one 158 um
+   row under one channel of ~25 tracks, so every terminal climbed up to 20 um of Metal2 beside its
+   neighbours' and each output's track ran most of the row; each npn13G2's collector Metal2 ran
+   0.31 um beside its emitter's.
+   Fix: the cluster in short rows over its tails (master in two columns, slave in two beside it),
+   the clock buffer beside the clock pairs, tracks that do not overlap sharing a level, spines
+   where the tracks come out shortest, the collector's Via1 carried out sideways, wires 0.2 um
+   wide (the supply's tracks 0.6 um): mp/mn 13.6/13.5 fF, q_p/q_n 8.7/7.7 fF, kp/kn 7.6/7.5 fF,
+   sensitivity 9.81 mV at slow_hot (latchchar on the extracted latch, 21 Dec 2026).
+
+Layout of the latch: kn 1.4 fF over kp on tracks of one length
+   Symptom: kp 9.1 fF, kn 10.5 fF with their tracks in one channel and of nearly one length.
+   Cause: as observed here (not read in the extractor), the extracted netlist gives a resistor
+   body's capacitance to the end drawn first; Rs2 and Rd2 were drawn kn first, Rs1 and Rd1 kp last.
+   Fix: every resistor with its quiet end first (vcc, the follower's emitter, the sink's drain):
+   kn 10.5 -> 7.8 fF.
+
+Layout of the latch: the slave split about the master
+   Symptom: with the slave's halves on either side of the master (the whole cluster mirrored),
+   q_p/q_n stayed at 13.8/14.0 fF and the sensitivity at 10.3..10.7 mV at slow_hot (three runs of
+   latchchar on the extracted latch), over 10 mV.
+   Cause: each slave output has a device on each side (q_p: Qs2 on mn's side, Qs7 on mp's), so both
+   outputs and the slave's hold cross ran the cluster's whole width, over the master's outputs.
+   Fix: the slave in two columns beside the master; its pairs' outputs and the hold cross stay
+   local, only mn crosses to the slave: q_p/q_n 9.2/8.0 fF, sensitivity 9.81 mV.
+
+Layout of the latch: a pair's two tracks side by side
+   Symptom: mp to mn 2.1 fF of the extracted wiring after the tracks were packed, though the
+   packing was to keep a pair's partner off the next level where they overlap.
+   Cause: a new level was taken without that test.
+   Fix: the test on every level, new ones too (mp to mn 0.6 fF); the side with the shorter track
+   takes the lower level, which left mp/mn 13.5/13.3 fF (12.7/14.4 with mp always lower).
