@@ -738,13 +738,12 @@ Layout
    ``mp``/``mn`` stay above the 10 fF aimed at and ``q_p`` above 8 fF (each master output joins six
    devices and a load in three rows); how much of it is the npn13G2 cells' own metal was not
    measured. On the extracted latch (bench latchchar, 21 Dec 2026, bias, mpre and demux12
-   from their schematics; the tt run on the cell before its rails were widened to 0.6 um, which
-   moved mp/mn by 0.1..0.2 fF):
+   from their schematics):
 
    ===========  =================  ================  ============
    corner       sensitivity_mv     clk_to_sample_ps  latch_icc_ma
    ===========  =================  ================  ============
-   tt           2.44               9.90              4.00
+   tt           2.69               9.90              4.00
    slow_hot     9.81               12.82             3.81
    ===========  =================  ================  ============
 
