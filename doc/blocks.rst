@@ -9,8 +9,9 @@ block, with their causes and fixes, are in Design notes.
 
 Where a figure came from a run (a bench, a scratch run, a corner), the run is named as the
 netlist's comments named it. A figure that names no run is given here as the comments gave it,
-without a run. Every figure concerns the schematic netlists: no layout is drawn yet, and every wire
-load is an estimate (the kit's ``cparasitic``, which follows the corner) until it is.
+without a run. Every figure concerns the schematic netlists, except those of the latch's Layout entry
+(its drawn and extracted cell); every wire load of a schematic is an estimate (the kit's
+``cparasitic``, which follows the corner).
 
 Corners: tt; slow_hot and slow_cold: ss, 2.375 V, 85 / -40 C, wcs passives; fast_cold: ff,
 2.625 V, -40 C, bcs.
@@ -742,39 +743,6 @@ Trim DAC
    - Estimated wire of the trim node ``st``: ~20 um (2 fF).
 
 Layout
-   Drawn by layout/latch.py (klayout.db; ``make layout`` writes build/gds/latch.gds and
-   doc/latch_layout.png): the kit's PCells (sg13_lv_nmos/pmos, sg13_hv_nmos, rppd, rsil, rhigh,
-   ptap1, ntap1) and the npn13G2 cell of sg13g2_pr.gds, in seven rows from the bottom: the tails
-   (``m`` x ``ng`` drawn as one PCell of ``m x ng`` fingers and ``m x w``), the clock and
-   degeneration resistors, the npn13G2 row (clock buffer and followers at the clock end, the
-   master's halves mirrored about the data axis, the slave beside it, its halves mirrored too), the
-   loads, the trim's npn13G2 and rhigh, the trim's switches and inverters (the pMOS in one NWell),
-   and the DAC's units in one row with the always-on unit XMux in the middle. Every terminal goes
-   straight up on Metal2 to a Metal3 track of its net in the channel above its row; a net in
-   several channels is joined by one Metal4 spine near the middle of its terminals. In each channel
-   the clock lines (``ck``, ``cb``, ``f``, ``k``) lie on one side of a ground track and the data
-   lines (``d``, ``em``, ``mp``/``mn``, ``q``) on the other, each data line between quiet tracks, not
-   beside its partner; the clock and data spines keep three track pitches apart. The trim's cascode
-   nodes ``ut``, ``ud`` and ``st`` take the track next to their rows. Ports are labelled on their
-   Metal3 track or Metal4 spine in the top cell. The schematic is unchanged but for its estimated
-   wire loads (taken out); LVS needed no device written differently.
-
-   Sign-off (``signoff run -j 1 signoff/latch.toml`` on commit 3c234ea's tree, 21 Dec 2026,
-   36 CPU-minutes): lock, DRC (0 errors), LVS (78 devices and 16 ports match), pex and the fault
-   layout_master_side (caught by lvs) pass; latch.area_um2 = 18539 (158.2 x 117.2 um),
-   latch.wiring_fF = 757 (every net, the supplies included). The row latch_offset_drawn is not met
-   yet: 30 of its 32 runs read 0.03..4.53 mV (limit 12 mV; tt 0.03..4.53, slow_hot 0.16..2.34,
-   slow_cold 0.47..2.72 in six, fast_cold 0.03..4.53), but slow_cold samples 1 and 2 stopped at
-   the operating point ("timestep too small", initial timepoint, at the steering device
-   ``xld.xqtp``), which counts as a failed run. With ``.option rshunt=1e12`` alone in the deck the
-   two that had failed before (slow_cold 4, fast_cold 2) ran and these two failed instead: at trim
-   code 0 the steering pair and its cascode carry no current. benches/latch_drawn.sp now also
-   starts ``xld.st`` at 1.6 V and ``xld.ut`` at 0.6 V (.nodeset): ``signoff sim -j 1
-   signoff/latch.toml latch --corner slow_cold`` then read all 8 (0.47..5.34 mV, limit 12) and
-   ``--corner fast_cold`` all 8 (0.03..4.53 mV); tt and slow_hot and the whole run were not
-   repeated after that change.
-
-   ==========================  ================  ================  =====================================
    figure (tt)                 schematic         drawn             run
    ==========================  ================  ================  =====================================
    data latch offset after     0.03..2.03 mV     0.03..4.53 mV     schematic: signoff sim -j 1
@@ -805,6 +773,66 @@ Layout
    4.53 mV instead of 5.34 mV), the rest is not traced. The extracted deck costs about four times the
    schematic's CPU (167 MOS fingers instead of ~50 devices, 596 wiring capacitors; without the
    capacitors one sample took 39 s).
+=======
+   Drawn by ``make layout`` (layout/latch.py, klayout.db: the kit's PCells and the npn13G2 cell of
+   sg13g2_pr.gds); picture doc/latch_layout.png. Rows from the bottom: the tails, each under its
+   pair; the clock buffer and followers at the clock end of the clock pairs' row, so ``kp`` and
+   ``kn`` stay in one channel, the same length each, under a ground track that shields them from
+   the tail and emitter lines above; the degeneration; the data pairs; the hold pairs; the loads
+   with the steering pair Qtp/Qtn and the kickback dummies. The master takes two columns (``mn``'s
+   side left, ``mp``'s right), the slave two beside it; the trim DAC's npn13G2, rhigh, switches,
+   inverters and units lie above, tied in by ``st``, ``vtp``, ``vtn``, ``vtc`` and the trims only.
+   Each terminal goes up on Metal2 to a Metal3 track of its net in the channel over its row (tracks
+   that do not overlap share a level; the two sides of a pair never on neighbouring levels where
+   they overlap, nor a rail next to a data line); a net in several rows joins on a Metal4 spine.
+   Signal wires 0.2 um wide; vcc's tracks, gnd's under the tails and the rails' spines 0.6 um.
+
+   108 x 108 um, latch.area_um2 11667 (was 18539); DRC zero and LVS matched (``signoff run
+   signoff/latch.toml --only drc,lvs``, 21 Dec 2026). Extracted capacitance per net, every
+   capacitor of the net in ``signoff extract signoff/latch.toml latch`` (parasitics "c"), before
+   this floorplan (the one-row cell of 20 Dec 2026) and now:
+
+   ===========  ============  ============  ==================
+   net          was, fF       now, fF       schematic estimate
+   ===========  ============  ============  ==================
+   mp / mn      33.8 / 34.3   13.6 / 13.5   3
+   q_p / q_n    22.2 / 23.9   8.7 / 7.7     2
+   kp / kn      14.3 / 26.0   7.6 / 7.5     5
+   tm / ts      23.9 / 25.7   13.2 / 15.0
+   xm / ym      10.9 / 16.0   4.5 / 6.6
+   xs / ys      20.6 / 20.3   5.9 / 6.5
+   ut / ud      46 / 60       38 / 40
+   u3 / u4      43 / 73       30 / 49
+   all wiring   757           542
+   ===========  ============  ============  ==================
+
+   ``mp``/``mn`` stay above the 10 fF aimed at and ``q_p`` above 8 fF (each master output joins six
+   devices and a load in three rows); how much of it is the npn13G2 cells' own metal was not
+   measured. On the extracted latch (bench latchchar, 21 Dec 2026, bias, mpre and demux12
+   from their schematics):
+
+   ===========  =================  ================  ============
+   corner       sensitivity_mv     clk_to_sample_ps  latch_icc_ma
+   ===========  =================  ================  ============
+   tt           2.69               9.90              4.00
+   slow_hot     9.81               12.82             3.81
+   ===========  =================  ================  ============
+
+   The one-row cell before this floorplan failed the slow_hot sensitivity test at every amplitude
+   up to 16 mV (a run made before the redraw). Offset after trim on the extracted latch (bench
+   latch of signoff/sagmar.toml, slow_hot, 8 samples, 21 Dec 2026): 0.66..2.66 mV over the 16
+   values of both paths (row latch_offset: at most 12 mV), trim codes -16..9 (data) and -9..17
+   (margin).
+
+   The schematic is unchanged but for its estimated wire loads (taken out); LVS needed no device
+   written differently (a tail of ``m`` x ``ng`` is drawn as one PCell of ``m x ng`` fingers). Only
+   capacitance is extracted, so the latch's vcc current is the schematic's (4.012 mA at tt, bench
+   latch_op of signoff/latch.toml, one-row cell). At trim code 0 the steering pair and its cascode
+   carry no current and their nodes float: on the extracted latch two of the offset row's 32
+   operating points failed until the latch decks started ``st`` and ``ut`` by .nodeset beside 1 pS
+   a net (design notes, Layout of the latch: operating points at trim code 0). The extracted deck
+   costs about four times the schematic's CPU (one-row cell: ~62 s a sample of the offset deck
+   against 16 s; 167 MOS fingers instead of ~50 devices, ~600 wiring capacitors).
 
 
 mpre

@@ -1,7 +1,7 @@
 # The CML latch `latch` (analog/latch.sp) drawn with klayout.db: the kit's PCells and the npn13G2 cell of
 # sg13g2_pr.gds placed in rows, each row's terminals taken straight up on Metal2 to a Metal3 track of
-# their net in the channel above the row, and the tracks of one net in several channels joined by a
-# Metal4 spine at the right. Run by `make layout`:
+# their net in the channel above the row (tracks that do not overlap share a level), and the tracks of
+# one net in several channels joined by a Metal4 spine where they come out shortest. Run by `make layout`:
 #   klayout -zz -r layout/latch.py   (KLAYOUT_PATH = the kit's klayout folder)
 # Writes build/gds/latch.gds and doc/latch_layout.png.
 import os
@@ -96,14 +96,16 @@ def res(name, kind, w, l, a, b):
 
 
 def hbt(name, c_, b_, e_, flip=False):
-    """An npn13G2 from sg13g2_pr.gds; its base bar is carried out sideways to leave room for the emitter's Metal2."""
+    """An npn13G2 from sg13g2_pr.gds; its base and collector bars are carried out sideways, so that their Metal2
+    runs 1.2 um from the emitter's, not beside it."""
     c = ly.create_cell("D_" + name)
     f = -1 if flip else 1
     c.insert(pya.CellInstArray(npn.cell_index(), pya.Trans(pya.Trans.M90 if flip else pya.Trans.R0)))
     box(c, "m1", f * 0.9, -1.26, f * 1.645, -1.02)
     sq(c, "m1", f * 1.5, -1.14, 0.29, 0.29)
-    sq(c, "m1", f * -0.6, 1.13, 0.29, 0.24)
-    return Dev(name, c, [(f * -0.6, 1.13, c_), (f * 1.5, -1.14, b_), (0.0, 0.0, e_, "m2")])
+    box(c, "m1", f * -0.9, 1.01, f * -1.645, 1.25)
+    sq(c, "m1", f * -1.5, 1.13, 0.29, 0.29)
+    return Dev(name, c, [(f * -1.5, 1.13, c_), (f * 1.5, -1.14, b_), (0.0, 0.0, e_, "m2")])
 
 
 def tap(name, kind, net):
@@ -113,10 +115,13 @@ def tap(name, kind, net):
     return Dev(name, c, [(0.5, 0.5, net)])
 
 
-CLOCK = ["ck_p", "ck_n", "cbp", "cbn", "fp", "fn", "kp", "kn"]
-DATA = ["d_p", "d_n", "em1", "em2", "mp", "mn", "q_p", "q_n"]
+CLOCK = ["kp", "kn", "ck_p", "ck_n", "cbp", "cbn", "fp", "fn"]
+DATA = ["mp", "mn", "q_p", "q_n", "em1", "em2", "d_p", "d_n"]
 # The trim's cascode nodes carry a few uA after a code change: their tracks lie next to the row.
-QUIET_NEAR = ["ut", "ud", "st"]
+QUIET_NEAR = ["ut", "ud"]
+FAST = DATA + ["tm", "ts", "xm", "ym", "xs", "ys"]
+PAIR = {"mp": "mn", "mn": "mp", "q_p": "q_n", "q_n": "q_p"}
+RAILS = ["vcc", "gnd", "vbn"]
 GAP = 1.0
 PITCH = 0.8
 
@@ -146,11 +151,37 @@ def place(rows, first):
     return [placed[k] for k in range(len(rows))]
 
 
-def build(rows, first=(4,)):
-    """rows: lists of Dev from the bottom up. Returns the tracks {net: [[channel, y, x0, x1]]} and the stubs."""
+def spines(placed):
+    """x of the Metal4 spine of each net with terminals in several rows: where its tracks come out
+    shortest, 3 pitches from the other fast lines' spines, one from the rest."""
+    term = [(k, ox + t[0], t[2]) for k, row in enumerate(placed) for d, ox in row for t in d.terms]
+    nets = {n for _, _, n in term}
+    xs, used = {}, []
+    for n in [n for n in CLOCK + FAST if n in nets] + sorted(nets - set(CLOCK + FAST + ["gnd"])) + ["gnd"]:
+        ks = sorted({k for k, _, m in term if m == n})
+        if len(ks) < 2:
+            continue
+        span = [(min(x for k, x, m in term if m == n and k == j), max(x for k, x, m in term if m == n and k == j)) for j in ks]
+        cands = sorted({round(x + j * PITCH, 3) for _, x, m in term if m == n for j in range(-8, 9)},
+                       key=lambda c: (sum(max(c, hi) - min(c, lo) for lo, hi in span), c))
+        for sx in cands:
+            if sx > 0 and all(abs(ux - sx) >= PITCH * (3 if (n in CLOCK and m in FAST) or (n in FAST and m in CLOCK) or
+                                                       (n in DATA and m in DATA) else 1)
+                              for ux, ulo, uhi, m in used if ulo <= ks[-1] and ks[0] <= uhi):
+                break
+        used.append((sx, ks[0], ks[-1], n))
+        xs[n] = sx
+    return xs
+
+
+def build(rows, first):
+    """rows: lists of Dev from the bottom up. Returns the tracks {net: [[channel, y, x0, x1]]}, the stubs and
+    the spines. Tracks of one channel share a level where they do not overlap."""
+    placed = place(rows, list(first))
+    xs = spines(placed)
     y = 0.0
     tracks, stubs = {}, []
-    for k, row in enumerate(place(rows, list(first))):
+    for k, row in enumerate(placed):
         wells = []
         base = y - min(d.y0 for d, _ in row)
         top_y = base + max(d.y1 for d, _ in row)
@@ -163,54 +194,62 @@ def build(rows, first=(4,)):
         if wells:
             box(top, "nwell", min(a for a, _ in wells), base - 0.31, max(b for _, b in wells), base + 1.24)
         nets = sorted({s[3] for s in stubs if s[0] == k})
-        quiet = [n for n in nets if n not in CLOCK + DATA + QUIET_NEAR + ["gnd"]]
-        order = [n for n in QUIET_NEAR if n in nets] + [n for n in CLOCK if n in nets] + ["gnd"]
-        for n in [n for n in DATA if n in nets]:  # each data line between quiet ones, not beside its partner
-            order += [n] + quiet[:1]
-            quiet = quiet[1:]
-        order += quiet
-        ty = top_y + 0.8
+
+        def span(n):
+            xt = [s[1] for s in stubs if s[0] == k and s[3] == n] + ([xs[n]] if n in xs else [])
+            return max(xt) - min(xt)
+        quiet = sorted((n for n in nets if n not in CLOCK + DATA + QUIET_NEAR + ["gnd"]), key=lambda n: n in RAILS)
+        # the fast lines nearest their row; ground between clock and data lines, else on top
+        clock = [n for n in CLOCK if n in nets]
+        order = [n for n in QUIET_NEAR if n in nets] + clock + (["gnd"] if clock else [])
+        data = [n for n in DATA if n in nets]
+        for n in ("mp", "q_p"):  # of a pair, the side with the shorter track here takes the lower one
+            if n in data and PAIR[n] in data and span(PAIR[n]) < span(n):
+                i, j = data.index(n), data.index(PAIR[n])
+                data[i], data[j] = data[j], data[i]
+        order += data + quiet + ([] if clock else ["gnd"])
+        levels, floor = [], 0
         for n in order:
-            tracks.setdefault(n, []).append([k, ty, None, None])
-            ty += PITCH
-        y = ty + 0.5
-    return tracks, stubs
+            xt = [s[1] for s in stubs if s[0] == k and s[3] == n] + ([xs[n]] if n in xs else [])
+            a, b = min(xt), max(max(xt), min(xt) + 0.5)
+            def free(i):  # no overlap on the level; a pair's partner, or a rail, not on the next level over a data line
+                near = [(c, d) for j in (i - 1, i + 1) if 0 <= j < len(levels) for c, d, m in levels[j]
+                        if m == PAIR.get(n) or (n in RAILS and m in DATA)]
+                return all(b + 0.8 < c or d + 0.8 < a for c, d, _ in (levels[i] if i < len(levels) else [])) and \
+                    all(b < c or d < a for c, d in near)
+            i = next(i for i in range(floor, len(levels) + 2) if free(i))
+            while len(levels) <= i:
+                levels.append([])
+            levels[i].append((a, b, n))
+            if n == "gnd":  # nothing shares a level below the shield with the clock lines
+                floor = i + 1
+            tracks.setdefault(n, []).append([k, top_y + 0.8 + i * PITCH, a, b])
+        y = top_y + 0.8 + len(levels) * PITCH + 0.5
+    return tracks, stubs, xs
 
 
-def wire(tracks, stubs, spine_x0):
-    xs = {}
+def wire(tracks, stubs, xs):
+    """Signal stubs, tracks and spines 0.2 um wide, the metals' least width (less area over the
+    substrate); the rails' spines and the tracks that carry the supply current (vcc's, and gnd's under
+    the tails) 0.6 um, their stubs 0.29 um."""
     for k, x, y, net, on_m2 in stubs:
         t = next(t for t in tracks[net] if t[0] == k)
+        h = 0.145 if net in RAILS else 0.1
         if not on_m2:
             sq(top, "v1", x, y, 0.19)
             sq(top, "m2", x, y, 0.29)
-        box(top, "m2", x - 0.145, y, x + 0.145, t[1] + 0.145)
+        box(top, "m2", x - h, y, x + h, t[1] + 0.145)
         sq(top, "v2", x, t[1], 0.19)
-        t[2] = x if t[2] is None else min(t[2], x)
-        t[3] = x if t[3] is None else max(t[3], x)
-    spines = [n for n in CLOCK if n in tracks] + [n for n in DATA if n in tracks] + ["gnd"] + \
-             sorted(n for n in tracks if n not in CLOCK + DATA + ["gnd"])
-    used = []
-    for n in spines:
-        ts = tracks[n]
-        if len(ts) > 1:
+    for n, ts in tracks.items():
+        h = 0.3 if n in RAILS else 0.1
+        if n in xs:
             lo, hi = min(t[1] for t in ts), max(t[1] for t in ts)
-            want = sorted(s[1] for s in stubs if s[3] == n)[len([s for s in stubs if s[3] == n]) // 2]
-            for j in range(400):
-                sx = round(want + (j + 1) // 2 * PITCH * (1 if j % 2 else -1), 3)
-                if sx > 0 and all(abs(ux - sx) >= PITCH * (3 if ((n in CLOCK and m in DATA) or (n in DATA and m in CLOCK) or (n in DATA and m in DATA)) else 1)
-                                  for ux, ulo, uhi, m in used if ulo < hi + 0.5 and lo < uhi + 0.5):
-                    break
-            used.append((sx, lo, hi, n))
-            xs[n] = sx
-            box(top, "m4", sx - 0.15, lo - 0.15, sx + 0.15, hi + 0.15)
+            box(top, "m4", xs[n] - h, lo - max(h, 0.15), xs[n] + h, hi + max(h, 0.15))
         for t in ts:
-            a_ = min(t[2], xs.get(n, t[2]))
-            b_ = max(t[3], xs.get(n, t[3]), a_ + 0.5)
-            box(top, "m3", a_ - 0.15, t[1] - 0.15, b_ + 0.15, t[1] + 0.15)
+            h = 0.3 if n == "vcc" or (n == "gnd" and t[0] == 0) else 0.1
+            box(top, "m3", t[2] - max(h, 0.15), t[1] - h, t[3] + max(h, 0.15), t[1] + h)
             if n in xs:
                 sq(top, "v3", xs[n], t[1], 0.19)
-    return xs
 
 
 def label(tracks, xs, ports):
@@ -225,41 +264,36 @@ def label(tracks, xs, ports):
             top.shapes(L["m3t"]).insert(pya.Text(n, pya.Trans(pya.Vector(um(x), um(y)))))
 
 
-def test_cell():
-    rows = [[tap("T1", "ptap1", "gnd"), mos("M1", "nmos", 2, 0.5, 2, 1, "d", "g", "gnd"),
-             res("R1", "rppd", 1, 0.5, "vcc", "c"), hbt("Q1", "c", "d", "e")]]
-    tracks, stubs = build(rows)
-    xs = wire(tracks, stubs, max(s[1] for s in stubs) + 1.5)
-    label(tracks, xs, ["d", "g", "vcc", "c", "e", "gnd"])
-
-
 def latch_cell():
-    """Rows from the bottom: tails, small resistors, the npn13G2 row (clock buffer and followers at the
-    clock end, the master's halves mirrored about the data axis, the slave beside it), loads, the trim's
-    npn13G2 and rhigh, its switches and inverters, and its units (the always-on XMux in the middle)."""
+    """Rows from the bottom: tails; the clock buffer and followers at the clock end of the clock pairs'
+    row, so kp and kn stay in one channel; then the CML cluster in short rows over its tails: degeneration,
+    data pairs, hold pairs, loads with the trim's steering pair and the kickback dummies, the master in
+    two columns (mn's side left, mp's right) and the slave in two beside it; above it the trim's npn13G2
+    and rhigh (its cascode over the master's loads), its switches and inverters, and its units (the
+    always-on XMux in the middle), joined to the cluster by slow nets only."""
     N, P, H = "nmos", "pmos", "nmosHV"
-    tails = [tap("Tp3", "ptap1", "gnd"), "@Qb1", mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
-             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm3", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
-             "@Qs3", mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
-    small = ["@Qb1", res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rd1", "rppd", 1, 2.8, "kp", "kpd"), res("Rd2", "rppd", 1, 2.8, "kn", "knd"),
-             res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rs2", "rppd", 1, 0.5, "fn", "kn"),
-             "@Qm1", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "xm", "em2")]
-    hbts = [tap("Tp5", "ptap1", "gnd"),
-            hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
+    tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
+             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm5", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
+             mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
+    clk = [tap("Tp5", "ptap1", "gnd"), hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
+            res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "cbp", "vcc"),
             hbt("Qf1", "vcc", "cbp", "fp"), hbt("Qf2", "vcc", "cbn", "fn", True),
-            hbt("Qm5", "xm", "kn", "tm"), hbt("Qm3", "mn", "mp", "ym"), hbt("Qm1", "mn", "d_p", "em1"),
-            hbt("Qm2", "mp", "d_n", "em2", True), hbt("Qm4", "mp", "mn", "ym", True), hbt("Qm6", "ym", "kp", "tm", True),
-            hbt("Qs5", "xs", "kp", "ts"), hbt("Qs3", "q_n", "q_p", "ys"), hbt("Qs1", "q_n", "mp", "xs"), hbt("Qs7", "q_p", "mp", "mp"),
-            hbt("Qs8", "q_n", "mn", "mn", True), hbt("Qs2", "q_p", "mn", "xs", True), hbt("Qs4", "q_p", "q_n", "ys", True),
-            hbt("Qs6", "ys", "kn", "ts", True), tap("Tp6", "ptap1", "gnd")]
-    loads = ["@Qb1", res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "vcc", "cbp"),
-             "@Qm1", res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), res("Rm2", "rppd", 2, 1.05, "mn", "vcc"),
-             "@Qs7", res("Rs3", "rppd", 2, 0.95, "vcc", "q_p"), res("Rs4", "rppd", 2, 0.95, "q_n", "vcc")]
+            res("Rs1", "rppd", 1, 0.5, "fp", "kp"), res("Rd1", "rppd", 1, 2.8, "kpd", "kp"),
+            res("Rs2", "rppd", 1, 0.5, "fn", "kn"), res("Rd2", "rppd", 1, 2.8, "knd", "kn"),
+            tap("Tc0", "ptap1", "gnd"), hbt("Qm5", "xm", "kn", "tm"), hbt("Qm6", "ym", "kp", "tm", True),
+            hbt("Qs5", "xs", "kp", "ts"), hbt("Qs6", "ys", "kn", "ts", True), tap("Tc1", "ptap1", "gnd")]
+    deg = ["@Qm5", res("Re1", "rsil", 1, 7, "em1", "xm"), res("Re2", "rsil", 1, 7, "em2", "xm")]
+    data = ["@Tc0", tap("Td0", "ptap1", "gnd"), hbt("Qm1", "mn", "d_p", "em1"), hbt("Qm2", "mp", "d_n", "em2", True),
+            hbt("Qs2", "q_p", "mn", "xs", True), hbt("Qs1", "q_n", "mp", "xs"), tap("Td1", "ptap1", "gnd")]
+    hold = ["@Tc0", tap("Th0", "ptap1", "gnd"), hbt("Qm3", "mn", "mp", "ym"), hbt("Qm4", "mp", "mn", "ym", True),
+            hbt("Qs4", "q_p", "q_n", "ys", True), hbt("Qs3", "q_n", "q_p", "ys"), tap("Th1", "ptap1", "gnd")]
+    loads = ["@Qm3+-8", hbt("Qtn", "mn", "vtn", "st", True), res("Rm2", "rppd", 2, 1.05, "vcc", "mn"),
+             res("Rm1", "rppd", 2, 1.05, "vcc", "mp"), hbt("Qtp", "mp", "vtp", "st"), hbt("Qs8", "q_n", "mn", "mn", True),
+             hbt("Qs7", "q_p", "mp", "mp"), res("Rs4", "rppd", 2, 0.95, "vcc", "q_n"), res("Rs3", "rppd", 2, 0.95, "vcc", "q_p")]
     trim = [tap("Tp7", "ptap1", "gnd"), hbt("Qtd", "vtc", "vtc", "vtd"), hbt("Qtc3", "vcc", "vtt", "xd"),
-            hbt("Qtc2", "xd", "vtc", "ud"), hbt("Qtc", "st", "vtc", "ut"), "@Qm1", hbt("Qtp", "mp", "vtp", "st"),
-            hbt("Qtn", "mn", "vtn", "st", True), res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"),
-            res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
-            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), tap("Tp8", "ptap1", "gnd")]
+            hbt("Qtc2", "xd", "vtc", "ud"), res("Rt0", "rhigh", 0.5, 1.5, "vcc", "vtt"), res("Rtc2", "rhigh", 0.5, 7, "vtd", "gnd"),
+            res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), "@Rm2+-3", res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"), hbt("Qtc", "st", "vtc", "ut"),
+            res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), tap("Tp8", "ptap1", "gnd")]
     switches = [tap("Tp2", "ptap1", "gnd")]
     switches += [mos(f"Mw{i}", N, 0.5, 0.13, 1, 2 ** i, "ut", f"trim{i}", f"u{i}") for i in (4, 3, 2, 1, 0)]
     switches += [mos(f"Md{i}", N, 0.5, 0.13, 1, 2 ** i, "ud", f"tb{i}", f"u{i}") for i in (0, 1, 2, 3, 4)]
@@ -273,8 +307,8 @@ def latch_cell():
     switches += well
     units = [("Mu4", "u4", 16), ("Mu2", "u2", 4), ("Mu0", "u0", 1), ("Mux", "ud", 1), ("Mu1", "u1", 2), ("Mu3", "u3", 8)]
     units = [tap("Tp0", "ptap1", "gnd")] + [mos(n, N, 1.2, 1.7, 1, m, d, "vbn", "gnd") for n, d, m in units] + [tap("Tp1", "ptap1", "gnd")]
-    tracks, stubs = build([tails, small, hbts, loads, trim, switches, units], first=(2,))
-    xs = wire(tracks, stubs, max(s[1] for s in stubs) + 2.0)
+    tracks, stubs, xs = build([tails, clk, deg, data, hold, loads, trim, switches, units], first=(1,))
+    wire(tracks, stubs, xs)
     label(tracks, xs, "d_p d_n ck_p ck_n trim0 trim1 trim2 trim3 trim4 trim5 q_p q_n vbn vcc vddl gnd".split())
 
 
@@ -287,16 +321,10 @@ def picture(path, png):
     view.save_image(png, 900, 700)
 
 
-if os.environ.get("LATCH_TEST"):
-    top.name = "tcell"
-    test_cell()
-    out = os.path.join(ROOT, "build/gds/tcell.gds")
-else:
-    latch_cell()
-    out = os.path.join(ROOT, "build/gds/latch.gds")
+latch_cell()
+out = os.path.join(ROOT, "build/gds/latch.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 ly.write(out)
 print("wrote", out, top.bbox())
-if not os.environ.get("LATCH_TEST"):
-    picture(out, os.path.join(ROOT, "doc/latch_layout.png"))
-    print("wrote doc/latch_layout.png")
+picture(out, os.path.join(ROOT, "doc/latch_layout.png"))
+print("wrote doc/latch_layout.png")
