@@ -250,3 +250,139 @@ tree; it stands in signoff/pending under the key given.
      - bench biasup (1,200 tail units, ~100 pF): within 2 mV after 1009 ns at slow_hot (808..967 ns
        at the others), 0.9..2.1 mV off at 1 us; the lane bench fails when the bias line moved more
        than 0.2 mV over the power-up's last 0.1 us
+
+Review of the trained lane
+--------------------------
+
+Held when the lane first trained itself on the model and ran at every corner (schematic,
+self-heating off): three reviewers read the netlists, benches, logic, model and measurement code,
+and showed each finding by a short run in a copy of the tree or, where marked, by reading alone. A
+fourth read the plan's revised sections; its findings are A1 to A3. "Open" marks a finding not
+fixed in this tree; it stands in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - the dividers' preset, driven by the logic, stops the divider chain that makes the logic's own
+       word clock: the back-end deck with rst held gave no word-clock edge
+     - the chip never starts
+     - the chip's reset pin rst_n holds every register of the logic and, through the retimer rstsync
+       (two CML flip-flops on ck_d, a CML preset line over equal wires), every CML divider's preset;
+       div8 takes rst_n itself. The logic drives no preset but the margin divider's alone (mdiv_rst,
+       the lane's mrst_n inverted), retimed on ck_m by a second rstsync; it leaves reset through a
+       two-flop synchroniser on the word clock
+     - back-end deck: the 8 -> 4 -> 2 -> 1 GHz chain from an 8 GHz source through the retimer,
+       rst_n low from power-up, 0 errors in 256 at every corner; lane deck from rst_n held through
+       power-up; sidedemux deck released at a pin phase of its own at each corner; reset test with
+       the word clock stopped while reset is held (reset_unknown_outputs, reset_wrong_values); logic
+       bench case start_clock_stopped_in_reset
+   * - T2
+     - CTLE over BVCEO at 800 mVppd held (Vce 1.525 V, Vcb -0.345 V) and the muted tail at 1.36 V
+     - device over its rating in normal operation
+     - level plan: stage 1 with 0.13 V of collector swing ~0.55 V under vcc (Q1 Nx=2), the gain on
+       stage 2, the boost banks refitted on both stages; a 500 kohm rhigh bleed holds the muted tail
+       (a MOS bleed gated by mute stopped the lane's power-up)
+     - bench ctle_op, rows ctle_vce_max, ctle_vcb_min, ctle_lv_max: Vce 1.298 / 1.252 / 1.371 /
+       1.375 V, Vcb -0.104 / -0.178 / -0.123 / -0.093 V, lv 1.278 / 1.273 / 1.140 / 1.271 V at tt /
+       slow_hot / slow_cold / fast_cold (schematic); planted fault ctle_rcm_layer caught by
+       ctle_vce_max
+   * - T3
+     - div2's preset kick (~35 fF capacitors from a CMOS edge) takes Qpre to Vcb -0.44 V, Qx to
+       Vce 1.38 V and rst_d to 1.32 V
+     - device stress at every reset
+     - div2's preset is a CML line from the retimer into a follower on the preset device's base; no
+       CMOS level and no kick capacitor; hv cascodes under the follower sinks (their lv devices saw
+       1.8 V while the bias line charged)
+     - back-end deck rows backend_div2_vce_max, backend_div2_vcb_min, backend_div2_lv_max and the
+       retimer's backend_rstsync_*: div2 Vce 1.114..1.218 V, Vcb -0.182..-0.188 V, lv
+       0.984..1.239 V over the four corners (schematic)
+   * - T4
+     - the logic's critical path runs register to register through the CDR's code pick; 21,738 cells
+     - flow rows unmet; flow too slow for CI
+     - open (review_T4): two words of latency with votes registered as group sums, the logic within
+       12,000 cells
+     - bench flow (not built in CI; signoff/pending, flow)
+   * - T5
+     - the logic bench cannot catch a dead margin counter or PRBS checker; the reset test ran the
+       clock through reset
+     - a counting fault ships
+     - reset test with the clock stopped and values checked against the register map (done);
+       open (review_T5): cases that must count errors, a planted counter slip
+     - reset test (reset_wrong_values); the counting cases are not built
+   * - T6
+     - calibration fails a latch whose search ends at trim +31
+     - a trimmable latch reported failed
+     - open (review_T6)
+     - not built
+   * - T7
+     - the model's pulse is fitted on the same PRBS-7 bits the lane carries
+     - the agreement rows prove little
+     - open (review_T7): fit on another pattern; print the margin latch's transistor errors half a
+       UI away beside the model's count
+     - the lane bench prints the edge latches' early/late balance today
+   * - T8
+     - model figures from one seed; bathtub points shorter than the CDR's hunting
+     - published ranges are not worst cases
+     - open (review_T8)
+     - not built
+   * - T9
+     - the bathtub's dual-Dirac curve fits no counted point
+     - the datasheet's bathtub contradicts its points
+     - open (review_T9)
+     - not built
+   * - T10
+     - the model leaves out the latches' trimmed residual and the interpolators' DNL
+     - margins read high
+     - open (review_T10)
+     - not built
+   * - T11
+     - the lane and model benches shared block runs through a store (build/front/)
+     - a bench's figure depended on another bench's run
+     - each bench makes its own block runs in its own run folder; the store is gone. CI's CPU came
+       back in part from the lane run's step bound (3 ps, checked against a 2 ps run: design notes,
+       Lane run's step)
+     - .ci/run's CPU line
+   * - T12
+     - the latch bench's clocks: an ideal trapezoid through ~50 ohm, where the interpolator drives
+       ~113 ohm loads with edges about twice as slow
+     - block figures optimistic
+     - the latch decks' clock is a source through the interpolator's own output resistor and wire,
+       with its slowest edge and smallest swing measured (code 3 at slow_hot); the back-end deck's
+       dividers are clocked as on the chip (T1)
+     - bench latchclock (no row): interpolator against source at each corner; bench latch (offset
+       row) and latchchar
+   * - T13
+     - the firmware's boost choice takes a narrower eye than the best boost
+     - costs eye width and margin
+     - open (review_T13)
+     - not built
+   * - A1
+     - an asynchronous reset released straight into the dividers can start the margin divider a
+       period late (~12 % of releases)
+     - wrong margin counts after some resets
+     - the release is retimed by two CML flip-flops on ck_d (rstsync); after the margin map the
+       margin latch reads offsets -32, -8, +8 and +32 (the plan names -8 and +8: with those alone
+       the model let a late divider through, because the skew scan centres on the half of the eye
+       the late divider leaves), and on any error the margin divider alone is preset and the map
+       redone, three times at most
+     - make reset-sweep (bench reset_sweep): the release at 8 pin phases across one ck_d period at
+       each corner, 0 errors, the preset line falling 64.7..121.1 ps after the releasing edge
+       (doc/benches.rst); logic bench cases margin_divider_late_recovered,
+       margin_divider_late_other_side_recovered, margin_divider_late_always_fails
+   * - A2
+     - dither at two words of latency is not in the budget
+     - the horizontal budget does not close on paper
+     - open (review_A2)
+     - not built
+   * - A3
+     - the logic's size budget did not fit its core
+     - the flow cannot run as budgeted
+     - open (review_A3)
+     - not built

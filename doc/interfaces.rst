@@ -84,7 +84,9 @@ Reset ports of the lane
    at least one word clock presets the margin divider alone (``xdvm``); its release is retimed on
    ``ck_m`` (two or three periods) and the margin divider then starts in either phase, which the
    logic's margin map finds again. The ck_d chain, the 1 GHz divider and div8 never see it. The
-   logic holds it high (inactive) out of its reset and at all other times.
+   logic holds it high (inactive) out of its reset and at all other times. The logic's own port
+   is ``mdiv_rst`` (high presets, sagmar_ctrl): the chip joins the two through an inverter that
+   no netlist of this tree draws yet (signoff/pending, mrst_polarity).
 ``pre_d``
    The data chain's preset line (CML, ``vcc`` presets), from the lane to the back end's
    2 -> 1 GHz divider, over a wire equal to each divider's in the lane (~200 um).
