@@ -87,7 +87,7 @@ XCMD3 md1_p 0 cparasitic c=10f
 XCMD4 md1_n 0 cparasitic c=10f
 
 * operating point
-* trim code 0 leaves each steering pair and its cascode without current: 1 pS a net and a start
+* trim code 0 leaves each steering pair and its cascode without current: 1 nS a net and a start
 * for their nodes, as the drawn latch needs (design notes, Layout of the latch: operating points at trim code 0)
-.option rshunt=1e12
+.option rshunt=1e9
 .nodeset v(xld.st)=1.6 v(xld.ut)=0.6 v(xlm.st)=1.6 v(xlm.ut)=0.6

@@ -1507,3 +1507,15 @@ Layout of the latch: a pair's two tracks side by side
    Cause: a new level was taken without that test.
    Fix: the test on every level, new ones too (mp to mn 0.6 fF); the side with the shorter track
    takes the lower level, which left mp/mn 13.5/13.3 fF (12.7/14.4 with mp always lower).
+
+Offset row on the compact latch: one operating point at slow_cold
+   Symptom: on the compact floorplan, the offset row's deck (bench latch, both paths) stopped at
+   slow_cold sample 4: "Transient op failed, timestep too small" after dynamic gmin stepping failed,
+   with "The temperature limiting function received NaN" from the npn13G2's self-heating network
+   (signoff sim ... latch --corner slow_cold --samples 8, 21 Dec 2026), although the deck already
+   had 1 pS a net and the steering pairs' .nodeset.
+   Cause: the extracted latch keeps the kit's self-heating network (the netlist is signoff's), and
+   at trim code 0 the operating-point search of that sample wandered into it.
+   Fix: 1 nS a net (.option rshunt=1e9) in the latch decks' shared circuit: the same sample's deck
+   then reached its operating point by true gmin stepping and ran to its end; the 8 samples at
+   slow_cold read 0.03..2.59 mV. 1 nA a volt is below 0.03 % of a trim step's 3.8 uA.
