@@ -16,11 +16,15 @@ disturbing CDR tracking. That gives bathtubs and shmoos from the silicon itself.
         -> mpre (threshold DAC) -> latch M (ck_m) -> margin tree                        [sidedemux bench]
  bench I/Q 8 GHz -> ckbuf -> pi data (I,Q), pi edge (Q,-I), pi margin (I,Q)
  div2 on ck_d (-> D trees, edge retimers), div2 on ck_m (-> M tree); 4->2->1 GHz chain from ck_d's
+ rst_n (chip reset pin) -> rstsync on ck_d -> every divider's preset; rstsync on ck_m (+ mrst_n) -> ck_m's
  iref 100 uA -> bias -> every tail
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file in `analog/` (ports in
-`doc/interfaces.rst`); `analog/lane.sp` instantiates them. The channel model is in `channel/`, the
+`doc/interfaces.rst`); `analog/lane.sp` instantiates them. The latch, all five of the lane's
+latches with their trim DACs and local clock buffers, is drawn by `layout/latch.py` (klayout.db)
+and every bench simulates its extracted netlist (capacitance only); the other blocks are
+schematics with estimated wire loads. The channel model is in `channel/`, the
 benches in `benches/`, the measurement code in `meas/`.
 
 ## Results
@@ -93,8 +97,9 @@ Training: the five trims, the data and margin interpolator codes and the boost a
 On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff` on PATH):
 
+    make layout       # the drawn latch: build/gds/latch.gds (never committed) and doc/latch_layout.png
     make lane         # the lane bench at tt: block runs, training on the model, the transistor lane
-                      # on the trained codes, the model-to-transistor eye (~18 CPU-minutes)
+                      # on the trained codes, the model-to-transistor eye (~30 CPU-minutes)
     make bench BENCH=model   # the model bench at tt: its own block runs, then the model with the
                              # firmware
     make test         # remakes the generated files (channel netlist, bench stimuli, nodesets, the
@@ -106,6 +111,8 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit unde
                       # CPU-minutes, not in CI, and it does not close timing yet (signoff/pending)
     make crossed      # each block's shortest bench at the crossed corners (~155 CPU-minutes, not in CI)
     make selfheat     # CTLE and latch at slow_hot with the npn13G2 self-heating on and off (not in CI)
+    make reset-sweep  # the chip reset's release at 8 pin phases across one ck_d period, every corner (not in CI)
+    make eyes         # doc/eye_tt.png and doc/eye_slow_hot.png from the lane bench's runs (not in CI)
     make plots        # doc/bathtub.png, shmoo.png, training.png: the model bench's parameter files at tt and
                       # slow_hot, then the model's bench, train and shmoo jobs (~15 CPU-minutes, not in CI)
 
@@ -113,8 +120,10 @@ Each first installs the Python packages the project imports (`make setup`: numpy
 The logic and the model need Verilator (5.046 here), Icarus Verilog and Yosys (with read_slang) on
 PATH.
 
-`bash .ci/run` does all of the set-up (apt and pip packages), then `make test`, then
-`signoff run signoff/sagmar.toml` whole, and prints the open items and its wall and CPU time.
+`bash .ci/run` does all of the set-up (apt and pip packages), then `make test`, then `make layout`,
+then `signoff run` whole on each configuration in `signoff/` (`sagmar.toml`, the lane; `latch.toml`,
+the drawn latch: DRC, LVS, extraction and its offset row), and prints the open items and its wall
+and CPU time.
 
 The project needs `signoff`, its sign-off tool: `signoff run signoff/sagmar.toml` judges every row of
 the specification at every corner. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
@@ -124,7 +133,8 @@ means that everything that failed is on the list of open items, `signoff/pending
 
 | folder | what |
 |---|---|
-| `analog/` | one block a file (`bias term ctle ckbuf pi latch mpre demux12 div2 cml2cmos cmosdes8 div8`) and the lane top `lane.sp` |
+| `analog/` | one block a file (`bias term ctle ckbuf pi latch mpre demux12 div2 cml2cmos cmosdes8 div8 rstsync`) and the lane top `lane.sp` |
+| `layout/` | `latch.py`: the latch drawn by klayout.db (the kit's PCells and the npn13G2 cells of sg13g2_pr.gds, wired by explicit shapes) |
 | `channel/` | `gen_channel.py` (generator, checker, plot) and the generated `channel.sp` |
 | `benches/` | `lane.py` (benches `lane` and `model`), `modelpar.py` (block runs to the model's parameter file), decks `pi.sp`, `latch.sp` (bench `latchchar`) and `latch_offset.sp` (bench `latch`) with their shared `latch_circuit.inc` and `latch_search.inc`, `backend.sp`, `sidedemux.sp`, `biasup.sp`, `ctle_op.sp` and their post scripts, `logic/reset_tb.sv`, `crossed/` (the crossed corners) |
 | `rtl/` | the lane's logic, synthesisable SystemVerilog: `regs`, `prbs7`, `margin_cnt`, `cdr_filter`, `train_seq`, `sagmar_ctrl` (doc/logic.rst) |
@@ -132,6 +142,6 @@ means that everything that failed is on the list of open items, `signoff/pending
 | `model/` | the real-number SystemVerilog model of the lane around the logic, the model program, the logic bench, `budget.py`, `plots.py` (the bathtub, shmoo and training plots; doc/model.rst) |
 | `firmware/` | C firmware over DPI-C: training, boost choice, bathtub and shmoo scans |
 | `meas/` | measurement code: PRBS, waveform files, bit decisions and matching, eyes, energy, the bathtub's dual-Dirac fit |
-| `signoff/` | `sagmar.toml` (cells and benches), `sagmar.limits.toml` (the specification's rows, locked), `pending` |
+| `signoff/` | `sagmar.toml` (cells and benches), `latch.toml` (the drawn latch), `sagmar.limits.toml` and `latch.limits.toml` (the specification's rows, locked), `pending` |
 | `doc/` | the datasheet (datasheet.rst), interfaces, design review, design notes, block notes (blocks.rst), bench notes (benches.rst), the logic (logic.rst), the model and firmware (model.rst), crossed corners, plots |
 | `tests/` | pytest tests; `cases/` inputs they write, `faults/` planted faults |
