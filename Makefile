@@ -96,7 +96,7 @@ EYE_RUNS    := build/signoff/sagmar.sim.lane/spec/lane
 eyes: build
 	@set -e; for c in $(EYE_CORNERS); do \
 	  [ -f $(EYE_RUNS)/$$c/lane/lane.txt ] || signoff sim $(CONFIG) lane --corner $$c; \
-	  $(PYTHON) benches/plot_eye.py $(EYE_RUNS)/$$c doc/eye_$$c.png "sagmar lane at $$c, CTLE output (lane bench, schematic netlists with the latch as extracted)"; \
+	  $(PYTHON) benches/plot_eye.py $(EYE_RUNS)/$$c doc/eye_$$c.png "sagmar lane at $$c, CTLE output (lane bench; latch extracted)"; \
 	done
 
 # The logic through the kit's stock OpenROAD flow in build/flow (flow/run_flow.py; bench flow), then
