@@ -30,7 +30,7 @@ N_CK = int(T_END / T_CK) + 2 # clock periods generated
 # in the reset sweep, PIN_STEP x its step number. The retimers release the data dividers on ck_d,
 # and the margin divider two ck_m periods after that, within ~1 ns of the pin: from T_RUNNING on,
 # every divider runs.
-RST_PIN = 0.30 * NS
+RST_PIN = 0.175 * NS          # one ck_d period earlier than 0.3 ns: offset 0 holds six margin bits at slow_hot too
 PIN_EDGE = 100 * PS
 PIN_STEPS = 8                 # the reset sweep's positions across one ck_d period
 PIN_STEP = T_CK / PIN_STEPS

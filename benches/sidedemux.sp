@@ -31,7 +31,7 @@ rm_n sm_n m_n 160
 * the chip reset pin
 * released at a phase of each corner's own; the reset sweep steps pin_step over one ck_d period
 .param pin_step=0
-.param tpin={0.3n + 210p*(vdd-2.5) + pin_step*125p/8}
+.param tpin={0.175n + 210p*(vdd-2.5) + pin_step*125p/8}
 vrst srst_n 0 PWL(0 0 {tpin-50p} 0 {tpin+50p} {vddl})
 rrst srst_n rst_n 300
 * ~300 um to the retimers

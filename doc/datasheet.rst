@@ -13,9 +13,11 @@ can be stepped away from the trained point in phase and threshold while the link
 the silicon gives its own bathtubs and shmoos. The logic trains the lane by itself: latch offset
 calibration, CDR lock, the margin path's skew and map, and (in the firmware) the CTLE boost choice.
 
-Every figure below names its run and its source. All come from the schematic netlists of
-``analog/`` with the kit's models, or from the model on block runs of those netlists. No layout is
-drawn yet, so no figure comes from an extracted layout.
+Every figure below names its run and its source. The latch (all five of the lane's latches, with
+their trim DACs and local clock buffers) is drawn (layout/latch.py) and every transistor figure
+uses its extracted netlist (capacitance only); every other block is its schematic netlist in
+``analog/`` with estimated wire loads, with the kit's models. Model figures come from the model on
+block runs of those netlists.
 
 Block diagram
 -------------
@@ -31,9 +33,11 @@ Block diagram
                       -> pi edge (Q, -I) -> ck_e     = data code + 16 (half a UI)
                       -> pi margin (I, Q) -> ck_m    data code + skew + offset
    div2 on ck_d -> D trees and edge retimers; 4 -> 2 -> 1 GHz chain; div8 -> wclk 125 MHz
+   rst_n (chip reset) -> rstsync on ck_d -> preset of the ck_d chain's dividers (CML line)
+                      -> rstsync on ck_m (with mrst_n) -> preset of ck_m's divider alone
    iref 100 uA -> bias -> vbn to every tail
    sagmar_ctrl (rtl/): registers, CDR filter, training, margin counter, PRBS-7 checker;
-     drives d/e/m_therm, d/e/m_quad, trim_d0..trim_m, thresh, boost, mute, div_rst
+     drives d/e/m_therm, d/e/m_quad, trim_d0..trim_m, thresh, boost, mute, mdiv_rst
 
 Pins
 ----
@@ -49,7 +53,13 @@ pad_p, pad_n                             line input, DC coupled at the terminati
                                          0.7 x vcc, 100 ohm differential
 cki_p/n, ckq_p/n                         8 GHz I and Q clocks into the clock buffer
 iref                                     100 uA reference current into the bias block
-rst                                      the dividers' common preset (CMOS)
+rst_n                                    the chip's reset pin (CMOS, active low, asynchronous):
+                                         every divider preset while low, released through
+                                         the retimers
+mrst_n                                   the margin divider's preset alone (CMOS, active low,
+                                         the logic's mdiv_rst inverted)
+pre_d                                    the data chain's CML preset line, out to the back
+                                         end's 2 -> 1 GHz divider
 boost0..2, mute                          CTLE controls (CMOS)
 thd*, qd*, the*, qe*, thm*, qm*          thermometer and quadrant lines of the data, edge and
                                          margin interpolators (CMOS)
@@ -121,7 +131,11 @@ Results at every corner
 -----------------------
 
 From the clean-clone CI run of commit 6988866 (``bash .ci/run``, 20 Dec 2026), SIGNOFF OPEN with
-only pending items failing. "Schematic" is the transistor lane or block bench on the schematic
+only pending items failing: the lane before the drawn latch, the CTLE's new level plan and the
+chip reset. The clean-clone CI run of commit 8b7a316 (21 Dec 2026), with all three, is summed up in
+the README's Results (every lane row met at every corner on the extracted latch: 0 errors in 192
+bits, CTLE-output eye 0.813..0.859 UI and 165..314 mVppd, timing margin 0.696..0.729 UI); this
+table is not yet redrawn from it. "Schematic" is the transistor lane or block bench on the schematic
 netlists; "model" is the model program with the firmware on that corner's block runs.
 
 .. list-table::
