@@ -27,8 +27,9 @@ model's assumptions in model_steps.txt.
    point at every corner (the operating point is sought with 1 pS from every net to ground first,
    which let ngspice's gmin stepping find it where it had failed without);
 4. runs the lane deck (analog/lane.sp) on the trained codes (boost, data code, margin code at
-   offset 0, the five trims): 256 bits of PRBS-7, the margin latch at its trained code for the first
-   part and 16 codes (half a UI) later for the rest; the codes that the bench would choose from the
+   offset 0, the five trims): 194 bits of PRBS-7 (128..136 of them counted after the start-up), the
+   margin latch at its trained code for the first part (24 bits counted) and 16 codes (half a UI)
+   later for the rest (32 or 33 counted); the codes that the bench would choose from the
    block runs itself are printed beside them, and not used;
 5. at the energy rows' corner (tt), runs the last CML 1:2 stage (8 demux12 at the 1 GHz level and
    the 2 -> 1 GHz divider) and the rest of the whole lane's blocks in decks of their own;
@@ -67,10 +68,10 @@ from meas import energy, eye, prbs, wave  # noqa: E402
 UI = 62.5e-12
 PERIOD = 2 * UI  # 8 GHz half-rate clock
 RATE = 16e9
-N_BITS = 256  # bits sent in the lane run: 191 counted after settling
+N_BITS = 194  # bits sent in the lane run: each output's counted window (8.105 ns) holds 16 or 17 of its bits, 128..136 in all
 SETTLE = 4.0e-9  # the lane's start-up (channel delay, CTLE, dividers) before any bit is counted
 MARGIN_STEP_AT = 7.0e-9  # the margin code moves by +16 codes here: 24 margin bits before it
-MARGIN_SETTLE = 1.0e-9  # after the step, before margin bits are counted again: 63 after it
+MARGIN_SETTLE = 1.0e-9  # after the step, before margin bits are counted again: 32 or 33 after it
 DRIVER_SWING = 0.4  # V per side, open circuit: 0.2 V at the 50 ohm load, 800 mVppd differential into 100 ohm
 DRIVER_EDGE = 25e-12
 LINE_EDGE = 50e-12  # control lines from the logic's registers
@@ -466,13 +467,24 @@ LATCH_DECK = ROOT / "benches" / "latch.sp"
 LATCH_EXTRA = """let v = 1000*mvt
 echo margin_trip_trimmed_mv = $&v
 """
+# The deck's tasks that the model's figures (modelpar.LATCH_NEEDS) come from: data searches 0..7
+# (trim_lsb_mv needs the trip at -31, task 7; task 8, the gain there, is left out), margin searches
+# 0..7 (mpre_gain needs the output levels, task 7; task 8, full code and swing, is left out), the
+# trips at trim code 0 (the untrimmed offsets), and no last segment (currents, operating budget,
+# mpre delay: none of them a model figure).
+LATCH_TASKS = {"dlast": 7, "mlast": 7, "untrim": 1, "budget": 0}
 
 
 def latch_deck_text(deck, header, netlist):
     """The latch bench deck's text as this bench runs it: its own title line dropped, the corner's
-    header and the netlist included, and one more figure printed before its final 'quit 0': the
-    margin path's trimmed trip point with its sign (margin_trip_trimmed_mv)."""
+    header and the netlist included, its task settings (`let dlast = 8` and the like) set to
+    LATCH_TASKS, and one more figure printed before its final 'quit 0': the margin path's trimmed
+    trip point with its sign (margin_trip_trimmed_mv)."""
     body = "\n".join(deck.split("\n")[1:])
+    for name, value in LATCH_TASKS.items():
+        body, found = re.subn(rf"(?m)^let {name} = \d+$", f"let {name} = {value}", body)
+        if found != 1:
+            raise BenchFailure(f"the latch bench deck sets {name} {found} times, not once")
     end = body.rfind("\nquit 0\n")
     if end < 0 or ".endc" not in body[end:] or "mvt" not in body:
         raise BenchFailure("the latch bench deck has no final 'quit 0' in its control block, or no mvt")
@@ -511,8 +523,8 @@ SOLVER_WARNING = re.compile(r"^\s*warning: singular matrix", re.I)
 
 
 VERNIER_SLIP = 2e-12  # the data edge moves this much later against the clock each cycle
-VERNIER_CYCLES = 34  # 68 ps of slide, from VERNIER_FROM before the clock's crossing
-VERNIER_FROM = -30e-12  # the delays read -6..+13 ps at the four corners: 24 ps of room each side
+VERNIER_CYCLES = 26  # 52 ps of slide, from VERNIER_FROM before the clock's crossing
+VERNIER_FROM = -24e-12  # the delays read -6..+13 ps at the four corners: 18 ps of room below, 15 above
 
 
 def vernier_start(clock_phase, base=1.0e-9):
@@ -529,7 +541,7 @@ def latch_delay(folder, clock_phase, margin=False):
     an edge passes that instant the latch reads one bit twice; the delay is the data edge time of
     that cycle less the clock's rising crossing at the latch's port. The clock comes from the
     clock buffer and the data interpolator at code 0; q is loaded with a demux12 input. The slide
-    covers VERNIER_FROM .. VERNIER_FROM + 68 ps from the clock's rising crossing, placed by
+    covers VERNIER_FROM .. VERNIER_FROM + 52 ps from the clock's rising crossing, placed by
     clock_phase (the interpolator run's crossing at code 0, mod one period): a delay outside it
     finds no crossing and ends the bench.
 

@@ -176,12 +176,50 @@ def test_latch_deck_text_adds_one_figure():
         lane.latch_deck_text(deck.replace("\nquit 0\n", "\nquit 1\n"), "h", "n")
 
 
+def test_latch_deck_text_runs_the_model_tasks_only():
+    deck = (lane.ROOT / "benches" / "latch.sp").read_text()
+    text = lane.latch_deck_text(deck, "/h/header.spice", "/n/cells.spice")
+    for line in ("let dlast = 7", "let mlast = 7", "let untrim = 1", "let budget = 0"):
+        assert text.count(line + "\n") == 1
+    assert "let dlast = 8" not in text and "let budget = 1" not in text
+    # a deck that does not set a task variable, or sets one twice, fails
+    with pytest.raises(lane.BenchFailure):
+        lane.latch_deck_text(deck.replace("let untrim = 1\n", ""), "h", "n")
+    with pytest.raises(lane.BenchFailure):
+        lane.latch_deck_text(deck.replace("let mlast = 8\n", "let mlast = 8\nlet mlast = 8\n"), "h", "n")
+
+
+def _counted(start, stop, period, phase):
+    """Bits that meas.bits.read_stream reads from an alternating stream of `period` bits whose
+    edges sit at `phase` (mod period), over [start, stop]."""
+    from meas import bits as mbits
+    t = np.arange(0.0, stop + 1e-9, 0.5e-12)
+    v = np.where(np.floor((t - phase) / period) % 2 == 0, 0.1, -0.1)
+    times, got = mbits.read_stream(t, v, period, start, stop)
+    assert got == [int(x > 0) for x in np.interp(times, t, v)]
+    return len(got)
+
+
+def test_lane_run_windows_hold_their_bits_at_any_phase():
+    """The lane run's counted windows at any phase of its outputs: each 2 Gb/s output at least 16
+    bits (128 of the eight, the specification's 127 and one), the margin latch at least 24 at its
+    code and 32 half a UI away; a run of 192 bits would give some output 15."""
+    ui, period = lane.UI, 2 * lane.UI
+    for phase in np.arange(0.0, 8 * ui, 8 * ui / 40):
+        assert _counted(lane.SETTLE, lane.COUNT_STOP, 8 * ui, phase) in (16, 17)
+    for phase in np.arange(0.0, period, period / 10):
+        assert _counted(lane.SETTLE, lane.MARGIN_STEP_AT, period, phase) == 24
+        assert _counted(lane.MARGIN_STEP_AT + lane.MARGIN_SETTLE, lane.COUNT_STOP, period, phase) in (32, 33)
+    short = [_counted(lane.SETTLE, 192 * ui - 20e-12, 8 * ui, phase) for phase in np.arange(0.0, 8 * ui, 8 * ui / 40)]
+    assert min(short) == 15 and max(short) == 16
+
+
 def test_vernier_start_places_the_slide():
     bit = PERIOD + lane.VERNIER_SLIP
     for phase in (0.0, 36e-12, 120e-12):
         start = lane.vernier_start(phase)
         assert 1.0e-9 <= start < 1.0e-9 + PERIOD
-        # the second bit's edge sits 30 ps before a clock crossing (VERNIER_FROM), not after it
+        # the second bit's edge sits 24 ps before a clock crossing (VERNIER_FROM), not after it
         off = (start + 2 * bit - phase) % PERIOD
         assert abs(off - (PERIOD + lane.VERNIER_FROM)) < 1e-15
     # a later clock moves the start later by the same amount
