@@ -523,8 +523,9 @@ SOLVER_WARNING = re.compile(r"^\s*warning: singular matrix", re.I)
 
 
 VERNIER_SLIP = 2e-12  # the data edge moves this much later against the clock each cycle
-VERNIER_CYCLES = 26  # 52 ps of slide, from VERNIER_FROM before the clock's crossing
-VERNIER_FROM = -24e-12  # the delays read -6..+13 ps at the four corners: 18 ps of room below, 15 above
+VERNIER_CYCLES = 30  # 60 ps of slide, from VERNIER_FROM before the clock's crossing
+VERNIER_FROM = -30e-12  # the delays read -6..+16 ps at the four corners: 24 ps of room below, 14 above
+VERNIER_BITS = 54  # the data pattern as long as the 34-cycle run's, so that this run is its beginning
 
 
 def vernier_start(clock_phase, base=1.0e-9):
@@ -541,7 +542,7 @@ def latch_delay(folder, clock_phase, margin=False):
     an edge passes that instant the latch reads one bit twice; the delay is the data edge time of
     that cycle less the clock's rising crossing at the latch's port. The clock comes from the
     clock buffer and the data interpolator at code 0; q is loaded with a demux12 input. The slide
-    covers VERNIER_FROM .. VERNIER_FROM + 52 ps from the clock's rising crossing, placed by
+    covers VERNIER_FROM .. VERNIER_FROM + 60 ps from the clock's rising crossing, placed by
     clock_phase (the interpolator run's crossing at code 0, mod one period): a delay outside it
     finds no crossing and ends the bench.
 
@@ -551,7 +552,7 @@ def latch_delay(folder, clock_phase, margin=False):
     lines = " ".join(f"lt_t{k}" for k in range(16))
     bit = PERIOD + VERNIER_SLIP
     start = vernier_start(clock_phase)
-    pattern = [k % 2 for k in range(VERNIER_CYCLES + 20)]
+    pattern = [k % 2 for k in range(VERNIER_BITS)]
     hi, lo = 0.1, -0.1
     p = stim.nrz_points(pattern, bit, lo, hi, 20e-12, start)
     p = [(0.0, lo)] + [(t, v) for t, v in p if t > 0]

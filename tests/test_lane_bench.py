@@ -219,7 +219,7 @@ def test_vernier_start_places_the_slide():
     for phase in (0.0, 36e-12, 120e-12):
         start = lane.vernier_start(phase)
         assert 1.0e-9 <= start < 1.0e-9 + PERIOD
-        # the second bit's edge sits 24 ps before a clock crossing (VERNIER_FROM), not after it
+        # the second bit's edge sits 30 ps before a clock crossing (VERNIER_FROM), not after it
         off = (start + 2 * bit - phase) % PERIOD
         assert abs(off - (PERIOD + lane.VERNIER_FROM)) < 1e-15
     # a later clock moves the start later by the same amount
