@@ -41,8 +41,8 @@ model's assumptions in model_steps.txt.
    margin_errors_half_ui, energy_pj_per_bit, model_eye_width_error_pct,
    model_eye_height_error_pct, the edge latches' early/late votes and the codes.
 
-Every transistor figure comes from the schematic netlists (no layout is extracted yet), with the
-npn13G2 self-heating network off. Any failed simulation, missing file, failed model run or unparsed
+Every transistor figure comes from the netlists signoff gives (the drawn latch's extraction, every
+other block's schematic), with the npn13G2 self-heating network off. Any failed simulation, missing file, failed model run or unparsed
 output ends the bench with a non-zero exit and a message.
 """
 
@@ -524,7 +524,7 @@ SOLVER_WARNING = re.compile(r"^\s*warning: singular matrix", re.I)
 
 VERNIER_SLIP = 2e-12  # the data edge moves this much later against the clock each cycle
 VERNIER_CYCLES = 30  # 60 ps of slide, from VERNIER_FROM before the clock's crossing
-VERNIER_FROM = -30e-12  # the delays read -6..+16 ps at the four corners: 24 ps of room below, 14 above
+VERNIER_FROM = -30e-12  # the delays read -3.2..+16.6 ps at the four corners: 22 ps of room below, 18 above
 VERNIER_BITS = 54  # the data pattern as long as the 34-cycle run's, so that this run is its beginning
 
 

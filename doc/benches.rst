@@ -3,7 +3,7 @@ Benches of the lane
 
 What the block benches of ``benches/`` run and why, beyond the short labels in the decks. The
 latch bench is described in Blocks of the lane (latch bench), its clock below; the lane and model
-benches in the lane bench's script and in the model's notes.
+benches below (lane and model benches), in the lane bench's script and in the model's notes.
 
 interpolator bench
 ------------------
@@ -385,3 +385,81 @@ slow_hot that leaves an estimated ~20 ps to the undecided window before the next
 the first cut: ``x`` at the crossing level 91 ps after the edge, 48 ps at fast_cold): met at
 every step, with a thin margin at slow_hot (Design notes).
 
+lane and model benches
+----------------------
+
+``benches/lane.py`` is both benches, one run a corner: ``model`` (``--model``) makes the block runs
+of the corner and runs the model on them; ``lane`` makes the same block runs, trains on the model
+and goes on to the transistor lane (its docstring lists the steps). What each run holds and why it
+is that long:
+
+CTLE and interpolator runs
+   The CTLE at the eight boost codes, 128 bits each (the pulse fit's equations, design notes, CTLE
+   runs longer than the fit needs); the clock buffer with three interpolators on it, three runs
+   for the nine codes.
+
+Verniers
+   The data latch, and mpre + latch, each clocked by the clock buffer and the interpolator at code
+   0: 30 cycles of data bits one period plus 2 ps long, the first sampled edge 30 ps before the
+   clock's crossing (the interpolator run's crossing; at the latch port the clock crosses ~5 ps
+   earlier). A delay is read where the cycle's edge passes the latch's sampling instant: the 31
+   cycles read from cycle 1 to 31 cover delays of about -26 to +34 ps, and a delay outside them
+   ends the bench. The four corners read -3.2 (margin path, slow_cold) to +16.6 ps (data latch,
+   slow_hot), at cycles 12 and 22: 11 cycles (22 ps) of room below and 9 (18 ps) above (the table
+   below). The data pattern keeps the 54 bits of the earlier 34-cycle run, so that the run is that
+   run's beginning, step for step: at tt both read 12.3865 and -1.59206 ps.
+
+Latch bench deck
+   ``benches/latch.sp`` with its task settings set in the text the bench writes (``dlast 7``,
+   ``mlast 7``, ``untrim 1``, ``budget 0``; the deck itself is not edited): the data searches 0..7
+   and margin searches 0..7 and the trips at trim code 0, the tasks whose figures the model reads
+   (sensitivity, trim step, untrimmed offsets, thresholds at +-63 and +-32, the margin path's
+   trimmed trip, clock to sampling rise and fall, mpre gain). Left out: the gain at trim -31, mpre's
+   full code and swing, and the last segment (currents, operating budget, mpre delay): no model
+   term and no row reads them from this bench (bench latchchar runs the whole deck, by hand). At tt
+   eleven of the twelve figures read the same as with the whole deck to the last printed digit,
+   and mpre_gain 0.57218 against 0.572188 (its output levels are read while the data path, one task
+   shorter, sits at another code); the model's parameter file is the same to every digit.
+
+Lane run
+   194 bits of PRBS-7 (12.125 ns) from the settled power-up, step bound 3 ps (design notes, Lane
+   run's step). Bits are counted from 4 ns (SETTLE, the lane's start-up) to 20 ps before the run's
+   end: each of the eight 2 Gb/s outputs reads 16 or 17 of its bits in that window whatever its
+   phase, 128..136 in all against the rows' 127 (192 bits would leave some phases 15 on one
+   output); the test ``test_lane_run_windows_hold_their_bits_at_any_phase`` checks it. The margin
+   latch counts 24 bits at its trained code (4..7 ns) and 32 or 33 half a UI away (from 8 ns, a
+   nanosecond after its code steps). The counted bits span a whole period of the PRBS-7 (127 bits),
+   so the CTLE-output eye and the transistor margin-sampler eye see every bit of the sequence, as
+   the model's eye over the same 127 bits repeated does. The run is the beginning of the earlier
+   256-bit run: at tt every written waveform of the two runs is equal to the last digit up to
+   12.11 ns, where the step control meets the shorter run's end.
+
+Figures, before and after
+   ``signoff sim signoff/sagmar.toml lane --corner X`` (extracted latch, the other blocks schematic,
+   self-heating off), 21 Dec 2026. Before: commit 97af934 at tt (256 bits); after: commit f68d50a
+   (194 bits, the latch deck's model tasks, 30-cycle verniers). Errors in counted bits; eye in UI x
+   mVppd; margin latch wrong of counted at its code / half a UI away:
+
+   ==========  ===========  ==============  ===========  ===========  ==============  ============
+   corner      run          errors          CTLE eye     margin       model eye err.  delays (ps)
+                                                                      width / height  data / margin
+   ==========  ===========  ==============  ===========  ===========  ==============  ============
+   tt          before       0 of 192        0.8125x314.4 0/24, 23/64  1.20 / 4.21 %   12.39 / -1.59
+   tt          after        0 of 128        0.8125x314.4 0/24, 12/33  1.20 / 4.21 %   12.39 / -1.59
+   slow_hot    after        0 of 128        0.8594x291.8 0/24, 7/33   2.41 / 6.76 %   16.64 / -1.34
+   slow_cold   after        0 of 136        0.8281x282.9 0/24, 12/33  3.59 / 1.74 %   10.76 / -3.22
+   fast_cold   after        0 of 128        0.8125x165.4 0/24, 9/33   3.44 / 2.31 %   7.95 / -2.06
+   ==========  ===========  ==============  ===========  ===========  ==============  ============
+
+   The last clean-clone CI run (before) read at slow_hot, slow_cold and fast_cold 0 errors in 191
+   counted bits, CTLE eye 0.859x292, 0.828x283 and 0.813x165, and 20, 23 and 19 of 64 wrong half a
+   UI away. Energy at tt 11.076 pJ/bit before, 11.074 after (the lane's supplies averaged over the
+   shorter counted window). Model bench (``signoff sim ... model``, commit f68d50a): timing margin
+   0.7047 / 0.6973 / 0.729 / 0.6961 UI at tt / slow_hot / slow_cold / fast_cold (the last CI run:
+   0.705 / 0.697 / 0.729 / 0.696); at tt training 33.696 us, jitter tolerance 1.5 UIpp at 1 MHz and
+   0.6 at 20 MHz, as on commit 97af934 (the same bench there, 21 Dec 2026).
+
+   CPU (user + system, ``/usr/bin/time``, the machine shared with other runs): lane at tt 1371 s
+   before, 1205 after; the transistor run 871 s wall before, 674 after; the latch deck 226 s wall
+   before, 179 after. Model at tt after: 386 s (418 user before, read on the same commit with the
+   whole machine busy).

@@ -1540,3 +1540,64 @@ Interpolator fault no longer caught
    (28.7 ps at tt) reaches that check.
    Fix: none yet; the patch is a listed miss (signoff/pending, fault_circuit_b) and is not in the
    configuration.
+
+Lane and model benches over CI's CPU time
+   Symptom: the clean-clone CI run of commit 97af934 took 374 CPU-minutes (4272 s wall on 8 cores)
+   against the 200 aimed at; the lane bench took ~1300 CPU-s a corner at tt (its transistor run of
+   256 bits ~850 of them, its block runs ~445, the latch bench deck 207 of those) and the model
+   bench 418 (the same block runs, then the model).
+   Cause: the lane run counted 192 bits after settling where the rows need 127, and 64 of the
+   margin latch half a UI away where one disagreement is the row; the latch bench deck ran the whole
+   characterisation (the gain at trim -31, mpre's full code and swing, the currents, budget and
+   mpre delay of its last segment), of which the model reads twelve figures none of these; the
+   verniers slid 68 ps for delays of -3.2..+16.6 ps (the four corners, extracted latch).
+   Fix (lane.py): the lane run 194 bits (12.125 ns): each of the eight outputs reads 16 or 17 bits
+   in the counted window at any phase, 128..136 in all; the margin latch 24 bits at its code and
+   32 or 33 half a UI away. The latch bench deck with ``dlast 7``, ``mlast 7``, ``untrim 1``,
+   ``budget 0`` set in the text the bench writes (LATCH_TASKS). The verniers 30 cycles from 30 ps
+   before the clock's crossing (delays of about -26..+34 ps readable at the latch port; the
+   corners' crossings at cycles 12..22 of 1..31), the data pattern kept at the 54 bits of the
+   34-cycle run. The step bound stays 3 ps: 4 ps had moved the margin figures and saved only
+   4 % of CPU (Lane run's step, above); it was not tried again.
+   Check (``signoff sim signoff/sagmar.toml lane --corner tt``, extracted latch, the other blocks
+   schematic, 21 Dec 2026; before: commit 97af934, after: commit f68d50a): the shorter lane run's
+   waveforms equal the 256-bit run's to the last written digit up to 12.11 ns, where the step
+   control meets its end; the model's parameter file is the same to every digit and so are the
+   trained codes (boost 4, data code 14, margin code 20).
+
+   ===========================  ===================  ===================
+   figure (tt)                  before (256 bits)    after (194 bits)
+   ===========================  ===================  ===================
+   errors                       0 of 192             0 of 128
+   CTLE eye                     0.8125 UI x 314.4 mV 0.8125 UI x 314.4 mV
+   margin latch at its code     0 of 24              0 of 24
+   margin latch half a UI away  23 of 64             12 of 33
+   edge latches early / late    51 / 50              32 / 32
+   energy                       11.0765 pJ/bit       11.0744 pJ/bit
+   model eye error, w / h       1.195 / 4.209 %      1.195 / 4.209 %
+   verniers, data / margin      12.3865 / -1.59206   12.3865 / -1.59206
+   latch deck's 12 figures      mpre_gain 0.572188   11 equal, 0.57218
+   CPU (user + system)          1371 s               1205 s
+   ===========================  ===================  ===================
+
+   The transistor run took 871 s wall before and 674 after, the latch deck 226 and 179 (the
+   machine shared with other runs, so wall times move by ~20 %). The other corners (after only,
+   commit f68d50a): slow_hot 0 errors in 128, eye 0.859 UI x 291.8 mV, margin 0 of 24 and 7 of 33;
+   slow_cold 0 in 136, 0.828 x 282.9, 0 of 24 and 12 of 33; fast_cold 0 in 128, 0.813 x 165.4, 0
+   of 24 and 9 of 33. The last CI run read
+   0.859 x 292, 0.828 x 283 and 0.813 x 165 there, and 20, 23 and 19 of 64 half a UI away.
+
+Trained codes moved by a femtosecond of the verniers' delay
+   Symptom: with the verniers' slide started 6 ps later (three cycles, the same sampled offsets),
+   their delays at tt moved by under 0.001 ps (12.3857 against 12.3865 ps), the model trained boost
+   3, data code 13 and skew 7 in place of boost 4, code 14 and skew 6, and the lane's power-up deck
+   on those codes stopped at 0.86 ns: "Timestep too small ... trouble with xl.xctle.xq1a"
+   (``signoff sim ... lane --corner tt``, 21 Dec 2026, scratch commit 53fbb76). The power-up deck
+   alone at tt (lane.powerup, scratch) stops there on boost 3 with data code 13 and with 14 alike.
+   At the other corners the trained boost was 2 (slow_hot), 4 (slow_cold) and 3 (fast_cold), and
+   their power-ups passed.
+   Cause: on the unchanged block runs at tt the model's boost scan found 27 codes open at boost 3
+   and 28 at boost 4, one code apart, which the smallest change can turn; why the power-up stops
+   on boost 3's codes was not traced.
+   Fix: none to the training or the power-up; the verniers were made the earlier run's beginning
+   step for step, so that they read the same delays to every digit.
