@@ -440,16 +440,16 @@ Figures, before and after
    (194 bits, the latch deck's model tasks, 30-cycle verniers). Errors in counted bits; eye in UI x
    mVppd; margin latch wrong of counted at its code / half a UI away:
 
-   ==========  ===========  ==============  ===========  ===========  ==============  ============
-   corner      run          errors          CTLE eye     margin       model eye err.  delays (ps)
-                                                                      width / height  data / margin
-   ==========  ===========  ==============  ===========  ===========  ==============  ============
-   tt          before       0 of 192        0.8125x314.4 0/24, 23/64  1.20 / 4.21 %   12.39 / -1.59
-   tt          after        0 of 128        0.8125x314.4 0/24, 12/33  1.20 / 4.21 %   12.39 / -1.59
-   slow_hot    after        0 of 128        0.8594x291.8 0/24, 7/33   2.41 / 6.76 %   16.64 / -1.34
-   slow_cold   after        0 of 136        0.8281x282.9 0/24, 12/33  3.59 / 1.74 %   10.76 / -3.22
-   fast_cold   after        0 of 128        0.8125x165.4 0/24, 9/33   3.44 / 2.31 %   7.95 / -2.06
-   ==========  ===========  ==============  ===========  ===========  ==============  ============
+   =========  ======  ========  ==============  ==============  ===============  =============
+   corner     run     errors    CTLE eye        margin          model eye error  delays (ps)
+                                UI x mVppd      code / half UI  width / height   data / margin
+   =========  ======  ========  ==============  ==============  ===============  =============
+   tt         before  0 of 192  0.8125 x 314.4  0/24, 23/64     1.20 / 4.21 %    12.39 / -1.59
+   tt         after   0 of 128  0.8125 x 314.4  0/24, 12/33     1.20 / 4.21 %    12.39 / -1.59
+   slow_hot   after   0 of 128  0.8594 x 291.8  0/24, 7/33      2.41 / 6.76 %    16.64 / -1.34
+   slow_cold  after   0 of 136  0.8281 x 282.9  0/24, 12/33     3.59 / 1.74 %    10.76 / -3.22
+   fast_cold  after   0 of 128  0.8125 x 165.4  0/24, 9/33      3.44 / 2.31 %    7.95 / -2.06
+   =========  ======  ========  ==============  ==============  ===============  =============
 
    The last clean-clone CI run (before) read at slow_hot, slow_cold and fast_cold 0 errors in 191
    counted bits, CTLE eye 0.859x292, 0.828x283 and 0.813x165, and 20, 23 and 19 of 64 wrong half a
@@ -459,7 +459,13 @@ Figures, before and after
    0.705 / 0.697 / 0.729 / 0.696); at tt training 33.696 us, jitter tolerance 1.5 UIpp at 1 MHz and
    0.6 at 20 MHz, as on commit 97af934 (the same bench there, 21 Dec 2026).
 
-   CPU (user + system, ``/usr/bin/time``, the machine shared with other runs): lane at tt 1371 s
-   before, 1205 after; the transistor run 871 s wall before, 674 after; the latch deck 226 s wall
-   before, 179 after. Model at tt after: 386 s (418 user before, read on the same commit with the
-   whole machine busy).
+   CPU (user + system, ``/usr/bin/time``; the machine was shared with other runs, and one run's
+   CPU moved by 10 % or more with their load): the lane bench at tt 1371 s before, 1205 after.
+   Deck by deck, the decks the two tt runs wrote rerun with ngspice alone, before and after side by
+   side: the transistor run 1015.9 s (256 bits) against 700.0 s (194 bits, run earlier, beside the
+   4 ps trial of the design notes); the latch deck 214.7
+   against 175.4 s; the data latch's vernier 54.2 against 48.8 s, the margin path's 39.4 against
+   29.0 s. The model bench at tt read 360 s on commit 97af934 and 386 s on f68d50a, two runs twenty
+   minutes apart under different loads; its decks are the block runs above, which the deck pairs
+   compare. After, at the other corners: lane 1062 s (slow_hot), 881 (slow_cold), 1030 (fast_cold);
+   model 370, 431 and 407 s. The energy decks (last stage and rest of the lane) run at tt only.

@@ -1543,13 +1543,14 @@ Interpolator fault no longer caught
 
 Lane and model benches over CI's CPU time
    Symptom: the clean-clone CI run of commit 97af934 took 374 CPU-minutes (4272 s wall on 8 cores)
-   against the 200 aimed at; the lane bench took ~1300 CPU-s a corner at tt (its transistor run of
-   256 bits ~850 of them, its block runs ~445, the latch bench deck 207 of those) and the model
-   bench 418 (the same block runs, then the model).
+   against the 200 aimed at; ``signoff sim ... --corner tt`` of every bench on that commit, all at
+   once, read ~1300 CPU-s for the lane bench (its transistor run of 256 bits ~850, its block runs
+   ~445, the latch bench deck 207 of those) and 418 for the model bench (the same block runs, then
+   the model).
    Cause: the lane run counted 192 bits after settling where the rows need 127, and 64 of the
    margin latch half a UI away where one disagreement is the row; the latch bench deck ran the whole
    characterisation (the gain at trim -31, mpre's full code and swing, the currents, budget and
-   mpre delay of its last segment), of which the model reads twelve figures none of these; the
+   mpre delay of its last segment), none of which the model reads (it reads twelve others); the
    verniers slid 68 ps for delays of -3.2..+16.6 ps (the four corners, extracted latch).
    Fix (lane.py): the lane run 194 bits (12.125 ns): each of the eight outputs reads 16 or 17 bits
    in the counted window at any phase, 128..136 in all; the margin latch 24 bits at its code and
@@ -1557,35 +1558,43 @@ Lane and model benches over CI's CPU time
    ``budget 0`` set in the text the bench writes (LATCH_TASKS). The verniers 30 cycles from 30 ps
    before the clock's crossing (delays of about -26..+34 ps readable at the latch port; the
    corners' crossings at cycles 12..22 of 1..31), the data pattern kept at the 54 bits of the
-   34-cycle run. The step bound stays 3 ps: 4 ps had moved the margin figures and saved only
-   4 % of CPU (Lane run's step, above); it was not tried again.
+   34-cycle run. The step bound stays 3 ps. A 4 ps bound was tried again on the lane run's decks
+   of commit f68d50a (scratch: the same deck and power-up state, only the bound changed, 21 Dec
+   2026): tt 0 errors in 128, eye 0.8125 UI x 311.2 mV (3 ps: 314.4), margin 0 of 24 and 12 of 33
+   (the same), edge votes 32 / 32 (the same); slow_cold 0 in 136, 0.828 UI x 278.1 mV (282.9), 0
+   of 24 and 12 of 33 (the same). It took 707.5 CPU-s (user) at tt against 699.3 for the 3 ps deck
+   run beside it: no saving, and the slow_cold height moved 4.8 mV where 3 ps had moved it 0.4 mV from
+   2 ps (Lane run's step, above). Not taken.
    Check (``signoff sim signoff/sagmar.toml lane --corner tt``, extracted latch, the other blocks
    schematic, 21 Dec 2026; before: commit 97af934, after: commit f68d50a): the shorter lane run's
    waveforms equal the 256-bit run's to the last written digit up to 12.11 ns, where the step
    control meets its end; the model's parameter file is the same to every digit and so are the
    trained codes (boost 4, data code 14, margin code 20).
 
-   ===========================  ===================  ===================
-   figure (tt)                  before (256 bits)    after (194 bits)
-   ===========================  ===================  ===================
-   errors                       0 of 192             0 of 128
-   CTLE eye                     0.8125 UI x 314.4 mV 0.8125 UI x 314.4 mV
-   margin latch at its code     0 of 24              0 of 24
-   margin latch half a UI away  23 of 64             12 of 33
-   edge latches early / late    51 / 50              32 / 32
-   energy                       11.0765 pJ/bit       11.0744 pJ/bit
-   model eye error, w / h       1.195 / 4.209 %      1.195 / 4.209 %
-   verniers, data / margin      12.3865 / -1.59206   12.3865 / -1.59206
-   latch deck's 12 figures      mpre_gain 0.572188   11 equal, 0.57218
-   CPU (user + system)          1371 s               1205 s
-   ===========================  ===================  ===================
+   ===========================  =====================  ============================
+   figure (tt)                  before (256 bits)      after (194 bits)
+   ===========================  =====================  ============================
+   errors                       0 of 192               0 of 128
+   CTLE eye                     0.8125 UI x 314.4 mV   0.8125 UI x 314.4 mV
+   margin latch at its code     0 of 24                0 of 24
+   margin latch half a UI away  23 of 64               12 of 33
+   edge latches early / late    51 / 50                32 / 32
+   energy                       11.0765 pJ/bit         11.0744 pJ/bit
+   model eye error, w / h       1.195 / 4.209 %        1.195 / 4.209 %
+   verniers, data / margin      12.3865 / -1.59206 ps  12.3865 / -1.59206 ps
+   latch deck, mpre_gain        0.572188               0.57218 (the other 11 equal)
+   CPU (user + system)          1371 s                 1205 s
+   ===========================  =====================  ============================
 
    The transistor run took 871 s wall before and 674 after, the latch deck 226 and 179 (the
-   machine shared with other runs, so wall times move by ~20 %). The other corners (after only,
+   machine shared with other runs, so wall times move by ~20 %). The same decks rerun alone with
+   ngspice (user + system): the transistor run 1015.9 s for 256 bits, 700.0 s for 194; the latch
+   deck 214.7 s whole, 175.4 s with the model's tasks; the verniers 54.2 and 39.4 s at 34 cycles,
+   48.8 and 29.0 s at 30. The other corners (after only,
    commit f68d50a): slow_hot 0 errors in 128, eye 0.859 UI x 291.8 mV, margin 0 of 24 and 7 of 33;
    slow_cold 0 in 136, 0.828 x 282.9, 0 of 24 and 12 of 33; fast_cold 0 in 128, 0.813 x 165.4, 0
-   of 24 and 9 of 33. The last CI run read
-   0.859 x 292, 0.828 x 283 and 0.813 x 165 there, and 20, 23 and 19 of 64 half a UI away.
+   of 24 and 9 of 33. The last CI run read 0.859 x 292, 0.828 x 283 and 0.813 x 165 there, and
+   20, 23 and 19 of 64 half a UI away.
 
 Trained codes moved by a femtosecond of the verniers' delay
    Symptom: with the verniers' slide started 6 ps later (three cycles, the same sampled offsets),
