@@ -156,7 +156,8 @@ xdvm ckm_p ckm_n pre dvmm_p dvmm_n dvms_p dvms_n vbn vcc vddl 0 div2 itail=3m
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p $&tstop
+* step bound 5 ps: checked against 4 ps at tt and slow_hot
+tran 4p $&tstop 0 5p
 echo "dwell $&dwell t0 $&t0 qx $&qx seg $&seg skew $&skew tsw $&tsw tw $&tw tstop $&tstop" > pi_times.txt
 echo "ts1 $&ts1 ts2 $&ts2 ts3 $&ts3 ts4 $&ts4 ts5 $&ts5 ts6 $&ts6" >> pi_times.txt
 * outputs
