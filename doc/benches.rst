@@ -85,6 +85,28 @@ Figures
    (``tail_``: between 0.23 V and 1.32 V) and the other sg13_lv drains that are not held under
    ``vddl`` by their circuit (``lv_``).
 
+Time step and cost
+   ``tran 4p tstop 0 5p``: the step is bounded at 5 ps (it was 4 ps: ``tran 4p`` with no bound of
+   its own, which ngspice bounds at the step given). The truncation-error control would take
+   longer steps: 88 % of the 4 ps run's 8284 time points sat on the bound, ~4 Newton iterations
+   each, evenly over the run (3.7 ps a point in the start, the sweep, the step run and the walk
+   alike); the 5 ps run has 6809 points, some 13 % less work. Most of the work is the five
+   extracted latches (a 3 ns scratch run of the deck at tt: 68 CPU-s with them, 15 without).
+
+   The bound was checked once against the 4 ps run at tt and slow_hot and against a 2 ps run at
+   tt (the design notes, Interpolator bench at a 5 ps step bound): the 5 ps figures stand off the
+   4 ps ones by less than the 4 ps ones stand off the 2 ps ones (INL up to 0.0010 UI against
+   0.0012, the phase table +0.09 ps against +0.12 ps on average). The buffered clocks' duty error
+   (0.002..0.094 ps over the three bounds) is the step's residue, not the circuit's. A bound of
+   8 ps moved the figures too far (INL 0.0036 UI lower at tt, the phase table 0.49 ps later on
+   average with 0.58 ps of spread between codes) and was not taken.
+
+   The dwell stays at two clock periods: the post script reads each code's last rising crossing,
+   125..250 ps after the code's control edges, and the crossing one period earlier (0..125 ps
+   after them) was still up to 3.1 ps off the one read at tt and 3.3 ps at slow_hot (the 4 ps
+   runs), 0.4 and 0.6 ps in its last 25 ps. Every segment of the step run and the walk is read
+   (the settled phase before and after each step, the runts around it, the voltage budget).
+
 latch bench clocks
 ------------------
 

@@ -1540,3 +1540,105 @@ Interpolator fault no longer caught
    (28.7 ps at tt) reaches that check.
    Fix: none yet; the patch is a listed miss (signoff/pending, fault_circuit_b) and is not in the
    configuration.
+
+Interpolator bench at a 5 ps step bound
+   Symptom: bench pi cost ~572 CPU-s at tt (several benches at once on one machine; 505 CPU-s
+   alone, signoff sim pi at tt on commit 97af934, 21 Dec 2026), more at the slow corners, ~38
+   CPU-minutes of CI over the four corners.
+   Cause: where the time goes, read from the 4 ps runs and from 3 ns scratch runs of the same deck
+   at tt with ngspice's rusage: 8284 time points, 88 % of them on the 4 ps bound (``tran 4p`` with
+   no bound of its own, which ngspice bounds at 4 ps), spread evenly over the run (3.7 ps a point
+   in the start, the sweep, the step run and the walk alike), ~4.0 Newton iterations a point,
+   three quarters of the time in loading the devices. The five extracted latches are most of it:
+   the scratch window took 68.4 CPU-s with them and 15.1 without (7239 against 2739 circuit
+   equations; a diagnosis only, the bench keeps every next stage).
+   What was tried and not taken:
+
+   - A bound of 8 ps (tt): 331 CPU-s, but INL 0.0214..0.0225 UI against 0.0247..0.0260, the phase
+     table 0.49 ps later on average with 0.58 ps of spread between codes, the buffered clocks'
+     swing 6.1..6.9 mV lower: not the same figures.
+   - A shorter dwell: the post script reads each code's last rising crossing, 125..250 ps after
+     the code's control edges; the crossing one period earlier (0..125 ps after them) was up to
+     3.1 ps (tt) and 3.3 ps (slow_hot) off the one read, still 0.4 and 0.6 ps off in its last
+     25 ps, so a dwell under two periods reads codes that have not settled.
+   - Only the vectors the deck writes saved (``save``): 69.0 against 68.4 CPU-s in the 3 ns
+     scratch run, no gain. KLU: no operating point at tt (singular matrix at a latch's internal
+     node).
+   - Every segment of the step run and of the walk is read (the settled phase before and after
+     each step, the runts around it, the voltage budget), so none was cut.
+
+   Fix: the step bound 5 ps (``tran 4p tstop 0 5p``): 6809 time points at each corner,
+   ~4.2 Newton iterations a point (3 ns scratch at tt: 2804 iterations at 665 points against
+   3229 at 810), some 13 % less work. Measured (signoff sim pi, user CPU, 21 Dec 2026, a machine
+   loaded by other runs, load average 5..8 on 8 cores): 361 and 487 CPU-s in two runs of this
+   deck at tt (the same figures to the last digit) against 505 for the 4 ps deck, 484 against
+   508 at slow_hot. The scatter of the measurement (361 against 487 for one deck) is larger than
+   the saving, which the counts of points and iterations give.
+
+   Check, once, against the finer runs: signoff sim signoff/sagmar.toml pi at tt and slow_hot on
+   the deck of commit 97af934 (4 ps) and on this deck (5 ps), 21 Dec 2026, the post script's
+   figures side by side; at tt also the 4 ps deck's run file run directly in ngspice with
+   ``tran 2p`` (989 CPU-s) and the post script on its folder. Schematic interpolators, clock buffer and dividers, extracted
+   latches (capacitance only), kit models at the corner; no bits, no mismatch, no noise.
+
+   ========================  ====================  ====================  ====================  ====================  ====================
+   figure                    tt 2 ps               tt 4 ps               tt 5 ps               slow_hot 4 ps         slow_hot 5 ps
+   ========================  ====================  ====================  ====================  ====================  ====================
+   inl_ui d/e/m              0.0266/0.0257/0.0271  0.0260/0.0247/0.0259  0.0250/0.0243/0.0252  0.0378/0.0362/0.0375  0.0372/0.0358/0.0371
+   dnl_ui d/e/m              0.0119/0.0121/0.0121  0.0114/0.0116/0.0117  0.0112/0.0114/0.0114  0.0267/0.0201/0.0265  0.0266/0.0203/0.0262
+   ps_per_code               1.9463..1.9468        1.9464..1.9470        1.9466..1.9472        1.9359..1.9371        1.9361..1.9373
+   step_ps (18)              1.79..2.45            1.77..2.41            1.75..2.48            2.49..4.15            2.47..4.15
+   runt_ps (least)           60.01                 60.01                 60.01                 59.63                 59.62
+   swing_min_mvppd           367.1..370.6          367.1..371.0          367.3..371.0          304.2..311.2          303.9..310.6
+   swing_max_mvppd           377.8..382.2          377.6..382.1          377.4..382.0          318.0..326.4          317.6..325.9
+   duty_error_ps (most)      0.009                 0.008                 0.008                 0.016                 0.017
+   ckbuf_duty_error_ps I/Q   0.002/0.011           0.018/0.036           0.094/0.055           0.018/0.015           0.059/0.036
+   ckbuf_swing_mvppd I/Q     360.5/360.3           359.3/359.1           358.6/358.7           305.2/305.2           304.3/304.5
+   ckbuf_ma                  5.215                 5.215                 5.215                 4.920                 4.920
+   pi_ma (d)                 3.776                 3.776                 3.776                 3.564                 3.564
+   hbt_vcb_min_v             -0.1721               -0.1719               -0.1711               -0.1582               -0.1583
+   hbt_vcb_min_steps_v       -0.1739               -0.1727               -0.1733               -0.1580               -0.1576
+   hbt_vcb_min_steps4_v      -0.1653               -0.1641               -0.1645               -0.1578               -0.1575
+   cascode_vcb_min_steps4_v  0.0043                0.0042                0.0043                0.0142                0.0143
+   hbt_vce_max_v             1.0695                1.0635                1.0609                1.0168                1.0176
+   lv_drain_max_v            0.8926                0.8923                0.8922                0.7861                0.7859
+   lv_tail_vds_min_v         0.3483                0.3483                0.3483                0.2733                0.2733
+   ========================  ====================  ====================  ====================  ====================  ====================
+
+   The 5 ps run stands off the 4 ps run by less than the 4 ps run stands off the 2 ps run: INL
+   by up to 0.0010 UI (4 ps against 2 ps: up to 0.0012 UI), the phase table of each output by
+   +0.09 ps on average at tt and +0.08 ps at slow_hot, with 0.14..0.17 ps (tt) and 0.08..0.09 ps
+   (slow_hot) of spread between codes (4 ps against 2 ps at tt: +0.12 ps, 0.15..0.20 ps), a step
+   by up to 0.075 ps, a runt by 0.02 ps, a swing by 0.9 mV, a Vcb by 0.8 mV and the highest Vce
+   by 2.6 mV (4 ps against 2 ps: 6.0 mV). The buffered clocks' duty error grows with the bound
+   (0.002..0.011 ps at 2 ps, 0.015..0.036 at 4 ps, 0.036..0.094 at 5 ps): at 4 and 5 ps it is
+   the time step's residue, not the circuit's. The row (pi_inl, at most 0.1 UI) holds with the
+   same margin at both corners.
+
+   The bench at 5 ps at the four corners (signoff sim pi, 21 Dec 2026; tt 361 and 487, slow_hot
+   484, slow_cold 703, fast_cold 625 CPU-s on the loaded machine), every check of the
+   post script met (slow_cold and fast_cold were not run on the 4 ps deck):
+
+   ========================  ====================  ====================  ====================  ====================
+   figure                    tt                    slow_hot              slow_cold             fast_cold
+   ========================  ====================  ====================  ====================  ====================
+   inl_ui d/e/m              0.0250/0.0243/0.0252  0.0372/0.0358/0.0371  0.0348/0.0336/0.0352  0.0285/0.0288/0.0294
+   dnl_ui d/e/m              0.0112/0.0114/0.0114  0.0266/0.0203/0.0262  0.0200/0.0169/0.0201  0.0168/0.0167/0.0171
+   ps_per_code               1.9466..1.9472        1.9361..1.9373        1.9394..1.9403        1.9612..1.9617
+   step_ps (18)              1.75..2.48            2.47..4.15            2.25..3.77            1.24..1.61
+   runt_ps (least)           60.01                 59.62                 59.58                 60.82
+   swing_min_mvppd           367.3..371.0          303.9..310.6          366.1..370.9          387.6..389.7
+   swing_max_mvppd           377.4..382.0          317.6..325.9          372.7..378.4          394.7..396.5
+   duty_error_ps (most)      0.008                 0.017                 0.031                 0.016
+   ckbuf_duty_error_ps I/Q   0.094/0.055           0.059/0.036           0.021/0.025           0.150/0.090
+   ckbuf_swing_mvppd I/Q     358.6/358.7           304.3/304.5           335.7/336.5           395.7/395.8
+   ckbuf_ma                  5.215                 4.920                 4.807                 5.557
+   pi_ma (d)                 3.776                 3.564                 3.472                 4.004
+   hbt_vcb_min_v             -0.1711               -0.1583               -0.1776               -0.2036
+   hbt_vcb_min_steps_v       -0.1733               -0.1576               -0.2081               -0.2048
+   hbt_vcb_min_steps4_v      -0.1645               -0.1575               -0.1781               -0.1942
+   cascode_vcb_min_steps4_v  0.0043                0.0143                -0.1781               -0.0013
+   hbt_vce_max_v             1.0609                1.0176                1.0816                1.1032
+   lv_drain_max_v            0.8922                0.7859                0.7097                0.9949
+   lv_tail_vds_min_v         0.3483                0.2733                0.2674                0.4136
+   ========================  ====================  ====================  ====================  ====================
