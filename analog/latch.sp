@@ -10,9 +10,10 @@ XQb2 cbp ck_n tb gnd npn13G2 Nx=1
 XRb1 vcc cbn gnd rppd w=1u l=0.5u
 XRb2 vcc cbp gnd rppd w=1u l=0.5u
 * clock buffer tail
-* m=7 under a 0.57 V drop: sink under 1.32 V at fast_cold
+* 70 um under a 0.57 V drop: sink under 1.32 V at fast_cold
 XRbt tb tbd gnd rppd w=1u l=2.5u
-XMb tbd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=7
+* tails drawn as 2 or 4 wide fingers: fewer extracted devices
+XMb tbd vbn gnd gnd sg13_lv_nmos w=70u l=0.5u ng=4
 * clock followers
 XQf1 vcc cbp fp gnd npn13G2 Nx=1
 XQf2 vcc cbn fn gnd npn13G2 Nx=1
@@ -23,8 +24,8 @@ XRs2 fn kn gnd rppd w=1u l=0.5u
 * ~0.4 V drop keeps the sink under 1.32 V at fast_cold
 XRd1 kp kpd gnd rppd w=1u l=2.8u
 XRd2 kn knd gnd rppd w=1u l=2.8u
-XMf1 kpd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=4
-XMf2 knd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=4
+XMf1 kpd vbn gnd gnd sg13_lv_nmos w=40u l=0.5u ng=2
+XMf2 knd vbn gnd gnd sg13_lv_nmos w=40u l=0.5u ng=2
 
 * master, data pair
 XQm1 mn d_p em1 gnd npn13G2 Nx=1
@@ -40,8 +41,8 @@ XQm4 mp mn ym gnd npn13G2 Nx=1
 XQm5 xm kn tm gnd npn13G2 Nx=1
 XQm6 ym kp tm gnd npn13G2 Nx=1
 * master tail
-* 0.8 mA, m=8
-XMm tm vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=8
+* 0.8 mA
+XMm tm vbn gnd gnd sg13_lv_nmos w=80u l=0.5u ng=4
 * master loads
 XRm1 vcc mp gnd rppd w=2u l=1.05u
 XRm2 vcc mn gnd rppd w=2u l=1.05u
@@ -58,14 +59,15 @@ XQs6 ys kn ts gnd npn13G2 Nx=1
 XQs7 q_p mp mp gnd npn13G2 Nx=1
 XQs8 q_n mn mn gnd npn13G2 Nx=1
 * slave tail
-* 1.0 mA, m=10: drives the first demux stage
-XMs ts vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=10
+* 1.0 mA: drives the first demux stage
+XMs ts vbn gnd gnd sg13_lv_nmos w=100u l=0.5u ng=4
 * slave loads
 XRs3 vcc q_p gnd rppd w=2u l=0.95u
 XRs4 vcc q_n gnd rppd w=2u l=0.95u
 
 * trim dac, units
 * ~3.8 uA a unit; long channel for matching
+* m unit devices, drawn as such: the trim's linearity is their ratio
 XMu0 u0 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=1
 XMu1 u1 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=2
 XMu2 u2 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=4
@@ -73,16 +75,17 @@ XMu3 u3 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=8
 XMu4 u4 vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=16
 XMux ud vbn gnd gnd sg13_lv_nmos w=1.2u l=1.7u m=1
 * steering switches
-XMw0 ut trim0 u0 gnd sg13_lv_nmos w=0.5u l=0.13u m=1
-XMw1 ut trim1 u1 gnd sg13_lv_nmos w=0.5u l=0.13u m=2
-XMw2 ut trim2 u2 gnd sg13_lv_nmos w=0.5u l=0.13u m=4
-XMw3 ut trim3 u3 gnd sg13_lv_nmos w=0.5u l=0.13u m=8
-XMw4 ut trim4 u4 gnd sg13_lv_nmos w=0.5u l=0.13u m=16
-XMd0 ud tb0 u0 gnd sg13_lv_nmos w=0.5u l=0.13u m=1
-XMd1 ud tb1 u1 gnd sg13_lv_nmos w=0.5u l=0.13u m=2
-XMd2 ud tb2 u2 gnd sg13_lv_nmos w=0.5u l=0.13u m=4
-XMd3 ud tb3 u3 gnd sg13_lv_nmos w=0.5u l=0.13u m=8
-XMd4 ud tb4 u4 gnd sg13_lv_nmos w=0.5u l=0.13u m=16
+* 0.5 um a unit, one device each: only the sum matters in a switch
+XMw0 ut trim0 u0 gnd sg13_lv_nmos w=0.5u l=0.13u
+XMw1 ut trim1 u1 gnd sg13_lv_nmos w=1u l=0.13u
+XMw2 ut trim2 u2 gnd sg13_lv_nmos w=2u l=0.13u
+XMw3 ut trim3 u3 gnd sg13_lv_nmos w=4u l=0.13u
+XMw4 ut trim4 u4 gnd sg13_lv_nmos w=8u l=0.13u ng=2
+XMd0 ud tb0 u0 gnd sg13_lv_nmos w=0.5u l=0.13u
+XMd1 ud tb1 u1 gnd sg13_lv_nmos w=1u l=0.13u
+XMd2 ud tb2 u2 gnd sg13_lv_nmos w=2u l=0.13u
+XMd3 ud tb3 u3 gnd sg13_lv_nmos w=4u l=0.13u
+XMd4 ud tb4 u4 gnd sg13_lv_nmos w=8u l=0.13u ng=2
 * bit inverters
 XMi0p tb0 trim0 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 XMi0n tb0 trim0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u

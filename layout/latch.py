@@ -272,9 +272,10 @@ def latch_cell():
     and rhigh (its cascode over the master's loads), its switches and inverters, and its units (the
     always-on XMux in the middle), joined to the cluster by slow nets only."""
     N, P, H = "nmos", "pmos", "nmosHV"
-    tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
-             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm5", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
-             mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
+    # tails: a few wide fingers each (each finger is a device of its own in the extracted netlist)
+    tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 70, 0.5, 4, 1, "tbd", "vbn", "gnd"), mos("Mf1", N, 40, 0.5, 2, 1, "kpd", "vbn", "gnd"),
+             mos("Mf2", N, 40, 0.5, 2, 1, "knd", "vbn", "gnd"), "@Qm5", mos("Mm", N, 80, 0.5, 4, 1, "tm", "vbn", "gnd"),
+             mos("Ms", N, 100, 0.5, 4, 1, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
     clk = [tap("Tp5", "ptap1", "gnd"), hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
             res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "cbp", "vcc"),
             hbt("Qf1", "vcc", "cbp", "fp"), hbt("Qf2", "vcc", "cbn", "fn", True),
@@ -295,8 +296,10 @@ def latch_cell():
             res("Rtc1", "rhigh", 0.5, 24, "vcc", "vtc"), "@Rm2+-3", res("Rtn", "rhigh", 0.5, 2, "vtt", "vtn"), hbt("Qtc", "st", "vtc", "ut"),
             res("Rtp", "rhigh", 0.5, 2, "vtp", "vtt"), tap("Tp8", "ptap1", "gnd")]
     switches = [tap("Tp2", "ptap1", "gnd")]
-    switches += [mos(f"Mw{i}", N, 0.5, 0.13, 1, 2 ** i, "ut", f"trim{i}", f"u{i}") for i in (4, 3, 2, 1, 0)]
-    switches += [mos(f"Md{i}", N, 0.5, 0.13, 1, 2 ** i, "ud", f"tb{i}", f"u{i}") for i in (0, 1, 2, 3, 4)]
+    # trim switches: one device of the units' summed width, in fingers no wider than the row's 4 um
+    sw = {i: (0.5 * 2 ** i, 1 + (i == 4)) for i in range(5)}
+    switches += [mos(f"Mw{i}", N, sw[i][0], 0.13, sw[i][1], 1, "ut", f"trim{i}", f"u{i}") for i in (4, 3, 2, 1, 0)]
+    switches += [mos(f"Md{i}", N, sw[i][0], 0.13, sw[i][1], 1, "ud", f"tb{i}", f"u{i}") for i in (0, 1, 2, 3, 4)]
     switches += [mos(f"Mi{i}n", N, 0.3, 0.13, 1, 1, f"tb{i}", f"trim{i}", "gnd") for i in range(5)]
     switches += [mos("Min", N, 0.3, 0.13, 1, 1, "trim5b", "trim5", "gnd"), mos("Mls", N, 4, 0.5, 1, 1, "tls", "vbn", "gnd"),
                  mos("Mhp", H, 4, 0.45, 1, 1, "vtp", "trim5", "tls"), mos("Mhn", H, 4, 0.45, 1, 1, "vtn", "trim5b", "tls")]
@@ -305,6 +308,7 @@ def latch_cell():
     for d in well:
         d.well = True
     switches += well
+    # trim units: m unit devices each, as the trim's linearity rests on their ratio
     units = [("Mu4", "u4", 16), ("Mu2", "u2", 4), ("Mu0", "u0", 1), ("Mux", "ud", 1), ("Mu1", "u1", 2), ("Mu3", "u3", 8)]
     units = [tap("Tp0", "ptap1", "gnd")] + [mos(n, N, 1.2, 1.7, 1, m, d, "vbn", "gnd") for n, d, m in units] + [tap("Tp1", "ptap1", "gnd")]
     tracks, stubs, xs = build([tails, clk, deg, data, hold, loads, trim, switches, units], first=(1,))
