@@ -10,10 +10,10 @@ XQb2 cbp ck_n tb gnd npn13G2 Nx=1
 XRb1 vcc cbn gnd rppd w=1u l=0.5u
 XRb2 vcc cbp gnd rppd w=1u l=0.5u
 * clock buffer tail
-* 70 um under a 0.57 V drop: sink under 1.32 V at fast_cold
+* m=7 under a 0.57 V drop: sink under 1.32 V at fast_cold
 XRbt tb tbd gnd rppd w=1u l=2.5u
-* tails drawn as 2 or 4 wide fingers: fewer extracted devices
-XMb tbd vbn gnd gnd sg13_lv_nmos w=70u l=0.5u ng=4
+* tails in the bias reference's 5 um fingers: wider ones carry more current a micron
+XMb tbd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=7
 * clock followers
 XQf1 vcc cbp fp gnd npn13G2 Nx=1
 XQf2 vcc cbn fn gnd npn13G2 Nx=1
@@ -24,8 +24,8 @@ XRs2 fn kn gnd rppd w=1u l=0.5u
 * ~0.4 V drop keeps the sink under 1.32 V at fast_cold
 XRd1 kp kpd gnd rppd w=1u l=2.8u
 XRd2 kn knd gnd rppd w=1u l=2.8u
-XMf1 kpd vbn gnd gnd sg13_lv_nmos w=40u l=0.5u ng=2
-XMf2 knd vbn gnd gnd sg13_lv_nmos w=40u l=0.5u ng=2
+XMf1 kpd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=4
+XMf2 knd vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=4
 
 * master, data pair
 XQm1 mn d_p em1 gnd npn13G2 Nx=1
@@ -41,8 +41,8 @@ XQm4 mp mn ym gnd npn13G2 Nx=1
 XQm5 xm kn tm gnd npn13G2 Nx=1
 XQm6 ym kp tm gnd npn13G2 Nx=1
 * master tail
-* 0.8 mA
-XMm tm vbn gnd gnd sg13_lv_nmos w=80u l=0.5u ng=4
+* 0.8 mA, m=8
+XMm tm vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=8
 * master loads
 XRm1 vcc mp gnd rppd w=2u l=1.05u
 XRm2 vcc mn gnd rppd w=2u l=1.05u
@@ -59,8 +59,8 @@ XQs6 ys kn ts gnd npn13G2 Nx=1
 XQs7 q_p mp mp gnd npn13G2 Nx=1
 XQs8 q_n mn mn gnd npn13G2 Nx=1
 * slave tail
-* 1.0 mA: drives the first demux stage
-XMs ts vbn gnd gnd sg13_lv_nmos w=100u l=0.5u ng=4
+* 1.0 mA, m=10: drives the first demux stage
+XMs ts vbn gnd gnd sg13_lv_nmos w=10u l=0.5u ng=2 m=10
 * slave loads
 XRs3 vcc q_p gnd rppd w=2u l=0.95u
 XRs4 vcc q_n gnd rppd w=2u l=0.95u

@@ -272,10 +272,11 @@ def latch_cell():
     and rhigh (its cascode over the master's loads), its switches and inverters, and its units (the
     always-on XMux in the middle), joined to the cluster by slow nets only."""
     N, P, H = "nmos", "pmos", "nmosHV"
-    # tails: a few wide fingers each (each finger is a device of its own in the extracted netlist)
-    tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 70, 0.5, 4, 1, "tbd", "vbn", "gnd"), mos("Mf1", N, 40, 0.5, 2, 1, "kpd", "vbn", "gnd"),
-             mos("Mf2", N, 40, 0.5, 2, 1, "knd", "vbn", "gnd"), "@Qm5", mos("Mm", N, 80, 0.5, 4, 1, "tm", "vbn", "gnd"),
-             mos("Ms", N, 100, 0.5, 4, 1, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
+    # tails: 5 um fingers, the bias line's reference device's own (the kit's nmos carries ~35 % more
+    # current a micron in 17.5..25 um fingers at this vbn: wider fingers would change the mirror ratio)
+    tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
+             mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm5", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
+             mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
     clk = [tap("Tp5", "ptap1", "gnd"), hbt("Qb1", "cbn", "ck_p", "tb"), hbt("Qb2", "cbp", "ck_n", "tb", True),
             res("Rbt", "rppd", 1, 2.5, "tb", "tbd"), res("Rb1", "rppd", 1, 0.5, "vcc", "cbn"), res("Rb2", "rppd", 1, 0.5, "cbp", "vcc"),
             hbt("Qf1", "vcc", "cbp", "fp"), hbt("Qf2", "vcc", "cbn", "fn", True),
