@@ -108,6 +108,17 @@ def hbt(name, c_, b_, e_, flip=False):
     return Dev(name, c, [(f * -1.5, 1.13, c_), (f * 1.5, -1.14, b_), (0.0, 0.0, e_, "m2")])
 
 
+def held(d, i, w):
+    """A trim switch in the place of the 2**i unit fingers it replaces, so that the row and the spines
+    over it lie as with the units (their PCell's width read in a scratch layout)."""
+    scratch = pya.Layout()
+    scratch.technology_name = "sg13g2"
+    units = scratch.create_cell("nmos", "SG13_dev", {"w": f"{0.5 * 2 ** i:.4g}u", "l": "0.13u", "ng": str(2 ** i)})
+    merged = scratch.create_cell("nmos", "SG13_dev", {"w": f"{w:.4g}u", "l": "0.13u", "ng": str(1 + (i == 4))})
+    d.x1 += max(0, units.bbox().width() - merged.bbox().width()) / 1000
+    return d
+
+
 def tap(name, kind, net):
     p = pcell(kind, w="1u", l="1u")
     c = ly.create_cell("D_" + name)
@@ -299,8 +310,8 @@ def latch_cell():
     switches = [tap("Tp2", "ptap1", "gnd")]
     # trim switches: one device of the units' summed width, in fingers no wider than the row's 4 um
     sw = {i: (0.5 * 2 ** i, 1 + (i == 4)) for i in range(5)}
-    switches += [mos(f"Mw{i}", N, sw[i][0], 0.13, sw[i][1], 1, "ut", f"trim{i}", f"u{i}") for i in (4, 3, 2, 1, 0)]
-    switches += [mos(f"Md{i}", N, sw[i][0], 0.13, sw[i][1], 1, "ud", f"tb{i}", f"u{i}") for i in (0, 1, 2, 3, 4)]
+    switches += [held(mos(f"Mw{i}", N, sw[i][0], 0.13, sw[i][1], 1, "ut", f"trim{i}", f"u{i}"), i, sw[i][0]) for i in (4, 3, 2, 1, 0)]
+    switches += [held(mos(f"Md{i}", N, sw[i][0], 0.13, sw[i][1], 1, "ud", f"tb{i}", f"u{i}"), i, sw[i][0]) for i in (0, 1, 2, 3, 4)]
     switches += [mos(f"Mi{i}n", N, 0.3, 0.13, 1, 1, f"tb{i}", f"trim{i}", "gnd") for i in range(5)]
     switches += [mos("Min", N, 0.3, 0.13, 1, 1, "trim5b", "trim5", "gnd"), mos("Mls", N, 4, 0.5, 1, 1, "tls", "vbn", "gnd"),
                  mos("Mhp", H, 4, 0.45, 1, 1, "vtp", "trim5", "tls"), mos("Mhn", H, 4, 0.45, 1, 1, "vtn", "trim5b", "tls")]
