@@ -1,6 +1,5 @@
 * latch bench searches: the data path and the margin path side by side in one transient, the tasks
-* as the deck's dlast, mlast and untrim pick them, then the figures of the trims and offsets; mlast
-* -1 runs no margin task, for a circuit without the margin path
+* as the deck's dlast, mlast and untrim pick them, then the figures of the trims and offsets
 
 * constants
 * vl register high, dcm input common mode against vcc
@@ -12,23 +11,19 @@ let qfull = 70m
 
 * tasks run: data 0..dlast and margin 0..mlast, less the trips at trim code 0 (data 9, margin 6),
 * which run when untrim is 1; each path then idles until the other is done
-if (dlast lt 0) or (dlast gt 8) or (mlast lt -1) or (mlast gt 8) or ((untrim ne 0) and (untrim ne 1))
-  echo latch bench: dlast must lie in 0..8, mlast in -1..8 and untrim be 0 or 1
+if (dlast lt 0) or (dlast gt 8) or (mlast lt 0) or (mlast gt 8) or ((untrim ne 0) and (untrim ne 1))
+  echo latch bench: dlast and mlast must lie in 0..8 and untrim be 0 or 1
   quit 1
 end
-let mpath = mlast ge 0
 let drun = vector(11) le dlast
 let drun[9] = untrim
 let drun[10] = 1
 let mrun = vector(10) le mlast
-let mrun[6] = untrim*mpath
+let mrun[6] = untrim
 let mrun[9] = 1
 
 * one transient
-save time v(xld.mp) v(xld.mn) v(dq_p) v(dq_n) v(d_p) v(d_n) v(ckd_p) v(ckd_n) vvccd#branch v(vccd) v(xld.cbn) v(xld.cbp) v(xld.tb) v(xld.fp) v(xld.fn) v(xld.em1) v(xld.em2) v(xld.ym) v(xld.xm) v(xld.tm) v(xld.kn) v(xld.kp) v(xld.xs) v(xld.ys) v(xld.ts) v(xld.st) v(xld.ut) v(xld.xd) v(xld.ud) v(xld.vtt) v(xld.vtc) v(xld.vtd) v(xld.vtp) v(xld.vtn) v(xld.tbd) v(xld.kpd) v(xld.knd)
-if mpath
-  save v(xlm.mp) v(xlm.mn) v(mq_p) v(mq_n) v(m_p) v(m_n) v(mo_p) v(mo_n) vvccp#branch v(xmp.f_p) v(xmp.f_n) v(xmp.b_p) v(xmp.b_n) v(xmp.c1) v(xmp.c2) v(xmp.e1) v(xmp.e2) v(xmp.vtd) v(xmp.st) v(xmp.ut) v(xmp.xd) v(xmp.ud) v(xmp.vtt) v(xmp.vtc) v(xmp.vtp) v(xmp.vtn) v(vccp)
-end
+save time v(xld.mp) v(xld.mn) v(xlm.mp) v(xlm.mn) v(dq_p) v(dq_n) v(mq_p) v(mq_n) v(d_p) v(d_n) v(m_p) v(m_n) v(mo_p) v(mo_n) v(ckd_p) v(ckd_n) vvccd#branch vvccp#branch v(vccd) v(xld.cbn) v(xld.cbp) v(xld.tb) v(xld.fp) v(xld.fn) v(xld.em1) v(xld.em2) v(xld.ym) v(xld.xm) v(xld.tm) v(xld.kn) v(xld.kp) v(xld.xs) v(xld.ys) v(xld.ts) v(xld.st) v(xld.ut) v(xld.xd) v(xld.ud) v(xld.vtt) v(xld.vtc) v(xld.vtd) v(xld.vtp) v(xld.vtn) v(xld.tbd) v(xld.kpd) v(xld.knd) v(xmp.f_p) v(xmp.f_n) v(xmp.b_p) v(xmp.b_n) v(xmp.c1) v(xmp.c2) v(xmp.e1) v(xmp.e2) v(xmp.vtd) v(xmp.st) v(xmp.ut) v(xmp.xd) v(xmp.ud) v(xmp.vtt) v(xmp.vtc) v(xmp.vtp) v(xmp.vtn) v(vccp)
 stop when time > 300p
 tran 1p 60n 0 3p
 * the clock's first two rising crossings at the latch port (near 62.5 ps and 187.5 ps)
@@ -113,8 +108,7 @@ let wb = vector(5)
 let mpre_icc63 = 0
 let dtask = 0
 let dstep = 0
-* with no margin path, its side idles from the start
-let mtask = 9*(1 - mpath)
+let mtask = 0
 let mstep = 0
 let dlo = 0
 let dhi = 0
@@ -189,14 +183,12 @@ while (dtask lt 10) or (mtask lt 9)
     let mtry = 0
   end
   let c = abs(mtry)
-  if mpath
-    foreach k 0 1 2 3 4
-      let bv = (floor(c/2^$k) - 2*floor(c/2^($k+1)))*vl
-      alter vmt$k dc = $&bv
-    end
-    let bv = (mtry lt 0)*vl
-    alter vmt5 dc = $&bv
+  foreach k 0 1 2 3 4
+    let bv = (floor(c/2^$k) - 2*floor(c/2^($k+1)))*vl
+    alter vmt$k dc = $&bv
   end
+  let bv = (mtry lt 0)*vl
+  alter vmt5 dc = $&bv
   let tcode = 0
   if (mtask ge 2) and (mtask le 5)
     let tcode = thrcode[mtask - 2]
@@ -205,14 +197,12 @@ while (dtask lt 10) or (mtask lt 9)
     let tcode = fcode[mstep]
   end
   let c = abs(tcode)
-  if mpath
-    foreach k 0 1 2 3 4 5
-      let bv = (floor(c/2^$k) - 2*floor(c/2^($k+1)))*vl
-      alter vth$k dc = $&bv
-    end
-    let bv = (tcode lt 0)*vl
-    alter vth6 dc = $&bv
+  foreach k 0 1 2 3 4 5
+    let bv = (floor(c/2^$k) - 2*floor(c/2^($k+1)))*vl
+    alter vth$k dc = $&bv
   end
+  let bv = (tcode lt 0)*vl
+  alter vth6 dc = $&bv
   let wake = ((dprev eq 0) ne (dtry eq 0)) or ((mprev eq 0) ne (mtry eq 0)) or ((tprev eq 0) ne (tcode eq 0))
   if wake
     let ee = ee + 1250p
@@ -281,10 +271,8 @@ while (dtask lt 10) or (mtask lt 9)
   end
   let pa = dcm + mx/2
   let na = dcm - mx/2
-  if mpath
-    alter @vmp[pulse] = [ $&pa $&pa 0 25p 25p 1n 2n ]
-    alter @vmn[pulse] = [ $&na $&na 0 25p 25p 1n 2n ]
-  end
+  alter @vmp[pulse] = [ $&pa $&pa 0 25p 25p 1n 2n ]
+  alter @vmn[pulse] = [ $&na $&na 0 25p 25p 1n 2n ]
   * segment length: one sample, or two for the sensitivity and gain segments
   let tend = ee + 55p
   let enext = ee + 125p
@@ -298,16 +286,13 @@ while (dtask lt 10) or (mtask lt 9)
   resume
   let nt = length(time)
   let xd = v(xld.mp) - v(xld.mn)
+  let xm = v(xlm.mp) - v(xlm.mn)
   let tr = ee + 50p
   let k = mean(time lt tr)*nt
   let f = (tr - time[k-1])/(time[k] - time[k-1])
   let dqd = xd[k-1] + f*(xd[k] - xd[k-1])
+  let mqd = xm[k-1] + f*(xm[k] - xm[k-1])
   let dres = dqd gt 0
-  let mqd = 0
-  if mpath
-    let xm = v(xlm.mp) - v(xlm.mn)
-    let mqd = xm[k-1] + f*(xm[k] - xm[k-1])
-  end
   let mres = mqd gt 0
   if mtask eq 7
     let xo = v(mo_p) - v(mo_n)
@@ -547,17 +532,13 @@ end
 if untrim
   let v = 1000*dos_u
   echo data_offset_untrimmed_mv = $&v
-  if mpath
-    let v = 1000*mos_u
-    echo margin_offset_untrimmed_mv = $&v
-  end
+  let v = 1000*mos_u
+  echo margin_offset_untrimmed_mv = $&v
 end
 let v = dcode + 0
 echo data_trim_code = $&v
-if mpath
-  let v = mcode + 0
-  echo margin_trim_code = $&v
-end
+let v = mcode + 0
+echo margin_trim_code = $&v
 if dlast ge 1
   let v = 1000*abs(dvt)
   echo offset_trimmed_mv = $&v

@@ -283,8 +283,7 @@ def latch_cell():
     and rhigh (its cascode over the master's loads), its switches and inverters, and its units (the
     always-on XMux in the middle), joined to the cluster by slow nets only."""
     N, P, H = "nmos", "pmos", "nmosHV"
-    # tails: 5 um fingers, the bias line's reference device's own (the kit's nmos carries ~35 % more
-    # current a micron in 17.5..25 um fingers at this vbn: wider fingers would change the mirror ratio)
+    # tails: 5 um fingers, as the bias reference's (the kit's nmos carries more current a micron in wider ones)
     tails = [tap("Tp3", "ptap1", "gnd"), mos("Mb", N, 10, 0.5, 2, 7, "tbd", "vbn", "gnd"), mos("Mf1", N, 10, 0.5, 2, 4, "kpd", "vbn", "gnd"),
              mos("Mf2", N, 10, 0.5, 2, 4, "knd", "vbn", "gnd"), "@Qm5", mos("Mm", N, 10, 0.5, 2, 8, "tm", "vbn", "gnd"),
              mos("Ms", N, 10, 0.5, 2, 10, "ts", "vbn", "gnd"), tap("Tp4", "ptap1", "gnd")]
