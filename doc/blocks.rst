@@ -718,9 +718,11 @@ Trim DAC
    - Magnitude units: lv NMOS mirrors of ``vbn``, ``w=1.2u l=1.7u`` (~3.8 uA), m = 1 2 4 8 16, and
      one more always on the dump side (0.12 mA in all): ~1.5 mV a step at tt, ~1.3 mV at
      fast_cold, where the regeneration is strongest. The long channel sets the small current at a
-     usable overdrive and keeps a unit's mismatch near 3 % (0.1 LSB at the MSB).
-   - Steering switches at the units' drains, 0.5u x 0.13u per unit (a few mV): the bit to ``ut``,
-     its inverse to ``ud``. Both sit ~0.4 V up, under their cascodes, never near ``vcc``.
+     usable overdrive and keeps a unit's mismatch near 3 % (0.1 LSB at the MSB). Drawn as unit
+     devices: their ratio is the trim's linearity.
+   - Steering switches at the units' drains, 0.5 um per unit at l 0.13 um (a few mV), each one
+     device of its units' summed width (8 um, in two fingers, at the MSB): the bit to ``ut``, its
+     inverse to ``ud``. Both sit ~0.4 V up, under their cascodes, never near ``vcc``.
    - Bit inverters: vddl, minimum sizes (each drives one switch gate).
    - Cascodes, npn13G2: the signal one holds ``ut`` at vtc - Vbe ~ 0.4 V; the dump one holds ``ud``
      there and passes the dump current to a top device (base ``vtt``) into ``vcc``, so the dump
@@ -743,37 +745,6 @@ Trim DAC
    - Estimated wire of the trim node ``st``: ~20 um (2 fF).
 
 Layout
-   figure (tt)                 schematic         drawn             run
-   ==========================  ================  ================  =====================================
-   data latch offset after     0.03..2.03 mV     0.03..4.53 mV     schematic: signoff sim -j 1
-   trim, 8 seeds                                                   signoff/sagmar.toml latch --corner tt
-                                                                   on commit 38069e2 (estimated wire
-                                                                   loads); drawn: the sign-off run above
-   both paths (data, margin)   0.03..3.03 mV     0.78..5.34 mV     signoff sim -j 1 signoff/sagmar.toml
-                                                                   latch --corner tt (drawn: the rows
-                                                                   before the trim DAC moved up,
-                                                                   commit 321f1e2)
-   vcc current of the latch    4.012 mA          4.012 mA          signoff sim signoff/latch.toml
-                                                                   latch_op --corner tt (and
-                                                                   --schematic)
-   wiring on ``mp``/``mn``     3 fF estimated    34/34 fF          signoff extract signoff/latch.toml
-   wiring on ``q_p``/``q_n``   2 fF estimated    22/24 fF
-   wiring on ``kp``/``kn``     5 fF estimated    14/26 fF
-   wiring on ``d_p``/``d_n``   2 fF estimated    1.8/2.0 fF
-   wiring on ``st``            2 fF estimated    11 fF
-   trim nodes ``ut``/``ud``    none              46/60 fF
-   CPU a sample, offset deck   16 s              ~62 s             the same runs
-   ==========================  ================  ================  =====================================
-
-   The current is the same: only capacitance is extracted. The trimmed offsets are other samples
-   (the extracted netlist's devices are split into fingers and renumbered, so the seeds draw other
-   mismatch), and the drawn latch's residual after trim reaches several steps of ~1.5 mV where the
-   schematic's stayed within 2.03 mV; a slower trim settling is part of it (one tt sample with 3 ns
-   instead of 0.375 ns between the search's code changes chose code 4 instead of 8 and read
-   4.53 mV instead of 5.34 mV), the rest is not traced. The extracted deck costs about four times the
-   schematic's CPU (167 MOS fingers instead of ~50 devices, 596 wiring capacitors; without the
-   capacitors one sample took 39 s).
-=======
    Drawn by ``make layout`` (layout/latch.py, klayout.db: the kit's PCells and the npn13G2 cell of
    sg13g2_pr.gds); picture doc/latch_layout.png. Rows from the bottom: the tails, each under its
    pair; the clock buffer and followers at the clock end of the clock pairs' row, so ``kp`` and
@@ -787,53 +758,67 @@ Layout
    they overlap, nor a rail next to a data line); a net in several rows joins on a Metal4 spine.
    Signal wires 0.2 um wide; vcc's tracks, gnd's under the tails and the rails' spines 0.6 um.
 
-   108 x 108 um, latch.area_um2 11667 (was 18539); DRC zero and LVS matched (``signoff run
-   signoff/latch.toml --only drc,lvs``, 21 Dec 2026). Extracted capacitance per net, every
-   capacitor of the net in ``signoff extract signoff/latch.toml latch`` (parasitics "c"), before
-   this floorplan (the one-row cell of 20 Dec 2026) and now:
+   Magic's extraction gives every finger as a device of its own, and the simulation's CPU follows
+   the device count. So each trim switch is one device of its units' summed width (Mw4 and Md4 in
+   two 4 um fingers, the row's height), drawn in the place that its unit fingers took, so that the
+   rows and spines above lie as they did; the trim units stay unit devices (their ratio is the
+   trim's linearity); the tails keep the bias reference's 5 um fingers (design notes, Layout of the
+   latch: fewer extracted devices). 167 extracted devices, 117 of them lv NMOS (217 and 167 with
+   unit switches).
 
-   ===========  ============  ============  ==================
-   net          was, fF       now, fF       schematic estimate
-   ===========  ============  ============  ==================
-   mp / mn      33.8 / 34.3   13.6 / 13.5   3
-   q_p / q_n    22.2 / 23.9   8.7 / 7.7     2
-   kp / kn      14.3 / 26.0   7.6 / 7.5     5
-   tm / ts      23.9 / 25.7   13.2 / 15.0
-   xm / ym      10.9 / 16.0   4.5 / 6.6
-   xs / ys      20.6 / 20.3   5.9 / 6.5
-   ut / ud      46 / 60       38 / 40
-   u3 / u4      43 / 73       30 / 49
-   all wiring   757           542
-   ===========  ============  ============  ==================
+   108 x 109 um, latch.area_um2 11753 (11667 with unit switches; 18539 as one row); DRC zero and
+   LVS matched (``signoff run signoff/latch.toml --only drc,lvs,pex``, 21 Dec 2026). Extracted
+   capacitance per net, every capacitor of the net in ``signoff extract signoff/latch.toml latch``
+   (parasitics "c"): the one-row cell of 20 Dec 2026, this floorplan with unit switches (commit
+   97af934) and now:
+
+   ===========  ============  =============  ============  ==================
+   net          one row, fF   unit switches  now, fF       schematic estimate
+   ===========  ============  =============  ============  ==================
+   mp / mn      33.8 / 34.3   13.6 / 13.5    13.6 / 13.5   3
+   q_p / q_n    22.2 / 23.9   8.7 / 7.7      8.7 / 7.7     2
+   kp / kn      14.3 / 26.0   7.6 / 7.5      7.6 / 7.5     5
+   tm / ts      23.9 / 25.7   13.2 / 15.0    13.2 / 15.0
+   xm / ym      10.9 / 16.0   4.5 / 6.6      4.5 / 6.6
+   xs / ys      20.6 / 20.3   5.9 / 6.5      5.9 / 6.5
+   ut / ud      46 / 60       38 / 40        14 / 16
+   u3 / u4      43 / 73       30 / 49        15 / 19
+   all wiring   757           542            484
+   ===========  ============  =============  ============  ==================
 
    ``mp``/``mn`` stay above the 10 fF aimed at and ``q_p`` above 8 fF (each master output joins six
    devices and a load in three rows); how much of it is the npn13G2 cells' own metal was not
-   measured. On the extracted latch (bench latchchar, 21 Dec 2026, bias, mpre and demux12
-   from their schematics):
+   measured. On the extracted latch (bench latchchar, nominal, 21 Dec 2026; bias, mpre and
+   demux12 from their schematics), with unit switches (commit 97af934) and now:
 
-   ===========  =================  ================  ============
-   corner       sensitivity_mv     clk_to_sample_ps  latch_icc_ma
-   ===========  =================  ================  ============
-   tt           2.69               9.90              4.00
-   slow_hot     9.81               12.82             3.81
-   ===========  =================  ================  ============
+   ===========  =================  =================  ============
+   corner       sensitivity_mv     clk_to_sample_ps   latch_icc_ma
+   ===========  =================  =================  ============
+   tt           1.81 / 2.81        10.88 / 10.48      3.99 / 3.99
+   slow_hot     9.94 / 9.94        13.57 / 13.57      3.80 / 3.80
+   ===========  =================  =================  ============
 
-   The one-row cell before this floorplan failed the slow_hot sensitivity test at every amplitude
-   up to 16 mV (a run made before the redraw). Offset after trim on the extracted latch (bench
-   latch of signoff/sagmar.toml, slow_hot, 8 samples, 21 Dec 2026): 0.66..2.66 mV over the 16
-   values of both paths (row latch_offset: at most 12 mV), trim codes -16..9 (data) and -9..17
+   At tt the figures taken at trim code 0, where the nominal latch trims and the trim's ``st`` and
+   ``ut`` float, moved with the switches' merge (design notes, Layout of the latch: fewer
+   extracted devices); slow_hot reads the same. The one-row cell before this floorplan failed the
+   slow_hot sensitivity test at every amplitude up to 16 mV (a run made before the redraw). Offset
+   after trim on the extracted latch (bench latch of signoff/sagmar.toml, both paths, 8 samples,
+   21 Dec 2026, now): worst of the 16 values 1.72, 3.03, 2.28 and 2.66 mV at tt, slow_hot,
+   slow_cold and fast_cold (row latch_offset: at most 12 mV), trim codes -14..8 (data) and -10..26
    (margin).
 
-   The schematic is unchanged but for its estimated wire loads (taken out); LVS needed no device
-   written differently (a tail of ``m`` x ``ng`` is drawn as one PCell of ``m x ng`` fingers). Only
-   capacitance is extracted, so the latch's vcc current is the schematic's (4.012 mA at tt, bench
-   latch_op of signoff/latch.toml, one-row cell). At trim code 0 the steering pair and its cascode
-   carry no current and their nodes float: on the extracted latch two of the offset row's 32
-   operating points failed until the latch decks started ``st`` and ``ut`` by .nodeset beside 1 pS
-   a net (design notes, Layout of the latch: operating points at trim code 0). The extracted deck
-   costs about four times the schematic's CPU (one-row cell: ~62 s a sample of the offset deck
-   against 16 s; 167 MOS fingers instead of ~50 devices, ~600 wiring capacitors).
-
+   The schematic is unchanged but for its estimated wire loads (taken out) and the trim switches,
+   each written as the one device drawn; LVS needs no other device written differently (a tail of
+   ``m`` x ``ng`` is drawn as one PCell of ``m x ng`` fingers). Only capacitance is extracted, so
+   the latch's vcc current is the schematic's (4.012 mA at tt, bench latch_op of
+   signoff/latch.toml, one-row cell). At trim code 0 the steering pair and its cascode carry no
+   current and their nodes float: on the extracted latch two of the offset row's 32 operating
+   points failed until the latch decks started ``st`` and ``ut`` by .nodeset beside 1 pS a net
+   (design notes, Layout of the latch: operating points at trim code 0). The extracted deck costs
+   about four times the schematic's CPU with unit switches (one-row cell: ~62 s a sample of the
+   offset deck against 16 s); with the switches merged (167 devices against 217) a sample takes
+   about a fifth less (tt sample 1 of signoff/latch.toml's bench, both run at once: 67.4 against
+   83.2 CPU-s, 21 Dec 2026).
 
 mpre
 ----

@@ -1540,3 +1540,104 @@ Interpolator fault no longer caught
    (28.7 ps at tt) reaches that check.
    Fix: none yet; the patch is a listed miss (signoff/pending, fault_circuit_b) and is not in the
    configuration.
+
+Layout of the latch: fewer extracted devices
+   Symptom: CI ran over its 200 CPU-minutes; the two offset rows on the drawn latch
+   (latch_offset_drawn of signoff/latch.toml and latch_offset of signoff/sagmar.toml, 8 samples
+   each) cost ~600 CPU-s each at tt with all the benches running at once, and 364..505 CPU-s a
+   corner run one at a time (``signoff sim -j 2 ... latch --corner C`` on commit 97af934, 21 Dec
+   2026, table below).
+   Cause: Magic's extraction gives every finger as a device of its own: 217 devices, 167 of them
+   lv NMOS, of which 62 are the trim switches' 0.5 um unit fingers, 66 the tails' 5 um fingers and
+   32 the trim units.
+   Fix: each trim switch drawn as one device of its units' summed width (Mw4 and Md4 in two 4 um
+   fingers), the schematic written the same; each in the place of the unit fingers it replaces, so
+   that the rows and spines above lie as before. 167 devices; the cluster's extracted capacitance
+   unchanged (mp/mn 13.56/13.48, q_p/q_n 8.73/7.74, kp/kn 7.64/7.55, em1/em2 3.25/3.06 fF), the
+   trim nodes' smaller (ut/ud 37.7/40.3 -> 13.8/16.4 fF, u3/u4 30.3/48.5 -> 14.7/18.6 fF), wiring
+   542 -> 484 fF, 11667 -> 11753 um2; DRC zero and LVS matched (``signoff run signoff/latch.toml
+   --only drc,lvs,pex``). CPU on the extracted latch, user seconds for 8 samples (``signoff sim -j
+   2 CONFIG latch --corner C``, 21 Dec 2026, one after another, with other projects' runs on the
+   machine; slow_hot on 97af934 with ``-j 1``):
+
+   ==========  =====================  =====================  =====================  =====================
+   corner      latch.toml, 97af934    latch.toml, now        sagmar.toml, 97af934   sagmar.toml, now
+   ==========  =====================  =====================  =====================  =====================
+   tt          449                    477                    505                    270
+   slow_hot    446                    407                    489                    257
+   slow_cold   403                    379                    426                    360
+   fast_cold   364                    445                    491                    411
+   all         1662                   1708                   1911                   1298
+   ==========  =====================  =====================  =====================  =====================
+
+   Both benches simulate the same circuit, and at tt their searches end at the same simulated time
+   in every sample, so the scatter between them (270 against 477 at tt now) is the machine's load,
+   not the decks. Run
+   side by side on the two cores at once, tt sample 1 of latch.toml's deck took 83.2 CPU-s on
+   97af934 and 67.4 now: the merge saves about a fifth.
+
+   The figures, commit 97af934 against now (``signoff sim signoff/sagmar.toml latchchar --corner
+   C``, nominal, extracted latch; bias, mpre and demux12 from their schematics):
+
+   ================================  ===================  ===================
+   latchchar                         tt                   slow_hot
+   ================================  ===================  ===================
+   sensitivity_mv                    1.81 / 2.81          9.94 / 9.94
+   clk_to_sample_ps (rise, fall)     10.88 / 10.48        13.57 / 13.57
+                                     (10.64, 11.12 /      (13.38, 13.76 /
+                                     9.84, 11.12)         13.38, 13.76)
+   trim_lsb_mv                       1.298 / 1.315        1.540 / 1.540
+   trim_trip_p31_mv / m31            40.25, -40.25 /      47.25, -48.25 /
+                                     41.25, -40.25        47.25, -48.25
+   data_offset_untrimmed_mv          -0.06 / 0.56         0.69 / 0.69
+   offset_trimmed_mv (data, margin)  0.09, 0.09 /         0.53, 0.66 /
+                                     0.34, 0.03           0.53, 0.66
+   latch_icc_ma                      3.986 / 3.986        3.802 / 3.802
+   latch_vcb_min_v                   -0.185 / -0.185      -0.178 / -0.178
+   ================================  ===================  ===================
+
+   slow_hot reads the same to the search's step; at tt the figures taken at trim code 0 moved
+   (the nominal latch trims to code 0, where the steering pair and its cascode carry no current
+   and ``st`` and ``ut`` float; ``ut`` is among the nodes whose capacitance fell), by 4 steps of
+   the sensitivity search and 1 of the delay search. Not traced further. Offset rows, worst of the
+   8 samples' values (bench latch of signoff/sagmar.toml, both paths; the data latch's alone is the
+   row latch_offset_drawn):
+
+   ==========  ==============================  ==============================
+   corner      97af934: data, both paths, mV   now: data, both paths, mV
+   ==========  ==============================  ==============================
+   tt          1.34, 2.66                      1.34, 1.72
+   slow_hot    2.03, 3.34                      2.53, 3.03
+   slow_cold   2.59, 2.59                      2.28, 2.28
+   fast_cold   1.16, 2.03                      1.34, 2.66
+   ==========  ==============================  ==============================
+
+   The samples are others: the netlist's devices changed in number and order, so the fixed seeds
+   draw other mismatch (data trim codes -16..9 before, -14..8 now over the four corners; margin
+   -10..17 before, -10..26 now). signoff/latch.toml's bench (both paths, as before) gave the same
+   data trim code and trimmed offset as signoff/sagmar.toml's in all 32 runs (4 corners, 8
+   samples). Tried and dropped, with their runs:
+
+   - The tails in 2 or 4 wide fingers of the same width and length (17.5..25 um): 117 devices and
+     81 CPU-s at tt with the data path alone, but the kit's nmos carries ~35 % more current a
+     micron in such fingers at ``vbn`` (scratch DC run at tt, Vgs 0.44 V, Vds 0.6 V: 10.6 uA/um at
+     5 um, 12.5 at 10 um, 14.3 at 17.5 um, 15.6 at 25 um), so the tails no longer mirror the bias
+     reference's 5 um fingers: latch_icc 3.99 -> 5.32 mA and the least Vcb -0.185 -> -0.275 V at
+     tt (latchchar), and slow_hot sample 4 of latch_offset_drawn found no operating point. The
+     tails keep 5 um fingers.
+   - The merged switches packed where they stood: vbn's Metal4 spine moved off the master (mn
+     13.5 -> 12.6 fF, em1 3.25 -> 2.53 fF), so the cluster was no longer the one signed off;
+     latchchar at tt read sensitivity 2.31 mV against 1.81 (slow_hot not run). In their units'
+     place the cluster's capacitance is as before, though the code-0 figures at tt still moved
+     (above).
+   - latch_offset_drawn on the data path alone (no mpre, margin latch or its demux12; the search
+     with no margin task): 99, 135, 123 and 150 CPU-s at tt, slow_hot, slow_cold and fast_cold,
+     but its figures are not the both-path bench's on the same layout and seeds: the data trim
+     code or trimmed offset differed in 2, 4, 1 and 5 of the 8 samples (worst 1.34, 2.03, 2.28,
+     2.66 mV against 1.34, 2.53, 2.28, 1.34; fast_cold sample 3 trimmed to code 0 at 2.66 mV
+     where both paths chose +6 at 0.66 mV). The margin path shares the bias line ``vbn`` (at
+     the operating point ``vbn`` reads 63 uV lower with it, 0.439905 against 0.439968 V at tt):
+     with the margin path on a bias cell of its own, both-path tt sample 1 read the data-only
+     figures (code 0, 1.03 mV, on the wide-tail layout; scratch runs), while with the data
+     latch's settle waits alone, or the demux12 clock load split, it still read the both-path
+     ones (code 2, 1.09 mV). The row stays on both paths.

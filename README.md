@@ -87,20 +87,21 @@ phase), checked afterwards by `signoff sim ... sidedemux` at the four corners (0
 ### The drawn latch
 
 `layout/latch.py` draws the latch cell (all five of the lane's latches: the two data latches, the
-two edge latches and the margin latch, each with its trim DAC and local clock buffer): 108 x 108
-um, 11,667 um2 (signoff's latch.area_um2), 78 devices. `signoff/latch.toml` gives it zero DRC
+two edge latches and the margin latch, each with its trim DAC and local clock buffer): 108 x 109
+um, 11,753 um2 (signoff's latch.area_um2), 78 devices in the schematic and 167 in the extracted
+netlist (each finger one; each trim switch drawn as one device). `signoff/latch.toml` gives it zero DRC
 errors (the kit's KLayout deck), an LVS match (Magic and netgen) and its extracted netlist
 (capacitance only), on which every bench of both configurations runs. What extraction changed,
 each side from the runs named (schematic: with the estimated wire loads it had before, 3 fF on
-the master's outputs, 2 fF on the slave's; extracted: 13.6 / 13.5 fF and 8.7 / 7.7 fF, 542 fF of
+the master's outputs, 2 fF on the slave's; extracted: 13.6 / 13.5 fF and 8.7 / 7.7 fF, 484 fF of
 wiring in all):
 
 | figure | schematic | extracted | runs |
 |---|---|---|---|
-| clock-to-sampling delay, tt / slow_hot (latchchar, mean of rise and fall) | 8.16 / 11.11 ps | 9.90 / 12.82 ps | signoff sim latchchar, 20 Dec (schematic, interpolator-like clock) and 21 Dec 2026 (extracted) |
-| sensitivity, tt / slow_hot (latchchar; design target <= 10 mV) | 1.19 / 5.44 mV | 2.69 / 9.81 mV | the same runs |
-| offset after trim, both paths, worst of 8 samples, tt / slow_hot / slow_cold / fast_cold (<= 12 mV) | 1.09 / 1.28 / 1.97 / 1.53 mV | 2.66 / 3.34 / 2.59 / 2.97 mV | signoff sim latch --samples 8, 20 Dec (schematic) and 21 Dec 2026 (extracted, commit 24670ba's latch decks; fast_cold with 1 pS a net) |
-| latch vcc current, tt | 4.01 mA | 4.00 mA | latch_op (schematic) and latchchar (extracted) |
+| clock-to-sampling delay, tt / slow_hot (latchchar, mean of rise and fall) | 8.16 / 11.11 ps | 10.48 / 13.57 ps | signoff sim latchchar, 20 Dec (schematic, interpolator-like clock) and 21 Dec 2026 (extracted, merged trim switches) |
+| sensitivity, tt / slow_hot (latchchar; design target <= 10 mV) | 1.19 / 5.44 mV | 2.81 / 9.94 mV | the same runs |
+| offset after trim, both paths, worst of 8 samples, tt / slow_hot / slow_cold / fast_cold (<= 12 mV) | 1.09 / 1.28 / 1.97 / 1.53 mV | 1.72 / 3.03 / 2.28 / 2.66 mV | signoff sim latch --samples 8, 20 Dec (schematic) and 21 Dec 2026 (extracted, merged trim switches) |
+| latch vcc current, tt | 4.01 mA | 3.99 mA | latch_op (schematic) and latchchar (extracted) |
 | lane's CTLE-output eye, tt / slow_cold | 0.828 UI x 314 mV / 0.875 UI x 241 mV | 0.813 UI x 314 mV / 0.828 UI x 283 mV | signoff sim lane at commit f64e805 (schematic latch) and 9a3ac53 (extracted); the slow_cold eye moved with the trained boost (3 on the schematic, 4 extracted) |
 
 A first floorplan in one long row of HBTs (158 x 117 um) put 34 fF on each master output and
