@@ -1150,6 +1150,7 @@ Lane run's step
    10.7 at slow_cold. A 4 ps bound was tried first: 0.797 UI x 344.7 mVppd and 7 of 64 at tt, but
    at slow_cold 0.875 UI and 1 of 64 half a UI away (3 at 2 ps), on a row whose limit is 1, for
    only 4 % less CPU than 3 ps; it was not taken.
+
 Reset and start-up of the logic
 -------------------------------
 
@@ -1189,6 +1190,7 @@ STATUS's reset value
    Cause: [13] (margin position settled) is set from reset on: offset and skew sit at their targets
    of 0, and margin_cnt has no wait pending. The logic was right; the map was not.
    Fix: the register map gives 0x2000.
+
 CTLE at full input swing
 ------------------------
 
