@@ -308,7 +308,7 @@ Margins
 Assumptions
 -----------
 
-- Bits simulated: the transistor lane counts 184..192 bits after settling (PRBS-7, 256 sent) at
+- Bits simulated: the transistor lane counts 128..136 bits after settling (PRBS-7, 194 sent) at
   each corner, the back end 256 and the side demultiplexers 144. A short run proves no low error
   rate; the rates at 1e-12 are estimates from the model.
 - Noise and jitter in the model: random jitter 0.5 ps rms on every sampling instant from a seeded

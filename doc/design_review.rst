@@ -231,9 +231,9 @@ tree; it stands in signoff/pending under the key given.
    * - L12
      - the lane costs ~5 CPU s a bit
      - CI time
-     - the lane run is 256 bits (16 ns), the latch bench's samples run the trims alone, the lane
-       and model benches share their block runs; .ci/run prints its wall and CPU time: 155
-       CPU-minutes, 1570 s wall (clean-clone run of commit 6988866)
+     - the lane run is 194 bits (12.1 ns, 128..136 counted), the latch bench's samples run the
+       trims alone; the lane and model benches make their own block runs (T11); .ci/run prints its
+       wall and CPU time, which is over the 200 CPU-minutes aimed at (signoff/pending, ci_cpu)
      - .ci/run's last lines
    * - L13
      - margin latch misread 9 of 56 at slow_cold

@@ -292,14 +292,14 @@ Model against transistors
 The lane bench compares two margin-sampler eyes over the same bits, noise off (the design review,
 R8):
 
-- transistors: the lane run's CTLE-output eye over its counted bits (~185 of the 256 sent, on the bit grid that reads
+- transistors: the lane run's CTLE-output eye over its counted bits (128..136 of the 194 sent, on the bit grid that reads
   them back best, 64 phase bins a UI), its width taken where every 1 lies above +sens/2 and every
   0 below -sens/2 (sens as in the parameter file, twice the latch deck's sensitivity) less the
   latch's aperture (the magnitude of clk_to_sample_rise_ps - clk_to_sample_fall_ps of the latch deck: the spread
   of its sampling instant between rising and falling data edges), its height less sens;
 - model: ``+job=eye`` on the same corner's parameter file, with the codes that training found on
   the model (boost, margin code, margin trim) and one period of the lane's PRBS-7 (127 bits,
-  repeated: the lane's 256 bits are the same sequence).
+  repeated: the lane's 194 bits are the same sequence).
 
 Each side's terms go to ``lane_steps.txt``; the bench prints model_eye_width_error_pct and
 model_eye_height_error_pct (abs(model - transistor) / transistor x 100). The transistor side is the

@@ -38,7 +38,7 @@ five latches and the schematic netlists of `analog/` for every other block, with
 the npn13G2 self-heating network is off in every lane figure (bounded at slow_hot by `make
 selfheat` on an earlier lane: CTLE 0.18 dB, latch +0.51 ps). Corners: tt; slow_hot and slow_cold
 (ss, 2.375 V, 85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C, bcs). A short run proves no
-low error rate: the lane counts 192 bits after settling (PRBS-7, 256 sent); ngspice's devices are
+low error rate: the lane counts 128..136 bits after settling (PRBS-7, 194 sent); ngspice's devices are
 silent in transient.
 
 The lane starts as the chip does: the chip reset rst_n is held from power-up and released with the
