@@ -100,10 +100,12 @@ xcqb6 qb6 0 cparasitic c=7f
 xcqb7 qb7 0 cparasitic c=7f
 
 * run
-* 18 word clocks after the release; gear and 10 ps steps keep the dividers running at every corner
+* 17 word clocks after the release; gear and 10 ps steps keep the dividers running at every corner
+* (20 ps stopped at the release at tt, "timestep too small" in the retimer)
 * 1 nS from every net to ground: fast_cold stopped at 136 ns without it, "timestep too small"
-.option method=gear rshunt=1e9
-.tran 10p 190n 0 10p uic
+* klu: the same figures at tt, half the solver's time
+.option method=gear rshunt=1e9 klu
+.tran 10p 174n 0 10p uic
 
 * the run, the stress envelopes of div2 and rstsync, the waves
 .include backend_control.inc

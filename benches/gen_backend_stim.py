@@ -38,12 +38,12 @@ SEED = 0x7F                  # PRBS-7 seed of meas.prbs.prbs7
 # Word counts (limits by count): words sampled after the word clock's rising edges; the first
 # SKIP_WORDS are settling (reset release, shift registers filling), the next COUNT_WORDS are compared.
 BITS_PER_WORD = 16           # two cmosdes8 slices of 8 bits
-SKIP_WORDS = 2
+SKIP_WORDS = 1               # the first word after the release holds 3..5 wrong bits at every corner, the second none
 COUNT_WORDS = 16             # 16 x 16 = 256 bits compared
-T_STOP = 190 * NS            # deck's .tran stop: the 18th word-clock edge comes ~160 ns (tt) after the
-                             # release at 20 ns, ~169 ns at slow_cold and later at slow_hot (the 1 GHz
+T_STOP = 174 * NS            # deck's .tran stop: the 17th word-clock edge comes ~155 ns (tt) after the
+                             # release at 20 ns, ~160 ns at slow_cold and ~166 ns at slow_hot (the 1 GHz
                              # clock's converter starts toggling ns after the divider while the bias
-                             # line still charges), then the post script's 2 ns sample delay
+                             # line still charges), then the post script's 2 ns sample delay and ~6 ns spare
 N_BITS = int(T_STOP / T_BIT) + 4
 
 OUT = os.path.join(HERE, "backend_stim.inc")

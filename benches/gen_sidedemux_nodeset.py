@@ -5,7 +5,8 @@ point is sought; from ngspice's own start, gmin and source stepping fail or succ
 one corner or another. Started near a solution they converge at every corner. This script runs
 the bench's circuit at the typical corner (models from $PDK_ROOT, cells from analog/, the bench
 deck and its stimulus, the present guesses if there are any), asks ngspice for the operating
-point, and writes one .nodeset for each named net of the deck, the cells' inner nets included:
+point (with the deck's own options: .option noopiter, so the guesses are the solution that the
+bench's run finds at tt), and writes one .nodeset for each named net of the deck, the cells' inner nets included:
 nets of the CMOS preset level as a share of vddl, nets above 0.9 V as an offset below vdd (so a
 guess follows the corner's supply), the rest in volts. Nets that a voltage source sets are left
 out.

@@ -9,6 +9,8 @@ xbias iref vbn vcc 0 bias
 .include sidedemux_stim.inc
 * operating-point guesses
 .include sidedemux_nodeset.inc
+* newton from the guesses fails and spoils dynamic gmin stepping: skip it
+.option noopiter
 
 * source impedances
 rckd_p sckd_p ckd_p 50

@@ -282,3 +282,14 @@ def test_stress_release_outside_run_fails():
     envelopes = {net: np.zeros(11) for _, net, _ in post.STRESS}
     with pytest.raises(ValueError):
         post.stress(t, envelopes, 20e-9)
+
+
+def test_deck_runs_as_long_as_the_stimulus_module_says():
+    """The deck's .tran stop is the stimulus module's T_STOP (the words the post script needs are
+    counted against it), and the stream lasts past it."""
+    deck = open(os.path.join(ROOT, "benches", "backend.sp")).read()
+    lines = [line.split() for line in deck.splitlines() if line.lower().startswith(".tran")]
+    assert len(lines) == 1
+    stop = lines[0][2].lower()
+    assert stop.endswith("n") and float(stop[:-1]) * 1e-9 == pytest.approx(stim.T_STOP, abs=1e-12)
+    assert stim.T_FIRST + len(stim.sent_bits()) * stim.T_BIT > stim.T_STOP
