@@ -258,29 +258,36 @@ Power-up
    at slow_hot). The supplies are the corner's: ``vdd`` and ``vddl`` come from the run's parameters.
 
 Run
-   190 ns: 18 word-clock edges after the release and the sample delay (see the stimulus
-   generator's word counts; at slow_cold the 1 GHz clock's converter starts toggling ~5 ns after
-   the divider, with the bias line still charging, and the 18th edge comes at ~169 ns; at
-   slow_hot later still, past 174 ns); steps <= 10 ps and Gear integration (the 8 GHz divider; with longer
-   steps, or the trapezoidal rule, the transient stopped in the CML divider at some corners, see
-   the design notes). 9..16 CPU-minutes a corner.
+   174 ns: 17 word-clock edges after the release and the sample delay (see the stimulus
+   generator's word counts): one word of settling, then the 16 counted words. The first word
+   after the release holds 3..5 wrong bits at every corner and the second none (clean-clone CI
+   run of commit 8b7a316), so one word is skipped. The 17th edge comes at ~155 ns at tt, ~153 ns
+   at fast_cold, ~160 ns at slow_cold and ~166 ns at slow_hot, where the 1 GHz clock's converter
+   starts toggling late while the bias line still charges; the run leaves ~6 ns beyond the
+   last sample there. Steps <= 10 ps and Gear integration (the 8 GHz divider; with longer steps,
+   or the trapezoidal rule, the transient stopped in the CML divider at some corners, and 20 ps
+   stopped at the release at tt, see the design notes); KLU as the solver (the same figures as
+   the default solver, half the solver's time). 8..12 CPU-minutes a corner (Figures).
 
 Figures
-   ``signoff sim signoff/sagmar.toml backend --corner X``, schematic, 2026-12-20 (the worst over
-   preset and run; the ratings: Vce <= 1.4 V, Vcb >= -0.2 V, lv <= 1.32 V):
+   ``signoff sim signoff/sagmar.toml backend --corner X``, schematic, 21 Dec 2026, commit c55a17d
+   (174 ns, one word skipped, KLU; tt run twice, in a scratch copy with ``rusage all`` after the
+   run and as committed, with the same figures) (the worst over preset and run; the ratings:
+   Vce <= 1.4 V, Vcb >= -0.2 V, lv <= 1.32 V):
 
-   ==========  ======  =====  ======  =======  ======  =======  =======  =======
-   corner      errors  bits   div2    div2     div2    rstsync  rstsync  rstsync
-                              Vce     Vcb      lv      Vce      Vcb      lv
-   ==========  ======  =====  ======  =======  ======  =======  =======  =======
-   tt          0       256    1.159   -0.186   1.204   1.076    -0.197   1.242
-   slow_hot    0       256    1.114   -0.182   1.239   1.007    -0.197   1.198
-   slow_cold   0       256    1.218   -0.188   0.984   1.131    -0.195   1.215
-   fast_cold   0       256    1.204   -0.185   1.157   1.133    -0.194   1.294
-   ==========  ======  =====  ======  =======  ======  =======  =======  =======
+   ==========  ======  =====  =======  =======  ======  =======  =======  =======  ========
+   corner      errors  bits   div2     div2     div2    rstsync  rstsync  rstsync  CPU-s
+                              Vce      Vcb      lv      Vce      Vcb      lv
+   ==========  ======  =====  =======  =======  ======  =======  =======  =======  ========
+   tt          0       256    1.1592   -0.1860  1.2038  1.0758   -0.1973  1.2416   523, 629
+   slow_hot    0       256    1.1138   -0.1817  1.2382  1.0057   -0.1965  1.1978   478
+   slow_cold   0       256    1.2175   -0.1865  0.9836  1.1308   -0.1948  1.2148   708
+   fast_cold   0       256    1.2037   -0.1852  1.1565  1.1333   -0.1941  1.2938   611
+   ==========  ======  =====  =======  =======  ======  =======  =======  =======  ========
 
-   slow_hot ran before the 1 nS shunt and the retimer's gate caps, slow_cold before the gate caps
-   (neither touches div2; the caps move the retimer's switch gates only). The envelopes do not name
+   Every figure of the table is the same as in the clean-clone CI run of commit 8b7a316 (190 ns,
+   two words skipped, the default solver), at every corner. CPU with other runs on the machine
+   (591 CPU-s at tt for the 190 ns deck, the same morning). The envelopes do not name
    the device that sets each worst; every worst of the run and of the preset is printed apart. The
    first div2 (CMOS kick) read Qpre's Vcb -0.44 V at fast_cold (its block notes, scratch runs, not
    this bench). The retimer's Vcb sits 3..6 mV inside its rating at every corner (its line
@@ -301,12 +308,13 @@ What runs
    0.75 mA) with their outputs loaded as by a converter, and the first data stage of D0 and D1 as
    the reference the edge bits must pair with (each loaded by its two second-level inputs,
    estimated at 30 fF a side with wire). The chip reset pin holds every divider from the operating
-   point and is released at 0.3 ns plus an offset taken from the supply (tt 0 ps, the slow corners
+   point and is released at 0.175 ns plus an offset taken from the supply (tt 0 ps, the slow corners
    -26 ps, fast_cold +26 ps: a pin phase of each corner's own, asynchronous to ``ck_d``); the
    retimers then release the dividers on their clocks. The margin offset walks
    0 -> -32 -> +32 codes. 9.4 ns: after the release and the trees' latency, six 1 GHz periods
-   (144 bits) are compared. ``benches/sidedemux_post.py`` reads ``sidedemux.txt`` and prints
-   errors and bits; every 8 GHz sample at offset 0 where the margin divider runs apart from the
+   (144 bits) are compared. Each 1 GHz period gives 24 bits (8 from each tree), so 144 is the
+   least count at or above the row's 128: five periods would give 120.
+   ``benches/sidedemux_post.py`` reads ``sidedemux.txt`` and prints errors and bits; every 8 GHz sample at offset 0 where the margin divider runs apart from the
    data divider counts as an error, and it prints the pin's phase and the preset line's fall
    against ``ck_d`` (``pin_phase_ps``, ``release_phase_ps``).
 
@@ -321,7 +329,16 @@ What runs
 Operating point
    ngspice's own start fails by chance at one corner or another (~140 latches, many holding a
    bit); ``benches/sidedemux_nodeset.inc`` (made by ``benches/gen_sidedemux_nodeset.py``) gives it
-   the typical corner's solution as guesses.
+   the typical corner's solution as guesses. ``.option noopiter`` sends ngspice straight to
+   dynamic gmin stepping: Newton from the guesses failed in its 100 iterations, after which
+   dynamic gmin stepping failed too and true gmin stepping found the point, 368..372 CPU-s of a
+   580..634 CPU-s run (tt, slow_hot, ``rusage`` in a scratch copy); dynamic gmin stepping from the
+   start finds it in 3088 iterations, ~125..150 CPU-s at tt. The trees' latches then start
+   holding other bits; they are flushed ~2.5 ns into the run, before the first compared bit, and
+   every figure but two currents' fourth decimal is the same (Design notes). The guesses'
+   generator runs the deck's circuit with the same option, so its guesses are that solution.
+   At slow_hot and fast_cold dynamic gmin stepping still fails and true gmin stepping finds the
+   point, so those corners save only Newton's share.
 
 Sources
    ``benches/sidedemux_stim.inc``, made by ``benches/gen_sidedemux_stim.py``: 8 GHz CML clocks
@@ -339,6 +356,29 @@ Currents and loads
    the D0/D1 trees, the chain and the retimers ~100 um; the 2 GHz line the D0 and D1 trees' four
    second-level clock inputs (~5 fF each) and ~200 um of spine; the 1 GHz line their eight
    third-level clock inputs and ~300 um of spine.
+
+Figures
+   ``signoff sim signoff/sagmar.toml sidedemux --corner X``, schematic, 21 Dec 2026, the deck of
+   commit c55a17d (``.option noopiter``, the guesses made again): errors and bits, the margin
+   bits at offsets -32, 0 and +32, each tree's thinnest retiming margin, the pin's phase and the
+   preset line's fall after the ``ck_d`` edge, and the run's CPU with other runs on the machine:
+
+   ==========  ===========  ==========  =================  ===============  ======
+   corner      errors,      margin      retime te0, te1,   pin, release     CPU-s
+               bits         bits        tm (ps)            (ps)
+   ==========  ===========  ==========  =================  ===============  ======
+   tt          0 in 144     11, 8, 19   56.09 36.71 42.04  20.34 88.03      425
+   slow_hot    0 in 144     11, 6, 21   59.90 38.98 44.60  119.86 120.41    515
+   slow_cold   0 in 144     11, 7, 20   57.11 37.79 43.13  119.82 99.78     322
+   fast_cold   0 in 144     11, 9, 18   52.30 35.41 39.62  45.84 65.57      436
+   ==========  ===========  ==========  =================  ===============  ======
+
+   tt and slow_hot give the same figures as the deck of commit 97af934 (its runs of the same day,
+   580 and 634 CPU-s; the design notes set them side by side); the offset-0 margin bits 8 / 6 / 7
+   / 9 are those of the runs that closed the slow_hot window (Design notes, Side demultiplexers
+   one margin bit short at slow_hot). With the old guesses and ``rusage all`` (scratch copy) the
+   option's deck took 348 CPU-s at tt, and the same 3088 iterations of its operating point 126
+   and 149 CPU-s in two scratch runs: read the CPU figures to ~20 %.
 
 Reset sweep
 -----------

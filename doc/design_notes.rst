@@ -1540,3 +1540,86 @@ Interpolator fault no longer caught
    (28.7 ps at tt) reaches that check.
    Fix: none yet; the patch is a listed miss (signoff/pending, fault_circuit_b) and is not in the
    configuration.
+
+Side-demux bench: most of its time in the operating point
+   Symptom: CI's CPU over its 200-minute budget (374 CPU-minutes in the clean-clone run of commit
+   8b7a316); the sidedemux bench took 580 CPU-s at tt and 634 at slow_hot (``signoff sim``,
+   the deck of commit 97af934 with ``rusage all`` after its transient, scratch copy, 21 Dec 2026).
+   Cause: 372 and 368 CPU-s of those went to the operating point: Newton from the guesses failed
+   in its 100 iterations, dynamic gmin stepping then failed as well, and true gmin stepping found
+   the point (3175 iterations at tt). The 9.4 ns transient took 218 (tt) and 272 CPU-s
+   (slow_hot) over 5456 time points, most of them set by the sources' breakpoints (692 steps at
+   the 4 ps bound, covering 2.8 ns of the run): a longer bound would save little.
+   Tried, on the operating point alone at tt (scratch): ``itl1=500`` was still in Newton after
+   400 CPU-s (stopped); 1 nS a net (``rshunt``) took the same path as before in 353 CPU-s, and
+   with ``noopiter`` too it failed dynamic gmin stepping (stopped); ``noopiter gminsteps=10``
+   (spice3 gmin stepping) failed and went on to source stepping (stopped); ``noopiter`` alone,
+   dynamic gmin stepping from the start, converged in 3088 iterations, 126 CPU-s.
+   Fix: ``.option noopiter`` in the deck. The trees' latches start holding other bits than
+   before; they are flushed by 2.45 ns, and after that every wave of the tt run lies within 1 mV
+   of the old run's on the same time points. The guesses' generator runs the deck's circuit
+   with its options, so the guesses were made again (282 lines, all latch nodes of the trees and
+   the edge retimers; a second run of the generator leaves the file as it is; its operating point
+   131..149 CPU-s). At slow_hot and fast_cold dynamic gmin stepping still fails and true gmin
+   stepping finds the point, so those corners save only Newton's share. Checked against the old
+   deck (``signoff sim ... sidedemux``, schematic, 21 Dec 2026; old: commit 97af934 with
+   ``rusage all``, new: commit c55a17d):
+
+   ===========================  ======================  ======================
+   figure                       tt, old / new           slow_hot, old / new
+   ===========================  ======================  ======================
+   errors in bits               0 in 144 / 0 in 144     0 in 144 / 0 in 144
+   margin bits -32, 0, +32      11 8 19 / 11 8 19       11 6 21 / 11 6 21
+   retime te0, te1, tm (ps)     56.09 36.71 42.04 /     59.90 38.98 44.60 /
+                                the same                the same
+   pin, release phase (ps)      20.34 88.03 / the same  119.86 120.41 / the same
+   idemux_4g_ma, idiv_8g_ma     3.1026 3.1271 /         2.9716 2.9552 /
+                                3.1025 3.1270           the same
+   CPU-s                        580 / 425 (348 with     634 / 515
+                                the old guesses)
+   ===========================  ======================  ======================
+
+   Every other figure the post script prints is the same. slow_cold and fast_cold with the new
+   deck: 0 errors in 144, 7 and 9 margin bits at offset 0 (322 and 436 CPU-s). The CPU figures
+   were read with other runs on the machine: the same 3088 iterations of the new operating point
+   took 126 and 149 CPU-s in two scratch runs, so read them to ~20 %.
+   The reset sweep (its own deck, untouched; it reads the side-demux stimulus) still runs:
+   ``signoff sim ... reset_sweep --corner slow_hot`` with two jobs, 0 errors at 8 pin phases,
+   the preset line's fall 113.3..120.4 ps after the ``ck_d`` edge, 93 CPU-s (21 Dec 2026, the
+   other corners not run).
+   Not done: the side-demux bits stay at 144. Each 1 GHz period compares 24 bits (8 from each
+   tree), and five periods would give 120, under the row's 128.
+
+Back-end deck: a word of settling and 16 ns too many
+   Symptom: the backend bench took 591 CPU-s at tt (``signoff sim``, the deck of commit 97af934
+   with ``rusage all`` after its run, scratch copy, 21 Dec 2026), CI's CPU over its budget.
+   Cause: 22429 time points over 190 ns, three quarters of the steps at the 10 ps bound, 4.3
+   Newton iterations a point and 84 % of the time in loading the devices; the run went on 14 ns
+   past the last sample at slow_hot, and two words of settling were skipped where the first word
+   after the release held 3..5 wrong bits at every corner and the second none (the waves of the
+   clean-clone CI run of commit 8b7a316, read again).
+   Tried: steps up to 20 ps (``.tran 10p 174n 0 20p``): "timestep too small" at 22.1 ns at tt, in
+   the retimer's clock follower (xsync.xqfp), just after the release; the bound stays 10 ps.
+   Fix: one word skipped and the run 174 ns (17 word-clock edges; the 17th at 154.8 ns at tt,
+   152.8 at fast_cold, 160.4 at slow_cold and 165.8 at slow_hot), and KLU as the solver: 20523
+   time points and 88279 iterations in place of 22429 and 96676, factor and solve 33 CPU-s in
+   place of 69 (tt). The CI run's waves read over 174 ns with one word skipped give the same
+   errors, bits and six stress figures as over 190 ns at all four corners (the clock's duty and
+   the converters' current move in their second decimal: the counted window is one word
+   earlier). The new deck (``signoff sim ... backend``, schematic, 21 Dec 2026, commit c55a17d)
+   against that CI run (190 ns, two words, the default solver):
+
+   ==========  ========  ============================================  ==============
+   corner      errors    div2 Vce, Vcb, lv; rstsync Vce, Vcb, lv       CPU-s
+               in bits   (V), new and old alike                        new (old)
+   ==========  ========  ============================================  ==============
+   tt          0 in 256  1.1592 -0.1860 1.2038; 1.0758 -0.1973 1.2416  523, 629 (591)
+   fast_cold   0 in 256  1.2037 -0.1852 1.1565; 1.1333 -0.1941 1.2938  611
+   slow_hot    0 in 256  1.1138 -0.1817 1.2382; 1.0057 -0.1965 1.1978  478
+   slow_cold   0 in 256  1.2175 -0.1865 0.9836; 1.1308 -0.1948 1.2148  708
+   ==========  ========  ============================================  ==============
+
+   The two tt CPU figures are one deck run twice (a scratch copy with ``rusage all``, then the
+   committed deck) with other runs on the machine; the old deck's per-corner CPU beyond tt was
+   not measured. fast_cold, where the deck once stopped without the 1 nS shunt, and slow_hot,
+   the latest release, ran to their ends.
