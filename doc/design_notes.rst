@@ -1588,7 +1588,12 @@ Side-demux bench: most of its time in the operating point
    the preset line's fall 113.3..120.4 ps after the ``ck_d`` edge, 93 CPU-s (21 Dec 2026, the
    other corners not run).
    Not done: the side-demux bits stay at 144. Each 1 GHz period compares 24 bits (8 from each
-   tree), and five periods would give 120, under the row's 128.
+   tree), and five periods would give 120, under the row's 128. Tried after the fix, operating
+   point alone (scratch, 21 Dec 2026): with ``noopiter`` the slow_hot point took 351 CPU-s (2777
+   iterations, dynamic gmin stepping failing, then true gmin stepping), and with
+   ``gminfactor=3`` as well 159 CPU-s (2406); but at tt that option makes dynamic gmin stepping
+   fail too (183 CPU-s, 3625 iterations, against 126..149). Not taken: it would change the
+   guesses and every corner's start again, and was not run through the bench.
 
 Back-end deck: a word of settling and 16 ns too many
    Symptom: the backend bench took 591 CPU-s at tt (``signoff sim``, the deck of commit 97af934
