@@ -220,6 +220,19 @@ Figures, before and after
    slow_hot). Sensitivity reads 0.12..0.25 mV smaller (one or two steps of its 0.125 mV bisection)
    and the trim step 8..11 % smaller; neither was traced further.
 
+Step bound and operating point
+   The latch decks (``benches/latch_offset.sp``, ``benches/latch_drawn.sp`` and
+   ``benches/latch.sp``, through ``benches/latch_search.inc``) run ``tran 1p 60n 0 3p`` from
+   ngspice's own operating point. The offset decks' figures are decisions (the sign of the
+   master's output 50 ps after an edge), but decisions at inputs of a fraction of the trim step,
+   short of full regeneration, whose sign follows small differences in the integration. Against
+   the 3 ps decks (bench latch of both configurations, 8 samples, extracted latch, 21 Dec 2026,
+   commit a1a741b), a 4 ps bound changed a data trim code at slow_hot (sample 5, 2.53 -> 0.03 mV,
+   both benches), 5 ps a margin trip by 0.56 mV at tt, 6 ps a data code at tt, and ``.option
+   noopiter`` (another operating point, the margin latch's npn13G2s at other temperatures) a
+   margin code by four at tt (the design notes, Latch offset decks: cheaper runs tried, none
+   kept). The decks keep 3 ps and the operating point as they are.
+
 back-end bench
 --------------
 

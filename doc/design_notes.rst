@@ -1813,3 +1813,62 @@ Layout of the latch: fewer extracted devices
      figures (code 0, 1.03 mV, on the wide-tail layout; scratch runs), while with the data
      latch's settle waits alone, or the demux12 clock load split, it still read the both-path
      ones (code 2, 1.09 mV). The row stays on both paths.
+
+Latch offset decks: cheaper runs tried, none kept
+   Symptom: the two offset rows on the drawn latch (bench latch of signoff/sagmar.toml, row
+   latch_offset, ``benches/latch_offset.sp``; bench latch of signoff/latch.toml, row
+   latch_offset_drawn, ``benches/latch_drawn.sp``) cost ~40..60 CPU-s a sample, 8 samples at each
+   of four corners. Measured on the decks as they stand (``signoff sim CONFIG latch --corner C -j
+   2``, user CPU-s for 8 samples, 21 Dec 2026, commit a1a741b, extracted latch with bias, mpre
+   and demux12 from their schematics, a machine shared with other runs): signoff/sagmar.toml
+   425, 423, 531, 456 at tt, slow_hot, slow_cold, fast_cold (1835 in all); signoff/latch.toml
+   353, 313, 383, 383 (1432).
+   Cause: where the time goes, read from the run file signoff wrote for tt sample 1 of bench latch
+   (signoff/sagmar.toml), run directly in ngspice with ``rusage``: 42.0 CPU-s, of which 31.1 s the
+   transient's analysis; 3112 time points, 10075 Newton iterations in the transient and 2253 at
+   the operating point (the direct attempt fails, "Too many iterations without convergence", then
+   dynamic gmin stepping fails and true gmin stepping finds it). The 3 ps step bound (``tran 1p
+   60n 0 3p``) sets most steps: the searches wait 375 ps after a code change and 1250 ps when a
+   DAC leaves or returns to code 0, and the clock runs throughout.
+   What was tried, each against the 3 ps runs above (the same samples; a candidate had to give
+   every trim code the same and every trimmed trip within the trip search's resolution, its last
+   bracket of 0.0625 mV, 128 mV in 11 halvings). Codes data/margin, trimmed trips data/margin in
+   mV; "scratch" is the run file run in ngspice with the one change, the others ``signoff sim``
+   with the deck changed:
+
+   - ``.option noopiter`` (straight to gmin stepping; scratch, tt): sample 1 the same four
+     figures, 1924 iterations at the operating point against 2253; but dynamic gmin stepping now
+     succeeds and finds another operating point: the load demux12 latches and the margin latch
+     in other states (outputs up to 0.09 V apart) and the margin latch's npn13G2 thermal nodes
+     up to 3.9 K apart (``xlm.xqs1.t`` 4.13 against 0.27 K at sample 3). Sample 3: margin code
+     -7 -> -11 (trip 0.97 -> 0.22 mV), data the same. An Nx=1 npn13G2's thermal node has a time
+     constant of ~5 ns (rth ~11.3 kK/W, cth ~0.43 pJ/K), as long as the first searches, so the
+     state the operating point picks likely leaves its trace in the trim (not isolated further).
+   - noopiter and a 10 ps bound (scratch, tt sample 1): margin code 25 -> 26 (1.72 -> 0.03 mV);
+     8708 iterations, 1930 points.
+   - noopiter and a 6 ps bound: tt sample 1 margin trip 1.72 -> 1.66 mV (scratch; 9446
+     iterations, 2173 points); bench latch at tt (signoff sim), sample 3 data code 6 -> 7 and
+     margin code -7 -> -11. A 6 ps bound alone (scratch, tt sample 3): data code 6 -> 7 (0.66 ->
+     0.59 mV), margin trip 0.97 -> 0.91 mV; 8319 iterations and 2031 points against 11403 and
+     3120 at 3 ps.
+   - A 5 ps bound (bench latch at tt, samples 1..4): samples 1..3 the same; sample 4 the same
+     codes, margin trip 0.78 -> 0.22 mV (9 of the search's steps).
+   - A 4 ps bound, the step bound a setting of the offset decks (``benches/latch_search.inc``
+     running ``tran 1p 60n 0 $tbound`` where a deck sets one, 3 ps otherwise): tt, both benches,
+     all 8 samples the same codes and trips to the last digit (scratch tt sample 4: 2575 points
+     and 9985 iterations against 3155 and 11467 at 3 ps, 13 % fewer); slow_hot, both benches: samples 1..4 and 6..8 the same, sample 5 data code
+     2 -> 3, trip 2.53 -> 0.03 mV, in both benches. slow_cold and fast_cold not run. User CPU for
+     8 samples (shared machine, -j 1 but signoff/latch.toml at slow_hot -j 2): 372
+     (signoff/sagmar.toml) and 362 (signoff/latch.toml) at tt, 328 and 343 at slow_hot, against
+     425, 353, 423 and 313 above: the machine's scatter is as large as the saving.
+
+   The trims rest on decisions at inputs of a fraction of the trim step (~1.3..1.6 mV), read
+   50 ps after the edge, short of full regeneration (sensitivity 2.81 mV at tt, latchchar,
+   above), so their sign follows small differences in the integration and the operating point:
+   at slow_hot sample 5 the 3 ps deck trims the data latch to code 2 and reads 2.53 mV, the
+   corner's worst of the row latch_offset_drawn, where code 3 reads 0.03 mV. Each candidate
+   moved a code, or a trip by more than the resolution, in at least one sample.
+   Fix: none; the decks are unchanged (3 ps, the operating point as before). What is left: the
+   waits (not tried: shorter waits change the grid as a step bound does, and the trims' nodes
+   were not read for settling), or a search whose decisions are robust (full regeneration at the
+   inputs it decides), which would be another bench with other figures.
