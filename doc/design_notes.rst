@@ -1856,9 +1856,10 @@ Latch offset decks: cheaper runs tried, none kept
    - A 4 ps bound, the step bound a setting of the offset decks (``benches/latch_search.inc``
      running ``tran 1p 60n 0 $tbound`` where a deck sets one, 3 ps otherwise): tt, both benches,
      all 8 samples the same codes and trips to the last digit (scratch tt sample 4: 2575 points
-     and 9985 iterations against 3155 and 11467 at 3 ps, 13 % fewer); slow_hot, both benches: samples 1..4 and 6..8 the same, sample 5 data code
-     2 -> 3, trip 2.53 -> 0.03 mV, in both benches. slow_cold and fast_cold not run. User CPU for
-     8 samples (shared machine, -j 1 but signoff/latch.toml at slow_hot -j 2): 372
+     and 9985 iterations against 3155 and 11467 at 3 ps, 13 % fewer); slow_hot, both benches:
+     samples 1..4 and 6..8 the same, sample 5 data code 2 -> 3, trip 2.53 -> 0.03 mV, in both
+     benches. slow_cold and fast_cold not run. User CPU for 8 samples (shared machine, -j 1 but
+     signoff/latch.toml at slow_hot -j 2): 372
      (signoff/sagmar.toml) and 362 (signoff/latch.toml) at tt, 328 and 343 at slow_hot, against
      425, 353, 423 and 313 above: the machine's scatter is as large as the saving.
 
