@@ -1900,3 +1900,62 @@ Back-end deck: a word of settling and 16 ns too many
    committed deck) with other runs on the machine; the old deck's per-corner CPU beyond tt was
    not measured. fast_cold, where the deck once stopped without the 1 nS shunt, and slow_hot,
    the latest release, ran to their ends.
+
+Lane run's operating point: the cheaper searches tried
+   Symptom: the lane run's operating point is most of its cost at tt. A scratch copy of the tt
+   lane deck (``signoff sim ... lane --corner tt``, 21 Dec 2026, the 194-bit run on commit
+   f68d50a's tree, the drawn latch before its trim switches were merged; the transient stopped at
+   5 ps, ``.option acct``, ``rusage all``) read 14512 circuit equations and 2984 Newton iterations
+   in 437 CPU-s on a loaded machine, against ~700 CPU-s for the whole deck. Its log: the direct
+   Newton solve from the power-up's nets fails (too many iterations), then dynamic gmin stepping
+   completes.
+   Cause: the count of Newton iterations, not the linear solver. In the scratch runs below 96 to
+   97 % of the analysis time is the devices' loading (for example 322 of 332 s in 2998
+   iterations, ~0.11 s an iteration); factor and solve take ~9 s, so KLU would save little even
+   where it took the .nodeset nets. Dynamic gmin stepping starts at 1 mS on every diagonal, far
+   from the power-up's state, and works its way down over ~2900 iterations; no option tried
+   brings it there in fewer.
+   Tried, operating point only, on copies of that scratch deck at tt (the same 5 ps transient; two
+   decks at a time, other runs on the machine at times, 21 Dec 2026; CPU-s user from
+   ``/usr/bin/time``, iterations from ``acct`` where the run ended):
+
+   ==================================================  =======================================  ===========
+   options beside ``method=gear``                       what ngspice did                         CPU-s
+   ==================================================  =======================================  ===========
+   ``rshunt=1e12`` (the bench's first try; the run      direct Newton fails, dynamic gmin        437 (2984
+   above, not repeated)                                 stepping completes                       iterations,
+                                                                                                 loaded)
+   ``rshunt=1e12 noopiter``                             dynamic gmin fails, true gmin fails,     466, stopped
+                                                        source stepping                          by hand
+   ``rshunt=1e12 noopiter gminfactor=100``              dynamic gmin fails, true gmin            292, stopped
+   ``rshunt=1e12 noopiter gminsteps=6 gminfactor=10``   fixed gmin steps from 1 uS fail, then    478, stopped
+                                                        source stepping
+   ``rshunt=1e12 gminfactor=3``                         dynamic gmin fails, true gmin passes     483 (3498)
+   ``rshunt=1e12 gminfactor=30``                        dynamic gmin fails, true gmin            516, stopped
+   ``rshunt=1e10``                                      direct Newton fails, dynamic gmin        394, stopped
+                                                        fails, true gmin
+   ``rshunt=1e9``                                       direct Newton fails, dynamic gmin        338 (2998)
+                                                        completes
+   ``rshunt=1e12``, ``optran 1 0 0 1n 100n 0``          direct Newton fails, the transient       194 (1515),
+                                                        operating point stops: timestep too      no point
+                                                        small
+   ``rshunt=1e12``, ``optran 1 0 0 10n 1u 0``           the same                                 191 (1616),
+                                                        no point
+   ==================================================  =======================================  ===========
+
+   The runs marked "stopped" were stopped by hand after their dynamic or fixed gmin stepping had
+   failed, each with 290 CPU-s or more spent and no operating point. ``rshunt=1e9`` took as many
+   iterations as the bench's present search (2998 against 2984; its lower CPU figure is the
+   quieter machine, not a cheaper search) and lands on another point at nodes that only leakage
+   holds: ``st`` and ``ut`` of latches m, e0, d1 and of mpre 0.14..0.17 V lower, the CTLE's
+   ``n7b`` 0.14 V lower and the data retimer's ``eb`` nodes 28 mV lower than the bench's point
+   (its tt run of the same deck; the power-up's last state lies between the two at ``st`` and
+   ``n7b``). It was started through the whole bench at tt and slow_hot and stopped in the block
+   runs once its iteration count showed no saving. ``itl1=400`` had been tried before (the note
+   Lane's operating point lost at tt on the new codes) and was stopped after two minutes.
+   Fix: none; the bench's search (1 pS from every net, then the plain deck) stays as it is, and
+   the lane run's CPU stays at 1205 CPU-s at tt (doc, Benches of the lane, lane and model benches).
+   Not tried for want of time: a start that holds the devices' internal nodes (the power-up's raw
+   file holds them, named with ``#``, and .nodeset cannot name them), a power-up that goes on
+   into the run so that no operating point is sought, and tracing why the direct Newton solve
+   from the power-up's nets fails at tt and slow_hot. No candidate was run at slow_hot.
