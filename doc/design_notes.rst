@@ -1941,6 +1941,9 @@ Lane run's operating point: the cheaper searches tried
                                                         small
    ``rshunt=1e12``, ``optran 1 0 0 10n 1u 0``           the same                                 191 (1616),
                                                         no point
+   ``rshunt=1e12 gminsteps=0 srcsteps=0``               direct Newton fails, then ngspice's      208 (1717),
+                                                        own transient operating point stops      no point
+                                                        the same
    ==================================================  =======================================  ===========
 
    The runs marked "stopped" were stopped by hand after their dynamic or fixed gmin stepping had
@@ -1953,9 +1956,14 @@ Lane run's operating point: the cheaper searches tried
    ``n7b``). It was started through the whole bench at tt and slow_hot and stopped in the block
    runs once its iteration count showed no saving. ``itl1=400`` had been tried before (the note
    Lane's operating point lost at tt on the new codes) and was stopped after two minutes.
+   Every transient operating point stopped at its initial time point with "trouble with
+   xl.xctle.xq1a", the CTLE's first pair, the device that stopped the power-up with the bleed
+   tried on the CTLE (CTLE, Muted first-stage tail over 1.32 V with signal present); whether the
+   same device holds up the direct Newton solve was not traced.
    Fix: none; the bench's search (1 pS from every net, then the plain deck) stays as it is, and
    the lane run's CPU stays at 1205 CPU-s at tt (doc, Benches of the lane, lane and model benches).
    Not tried for want of time: a start that holds the devices' internal nodes (the power-up's raw
-   file holds them, named with ``#``, and .nodeset cannot name them), a power-up that goes on
-   into the run so that no operating point is sought, and tracing why the direct Newton solve
-   from the power-up's nets fails at tt and slow_hot. No candidate was run at slow_hot.
+   file holds them, named with ``#``; whether .nodeset can name them was not tried), a power-up
+   that goes on into the run so that no operating point is sought, and tracing why the direct
+   Newton solve from the power-up's nets fails at tt and slow_hot. No candidate was run at
+   slow_hot.
