@@ -1962,8 +1962,10 @@ Lane run's operating point: the cheaper searches tried
    same device holds up the direct Newton solve was not traced.
    Fix: none; the bench's search (1 pS from every net, then the plain deck) stays as it is, and
    the lane run's CPU stays at 1205 CPU-s at tt (doc, Benches of the lane, lane and model benches).
-   Not tried for want of time: a start that holds the devices' internal nodes (the power-up's raw
-   file holds them, named with ``#``; whether .nodeset can name them was not tried), a power-up
-   that goes on into the run so that no operating point is sought, and tracing why the direct
-   Newton solve from the power-up's nets fails at tt and slow_hot. No candidate was run at
-   slow_hot.
+   A start from the devices' internal nodes as well: the power-up's raw file holds 7411 of them
+   (named with ``#``: the MOS models' ``gp``, ``si`` and ``noi``, the HBTs' ``collci`` and
+   ``substrate``, the resistors' ``i1``, ``i2`` and flows); given as .nodeset beside the nets,
+   ngspice 45 ignored every one ("Nodeset on non-existent node"), and the run was stopped.
+   Not tried for want of time: a power-up that goes on into the run so that no operating point
+   is sought, and tracing why the direct Newton solve from the power-up's nets fails at tt and
+   slow_hot. No candidate was run at slow_hot.
