@@ -22,7 +22,7 @@ model's assumptions in model_steps.txt.
 `lane` (no option) runs +job=train and then
 
 3. powers the lane up with its clocks stopped at the start phase (supplies, reference and common
-   modes rise from 0 V over 1 ns; 1 us lets the bias line and every latch settle) and carries that
+   modes rise from 0 V over 10 ns; 1 us lets the bias line and every latch settle) and carries that
    state into the lane run as .nodeset guesses, so that the run starts from the settled operating
    point at every corner (the operating point is sought with 1 pS from every net to ground first,
    which let ngspice's gmin stepping find it where it had failed without);
@@ -167,7 +167,9 @@ def diff(w, node_p, node_n):
 
 # ---------------------------------------------------------------- bench pieces
 
-RAMP = 1e-9  # power-up: supplies, reference and common modes rise from 0 V over this time
+# power-up: supplies, reference, common modes and lines rise from 0 V over this time; over 1 ns
+# the tt deck stopped in the CTLE on boost 3, the boost register's reset value (design notes)
+RAMP = 10e-9
 
 
 def ramped(value, ramp):
@@ -690,7 +692,7 @@ POWERUP_TMAX = 2e-9  # nothing moves but the bias line's charge; 10 ns steps sto
 
 def powerup(folder, sent, boost, code_d, code_m, trims):
     """The lane powered up with its clocks stopped at the start phase: its supplies, reference and
-    bench common modes rise from 0 V over 1 ns and the deck runs on to 1 us, so that the bias line
+    bench common modes rise from 0 V over 10 ns and the deck runs on to 1 us, so that the bias line
     (~110 ns) and every latch have settled. Returns the .nodeset lines of its last state (every
     named net), which the lane run starts from, and the bias line's level then and 0.1 us before."""
     body = lane_circuit(sent, boost, code_d, code_m, trims, ramp=RAMP)

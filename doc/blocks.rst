@@ -58,7 +58,7 @@ Estimated wires
 
 Start-up under the lane's load
    Bench biasup (1,200 tail units on the line, ~100 pF, each with an rppd load; supplies and
-   reference ramped over 1 ns, as in the lane bench's power-up; 3 us; each tail unit is the bias
+   reference ramped over 1 ns (the lane bench's power-up now over 10 ns); 3 us; each tail unit is the bias
    line's own device, ~84 fF of gate, with an rppd load from vcc that puts its drain near 0.6 V at
    100 uA; the bench prints the line's level at 3 us, how far it moved over the last 0.1 us, the
    last time it was 2 mV and 0.2 mV from that level, and how far it still was at 1 us, the end of

@@ -2028,3 +2028,21 @@ Lane run's operating point: the cheaper searches tried
    Not tried for want of time: a power-up that goes on into the run so that no operating point
    is sought, and tracing why the direct Newton solve from the power-up's nets fails at tt and
    slow_hot. No candidate was run at slow_hot.
+
+Lane power-up stopped at tt on boost 3
+   Symptom: in the clean-clone CI run of commit d2e7022 (21 Dec 2026) the model trained boost 3,
+   data code 13 and margin code 20 at tt (the latch with merged trim switches moved its block runs),
+   and the lane bench's power-up deck stopped at 0.861 ns: "Timestep too small ... trouble with
+   xl.xctle.xq1a", so every lane row at tt gave no value. Boost 3 is the boost register's reset
+   value, so the chip itself powers up on it.
+   Cause: the supplies, the reference, the bench's common modes and every control line rose from
+   0 V in 1 ns; near 86 % of the ramp the CTLE's input pair on boost 3 stops ngspice's step control
+   (a scratch copy of that deck stopped at the same instant with rshunt=1e12 and with a 0.2 ns step
+   bound, and at 0.759 ns with every control line held at 0 V through the ramp). With only the
+   boost lines held at 0 V through the ramp and written at 20 ns it ran to 1 us.
+   Fix: the power-up ramps over 10 ns (RAMP in benches/lane.py), still far faster than a chip's
+   supply: the tt deck on boost 3 then runs to 1 us (and over 100 ns as well), and the slow_hot,
+   slow_cold and fast_cold power-up decks of the same CI run, run again with the 10 ns ramp, reach
+   the same state: at slow_hot the 10,088 nets of the last point differ from the 1 ns ramp's by at
+   most 0.34 mV (mpre's trim nodes st and ut, which only leakage holds at trim code 0), every other
+   net by under 0.01 mV (scratch ngspice runs of the decks signoff wrote, 21 Dec 2026).
