@@ -29,11 +29,11 @@ benches in `benches/`, the measurement code in `meas/`.
 
 ## Results
 
-The figures below are from a clean-clone run of `bash .ci/run` on commit 8b7a316 (21 Dec 2026),
+The figures below are from a clean-clone run of `bash .ci/run` on commit b827bb8 (21 Dec 2026),
 which read SIGNOFF PASS for the drawn latch (signoff/latch.toml: DRC zero, LVS matched, the
-offset row met, the layout fault caught) and SIGNOFF FAIL for the lane's configuration on two
-items, both repaired after it (below), in 4272 s wall and 374 CPU-minutes on 8 cores: over the 200
-CPU-minutes that CI aims at (signoff/pending, ci_cpu). Transistor figures use the drawn latch's extracted netlist (capacitance only) for all
+offset row met, the layout fault caught) and SIGNOFF OPEN for the lane's configuration (every row
+met but the flow's three, which are pending), in 2465 s wall and 256 CPU-minutes on 8 cores: over
+the 200 CPU-minutes that CI aims at (signoff/pending, ci_cpu). Transistor figures use the drawn latch's extracted netlist (capacitance only) for all
 five latches and the schematic netlists of `analog/` for every other block, with the kit's models;
 the npn13G2 self-heating network is off in every lane figure (bounded at slow_hot by `make
 selfheat` on an earlier lane: CTLE 0.18 dB, latch +0.51 ps). Corners: tt; slow_hot and slow_cold
@@ -50,34 +50,35 @@ boost, data and margin codes and trims.
 
 | row (limit) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| trained boost, data code, margin code | 4, 14, 20 | 2, 10, 19 | 4, 13, 19 | 3, 50, 54 |
-| PRBS-7 errors (0) in bits (>= 127) | 0 in 192 | 0 in 192 | 0 in 192 | 0 in 192 |
+| trained boost, data code, margin code | 3, 13, 20 | 2, 10, 18 | 4, 13, 19 | 5, 49, 53 |
+| PRBS-7 errors (0) in bits (>= 127) | 0 in 128 | 0 in 128 | 0 in 136 | 0 in 128 |
 | margin latch at the trained code (0), of 24 | 0 | 0 | 0 | 0 |
-| margin latch +16 codes, half a UI (>= 1), of 64 | 23 | 20 | 23 | 19 |
-| CTLE-output eye, lane with extracted latches (>= 0.45 UI, >= 100 mVppd; slow corners bind) | 0.813 UI, 314 mV | 0.859 UI, 292 mV | 0.828 UI, 283 mV | 0.813 UI, 165 mV |
-| model eye against transistors, width / height error (<= 20 %) | 1.2 / 4.2 % | 2.4 / 6.7 % | 3.6 / 1.7 % | 3.4 / 2.3 % |
-| edge latches, early / late votes | 51 / 50 | 45 / 57 | 52 / 50 | 25 / 76 |
-| energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 11.08 pJ/bit | | | |
+| margin latch +16 codes, half a UI (>= 1), of 32 or 33 | 12 of 33 | 5 of 33 | 12 of 33 | 2 of 32 |
+| CTLE-output eye, lane with extracted latches (>= 0.45 UI, >= 100 mVppd; slow corners bind) | 0.875 UI, 275 mV | 0.859 UI, 292 mV | 0.828 UI, 283 mV | 0.875 UI, 256 mV |
+| model eye against transistors, width / height error (<= 20 %) | 1.5 / 2.5 % | 1.8 / 5.8 % | 3.6 / 1.7 % | 3.2 / 2.3 % |
+| edge latches, early / late votes | 35 / 29 | 31 / 34 | 33 / 32 | 30 / 34 |
+| energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 11.09 pJ/bit | | | |
 
 Model bench (the model with the firmware on the bench's own block runs at each corner; estimates
 at 1e-12 with RJ 0.5 ps rms, dual-Dirac alpha 14.07, DJ from the block runs; one seed), same run,
-at tt / slow_hot / slow_cold / fast_cold: timing margin 0.705 / 0.697 / 0.729 / 0.696 UI (>= 0.2),
-jitter tolerance 1.5 / 1.5 / 1.5 / 1.4 UIpp at 1 MHz (>= 1) and 0.60 / 0.58 / 0.60 / 0.52 UIpp at
-20 MHz (>= 0.1), training 33.7 / 32.6 / 32.9 / 33.8 us (<= 50). Latch offset after trim: at most
-3.34 mV over the lane configuration's 32 samples (both paths; <= 12) and 2.59 mV over the drawn
-latch's 32 (data latch; latch_offset_drawn, <= 12). Interpolator INL at most 0.038 UI (<= 0.1).
+at tt / slow_hot / slow_cold / fast_cold: timing margin 0.736 / 0.697 / 0.729 / 0.715 UI (>= 0.2),
+jitter tolerance 1.5 UIpp at 1 MHz at every corner (>= 1) and 0.60 / 0.58 / 0.60 / 0.62 UIpp at
+20 MHz (>= 0.1), training 32.9 / 32.5 / 33.5 / 38.6 us (<= 50). Latch offset after trim: at most
+3.03 mV over the lane configuration's 32 samples (both paths; <= 12) and 2.53 mV over the drawn
+latch's 32 (data latch; latch_offset_drawn, <= 12); both carry about one trim step of numerical
+uncertainty (signoff/pending, latch_trim_numerics). Interpolator INL at most 0.037 UI (<= 0.1).
 Back end (chip reset held from power-up, the divider chain from 8 GHz through the retimer): 0
 errors in 256 bits at every corner; div2 worst Vce 1.218 V, Vcb -0.187 V, lv 1.238 V; the retimer's
-1.133 V, -0.197 V, 1.294 V (rows 1.4, -0.2, 1.32). CTLE at 800 mVppd held, running and muted:
-worst Vce 1.375 V, Vcb -0.178 V, lv 1.278 V. Logic bench: 17 cases, 0 failures; reset test: 0
-outputs unknown, 0 values off the register map, with the word clock stopped while reset is held.
-The whole-lane energy (stretch row) reads 19.49 pJ/bit at tt, over its 16. The planted faults:
-layout_master_side (Qm1's collector on the wrong side of the master) failed LVS; ctle_rcm_layer
-(the CTLE's common-mode resistor in rsil) failed ctle_vce_max; margin_bit_side failed logic cases.
-pi_core_load (an interpolator core load of the wrong length) was not caught: its patched model
-failed to train at two corners, which gives no value, and kept its timing margin above 0.2 UI at
-the other two; it is taken out of the configuration and listed as a miss (signoff/pending,
-fault_circuit_b).
+1.133 V, -0.197 V, 1.294 V (rows 1.4, -0.2, 1.32). Side demultiplexers: 0 errors in 144 bits at
+every corner. CTLE at 800 mVppd held, running and muted: worst Vce 1.375 V, Vcb -0.178 V, lv
+1.277 V. Logic bench: 17 cases, 0 failures; reset test: 0 outputs unknown, 0 values off the
+register map, with the word clock stopped while reset is held. The whole-lane energy (stretch row)
+reads 19.51 pJ/bit at tt, over its 16. The planted faults: layout_master_side (Qm1's collector on
+the wrong side of the master) failed LVS; ctle_rcm_layer (the CTLE's common-mode resistor in rsil)
+failed ctle_vce_max; margin_bit_side failed logic cases. pi_core_load (an interpolator core load of
+the wrong length) is out of the configuration and listed as a miss (signoff/pending,
+fault_circuit_b): in the clean-clone CI run of commit 8b7a316 its patched model failed to train at
+two corners, which gives no value, and kept its timing margin above 0.2 UI at the other two.
 
 In that run the side demultiplexer bench failed at slow_hot ("only 5 margin bits at offset 0:
 fewer than 6": the chip reset's later release at slow_hot left the margin tree one bit short of
