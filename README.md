@@ -116,8 +116,8 @@ doc/crossed_corners.rst; the logic in doc/logic.rst; the model and firmware in d
 ![CTLE-output eye at tt](doc/eye_tt.png) ![CTLE-output eye at slow_hot](doc/eye_slow_hot.png)
 ![channel loss](doc/channel_loss.png)
 
-The eye plots are drawn by `make eyes` (benches/plot_eye.py) from the lane bench's runs at tt and
-slow_hot on commit 9a3ac53 (signoff sim, 21 Dec 2026), whose lane figures equal the CI run's above.
+The eye plots are drawn by benches/plot_eye.py (the generator `make eyes` runs) from the lane
+bench's runs at tt and slow_hot in the clean-clone CI run of commit b827bb8 above (21 Dec 2026).
 
 ![the drawn latch](doc/latch_layout.png)
 
