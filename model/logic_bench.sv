@@ -309,6 +309,271 @@ module logic_bench;
                       lo0, hi0, lo2, hi2, e0, e2));
   endtask
 
+  // ---- cases that must count (the design review, Review of the trained lane, T5) and the trim
+  // range's ends (T6). Each prints what it wanted and what it read, pass or fail.
+
+  function automatic void told(string name, bit pass, string what);
+    n_cases++;
+    if (!pass) n_fail++;
+    $display("case %s: %s (%s)", name, pass ? "pass" : "fail", what);
+  endfunction
+
+  // The margin latch's input less its trip point, tau ps after the launch of pattern bit k, at
+  // boost b and threshold code thr, as the model's front end and preamp give it (no RJ).
+  function automatic real m_input(longint k, real tau, int b, int thr);
+    int j_lo = int'($ceil((tau - pulse_t0_ps - pulse_dt_ps * real'(pulse_n - 1)) / ui_ps));
+    int j_hi = int'($floor((tau - pulse_t0_ps) / ui_ps));
+    real v = level[b];
+    for (int d = -j_hi; d <= -j_lo; d++)
+      v += u_sys.sm_lane.u_tx.symbol(k - d) * pulse_at(b, tau + real'(d) * ui_ps);
+    return v - thresh_mv[thr + 63] - u_sys.sm_lane.u_m.trip(u_sys.trim_m);
+  endfunction
+
+  // The compared bit's place for a margin offset (R4): the bit after above +16 codes, before below -16.
+  function automatic int p_of(int off);
+    return (off > 16) ? 1 : (off < -16) ? -1 : 0;
+  endfunction
+
+  // The margin latch's sampling instant (no RJ) at offset off less the centre c of the eye of the
+  // bit margin_cnt compares it with (ps): its clock now, taken within half a UI of off codes from
+  // the bit sampled at offset 0.
+  function automatic real m_from_centre(real c, int off);
+    real t = u_sys.sm_lane.u_pi_m.phase() + tcs_margin_ps - u_sys.sm_lane.u_tx.t_launch(0) - c;
+    t -= ui_ps * $floor((t - real'(off) * 125.0 / 64.0) / ui_ps + 0.5);
+    return t - ui_ps * real'(p_of(off));
+  endfunction
+
+  // Margin errors over `words` clean words at (off, thr), and the margin latch's instants over
+  // them against the eye centre c of the compared bit (lo..hi, ps).
+  task automatic point_seen(int off, int thr, int words, real c, int skew, output int err, output int bits,
+                            output real lo, output real hi, output bit ok);
+    bit run = 1;
+    lo = 1.0e9; hi = -1.0e9;
+    fork
+      begin
+        point(off, thr, words, err, ok);
+        run = 0;
+      end
+      while (run) begin
+        real d;
+        @(posedge u_sys.clk);
+        #1000;
+        if (u_sys.sm_lane.u_pi_m.code == (u_sys.sm_lane.u_pi_d.code + skew + off + 128) % 64) begin
+          d = m_from_centre(c, off);
+          if (d < lo) lo = d;
+          if (d > hi) hi = d;
+        end
+      end
+    join
+    bits = ok ? int'(u_sys.fw_result("bits")) : -1;
+  endtask
+
+  // T5: a threshold beyond the eye. On a lane of half the amplitude (every pulse table and level
+  // at 0.5: 6 dB more loss) the threshold DAC's ends, +-63 codes, lie beyond any input the margin
+  // latch can see, so it reads 0 at +63 and 1 at -63 whatever the timing: every compared one is
+  // an error at +63 and every compared zero at -63. A window of 127 words compares 8128 bits,
+  // every second bit of the PRBS-7 stream, so each of its 127 places 64 times (2 and 127 are
+  // coprime): exactly 64 x 64 = 4096 ones and 64 x 63 = 4032 zeros, which add up to the bits compared.
+  task automatic case_thresh_beyond();
+    string name = "threshold_beyond_eye_counts_every_bit";
+    bit ok, ok1, ok2, pre;
+    int eh, el, bh, bl, b, pe, pw, span;
+    real vmax = 0.0, trip, up, dn;
+    fresh(0);
+    for (int bb = 0; bb < 8; bb++) begin
+      level[bb] *= 0.5;
+      for (int i = 0; i < pulse_n; i++) pulse[bb][i] *= 0.5;
+    end
+    train("", ok);
+    if (!ok) begin told(name, 0, "training on the half-amplitude lane did not complete"); return; end
+    b = int'(u_sys.boost);
+    // the largest input magnitude at any instant: the level and every bit in reach at its worst sign
+    span = int'($ceil(pulse_dt_ps * real'(pulse_n - 1) / ui_ps)) + 1;
+    for (real tau = 0.0; tau < ui_ps; tau += 0.25) begin
+      real s = (level[b] < 0.0) ? -level[b] : level[b];
+      for (int d = 0; d <= span; d++) begin
+        real p = pulse_at(b, pulse_t0_ps + tau + real'(d) * ui_ps);
+        s += (p < 0.0) ? -p : p;
+      end
+      if (s > vmax) vmax = s;
+    end
+    trip = u_sys.sm_lane.u_m.trip(u_sys.trim_m);
+    up = thresh_mv[126] - vmax - trip - 0.5 * sens_mv;     // > 0: +63 reads 0 at any input
+    dn = -vmax - thresh_mv[0] - trip - 0.5 * sens_mv;      // > 0: -63 reads 1 at any input
+    pre = up > 0.0 && dn > 0.0;
+    point(0, 63, 127, eh, ok1);
+    bh = ok1 ? int'(u_sys.fw_result("bits")) : -1;
+    point(0, -63, 127, el, ok2);
+    bl = ok2 ? int'(u_sys.fw_result("bits")) : -1;
+    prbs(64, pe, pw);
+    told(name, pre && ok1 && ok2 && bh == 8128 && bl == 8128 && eh == 4096 && el == 4032 && eh + el == bh && pe == 0 && pw >= 60,
+         $sformatf("wanted at +63 codes 4096 errors in 8128 bits (the compared ones) and at -63 4032 in 8128 (the zeros), together every bit compared; read %0d in %0d and %0d in %0d, together %0d; DAC ends %.1f and %.1f mV beyond the largest input %.1f mV less the margin trip %.2f mV and half band (%s); PRBS %0d errors in %0d words",
+                   eh, bh, el, bl, eh + el, up, dn, vmax, trip, pick(pre, "beyond", "NOT beyond: the case cannot judge"), pe, pw));
+  endtask
+
+  // Pattern places (of the 127) whose margin sample at threshold code thr is surely wrong (beyond
+  // the latch's band on the wrong side) at every instant lo..hi ps from the eye centre c.
+  function automatic int sure_wrong(real c, real lo, real hi, int b, int thr);
+    int n = 0;
+    for (int k = 0; k < 127; k++) begin
+      bit all = 1;
+      bit one = u_sys.sm_lane.u_tx.bit_at(k);
+      for (real d = lo; d <= hi + 0.001 && all; d += 0.25) begin
+        real x = m_input(k, c + d, b, thr);
+        if (one ? !(x < -0.5 * sens_mv) : !(x > 0.5 * sens_mv)) all = 0;
+      end
+      n += all;
+    end
+    return n;
+  endfunction
+
+  // T5: the bathtub's edges at the model's own opening. On the half-amplitude lane (as above), at
+  // the threshold code whose eye at the margin latch (the model's deterministic eye at its trip
+  // point: every pattern surely right) is nearest 30 ps wide, so that both its edges and the
+  // closed part of the bathtub are wider than the CDR's dither. The margin latch's instants at
+  // offset 0 are read over 16 words (the dither); walking out from 0 on each side, the offset just
+  // inside is the last whose instants, widened by 6 RJ sigma, lie wholly in the eye, and the one
+  // just outside the first whose instants lie wholly beyond its edge (against the bit margin_cnt
+  // compares, R4). Each point counts 127 words, and its instants are read again over the window.
+  // Inside: 0 errors wanted. Outside: every one of the 127 pattern places is compared 64 times, so
+  // at least 64 errors for each place surely wrong at every instant of the window (widened by
+  // 6 sigma) are wanted.
+  task automatic case_bathtub_edges();
+    string name = "bathtub_edges_count";
+    string what;
+    bit ok, pass = 1;
+    int b, t = -1, e, bits, ev, bv, skew;
+    real w = 0.0, c = 0.0, lo0, hi0, lo, hi, g, step = 125.0 / 64.0, trip;
+    fresh(0);
+    g = 6.0 * rj_ps;
+    for (int bb = 0; bb < 8; bb++) begin
+      level[bb] *= 0.5;
+      for (int i = 0; i < pulse_n; i++) pulse[bb][i] *= 0.5;
+    end
+    train("", ok);
+    if (!ok) begin told(name, 0, "training on the half-amplitude lane did not complete"); return; end
+    b = int'(u_sys.boost);
+    trip = u_sys.sm_lane.u_m.trip(u_sys.trim_m);
+    for (int tt = 0; tt < 64; tt++) begin
+      real wt, ct;
+      u_sys.sm_lane.u_eye.at_latch(trip + thresh_mv[tt + 63], b, wt, ct);
+      if (wt > 0.0 && (t < 0 || (wt - 30.0) * (wt - 30.0) < (w - 30.0) * (w - 30.0))) begin t = tt; w = wt; c = ct; end
+    end
+    reg_rd(8'h15, skew);
+    skew = sext7(skew);
+    point_seen(0, t, 16, c, skew, e, bits, lo0, hi0, ok);
+    if (!ok || lo0 > hi0) begin told(name, 0, "the point at offset 0 did not complete"); return; end
+    what = $sformatf("threshold %0d codes, eye %.2f ps wide; the margin latch at offset 0 %.2f..%.2f ps from its centre, %0d errors in %0d bits", t, w, lo0, hi0, e, bits);
+    for (int side = 1; side >= -1; side -= 2) begin
+      int o_in = 99, o_out = 99, n_sure;
+      // the offsets out from 0 on this side: inside while the instants (widened) stay in the eye;
+      // then outside at the first whose instants lie beyond its edge with a place surely wrong
+      for (int o = 0; o * side <= 32; o += side) begin
+        int pp = p_of(o);
+        real a = lo0 + real'(o) * step - ui_ps * real'(pp) - g, z = hi0 + real'(o) * step - ui_ps * real'(pp) + g;
+        if (o_in == 99) begin
+          if (a > -0.5 * w && z < 0.5 * w) continue;
+          o_in = o - side;
+        end
+        if ((a > 0.5 * w || z < -0.5 * w) && sure_wrong(c, a, z, b, t) > 0) begin o_out = o; break; end
+      end
+      if (o_in == 99 || o_out == 99 || o_in * side < 0) begin
+        pass = 0;
+        what = {what, $sformatf("; side %0d: no offset just inside (%0d) or just outside (%0d) within 32 codes", side, o_in, o_out)};
+        continue;
+      end
+      point_seen(o_in, t, 127, c, skew, ev, bv, lo, hi, ok);
+      begin
+        bit in_eye = ok && (lo - g > -0.5 * w) && (hi + g < 0.5 * w);
+        pass &= ok && in_eye && ev == 0 && bv == 8128;
+        what = {what, $sformatf("; inside at %0d codes: wanted 0 errors, read %0d in %0d bits (instants %.2f..%.2f ps, %s)",
+                               o_in, ev, bv, lo, hi, pick(in_eye, "in the eye by 6 sigma", "NOT in the eye by 6 sigma: the case cannot judge"))};
+      end
+      point_seen(o_out, t, 127, c, skew, ev, bv, lo, hi, ok);
+      n_sure = (ok && (lo - g > 0.5 * w || hi + g < -0.5 * w)) ? sure_wrong(c, lo - g, hi + g, b, t) : 0;
+      pass &= ok && n_sure > 0 && ev >= 64 * n_sure && bv == 8128;
+      what = {what, $sformatf("; outside at %0d codes: wanted at least %0d errors (%0d places surely wrong at every instant %.2f..%.2f ps), read %0d in %0d bits",
+                             o_out, 64 * n_sure, n_sure, lo - g, hi + g, ev, bv)};
+    end
+    told(name, pass, what);
+  endtask
+
+  // T5: the PRBS checker's self-test: the checker on the logic's own generator, counts cleared;
+  // none counted over 16 words, then 5 single-bit inversions (PRBS_CTRL[3]), each a few words
+  // apart. One wrong bit counts three times (itself and the two predictions it enters: the
+  // register map), so exactly 15 wanted.
+  task automatic case_prbs_inject();
+    string name = "prbs_injected_errors_counted";
+    int lo, hi, e0, w0, e1, w1;
+    fresh(0);
+    reg_wr(8'h28, 8'h7);           // checker on the generator, counts cleared
+    u_sys.words(16);
+    reg_rd(8'h2A, lo); reg_rd(8'h2B, hi); e0 = lo + (hi << 16);
+    reg_rd(8'h2C, lo); reg_rd(8'h2D, hi); w0 = lo + (hi << 16);
+    repeat (5) begin
+      reg_wr(8'h28, 8'hB);         // still on the generator; one bit of its next word inverted
+      u_sys.words(3);
+    end
+    u_sys.words(4);
+    reg_rd(8'h2A, lo); reg_rd(8'h2B, hi); e1 = lo + (hi << 16);
+    reg_rd(8'h2C, lo); reg_rd(8'h2D, hi); w1 = lo + (hi << 16);
+    reg_wr(8'h28, 0);
+    told(name, e0 == 0 && w0 >= 16 && e1 == 15 && w1 > w0,
+         $sformatf("wanted 0 errors before the first inversion and 15 after 5 (3 each); read %0d in %0d words, then %0d in %0d words",
+                   e0, w0, e1, w1));
+  endtask
+
+  // T6: every latch's offset just inside one end of the trim range. The search leaves the trip
+  // point within one trim step (1.3 mV) below 0, so trim +31 serves offsets down to -41.6 mV and
+  // trim -31 up to +40.3 mV; the cases sit 0.4 mV inside: -41.2 mV (trip point 0.9 mV below 0 at
+  // +31, 2.2 mV below at +30) and +39.9 mV (0.4 mV below 0 at -31). At the end code the trip point
+  // lies inside the latch's +-2 mV band, so the latch reads both levels there. Calibration must
+  // pass, every trim at the end code or one code from it, and the lane carry the bits.
+  task automatic case_trim_end_inside(int sgn);
+    string name = $sformatf("trim_end_%s31_inside_passes", pick(sgn > 0, "plus", "minus"));
+    real off = (sgn > 0) ? -41.2 : 39.9;
+    bit ok, pass, h;
+    int st, mask, t[5];
+    string why, trims = "";
+    fresh(0);
+    for (int l = 0; l < 5; l++) offset_mv[l] = off;
+    train("", ok);
+    st = int'(u_sys.fw_result("status_reg"));
+    mask = ok ? 0 : int'(u_sys.fw_result("failmask"));
+    pass = ok;
+    for (int l = 0; l < 5; l++) begin
+      reg_rd(8'h10 + l, t[l]);
+      t[l] = trim_s(t[l]);
+      pass &= (t[l] * sgn == 31 || t[l] * sgn == 30);
+      trims = {trims, $sformatf(" %0d", t[l])};
+    end
+    if (ok) begin healthy(h, why); pass &= h; end
+    else why = "not run";
+    told(name, pass,
+         $sformatf("every latch at %.1f mV: wanted training done, FAILMASK 0x00, trims %0d or %0d; read training %s, STATUS 0x%04x (cause %0d, latch %0d), FAILMASK 0x%02x, trims d0 d1 e0 e1 m%s; %s",
+                   off, 31 * sgn, 30 * sgn, pick(ok, "done", "failed"), st, (st >> 6) & 3, (st >> 8) & 7, mask, trims, why));
+  endtask
+
+  // T6: one latch just outside one end: -44.0 mV (2.4 mV beyond the +31 end) or +44.0 mV (3.7 mV
+  // beyond the -31 end): at the end code the trip point lies 3.7 mV from 0, beyond the latch's
+  // band, and the latch reads one level there. Training must fail with cause 1 naming that latch,
+  // and FAILMASK that latch alone.
+  task automatic case_trim_end_outside(int sgn, int latch);
+    string lname[5] = '{"d0", "d1", "e0", "e1", "m"};
+    string name = $sformatf("trim_end_%s31_outside_fails_%s", pick(sgn > 0, "plus", "minus"), lname[latch]);
+    real off = -44.0 * real'(sgn);
+    bit ok;
+    int st, mask;
+    fresh(0);
+    offset_mv[latch] = off;
+    train("", ok);
+    st = int'(u_sys.fw_result("status_reg"));
+    mask = ok ? 0 : int'(u_sys.fw_result("failmask"));
+    told(name, !ok && ((st >> 5) & 1) == 1 && ((st >> 6) & 3) == 1 && ((st >> 8) & 7) == latch + 1 && mask == (1 << latch),
+         $sformatf("%s at %.1f mV: wanted a failure, cause 1, latch %0d (%s), FAILMASK 0x%02x; read training %s, STATUS 0x%04x (cause %0d, latch %0d), FAILMASK 0x%02x",
+                   lname[latch], off, latch + 1, lname[latch], 1 << latch, pick(ok, "done", "failed"), st, (st >> 6) & 3, (st >> 8) & 7, mask));
+  endtask
+
   // The architecture, Reset and start-up, and the design review, A1: the margin divider starts a
   // period late at the chip's start. The phase check after the map must catch it, preset the
   // margin divider alone (with the margin clock on the data clock) and map again; the margin counts
@@ -385,6 +650,13 @@ module logic_bench;
     case_residual();
     case_scan_ppm();
     case_refused();
+    case_thresh_beyond();
+    case_bathtub_edges();
+    case_prbs_inject();
+    case_trim_end_inside(1);
+    case_trim_end_inside(-1);
+    case_trim_end_outside(1, 1);
+    case_trim_end_outside(-1, 4);
     case_mdiv_late(0.0, "margin_divider_late_recovered");
     case_mdiv_late(1.0, "margin_divider_late_other_side_recovered");
     case_mdiv_never();
