@@ -2046,3 +2046,16 @@ Lane power-up stopped at tt on boost 3
    the same state: at slow_hot the 10,088 nets of the last point differ from the 1 ns ramp's by at
    most 0.34 mV (mpre's trim nodes st and ut, which only leakage holds at trim code 0), every other
    net by under 0.01 mV (scratch ngspice runs of the decks signoff wrote, 21 Dec 2026).
+
+Logic bench: the bathtub's edges on an eye of nearly a UI
+   Symptom: the first bathtub_edges_count (21 Dec 2026) found no offset just outside the eye
+   within 16 codes of the centre: the synthetic lane's margin eye at threshold 0 is 61.75 ps wide
+   at boost 3 (48.75 ps at the narrowest boost), and the margin latch's instants at offset 0
+   spread over 11.7..13.7 ps with the CDR's dither. With the eye narrowed to 29.5 ps, the first
+   offset beyond its edge still had no pattern place surely wrong (0 wanted): just past the
+   deterministic eye's edge a failing place lies inside the latch's band.
+   Cause: an eye as wide as the UI leaves no closed part wider than the dither, and the eye's edge
+   counts the band as closed.
+   Fix: the case runs on the half-amplitude lane at the threshold code whose eye is nearest 30 ps
+   wide (35 codes), and takes as "just outside" the first offset whose instants lie beyond the edge
+   with a place surely wrong at each of them; 2048 errors then read outside on both sides.

@@ -528,6 +528,63 @@ ideal latches, a transition band of +-3 codes, latency 2, no RJ, and before the 
 stage): 1769 words (14.2 us) at 0 ppm and 1832 words (14.7 us) at 200 ppm. A word is 8 ns. The
 model bench's training_us (doc/model.rst, Runs) includes the margin divider stage.
 
+The logic bench: cases that must count
+--------------------------------------
+
+``make logic-bench`` runs the reset test, then the self-checking bench (model/logic_bench.sv):
+sagmar_ctrl with the firmware on the lane model, on the synthetic lane of
+tests/cases/model_params_logic.txt. Besides the cases that want a trained, error-free lane, these
+want errors counted, or a calibration that ends at the trim range's ends (the design review,
+Review of the trained lane, T5 and T6); each prints what it wanted and what it read.
+
+threshold_beyond_eye_counts_every_bit
+   On a lane of half the amplitude (every pulse table and level at 0.5) the threshold DAC's ends,
+   +63 and -63 codes (157.5 mV), lie beyond any input the margin latch can see (the bench sums the
+   pulse's magnitudes: 105.0 mV at most, so 48.8 mV to spare less the margin trip and half the
+   band). The margin latch then reads 0 at +63 and 1 at -63: every compared one is an error at +63
+   and every compared zero at -63. A window of 127 words compares 8128 bits, every second bit of
+   the PRBS-7 stream, so each of its 127 places 64 times (2 and 127 are coprime): exactly 4096 and
+   4032 errors wanted, which add up to the bits compared.
+
+bathtub_edges_count
+   On the same lane, at the threshold code whose eye at the margin latch (the model's deterministic
+   eye, sm_eye, at the latch's trip point) is nearest 30 ps wide: 35 codes, 29.5 ps. The margin
+   latch's instants against the eye's centre are read from the model every word (the CDR's dither
+   spans about 14 ps); walking out from offset 0 on each side, the offset just inside is the last
+   whose instants, widened by 6 RJ sigma, lie wholly in the eye, and the one just outside the first
+   whose instants lie beyond its edge with a pattern place surely wrong (beyond the latch's band) at
+   each of them, against the bit margin_cnt compares (R4). Each point counts 127 words and reads
+   its instants again. Inside: 0 errors wanted. Outside: every place is compared 64 times, so at
+   least 64 errors for each place surely wrong at every instant of the window.
+
+prbs_injected_errors_counted
+   The checker on the logic's own generator, counts cleared: none over 16 words, then five
+   single-bit inversions (PRBS_CTRL[3]) a few words apart; one wrong bit counts three times, so
+   exactly 15 wanted.
+
+trim_end_plus31_inside_passes, trim_end_minus31_inside_passes
+   The search leaves the trip point within one trim step (1.3 mV) below 0, so trim +31 serves
+   offsets down to -41.6 mV and trim -31 up to +40.3 mV. Every latch 0.4 mV inside an end:
+   -41.2 mV (the trip point 0.9 mV below 0 at +31, inside the latch's +-2 mV band, so the latch
+   reads both levels at the end code) or +39.9 mV. Wanted: training done, FAILMASK 0, every trim
+   at the end code or one code from it, and the lane error-free.
+
+trim_end_plus31_outside_fails_d1, trim_end_minus31_outside_fails_m
+   One latch at -44.0 mV (d1) or +44.0 mV (m): the trip point 3.7 mV from 0 at the end code,
+   beyond the band, so the latch reads one level there. Wanted: a failure with cause 1 naming that
+   latch, FAILMASK that latch alone.
+
+Run of 21 Dec 2026 on the logic as it stands (commit 6daf21e; the lane model, no analog corner):
+24 cases, 1 failure. trim_end_plus31_inside_passes fails: training fails with cause 1 and
+FAILMASK 0x1d (d0, e0, e1 and m ended at code 63, trim +31, which train_seq flags as beyond the
+range; d1 ended at +30). The others pass: 4096 and 4032 errors in 8128 bits each at +63 and -63;
+the bathtub at threshold 35 read 0 errors in 8128 bits at offsets +2 and -2 and 2048 in 8128 at
++15 and -14 (at least 1024 and 2048 wanted); 15 errors counted after five inversions;
+the -31 end's inside case trained with trims -30 and -31; both outside cases failed as wanted.
+The planted fault tests/faults/margin_count_stuck.patch (margin_cnt's count never adds) applied
+to a copy of that commit: 3 failures, threshold_beyond_eye_counts_every_bit (0 and 0 read) and
+bathtub_edges_count (0 read outside) besides the +31 case.
+
 The logic through the flow
 --------------------------
 
