@@ -526,32 +526,40 @@ module logic_bench;
   // T6: every latch's offset just inside one end of the trim range. The search leaves the trip
   // point within one trim step (1.3 mV) below 0, so trim +31 serves offsets down to -41.6 mV and
   // trim -31 up to +40.3 mV; the cases sit 0.4 mV inside: -41.2 mV (trip point 0.9 mV below 0 at
-  // +31, 2.2 mV below at +30) and +39.9 mV (0.4 mV below 0 at -31). At the end code the trip point
-  // lies inside the latch's +-2 mV band, so the latch reads both levels there. Calibration must
-  // pass, every trim at the end code or one code from it, and the lane carry the bits.
+  // +31, 2.2 mV below at +30) and +39.9 mV (0.4 mV below 0 at -31, 0.9 mV above at -30). Near the
+  // end code the trip point lies inside the latch's +-2 mV band, where the latch reads both levels
+  // at random, so the search's last steps differ from run to run: three trainings of the five
+  // latches, the lane seeded 7, 8 and 9. Each must pass, every trim at the end code or one code
+  // from it, and the lane carry the bits.
   task automatic case_trim_end_inside(int sgn);
     string name = $sformatf("trim_end_%s31_inside_passes", pick(sgn > 0, "plus", "minus"));
     real off = (sgn > 0) ? -41.2 : 39.9;
-    bit ok, pass, h;
-    int st, mask, t[5];
-    string why, trims = "";
-    fresh(0);
-    for (int l = 0; l < 5; l++) offset_mv[l] = off;
-    train("", ok);
-    st = int'(u_sys.fw_result("status_reg"));
-    mask = ok ? 0 : int'(u_sys.fw_result("failmask"));
-    pass = ok;
-    for (int l = 0; l < 5; l++) begin
-      reg_rd(8'h10 + l, t[l]);
-      t[l] = trim_s(t[l]);
-      pass &= (t[l] * sgn == 31 || t[l] * sgn == 30);
-      trims = {trims, $sformatf(" %0d", t[l])};
+    bit pass = 1;
+    string got = "";
+    for (int r = 0; r < 3; r++) begin
+      bit ok, h;
+      int st, mask, t[5];
+      string why, trims = "";
+      fresh(0);
+      u_sys.sm_lane.seed(7 + r);
+      for (int l = 0; l < 5; l++) offset_mv[l] = off;
+      train("", ok);
+      st = int'(u_sys.fw_result("status_reg"));
+      mask = ok ? 0 : int'(u_sys.fw_result("failmask"));
+      pass &= ok;
+      for (int l = 0; l < 5; l++) begin
+        reg_rd(8'h10 + l, t[l]);
+        t[l] = trim_s(t[l]);
+        pass &= (t[l] * sgn == 31 || t[l] * sgn == 30);
+        trims = {trims, $sformatf(" %0d", t[l])};
+      end
+      if (ok) begin healthy(h, why); pass &= h; end
+      else why = "lane not tried";
+      got = {got, (r == 0) ? "" : "; ", $sformatf("seed %0d: training %s, STATUS 0x%04x (cause %0d, latch %0d), FAILMASK 0x%02x, trims d0 d1 e0 e1 m%s, %s",
+                            7 + r, pick(ok, "done", "failed"), st, (st >> 6) & 3, (st >> 8) & 7, mask, trims, why)};
     end
-    if (ok) begin healthy(h, why); pass &= h; end
-    else why = "not run";
-    told(name, pass,
-         $sformatf("every latch at %.1f mV: wanted training done, FAILMASK 0x00, trims %0d or %0d; read training %s, STATUS 0x%04x (cause %0d, latch %0d), FAILMASK 0x%02x, trims d0 d1 e0 e1 m%s; %s",
-                   off, 31 * sgn, 30 * sgn, pick(ok, "done", "failed"), st, (st >> 6) & 3, (st >> 8) & 7, mask, trims, why));
+    told(name, pass, $sformatf("every latch at %.1f mV: wanted at each seed training done, FAILMASK 0x00, trims %0d or %0d, the lane error-free; read at %s",
+                               off, 31 * sgn, 30 * sgn, got));
   endtask
 
   // T6: one latch just outside one end: -44.0 mV (2.4 mV beyond the +31 end) or +44.0 mV (3.7 mV
