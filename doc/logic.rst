@@ -565,25 +565,29 @@ prbs_injected_errors_counted
 trim_end_plus31_inside_passes, trim_end_minus31_inside_passes
    The search leaves the trip point within one trim step (1.3 mV) below 0, so trim +31 serves
    offsets down to -41.6 mV and trim -31 up to +40.3 mV. Every latch 0.4 mV inside an end:
-   -41.2 mV (the trip point 0.9 mV below 0 at +31, inside the latch's +-2 mV band, so the latch
-   reads both levels at the end code) or +39.9 mV. Wanted: training done, FAILMASK 0, every trim
-   at the end code or one code from it, and the lane error-free.
+   -41.2 mV (the trip point 0.9 mV below 0 at +31) or +39.9 mV (0.4 mV below 0 at -31). Near the
+   end code the trip point lies inside the latch's +-2 mV band, where the model's latch reads both
+   levels at random, so the search's last steps differ from run to run: three trainings, the lane
+   seeded 7, 8 and 9. Wanted at each: training done, FAILMASK 0, every trim at the end code or one
+   code from it, and the lane error-free.
 
 trim_end_plus31_outside_fails_d1, trim_end_minus31_outside_fails_m
    One latch at -44.0 mV (d1) or +44.0 mV (m): the trip point 3.7 mV from 0 at the end code,
    beyond the band, so the latch reads one level there. Wanted: a failure with cause 1 naming that
    latch, FAILMASK that latch alone.
 
-Run of 21 Dec 2026 on the logic as it stands (commit 6daf21e; the lane model, no analog corner):
-24 cases, 1 failure. trim_end_plus31_inside_passes fails: training fails with cause 1 and
-FAILMASK 0x1d (d0, e0, e1 and m ended at code 63, trim +31, which train_seq flags as beyond the
-range; d1 ended at +30). The others pass: 4096 and 4032 errors in 8128 bits each at +63 and -63;
-the bathtub at threshold 35 read 0 errors in 8128 bits at offsets +2 and -2 and 2048 in 8128 at
-+15 and -14 (at least 1024 and 2048 wanted); 15 errors counted after five inversions;
-the -31 end's inside case trained with trims -30 and -31; both outside cases failed as wanted.
-The planted fault tests/faults/margin_count_stuck.patch (margin_cnt's count never adds) applied
-to a copy of that commit: 3 failures, threshold_beyond_eye_counts_every_bit (0 and 0 read) and
-bathtub_edges_count (0 read outside) besides the +31 case.
+Run of 21 Dec 2026 on the logic as it stands (commit 1eafbb6; the lane model, no analog corner):
+24 cases, 2 failures, both listed misses of train_seq's end-code rule. trim_end_plus31_inside_passes
+fails at every seed: cause 1, FAILMASK 0x1d, 0x0d and 0x1f (the latches that ended at code 63,
+trim +31, which train_seq flags as beyond the range). trim_end_minus31_inside_passes fails at
+seed 8: FAILMASK 0x10 (m, whose last step at trim -31 read mostly 0 in the band, so the search
+ended at code 0, which train_seq flags; its trim reads -31); seeds 7 and 9 trained with trims -30
+and -31. The others pass: 4096 and 4032 errors in 8128 bits at +63 and -63; the bathtub at
+threshold 35 read 0 errors in 8128 bits at offsets +2 and -2 and 2048 in 8128 at +15 and -14 (at
+least 1024 and 2048 wanted); 15 errors counted after five inversions; both outside cases failed
+as wanted. The planted fault tests/faults/margin_count_stuck.patch (margin_cnt's count never
+adds) applied to a copy of that commit: 4 failures, threshold_beyond_eye_counts_every_bit (0 and
+0 read) and bathtub_edges_count (0 read outside) besides the two above.
 
 The logic through the flow
 --------------------------
