@@ -127,3 +127,13 @@ bit      0     4     2     6     1     5     3     7
 =======  ====  ====  ====  ====  ====  ====  ====  ====
 
 The lane bench counts every bit against this place (a swapped or slipped output is an error).
+
+The logic's register map
+------------------------
+
+The register bus of the lane's logic (16-bit registers, 8-bit addresses, synchronous to the word
+clock) is written out in the lane's logic, Register map; firmware/sagmar_regs.h carries its
+addresses. VERSION reads 0x0002 since three changes to the map: MAP holds 120..135 (a bus write
+outside is clamped; the margin counter compares no other bit maps), PRBS_CTRL[1] selects the
+checker's self-test word (zeros, with bit 0 inverted by PRBS_CTRL[3]) instead of a generator, and a
+margin count window ends when its clean words reach CNT_WORDS as it reads then.

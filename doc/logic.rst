@@ -11,13 +11,13 @@ module         job
 =============  =============================================================================
 sagmar_ctrl    the top: reset synchroniser, output registers of ``thresh``, ``boost``, ``mute``
 regs           the register block and its read mux
-prbs7          PRBS-7 generator and self-synchronising checker on 128 bits a word
+prbs7          PRBS-7 self-synchronising checker on 128 bits a word, with its self-test word
 margin_cnt     margin-latch disagreements against the aligned data bit, per word and over a window
 cdr_filter     early/late votes, proportional-plus-integral filter, code walks, lock detect,
                registered thermometer and quadrant lines of the three interpolators
 train_seq      the training sequence, its timeouts and status; the margin divider's phase check
                and its preset (``mdiv_rst``)
-sagmar_pkg     (a package) balanced population counts and the interpolator code map
+sagmar_pkg     (a package) population counts (carry-save trees) and the interpolator code map
 =============  =============================================================================
 
 ``make rtl-lint`` runs ``verilator --lint-only -Wall`` and Yosys (``read_slang``, ``synth``,
@@ -116,8 +116,9 @@ next read of the high half returns.
      - VERSION
      - [15:0]
      - RO
-     - 0x0001
-     - version of this register map
+     - 0x0002
+     - version of this register map (0x0002: MAP's range 120..135, PRBS_CTRL's self-test word,
+       CNT_WORDS read through the window)
    * - 0x01
      - CTRL
      - [4:0]
@@ -241,10 +242,10 @@ next read of the high half returns.
      - [7:0]
      - RW, T
      - 128
-     - margin bit map b (0..255): margin sample j of a word is compared with data bit
-       b - 128 + 2j + p, counted from bit 0 of the data word that reached ``data_in`` at the same
-       edge (negative: the words before), where p = +1 for an offset above +16, -1 below -16,
-       else 0
+     - margin bit map b (120..135; a bus write outside is clamped): margin sample j of a word is
+       compared with data bit b - 128 + 2j + p, counted from bit 0 of the data word that reached
+       ``data_in`` at the same edge (negative: the word before), where p = +1 for an offset above
+       +16, -1 below -16, else 0
    * - 0x17
      - SCAN_WORDS
      - [3:0]
@@ -292,7 +293,8 @@ next read of the high half returns.
      - [15:0]
      - RW
      - 256
-     - margin count window N, words (a write of 0 is taken as 1)
+     - margin count window N, words (a write of 0 is taken as 1); the window ends at the first
+       clean word that brings its count to CNT_WORDS, so a write during a window moves its end
    * - 0x21
      - MSTAT
      - [1:0]
@@ -316,8 +318,9 @@ next read of the high half returns.
      - [3:0]
      - RW, W1
      - 0
-     - [0] checker on; [1] source (0 ``data_in``, 1 the generator); [2] clear the counts (W1);
-       [3] invert one bit of the next generated word (W1)
+     - [0] checker on; [1] source (0 ``data_in``, 1 the self-test word: zeros, which the
+       recurrence holds); [2] clear the counts (W1); [3] invert bit 0 of the next self-test word
+       (W1): three errors
    * - 0x29
      - PRBS_STAT
      - [0]
@@ -365,30 +368,69 @@ divider stage; both 0 while the first training walks the data code to CODE_START
 step that would make the margin code step 5 codes (data step of 4 in the same direction) waits a
 word. Margin code = data code + skew + offset, registered on the same edge as the data code.
 
-Timing of the proportional path (R1): the lines are one register after ``data_in``. In that cycle
-only the vote count is long: the lines of the nine data codes code + s (s = -4..+4) and of the
-matching margin codes are decoded from registers, the count is compared with eight thresholds
-(step >= s when frac + f + prop >= 64 s) that also come from registers, and picks one. The phase
-register holds the phase before the last word's delta, which it adds one word later; the lines and
-codes are never late.
+The proportional path (R1, T4): two word clocks from ``data_in`` to the lines, the plan's
+pipeline (the architecture, CDR). In the first, the word's votes are counted and registered as two
+sums: its transitions T (data bits k and k+1 differ) and its late votes L. In the second, the net
+vote is n = T - 2L (early less late), saturated and shifted into prop; the step the votes ask for
+is the code part of frac + f + prop, where frac (the phase's fraction) and f come from registers;
+that step, plus the code owed from a cut the word before, picks one of nine candidate steps
+within an interval that keeps R7 on the data and the margin code (the interval's ends come from
+registers: the owed code, the codes and the walk's directions are all registered), and the chosen
+steps are added to the data and margin codes and decoded into lines once. The phase register holds
+the phase after the last word's delta (prop + f); the owed code and the walk's directions are
+registered with it from the next codes, so nothing the pick needs is computed from the last pick
+in the same cycle. A new margin offset or skew target starts its walk one word after it is
+written; ``arrived`` compares the walked values with the targets themselves.
 
-A scratch synthesis of the whole logic (Yosys ``synth -noalumacc``, ABC on the kit's slow library
-at 1.08 V and 125 C, OpenROAD resizing with no wires, 0.35 ns input delay) timed the worst path,
-``data_in`` to a line register through the count, at 7.50 ns against 8 ns. With Yosys's default
-``alumacc`` the balanced count tree is merged into one chain of adders: the count alone took
-7.5 ns so, against 5.2 ns with ``-noalumacc``. These are scratch figures, not the flow's.
+Size and timing
+---------------
+
+``make logic-size`` runs the flow's own synthesis step (ORFS ``synth`` on flow/config.mk) twice in
+build/logic: once as the flow runs it (flattened: the budget's figure) and once with
+SYNTH_HIERARCHICAL=1 (every module kept: the figures by module, which sum higher because nothing
+is shared across modules); both print Yosys ``stat -liberty`` on the kit's slow Liberty. Then
+OpenSTA times the flattened netlist (1_2_yosys.v) with flow/sagmar_ctrl.sdc (the 5 % derate) on the
+slow Liberty (1.08 V, 125 C), no wires, and prints the worst setup and hold paths. The flow maps
+for area (ABC_AREA = 1 in flow/config.mk): the speed script's buffering and duplication cost about
+2,200 cells more on the same logic (14,810 cells, 191,944 um2 on an earlier state of it).
+
+Budget (the architecture, Logic, firmware, model): 12,000 cells and 150,000 um2. The first logic
+read 21,738 cells and 283,538 um2 (the design review, Review of the trained lane, T4). ``make
+logic-size`` on this logic, 2026-12-21 (the flow's Yosys 0.69, the kit's slow Liberty):
+
+==================  =======  ===========  ===========  ==========================================
+module              cells    flip-flops   area, um2    what is left of the first logic's bulk
+==================  =======  ===========  ===========  ==========================================
+cdr_filter          4,567    172          48,794       two 128-bit counts (transitions, late votes)
+                                                       in carry-save trees; nine candidate steps,
+                                                       one add and two line decoders after the pick
+train_seq           2,406    226          29,630       no count of its own: calibration counts on
+                                                       margin_cnt's, one latch at a time
+margin_cnt          2,396    281          33,713       a 144-bit history (b = 120..135, p = +-1),
+                                                       one 64-bit count
+prbs7               1,965    83           21,974       the checker's 128-bit count; no generator
+regs                1,474    192          20,210       the register map and its read mux
+sagmar_ctrl (top)   76       13           1,266
+sum, hierarchy      12,884   967          155,588      modules kept apart: nothing shared
+flattened (flow)    11,739   966          146,502      the budget's figure: 32 % of it flip-flops
+==================  =======  ===========  ===========  ==========================================
+
+The flow's synthesis of a flattened netlist moves by several per cent with small changes of the
+logic (ABC restructures the whole): intermediate states of this work that differed by a few dozen
+gates read from 146,117 to 162,806 um2, so the margin under 150,000 um2 is thin.
 
 Rules and where they are kept
 -----------------------------
 
-R1 (CDR latency and slew)
-   cdr_filter: one register from ``data_in``/``edge_in`` to the lines, votes summed and
-   saturated, proportional-plus-integral filter, at most 4 codes a word.
+R1, T4 (CDR latency and slew)
+   cdr_filter: two registers from ``data_in``/``edge_in`` to the lines (the votes' sums, then the
+   lines), votes summed and saturated, proportional-plus-integral filter, at most 4 codes a word.
 
 R3 (calibration discard)
    train_seq, state ``S_CAL_WAIT``: after each trim write the words that left the latches under
    the old trim are discarded (LATENCY + 1 words from the trim register's edge, one more for
-   margin), then an 8-word majority.
+   margin), then an 8-word majority of each latch in turn (d0, d1, e0, e1, m: 40 words), each
+   latch's samples counted on margin_cnt's count.
 
 R4 (margin position)
    cdr_filter: margin code = data code + skew + offset on the same edge (signed offset -32..+32).
@@ -403,8 +445,8 @@ R7 (interpolator lines)
    its sign: a longer step is cut there, for both codes together (the margin code stays data code
    + skew + offset), and what was cut is owed to the next word: the phase register keeps the whole
    step, and the next word's candidates are the data code + owed + (-4..+4), within 4 codes. The
-   nine candidates' lines and the interval of allowed ones come from registers, so the cut adds two
-   gates after the vote count.
+   nine candidates' steps and the interval of allowed ones come from registers, so the cut adds two
+   gates after the votes' step; the chosen step is then added to the codes and decoded once.
 
 S1, S2 (dividers' start)
    The chip reset presets every divider and holds every register of the logic; the logic leaves
@@ -438,16 +480,22 @@ Margin counter
 Each word margin_cnt compares the 64 margin samples with the data bits the map and the offset pick
 (MAP in the register map) and counts the disagreements. A window (CTRL[4], CNT_WORDS words) adds
 the counts of the clean words only (S3) and stops with MSTAT done; CNT_ERR and CNT_BITS (64 a word)
-are read over the bus. The data history spans the word before, the same word and the word after,
-so b = 0..255 covers a margin path up to a word behind or half a word ahead of the data path.
+are read over the bus. The data history spans the last 9 bits of the word before, the same word
+and the first 7 bits of the word after: b = 120..135 covers a margin path up to 8 UI behind or
+ahead of the data path, which the margin tree (the data trees' design on the same dividers) never
+needs, with p = +-1 for the offsets beyond +-16 codes (R4). The search ranges over these 16 maps
+only, so PRBS-7's repeat every 127 bits cannot alias two of them. While calibration runs the
+counter's count takes the samples of the latch under calibration instead (train_seq sends them),
+and no word is clean.
 
 PRBS-7
 ------
 
-prbs7 checks ``data_in`` (or its own generator, PRBS_CTRL[1]) against x^7 + x^6 + 1 by predicting
-each bit from the seven before it: it needs no seed and finds its place in one word. One wrong bit
-counts three times. PRBS_CTRL[3] inverts one bit of the generator's next word, a check of the
-checker.
+prbs7 checks ``data_in`` against x^7 + x^6 + 1 by predicting each bit from the seven before it: it
+needs no seed and finds its place in one word. One wrong bit counts three times. The lane has no
+transmitter, so the checker has no generator: its self-test source (PRBS_CTRL[1]) is a word of
+zeros, which the recurrence holds, and PRBS_CTRL[3] inverts bit 0 of the next such word, which the
+checker counts as three errors.
 
 Training
 --------
@@ -471,8 +519,10 @@ CTRL[0] starts it; STATUS gives the stage, busy, done or fail, the cause and the
      - calibration
      - mute; binary search of 6 steps on all five trims at once: u = s + 32 from 32, each step
        sets the next bit, discards LATENCY + 2 words (R3) and keeps the bit where the latch reads
-       mostly 1 over 8 words (512 samples a latch); skipped with CTRL[1]
-     - fail, cause 1, with the latch: offset beyond the trim range
+       mostly 1 over 8 words (512 samples a latch, the latches one after another: 40 words a
+       step); skipped with CTRL[1]
+     - fail, cause 1, with the latch: offset beyond the trim range (a search that ends at an end
+       code with the latch still reading 7/8 of its samples one level there)
    * - 3
      - lock
      - mute off, LATENCY + 8 words, then the loop runs until ``locked``
@@ -503,13 +553,18 @@ Offset calibration reads each latch from its own places with the CTLE muted: d0 
 of ``data_in``, d1 from the odd, e0 and e1 from ``edge_in``, m from ``margin_in`` (threshold 0). A
 latch decides 1 when its input lies above its trip point, so a majority of 1 at input 0 means the
 trip point lies below 0 and the signed trim s is raised. The search ends with the trip point within
-one trim step below 0. An end at u = 0 or u = 63 means the offset lies beyond the trim range: the
-training fails with cause 1, STATUS names the first such latch (d0, d1, e0, e1, m) and FAILMASK
-all of them.
+one trim step below 0. One count serves all five latches: each step counts d0's samples over 8
+words, then d1's, e0's, e1's and m's, on margin_cnt's count of 64 samples a word (its count comes
+back two word clocks after its word), so a step takes 40 words after its discard. A search that
+ends at an end code, u = 63 (trim +31) or u = 0 (written as trim -31, the code tried last), passes
+when the latch read both levels there, as a latch within a trim step of its trip does; it fails
+only when the latch still read mostly one level at that code, 448 or more of its 512 samples (7/8)
+at 1 for u = 63, fewer than 64 for u = 0 (T6: an offset just inside either end of the trim range
+trims there and passes). Then training fails with cause 1, STATUS names the first such latch (d0,
+d1, e0, e1, m) and FAILMASK all of them.
 
-The map search tries every b once, one word each, from 128 outwards (128, 127, 129, ...), and keeps
-the fewest disagreements, the one nearest 128 among equals: under a PRBS-7 pattern maps 127 apart
-read alike (the pattern repeats every 127 bits).
+The map search tries every b of 120..135 once, one word each, from 128 outwards (128, 127, 129,
+..., 120, 135), and keeps the fewest disagreements, the one nearest 128 among equals.
 
 The margin divider's phase check (the design review, Review of the plan's revision, A1). A margin
 divider that starts a period late moves the margin tree's 4 GHz bits by 125 ps, and its second
@@ -523,10 +578,8 @@ points -32 and +32 lie one UI away, at the neighbouring bits' centres, where mar
 the neighbouring data bit (R4): they read no error on a margin divider in phase, and one of them
 lies across the cut whatever the skew. So the check takes all four points.
 
-Training time, from a scratch run of the logic in Icarus around a behavioural lane (not the model:
-ideal latches, a transition band of +-3 codes, latency 2, no RJ, and before the margin divider
-stage): 1769 words (14.2 us) at 0 ppm and 1832 words (14.7 us) at 200 ppm. A word is 8 ns. The
-model bench's training_us (doc/model.rst, Runs) includes the margin divider stage.
+Training time: the model bench's training_us (doc/model.rst, Runs; figures below) includes the
+margin divider stage and the firmware's boost choice. A word is 8 ns.
 
 The logic through the flow
 --------------------------

@@ -2,7 +2,7 @@
 #ifndef SAGMAR_REGS_H
 #define SAGMAR_REGS_H
 
-#define SAGMAR_VERSION       0x00u   /* RO, 0x0001 */
+#define SAGMAR_VERSION       0x00u   /* RO, 0x0002 */
 #define SAGMAR_CTRL          0x01u   /* RW, W1 */
 #define SAGMAR_STATUS        0x02u   /* RO */
 #define SAGMAR_FAILMASK      0x03u   /* RO, [0] d0 [1] d1 [2] e0 [3] e1 [4] m */
@@ -20,7 +20,7 @@
 #define SAGMAR_MAP_WIN       0x0Fu   /* RW [7:0] words */
 #define SAGMAR_TRIM(l)       (0x10u + (unsigned)(l))   /* RW, T [5] sign, [4:0] magnitude; l: d0 d1 e0 e1 m */
 #define SAGMAR_SKEW          0x15u   /* RW, T [6:0] two's complement */
-#define SAGMAR_MAP           0x16u   /* RW, T [7:0] */
+#define SAGMAR_MAP           0x16u   /* RW, T [7:0], 120..135 (clamped) */
 #define SAGMAR_SCAN_WORDS    0x17u   /* RW [3:0] */
 #define SAGMAR_CODE_D        0x18u   /* RO [5:0] */
 #define SAGMAR_CODE_M        0x19u   /* RO [5:0] */
@@ -34,7 +34,7 @@
 #define SAGMAR_CNT_ERR_HI    0x23u
 #define SAGMAR_CNT_BITS_LO   0x24u
 #define SAGMAR_CNT_BITS_HI   0x25u
-#define SAGMAR_PRBS_CTRL     0x28u   /* RW, W1 [0] on, [1] source, [2] clear (W1), [3] inject (W1) */
+#define SAGMAR_PRBS_CTRL     0x28u   /* RW, W1 [0] on, [1] source (1: self-test word), [2] clear (W1), [3] inject (W1) */
 #define SAGMAR_PRBS_STAT     0x29u
 #define SAGMAR_PRBS_ERR_LO   0x2Au
 #define SAGMAR_PRBS_ERR_HI   0x2Bu

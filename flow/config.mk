@@ -11,6 +11,10 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(SAGMAR_ROOT)/rtl/,sagmar_pkg.sv regs.sv prbs7.sv margin_cnt.sv \
                          cdr_filter.sv train_seq.sv sagmar_ctrl.sv)
 export SYNTH_ARGS = -noalumacc
+# ABC maps for area: the logic's budget is 12,000 cells and 150,000 um2 after synthesis (the
+# architecture, Logic, firmware, model); the speed script's buffering and duplication cost ~2,200
+# cells, and the paths have the room (doc/logic.rst, Size and timing)
+export ABC_AREA = 1
 export SDC_FILE = $(SAGMAR_ROOT)/flow/sagmar_ctrl.sdc
 
 # The kit's Liberty at both ends; synthesis maps on the slow one

@@ -1,51 +1,34 @@
-// PRBS-7 (x^7 + x^6 + 1: b[n] = b[n-6] ^ b[n-7]) on 128 bits a word, bit 0 first: a generator
-// and a self-synchronising checker that predicts each bit from the 7 received before it, so one
-// wrong bit counts three times (itself and the two predictions it enters).
+// PRBS-7 (x^7 + x^6 + 1: b[n] = b[n-6] ^ b[n-7]) checker on 128 bits a word, bit 0 first: it
+// predicts each bit from the 7 received before it, so it needs no seed and one wrong bit counts
+// three times (itself and the two predictions it enters). The lane has no transmitter, so the
+// checker's self-test has no generator: its source is a word of zeros, which the recurrence holds,
+// with one bit inverted on request (three errors counted).
 module prbs7 (
   input  logic         clk,
   input  logic         rst_ni,
   input  logic [127:0] data_in,
   input  logic         en,         // checker on
-  input  logic         src,        // 0: check data_in, 1: check the generator's own words
+  input  logic         src,        // 0: check data_in, 1: check the self-test word
   input  logic         clear_p,    // clear the counts
-  input  logic         inject_p,   // invert bit 0 of the next generated word
+  input  logic         inject_p,   // invert bit 0 of the next self-test word
   output logic         ok,         // the last word checked had no error
   output logic [31:0]  err_cnt,    // errors, saturating
   output logic [31:0]  word_cnt    // words checked, saturating
 );
   import sagmar_pkg::*;
 
-  // generator: the next 128 bits from the last 7 of the word before
-  logic [6:0]   gstate;            // last 7 bits of the previous generated word, [6] = latest
-  logic [127:0] gword, gnext;
-  logic         inject_pend;
-
-  always_comb begin
-    logic [134:0] s;               // s[0..6] the previous word's bits 121..127, s[7+n] bit n
-    s = '0;
-    s[6:0] = gstate;
-    for (int n = 0; n < 128; n++) s[7+n] = s[n+1] ^ s[n];   // b[n] = b[n-6] ^ b[n-7]
-    gnext = s[134:7];
-  end
-
-  always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni) begin
-      gstate      <= 7'h7F;
-      gword       <= '0;
-      inject_pend <= 1'b0;
-    end else begin
-      gstate <= gnext[127:121];
-      gword  <= gnext ^ {127'd0, inject_pend};
-      inject_pend <= inject_p;
-    end
-  end
+  // the self-test word: zeros, bit 0 inverted the word after an inject
+  logic inject_pend;
+  always_ff @(posedge clk or negedge rst_ni)
+    if (!rst_ni) inject_pend <= 1'b0;
+    else         inject_pend <= inject_p;
 
   // checker
   logic [127:0] rx;
   logic [6:0]   rx_last;           // last 7 bits of the word checked before
   logic         have_last;         // rx_last holds a word taken while the checker was on
   logic [127:0] err_bits;
-  assign rx = src ? gword : data_in;
+  assign rx = src ? {127'd0, inject_pend} : data_in;
 
   always_comb begin
     logic [134:0] s;

@@ -78,6 +78,13 @@ module regs (
     return v;
   endfunction
 
+  // A bit map written from the bus, clamped to margin_cnt's range 120..135.
+  function automatic logic [7:0] clamp_map(input logic [7:0] v);
+    if (v < 8'd120) return 8'd120;
+    if (v > 8'd135) return 8'd135;
+    return v;
+  endfunction
+
   logic wr, wr_t;
   assign wr   = bus_wr;
   assign wr_t = bus_wr & ~train_busy;   // registers training also writes
@@ -146,7 +153,7 @@ module regs (
       if (hw_skew_we)                        skew <= clamp32(hw_skew);
       else if (wr_t && bus_addr == A_SKEW)   skew <= clamp32(bus_wdata[6:0]);
       if (hw_map_we)                         map  <= hw_map;
-      else if (wr_t && bus_addr == A_MAP)    map  <= bus_wdata[7:0];
+      else if (wr_t && bus_addr == A_MAP)    map  <= clamp_map(bus_wdata[7:0]);
     end
   end
 
@@ -155,7 +162,7 @@ module regs (
   always_comb begin
     rd = 16'd0;
     case (bus_addr)
-      A_VERSION:       rd = 16'h0001;
+      A_VERSION:       rd = 16'h0002;
       A_CTRL:          rd = {12'd0, cdr_freeze, mute_force, skip_cal, 1'b0};
       A_STATUS:        rd = st_status;
       A_FAILMASK:      rd = {11'd0, st_failmask};

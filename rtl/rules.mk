@@ -27,3 +27,24 @@ reset-test:
 	@vvp -n build/logic/reset_tb.vvp > build/logic/reset_tb.log; rc=$$?; cat build/logic/reset_tb.log; \
 	  test $$rc -eq 0 && grep -Eq '^reset_unknown_outputs = [0-9]+$$' build/logic/reset_tb.log \
 	  && grep -Eq '^reset_wrong_values = [0-9]+$$' build/logic/reset_tb.log
+
+# The logic's size and timing before the flow's placement: the flow's own synthesis step (flow/config.mk,
+# ORFS `synth`) into build/logic/synth (as the flow runs it, flattened) and build/logic/synth_hier
+# (the same with SYNTH_HIERARCHICAL=1, every module kept: cells and area by module), then OpenSTA on
+# the flattened netlist with the SDC (5 % derate) at the kit's slow corner, no wires. Prints the
+# stat tables (`stat -liberty` on the slow Liberty) and the worst setup path.
+LOGIC_SYNTH_MAKE = $(MAKE) -s -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk
+.PHONY: logic-size
+logic-size:
+	@test -n "$(FLOW_HOME)" || { echo "logic-size: FLOW_HOME is not set"; exit 1; }
+	@rm -rf build/logic/synth build/logic/synth_hier; mkdir -p build/logic/synth build/logic/synth_hier
+	@cd build/logic/synth && $(LOGIC_SYNTH_MAKE) synth > synth.log 2>&1 || { tail -30 synth.log; exit 1; }
+	@cd build/logic/synth_hier && $(LOGIC_SYNTH_MAKE) SYNTH_HIERARCHICAL=1 synth > synth.log 2>&1 || { tail -30 synth.log; exit 1; }
+	@echo "== flattened, as the flow runs it"; cat build/logic/synth/reports/ihp-sg13g2/sagmar_ctrl/base/synth_stat.txt
+	@echo "== hierarchy kept"; cat build/logic/synth_hier/reports/ihp-sg13g2/sagmar_ctrl/base/synth_stat.txt
+	@printf '%s\n' "read_liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
+	  "read_verilog build/logic/synth/results/ihp-sg13g2/sagmar_ctrl/base/1_2_yosys.v" "link_design sagmar_ctrl" \
+	  "read_sdc flow/sagmar_ctrl.sdc" "report_checks -path_delay max -fields {fanout} -digits 3" \
+	  "report_checks -path_delay min -digits 3" "report_wns -digits 3" "report_tns -digits 3" "exit" \
+	  | sta -no_init -no_splash > build/logic/sta_slow.log 2>&1 || { tail -30 build/logic/sta_slow.log; exit 1; }
+	@cat build/logic/sta_slow.log

@@ -73,9 +73,11 @@ module sagmar_ctrl (
   logic [15:0] freq;
 
   // margin counter
+  logic [63:0] msamp;
+  logic        cal_cnt;
   logic        res_valid, settled, cnt_busy, cnt_done;
   logic  [6:0] res_err;
-  logic  [7:0] res_tag;
+  logic  [3:0] res_tag;
   logic [31:0] cnt_err, cnt_bits;
 
   // prbs
@@ -109,8 +111,8 @@ module sagmar_ctrl (
   assign {trim_m, trim_e1, trim_e0, trim_d1, trim_d0} = r_trim;
 
   train_seq u_train (
-    .clk, .rst_ni, .data_in, .edge_in, .margin_in,
-    .start_p, .skip_cal, .latency, .to_lock, .to_map, .map_win, .scan_words, .map (r_map),
+    .clk, .rst_ni, .data_in, .edge_in, .margin_in, .msamp, .cal (cal_cnt),
+    .start_p, .skip_cal, .latency, .to_lock, .to_map, .map_win, .scan_words, .map (r_map[3:0]),
     .at_start, .locked, .settled, .res_valid, .res_err, .res_tag,
     .mdiv_rst, .off_val (t_off), .mdiv_fail (t_mdiv_fail), .mdiv_presets (t_mdiv_presets),
     .preset (t_preset), .mute (t_mute), .cdr_en (t_cdr_en), .busy (t_busy),
@@ -145,7 +147,7 @@ module sagmar_ctrl (
   end
 
   margin_cnt u_mcnt (
-    .clk, .rst_ni, .data_in, .margin_in, .latency, .map (r_map), .off_w,
+    .clk, .rst_ni, .data_in, .margin_in (msamp), .cal (cal_cnt), .latency, .map (r_map), .off_w,
     .change (mpos_step | (thresh_n != thresh)),   // S3: count only after the position or threshold holds
     .arrived, .cnt_start_p, .cnt_words,
     .res_valid, .res_err, .res_tag, .settled, .cnt_busy, .cnt_done, .cnt_err, .cnt_bits

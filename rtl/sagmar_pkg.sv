@@ -1,18 +1,44 @@
-// Functions shared by the lane's logic: balanced population counts and the interpolator code map.
+// Functions shared by the lane's logic: population counts and the interpolator code map.
 package sagmar_pkg;
 
-  // Ones in 64 bits, summed as a balanced tree of adders (six levels).
-  function automatic logic [6:0] pop64(input logic [63:0] v);
-    logic [6:0] s [64];
-    for (int i = 0; i < 64; i++) s[i] = {6'd0, v[i]};
-    for (int w = 32; w >= 1; w = w / 2)
-      for (int i = 0; i < w; i++) s[i] = s[2*i] + s[2*i+1];
-    return s[0];
+  // Ones in the low n bits of v (n <= 128), by full and half adders on columns of equal weight:
+  // each column is a queue, an adder takes its three (or last two) oldest bits, puts the sum at the
+  // column's end and the carry at the next column's end, until one bit is left (a carry-save tree,
+  // about n adders, against twice that for a balanced tree of adders). The loops run on constants.
+  function automatic logic [7:0] popc(input logic [127:0] v, input int n);
+    logic q [8][256];
+    int   hd [8], tl [8];
+    logic [7:0] r;
+    for (int w = 0; w < 8; w++) begin hd[w] = 0; tl[w] = 0; end
+    for (int i = 0; i < n; i++) begin q[0][tl[0]] = v[i]; tl[0]++; end
+    for (int w = 0; w < 8; w++) begin
+      while (tl[w] - hd[w] >= 3) begin
+        logic a, b, c;
+        a = q[w][hd[w]]; b = q[w][hd[w]+1]; c = q[w][hd[w]+2]; hd[w] += 3;
+        q[w][tl[w]] = a ^ b ^ c; tl[w]++;
+        if (w < 7) begin q[w+1][tl[w+1]] = (a & b) | (c & (a ^ b)); tl[w+1]++; end
+      end
+      if (tl[w] - hd[w] == 2) begin
+        logic a, b;
+        a = q[w][hd[w]]; b = q[w][hd[w]+1]; hd[w] += 2;
+        q[w][tl[w]] = a ^ b; tl[w]++;
+        if (w < 7) begin q[w+1][tl[w+1]] = a & b; tl[w+1]++; end
+      end
+      r[w] = (tl[w] - hd[w] == 1) ? q[w][hd[w]] : 1'b0;
+    end
+    return r;
   endfunction
 
-  // Ones in 128 bits, the same tree one level deeper.
+  function automatic logic [4:0] pop16(input logic [15:0] v);
+    return 5'(popc({112'd0, v}, 16));
+  endfunction
+
+  function automatic logic [6:0] pop64(input logic [63:0] v);
+    return 7'(popc({64'd0, v}, 64));
+  endfunction
+
   function automatic logic [7:0] pop128(input logic [127:0] v);
-    return {1'b0, pop64(v[63:0])} + {1'b0, pop64(v[127:64])};
+    return popc(v, 128);
   endfunction
 
   // Interpolator code (0..63) to its lines, by the block interfaces (Interpolator code): with

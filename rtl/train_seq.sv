@@ -8,6 +8,8 @@ module train_seq (
   input  logic [127:0] data_in,
   input  logic [127:0] edge_in,
   input  logic [63:0]  margin_in,
+  output logic [63:0]  msamp,        // to margin_cnt: margin_in, or in calibration the latch counted
+  output logic         cal,          // msamp carries a latch counted in calibration
   input  logic         start_p,
   input  logic         skip_cal,
   input  logic [3:0]   latency,
@@ -15,13 +17,13 @@ module train_seq (
   input  logic [15:0]  to_map,
   input  logic [7:0]   map_win,
   input  logic [3:0]   scan_words,
-  input  logic [7:0]   map,          // the MAP register
+  input  logic [3:0]   map,          // the MAP register, its low 4 bits (unique in 120..135)
   input  logic         at_start,     // codes at the start code, offset and skew at 0
   input  logic         locked,
   input  logic         settled,      // margin position arrived and latency + 1 words since a change
   input  logic         res_valid,
   input  logic [6:0]   res_err,
-  input  logic [7:0]   res_tag,
+  input  logic [3:0]   res_tag,      // the low 4 bits of the map res_err was taken with
   output logic         mdiv_rst,     // the margin divider's preset alone: high for MDIV_WORDS words
   output logic [6:0]   off_val,      // the margin offset training asks for (0 but in the phase check)
   output logic         mdiv_fail,    // the margin divider's phase check failed after MDIV_TRIES presets
@@ -64,7 +66,7 @@ module train_seq (
     endcase
   endfunction
   localparam logic [1:0] MDIV_TRIES = 2'd3;
-  localparam logic [15:0] MDIV_WORDS = 16'd4;
+  localparam logic [4:0] MDIV_WORDS = 5'd4;
 
   typedef enum logic [4:0] {
     S_IDLE, S_START_WALK, S_START_WAIT, S_CAL_WAIT, S_CAL_ACC, S_CAL_DEC, S_UNMUTE, S_LOCK,
@@ -72,18 +74,26 @@ module train_seq (
   } state_t;
   state_t st;
 
-  // ones of each latch in the word before (registered): d0, d1 from data_in's even and odd
-  // places, e0, e1 from edge_in's, m from margin_in
-  logic [63:0] d_even, d_odd, e_even, e_odd;
+  // Calibration counts one latch at a time on margin_cnt's count (R3): the samples of latch cl in
+  // this word go out on msamp (d0, d1 from data_in's even and odd places, e0, e1 from edge_in's, m
+  // from margin_in, which msamp carries outside calibration), with cal high; margin_cnt registers
+  // them and counts their ones, which come back on res_err two word clocks later.
+  logic [5:0]  cn;             // calibration: words sent (0..39) and counts taken (from 2 on)
+  logic [2:0]  cl, cl_acc;     // the latch sent, and the latch whose count is in
+  logic        cal_last;       // the count in is its latch's eighth
+  assign cal      = (st == S_CAL_ACC) && (cn < 6'd40);
+  assign cl       = cal ? cn[5:3] : 3'd4;
+  assign cl_acc   = 3'((cn - 6'd2) >> 3);
+  assign cal_last = (3'(cn - 6'd2) == 3'd7);
   always_comb
-    for (int k = 0; k < 64; k++) begin
-      d_even[k] = data_in[2*k];  d_odd[k] = data_in[2*k+1];
-      e_even[k] = edge_in[2*k];  e_odd[k] = edge_in[2*k+1];
-    end
-  logic [4:0][6:0] pc;
-  always_ff @(posedge clk or negedge rst_ni)
-    if (!rst_ni) pc <= '0;
-    else         pc <= {pop64(margin_in), pop64(e_odd), pop64(e_even), pop64(d_odd), pop64(d_even)};
+    for (int k = 0; k < 64; k++)
+      case (cl)
+        3'd0:    msamp[k] = data_in[2*k];
+        3'd1:    msamp[k] = data_in[2*k+1];
+        3'd2:    msamp[k] = edge_in[2*k];
+        3'd3:    msamp[k] = edge_in[2*k+1];
+        default: msamp[k] = margin_in[k];
+      endcase
 
   // signed trim code s = u - 32 in sign-magnitude; u = 0 (s = -32) is out of range and clamps
   function automatic logic [5:0] sm(input logic [5:0] u);
@@ -93,33 +103,43 @@ module train_seq (
   endfunction
 
   logic [4:0][5:0] u;          // SAR codes, offset binary
-  logic [4:0][9:0] ones;       // ones in the 8-word majority (512 samples a latch)
+  logic [4:0]  maj;            // each latch's majority at the code on trial: 1
+  logic [4:0]  lvl;            // each latch read mostly one level there (7/8 of its samples or more)
   logic [2:0]  bitpos;
-  logic [3:0]  nacc;
-  logic [15:0] wcnt, tmo;
+  logic [4:0]  wcnt;           // words to wait, at most LATENCY + 10
+  logic [15:0] tmo;
   logic [1:0]  hold;           // words to ignore results after a write of the skew or map
   logic        final_map;      // the map search after the skew (S4), not the one before it
-  logic [8:0]  cand;           // index into the search order of the next candidate to try
-  logic [7:0]  want;           // index of the candidate whose result comes next
-  logic [7:0]  best_k;
+  logic [4:0]  cand;           // index into the search order of the next candidate to try
+  logic [3:0]  want;           // index of the candidate whose result comes next
+  logic [3:0]  best_k;         // the search index of the best map so far
   logic [6:0]  best_e;
   logic [7:0]  conf;
-  logic signed [6:0] pt, run_start, best_start;
+  logic signed [6:0] pt, best_c;   // the scan's point; the centre of the widest error-free run so far
   logic [6:0]  run_len, best_len;
-  logic [10:0] acc;
+  logic [10:0] acc;            // disagreements of a scan point or check point; in calibration the ones of latch cl_acc (8 words, 512 samples)
   logic [3:0]  nscan;
   logic        started;        // the first training has walked the codes to the start code
   logic [1:0]  chk_i;          // the check's point
   logic        chk_bad;        // an error seen at an earlier point
 
-  // decision of the SAR step at bitpos, and the next codes
+  // the majority and the level of latch cl once its eighth word is in
+  logic [9:0] ones_n;
+  assign ones_n = acc[9:0] + {3'd0, res_err};   // acc holds the ones of latch cl_acc in calibration
+
+  // the trims written: the SAR codes, written the edge after they change (trim_we)
+  always_comb for (int l = 0; l < 5; l++) trim_val[l] = sm(u[l]);
+
+  // decision of the SAR step at bitpos, and the next codes. T6: a search that ends at an end code
+  // (u = 63, trim +31; or u = 0, written as trim -31, the code tried last) fails the latch only if
+  // the latch still read mostly one level at that code; one within a step of its trip reads both.
   logic [4:0][5:0] u_dec;
   logic [4:0]      u_bad;
   always_comb
     for (int l = 0; l < 5; l++) begin
       // majority 0: the trip point lies above 0, clear the bit on trial (lower s)
-      u_dec[l] = (ones[l] < 10'd256) ? u[l] & ~(6'd1 << bitpos) : u[l];
-      u_bad[l] = (u_dec[l] == 6'd0) || (u_dec[l] == 6'd63);
+      u_dec[l] = maj[l] ? u[l] : u[l] & ~(6'd1 << bitpos);
+      u_bad[l] = ((u_dec[l] == 6'd0) || (u_dec[l] == 6'd63)) && lvl[l];
     end
 
   logic [2:0] first_bad;
@@ -128,14 +148,16 @@ module train_seq (
     for (int l = 4; l >= 0; l--) if (u_bad[l]) first_bad = 3'(l + 1);
   end
 
-  // the i-th candidate of the search: 128, 127, 129, 126, 130, ..., 0, 255
-  function automatic logic [7:0] b_of(input logic [7:0] i);
-    return i[0] ? 8'd127 - {1'b0, i[7:1]} : 8'd128 + {1'b0, i[7:1]};
+  // the i-th candidate of the search: 128, 127, 129, 126, 130, ..., 120, 135 (margin_cnt's range)
+  function automatic logic [7:0] b_of(input logic [3:0] i);
+    return i[0] ? 8'd127 - {5'd0, i[3:1]} : 8'd128 + {5'd0, i[3:1]};
   endfunction
 
-  logic [7:0] k_n;      // best map so far, with the result now in
+  logic [3:0] b_want;   // the low 4 bits of the map whose result comes next
+  assign b_want = 4'(b_of(want));
+  logic [3:0] k_n;      // index of the best map so far, with the result now in
   logic [6:0] e_n;
-  assign k_n = (res_err < best_e) ? b_of(want) : best_k;
+  assign k_n = (res_err < best_e) ? want : best_k;
   assign e_n = (res_err < best_e) ? res_err : best_e;
 
   logic [10:0] acc_n;
@@ -148,12 +170,12 @@ module train_seq (
       st <= S_IDLE;
       mdiv_rst <= 1'b0; off_val <= '0; mdiv_fail <= 1'b0; mdiv_presets <= '0;
       started <= 1'b0; chk_i <= '0; chk_bad <= 1'b0; preset <= 1'b0; mute <= 1'b0; cdr_en <= 1'b0; busy <= 1'b0;
-      trim_we <= '0; trim_val <= '0; skew_we <= 1'b0; skew_val <= '0; map_we <= 1'b0; map_val <= '0;
+      trim_we <= '0; skew_we <= 1'b0; skew_val <= '0; map_we <= 1'b0; map_val <= '0;
       stage <= ST_IDLE; done <= 1'b0; fail <= 1'b0; cause <= '0; fail_latch <= '0; failmask <= '0;
       train_words <= '0;
-      u <= '0; ones <= '0; bitpos <= '0; nacc <= '0; wcnt <= '0; tmo <= '0; hold <= '0;
+      u <= '0; maj <= '0; lvl <= '0; cn <= '0; bitpos <= '0; wcnt <= '0; tmo <= '0; hold <= '0;
       final_map <= 1'b0; cand <= '0; want <= '0; best_k <= '0; best_e <= '0; conf <= '0;
-      pt <= '0; run_start <= '0; best_start <= '0; run_len <= '0; best_len <= '0; acc <= '0;
+      pt <= '0; best_c <= '0; run_len <= '0; best_len <= '0; acc <= '0;
       nscan <= '0;
     end else begin
       trim_we <= '0;
@@ -171,56 +193,60 @@ module train_seq (
             st <= S_START_WALK; stage <= ST_START; preset <= 1'b1; started <= 1'b1;
           end else if (!skip_cal) begin
             st <= S_CAL_WAIT; stage <= ST_CAL; cdr_en <= 1'b0; mute <= 1'b1;
-            for (int l = 0; l < 5; l++) begin u[l] <= 6'd32; trim_val[l] <= sm(6'd32); end
+            for (int l = 0; l < 5; l++) u[l] <= 6'd32;
             trim_we <= '1; bitpos <= 3'd5; failmask <= '0;
-            wcnt <= {12'd0, latency} + 16'd10;   // R3, plus the mute's two registers and the CTLE
+            wcnt <= {1'b0, latency} + 5'd10;   // R3, plus the mute's two registers and the CTLE
           end else begin
             st <= S_UNMUTE; stage <= ST_LOCK; mute <= 1'b0; tmo <= '0;
-            wcnt <= {12'd0, latency} + 16'd8;
+            wcnt <= {1'b0, latency} + 5'd8;
           end
         end
 
         S_START_WALK: if (at_start) begin
           preset <= 1'b0;
-          st <= S_START_WAIT; wcnt <= {12'd0, latency} + 16'd8;   // words of the start code fill the pipeline
+          st <= S_START_WAIT; wcnt <= {1'b0, latency} + 5'd8;   // words of the start code fill the pipeline
         end
 
         S_START_WAIT:
-          if (wcnt != 16'd0) wcnt <= wcnt - 16'd1;
+          if (wcnt != 5'd0) wcnt <= wcnt - 5'd1;
           else if (!skip_cal) begin
             st <= S_CAL_WAIT; stage <= ST_CAL; cdr_en <= 1'b0; mute <= 1'b1;
-            for (int l = 0; l < 5; l++) begin u[l] <= 6'd32; trim_val[l] <= sm(6'd32); end
+            for (int l = 0; l < 5; l++) u[l] <= 6'd32;
             trim_we <= '1; bitpos <= 3'd5; failmask <= '0;
-            wcnt <= {12'd0, latency} + 16'd10;
+            wcnt <= {1'b0, latency} + 5'd10;
           end else begin
             st <= S_UNMUTE; stage <= ST_LOCK; tmo <= '0;
-            wcnt <= {12'd0, latency} + 16'd8;
+            wcnt <= {1'b0, latency} + 5'd8;
           end
 
         // R3: after each trim write the words of the old trim are discarded (latency + 1 words
         // from the trim register's edge, and one more), then an 8-word majority of each latch
         S_CAL_WAIT:
-          if (wcnt != 16'd0) wcnt <= wcnt - 16'd1;
-          else begin st <= S_CAL_ACC; ones <= '0; nacc <= '0; end
+          if (wcnt != 5'd0) wcnt <= wcnt - 5'd1;
+          else begin st <= S_CAL_ACC; acc <= '0; cn <= '0; end
 
+        // 8 words of each latch in turn, d0 to m; each count comes in two words after its word
         S_CAL_ACC: begin
-          for (int l = 0; l < 5; l++) ones[l] <= ones[l] + {3'd0, pc[l]};
-          nacc <= nacc + 4'd1;
-          if (nacc == 4'd7) st <= S_CAL_DEC;
+          cn <= cn + 6'd1;
+          if (cn >= 6'd2) begin
+            if (cal_last) begin
+              acc <= '0;
+              maj[cl_acc] <= ones_n >= 10'd256;
+              lvl[cl_acc] <= (ones_n >= 10'd448) || (ones_n < 10'd64);
+              if (cl_acc == 3'd4) st <= S_CAL_DEC;
+            end else acc <= {1'b0, ones_n};
+          end
         end
 
         // binary search of 6 steps on u = s + 32: keep bit bitpos where the latch still reads
         // mostly 1 (trip point below 0), then try the next bit down
         S_CAL_DEC:
           if (bitpos != 3'd0) begin
-            for (int l = 0; l < 5; l++) begin
-              u[l] <= u_dec[l] | (6'd1 << (bitpos - 3'd1));
-              trim_val[l] <= sm(u_dec[l] | (6'd1 << (bitpos - 3'd1)));
-            end
+            for (int l = 0; l < 5; l++) u[l] <= u_dec[l] | (6'd1 << (bitpos - 3'd1));
             trim_we <= '1; bitpos <= bitpos - 3'd1;
-            st <= S_CAL_WAIT; wcnt <= {12'd0, latency} + 16'd4;
+            st <= S_CAL_WAIT; wcnt <= {1'b0, latency} + 5'd4;
           end else begin
-            for (int l = 0; l < 5; l++) begin u[l] <= u_dec[l]; trim_val[l] <= sm(u_dec[l]); end
+            for (int l = 0; l < 5; l++) u[l] <= u_dec[l];
             trim_we <= '1;
             mute <= 1'b0;
             failmask <= u_bad;
@@ -229,13 +255,13 @@ module train_seq (
               st <= S_IDLE; busy <= 1'b0; fail <= 1'b1; cause <= C_RANGE; fail_latch <= first_bad;
             end else begin
               st <= S_UNMUTE; stage <= ST_LOCK; tmo <= '0;
-              wcnt <= {12'd0, latency} + 16'd8;
+              wcnt <= {1'b0, latency} + 5'd8;
             end
           end
 
         S_UNMUTE: begin
           tmo <= tmo + 16'd1;
-          if (wcnt != 16'd0) wcnt <= wcnt - 16'd1;
+          if (wcnt != 5'd0) wcnt <= wcnt - 5'd1;
           else begin st <= S_LOCK; cdr_en <= 1'b1; end
         end
 
@@ -248,16 +274,16 @@ module train_seq (
             st <= S_IDLE; busy <= 1'b0; fail <= 1'b1; cause <= C_TIMEOUT;
           end else tmo <= tmo + 16'd1;
 
-        // map search: every candidate b = 0..255 for one word, from 128 outwards; the fewest
-        // disagreements win, the one nearest 128 among equals (PRBS-7 repeats every 127 bits)
+        // map search: every candidate b = 120..135 for one word, from 128 outwards; the fewest
+        // disagreements win, the one nearest 128 among equals
         S_M_WAIT:
           if (final_map && tmo >= to_map) begin
             st <= S_IDLE; busy <= 1'b0; fail <= 1'b1; cause <= C_TIMEOUT;
           end else begin
             if (final_map) tmo <= tmo + 16'd1;
             if (hold == 2'd0 && settled) begin
-              st <= S_M_SRCH; map_we <= 1'b1; map_val <= b_of(8'd0); cand <= 9'd1; want <= 8'd0;
-              best_e <= 7'h7F; best_k <= 8'd128;
+              st <= S_M_SRCH; map_we <= 1'b1; map_val <= b_of(4'd0); cand <= 5'd1; want <= 4'd0;
+              best_e <= 7'h7F; best_k <= 4'd0;
             end
           end
 
@@ -266,22 +292,21 @@ module train_seq (
             st <= S_IDLE; busy <= 1'b0; fail <= 1'b1; cause <= C_TIMEOUT;
           end else begin
             if (final_map) tmo <= tmo + 16'd1;
-            if (!cand[8]) begin map_we <= 1'b1; map_val <= b_of(cand[7:0]); cand <= cand + 9'd1; end
-            if (res_tag == b_of(want)) begin
+            if (!cand[4]) begin map_we <= 1'b1; map_val <= b_of(cand[3:0]); cand <= cand + 5'd1; end
+            if (res_tag == b_want) begin
               if (!res_valid || !settled) begin
                 st <= S_M_WAIT; hold <= 2'd3;            // the position moved: search again
               end else begin
                 best_k <= k_n; best_e <= e_n;
-                want <= want + 8'd1;
-                if (want == 8'd255) begin
-                  map_we <= 1'b1; map_val <= k_n; hold <= 2'd3;
+                want <= want + 4'd1;
+                if (want == 4'd15) begin
+                  map_we <= 1'b1; map_val <= b_of(k_n); hold <= 2'd3;
                   if (final_map) begin
                     st <= S_M_CONF; conf <= '0;
                   end else begin
                     // L4: the margin latch's own phase scan at threshold 0, skew -32..+32
                     st <= S_SKW_PT; pt <= -7'sd32; skew_we <= 1'b1; skew_val <= 7'h60;
-                    acc <= '0; nscan <= '0; run_len <= '0; best_len <= '0;
-                    run_start <= '0; best_start <= '0;
+                    acc <= '0; nscan <= '0; run_len <= '0; best_len <= '0; best_c <= '0;
                   end
                 end
               end
@@ -291,11 +316,12 @@ module train_seq (
         S_SKW_PT: if (take) begin
           if (nscan + 4'd1 >= scan_words) begin
             if (acc_n == 11'd0) begin
+              // the run ending here starts at pt - run_len; its centre (the lower of two middles)
+              // is pt - ceil(run_len / 2)
               if (run_len + 7'd1 > best_len) begin
                 best_len <= run_len + 7'd1;
-                best_start <= (run_len == 7'd0) ? pt : run_start;
+                best_c   <= pt - $signed((run_len + 7'd1) >> 1);
               end
-              if (run_len == 7'd0) run_start <= pt;
               run_len <= run_len + 7'd1;
             end else run_len <= '0;
             acc <= '0; nscan <= '0;
@@ -313,7 +339,7 @@ module train_seq (
           if (best_len == 7'd0) begin
             st <= S_IDLE; busy <= 1'b0; fail <= 1'b1; cause <= C_NOEYE;
           end else begin
-            skew_we <= 1'b1; skew_val <= 7'(best_start + $signed({1'b0, (best_len - 7'd1) >> 1}));
+            skew_we <= 1'b1; skew_val <= best_c;
             // S4: the map again, after lock, at offset 0 with the skew in place
             st <= S_M_WAIT; stage <= ST_MAP; final_map <= 1'b1; tmo <= '0; hold <= 2'd3;
           end
@@ -370,19 +396,19 @@ module train_seq (
           end
 
         S_MD_ZERO: if (hold == 2'd0 && settled) begin
-          st <= S_MD_HOLD; mdiv_rst <= 1'b1; wcnt <= MDIV_WORDS - 16'd1;
+          st <= S_MD_HOLD; mdiv_rst <= 1'b1; wcnt <= MDIV_WORDS - 5'd1;
         end
 
         S_MD_HOLD:
-          if (wcnt != 16'd0) wcnt <= wcnt - 16'd1;
+          if (wcnt != 5'd0) wcnt <= wcnt - 5'd1;
           else begin
             mdiv_rst <= 1'b0;
-            st <= S_MD_FILL; wcnt <= {12'd0, latency} + 16'd8;   // the margin tree fills
+            st <= S_MD_FILL; wcnt <= {1'b0, latency} + 5'd8;   // the margin tree fills
           end
 
         // then the skew and the map again, as after lock
         S_MD_FILL:
-          if (wcnt != 16'd0) wcnt <= wcnt - 16'd1;
+          if (wcnt != 5'd0) wcnt <= wcnt - 5'd1;
           else begin
             st <= S_M_WAIT; stage <= ST_SKEW; final_map <= 1'b0; hold <= 2'd3;
           end

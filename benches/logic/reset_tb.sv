@@ -77,7 +77,7 @@ module reset_tb;
   // margin position is settled at offset and skew 0 from the reset on.
   function automatic logic [15:0] reset_value(input int a);
     case (a)
-      8'h00: return 16'h0001;   // VERSION
+      8'h00: return 16'h0002;   // VERSION
       8'h02: return 16'h2000;   // STATUS
       8'h04: return 16'd3;      // BOOST
       8'h07: return 16'd2;      // LATENCY
