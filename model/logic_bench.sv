@@ -427,25 +427,25 @@ module logic_bench;
     return n;
   endfunction
 
-  // T5: the bathtub's edges at the model's own opening. On the half-amplitude lane (as above), at
-  // the threshold code whose eye at the margin latch (the model's deterministic eye at its trip
-  // point: every pattern surely right) is nearest 30 ps wide, so that both its edges and the
-  // closed part of the bathtub are wider than the CDR's dither. The margin latch's instants at
-  // offset 0 are read over 16 words (the dither); walking out from 0 on each side, the offset just
-  // inside is the last whose instants, widened by 6 RJ sigma, lie wholly in the eye, and the one
-  // just outside the first whose instants lie wholly beyond its edge (against the bit margin_cnt
-  // compares, R4). Each point counts 127 words, and its instants are read again over the window.
-  // Inside: 0 errors wanted. Outside: every one of the 127 pattern places is compared 64 times, so
-  // at least 64 errors for each place surely wrong at every instant of the window (widened by
-  // 6 sigma) are wanted.
+  // T5: the bathtub's edges at the model's own opening. On the half-amplitude lane (as above), RJ
+  // off (as in bathtub_200ppm_as_0ppm), at the threshold code whose eye at the margin latch (the
+  // model's deterministic eye at its trip point: every pattern surely right) is nearest 30 ps wide,
+  // so that both its edges and the closed part of the bathtub are wider than the CDR's dither.
+  // The margin latch's instants at offset 0 are read over a 127-word window (the dither); walking
+  // out from 0 on each side, the offset just inside is the last whose instants lie wholly in the
+  // eye, and the one just outside the first whose instants lie beyond its edge with a pattern
+  // place surely wrong (beyond the latch's band) at each of them, against the bit margin_cnt
+  // compares (R4). Each point counts 127 words and reads its instants again. Inside: 0 errors
+  // wanted. Outside: every one of the 127 pattern places is compared 64 times, so at least 64
+  // errors for each place surely wrong at every instant of the window are wanted.
   task automatic case_bathtub_edges();
     string name = "bathtub_edges_count";
     string what;
     bit ok, pass = 1;
     int b, t = -1, e, bits, ev, bv, skew;
-    real w = 0.0, c = 0.0, lo0, hi0, lo, hi, g, step = 125.0 / 64.0, trip;
+    real w = 0.0, c = 0.0, lo0, hi0, lo, hi, step = 125.0 / 64.0, trip;
     fresh(0);
-    g = 6.0 * rj_ps;
+    u_sys.sm_lane.rj_on = 1'b0;
     for (int bb = 0; bb < 8; bb++) begin
       level[bb] *= 0.5;
       for (int i = 0; i < pulse_n; i++) pulse[bb][i] *= 0.5;
@@ -461,7 +461,7 @@ module logic_bench;
     end
     reg_rd(8'h15, skew);
     skew = sext7(skew);
-    point_seen(0, t, 16, c, skew, e, bits, lo0, hi0, ok);
+    point_seen(0, t, 127, c, skew, e, bits, lo0, hi0, ok);
     if (!ok || lo0 > hi0) begin told(name, 0, "the point at offset 0 did not complete"); return; end
     what = $sformatf("threshold %0d codes, eye %.2f ps wide; the margin latch at offset 0 %.2f..%.2f ps from its centre, %0d errors in %0d bits", t, w, lo0, hi0, e, bits);
     for (int side = 1; side >= -1; side -= 2) begin
@@ -470,7 +470,7 @@ module logic_bench;
       // then outside at the first whose instants lie beyond its edge with a place surely wrong
       for (int o = 0; o * side <= 32; o += side) begin
         int pp = p_of(o);
-        real a = lo0 + real'(o) * step - ui_ps * real'(pp) - g, z = hi0 + real'(o) * step - ui_ps * real'(pp) + g;
+        real a = lo0 + real'(o) * step - ui_ps * real'(pp), z = hi0 + real'(o) * step - ui_ps * real'(pp);
         if (o_in == 99) begin
           if (a > -0.5 * w && z < 0.5 * w) continue;
           o_in = o - side;
@@ -484,16 +484,16 @@ module logic_bench;
       end
       point_seen(o_in, t, 127, c, skew, ev, bv, lo, hi, ok);
       begin
-        bit in_eye = ok && (lo - g > -0.5 * w) && (hi + g < 0.5 * w);
+        bit in_eye = ok && (lo > -0.5 * w) && (hi < 0.5 * w);
         pass &= ok && in_eye && ev == 0 && bv == 8128;
         what = {what, $sformatf("; inside at %0d codes: wanted 0 errors, read %0d in %0d bits (instants %.2f..%.2f ps, %s)",
-                               o_in, ev, bv, lo, hi, pick(in_eye, "in the eye by 6 sigma", "NOT in the eye by 6 sigma: the case cannot judge"))};
+                               o_in, ev, bv, lo, hi, pick(in_eye, "in the eye", "NOT in the eye: the case cannot judge"))};
       end
       point_seen(o_out, t, 127, c, skew, ev, bv, lo, hi, ok);
-      n_sure = (ok && (lo - g > 0.5 * w || hi + g < -0.5 * w)) ? sure_wrong(c, lo - g, hi + g, b, t) : 0;
+      n_sure = (ok && (lo > 0.5 * w || hi < -0.5 * w)) ? sure_wrong(c, lo, hi, b, t) : 0;
       pass &= ok && n_sure > 0 && ev >= 64 * n_sure && bv == 8128;
-      what = {what, $sformatf("; outside at %0d codes: wanted at least %0d errors (%0d places surely wrong at every instant %.2f..%.2f ps), read %0d in %0d bits",
-                             o_out, 64 * n_sure, n_sure, lo - g, hi + g, ev, bv)};
+      what = {what, $sformatf("; outside at %0d codes: wanted at least %0d errors (%0d places surely wrong at every instant %.2f..%.2f ps of the window), read %0d in %0d bits",
+                             o_out, 64 * n_sure, n_sure, lo, hi, ev, bv)};
     end
     told(name, pass, what);
   endtask
