@@ -600,20 +600,20 @@ threshold_beyond_eye_counts_every_bit
    4032 errors wanted, which add up to the bits compared.
 
 bathtub_edges_count
-   On the same lane, at the threshold code whose eye at the margin latch (the model's deterministic
-   eye, sm_eye, at the latch's trip point) is nearest 30 ps wide: 35 codes, 29.5 ps. The margin
-   latch's instants against the eye's centre are read from the model every word (the CDR's dither
-   spans about 14 ps); walking out from offset 0 on each side, the offset just inside is the last
-   whose instants, widened by 6 RJ sigma, lie wholly in the eye, and the one just outside the first
-   whose instants lie beyond its edge with a pattern place surely wrong (beyond the latch's band) at
-   each of them, against the bit margin_cnt compares (R4). Each point counts 127 words and reads
-   its instants again. Inside: 0 errors wanted. Outside: every place is compared 64 times, so at
-   least 64 errors for each place surely wrong at every instant of the window.
+   On the same lane, RJ off, at the threshold code whose eye at the margin latch (the model's
+   deterministic eye, sm_eye, at the latch's trip point) is nearest 30 ps wide: 35 codes, 29.5 ps.
+   The margin latch's instants against the eye's centre are read from the model every word, first
+   over 127 words at offset 0 (the CDR's dither); walking out from offset 0 on each side, the
+   offset just inside is the last whose instants lie wholly in the eye, and the one just outside
+   the first whose instants lie beyond its edge with a pattern place surely wrong (beyond the
+   latch's band) at each of them, against the bit margin_cnt compares (R4). Each point counts 127
+   words and reads its instants again. Inside: 0 errors wanted. Outside: every place is compared
+   64 times, so at least 64 errors for each place surely wrong at every instant of the window.
 
 prbs_injected_errors_counted
-   The checker on the logic's own generator, counts cleared: none over 16 words, then five
-   single-bit inversions (PRBS_CTRL[3]) a few words apart; one wrong bit counts three times, so
-   exactly 15 wanted.
+   The checker on its self-test word (PRBS_CTRL[1]), counts cleared: none over 16 words, then
+   five single-bit inversions (PRBS_CTRL[3]) a few words apart; one wrong bit counts three times,
+   so exactly 15 wanted.
 
 trim_end_plus31_inside_passes, trim_end_minus31_inside_passes
    The search leaves the trip point within one trim step (1.3 mV) below 0, so trim +31 serves

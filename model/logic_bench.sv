@@ -498,20 +498,20 @@ module logic_bench;
     told(name, pass, what);
   endtask
 
-  // T5: the PRBS checker's self-test: the checker on the logic's own generator, counts cleared;
-  // none counted over 16 words, then 5 single-bit inversions (PRBS_CTRL[3]), each a few words
-  // apart. One wrong bit counts three times (itself and the two predictions it enters: the
+  // T5: the PRBS checker's self-test: the checker on its self-test word (PRBS_CTRL[1]), counts
+  // cleared; none counted over 16 words, then 5 single-bit inversions (PRBS_CTRL[3]), each a few
+  // words apart. One wrong bit counts three times (itself and the two predictions it enters: the
   // register map), so exactly 15 wanted.
   task automatic case_prbs_inject();
     string name = "prbs_injected_errors_counted";
     int lo, hi, e0, w0, e1, w1;
     fresh(0);
-    reg_wr(8'h28, 8'h7);           // checker on the generator, counts cleared
+    reg_wr(8'h28, 8'h7);           // checker on the self-test word, counts cleared
     u_sys.words(16);
     reg_rd(8'h2A, lo); reg_rd(8'h2B, hi); e0 = lo + (hi << 16);
     reg_rd(8'h2C, lo); reg_rd(8'h2D, hi); w0 = lo + (hi << 16);
     repeat (5) begin
-      reg_wr(8'h28, 8'hB);         // still on the generator; one bit of its next word inverted
+      reg_wr(8'h28, 8'hB);         // still on it; one bit of its next word inverted
       u_sys.words(3);
     end
     u_sys.words(4);
