@@ -629,18 +629,19 @@ trim_end_plus31_outside_fails_d1, trim_end_minus31_outside_fails_m
    beyond the band, so the latch reads one level there. Wanted: a failure with cause 1 naming that
    latch, FAILMASK that latch alone.
 
-Run of 21 Dec 2026 on the logic as it stands (commit 1eafbb6; the lane model, no analog corner):
-24 cases, 2 failures, both listed misses of train_seq's end-code rule. trim_end_plus31_inside_passes
-fails at every seed: cause 1, FAILMASK 0x1d, 0x0d and 0x1f (the latches that ended at code 63,
-trim +31, which train_seq flags as beyond the range). trim_end_minus31_inside_passes fails at
-seed 8: FAILMASK 0x10 (m, whose last step at trim -31 read mostly 0 in the band, so the search
-ended at code 0, which train_seq flags; its trim reads -31); seeds 7 and 9 trained with trims -30
-and -31. The others pass: 4096 and 4032 errors in 8128 bits at +63 and -63; the bathtub at
-threshold 35 read 0 errors in 8128 bits at offsets +2 and -2 and 2048 in 8128 at +15 and -14 (at
-least 1024 and 2048 wanted); 15 errors counted after five inversions; both outside cases failed
-as wanted. The planted fault tests/faults/margin_count_stuck.patch (margin_cnt's count never
-adds) applied to a copy of that commit: 4 failures, threshold_beyond_eye_counts_every_bit (0 and
-0 read) and bathtub_edges_count (0 read outside) besides the two above.
+Runs of 21 Dec 2026 (``make logic-bench``; the lane model, no analog corner). On the lean logic
+(commit 4722f55): 24 cases, 0 failures. 4096 and 4032 errors in 8128 bits at +63 and -63; the
+bathtub at threshold 35 read 0 errors in 8128 bits at offsets +2 and -3 and 1965 and 2048 in 8128
+at +13 and -15 (at least 1024 and 2048 wanted; the instants at offset 0 spanned -7.30..10.28 ps);
+15 errors counted after five inversions; the inside cases trained at every seed with trims of
+30 and 31 in magnitude; both outside cases failed with the latch named. The planted faults,
+each applied to a copy of that commit: tests/faults/margin_count_stuck.patch (margin_cnt's
+window count never adds) 2 failures, threshold_beyond_eye_counts_every_bit (0 and 0 read) and
+bathtub_edges_count (0 read outside); tests/faults/margin_bit_side.patch 17 failures (every
+training fails at stage 7). On the logic before it (commit 1eafbb6, train_seq failing any latch
+whose search ended at code 0 or 63) the two inside cases failed: +31 at every seed (FAILMASK
+0x1d, 0x0d, 0x1f), -31 at seed 8 (FAILMASK 0x10: m's last step at trim -31 read mostly 0 in the
+band, so the search ended at code 0).
 
 The logic through the flow
 --------------------------
