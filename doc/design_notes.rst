@@ -989,6 +989,42 @@ The logic through the flow: the vote path and the block's size (open)
    and the walk's step to margin_cnt can come from registers. The block's size sets the routing's
    CPU time; its wide parts (margin_cnt's 385-bit history shift, the 128-bit PRBS checker, the
    two vote counts) have not been sized one by one yet.
+   Fix, 2026-12-21 (synthesis and timing without wires; the routed block not yet run): the plan
+   now allows two word clocks (the architecture, CDR; the design review, T4), and the logic takes
+   them: the vote counts are registered, then the pick; the logic is 11,919 cells and 148,745 um2
+   after the flow's synthesis, and its worst path 6.834 ns against 7.793 ns with no wires (the
+   lane's logic, Size and timing).
+
+The lean logic's first synthesis grew the vote path
+   Symptom: the first pipelined, lean state of the logic read 17,624 cells after the flow's
+   synthesis, cdr_filter 8,659 of them (more than the first logic's 5,933), and 16,326 after the
+   PRBS generator and the margin history were cut.
+   Cause: with ``-noalumacc`` every ``+`` of the balanced count trees stays an adder, which the
+   flow maps to Kogge-Stone prefix adders, and the speed script buffers and duplicates for its own
+   load model (about 1,000 buffers in cdr_filter alone).
+   Fix: counts as carry-save trees of full adders written bit by bit (sagmar_pkg ``popc``, about
+   one adder a bit against two for a balanced tree of adders), and the flow's area script
+   (ABC_AREA = 1 in flow/config.mk): 12,623 cells and 159,993 um2 on the same logic, then the
+   rest by design (the lane's logic, Size and timing).
+
+The area-mapped vote path: the pick's own inputs were the long path
+   Symptom: with the area script the worst path, 8.18 ns against 7.78 ns, ran from the phase's last
+   delta (``d_last_w``) through the phase add, the owed code, the candidates' checks and the chain
+   that found the allowed interval to ``d_quad``; after the first fixes it ran from the margin
+   offset's target (``u_train.busy`` through the target's mux, the walk's compare) at 6.42 ns.
+   Cause: everything the pick needs besides the votes was computed in the pick's cycle from the
+   last pick's registers: the phase add, the owed code, the walk's directions, and a 9-step chain
+   for the interval's ends.
+   Fix: the phase register holds the phase after the last delta, the owed code and the walk's
+   directions are registered from the next codes, and the interval's ends are two gates each (the
+   allowed candidates are an interval around the step of 0: the step is monotone in the candidate
+   and each code's quadrant rule is an interval in the step). The logic bench passes as before.
+
+A bit select of a function's result
+   Symptom: Icarus stopped the reset test with "Malformed conditional expression" at
+   ``b_of(want)[3:0]``, which Verilator and Yosys took.
+   Cause: Icarus does not take a part select of a function call.
+   Fix: the function's result on a net of its own (``b_want``).
 
 Each note: symptom, cause, fix. Runs named are scratch runs of the bench's own functions through
 the corner's signoff header and netlist (self-heating off, as the lane), or ``signoff sim`` runs in

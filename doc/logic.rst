@@ -382,6 +382,48 @@ registered with it from the next codes, so nothing the pick needs is computed fr
 in the same cycle. A new margin offset or skew target starts its walk one word after it is
 written; ``arrived`` compares the walked values with the targets themselves.
 
+Latencies and what counts them. Three figures name a latency, and none of them counts the CDR's
+own registers, which are in the logic and so in every model run as they are:
+
+- LATENCY (the register, reset 2): words from a word's last bit to ``data_in``, the deserialiser's
+  part outside the logic. It sets calibration's discard (R3) and margin_cnt's wait of LATENCY + 1
+  words after a change of the margin position or threshold (S3). The trims, the threshold and the
+  margin lines reach the analog side on registers outside the CDR's pipeline, and margin_cnt's
+  change is the cycle before the edge on which the margin lines move (``mpos_step`` and the lines
+  come from the same pick), so the pipeline leaves both waits as they were.
+- latency_words (the model's parameter; ``LATENCY_WORDS = 1`` in benches/lane.py, ``latency_words
+  2`` in tests/cases/model_params_logic.txt, the logic bench's ``lat=``, which the firmware writes to
+  LATENCY): the same words in the model's lane, from a word's last bit to ``data_in``. Each bench
+  writes its own value to LATENCY, so the register and the model agree in each.
+- The proportional path's latency: latency_words + 2 word clocks from a word's last bit to the
+  lines it moves (3 in the lane bench's model, 4 in the logic bench's), of which the logic's two
+  are the plan's (the architecture, CDR); it was latency_words + 1 before the pipeline. The loop
+  delay from a sample to the lines it moves adds about a word more (the lines act 1 ns after
+  their edge, on the next word's samples).
+
+The model bench at tt before and after the pipeline (``signoff sim signoff/sagmar.toml model
+--corner tt`` in this worktree, 2026-12-21; block runs of the corner on the schematic netlists,
+self-heating off, then the model program on the real logic, seed 1 as the bench runs it; the lane
+bench's latency_words 1):
+
+======================  ====================  ================================================
+figure                  before (9584d28)      after (two word clocks, this logic)
+======================  ====================  ================================================
+timing_margin_ui        0.7357                0.7004
+jtol_1mhz_uipp          1.5                   1.3
+jtol_20mhz_uipp         0.6                   0.66
+training_us             32.888                30.632
+TRAIN_WORDS             1817                  1541 (calibration 40 words a step, 16 maps a search)
+boost chosen            3 (27 codes open)     4 (26 codes open; boost 3 reads 25)
+data code at lock       spans 4 codes         spans 1 code (256 words, 0 ppm, RJ on)
+======================  ====================  ================================================
+
+The plan's model read 0.663..0.691 UI, 1.3..1.4 UIpp at 1 MHz and 0.64..0.66 UIpp at 20 MHz at
+latencies 2 and 3 (the architecture, CDR). Part of the timing margin's change is the boost choice:
+the firmware's phase scan took boost 4 by one code, where boost 3's deterministic eye at the margin
+latch is wider (54.8 ps against 52.0 ps in the same log; the design review, T13). One seed only;
+the worst over seeds is not run here.
+
 Size and timing
 ---------------
 
@@ -401,23 +443,42 @@ logic-size`` on this logic, 2026-12-21 (the flow's Yosys 0.69, the kit's slow Li
 ==================  =======  ===========  ===========  ==========================================
 module              cells    flip-flops   area, um2    what is left of the first logic's bulk
 ==================  =======  ===========  ===========  ==========================================
-cdr_filter          4,567    172          48,794       two 128-bit counts (transitions, late votes)
+cdr_filter          4,555    172          48,456       two 128-bit counts (transitions, late votes)
                                                        in carry-save trees; nine candidate steps,
                                                        one add and two line decoders after the pick
-train_seq           2,406    226          29,630       no count of its own: calibration counts on
+train_seq           2,369    226          29,244       no count of its own: calibration counts on
                                                        margin_cnt's, one latch at a time
-margin_cnt          2,396    281          33,713       a 144-bit history (b = 120..135, p = +-1),
-                                                       one 64-bit count
-prbs7               1,965    83           21,974       the checker's 128-bit count; no generator
+margin_cnt          2,390    286          34,477       a 144-bit history (b = 120..135, p = +-1),
+                                                       one 64-bit count in two registered halves
+prbs7               2,027    89           23,003       the checker's 128-bit count in two
+                                                       registered halves; no generator
 regs                1,474    192          20,210       the register map and its read mux
 sagmar_ctrl (top)   76       13           1,266
-sum, hierarchy      12,884   967          155,588      modules kept apart: nothing shared
-flattened (flow)    11,739   966          146,502      the budget's figure: 32 % of it flip-flops
+sum, hierarchy      12,891   978          156,657      modules kept apart: nothing shared
+flattened (flow)    11,919   977          148,745      the budget's figure: 32 % of it flip-flops
 ==================  =======  ===========  ===========  ==========================================
 
 The flow's synthesis of a flattened netlist moves by several per cent with small changes of the
 logic (ABC restructures the whole): intermediate states of this work that differed by a few dozen
-gates read from 146,117 to 162,806 um2, so the margin under 150,000 um2 is thin.
+gates read from 146,117 to 162,806 um2, so the margin under 150,000 um2 is thin (and 81 cells
+under 12,000). The commit that first met the budget read 11,739 cells and 146,502 um2; splitting
+the PRBS and margin counts into registered halves (below) cost 180 cells and 2,243 um2.
+
+Timing, the same run: OpenSTA on the flattened netlist, slow Liberty, 5 % derate, no wires, setup
+on the word clock. Worst path 6.834 ns against 7.793 ns required (slack +0.959 ns):
+``u_cdr.n_trans`` to ``u_cdr.d_therm``, the second word clock of the vote path (the net vote,
+its saturation and shift, frac + f + prop, the pick, the code's add and its line decoder). The
+first word clock (``data_in`` to ``u_cdr.n_late``, 0.35 ns input delay and a 128-bit count) reads
+6.789 ns; the walk's registered directions 6.798 ns; the margin count's halves 6.34 ns. Worst hold
++0.277 ns (the reset synchroniser's second flop). The reset's recovery check reads -21.8 ns on the
+unbuffered reset net (977 flip-flops on one synthesised net; the flow's placement buffers it). The
+first logic read 8.944 ns against 7.796 ns (-1.148 ns) by the same method (the design review, T4).
+With the flow's speed script (ABC_AREA = 0) the same logic reads 12,699 cells, 163,785 um2 and a
+worst path of 8.77 ns (``u_cdr.owed``, -0.99 ns): the speed script's buffering does not pay here.
+Target of the plan: well inside 8 ns, where a prototype met 4.61 ns; 6.8 ns is inside but not well
+inside: the 128-bit counts take about 5 ns each in the area-mapped cells, and the second word
+clock's chain from the vote sums to the lines is as long. Register-transfer figures without wires;
+the routed block's figures come from the flow (``flow/run_flow.py``).
 
 Rules and where they are kept
 -----------------------------

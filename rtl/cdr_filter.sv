@@ -199,13 +199,17 @@ module cdr_filter (
     lines_m  = pi_lines(code_m_n);
   end
 
-  // the next phase, and the code it asks for less the next data code, within +-4
-  logic [11:0] ph_n;
-  logic [5:0]  owed_u;
+  // the next phase, and the code it asks for less the next data code, within +-4 (0 after the
+  // start walk's preset, which puts the phase on the code); the votes' part of it needs no pick
+  logic [11:0] ph_v, ph_n;
+  logic [5:0]  owed_a, owed_u;
   logic signed [3:0] owed_n;
-  assign ph_n   = preset ? {code_d_n, 6'd0} : run ? ph + 12'(prop) + 12'(f_now) : ph;
-  assign owed_u = ph_n[11:6] - code_d_n;
-  assign owed_n = ($signed(owed_u) > 6'sd4) ? 4'sd4 : ($signed(owed_u) < -6'sd4) ? -4'sd4 : 4'(owed_u);
+  assign ph_v   = run ? ph + 12'(prop) + 12'(f_now) : ph;
+  assign ph_n   = preset ? {code_d_n, 6'd0} : ph_v;
+  assign owed_a = ph_v[11:6] - code_d;
+  assign owed_u = owed_a - {sd_n[4], sd_n};
+  assign owed_n = preset ? 4'sd0 :
+                  ($signed(owed_u) > 6'sd4) ? 4'sd4 : ($signed(owed_u) < -6'sd4) ? -4'sd4 : 4'(owed_u);
 
   // the walked values' next codes come from registers; the pick only enables them
   logic [6:0] off_nx, skew_nx, off_n, skew_n;

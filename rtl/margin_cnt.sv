@@ -21,7 +21,7 @@ module margin_cnt (
   input  logic         cnt_start_p,
   input  logic [15:0]  cnt_words,
   output logic         res_valid,     // res_err is a clean word
-  output logic [6:0]   res_err,       // disagreements in that word (of 64)
+  output logic [6:0]   res_err,       // disagreements in that word (of 64): the sum of two registered counts
   output logic [3:0]   res_tag,       // the map that res_err was taken with, its low 4 bits (unique in 120..135)
   output logic         settled,       // arrived, and latency + 1 words since the last change
   output logic         cnt_busy,
@@ -63,12 +63,16 @@ module margin_cnt (
   logic c0, c1;
   logic [63:0] m1;
   logic        cal_q;                // m1 holds a latch's samples for calibration
+  logic [63:0] x;                    // the samples to count: disagreements, or the latch's ones
+  logic [5:0]  r_lo, r_hi;           // their counts in each half, registered
+  assign x       = cal_q ? m1 : pick ^ m1;
+  assign res_err = {1'b0, r_lo} + {1'b0, r_hi};
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
       d1 <= '0; d2 <= '0; m1 <= '0;
       c0 <= 1'b0; c1 <= 1'b0; cal_q <= 1'b0;
-      res_valid <= 1'b0; res_err <= '0; res_tag <= '0;
+      res_valid <= 1'b0; r_lo <= '0; r_hi <= '0; res_tag <= '0;
     end else begin
       d1 <= data_in;  d2 <= d1[127:119];
       m1 <= margin_in;                     // m1 after edge w+1: margin word w
@@ -76,7 +80,8 @@ module margin_cnt (
       c0 <= settled & ~change;             // after edge w: word w clean
       c1 <= c0 & ~change;
       res_valid <= c1 & ~change & ~cal_q;  // after edge w+2, with the count of word w
-      res_err   <= pop64(cal_q ? m1 : pick ^ m1);   // margin word w against the data bits of words w+1, w, w-1
+      r_lo      <= pop32(x[31:0]);       // margin word w against the data bits of words w+1, w, w-1
+      r_hi      <= pop32(x[63:32]);
       res_tag   <= map[3:0];
     end
   end

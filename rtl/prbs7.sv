@@ -36,16 +36,19 @@ module prbs7 (
     for (int n = 0; n < 128; n++) err_bits[n] = s[7+n] ^ s[n+1] ^ s[n];
   end
 
-  logic [7:0]  nerr;                // errors of the word checked one clock before
+  logic [6:0]  nerr_lo, nerr_hi;    // errors in each half of the word checked one clock before
+  logic [7:0]  nerr;
   logic        nerr_ok;             // nerr belongs to a word that counts
   logic [32:0] err_sum;
+  assign nerr    = {1'b0, nerr_lo} + {1'b0, nerr_hi};
   assign err_sum = {1'b0, err_cnt} + {25'd0, nerr};
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
       rx_last   <= '0;
       have_last <= 1'b0;
-      nerr      <= '0;
+      nerr_lo   <= '0;
+      nerr_hi   <= '0;
       nerr_ok   <= 1'b0;
       ok        <= 1'b0;
       err_cnt   <= '0;
@@ -53,7 +56,8 @@ module prbs7 (
     end else begin
       rx_last   <= rx[127:121];
       have_last <= en & ~clear_p;
-      nerr      <= pop128(err_bits);
+      nerr_lo   <= pop64(err_bits[63:0]);
+      nerr_hi   <= pop64(err_bits[127:64]);
       nerr_ok   <= en & have_last & ~clear_p;
       if (clear_p) begin
         err_cnt  <= '0;

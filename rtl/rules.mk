@@ -32,7 +32,9 @@ reset-test:
 # ORFS `synth`) into build/logic/synth (as the flow runs it, flattened) and build/logic/synth_hier
 # (the same with SYNTH_HIERARCHICAL=1, every module kept: cells and area by module), then OpenSTA on
 # the flattened netlist with the SDC (5 % derate) at the kit's slow corner, no wires. Prints the
-# stat tables (`stat -liberty` on the slow Liberty) and the worst setup path.
+# stat tables (`stat -liberty` on the slow Liberty), the worst setup and hold paths on the word
+# clock, its ten worst endpoints, and the reset's recovery check (asynchronous group: the reset net
+# is not buffered before the flow's placement, so that figure is the unbuffered net's).
 LOGIC_SYNTH_MAKE = $(MAKE) -s -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk
 .PHONY: logic-size
 logic-size:
@@ -44,7 +46,9 @@ logic-size:
 	@echo "== hierarchy kept"; cat build/logic/synth_hier/reports/ihp-sg13g2/sagmar_ctrl/base/synth_stat.txt
 	@printf '%s\n' "read_liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
 	  "read_verilog build/logic/synth/results/ihp-sg13g2/sagmar_ctrl/base/1_2_yosys.v" "link_design sagmar_ctrl" \
-	  "read_sdc flow/sagmar_ctrl.sdc" "report_checks -path_delay max -fields {fanout} -digits 3" \
-	  "report_checks -path_delay min -digits 3" "report_wns -digits 3" "report_tns -digits 3" "exit" \
+	  "read_sdc flow/sagmar_ctrl.sdc" "report_checks -path_delay max -path_group wclk -fields {fanout} -digits 3" \
+	  "report_checks -path_delay min -path_group wclk -digits 3" \
+	  "report_checks -path_delay max -path_group wclk -format end -group_path_count 10 -digits 3" \
+	  "report_checks -path_delay max -path_group asynchronous -format end -digits 3" "exit" \
 	  | sta -no_init -no_splash > build/logic/sta_slow.log 2>&1 || { tail -30 build/logic/sta_slow.log; exit 1; }
 	@cat build/logic/sta_slow.log

@@ -33,6 +33,10 @@ package sagmar_pkg;
     return 5'(popc({112'd0, v}, 16));
   endfunction
 
+  function automatic logic [5:0] pop32(input logic [31:0] v);
+    return 6'(popc({96'd0, v}, 32));
+  endfunction
+
   function automatic logic [6:0] pop64(input logic [63:0] v);
     return 7'(popc({64'd0, v}, 64));
   endfunction
