@@ -690,8 +690,9 @@ trim_end_plus31_outside_fails_d1, trim_end_minus31_outside_fails_m
    beyond the band, so the latch reads one level there. Wanted: a failure with cause 1 naming that
    latch, FAILMASK that latch alone.
 
-Runs of 21 Dec 2026 (``make logic-bench``; the lane model, no analog corner). On the lean logic
-(commit 4722f55): 24 cases, 0 failures. 4096 and 4032 errors in 8128 bits at +63 and -63; the
+Runs of 21 Dec 2026 (``make logic-bench``; the lane model, no analog corner). On the pipelined
+logic (commit 9f5b324; the same figures on the lean logic before it, commit 4722f55): 24 cases,
+0 failures. 4096 and 4032 errors in 8128 bits at +63 and -63; the
 bathtub at threshold 35 read 0 errors in 8128 bits at offsets +2 and -3 and 1965 and 2048 in 8128
 at +13 and -15 (at least 1024 and 2048 wanted; the instants at offset 0 spanned -7.30..10.28 ps);
 15 errors counted after five inversions; the inside cases trained at every seed with trims of
