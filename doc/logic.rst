@@ -624,6 +624,16 @@ at 1 for u = 63, fewer than 64 for u = 0 (T6: an offset just inside either end o
 trims there and passes). Then training fails with cause 1, STATUS names the first such latch (d0,
 d1, e0, e1, m) and FAILMASK all of them.
 
+T6 checked on the model (2026-12-21, the model program's train job, seed 1, on scratch copies of
+tests/cases/model_params_logic.txt with the d0 and d1 offsets set to +X and -X mV; the file's
+latch: trim step 1.3 mV, so trim 31 reaches 40.3 mV, and a band of +-2 mV where it decides at
+random): at 40.9 and 41.9 mV this logic trims d0 to -31 and d1 to +31 and trains (34.088 us); at
+42.9 mV, 2.6 mV beyond trim 31, it fails with cause 1 naming d0, FAILMASK d0 and d1. The logic
+before (commit 9584d28, built in a scratch copy) failed at 41.9 mV with cause 1 (d0), trained at
+40.9 mV only because the band's coin ended d0's search at u = 1 rather than 0, and failed at 42.9
+mV. The logic bench's cases at an offset just inside each end of the trim range are not in this
+commit's bench.
+
 The map search tries every b of 120..135 once, one word each, from 128 outwards (128, 127, 129,
 ..., 120, 135), and keeps the fewest disagreements, the one nearest 128 among equals.
 
