@@ -667,7 +667,8 @@ to doc/logic_layout.png.
 
 Synthesis
    The flow's Yosys reads the SystemVerilog through read_slang (``SYNTH_HDL_FRONTEND = slang``),
-   with ``synth -noalumacc`` (see above), and maps on the slow Liberty.
+   with ``synth -noalumacc``, and maps on the slow Liberty with ABC's area script (``ABC_AREA =
+   1``; Size and timing, above).
 
 Constraints (``flow/sagmar_ctrl.sdc``)
    ``wclk`` on ``clk``, 8 ns. ``set_timing_derate -late 1.05 -early 0.95`` on every cell and wire,
@@ -689,7 +690,8 @@ Floorplan and routing
    gasp, hold repair to 0.1 ns.
 
 Figures of the last run
-   ``signoff sim signoff/sagmar.toml flow`` in a copy of the tree, 2026-12-20, with the bench
+   Of the first logic, before the pipeline and the lean logic; the flow has not run on this logic
+   yet. ``signoff sim signoff/sagmar.toml flow`` in a copy of the tree, 2026-12-20, with the bench
    entry ``command = "python3 flow/run_flow.py"`` and ``minutes = 60``: the time-out stopped it in
    the detailed router's third pass, so the script printed no figure and signoff read none; these
    are the flow's own logs. Synthesis: 21,738 cells,

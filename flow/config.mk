@@ -5,8 +5,9 @@ export DESIGN_NAME     = sagmar_ctrl
 export DESIGN_NICKNAME = sagmar_ctrl
 export PLATFORM        = ihp-sg13g2
 
-# Yosys reads the SystemVerilog through read_slang, as rtl/rules.mk does; -noalumacc keeps the
-# balanced vote count a tree (alumacc merges it into one chain of adders, ~2 ns longer)
+# Yosys reads the SystemVerilog through read_slang, as rtl/rules.mk does; -noalumacc keeps Yosys
+# from merging a sum's adders into one chain (the logic's wide counts are carry-save trees written
+# bit by bit, which it leaves alone either way; with alumacc the logic read within 1 % the same)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(SAGMAR_ROOT)/rtl/,sagmar_pkg.sv regs.sv prbs7.sv margin_cnt.sv \
                          cdr_filter.sv train_seq.sv sagmar_ctrl.sv)
