@@ -7,7 +7,8 @@ export PLATFORM        = ihp-sg13g2
 
 # Yosys reads the SystemVerilog through read_slang, as rtl/rules.mk does; -noalumacc keeps Yosys
 # from merging a sum's adders into one chain (the logic's wide counts are carry-save trees written
-# bit by bit, which it leaves alone either way; with alumacc the logic read within 1 % the same)
+# bit by bit, which it leaves alone either way: an earlier state of this logic read within 1 %
+# the same with alumacc)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(SAGMAR_ROOT)/rtl/,sagmar_pkg.sv regs.sv prbs7.sv margin_cnt.sv \
                          cdr_filter.sv train_seq.sv sagmar_ctrl.sv)
