@@ -418,7 +418,9 @@ boost chosen            3 (27 codes open)     4 (26 codes open; boost 3 reads 25
 data code at lock       spans 4 codes         spans 1 code (256 words, 0 ppm, RJ on)
 ======================  ====================  ================================================
 
-The plan's model read 0.663..0.691 UI, 1.3..1.4 UIpp at 1 MHz and 0.64..0.66 UIpp at 20 MHz at
+The same bench at slow_cold after the pipeline (the same day, this logic): training_us 31.032,
+timing_margin_ui 0.729, jtol 1.4 and 0.66 UIpp; no run of the logic before at slow_cold was made
+here. The plan's model read 0.663..0.691 UI, 1.3..1.4 UIpp at 1 MHz and 0.64..0.66 UIpp at 20 MHz at
 latencies 2 and 3 (the architecture, CDR). Part of the timing margin's change is the boost choice:
 the firmware's phase scan took boost 4 by one code, where boost 3's deterministic eye at the margin
 latch is wider (54.8 ps against 52.0 ps in the same log; the design review, T13). One seed only;
@@ -448,36 +450,40 @@ cdr_filter          4,555    172          48,456       two 128-bit counts (trans
                                                        one add and two line decoders after the pick
 train_seq           2,369    226          29,244       no count of its own: calibration counts on
                                                        margin_cnt's, one latch at a time
-margin_cnt          2,390    286          34,477       a 144-bit history (b = 120..135, p = +-1),
+margin_cnt          2,351    276          33,864       a 144-bit history (b = 120..135, p = +-1),
                                                        one 64-bit count in two registered halves
 prbs7               2,027    89           23,003       the checker's 128-bit count in two
                                                        registered halves; no generator
 regs                1,474    192          20,210       the register map and its read mux
 sagmar_ctrl (top)   76       13           1,266
-sum, hierarchy      12,891   978          156,657      modules kept apart: nothing shared
-flattened (flow)    11,919   977          148,745      the budget's figure: 32 % of it flip-flops
+sum, hierarchy      12,852   968          156,043      modules kept apart: nothing shared
+flattened (flow)    11,701   967          146,366      the budget's figure: 32 % of it flip-flops
 ==================  =======  ===========  ===========  ==========================================
 
 The flow's synthesis of a flattened netlist moves by several per cent with small changes of the
 logic (ABC restructures the whole): intermediate states of this work that differed by a few dozen
-gates read from 146,117 to 162,806 um2, so the margin under 150,000 um2 is thin (and 81 cells
-under 12,000). The commit that first met the budget read 11,739 cells and 146,502 um2; splitting
-the PRBS and margin counts into registered halves (below) cost 180 cells and 2,243 um2.
+gates read from 146,117 to 162,806 um2, so the margin under 150,000 um2 is thin. The commit that
+first met the budget read 11,739 cells and 146,502 um2; with the PRBS and margin counts split into
+registered halves (below) it read 11,919 cells and 148,745 um2, and a 16-bit word count in
+margin_cnt (a window ends by 65,535 words) brought it to the figures above.
 
 Timing, the same run: OpenSTA on the flattened netlist, slow Liberty, 5 % derate, no wires, setup
-on the word clock. Worst path 6.834 ns against 7.793 ns required (slack +0.959 ns):
-``u_cdr.n_trans`` to ``u_cdr.d_therm``, the second word clock of the vote path (the net vote,
+on the word clock. Worst path 6.805 ns against 7.778 ns required (slack +0.973 ns):
+``u_cdr.n_trans`` to ``u_cdr.m_therm``, the second word clock of the vote path (the net vote,
 its saturation and shift, frac + f + prop, the pick, the code's add and its line decoder). The
 first word clock (``data_in`` to ``u_cdr.n_late``, 0.35 ns input delay and a 128-bit count) reads
-6.789 ns; the walk's registered directions 6.798 ns; the margin count's halves 6.34 ns. Worst hold
-+0.277 ns (the reset synchroniser's second flop). The reset's recovery check reads -21.8 ns on the
-unbuffered reset net (977 flip-flops on one synthesised net; the flow's placement buffers it). The
+6.71 ns; the owed code's register 6.76 ns, the walk's registered directions 6.73 ns, the margin
+count's halves 6.33 ns, the PRBS count's halves 5.81 ns. Worst hold +0.277 ns (the reset
+synchroniser's second flop). The reset's recovery check reads -21.5 ns on the unbuffered reset net
+(967 flip-flops on one synthesised net; the flow's placement buffers it). The
 first logic read 8.944 ns against 7.796 ns (-1.148 ns) by the same method (the design review, T4).
-With the flow's speed script (ABC_AREA = 0) the same logic reads 12,699 cells, 163,785 um2 and a
-worst path of 8.77 ns (``u_cdr.owed``, -0.99 ns): the speed script's buffering does not pay here.
+With the flow's speed script (ABC_AREA = 0) the logic before the 16-bit word count read 12,699
+cells, 163,785 um2 and a worst path of 8.77 ns (``u_cdr.owed``, -0.99 ns): the speed script's
+buffering does not pay here.
 Target of the plan: well inside 8 ns, where a prototype met 4.61 ns; 6.8 ns is inside but not well
-inside: the 128-bit counts take about 5 ns each in the area-mapped cells, and the second word
-clock's chain from the vote sums to the lines is as long. Register-transfer figures without wires;
+inside: a 128-bit count takes about 6 ns in the area-mapped cells, and the second word clock's
+chain from the vote sums to the lines is as long; splitting the counts moves their last add into
+the second word clock, whose chain would then pass 7 ns. Register-transfer figures without wires;
 the routed block's figures come from the flow (``flow/run_flow.py``).
 
 Rules and where they are kept

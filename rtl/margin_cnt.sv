@@ -87,9 +87,9 @@ module margin_cnt (
   end
 
   // count window of cnt_words clean words
-  logic [25:0] cnt_wd;               // clean words counted: cnt_bits = 64 cnt_wd
+  logic [15:0] cnt_wd;               // clean words counted (a window ends by 65,535): cnt_bits = 64 cnt_wd
   logic [32:0] err_sum;
-  assign cnt_bits = {cnt_wd, 6'd0};
+  assign cnt_bits = {10'd0, cnt_wd, 6'd0};
   assign err_sum = {1'b0, cnt_err} + {26'd0, res_err};
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -98,8 +98,8 @@ module margin_cnt (
       cnt_busy <= 1'b1; cnt_done <= 1'b0; cnt_err <= '0; cnt_wd <= '0;
     end else if (cnt_busy && res_valid) begin
       cnt_err  <= err_sum[32] ? 32'hFFFF_FFFF : err_sum[31:0];
-      cnt_wd   <= cnt_wd + 26'd1;
-      if (cnt_wd + 26'd1 >= {10'd0, cnt_words}) begin
+      cnt_wd   <= cnt_wd + 16'd1;
+      if ({1'b0, cnt_wd} + 17'd1 >= {1'b0, cnt_words}) begin
         cnt_busy <= 1'b0;
         cnt_done <= 1'b1;
       end
