@@ -418,7 +418,9 @@ boost chosen            3 (27 codes open)     4 (26 codes open; boost 3 reads 25
 data code at lock       spans 4 codes         spans 1 code (256 words, 0 ppm, RJ on)
 ======================  ====================  ================================================
 
-The same bench at slow_cold after the pipeline (the same day, this logic): training_us 31.032,
+The tt run was made again on the logic with margin_cnt's 16-bit word count and printed the same
+four figures. The same bench at slow_cold after the pipeline (the same day, on the logic before
+that word count, which changes no training or scan figure): training_us 31.032,
 timing_margin_ui 0.729, jtol 1.4 and 0.66 UIpp; no run of the logic before at slow_cold was made
 here. The plan's model read 0.663..0.691 UI, 1.3..1.4 UIpp at 1 MHz and 0.64..0.66 UIpp at 20 MHz at
 latencies 2 and 3 (the architecture, CDR). Part of the timing margin's change is the boost choice:
