@@ -418,7 +418,11 @@ boost chosen            3 (27 codes open)     4 (26 codes open; boost 3 reads 25
 data code at lock       spans 4 codes         spans 1 code (256 words, 0 ppm, RJ on)
 ======================  ====================  ================================================
 
-The plan's model read 0.663..0.691 UI, 1.3..1.4 UIpp at 1 MHz and 0.64..0.66 UIpp at 20 MHz at
+The tt run was made again on the logic with margin_cnt's 16-bit word count and printed the same
+four figures. The same bench at slow_cold after the pipeline (the same day, on the logic before
+that word count, which changes no training or scan figure): training_us 31.032,
+timing_margin_ui 0.729, jtol 1.4 and 0.66 UIpp; no run of the logic before at slow_cold was made
+here. The plan's model read 0.663..0.691 UI, 1.3..1.4 UIpp at 1 MHz and 0.64..0.66 UIpp at 20 MHz at
 latencies 2 and 3 (the architecture, CDR). Part of the timing margin's change is the boost choice:
 the firmware's phase scan took boost 4 by one code, where boost 3's deterministic eye at the margin
 latch is wider (54.8 ps against 52.0 ps in the same log; the design review, T13). One seed only;
@@ -448,36 +452,40 @@ cdr_filter          4,555    172          48,456       two 128-bit counts (trans
                                                        one add and two line decoders after the pick
 train_seq           2,369    226          29,244       no count of its own: calibration counts on
                                                        margin_cnt's, one latch at a time
-margin_cnt          2,390    286          34,477       a 144-bit history (b = 120..135, p = +-1),
+margin_cnt          2,351    276          33,864       a 144-bit history (b = 120..135, p = +-1),
                                                        one 64-bit count in two registered halves
 prbs7               2,027    89           23,003       the checker's 128-bit count in two
                                                        registered halves; no generator
 regs                1,474    192          20,210       the register map and its read mux
 sagmar_ctrl (top)   76       13           1,266
-sum, hierarchy      12,891   978          156,657      modules kept apart: nothing shared
-flattened (flow)    11,919   977          148,745      the budget's figure: 32 % of it flip-flops
+sum, hierarchy      12,852   968          156,043      modules kept apart: nothing shared
+flattened (flow)    11,701   967          146,366      the budget's figure: 32 % of it flip-flops
 ==================  =======  ===========  ===========  ==========================================
 
 The flow's synthesis of a flattened netlist moves by several per cent with small changes of the
 logic (ABC restructures the whole): intermediate states of this work that differed by a few dozen
-gates read from 146,117 to 162,806 um2, so the margin under 150,000 um2 is thin (and 81 cells
-under 12,000). The commit that first met the budget read 11,739 cells and 146,502 um2; splitting
-the PRBS and margin counts into registered halves (below) cost 180 cells and 2,243 um2.
+gates read from 146,117 to 162,806 um2, so the margin under 150,000 um2 is thin. The commit that
+first met the budget read 11,739 cells and 146,502 um2; with the PRBS and margin counts split into
+registered halves (below) it read 11,919 cells and 148,745 um2, and a 16-bit word count in
+margin_cnt (a window ends by 65,535 words) brought it to the figures above.
 
 Timing, the same run: OpenSTA on the flattened netlist, slow Liberty, 5 % derate, no wires, setup
-on the word clock. Worst path 6.834 ns against 7.793 ns required (slack +0.959 ns):
-``u_cdr.n_trans`` to ``u_cdr.d_therm``, the second word clock of the vote path (the net vote,
+on the word clock. Worst path 6.805 ns against 7.778 ns required (slack +0.973 ns):
+``u_cdr.n_trans`` to ``u_cdr.m_therm``, the second word clock of the vote path (the net vote,
 its saturation and shift, frac + f + prop, the pick, the code's add and its line decoder). The
 first word clock (``data_in`` to ``u_cdr.n_late``, 0.35 ns input delay and a 128-bit count) reads
-6.789 ns; the walk's registered directions 6.798 ns; the margin count's halves 6.34 ns. Worst hold
-+0.277 ns (the reset synchroniser's second flop). The reset's recovery check reads -21.8 ns on the
-unbuffered reset net (977 flip-flops on one synthesised net; the flow's placement buffers it). The
+6.71 ns; the owed code's register 6.76 ns, the walk's registered directions 6.73 ns, the margin
+count's halves 6.33 ns, the PRBS count's halves 5.81 ns. Worst hold +0.277 ns (the reset
+synchroniser's second flop). The reset's recovery check reads -21.5 ns on the unbuffered reset net
+(967 flip-flops on one synthesised net; the flow's placement buffers it). The
 first logic read 8.944 ns against 7.796 ns (-1.148 ns) by the same method (the design review, T4).
-With the flow's speed script (ABC_AREA = 0) the same logic reads 12,699 cells, 163,785 um2 and a
-worst path of 8.77 ns (``u_cdr.owed``, -0.99 ns): the speed script's buffering does not pay here.
+With the flow's speed script (ABC_AREA = 0) the logic before the 16-bit word count read 12,699
+cells, 163,785 um2 and a worst path of 8.77 ns (``u_cdr.owed``, -0.99 ns): the speed script's
+buffering does not pay here.
 Target of the plan: well inside 8 ns, where a prototype met 4.61 ns; 6.8 ns is inside but not well
-inside: the 128-bit counts take about 5 ns each in the area-mapped cells, and the second word
-clock's chain from the vote sums to the lines is as long. Register-transfer figures without wires;
+inside: a 128-bit count takes about 6 ns in the area-mapped cells, and the second word clock's
+chain from the vote sums to the lines is as long; splitting the counts moves their last add into
+the second word clock, whose chain would then pass 7 ns. Register-transfer figures without wires;
 the routed block's figures come from the flow (``flow/run_flow.py``).
 
 Rules and where they are kept
@@ -624,6 +632,16 @@ at 1 for u = 63, fewer than 64 for u = 0 (T6: an offset just inside either end o
 trims there and passes). Then training fails with cause 1, STATUS names the first such latch (d0,
 d1, e0, e1, m) and FAILMASK all of them.
 
+T6 checked on the model (2026-12-21, the model program's train job, seed 1, on scratch copies of
+tests/cases/model_params_logic.txt with the d0 and d1 offsets set to +X and -X mV; the file's
+latch: trim step 1.3 mV, so trim 31 reaches 40.3 mV, and a band of +-2 mV where it decides at
+random): at 40.9 and 41.9 mV this logic trims d0 to -31 and d1 to +31 and trains (34.088 us); at
+42.9 mV, 2.6 mV beyond trim 31, it fails with cause 1 naming d0, FAILMASK d0 and d1. The logic
+before (commit 9584d28, built in a scratch copy) failed at 41.9 mV with cause 1 (d0), trained at
+40.9 mV only because the band's coin ended d0's search at u = 1 rather than 0, and failed at 42.9
+mV. The logic bench's cases at an offset just inside each end of the trim range are not in this
+commit's bench.
+
 The map search tries every b of 120..135 once, one word each, from 128 outwards (128, 127, 129,
 ..., 120, 135), and keeps the fewest disagreements, the one nearest 128 among equals.
 
@@ -720,7 +738,8 @@ to doc/logic_layout.png.
 
 Synthesis
    The flow's Yosys reads the SystemVerilog through read_slang (``SYNTH_HDL_FRONTEND = slang``),
-   with ``synth -noalumacc`` (see above), and maps on the slow Liberty.
+   with ``synth -noalumacc``, and maps on the slow Liberty with ABC's area script (``ABC_AREA =
+   1``; Size and timing, above).
 
 Constraints (``flow/sagmar_ctrl.sdc``)
    ``wclk`` on ``clk``, 8 ns. ``set_timing_derate -late 1.05 -early 0.95`` on every cell and wire,
@@ -742,7 +761,8 @@ Floorplan and routing
    gasp, hold repair to 0.1 ns.
 
 Figures of the last run
-   ``signoff sim signoff/sagmar.toml flow`` in a copy of the tree, 2026-12-20, with the bench
+   Of the first logic, before the pipeline and the lean logic; the flow has not run on this logic
+   yet. ``signoff sim signoff/sagmar.toml flow`` in a copy of the tree, 2026-12-20, with the bench
    entry ``command = "python3 flow/run_flow.py"`` and ``minutes = 60``: the time-out stopped it in
    the detailed router's third pass, so the script printed no figure and signoff read none; these
    are the flow's own logs. Synthesis: 21,738 cells,
