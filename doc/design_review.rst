@@ -313,14 +313,20 @@ fixed in this tree; it stands in signoff/pending under the key given.
      - the logic bench cannot catch a dead margin counter or PRBS checker; the reset test ran the
        clock through reset
      - a counting fault ships
-     - reset test with the clock stopped and values checked against the register map (done);
-       open (review_T5): cases that must count errors, a planted counter slip
-     - reset test (reset_wrong_values); the counting cases are not built
+     - reset test with the clock stopped and values checked against the register map; logic bench
+       cases that must count: a threshold beyond the eye (the exact split of ones and zeros over
+       8128 bits), the bathtub's edges (0 errors inside, at least a stated count outside), the PRBS
+       checker's injected errors (exactly 15 after 5 injections)
+     - reset test (reset_wrong_values); logic bench cases threshold_beyond_eye_counts_every_bit,
+       bathtub_edges_count, prbs_injected_errors_counted; planted fault margin_count_stuck (the
+       margin counter's window never adds) caught by logic_failures (doc/logic.rst, The logic bench)
    * - T6
      - calibration fails a latch whose search ends at trim +31
      - a trimmable latch reported failed
-     - open (review_T6)
-     - not built
+     - a search that ends at an end code fails the latch only if it still reads 7/8 of 512 samples
+       at one level there (train_seq)
+     - logic bench cases trim_end_plus31_inside_passes, trim_end_minus31_inside_passes (three
+       seeds each), trim_end_plus31_outside_fails_d1, trim_end_minus31_outside_fails_m
    * - T7
      - the model's pulse is fitted on the same PRBS-7 bits the lane carries
      - the agreement rows prove little
