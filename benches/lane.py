@@ -63,7 +63,7 @@ from modelpar import number, read_model_output  # noqa: E402
 import picode  # noqa: E402
 import stim  # noqa: E402
 from meas import bits as mbits  # noqa: E402
-from meas import energy, eye, prbs, wave  # noqa: E402
+from meas import bathtub, energy, eye, prbs, wave  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI  # 8 GHz half-rate clock
@@ -905,8 +905,17 @@ def lane_figures(w, sent, log):
 # ---------------------------------------------------------------- the model
 
 MODEL = ROOT / "build" / "model" / "sagmar_model"
-MODEL_SEED = 1
+# The model's rows are each the worst over these fixed seeds (the design review, T8). The lane
+# carries one trained state into its transistor run: the training of LANE_SEED, fixed so that the
+# transistor run does not move with the model's other seeds and reruns the same codes (the rows
+# hold the seeds' spread).
+MODEL_SEEDS = (1, 2, 3, 4)
+LANE_SEED = 1
+BATHTUB_WORDS = 64  # words a bathtub point: 4096 margin bits, four hunting periods of the CDR
 BENCH_FIGURES = ["training_us", "timing_margin_ui", "jtol_1mhz_uipp", "jtol_20mhz_uipp"]
+# the worse of two seeds' figures, by name
+WORSE = {"training_us": max, "timing_margin_ui": min, "jtol_1mhz_uipp": min, "jtol_20mhz_uipp": min,
+         "cdr_dither_codes": max}
 CODE_KEYS = ["boost", "code_data", "code_margin", "skew_codes"] + [f"trim_{name}" for name in LATCHES]
 
 
@@ -937,10 +946,10 @@ def model_program():
     return MODEL
 
 
-def run_model(job, params, out, log, extra=()):
+def run_model(job, params, out, log, extra=(), seed=LANE_SEED):
     """One run of the model program; returns ({name: value}, [assumptions]). A non-zero exit fails."""
     out.mkdir(parents=True, exist_ok=True)
-    cmd = [str(model_program()), f"+params={params}", f"+job={job}", f"+seed={MODEL_SEED}", f"+out={out}", *extra]
+    cmd = [str(model_program()), f"+params={params}", f"+job={job}", f"+seed={seed}", f"+out={out}", *extra]
     done = subprocess.run(cmd, cwd=out, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True, errors="replace")
     (out / "model.log").write_text(done.stdout)
@@ -957,6 +966,98 @@ def run_model(job, params, out, log, extra=()):
     for name, value in figures.items():
         print(f"model +job={job}: {name} = {value}", file=log)
     return figures, notes
+
+
+def seed_figures(printed, rows, table, ui_ps):
+    """One seed's figures from its bench job: the program's training_us, jtol_1mhz_uipp,
+    jtol_20mhz_uipp and cdr_dither_codes, and timing_margin_ui from its bathtub (counted with RJ on),
+    both arms fitted on the Q scale (meas/bathtub.py). Where the fit is not reached the timing margin
+    is the program's bathtub_edges_ui, DJ from the last error-free codes plus an assumed RJ, and
+    'fit' says why. ({name: number}, the fit's dict). ValueError on a figure missing or garbled."""
+    out = {name: number(printed, name) for name in ("training_us", "jtol_1mhz_uipp", "jtol_20mhz_uipp")}
+    out["cdr_dither_codes"] = number(printed, "cdr_dither_codes", integer=True)
+    fit = bathtub.fit_arms(rows, table, number(printed, "code_margin", integer=True), ui_ps)
+    out["timing_margin_ui"] = fit["opening_ui"] if fit["fitted"] else number(printed, "bathtub_edges_ui")
+    return out, fit
+
+
+def worst_over_seeds(per_seed):
+    """{name: (worst value, its seed)} over {seed: {name: value}} for the names of WORSE, the lower
+    seed on a tie. ValueError when a seed lacks a figure or there is no seed."""
+    if not per_seed:
+        raise ValueError("no seed to take a worst over")
+    worst = {}
+    for name, pick in WORSE.items():
+        for seed in sorted(per_seed):
+            if name not in per_seed[seed]:
+                raise ValueError(f"seed {seed} gives no {name}")
+            value = per_seed[seed][name]
+            if name not in worst or (value != worst[name][0] and pick(value, worst[name][0]) == value):
+                worst[name] = (value, seed)
+    return worst
+
+
+def fit_text(fit):
+    if not fit["fitted"]:
+        return f"no Q-scale fit ({fit['reason']}): DJ from the last error-free codes plus an assumed RJ"
+    return (f"Q-scale fit on {len(fit['points_l'])} + {len(fit['points_r'])} counted points (offsets "
+            f"{','.join(str(p[0]) for p in fit['points_l'])} / {','.join(str(p[0]) for p in fit['points_r'])}): "
+            f"RJ {fit['sigma_l_ps']:.2f} / {fit['sigma_r_ps']:.2f} ps, DJ {fit['dj_ps']:.2f} ps, arms at 1e-12 "
+            f"{fit['left_ps']:+.2f} / {fit['right_ps']:+.2f} ps")
+
+
+def model_bench(params, folder, log):
+    """The model bench: the bench job at every seed of MODEL_SEEDS, each seed's figures in the log
+    and printed under NAME_seedN, each row the worst over the seeds. {name: value} to print."""
+    p = modelpar.read_params(params.read_text())
+    try:
+        table = [float(x) for x in p["pi_margin"]]
+        ui_ps = float(p["ui_ps"][0])
+    except (KeyError, IndexError, ValueError) as error:
+        raise BenchFailure(f"the parameter file's margin table or UI: {error}") from None
+    per_seed, fits, boost, out = {}, {}, {}, {}
+    for seed in MODEL_SEEDS:
+        run = folder / f"model_bench_seed{seed}"
+        printed, _ = run_model("bench", params, run, log, (f"+bwords={BATHTUB_WORDS}",), seed=seed)
+        if "fail" in printed.get("status", "").lower():
+            raise BenchFailure(f"the model's training at seed {seed} reports status {printed['status']}")
+        try:
+            rows = bathtub.read_scan(run / "bathtub.csv")
+            per_seed[seed], fits[seed] = seed_figures(printed, rows, table, ui_ps)
+            boost[seed] = (number(printed, "boost", integer=True), number(printed, "boost_best", integer=True),
+                           number(printed, "boost_eye_chosen_ps"), number(printed, "boost_eye_best_ps"))
+        except (OSError, ValueError) as error:
+            raise BenchFailure(f"the model's bench job at seed {seed}: {error}") from None
+        f = per_seed[seed]
+        print(f"model seed {seed}: training_us {f['training_us']:.3f}, timing_margin_ui {f['timing_margin_ui']:.4f} "
+              f"({fit_text(fits[seed])}; the edges' figure {printed['bathtub_edges_ui']}), jtol_1mhz_uipp "
+              f"{f['jtol_1mhz_uipp']:.2f}, jtol_20mhz_uipp {f['jtol_20mhz_uipp']:.2f}, cdr_dither_codes "
+              f"{f['cdr_dither_codes']}; boost {boost[seed][0]} chosen ({boost[seed][2]:.2f} ps noise-free eye at the "
+              f"margin latch), boost {boost[seed][1]} widest ({boost[seed][3]:.2f} ps)", file=log)
+        for name, value in f.items():
+            out[f"{name}_seed{seed}"] = value
+    try:
+        worst = worst_over_seeds(per_seed)
+    except ValueError as error:
+        raise BenchFailure(str(error)) from None
+    for name, (value, seed) in worst.items():
+        print(f"model worst over seeds {', '.join(map(str, MODEL_SEEDS))}: {name} = {value:.6g} (seed {seed})", file=log)
+        out[name] = value
+    tm_seed = worst["timing_margin_ui"][1]
+    fit = fits[tm_seed]
+    out["timing_margin_fitted"] = int(fit["fitted"])
+    if fit["fitted"]:
+        out["timing_margin_rj_ps"] = fit["rj_ps"]
+        out["timing_margin_dj_ps"] = fit["dj_ps"]
+    else:
+        print(f"model: the timing margin's worst seed {tm_seed} has {fit_text(fit)}", file=log)
+    shortfall = {seed: b[3] - b[2] for seed, b in boost.items()}
+    s = max(sorted(shortfall), key=lambda k: shortfall[k])
+    out |= {"boost_chosen": boost[s][0], "boost_best": boost[s][1], "boost_eye_chosen_ps": boost[s][2],
+            "boost_eye_best_ps": boost[s][3]}
+    print(f"model: the boost choice's largest shortfall in noise-free eye at the margin latch, seed {s}: "
+          f"{shortfall[s]:.2f} ps", file=log)
+    return out
 
 
 # ---------------------------------------------------------------- model against transistors
@@ -1009,16 +1110,10 @@ def main(argv):
     print(f"parameter file {params}", file=log)
 
     if model_only:
-        printed, _ = run_model("bench", params, folder / "model_bench", log)
-        if "fail" in printed.get("status", "").lower():
-            raise BenchFailure(f"the model's training reports status {printed['status']}")
-        try:
-            figures = {name: number(printed, name) for name in BENCH_FIGURES}
-        except ValueError as error:
-            raise BenchFailure(str(error)) from None
+        figures = model_bench(params, folder, log)
         log.close()
         for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
         return
 
     printed, _ = run_model("train", params, folder / "model_train", log)

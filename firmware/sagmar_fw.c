@@ -224,11 +224,13 @@ static long errors_at(long off)
 /* One edge of the opening, searched from a guess (the last boost code's edge): outward code by code
    while the points stay error-free, else inward to the first error-free one. dir is +1 for the
    upper edge, -1 for the lower; returns the last error-free offset (0 when only offset 0 is), or
-   99 on a fault. */
-static long edge_from(long guess, long dir)
+   99 on a fault; *fail_e is the error count at the first failing code beyond it (0 when the
+   opening reaches the end of the offset range). */
+static long edge_from(long guess, long dir, long *fail_e)
 {
     long o, e, last;
     if (guess * dir < 1) guess = dir;
+    *fail_e = 0;
     e = errors_at(guess);
     if (e < 0) return 99;
     if (e == 0) {
@@ -236,31 +238,42 @@ static long edge_from(long guess, long dir)
         for (o = guess + dir; o >= -32 && o <= 32; o += dir) {
             e = errors_at(o);
             if (e < 0) return 99;
-            if (e > 0) break;
+            if (e > 0) { *fail_e = e; break; }
             last = o;
         }
         return last;
     }
+    *fail_e = e;
     for (o = guess - dir; o != 0; o -= dir) {
         e = errors_at(o);
         if (e < 0) return 99;
         if (e == 0) return o;
+        *fail_e = e;
     }
     return 0;
 }
 
 /* The margin latch's own phase scan at threshold 0 around offset 0: the run of error-free offsets
    [lo, hi] holding 0, each edge searched from *lo and *hi as given; returns its width in codes (0
-   when offset 0 fails, -1 on a fault). The margin offset is back at 0 at the end. */
-static long opening(long *lo, long *hi)
+   when offset 0 fails, -1 on a fault). *score is the width in codes with a part of a code at each
+   edge from the first failing code beyond it: 1 - 4 BER, at least 0 (1 at a first error, 0 at a
+   crossing's centre, where a quarter of the bits fail: half of them change), so that openings of
+   equal width rank by how far their edges reach into the next code. bits: margin bits a point.
+   The margin offset is back at 0 at the end. */
+static long opening(long *lo, long *hi, long bits, double *score)
 {
-    long e = errors_at(0);
+    long e = errors_at(0), el, eh;
+    double fl, fh;
+    *score = 0.0;
     if (e < 0) return -1;
     if (e > 0) { *lo = 1; *hi = 0; return 0; }
-    *hi = edge_from(*hi, 1);
-    *lo = edge_from(*lo, -1);
+    *hi = edge_from(*hi, 1, &eh);
+    *lo = edge_from(*lo, -1, &el);
     if (*hi == 99 || *lo == 99) return -1;
     if (errors_at(0) < 0) return -1;
+    fl = 1.0 - 4.0 * (double)el / (double)bits;
+    fh = 1.0 - 4.0 * (double)eh / (double)bits;
+    *score = (double)(*hi - *lo + 1) + (fl > 0.0 ? fl : 0.0) + (fh > 0.0 ? fh : 0.0);
     return *hi - *lo + 1;
 }
 
@@ -309,7 +322,8 @@ static void read_trained(void)
 
 /* Training, then the boost choice: at each boost code, after the CDR has followed the new eye, the
    margin latch's phase scan at threshold 0, each edge searched from the last code's; the widest
-   opening wins, ties to the lower code. A point counts `bwords` words (16: about one period of
+   opening wins, its width in codes with a part of a code at each edge from the errors of the first
+   failing code beyond it (opening()), ties to the lower code. A point counts `bwords` words (16: about one period of
    the CDR's hunting seen at lock, so that every code sees its dither). The margin skew is then
    moved to the middle of the winner's opening. */
 static int job_train(void)
@@ -317,6 +331,7 @@ static int job_train(void)
     long settle = arg_int("settle", 48), bwords = arg_int("bwords", 16);
     long mask = arg_int("boosts", 0xFF), fixed = arg_int("boost", -1);
     long best = -1, best_w = -1, best_lo = 0, best_hi = 0, lo = -8, hi = 8;
+    double best_score = -1.0;
     setup_common();
     if (fixed >= 0) wr(SAGMAR_BOOST, (unsigned)fixed & 7u);
     if (!run_training(0)) { put("status", 1); return 0; }
@@ -324,16 +339,19 @@ static int job_train(void)
         wr(SAGMAR_CNT_WORDS, (unsigned)bwords);
         for (long b = 0; b < 8; b++) {
             long w;
+            double score;
             char k[24];
             if (!(mask & (1L << b))) continue;
             wr(SAGMAR_BOOST, (unsigned)b);
             idle(settle);
-            w = opening(&lo, &hi);
+            w = opening(&lo, &hi, 64 * bwords, &score);
             if (w == 0) { lo = -8; hi = 8; }
             if (w < 0) { put("status", 1); return 0; }
             snprintf(k, sizeof k, "open_boost%ld", b);
             put(k, (double)w);
-            if (w > best_w) { best_w = w; best = b; best_lo = lo; best_hi = hi; }
+            snprintf(k, sizeof k, "score_boost%ld", b);
+            put(k, score);
+            if (score > best_score) { best_score = score; best_w = w; best = b; best_lo = lo; best_hi = hi; }
         }
         if (best < 0) { printf("firmware: no boost code to choose from\n"); put("status", 1); return 0; }
         wr(SAGMAR_BOOST, (unsigned)best);

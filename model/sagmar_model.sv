@@ -2,6 +2,7 @@
 //   +params=FILE +job=train|bench|shmoo|eye +seed=N +out=DIR [+bits=FILE] [+codes=FILE]
 //   [+div_phase=0|1] [+boost=B: no boost choice] [+ostep=N +tstep=N +words=N for the shmoo]
 //   [+trace=FILE: the training trace, a row a word clock, in any job that trains]
+//   [+bwords=N: words a bathtub point in the bench job, 32 unless given]
 // prints name = value lines ('#' lines say what each figure assumes), writes its CSVs into DIR and
 // ends with a non-zero status on any failure (parameters, assertions, training, firmware).
 module sagmar_model;
@@ -10,6 +11,7 @@ module sagmar_model;
   import sagmar_par::*;
 
   localparam real ALPHA = 14.07;     // dual-Dirac, 1e-12
+  localparam int DITHER_WORDS = 256; // the dither at lock is read over this many words
 
   sm_system u_sys();
 
@@ -86,11 +88,25 @@ module sagmar_model;
              int'(res("boost_open_codes")), int'(res("words")));
     $display("# training: the logic's own training took %0d words (TRAIN_WORDS), the margin divider's phase check included; presets of the margin divider: %0d (the model starts it in phase)",
              int'(res("train_words")), int'(res("mdiv_presets")));
-    for (int b = 0; b < 8; b++) begin
-      real w = res($sformatf("open_boost%0d", b)), we, ce;
-      if (w == w) begin
-        u_sys.sm_lane.u_eye.at_latch(u_sys.sm_lane.u_m.trip(u_sys.trim_m) + thresh_mv[63], b, we, ce);
-        $display("# boost %0d: %0d codes open in the scan; the model's deterministic eye at the margin latch %.1f ps", b, int'(w), we);
+    begin
+      int best = -1;
+      real best_ps = -1.0, chosen_ps = -1.0;
+      for (int b = 0; b < 8; b++) begin
+        real w = res($sformatf("open_boost%0d", b)), we, ce;
+        if (w == w) begin
+          u_sys.sm_lane.u_eye.at_latch(u_sys.sm_lane.u_m.trip(u_sys.trim_m) + thresh_mv[63], b, we, ce);
+          $display("# boost %0d: %0d codes open in the scan (%.1f by the firmware's measure); the model's deterministic eye at the margin latch %.1f ps",
+                   b, int'(w), res($sformatf("score_boost%0d", b)), we);
+          if (we > best_ps) begin best_ps = we; best = b; end
+          if (b == int'(res("boost"))) chosen_ps = we;
+        end
+      end
+      if (best >= 0) begin
+        $display("boost_best = %0d", best);
+        $display("boost_eye_chosen_ps = %.2f", chosen_ps);
+        $display("boost_eye_best_ps = %.2f", best_ps);
+        $display("# boost_eye_chosen_ps, boost_eye_best_ps: the model's deterministic (noise-free) eye at the margin latch, threshold 0, trip after trim, at the chosen boost %0d and at the boost %0d whose eye is widest",
+                 int'(res("boost")), best);
       end
     end
     fd = $fopen({outdir, "/codes.txt"}, "w");
@@ -101,18 +117,21 @@ module sagmar_model;
     $fclose(fd);
   endtask
 
-  // ---- timing margin: the bathtub with RJ off, its edges, minus ALPHA x RJ
+  // ---- the bathtub: the margin latch's errors by offset at threshold 0, RJ on, the CDR running;
+  // its edges (the last error-free codes, half a code beyond) less ALPHA x RJ. That figure is DJ
+  // from the last error-free codes plus an assumed RJ; the bench (benches/lane.py) fits both arms
+  // of bathtub.csv on the Q scale (meas/bathtub.py) for the timing margin.
 
-  task automatic timing_margin();
+  int bt_words = 32;
+
+  task automatic bathtub_scan();
     bit ok;
     int lo, hi;
     real cm = res("code_margin"), w_ps, tm;
-    u_sys.sm_lane.rj_on = 0;
-    u_sys.job("bathtub", fw_args($sformatf("lo=-32 hi=32 step=1 words=8 thresh=0 out=%s/bathtub.csv", outdir)), ok);
-    u_sys.sm_lane.rj_on = 1;
+    u_sys.job("bathtub", fw_args($sformatf("lo=-32 hi=32 step=1 words=%0d thresh=0 out=%s/bathtub.csv", bt_words, outdir)), ok);
     if (!ok) begin fail("the bathtub scan failed"); return; end
     if (res("err+0") != 0.0) begin
-      $display("timing_margin_ui = %.4f", -ALPHA * rj_ps / ui_ps);
+      $display("bathtub_edges_ui = %.4f", -ALPHA * rj_ps / ui_ps);
       $display("# bathtub closed at offset 0 (%0d errors)", int'(res("err+0")));
       return;
     end
@@ -121,9 +140,11 @@ module sagmar_model;
     while (lo > -32 && res(okey("err", lo - 1)) == 0.0) lo--;
     w_ps = phase_of(pi_margin, cm + real'(hi) + 0.5) - phase_of(pi_margin, cm + real'(lo) - 0.5);
     tm = (w_ps - ALPHA * rj_ps) / ui_ps;
-    $display("timing_margin_ui = %.4f", tm);
-    $display("# timing margin: margin latch bathtub at threshold 0 with RJ off and the CDR running, error-free offsets %0d..%0d (%0d bits a point), edges half a code beyond, %.2f ps by the margin table at code %0d; minus %.2f x RJ %.2f ps rms (dual-Dirac, estimated 1e-12); DJ: the pulse tables' ISI, latch offsets after trim, sensitivity %.1f mV, DCD %.1f ps, CDR dither",
-             lo, hi, int'(res("bits+0")), w_ps, int'(cm), ALPHA, rj_ps, sens_mv, dcd_ps);
+    $display("bathtub_edges_ui = %.4f", tm);
+    $display("# bathtub: margin latch at threshold 0, RJ %.2f ps rms on, the CDR running, offsets -32..32, %0d words (%0d bits) a point, written to %s/bathtub.csv",
+             rj_ps, bt_words, int'(res("bits+0")), outdir);
+    $display("# bathtub_edges_ui: DJ from the last error-free codes plus an assumed RJ: error-free offsets %0d..%0d, edges half a code beyond, %.2f ps by the margin table at code %0d, minus %.2f x RJ %.2f ps rms",
+             lo, hi, w_ps, int'(cm), ALPHA, rj_ps);
     if (lo == -32 || hi == 32) $display("# the bathtub reached the end of the offset range: the figure is a lower bound");
   endtask
 
@@ -280,8 +301,10 @@ module sagmar_model;
     void'($value$plusargs("out=%s", outdir));
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("trace=%s", tracefile));
+    void'($value$plusargs("bwords=%d", bt_words));
     if (!$value$plusargs("params=%s", pfile)) fail("+params=FILE missing");
     if (!$value$plusargs("job=%s", job)) fail("+job=train|bench|shmoo|eye missing");
+    if (bt_words < 16 || bt_words > 1024) fail($sformatf("+bwords=%0d: a bathtub point spans 16..1024 words (at least the CDR's hunting period)", bt_words));
     if (failures == 0 && sagmar_par::load(pfile) != 0) fail("bad parameter file");
     if (failures == 0) begin
       if ($value$plusargs("bits=%s", bitsfile)) begin
@@ -306,16 +329,19 @@ module sagmar_model;
           train(ok);
           if (ok) begin
             int cmin, cmax, c0, c;
-            // the data code's spread at lock, unwrapped around its first value
+            // the dither at lock: the data code's span over DITHER_WORDS words, unwrapped around its
+            // first value
             cmin = 64; cmax = -64; c0 = u_sys.sm_lane.u_pi_d.code;
-            repeat (256) begin
+            repeat (DITHER_WORDS) begin
               u_sys.words(1);
               c = ((u_sys.sm_lane.u_pi_d.code - c0 + 96) % 64) - 32;
               if (c < cmin) cmin = c;
               if (c > cmax) cmax = c;
             end
-            $display("# CDR at lock, 0 ppm, RJ on: the data code spans %0d codes over 256 words", cmax - cmin);
-            timing_margin();
+            $display("cdr_dither_codes = %0d", cmax - cmin);
+            $display("# cdr_dither_codes: the data code's span (max - min, codes of 1/32 UI) at lock over %0d words, 0 ppm, RJ on, boost %0d",
+                     DITHER_WORDS, int'(u_sys.boost));
+            bathtub_scan();
             jtol();
             $display("# model words simulated: %0d (%.1f us of lane time)", u_sys.sm_lane.word, 0.008 * real'(u_sys.sm_lane.word));
           end

@@ -117,3 +117,124 @@ def test_missing_scan_fails(tmp_path):
 def test_garbled_scan_fails(tmp_path, text):
     with pytest.raises(ValueError):
         bathtub.read_scan(write(tmp_path, text))
+
+
+# ---- the Q-scale fit of counted arms (fit_arms)
+
+def counted(mu_l, sig_l, mu_r, sig_r, bits=10**8, rho=0.5, offsets=range(-32, 33), step=125 / 64):
+    """A bathtub counted with Gaussian arms of known Dirac and RJ on the LINEAR table at code 20:
+    errors = round(bits x rho (Q((x - mu_l)/sig_l) + Q((mu_r - x)/sig_r)))."""
+    rows = []
+    for o in offsets:
+        x = o * step
+        ber = rho * (bathtub.q_tail((x - mu_l) / sig_l) + bathtub.q_tail((mu_r - x) / sig_r))
+        rows.append((o, 0, min(bits, round(bits * ber)), bits))
+    return rows
+
+
+def test_fit_recovers_a_known_rj_and_dj():
+    # Diracs at -30 and +28 ps (DJ 62.5 - 58 = 4.5 ps), RJ 2 ps on each arm
+    fit = bathtub.fit_arms(counted(-30.0, 2.0, 28.0, 2.0), LINEAR, 20, UI)
+    assert fit["fitted"], fit["reason"]
+    assert len(fit["points_l"]) >= 3 and len(fit["points_r"]) >= 3
+    assert fit["sigma_l_ps"] == pytest.approx(2.0, rel=0.01)
+    assert fit["sigma_r_ps"] == pytest.approx(2.0, rel=0.01)
+    assert fit["rj_ps"] == pytest.approx(2.0, rel=0.01)
+    assert fit["mu_l_ps"] == pytest.approx(-30.0, abs=0.05)
+    assert fit["mu_r_ps"] == pytest.approx(28.0, abs=0.05)
+    assert fit["dj_ps"] == pytest.approx(4.5, abs=0.1)
+    # at 1e-12 each arm lies 7.035 sigma inside its Dirac: 58 - 4 x 7.035 = 29.86 ps
+    assert fit["left_ps"] == pytest.approx(-30.0 + 7.035 * 2.0, abs=0.1)
+    assert fit["opening_ui"] == pytest.approx((58.0 - 4 * 7.035) / 62.5, abs=0.003)
+
+
+def test_fit_known_answer_at_rj_half_a_ps_on_a_fine_table():
+    # a table of 0.25 ps a code, so that the 0.5 ps arms hold several points
+    fine = [0.25 * c for c in range(64)]
+    rows = counted(-6.0, 0.5, 5.0, 0.5, offsets=range(-32, 33), step=0.25)
+    fit = bathtub.fit_arms(rows, fine, 32, UI)
+    assert fit["fitted"], fit["reason"]
+    assert fit["rj_ps"] == pytest.approx(0.5, rel=0.02)
+    assert fit["dj_ps"] == pytest.approx(62.5 - 11.0, abs=0.05)
+
+
+def test_unequal_arms_in_both_orders():
+    a = bathtub.fit_arms(counted(-30.0, 1.5, 28.0, 3.0), LINEAR, 20, UI)
+    b = bathtub.fit_arms(counted(-28.0, 3.0, 30.0, 1.5), LINEAR, 20, UI)
+    assert a["fitted"] and b["fitted"]
+    assert (a["sigma_l_ps"], a["sigma_r_ps"]) == (pytest.approx(1.5, rel=0.02), pytest.approx(3.0, rel=0.02))
+    assert (b["sigma_l_ps"], b["sigma_r_ps"]) == (pytest.approx(3.0, rel=0.02), pytest.approx(1.5, rel=0.02))
+    assert a["mu_l_ps"] == pytest.approx(-30.0, abs=0.05) and b["mu_l_ps"] == pytest.approx(-28.0, abs=0.05)
+    # mirrored arms: the same opening, each edge on its own side
+    assert a["opening_ui"] == pytest.approx(b["opening_ui"], abs=1e-3)
+    assert a["left_ps"] == pytest.approx(-b["right_ps"], abs=0.1)
+    assert a["left_ps"] < 0 < a["right_ps"]
+
+
+def test_a_swapped_arm_is_not_fitted():
+    # the left arm's counts mirrored so that they fall toward the crossing: no line of the arm's slope
+    rows = counted(-30.0, 2.0, 28.0, 2.0)
+    good = {o: e for o, _, e, _ in rows}
+    lo = bathtub.fit_arms(rows, LINEAR, 20, UI)["lo"]
+    arm = [o for o in range(lo - 1, -33, -1) if 0 < good[o] <= 0.25 * 10**8]
+    swapped = {o: good[arm[-1 - k]] for k, o in enumerate(arm)}
+    rows = [(o, t, swapped.get(o, e), b) for o, t, e, b in rows]
+    fit = bathtub.fit_arms(rows, LINEAR, 20, UI)
+    assert not fit["fitted"]
+    assert "left arm" in fit["reason"]
+
+
+def test_the_neighbouring_eye_beyond_the_crossing_is_left_out():
+    # beyond the crossing (BER rho/2 at the left Dirac, -30 ps = -15.36 codes) the errors fall again
+    # (the next eye's arm, as the margin bit map compares the next bit): they change nothing
+    step = 125 / 64
+    one = counted(-30.0, 2.0, 28.0, 2.0)
+    by = {o: e for o, _, e, _ in one}
+    c = -30.0 / step
+    mirrored = [(o, 0, by[o] if o >= c else round(10**8 * 0.5 * (bathtub.q_tail(((2 * c - o) * step + 30.0) / 2.0)
+                + bathtub.q_tail((28.0 - (2 * c - o) * step) / 2.0))), 10**8) for o in range(-32, 33)]
+    assert mirrored[0][2] < mirrored[14][2]  # the errors fall again toward offset -32
+    ref = bathtub.fit_arms([r for r in one if r[0] >= c], LINEAR, 20, UI)
+    fit = bathtub.fit_arms(mirrored, LINEAR, 20, UI)
+    assert fit["fitted"]
+    assert [p[0] for p in fit["points_l"]] == [p[0] for p in ref["points_l"]]
+    assert fit["sigma_l_ps"] == pytest.approx(ref["sigma_l_ps"])
+    assert fit["sigma_l_ps"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_an_rj_off_step_is_named_not_fitted():
+    # errors from zero to half at one code: a single counted point on each arm
+    rows = [(o, 0, 0 if -12 <= o <= 13 else 2048, 4096) for o in range(-32, 33)]
+    rows = [(o, t, 100 if o in (-13, 14) else e, b) for o, t, e, b in rows]
+    fit = bathtub.fit_arms(rows, LINEAR, 20, UI)
+    assert not fit["fitted"]
+    assert "fewer than 2" in fit["reason"]
+    assert (fit["lo"], fit["hi"]) == (-12, 13)
+
+
+def test_fit_closed_at_offset_zero_and_bad_scans():
+    rows = [(o, 0, 5, 512) for o in range(-32, 33)]
+    assert not bathtub.fit_arms(rows, LINEAR, 20, UI)["fitted"]
+    with pytest.raises(ValueError):
+        bathtub.fit_arms(counted(-30.0, 2.0, 28.0, 2.0) + [(40, 3, 0, 512)], LINEAR, 20, UI)
+    with pytest.raises(ValueError):
+        bathtub.fit_arms([r for r in counted(-30.0, 2.0, 28.0, 2.0) if r[0] != 0], LINEAR, 20, UI)
+    with pytest.raises(ValueError):
+        bathtub.fit_arms(counted(-30.0, 2.0, 28.0, 2.0), LINEAR, 20, 0.0)
+    with pytest.raises(ValueError):
+        bathtub.fit_arms(counted(-30.0, 2.0, 28.0, 2.0), LINEAR, 20, UI, rho=0.5, ber_max=0.6)
+
+
+def test_fit_from_a_written_scan(tmp_path):
+    rows = counted(-30.0, 2.0, 28.0, 2.0, bits=4096 * 1000)
+    text = "offset_codes,threshold_code,errors,bits\n" + "".join(f"{o},{t},{e},{b}\n" for o, t, e, b in rows)
+    fit = bathtub.fit_arms(bathtub.read_scan(write(tmp_path, text)), LINEAR, 20, UI)
+    assert fit["fitted"] and fit["rj_ps"] == pytest.approx(2.0, rel=0.03)
+
+
+def test_q_inv():
+    assert bathtub.q_inv(1e-12) == pytest.approx(7.034, abs=1e-3)
+    assert bathtub.q_inv(0.5) == pytest.approx(0.0, abs=1e-12)
+    assert bathtub.q_tail(bathtub.q_inv(1e-3)) == pytest.approx(1e-3, rel=1e-9)
+    with pytest.raises(ValueError):
+        bathtub.q_inv(0.0)
