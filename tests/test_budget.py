@@ -21,8 +21,8 @@ def line(lines, start):
 
 
 def test_plan_table_known_answer():
-    """The architecture's table: 0.60 UI, 150 mVppd, 12 + 10 mV, duty 0.05 UI, DNL 0.03 UI, +-1 code,
-    RJ 0.5 ps -> 0.27 UI."""
+    """The architecture's table: 0.60 UI, 150 mVppd, 12 + 10 mV, duty 0.05 UI, DNL 0.03 UI, +-1 code
+    (a span of 2), RJ 0.5 ps -> 0.27 UI."""
     got = budget.budget(**budget.PLAN)
     lines = dict(got)
     assert got[-1][1] == pytest.approx(0.27, abs=0.01)
@@ -46,7 +46,7 @@ def test_rj_counts_once_and_with_its_sign():
 
 def test_each_term_narrows_the_opening():
     base = budget.budget(**budget.PLAN)[-1][1]
-    for key, more in (("offset_mv", 20.0), ("sens_mv", 20.0), ("duty_ui", 0.1), ("dnl_ui", 0.06), ("dither_codes", 2.0),
+    for key, more in (("offset_mv", 20.0), ("sens_mv", 20.0), ("duty_ui", 0.1), ("dnl_ui", 0.06), ("dither_span_codes", 4.0),
                       ("rj_ps", 0.7)):
         opening = budget.budget(**(budget.PLAN | {key: more}))[-1][1]
         assert opening < base - 0.005, key
@@ -87,3 +87,53 @@ def test_command_line():
     assert done.returncode != 0
     done = subprocess.run([sys.executable, str(ROOT / "model" / "budget.py"), "--rj-ps", "-1"], capture_output=True, text=True)
     assert done.returncode == 1 and "rj_ps" in done.stderr
+
+
+def test_dither_span_costs_its_span():
+    # a span of 5 codes (the design review's A2 case) costs 5/32 UI: 0.27 + 0.0625 - 0.156 = 0.18
+    five = budget.budget(**(budget.PLAN | {"dither_span_codes": 5.0}))
+    assert line(dict(five), "CDR dither") == pytest.approx(-5 / 32, abs=1e-9)
+    assert five[-1][1] == pytest.approx(budget.budget(**budget.PLAN)[-1][1] + 2 / 32 - 5 / 32, abs=1e-9)
+
+
+def log(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_dither_from_logs_takes_the_largest_in_either_order(tmp_path):
+    a = log(tmp_path, "tt.log", "training_us = 33.5\ncdr_dither_codes = 4\n# note\n")
+    b = log(tmp_path, "slow_hot.log", "cdr_dither_codes = 2\ntiming_margin_ui = 0.29\n")
+    assert budget.dither_from([a, b]) == (4, str(a))
+    assert budget.dither_from([b, a]) == (4, str(a))
+    assert budget.dither_from([b]) == (2, str(b))
+
+
+@pytest.mark.parametrize("text", ["training_us = 33.5\n", "cdr_dither_codes = 4\ncdr_dither_codes = 5\n",
+                                  "cdr_dither_codes = 2.5\n", "cdr_dither_codes = x\n", "cdr_dither_codes = -1\n"])
+def test_dither_from_a_garbled_log_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        budget.dither_from([log(tmp_path, "bad.log", text)])
+
+
+def test_dither_from_a_missing_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        budget.dither_from([tmp_path / "none.log"])
+    with pytest.raises(ValueError):
+        budget.dither_from([])
+
+
+def test_command_line_takes_the_model_dither(tmp_path):
+    a = log(tmp_path, "tt.log", "cdr_dither_codes = 4\n")
+    b = log(tmp_path, "slow_hot.log", "cdr_dither_codes = 2\n")
+    run = [sys.executable, str(ROOT / "model" / "budget.py")]
+    done = subprocess.run(run + ["--dither-from", str(b), str(a)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "a span of 4 codes" in done.stdout and "-0.125 UI" in done.stdout and "tt.log" in done.stdout
+    # 0.27 + 0.0625 - 0.125
+    assert "opening_ui = 0.21" in done.stdout
+    done = subprocess.run(run + ["--dither-from", str(tmp_path / "none.log")], capture_output=True, text=True)
+    assert done.returncode != 0
+    done = subprocess.run(run + ["--dither-from", str(a), "--dither-span-codes", "3"], capture_output=True, text=True)
+    assert done.returncode != 0
