@@ -64,11 +64,14 @@ crossed: build
 # doc/bathtub.png, doc/shmoo.png and doc/training.png: the model with the firmware at tt and slow_hot,
 # on the parameter files the model bench writes from each corner's block runs (about 4 CPU-minutes a
 # corner; remade when a block, the channel or the parameter scripts change), then the model program's
-# bench, train (with its trace) and shmoo jobs on them, seed 1, and model/plots.py. Not in CI.
+# bench (its bathtub at the model bench's 64 words a point, BATHTUB_WORDS of benches/lane.py), train
+# (with its trace) and shmoo jobs on them, seed 1 (the lane's seed; the rows take the worst of seeds
+# 1..4), and model/plots.py. Not in CI.
 PLOT_CORNERS := tt slow_hot
 PLOT_RUNS    := build/plots
 PLOT_SEED    := 1
-PLOT_SHMOO   := +ostep=1 +tstep=2 +words=8
+PLOT_BWORDS  := 64
+PLOT_SHMOO   := +ostep=1 +tstep=3 +words=16
 PLOT_PARDEP  := $(wildcard analog/*.sp) channel/channel.sp benches/lane.py benches/modelpar.py benches/latch.sp
 
 $(PLOT_RUNS)/%/model_params.txt: $(PLOT_PARDEP) | build/model/sagmar_model
@@ -80,7 +83,7 @@ plots: setup build/model/sagmar_model $(foreach c,$(PLOT_CORNERS),$(PLOT_RUNS)/$
 	@set -e; for c in $(PLOT_CORNERS); do \
 	  d=$(PLOT_RUNS)/$$c; rm -rf $$d/bench $$d/train $$d/shmoo; mkdir -p $$d/bench $$d/train $$d/shmoo; \
 	  echo "model at $$c: bench, train (trace), shmoo"; \
-	  build/model/sagmar_model +params=$$d/model_params.txt +job=bench +seed=$(PLOT_SEED) +out=$$d/bench > $$d/bench/model.log; \
+	  build/model/sagmar_model +params=$$d/model_params.txt +job=bench +seed=$(PLOT_SEED) +bwords=$(PLOT_BWORDS) +out=$$d/bench > $$d/bench/model.log; \
 	  build/model/sagmar_model +params=$$d/model_params.txt +job=train +seed=$(PLOT_SEED) +out=$$d/train \
 	    +trace=$$d/train/train_trace.csv > $$d/train/model.log; \
 	  build/model/sagmar_model +params=$$d/model_params.txt +job=shmoo +seed=$(PLOT_SEED) +out=$$d/shmoo \

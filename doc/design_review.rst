@@ -330,13 +330,19 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - T8
      - model figures from one seed; bathtub points shorter than the CDR's hunting
      - published ranges are not worst cases
-     - open (review_T8)
-     - not built
+     - the model bench runs the bench job at seeds 1..4 and each row reads the worst, every seed's
+       figures printed beside it; a bathtub point spans 64 words (4096 bits), the program refuses
+       fewer than 16; the lane carries seed 1's training (doc/model.rst, The model bench)
+     - bench model at every corner: NAME_seed1..4 and the worst
    * - T9
      - the bathtub's dual-Dirac curve fits no counted point
      - the datasheet's bathtub contradicts its points
-     - open (review_T9)
-     - not built
+     - the bathtub is counted with RJ on and both arms fitted on the Q scale from the counted points
+       (meas/bathtub.py, fit_arms); the fit's RJ and DJ are printed; where a fit is not reached the
+       figure is DJ from the last error-free codes plus an assumed RJ, and says so; doc/bathtub.png
+       draws the fit with the points it used
+     - tests/test_bathtub.py: a known RJ and DJ recovered, unequal arms in both orders, a swapped
+       arm and an RJ-off step not fitted, the neighbouring eye left out, garbled scans; bench model
    * - T10
      - the model leaves out the latches' trimmed residual and the interpolators' DNL
      - margins read high
@@ -379,8 +385,10 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - A2
      - dither at two words of latency is not in the budget
      - the horizontal budget does not close on paper
-     - open (review_A2)
-     - not built
+     - the model bench prints the dither at lock (cdr_dither_codes: the data code's span over 256
+       words, worst over its seeds) with the timing margin and JTOL at every corner;
+       model/budget.py takes its dither line from those logs (--dither-from) as a span of codes
+     - bench model; tests/test_budget.py (a span's cost, the largest of several logs, garbled logs)
    * - A3
      - the logic's size budget did not fit its core
      - the flow cannot run as budgeted

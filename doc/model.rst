@@ -88,10 +88,15 @@ bench, which calls ``fw_step`` once a word clock and drives the bus at the next 
    stage, cause and the latches that FAILMASK names. Then the boost choice: at each boost code, 48
    words for the CDR to follow, then the margin latch's phase scan at threshold 0, each edge of the
    error-free run around offset 0 searched code by code from the previous code's edge, 16 words
-   (1024 margin bits, about one period of the CDR's hunting seen at lock) a point; the widest
-   opening wins, ties to the lower code; the margin skew is then moved to the middle of the winner's
-   opening. The scan measures the opening with the CDR running, which can rank the codes otherwise
-   than the deterministic eye (the program prints both).
+   (1024 margin bits, about one period of the CDR's hunting seen at lock) a point. The opening's
+   measure is its width in codes plus, at each edge, a part of a code from the first failing code
+   beyond it, 1 - 4 BER and at least 0 (1 where it makes its first error, 0 at a crossing's centre,
+   where a quarter of the bits fail); the widest wins, ties to the lower code; the margin skew is
+   then moved to the middle of the winner's opening. The part of a code separates openings of equal
+   width, which a whole-code count ranked by code number (at tt, boost 3 and boost 4 both read 27
+   codes, with noise-free eyes of 54.2 and 52.0 ps). The scan measures the opening with the CDR
+   running, which can rank the codes otherwise than the noise-free eye: the program prints both,
+   and the model bench prints the chosen and the widest boost's noise-free eyes.
 ``bathtub``, ``shmoo``
    Errors of the margin latch by offset (and threshold) written as CSV
    (offset_codes, threshold_code, errors, bits). A scan whose range, or a point whose offset lies
@@ -117,10 +122,15 @@ a pulse table, a failed training or a firmware fault.
    logic's lines), boost: a row at each word clock's rising edge from the train job's start (row n
    at n x 8 ns), so as many rows as the job's words (``tests/test_trace.py``).
 ``bench``
-   Training; the data code's spread at lock over 256 words; timing_margin_ui: the margin latch's
-   bathtub at threshold 0 with RJ off and the CDR running (offsets -32..+32, 512 bits a point), the
+   (``+bwords=N``: words a bathtub point, 16..1024, 32 unless given; the model bench gives 64.)
+   Training, with boost_best (the boost code whose noise-free eye at the margin latch is widest),
+   boost_eye_chosen_ps and boost_eye_best_ps (those eyes at the chosen and at the widest code);
+   cdr_dither_codes: the dither at lock, the data code's span (max - min, unwrapped) over 256 words
+   at 0 ppm with RJ on; the margin latch's bathtub at threshold 0 with RJ on and the CDR running
+   (offsets -32..+32, N words a point), written to bathtub.csv, and bathtub_edges_ui: the
    error-free run around offset 0 with its edges half a code beyond, converted to ps by the margin
-   table at the trained margin code, less 14.07 x rj_ps (dual-Dirac, estimated 1e-12), over ui;
+   table at the trained margin code, less 14.07 x rj_ps, over ui (DJ from the last error-free codes
+   plus an assumed RJ; the timing margin is the model bench's fit of bathtub.csv, below);
    jtol_1mhz_uipp and jtol_20mhz_uipp: at +200 ppm, SJ raised in steps of 0.5 then 0.1 UIpp
    (1 MHz; 250 words to settle and 250 watched a step) and 0.1 then 0.02 UIpp (20 MHz; 50 and
    250), RJ on; a step holds while both data latches' sampling instants (without their RJ) stay
@@ -135,8 +145,41 @@ a pulse table, a failed training or a firmware fault.
    run, by the margin table) and model_eye_height_mv (edges half a step beyond, by the threshold
    table), with the sensitivity, the trip and the table steps printed.
 
-A rate from the model is an estimate: RJ enters as 14.07 x 0.5 ps on the deterministic edges, and
-a bathtub point counts 512 bits.
+The model bench
+---------------
+
+``benches/lane.py --model`` (bench ``model``) writes the corner's parameter file from its own block
+runs and runs the bench job at seeds 1, 2, 3 and 4 (``MODEL_SEEDS``), the bathtub at 64 words
+(4096 margin bits) a point, four periods of the CDR's hunting at lock. Each seed's figures go to
+the run folder's model_steps.txt and are printed as ``NAME_seedN``; each row's figure
+(training_us, timing_margin_ui, jtol_1mhz_uipp, jtol_20mhz_uipp) and cdr_dither_codes is the worst
+over the seeds (the lower seed on a tie), so a seed's luck moves no row. The lane bench carries the
+training of seed 1 (``LANE_SEED``) into its transistor run: one fixed seed, so that the transistor
+run reruns the same codes whatever the model's other seeds give; the rows hold the seeds' spread.
+
+timing_margin_ui is each seed's bathtub, counted with RJ on, both arms fitted on the Q scale
+(``meas/bathtub.py``, ``fit_arms``): on each arm, from the error-free run outward up to the
+crossing's peak, every point with an error and a BER of at most 0.25 (the crossing's centre at a
+transition density rho of 0.5) gives q = Q^-1(BER / rho); a line through them, weighted by the
+binomial variance of q, gives the arm's sigma (the fit's RJ) and its Dirac mu. The opening at an
+estimated 1e-12 is (mu_r - 7.035 sigma_r) - (mu_l + 7.035 sigma_l), the same 14.07 as the assumed-RJ
+figure; DJ = UI - (mu_r - mu_l). The bench prints timing_margin_rj_ps and timing_margin_dj_ps of
+the worst seed. Where an arm holds fewer than two counted points, or its points give no line of the
+arm's slope, that seed's figure is bathtub_edges_ui, DJ from the last error-free codes plus an
+assumed RJ, the log says so and timing_margin_fitted reads 0.
+
+What the fit reads: the counted arms fall from BER ~0.2 to 1/4096 over about two codes (4 ps),
+far slower than RJ of 0.5 ps would make them, because the CDR's dither and the pattern's ISI move
+the crossing from word to word and bit to bit. Fitted as a Gaussian, that bounded spread reads as
+an RJ of 2..3.3 ps and a DJ near 0, and its extrapolation to 1e-12 is pessimistic: at tt the fit's
+opening is 0.46..0.51 UI over seeds 1..4, the edges' figure 0.64..0.67 UI (parameter file of the
+model bench at tt, 21 Dec 2026, commit 6a84770). A rate from the model is an estimate: the counted
+points reach 1/4096, so everything below is extrapolation, and no low error rate is shown by a run
+of that length.
+
+The boost choice is judged by boost_eye_chosen_ps against boost_eye_best_ps: the bench prints the
+pair of the seed with the largest shortfall. ``model/budget.py --dither-from LOG...`` takes the
+dither line of the horizontal budget from the largest cdr_dither_codes in the logs given.
 
 The logic bench
 ---------------

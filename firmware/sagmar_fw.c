@@ -201,7 +201,25 @@ static long margin_point(long off, long thr, long *bits)
     return err;
 }
 
-/* Errors at one offset, threshold 0, counting only the low half (a window of a few words). */
+/* The data code's excursion while a scan runs: the code read between the polls of each count,
+   unwrapped around the first read since span_start(); span_now() is max - min. */
+static struct { int on, c0, lo, hi; } span;
+
+static void span_start(void) { span.on = 0; span.lo = span.hi = 0; }
+
+static void span_read(void)
+{
+    int c = (int)(rd(SAGMAR_CODE_D) & 63u);
+    if (!span.on) { span.on = 1; span.c0 = c; return; }
+    c = ((c - span.c0 + 96) % 64) - 32;
+    if (c < span.lo) span.lo = c;
+    if (c > span.hi) span.hi = c;
+}
+
+static long span_now(void) { return span.hi - span.lo; }
+
+/* Errors at one offset, threshold 0, counting only the low half (a window of a few words). While
+   the window runs, the data code is read between the polls (span_read). */
 static long errors_at(long off)
 {
     unsigned m;
@@ -217,6 +235,7 @@ static long errors_at(long off)
             printf("firmware: margin count at offset %ld never ended\n", off);
             return -1;
         }
+        if (!(m & MSTAT_DONE)) span_read();
     } while (!(m & MSTAT_DONE));
     return (long)rd(SAGMAR_CNT_ERR_LO);
 }
@@ -321,9 +340,12 @@ static void read_trained(void)
 }
 
 /* Training, then the boost choice: at each boost code, after the CDR has followed the new eye, the
-   margin latch's phase scan at threshold 0, each edge searched from the last code's; the widest
-   opening wins, its width in codes with a part of a code at each edge from the errors of the first
-   failing code beyond it (opening()), ties to the lower code. A point counts `bwords` words (16: about one period of
+   margin latch's phase scan at threshold 0, each edge searched from the last code's, with the data
+   code's span read between the polls of its counts (the CDR's dither, which the margin point
+   follows). The opening
+   measured with the CDR running is the eye less the dither, so the eye's measure is the opening's
+   width in codes with a part of a code at each edge from the errors of the first failing code
+   beyond it (opening()), plus the dither's span; the widest wins, ties to the lower code. A point counts `bwords` words (16: about one period of
    the CDR's hunting seen at lock, so that every code sees its dither). The margin skew is then
    moved to the middle of the winner's opening. */
 static int job_train(void)
@@ -338,17 +360,22 @@ static int job_train(void)
     if (fixed < 0) {
         wr(SAGMAR_CNT_WORDS, (unsigned)bwords);
         for (long b = 0; b < 8; b++) {
-            long w;
+            long w, span;
             double score;
             char k[24];
             if (!(mask & (1L << b))) continue;
             wr(SAGMAR_BOOST, (unsigned)b);
             idle(settle);
+            span_start();
             w = opening(&lo, &hi, 64 * bwords, &score);
+            span = span_now();
             if (w == 0) { lo = -8; hi = 8; }
             if (w < 0) { put("status", 1); return 0; }
+            if (w > 0) score += (double)span;
             snprintf(k, sizeof k, "open_boost%ld", b);
             put(k, (double)w);
+            snprintf(k, sizeof k, "dither_boost%ld", b);
+            put(k, (double)span);
             snprintf(k, sizeof k, "score_boost%ld", b);
             put(k, score);
             if (score > best_score) { best_score = score; best_w = w; best = b; best_lo = lo; best_hi = hi; }

@@ -6,8 +6,11 @@ RUNS/CORNER holds model_params.txt (written by the model bench from the corner's
 the model program's runs on it: bench/ (+job=bench: model.log, codes.txt, bathtub.csv),
 train/ (+job=train +trace: model.log, train_trace.csv) and shmoo/ (+job=shmoo: model.log,
 shmoo.csv). Writes OUT/bathtub.png, OUT/shmoo.png and OUT/training.png, a panel a corner, and
-prints each corner's bathtub figures. The dual-Dirac opening drawn must equal the bench job's own
-timing_margin_ui (to its printed 4 decimals) or nothing is written.
+prints each corner's bathtub figures. The bathtub is counted with RJ on; both arms are fitted on the
+Q scale by meas/bathtub.py (fit_arms), as the model bench fits each seed's, and the fit is drawn with
+the points it used; where no fit is reached the curve drawn is named for what it is, DJ from the last
+error-free codes plus an assumed RJ. The edges' figure recomputed here must equal the bench job's
+bathtub_edges_ui (to its printed 4 decimals) or nothing is written.
 """
 
 import csv
@@ -108,48 +111,72 @@ def read_trace(path):
 def bathtub_panel(ax, corner, runs):
     d = runs / corner
     p = params(d / "model_params.txt", corner)
-    figs, _ = printed(d / "bench" / "model.log")
-    cm = int(number(figs, "code_margin", d / "bench" / "model.log"))
-    tm_printed = number(figs, "timing_margin_ui", d / "bench" / "model.log")
+    log = d / "bench" / "model.log"
+    figs, text = printed(log)
+    cm = int(number(figs, "code_margin", log))
+    edges_printed = number(figs, "bathtub_edges_ui", log)
+    m = re.search(r"# bathtub: .* (\d+) words \((\d+) bits\) a point", text)
+    if not m:
+        raise PlotFailure(f"{log} says nothing of the bathtub's words a point")
     rows = bathtub.read_scan(d / "bench" / "bathtub.csv")
-    fit = bathtub.opening(rows, p["pi_margin"], cm, p["rj_ps"], p["ui_ps"])
-    if abs(fit["opening_ui"] - tm_printed) > AGREE_UI + 1e-9:
-        raise PlotFailure(f"{corner}: the fit's opening {fit['opening_ui']:.5f} UI differs from the bench job's "
-                          f"timing_margin_ui {tm_printed}")
-    if fit["left_ps"] is None:
-        raise PlotFailure(f"{corner}: the bathtub is closed at offset 0; no edges to draw")
-    ui, rj = p["ui_ps"], p["rj_ps"]
+    edges = bathtub.opening(rows, p["pi_margin"], cm, p["rj_ps"], p["ui_ps"])
+    if abs(edges["opening_ui"] - edges_printed) > AGREE_UI + 1e-9:
+        raise PlotFailure(f"{corner}: the edges' opening {edges['opening_ui']:.5f} UI differs from the bench job's "
+                          f"bathtub_edges_ui {edges_printed}")
+    fit = bathtub.fit_arms(rows, p["pi_margin"], cm, p["ui_ps"])
+    ui = p["ui_ps"]
     x = np.array([bathtub.offset_ps(p["pi_margin"], cm, o) / ui for o, _, _, _ in rows])
     err = np.array([e for _, _, e, _ in rows])
     bits = np.array([b for _, _, _, b in rows])
     hit = err > 0
     ax.semilogy(x[hit], err[hit] / bits[hit], "o", ms=3, color="C0", label="counted: errors / bits")
     ax.semilogy(x[~hit], 3.0 / bits[~hit], "v", ms=3, color="C0", mfc="none",
-                label=f"0 errors: below 3/bits (95 %), {int(bits[~hit][0]) if (~hit).any() else 0} bits")
-    xf = np.linspace(fit["left_ps"], fit["right_ps"], 801)
-    ber = np.array([bathtub.ber_fit(v, fit["left_ps"], fit["right_ps"], rj) for v in xf])
-    ax.semilogy(xf / ui, np.maximum(ber, 1e-300), "-", color="C3", lw=1.2,
-                label=f"dual-Dirac from the edges, RJ {rj:g} ps rms")
-    for edge in (fit["left_ps"], fit["right_ps"]):
-        ax.axvline(edge / ui, color="C3", lw=0.6, ls=":")
+                label=f"0 errors: below 3/bits (95 %)")
+    half = bathtub.ALPHA_1E12 / 2
+    if fit["fitted"]:
+        used = [pt[0] for pt in fit["points_l"] + fit["points_r"]]
+        xu = np.array([bathtub.offset_ps(p["pi_margin"], cm, o) / ui for o in used])
+        bu = np.array([dict((o, e / b) for o, _, e, b in rows)[o] for o in used])
+        ax.semilogy(xu, bu, "o", ms=5, mfc="none", color="C3", label="points fitted (Q scale)")
+        xf = np.linspace(fit["mu_l_ps"], fit["mu_r_ps"], 801)
+        ber = np.array([bathtub.ber_arms(v, fit) for v in xf])
+        ax.semilogy(xf / ui, np.maximum(ber, 1e-300), "-", color="C3", lw=1.2,
+                    label=f"dual-Dirac fit: RJ {fit['sigma_l_ps']:.2f} / {fit['sigma_r_ps']:.2f} ps, "
+                          f"DJ {fit['dj_ps']:.2f} ps")
+        a, b = fit["left_ps"] / ui, fit["right_ps"] / ui
+        what = f"{fit['opening_ui']:.3f} UI at 1e-12 (fit)"
+        note = (f"both arms on the Q scale,\n{len(fit['points_l'])} + {len(fit['points_r'])} counted points,\n"
+                f"rho 0.5, z = {half:.3f}")
+        opening = fit["opening_ui"]
+    else:
+        xf = np.linspace(edges["left_ps"], edges["right_ps"], 801)
+        ber = np.array([bathtub.ber_fit(v, edges["left_ps"], edges["right_ps"], p["rj_ps"]) for v in xf])
+        ax.semilogy(xf / ui, np.maximum(ber, 1e-300), "-", color="C1", lw=1.2,
+                    label=f"DJ from the last error-free codes\nplus an assumed RJ {p['rj_ps']:g} ps (no fit)")
+        a, b = (edges["left_ps"] + half * p["rj_ps"]) / ui, (edges["right_ps"] - half * p["rj_ps"]) / ui
+        what = f"{edges['opening_ui']:.3f} UI at 1e-12 (assumed RJ)"
+        note = f"no Q-scale fit:\n{fit['reason']}"
+        opening = edges["opening_ui"]
     ax.axhline(1e-12, color="0.5", lw=0.6, ls="--")
-    half = bathtub.ALPHA_1E12 / 2 * rj
-    a, b = (fit["left_ps"] + half) / ui, (fit["right_ps"] - half) / ui
     ax.annotate("", xy=(a, 1e-12), xytext=(b, 1e-12), arrowprops={"arrowstyle": "<->", "color": "C3", "lw": 0.8})
-    ax.text(0.5 * (a + b), 3e-12, f"{fit['opening_ui']:.3f} UI at 1e-12", ha="center", va="bottom", fontsize=7.5,
-            color="C3")
-    ax.text(0.5 * (a + b), 1e-8, f"edges {fit['left_ps']:+.1f} / {fit['right_ps']:+.1f} ps:\noffsets "
-            f"{fit['lo']}..{fit['hi']} error-free,\nhalf a code beyond\nRJ {rj:g} ps rms assumed,\nalpha 14.07",
-            ha="center", va="top", fontsize=6)
-    ax.text(0.5 * (a + b), 3e-13, f"bench job: {tm_printed:.4f} UI", ha="center", va="top", fontsize=6)
+    ax.text(0.5 * (a + b), 3e-12, what, ha="center", va="bottom", fontsize=7.5, color="C3")
+    ax.text(0.5 * (a + b), 3e-14, note, ha="center", va="top", fontsize=6)
     ax.set_ylim(FLOOR, 1.5)
     ax.set_yticks([10.0 ** k for k in range(-16, 1, 2)])
     ax.set_xlim(x.min() - 0.03, x.max() + 0.03)
     ax.set_xlabel("margin phase offset from the trained code (UI)")
-    ax.set_title(f"{corner}: margin latch, threshold 0, CDR running,\nRJ off in the count", fontsize=7.5)
+    ax.set_title(f"{corner}: margin latch, threshold 0, CDR running, RJ on,\n{m.group(2)} bits a point "
+                 f"(seed {figs_seed(text)})", fontsize=7.5)
     ax.grid(True, which="major", lw=0.3)
-    ax.legend(fontsize=6, loc="center", bbox_to_anchor=(0.5, 0.66), framealpha=1)
-    return fit, tm_printed
+    ax.legend(fontsize=5.5, loc="center", bbox_to_anchor=(0.5, 0.62), framealpha=1)
+    return fit, edges, opening, int(m.group(2))
+
+
+def figs_seed(text):
+    m = re.search(r"seed (\d+), job", text)
+    if not m:
+        raise PlotFailure("the model's log names no seed")
+    return int(m.group(1))
 
 
 def plot_bathtub(runs, out, corners):
@@ -266,10 +293,17 @@ def main(argv):
         raise PlotFailure("usage: plots.py RUNS OUT CORNER...")
     runs, out, corners = Path(argv[0]), Path(argv[1]), argv[2:]
     out.mkdir(parents=True, exist_ok=True)
-    for corner, (fit, tm) in plot_bathtub(runs, out, corners).items():
-        print(f"{corner}: bathtub edges {fit['left_ps']:+.2f} / {fit['right_ps']:+.2f} ps (offsets {fit['lo']}..{fit['hi']}), "
-              f"opening at 1e-12 {fit['opening_ui']:.4f} UI (the bench job printed {tm:.4f})"
-              + (" a lower bound: the run reached the scan's end" if fit["at_end"] else ""))
+    for corner, (fit, edges, opening, bits) in plot_bathtub(runs, out, corners).items():
+        if fit["fitted"]:
+            print(f"{corner}: bathtub of {bits} bits a point, Q-scale fit on {len(fit['points_l'])} + "
+                  f"{len(fit['points_r'])} points: RJ {fit['sigma_l_ps']:.2f} / {fit['sigma_r_ps']:.2f} ps, DJ "
+                  f"{fit['dj_ps']:.2f} ps, opening at 1e-12 {opening:.4f} UI")
+        else:
+            print(f"{corner}: bathtub of {bits} bits a point, no Q-scale fit ({fit['reason']}): DJ from the last "
+                  f"error-free codes plus an assumed RJ, {opening:.4f} UI")
+        print(f"{corner}: the last error-free offsets {edges['lo']}..{edges['hi']}, edges {edges['left_ps']:+.2f} / "
+              f"{edges['right_ps']:+.2f} ps, less 14.07 x the assumed RJ: {edges['opening_ui']:.4f} UI"
+              + (" (a lower bound: the run reached the scan's end)" if edges["at_end"] else ""))
     for corner, (free, n, bits) in plot_shmoo(runs, out, corners).items():
         print(f"{corner}: shmoo {free} of {n} points error-free, {sorted(bits)} bits a point")
     for corner, (settled, t_logic, t_train, rows) in plot_training(runs, out, corners).items():

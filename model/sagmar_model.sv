@@ -95,8 +95,8 @@ module sagmar_model;
         real w = res($sformatf("open_boost%0d", b)), we, ce;
         if (w == w) begin
           u_sys.sm_lane.u_eye.at_latch(u_sys.sm_lane.u_m.trip(u_sys.trim_m) + thresh_mv[63], b, we, ce);
-          $display("# boost %0d: %0d codes open in the scan (%.1f by the firmware's measure); the model's deterministic eye at the margin latch %.1f ps",
-                   b, int'(w), res($sformatf("score_boost%0d", b)), we);
+          $display("# boost %0d: %0d codes open in the scan, the data code spanning %0d (%.1f by the firmware's measure); the model's deterministic eye at the margin latch %.1f ps",
+                   b, int'(w), int'(res($sformatf("dither_boost%0d", b))), res($sformatf("score_boost%0d", b)), we);
           if (we > best_ps) begin best_ps = we; best = b; end
           if (b == int'(res("boost"))) chosen_ps = we;
         end
