@@ -88,15 +88,21 @@ bench, which calls ``fw_step`` once a word clock and drives the bus at the next 
    stage, cause and the latches that FAILMASK names. Then the boost choice: at each boost code, 48
    words for the CDR to follow, then the margin latch's phase scan at threshold 0, each edge of the
    error-free run around offset 0 searched code by code from the previous code's edge, 16 words
-   (1024 margin bits, about one period of the CDR's hunting seen at lock) a point. The opening's
-   measure is its width in codes plus, at each edge, a part of a code from the first failing code
-   beyond it, 1 - 4 BER and at least 0 (1 where it makes its first error, 0 at a crossing's centre,
-   where a quarter of the bits fail); the widest wins, ties to the lower code; the margin skew is
-   then moved to the middle of the winner's opening. The part of a code separates openings of equal
-   width, which a whole-code count ranked by code number (at tt, boost 3 and boost 4 both read 27
-   codes, with noise-free eyes of 54.2 and 52.0 ps). The scan measures the opening with the CDR
-   running, which can rank the codes otherwise than the noise-free eye: the program prints both,
-   and the model bench prints the chosen and the widest boost's noise-free eyes.
+   (1024 margin bits, about one period of the CDR's hunting seen at lock) a point; between the
+   polls of each count the firmware reads the data code, and the span of those reads (max - min)
+   is the CDR's dither during that boost's scan. The scan runs with the CDR running, so the margin
+   point follows the dither and the error-free run is the eye less the dither's span; the eye's
+   measure is therefore the run's width in codes, plus at each edge a part of a code from the first
+   failing code beyond it (1 - 4 BER, at least 0: 1 where it makes its first error, 0 at a
+   crossing's centre, where a quarter of the bits fail), plus the dither's span. The widest wins,
+   ties to the lower code; the margin skew is then moved to the middle of the winner's opening.
+   Without the span, the sharpest eyes lost: they make the CDR hunt hardest (at slow_cold boost 3,
+   a 54.5 ps noise-free eye, spanned 3..4 codes and opened 25..26; boost 4, 52.0 ps, spanned 0..1
+   and opened 26..27, and boost 4 was chosen at seeds 1..4). Without the parts of a code, openings
+   of equal width were ranked by code number. The program prints each boost's opening, span and
+   measure beside its noise-free eye, and the model bench the chosen and the widest boost's
+   noise-free eyes. The measure has the resolution of a code (1.95 ps): eyes closer than that may
+   rank either way.
 ``bathtub``, ``shmoo``
    Errors of the margin latch by offset (and threshold) written as CSV
    (offset_codes, threshold_code, errors, bits). A scan whose range, or a point whose offset lies
@@ -158,7 +164,7 @@ training of seed 1 (``LANE_SEED``) into its transistor run: one fixed seed, so t
 run reruns the same codes whatever the model's other seeds give; the rows hold the seeds' spread.
 
 timing_margin_ui is each seed's bathtub, counted with RJ on, both arms fitted on the Q scale
-(``meas/bathtub.py``, ``fit_arms``): on each arm, from the error-free run outward up to the
+(``meas/bathtub.py``, ``fit_arms``): on each arm, from the error-free run outward and short of the
 crossing's peak, every point with an error and a BER of at most 0.25 (the crossing's centre at a
 transition density rho of 0.5) gives q = Q^-1(BER / rho); a line through them, weighted by the
 binomial variance of q, gives the arm's sigma (the fit's RJ) and its Dirac mu. The opening at an

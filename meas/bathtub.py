@@ -12,8 +12,8 @@ error-free codes plus an assumed RJ; it fits no counted point.
 The Q-scale fit (fit_arms) fits each arm of a bathtub counted with RJ on: on the left arm
 BER(x) = rho Q((x - mu_l) / sigma_l), on the right arm BER(x) = rho Q((mu_r - x) / sigma_r), rho
 the transition density (0.5: beyond a crossing the margin latch reads the neighbouring bit, wrong
-only where the data changes). Each counted point of an arm (errors >= 1, BER <= ber_max) gives
-q = Q^-1(BER / rho), a straight line in x; a weighted least-squares line through at least two points
+only where the data changes). Each counted point of an arm (errors >= 1, BER <= ber_max, short of
+the crossing's peak) gives q = Q^-1(BER / rho), a straight line in x; a weighted least-squares line through at least two points
 of an arm gives its sigma (the fit's RJ) and mu (its Dirac). The opening at an estimated 1e-12 is
 (mu_r - z sigma_r) - (mu_l + z sigma_l), z = alpha / 2 = 7.035 (the project's 14.07, so the same
 alpha as the assumed-RJ figure); DJ = UI - (mu_r - mu_l), the dual-Dirac DJ of one crossing.
@@ -141,21 +141,23 @@ def _line(points):
 
 def arm_points(rows, table, code_margin, side, lo, hi, rho=RHO, ber_max=BER_MAX):
     """The counted points of one arm, [(offset, x_ps, errors, bits, q, weight)], walked outward from
-    the error-free run lo..hi (side -1 the left arm, +1 the right) up to the crossing (the point of
-    highest BER before the errors stop or the scan ends), ending before the first point above
-    ber_max; points with no error carry no Q value and are passed over. The weight is
+    the error-free run lo..hi (side -1 the left arm, +1 the right) toward the crossing, whose peak
+    (the point of highest BER before the errors stop or the scan ends) is left out with all beyond
+    it: the peak lies in the crossing's body, which the CDR's dither flattens, and beyond it the
+    errors are the neighbouring eye's. The walk ends before the first point above ber_max; points
+    with no error carry no Q value and are passed over. The weight is
     the inverse of q's binomial variance, bits phi(q)^2 / (p (1 - p)), p = BER / rho."""
     by_offset = {o: (e, b) for o, _, e, b in rows}
     out = []
     o = (lo - 1) if side < 0 else (hi + 1)
-    # the arm ends at the crossing: the highest BER before the errors end or the scan does; beyond
-    # it the errors belong to the neighbouring eye's arm
+    # the arm ends short of the crossing's peak: the highest BER before the errors end or the scan
+    # does
     peak, k = o, o
     while k in by_offset and by_offset[k][0] > 0:
         if by_offset[k][0] / by_offset[k][1] > by_offset[peak][0] / by_offset[peak][1]:
             peak = k
         k += side
-    while o in by_offset and (o - peak) * side <= 0:
+    while o in by_offset and (o - peak) * side < 0:
         e, b = by_offset[o]
         ber = e / b
         if ber > ber_max:

@@ -238,3 +238,16 @@ def test_q_inv():
     assert bathtub.q_tail(bathtub.q_inv(1e-3)) == pytest.approx(1e-3, rel=1e-9)
     with pytest.raises(ValueError):
         bathtub.q_inv(0.0)
+
+
+def test_the_crossing_peak_is_left_out_of_the_arm():
+    # a crossing whose top is flat (the CDR's dither holds the margin point in it): the left arm's
+    # counts stop rising at -15 (BER 0.18) and stay there, one error more at -16, its peak; the peak
+    # point belongs to the crossing's body
+    rows = counted(-30.0, 2.0, 28.0, 2.0)
+    top = dict((o, e) for o, _, e, _ in rows)[-15]
+    flat = [(o, t, top + (1 if o == -16 else 0) if o < -15 else e, b) for o, t, e, b in rows]
+    fit = bathtub.fit_arms(flat, LINEAR, 20, UI)
+    assert fit["fitted"]
+    assert -16 not in [p[0] for p in fit["points_l"]] and -15 in [p[0] for p in fit["points_l"]]
+    assert fit["sigma_l_ps"] == pytest.approx(2.0, rel=0.01)
