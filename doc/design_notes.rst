@@ -938,6 +938,32 @@ Boost choice read the dither, not the eye
    code at boost 5, so boost 5 (51.5 ps eye) gives the wider bathtub, 0.731 UI of timing margin
    against 0.691 at boost 3 (56.2 ps eye), and the scan chooses it.
 
+Boost choice lost the sharpest eye
+   Symptom: at slow_cold the firmware chose boost 4 at seeds 1..4, whose noise-free eye at the
+   margin latch is 52.0 ps, over boost 3's 54.5 ps (model bench, parameter file of signoff sim model
+   at slow_cold, 21 Dec 2026); at tt boost 3 and boost 4 both opened 27 codes and the tie went to
+   the lower code by rule, not by eye. Cause: the scan runs with the CDR running, so its error-free
+   run is the eye less the dither's span; boost 3's sharp edges made the loop hunt over 3..4 codes
+   and boost 4's over 0..1, which more than made up the 1.2 codes of eye between them. Fix: the
+   firmware reads the data code between the polls of each count (no extra word clocks) and adds
+   its span during the scan to the opening, with a part of a code at each edge from the errors of
+   the first failing code (1 - 4 BER). A span read over 32 words of its own before the scan was
+   tried first: too short to see the hunting's full swing, it chose boost 2 (53.0 ps) over boost 3
+   (54.25 ps) at tt at three seeds of four. With the span read during the scan the chosen eye is the
+   widest at slow_hot and slow_cold at seeds 1..4, and within 1.25 ps (less than a code) at tt and
+   fast_cold; the training takes 31.5..35 us at tt, slow_hot and slow_cold.
+
+Bathtub fit on a crossing's flat top
+   Symptom: the Q-scale fit of the bathtub read a timing margin of -0.018 UI at fast_cold, seed 1,
+   where the last error-free codes gave 0.653 UI (model bench, signoff sim model at fast_cold).
+   Cause: the right arm ran 43, 427, 834 and 853 errors in 4096 bits at offsets 14..17: the
+   crossing's top is flat over two codes (the CDR's dither of 4 codes holds the margin point in
+   it), and the fit took both top points, whose Q values (0.24 and 0.21) laid a line of 6.2 ps
+   sigma. Fix: each arm stops short of the crossing's peak (meas/bathtub.py, with a test of a
+   flat-topped crossing): the fits of the four corners' bench runs at seeds 1..4 then read 0.26..0.56
+   UI. The binomial weights of the line favour the points near the crossing, where the dual-Dirac
+   model holds least; an unweighted line read 0.04..0.1 UI more and was not taken.
+
 Calibration residual with a random band
    Symptom: a residual of -3.0 mV (2.3 trim steps) at d1 with the latch's 4 mV band. Cause: a
    binary search cannot recover from a decision taken inside the band (at -1.7 mV the majority came

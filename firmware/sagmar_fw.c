@@ -365,8 +365,9 @@ static int job_train(void)
             char k[24];
             if (!(mask & (1L << b))) continue;
             wr(SAGMAR_BOOST, (unsigned)b);
-            idle(settle);
+            idle(settle / 2);
             span_start();
+            for (long k = settle / 2; k < settle; k++) span_read();
             w = opening(&lo, &hi, 64 * bwords, &score);
             span = span_now();
             if (w == 0) { lo = -8; hi = 8; }
