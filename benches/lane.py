@@ -15,9 +15,11 @@ blocks of analog/*.sp) set. Both benches
    in its own run folder: no bench reads another's results;
 2. write the model's parameter file from them (benches/modelpar.py).
 
-`model` (--model) then runs build/model/sagmar_model +job=bench (training, bathtub and jitter
-tolerance) and prints training_us, timing_margin_ui, jtol_1mhz_uipp and jtol_20mhz_uipp, with the
-model's assumptions in model_steps.txt.
+`model` (--model) then runs build/model/sagmar_model +job=bench (training, the dither at lock, the
+bathtub with RJ on and jitter tolerance) at seeds 1..4 and prints each seed's figures (NAME_seedN)
+and the worst of them: training_us, timing_margin_ui (each seed's bathtub fitted on the Q scale by
+meas/bathtub.py), jtol_1mhz_uipp, jtol_20mhz_uipp and cdr_dither_codes, with the boost choice's
+noise-free eyes and the model's assumptions in model_steps.txt. The lane carries seed 1's training.
 
 `lane` (no option) runs +job=train and then
 

@@ -367,8 +367,13 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - T13
      - the firmware's boost choice takes a narrower eye than the best boost
      - costs eye width and margin
-     - open (review_T13)
-     - not built
+     - open (review_T13): the opening's measure adds the data code's span during the scan (the
+       CDR's dither, which the margin point follows) and parts of a code at the edges; the chosen
+       eye is the widest at slow_hot and slow_cold and short by at most 1.25 ps (under a code) at tt
+       and fast_cold at seeds 1..4; the widest noise-free eye hunts hardest and gives the narrower
+       bathtub with the CDR running (doc/design_notes.rst, Boost choice lost the sharpest eye)
+     - bench model: boost_eye_chosen_ps and boost_eye_best_ps at every corner, each boost's
+       opening, span and measure beside its noise-free eye in the program's log
    * - A1
      - an asynchronous reset released straight into the dividers can start the margin divider a
        period late (~12 % of releases)

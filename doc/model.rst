@@ -177,9 +177,12 @@ assumed RJ, the log says so and timing_margin_fitted reads 0.
 What the fit reads: the counted arms fall from BER ~0.2 to 1/4096 over about two codes (4 ps),
 far slower than RJ of 0.5 ps would make them, because the CDR's dither and the pattern's ISI move
 the crossing from word to word and bit to bit. Fitted as a Gaussian, that bounded spread reads as
-an RJ of 2..3.3 ps and a DJ near 0, and its extrapolation to 1e-12 is pessimistic: at tt the fit's
-opening is 0.46..0.51 UI over seeds 1..4, the edges' figure 0.64..0.67 UI (parameter file of the
-model bench at tt, 21 Dec 2026, commit 6a84770). A rate from the model is an estimate: the counted
+an RJ of 1.4..3.3 ps and a DJ of -0.2..3.5 ps, and its extrapolation to 1e-12 is pessimistic. The
+bench model by signoff sim on commits 3c796e5..09da90a (21 Dec 2026, schematic) read, worst of seeds
+1..4: 0.363 / 0.321 / 0.288 / 0.264 UI at tt / slow_hot / slow_cold / fast_cold (fitted RJ 2.83 /
+2.97 / 3.12 / 3.14 ps at the worst seeds), where the last error-free codes with RJ assumed read
+0.61..0.70 / 0.59..0.64 / 0.64..0.66 / 0.65..0.68 UI over the seeds; the dither at lock spans 4 / 3 /
+4 / 4 codes. A rate from the model is an estimate: the counted
 points reach 1/4096, so everything below is extrapolation, and no low error rate is shown by a run
 of that length.
 
