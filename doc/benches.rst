@@ -496,6 +496,14 @@ Latch bench deck
    and mpre_gain 0.57218 against 0.572188 (its output levels are read while the data path, one task
    shorter, sits at another code); the model's parameter file is the same to every digit.
 
+Model runs (``model`` only)
+   The model program's bench job at seeds 1..4 (each row the worst of them, the design review's
+   T8), its bathtub at 64 words (4096 bits) a point, four periods of the CDR's hunting at lock and
+   enough for two to five counted points on each arm of the Q-scale fit: 15,384 words and 24.2
+   CPU-seconds a run at tt, seed 1 (21 Dec 2026, on a machine at a load of 5), about 100 a corner
+   for the four; the block runs take about 200..280. The bench model at tt took 294 CPU-seconds in
+   all with four seeds, against 227 with one seed and 8-word points the same morning.
+
 Lane run
    194 bits of PRBS-7 (12.125 ns) from the settled power-up, step bound 3 ps (design notes, Lane
    run's step). Bits are counted from 4 ns (SETTLE, the lane's start-up) to 20 ps before the run's
