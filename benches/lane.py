@@ -917,7 +917,7 @@ BATHTUB_WORDS = 64  # words a bathtub point: 4096 margin bits, four hunting peri
 BENCH_FIGURES = ["training_us", "timing_margin_ui", "jtol_1mhz_uipp", "jtol_20mhz_uipp"]
 # the worse of two seeds' figures, by name
 WORSE = {"training_us": max, "timing_margin_ui": min, "jtol_1mhz_uipp": min, "jtol_20mhz_uipp": min,
-         "cdr_dither_codes": max}
+         "cdr_dither_codes": max, "timing_margin_edges_ui": min}
 CODE_KEYS = ["boost", "code_data", "code_margin", "skew_codes"] + [f"trim_{name}" for name in LATCHES]
 
 
@@ -972,14 +972,16 @@ def run_model(job, params, out, log, extra=(), seed=LANE_SEED):
 
 def seed_figures(printed, rows, table, ui_ps):
     """One seed's figures from its bench job: the program's training_us, jtol_1mhz_uipp,
-    jtol_20mhz_uipp and cdr_dither_codes, and timing_margin_ui from its bathtub (counted with RJ on),
-    both arms fitted on the Q scale (meas/bathtub.py). Where the fit is not reached the timing margin
-    is the program's bathtub_edges_ui, DJ from the last error-free codes plus an assumed RJ, and
-    'fit' says why. ({name: number}, the fit's dict). ValueError on a figure missing or garbled."""
+    jtol_20mhz_uipp and cdr_dither_codes, timing_margin_edges_ui (the program's bathtub_edges_ui:
+    DJ from the last error-free codes plus an assumed RJ) and timing_margin_ui from its bathtub
+    (counted with RJ on), both arms fitted on the Q scale (meas/bathtub.py). Where the fit is not
+    reached the timing margin is the edges' figure, and 'fit' says why. ({name: number}, the fit's
+    dict). ValueError on a figure missing or garbled."""
     out = {name: number(printed, name) for name in ("training_us", "jtol_1mhz_uipp", "jtol_20mhz_uipp")}
     out["cdr_dither_codes"] = number(printed, "cdr_dither_codes", integer=True)
+    out["timing_margin_edges_ui"] = number(printed, "bathtub_edges_ui")
     fit = bathtub.fit_arms(rows, table, number(printed, "code_margin", integer=True), ui_ps)
-    out["timing_margin_ui"] = fit["opening_ui"] if fit["fitted"] else number(printed, "bathtub_edges_ui")
+    out["timing_margin_ui"] = fit["opening_ui"] if fit["fitted"] else out["timing_margin_edges_ui"]
     return out, fit
 
 

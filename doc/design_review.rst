@@ -337,10 +337,11 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - T9
      - the bathtub's dual-Dirac curve fits no counted point
      - the datasheet's bathtub contradicts its points
-     - the bathtub is counted with RJ on and both arms fitted on the Q scale from the counted points
-       (meas/bathtub.py, fit_arms); the fit's RJ and DJ are printed; where a fit is not reached the
-       figure is DJ from the last error-free codes plus an assumed RJ, and says so; doc/bathtub.png
-       draws the fit with the points it used
+     - open (review_T9): the bathtub is counted with RJ on and both arms fitted on the Q scale from
+       the counted points (meas/bathtub.py, fit_arms); the fit's RJ and DJ are printed; where a fit
+       is not reached the figure is DJ from the last error-free codes plus an assumed RJ, and says
+       so; doc/bathtub.png draws the fit with the points it used; at 4096 bits a point the fit's
+       figure depends on its window (signoff/pending)
      - tests/test_bathtub.py: a known RJ and DJ recovered, unequal arms in both orders, a swapped
        arm and an RJ-off step not fitted, the neighbouring eye left out, garbled scans; bench model
    * - T10

@@ -182,7 +182,12 @@ bench model by signoff sim on commits 3c796e5..09da90a (21 Dec 2026, schematic) 
 1..4: 0.363 / 0.321 / 0.288 / 0.264 UI at tt / slow_hot / slow_cold / fast_cold (fitted RJ 2.83 /
 2.97 / 3.12 / 3.14 ps at the worst seeds), where the last error-free codes with RJ assumed read
 0.61..0.70 / 0.59..0.64 / 0.64..0.66 / 0.65..0.68 UI over the seeds; the dither at lock spans 4 / 3 /
-4 / 4 codes. A rate from the model is an estimate: the counted
+4 / 4 codes. The figure depends on the fit's window: each arm holds two to five counted points
+between 1/4096 and the crossing, and the deeper the points, the steeper the arm (the bounded
+dither ends where RJ alone is left). With the wider dither of the CDR logic of commit f171f71 (a
+scratch copy at tt, 16384 bits a point, seeds 1 and 3), arms taken up to BER 0.25, 0.1 and 0.03
+gave 0.186, 0.316 and 0.441 UI (seed 1) and 0.168, 0.359 and 0.465 UI (seed 3). The bench prints
+timing_margin_edges_ui beside the fit, the worst of the seeds' edges' figures. A rate from the model is an estimate: the counted
 points reach 1/4096, so everything below is extrapolation, and no low error rate is shown by a run
 of that length.
 

@@ -16,7 +16,7 @@ LINEAR = [10 + c * 125 / 64 for c in range(64)]
 
 def seed(tm, j1, j20, us, dither):
     return {"timing_margin_ui": tm, "jtol_1mhz_uipp": j1, "jtol_20mhz_uipp": j20, "training_us": us,
-            "cdr_dither_codes": dither}
+            "cdr_dither_codes": dither, "timing_margin_edges_ui": tm + 0.2}
 
 
 def test_worst_takes_the_low_margins_and_the_long_training_in_either_order():
@@ -65,6 +65,7 @@ def test_seed_figures_take_the_fit_and_name_the_edges_when_no_fit():
     assert fit["fitted"]
     assert figures["timing_margin_ui"] == pytest.approx((58.0 - 4 * 7.035) / 62.5, abs=0.003)
     assert figures["cdr_dither_codes"] == 3 and figures["training_us"] == 33.5
+    assert figures["timing_margin_edges_ui"] == 0.6694
     # an RJ-off step: one counted point an arm, no fit; the figure is the program's edges' figure
     step = [(o, 0, 0 if -12 <= o <= 13 else 2048, 4096) for o in range(-32, 33)]
     figures, fit = lane.seed_figures(printed(), step, LINEAR, 62.5)
@@ -72,7 +73,8 @@ def test_seed_figures_take_the_fit_and_name_the_edges_when_no_fit():
     assert "plus an assumed RJ" in lane.fit_text(fit)
 
 
-@pytest.mark.parametrize("change", [{"cdr_dither_codes": "2.5"}, {"jtol_1mhz_uipp": "x"}, {"code_margin": "nan"}])
+@pytest.mark.parametrize("change", [{"cdr_dither_codes": "2.5"}, {"jtol_1mhz_uipp": "x"}, {"code_margin": "nan"},
+                                    {"bathtub_edges_ui": "-"}])
 def test_seed_figures_garbled_fail(change):
     with pytest.raises(ValueError):
         lane.seed_figures(printed(**change), counted(), LINEAR, 62.5)
