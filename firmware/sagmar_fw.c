@@ -340,14 +340,15 @@ static void read_trained(void)
 }
 
 /* Training, then the boost choice: at each boost code, after the CDR has followed the new eye, the
-   margin latch's phase scan at threshold 0, each edge searched from the last code's, with the data
-   code's span read between the polls of its counts (the CDR's dither, which the margin point
-   follows). The opening
-   measured with the CDR running is the eye less the dither, so the eye's measure is the opening's
-   width in codes with a part of a code at each edge from the errors of the first failing code
-   beyond it (opening()), plus the dither's span; the widest wins, ties to the lower code. A point counts `bwords` words (16: about one period of
-   the CDR's hunting seen at lock, so that every code sees its dither). The margin skew is then
-   moved to the middle of the winner's opening. */
+   margin latch's phase scan at threshold 0, each edge searched from the last code's. The measure is
+   the opening as the lane will run on it, with the CDR running: the error-free run's width in codes
+   with a part of a code at each edge from the errors of the first failing code beyond it
+   (opening()); the widest wins, ties to the lower code. The data code's span during the scan and
+   the second half of the settling (the CDR's dither, which the margin point follows) is kept beside
+   it (dither_boostN): the sharpest eyes make the loop hunt hardest, so the opening and the eye
+   without the dither rank the codes apart. The margin skew is then moved to the middle of the
+   winner's opening. A point counts `bwords` words (16: about one period of the CDR's hunting seen
+   at lock, so that every code sees its dither). */
 static int job_train(void)
 {
     long settle = arg_int("settle", 48), bwords = arg_int("bwords", 16);
@@ -372,7 +373,6 @@ static int job_train(void)
             span = span_now();
             if (w == 0) { lo = -8; hi = 8; }
             if (w < 0) { put("status", 1); return 0; }
-            if (w > 0) score += (double)span;
             snprintf(k, sizeof k, "open_boost%ld", b);
             put(k, (double)w);
             snprintf(k, sizeof k, "dither_boost%ld", b);
