@@ -296,11 +296,13 @@ clean-clone run of commit 1c86b3b, sample 1).
 Margins
 -------
 
-- Timing margin at an estimated 1e-12: 0.264 .. 0.363 UI at the four corners (row: 0.2 UI), the
-  worst of seeds 1..4 of the model's margin-latch bathtub counted with RJ on (4096 bits a point)
-  and both arms fitted on the Q scale (fitted RJ 2.8 .. 3.1 ps at the worst seeds: the CDR's dither and the pattern's
-  spread seen as Gaussian, so the extrapolation is pessimistic; the last error-free codes with RJ
-  0.5 ps assumed read 0.59 .. 0.70 UI); bench model by signoff sim, 21 Dec 2026, schematic.
+- Timing margin at an estimated 1e-12 (row: 0.2 UI), the worst of seeds 1..4 of the model's
+  margin-latch bathtub counted with RJ on (4096 bits a point) and both arms fitted on the Q scale:
+  0.375 / 0.126 / 0.529 / 0.473 UI at tt / slow_hot / slow_cold / fast_cold on the two-word CDR
+  (bench model, 21 Dec 2026, schematic; slow_hot missed, signoff/pending). The fitted RJ (up to
+  3.7 ps) is the CDR's bounded dither and the pattern's spread seen as Gaussian, so the
+  extrapolation is pessimistic; the last error-free codes with RJ 0.5 ps assumed read 0.56 .. 0.68
+  UI.
 - Jitter tolerance with 200 ppm: 1.4 .. 1.6 UIpp at 1 MHz (row 1.0), 0.58 .. 0.62 UIpp at
   20 MHz (row 0.1), model.
 - CTLE-output eye: at least 0.81 UI and 203 mVppd at every corner against 0.45 UI and 100 mVppd,
@@ -336,8 +338,8 @@ Each is a row of signoff/pending, with its figures:
 - the bias line needs ~1 us to settle under the lane's tail gates (review_L14);
 - the dividers' preset stops the divider chain that makes the logic's own word clock
   (divider_preset_clock);
-- at lock the data code dithers over up to 4 codes (the worst of seeds 1..4 at each corner) against
-  the plan's +-1 code (cdr_dither);
+- at lock the data code dithers over up to 5 codes (the worst of seeds 1..4 at each corner, the
+  two-word CDR) against the plan's +-1 code (cdr_dither);
 - at crossed corners: the back-end deck's simulator stop at one crossing, the latch slave Vcb of
   -0.203 V at two, the 1 GHz converter's duty of 43.4..44.3 % at the fast-MOS crossings;
 - the whole-lane energy is 19.05 pJ/bit against 16.

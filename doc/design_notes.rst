@@ -951,7 +951,20 @@ Boost choice lost the sharpest eye
    tried first: too short to see the hunting's full swing, it chose boost 2 (53.0 ps) over boost 3
    (54.25 ps) at tt at three seeds of four. With the span read during the scan the chosen eye is the
    widest at slow_hot and slow_cold at seeds 1..4, and within 1.25 ps (less than a code) at tt and
-   fast_cold; the training takes 31.5..35 us at tt, slow_hot and slow_cold.
+   fast_cold, on the CDR of one word's registers (training 31.5..33.9 us at tt, slow_hot and
+   slow_cold, 38.4..39.2 at fast_cold). Undone on the two-word CDR (next note).
+
+Boost choice by the eye without dither missed the timing margin
+   Symptom: on the two-word CDR (the logic of commit 20314f5, merged), the boost choice above took
+   boost 2 or 3 at tt (noise-free eyes 53.5 and 54.25 ps), the data code spanned 5..6 codes at lock,
+   and the fitted timing margin read 0.128 UI, worst of seeds 1..4, against the row's 0.2 (bench
+   model by signoff sim at tt, 21 Dec 2026); boost 3 forced read 0.197 and 0.143 at seeds 1 and 3.
+   Cause: the two-word loop hunts hardest on the sharpest eyes (the plan's A2: K ~ 2/w), so the
+   eye without its dither ranks the codes against the bathtub that the lane runs on: at tt boost 3
+   opened 23 codes with 6 of span, boost 4 (52.0 ps) 27 codes with 1. Fix: the choice is the
+   opening with the CDR running (its width and its edges' parts of a code), the span printed beside
+   it; boost 4 at tt at seeds 1..4, 0.375..0.455 UI. The review's T13 asks for the noise-free
+   eye's ranking; it stays open with these figures (signoff/pending).
 
 Bathtub fit on a crossing's flat top
    Symptom: the Q-scale fit of the bathtub read a timing margin of -0.018 UI at fast_cold, seed 1,

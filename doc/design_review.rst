@@ -368,11 +368,11 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - T13
      - the firmware's boost choice takes a narrower eye than the best boost
      - costs eye width and margin
-     - open (review_T13): the opening's measure adds the data code's span during the scan (the
-       CDR's dither, which the margin point follows) and parts of a code at the edges; the chosen
-       eye is the widest at slow_hot and slow_cold and short by at most 1.25 ps (under a code) at tt
-       and fast_cold at seeds 1..4; the widest noise-free eye hunts hardest and gives the narrower
-       bathtub with the CDR running (doc/design_notes.rst, Boost choice lost the sharpest eye)
+     - open (review_T13): on the two-word CDR the sharpest eyes make the loop hunt hardest, and
+       the choice by the eye without its dither (the opening plus the dither's span) missed the
+       timing margin row at tt (0.128 UI); the choice stays the opening with the CDR running (parts
+       of a code at its edges), 2.25..2.75 ps short of the widest noise-free eye at tt (design
+       notes, Boost choice by the eye without dither missed the timing margin)
      - bench model: boost_eye_chosen_ps and boost_eye_best_ps at every corner, each boost's
        opening, span and measure beside its noise-free eye in the program's log
    * - A1

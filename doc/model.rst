@@ -89,20 +89,18 @@ bench, which calls ``fw_step`` once a word clock and drives the bus at the next 
    words for the CDR to follow, then the margin latch's phase scan at threshold 0, each edge of the
    error-free run around offset 0 searched code by code from the previous code's edge, 16 words
    (1024 margin bits, about one period of the CDR's hunting seen at lock) a point; between the
-   polls of each count the firmware reads the data code, and the span of those reads (max - min)
-   is the CDR's dither during that boost's scan. The scan runs with the CDR running, so the margin
-   point follows the dither and the error-free run is the eye less the dither's span; the eye's
-   measure is therefore the run's width in codes, plus at each edge a part of a code from the first
-   failing code beyond it (1 - 4 BER, at least 0: 1 where it makes its first error, 0 at a
-   crossing's centre, where a quarter of the bits fail), plus the dither's span. The widest wins,
-   ties to the lower code; the margin skew is then moved to the middle of the winner's opening.
-   Without the span, the sharpest eyes lost: they make the CDR hunt hardest (at slow_cold boost 3,
-   a 54.5 ps noise-free eye, spanned 3..4 codes and opened 25..26; boost 4, 52.0 ps, spanned 0..1
-   and opened 26..27, and boost 4 was chosen at seeds 1..4). Without the parts of a code, openings
-   of equal width were ranked by code number. The program prints each boost's opening, span and
-   measure beside its noise-free eye, and the model bench the chosen and the widest boost's
-   noise-free eyes. The measure has the resolution of a code (1.95 ps): eyes closer than that may
-   rank either way.
+   polls of each count and over the second half of the settling the firmware reads the data code,
+   and the span of those reads (max - min) is the CDR's dither during that boost's scan. The measure
+   is the opening as the lane will run on it, with the CDR running: the error-free run's width in
+   codes, plus at each edge a part of a code from the first failing code beyond it (1 - 4 BER, at
+   least 0: 1 where it makes its first error, 0 at a crossing's centre, where a quarter of the bits
+   fail). The widest wins, ties to the lower code; the margin skew is then moved to the middle of
+   the winner's opening. The span is kept beside the measure, not added to it: on the two-word CDR
+   the sharpest eyes make the loop hunt hardest (at tt boost 3, a 54.25 ps noise-free eye, spans 6
+   codes and opens 23; boost 4, 52.0 ps, spans 1 and opens 27), and the choice by the eye without
+   its dither missed the timing margin row (design notes, Boost choice by the eye without dither
+   missed the timing margin). The program prints each boost's opening, span and measure beside its
+   noise-free eye, and the model bench the chosen and the widest boost's noise-free eyes.
 ``bathtub``, ``shmoo``
    Errors of the margin latch by offset (and threshold) written as CSV
    (offset_codes, threshold_code, errors, bits). A scan whose range, or a point whose offset lies
@@ -177,19 +175,21 @@ assumed RJ, the log says so and timing_margin_fitted reads 0.
 What the fit reads: the counted arms fall from BER ~0.2 to 1/4096 over about two codes (4 ps),
 far slower than RJ of 0.5 ps would make them, because the CDR's dither and the pattern's ISI move
 the crossing from word to word and bit to bit. Fitted as a Gaussian, that bounded spread reads as
-an RJ of 1.4..3.3 ps and a DJ of -0.2..3.5 ps, and its extrapolation to 1e-12 is pessimistic. The
-bench model by signoff sim on commits 3c796e5..09da90a (21 Dec 2026, schematic) read, worst of seeds
-1..4: 0.363 / 0.321 / 0.288 / 0.264 UI at tt / slow_hot / slow_cold / fast_cold (fitted RJ 2.83 /
-2.97 / 3.12 / 3.14 ps at the worst seeds), where the last error-free codes with RJ assumed read
-0.61..0.70 / 0.59..0.64 / 0.64..0.66 / 0.65..0.68 UI over the seeds; the dither at lock spans 4 / 3 /
+an RJ of 1.4..3.9 ps and a DJ of -0.2..3.5 ps, and its extrapolation to 1e-12 is pessimistic. On
+the two-word CDR (commit ce0a383, 21 Dec 2026, schematic) the bench model read, worst of seeds
+1..4: 0.375 UI at tt and 0.126 UI at slow_hot (signoff sim; the row is missed there: signoff/pending),
+0.529 at slow_cold and 0.473 at fast_cold (the bench's model runs by hand on the parameter files of
+signoff sim at those corners); the last error-free codes with RJ 0.5 ps assumed read 0.669 / 0.559
+/ 0.670 / 0.684 UI, and the dither at lock spans 1 / 5 / 1 / 5 codes. On the one-word CDR (commits
+3c796e5..09da90a) the fit read 0.363 / 0.321 / 0.288 / 0.264 UI and the dither spanned 4 / 3 /
 4 / 4 codes. The figure depends on the fit's window: each arm holds two to five counted points
 between 1/4096 and the crossing, and the deeper the points, the steeper the arm (the bounded
-dither ends where RJ alone is left). With the wider dither of the CDR logic of commit f171f71 (a
-scratch copy at tt, 16384 bits a point, seeds 1 and 3), arms taken up to BER 0.25, 0.1 and 0.03
-gave 0.186, 0.316 and 0.441 UI (seed 1) and 0.168, 0.359 and 0.465 UI (seed 3). The bench prints
-timing_margin_edges_ui beside the fit, the worst of the seeds' edges' figures. A rate from the model is an estimate: the counted
-points reach 1/4096, so everything below is extrapolation, and no low error rate is shown by a run
-of that length.
+dither ends where RJ alone is left). With the wider dither of the CDR logic of commit f171f71 on
+boost 2 (the same at tt as the two-word CDR's; a scratch copy, 16384 bits a point, seeds 1 and 3),
+arms taken up to BER 0.25, 0.1 and 0.03 gave 0.186, 0.316 and 0.441 UI (seed 1) and 0.168, 0.359 and 0.465 UI (seed 3). The bench prints
+timing_margin_edges_ui beside the fit, the worst of the seeds' edges' figures. A rate from the
+model is an estimate: the counted points reach 1/4096, so everything below is extrapolation, and no
+low error rate is shown by a run of that length.
 
 The boost choice is judged by boost_eye_chosen_ps against boost_eye_best_ps: the bench prints the
 pair of the seed with the largest shortfall. ``model/budget.py --dither-from LOG...`` takes the

@@ -122,13 +122,13 @@ bench's runs at tt and slow_hot in the clean-clone CI run of commit b827bb8 abov
 ![the drawn latch](doc/latch_layout.png)
 
 ![bathtub at tt and slow_hot](doc/bathtub.png)
-Bathtub: the model with the firmware on block runs of the schematic, `make plots` of 21 Dec 2026 on commit 09da90a, seed 1, at tt and slow_hot; parameter files written by `signoff sim signoff/sagmar.toml model` at each corner on this branch the same day (the blocks and the parameter code of commit 9584d28, unchanged to 09da90a). The bathtub is counted with RJ 0.5 ps rms on and the CDR running, 64 words (4096 bits) a point; both arms are fitted on the Q scale from the counted points drawn circled (rho 0.5, extrapolated at Q 7.035): the fit reads RJ 2.02 / 2.35 ps, DJ 0.62 ps and 0.498 UI open at an estimated 1e-12 at tt, RJ 2.58 / 2.55 ps, DJ 0.44 ps and 0.416 UI at slow_hot. The fit's RJ is the CDR's dither and the pattern's spread seen as Gaussian over 1/4096..0.25, so its extrapolation is pessimistic; the last error-free codes with RJ assumed read 0.705 and 0.642 UI. The timing margin row is the worst of seeds 1..4 (doc/model.rst, The model bench).
+Bathtub: the model with the firmware on block runs of the schematic, `make plots` of 21 Dec 2026 on commit ce0a383 (the two-word CDR), seed 1, at tt and slow_hot; parameter files written by `signoff sim signoff/sagmar.toml model` at each corner on this branch the same day (the blocks and the parameter code of commit 9584d28, unchanged to ce0a383). The bathtub is counted with RJ 0.5 ps rms on and the CDR running, 64 words (4096 bits) a point; both arms are fitted on the Q scale from the counted points drawn circled (rho 0.5, extrapolated at Q 7.035): the fit reads RJ 1.82 / 2.56 ps, DJ 3.31 ps and 0.455 UI open at an estimated 1e-12 at tt, RJ 2.25 / 3.59 ps, DJ -0.20 ps and 0.346 UI at slow_hot. The fit's RJ is the CDR's dither and the pattern's spread seen as Gaussian over 1/4096..0.25, so its extrapolation is pessimistic; the last error-free codes with RJ assumed read 0.669 and 0.613 UI. The timing margin row is the worst of seeds 1..4 (doc/model.rst, The model bench), and at slow_hot it is missed (signoff/pending).
 
 ![shmoo at tt and slow_hot](doc/shmoo.png)
 Shmoo: the margin latch's phase offset (every code) by threshold (every third code) after training, RJ 0.5 ps rms on, 16 words (1024 bits) a point, seed 1; the model on block runs of the schematic, the same `make plots` run.
 
 ![training trace at tt and slow_hot](doc/training.png)
-Training: the five trims, the data and margin interpolator codes and the boost against time, seed 1 (the lane's training); the model's train job with its trace on block runs of the schematic, the same `make plots` run: 33.5 us at tt and 32.9 us at slow_hot, boost 3 and boost 2 chosen.
+Training: the five trims, the data and margin interpolator codes and the boost against time, seed 1 (the lane's training); the model's train job with its trace on block runs of the schematic, the same `make plots` run: 31.2 us at tt and 30.9 us at slow_hot, boost 4 and boost 2 chosen.
 
 
 ## Set-up and use
