@@ -1,5 +1,7 @@
-"""The margin latch's bathtub and its opening at an estimated 1e-12 (dual-Dirac), as the model
-program's bench job takes it (timing_margin_ui):
+"""The margin latch's bathtub and its opening at an estimated 1e-12 (dual-Dirac), two ways.
+
+opening(): as the model program's bench job prints it (bathtub_edges_ui), and the model bench's
+timing margin where no fit is reached:
 
     the error-free run of offsets lo..hi around offset 0 at threshold 0, its deterministic edges half
     a code beyond (left = lo - 1/2, right = hi + 1/2), converted to ps by the margin interpolator's
@@ -9,7 +11,8 @@ The fitted tails are BER(x) = Q((x - left) / RJ) + Q((right - x) / RJ), the tran
 as 1, so that each tail crosses 1e-12 alpha/2 x RJ inside its edge. That figure is DJ from the last
 error-free codes plus an assumed RJ; it fits no counted point.
 
-The Q-scale fit (fit_arms) fits each arm of a bathtub counted with RJ on: on the left arm
+fit_arms(): the model bench's timing margin (timing_margin_ui). The Q-scale fit fits each arm of a
+bathtub counted with RJ on: on the left arm
 BER(x) = rho Q((x - mu_l) / sigma_l), on the right arm BER(x) = rho Q((mu_r - x) / sigma_r), rho
 the transition density (0.5: beyond a crossing the margin latch reads the neighbouring bit, wrong
 only where the data changes). Each counted point of an arm (errors >= 1, BER <= ber_max, short of
