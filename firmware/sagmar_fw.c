@@ -201,7 +201,25 @@ static long margin_point(long off, long thr, long *bits)
     return err;
 }
 
-/* Errors at one offset, threshold 0, counting only the low half (a window of a few words). */
+/* The data code's excursion while a scan runs: the code read between the polls of each count,
+   unwrapped around the first read since span_start(); span_now() is max - min. */
+static struct { int on, c0, lo, hi; } span;
+
+static void span_start(void) { span.on = 0; span.lo = span.hi = 0; }
+
+static void span_read(void)
+{
+    int c = (int)(rd(SAGMAR_CODE_D) & 63u);
+    if (!span.on) { span.on = 1; span.c0 = c; return; }
+    c = ((c - span.c0 + 96) % 64) - 32;
+    if (c < span.lo) span.lo = c;
+    if (c > span.hi) span.hi = c;
+}
+
+static long span_now(void) { return span.hi - span.lo; }
+
+/* Errors at one offset, threshold 0, counting only the low half (a window of a few words). While
+   the window runs, the data code is read between the polls (span_read). */
 static long errors_at(long off)
 {
     unsigned m;
@@ -217,6 +235,7 @@ static long errors_at(long off)
             printf("firmware: margin count at offset %ld never ended\n", off);
             return -1;
         }
+        if (!(m & MSTAT_DONE)) span_read();
     } while (!(m & MSTAT_DONE));
     return (long)rd(SAGMAR_CNT_ERR_LO);
 }
@@ -224,11 +243,13 @@ static long errors_at(long off)
 /* One edge of the opening, searched from a guess (the last boost code's edge): outward code by code
    while the points stay error-free, else inward to the first error-free one. dir is +1 for the
    upper edge, -1 for the lower; returns the last error-free offset (0 when only offset 0 is), or
-   99 on a fault. */
-static long edge_from(long guess, long dir)
+   99 on a fault; *fail_e is the error count at the first failing code beyond it (0 when the
+   opening reaches the end of the offset range). */
+static long edge_from(long guess, long dir, long *fail_e)
 {
     long o, e, last;
     if (guess * dir < 1) guess = dir;
+    *fail_e = 0;
     e = errors_at(guess);
     if (e < 0) return 99;
     if (e == 0) {
@@ -236,31 +257,42 @@ static long edge_from(long guess, long dir)
         for (o = guess + dir; o >= -32 && o <= 32; o += dir) {
             e = errors_at(o);
             if (e < 0) return 99;
-            if (e > 0) break;
+            if (e > 0) { *fail_e = e; break; }
             last = o;
         }
         return last;
     }
+    *fail_e = e;
     for (o = guess - dir; o != 0; o -= dir) {
         e = errors_at(o);
         if (e < 0) return 99;
         if (e == 0) return o;
+        *fail_e = e;
     }
     return 0;
 }
 
 /* The margin latch's own phase scan at threshold 0 around offset 0: the run of error-free offsets
    [lo, hi] holding 0, each edge searched from *lo and *hi as given; returns its width in codes (0
-   when offset 0 fails, -1 on a fault). The margin offset is back at 0 at the end. */
-static long opening(long *lo, long *hi)
+   when offset 0 fails, -1 on a fault). *score is the width in codes with a part of a code at each
+   edge from the first failing code beyond it: 1 - 4 BER, at least 0 (1 at a first error, 0 at a
+   crossing's centre, where a quarter of the bits fail: half of them change), so that openings of
+   equal width rank by how far their edges reach into the next code. bits: margin bits a point.
+   The margin offset is back at 0 at the end. */
+static long opening(long *lo, long *hi, long bits, double *score)
 {
-    long e = errors_at(0);
+    long e = errors_at(0), el, eh;
+    double fl, fh;
+    *score = 0.0;
     if (e < 0) return -1;
     if (e > 0) { *lo = 1; *hi = 0; return 0; }
-    *hi = edge_from(*hi, 1);
-    *lo = edge_from(*lo, -1);
+    *hi = edge_from(*hi, 1, &eh);
+    *lo = edge_from(*lo, -1, &el);
     if (*hi == 99 || *lo == 99) return -1;
     if (errors_at(0) < 0) return -1;
+    fl = 1.0 - 4.0 * (double)el / (double)bits;
+    fh = 1.0 - 4.0 * (double)eh / (double)bits;
+    *score = (double)(*hi - *lo + 1) + (fl > 0.0 ? fl : 0.0) + (fh > 0.0 ? fh : 0.0);
     return *hi - *lo + 1;
 }
 
@@ -308,32 +340,46 @@ static void read_trained(void)
 }
 
 /* Training, then the boost choice: at each boost code, after the CDR has followed the new eye, the
-   margin latch's phase scan at threshold 0, each edge searched from the last code's; the widest
-   opening wins, ties to the lower code. A point counts `bwords` words (16: about one period of
-   the CDR's hunting seen at lock, so that every code sees its dither). The margin skew is then
-   moved to the middle of the winner's opening. */
+   margin latch's phase scan at threshold 0, each edge searched from the last code's. The measure is
+   the opening as the lane will run on it, with the CDR running: the error-free run's width in codes
+   with a part of a code at each edge from the errors of the first failing code beyond it
+   (opening()); the widest wins, ties to the lower code. The data code's span during the scan and
+   the second half of the settling (the CDR's dither, which the margin point follows) is kept beside
+   it (dither_boostN): the sharpest eyes make the loop hunt hardest, so the opening and the eye
+   without the dither rank the codes apart. The margin skew is then moved to the middle of the
+   winner's opening. A point counts `bwords` words (16: about one period of the CDR's hunting seen
+   at lock, so that every code sees its dither). */
 static int job_train(void)
 {
     long settle = arg_int("settle", 48), bwords = arg_int("bwords", 16);
     long mask = arg_int("boosts", 0xFF), fixed = arg_int("boost", -1);
     long best = -1, best_w = -1, best_lo = 0, best_hi = 0, lo = -8, hi = 8;
+    double best_score = -1.0;
     setup_common();
     if (fixed >= 0) wr(SAGMAR_BOOST, (unsigned)fixed & 7u);
     if (!run_training(0)) { put("status", 1); return 0; }
     if (fixed < 0) {
         wr(SAGMAR_CNT_WORDS, (unsigned)bwords);
         for (long b = 0; b < 8; b++) {
-            long w;
+            long w, span;
+            double score;
             char k[24];
             if (!(mask & (1L << b))) continue;
             wr(SAGMAR_BOOST, (unsigned)b);
-            idle(settle);
-            w = opening(&lo, &hi);
+            idle(settle / 2);
+            span_start();
+            for (long k = settle / 2; k < settle; k++) span_read();
+            w = opening(&lo, &hi, 64 * bwords, &score);
+            span = span_now();
             if (w == 0) { lo = -8; hi = 8; }
             if (w < 0) { put("status", 1); return 0; }
             snprintf(k, sizeof k, "open_boost%ld", b);
             put(k, (double)w);
-            if (w > best_w) { best_w = w; best = b; best_lo = lo; best_hi = hi; }
+            snprintf(k, sizeof k, "dither_boost%ld", b);
+            put(k, (double)span);
+            snprintf(k, sizeof k, "score_boost%ld", b);
+            put(k, score);
+            if (score > best_score) { best_score = score; best_w = w; best = b; best_lo = lo; best_hi = hi; }
         }
         if (best < 0) { printf("firmware: no boost code to choose from\n"); put("status", 1); return 0; }
         wr(SAGMAR_BOOST, (unsigned)best);
