@@ -276,9 +276,18 @@ def subckt_ports(path, name):
 # ---------------------------------------------------------------- step 1: front end and codes
 
 N_CAL_BITS = 128  # a pulse fit of 48 UI reads the same to 0.15 mV as from 160 bits (tt)
-CAL_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 4]  # three runs of three: the lane's load on the clock buffer
-PI_PER_BUFFER = 3
-PI_STEP, PI_STOP, PI_FROM = 2e-12, 2.0e-9, 1.2e-9  # the interpolator runs: time step, length, crossings read from
+# The CTLE runs carry PRBS-15 (x^15 + x^14 + 1) from this register state, a pattern the lane run does
+# not carry (its PRBS-7), so that the model's eye against the transistors' is a held-out comparison:
+# 62 ones in 128 bits, runs of up to 7 like PRBS-7's
+CAL_STATE = 0x2B67
+# The interpolator run: one clock buffer driving three interpolators (the lane's load on it), each
+# stepped through a third of the 64 codes one line at a time, as the logic moves them
+PI_SWEEPS = [list(range(0, 22)), list(range(22, 43)), list(range(43, 64))]
+PI_STEP, PI_FROM = 2e-12, 1.2e-9  # time step; the first code is held this long (the buffer's start)
+PI_DWELL = 3 * PERIOD  # each further code: two periods for its line to settle, one read
+PI_READ = PERIOD  # crossings read in the last period of each code's dwell
+# a quadrant's first code (16, 32, 48: a quadrant line changes) is held two dwells: after one, code
+# 16 read 1.1 ps late against the same code held still (tt), every other code within 0.01 ps
 BOOSTS = list(range(8))
 CTLE_LOAD_FF = 80  # calibration run only: five latch inputs and the fan-out wire, estimated
 
@@ -301,41 +310,51 @@ def ctle_eye(folder, sent, boost):
     return w["time"], w["v(ct_p)"] - w["v(ct_n)"]
 
 
+def pi_sweep_ends(codes):
+    """End of each code's dwell in the interpolator run: the first code is held from 0 to PI_FROM,
+    each further one for PI_DWELL after the one before, a quadrant's first code for two."""
+    ends = [PI_FROM]
+    for c in codes[1:]:
+        ends.append(ends[-1] + (2 if c % 16 == 0 else 1) * PI_DWELL)
+    return ends
+
+
 def pi_phases(folder):
-    """The clock buffer and the interpolators at CAL_CODES: ({code: rising crossing phase (s)},
+    """The clock buffer and the interpolators at all 64 codes: ({code: rising crossing phase (s)},
     {code: falling crossing phase (s)}), mod one period, at the latch clock port.
 
-    Each run holds one clock buffer driving three interpolators, as in the lane (data, edge and
-    margin slices): the buffer's load sets its edges and so every interpolator's phase (the eight
-    codes on one buffer read ~4 ps later than the lane's own clock at tt)."""
+    One run holds one clock buffer driving three interpolators, as in the lane (data, edge and
+    margin slices): the buffer's load sets its edges and so every interpolator's phase. Each
+    interpolator steps through a third of the codes (PI_SWEEPS), one code a dwell, its lines moving
+    as the logic moves them (through the register's resistance, 50 ps edges); a code's phase is the
+    mean of its crossings in the last PI_READ of its dwell."""
     phase, fall = {}, {}
-    for group in range(0, len(CAL_CODES), PI_PER_BUFFER):
-        codes = CAL_CODES[group:group + PI_PER_BUFFER]
-        sub = folder / f"pi{group // PI_PER_BUFFER}"
-        body = [supplies(), "xbias iref vbn vcc 0 bias", clocks(),
-                "xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc 0 ckbuf"]
-        for c in codes:
-            therm, q0, q1 = picode.lines(c)
-            lines = " ".join(f"cal{c}_t{k}" for k in range(16))
-            body.append(f"xpi{c} oi_p oi_n oq_p oq_n {lines} cal{c}_q0 cal{c}_q1 pk{c}_p pk{c}_n vbn vcc vddl 0 pi")
-            body += [static_line(f"cal{c}_t{k}", therm[k]) for k in range(16)]
-            body += [static_line(f"cal{c}_q0", q0), static_line(f"cal{c}_q1", q1)]
-            # two latch clock inputs and a divider clock input, with the clock spine's wire
-            body += [f"xpkl{c}p pk{c}_p 0 cparasitic c=30f", f"xpkl{c}n pk{c}_n 0 cparasitic c=30f"]
-        probes = " ".join(f"v(pk{c}_p) v(pk{c}_n)" for c in codes)
-        body += [f".tran {PI_STEP:.3e} {PI_STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-                 f"wrdata pi.txt {probes}", ".endc"]
-        run_deck(sub, "pi", "\n".join(body))
-        w = waveforms(sub / "pi.txt")
-        for c in codes:
-            edges = rising_crossings(w["time"], w[f"v(pk{c}_p)"] - w[f"v(pk{c}_n)"], PI_FROM)
-            if len(edges) < 4:
-                raise BenchFailure(f"the interpolator at code {c} gives no clock")
-            phase[c] = circular_mean(edges)
-            falls = rising_crossings(w["time"], w[f"v(pk{c}_n)"] - w[f"v(pk{c}_p)"], PI_FROM)
-            if len(falls) < 4:
-                raise BenchFailure(f"the interpolator at code {c} gives no falling crossings")
-            fall[c] = circular_mean(falls)
+    body = [supplies(), "xbias iref vbn vcc 0 bias", clocks(),
+            "xckbuf cki_p cki_n ckq_p ckq_n oi_p oi_n oq_p oq_n vbn vcc 0 ckbuf"]
+    for k, codes in enumerate(PI_SWEEPS):
+        lines = " ".join(f"th{k}{j}" for j in range(16))
+        ends = pi_sweep_ends(codes)
+        body.append(f"xpi{k} oi_p oi_n oq_p oq_n {lines} q{k}0 q{k}1 pk{k}_p pk{k}_n vbn vcc vddl 0 pi")
+        body.append(pi_lines(str(k), [(0.0, codes[0])] + [(ends[i - 1], codes[i]) for i in range(1, len(codes))]))
+        # two latch clock inputs and a divider clock input, with the clock spine's wire
+        body += [f"xpkl{k}p pk{k}_p 0 cparasitic c=30f", f"xpkl{k}n pk{k}_n 0 cparasitic c=30f"]
+    stop = max(pi_sweep_ends(codes)[-1] for codes in PI_SWEEPS) + 10e-12
+    probes = " ".join(f"v(pk{k}_p) v(pk{k}_n)" for k in range(len(PI_SWEEPS)))
+    body += [f".tran {PI_STEP:.3e} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata pi.txt {probes}", ".endc"]
+    run_deck(folder / "pi", "pi", "\n".join(body))
+    w = waveforms(folder / "pi" / "pi.txt")
+    for k, codes in enumerate(PI_SWEEPS):
+        v = w[f"v(pk{k}_p)"] - w[f"v(pk{k}_n)"]
+        rises = rising_crossings(w["time"], v, PI_STEP)
+        falls = rising_crossings(w["time"], -v, PI_STEP)
+        for c, end in zip(codes, pi_sweep_ends(codes)):
+            r = rises[(rises > end - PI_READ) & (rises <= end)]
+            f = falls[(falls > end - PI_READ) & (falls <= end)]
+            if len(r) < 1 or len(f) < 1:
+                raise BenchFailure(f"the interpolator at code {c} gives no clock in its dwell "
+                                   f"({len(r)} rising and {len(f)} falling crossings)")
+            phase[c], fall[c] = circular_mean(r), circular_mean(f)
     return phase, fall
 
 
@@ -362,8 +381,10 @@ def locate_eye(t, v, sent, start, stop):
 def front_end(folder, log):
     """The block runs of the corner that the model's parameters come from, made here in this
     bench's run folder: the CTLE-output waveform at each boost code, the interpolators' crossings at
-    CAL_CODES, the two verniers and the latch bench deck. Returns a dict of them."""
-    sent = prbs.prbs7(N_CAL_BITS)
+    all 64 codes, the two verniers and the latch bench deck. Returns a dict of them."""
+    sent = modelpar.prbs15(N_CAL_BITS, CAL_STATE)
+    if modelpar.is_segment_of(sent, prbs.prbs7(127)):
+        raise BenchFailure("the CTLE runs' pattern is a stretch of the lane's PRBS-7: the model's eye would not be held out")
     ctle = {b: ctle_eye(folder / "front", sent, b) for b in BOOSTS}
     rise, fall = pi_phases(folder / "front")
     t_cs = latch_delay(folder / "vernier", rise[0])
@@ -375,6 +396,11 @@ def front_end(folder, log):
     rise, fall, latch = front["rise"], front["fall"], dict(front["latch"])
     print(f"interpolator rising crossing by code (ps): { {c: round(v * 1e12, 2) for c, v in sorted(rise.items())} }", file=log)
     print(f"interpolator falling crossing by code (ps): { {c: round(v * 1e12, 2) for c, v in sorted(fall.items())} }", file=log)
+    steps = np.diff([rise[c] for c in range(64)] + [rise[0] + PERIOD])
+    steps = (steps + PERIOD / 2) % PERIOD - PERIOD / 2
+    print(f"interpolator code steps: {steps.min() * 1e12:.2f}..{steps.max() * 1e12:.2f} ps (a code is "
+          f"{PERIOD / 64 * 1e12:.3f} ps), smallest at code {int(np.argmin(steps))} -> {(int(np.argmin(steps)) + 1) % 64}, "
+          f"largest at {int(np.argmax(steps))} -> {(int(np.argmax(steps)) + 1) % 64}", file=log)
     print(f"latch clock-to-sampling {front['t_cs'] * 1e12:.2f} ps, margin path (mpre + latch) "
           f"{front['t_cs_m'] * 1e12:.2f} ps (verniers)", file=log)
     warned = latch.pop("solver_warnings")
@@ -446,20 +472,26 @@ def model_parameters(front, corner, log):
         "offset_mv": {"d0": one["data_offset_untrimmed_mv"], "d1": one["data_offset_untrimmed_mv"],
                       "e0": one["data_offset_untrimmed_mv"], "e1": one["data_offset_untrimmed_mv"],
                       "m": one["margin_offset_untrimmed_mv"]},
+        "resid_mv": modelpar.residuals(one["data_trip_trimmed_mv"], trip0),
         "thresh_mv": modelpar.thresh_table(one["thresh_mv_p63"], one["thresh_mv_p32"], one["thresh_mv_m32"],
                                            one["thresh_mv_m63"], trip0),
         "latency_words": LATENCY_WORDS, "rj_ps": RJ_PS,
         "comments": [
             "schematic netlists of analog/, npn13G2 self-heating off, no mismatch (the lane run's conditions)",
-            f"pulse: least squares of a {N_CAL_BITS}-bit PRBS-7 run of driver, channel, term and CTLE (loaded by "
-            f"{CTLE_LOAD_FF} fF a side) per boost code, {PULSE_SPAN_UI} UI fitted, leading {first} samples dropped; "
+            f"pulse: least squares of a {N_CAL_BITS}-bit run of driver, channel, term and CTLE (loaded by "
+            f"{CTLE_LOAD_FF} fF a side) per boost code, carrying PRBS-15 from state 0x{CAL_STATE:04X} (not the "
+            f"lane's PRBS-7), {PULSE_SPAN_UI} UI fitted, leading {first} samples dropped; "
             "rms residual of the fit by boost (mV): " + " ".join(f"{residuals[b]:.2f}" for b in BOOSTS),
-            f"pi_*: rising crossings at codes {sorted(CAL_CODES)} (three interpolators on one clock buffer), linear "
-            "between them; pi_edge is pi_data 16 codes on; pi_margin is pi_data",
+            "pi_*: rising crossings at all 64 codes (three interpolators on one clock buffer, each stepped through "
+            f"a third of the codes, {PI_DWELL / PERIOD:.0f} periods a code, the last {PI_READ / PERIOD:.0f} read); "
+            "pi_edge is pi_data 16 codes on; pi_margin is pi_data",
             "tcs_*: verniers; dcd: interpolator output falling less rising crossing less 62.5 ps, mean of the codes",
             "sens, trim_lsb, offsets (d0 d1 e0 e1 from the one data latch), thresh: the latch bench deck "
             "(benches/latch.sp) at this corner; sens is twice its sensitivity_mv (the least input beyond the "
             "trip, either side, that the latch decides right); thresh is the shift from the trimmed trip at code 0",
+            f"resid: the deck's trimmed trips (data latch {one['data_trip_trimmed_mv']:.3f} mV, margin path "
+            f"{trip0:.3f} mV), kept by each model latch after its trim (from the CTLE's unmute): d0 e0 the data "
+            "latch's sign, d1 e1 the other, m its own; one deck sample, no mismatch",
             f"latency_words {LATENCY_WORDS} and rj_ps {RJ_PS} are design values, not measured here",
         ],
     }
@@ -468,6 +500,8 @@ def model_parameters(front, corner, log):
 LATCH_DECK = ROOT / "benches" / "latch.sp"
 LATCH_EXTRA = """let v = 1000*mvt
 echo margin_trip_trimmed_mv = $&v
+let v = 1000*dvt
+echo data_trip_trimmed_mv = $&v
 """
 # The deck's tasks that the model's figures (modelpar.LATCH_NEEDS) come from: data searches 0..7
 # (trim_lsb_mv needs the trip at -31, task 7; task 8, the gain there, is left out), margin searches
@@ -480,8 +514,8 @@ LATCH_TASKS = {"dlast": 7, "mlast": 7, "untrim": 1, "budget": 0}
 def latch_deck_text(deck, header, netlist):
     """The latch bench deck's text as this bench runs it: its own title line dropped, the corner's
     header and the netlist included, its task settings (`let dlast = 8` and the like) set to
-    LATCH_TASKS, and one more figure printed before its final 'quit 0': the margin path's trimmed
-    trip point with its sign (margin_trip_trimmed_mv)."""
+    LATCH_TASKS, and two more figures printed before its final 'quit 0': the margin path's and the
+    data latch's trimmed trip points with their signs (margin_trip_trimmed_mv, data_trip_trimmed_mv)."""
     body = "\n".join(deck.split("\n")[1:])
     for name, value in LATCH_TASKS.items():
         body, found = re.subn(rf"(?m)^let {name} = \d+$", f"let {name} = {value}", body)
@@ -608,7 +642,7 @@ LATCHES = ["d0", "d1", "e0", "e1", "m"]
 
 def code_for(phase, target):
     """The interpolator code whose clock's rising crossing falls nearest `target` (mod one period),
-    from the crossing phases measured at CAL_CODES: unwrapped by the smaller step between neighbours
+    from the crossing phases measured at some codes: unwrapped by the smaller step between neighbours
     (either direction), linear between them. (code, distance in s)."""
     codes = sorted(phase)
     unwrapped = [phase[codes[0]]]
@@ -875,10 +909,12 @@ def lane_figures(w, sent, log):
         err_c = n_c
     mt2, mbits_h = mbits.read_stream(t, diff(w, "xl.m_p", "xl.m_n"), PERIOD, MARGIN_STEP_AT + MARGIN_SETTLE, COUNT_STOP)
     first = int(round((mt2[0] - mt[0]) / PERIOD))
-    err_h = sum(bit != sent[jm + 2 * (first + i)] for i, bit in enumerate(mbits_h) if jm + 2 * (first + i) < len(sent))
+    half_bits = [jm + 2 * (first + i) for i in range(len(mbits_h)) if jm + 2 * (first + i) < len(sent)]
+    err_h = sum(bit != sent[n] for bit, n in zip(mbits_h, half_bits))
 
     # edge latches: early/late votes at the data transitions (E0 after D0, E1 after D1)
     early = late = 0
+    votes = []  # (latch, n) of every vote counted: the model counts the same
     for e, d in (("e0", "d0"), ("e1", "d1")):
         et, ebits = mbits.read_stream(t, diff(w, f"xl.{e}_p", f"xl.{e}_n"), PERIOD, SETTLE, COUNT_STOP)
         dt, dj = latch_map[d][0], latch_map[d][1]
@@ -888,6 +924,7 @@ def lane_figures(w, sent, log):
             if 0 <= n and n + 1 < len(sent) and sent[n] != sent[n + 1]:
                 early += bit == sent[n]
                 late += bit == sent[n + 1]
+                votes.append((e, n))
 
     # CTLE output eye over the counted bits, on the grid that reads them back best
     ct = diff(w, "xl.ct_p", "xl.ct_n")
@@ -899,7 +936,42 @@ def lane_figures(w, sent, log):
         "margin_errors_centre": err_c, "margin_bits_centre": n_c,
         "margin_errors_half_ui": err_h, "margin_bits_half_ui": len(mbits_h),
         "edge_early": early, "edge_late": late, "grid_t0": grid_t0,
+        "half_bits": half_bits, "votes": votes,
     }
+
+
+def model_bit_counts(text, sent, half_bits, votes):
+    """The model's counts on the bits that the transistor latches counted, from the eye job's
+    bit_samples.csv (k, bit, margin_half, e0, e1; 1, 0, or -1 inside the band; the lane's bits
+    repeat with PRBS-7's period, 127): (margin errors half a UI away, the band counted as an
+    error; edge early votes; late votes; edge samples inside the band). ValueError on a garbled
+    file, a bit that is not the lane's, or a bit not in it."""
+    rows = {}
+    lines = [line for line in text.strip().split("\n") if line.strip()]
+    if not lines or lines[0].strip() != "k,bit,margin_half,e0,e1":
+        raise ValueError("bit_samples.csv has no header k,bit,margin_half,e0,e1")
+    for line in lines[1:]:
+        words = line.split(",")
+        try:
+            k, bit, m, e0, e1 = (int(x) for x in words)
+        except ValueError:
+            raise ValueError(f"a garbled line in bit_samples.csv: {line!r}") from None
+        if bit not in (0, 1) or any(x not in (-1, 0, 1) for x in (m, e0, e1)) or k in rows:
+            raise ValueError(f"a garbled line in bit_samples.csv: {line!r}")
+        rows[k] = (bit, m, {"e0": e0, "e1": e1})
+    period = len(rows)
+    if sorted(rows) != list(range(period)) or period == 0:
+        raise ValueError("bit_samples.csv does not hold bits 0..N-1 once each")
+    if any(rows[n % period][0] != b for n, b in enumerate(sent)):
+        raise ValueError("bit_samples.csv's bits are not the lane's")
+    errors = sum(rows[n % period][1] != sent[n] for n in half_bits)
+    early = late = band = 0
+    for latch, n in votes:
+        got = rows[n % period][2][latch]
+        early += got == sent[n]
+        late += got == sent[n + 1]
+        band += got == -1
+    return errors, early, late, band
 
 
 # ---------------------------------------------------------------- the model
@@ -1073,6 +1145,15 @@ def main(argv):
         m_width, m_height = number(eye_printed, "model_eye_width_ui"), number(eye_printed, "model_eye_height_mv")
     except ValueError as error:
         raise BenchFailure(str(error)) from None
+    try:
+        samples = (folder / "model_eye" / "bit_samples.csv").read_text()
+        m_err_h, m_early, m_late, m_band = model_bit_counts(samples, sent, figures.pop("half_bits"), figures.pop("votes"))
+    except (OSError, ValueError) as error:
+        raise BenchFailure(f"the model's bit samples: {error}") from None
+    print(f"model on the same bits (+job=eye, RJ off, trained codes, trims and residuals after trim): margin latch "
+          f"16 codes on {m_err_h} errors in {figures['margin_bits_half_ui']} (transistors {figures['margin_errors_half_ui']}, "
+          f"the band counted as an error); edge votes {m_early} early / {m_late} late, {m_band} inside the band "
+          f"(transistors {figures['edge_early']} / {figures['edge_late']})", file=log)
     print(f"model margin-sampler eye (+job=eye, RJ and noise off, trained codes, the lane's {EYE_BITS} bits repeated): "
           f"{m_width:.4f} UI x {m_height:.1f} mV; transistors {t_width:.4f} UI x {t_height:.1f} mV", file=log)
     log.close()
@@ -1081,6 +1162,8 @@ def main(argv):
         "model_eye_width_error_pct": error_pct(m_width, t_width),
         "model_eye_height_error_pct": error_pct(m_height, t_height),
         "model_eye_width_ui": m_width, "model_eye_height_mv": m_height,
+        "model_margin_errors_half_ui": m_err_h, "model_edge_early": m_early, "model_edge_late": m_late,
+        "model_edge_undecided": m_band,
         "transistor_sampler_eye_width_ui": t_width, "transistor_sampler_eye_height_mv": t_height,
         "boost_code": boost, "pi_code_data": code_d, "pi_code_margin": code_m,
         "own_boost_code": own[0], "own_pi_code_data": own[1], "own_pi_code_margin": own[2],

@@ -6,15 +6,18 @@ This module turns them into the model's terms and writes the file (key value lin
 
 - pulse tables: the CTLE output for one +1 bit among symbols +-1, by least squares of each boost
   code's PRBS run on a grid of UI/32 from the launch of the bit at the driver, with the DC level;
-- interpolator tables: the rising crossing at the latch clock port for each of the 64 codes, linear
-  between the codes measured, unwrapped so that they rise from code 0; the edge slice is the data
+- interpolator tables: the rising crossing at the latch clock port for each of the 64 codes (all
+  of them measured; linear between the codes measured if fewer), unwrapped so that they rise from
+  code 0; the edge slice is the data
   slice 16 codes on (it is the same cell on (Q, -I)); the margin slice is the data slice's cell on
   the same lines;
 - the clock-to-sampling delays of the data latch and of the margin path (verniers);
 - dcd: the interpolator output's falling crossing less half a period after its rising one (D1 and E1
   sample on the inverted clock);
 - the latch figures of the latch bench deck: sensitivity, trim step, untrimmed trip points, the
-  threshold DAC's shift of the margin path's trip by signed code.
+  trimmed trips that each model latch keeps after its trim (residuals), the threshold DAC's shift
+  of the margin path's trip by signed code;
+- the pattern of the CTLE runs (PRBS-15, which the lane run does not carry).
 
 Every reader fails with ValueError on a missing or garbled input.
 """
@@ -29,6 +32,33 @@ PERIOD_PS = 2 * UI_PS
 STEPS_PER_UI = 32
 DT_PS = UI_PS / STEPS_PER_UI  # 1.953125 ps: the pulse grid and one interpolator code
 CODES = 64
+
+
+# ---------------------------------------------------------------- the fit's own pattern
+
+def prbs15(count, state):
+    """The first `count` bits of PRBS-15 (x^15 + x^14 + 1) from a 15-bit register state (not zero),
+    as a list of 0/1: each step the new bit is b14 xor b13, shifted in at the bottom and sent. The
+    CTLE runs that the pulse is fitted on carry it (the lane run carries PRBS-7)."""
+    if not 0 < state < 1 << 15 or int(state) != state:
+        raise ValueError(f"a PRBS-15 state is a nonzero 15-bit value, not {state!r}")
+    if count < 0:
+        raise ValueError("count must not be negative")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | new) & 0x7FFF
+        bits.append(new)
+    return bits
+
+
+def is_segment_of(bits, period):
+    """True when `bits` is a stretch of the repeated sequence `period` (from any of its places)."""
+    bits, period = list(bits), list(period)
+    if not bits or not period:
+        raise ValueError("two non-empty bit lists are needed")
+    n = len(period)
+    return any(all(b == period[(start + k) % n] for k, b in enumerate(bits)) for start in range(n))
 
 
 # ---------------------------------------------------------------- pulse response
@@ -186,7 +216,7 @@ def duty_error(rise_by_code, fall_by_code, period=PERIOD_PS):
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LATCH_NEEDS = ["sensitivity_mv", "trim_lsb_mv", "data_offset_untrimmed_mv", "margin_offset_untrimmed_mv",
                "thresh_mv_p63", "thresh_mv_p32", "thresh_mv_m32", "thresh_mv_m63", "margin_trip_trimmed_mv",
-               "clk_to_sample_rise_ps", "clk_to_sample_fall_ps", "mpre_gain"]
+               "data_trip_trimmed_mv", "clk_to_sample_rise_ps", "clk_to_sample_fall_ps", "mpre_gain"]
 
 
 def read_figures(text, needs):
@@ -210,6 +240,20 @@ def read_figures(text, needs):
     return found
 
 
+def residuals(data_trip, margin_trip):
+    """{latch: mV} of the trip that each model latch keeps after its trim, from the latch deck's
+    trimmed trips (signed, mV at the latch input: data_trip the data latch's, margin_trip the margin
+    path's). The deck trims one data latch and one margin path, with no mismatch: d0 and e0 take
+    the data latch's trip with its own sign, d1 and e1 the same size with the other sign (the two
+    latches on one side of the eye and the other, so that whichever way the eye leans one of each
+    pair sits on its worse side, and the edge pair disagrees by twice the residual), m the margin
+    path's own. ValueError on a value that is not a finite number."""
+    d, m = float(data_trip), float(margin_trip)
+    if not (math.isfinite(d) and math.isfinite(m)):
+        raise ValueError("a trimmed trip is not a finite number")
+    return {"d0": d, "d1": -d, "e0": d, "e1": -d, "m": m}
+
+
 def thresh_table(p63, p32, m32, m63, trip0):
     """The threshold DAC's shift of the margin path's trip (mV at mpre's input) for the signed codes
     -63..63: linear through the measured trips at -63, -32, +32, +63 less the trip at code 0 (trip0,
@@ -230,7 +274,8 @@ def params_text(p, generator="benches/modelpar.py"):
     """The parameter file's text from a dict of the model's terms (ps, mV):
     corner, drv_t0_ps, pulse_t0_ps, pulses {boost: table}, levels {boost: mV}, pi_data, pi_edge,
     pi_margin (64 each), tcs_data_ps, tcs_margin_ps, dcd_ps, sens_mv, trim_lsb_mv,
-    offset_mv {latch: mV}, thresh_mv (127), latency_words, rj_ps; comments: lines for the header."""
+    offset_mv {latch: mV}, resid_mv {latch: mV}, thresh_mv (127), latency_words, rj_ps; comments:
+    lines for the header."""
     def num(x):
         x = float(x)
         if not math.isfinite(x):
@@ -247,6 +292,8 @@ def params_text(p, generator="benches/modelpar.py"):
         raise ValueError("thresh_mv must hold 127 values")
     if sorted(p["offset_mv"]) != sorted(LATCHES):
         raise ValueError("offset_mv needs d0 d1 e0 e1 m")
+    if sorted(p["resid_mv"]) != sorted(LATCHES):
+        raise ValueError("resid_mv needs d0 d1 e0 e1 m")
     lines = [f"# generated by {generator} from the block runs of corner {p['corner']} (benches/lane.py); "
              "times in ps, levels in mV (differential)"]
     lines += [f"# {c}" for c in p.get("comments", [])]
@@ -260,6 +307,7 @@ def params_text(p, generator="benches/modelpar.py"):
     for key in ("tcs_data_ps", "tcs_margin_ps", "dcd_ps", "sens_mv", "trim_lsb_mv"):
         lines.append(f"{key} {num(p[key])}")
     lines.append("offset_mv " + " ".join(num(p["offset_mv"][k]) for k in LATCHES))
+    lines.append("resid_mv " + " ".join(num(p["resid_mv"][k]) for k in LATCHES))
     lines.append("thresh_mv " + " ".join(num(x) for x in p["thresh_mv"]))
     lines.append(f"latency_words {int(p['latency_words'])}")
     lines.append(f"rj_ps {num(p['rj_ps'])}")

@@ -224,7 +224,7 @@ module sagmar_model;
     if (b < 0 || b > 7 || !have_pulse[b] || cm < 0 || cm > 63 || code["trim_m"] < -31 || code["trim_m"] > 31) begin
       fail("codes out of range or boost without a pulse table"); return;
     end
-    trip_m = offset_mv[4] + trim_lsb_mv * real'(code["trim_m"]);
+    trip_m = offset_mv[4] + trim_lsb_mv * real'(code["trim_m"]) + resid_mv[4];
     // the bit the margin latch samples at offset 0: the one whose own eye centre lies nearest
     u_sys.sm_lane.u_eye.at_latch(trip_m + thresh_mv[63], b, w_m, c_m);
     t0 = phase_of(pi_margin, real'(cm)) + tcs_margin_ps - drv_t0_ps;
@@ -264,13 +264,66 @@ module sagmar_model;
     if (best_tl == -63 || best_th == 63) at_end = "; the scan reached the end of the DAC: a lower bound";
     $display("model_eye_width_ui = %.4f", w_ps / ui_ps);
     $display("model_eye_height_mv = %.2f", h_mv);
-    $display("# eye: margin latch (mpre + latch) on %0d bits repeated, RJ off, the sensitivity band (%.1f mV) counted as an error; boost %0d, margin code %0d, trip %.2f mV (offset %.2f + trim %0d x %.3f mV)",
-             u_sys.sm_lane.u_tx.pattern.size(), sens_mv, b, cm, trip_m, offset_mv[4], code["trim_m"], trim_lsb_mv);
+    $display("# eye: margin latch (mpre + latch) on %0d bits repeated, RJ off, the sensitivity band (%.1f mV) counted as an error; boost %0d, margin code %0d, trip %.2f mV (offset %.2f + trim %0d x %.3f mV + residual after trim %.2f mV)",
+             u_sys.sm_lane.u_tx.pattern.size(), sens_mv, b, cm, trip_m, offset_mv[4], code["trim_m"], trim_lsb_mv, resid_mv[4]);
     $display("# eye: phase scan at threshold 0: error-free offsets %0d..%0d, edges half a code beyond by the margin table (%.3f and %.3f ps a code there)",
              best_lo, best_hi, phase_of(pi_margin, real'(cm + best_lo)) - phase_of(pi_margin, real'(cm + best_lo - 1)),
              phase_of(pi_margin, real'(cm + best_hi + 1)) - phase_of(pi_margin, real'(cm + best_hi)));
     $display("# eye: threshold scan at offset %0d: error-free codes %0d..%0d, edges half a step beyond by the threshold table (%.2f..%.2f mV)%s",
              oc, best_tl, best_th, th_lo, th_hi, at_end);
+    if (code.exists("code_data") && code.exists("trim_e0") && code.exists("trim_e1")) bit_samples(code, tau0, trip_m, b);
+    else $display("# eye: no code_data, trim_e0 or trim_e1 in the codes file: bit_samples.csv not written");
+  endtask
+
+  // The front end's output tau after bit k's launch (the pattern repeated), boost b.
+  function automatic real v_bit(int k, real tau, int b);
+    int j_lo = int'($ceil((tau - pulse_t0_ps - pulse_dt_ps * real'(pulse_n - 1)) / ui_ps));
+    int j_hi = int'($floor((tau - pulse_t0_ps) / ui_ps));
+    real v = level[b];
+    for (int d = -j_hi; d <= -j_lo; d++) v += u_sys.sm_lane.u_tx.symbol(k - d) * pulse_at(b, tau + real'(d) * ui_ps);
+    return v;
+  endfunction
+
+  // 1 or 0 when a latch of this trip decides surely, -1 inside its band.
+  function automatic int sure_bit(real v, real trip);
+    if (v > trip + 0.5 * sens_mv) return 1;
+    if (v < trip - 0.5 * sens_mv) return 0;
+    return -1;
+  endfunction
+
+  // Every bit k of the pattern (RJ off, the trained codes): the margin latch 16 codes past its code
+  // (half a UI), read against bit k, and the edge latches' samples between bit k and k + 1, E0 on
+  // the data clock and E1 on the inverted one (+ dcd), each at its trip after trim. Written to
+  // bit_samples.csv (k, bit, margin_half, e0, e1: 1, 0, or -1 inside the band) for the lane bench,
+  // which counts them over the bits that the transistor latches counted.
+  task automatic bit_samples(int code[string], real tau0, real trip_m, int b);
+    int fd, cd = code["code_data"];
+    real td, tau_d, tau_e, tau_m, w_d, c_d, trip_d0, trip_e0, trip_e1;
+    if (cd < 0 || cd > 63 || code["trim_d0"] < -31 || code["trim_d0"] > 31 || code["trim_e0"] < -31 || code["trim_e0"] > 31
+        || code["trim_e1"] < -31 || code["trim_e1"] > 31) begin
+      fail("bit samples: codes out of range"); return;
+    end
+    trip_d0 = offset_mv[0] + trim_lsb_mv * real'(code["trim_d0"]) + resid_mv[0];
+    trip_e0 = offset_mv[2] + trim_lsb_mv * real'(code["trim_e0"]) + resid_mv[2];
+    trip_e1 = offset_mv[3] + trim_lsb_mv * real'(code["trim_e1"]) + resid_mv[3];
+    // D0's sample, placed on the bit whose eye centre lies nearest; the edge clock on the same code
+    // is the edge table's crossing, within a period after the data clock's
+    u_sys.sm_lane.u_eye.at_latch(trip_d0, b, w_d, c_d);
+    td = phase_of(pi_data, real'(cd)) + tcs_data_ps - drv_t0_ps;
+    tau_d = td - ui_ps * $floor((td - c_d) / ui_ps + 0.5);
+    tau_e = tau_d + (phase_of(pi_edge, real'(cd)) - phase_of(pi_data, real'(cd)))
+                  - 125.0 * $floor((phase_of(pi_edge, real'(cd)) - phase_of(pi_data, real'(cd))) / 125.0);
+    tau_m = tau0 + phase_of(pi_margin, real'(code["code_margin"] + 16)) - phase_of(pi_margin, real'(code["code_margin"]));
+    fd = $fopen({outdir, "/bit_samples.csv"}, "w");
+    if (fd == 0) begin fail({"cannot write ", outdir, "/bit_samples.csv"}); return; end
+    $fdisplay(fd, "k,bit,margin_half,e0,e1");
+    for (int k = 0; k < u_sys.sm_lane.u_tx.pattern.size(); k++)
+      $fdisplay(fd, "%0d,%0d,%0d,%0d,%0d", k, u_sys.sm_lane.u_tx.bit_at(k),
+                sure_bit(v_bit(k, tau_m, b), trip_m + thresh_mv[63]),
+                sure_bit(v_bit(k, tau_e, b), trip_e0), sure_bit(v_bit(k, tau_e + dcd_ps, b), trip_e1));
+    $fclose(fd);
+    $display("# eye: bit samples (bit_samples.csv): D0 at %.2f ps after its bit's launch (data code %0d, eye centre %.2f ps), the edge latches %.2f ps (E1 + dcd %.2f ps), the margin latch 16 codes on at %.2f ps; trips after trim: E0 %.2f, E1 %.2f, M %.2f mV",
+             tau_d, cd, c_d, tau_e, dcd_ps, tau_m, trip_e0, trip_e1, trip_m);
   endtask
 
   // ---- the program

@@ -1,7 +1,10 @@
 // A CML latch (data, edge or margin): it samples its input tcs after its clock's crossing and
 // decides
 //   1 when v > trip + sens/2,  0 when v < trip - sens/2,  at random (seeded) in between,
-//   trip = offset + trim_lsb * s,  s = -trim[4:0] when trim[5] else +trim[4:0].
+//   trip = offset + trim_lsb * s (+ resid once the CTLE is unmuted),
+//   s = -trim[4:0] when trim[5] else +trim[4:0].
+// The trim nulls offset + trim_lsb * s to a fraction of a step while the CTLE is muted; the latch
+// keeps resid, the trip that the latch deck's transistors ended at after their trim, in the run.
 // With its randomness off (eye scans) a sample inside the band is reported as undecided.
 module sm_latch #(parameter int IDX = 0, parameter string NAME = "d0");
   import sagmar_par::*;
@@ -19,7 +22,7 @@ module sm_latch #(parameter int IDX = 0, parameter string NAME = "d0");
   endfunction
 
   function automatic real trip(logic [5:0] trim);
-    return offset_mv[IDX] + trim_lsb_mv * real'(signed_trim(trim));
+    return offset_mv[IDX] + trim_lsb_mv * real'(signed_trim(trim)) + (sm_lane.mute ? 0.0 : resid_mv[IDX]);
   endfunction
 
   function automatic real t_sample(real t_clock);

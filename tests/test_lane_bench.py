@@ -10,10 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
 
 PERIOD = 125e-12
+SOME_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 4]  # code_for reads any codes measured, linear between
 
 
 def _phases(offset, slope=PERIOD / 64):
-    return {c: (offset + c * slope) % PERIOD for c in lane.CAL_CODES}
+    return {c: (offset + c * slope) % PERIOD for c in SOME_CODES}
 
 
 def test_code_for_known_answer():
@@ -28,14 +29,14 @@ def test_code_for_known_answer():
 
 def test_code_for_is_not_fooled_by_direction():
     # an interpolator whose phase falls with the code: the map follows it
-    phase = {c: (100e-12 - c * PERIOD / 64) % PERIOD for c in lane.CAL_CODES}
+    phase = {c: (100e-12 - c * PERIOD / 64) % PERIOD for c in SOME_CODES}
     code, miss = lane.code_for(phase, 100e-12 - 20 * PERIOD / 64)
     assert code == 20 and miss < 1.0e-12
 
 
 def test_code_for_rejects_a_stuck_interpolator():
     with pytest.raises(lane.BenchFailure):
-        lane.code_for({c: 5e-12 for c in lane.CAL_CODES}, 40e-12)
+        lane.code_for({c: 5e-12 for c in SOME_CODES}, 40e-12)
 
 
 def test_without_self_heating():
@@ -163,13 +164,15 @@ def test_whole_lane_energy_known_answer():
         lane.whole_lane_pj(2.5, 1.2, {"vcc": 10e-3, "vddl": -1e-3, "side": 0.0}, zero_last, zero_rest)
 
 
-def test_latch_deck_text_adds_one_figure():
+def test_latch_deck_text_adds_two_figures():
     deck = (lane.ROOT / "benches" / "latch.sp").read_text()
     text = lane.latch_deck_text(deck, "/h/header.spice", "/n/cells.spice")
     lines = text.split("\n")
     assert lines[1] == '.include "/h/header.spice"' and lines[2] == '.include "/n/cells.spice"'
-    assert text.count("echo margin_trip_trimmed_mv = $&v") == 1
+    assert text.count("echo margin_trip_trimmed_mv = $&v") == 1 and text.count("echo data_trip_trimmed_mv = $&v") == 1
     assert text.index("echo margin_trip_trimmed_mv") < text.rindex("\nquit 0\n") < text.rindex(".endc")
+    assert text.index("echo data_trip_trimmed_mv") < text.rindex("\nquit 0\n")
+    assert text.index("let v = 1000*mvt") < text.index("echo margin_trip_trimmed_mv") < text.index("let v = 1000*dvt")
     assert [line for line in lines if line.strip().lower() == ".end"] == [".end"] and lines[-2] == ".end"
     assert deck.split("\n")[0] not in text
     with pytest.raises(lane.BenchFailure):
@@ -224,3 +227,51 @@ def test_vernier_start_places_the_slide():
         assert abs(off - (PERIOD + lane.VERNIER_FROM)) < 1e-15
     # a later clock moves the start later by the same amount
     assert abs((lane.vernier_start(46e-12) - lane.vernier_start(36e-12)) - 10e-12) < 1e-15
+
+
+def _samples(bits, margin, e0, e1):
+    rows = ["k,bit,margin_half,e0,e1"] + [f"{k},{b},{m},{x},{y}" for k, (b, m, x, y) in enumerate(zip(bits, margin, e0, e1))]
+    return "\n".join(rows) + "\n"
+
+
+def test_model_bit_counts_known_answer():
+    period = [1, 0, 0, 1, 1, 0, 1]
+    sent = period * 3  # the lane's bits repeat with the pattern's period
+    margin = [1, 1, -1, 1, 1, 0, 1]  # right at 0, 3, 4, 5, 6; wrong at 1; inside the band at 2
+    e0 = [1, 0, 1, 1, 0, 1, 0]  # after bit k: = bit k (early) at 0, 1, 3; = bit k+1 (late) at 2, 4, 5, 6
+    e1 = [0, -1, 0, 0, 1, 0, 1]  # late at 0, the band at 1, early at 2, ...
+    text = _samples(period, margin, e0, e1)
+    # margin bits 1, 2, 8 (= 1 mod 7), 9: errors at 1, 2 (band), 8, 9 (2 again): 4; bits 0, 3: none
+    assert lane.model_bit_counts(text, sent, [0, 1, 2, 3, 8, 9], [])[0] == 4
+    # votes: e0 after 0 (1 -> 0, e0 reads 1 = sent[0]: early), e0 after 2 (0 -> 1, reads 1: late),
+    # e1 after 7 (= 0 mod 7: reads 0 = sent[8]: late), e1 after 8 (= 1: band)
+    errors, early, late, band = lane.model_bit_counts(text, sent, [], [("e0", 0), ("e0", 2), ("e1", 7), ("e1", 8)])
+    assert (errors, early, late, band) == (0, 1, 2, 1)
+    # the latches swapped read otherwise: e1 after 0 reads 0 (late), e1 after 2 reads 0 (early)
+    assert lane.model_bit_counts(text, sent, [], [("e1", 0), ("e1", 2)])[1:] == (1, 1, 0)
+
+
+def test_model_bit_counts_rejects_garbled():
+    period = [1, 0, 0, 1, 1, 0, 1]
+    good = _samples(period, [1] * 7, [1] * 7, [1] * 7)
+    with pytest.raises(ValueError):  # no header
+        lane.model_bit_counts(good.split("\n", 1)[1], period, [], [])
+    with pytest.raises(ValueError):  # a bit missing
+        lane.model_bit_counts(good.replace("3,1,1,1,1\n", ""), period, [], [])
+    with pytest.raises(ValueError):  # a value that is no decision
+        lane.model_bit_counts(good.replace("3,1,1,1,1", "3,1,2,1,1"), period, [], [])
+    with pytest.raises(ValueError):  # a word that is no number
+        lane.model_bit_counts(good.replace("3,1,1,1,1", "3,1,x,1,1"), period, [], [])
+    with pytest.raises(ValueError):  # not the lane's bits
+        lane.model_bit_counts(good, [0] + period[1:], [], [])
+    with pytest.raises(ValueError):
+        lane.model_bit_counts("", period, [], [])
+
+
+def test_pi_sweeps_cover_every_code_once_and_hold_quadrant_steps():
+    codes = [c for sweep in lane.PI_SWEEPS for c in sweep]
+    assert sorted(codes) == list(range(64))
+    d, f = lane.PI_DWELL, lane.PI_FROM
+    ends = lane.pi_sweep_ends([14, 15, 16, 17])
+    assert np.allclose(ends, [f, f + d, f + 3 * d, f + 4 * d])  # code 16 held two dwells
+    assert lane.PI_READ <= lane.PI_DWELL - 2 * lane.LINE_EDGE  # read after the line has moved and settled

@@ -38,7 +38,7 @@ def params(offset_m=0.0, drop=None, replace=None):
         "pi_edge": " ".join(f"{41.25 + c * 125 / 64:.6f}" for c in range(64)),
         "pi_margin": " ".join(f"{10 + c * 125 / 64:.6f}" for c in range(64)),
         "tcs_data_ps": "0", "tcs_margin_ps": "0", "dcd_ps": "0", "sens_mv": f"{SENS}", "trim_lsb_mv": "3.0",
-        "offset_mv": f"0 0 0 0 {offset_m}",
+        "offset_mv": f"0 0 0 0 {offset_m}", "resid_mv": "0 0 0 0 0",
         "thresh_mv": " ".join(f"{STEP * t}" for t in range(-63, 64)),
         "latency_words": "2", "rj_ps": "0.5",
     }

@@ -201,6 +201,7 @@ def example_params():
         "pi_data": data, "pi_edge": modelpar.shifted(data, 16), "pi_margin": data.copy(),
         "tcs_data_ps": 8.5, "tcs_margin_ps": -4.5, "dcd_ps": 0.02, "sens_mv": 0.56, "trim_lsb_mv": 1.51,
         "offset_mv": {"d0": 0.06, "d1": 0.06, "e0": 0.06, "e1": 0.06, "m": -0.1},
+        "resid_mv": modelpar.residuals(1.25, -2.5),
         "thresh_mv": modelpar.thresh_table(160.0, 80.0, -80.0, -160.0, 0.0), "latency_words": 1, "rj_ps": 0.5,
         "comments": ["a test"],
     }
@@ -214,6 +215,7 @@ def test_params_text_round_trip():
     assert len(got["pi_data"]) == 64 and len(got["thresh_mv"]) == 127 and len(got["offset_mv"]) == 5
     assert float(got["pulse 7"][-1]) == 107.0 and float(got["level 3"][0]) == pytest.approx(0.3)
     assert float(got["offset_mv"][4]) == -0.1 and float(got["tcs_margin_ps"][0]) == -4.5
+    assert [float(x) for x in got["resid_mv"]] == [1.25, -1.25, 1.25, -1.25, -2.5]
     assert all(math.isfinite(float(x)) for x in got["pi_edge"])
     assert float(got["pi_edge"][0]) == pytest.approx(float(got["pi_data"][16]))
 
@@ -235,6 +237,10 @@ def test_params_text_rejects_bad_terms():
     p["offset_mv"].pop("m")
     with pytest.raises(ValueError):
         modelpar.params_text(p)
+    p = example_params()
+    p["resid_mv"].pop("e1")
+    with pytest.raises(ValueError):
+        modelpar.params_text(p)
 
 
 def test_read_params_rejects_garbled():
@@ -244,3 +250,39 @@ def test_read_params_rejects_garbled():
         modelpar.read_params("sens_mv\n")
     with pytest.raises(ValueError):
         modelpar.read_params("pulse 3\n")
+
+
+def test_prbs15_known_answer():
+    # the register's first steps from state 1: zeros until the one reaches b13 (bit 14 sent), its
+    # period 32767 with 16384 ones, and not PRBS-7's taps (a swapped tap would repeat sooner)
+    bits = modelpar.prbs15(40, 1)
+    assert bits[:13] == [0] * 13 and bits[13] == 1 and bits[14] == 1
+    long = modelpar.prbs15(2 * 32767, 0x2B67)
+    assert long[:32767] == long[32767:] and sum(long[:32767]) == 16384
+    assert long[:100] != long[127:227]
+    first = modelpar.prbs15(128, 0x2B67)
+    assert sum(first) == 62 and first[:8] == [1, 1, 1, 1, 1, 0, 1, 1]
+    with pytest.raises(ValueError):
+        modelpar.prbs15(10, 0)
+    with pytest.raises(ValueError):
+        modelpar.prbs15(10, 1 << 15)
+    with pytest.raises(ValueError):
+        modelpar.prbs15(-1, 5)
+
+
+def test_is_segment_of():
+    period = [1, 1, 0, 1, 0, 0, 0]
+    assert modelpar.is_segment_of([0, 0, 1, 1], period)  # wraps past the end
+    assert not modelpar.is_segment_of([1, 1, 1], period)
+    assert modelpar.is_segment_of(period * 3, period)
+    with pytest.raises(ValueError):
+        modelpar.is_segment_of([], period)
+
+
+def test_residuals_signs_and_garbled():
+    r = modelpar.residuals(2.0, -0.5)
+    assert r == {"d0": 2.0, "d1": -2.0, "e0": 2.0, "e1": -2.0, "m": -0.5}
+    r = modelpar.residuals(-0.5, 2.0)  # the other order: each takes its own
+    assert r == {"d0": -0.5, "d1": 0.5, "e0": -0.5, "e1": 0.5, "m": 2.0}
+    with pytest.raises(ValueError):
+        modelpar.residuals(float("nan"), 0.0)
