@@ -36,8 +36,13 @@ Latches (``sm_latch``) and the margin preamp (``sm_mpre``)
    With p the ck_d period, D0 samples UI 2p at 125 p + phi_d + tcs_data, D1 UI 2p + 1 at
    + 62.5 ps + dcd; E0 and E1 the same on phi_e; M samples at 125 p + phi_m + tcs_margin; each
    instant plus RJ (rj_ps rms, seeded). A latch decides 1 above trip + sens/2, 0 below
-   trip - sens/2 and at random (seeded) between; trip = offset + trim_lsb x s, s the signed trim.
-   The margin path compares v - thresh_mv(t) with its trip, t the signed threshold code.
+   trip - sens/2 and at random (seeded) between; trip = offset + trim_lsb x s, s the signed trim,
+   plus resid while the CTLE is not muted. The logic trims with the CTLE muted (the latches see
+   0 mV), so the trim brings offset + trim_lsb x s to within about a step of 0 (its decisions
+   inside the random band are a coin's); in the run each latch
+   keeps resid, the trip that the latch deck's transistors ended at after their own trim (see
+   Parameters from block runs). The margin path compares v - thresh_mv(t) with its trip, t the
+   signed threshold code.
 
 Words and pipeline (``sm_lane``)
    Word w holds UIs 128 w + 2 d .. + 127 in time order (D0 on the even places) and margin periods
@@ -133,7 +138,13 @@ a pulse table, a failed training or a firmware fault.
    boost, margin code and margin trim of ``+codes``; the margin path's phase scan at threshold 0 and
    its threshold scan at the centre; model_eye_width_ui (edges half a code beyond the error-free
    run, by the margin table) and model_eye_height_mv (edges half a step beyond, by the threshold
-   table), with the sensitivity, the trip and the table steps printed.
+   table), with the sensitivity, the trip and the table steps printed. Each trip is the one after
+   trim (offset + trim_lsb x s + resid). When the codes file also gives code_data, trim_d0,
+   trim_e0 and trim_e1 (the train job's codes.txt does), it writes bit_samples.csv: for every bit
+   k of the pattern, the margin latch's decision 16 codes past its code (half a UI) and the two
+   edge latches' decisions between bit k and k + 1 (E0 on the data clock's code, E1 on the
+   inverted clock, + dcd), each 1, 0 or -1 inside the band; D0's instant is placed on the bit whose
+   eye centre lies nearest, as the margin latch's is.
 
 A rate from the model is an estimate: RJ enters as 14.07 x 0.5 ps on the deterministic edges, and
 a bathtub point counts 512 bits.
@@ -248,17 +259,27 @@ key                 from
 ==================  ==============================================================================
 pulse B, level B    driver (800 mVppd, 25 ps edges), channel, term and CTLE at boost B, the CTLE
                     loaded by 80 fF a side (its five latch inputs and fan-out wire, estimated): 128
-                    bits of PRBS-7, 2 ps steps. Least squares of the CTLE output on the grid
+                    bits of PRBS-15 (x^15 + x^14 + 1) from register state 0x2B67 (62 ones, runs of
+                    up to 7), a pattern that the lane run does not carry (its PRBS-7; the script
+                    fails if the 128 bits are a stretch of PRBS-7), so that the model's eye
+                    against the transistors' is a held-out comparison; 2 ps steps. Least squares of
+                    the CTLE output on the grid
                     launch + j x UI/32 against the symbols sent (+-1; the driver holds the first bit
                     before it and the last after it), 48 UI of pulse and one level; solved phase by
                     phase of the grid, the level shared. The leading samples that every table holds
                     under 5 % of its peak are dropped, less 2 UI (pulse_t0_ps). The rms residual of
                     each code is written into the file's header.
-pi_data             the clock buffer with three interpolators on it (as in the lane), codes 0, 4, 8,
-                    16, 24, 32, 40, 48, 56 in three runs of 2 ns (2 ps steps), each output loaded by
-                    30 fF a side (two latch clock inputs, a divider's and the wire, estimated); the
-                    mean phase of its rising crossings over the last 0.8 ns; unwrapped in code order,
-                    linear between the codes measured
+pi_data             all 64 codes in one run (2 ps steps): the clock buffer with three interpolators
+                    on it (as in the lane), each output loaded by 30 fF a side (two latch clock
+                    inputs, a divider's and the wire, estimated), each interpolator stepped through a
+                    third of the codes (0..21, 22..42, 43..63) as the logic moves them, one line at a
+                    time through the register's 500 ohm with 50 ps edges: the first code held 1.2 ns,
+                    each further one three periods (375 ps), a quadrant's first code (16, 32, 48)
+                    six; a code's phase is its rising crossing in the last period of its dwell;
+                    unwrapped in code order. So the interpolator's DNL is in the model. At tt the
+                    nine codes of the earlier static runs (2 ns each) read the same to 0.01 ps; with
+                    one dwell for the quadrant's first code, code 16 read 1.1 ps late. The steps at
+                    tt run 1.42..2.60 ps a code (1.953 nominal)
 pi_edge             pi_data 16 codes on (the same cell on (Q, -I)), one period later past code 63
 pi_margin           pi_data (the same cell on the same lines)
 tcs_data_ps         vernier: alternating data of one period + 2 ps a bit slides past the data latch's
@@ -273,6 +294,19 @@ sens_mv             2 x sensitivity_mv of the latch bench deck (``benches/latch.
 trim_lsb_mv         the latch deck's trim_lsb_mv (trip at +31 less trip at -31, over 62)
 offset_mv           the latch deck's untrimmed trip points: data_offset_untrimmed_mv for d0, d1, e0,
                     e1 (one latch design; no mismatch in the lane run), margin_offset_untrimmed_mv for m
+resid_mv            the trip that each latch keeps after its trim: the latch deck's trimmed trips
+                    with their signs (data_trip_trimmed_mv and margin_trip_trimmed_mv, printed by
+                    two lines the script adds to the deck; 1000 x dvt and mvt of its searches), so
+                    the model's latches end where the transistors' trim ended, not at the model's
+                    own quantisation (~0.06 mV). Signs: d0 and e0 the data latch's own, d1 and e1
+                    the same size with the other sign (whichever way the eye leans, one data latch
+                    and one edge latch sit on its worse side, and the edge pair disagrees by twice
+                    the residual, which moves the CDR's balance), m the margin path's own. It covers
+                    the deck's one sample of each path at the corner, with no mismatch (the lane
+                    run's condition); it leaves out the mismatch samples of the latch offset
+                    bench (up to 3.03 mV after trim over its 32, both paths, 21 Dec 2026), the trim
+                    decisions' numerical uncertainty of about one step (latch_trim_numerics), and
+                    any drift after training
 thresh_mv           the latch deck's margin-path trips at threshold codes -63, -32, +32, +63 less its
                     trimmed trip at code 0 (printed signed by one extra line the script adds to the
                     deck), linear between them, 0 at code 0
@@ -300,6 +334,14 @@ R8):
 - model: ``+job=eye`` on the same corner's parameter file, with the codes that training found on
   the model (boost, margin code, margin trim) and one period of the lane's PRBS-7 (127 bits,
   repeated: the lane's 194 bits are the same sequence).
+
+The pulse is fitted on PRBS-15 (above), not on the lane's bits, so the comparison is held out (the
+design review, Review of the trained lane, T7). Beside it the bench prints, on the same bits that
+the transistor latches counted, the model's margin latch 16 codes past its trained code (half a
+UI; model_margin_errors_half_ui, the band counted as an error, beside margin_errors_half_ui) and
+the model's edge latches' votes at the trained data code (model_edge_early, model_edge_late and
+model_edge_undecided, inside the band, beside edge_early and edge_late), from the eye job's
+bit_samples.csv with RJ off and the trims and residuals after trim. No row reads them.
 
 Each side's terms go to ``lane_steps.txt``; the bench prints model_eye_width_error_pct and
 model_eye_height_error_pct (abs(model - transistor) / transistor x 100). The transistor side is the

@@ -30,7 +30,7 @@ def pulse():
     return [A * (ramp(i * DT) - ramp(i * DT - UI)) for i in range(64)]
 
 
-def params(offset_m=0.0, drop=None, replace=None):
+def params(offset_m=0.0, drop=None, replace=None, resid_m=0.0):
     lines = {
         "corner": "known", "ui_ps": "62.5", "drv_t0_ps": "0", "pulse_dt_ps": f"{DT}", "pulse_t0_ps": "0",
         "pulse_n": "64",
@@ -38,7 +38,7 @@ def params(offset_m=0.0, drop=None, replace=None):
         "pi_edge": " ".join(f"{41.25 + c * 125 / 64:.6f}" for c in range(64)),
         "pi_margin": " ".join(f"{10 + c * 125 / 64:.6f}" for c in range(64)),
         "tcs_data_ps": "0", "tcs_margin_ps": "0", "dcd_ps": "0", "sens_mv": f"{SENS}", "trim_lsb_mv": "3.0",
-        "offset_mv": f"0 0 0 0 {offset_m}", "resid_mv": "0 0 0 0 0",
+        "offset_mv": f"0 0 0 0 {offset_m}", "resid_mv": f"0 0 0 0 {resid_m}",
         "thresh_mv": " ".join(f"{STEP * t}" for t in range(-63, 64)),
         "latency_words": "2", "rj_ps": "0.5",
     }
@@ -102,9 +102,10 @@ def test_eye_known_answer(model, tmp_path):
 
 
 def test_eye_offset_sign(model, tmp_path):
-    # a margin trip of +30 mV opens the thresholds below 0 further than above; -30 mirrors it
+    # a margin trip of +30 mV after trim opens the thresholds below 0 further than above; -30
+    # mirrors it
     for off, want in ((30.0, (-31, 7)), (-30.0, (-7, 31))):
-        run = run_eye(model, tmp_path, params(offset_m=off))
+        run = run_eye(model, tmp_path, params(resid_m=off))
         assert run.returncode == 0, run.stdout + run.stderr
         width, t_lo, t_hi = eye_by_hand(off)
         assert (t_lo, t_hi) == want
@@ -113,11 +114,16 @@ def test_eye_offset_sign(model, tmp_path):
         assert width - DT < w <= width + DT, (off, w, width)
 
 
-def test_eye_trim_sign(model, tmp_path):
-    # offset +30 mV, trim -10 codes of 3 mV: trip 0, the eye of test_eye_known_answer
+def test_eye_trip_after_trim(model, tmp_path):
+    # the eye job's trip is the one after trim (resid), wherever the untrimmed offset and the trim
+    # code lie: offset +30 mV, trim -10 and resid 0 give the eye of test_eye_known_answer, and
+    # resid +30 mV with offset 0 the eye of test_eye_offset_sign, not one 30 mV off either way
     run = run_eye(model, tmp_path, params(offset_m=30.0), trim_m=-10)
     assert run.returncode == 0, run.stdout + run.stderr
     assert thresholds(run.stdout) == (-19, 19)
+    run = run_eye(model, tmp_path, params(offset_m=0.0, resid_m=30.0), trim_m=-10)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert thresholds(run.stdout) == (-31, 7)
 
 
 @pytest.mark.parametrize("drop,replace,says", [
