@@ -7,12 +7,13 @@ signoff runs this once a corner, in the project's root, with SIGNOFF_DIR (the ru
 SIGNOFF_HEADER (the corner's models, temperature, vdd and vddl) and SIGNOFF_NETLIST (the leaf
 blocks of analog/*.sp) set. Both benches
 
-1. run the block decks of the corner: channel, term and the CTLE at each boost code (a PRBS-7 run
-   each); the clock buffer with three interpolators at a time (their rising and falling crossings
-   at nine codes); the latch's clock-to-sampling delay and that of the margin path (mpre + latch),
-   each by a vernier; the latch bench deck (benches/latch.sp) for the latch's sensitivity, trim
-   step, untrimmed trip points and the threshold DAC's table. Each bench makes its own block runs
-   in its own run folder: no bench reads another's results;
+1. run the block decks of the corner: channel, term and the CTLE at each boost code (a run each
+   of PRBS-15, which the lane run does not carry, so that the model's eye is held out); the clock
+   buffer with three interpolators stepped through the 64 codes (their rising and falling
+   crossings at every code); the latch's clock-to-sampling delay and that of the margin path
+   (mpre + latch), each by a vernier; the latch bench deck (benches/latch.sp) for the latch's
+   sensitivity, trim step, untrimmed and trimmed trip points and the threshold DAC's table. Each
+   bench makes its own block runs in its own run folder: no bench reads another's results;
 2. write the model's parameter file from them (benches/modelpar.py).
 
 `model` (--model) then runs build/model/sagmar_model +job=bench (training, bathtub and jitter
@@ -39,7 +40,9 @@ model's assumptions in model_steps.txt.
 7. prints the figures: errors and bits (every bit of the eight 2 Gb/s outputs in its designed place
    in the word), ctle_eye_width_ui, ctle_eye_height_mv, margin_errors_centre,
    margin_errors_half_ui, energy_pj_per_bit, model_eye_width_error_pct,
-   model_eye_height_error_pct, the edge latches' early/late votes and the codes.
+   model_eye_height_error_pct, the edge latches' early/late votes and the codes; beside them the
+   model's count on the same bits (the eye job's bit samples): model_margin_errors_half_ui,
+   model_edge_early, model_edge_late and model_edge_undecided (no row reads these).
 
 Every transistor figure comes from the netlists signoff gives (the drawn latch's extraction, every
 other block's schematic), with the npn13G2 self-heating network off. Any failed simulation, missing file, failed model run or unparsed

@@ -469,9 +469,12 @@ and goes on to the transistor lane (its docstring lists the steps). What each ru
 is that long:
 
 CTLE and interpolator runs
-   The CTLE at the eight boost codes, 128 bits each (the pulse fit's equations, design notes, CTLE
-   runs longer than the fit needs); the clock buffer with three interpolators on it, three runs
-   for the nine codes.
+   The CTLE at the eight boost codes, 128 bits each of PRBS-15 (the pulse fit's equations, design
+   notes, CTLE runs longer than the fit needs; a pattern the lane run does not carry, so that the
+   model's eye is held out); the clock buffer with three interpolators on it, one run of 9.45 ns
+   that steps each through a third of the 64 codes, three periods a code (six for a quadrant's
+   first), the rising and falling crossings read in each code's last period (the model's
+   parameters, pi_data).
 
 Verniers
    The data latch, and mpre + latch, each clocked by the clock buffer and the interpolator at code
@@ -489,8 +492,8 @@ Latch bench deck
    ``mlast 7``, ``untrim 1``, ``budget 0``; the deck itself is not edited): the data searches 0..7
    and margin searches 0..7 and the trips at trim code 0, the tasks whose figures the model reads
    (sensitivity, trim step, untrimmed offsets, thresholds at +-63 and +-32, the margin path's
-   trimmed trip, clock to sampling rise and fall, mpre gain). Left out: the gain at trim -31, mpre's
-   full code and swing, and the last segment (currents, operating budget, mpre delay): no model
+   and the data latch's trimmed trips, clock to sampling rise and fall, mpre gain). Left out: the
+   gain at trim -31, mpre's full code and swing, and the last segment (currents, operating budget, mpre delay): no model
    term and no row reads them from this bench (bench latchchar runs the whole deck, by hand). At tt
    eleven of the twelve figures read the same as with the whole deck to the last printed digit,
    and mpre_gain 0.57218 against 0.572188 (its output levels are read while the data path, one task

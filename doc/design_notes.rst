@@ -1541,7 +1541,23 @@ Interpolator fault no longer caught
    +32 after the map and presets it again on an error, and the patched interpolator's duty error
    (28.7 ps at tt) reaches that check.
    Fix: none yet; the patch is a listed miss (signoff/pending, fault_circuit_b) and is not in the
-   configuration.
+   configuration. With the 64-code interpolator tables and the trimmed residuals (signoff sim model
+   in a patched copy of commit 7120a13, 21 Dec 2026): at tt the duty error read 29.0 ps, the model
+   trained (boost 2) and kept 0.685 UI of timing margin, but jtol_1mhz_uipp read 0.1 (limit 1) and
+   jtol_20mhz_uipp 0 (limit 0.1); at slow_hot the bench stopped in the parameters, its duty errors
+   45..50.4 ps over the codes beyond the 50 ps (0.4 period) at which a clock is high or low for
+   under a tenth of its period, which gives no value. The same load drawn 1 um wide instead of
+   2 um (a copy, not kept) left the interpolator with no crossing at code 1 at slow_hot. slow_cold
+   and fast_cold were not run with either.
+
+Model latch residual counted twice
+   Symptom: the first lane run at tt with the trimmed residuals in the model put the model's margin
+   trip at 2.66 mV where the latch deck's transistors ended their trim at 1.34 mV (commit 7120a13).
+   Cause: the residual was added to the trip where the model's own search stopped (1.31 mV at trim
+   0), not put in its place.
+   Fix: after the calibration (the mute's fall) each model latch's trip is the deck's trimmed trip
+   plus the trim steps moved since (model/sm_latch.sv); the eye job's trips are the residuals
+   (commit 313f391). On the same codes the model eye read 0.881 UI x 259.0 mV against 0.841 x 267.2.
 
 Lane and model benches over CI's CPU time
    Symptom: the clean-clone CI run of commit 97af934 took 374 CPU-minutes (4272 s wall on 8 cores)

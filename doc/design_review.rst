@@ -324,9 +324,19 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - T7
      - the model's pulse is fitted on the same PRBS-7 bits the lane carries
      - the agreement rows prove little
-     - open (review_T7): fit on another pattern; print the margin latch's transistor errors half a
-       UI away beside the model's count
-     - the lane bench prints the edge latches' early/late balance today
+     - the pulse is fitted on CTLE runs of PRBS-15 (128 bits from state 0x2B67), which the lane run
+       does not carry (the bench fails if they are a stretch of PRBS-7), so the model eye rows are
+       a held-out comparison; the lane bench prints, on the bits that the transistor latches
+       counted, the model's margin latch half a UI on and its edge latches' votes (RJ off, the
+       eye job's bit samples) beside the transistors' (the model's notes, Model against
+       transistors)
+     - lane bench (signoff sim, 21 Dec 2026, commit 313f391, extracted latch, other blocks
+       schematic): model eye width / height error 3.1 / 4.2 % at tt, 2.3 / 4.7 % at slow_hot;
+       margin latch half a UI on, transistors / model, 12 / 12 of 33 at tt, 5 / 7 of 33 at
+       slow_hot; edge votes early / late, transistors 14 / 51, model 25 / 37 (3 inside the band)
+       at tt; 18 / 47 and 29 / 15 (21 inside the band) at slow_hot; slow_cold and fast_cold not run
+       with it; tests/test_lane_bench.py (the counts on known bits), tests/test_modelpar.py (the
+       pattern)
    * - T8
      - model figures from one seed; bathtub points shorter than the CDR's hunting
      - published ranges are not worst cases
@@ -340,8 +350,17 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - T10
      - the model leaves out the latches' trimmed residual and the interpolators' DNL
      - margins read high
-     - open (review_T10)
-     - not built
+     - the interpolator tables from all 64 codes in the bench's own block run (three interpolators
+       on one buffer, each stepped through a third of the codes: 1.42..2.66 ps a code at tt); each
+       model latch keeps, after its calibration, the trip that the latch deck's transistors were
+       trimmed to at the corner (d0 and e0 its sign, d1 and e1 the other, m the margin path's own;
+       one sample, no mismatch: the offset bench's mismatch samples, up to 3.03 mV, are left out).
+       Open (review_T10): the datasheet's list of what each estimate leaves out
+     - model bench (signoff sim, 21 Dec 2026, commit 313f391; block runs on the drawn latch's
+       extraction and the other blocks' schematics): timing margin 0.738 / 0.653 / 0.720 / 0.794 UI
+       at tt / slow_hot / slow_cold / fast_cold (0.736 / 0.697 / 0.729 / 0.715 before, clean-clone
+       CI run of commit b827bb8); tests/test_modelpar.py (residual signs), tests/test_model.py (the
+       eye job's trip after trim), tests/test_lane_bench.py (the sweep's codes)
    * - T11
      - the lane and model benches shared block runs through a store (build/front/)
      - a bench's figure depended on another bench's run

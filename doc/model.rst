@@ -36,13 +36,14 @@ Latches (``sm_latch``) and the margin preamp (``sm_mpre``)
    With p the ck_d period, D0 samples UI 2p at 125 p + phi_d + tcs_data, D1 UI 2p + 1 at
    + 62.5 ps + dcd; E0 and E1 the same on phi_e; M samples at 125 p + phi_m + tcs_margin; each
    instant plus RJ (rj_ps rms, seeded). A latch decides 1 above trip + sens/2, 0 below
-   trip - sens/2 and at random (seeded) between; trip = offset + trim_lsb x s, s the signed trim,
-   plus resid while the CTLE is not muted. The logic trims with the CTLE muted (the latches see
-   0 mV), so the trim brings offset + trim_lsb x s to within about a step of 0 (its decisions
-   inside the random band are a coin's); in the run each latch
-   keeps resid, the trip that the latch deck's transistors ended at after their own trim (see
-   Parameters from block runs). The margin path compares v - thresh_mv(t) with its trip, t the
-   signed threshold code.
+   trip - sens/2 and at random (seeded) between. While the CTLE is muted trip = offset +
+   trim_lsb x s, s the signed trim: the logic trims with the CTLE muted (the latches see 0 mV), so
+   its search brings that to within about a step of 0 (its decisions inside the random band are a
+   coin's). Once the mute has fallen after a calibration, trip = resid + trim_lsb x (s - s_cal),
+   s_cal the trim in force when the mute fell: each latch keeps resid, the trip that the latch
+   deck's transistors ended at after their own trim (see Parameters from block runs), in place of
+   where the model's own search stopped. The margin path compares v - thresh_mv(t) with its trip,
+   t the signed threshold code.
 
 Words and pipeline (``sm_lane``)
    Word w holds UIs 128 w + 2 d .. + 127 in time order (D0 on the even places) and margin periods
@@ -139,7 +140,8 @@ a pulse table, a failed training or a firmware fault.
    its threshold scan at the centre; model_eye_width_ui (edges half a code beyond the error-free
    run, by the margin table) and model_eye_height_mv (edges half a step beyond, by the threshold
    table), with the sensitivity, the trip and the table steps printed. Each trip is the one after
-   trim (offset + trim_lsb x s + resid). When the codes file also gives code_data, trim_d0,
+   trim (resid; the codes file's trims are where training left them). When the codes file also
+   gives code_data, trim_d0,
    trim_e0 and trim_e1 (the train job's codes.txt does), it writes bit_samples.csv: for every bit
    k of the pattern, the margin latch's decision 16 codes past its code (half a UI) and the two
    edge latches' decisions between bit k and k + 1 (E0 on the data clock's code, E1 on the
@@ -242,6 +244,16 @@ transistors), 20 Dec 2026.
   latch figures; the CDR runs closed-loop through every scan. In the same run the planted
   interpolator fault (a core load of 1.9 um instead of 0.9 um) read -0.113 UI at tt, -0.079 UI at
   slow_hot, 0.704 UI at slow_cold and 0.770 UI at fast_cold.
+- ``signoff sim signoff/sagmar.toml model`` at each corner on commit 313f391 (21 Dec 2026; the
+  pulse fitted on PRBS-15, the interpolator tables from all 64 codes, the latches' trimmed
+  residuals; block runs on the drawn latch's extraction and the other blocks' schematics, seed 1):
+  training_us / timing_margin_ui / jtol_1mhz_uipp / jtol_20mhz_uipp 32.896 / 0.7382 / 1.5 / 0.6
+  at tt, 31.736 / 0.6534 / 1.4 / 0.54 at slow_hot, 32.88 / 0.7201 / 1.4 / 0.56 at slow_cold,
+  38.832 / 0.7939 / 1.4 / 0.6 at fast_cold (every row met; the clean-clone CI run of commit
+  b827bb8 read 0.736 / 0.697 / 0.729 / 0.715 UI). The residuals after trim, data latch / margin
+  path (mV): +1.344 / +1.344 at tt, +1.031 / +1.344 at slow_hot, +1.156 / +1.344 at slow_cold,
+  +1.344 / -0.656 at fast_cold: about one trim step or less, where the offset bench's mismatch
+  samples reach 3.03 mV.
 - ``python3 -m pytest tests/test_model.py``: the eye job's known answers (57.29 ps eye read within
   a code, thresholds -19..19 and the offset's sign) and garbled inputs, 9 tests.
 
@@ -297,8 +309,11 @@ offset_mv           the latch deck's untrimmed trip points: data_offset_untrimme
 resid_mv            the trip that each latch keeps after its trim: the latch deck's trimmed trips
                     with their signs (data_trip_trimmed_mv and margin_trip_trimmed_mv, printed by
                     two lines the script adds to the deck; 1000 x dvt and mvt of its searches), so
-                    the model's latches end where the transistors' trim ended, not at the model's
-                    own quantisation (~0.06 mV). Signs: d0 and e0 the data latch's own, d1 and e1
+                    the model's latches end where the transistors' trim ended, not where the model's
+                    own search on a linear trim stops (a fraction of a step, e.g. -0.02 mV for d0 at
+                    tt: offset 1.31 mV, trim -1 of 1.331 mV). At tt the deck's searches ended at
+                    code 0 on both paths with the trip at +1.344 mV (one step: its trims carry about
+                    a step of numerical uncertainty, latch_trim_numerics). Signs: d0 and e0 the data latch's own, d1 and e1
                     the same size with the other sign (whichever way the eye leans, one data latch
                     and one edge latch sit on its worse side, and the edge pair disagrees by twice
                     the residual, which moves the CDR's balance), m the margin path's own. It covers
@@ -317,7 +332,9 @@ rj_ps               0.5, the specification's
 
 Cost: ``signoff sim signoff/sagmar.toml model`` took 4.3 CPU-minutes at tt (20 Dec 2026), the model's
 bench job ~25 s of it; by pieces in scratch runs at tt: CTLE runs ~6 s each, interpolator runs 35 s,
-verniers 76 s, latch deck 67 s. The same bench took 4.1 (slow_hot), 5.2 (slow_cold) and 5.3
+verniers 76 s, latch deck 67 s. The interpolator run at all 64 codes (one run of 9.45 ns) took
+73 CPU-s at tt in a scratch run (21 Dec 2026), against the 35 s of the three static runs of nine
+codes: +38 CPU-s a corner in each of the two benches. The same bench took 4.1 (slow_hot), 5.2 (slow_cold) and 5.3
 (fast_cold) CPU-minutes in earlier runs of the day.
 
 Model against transistors
@@ -370,6 +387,36 @@ clean-clone CI run of commit 1c86b3b). The firmware now averages 64 reads on the
 the verniers' slide is placed by the interpolator run (design notes, Vernier crossing in the
 first cycles of its run). slow_cold still votes early; not traced. The README carries the run's
 other lane figures.
+
+Held out, with the trimmed residuals and the 64-code tables: ``signoff sim signoff/sagmar.toml
+lane`` at tt and slow_hot on commit 313f391 (21 Dec 2026; the drawn latch's extraction, every
+other block's schematic, self-heating off, no mismatch; 194 bits sent, 128 counted; the pulse
+fitted on PRBS-15, the lane carrying PRBS-7; the model side on the same run's parameter file and
+trained codes, RJ off). Before, at tt: the clean-clone CI run of commit b827bb8 (the same tree
+less this change: the pulse fitted on the lane's own PRBS-7, nine interpolator codes, the model's
+own trim residual).
+
+==================================  ==================  ==================  ==================
+figure                              tt before           tt                  slow_hot
+==================================  ==================  ==================  ==================
+trained boost, data, margin code    3, 13, 20           3, 14, 20           2, 11, 18
+transistor sampler eye              --                  0.855 UI, 270.5 mV  0.828 UI, 271.3 mV
+model eye (+job=eye)                --                  0.881 UI, 259.0 mV  0.809 UI, 258.6 mV
+model eye width / height error      1.5 / 2.5 %         3.1 / 4.2 %         2.3 / 4.7 %
+margin latch half a UI on, of 33    12                  12 (model 12)       5 (model 7)
+edge votes early / late             35 / 29            14 / 51             18 / 47
+model's edge votes (in the band)    --                  25 / 37 (3)         29 / 15 (21)
+==================================  ==================  ==================  ==================
+
+The model's counts are on the bits that the transistor latches counted; the band (twice the
+latch deck's sensitivity: 4.1 mV at tt, 20.1 mV at slow_hot) counts as an error for the margin
+latch and as neither vote for the edge latches. At the model's data code the transistor edge
+latches vote late (the model's CDR set the code one later than before, 14 against 13 at tt), and
+the model's own edge latches vote less so (tt) or early (slow_hot): the model places the eye's
+crossing a little later than the transistors do. A first tt run of the same tree, with the
+residual added to the trip where the model's own search stopped (the margin trip 2.66 mV where
+the deck's was 1.34), read the model eye at 0.841 UI x 267.2 mV (1.6 / 1.2 %) on the same codes;
+the transistor figures were equal to the last digit.
 
 Plots
 -----
