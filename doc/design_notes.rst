@@ -1547,8 +1547,13 @@ Interpolator fault no longer caught
    jtol_20mhz_uipp 0 (limit 0.1); at slow_hot the bench stopped in the parameters, its duty errors
    45..50.4 ps over the codes beyond the 50 ps (0.4 period) at which a clock is high or low for
    under a tenth of its period, which gives no value. The same load drawn 1 um wide instead of
-   2 um (a copy, not kept) left the interpolator with no crossing at code 1 at slow_hot. slow_cold
-   and fast_cold were not run with either.
+   2 um (a copy, not kept) left the interpolator with no crossing at code 1 at slow_hot. Other
+   slips, by the bench's 64-code interpolator run alone on a patched netlist (not carried to the
+   model): the same load pasted twice, duty error -32.5 ps at tt and -51.1 ps at slow_hot; one +a
+   degeneration resistor 5 um long for 0.5 um, no crossing at code 0 at tt and slow_hot; one
+   output load 1.4 um long for 1.04 um, 5.7 and 4.0 ps. A duty error grows ~1.6 times from tt to
+   slow_hot, so a core-load slip that keeps slow_hot under 50 ps leaves tt under ~31 ps, near the
+   29 ps that missed the jitter rows at tt. slow_cold and fast_cold were not run with any.
 
 Model latch residual counted twice
    Symptom: the first lane run at tt with the trimmed residuals in the model put the model's margin
