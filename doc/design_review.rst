@@ -334,9 +334,10 @@ fixed in this tree; it stands in signoff/pending under the key given.
        schematic): model eye width / height error 3.1 / 4.2 % at tt, 2.3 / 4.7 % at slow_hot;
        margin latch half a UI on, transistors / model, 12 / 12 of 33 at tt, 5 / 7 of 33 at
        slow_hot; edge votes early / late, transistors 14 / 51, model 25 / 37 (3 inside the band)
-       at tt; 18 / 47 and 29 / 15 (21 inside the band) at slow_hot; slow_cold and fast_cold not run
-       with it; tests/test_lane_bench.py (the counts on known bits), tests/test_modelpar.py (the
-       pattern)
+       at tt; 18 / 47 and 29 / 15 (21 inside the band) at slow_hot; at slow_cold and fast_cold
+       (commit f4920f6) errors 7.7 / 2.9 % and 5.5 / 0.8 %, half a UI on 12 / 12 and 4 / 2, votes
+       33 / 32 against 33 / 31 and 23 / 41 against 32 / 32; tests/test_lane_bench.py (the counts
+       on known bits), tests/test_modelpar.py (the pattern)
    * - T8
      - model figures from one seed; bathtub points shorter than the CDR's hunting
      - published ranges are not worst cases

@@ -389,31 +389,39 @@ first cycles of its run). slow_cold still votes early; not traced. The README ca
 other lane figures.
 
 Held out, with the trimmed residuals and the 64-code tables: ``signoff sim signoff/sagmar.toml
-lane`` at tt and slow_hot on commit 313f391 (21 Dec 2026; the drawn latch's extraction, every
+lane`` at each corner on commit 313f391 (slow_cold and fast_cold on f4920f6, the same bench and
+model; 21 Dec 2026; the drawn latch's extraction, every
 other block's schematic, self-heating off, no mismatch; 194 bits sent, 128 counted; the pulse
 fitted on PRBS-15, the lane carrying PRBS-7; the model side on the same run's parameter file and
 trained codes, RJ off). Before, at tt: the clean-clone CI run of commit b827bb8 (the same tree
 less this change: the pulse fitted on the lane's own PRBS-7, nine interpolator codes, the model's
 own trim residual).
 
-==================================  ==================  ==================  ==================
-figure                              tt before           tt                  slow_hot
-==================================  ==================  ==================  ==================
-trained boost, data, margin code    3, 13, 20           3, 14, 20           2, 11, 18
-transistor sampler eye              --                  0.855 UI, 270.5 mV  0.828 UI, 271.3 mV
-model eye (+job=eye)                --                  0.881 UI, 259.0 mV  0.809 UI, 258.6 mV
-model eye width / height error      1.5 / 2.5 %         3.1 / 4.2 %         2.3 / 4.7 %
-margin latch half a UI on, of 33    12                  12 (model 12)       5 (model 7)
-edge votes early / late             35 / 29            14 / 51             18 / 47
-model's edge votes (in the band)    --                  25 / 37 (3)         29 / 15 (21)
-==================================  ==================  ==================  ==================
+===============================  ============  ============  ============  ============  ============
+figure                           tt before     tt            slow_hot      slow_cold     fast_cold
+===============================  ============  ============  ============  ============  ============
+trained boost, data, margin      3, 13, 20     3, 14, 20     2, 11, 18     4, 13, 19     6, 50, 54
+transistor sampler eye (UI, mV)  --            0.855, 270.5  0.828, 271.3  0.812, 279.2  0.859, 267.9
+model eye (UI, mV)               --            0.881, 259.0  0.809, 258.6  0.875, 271.2  0.907, 265.6
+model eye width / height error   1.5 / 2.5 %   3.1 / 4.2 %   2.3 / 4.7 %   7.7 / 2.9 %   5.5 / 0.8 %
+margin latch half a UI, of 33    12            12            5             12            4
+the model's count there          --            12            7             12            2
+edge votes early / late          35 / 29       14 / 51       18 / 47       33 / 32       23 / 41
+the model's (in the band)        --            25 / 37 (3)   29 / 15 (21)  33 / 31 (1)   32 / 32 (0)
+===============================  ============  ============  ============  ============  ============
+
+Before, at the other corners (the same CI run): model eye errors 1.8 / 5.8 % (slow_hot), 3.6 /
+1.7 % (slow_cold), 3.2 / 2.3 % (fast_cold); edge votes 31 / 34, 33 / 32, 30 / 34. Every lane row
+was met at the four corners in these runs (PRBS 0 errors in 128..136 bits, margin latch 0 of 24
+at its code, the CTLE eye, the model eye rows; the energy rows read at tt).
 
 The model's counts are on the bits that the transistor latches counted; the band (twice the
 latch deck's sensitivity: 4.1 mV at tt, 20.1 mV at slow_hot) counts as an error for the margin
-latch and as neither vote for the edge latches. At the model's data code the transistor edge
-latches vote late (the model's CDR set the code one later than before, 14 against 13 at tt), and
-the model's own edge latches vote less so (tt) or early (slow_hot): the model places the eye's
-crossing a little later than the transistors do. A first tt run of the same tree, with the
+latch and as neither vote for the edge latches (0.1 mV at fast_cold, 3.6 mV at slow_cold). At
+the model's data code the transistor edge latches vote late at tt, slow_hot and fast_cold (the
+model's CDR set the tt code one later than before, 14 against 13), and the model's own edge
+latches vote less so or early: the model places the eye's crossing a little later than the
+transistors do; at slow_cold the two agree (33 / 32 and 33 / 31). A first tt run of the same tree, with the
 residual added to the trip where the model's own search stopped (the margin trip 2.66 mV where
 the deck's was 1.34), read the model eye at 0.841 UI x 267.2 mV (1.6 / 1.2 %) on the same codes;
 the transistor figures were equal to the last digit.
