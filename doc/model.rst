@@ -36,8 +36,14 @@ Latches (``sm_latch``) and the margin preamp (``sm_mpre``)
    With p the ck_d period, D0 samples UI 2p at 125 p + phi_d + tcs_data, D1 UI 2p + 1 at
    + 62.5 ps + dcd; E0 and E1 the same on phi_e; M samples at 125 p + phi_m + tcs_margin; each
    instant plus RJ (rj_ps rms, seeded). A latch decides 1 above trip + sens/2, 0 below
-   trip - sens/2 and at random (seeded) between; trip = offset + trim_lsb x s, s the signed trim.
-   The margin path compares v - thresh_mv(t) with its trip, t the signed threshold code.
+   trip - sens/2 and at random (seeded) between. While the CTLE is muted trip = offset +
+   trim_lsb x s, s the signed trim: the logic trims with the CTLE muted (the latches see 0 mV), so
+   its search brings that to within about a step of 0 (its decisions inside the random band are a
+   coin's). Once the mute has fallen after a calibration, trip = resid + trim_lsb x (s - s_cal),
+   s_cal the trim in force when the mute fell: each latch keeps resid, the trip that the latch
+   deck's transistors ended at after their own trim (see Parameters from block runs), in place of
+   where the model's own search stopped. The margin path compares v - thresh_mv(t) with its trip,
+   t the signed threshold code.
 
 Words and pipeline (``sm_lane``)
    Word w holds UIs 128 w + 2 d .. + 127 in time order (D0 on the even places) and margin periods
@@ -147,7 +153,14 @@ a pulse table, a failed training or a firmware fault.
    boost, margin code and margin trim of ``+codes``; the margin path's phase scan at threshold 0 and
    its threshold scan at the centre; model_eye_width_ui (edges half a code beyond the error-free
    run, by the margin table) and model_eye_height_mv (edges half a step beyond, by the threshold
-   table), with the sensitivity, the trip and the table steps printed.
+   table), with the sensitivity, the trip and the table steps printed. Each trip is the one after
+   trim (resid; the codes file's trims are where training left them). When the codes file also
+   gives code_data, trim_d0,
+   trim_e0 and trim_e1 (the train job's codes.txt does), it writes bit_samples.csv: for every bit
+   k of the pattern, the margin latch's decision 16 codes past its code (half a UI) and the two
+   edge latches' decisions between bit k and k + 1 (E0 on the data clock's code, E1 on the
+   inverted clock, + dcd), each 1, 0 or -1 inside the band; D0's instant is placed on the bit whose
+   eye centre lies nearest, as the margin latch's is.
 
 The model bench
 ---------------
@@ -288,6 +301,16 @@ transistors), 20 Dec 2026.
   latch figures; the CDR runs closed-loop through every scan. In the same run the planted
   interpolator fault (a core load of 1.9 um instead of 0.9 um) read -0.113 UI at tt, -0.079 UI at
   slow_hot, 0.704 UI at slow_cold and 0.770 UI at fast_cold.
+- ``signoff sim signoff/sagmar.toml model`` at each corner on commit 313f391 (21 Dec 2026; the
+  pulse fitted on PRBS-15, the interpolator tables from all 64 codes, the latches' trimmed
+  residuals; block runs on the drawn latch's extraction and the other blocks' schematics, seed 1):
+  training_us / timing_margin_ui / jtol_1mhz_uipp / jtol_20mhz_uipp 32.896 / 0.7382 / 1.5 / 0.6
+  at tt, 31.736 / 0.6534 / 1.4 / 0.54 at slow_hot, 32.88 / 0.7201 / 1.4 / 0.56 at slow_cold,
+  38.832 / 0.7939 / 1.4 / 0.6 at fast_cold (every row met; the clean-clone CI run of commit
+  b827bb8 read 0.736 / 0.697 / 0.729 / 0.715 UI). The residuals after trim, data latch / margin
+  path (mV): +1.344 / +1.344 at tt, +1.031 / +1.344 at slow_hot, +1.156 / +1.344 at slow_cold,
+  +1.344 / -0.656 at fast_cold: about one trim step or less, where the offset bench's mismatch
+  samples reach 3.03 mV.
 - ``python3 -m pytest tests/test_model.py``: the eye job's known answers (57.29 ps eye read within
   a code, thresholds -19..19 and the offset's sign) and garbled inputs, 9 tests.
 
@@ -305,17 +328,27 @@ key                 from
 ==================  ==============================================================================
 pulse B, level B    driver (800 mVppd, 25 ps edges), channel, term and CTLE at boost B, the CTLE
                     loaded by 80 fF a side (its five latch inputs and fan-out wire, estimated): 128
-                    bits of PRBS-7, 2 ps steps. Least squares of the CTLE output on the grid
+                    bits of PRBS-15 (x^15 + x^14 + 1) from register state 0x2B67 (62 ones, runs of
+                    up to 7), a pattern that the lane run does not carry (its PRBS-7; the script
+                    fails if the 128 bits are a stretch of PRBS-7), so that the model's eye
+                    against the transistors' is a held-out comparison; 2 ps steps. Least squares of
+                    the CTLE output on the grid
                     launch + j x UI/32 against the symbols sent (+-1; the driver holds the first bit
                     before it and the last after it), 48 UI of pulse and one level; solved phase by
                     phase of the grid, the level shared. The leading samples that every table holds
                     under 5 % of its peak are dropped, less 2 UI (pulse_t0_ps). The rms residual of
                     each code is written into the file's header.
-pi_data             the clock buffer with three interpolators on it (as in the lane), codes 0, 4, 8,
-                    16, 24, 32, 40, 48, 56 in three runs of 2 ns (2 ps steps), each output loaded by
-                    30 fF a side (two latch clock inputs, a divider's and the wire, estimated); the
-                    mean phase of its rising crossings over the last 0.8 ns; unwrapped in code order,
-                    linear between the codes measured
+pi_data             all 64 codes in one run (2 ps steps): the clock buffer with three interpolators
+                    on it (as in the lane), each output loaded by 30 fF a side (two latch clock
+                    inputs, a divider's and the wire, estimated), each interpolator stepped through a
+                    third of the codes (0..21, 22..42, 43..63) as the logic moves them, one line at a
+                    time through the register's 500 ohm with 50 ps edges: the first code held 1.2 ns,
+                    each further one three periods (375 ps), a quadrant's first code (16, 32, 48)
+                    six; a code's phase is its rising crossing in the last period of its dwell;
+                    unwrapped in code order. So the interpolator's DNL is in the model. At tt the
+                    nine codes of the earlier static runs (2 ns each) read the same to 0.01 ps; with
+                    one dwell for the quadrant's first code, code 16 read 1.1 ps late. The steps at
+                    tt run 1.42..2.60 ps a code (1.953 nominal)
 pi_edge             pi_data 16 codes on (the same cell on (Q, -I)), one period later past code 63
 pi_margin           pi_data (the same cell on the same lines)
 tcs_data_ps         vernier: alternating data of one period + 2 ps a bit slides past the data latch's
@@ -330,6 +363,22 @@ sens_mv             2 x sensitivity_mv of the latch bench deck (``benches/latch.
 trim_lsb_mv         the latch deck's trim_lsb_mv (trip at +31 less trip at -31, over 62)
 offset_mv           the latch deck's untrimmed trip points: data_offset_untrimmed_mv for d0, d1, e0,
                     e1 (one latch design; no mismatch in the lane run), margin_offset_untrimmed_mv for m
+resid_mv            the trip that each latch keeps after its trim: the latch deck's trimmed trips
+                    with their signs (data_trip_trimmed_mv and margin_trip_trimmed_mv, printed by
+                    two lines the script adds to the deck; 1000 x dvt and mvt of its searches), so
+                    the model's latches end where the transistors' trim ended, not where the model's
+                    own search on a linear trim stops (a fraction of a step, e.g. -0.02 mV for d0 at
+                    tt: offset 1.31 mV, trim -1 of 1.331 mV). At tt the deck's searches ended at
+                    code 0 on both paths with the trip at +1.344 mV (one step: its trims carry about
+                    a step of numerical uncertainty, latch_trim_numerics). Signs: d0 and e0 the data latch's own, d1 and e1
+                    the same size with the other sign (whichever way the eye leans, one data latch
+                    and one edge latch sit on its worse side, and the edge pair disagrees by twice
+                    the residual, which moves the CDR's balance), m the margin path's own. It covers
+                    the deck's one sample of each path at the corner, with no mismatch (the lane
+                    run's condition); it leaves out the mismatch samples of the latch offset
+                    bench (up to 3.03 mV after trim over its 32, both paths, 21 Dec 2026), the trim
+                    decisions' numerical uncertainty of about one step (latch_trim_numerics), and
+                    any drift after training
 thresh_mv           the latch deck's margin-path trips at threshold codes -63, -32, +32, +63 less its
                     trimmed trip at code 0 (printed signed by one extra line the script adds to the
                     deck), linear between them, 0 at code 0
@@ -340,7 +389,9 @@ rj_ps               0.5, the specification's
 
 Cost: ``signoff sim signoff/sagmar.toml model`` took 4.3 CPU-minutes at tt (20 Dec 2026), the model's
 bench job ~25 s of it; by pieces in scratch runs at tt: CTLE runs ~6 s each, interpolator runs 35 s,
-verniers 76 s, latch deck 67 s. The same bench took 4.1 (slow_hot), 5.2 (slow_cold) and 5.3
+verniers 76 s, latch deck 67 s. The interpolator run at all 64 codes (one run of 9.45 ns) took
+73 CPU-s at tt in a scratch run (21 Dec 2026), against the 35 s of the three static runs of nine
+codes: +38 CPU-s a corner in each of the two benches. The same bench took 4.1 (slow_hot), 5.2 (slow_cold) and 5.3
 (fast_cold) CPU-minutes in earlier runs of the day.
 
 Model against transistors
@@ -357,6 +408,14 @@ R8):
 - model: ``+job=eye`` on the same corner's parameter file, with the codes that training found on
   the model (boost, margin code, margin trim) and one period of the lane's PRBS-7 (127 bits,
   repeated: the lane's 194 bits are the same sequence).
+
+The pulse is fitted on PRBS-15 (above), not on the lane's bits, so the comparison is held out (the
+design review, Review of the trained lane, T7). Beside it the bench prints, on the same bits that
+the transistor latches counted, the model's margin latch 16 codes past its trained code (half a
+UI; model_margin_errors_half_ui, the band counted as an error, beside margin_errors_half_ui) and
+the model's edge latches' votes at the trained data code (model_edge_early, model_edge_late and
+model_edge_undecided, inside the band, beside edge_early and edge_late), from the eye job's
+bit_samples.csv with RJ off and the trims and residuals after trim. No row reads them.
 
 Each side's terms go to ``lane_steps.txt``; the bench prints model_eye_width_error_pct and
 model_eye_height_error_pct (abs(model - transistor) / transistor x 100). The transistor side is the
@@ -385,6 +444,44 @@ clean-clone CI run of commit 1c86b3b). The firmware now averages 64 reads on the
 the verniers' slide is placed by the interpolator run (design notes, Vernier crossing in the
 first cycles of its run). slow_cold still votes early; not traced. The README carries the run's
 other lane figures.
+
+Held out, with the trimmed residuals and the 64-code tables: ``signoff sim signoff/sagmar.toml
+lane`` at each corner on commit 313f391 (slow_cold and fast_cold on f4920f6, the same bench and
+model; 21 Dec 2026; the drawn latch's extraction, every
+other block's schematic, self-heating off, no mismatch; 194 bits sent, 128 counted; the pulse
+fitted on PRBS-15, the lane carrying PRBS-7; the model side on the same run's parameter file and
+trained codes, RJ off). Before, at tt: the clean-clone CI run of commit b827bb8 (the same tree
+less this change: the pulse fitted on the lane's own PRBS-7, nine interpolator codes, the model's
+own trim residual).
+
+===============================  ============  ============  ============  ============  ============
+figure                           tt before     tt            slow_hot      slow_cold     fast_cold
+===============================  ============  ============  ============  ============  ============
+trained boost, data, margin      3, 13, 20     3, 14, 20     2, 11, 18     4, 13, 19     6, 50, 54
+transistor sampler eye (UI, mV)  --            0.855, 270.5  0.828, 271.3  0.812, 279.2  0.859, 267.9
+model eye (UI, mV)               --            0.881, 259.0  0.809, 258.6  0.875, 271.2  0.907, 265.6
+model eye width / height error   1.5 / 2.5 %   3.1 / 4.2 %   2.3 / 4.7 %   7.7 / 2.9 %   5.5 / 0.8 %
+margin latch half a UI, of 33    12            12            5             12            4
+the model's count there          --            12            7             12            2
+edge votes early / late          35 / 29       14 / 51       18 / 47       33 / 32       23 / 41
+the model's (in the band)        --            25 / 37 (3)   29 / 15 (21)  33 / 31 (1)   32 / 32 (0)
+===============================  ============  ============  ============  ============  ============
+
+Before, at the other corners (the same CI run): model eye errors 1.8 / 5.8 % (slow_hot), 3.6 /
+1.7 % (slow_cold), 3.2 / 2.3 % (fast_cold); edge votes 31 / 34, 33 / 32, 30 / 34. Every lane row
+was met at the four corners in these runs (PRBS 0 errors in 128..136 bits, margin latch 0 of 24
+at its code, the CTLE eye, the model eye rows; the energy rows read at tt).
+
+The model's counts are on the bits that the transistor latches counted; the band (twice the
+latch deck's sensitivity: 4.1 mV at tt, 20.1 mV at slow_hot) counts as an error for the margin
+latch and as neither vote for the edge latches (0.1 mV at fast_cold, 3.6 mV at slow_cold). At
+the model's data code the transistor edge latches vote late at tt, slow_hot and fast_cold (the
+model's CDR set the tt code one later than before, 14 against 13), and the model's own edge
+latches vote less so or early: the model places the eye's crossing a little later than the
+transistors do; at slow_cold the two agree (33 / 32 and 33 / 31). A first tt run of the same tree, with the
+residual added to the trip where the model's own search stopped (the margin trip 2.66 mV where
+the deck's was 1.34), read the model eye at 0.841 UI x 267.2 mV (1.6 / 1.2 %) on the same codes;
+the transistor figures were equal to the last digit.
 
 Plots
 -----
