@@ -22,10 +22,9 @@ model's assumptions in model_steps.txt.
 `lane` (no option) runs +job=train and then
 
 3. powers the lane up with its clocks stopped at the start phase (supplies, reference and common
-   modes rise from 0 V over 10 ns; 1 us lets the bias line and every latch settle) and carries that
-   state into the lane run as .nodeset guesses, so that the run starts from the settled operating
-   point at every corner (the operating point is sought with 1 pS from every net to ground first,
-   which let ngspice's gmin stepping find it where it had failed without);
+   modes rise from 0 V over 10 ns; 1 us lets the bias line and every latch settle) and, in the same
+   transient, goes on from that state into the lane run, so that no operating point of the running
+   lane is sought;
 4. runs the lane deck (analog/lane.sp) on the trained codes (boost, data code, margin code at
    offset 0, the five trims): 194 bits of PRBS-7 (128..136 of them counted after the start-up), the
    margin latch at its trained code for the first part (24 bits counted) and 16 codes (half a UI)
@@ -126,10 +125,6 @@ OP_FAILED = re.compile(r"operating point could not be simulated|transient op fai
 
 
 SOLVERS = (".option method=gear", ".option method=gear klu")
-# The lane run from its power-up's nets: KLU refuses .nodeset on nets it holds no matrix entry for,
-# and the default solver's gmin stepping from these guesses failed once in 11 CPU-minutes (tt, boost
-# 5) where the same with 1 pS from every net to ground passed (1 pA a volt: below any current here).
-LANE_SOLVERS = (".option method=gear rshunt=1e12", ".option method=gear")
 
 
 def run_deck(folder, name, body, solvers=SOLVERS):
@@ -170,6 +165,15 @@ def diff(w, node_p, node_n):
 # power-up: supplies, reference, common modes and lines rise from 0 V over this time; over 1 ns
 # the tt deck stopped in the CTLE on boost 3, the boost register's reset value (design notes)
 RAMP = 10e-9
+TIME_DIGITS = 12  # decimals of a source's times in a run that starts after the power-up: 1e-18 s at 1 us
+
+
+def after_powerup(points, ramp, start):
+    """A source's [(t, v)] in the lane deck: from 0 V to its level at the run's start over `ramp`
+    (the power-up), held there until `start`, then the run's own points, `start` later."""
+    if not ramp < start:
+        raise BenchFailure(f"the run starts at {start:.3e} s, within its power-up's ramp of {ramp:.3e} s")
+    return [(0.0, 0.0), (ramp, points[0][1])] + [(start + t, v) for t, v in points]
 
 
 def ramped(value, ramp):
@@ -189,18 +193,20 @@ def supplies(side=False, ramp=None):
 TERM_CM = 0.7  # of vdd: the termination's on-die common mode (its rppd divider, 3 units over 7)
 
 
-def driver(sent, name="drv", out_p="ch_in_p", out_n="ch_in_n", ramp=None):
+def driver(sent, name="drv", out_p="ch_in_p", out_n="ch_in_n", ramp=None, start=0.0):
     """The bench driver: 800 mVppd into 100 ohm, 25 ps edges, 50 ohm per side, 200 fF a pad, DC
     coupled at the termination's common mode, so it draws no DC current from it: over a run of
     20 ns that is the same as coupling through 100 nF (a 10 us time constant), and the operating
-    point starts from the first bit rather than from a balanced input. Power-up (ramp): the common
-    mode and the first bit's level rise from 0 V, and the bit holds."""
+    point starts from the first bit rather than from a balanced input. After a power-up (ramp):
+    the common mode and the first bit's level rise from 0 V, and the bit holds until `start`."""
     p = stim.nrz_points(sent, UI, -DRIVER_SWING, DRIVER_SWING, DRIVER_EDGE)
+    digits = 6
     if ramp is not None:
-        p = [(0.0, 0.0), (ramp, p[0][1])]
+        p, digits = after_powerup(p, ramp, start), TIME_DIGITS
     n = [(t, -v) for t, v in p]
     return "\n".join([
-        stim.pwl_source(f"v{name}p", f"{name}_sp", f"{name}_cm", p), stim.pwl_source(f"v{name}n", f"{name}_sn", f"{name}_cm", n),
+        stim.pwl_source(f"v{name}p", f"{name}_sp", f"{name}_cm", p, digits),
+        stim.pwl_source(f"v{name}n", f"{name}_sn", f"{name}_cm", n, digits),
         f"v{name}cm {name}_cm 0 {ramped('{' + str(TERM_CM) + '*vdd}', ramp)}",
         f"r{name}p {name}_sp {name}_pp 50", f"r{name}n {name}_sn {name}_pn 50",
         f"c{name}pp {name}_pp 0 200f", f"c{name}pn {name}_pn 0 200f",
@@ -209,10 +215,9 @@ def driver(sent, name="drv", out_p="ch_in_p", out_n="ch_in_n", ramp=None):
 
 
 CLOCK_CM = 0.9  # of vdd: the clock buffer's on-die input common mode (its rppd divider)
-HOLD = 1.0  # s: a clock held still for the whole of a power-up run
 
 
-def clocks(start_code=None, ramp=None):
+def clocks(start_code=None, ramp=None, start=0.0):
     """Bench I/Q at 8 GHz: sine sources through 50 ohm per side, DC coupled at the clock buffer's
     input common mode; I crosses zero upward at t = 0 (mod 125 ps) and Q lags I by a quarter period.
 
@@ -220,33 +225,34 @@ def clocks(start_code=None, ramp=None):
     the data interpolator's code plus 45 degrees, and run on as above from there: the lane then
     starts with the data and margin clocks clearly high and the edge clocks clearly low, not every
     clock at its crossing (a balanced clock leaves every latch and divider at its metastable point).
-    Power-up (ramp): the common modes rise from 0 V and the clocks hold that start phase throughout."""
+    After a power-up (ramp): the common modes rise from 0 V, the clocks hold that start phase until
+    `start`, and all of the above runs `start` later."""
     out = []
-    start = 0.0 if start_code is None else ((start_code * 360 / 64 + 45) % 360) / 360 * PERIOD
-    delay = start if ramp is None else HOLD
+    held = 0.0 if start_code is None else ((start_code * 360 / 64 + 45) % 360) / 360 * PERIOD
+    delay, digits = (held, 6) if ramp is None else (start + held, TIME_DIGITS)
     for name, lag in (("i", 0.0), ("q", PERIOD / 4)):
-        phase = (start - lag) / PERIOD * 360  # the sine's phase at t = start
+        phase = (held - lag) / PERIOD * 360  # the sine's phase when it starts
         for side, sign in (("p", 1), ("n", -1)):
             node = f"ck{name}_{side}"
-            out += [f"vck{name}{side} {node}s {node}c sin(0 {sign * CLOCK_SWING} 8g {delay:.6e} 0 {phase:.4f})",
+            out += [f"vck{name}{side} {node}s {node}c sin(0 {sign * CLOCK_SWING} 8g {delay:.{digits}e} 0 {phase:.4f})",
                     f"vck{name}{side}c {node}c 0 {ramped('{' + str(CLOCK_CM) + '*vdd}', ramp)}",
                     f"rck{name}{side} {node}s {node} 50"]
     return "\n".join(out)
 
 
-def control(prefix, bits_by_time, name, ramp=None):
-    """One CMOS control line through the register's output resistance: changes [(t, bit)].
-    Power-up (ramp): the line rises with the supply to its level at t = 0 and holds it."""
-    if ramp is None:
-        pts = stim.line_points(bits_by_time, 0.0, 1.0, LINE_EDGE)
-    else:
-        pts = [(0.0, 0.0), (ramp, 1.0 if bits_by_time[0][1] else 0.0)]
+def control(prefix, bits_by_time, name, ramp=None, start=0.0):
+    """One CMOS control line through the register's output resistance: changes [(t, bit)]. After a
+    power-up (ramp): the line rises with the supply to its level at t = 0, holds it until `start`,
+    and its changes come `start` later."""
+    pts, digits = stim.line_points(bits_by_time, 0.0, 1.0, LINE_EDGE), 6
+    if ramp is not None:
+        pts, digits = after_powerup(pts, ramp, start), TIME_DIGITS
     # levels are written as fractions of vddl so that the line follows the corner's supply
-    pairs = " ".join(f"{t:.6e} {{{v:g}*vddl}}" for t, v in pts)
+    pairs = " ".join(f"{t:.{digits}e} {{{v:g}*vddl}}" for t, v in pts)
     return f"v{name} {name}_s 0 PWL({pairs})\nr{name} {name}_s {prefix}{name} {LINE_R}"
 
 
-def pi_lines(tag, schedule, ramp=None):
+def pi_lines(tag, schedule, ramp=None, start=0.0):
     """Control sources for one interpolator: schedule [(t, code)]."""
     out = []
     per_line = {f"th{tag}{k}": [] for k in range(16)} | {f"q{tag}0": [], f"q{tag}1": []}
@@ -257,12 +263,12 @@ def pi_lines(tag, schedule, ramp=None):
         per_line[f"q{tag}0"].append((t, quad0))
         per_line[f"q{tag}1"].append((t, quad1))
     for name, changes in per_line.items():
-        out.append(control("", changes, name, ramp))
+        out.append(control("", changes, name, ramp, start))
     return "\n".join(out)
 
 
-def static_line(name, bit, ramp=None):
-    return control("", [(0.0, bit)], name, ramp)
+def static_line(name, bit, ramp=None, start=0.0):
+    return control("", [(0.0, bit)], name, ramp, start)
 
 
 def subckt_ports(path, name):
@@ -646,35 +652,35 @@ def trim_lines(code):
     return [(magnitude >> k) & 1 for k in range(5)] + [int(code < 0)]
 
 
-def lane_circuit(sent, boost, code_d, code_m, trims, ramp=None):
-    """The lane deck's circuit and sources on the codes given (trims {latch: signed code}). Power-up
-    (ramp): every supply, the reference and the bench's common modes rise from 0 V over `ramp`, the
-    clocks hold their start phase, the data its first bit, every control line its level at t = 0,
-    and the chip reset pin rst_n holds the dividers preset. In the run the pin is released at
-    RST_RELEASE (a 100 ps edge through the pad's 300 ohm) with the clocks running; the lane's
-    retimers let the dividers go on ck_d (ck_m) some periods later. The logic's margin preset line
-    mrst_n stays inactive (high); the data chain's preset line pre_d, which the lane hands to the
-    back end's 1 GHz divider, carries that divider's input and wire (10 fF)."""
+def lane_circuit(sent, boost, code_d, code_m, trims, ramp, start):
+    """The lane deck's circuit and sources on the codes given (trims {latch: signed code}). The
+    power-up: every supply, the reference and the bench's common modes rise from 0 V over `ramp`,
+    and until `start` the clocks hold their start phase, the data its first bit, every control line
+    its level at the run's start, and the chip reset pin rst_n holds the dividers preset. The run
+    from `start`: clocks and data run, and the pin is released RST_RELEASE later (a 100 ps edge
+    through the pad's 300 ohm) with the clocks running; the lane's retimers let the dividers go on
+    ck_d (ck_m) some periods later. The logic's margin preset line mrst_n stays inactive (high);
+    the data chain's preset line pre_d, which the lane hands to the back end's 1 GHz divider,
+    carries that divider's input and wire (10 fF)."""
     ports = subckt_ports(ROOT / "analog" / "lane.sp", "lane")
     nets = {"pad_p": "pad_p", "pad_n": "pad_n", "gnd": "0"}
-    body = [supplies(side=True, ramp=ramp), clocks(start_code=code_d, ramp=ramp), driver(sent, ramp=ramp),
+    body = [supplies(side=True, ramp=ramp), clocks(code_d, ramp, start), driver(sent, ramp=ramp, start=start),
             "xch ch_in_p ch_in_n pad_p pad_n 0 channel", ".include " + str(ROOT / "channel" / "channel.sp"),
             ".include " + str(ROOT / "analog" / "lane.sp")]
     code_e = code_d  # the edge slice runs on (Q, -I): the same code sits half a UI later
     # the margin code at offset 0 samples where the data latches do (its path's own skew taken out),
     # then the offset steps +16 codes, half a UI
     code_m_half = (code_m + 16) % 64
-    body += [pi_lines("d", [(0.0, code_d)], ramp), pi_lines("e", [(0.0, code_e)], ramp),
-             pi_lines("m", [(0.0, code_m), (MARGIN_STEP_AT, code_m_half)], ramp)]
-    body += [static_line(f"boost{k}", (boost >> k) & 1, ramp) for k in range(3)] + [static_line("mute", 0, ramp)]
-    body += [static_line(f"tr{name}_{k}", bit, ramp) for name in LATCHES for k, bit in enumerate(trim_lines(trims[name]))]
-    body += [static_line(f"th{k}", 0, ramp) for k in range(7)]
-    if ramp is None:
-        edge = RST_PIN_EDGE / 2
-        body.append(f"vrst_n rst_n_s 0 PWL(0 0 {RST_RELEASE - edge:.6e} 0 {RST_RELEASE + edge:.6e} {{vddl}})")
-    else:
-        body.append("vrst_n rst_n_s 0 0")
-    body += [f"rrst_n rst_n_s rst_n {RST_PIN_R}", static_line("mrst_n", 1, ramp), "xcwpre1g pre_d 0 cparasitic c=10f"]
+    body += [pi_lines("d", [(0.0, code_d)], ramp, start), pi_lines("e", [(0.0, code_e)], ramp, start),
+             pi_lines("m", [(0.0, code_m), (MARGIN_STEP_AT, code_m_half)], ramp, start)]
+    body += [static_line(f"boost{k}", (boost >> k) & 1, ramp, start) for k in range(3)]
+    body += [static_line("mute", 0, ramp, start)]
+    body += [static_line(f"tr{name}_{k}", bit, ramp, start) for name in LATCHES for k, bit in enumerate(trim_lines(trims[name]))]
+    body += [static_line(f"th{k}", 0, ramp, start) for k in range(7)]
+    edge = RST_PIN_EDGE / 2
+    body.append(f"vrst_n rst_n_s 0 PWL(0 0 {start + RST_RELEASE - edge:.{TIME_DIGITS}e} 0 "
+                f"{start + RST_RELEASE + edge:.{TIME_DIGITS}e} {{vddl}})")
+    body += [f"rrst_n rst_n_s rst_n {RST_PIN_R}", static_line("mrst_n", 1, ramp, start), "xcwpre1g pre_d 0 cparasitic c=10f"]
     named = {"cki_p": "cki_p", "cki_n": "cki_n", "ckq_p": "ckq_p", "ckq_n": "ckq_n", "iref": "iref",
              "vcc": "vcc", "vddl": "vddl", "vcc_side": "vcc_side"}
     line = ["xl"] + [nets.get(port, named.get(port, port)) for port in ports] + ["lane"]
@@ -685,54 +691,70 @@ def lane_circuit(sent, boost, code_d, code_m, trims, ramp=None):
 RST_RELEASE = 0.3e-9  # the chip reset pin's release, with the clocks running; the dividers follow ~1 ns later
 RST_PIN_EDGE = 100e-12  # the pin's edge and the pad's resistance
 RST_PIN_R = 300
-POWERUP_STOP = 1.0e-6  # the bias line's ~110 ns time constant, nine times over
-POWERUP_KEEP = 0.1e-6  # the last stretch of the power-up is kept, to show that it has settled
+POWERUP_STOP = 1.0e-6  # the run starts here: the bias line's ~110 ns time constant, nine times over
 POWERUP_TMAX = 2e-9  # nothing moves but the bias line's charge; 10 ns steps stopped slow_cold at 53 ns
-
-
-def powerup(folder, sent, boost, code_d, code_m, trims):
-    """The lane powered up with its clocks stopped at the start phase: its supplies, reference and
-    bench common modes rise from 0 V over 10 ns and the deck runs on to 1 us, so that the bias line
-    (~110 ns) and every latch have settled. Returns the .nodeset lines of its last state (every
-    named net), which the lane run starts from, and the bias line's level then and 0.1 us before."""
-    body = lane_circuit(sent, boost, code_d, code_m, trims, ramp=RAMP)
-    body += [f".tran 1n {POWERUP_STOP:.4e} {POWERUP_STOP - POWERUP_KEEP:.4e} {POWERUP_TMAX:.4e}", ".control",
-             "set filetype=ascii", "run", "write powerup.raw", ".endc"]
-    run_deck(folder, "powerup", "\n".join(body))
-    names, data = wave.read_raw(folder / "powerup.raw")
-    last = data[-1]
-    nodeset = [f".nodeset {name}={value:.10g}" for name, value in zip(names, last)
-               if name.startswith("v(") and "#" not in name]
-    vbn = wave.column(names, data, "v(xl.vbn)")
-    return nodeset, float(vbn[0]), float(vbn[-1])
-
-
-POWERUP_SETTLED = 0.2e-3  # V: the bias line moves less than this over the last 0.1 us
+# With no TMAX and ngspice's nostepsizelimit set, a step is bound by (TSTOP - TSTART)/50: the
+# written stretch sets the power-up's bound, and the power-up's last 87.875 ns are written with the run
+WRITTEN = 50 * POWERUP_TMAX
+POWERUP_SETTLED = 0.2e-3 / 0.1e-6  # V/s: the bias line moves less than 0.2 mV a 0.1 us at the power-up's end
 BIAS_AGREES = 2e-3  # V: and sits this close to the bias block's own level
 
 
 def lane_deck(folder, sent, boost, code_d, code_m, trims, log):
-    """The lane run: from the powered-up state (its nets as .nodeset guesses, so that the operating
-    point is the settled one), clocks, data and rst then run as in use."""
+    """The lane powered up and run in one transient, so that no operating point of the running lane
+    is sought. The power-up: with the clocks stopped at the start phase, its supplies, reference and
+    bench common modes rise from 0 V over 10 ns and it runs on to POWERUP_STOP, steps up to 2 ns,
+    so that the bias line (~110 ns) and every latch have settled; there it stops, the step bound
+    becomes LANE_TMAX, and the run goes on from that state: clocks, data and rst as in use. Returns
+    the run's waveforms from POWERUP_STOP, their time taken from it."""
     vbn_alone = bias_level(folder / "bias")
-    nodeset, vbn_before, vbn_end = powerup(folder / "powerup", sent, boost, code_d, code_m, trims)
-    print(f"power-up: bias line {vbn_before * 1e3:.3f} mV at 0.9 us, {vbn_end * 1e3:.3f} mV at 1 us; "
-          f"the bias block alone {vbn_alone * 1e3:.3f} mV; {len(nodeset)} nets carried to the run", file=log)
-    if abs(vbn_end - vbn_before) > POWERUP_SETTLED or abs(vbn_end - vbn_alone) > BIAS_AGREES:
-        raise BenchFailure(f"the lane's power-up has not settled: bias line {vbn_before:.5f} V at 0.9 us, "
-                           f"{vbn_end:.5f} V at 1 us, the bias block alone {vbn_alone:.5f} V")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "powerup_nodeset.inc").write_text("\n".join(nodeset) + "\n")
-    body = lane_circuit(sent, boost, code_d, code_m, trims) + [".include powerup_nodeset.inc"]
+    stop = POWERUP_STOP + LANE_STOP
+    if not stop - WRITTEN < POWERUP_STOP:
+        raise BenchFailure(f"the written stretch of {WRITTEN:.3e} s does not reach back into the power-up")
+    body = lane_circuit(sent, boost, code_d, code_m, trims, RAMP, POWERUP_STOP)
     probes = ["v(xl.ct_p)", "v(xl.ct_n)"]
     probes += [f"v({o}_p) v({o}_n)" for o in DATA_OUTPUTS]
     probes += [f"v(xl.{n}_p) v(xl.{n}_n)" for n in LATCHES]
     probes += ["v(xl.ckd_p) v(xl.ckd_n) v(xl.cke_p) v(xl.cke_n) v(xl.ckm_p) v(xl.ckm_n)",
-               "i(vvcc) i(vvddl) i(vvccs)"]
-    body += [f".tran 2p {LANE_STOP:.4e} 0 {LANE_TMAX:.0e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+               "i(vvcc) i(vvddl) i(vvccs) v(xl.vbn)"]
+    body += [f".tran {LANE_TMAX:.0e} {stop:.{TIME_DIGITS}e} {stop - WRITTEN:.{TIME_DIGITS}e}", ".control",
+             "set nostepsizelimit", f"stop when time = {POWERUP_STOP:.6e}", "run",
+             "unset nostepsizelimit", "resume",
+             # 11 digits: the times after 1 us to 1e-16 s, as 9 gave them from 0
+             "set numdgt=10", "set wr_singlescale", "set wr_vecnames",
              "wrdata lane.txt " + " ".join(probes), ".endc"]
-    run_deck(folder, "lane", "\n".join(body), LANE_SOLVERS)
-    return waveforms(folder / "lane.txt")
+    run_deck(folder, "lane", "\n".join(body))
+    w = waveforms(folder / "lane.txt")
+    try:
+        run, before = split_run(w, POWERUP_STOP, stop, LANE_TMAX)
+    except ValueError as error:
+        raise BenchFailure(f"{error}; see {folder / 'lane.log'}") from None
+    vbn_first, vbn_end = float(before["v(xl.vbn)"][0]), float(run["v(xl.vbn)"][0])
+    kept = POWERUP_STOP - float(before["time"][0])
+    print(f"power-up: bias line {vbn_first * 1e3:.3f} mV at {(POWERUP_STOP - kept) * 1e6:.5f} us, {vbn_end * 1e3:.3f} mV "
+          f"at {POWERUP_STOP * 1e6:.1f} us; the bias block alone {vbn_alone * 1e3:.3f} mV", file=log)
+    if abs(vbn_end - vbn_first) > POWERUP_SETTLED * kept or abs(vbn_end - vbn_alone) > BIAS_AGREES:
+        raise BenchFailure(f"the lane's power-up has not settled: bias line {vbn_first:.5f} V {kept * 1e9:.3f} ns "
+                           f"before its end, {vbn_end:.5f} V at its end, the bias block alone {vbn_alone:.5f} V")
+    return run
+
+
+def split_run(w, start, stop, tmax):
+    """The written waveforms {name: array} of a deck that powers up until `start` and then runs to
+    `stop` with steps of at most `tmax`: (run, power-up), the run's time taken from `start` (its
+    first point the power-up's last). ValueError where no point lies at `start` or any before it,
+    where a step of the run exceeds `tmax`, or where the run ends short of `stop`."""
+    t = w["time"]
+    k = int(np.searchsorted(t, start - 1e-15))
+    if k == 0 or k >= len(t) - 1 or abs(t[k] - start) > 1e-15:
+        raise ValueError(f"the deck wrote no power-up before the run, or did not stop at its end ({start:.6e} s)")
+    widest = float(np.max(np.diff(t[k:])))
+    if widest > tmax * (1 + 1e-6) or t[-1] < stop - 1e-15:
+        raise ValueError(f"the run took steps up to {widest:.4e} s (bound {tmax:.4e}) and ended at {t[-1]:.9e} s "
+                         f"(stop {stop:.9e})")
+    run = {name: column[k:] for name, column in w.items()}
+    run["time"] = t[k:] - start
+    return run, {name: column[:k] for name, column in w.items()}
 
 
 def last_stage(folder):

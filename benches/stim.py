@@ -18,9 +18,10 @@ def nrz_points(bits, ui, low, high, edge, start=0.0):
     return points
 
 
-def pwl_source(name, plus, minus, points):
-    """An ngspice PWL voltage source over continuation lines."""
-    pairs = [f"{t:.6e} {v:.6g}" for t, v in points]
+def pwl_source(name, plus, minus, points, digits=6):
+    """An ngspice PWL voltage source over continuation lines, its times with `digits` decimals (6
+    resolve only 1 ps at 1 us: a stream that starts after a microsecond of power-up needs more)."""
+    pairs = [f"{t:.{digits}e} {v:.6g}" for t, v in points]
     lines = [f"{name} {plus} {minus} PWL("]
     for k in range(0, len(pairs), 6):
         lines.append("+ " + " ".join(pairs[k:k + 6]))
