@@ -125,6 +125,10 @@ OP_FAILED = re.compile(r"operating point could not be simulated|transient op fai
 
 
 SOLVERS = (".option method=gear", ".option method=gear klu")
+# The lane deck: 1 pS from every net to ground (1 pA a volt: below any current here), as the lane
+# run's operating-point search had; without it the power-up with the run's 3 ps TSTEP stopped at
+# 9.16 ns at fast_cold on boost 5, "timestep too small" in the CTLE's input pair xq1a
+LANE_SOLVERS = (".option method=gear rshunt=1e12",)
 
 
 def run_deck(folder, name, body, solvers=SOLVERS):
@@ -719,11 +723,13 @@ def lane_deck(folder, sent, boost, code_d, code_m, trims, log):
                "i(vvcc) i(vvddl) i(vvccs) v(xl.vbn)"]
     body += [f".tran {LANE_TMAX:.0e} {stop:.{TIME_DIGITS}e} {stop - WRITTEN:.{TIME_DIGITS}e}", ".control",
              "set nostepsizelimit", f"stop when time = {POWERUP_STOP:.6e}", "run",
-             "unset nostepsizelimit", "resume",
-             # 11 digits: the times after 1 us to 1e-16 s, as 9 gave them from 0
+             # a power-up that stopped early writes nothing; resume would then start the deck again
+             "let up = 0", "let up = length(time)", "if up < 2", "echo lane deck: the power-up stopped before its end",
+             "quit 1", "end", "unset nostepsizelimit", "resume",
+             # 11 digits (as signoff's start-up file sets): the times after 1 us to 1e-16 s
              "set numdgt=10", "set wr_singlescale", "set wr_vecnames",
              "wrdata lane.txt " + " ".join(probes), ".endc"]
-    run_deck(folder, "lane", "\n".join(body))
+    run_deck(folder, "lane", "\n".join(body), LANE_SOLVERS)
     w = waveforms(folder / "lane.txt")
     try:
         run, before = split_run(w, POWERUP_STOP, stop, LANE_TMAX)

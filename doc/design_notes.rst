@@ -2046,3 +2046,35 @@ Lane power-up stopped at tt on boost 3
    the same state: at slow_hot the 10,088 nets of the last point differ from the 1 ns ramp's by at
    most 0.34 mV (mpre's trim nodes st and ut, which only leakage holds at trim code 0), every other
    net by under 0.01 mV (scratch ngspice runs of the decks signoff wrote, 21 Dec 2026).
+
+Lane run without an operating-point search
+   Symptom: CI over its 200 CPU-minutes (256 in the clean-clone run of commit b827bb8). At tt
+   the lane bench took 1456 CPU-s (``signoff sim signoff/sagmar.toml lane --corner tt`` on commit
+   9584d28, 21 Dec 2026, other runs on the machine): its power-up deck ~35 s and its lane run
+   ~1130 s, most of that the operating point (dynamic gmin stepping failed, true gmin stepping
+   found the point from the power-up's nets).
+   Cause: the power-up ended in the settled state, but the lane run was a deck of its own and had
+   to find that state again as an operating point among the many that a thousand npn13G2 in
+   bistable latches offer.
+   Fix: one transient (lane.py, lane_deck). The power-up runs as before (10 ns ramp, clocks held at
+   the start phase, steps up to 2 ns) and stops at 1 us (``stop when time``); the run goes on from
+   that state (``resume``), its clocks, data and reset pin starting at 1 us, and its waveforms are
+   taken from there. ngspice bounds a step by (TSTOP - TSTART)/50 when ``nostepsizelimit`` is set
+   and no TMAX is given, and by TSTEP when it is not, and reads the variable again on ``resume``:
+   with TSTEP 3 ps and 100 ns written (the power-up's last 87.875 ns and the run), unsetting it
+   before ``resume`` keeps the power-up's 2 ns and the run's 3 ps bound. The sources' times after
+   1 us carry 12 decimals (6 resolve only 1 ps there); the bias line's settling check reads the
+   written 87.875 ns at the same rate (0.2 mV a 0.1 us). The bench fails where the deck did not
+   stop at 1 us, took a step over 3 ps in the run or ended short (tests/test_lane_powerup.py), and
+   a power-up that stops early quits the deck: ``resume`` after an aborted run starts the whole
+   transient again, at 3 ps steps.
+   A failure on the way: without a shunt the fast_cold power-up (boost 5, data code 49) stopped at
+   9.16 ns, "timestep too small" in the CTLE's input pair xq1a (the device of the note Lane
+   power-up stopped at tt on boost 3), and ``resume`` then started the deck again (a 25-minute
+   run, stopped). The old power-up deck with only its TSTEP changed from 1 ns to 3 ps stopped at
+   the same instant, and with a 20 ns ramp at 17.96 ns: TSTEP sets the first step (a hundredth of
+   TSTEP after the operating point at t = 0), so the ramp is taken on another sequence of steps.
+   With 1 pS from every net (``rshunt=1e12``, the lane run's first solver before) the power-up runs
+   through at all four corners (scratch power-ups alone, 21 Dec 2026: 595 / 567 / 560 / 568 time
+   points at fast_cold / tt / slow_hot / slow_cold, the bias line at 411.419 / 441.039 / 474.810 /
+   506.033 mV at 1 us), and the lane deck keeps it throughout, as the lane run had it.
