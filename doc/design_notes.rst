@@ -2078,3 +2078,47 @@ Lane run without an operating-point search
    through at all four corners (scratch power-ups alone, 21 Dec 2026: 595 / 567 / 560 / 568 time
    points at fast_cold / tt / slow_hot / slow_cold, the bias line at 411.419 / 441.039 / 474.810 /
    506.033 mV at 1 us), and the lane deck keeps it throughout, as the lane run had it.
+   Checked against the two-deck bench (``signoff sim signoff/sagmar.toml lane --corner C``,
+   extracted latch, the other blocks schematic, self-heating off, 21 Dec 2026; before: commit
+   9584d28; after: commit 5aa6d13, no shunt, whole bench; with the shunt (commit b79af3a): the
+   lane deck alone, by a scratch script, on the same run folders' netlists and trained codes):
+
+   ======================  ======================  ======================  ======================
+   figure                  tt: before / after /    slow_cold: before /     slow_hot after /
+                           with shunt              after / with shunt      fast_cold with shunt
+                                                                           (CI of b827bb8)
+   ======================  ======================  ======================  ======================
+   errors in bits          0 in 128, all three     0 in 136, all three     0 in 128 / 0 in 128
+                                                                           (the same)
+   CTLE eye, UI x mVppd    0.875 x 275.29 /        0.828 x 282.87, all     0.859 x 291.79 /
+                           275.17 / 275.17         three                   0.875 x 255.65 (0.859
+                                                                           x 292 / 0.875 x 256)
+   margin latch            0 of 24, 12 of 33,      0 of 24, 12 of 33,      0 of 24, 5 of 33 / 0
+                           all three               all three               of 24, 2 of 32 (the
+                                                                           same)
+   edge votes              35 / 29, all three      33 / 32, all three      31 / 34 / 30 / 34
+                                                                           (the same)
+   vcc, loads (mA)         63.571, 20.638 /        57.823, 18.484 /        60.393, 19.703 /
+                           63.516, 20.618 /        57.822, 18.483 /        66.942, 21.549
+                           63.516, 20.618          57.821, 18.483
+   energy, whole (pJ/bit)  11.087, 19.505 /        tt only                 tt only
+                           11.078, 19.494 /
+                           11.078 (lane only)
+   model eye error (%)     1.52, 2.46 / 1.52,      3.59, 1.74 / 3.59,      1.85, 5.84 (1.8, 5.8)
+                           2.41 / not run          1.74 / not run          / not run
+   ======================  ======================  ======================  ======================
+
+   The counts, eye widths and codes are the same; at tt the eye height is 0.12 mV lower and the
+   vcc current 0.055 mA (0.09 %) lower throughout the run. The start states differ at nodes that
+   only leakage holds (``st`` and ``ut`` of the latches and of mpre at trim code 0, 0.11..0.14 V
+   lower after the power-up than at the old operating point) and at latches that the run flushes;
+   after 4 ns every written waveform of the two tt runs agrees within 0.23 mV (outputs, data
+   latches, clocks) and 1.8 mV (edge and margin latches). Which start state moves the current was
+   not traced.
+   CPU (the ngspice decks of the lane run, wall time of a one-thread run on a loaded machine; the
+   same bench's block runs took 225 and 318 s in two runs of the same tt commit, so read these to
+   ~30 %): tt 1166 s (power-up 35 + lane run 1131) against 468 (after) and 379 (with shunt);
+   slow_cold, whose operating point the old deck found at once, 459 s (32 + 427) against 670 and
+   605: dearer there, not traced; slow_hot 429 s and fast_cold 568 s after (not run before here).
+   The whole bench at tt: 1456 CPU-s before, 939 after (user + system of ``signoff sim``); at
+   slow_cold 707 and 945.
