@@ -508,11 +508,9 @@ Lane run
    the model's eye over the same 127 bits repeated does. The run is the beginning of the earlier
    256-bit run: at tt every written waveform of the two runs is equal to the last digit up to
    12.11 ns, where the step control meets the shorter run's end.
-   Its operating point (dynamic gmin stepping from the power-up's nets, ~2990 Newton iterations,
-   more than half of the deck's CPU at tt) stays as it is: with ``noopiter``, other gmin factors
-   or fixed steps, 0.1 or 1 nS shunts, or ngspice's transient operating point, scratch runs of
-   the tt deck took as many iterations or more, failed their gmin stepping or found no point
-   (design notes, Lane run's operating point: the cheaper searches tried).
+   No operating point is sought for it: the power-up and the run are one transient (1 pS a net), the
+   run going on from the power-up's state at 1 us with the step bound cut from 2 ns to 3 ps (design
+   notes, Lane run without an operating-point search).
 
 Figures, before and after
    ``signoff sim signoff/sagmar.toml lane --corner X`` (extracted latch, the other blocks schematic,
