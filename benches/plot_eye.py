@@ -21,7 +21,8 @@ def main(folder, out, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    w = lane.waveforms(Path(folder) / "lane" / "lane.txt")
+    w, _ = lane.split_run(lane.waveforms(Path(folder) / "lane" / "lane.txt"), lane.POWERUP_STOP,
+                          lane.POWERUP_STOP + lane.LANE_STOP, lane.LANE_TMAX)
     t, v = w["time"], lane.diff(w, "xl.ct_p", "xl.ct_n")
     sent = lane.prbs.prbs7(lane.N_BITS)
     t0, width, height, centre = lane.locate_eye(t, v, sent, lane.SETTLE, lane.LANE_STOP - 0.2e-9)
