@@ -2121,4 +2121,9 @@ Lane run without an operating-point search
    slow_cold, whose operating point the old deck found at once, 459 s (32 + 427) against 670 and
    605: dearer there, not traced; slow_hot 429 s and fast_cold 568 s after (not run before here).
    The whole bench at tt: 1456 CPU-s before, 939 after (user + system of ``signoff sim``); at
-   slow_cold 707 and 945.
+   slow_cold 707 and 945. At slow_cold the two decks, run again by hand one after the other with
+   ``rusage all`` (scratch, 21 Dec 2026): the old lane run 4558 time points, 25945 Newton
+   iterations, 420 s of transient; the new deck's power-up 568 points, 1453 iterations, 26 s, and
+   its run 4550 points, 25976 iterations, 576 s. The run takes the same steps and iterations, but
+   each iteration costs ~37 % more, most of it in loading the devices (440 s against 317); why was
+   not traced.
