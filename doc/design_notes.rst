@@ -2161,3 +2161,83 @@ Logic bench: the bathtub's edges on an eye of nearly a UI
    longer wholly inside and the offset +15 had no place surely wrong. Fix: RJ off in this case (the
    model's deterministic eye is the opening judged, as in bathtub_200ppm_as_0ppm) and the dither
    read over 127 words at offset 0; the CDR's wider dither itself is the pending row cdr_dither's.
+Lane run without an operating-point search
+   Symptom: CI over its 200 CPU-minutes (256 in the clean-clone run of commit b827bb8). At tt
+   the lane bench took 1456 CPU-s (``signoff sim signoff/sagmar.toml lane --corner tt`` on commit
+   9584d28, 21 Dec 2026, other runs on the machine): its power-up deck ~35 s and its lane run
+   ~1130 s, most of that the operating point (dynamic gmin stepping failed, true gmin stepping
+   found the point from the power-up's nets).
+   Cause: the power-up ended in the settled state, but the lane run was a deck of its own and had
+   to find that state again as an operating point among the many that a thousand npn13G2 in
+   bistable latches offer.
+   Fix: one transient (lane.py, lane_deck). The power-up runs as before (10 ns ramp, clocks held at
+   the start phase, steps up to 2 ns) and stops at 1 us (``stop when time``); the run goes on from
+   that state (``resume``), its clocks, data and reset pin starting at 1 us, and its waveforms are
+   taken from there. ngspice bounds a step by (TSTOP - TSTART)/50 when ``nostepsizelimit`` is set
+   and no TMAX is given, and by TSTEP when it is not, and reads the variable again on ``resume``:
+   with TSTEP 3 ps and 100 ns written (the power-up's last 87.875 ns and the run), unsetting it
+   before ``resume`` keeps the power-up's 2 ns and the run's 3 ps bound. The sources' times after
+   1 us carry 12 decimals (6 resolve only 1 ps there); the bias line's settling check reads the
+   written 87.875 ns at the same rate (0.2 mV a 0.1 us). The bench fails where the deck did not
+   stop at 1 us, took a step over 3 ps in the run or ended short (tests/test_lane_powerup.py), and
+   a power-up that stops early quits the deck: ``resume`` after an aborted run starts the whole
+   transient again, at 3 ps steps.
+   A failure on the way: without a shunt the fast_cold power-up (boost 5, data code 49) stopped at
+   9.16 ns, "timestep too small" in the CTLE's input pair xq1a (the device of the note Lane
+   power-up stopped at tt on boost 3), and ``resume`` then started the deck again (a 25-minute
+   run, stopped). The old power-up deck with only its TSTEP changed from 1 ns to 3 ps stopped at
+   the same instant, and with a 20 ns ramp at 17.96 ns: TSTEP sets the first step (a hundredth of
+   TSTEP after the operating point at t = 0), so the ramp is taken on another sequence of steps.
+   With 1 pS from every net (``rshunt=1e12``, the lane run's first solver before) the power-up runs
+   through at all four corners (scratch power-ups alone, 21 Dec 2026: 595 / 567 / 560 / 568 time
+   points at fast_cold / tt / slow_hot / slow_cold, the bias line at 411.419 / 441.039 / 474.810 /
+   506.033 mV at 1 us), and the lane deck keeps it throughout, as the lane run had it.
+   Checked against the two-deck bench (``signoff sim signoff/sagmar.toml lane --corner C``,
+   extracted latch, the other blocks schematic, self-heating off, 21 Dec 2026; before: commit
+   9584d28; after: commit 5aa6d13, no shunt, whole bench; with the shunt (commit b79af3a): the
+   lane deck alone, by a scratch script, on the same run folders' netlists and trained codes):
+
+   ======================  ======================  ======================  ======================
+   figure                  tt: before / after /    slow_cold: before /     slow_hot after /
+                           with shunt              after / with shunt      fast_cold with shunt
+                                                                           (CI of b827bb8)
+   ======================  ======================  ======================  ======================
+   errors in bits          0 in 128, all three     0 in 136, all three     0 in 128 / 0 in 128
+                                                                           (the same)
+   CTLE eye, UI x mVppd    0.875 x 275.29 /        0.828 x 282.87, all     0.859 x 291.79 /
+                           275.17 / 275.17         three                   0.875 x 255.65 (0.859
+                                                                           x 292 / 0.875 x 256)
+   margin latch            0 of 24, 12 of 33,      0 of 24, 12 of 33,      0 of 24, 5 of 33 / 0
+                           all three               all three               of 24, 2 of 32 (the
+                                                                           same)
+   edge votes              35 / 29, all three      33 / 32, all three      31 / 34 / 30 / 34
+                                                                           (the same)
+   vcc, loads (mA)         63.571, 20.638 /        57.823, 18.484 /        60.393, 19.703 /
+                           63.516, 20.618 /        57.822, 18.483 /        66.942, 21.549
+                           63.516, 20.618          57.821, 18.483
+   energy, whole (pJ/bit)  11.087, 19.505 /        tt only                 tt only
+                           11.078, 19.494 /
+                           11.078 (lane only)
+   model eye error (%)     1.52, 2.46 / 1.52,      3.59, 1.74 / 3.59,      1.85, 5.84 (1.8, 5.8)
+                           2.41 / not run          1.74 / not run          / not run
+   ======================  ======================  ======================  ======================
+
+   The counts, eye widths and codes are the same; at tt the eye height is 0.12 mV lower and the
+   vcc current 0.055 mA (0.09 %) lower throughout the run. The start states differ at nodes that
+   only leakage holds (``st`` and ``ut`` of the latches and of mpre at trim code 0, 0.11..0.14 V
+   lower after the power-up than at the old operating point) and at latches that the run flushes;
+   after 4 ns every written waveform of the two tt runs agrees within 0.23 mV (outputs, data
+   latches, clocks) and 1.8 mV (edge and margin latches). Which start state moves the current was
+   not traced.
+   CPU (the ngspice decks of the lane run, wall time of a one-thread run on a loaded machine; the
+   same bench's block runs took 225 and 318 s in two runs of the same tt commit, so read these to
+   ~30 %): tt 1166 s (power-up 35 + lane run 1131) against 468 (after) and 379 (with shunt);
+   slow_cold, whose operating point the old deck found at once, 459 s (32 + 427) against 670 and
+   605: dearer there, not traced; slow_hot 429 s and fast_cold 568 s after (not run before here).
+   The whole bench at tt: 1456 CPU-s before, 939 after (user + system of ``signoff sim``); at
+   slow_cold 707 and 945. At slow_cold the two decks, run again by hand one after the other with
+   ``rusage all`` (scratch, 21 Dec 2026): the old lane run 4558 time points, 25945 Newton
+   iterations, 420 s of transient; the new deck's power-up 568 points, 1453 iterations, 26 s, and
+   its run 4550 points, 25976 iterations, 576 s. The run takes the same steps and iterations, but
+   each iteration costs ~37 % more, most of it in loading the devices (440 s against 317); why was
+   not traced.
