@@ -12,6 +12,8 @@ export VERILOG_FILES = $(addprefix $(SAGMAR_ROOT)/rtl/,sagmar_pkg.sv regs.sv prb
                          cdr_filter.sv train_seq.sv sagmar_ctrl.sv)
 export SYNTH_ARGS = -noalumacc
 export SDC_FILE = $(SAGMAR_ROOT)/flow/sagmar_ctrl.sdc
+# the same SDC under a name of the project's own, for flow/post_cts.tcl (the flow unsets SDC_FILE)
+export SAGMAR_SDC = $(SAGMAR_ROOT)/flow/sagmar_ctrl.sdc
 
 # The kit's Liberty at both ends; synthesis maps on the slow one
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
@@ -27,6 +29,11 @@ export PLACE_DENSITY    = 0.60
 # Liberty's fanout limit of 8 binds the tree: leaves of 8 at most, root buffers every 100 um
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# the flow's repair at the clock tree runs in flow/post_cts.tcl, after the SDC is read again with
+# the tree built (port and register timing on the tree's latencies)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SAGMAR_ROOT)/flow/post_cts.tcl
 
 # repair to a little past zero; the final timing is judged by flow/figures.tcl. Setup repair works
 # on the worst 5 % of the failing endpoints and skips the last gasp, which bounds its CPU time

@@ -2,8 +2,9 @@
 
 Run from the project's root: python3 flow/run_flow.py. It runs OpenROAD-flow-scripts ($FLOW_HOME)
 on flow/config.mk in build/flow, from synthesis to the routed and filled block, then times the
-block one corner an openroad session (flow/figures.tcl: the kit's slow and fast Liberty, the SDC's
-5 % derate, the flow's extracted wires), and prints
+block one corner an openroad session (flow/figures.tcl: the kit's slow and fast Liberty, the
+committed SDC with its 5 % derate, the flow's extracted wires), prints the block's cells and cell
+area, in all and by module instance, and the CPU time of the flow's tools, and prints
 
     setup_slack_ns = worst setup slack over the slow and the fast corner
     hold_slack_ns  = worst hold slack over the two
@@ -72,7 +73,7 @@ def main():
     for corner, lib in CORNERS.items():
         env = dict(os.environ, FIGURES_LIB=os.path.join(KIT_LIB, lib), FIGURES_CORNER=corner,
                    FIGURES_ODB=os.path.join(results, "6_final.odb"),
-                   FIGURES_SDC=os.path.join(results, "6_final.sdc"),
+                   FIGURES_SDC=os.path.join(ROOT, "flow", "sagmar_ctrl.sdc"),
                    FIGURES_SPEF=os.path.join(results, "6_final.spef"),
                    FIGURES_LAYOUT="1" if corner == "slow" else "0")
         for key in ("FIGURES_LIB", "FIGURES_ODB", "FIGURES_SDC", "FIGURES_SPEF"):
@@ -91,7 +92,7 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for line in corner_logs["slow"].splitlines():
-        if line.startswith(("cells ", "core ")):
+        if line.startswith(("cells ", "module ", "core ")):
             print("flow:", line)
     print(f"flow: wall {time.time() - started:.0f} s, CPU {usage.ru_utime + usage.ru_stime:.0f} s "
           f"(user {usage.ru_utime:.0f}, system {usage.ru_stime:.0f}) of the flow's tools")

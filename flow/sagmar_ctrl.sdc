@@ -3,6 +3,12 @@ current_design sagmar_ctrl
 
 create_clock -name wclk -period 8.0 [get_ports clk]
 
+# once the tree is built (the flow's POST_CTS_TCL and flow/figures.tcl set ::clock_tree_built), the
+# tree's own latencies
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
 # 5 % on every cell and wire delay, clock paths too: late paths 5 % slower, early ones 5 % faster
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
