@@ -15,9 +15,6 @@ export SYNTH_ARGS = -noalumacc
 # architecture, Logic, firmware, model); the speed script's buffering and duplication cost ~2,200
 # cells, and the paths have the room (doc/logic.rst, Size and timing)
 export ABC_AREA = 1
-# each module instance kept through synthesis, so that the routed block's cells count by module
-# (names u_cdr/...): 22,102 cells against 22,002 flattened on the logic before its lean rewrite
-export SYNTH_HIERARCHICAL = 1
 export SDC_FILE = $(SAGMAR_ROOT)/flow/sagmar_ctrl.sdc
 # the same SDC under a name of the project's own, for flow/post_cts.tcl (the flow unsets SDC_FILE)
 export SAGMAR_SDC = $(SAGMAR_ROOT)/flow/sagmar_ctrl.sdc
@@ -30,8 +27,8 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES      = $(SLOW_LIB_FILES)
 
 # floorplan and placement
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 52
+export PLACE_DENSITY    = 0.65
 
 # Liberty's fanout limit of 8 binds the tree: leaves of 8 at most, root buffers every 100 um
 export CTS_CLUSTER_SIZE = 8

@@ -30,33 +30,18 @@ if { $::env(FIGURES_LAYOUT) == 1 } {
       incr unrouted
     }
   }
-  # cells: every instance but the fillers, and by the module instance that synthesis kept them
-  # in (the name's part before the first /); the flow's own buffers, tree and ties sit at the top
-  set per_module [dict create]
+  # cells: every instance but the fillers
   foreach inst [$block getInsts] {
     set master [$inst getMaster]
     if { [$master getType] == "CORE_SPACER" } {
       continue
     }
-    set cell_area [expr { [$master getWidth] * [$master getHeight] }]
     incr cells
-    set area [expr { $area + $cell_area }]
-    set name [$inst getName]
-    set module [expr { [string first "/" $name] < 0 ? "top" : [lindex [split $name "/"] 0] }]
-    dict incr per_module "$module cells"
-    if { ![dict exists $per_module "$module area"] } {
-      dict set per_module "$module area" 0.0
-    }
-    dict set per_module "$module area" [expr { [dict get $per_module "$module area"] + $cell_area }]
+    set area [expr { $area + [$master getWidth] * [$master getHeight] }]
   }
   set dbu [$block getDbUnitsPerMicron]
   puts "unrouted nets $unrouted"
   puts [format "cells %d area %.1f um2" $cells [expr { $area / $dbu / $dbu }]]
-  foreach key [lsort [dict keys $per_module "* cells"]] {
-    set module [lindex $key 0]
-    puts [format "module %s cells %d area %.1f um2" $module [dict get $per_module "$module cells"] \
-            [expr { [dict get $per_module "$module area"] / $dbu / $dbu }]]
-  }
   set core [$block getCoreArea]
   puts [format "core %.2f x %.2f um" [expr { [$core dx] / double($dbu) }] [expr { [$core dy] / double($dbu) }]]
 }

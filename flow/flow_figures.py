@@ -69,6 +69,28 @@ def unrouted_nets(text):
     return int(_one(r"^unrouted nets (\d+)\s*$", text, "unrouted nets"))
 
 
+def synth_sizes(text):
+    """{module: (cells, area in um2)} from Yosys's 'stat -liberty' report (the flow's synth_stat.txt):
+    one entry for each '=== NAME ===' section but the design hierarchy's, each with its one
+    'N A cells' line and its one "Chip area for module '\\NAME': A" line. A uniquified name
+    (cdr_filter$sagmar_ctrl.u_cdr) is given as its instance and module: 'u_cdr (cdr_filter)'."""
+    sections = re.split(r"^=== (.+) ===\s*$", text, flags=re.MULTILINE)
+    sizes = {}
+    for name, body in zip(sections[1::2], sections[2::2]):
+        if name == "design hierarchy":
+            continue
+        cells = int(_one(r"^\s*(\d+)\s+\S+\s+cells\s*$", body, f"cells of {name}"))
+        area = _number(_one(r"^\s*Chip area for (?:top )?module '\\(?:.+)': (\S+)\s*$", body, f"area of {name}"),
+                       f"area of {name}")
+        if "$" in name:
+            module, instance = name.split("$", 1)
+            name = f"{instance.rsplit('.', 1)[-1]} ({module})"
+        sizes[name] = (cells, area)
+    if not sizes:
+        raise FlowError("synthesis report: no module section")
+    return sizes
+
+
 def flow_figures(corner_logs, route_log, layout_log):
     """The bench's figures: setup_slack_ns and hold_slack_ns (worst over the slow and the fast
     corner) and violations (router markers + antenna nets + unrouted nets)."""

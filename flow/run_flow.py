@@ -3,8 +3,9 @@
 Run from the project's root: python3 flow/run_flow.py. It runs OpenROAD-flow-scripts ($FLOW_HOME)
 on flow/config.mk in build/flow, from synthesis to the routed and filled block, then times the
 block one corner an openroad session (flow/figures.tcl: the kit's slow and fast Liberty, the
-committed SDC with its 5 % derate, the flow's extracted wires), prints the block's cells and cell
-area, in all and by module instance, and the CPU time of the flow's tools, and prints
+committed SDC with its 5 % derate, the flow's extracted wires), prints the cells and cell area of
+the synthesis, by module (the synthesis step again with the modules kept apart) and of the routed
+block, and the CPU time of the flow's tools, and prints
 
     setup_slack_ns = worst setup slack over the slow and the fast corner
     hold_slack_ns  = worst hold slack over the two
@@ -22,7 +23,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from flow_figures import FlowError, flow_figures  # noqa: E402
+from flow_figures import FlowError, flow_figures, synth_sizes  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 WORK = os.path.join(ROOT, "build", "flow")
@@ -42,10 +43,10 @@ def read(path):
         return stream.read()
 
 
-def run(args, log, env=None):
+def run(args, log, env=None, cwd=WORK):
     """Run a step with its output in log; a non-zero exit fails with the log's tail."""
     with open(log, "w") as stream:
-        rc = subprocess.call(args, cwd=WORK, stdout=stream, stderr=subprocess.STDOUT, env=env)
+        rc = subprocess.call(args, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT, env=env)
     if rc != 0:
         tail = read(log).splitlines()[-30:]
         raise FlowError(f"{' '.join(args[:3])} ... exited {rc}; last lines of {os.path.relpath(log, ROOT)}:\n"
@@ -64,8 +65,17 @@ def main():
     started = time.time()
 
     # the stock flow, synthesis to the final database and GDS
-    run(["make", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
-         "DESIGN_CONFIG=" + os.path.join(ROOT, "flow", "config.mk")], os.path.join(WORK, "flow.log"))
+    flow_make = ["make", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
+                 "DESIGN_CONFIG=" + os.path.join(ROOT, "flow", "config.mk")]
+    run(flow_make, os.path.join(WORK, "flow.log"))
+    synth = synth_sizes(read(os.path.join(stage_dir("reports"), "synth_stat.txt")))
+
+    # the cells by module: the flow's synthesis step again with every module kept apart (its sum is
+    # higher: nothing is shared across modules), in build/flow/hier
+    hier = os.path.join(WORK, "hier")
+    os.makedirs(hier)
+    run(flow_make + ["SYNTH_HIERARCHICAL=1", "synth"], os.path.join(hier, "synth.log"), cwd=hier)
+    modules = synth_sizes(read(os.path.join(hier, "reports", PLATFORM, DESIGN, "base", "synth_stat.txt")))
 
     # the routed block at each corner
     results = stage_dir("results")

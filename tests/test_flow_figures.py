@@ -92,3 +92,68 @@ def test_garbled_slack_fails(garbled):
 def test_missing_count_fails(log, reader):
     with pytest.raises(ff.FlowError):
         reader(log)
+
+
+STAT = """19. Printing statistics.
+
+=== cdr_filter$sagmar_ctrl.u_cdr ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+        |        |
+     4495        - wires
+       28        - ports
+     4567 4.88E+04 cells
+       56  711.245   sg13g2_a21o_1
+      172 8.43E+03   sg13g2_dfrbpq_1
+
+   Chip area for module '\\cdr_filter$sagmar_ctrl.u_cdr': 48793.600800
+     of which used for sequential elements: 8426.073600 (17.27%)
+
+=== sagmar_ctrl ===
+
+     1200        - wires
+       76 1.27E+03 cells
+       13  636.854   sg13g2_dfrbpq_1
+
+   Chip area for module '\\sagmar_ctrl': 1266.451200
+     of which used for sequential elements: 636.854400 (50.29%)
+
+=== design hierarchy ===
+
+     4643 5.01E+04 sagmar_ctrl
+     4567 4.88E+04 cdr_filter$sagmar_ctrl.u_cdr
+     4643 5.01E+04 cells
+
+   Chip area for top module '\\sagmar_ctrl': 50060.052000
+"""
+
+
+def test_synth_sizes_known_answer():
+    sizes = ff.synth_sizes(STAT)
+    assert sizes == {"u_cdr (cdr_filter)": (4567, pytest.approx(48793.6008)),
+                     "sagmar_ctrl": (76, pytest.approx(1266.4512))}
+
+
+def test_synth_sizes_flattened_top():
+    flat = """=== sagmar_ctrl ===
+
+    11739 1.47E+05 cells
+      966 4.71E+04   sg13g2_dfrbpq_1
+
+   Chip area for module '\\sagmar_ctrl': 146502.154200
+"""
+    assert ff.synth_sizes(flat) == {"sagmar_ctrl": (11739, pytest.approx(146502.1542))}
+
+
+@pytest.mark.parametrize("garbled", [
+    STAT.replace("     4567 4.88E+04 cells\n", ""),                                 # a count missing
+    STAT.replace("   Chip area for module '\\sagmar_ctrl': 1266.451200\n", ""),      # an area missing
+    STAT.replace("': 48793.600800", "': 48793.6.00800"),                             # not a number
+    STAT.replace("       76 1.27E+03 cells\n", "       76 1.27E+03 cells\n       76 1.27E+03 cells\n"),  # twice
+    "",                                                                              # an empty report
+    "=== design hierarchy ===\n   4643 5.01E+04 cells\n",                           # no module section
+])
+def test_synth_sizes_garbled_fails(garbled):
+    with pytest.raises(ff.FlowError):
+        ff.synth_sizes(garbled)
