@@ -27,7 +27,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES      = $(SLOW_LIB_FILES)
 
 # floorplan and placement
-export CORE_UTILIZATION = 52
+export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.65
 
 # Liberty's fanout limit of 8 binds the tree: leaves of 8 at most, root buffers every 100 um

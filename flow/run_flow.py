@@ -43,6 +43,12 @@ def read(path):
         return stream.read()
 
 
+def need(path):
+    """A file a later step reads (a database, a Liberty): missing, it stops the run."""
+    if not os.path.isfile(path):
+        raise FlowError(f"missing {os.path.relpath(path, ROOT)}")
+
+
 def run(args, log, env=None, cwd=WORK):
     """Run a step with its output in log; a non-zero exit fails with the log's tail."""
     with open(log, "w") as stream:
@@ -77,6 +83,11 @@ def main():
     run(flow_make + ["SYNTH_HIERARCHICAL=1", "synth"], os.path.join(hier, "synth.log"), cwd=hier)
     modules = synth_sizes(read(os.path.join(hier, "reports", PLATFORM, DESIGN, "base", "synth_stat.txt")))
 
+    report(synth, modules, started)
+
+
+def report(synth, modules, started):
+    """Time the routed block at each corner, draw it, and print the figures."""
     # the routed block at each corner
     results = stage_dir("results")
     corner_logs = {}
@@ -87,7 +98,7 @@ def main():
                    FIGURES_SPEF=os.path.join(results, "6_final.spef"),
                    FIGURES_LAYOUT="1" if corner == "slow" else "0")
         for key in ("FIGURES_LIB", "FIGURES_ODB", "FIGURES_SDC", "FIGURES_SPEF"):
-            read(env[key])
+            need(env[key])
         log = os.path.join(WORK, f"figures_{corner}.log")
         run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(ROOT, "flow", "figures.tcl")], log, env)
         corner_logs[corner] = read(log)
@@ -96,14 +107,19 @@ def main():
     figures = flow_figures(corner_logs, route_log, corner_logs["slow"])
 
     # a picture of the routed block
+    need(os.path.join(results, "6_final.gds"))
     run(["klayout", "-zz", "-nc", "-rx", "-rd", "gds=" + os.path.join(results, "6_final.gds"),
          "-rd", "png=" + os.path.join(WORK, "logic_layout.png"),
          "-r", os.path.join(ROOT, "flow", "layout_png.py")], os.path.join(WORK, "layout_png.log"))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, (cells, area) in synth.items():
+        print(f"flow: synthesis, flattened as routed: {name} {cells} cells, {area:.1f} um2")
+    for name, (cells, area) in sorted(modules.items()):
+        print(f"flow: synthesis with the modules kept apart: {name} {cells} cells, {area:.1f} um2")
     for line in corner_logs["slow"].splitlines():
-        if line.startswith(("cells ", "module ", "core ")):
-            print("flow:", line)
+        if line.startswith(("cells ", "core ")):
+            print("flow: routed block:", line)
     print(f"flow: wall {time.time() - started:.0f} s, CPU {usage.ru_utime + usage.ru_stime:.0f} s "
           f"(user {usage.ru_utime:.0f}, system {usage.ru_stime:.0f}) of the flow's tools")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
