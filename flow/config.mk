@@ -26,9 +26,13 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES      = $(SLOW_LIB_FILES)
 
-# floorplan and placement
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.65
+# floorplan and placement: the core of the routed trial at 50 % utilisation (148,745 um2 of cells
+# after synthesis; doc/logic.rst, The logic through the flow), its corner on the cells' grid
+# (0.48 um x 0.42 um), 17.5 um of margin for the rings; cells spread at 55 % so that the router
+# meets no crowded corner
+export DIE_AREA      = 0 0 580.32 577.08
+export CORE_AREA     = 17.76 18.9 562.56 559.44
+export PLACE_DENSITY = 0.55
 
 # Liberty's fanout limit of 8 binds the tree: leaves of 8 at most, root buffers every 100 um
 export CTS_CLUSTER_SIZE = 8
