@@ -14,5 +14,5 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.save_image_with_options(png, 512, 512, 0, 0, 0, db.DBox(), False)  # noqa: F821
+view.save_image_with_options(png, 480, 480, 0, 0, 0, db.DBox(), False)  # noqa: F821
 print(f"wrote {png}")  # noqa: F821
