@@ -645,50 +645,114 @@ margin divider stage and the firmware's boost choice. A word is 8 ns.
 The logic through the flow
 --------------------------
 
-``flow/run_flow.py`` (``make flow``; not yet a bench in CI, see below) runs the kit's stock OpenROAD-flow-scripts
-(``$FLOW_HOME``) on ``flow/config.mk`` in ``build/flow``, from synthesis to the routed and filled
-block, then times the routed block at each corner in an openroad session of its own
+Bench ``flow`` (``python3 flow/run_flow.py``; ``make flow`` also copies the picture to
+doc/logic_layout.png) runs the kit's stock OpenROAD-flow-scripts (``$FLOW_HOME``) on
+``flow/config.mk`` in ``build/flow``, from synthesis to the routed and filled block, runs the
+flow's synthesis step once more with the modules kept apart (``build/flow/hier``) for the cells by
+module, then times the routed block at each corner in an openroad session of its own
 (``flow/figures.tcl``) and prints ``setup_slack_ns``, ``hold_slack_ns`` (the worst over the slow
 and the fast corner) and ``violations`` (the detailed router's last DRC count, the nets that break
-the antenna rule and the signal nets left without a wire). The readers are in
-``flow/flow_figures.py`` (tests/test_flow_figures.py); a failed step, a missing log or an unread
-line stops the script with exit status 1. ``make flow`` also copies the picture of the routed block
-to doc/logic_layout.png.
+the antenna rule and the signal nets left without a wire), which the rows flow_setup_slack,
+flow_hold_slack and flow_violations read. It also prints the cells and cell area of the synthesis
+(flattened, as routed, and by module) and of the routed block, the core, and the wall and CPU time
+of the flow's tools (its children's, user and system). The readers are in ``flow/flow_figures.py``
+(tests/test_flow_figures.py); a failed step, a missing file or an unread line stops the script
+with exit status 1, which fails the bench. The bench has no corners (``no_corners``: the kit's
+slow and fast standard-cell Liberty, which no analog corner moves) and a 40-minute bound.
 
 Synthesis
    The flow's Yosys reads the SystemVerilog through read_slang (``SYNTH_HDL_FRONTEND = slang``),
-   with ``synth -noalumacc`` (see above), and maps on the slow Liberty.
+   with ``synth -noalumacc`` (see above), flattened, and maps on the slow Liberty for area
+   (``ABC_AREA = 1``). The cells by module come from the same step with ``SYNTH_HIERARCHICAL=1``,
+   whose modules share nothing and so sum higher than the flattened netlist that is routed.
 
 Constraints (``flow/sagmar_ctrl.sdc``)
-   ``wclk`` on ``clk``, 8 ns. ``set_timing_derate -late 1.05 -early 0.95`` on every cell and wire,
-   clock paths too. Inputs 0.35 ns after the clock edge (``data_in``, ``edge_in`` and
+   ``wclk`` on ``clk``, 8 ns, propagated once the clock tree is built (the SDC reads
+   ``::clock_tree_built``). ``set_timing_derate -late 1.05 -early 0.95`` on every cell and wire,
+   clock paths too. Inputs 0.35 ns after the clock edge at the port (``data_in``, ``edge_in`` and
    ``margin_in`` leave cmosdes8's parallel registers on ``wclk``; the bus comes from registers on
    the same clock), driven by ``sg13g2_buf_2``; outputs 0.5 ns before the next edge, 10 fF each.
+   It names ports only. The figures read this committed SDC, not the flow's written copy.
 
 Corners
    ``CORNERS = slow fast``: the kit's ``sg13g2_stdcell_slow_1p08V_125C`` and
-   ``sg13g2_stdcell_fast_1p32V_m40C`` from ``$PDK_ROOT``; the flow repairs at both. The figures
-   read the flow's extracted wires (``6_final.spef``, the platform's one RC model) with one corner
-   loaded a session.
+   ``sg13g2_stdcell_fast_1p32V_m40C`` from ``$PDK_ROOT``; the flow repairs at both, to
+   ``SETUP_SLACK_MARGIN`` 0.05 ns and ``HOLD_SLACK_MARGIN`` 0.10 ns. The figures read the flow's
+   extracted wires (``6_final.spef``, the platform's one RC model) with one corner loaded a session.
+
+Clock tree and its repair
+   Leaves of 8 sinks at most (``CTS_CLUSTER_SIZE``: Liberty's fanout limit of 8 binds the tree) and
+   root buffers every 100 um (``CTS_BUF_DISTANCE``). The flow's own repair at the tree is skipped
+   (``SKIP_CTS_REPAIR_TIMING = 1``); ``flow/post_cts.tcl`` (``POST_CTS_TCL``) sets
+   ``::clock_tree_built 1``, sources the SDC again (its path passed as ``SAGMAR_SDC``: the flow has
+   unset ``SDC_FILE`` by then), estimates the placed wires, runs ``repair_timing_helper`` (setup on
+   the worst 5 % of the failing endpoints without the last gasp, hold to 0.1 ns) and legalises
+   with ``detailed_placement``.
 
 Floorplan and routing
-   45 % core utilisation, placement density 0.60; clock tree leaves of 8 sinks at most (Liberty's
-   fanout limit) and root buffers every 100 um; routing tracks on the cells' grid (0.48 um in x,
-   0.42 um in y, Metal1 to Metal5), global routing with 30 % of each layer held back; fillers
-   without decap cells; setup repair on the worst 5 % of the failing endpoints without the last
-   gasp, hold repair to 0.1 ns.
+   The core of the routed trial below: 544.80 x 540.54 um (``CORE_AREA``; ``DIE_AREA`` 580.32 x
+   577.08 um with 17.5 um or more for the rings), 50 % of it the synthesised cells (148,745 um2),
+   58 % after the flow's buffers (171,406 um2 in run 4); placement density 0.55. Routing tracks on the cells'
+   grid (0.48 um in x, 0.42 um in y, Metal1 to Metal5; ``MAKE_TRACKS``); global routing with 30 % of
+   Metal3 to Metal5 held back, 70 % of Metal2 and 50 % of Metal3 (``FASTROUTE_TCL``; the trials
+   below); fillers without decap cells (``FILL_CELLS``).
 
-Figures of the last run
-   ``signoff sim signoff/sagmar.toml flow`` in a copy of the tree, 2026-12-20, with the bench
-   entry ``command = "python3 flow/run_flow.py"`` and ``minutes = 60``: the time-out stopped it in
-   the detailed router's third pass, so the script printed no figure and signoff read none; these
-   are the flow's own logs. Synthesis: 21,738 cells,
-   283,538 um2 (26 % of it flip-flops); core 626,833 um2 (a 792 um square at 45 %). Worst setup
-   slack over the two corners with the derate, as the flow's repair prints it: -1.80 ns after the repair at the clock tree, -2.47 ns after the
-   repair at global routing (estimated wires; 167 endpoints failing); hold: 0.101 ns after the
-   hold repair (326 buffers), none failing after global routing. Detailed router: 8873 markers
-   after its first pass, 4227 after its second. CPU: 24 minutes up to global routing, 78 more in
-   the detailed router when it was stopped. The routed block's slack, markers, antenna count and
-   picture (doc/logic_layout.png) are not made yet. The bench is not in signoff/sagmar.toml: one
-   run costs more than CI's margin under its 200 CPU-minutes (design notes, The logic through the
-   flow).
+Routed trials
+   Each row is one run of ``flow/run_flow.py`` on the stated logic; the figures are the script's
+   (extracted wires, the slow and the fast corner, the derate) unless the run stopped.
+
+   =====  ==========================  ===========  ========  ========  ======  =====  ============
+   run    logic, settings             core, um     setup ns  hold ns   viol.   CPU,   router CPU,
+                                                                               min    min
+   =====  ==========================  ===========  ========  ========  ======  =====  ============
+   1      lean (f171f71), 52 %,       529 square   -0.963    +0.110    4962    (9 +   15.9 in the
+          density 0.65, Metal2 0.3    (280,688     (global   (global   after   16)    first pass;
+                                      um2)         routing)  routing)  pass 1         stopped
+   2      pipelined (20314f5), 50 %,  544.80 x     +0.2404   +0.0951   0       39.4   31.6
+          density 0.65, Metal2 0.5    540.54
+   3      as 2, density 0.55          544.80 x     +0.1421   +0.1162   0       38.4   30.1
+                                      540.54
+   4      as 3, Metal2 0.7,           544.80 x     +0.2929   +0.1172   0       31.6   22.8
+          Metal3 0.5                  540.54
+   =====  ==========================  ===========  ========  ========  ======  =====  ============
+
+   Run 1 was stopped in the detailed router's second pass; its slacks are the flow's own at global
+   routing (estimated wires) and its CPU the 9 minutes up to global routing and the router's first
+   pass. Runs 3 and 4 are ``signoff sim signoff/sagmar.toml flow`` (2026-12-21, on a machine shared
+   with other runs; CPU is the script's figure, the flow's tools' user and system time). Run 4 (the
+   settings of commit a08c088, the logic of 20314f5) read flow_setup_slack 0.2929 ns,
+   flow_hold_slack 0.1172 ns and flow_violations 0, all met, in 1089 s wall and 1897 CPU-s
+   (31.6 minutes); 11,919 cells and 148,745 um2 after synthesis, 13,526 cells and 171,406 um2 in
+   the routed block (tree, repair and hold buffers, ties); by module, kept apart: cdr_filter 4,555
+   cells and 48,456 um2, margin_cnt 2,390 / 34,477, train_seq 2,369 / 29,244, prbs7 2,027 /
+   23,003, regs 1,474 / 20,210, the top 76 / 1,266. Its CPU by step, seconds, from the flow's logs:
+   synthesis 24, floorplan 8, placement 101, clock tree and its repair 24, global routing and its
+   repair 242 (67 of it pin access), detailed routing 1366, fill, GDS and the flow's final report
+   (the extraction) 44, and about 40 more for the second synthesis, the figures and the picture;
+   the detailed router's passes took 6.9, 4.4, 5.0 and 2.2 CPU-minutes (2116, 571, 461, 8 and then
+   0 markers) after 3.7 of pin access. Run 3 (density 0.55, Metal2 0.5) took 8.1, 7.4, 8.1 and
+   2.8 (3124, 1146, 1090, 23, 0).
+
+   The flow's CPU is still over the architecture's 30 CPU-minutes a run, by 1.6 minutes in run 4:
+   the detailed router is most of it, its markers on Metal2, where the cells' Metal1 pins are
+   reached (design notes, The detailed router's CPU on the lean logic).
+
+Worst paths
+   Setup and hold are met at both corners in runs 2 to 4. In run 4's routed block at the slow
+   corner (an openroad session on its final database, SPEF and the committed SDC, as
+   flow/figures.tcl times it) the worst setup path runs from ``u_cdr.n_trans[2]`` to
+   ``u_cdr.d_therm[5]``, +0.293 ns: the second word clock of the CDR, from the registered count of
+   transitions through the net vote, the pick and the line decoder, register to register; the
+   next are the other ``d_therm`` bits (+0.31 ns). The reset's recovery to the register map's
+   flip-flops holds 4.38 ns. The flow's own repair at global routing (estimated wires) ended at
+   ``u_cdr.owed[1]`` (-0.397 ns there), with margin_cnt's count halves and the CDR's line
+   registers next: the paths with the least room. No path needs an RTL change for the rows.
+
+The layout
+   doc/logic_layout.png: the routed and filled block of run 4, drawn by ``flow/layout_png.py``
+   (klayout, the flow's ihp-sg13g2 layer colours, 480 px) from its ``6_final.gds``; ``make flow``
+   copies it from build/flow.
+
+   .. image:: logic_layout.png
+      :width: 480
+
