@@ -1026,7 +1026,7 @@ A bit select of a function's result
    Cause: Icarus does not take a part select of a function call.
    Fix: the function's result on a net of its own (``b_want``).
 
-The detailed router's CPU on the lean logic (open)
+The detailed router's CPU on the lean logic
    Symptom: the lean logic's first routed trial (bench flow's script, 52 % utilisation, density
    0.65, 30 % of every layer held back in global routing) left 4962 markers after the detailed
    router's first pass, which took 15.9 CPU-minutes alone (stopped in the second pass); the
@@ -1035,11 +1035,11 @@ The detailed router's CPU on the lean logic (open)
    Cause: the markers lie on Metal2 (metal spacing and shorts: 1962 of 3124 after the first pass
    at density 0.55), where the cells' Metal1 pins are reached, while global routing filled 57 % of
    Metal2's capacity and left Metal4 and Metal5 at 11 % and 1 %.
-   Fix so far: global routing holds back 70 % of Metal2 and 50 % of Metal3 (Metal2's use 68 %
-   of what is left, Metal4 23 %): 2116 markers after the first pass, the router 22.8
-   CPU-minutes, the flow 31.6 (signoff sim of bench flow, 2026-12-21, with setup +0.2929 ns,
-   hold +0.1172 ns, 0 violations); density 0.55 in place of 0.65 saved ~1 minute. Still 1.6
-   CPU-minutes over.
+   Fix: global routing holds back 80 % of Metal2 and 50 % of Metal3 (Metal4 then carries 34 % of
+   what is left): 1804 markers after the first pass, the router 16.7 CPU-minutes, the flow 28.1
+   (signoff sim of bench flow, 2026-12-21, setup +0.2967 ns, hold +0.1037 ns, 0 violations); 70 %
+   of Metal2 read 22.8 and 31.6, density 0.55 in place of 0.65 saved ~1 minute. The margin under
+   30 is small on a shared machine.
 
 Each note: symptom, cause, fix. Runs named are scratch runs of the bench's own functions through
 the corner's signoff header and netlist (self-heating off, as the lane), or ``signoff sim`` runs in

@@ -692,9 +692,9 @@ Clock tree and its repair
 Floorplan and routing
    The core of the routed trial below: 544.80 x 540.54 um (``CORE_AREA``; ``DIE_AREA`` 580.32 x
    577.08 um with 17.5 um or more for the rings), 50 % of it the synthesised cells (148,745 um2),
-   58 % after the flow's buffers (171,406 um2 in run 4); placement density 0.55. Routing tracks on the cells'
+   59 % after the flow's buffers (172,325 um2 in run 5); placement density 0.55. Routing tracks on the cells'
    grid (0.48 um in x, 0.42 um in y, Metal1 to Metal5; ``MAKE_TRACKS``); global routing with 30 % of
-   Metal3 to Metal5 held back, 70 % of Metal2 and 50 % of Metal3 (``FASTROUTE_TCL``; the trials
+   Metal4 and Metal5 held back, 80 % of Metal2 and 50 % of Metal3 (``FASTROUTE_TCL``; the trials
    below); fillers without decap cells (``FILL_CELLS``).
 
 Routed trials
@@ -714,42 +714,46 @@ Routed trials
                                       540.54
    4      as 3, Metal2 0.7,           544.80 x     +0.2929   +0.1172   0       31.6   22.8
           Metal3 0.5                  540.54
+   5      as 4, Metal2 0.8            544.80 x     +0.2967   +0.1037   0       28.1   16.7
+                                      540.54
    =====  ==========================  ===========  ========  ========  ======  =====  ============
 
    Run 1 was stopped in the detailed router's second pass; its slacks are the flow's own at global
    routing (estimated wires) and its CPU the 9 minutes up to global routing and the router's first
-   pass. Runs 3 and 4 are ``signoff sim signoff/sagmar.toml flow`` (2026-12-21, on a machine shared
-   with other runs; CPU is the script's figure, the flow's tools' user and system time). Run 4 (the
-   settings of commit a08c088, the logic of 20314f5) read flow_setup_slack 0.2929 ns,
-   flow_hold_slack 0.1172 ns and flow_violations 0, all met, in 1089 s wall and 1897 CPU-s
-   (31.6 minutes); 11,919 cells and 148,745 um2 after synthesis, 13,526 cells and 171,406 um2 in
+   pass. Runs 3 to 5 are ``signoff sim signoff/sagmar.toml flow`` (2026-12-21, on a machine shared
+   with other runs; CPU is the script's figure, the flow's tools' user and system time). Run 5 (the
+   settings committed with this text, the logic of 20314f5) read flow_setup_slack 0.2967 ns,
+   flow_hold_slack 0.1037 ns and flow_violations 0, all met, in 990 s wall and 1686 CPU-s
+   (28.1 minutes); 11,919 cells and 148,745 um2 after synthesis, 13,669 cells and 172,325 um2 in
    the routed block (tree, repair and hold buffers, ties); by module, kept apart: cdr_filter 4,555
    cells and 48,456 um2, margin_cnt 2,390 / 34,477, train_seq 2,369 / 29,244, prbs7 2,027 /
    23,003, regs 1,474 / 20,210, the top 76 / 1,266. Its CPU by step, seconds, from the flow's logs:
-   synthesis 24, floorplan 8, placement 101, clock tree and its repair 24, global routing and its
-   repair 242 (67 of it pin access), detailed routing 1366, fill, GDS and the flow's final report
-   (the extraction) 44, and about 40 more for the second synthesis, the figures and the picture;
-   the detailed router's passes took 6.9, 4.4, 5.0 and 2.2 CPU-minutes (2116, 571, 461, 8 and then
-   0 markers) after 3.7 of pin access. Run 3 (density 0.55, Metal2 0.5) took 8.1, 7.4, 8.1 and
-   2.8 (3124, 1146, 1090, 23, 0).
+   synthesis 24, floorplan 8, placement 83, clock tree and its repair 43, global routing and its
+   repair 436 (103 of it pin access), detailed routing 1002, fill, GDS and the flow's final report
+   (the extraction) 28, and about 60 more for the second synthesis, the figures and the picture;
+   the detailed router's passes took 3.4, 3.6, 4.5 and 1.2 CPU-minutes (1804, 330, 244 and then 0
+   markers) after 3.6 of pin access. Run 4 took 6.9, 4.4, 5.0 and 2.2 (2116, 571, 461, 8, 0), run 3
+   8.1, 7.4, 8.1 and 2.8 (3124, 1146, 1090, 23, 0).
 
-   The flow's CPU is still over the architecture's 30 CPU-minutes a run, by 1.6 minutes in run 4:
-   the detailed router is most of it, its markers on Metal2, where the cells' Metal1 pins are
-   reached (design notes, The detailed router's CPU on the lean logic).
+   Run 5's 28.1 CPU-minutes are under the architecture's 30 a run by little: the same step's CPU
+   moved by a factor of up to two between runs on the shared machine (placement 50 to 101 s,
+   global routing 242 to 436 s). The detailed router is most of it, its markers on Metal2, where
+   the cells' Metal1 pins are reached (design notes, The detailed router's CPU on the lean logic).
 
 Worst paths
-   Setup and hold are met at both corners in runs 2 to 4. In run 4's routed block at the slow
+   Setup and hold are met at both corners in runs 2 to 5. In run 5's routed block at the slow
    corner (an openroad session on its final database, SPEF and the committed SDC, as
-   flow/figures.tcl times it) the worst setup path runs from ``u_cdr.n_trans[2]`` to
-   ``u_cdr.d_therm[5]``, +0.293 ns: the second word clock of the CDR, from the registered count of
-   transitions through the net vote, the pick and the line decoder, register to register; the
-   next are the other ``d_therm`` bits (+0.31 ns). The reset's recovery to the register map's
-   flip-flops holds 4.38 ns. The flow's own repair at global routing (estimated wires) ended at
-   ``u_cdr.owed[1]`` (-0.397 ns there), with margin_cnt's count halves and the CDR's line
-   registers next: the paths with the least room. No path needs an RTL change for the rows.
+   flow/figures.tcl times it) the worst setup path runs from ``u_cdr.off_w[2]`` (the walked margin
+   offset) to ``u_mcnt.r_hi[3]`` (a half of margin_cnt's count), +0.297 ns, register to register;
+   next are ``u_mcnt.r_hi[4]`` and ``u_mcnt.cnt_err[24]`` (+0.35 ns). In run 4 the worst ran from
+   ``u_cdr.n_trans[2]`` to ``u_cdr.d_therm[5]`` (+0.293 ns; the CDR's second word clock, from the
+   registered count of transitions to the lines). The reset's recovery to the register map's
+   flip-flops holds 4.34 ns. The flow's own repair at global routing (estimated wires) ended at
+   -0.37 to -0.40 ns there (``u_cdr.m_therm``, ``u_cdr.owed``), which the extracted block does not
+   confirm. No path needs an RTL change for the rows; these are the paths with the least room.
 
 The layout
-   doc/logic_layout.png: the routed and filled block of run 4, drawn by ``flow/layout_png.py``
+   doc/logic_layout.png: the routed and filled block of run 5, drawn by ``flow/layout_png.py``
    (klayout, the flow's ihp-sg13g2 layer colours, 480 px) from its ``6_final.gds``; ``make flow``
    copies it from build/flow.
 
