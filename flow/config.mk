@@ -45,7 +45,6 @@ export POST_CTS_TCL = $(SAGMAR_ROOT)/flow/post_cts.tcl
 
 # repair to a little past zero; the final timing is judged by flow/figures.tcl. Setup repair works
 # on the worst 5 % of the failing endpoints and skips the last gasp, which bounds its CPU time
-# while the logic misses the period (doc/design_notes.rst, The logic through the flow)
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.10
 export TNS_END_PERCENT    = 5
@@ -54,7 +53,8 @@ export SKIP_LAST_GASP     = 1
 # the flow's own metric reports are not read (flow/figures.tcl times the final block)
 export SKIP_REPORT_METRICS = 1
 
-# tracks on the cells' grid (0.48 um x, 0.42 um y) and a routing layer adjustment of 0.3
+# tracks on the cells' grid (0.48 um x, 0.42 um y); global routing holds back 30 % of each layer,
+# 80 % of Metal2 and 50 % of Metal3 (flow/fastroute.tcl)
 export MAKE_TRACKS   = $(SAGMAR_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(SAGMAR_ROOT)/flow/fastroute.tcl
 
