@@ -306,9 +306,13 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - T4
      - the logic's critical path runs register to register through the CDR's code pick; 21,738 cells
      - flow rows unmet; flow too slow for CI
-     - open (review_T4): two words of latency with votes registered as group sums, the logic within
-       12,000 cells
-     - bench flow (not built in CI; signoff/pending, flow)
+     - two word clocks from data_in to the lines: the first registers the word's counts of
+       transitions and late votes, the second forms the step, picks one of nine candidates from
+       registered phase, owed code and walk, and decodes the lines; calibration counts one latch at a
+       time on the margin counter; a 144-bit margin history; no PRBS generator. 11,919 cells and
+       148,745 um2 after the flow's synthesis (doc/logic.rst, Size and timing)
+     - bench flow in signoff/sagmar.toml (flow_setup_slack, flow_hold_slack, flow_violations; the
+       routed trials in doc/logic.rst); the model bench's rows on the two-word logic
    * - T5
      - the logic bench cannot catch a dead margin counter or PRBS checker; the reset test ran the
        clock through reset
@@ -424,5 +428,7 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - A3
      - the logic's size budget did not fit its core
      - the flow cannot run as budgeted
-     - open (review_A3)
-     - not built
+     - a budget in cell area (150,000 um2) besides cells; the core (544.80 x 540.54 um, 50 %) set
+       by a routed trial of the lean logic
+     - bench flow (doc/logic.rst, Routed trials; the cells and area by module printed by
+       flow/run_flow.py)

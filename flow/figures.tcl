@@ -4,6 +4,8 @@
 # With FIGURES_LAYOUT = 1 also: antenna violations, unrouted nets, cells and area.
 read_liberty $::env(FIGURES_LIB)
 read_db $::env(FIGURES_ODB)
+# the committed SDC, with the tree built (it then propagates the clock)
+set ::clock_tree_built 1
 read_sdc $::env(FIGURES_SDC)
 read_spef $::env(FIGURES_SPEF)
 set_propagated_clock [all_clocks]
