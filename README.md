@@ -146,8 +146,10 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit unde
                       # lints and synthesises the logic, builds the model program and the logic bench
                       # (Verilator), and runs the tests (pytest)
     make logic-bench  # the logic's reset test (Icarus) and its self-checking bench (Verilator)
-    make flow         # the logic through the kit's stock OpenROAD flow (flow/run_flow.py); over 100
-                      # CPU-minutes, not in CI, and it does not close timing yet (signoff/pending)
+    make flow         # the logic through the kit's stock OpenROAD flow (flow/run_flow.py, bench flow
+                      # in CI; ~28 CPU-minutes) and doc/logic_layout.png from the routed block
+    make logic-size   # the logic's cells and area after the flow's synthesis, and its worst path
+                      # (OpenSTA, slow Liberty, 5 % derate, no wires)
     make crossed      # each block's shortest bench at the crossed corners (~155 CPU-minutes, not in CI)
     make selfheat     # CTLE and latch at slow_hot with the npn13G2 self-heating on and off (not in CI)
     make reset-sweep  # the chip reset's release at 8 pin phases across one ck_d period, every corner (not in CI)
@@ -178,7 +180,7 @@ means that everything that failed is on the list of open items, `signoff/pending
 | `channel/` | `gen_channel.py` (generator, checker, plot) and the generated `channel.sp` |
 | `benches/` | `lane.py` (benches `lane` and `model`), `modelpar.py` (block runs to the model's parameter file), decks `pi.sp`, `latch.sp` (bench `latchchar`) and `latch_offset.sp` (bench `latch`) with their shared `latch_circuit.inc` and `latch_search.inc`, `backend.sp`, `sidedemux.sp`, `biasup.sp`, `ctle_op.sp` and their post scripts, `logic/reset_tb.sv`, `crossed/` (the crossed corners) |
 | `rtl/` | the lane's logic, synthesisable SystemVerilog: `regs`, `prbs7`, `margin_cnt`, `cdr_filter`, `train_seq`, `sagmar_ctrl` (doc/logic.rst) |
-| `flow/` | the logic through the kit's stock OpenROAD flow (`run_flow.py`, `config.mk`, SDC, figures); `make flow`, outside CI |
+| `flow/` | the logic through the kit's stock OpenROAD flow (`run_flow.py`, `config.mk`, SDC, figures; bench `flow`); `make flow` |
 | `model/` | the real-number SystemVerilog model of the lane around the logic, the model program, the logic bench, `budget.py`, `plots.py` (the bathtub, shmoo and training plots; doc/model.rst) |
 | `firmware/` | C firmware over DPI-C: training, boost choice, bathtub and shmoo scans |
 | `meas/` | measurement code: PRBS, waveform files, bit decisions and matching, eyes, energy, the bathtub's dual-Dirac fit |
