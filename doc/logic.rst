@@ -288,6 +288,14 @@ next read of the high half returns.
      - RO
      - 0
      - presets of the margin divider in the last training (0..3)
+   * - 0x1E
+     - PSAT
+     - [5:0]
+     - RW
+     - 63
+     - the vote's saturation after lock: outside training's lock stage the word's vote sum is
+       saturated at min(PSAT, 63, 128 >> KP), except after 8 words in a row voting one way, which
+       take min(63, 128 >> KP) until the vote turns (CDR filter, below); the firmware writes 32
    * - 0x20
      - CNT_WORDS
      - [15:0]
@@ -346,13 +354,19 @@ CDR filter
 Votes: for each k with ``data[k] != data[k+1]`` (k = 127 pairs the word's last bit with the next
 word's bit 0, one word later), an edge sample equal to ``data[k]`` is early and moves the code up,
 one equal to ``data[k+1]`` is late and moves it down. The word's net vote n = early - late is
-saturated at L = min(63, 128 >> KP). The phase accumulator holds the data code and 6 fractional
-bits:
+saturated at L = min(63, 128 >> KP) while training acquires lock (its lock stage), and at L =
+min(PSAT, 63, 128 >> KP) after it (gain scheduling, the design review, A2): the loop hunts by
+about its step times (2 x latency + 1), so a smaller step at lock hunts over fewer codes. Eight
+words in a row voting the same way (the hunting at lock turns within about five) take the full
+saturation back until the vote turns, so a drift or a 1 MHz jitter swing that the small step does
+not follow gets the full slew (the escape). L is a register, set each word from KP, PSAT, the
+lock stage and the run of like votes, so the vote's path still starts at the vote counts. The
+phase accumulator holds the data code and 6 fractional bits:
 
 ::
 
    phase += (clamp(n, -L, L) << KP) + f,  f = clamp(integral >> 6, -128, 128),
-   integral += KI x (the last word's saturated vote), within +-8192 (1/4096 code a word)
+   integral += KI x (the last word's saturated vote, so at lock within +-PSAT), within +-8192 (1/4096 code a word)
 
 all in 1/64 code. Each term stays within 2 codes a word, so the data code steps at most 4 codes a
 word by construction (L11), 977 ppm of slew, of which 488 ppm can be held by the integral. The

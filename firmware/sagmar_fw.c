@@ -304,6 +304,10 @@ static void setup_common(void)
     if (arg_int("code_start", -1) >= 0) wr(SAGMAR_CODE_START, (unsigned)arg_int("code_start", 0));
     if (arg_int("kp", -1) >= 0) wr(SAGMAR_KP, (unsigned)arg_int("kp", 2));
     if (arg_int("ki", -1) >= 0) wr(SAGMAR_KI, (unsigned)arg_int("ki", 1));
+    /* the vote's saturation after lock: 32 of 63 (1/2 code a word) hunts over fewer codes than the
+       full step (5 at slow_hot); the lock stage acquires at the full step, and the logic takes it
+       back after 8 words voting one way (a drift or a jitter swing) */
+    wr(SAGMAR_PSAT, (unsigned)arg_int("psat", 32));
     if (arg_int("to_lock", -1) >= 0) wr(SAGMAR_TO_LOCK, (unsigned)arg_int("to_lock", 2048));
 }
 

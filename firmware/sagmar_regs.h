@@ -28,6 +28,7 @@
 #define SAGMAR_FREQ          0x1Bu   /* RO [15:0] two's complement, 1/4096 code a word */
 #define SAGMAR_TRAIN_WORDS   0x1Cu   /* RO [15:0] */
 #define SAGMAR_MDIV_PRESETS  0x1Du   /* RO [1:0] presets of the margin divider in the last training */
+#define SAGMAR_PSAT          0x1Eu   /* RW [5:0]: the vote's saturation after lock (63 at reset) */
 #define SAGMAR_CNT_WORDS     0x20u   /* RW [15:0] */
 #define SAGMAR_MSTAT         0x21u   /* RO [0] window running, [1] window done */
 #define SAGMAR_CNT_ERR_LO    0x22u

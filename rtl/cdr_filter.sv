@@ -2,8 +2,8 @@
 // accumulator (code + 6 fractional bits), the walks of the margin offset and skew, the lock
 // detect, and the registered lines of the three interpolators.
 //
-// The filter, in 1/64 code: prop = clamp(net, +-L) << kp with L = min(63, 128 >> kp), so
-// |prop| <= 128; f = clamp(integ >>> 6, +-128); phase += prop + f each word. Both terms stay
+// The filter, in 1/64 code: prop = clamp(net, +-L) << kp with L = min(63, 128 >> kp) while
+// training acquires lock and min(psat, 63, 128 >> kp) after it, so |prop| <= 128; f = clamp(integ >>> 6, +-128); phase += prop + f each word. Both terms stay
 // within 2 codes a word, so the data code never steps more than 4 codes (L11).
 //
 // Two word clocks from data_in to the lines (the architecture, CDR): the first counts the word's
@@ -21,6 +21,8 @@ module cdr_filter (
   input  logic         preset,       // the first training's start: walk the codes to the start code, offset and skew to 0
   input  logic [5:0]   code_start,
   input  logic [2:0]   kp,           // a vote moves the phase by 2^kp / 64 code
+  input  logic [5:0]   psat,         // the vote's saturation at lock, below min(63, 128 >> kp)
+  input  logic         acq,          // training's lock stage: the saturation min(63, 128 >> kp)
   input  logic [4:0]   ki,           // a vote adds ki / 4096 code a word to the frequency term
   input  logic [7:0]   lock_win,
   input  logic [2:0]   lock_tol,
@@ -80,11 +82,31 @@ module cdr_filter (
   assign net  = 9'({2'b00, n_trans} - {1'b0, n_late, 1'b0});   // within -128..+128
   assign n_tr = {1'b0, n_trans};
 
-  // the saturation L = min(63, 128 >> kp) and the proportional term
-  logic [6:0]        lsat;
+  // the saturation L = min(63, 128 >> kp), lowered to psat after lock (the design review, A2: a
+  // smaller step at lock hunts over fewer codes), and the proportional term. L is registered from
+  // registers (kp, psat, acq a word before), so the vote's path starts at the vote counts.
+  logic [6:0]        lsat, lsat_k, lsat_n;
   logic signed [8:0] net_sat;
   logic signed [8:0] prop;           // -128..128
-  assign lsat    = (kp <= 3'd1) ? 7'd63 : 7'(8'd128 >> kp);
+
+  // the escape from the small step: RUN_FULL words in a row voting the same way (a drift or a
+  // jitter swing the small step does not follow; the hunting at lock turns within ~5 words) take
+  // the full saturation until the vote turns
+  localparam logic [2:0] RUN_FULL = 3'd7;
+  logic [2:0] run_n, run_nx;
+  logic       run_sgn;
+  assign run_nx  = (!run || acq || net == 9'sd0 || net[8] != run_sgn) ? 3'd0 :
+                   (run_n == RUN_FULL) ? RUN_FULL : run_n + 3'd1;
+  assign lsat_k  = (kp <= 3'd1) ? 7'd63 : 7'(8'd128 >> kp);
+  assign lsat_n  = (!acq && run_nx != RUN_FULL && {1'b0, psat} < lsat_k) ? {1'b0, psat} : lsat_k;
+  always_ff @(posedge clk or negedge rst_ni)
+    if (!rst_ni) begin
+      run_n <= '0; run_sgn <= 1'b0; lsat <= 7'd63;
+    end else begin
+      run_n   <= run_nx;
+      run_sgn <= net[8];
+      lsat    <= lsat_n;
+    end
   assign net_sat = (net > $signed({2'b00, lsat})) ? $signed({2'b00, lsat}) :
                    (net < -$signed({2'b00, lsat})) ? -$signed({2'b00, lsat}) : net;
   assign prop    = net_sat <<< kp;

@@ -44,6 +44,7 @@ module regs (
   output logic  [3:0] latency,
   output logic  [5:0] code_start,
   output logic  [2:0] kp,
+  output logic  [5:0] psat,
   output logic  [4:0] ki,
   output logic  [7:0] lock_win,
   output logic  [2:0] lock_tol,
@@ -66,7 +67,7 @@ module regs (
     A_KP = 8'h09, A_KI = 8'h0A, A_LOCK_WIN = 8'h0B, A_LOCK_TOL = 8'h0C, A_TO_LOCK = 8'h0D,
     A_TO_MAP = 8'h0E, A_MAP_WIN = 8'h0F, A_TRIM0 = 8'h10, A_SKEW = 8'h15, A_MAP = 8'h16,
     A_SCAN_WORDS = 8'h17, A_CODE_D = 8'h18, A_CODE_M = 8'h19, A_MPOS = 8'h1A, A_FREQ = 8'h1B,
-    A_TRAIN_WORDS = 8'h1C, A_MDIV_PRESETS = 8'h1D, A_CNT_WORDS = 8'h20, A_MSTAT = 8'h21, A_CNT_ERR_LO = 8'h22,
+    A_TRAIN_WORDS = 8'h1C, A_MDIV_PRESETS = 8'h1D, A_PSAT = 8'h1E, A_CNT_WORDS = 8'h20, A_MSTAT = 8'h21, A_CNT_ERR_LO = 8'h22,
     A_CNT_ERR_HI = 8'h23, A_CNT_BITS_LO = 8'h24, A_CNT_BITS_HI = 8'h25, A_PRBS_CTRL = 8'h28,
     A_PRBS_STAT = 8'h29, A_PRBS_ERR_LO = 8'h2A, A_PRBS_ERR_HI = 8'h2B, A_PRBS_WORDS_LO = 8'h2C,
     A_PRBS_WORDS_HI = 8'h2D;
@@ -106,6 +107,7 @@ module regs (
       latency       <= 4'd2;
       code_start    <= 6'd0;
       kp            <= 3'd0;
+      psat          <= 6'd63;
       ki            <= 5'd1;
       lock_win      <= 8'd64;
       lock_tol      <= 3'd2;
@@ -134,6 +136,7 @@ module regs (
           A_LATENCY:    latency    <= bus_wdata[3:0];
           A_CODE_START: code_start <= bus_wdata[5:0];
           A_KP:         kp         <= bus_wdata[2:0];
+          A_PSAT:       psat       <= bus_wdata[5:0];
           A_KI:         ki         <= bus_wdata[4:0];
           A_LOCK_WIN:   lock_win   <= (bus_wdata[7:0] == 8'd0) ? 8'd1 : bus_wdata[7:0];
           A_LOCK_TOL:   lock_tol   <= bus_wdata[2:0];
@@ -172,6 +175,7 @@ module regs (
       A_LATENCY:       rd = {12'd0, latency};
       A_CODE_START:    rd = {10'd0, code_start};
       A_KP:            rd = {13'd0, kp};
+      A_PSAT:          rd = {10'd0, psat};
       A_KI:            rd = {11'd0, ki};
       A_LOCK_WIN:      rd = {8'd0, lock_win};
       A_LOCK_TOL:      rd = {13'd0, lock_tol};

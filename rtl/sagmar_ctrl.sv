@@ -46,6 +46,7 @@ module sagmar_ctrl (
   logic  [3:0] latency, scan_words;
   logic  [5:0] code_start;
   logic  [2:0] kp;
+  logic  [5:0] psat;
   logic  [4:0] ki;
   logic  [7:0] lock_win, map_win, r_map;
   logic  [2:0] lock_tol;
@@ -102,7 +103,7 @@ module sagmar_ctrl (
     .st_prbs_ok (prbs_ok), .st_prbs_err (prbs_err), .st_prbs_words (prbs_words),
     .start_p, .skip_cal, .mute_force, .cdr_freeze, .cnt_start_p,
     .boost (r_boost), .moffset (r_moffset), .thresh (r_thresh), .latency, .code_start,
-    .kp, .ki, .lock_win, .lock_tol, .to_lock, .to_map, .map_win,
+    .kp, .psat, .ki, .lock_win, .lock_tol, .to_lock, .to_map, .map_win,
     .trim (r_trim), .skew (r_skew), .map (r_map), .scan_words, .cnt_words,
     .prbs_en, .prbs_src, .prbs_clear_p, .prbs_inject_p
   );
@@ -125,6 +126,7 @@ module sagmar_ctrl (
   cdr_filter u_cdr (
     .clk, .rst_ni, .data_in, .edge_in,
     .run (t_cdr_en & ~cdr_freeze), .preset (t_preset), .code_start, .kp, .ki, .lock_win, .lock_tol,
+    .psat, .acq (t_stage == 3'd3),     // the lock stage acquires at the full saturation
     .off_target (t_busy ? t_off : r_moffset),     // R4, S4: training works at offset 0 (+-8 in its phase check)
     .skew_target (r_skew),
     .d_therm, .d_quad, .e_therm, .e_quad, .m_therm, .m_quad,

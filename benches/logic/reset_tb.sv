@@ -89,6 +89,7 @@ module reset_tb;
       8'h0F: return 16'd64;     // MAP_WIN
       8'h16: return 16'd128;    // MAP
       8'h17: return 16'd4;      // SCAN_WORDS
+      8'h1E: return 16'd63;     // PSAT
       8'h20: return 16'd256;    // CNT_WORDS
       default: return 16'd0;
     endcase
