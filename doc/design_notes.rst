@@ -2140,3 +2140,47 @@ Logic bench: the bathtub's edges on an eye of nearly a UI
    longer wholly inside and the offset +15 had no place surely wrong. Fix: RJ off in this case (the
    model's deterministic eye is the opening judged, as in bathtub_200ppm_as_0ppm) and the dither
    read over 127 words at offset 0; the CDR's wider dither itself is the pending row cdr_dither's.
+
+CDR dither at lock on the two-word logic
+   Symptom: with two word clocks of logic latency the bang-bang loop hunted at lock over up to
+   5..6 codes on the sharpest eyes (cdr_dither_codes 1 / 5 / 1 / 5 at tt / slow_hot / slow_cold /
+   fast_cold, commit ce0a383), the model bench's fitted timing margin read 0.126 UI at slow_hot
+   against the row's 0.2 (signoff sim model, seeds 1..4, 21 Dec 2026; 0.375 at tt), budget.py on a
+   5-code span gave 0.181 UI, and the boost choice had to rank by the opening with the dither in it
+   (the design review, A2, T13).
+   Cause: a vote moved the phase by 1/64 code with the word's sum saturated at 63, so on a sharp
+   eye, where nearly every transition votes the same way, each word stepped about one code, and a
+   loop with about four words from a sample to the lines it moves runs on for about four steps
+   past the centre before the votes turn. KP 0 was already the smallest gain the registers gave.
+   Attempts (model program of this logic on the parameter files signoff sim model wrote at each
+   corner, seeds 1..4, 4096 margin bits a point, the bench's Q-scale fit; 21 Dec 2026):
+
+   1. the saturation lowered after lock, nothing else: at slow_hot, seed 4, PSAT 16 / 32 / 40 read
+      0.417 / 0.328 / 0.270 UI with 1 / 3 / 3 codes of dither, but JTOL at 1 MHz fell to 0.50 /
+      0.70 / 0.90 UIpp (the row asks 1.0): the small step cannot follow a 1 UIpp swing at 1 MHz
+      (0.80 code a word of slew beside the 0.82 of 200 ppm). KI 4 or 8 with PSAT 16 did not bring
+      it back (0.30 and 0.50 UIpp).
+   2. with the escape (eight words in a row voting one way take the full saturation until the vote
+      turns): PSAT 16 at tt / slow_hot / slow_cold / fast_cold, worst of seeds 1..4: 0.521 / 0.297
+      / 0.551 UI / no fit reached at fast_cold (the edges' figure 0.715), dither 1 / 1 / 2 / 5, JTOL
+      1.1 / 1.2 / 1.2 / 1.1 and 0.64 / 0.56 / 0.64 / 0.68 UIpp; PSAT 24 at tt and slow_hot: 0.454
+      / 0.359 UI, dither 2 / 3, JTOL 1.1 / 1.2 UIpp, the boost chosen the widest noise-free eye at
+      all 8 seed-corners; but the logic bench's bathtub_200ppm_as_0ppm fails at PSAT 24 (0 ppm
+      -16..14, 200 ppm -14..10) and 40, and passes at 16 and 32.
+   3. PSAT 32 with the escape and the boost chosen by the opening (commit aeee199, signoff sim
+      model at each corner): 0.399 / 0.241 / 0.509 / 0.491 UI, dither 4 / 3 / 1 / 3, JTOL 1.3 / 1.2
+      / 1.4 / 1.2 and 0.64 / 0.60 / 0.64 / 0.66 UIpp; the boost choice's shortfall at tt seed 2
+      2.75 ps (boost 4, 51.5 ps, against boost 3, 54.25 ps).
+
+   Fix: PSAT (0x1E), the vote's saturation outside training's lock stage, which the firmware sets
+   to 32 (1/2 code a word); the lock stage acquires at the full saturation, and eight words in a row
+   voting one way take it back until the vote turns; the saturation is a register set from
+   registers, so the vote's path did not grow (6.805 ns, as before). The boost choice ranks by the
+   opening plus the dither's span (the eye without the dither, the design review, T13) now that the
+   span is small at every boost. With both (signoff sim model at each corner, seeds 1..4,
+   schematic block runs, 21 Dec 2026): timing margin by the fit 0.380 / 0.241 / 0.368 / 0.344 UI
+   at tt / slow_hot / slow_cold / fast_cold, dither 4 / 3 / 3 / 3 codes, JTOL 1.2 UIpp at 1 MHz
+   and 0.66 / 0.60 / 0.66 / 0.68 at 20 MHz, the widest noise-free eye chosen at all 16
+   seed-corners; model/budget.py --dither-from on the four logs 0.212 UI. make logic-bench: 24 of
+   24 and the reset test clean. The span at tt (4) is still twice the architecture's +-1 code.
+   Figures: the lane's logic, CDR filter, Dither at lock.

@@ -136,4 +136,7 @@ clock) is written out in the lane's logic, Register map; firmware/sagmar_regs.h 
 addresses. VERSION reads 0x0002 since three changes to the map: MAP holds 120..135 (a bus write
 outside is clamped; the margin counter compares no other bit maps), PRBS_CTRL[1] selects the
 checker's self-test word (zeros, with bit 0 inverted by PRBS_CTRL[3]) instead of a generator, and a
-margin count window ends when its clean words reach CNT_WORDS as it reads then.
+margin count window ends when its clean words reach CNT_WORDS as it reads then. PSAT (0x1E, RW
+[5:0], reset 63: the CDR's vote saturation after training's lock stage, which the firmware sets to
+32) was added later without a change of VERSION (raising it cost cells the logic's budget did not
+have); a logic without it reads 0 at 0x1E, so a read of PSAT tells them apart.

@@ -186,7 +186,8 @@ next read of the high half returns.
      - RW
      - 0
      - proportional gain, a shift: a vote moves the phase by 2^KP/64 code (the word's vote sum is
-       saturated at min(63, 128 >> KP), so the proportional term stays within 2 codes a word)
+       saturated at min(63, 128 >> KP), after lock at most PSAT, so the proportional term stays
+       within 2 codes a word)
    * - 0x0A
      - KI
      - [4:0]
@@ -442,6 +443,45 @@ the firmware's phase scan took boost 4 by one code, where boost 3's deterministi
 latch is wider (54.8 ps against 52.0 ps in the same log; the design review, T13). One seed only;
 the worst over seeds is not run here.
 
+Dither at lock
+~~~~~~~~~~~~~~
+
+With two word clocks of logic latency the full step (63/64 code a word on a sharp eye, where
+nearly every transition votes one way) hunted at lock over up to 5..6 codes (the design review,
+A2). PSAT lowers the step after training's lock stage; the escape (eight words voting one way)
+gives the full slew back to a drift or a jitter swing. The model bench (``signoff sim
+signoff/sagmar.toml model --corner C`` in this worktree, 2026-12-21, block runs of each corner on
+the schematic netlists, then the model program on this logic; each figure the worst of seeds
+1..4, the timing margin by the bench's Q-scale fit, reached at all 16 seed-corners, fitted RJ
+1.8..3.7 ps), before (commit ce0a383: KP 0, no PSAT, boost by the opening) and with PSAT 32, the
+escape and the boost chosen by the opening plus the dither's span:
+
+=====================  ======================  ==========================================
+figure                 before (tt / slow_hot)  PSAT 32 (tt / slow_hot / slow_cold / fast_cold)
+=====================  ======================  ==========================================
+timing_margin_ui       0.375 / 0.126           0.380 / 0.241 / 0.368 / 0.344
+jtol_1mhz_uipp         1.3 / 1.3               1.2 / 1.2 / 1.2 / 1.2
+jtol_20mhz_uipp        0.64 / 0.58             0.66 / 0.60 / 0.66 / 0.68
+cdr_dither_codes       1 / 5 (boost 4 at tt)   4 / 3 / 3 / 3
+training_us            37.6 / 30.9             31.7 / 30.3 / 30.6 / 36.5
+boost chosen, widest   51.5..52.0 of 54.25..   the widest noise-free eye at every seed and
+                       54.75 ps at tt          corner (54.25..54.75 / 49.25..52.0 /
+                                               54.5..55.0 / 56.0..56.25 ps)
+=====================  ======================  ==========================================
+
+model/budget.py --dither-from on the four corners' logs takes the 4-code span at tt: 0.212 UI
+against the row's 0.2 (0.181 before). The dither is the data code's span over 256 words at 0 ppm
+(cdr_dither_codes), against the architecture's +-1 code (a span of 2).
+
+Tried on the way (the model program of this logic in a scratch build on the same parameter files,
+seeds 1..4, the same fit; design notes, CDR dither at lock on the two-word logic): PSAT alone
+(no escape) lost JTOL at 1 MHz (0.50 / 0.70 / 0.90 UIpp at PSAT 16 / 32 / 40, slow_hot, seed 4);
+with the escape, PSAT 16 hunted over 1 code at tt and slow_hot but read JTOL 1.1 UIpp at tt and
+fast_cold and reached no fit at fast_cold, and PSAT 24 made the logic bench's
+bathtub_200ppm_as_0ppm fail (as did 40; 16 and 32 pass). With PSAT 32 and the boost chosen by the
+opening alone (commit aeee199) the rows read 0.399 / 0.241 / 0.509 / 0.491 UI, but at tt seed 2
+the choice fell 2.75 ps short of the widest eye.
+
 Size and timing
 ---------------
 
@@ -482,6 +522,16 @@ gates read from 146,117 to 162,806 um2, so the margin under 150,000 um2 is thin.
 first met the budget read 11,739 cells and 146,502 um2; with the PRBS and margin counts split into
 registered halves (below) it read 11,919 cells and 148,745 um2, and a 16-bit word count in
 margin_cnt (a window ends by 65,535 words) brought it to the figures above.
+
+With the CDR's saturation at lock (PSAT, the escape's 3-bit run of like votes and the registered
+saturation L; CDR filter, Dither at lock) ``make logic-size`` read, 2026-12-21 on commit aeee199:
+11,936 cells (984 flip-flops), 148,275 um2 flattened; by module cdr_filter 4,681 cells and 183
+flip-flops (49,972 um2), regs 1,499 (20,654 um2), the others as above; worst path 6.805 ns against
+7.791 ns (slack +0.987 ns), ``u_cdr.n_late`` to ``u_cdr.m_therm``. The first form, with L
+computed from KP, PSAT and the run in the vote's path, read 11,864 cells and 147,329 um2 but a
+worst path of 7.730 ns from ``u_regs.kp`` (slack +0.049 ns); registering L took that path out.
+A state of it that also raised VERSION to 0x0003 read 12,007 cells (148,835 um2), over the
+budget by 7 cells: VERSION stays 0x0002.
 
 Timing, the same run: OpenSTA on the flattened netlist, slow Liberty, 5 % derate, no wires, setup
 on the word clock. Worst path 6.805 ns against 7.778 ns required (slack +0.973 ns):

@@ -345,12 +345,13 @@ static void read_trained(void)
 
 /* Training, then the boost choice: at each boost code, after the CDR has followed the new eye, the
    margin latch's phase scan at threshold 0, each edge searched from the last code's. The measure is
-   the opening as the lane will run on it, with the CDR running: the error-free run's width in codes
-   with a part of a code at each edge from the errors of the first failing code beyond it
-   (opening()); the widest wins, ties to the lower code. The data code's span during the scan and
-   the second half of the settling (the CDR's dither, which the margin point follows) is kept beside
-   it (dither_boostN): the sharpest eyes make the loop hunt hardest, so the opening and the eye
-   without the dither rank the codes apart. The margin skew is then moved to the middle of the
+   the eye without the CDR's dither: the error-free run's width in codes with a part of a code at
+   each edge from the errors of the first failing code beyond it (opening()), plus the data code's
+   span during the scan and the second half of the settling (dither_boostN: the dither, which the
+   margin point follows and which narrows the run by its span); the widest wins, ties to the lower
+   code. With the small step at lock (PSAT) the span is 1..4 codes at every boost, so this agrees
+   with the noise-free eye; with the full step the sharpest eyes hunted over 5..6 codes and the same
+   measure chose eyes that lost timing margin. The margin skew is then moved to the middle of the
    winner's opening. A point counts `bwords` words (16: about one period of the CDR's hunting seen
    at lock, so that every code sees its dither). */
 static int job_train(void)
@@ -383,6 +384,7 @@ static int job_train(void)
             put(k, (double)span);
             snprintf(k, sizeof k, "score_boost%ld", b);
             put(k, score);
+            score += (double)span;
             if (score > best_score) { best_score = score; best_w = w; best = b; best_lo = lo; best_hi = hi; }
         }
         if (best < 0) { printf("firmware: no boost code to choose from\n"); put("status", 1); return 0; }
