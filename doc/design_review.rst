@@ -398,13 +398,14 @@ fixed in this tree; it stands in signoff/pending under the key given.
    * - T13
      - the firmware's boost choice takes a narrower eye than the best boost
      - costs eye width and margin
-     - open (review_T13): on the two-word CDR the sharpest eyes make the loop hunt hardest, and
-       the choice by the eye without its dither (the opening plus the dither's span) missed the
-       timing margin row at tt (0.128 UI); the choice stays the opening with the CDR running (parts
-       of a code at its edges), 2.25..2.75 ps short of the widest noise-free eye at tt (design
-       notes, Boost choice by the eye without dither missed the timing margin)
-     - bench model: boost_eye_chosen_ps and boost_eye_best_ps at every corner, each boost's
-       opening, span and measure beside its noise-free eye in the program's log
+     - the boost is ranked by its opening with the CDR running plus the data code's span read
+       during the scan (the eye without its dither); the dither itself is cut in the loop: after
+       lock the vote's saturation drops to PSAT (32, the firmware's), the full saturation coming
+       back after 8 words voting one way (the lane's logic, CDR filter, Dither at lock)
+     - bench model (signoff sim at each corner, commit b391644, seeds 1..4): the chosen boost's
+       noise-free eye equals the widest at all 16 seed-corners (boost_eye_chosen_ps,
+       boost_eye_best_ps), with timing margin 0.380 / 0.241 / 0.368 / 0.344 UI at tt / slow_hot /
+       slow_cold / fast_cold
    * - A1
      - an asynchronous reset released straight into the dividers can start the margin divider a
        period late (~12 % of releases)
@@ -423,7 +424,10 @@ fixed in this tree; it stands in signoff/pending under the key given.
      - the horizontal budget does not close on paper
      - the model bench prints the dither at lock (cdr_dither_codes: the data code's span over 256
        words, worst over its seeds) with the timing margin and JTOL at every corner;
-       model/budget.py takes its dither line from those logs (--dither-from) as a span of codes
+       model/budget.py takes its dither line from those logs (--dither-from) as a span of codes;
+       the CDR's saturation at lock (PSAT) brings the span to 4 / 3 / 3 / 3 codes, and the budget
+       closes at 0.212 UI (0.181 with the 5-code span before it); above the plan's +-1 code, so
+       cdr_dither stays in signoff/pending
      - bench model; tests/test_budget.py (a span's cost, the largest of several logs, garbled logs)
    * - A3
      - the logic's size budget did not fit its core
