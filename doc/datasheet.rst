@@ -100,6 +100,8 @@ address     register                          use
 0x17        SCAN_WORDS                        words a scan point
 0x18..0x1C  CODE_D, CODE_M, MPOS, FREQ,       CDR and margin position, frequency offset,
             TRAIN_WORDS                       training length
+0x1E        PSAT                              the CDR vote's saturation after lock (reset 63;
+                                              the firmware writes 32)
 0x20..0x25  CNT_WORDS, MSTAT, CNT_ERR,        margin counter: window, status, errors and bits
             CNT_BITS
 0x28..0x2D  PRBS_CTRL, PRBS_STAT, PRBS_ERR,   PRBS-7 checker on the data words

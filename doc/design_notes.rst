@@ -2300,3 +2300,18 @@ CDR dither at lock on the two-word logic
    seed-corners; model/budget.py --dither-from on the four logs 0.212 UI. make logic-bench: 24 of
    24 and the reset test clean. The span at tt (4) is still twice the architecture's +-1 code.
    Figures: the lane's logic, CDR filter, Dither at lock.
+
+Logic bench's bathtub edges: the inside point's guard
+   Symptom: in the clean-clone CI run of commit 0f8b1a8 (the CDR's saturation at lock with the
+   model's trimmed latch residuals) the logic bench failed one case of 24: bathtub_edges_count
+   chose -3 codes as just inside the eye (31.75 ps wide at threshold 35 codes) from the margin
+   latch's instants at offset 0 (-9.13..6.50 ps over 127 words), but over the point's own 127 words
+   the instants reached -16.94 ps, beyond the eye's edge at -15.88: 22 errors in 8128 bits, and
+   the case reported that it could not judge.
+   Cause: the case predicted the point's spread from an earlier window; the dither's extent moves
+   by about a code from one window to the next (here 1.95 ps at the low end).
+   Fix: an offset counts as just inside only while the offset-0 spread, widened by two codes each
+   way, stays in the eye; the outside points and what each point must read are unchanged. make
+   logic-bench on the merged tree: 24 of 24, bathtub_edges_count inside at +2 and -1 codes (0
+   errors in 8128 bits each, instants -5.22..10.41 and -13.03..4.55 ps), outside at +14 and -13
+   codes (1946 and 2048 errors against at least 1024 and 2048).

@@ -466,13 +466,14 @@ module logic_bench;
     what = $sformatf("threshold %0d codes, eye %.2f ps wide; the margin latch at offset 0 %.2f..%.2f ps from its centre, %0d errors in %0d bits", t, w, lo0, hi0, e, bits);
     for (int side = 1; side >= -1; side -= 2) begin
       int o_in = 99, o_out = 99, n_sure;
-      // the offsets out from 0 on this side: inside while the instants (widened) stay in the eye;
-      // then outside at the first whose instants lie beyond its edge with a place surely wrong
+      // the offsets out from 0 on this side: inside while the instants, widened by two codes each
+      // way, stay in the eye (the dither's extent moves by a code or more from one window to the
+      // next); then outside at the first whose instants lie beyond its edge with a place surely wrong
       for (int o = 0; o * side <= 32; o += side) begin
         int pp = p_of(o);
         real a = lo0 + real'(o) * step - ui_ps * real'(pp), z = hi0 + real'(o) * step - ui_ps * real'(pp);
         if (o_in == 99) begin
-          if (a > -0.5 * w && z < 0.5 * w) continue;
+          if (a - 2.0 * step > -0.5 * w && z + 2.0 * step < 0.5 * w) continue;
           o_in = o - side;
         end
         if ((a > 0.5 * w || z < -0.5 * w) && sure_wrong(c, a, z, b, t) > 0) begin o_out = o; break; end
