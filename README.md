@@ -29,61 +29,68 @@ benches in `benches/`, the measurement code in `meas/`.
 
 ## Results
 
-The figures below are from a clean-clone run of `bash .ci/run` on commit b827bb8 (21 Dec 2026),
+The figures below are from a clean-clone run of `bash .ci/run` on commit 0f8b1a8 (21 Dec 2026),
 which read SIGNOFF PASS for the drawn latch (signoff/latch.toml: DRC zero, LVS matched, the
-offset row met, the layout fault caught) and SIGNOFF OPEN for the lane's configuration (every row
-met but the flow's three, which are pending), in 2465 s wall and 256 CPU-minutes on 8 cores: over
-the 200 CPU-minutes that CI aims at (signoff/pending, ci_cpu). Transistor figures use the drawn latch's extracted netlist (capacitance only) for all
-five latches and the schematic netlists of `analog/` for every other block, with the kit's models;
-the npn13G2 self-heating network is off in every lane figure (bounded at slow_hot by `make
-selfheat` on an earlier lane: CTLE 0.18 dB, latch +0.51 ps). Corners: tt; slow_hot and slow_cold
-(ss, 2.375 V, 85 / -40 C, wcs passives); fast_cold (ff, 2.625 V, -40 C, bcs). A short run proves no
-low error rate: the lane counts 128..136 bits after settling (PRBS-7, 194 sent); ngspice's devices are
-silent in transient.
+offset row met, the layout fault caught) and SIGNOFF FAIL for the lane's configuration on one row:
+the logic bench's case bathtub_edges_count could not judge its inside point (the CDR's dither
+moved a code between two windows; design notes, Logic bench's bathtub edges: the inside point's
+guard), and with logic_failures failing the two logic faults could not be judged. Every other row
+was met, the flow's three among them. The case was mended in commit b110e3c (make logic-bench: 24
+of 24, the counter fault caught with 2 failures); nothing else changed for the benches. The run
+took 2725 s wall and 231 CPU-minutes on 8 cores, with the flow in it: over the 200 CPU-minutes
+that CI aims at (signoff/pending, ci_cpu). Transistor figures use the drawn latch's extracted
+netlist (capacitance only) for all five latches and the schematic netlists of `analog/` for every
+other block, with the kit's models; the npn13G2 self-heating network is off in every lane figure
+(bounded at slow_hot by `make selfheat` on an earlier lane: CTLE 0.18 dB, latch +0.51 ps).
+Corners: tt; slow_hot and slow_cold (ss, 2.375 V, 85 / -40 C, wcs passives); fast_cold (ff, 2.625
+V, -40 C, bcs). A short run proves no low error rate: the lane counts 128..136 bits after settling
+(PRBS-7, 194 sent); ngspice's devices are silent in transient.
 
 The lane starts as the chip does: the chip reset rst_n is held from power-up and released with the
-clocks running; the retimer (rstsync) lets the dividers go on ck_d. It runs on the codes that the
-logic found on the model at the same corner: the bench's own block runs give the model's
-parameters (benches/modelpar.py), the firmware trains the model (offset calibration, CDR lock,
-margin skew, margin map and its phase check, boost choice), and the transistor lane takes its
-boost, data and margin codes and trims.
+clocks running; the retimer (rstsync) lets the dividers go on ck_d; the power-up runs on into the
+lane run in one transient. It runs on the codes that the logic found on the model at the same
+corner (seed 1): the bench's own block runs give the model's parameters (benches/modelpar.py; the
+pulse fitted on PRBS-15, which the lane does not carry), the firmware trains the model (offset
+calibration, CDR lock, margin skew, margin map and its phase check, boost choice), and the
+transistor lane takes its boost, data and margin codes and trims.
 
 | row (limit) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| trained boost, data code, margin code | 3, 13, 20 | 2, 10, 18 | 4, 13, 19 | 5, 49, 53 |
+| trained boost, data code, margin code | 2, 14, 20 | 2, 11, 19 | 2, 13, 19 | 4, 49, 53 |
 | PRBS-7 errors (0) in bits (>= 127) | 0 in 128 | 0 in 128 | 0 in 136 | 0 in 128 |
 | margin latch at the trained code (0), of 24 | 0 | 0 | 0 | 0 |
-| margin latch +16 codes, half a UI (>= 1), of 32 or 33 | 12 of 33 | 5 of 33 | 12 of 33 | 2 of 32 |
-| CTLE-output eye, lane with extracted latches (>= 0.45 UI, >= 100 mVppd; slow corners bind) | 0.875 UI, 275 mV | 0.859 UI, 292 mV | 0.828 UI, 283 mV | 0.875 UI, 256 mV |
-| model eye against transistors, width / height error (<= 20 %) | 1.5 / 2.5 % | 1.8 / 5.8 % | 3.6 / 1.7 % | 3.2 / 2.3 % |
-| edge latches, early / late votes | 35 / 29 | 31 / 34 | 33 / 32 | 30 / 34 |
-| energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 11.09 pJ/bit | | | |
+| margin latch +16 codes, half a UI (>= 1), of 33: transistors / model | 5 / 6 | 13 / 13 | 5 / 6 | 2 / 0 |
+| CTLE-output eye, lane with extracted latches (>= 0.45 UI, >= 100 mVppd; slow corners bind) | 0.859 UI, 210 mV | 0.859 UI, 291 mV | 0.844 UI, 178 mV | 0.891 UI, 241 mV |
+| model eye against transistors, width / height error (<= 20 %) | 3.1 / 4.8 % | 2.3 / 4.6 % | 3.7 / 4.6 % | 1.8 / 0.9 % |
+| edge latches, early / late votes: transistors / model | 27 / 37, 26 / 27 | 19 / 46, 29 / 15 | 27 / 38, 44 / 14 | 28 / 36, 45 / 19 |
+| energy, pad to 16-bit word (<= 16 pJ/bit, tt) | 11.07 pJ/bit | | | |
 
-Model bench (the model with the firmware on the bench's own block runs at each corner; estimates
-at 1e-12 with RJ 0.5 ps rms, dual-Dirac alpha 14.07, DJ from the block runs; one seed), same run,
-at tt / slow_hot / slow_cold / fast_cold: timing margin 0.736 / 0.697 / 0.729 / 0.715 UI (>= 0.2),
-jitter tolerance 1.5 UIpp at 1 MHz at every corner (>= 1) and 0.60 / 0.58 / 0.60 / 0.62 UIpp at
-20 MHz (>= 0.1), training 32.9 / 32.5 / 33.5 / 38.6 us (<= 50). Latch offset after trim: at most
-3.03 mV over the lane configuration's 32 samples (both paths; <= 12) and 2.53 mV over the drawn
-latch's 32 (data latch; latch_offset_drawn, <= 12); both carry about one trim step of numerical
-uncertainty (signoff/pending, latch_trim_numerics). Interpolator INL at most 0.037 UI (<= 0.1).
-Back end (chip reset held from power-up, the divider chain from 8 GHz through the retimer): 0
-errors in 256 bits at every corner; div2 worst Vce 1.218 V, Vcb -0.187 V, lv 1.238 V; the retimer's
-1.133 V, -0.197 V, 1.294 V (rows 1.4, -0.2, 1.32). Side demultiplexers: 0 errors in 144 bits at
-every corner. CTLE at 800 mVppd held, running and muted: worst Vce 1.375 V, Vcb -0.178 V, lv
-1.277 V. Logic bench: 17 cases, 0 failures; reset test: 0 outputs unknown, 0 values off the
-register map, with the word clock stopped while reset is held. The whole-lane energy (stretch row)
-reads 19.51 pJ/bit at tt, over its 16. The planted faults: layout_master_side (Qm1's collector on
-the wrong side of the master) failed LVS; ctle_rcm_layer (the CTLE's common-mode resistor in rsil)
-failed ctle_vce_max; margin_bit_side failed logic cases. pi_core_load (an interpolator core load of
-the wrong length) is out of the configuration and listed as a miss (signoff/pending,
-fault_circuit_b): in the clean-clone CI run of commit 8b7a316 its patched model failed to train at
-two corners, which gives no value, and kept its timing margin above 0.2 UI at the other two.
-
-In that run the side demultiplexer bench failed at slow_hot ("only 5 margin bits at offset 0:
-fewer than 6": the chip reset's later release at slow_hot left the margin tree one bit short of
-its offset-0 window); the pin now releases one ck_d period earlier at every corner (the same
-phase), checked afterwards by `signoff sim ... sidedemux` at the four corners (0 errors in 144 bits at every corner, margin bits at offset 0: 8 / 6 / 7 / 9 at tt / slow_hot / slow_cold / fast_cold, 21 Dec 2026; slow_hot sits on the post script's minimum of 6).
+Model bench (the model with the firmware on the bench's own block runs at each corner; the worst of
+seeds 1..4; the bathtub counted with RJ 0.5 ps rms on at 4096 bits a point and both arms fitted on
+the Q scale, the opening at an estimated 1e-12 with alpha 14.07), same run, at tt / slow_hot /
+slow_cold / fast_cold: timing margin 0.419 / 0.290 / 0.290 / 0.413 UI (>= 0.2; the fit's RJ 2.5 /
+3.1 / 3.1 / 2.5 ps, the CDR's bounded dither and the pattern's ISI read as Gaussian; the last
+error-free codes with RJ 0.5 ps assumed give 0.635 / 0.590 / 0.626 / 0.643 UI), jitter tolerance
+1.2 / 1.2 / 1.2 / 1.1 UIpp at 1 MHz (>= 1) and 0.64 / 0.56 / 0.60 / 0.64 UIpp at 20 MHz (>= 0.1),
+training 31.9 / 29.9 / 31.4 / 36.8 us (<= 50), dither at lock 4 / 3 / 4 / 3 codes. Latch offset
+after trim: at most 3.03 mV over the lane configuration's 32 samples (both paths; <= 12) and 2.53
+mV over the drawn latch's 32 (data latch; latch_offset_drawn, <= 12); both carry about one trim
+step of numerical uncertainty (signoff/pending, latch_trim_numerics). Interpolator INL at most
+0.037 UI (<= 0.1). Back end (chip reset held from power-up, the divider chain from 8 GHz through
+the retimer): 0 errors in 256 bits at every corner; div2 worst Vce 1.218 V, Vcb -0.187 V, lv
+1.238 V; the retimer's 1.133 V, -0.197 V, 1.294 V (rows 1.4, -0.2, 1.32). Side demultiplexers: 0
+errors in 144 bits at every corner. CTLE at 800 mVppd held, running and muted: worst Vce 1.375 V,
+Vcb -0.178 V, lv 1.277 V. The logic through the stock flow (bench flow): setup slack +0.321 ns,
+hold slack +0.113 ns at the kit's slow and fast corners with the 5 % derate, 0 routing violations;
+11,936 cells and 148,275 um2 after synthesis (doc/logic.rst). Logic bench: 24 cases, 1 failure
+(above; 0 since commit b110e3c); reset test: 0 outputs unknown, 0 values off the register map,
+with the word clock stopped while reset is held. The whole-lane energy (stretch row) reads 19.49
+pJ/bit at tt, over its 16. The planted faults: layout_master_side (Qm1's collector on the wrong
+side of the master) failed LVS; ctle_rcm_layer (the CTLE's common-mode resistor in rsil) failed
+ctle_vce_max; margin_bit_side and margin_count_stuck (the margin counter's window never adds)
+could not be judged in this run (logic_failures already failed); on a copy of commit b110e3c the
+counter fault fails 2 cases. No circuit fault that moves a model row at every corner has been
+found yet (signoff/pending, fault_circuit_b).
 
 ### The drawn latch
 
@@ -117,18 +124,18 @@ doc/crossed_corners.rst; the logic in doc/logic.rst; the model and firmware in d
 ![channel loss](doc/channel_loss.png)
 
 The eye plots are drawn by benches/plot_eye.py (the generator `make eyes` runs) from the lane
-bench's runs at tt and slow_hot in the clean-clone CI run of commit b827bb8 above (21 Dec 2026).
+bench's runs at tt and slow_hot in the clean-clone CI run of commit 0f8b1a8 above (21 Dec 2026).
 
 ![the drawn latch](doc/latch_layout.png)
 
 ![bathtub at tt and slow_hot](doc/bathtub.png)
-Bathtub: the model with the firmware on block runs of the schematic, `make plots` of 21 Dec 2026 on commit ce0a383 (the two-word CDR), seed 1, at tt and slow_hot; parameter files written by `signoff sim signoff/sagmar.toml model` at each corner on this branch the same day (the blocks and the parameter code of commit 9584d28, unchanged to ce0a383). The bathtub is counted with RJ 0.5 ps rms on and the CDR running, 64 words (4096 bits) a point; both arms are fitted on the Q scale from the counted points drawn circled (rho 0.5, extrapolated at Q 7.035): the fit reads RJ 1.82 / 2.56 ps, DJ 3.31 ps and 0.455 UI open at an estimated 1e-12 at tt, RJ 2.25 / 3.59 ps, DJ -0.20 ps and 0.346 UI at slow_hot. The fit's RJ is the CDR's dither and the pattern's spread seen as Gaussian over 1/4096..0.25, so its extrapolation is pessimistic; the last error-free codes with RJ assumed read 0.669 and 0.613 UI. The timing margin row is the worst of seeds 1..4 (doc/model.rst, The model bench), and at slow_hot it is missed (signoff/pending).
+Bathtub: the model with the firmware on block runs of the schematic, `make plots` of 21 Dec 2026 on commit 0f8b1a8 (the two-word CDR with its saturation at lock), seed 1, at tt and slow_hot; the parameter files are those that the model bench wrote at each corner in the clean-clone CI run of that commit. The bathtub is counted with RJ 0.5 ps rms on and the CDR running, 64 words (4096 bits) a point; both arms are fitted on the Q scale from the counted points drawn circled (rho 0.5, extrapolated at Q 7.035): the fit reads RJ 2.18 / 2.82 ps, DJ 1.19 ps and 0.419 UI open at an estimated 1e-12 at tt, RJ 2.88 / 3.36 ps, DJ 0.50 ps and 0.290 UI at slow_hot. The fit's RJ is the CDR's dither and the pattern's spread seen as Gaussian over 1/4096..0.25, so its extrapolation is pessimistic; the last error-free codes with RJ 0.5 ps assumed read 0.635 and 0.590 UI. The timing margin row is the worst of seeds 1..4 (doc/model.rst, The model bench).
 
 ![shmoo at tt and slow_hot](doc/shmoo.png)
 Shmoo: the margin latch's phase offset (every code) by threshold (every third code) after training, RJ 0.5 ps rms on, 16 words (1024 bits) a point, seed 1; the model on block runs of the schematic, the same `make plots` run.
 
 ![training trace at tt and slow_hot](doc/training.png)
-Training: the five trims, the data and margin interpolator codes and the boost against time, seed 1 (the lane's training); the model's train job with its trace on block runs of the schematic, the same `make plots` run: 31.2 us at tt and 30.9 us at slow_hot, boost 4 and boost 2 chosen.
+Training: the five trims, the data and margin interpolator codes and the boost against time, seed 1 (the lane's training); the model's train job with its trace on block runs of the schematic, the same `make plots` run: 31.5 us at tt and 29.9 us at slow_hot, boost 2 chosen at both.
 
 
 ## Set-up and use
