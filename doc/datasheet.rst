@@ -132,13 +132,14 @@ Crossed corners of the sagmar lane.
 Results at every corner
 -----------------------
 
-From the clean-clone CI run of commit 6988866 (``bash .ci/run``, 20 Dec 2026), SIGNOFF OPEN with
-only pending items failing: the lane before the drawn latch, the CTLE's new level plan and the
-chip reset. The clean-clone CI run of commit 8b7a316 (21 Dec 2026), with all three, is summed up in
-the README's Results (every lane row met at every corner on the extracted latch: 0 errors in 192
-bits, CTLE-output eye 0.813..0.859 UI and 165..314 mVppd, timing margin 0.696..0.729 UI); this
-table is not yet redrawn from it. "Schematic" is the transistor lane or block bench on the schematic
-netlists; "model" is the model program with the firmware on that corner's block runs.
+From the clean-clone CI run of commit 0f8b1a8 (``bash .ci/run``, 21 Dec 2026): signoff/latch.toml
+SIGNOFF PASS; signoff/sagmar.toml met every row but logic_failures (one case of the logic bench,
+bathtub_edges_count, could not judge its inside point; mended in commit b110e3c, where the bench
+passes 24 of 24), which also left the two logic faults unjudged. "Schematic" is the transistor
+lane or block bench on the schematic netlists of ``analog/``; "extracted latch" means that the
+five latches are the drawn latch's extracted netlist (capacitance only); "model" is the model
+program with the firmware on that corner's block runs (of those same netlists). The latch offset
+rows give the worst over the four corners' 32 samples (slow_hot sample 5 in both).
 
 .. list-table::
    :header-rows: 1
@@ -151,89 +152,117 @@ netlists; "model" is the model program with the firmware on that corner's block 
      - source
      - bench
    * - PRBS-7 errors (0) in bits counted (>= 127)
-     - 0 in 192
-     - 0 in 192
-     - 0 in 192
-     - 0 in 184
-     - schematic
+     - 0 in 128
+     - 0 in 128
+     - 0 in 136
+     - 0 in 128
+     - schematic, extracted latch
      - lane
    * - margin latch at its code (0), of 24
      - 0
      - 0
      - 0
      - 0
-     - schematic
+     - schematic, extracted latch
      - lane
-   * - margin latch half a UI on (>= 1), of 64
-     - 8
-     - 32
-     - 3
-     - 9 of 63
-     - schematic
+   * - margin latch half a UI on (>= 1), of 33; the model's count beside
+     - 5 (model 6)
+     - 13 (13)
+     - 5 (6)
+     - 2 (0)
+     - schematic, extracted latch; model
      - lane
-   * - CTLE-output eye (>= 0.45 UI, >= 100 mVppd)
-     - 0.813 UI, 351 mV
-     - 0.875 UI, 330 mV
-     - 0.891 UI, 203 mV
-     - 0.859 UI, 284 mV
-     - schematic
+   * - CTLE-output eye (>= 0.45 UI, >= 100 mVppd; slow corners bind)
+     - 0.859 UI, 210 mV
+     - 0.859 UI, 291 mV
+     - 0.844 UI, 178 mV
+     - 0.891 UI, 241 mV
+     - schematic, extracted latch
      - lane
    * - model eye against transistors, width / height error (<= 20 %)
-     - 1.0 / 3.9 %
-     - 2.9 / 4.5 %
-     - 1.1 / 1.0 %
-     - 0.7 / 4.4 %
+     - 3.1 / 4.8 %
+     - 2.3 / 4.6 %
+     - 3.7 / 4.6 %
+     - 1.8 / 0.9 %
      - model and schematic
      - lane
-   * - trained boost, data code, margin code
-     - 5, 49, 53
-     - 3, 13, 22
-     - 3, 14, 20
-     - 6, 50, 54
+   * - edge latches' early / late votes, transistors; model
+     - 27 / 37; 26 / 27
+     - 19 / 46; 29 / 15
+     - 27 / 38; 44 / 14
+     - 28 / 36; 45 / 19
+     - schematic; model
+     - lane
+   * - trained boost, data code, margin code (seed 1)
+     - 2, 14, 20
+     - 2, 11, 19
+     - 2, 13, 19
+     - 4, 49, 53
      - model
      - lane
-   * - timing margin at 1e-12 (>= 0.2 UI)
-     - 0.691
-     - 0.723
-     - 0.651
-     - 0.752
+   * - timing margin at an estimated 1e-12, Q-scale fit, worst of seeds 1..4 (>= 0.2 UI)
+     - 0.419
+     - 0.290
+     - 0.290
+     - 0.413
      - model
      - model
-   * - jitter tolerance at 1 MHz (>= 1 UIpp)
-     - 1.4
-     - 1.5
-     - 1.6
-     - 1.5
+   * - the same from the last error-free codes with RJ 0.5 ps assumed (no row)
+     - 0.635
+     - 0.590
+     - 0.626
+     - 0.643
      - model
      - model
-   * - jitter tolerance at 20 MHz (>= 0.1 UIpp)
-     - 0.58
-     - 0.62
-     - 0.62
+   * - jitter tolerance at 1 MHz, 200 ppm (>= 1 UIpp)
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.1
+     - model
+     - model
+   * - jitter tolerance at 20 MHz, 200 ppm (>= 0.1 UIpp)
+     - 0.64
+     - 0.56
      - 0.60
+     - 0.64
      - model
      - model
-   * - training time (<= 50 us)
-     - 36.1
-     - 31.1
-     - 37.4
-     - 32.5
+   * - training time (<= 50 us, stretch)
+     - 31.9
+     - 29.9
+     - 31.4
+     - 36.8
+     - model
+     - model
+   * - dither at lock, span of the data code (no row; plan +-1 code)
+     - 4
+     - 3
+     - 4
+     - 3
      - model
      - model
    * - interpolator INL, worst of three (<= 0.1 UI)
-     - 0.026
-     - 0.038
-     - 0.036
-     - 0.030
-     - schematic
+     - 0.025
+     - 0.037
+     - 0.035
+     - 0.029
+     - schematic, extracted latch load
      - pi
-   * - latch offset after trim, worst of 8 samples (<= 12 mV)
-     - 3.03
-     - 1.97
-     - 1.97
-     - 1.34
-     - schematic
+   * - latch offset after trim, worst of 8 samples, both paths (<= 12 mV)
+     -
+     - 3.03 (worst of 32)
+     -
+     -
+     - extracted latch
      - latch
+   * - data latch offset after trim, drawn latch, worst of 8 samples (<= 12 mV)
+     -
+     - 2.53 (worst of 32)
+     -
+     -
+     - extracted latch
+     - latch (latch.toml)
    * - back end errors (0) in bits (>= 256)
      - 0 in 256
      - 0 in 256
@@ -241,6 +270,27 @@ netlists; "model" is the model program with the firmware on that corner's block 
      - 0 in 256
      - schematic
      - backend
+   * - div2 Vce max / Vcb min / lv max (1.4 / -0.2 / 1.32 V)
+     - 1.159 / -0.186 / 1.204
+     - 1.114 / -0.182 / 1.238
+     - 1.218 / -0.187 / 0.984
+     - 1.204 / -0.185 / 1.157
+     - schematic
+     - backend
+   * - retimer Vce max / Vcb min / lv max (1.4 / -0.2 / 1.32 V)
+     - 1.076 / -0.197 / 1.242
+     - 1.006 / -0.197 / 1.198
+     - 1.131 / -0.195 / 1.215
+     - 1.133 / -0.194 / 1.294
+     - schematic
+     - backend
+   * - CTLE Vce max / Vcb min / lv max at 800 mVppd held (1.4 / -0.2 / 1.32 V)
+     - 1.298 / -0.104 / 1.278
+     - 1.252 / -0.178 / 1.273
+     - 1.371 / -0.123 / 1.140
+     - 1.375 / -0.093 / 1.271
+     - schematic
+     - ctle_op
    * - side demux errors (0) in bits (>= 128)
      - 0 in 144
      - 0 in 144
@@ -249,16 +299,26 @@ netlists; "model" is the model program with the firmware on that corner's block 
      - schematic
      - sidedemux
    * - energy, pad to 16-bit word (<= 16 pJ/bit)
-     - 10.94
-     - 
-     - 
-     - 
-     - schematic
+     - 11.07
+     -
+     -
+     -
+     - schematic, extracted latch
+     - lane
+   * - energy, whole lane (<= 16 pJ/bit, stretch)
+     - 19.49
+     -
+     -
+     -
+     - schematic, extracted latch
      - lane
 
-Logic (no analog corner): logic bench 13 cases, 0 failures; reset test 0 outputs unknown after
-reset (Icarus). The flow's rows (setup and hold slack of the routed logic, routing violations)
-are listed in signoff/pending until the logic has been through the flow.
+Logic (no analog corner): logic bench 24 cases (1 failure in that run, 0 since commit b110e3c);
+reset test 0 outputs unknown after reset and 0 values off the register map (Icarus). The stock
+OpenROAD flow (bench flow, the same run): setup slack +0.321 ns and hold slack +0.113 ns at the
+kit's slow and fast corners with the 5 % derate, 0 routing DRC markers, antenna violations and
+unrouted nets; 11,936 cells and 148,275 um2 after synthesis, 13,285 cells and 170,076 um2 routed
+in a 544.80 x 540.54 um core (doc/logic_layout.png; the lane's logic, The logic through the flow).
 
 Power
 -----
@@ -272,24 +332,24 @@ At tt, from the same run's lane bench (schematic; mean currents over the counted
      - current
      - power
    * - lane run, vcc: term, CTLE, clock buffer, three interpolators, five latches, mpre, the D0 and D1 trees to 2 Gb/s, their dividers, bias
-     - 62.65 mA
-     - 156.6 mW
+     - 63.48 mA
+     - 158.7 mW
    * - lane run, vddl: control lines
-     - 0.015 mA
-     - 0.02 mW
+     - 0.022 mA
+     - 0.03 mW
    * - edge and margin first stages (a supply of their own)
-     - 18.63 mA
-     - 46.6 mW
+     - 20.61 mA
+     - 51.5 mW
    * - last CML 1:2 stage: 8 demux12 at 1 GHz, its divider, the reference
-     - 7.38 mA
-     - 18.5 mW
+     - 7.37 mA
+     - 18.4 mW
    * - whole lane: adds the side trees' further stages, 41 converters, 40 cmosdes8 slices and div8, each scaled from one in its own deck
      - 
-     - 19.05 pJ/bit x 16 Gb/s = 305 mW
+     - 19.49 pJ/bit x 16 Gb/s = 312 mW
 
 Energy per bit from the pad to the 16-bit word (the lane run's vcc and vddl and the last stage):
-10.94 pJ/bit (row: at most 16). The whole lane with its edge and margin trees, converters and
-deserialisers: 19.05 pJ/bit (stretch row: at most 16, not met; signoff/pending).
+11.07 pJ/bit (row: at most 16). The whole lane with its edge and margin trees, converters and
+deserialisers: 19.49 pJ/bit (stretch row: at most 16, not met; signoff/pending).
 
 Single blocks at tt from their benches: clock buffer 5.22 mA and each interpolator 3.78 mA (pi
 bench, same run); the data latch 3.97 mA and mpre 0.86 mA (the latch bench's whole deck at tt,
@@ -299,18 +359,59 @@ Margins
 -------
 
 - Timing margin at an estimated 1e-12 (row: 0.2 UI), the worst of seeds 1..4 of the model's
-  margin-latch bathtub counted with RJ on (4096 bits a point) and both arms fitted on the Q scale:
-  0.375 / 0.126 / 0.529 / 0.473 UI at tt / slow_hot / slow_cold / fast_cold on the two-word CDR
-  (bench model, 21 Dec 2026, schematic; slow_hot missed, signoff/pending). The fitted RJ (up to
-  3.7 ps) is the CDR's bounded dither and the pattern's spread seen as Gaussian, so the
-  extrapolation is pessimistic; the last error-free codes with RJ 0.5 ps assumed read 0.56 .. 0.68
-  UI.
-- Jitter tolerance with 200 ppm: 1.4 .. 1.6 UIpp at 1 MHz (row 1.0), 0.58 .. 0.62 UIpp at
-  20 MHz (row 0.1), model.
-- CTLE-output eye: at least 0.81 UI and 203 mVppd at every corner against 0.45 UI and 100 mVppd,
-  schematic (the slow corners bind, on extracted latches once drawn).
-- Latch offset after trim: 3.03 mV worst of 32 samples against 12 mV; the trim codes used reach
-  -19 .. +15 of +-31 (slow_hot).
+  margin-latch bathtub counted with RJ 0.5 ps rms on (4096 bits a point, the CDR running) and both
+  arms fitted on the Q scale: 0.419 / 0.290 / 0.290 / 0.413 UI at tt / slow_hot / slow_cold /
+  fast_cold (bench model, clean-clone CI run of commit 0f8b1a8). The fitted RJ (2.5..3.1 ps at the
+  worst seeds) is the CDR's bounded dither and the pattern's spread seen as Gaussian, so the
+  extrapolation is pessimistic, and it hangs on the fit's window (signoff/pending, review_T9); the
+  last error-free codes with RJ 0.5 ps assumed read 0.590 .. 0.643 UI. doc/bathtub.png draws both.
+- Jitter tolerance with 200 ppm: 1.1 .. 1.2 UIpp at 1 MHz (row 1.0), 0.56 .. 0.64 UIpp at
+  20 MHz (row 0.1), model, the same run. The CDR's saturation at lock (PSAT 32, the full saturation
+  back after 8 words voting one way) trades 0.1..0.3 UIpp at 1 MHz for half the dither.
+- CTLE-output eye: at least 0.844 UI and 178 mVppd at every corner against 0.45 UI and 100 mVppd,
+  lane with extracted latches.
+- Latch offset after trim: 3.03 mV worst of 32 samples against 12 mV (2.53 mV on the drawn latch's
+  own configuration); both carry about one trim step of numerical uncertainty
+  (latch_trim_numerics).
+
+What each estimate leaves out
+-----------------------------
+
+The model's figures are estimates at 1e-12 from counted points that reach about 1/4096 (4096 bits
+a bathtub point); below that they are extrapolations. Each model figure carries, and leaves out:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - estimate
+     - carries
+     - leaves out
+   * - timing margin (margin-latch bathtub, Q-scale fit)
+     - the pulse response at the trained boost (CTLE block run on PRBS-15), the interpolators'
+       64-code tables (their DNL), the duty error, the latches' sensitivity, clock-to-sampling
+       delay and trimmed residual (the latch deck's one sample at the corner), the CDR running on
+       the real logic with its dither, RJ 0.5 ps rms on every sampling instant, worst of seeds 1..4
+     - amplitude noise and supply noise; transmitter and reference-clock jitter; crosstalk;
+       patterns longer than PRBS-7; the latch offset bench's mismatch samples (up to 3.03 mV after
+       trim) and one trim step of numerical uncertainty; self-heating; the drawn wires of every
+       block but the latch
+   * - jitter tolerance at 1 and 20 MHz
+     - as above, with sinusoidal jitter and 200 ppm on the incoming data
+     - as above
+   * - training time
+     - the firmware's and the logic's steps on the model, word-clock exact
+     - the bias line's settling after power-up (~1 us, before training starts); firmware run time
+       on a real processor (the model calls it once a word clock)
+   * - model eye against transistors
+     - noise off on both sides; the transistor side is the lane's CTLE-output eye on its own
+       PRBS-7 bits, reduced by the latch deck's sensitivity and aperture
+     - noise and jitter of any kind; mismatch (the transistor lane has none)
+   * - whole-lane energy
+     - the lane run's supplies, the last CML stage, the side trees' further stages, converters,
+       deserialiser slices and div8, each scaled from one in its own deck
+     - the logic's power (no activity simulated after the flow), the clock source, pads and ESD
+       leakage
 
 Assumptions
 -----------
@@ -319,29 +420,36 @@ Assumptions
   each corner, the back end 256 and the side demultiplexers 144. A short run proves no low error
   rate; the rates at 1e-12 are estimates from the model.
 - Noise and jitter in the model: random jitter 0.5 ps rms on every sampling instant from a seeded
-  generator; deterministic jitter from the block runs (pulse responses at every boost code,
-  interpolator code-to-phase tables, duty error, latch figures). The transistor lane runs with no
-  noise and no mismatch; the latch bench's 8 samples a corner carry the kit's mismatch.
+  generator (seeds 1..4, the worst taken); deterministic jitter from the block runs (pulse
+  responses at every boost code fitted on PRBS-15, interpolator code-to-phase tables at all 64
+  codes, duty error, latch figures and trimmed residuals). The transistor lane runs with no noise
+  and no mismatch; the latch bench's 8 samples a corner carry the kit's mismatch.
 - The npn13G2 self-heating network is off in the lane figures; at slow_hot it moves the CTLE by
   0.18 dB and the latch's clock-to-sampling delay by +0.51 ps (``make selfheat``).
-- Wires are the netlists' estimates (about 0.1 fF/um) until the lane is drawn.
-- The model's pipeline latency (one word clock) is the design's count, not measured on the back
-  end's transistors.
+- Wires: the latch's are extracted (capacitance only); the other blocks carry the netlists'
+  estimates (about 0.1 fF/um) until they are drawn.
+- Latency: the model counts one word clock from the last bit of a word to the cmosdes8 word
+  register (the design's count, not measured on the back end's transistors: model_latency) and
+  runs the logic's own two word clocks of CDR pipeline on the real RTL.
 
 Known limits
 ------------
 
-Each is a row of signoff/pending, with its figures:
+Each is an item of signoff/pending, with its figures:
 
-- the layout is not drawn: the eye rows hold on the schematic only (layout_latch_mpre);
-- the logic has not been through the flow (flow and the three flow rows);
-- the CTLE at 800 mVppd held at low frequency puts its pairs beyond the voltage budget (Vcb down
-  to -0.416 V) (review_L9);
+- CI takes 231 CPU-minutes against the 200 it aims at (ci_cpu);
+- the model's bathtub fit reads an RJ of 2.5..3.1 ps against the 0.5 ps it carries, and its
+  figure depends on the fit's window (review_T9);
+- at lock the data code dithers over 3..4 codes against the plan's +-1 code; the budget closes at
+  0.212 UI with it (cdr_dither);
 - the bias line needs ~1 us to settle under the lane's tail gates (review_L14);
-- the dividers' preset stops the divider chain that makes the logic's own word clock
-  (divider_preset_clock);
-- at lock the data code dithers over up to 5 codes (the worst of seeds 1..4 at each corner, the
-  two-word CDR) against the plan's +-1 code (cdr_dither);
+- no circuit fault yet moves a model row at every corner (fault_circuit_b); the trim-unit fault
+  must be written again on the drawn latch (fault_circuit_a);
+- the logic's margin-divider preset (high) and the lane's mrst_n (low) are joined by an inverter
+  that no netlist draws yet (mrst_polarity);
+- the chip reset's release at slow_hot lets div2 go ~20 ps before the next edge's undecided window
+  (reset_release_slow_hot); the side demultiplexer bench's offset-0 window holds 6 margin bits at
+  slow_hot, its minimum (sidedemux_margin_bits);
 - at crossed corners: the back-end deck's simulator stop at one crossing, the latch slave Vcb of
   -0.203 V at two, the 1 GHz converter's duty of 43.4..44.3 % at the fast-MOS crossings;
-- the whole-lane energy is 19.05 pJ/bit against 16.
+- the whole-lane energy is 19.49 pJ/bit against 16 (energy_whole_lane).

@@ -373,7 +373,8 @@ fixed in this tree; it stands in signoff/pending under the key given.
        model latch keeps, after its calibration, the trip that the latch deck's transistors were
        trimmed to at the corner (d0 and e0 its sign, d1 and e1 the other, m the margin path's own;
        one sample, no mismatch: the offset bench's mismatch samples, up to 3.03 mV, are left out).
-       Open (review_T10): the datasheet's list of what each estimate leaves out
+       The datasheet lists beside each estimate what it carries and what it leaves out (What each
+       estimate leaves out)
      - model bench (signoff sim, 21 Dec 2026, commit 313f391; block runs on the drawn latch's
        extraction and the other blocks' schematics): timing margin 0.738 / 0.653 / 0.720 / 0.794 UI
        at tt / slow_hot / slow_cold / fast_cold (0.736 / 0.697 / 0.729 / 0.715 before, clean-clone
