@@ -1003,7 +1003,7 @@ Margin code cut on its own bent the margin counts
    code restarts the margin counter's settling (the position moved), and a dropped remainder is a
    phase step the loop has to win back. Fix: both codes cut together, the remainder owed (above).
 
-The logic through the flow: the vote path and the block's size (open)
+The logic through the flow: the vote path and the block's size
    Symptom: in the kit's stock flow (flow/run_flow.py as bench ``flow`` under ``signoff sim`` in a
    copy of the tree, 2026-12-20) the worst setup slack over the slow and the fast corner, with the
    5 % derate, as the flow's repair prints it, stayed at -1.80 ns after the flow's repair at the
@@ -1032,7 +1032,9 @@ The logic through the flow: the vote path and the block's size (open)
    now allows two word clocks (the architecture, CDR; the design review, T4), and the logic takes
    them: the vote counts are registered, then the pick; the logic is 11,919 cells and 148,745 um2
    after the flow's synthesis, and its worst path 6.834 ns against 7.793 ns with no wires (the
-   lane's logic, Size and timing).
+   lane's logic, Size and timing). Routed: bench flow in the clean-clone CI run of commit 0f8b1a8
+   (the logic with the CDR's saturation at lock, 11,936 cells and 148,275 um2) read setup slack
+   +0.321 ns, hold slack +0.113 ns and 0 violations (the lane's logic, Routed trials).
 
 The lean logic's first synthesis grew the vote path
    Symptom: the first pipelined, lean state of the logic read 17,624 cells after the flow's

@@ -188,14 +188,16 @@ assumed RJ, the log says so and timing_margin_fitted reads 0.
 What the fit reads: the counted arms fall from BER ~0.2 to 1/4096 over about two codes (4 ps),
 far slower than RJ of 0.5 ps would make them, because the CDR's dither and the pattern's ISI move
 the crossing from word to word and bit to bit. Fitted as a Gaussian, that bounded spread reads as
-an RJ of 1.4..3.9 ps and a DJ of -0.2..3.5 ps, and its extrapolation to 1e-12 is pessimistic. On
-the two-word CDR (commit ce0a383, 21 Dec 2026, schematic) the bench model read, worst of seeds
-1..4: 0.375 UI at tt and 0.126 UI at slow_hot (signoff sim; the row is missed there: signoff/pending),
-0.529 at slow_cold and 0.473 at fast_cold (the bench's model runs by hand on the parameter files of
-signoff sim at those corners); the last error-free codes with RJ 0.5 ps assumed read 0.669 / 0.559
-/ 0.670 / 0.684 UI, and the dither at lock spans 1 / 5 / 1 / 5 codes. On the one-word CDR (commits
-3c796e5..09da90a) the fit read 0.363 / 0.321 / 0.288 / 0.264 UI and the dither spanned 4 / 3 /
-4 / 4 codes. The figure depends on the fit's window: each arm holds two to five counted points
+an RJ of 1.4..3.9 ps and a DJ of -0.2..3.5 ps, and its extrapolation to 1e-12 is pessimistic. In
+the clean-clone CI run of commit 0f8b1a8 (21 Dec 2026; the two-word CDR with its saturation at
+lock, PSAT 32; block runs on the drawn latch's extraction and the other blocks' schematics) the
+bench read, worst of seeds 1..4 at tt / slow_hot / slow_cold / fast_cold: 0.419 / 0.290 / 0.290 /
+0.413 UI (fitted RJ 2.5 / 3.1 / 3.1 / 2.5 ps), the last error-free codes with RJ 0.5 ps assumed
+0.635 / 0.590 / 0.626 / 0.643 UI, and the dither at lock spanned 4 / 3 / 4 / 3 codes. Before the
+saturation at lock (commit ce0a383, signoff sim) the fit read 0.375 UI at tt and 0.126 UI at
+slow_hot with spans of 1 / 5 / 1 / 5 codes; on the one-word CDR (commits 3c796e5..09da90a) 0.363
+/ 0.321 / 0.288 / 0.264 UI with spans of 4 / 3 / 4 / 4 (the lane's logic, CDR filter, Dither at
+lock). The figure depends on the fit's window: each arm holds two to five counted points
 between 1/4096 and the crossing, and the deeper the points, the steeper the arm (the bounded
 dither ends where RJ alone is left). With the wider dither of the CDR logic of commit f171f71 on
 boost 2 (the same at tt as the two-word CDR's; a scratch copy, 16384 bits a point, seeds 1 and 3),
