@@ -79,6 +79,17 @@ def offset_ps(table, code_margin, offset):
     return phase_of(table, code_margin + offset) - phase_of(table, code_margin)
 
 
+def errors_by_offset(rows):
+    """{offset: errors} of a scan's rows at one threshold that holds offset 0. ValueError otherwise."""
+    thresholds = {t for _, t, _, _ in rows}
+    if len(thresholds) != 1:
+        raise ValueError(f"a bathtub is at one threshold, this scan at {sorted(thresholds)}")
+    errors = {o: e for o, _, e, _ in rows}
+    if 0 not in errors:
+        raise ValueError("the bathtub holds no offset 0")
+    return errors
+
+
 def opening(rows, table, code_margin, rj_ps, ui_ps, alpha=ALPHA_1E12):
     """The bathtub's dual-Dirac figures: dict of lo, hi (the error-free offsets around 0), left_ps,
     right_ps (the deterministic edges from the trained code's phase), width_ps, opening_ui,
@@ -87,12 +98,7 @@ def opening(rows, table, code_margin, rj_ps, ui_ps, alpha=ALPHA_1E12):
     than one threshold or no offset 0, or RJ or the UI is not positive."""
     if not rj_ps > 0 or not ui_ps > 0:
         raise ValueError(f"RJ {rj_ps} ps and UI {ui_ps} ps must be positive")
-    thresholds = {t for _, t, _, _ in rows}
-    if len(thresholds) != 1:
-        raise ValueError(f"a bathtub is at one threshold, this scan at {sorted(thresholds)}")
-    errors = {o: e for o, _, e, _ in rows}
-    if 0 not in errors:
-        raise ValueError("the bathtub holds no offset 0")
+    errors = errors_by_offset(rows)
     if errors[0] > 0:
         return {"lo": None, "hi": None, "left_ps": None, "right_ps": None, "width_ps": 0.0,
                 "opening_ui": -alpha * rj_ps / ui_ps, "at_end": False}
@@ -188,12 +194,7 @@ def fit_arms(rows, table, code_margin, ui_ps, alpha=ALPHA_1E12, rho=RHO, ber_max
         raise ValueError(f"UI {ui_ps} ps must be positive")
     if not 0.0 < rho <= 1.0 or not 0.0 < ber_max < rho:
         raise ValueError(f"transition density {rho} and BER bound {ber_max}: 0 < bound < density <= 1")
-    thresholds = {t for _, t, _, _ in rows}
-    if len(thresholds) != 1:
-        raise ValueError(f"a bathtub is at one threshold, this scan at {sorted(thresholds)}")
-    errors = {o: e for o, _, e, _ in rows}
-    if 0 not in errors:
-        raise ValueError("the bathtub holds no offset 0")
+    errors = errors_by_offset(rows)
     out = {"fitted": False, "reason": "", "lo": None, "hi": None, "points_l": [], "points_r": []}
     if errors[0] > 0:
         out["reason"] = f"offset 0 counts {errors[0]} errors: no opening to fit"

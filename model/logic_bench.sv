@@ -368,6 +368,17 @@ module logic_bench;
     bits = ok ? int'(u_sys.fw_result("bits")) : -1;
   endtask
 
+  // The lane at half its amplitude (every boost's level and pulse), then trained; the case fails
+  // here when the training does not complete.
+  task automatic half_lane_trained(string name, output bit ok);
+    for (int bb = 0; bb < 8; bb++) begin
+      level[bb] *= 0.5;
+      for (int i = 0; i < pulse_n; i++) pulse[bb][i] *= 0.5;
+    end
+    train("", ok);
+    if (!ok) told(name, 0, "training on the half-amplitude lane did not complete");
+  endtask
+
   // T5: a threshold beyond the eye. On a lane of half the amplitude (every pulse table and level
   // at 0.5: 6 dB more loss) the threshold DAC's ends, +-63 codes, lie beyond any input the margin
   // latch can see, so it reads 0 at +63 and 1 at -63 whatever the timing: every compared one is
@@ -380,12 +391,8 @@ module logic_bench;
     int eh, el, bh, bl, b, pe, pw, span;
     real vmax = 0.0, trip, up, dn;
     fresh(0);
-    for (int bb = 0; bb < 8; bb++) begin
-      level[bb] *= 0.5;
-      for (int i = 0; i < pulse_n; i++) pulse[bb][i] *= 0.5;
-    end
-    train("", ok);
-    if (!ok) begin told(name, 0, "training on the half-amplitude lane did not complete"); return; end
+    half_lane_trained(name, ok);
+    if (!ok) return;
     b = int'(u_sys.boost);
     // the largest input magnitude at any instant: the level and every bit in reach at its worst sign
     span = int'($ceil(pulse_dt_ps * real'(pulse_n - 1) / ui_ps)) + 1;
@@ -446,12 +453,8 @@ module logic_bench;
     real w = 0.0, c = 0.0, lo0, hi0, lo, hi, step = 125.0 / 64.0, trip;
     fresh(0);
     u_sys.sm_lane.rj_on = 1'b0;
-    for (int bb = 0; bb < 8; bb++) begin
-      level[bb] *= 0.5;
-      for (int i = 0; i < pulse_n; i++) pulse[bb][i] *= 0.5;
-    end
-    train("", ok);
-    if (!ok) begin told(name, 0, "training on the half-amplitude lane did not complete"); return; end
+    half_lane_trained(name, ok);
+    if (!ok) return;
     b = int'(u_sys.boost);
     trip = u_sys.sm_lane.u_m.trip(u_sys.trim_m);
     for (int tt = 0; tt < 64; tt++) begin
