@@ -27,6 +27,8 @@ import re
 
 import numpy as np
 
+from meas import prbs
+
 UI_PS = 62.5
 PERIOD_PS = 2 * UI_PS
 STEPS_PER_UI = 32
@@ -36,20 +38,7 @@ CODES = 64
 
 # ---------------------------------------------------------------- the fit's own pattern
 
-def prbs15(count, state):
-    """The first `count` bits of PRBS-15 (x^15 + x^14 + 1) from a 15-bit register state (not zero),
-    as a list of 0/1: each step the new bit is b14 xor b13, shifted in at the bottom and sent. The
-    CTLE runs that the pulse is fitted on carry it (the lane run carries PRBS-7)."""
-    if not 0 < state < 1 << 15 or int(state) != state:
-        raise ValueError(f"a PRBS-15 state is a nonzero 15-bit value, not {state!r}")
-    if count < 0:
-        raise ValueError("count must not be negative")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | new) & 0x7FFF
-        bits.append(new)
-    return bits
+prbs15 = prbs.prbs15  # the CTLE runs that the pulse is fitted on carry it (the lane run carries PRBS-7)
 
 
 def is_segment_of(bits, period):
