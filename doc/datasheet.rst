@@ -132,10 +132,9 @@ Crossed corners of the sagmar lane.
 Results at every corner
 -----------------------
 
-From the clean-clone CI run of commit 0f8b1a8 (``bash .ci/run``, 21 Dec 2026): signoff/latch.toml
-SIGNOFF PASS; signoff/sagmar.toml met every row but logic_failures (one case of the logic bench,
-bathtub_edges_count, could not judge its inside point; mended in commit b110e3c, where the bench
-passes 24 of 24), which also left the two logic faults unjudged. "Schematic" is the transistor
+From the clean-clone CI run of commit 793d054 (``bash .ci/run``, 21 Dec 2026): SIGNOFF PASS for
+signoff/latch.toml and for signoff/sagmar.toml, every row met (the run of commit 0f8b1a8 before it
+gave the same figures but one logic bench case's). "Schematic" is the transistor
 lane or block bench on the schematic netlists of ``analog/``; "extracted latch" means that the
 five latches are the drawn latch's extracted netlist (capacitance only); "model" is the model
 program with the firmware on that corner's block runs (of those same netlists). The latch offset
@@ -313,7 +312,7 @@ rows give the worst over the four corners' 32 samples (slow_hot sample 5 in both
      - schematic, extracted latch
      - lane
 
-Logic (no analog corner): logic bench 24 cases (1 failure in that run, 0 since commit b110e3c);
+Logic (no analog corner): logic bench 24 cases, 0 failures;
 reset test 0 outputs unknown after reset and 0 values off the register map (Icarus). The stock
 OpenROAD flow (bench flow, the same run): setup slack +0.321 ns and hold slack +0.113 ns at the
 kit's slow and fast corners with the 5 % derate, 0 routing DRC markers, antenna violations and
@@ -361,7 +360,7 @@ Margins
 - Timing margin at an estimated 1e-12 (row: 0.2 UI), the worst of seeds 1..4 of the model's
   margin-latch bathtub counted with RJ 0.5 ps rms on (4096 bits a point, the CDR running) and both
   arms fitted on the Q scale: 0.419 / 0.290 / 0.290 / 0.413 UI at tt / slow_hot / slow_cold /
-  fast_cold (bench model, clean-clone CI run of commit 0f8b1a8). The fitted RJ (2.5..3.1 ps at the
+  fast_cold (bench model, clean-clone CI run of commit 793d054). The fitted RJ (2.5..3.1 ps at the
   worst seeds) is the CDR's bounded dither and the pattern's spread seen as Gaussian, so the
   extrapolation is pessimistic, and it hangs on the fit's window (signoff/pending, review_T9); the
   last error-free codes with RJ 0.5 ps assumed read 0.590 .. 0.643 UI. doc/bathtub.png draws both.
@@ -437,7 +436,7 @@ Known limits
 
 Each is an item of signoff/pending, with its figures:
 
-- CI takes 231 CPU-minutes against the 200 it aims at (ci_cpu);
+- CI takes 225 CPU-minutes against the 200 it aims at (ci_cpu);
 - the model's bathtub fit reads an RJ of 2.5..3.1 ps against the 0.5 ps it carries, and its
   figure depends on the fit's window (review_T9);
 - at lock the data code dithers over 3..4 codes against the plan's +-1 code; the budget closes at

@@ -29,16 +29,17 @@ benches in `benches/`, the measurement code in `meas/`.
 
 ## Results
 
-The figures below are from a clean-clone run of `bash .ci/run` on commit 0f8b1a8 (21 Dec 2026),
+The figures below are from a clean-clone run of `bash .ci/run` on commit 793d054 (21 Dec 2026),
 which read SIGNOFF PASS for the drawn latch (signoff/latch.toml: DRC zero, LVS matched, the
-offset row met, the layout fault caught) and SIGNOFF FAIL for the lane's configuration on one row:
-the logic bench's case bathtub_edges_count could not judge its inside point (the CDR's dither
-moved a code between two windows; design notes, Logic bench's bathtub edges: the inside point's
-guard), and with logic_failures failing the two logic faults could not be judged. Every other row
-was met, the flow's three among them. The case was mended in commit b110e3c (make logic-bench: 24
-of 24, the counter fault caught with 2 failures); nothing else changed for the benches. The run
-took 2725 s wall and 231 CPU-minutes on 8 cores, with the flow in it: over the 200 CPU-minutes
-that CI aims at (signoff/pending, ci_cpu). Transistor figures use the drawn latch's extracted
+offset row met, the layout fault caught) and SIGNOFF PASS for the lane's configuration (every row
+met, the flow's three among them; the three faults caught), with the open items of
+signoff/pending printed. The run took 2631 s wall and 225 CPU-minutes on 8 cores, with the flow in
+it: over the 200 CPU-minutes that CI aims at (signoff/pending, ci_cpu). The clean-clone run of
+commit 0f8b1a8 before it gave the same figure for every row and printed figure of the lane, model,
+interpolator, latch, back-end, side-demux, CTLE and flow benches, but one case of the logic bench,
+bathtub_edges_count, could not judge its inside point there (the CDR's dither moved a code between
+two windows; design notes, Logic bench's bathtub edges: the inside point's guard), which failed
+logic_failures and left the two logic faults unjudged. Transistor figures use the drawn latch's extracted
 netlist (capacitance only) for all five latches and the schematic netlists of `analog/` for every
 other block, with the kit's models; the npn13G2 self-heating network is off in every lane figure
 (bounded at slow_hot by `make selfheat` on an earlier lane: CTLE 0.18 dB, latch +0.51 ps).
@@ -82,14 +83,12 @@ the retimer): 0 errors in 256 bits at every corner; div2 worst Vce 1.218 V, Vcb 
 errors in 144 bits at every corner. CTLE at 800 mVppd held, running and muted: worst Vce 1.375 V,
 Vcb -0.178 V, lv 1.277 V. The logic through the stock flow (bench flow): setup slack +0.321 ns,
 hold slack +0.113 ns at the kit's slow and fast corners with the 5 % derate, 0 routing violations;
-11,936 cells and 148,275 um2 after synthesis (doc/logic.rst). Logic bench: 24 cases, 1 failure
-(above; 0 since commit b110e3c); reset test: 0 outputs unknown, 0 values off the register map,
+11,936 cells and 148,275 um2 after synthesis (doc/logic.rst). Logic bench: 24 cases, 0 failures; reset test: 0 outputs unknown, 0 values off the register map,
 with the word clock stopped while reset is held. The whole-lane energy (stretch row) reads 19.49
 pJ/bit at tt, over its 16. The planted faults: layout_master_side (Qm1's collector on the wrong
 side of the master) failed LVS; ctle_rcm_layer (the CTLE's common-mode resistor in rsil) failed
 ctle_vce_max; margin_bit_side and margin_count_stuck (the margin counter's window never adds)
-could not be judged in this run (logic_failures already failed); on a copy of commit b110e3c the
-counter fault fails 2 cases. No circuit fault that moves a model row at every corner has been
+failed logic_failures. No circuit fault that moves a model row at every corner has been
 found yet (signoff/pending, fault_circuit_b).
 
 ### The drawn latch
@@ -124,7 +123,7 @@ doc/crossed_corners.rst; the logic in doc/logic.rst; the model and firmware in d
 ![channel loss](doc/channel_loss.png)
 
 The eye plots are drawn by benches/plot_eye.py (the generator `make eyes` runs) from the lane
-bench's runs at tt and slow_hot in the clean-clone CI run of commit 0f8b1a8 above (21 Dec 2026).
+bench's runs at tt and slow_hot in the clean-clone CI run of commit 0f8b1a8 above (21 Dec 2026; the same figures in the run of commit 793d054).
 
 ![the drawn latch](doc/latch_layout.png)
 
